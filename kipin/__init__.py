@@ -1,0 +1,1 @@
+"""Kipin: pin capacitance and timing of sky130 standard cells, measured with ngspice."""
