@@ -1,0 +1,25 @@
+* Kipin's independent AC reference (the specification, section 7.2): $title
+* Each item is one copy of a cell: one input pin on the shared bias node "ctl" through its own
+* 0 V source carrying the AC stimulus; the other inputs tied to their levels; the outputs either
+* held by ideal sources (static part) or free with the fixed load (total).
+* The bias of every pin is swept in .control by altering Vbias; at each point an operating point
+* and an AC analysis run, and their vectors go to text files with wrdata.
+.lib "$model_lib" $process
+$includes
+.temp $temperature
+.option reltol=$reltol abstol=$abstol vntol=$vntol
+
+* supplies and tie levels (ideal sources: AC ground)
+$supplies
+Vbias ctl 0 dc $vbias0
+
+$items
+
+.control
+set wr_vecnames
+set wr_singlescale
+set appendwrite
+$sweeps
+quit
+.endc
+.end
