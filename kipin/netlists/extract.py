@@ -50,6 +50,8 @@ _W_RANGE_UM = (0.1, 200.0)
 _MAX_CAP_FF_PER_UM2 = 2.0
 
 _CELL_RE = re.compile(r"^[a-z0-9_]+$")
+# An inline comment, as Magic writes "C20 a_27_47# VNB 0.17f $ **FLOATING".
+_INLINE_COMMENT = re.compile(r"\s\$.*$")
 _UNSAFE_TCL = re.compile(r"[{}\\\[\]$\"\s]")
 
 
@@ -122,7 +124,7 @@ def _logical_lines(text: str) -> list[str]:
     """SPICE lines with '+' continuations joined; comments and blank lines dropped."""
     lines: list[str] = []
     for raw in text.splitlines():
-        s = raw.strip()
+        s = _INLINE_COMMENT.sub("", raw).strip()
         if not s or s.startswith("*"):
             continue
         if s.startswith("+") and lines:
@@ -172,10 +174,28 @@ def kit_ports(cell: str) -> list[str]:
 
 
 def write_kit_subckt(cell: str, workdir: Path) -> Path:
-    """One-cell copy of the kit's subcircuit, ``workdir/<full name>.kit.spice``."""
+    """One-cell copy of the kit's subcircuit, ``workdir/<full name>.kit.spice``.
+
+    A cell built from other cells of the library (macro_sparecell) gets their
+    subcircuits too, below it.
+    """
     workdir.mkdir(parents=True, exist_ok=True)
-    out = workdir / f"{full_name(cell)}.kit.spice"
-    out.write_text(f"* {full_name(cell)} copied from $PDK_ROOT/{KIT_SPICE}\n" + kit_subckt_text(cell))
+    name = full_name(cell)
+    blocks: list[str] = []
+    todo, seen = [name], set()
+    while todo:
+        n = todo.pop(0)
+        if n in seen:
+            continue
+        seen.add(n)
+        text = kit_subckt_text(n)
+        blocks.append(text)
+        for line in _logical_lines(text):
+            parts = [p for p in line.split() if "=" not in p]
+            if parts[0][0].upper() == "X" and parts[-1].startswith(LIB + "__"):
+                todo.append(parts[-1])
+    out = workdir / f"{name}.kit.spice"
+    out.write_text(f"* {name} copied from $PDK_ROOT/{KIT_SPICE}\n" + "".join(blocks))
     return out
 
 
@@ -221,14 +241,15 @@ _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "": 
 
 def spice_number(tok: str) -> float:
     """A SPICE number with an optional scale suffix ("0.829f", "650000u", "1e+06u", "0.15")."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumа]?)[a-zA-Z]*", tok.strip().lower())
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnuma]?)[a-zA-Z]*", tok.strip().lower())
     if not m:
         raise ValueError(f"not a SPICE number: {tok!r}")
     mult = 1e6 if m.group(2) == "meg" else _SI[m.group(2)]
     return float(m.group(1)) * mult
 
 
-def _check_and_reorder(raw: Path, name: str, ports: list[str], area_um2: float, out: Path) -> Path:
+def _check_and_reorder(raw: Path, name: str, ports: list[str], kit_devices: int, area_um2: float,
+                       out: Path) -> Path:
     text = raw.read_text()
     lines = _logical_lines(text)
     heads = [i for i, l in enumerate(lines) if l.split()[0].lower() == ".subckt"]
@@ -246,7 +267,7 @@ def _check_and_reorder(raw: Path, name: str, ports: list[str], area_um2: float, 
         raise RunFailed("Magic's subcircuit has no .ends", path=raw) from None
 
     body = lines[heads[0] + 1:ends]
-    n_fet = 0
+    n_fet = n_dev = 0
     cap_total_f = 0.0
     for line in body:
         parts = line.split()
@@ -257,6 +278,7 @@ def _check_and_reorder(raw: Path, name: str, ports: list[str], area_um2: float, 
             model = nodes[-1] if nodes else ""
             if not model.startswith("sky130_fd_pr__"):
                 raise RunFailed(f"unexpected device in Magic's netlist: {line}", path=raw)
+            n_dev += 1
             if "fet" in model:
                 try:
                     w, l = spice_number(params["w"]), spice_number(params["l"])
@@ -279,8 +301,8 @@ def _check_and_reorder(raw: Path, name: str, ports: list[str], area_um2: float, 
             pass
         else:
             raise RunFailed(f"unexpected line in Magic's netlist: {line}", path=raw)
-    if n_fet == 0:
-        raise RunFailed("Magic extracted no transistors", path=raw)
+    if n_dev == 0 and kit_devices > 0:
+        raise RunFailed(f"Magic extracted no devices; the kit's {name} has {kit_devices}", path=raw)
     cap_ff_um2 = cap_total_f * 1e15 / area_um2 if area_um2 > 0 else float("inf")
     if cap_ff_um2 > _MAX_CAP_FF_PER_UM2:
         raise RunFailed(f"extracted capacitance {cap_total_f * 1e15:.3g} fF on {area_um2:.3g} um^2 "
@@ -289,7 +311,7 @@ def _check_and_reorder(raw: Path, name: str, ports: list[str], area_um2: float, 
     header = (f"* {name}: extracted by Magic from $PDK_ROOT/{KIT_MAG_DIR}/{name}.mag\n"
               f"* (ext2spice cthresh 0, flat); ports in the order of $PDK_ROOT/{KIT_SPICE}\n"
               f"* sizes in um for the combined model library's .option scale=1.0u\n"
-              f"* {n_fet} transistors, {cap_total_f * 1e15:.4f} fF parasitic capacitance in all\n")
+              f"* {n_fet} transistors, {n_dev - n_fet} other devices, {cap_total_f * 1e15:.4f} fF parasitic capacitance in all\n")
     out.write_text(header + f".subckt {name} " + " ".join(ports) + "\n"
                    + "\n".join(body) + "\n.ends\n")
     return out
@@ -309,14 +331,16 @@ def extract_hd_cell(cell: str, workdir: Path, *, style: str = "ngspice()") -> Pa
     workdir.mkdir(parents=True, exist_ok=True)
     root = pdk_root()
     rc = kit_file(MAGICRC)
-    ports = kit_ports(cell)
+    kit_text = kit_subckt_text(cell)
+    ports = subckt_ports(kit_text, name, kit_file(KIT_SPICE))
+    kit_devices = sum(1 for l in _logical_lines(kit_text) if l[0].upper() == "X")
     copied = _copy_layout(name, workdir)
     area = _cell_area_um2(copied[0])
 
     raw = workdir / f"{name}.magic.spice"
     raw.unlink(missing_ok=True)
-    for old in workdir.glob("*.ext"):
-        old.unlink()
+    for mag in copied:
+        mag.with_suffix(".ext").unlink(missing_ok=True)
     script = _render("magic_extract.tcl", workdir / f"{name}.extract.tcl",
                      magfile=_tcl_path(copied[0]), spicefile=_tcl_path(raw), style=style)
     env = dict(os.environ, PDK_ROOT=str(root))
@@ -331,7 +355,7 @@ def extract_hd_cell(cell: str, workdir: Path, *, style: str = "ngspice()") -> Pa
         raise RunFailed(f"Magic stopped before the end of its script on {name}", path=log)
     if not raw.is_file():
         raise RunFailed(f"Magic wrote no netlist for {name}", path=log)
-    return _check_and_reorder(raw, name, ports, area, workdir / f"{name}.spice")
+    return _check_and_reorder(raw, name, ports, kit_devices, area, workdir / f"{name}.spice")
 
 
 # ---------------------------------------------------------------------------
@@ -360,6 +384,8 @@ def parse_netgen_verdict(report_text: str, where: Path | None = None) -> tuple[b
     msgs = [m for m in msgs if m and m != "."]
     if not msgs:
         raise RunFailed("Netgen report has an empty final result", path=where)
+    if any("Not checked" in m for m in msgs):
+        raise RunFailed(f"Netgen compared nothing (a cell without devices?): {' | '.join(msgs)}", path=where)
     failing = [m for m in msgs if m.startswith(_FAIL_LINES)]
     if failing:
         return False, "; ".join(msgs)
