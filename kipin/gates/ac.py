@@ -40,6 +40,7 @@ from scipy.integrate import simpson
 
 from .. import inputs, paths, results
 from ..errors import KipinError, RunFailed
+from ..liberty import header as lh
 from ..netlists import kit
 from ..states import combinational_states, output_levels
 
@@ -267,15 +268,9 @@ def load_kipin(keys: list, root: Path | None, slew_ns: float) -> dict:
 def thresholds(library: str, corner: str) -> dict:
     """{edge: (lower, upper) fractions of the supply} of the kit's shipped Liberty header.
 
-    Read through kipin.liberty.header.thresholds where that module exists, else from the shipped
-    header's text (kipin.netlists.kit.shipped).
+    Read through kipin.liberty.header.thresholds (the header Kipin's written Liberty copies);
+    shipped_thresholds reads the same attributes from the header's text, as a cross-check in tests.
     """
-    try:
-        from ..liberty import header as lh
-    except ModuleNotFoundError as exc:
-        if exc.name != "kipin.liberty.header":
-            raise
-        return shipped_thresholds(library, corner)
     th = lh.thresholds(library, corner)
     return {e: (th["slew_lower"][e], th["slew_upper"][e]) for e in EDGES}
 
