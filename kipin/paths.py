@@ -44,3 +44,11 @@ def model_lib() -> Path:
 
 def spinit() -> Path:
     return kit_file("sky130A/libs.tech/combined/spinit")
+
+
+def spec_dir() -> Path:
+    """The specification folder: $KIPIN_SPEC, else shared/spec beside the repository."""
+    p = Path(os.environ.get("KIPIN_SPEC", REPO.parent / "shared" / "spec"))
+    if not (p / "limits.toml").is_file():
+        raise KipinError(f"the specification's limits.toml is not at {p} (set KIPIN_SPEC to its folder)")
+    return p

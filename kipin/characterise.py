@@ -1,0 +1,364 @@
+"""Measurement and fitting: pin capacitance (sections 5.1-5.5) and NLDM tables (5.7) of one cell.
+
+Builds decks from the templates, runs them through kipin.ngspice (cached), reads the raw files and
+writes the results JSON of kipin/results.py. A figure whose run failed or did not converge is
+absent and named in the results' "failed" list (section 5.6).
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import decks, inputs, measure, ngspice, paths, results, states
+from .errors import KipinError, RunFailed
+from .inputs import Corner
+from .liberty import header
+from .netlists import kit
+
+EDGES = ("rise", "fall")
+PG_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+
+# ---------------------------------------------------------------- header thresholds
+def thresholds(lib: str, corner: str) -> dict:
+    """Flat view of kipin.liberty.header.thresholds: the same shipped header the written header is built from."""
+    h = header.thresholds(lib, corner)
+    out = {"derate": h["slew_derate"]}
+    for e in EDGES:
+        out[f"slew_lower_{e}"] = h["slew_lower"][e]
+        out[f"slew_upper_{e}"] = h["slew_upper"][e]
+        out[f"input_{e}"] = h["input_delay"][e]
+        out[f"output_{e}"] = h["output_delay"][e]
+    return out
+
+
+# ---------------------------------------------------------------- deck building
+@dataclass
+class Copy:
+    id: str
+    pin: str
+    edge: str
+    state: states.State
+    mode: str            # total, static (pin capacitance) or the output pin under test (timing)
+    load: float = 0.0    # pF, timing copies
+    extra: dict = field(default_factory=dict)
+
+
+def _conns(netlist: kit.Netlist, info: kit.CellInfo, copy_id: str, pin: str, levels: dict) -> str:
+    out = []
+    for p in netlist.ports:
+        if p in PG_NETS:
+            out.append(PG_NETS[p])
+        elif p == pin:
+            out.append(f"in{copy_id}")
+        elif p in info.inputs:
+            out.append("vpwr" if levels[p] else "vgnd")
+        elif p in info.outputs:
+            out.append(f"o{copy_id}_{p.lower()}")
+        else:
+            raise KipinError(f"port {p} of {netlist.subckt} is neither a supply, an input nor an output")
+    return " ".join(out)
+
+
+def _terms(info: kit.CellInfo, copy_id: str, hold: dict | None, loads: dict) -> str:
+    lines = []
+    for o in info.outputs:
+        node = f"o{copy_id}_{o.lower()}"
+        if hold is not None:
+            lines.append(decks.fill("term_hold.sp", name=f"{copy_id}_{o.lower()}", node=node,
+                                    level="{vdd}" if hold[o] else "0").rstrip())
+        else:
+            lines.append(decks.fill("term_load.sp", name=f"{copy_id}_{o.lower()}", node=node,
+                                    load=decks.num(loads[o] * 1e-12)).rstrip())
+    return "\n".join(lines)
+
+
+def _deck(template: str, title: str, netlist: kit.Netlist, corner: Corner, copies_text: list[str],
+          saves: list[str], runs: list[dict], tr0: float) -> str:
+    run_text = "\n".join(decks.fill("run.sp", **r).rstrip() for r in runs)
+    return decks.fill(template, title=title, model_lib=paths.model_lib(), process=corner.process,
+                      netlist=netlist.include, temperature=decks.num(corner.temperature),
+                      vdd=decks.num(corner.voltage), tr0=decks.num(tr0), td=decks.num(tr0 * 0.05),
+                      options=inputs.settings()["ngspice"]["options"], copies="\n".join(copies_text), saves=" ".join(saves), runs=run_text)
+
+
+def _run_spec(tr: float, tstop: float, tmax: float) -> dict:
+    return {"tr": decks.num(tr), "td": decks.num(tr * 0.05), "tstep": decks.num(tmax),
+            "tstop": decks.num(tstop), "tmax": decks.num(tmax)}
+
+
+# ---------------------------------------------------------------- convergence driver
+def _converge(make_deck, points: list, figures_of, name: str, failed: list) -> dict:
+    """Run every point (a slew) at halvings 0, 1, ... until each figure converges (section 5.5).
+
+    make_deck(runs) builds a deck for a list of (point, halving); figures_of(point, plot) returns
+    {figure key: value or MeasureError}. Returns {figure key: (value, halvings)}.
+    """
+    lim = inputs.limits()["measure"]
+    rel, max_h = lim["convergence_rel"], lim["max_timestep_halvings"]
+    series: dict = {}
+    errors: dict = {}
+    pending = list(points)
+    done: dict = {}
+    h_next = {p: 0 for p in points}
+    while pending:
+        todo = []
+        for p in pending:
+            hs = [h_next[p], h_next[p] + 1] if h_next[p] == 0 else [h_next[p]]
+            todo += [(p, h) for h in hs]
+        job = ngspice.Job(f"{name} halvings {sorted({h for _, h in todo})}", make_deck(todo), len(todo))
+        (res,) = ngspice.run_many([job])
+        if isinstance(res, RunFailed):
+            for p in pending:
+                failed.append({"what": f"{name} slew {p}", "reason": str(res)})
+            break
+        for (p, h), plot in zip(todo, res):
+            for key, val in figures_of(p, plot).items():
+                if isinstance(val, Exception):
+                    errors[key] = str(val)
+                else:
+                    series.setdefault(key, []).append(val)
+            h_next[p] = h + 1
+        still = []
+        for p in pending:
+            keys = [k for k in series if k[0] == p and k not in done and k not in errors]
+            open_ = []
+            for k in keys:
+                c = measure.converged(series[k], rel)
+                if c is not None:
+                    done[k] = c
+                else:
+                    open_.append(k)
+            if open_ and h_next[p] <= max_h:
+                still.append(p)
+            elif open_:
+                for k in open_:
+                    errors[k] = f"no convergence after {max_h} halvings: {', '.join(f'{v:.6g}' for v in series[k])}"
+        pending = still
+    for k, msg in errors.items():
+        failed.append({"what": f"{name} {k}", "reason": msg})
+    return done
+
+
+# ---------------------------------------------------------------- pin capacitance
+def pin_capacitance(lib: str, kind: str, corner: Corner, cell: str, failed: list) -> dict:
+    info = kit.cell_info(lib, cell)
+    nl = kit.netlist(lib, cell, kind)
+    th = thresholds(lib, corner.name)
+    conf = inputs.settings()["pincap"]
+    lim = inputs.limits()["measure"]
+    slews = sorted({*conf["slews_ns"], *conf["range_slews_ns"], conf["reference_slew_ns"], lim["quasi_static_slew_ns"]})
+    load = lim["output_load_pF"]
+    copies: list[Copy] = []
+    skipped: dict = {p: [] for p in info.inputs}
+    for pin in info.inputs:
+        for st in states.combinational_states(info.inputs, info.outputs, pin):
+            for edge in EDGES:
+                for mode in ("total", "static"):
+                    copies.append(Copy(f"{len(copies)}", pin, edge, st, mode))
+    texts, saves = [], []
+    for c in copies:
+        levels = c.state.levels()
+        start = states.output_levels(info.outputs, {**levels, c.pin: 0 if c.edge == "rise" else 1})
+        fr = [th[f"slew_lower_{c.edge}"], th[f"slew_upper_{c.edge}"]]
+        texts.append(decks.fill("copy.sp", id=c.id, label=f"{c.pin} {c.edge} {c.state.label()} {c.mode}",
+                                pwl=decks.pwl(decks.ramp_points(c.edge, fr)), subckt=nl.subckt,
+                                conns=_conns(nl, info, c.id, c.pin, levels),
+                                terms=_terms(info, c.id, start if c.mode == "static" else None,
+                                             {o: load for o in info.outputs})).rstrip())
+        saves += [f"v(in{c.id})", f"i(v{c.id})"]
+
+    def ramp(slew: float, edge: str) -> float:
+        return measure.full_ramp(slew * 1e-9, th[f"slew_lower_{edge}"], th[f"slew_upper_{edge}"], th["derate"])
+
+    def make_deck(todo):
+        runs = []
+        for slew, h in todo:
+            tr = max(ramp(slew, e) for e in EDGES)
+            tmax = conf["tmax_fraction"] * tr / 2 ** h
+            runs.append(_run_spec(tr, tr * 1.05 + tmax, tmax))
+        return _deck("pincap.sp", f"{nl.subckt} {kind} {corner.name}", nl, corner, texts, saves, runs,
+                     max(ramp(slews[0], e) for e in EDGES))
+
+    def figures_of(slew, plot):
+        out = {}
+        t = plot["time"]
+        for c in copies:
+            key = (slew, c.id)
+            try:
+                out[key] = measure.pin_capacitance(t, plot[f"v(in{c.id})"], plot[f"i(v{c.id})"], corner.voltage,
+                                                   th[f"slew_lower_{c.edge}"], th[f"slew_upper_{c.edge}"],
+                                                   c.edge == "rise") * 1e12
+            except measure.MeasureError as exc:
+                out[key] = exc
+        return out
+
+    done = _converge(make_deck, slews, figures_of, f"{nl.subckt} {kind} {corner.name} pin capacitance", failed)
+    pins = {}
+    for pin in info.inputs:
+        recs = []
+        for st in states.combinational_states(info.inputs, info.outputs, pin):
+            for edge in EDGES:
+                for slew in slews:
+                    tot = [c for c in copies if c.pin == pin and c.state == st and c.edge == edge and c.mode == "total"][0]
+                    sta = [c for c in copies if c.pin == pin and c.state == st and c.edge == edge and c.mode == "static"][0]
+                    if (slew, tot.id) not in done or (slew, sta.id) not in done:
+                        continue
+                    (vt, ht), (vs, hs) = done[(slew, tot.id)], done[(slew, sta.id)]
+                    recs.append({"state": st.label(), "switching": st.switching, "edge": edge, "slew_ns": slew,
+                                 "total_pF": vt, "static_pF": vs, "miller_pF": vt - vs, "halvings": max(ht, hs)})
+        pins[pin] = {"direction": "input", "records": recs, "skipped": skipped[pin]}
+        pins[pin].update(summarise(pin, recs, info, nl, failed))
+    return pins
+
+
+def summarise(pin: str, recs: list[dict], info, nl, failed: list) -> dict:
+    """Nominal rise/fall capacitance, capacitance and ranges of one pin (section 5.3)."""
+    conf = inputs.settings()["pincap"]
+    ref = conf["reference_slew_ns"]
+    in_range = set(conf["range_slews_ns"])
+    out = {}
+    all_states = {r["state"] for r in recs}
+    for edge in EDGES:
+        at_ref = [r for r in recs if r["edge"] == edge and r["slew_ns"] == ref]
+        sw = [r["total_pF"] for r in at_ref if r["switching"]]
+        nominal = sw if sw else [r["total_pF"] for r in at_ref]
+        rng = [r["total_pF"] for r in recs if r["edge"] == edge and r["slew_ns"] in in_range]
+        expected = len(all_states) * len(in_range)
+        if not nominal or len(rng) < expected or len({r["state"] for r in at_ref}) < len(all_states):
+            failed.append({"what": f"{nl.subckt} {pin} {edge}_capacitance",
+                           "reason": "a run it rests on failed or did not converge"})
+            continue
+        nom = float(np.mean(nominal))
+        lo, hi = float(min(rng)), float(max(rng))
+        if not lo <= nom <= hi:
+            raise KipinError(f"{nl.subckt} {pin} {edge}: nominal {nom} outside its range ({lo}, {hi})")
+        out[f"{edge}_capacitance"] = nom
+        out[f"{edge}_capacitance_range"] = [lo, hi]
+    if "rise_capacitance" in out and "fall_capacitance" in out:
+        out["capacitance"] = (out["rise_capacitance"] + out["fall_capacitance"]) / 2
+    return out
+
+
+# ---------------------------------------------------------------- NLDM timing
+def drive_strength(cell: str) -> int:
+    m = re.search(r"_(\d+)$", cell)
+    if not m:
+        raise KipinError(f"cell name {cell!r} has no drive strength suffix")
+    return max(1, int(m.group(1)))
+
+
+def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list) -> dict:
+    info = kit.cell_info(lib, cell)
+    if info.kind_of_cell != "combinational":
+        raise KipinError(f"{info.full}: timing of {info.kind_of_cell} cells is not built yet")
+    nl = kit.netlist(lib, cell, kind)
+    th = thresholds(lib, corner.name)
+    conf = inputs.settings()["nldm"]
+    lim = inputs.limits()["measure"]
+    slews = list(conf["slews_ns"])
+    loads = [x * drive_strength(cell) for x in conf["loads_pF"]]
+    arcs = []   # (output, pin, state)
+    for o, fn in info.outputs.items():
+        for pin in info.inputs:
+            sw = [s for s in states.combinational_states(info.inputs, {o: fn}, pin) if s.switching]
+            for s in sw:
+                arcs.append((o, pin, s, len(sw) > 1))
+    copies: list[Copy] = []
+    for o, pin, st, _ in arcs:
+        for edge in EDGES:
+            for ld in loads:
+                copies.append(Copy(f"{len(copies)}", pin, edge, st, o, ld))
+    texts, saves = [], []
+    for c in copies:
+        fr = [th[f"slew_lower_{c.edge}"], th[f"input_{c.edge}"], th[f"slew_upper_{c.edge}"]]
+        ld = {o: (c.load if o == c.mode else lim["output_load_pF"]) for o in info.outputs}
+        texts.append(decks.fill("copy.sp", id=c.id, label=f"{c.pin} {c.edge} {c.state.label()} -> {c.mode} load {c.load} pF",
+                                pwl=decks.pwl(decks.ramp_points(c.edge, fr)), subckt=nl.subckt,
+                                conns=_conns(nl, info, c.id, c.pin, c.state.levels()),
+                                terms=_terms(info, c.id, None, ld)).rstrip())
+        saves += [f"v(in{c.id})", f"v(o{c.id}_{c.mode.lower()})"]
+
+    def ramp(slew, edge):
+        return measure.full_ramp(slew * 1e-9, th[f"slew_lower_{edge}"], th[f"slew_upper_{edge}"], th["derate"])
+
+    def make_deck(todo):
+        runs = []
+        for slew, h in todo:
+            tr = max(ramp(slew, e) for e in EDGES)
+            tmax = conf["tmax_fraction"] * max(tr, conf["tmax_floor_ns"] * 1e-9) / 2 ** h
+            runs.append(_run_spec(tr, tr * 1.05 + conf["settle_ns"] * 1e-9, tmax))
+        return _deck("nldm.sp", f"{nl.subckt} {kind} {corner.name}", nl, corner, texts, saves, runs,
+                     max(ramp(slews[0], e) for e in EDGES))
+
+    def figures_of(slew, plot):
+        out = {}
+        t = plot["time"]
+        for c in copies:
+            vin, vout = plot[f"v(in{c.id})"], plot[f"v(o{c.id}_{c.mode.lower()})"]
+            levels = c.state.levels()
+            before = states.evaluate(info.outputs[c.mode], {**levels, c.pin: 0 if c.edge == "rise" else 1})
+            after = states.evaluate(info.outputs[c.mode], {**levels, c.pin: 1 if c.edge == "rise" else 0})
+            out_edge = "rise" if after > before else "fall"
+            try:
+                out[(slew, c.id, "delay")] = measure.delay(
+                    t, vin, vout, corner.voltage, th[f"input_{c.edge}"], th[f"output_{out_edge}"],
+                    c.edge == "rise", out_edge == "rise")
+                out[(slew, c.id, "transition")] = measure.transition(
+                    t, vout, corner.voltage, th[f"slew_lower_{out_edge}"], th[f"slew_upper_{out_edge}"],
+                    out_edge == "rise", th["derate"])
+            except measure.MeasureError as exc:
+                out[(slew, c.id, "delay")] = exc
+                out[(slew, c.id, "transition")] = exc
+        return out
+
+    done = _converge(make_deck, slews, figures_of, f"{nl.subckt} {kind} {corner.name} timing", failed)
+    outputs = {o: {"direction": "output", "function": fn, "max_capacitance": max(loads), "timing": []}
+               for o, fn in info.outputs.items()}
+    for o, pin, st, state_dependent in arcs:
+        fn = info.outputs[o]
+        sense = states.sense(fn, info.inputs, pin)
+        arc = {"related_pin": pin, "timing_sense": sense, "timing_type": "combinational",
+               "index_1": slews, "index_2": loads}
+        if state_dependent:
+            arc["when"] = "&".join(p if v else f"!{p}" for p, v in st.others)
+        complete = True
+        for edge in EDGES:
+            levels = st.levels()
+            before = states.evaluate(fn, {**levels, pin: 0 if edge == "rise" else 1})
+            after = states.evaluate(fn, {**levels, pin: 1 if edge == "rise" else 0})
+            out_edge = "rise" if after > before else "fall"
+            cs = [c for c in copies if c.mode == o and c.pin == pin and c.state == st and c.edge == edge]
+            d_tab, t_tab = [], []
+            for slew in slews:
+                d_row, t_row = [], []
+                for c in cs:
+                    d, t = done.get((slew, c.id, "delay")), done.get((slew, c.id, "transition"))
+                    if d is None or t is None:
+                        complete = False
+                        continue
+                    d_row.append(d[0] * 1e9)
+                    t_row.append(t[0] * 1e9)
+                d_tab.append(d_row)
+                t_tab.append(t_row)
+            arc[f"cell_{out_edge}"] = d_tab
+            arc[f"{out_edge}_transition"] = t_tab
+        if complete:
+            outputs[o]["timing"].append(arc)
+        else:
+            failed.append({"what": f"{nl.subckt} {pin}->{o} timing", "reason": "a run it rests on failed or did not converge"})
+    return outputs
+
+
+def characterise(lib: str, kind: str, corner: Corner, cell: str, timing: bool = True) -> dict:
+    failed: list = []
+    pins = pin_capacitance(lib, kind, corner, cell, failed)
+    if timing:
+        pins.update(nldm_tables(lib, kind, corner, cell, failed))
+    data = {"library": lib, "corner": corner.name, "kind": kind, "cell": cell,
+            "cell_name": kit.full_name(lib, cell), "area": kit.lef_area(lib, cell),
+            "pins": pins, "failed": failed}
+    results.save(data)
+    return data

@@ -1,0 +1,5 @@
+alterparam tr=$tr
+alterparam td=$td
+reset
+tran $tstep $tstop 0 $tmax
+write out.raw

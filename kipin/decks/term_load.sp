@@ -1,0 +1,1 @@
+c$name $node 0 $load

@@ -1,0 +1,169 @@
+"""ngspice in batch mode: one thread per run, one run folder per worker, results cached by deck text.
+
+The cache key is made from the deck's text, the text of every file it includes that Kipin wrote
+(size and time for the kit's large files) and the .spiceinit: a changed deck never reuses an old
+result (the specification, section 5.8). A run that fails raises RunFailed: no figure is defaulted.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import queue
+import re
+import shutil
+import subprocess
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import paths, rawfile
+from .errors import KipinError, RunFailed
+
+RAW_NAME = "out.raw"
+_INCLUDE = re.compile(r'^\s*\.(?:include|lib)\s+"?([^"\s]+)"?', re.I | re.M)
+# ngspice messages that mean the run is not to be trusted
+_FATAL = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*timestep too small.*|.*singular matrix.*|"
+                    r".*could not find.*|.*unknown subckt.*|.*no such vector.*|.*not parsed.*)$", re.I | re.M)
+_BENIGN = re.compile(r"^(?:.*error.*threshold.*)$", re.I)
+
+
+@dataclass
+class Job:
+    name: str           # what the run measures, for messages
+    deck: str           # deck text; it writes its plots to RAW_NAME in its own folder
+    plots: int          # how many plots the deck writes
+
+
+def spiceinit_text() -> str:
+    return paths.spinit().read_text() + "\n* Kipin: one thread per ngspice run\nset num_threads=1\n"
+
+
+def _fingerprint(path: Path) -> str:
+    try:
+        st = path.stat()
+    except FileNotFoundError:
+        raise KipinError(f"deck includes a missing file {path}") from None
+    if st.st_size < 4_000_000 and not str(path).startswith(str(paths.pdk_root())):
+        return hashlib.sha256(path.read_bytes()).hexdigest()
+    return f"{st.st_size}:{int(st.st_mtime)}"
+
+
+def cache_key(deck: str) -> str:
+    h = hashlib.sha256()
+    h.update(deck.encode())
+    h.update(spiceinit_text().encode())
+    for inc in _INCLUDE.findall(deck):
+        h.update(inc.encode())
+        h.update(_fingerprint(Path(inc)).encode())
+    return h.hexdigest()
+
+
+def ngspice_exe() -> str:
+    exe = shutil.which(os.environ.get("KIPIN_NGSPICE", "ngspice"))
+    if not exe:
+        raise KipinError("ngspice is not on PATH: Kipin cannot measure without it")
+    return exe
+
+
+def check_log(log: str, name: str) -> None:
+    for m in _FATAL.finditer(log):
+        line = m.group(0).strip()
+        if _BENIGN.match(line):
+            continue
+        raise RunFailed(f"ngspice run {name!r} reported: {line}")
+
+
+def _stats_file() -> Path:
+    return paths.build_dir() / "ngspice_runs.jsonl"
+
+
+def run_one(job: Job, folder: Path) -> list[rawfile.Plot]:
+    """Run one deck in folder (cleared first), or take it from the cache."""
+    key = cache_key(job.deck)
+    cached = paths.cache_dir() / key[:2] / key
+    if (cached / "done").is_file():
+        return rawfile.read(cached / RAW_NAME)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    (folder / "deck.sp").write_text(job.deck)
+    exe = ngspice_exe()
+    t0 = time.time()
+    with open(folder / "ngspice.log", "wb") as log:
+        proc = subprocess.Popen([exe, "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, ru = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.time() - t0
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    with open(_stats_file(), "a") as fh:
+        fh.write(json.dumps({"job": job.name, "key": key, "wall_s": wall, "user_s": ru.ru_utime,
+                             "sys_s": ru.ru_stime, "rc": proc.returncode}) + "\n")
+    if proc.returncode != 0:
+        tail = "\n".join(text.splitlines()[-5:])
+        raise RunFailed(f"ngspice run {job.name!r} exited with {proc.returncode}: {tail}")
+    check_log(text, job.name)
+    plots = rawfile.read(folder / RAW_NAME)
+    if len(plots) != job.plots:
+        raise RunFailed(f"ngspice run {job.name!r} wrote {len(plots)} plots, expected {job.plots}")
+    tmp = cached.with_name(key + f".tmp{os.getpid()}")
+    if tmp.exists():
+        shutil.rmtree(tmp)
+    tmp.mkdir(parents=True)
+    for f in ("deck.sp", RAW_NAME, "ngspice.log"):
+        shutil.copy2(folder / f, tmp / f)
+    (tmp / "done").write_text(job.name + "\n")
+    try:
+        tmp.rename(cached)
+    except OSError:
+        shutil.rmtree(tmp)   # another worker stored the same deck first
+    return plots
+
+
+def workers() -> int:
+    n = os.environ.get("KIPIN_JOBS")
+    if n:
+        if not n.isdigit() or int(n) < 1:
+            raise KipinError(f"KIPIN_JOBS={n!r} is not a positive whole number")
+        return int(n)
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+_SLOTS: queue.Queue | None = None
+_SLOTS_LOCK = threading.Lock()
+
+
+def _slots() -> queue.Queue:
+    """Worker slots shared by every caller in this process: at most workers() ngspice runs at once,
+    each in the run folder of its slot."""
+    global _SLOTS
+    with _SLOTS_LOCK:
+        if _SLOTS is None:
+            _SLOTS = queue.Queue()
+            for i in range(workers()):
+                _SLOTS.put(i)
+        return _SLOTS
+
+
+def run_many(jobs: list[Job]) -> list[list[rawfile.Plot] | RunFailed]:
+    """Run jobs on the shared worker slots; failures are returned, not raised."""
+    if not jobs:
+        return []
+    slots = _slots()
+    base = paths.build_dir() / "runs" / f"p{os.getpid()}"
+
+    def one(job: Job):
+        w = slots.get()
+        try:
+            return run_one(job, base / f"w{w}")
+        except RunFailed as exc:
+            return exc
+        finally:
+            slots.put(w)
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        return list(pool.map(one, jobs))

@@ -1,0 +1,116 @@
+"""The main job: characterise the cell list at the corner list, write and merge the libraries.
+
+    python -m kipin run
+
+For every corner, library, netlist kind and cell: extract (hd, with Netgen LVS), measure
+pin capacitance (every kind) and NLDM timing (the written kind), write the Liberty fragments of
+the written kind, merge them with `make libs`, and record what ran in <build>/run.json.
+"""
+from __future__ import annotations
+
+import json
+import shlex
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import characterise, inputs, ngspice, paths
+from .errors import KipinError, RunFailed
+from .liberty import writer
+from .netlists import extract, kit
+
+
+def manifest_path() -> Path:
+    return paths.build_dir() / "run.json"
+
+
+def lvs_all(cells: list[inputs.CellEntry]) -> dict:
+    """Extract every hd cell and run Netgen LVS against the kit's netlist: {cell: {ok, summary}}."""
+    out = {}
+    for e in cells:
+        cell = e.names["sky130_fd_sc_hd"]
+        work = paths.build_dir() / "lvs" / cell
+        nl = kit.netlist("sky130_fd_sc_hd", cell, "extracted")
+        try:
+            res = extract.lvs_hd_cell(cell, nl.include, work)
+            out[cell] = {"ok": res.ok, "summary": res.summary, "report": str(res.report)}
+        except KipinError as exc:
+            out[cell] = {"ok": False, "summary": f"LVS could not run: {exc}", "report": ""}
+    return out
+
+
+def tasks(corners, cells) -> list[tuple]:
+    out = []
+    for corner in corners:
+        for lib in inputs.libraries():
+            conf = inputs.library(lib)
+            for kind in conf["kinds"]:
+                for e in cells:
+                    out.append((lib, kind, corner, e.names[lib], kind == conf["written_kind"]))
+    return out
+
+
+def main_job(command: str) -> dict:
+    corners = inputs.read_corners()
+    cells = inputs.read_cells()
+    paths.build_dir().mkdir(parents=True, exist_ok=True)
+    ngspice.ngspice_exe()
+    lvs = {}
+    if any("extracted" in inputs.library(lib)["kinds"] for lib in inputs.libraries()):
+        lvs = lvs_all(cells)
+    todo = tasks(corners, cells)
+
+    def one(t):
+        lib, kind, corner, cell, written = t
+        try:
+            return characterise.characterise(lib, kind, corner, cell, timing=written)
+        except RunFailed as exc:
+            return {"library": lib, "kind": kind, "corner": corner.name, "cell": cell, "pins": {},
+                    "failed": [{"what": f"{lib} {kind} {cell}", "reason": str(exc)}]}
+
+    with ThreadPoolExecutor(max_workers=max(1, len(todo))) as pool:
+        done = list(pool.map(one, todo))
+    fragments, left_out = [], []
+    for t, data in zip(todo, done):
+        lib, kind, corner, cell, written = t
+        if not written:
+            continue
+        if lib == "sky130_fd_sc_hd" and kind == "extracted" and not lvs.get(cell, {}).get("ok"):
+            left_out.append({"library": lib, "corner": corner.name, "cell": cell,
+                             "reason": f"extracted netlist failed LVS: {lvs.get(cell, {}).get('summary')}"})
+            writer.fragment_path(lib, corner.name, cell).unlink(missing_ok=True)
+            continue
+        try:
+            fragments.append(str(writer.write_fragment(data, corner, command=command)))
+        except RunFailed as exc:
+            left_out.append({"library": lib, "corner": corner.name, "cell": cell, "reason": str(exc)})
+    make = subprocess.run(["make", "-s", "-C", str(paths.REPO), "libs", f"BUILD={paths.build_dir()}"],
+                          capture_output=True, text=True)
+    if make.returncode != 0:
+        raise KipinError(f"make libs failed: {make.stderr.strip() or make.stdout.strip()}")
+    libs = sorted(str(writer.merged_path(lib, c.name)) for lib in inputs.libraries() for c in corners
+                  if writer.merged_path(lib, c.name).is_file())
+    manifest = {"command": command, "commit": writer.commit(), "corners": [c.name for c in corners],
+                "cells": [e.names for e in cells], "lvs": lvs, "fragments": fragments, "left_out": left_out,
+                "libraries": libs,
+                "failed": [f for d in done for f in d.get("failed", [])]}
+    manifest_path().write_text(json.dumps(manifest, indent=1))
+    return manifest
+
+
+def main(argv: list[str]) -> int:
+    command = shlex.join(["python", "-m", "kipin", "run", *argv])
+    try:
+        m = main_job(command)
+    except KipinError as exc:
+        print(f"kipin: {exc}", file=sys.stderr)
+        return 2
+    for lib in m["libraries"]:
+        print(f"library: {lib}")
+    for lo in m["left_out"]:
+        print(f"left out: {lo['library']} {lo['corner']} {lo['cell']}: {lo['reason']}")
+    for f in m["failed"]:
+        print(f"failed: {f['what']}: {f['reason']}")
+    print(f"run record: {manifest_path()}")
+    return 0

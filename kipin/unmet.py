@@ -1,0 +1,110 @@
+"""The unmet list: every figure not met and every cell, corner, arc, report part or fault of the
+specification not built yet. Empty only when all are.
+
+    python -m kipin unmet
+
+Rows come from the specification's limits.toml (cells, corners, faults), config/unmet_static.toml
+(parts no run can detect), the run record (failed figures, cells left out of the written library)
+and the gate records (faults not caught). An input that is missing makes the list fail to print:
+a list that cannot be made is never shown as empty.
+"""
+from __future__ import annotations
+
+import json
+import sys
+
+from . import inputs, paths
+from .errors import KipinError
+from .gates import record
+
+
+def spec_limits() -> dict:
+    return inputs.load_toml(paths.spec_dir() / "limits.toml")
+
+
+def rows(run_manifest: dict | None = None) -> list[dict]:
+    spec = spec_limits()
+    out = []
+
+    def add(part, section, reason):
+        out.append({"part": part, "section": section, "reason": reason})
+
+    # cells (section 3)
+    built = {e.names["sky130_fd_sc_hdll"] for e in inputs.read_cells(check_kit=False)}
+    for cell in spec["cells"]["listed"] + spec["cells"]["support"]:
+        if cell not in built:
+            add(f"cell {cell} (both libraries)", "3.1" if cell in spec["cells"]["listed"] else "3.2",
+                "not in the cell list yet")
+    for lib in spec["cells"]["libraries"]:
+        if lib not in inputs.libraries():
+            add(f"library {lib}", "3", "not configured")
+    # corners (section 4)
+    have = {c.name for c in inputs.read_corners()}
+    wanted = list(spec["corners"]["validation"]) + [spec["corners"]["slow"], spec["corners"]["fast"]]
+    for c in wanted:
+        if c not in have:
+            role = "validation" if c in spec["corners"]["validation"] else ("slow" if c == spec["corners"]["slow"] else "fast")
+            add(f"corner {c} ({role})", "4.1" if role == "validation" else "4.2", "not in the corner list yet")
+    # static rows
+    static = inputs.load_toml(paths.CONFIG / "unmet_static.toml")
+    for r in static.get("row", []):
+        add(r["part"], r["section"], r["reason"])
+    # the run: failed figures and cells left out of the written library
+    m = run_manifest
+    if m is None:
+        p = paths.build_dir() / "run.json"
+        if not p.is_file():
+            raise KipinError("no run record: run `python -m kipin run` first", p)
+        m = json.loads(p.read_text())
+    for f in m.get("failed", []):
+        add(f"figure {f['what']}", "5.6", f"run failed: {f['reason']}")
+    for lo in m.get("left_out", []):
+        add(f"cell {lo['cell']} in {lo['library']} {lo['corner']}", "6.1", f"left out of the written library: {lo['reason']}")
+    for cell, res in m.get("lvs", {}).items():
+        if not res.get("ok"):
+            add(f"extracted netlist of sky130_fd_sc_hd__{cell}", "2.4", f"LVS: {res.get('summary')}")
+    # faults (section 10): the faults gate records which it catches
+    try:
+        faults = record.read("faults")
+        by = {it["fault"]: it for it in faults["items"]}
+    except KipinError:
+        by = {}
+    for f in spec["faults"]["list"]:
+        it = by.get(f)
+        if it is None:
+            add(f"fault {f}", "10", "the faults gate has not run or has no case for it")
+        elif not it.get("caught"):
+            add(f"fault {f}", "10", it.get("reason", "not caught"))
+    # cells, arcs or pins left out by an accuracy gate (measured error named)
+    for gate in ("direct", "paths"):
+        try:
+            rec = record.read(gate)
+        except KipinError:
+            continue
+        for it in rec.get("left_out", []) if isinstance(rec, dict) else []:
+            add(f"{it.get('what')}", rec.get("section", ""), f"left out: measured error {it.get('error')}")
+    return out
+
+
+def text(rs: list[dict]) -> str:
+    lines = [f"Unmet list: {len(rs)} rows" + (" (empty: every part is built and met)" if not rs else "")]
+    for r in rs:
+        lines.append(f"- [{r['section']}] {r['part']}: {r['reason']}")
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    try:
+        rs = rows()
+    except KipinError as exc:
+        print(f"kipin: the unmet list cannot be made: {exc}", file=sys.stderr)
+        return 1
+    print(text(rs))
+    out = paths.build_dir() / "unmet.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(rs, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
