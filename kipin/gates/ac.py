@@ -43,6 +43,7 @@ from ..errors import KipinError, RunFailed
 from ..liberty import header as lh
 from ..netlists import kit
 from ..states import combinational_states, output_levels
+from . import record
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
@@ -601,9 +602,20 @@ def save(ref: dict, v: Verdict | None = None, folder: Path | None = None) -> Pat
                                       "kipin_pF": i.kipin_pF, "error_pF": i.error_pF, "bound_pF": i.bound_pF,
                                       "ok": i.ok, "note": i.note} for i in v.items]}
         (folder / "verdict.txt").write_text(v.text() + "\n")
+        record.write("ac", "7.2", bool(v.ok), v.message,
+                     f"max(ac_rel x reference, ac_abs_fF) = max({inputs.limits()['accuracy']['ac_rel']:.0%}, "
+                     f"{inputs.limits()['accuracy']['ac_abs_fF']} fF)",
+                     data["verdict"]["items"], "python -m kipin.gates.ac")
     out = folder / "ac_gate.json"
-    out.write_text(json.dumps(data, indent=1, sort_keys=True))
+    out.write_text(json.dumps(data, indent=1, sort_keys=True, default=_plain))
     return out
+
+
+def _plain(o):
+    """numpy scalars as Python numbers for JSON."""
+    if hasattr(o, "item"):
+        return o.item()
+    raise TypeError(f"{type(o).__name__} is not JSON serialisable")
 
 
 def main(argv: list | None = None) -> int:

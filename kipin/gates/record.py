@@ -38,7 +38,7 @@ def write(gate: str, section: str, ok: bool, figure: str, limit: str, items: lis
     data = {"gate": gate, "section": section, "ok": bool(ok), "figure": figure, "limit": limit,
             "command": command_ or command(), "commit": commit(), "items": items}
     tmp = p.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(data, indent=1, sort_keys=True, default=str))
+    tmp.write_text(json.dumps(data, indent=1, sort_keys=True, default=_plain))
     tmp.replace(p)
     return p
 
@@ -51,3 +51,10 @@ def read(gate: str) -> dict:
         return json.loads(p.read_text())
     except json.JSONDecodeError as exc:
         raise KipinError(f"gate record is not valid JSON: {exc}", p) from None
+
+
+def _plain(o):
+    """numpy scalars as Python numbers; anything else is an error, not a string."""
+    if hasattr(o, "item"):
+        return o.item()
+    raise TypeError(f"{type(o).__name__} is not JSON serialisable")
