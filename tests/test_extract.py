@@ -187,7 +187,7 @@ def test_extracted_inv_8_simulates_in_ngspice(extracted, tmp_path):
         f"X1 {' '.join(conn[p] for p in ports)} {full_name('inv_8')}\n"
         f".control\nop\nprint v(y)\nquit\n.endc\n.end\n")
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=300, env=dict(os.environ))
+                          env=dict(os.environ))
     assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
     m = re.search(r"^v\(y\)\s*=\s*(\S+)", proc.stdout, re.M)
     assert m, proc.stdout[-2000:]

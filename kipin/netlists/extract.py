@@ -39,8 +39,6 @@ TCL_DIR = Path(__file__).resolve().parent / "tcl"
 EXTRACT_STYLES = ("ngspice()", "ngspice(orig)", "ngspice(si)", "ngspice(hrhc)",
                   "ngspice(lrhc)", "ngspice(hrlc)", "ngspice(lrlc)")
 
-MAGIC_TIMEOUT_S = 300
-NETGEN_TIMEOUT_S = 300
 
 # Sanity bounds for an extracted netlist (micrometres, after the model library's scale=1u).
 _L_RANGE_UM = (0.1, 20.0)
@@ -101,16 +99,13 @@ def _tool(name: str) -> str:
     return exe
 
 
-def _run(cmd: list[str], cwd: Path, log: Path, timeout: int, env: dict[str, str] | None = None) -> str:
-    """Run a tool in batch, save its console to ``log``; return the console text."""
+def _run(cmd: list[str], cwd: Path, log: Path, env: dict[str, str] | None = None) -> str:
+    """Run a tool in batch, save its console to ``log``; return the console text.
+
+    No time limit: Kipin limits runs by count, never by seconds."""
     try:
         proc = subprocess.run(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              timeout=timeout, check=False)
-    except subprocess.TimeoutExpired as e:
-        out = (e.stdout or b"").decode(errors="replace")
-        log.write_text(out)
-        raise RunFailed(f"{cmd[0]} did not finish in {timeout} s", path=log) from e
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=False)
     except OSError as e:
         raise RunFailed(f"cannot run {cmd[0]}: {e}") from e
     out = proc.stdout.decode(errors="replace")
@@ -347,7 +342,7 @@ def extract_hd_cell(cell: str, workdir: Path, *, style: str = "ngspice()") -> Pa
     env.pop("MAGTYPE", None)
     log = workdir / f"{name}.magic.log"
     out = _run([_tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-               cwd=workdir, log=log, timeout=MAGIC_TIMEOUT_S, env=env)
+               cwd=workdir, log=log, env=env)
     err = re.search(r"^KIPIN_MAGIC_ERROR: (.*)$", out, re.M)
     if err:
         raise RunFailed(f"Magic failed on {name}: {err.group(1)}", path=log)
@@ -418,7 +413,7 @@ def lvs_hd_cell(cell: str, extracted: Path, workdir: Path) -> LvsResult:
                      subckt=name, setup=_tcl_path(setup), report=_tcl_path(report))
     log = workdir / f"{name}.netgen.log"
     out = _run([_tool("netgen"), "-batch", "source", str(script)], cwd=workdir, log=log,
-               timeout=NETGEN_TIMEOUT_S, env=dict(os.environ, PDK_ROOT=str(pdk_root())))
+               env=dict(os.environ, PDK_ROOT=str(pdk_root())))
     err = re.search(r"^KIPIN_NETGEN_ERROR: (.*)$", out, re.M)
     if err:
         raise RunFailed(f"Netgen failed on {name}: {err.group(1)}", path=log)
