@@ -9,3 +9,37 @@ BUILD ?= $(or $(KIPIN_BUILD),build)
 .PHONY: libs
 libs:
 	$(PY) -m kipin.liberty.merge $(BUILD)
+
+# ---- set-up, main job, tests
+VENV_STAMP := .venv/.kipin-requirements
+SYS_PY ?= python3
+
+.PHONY: venv run test report samples unmet
+venv: $(VENV_STAMP)
+$(VENV_STAMP): requirements.txt
+	$(SYS_PY) -m venv .venv
+	.venv/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+# The main job: characterise the cell list at the corner list, write and merge the libraries,
+# print where they are.
+run: venv
+	$(PY) -m kipin run
+
+# The tests: the main job first (the gates judge what it writes), then every test and gate,
+# then the unmet list. Exit status is the tests'.
+test: run
+	$(PY) -m pytest -q -p no:cacheprovider tests; status=$$?; \
+	$(PY) -m kipin unmet || status=1; \
+	exit $$status
+
+report: venv
+	$(PY) -m kipin report
+
+unmet: venv
+	$(PY) -m kipin unmet
+
+# Copy the merged libraries into samples/ (small Liberty samples kept in the repository).
+samples: run
+	mkdir -p samples
+	cp $(BUILD)/liberty/*.lib samples/
