@@ -85,7 +85,9 @@ def main_job(command: str) -> dict:
             fragments.append(str(writer.write_fragment(data, corner, command=command)))
         except RunFailed as exc:
             left_out.append({"library": lib, "corner": corner.name, "cell": cell, "reason": str(exc)})
-    make = subprocess.run(["make", "-s", "-C", str(paths.REPO), "libs", f"BUILD={paths.build_dir()}"],
+    build = paths.build_dir().resolve()
+    build_arg = build.relative_to(paths.REPO) if build.is_relative_to(paths.REPO) else build
+    make = subprocess.run(["make", "-s", "-C", str(paths.REPO), "libs", f"BUILD={build_arg}"],
                           capture_output=True, text=True)
     if make.returncode != 0:
         raise KipinError(f"make libs failed: {make.stderr.strip() or make.stdout.strip()}")
