@@ -1,0 +1,66 @@
+# OpenSTA run of Kipin's timing gates (the specification, sections 7.3 and 7.4).
+# Written from kipin/gates/tcl/sta_delay.tcl (its placeholders start with an at sign).
+# Every message OpenSTA prints while it reads the Liberty and the netlist and applies the
+# constraints is captured and written to the messages file; each query's report goes to the
+# reports file between KIPIN-QUERY and KIPIN-END lines.
+set kipin_liberty {@liberty}
+set kipin_verilog {@verilog}
+set kipin_top {@top}
+set kipin_messages {@messages}
+set kipin_reports {@reports}
+set kipin_transition {@transition_ns}
+
+proc kipin_rows {path} {
+  set fh [open $path r]
+  set rows {}
+  foreach line [split [read $fh] "\n"] {
+    if {[string trim $line] ne ""} { lappend rows $line }
+  }
+  close $fh
+  return $rows
+}
+
+sta::redirect_string_begin
+set kipin_rc [catch {
+  read_liberty $kipin_liberty
+  read_verilog $kipin_verilog
+  link_design $kipin_top
+  create_clock -name kipin_vclk -period {@period_ns}
+  set_input_delay 0 -clock kipin_vclk [all_inputs]
+  set_output_delay 0 -clock kipin_vclk [all_outputs]
+  foreach row [kipin_rows {@drive_ports}] {
+    set_input_transition $kipin_transition [get_ports [lindex $row 0]]
+  }
+  foreach row [kipin_rows {@cases}] {
+    set_case_analysis [lindex $row 1] [get_ports [lindex $row 0]]
+  }
+  foreach row [kipin_rows {@loads}] {
+    set_load [lindex $row 1] [get_ports [lindex $row 0]]
+  }
+} kipin_err]
+set kipin_msgs [sta::redirect_string_end]
+set fh [open $kipin_messages w]
+puts -nonewline $fh $kipin_msgs
+if {$kipin_rc} { puts $fh "\nKIPIN-ERROR $kipin_err" }
+close $fh
+if {$kipin_rc} {
+  puts "KIPIN-ERROR $kipin_err"
+  exit 1
+}
+
+set fh [open $kipin_reports w]
+foreach row [kipin_rows {@queries}] {
+  lassign $row tag analysis edge from to
+  sta::redirect_string_begin
+  set rc [catch {
+    report_checks -path_delay $analysis -${edge}_from [get_ports $from] -to [get_ports $to] \
+      -format full -fields {capacitance slew input_pins} -digits 6
+  } err]
+  set rep [sta::redirect_string_end]
+  puts $fh "KIPIN-QUERY $tag $analysis $edge $from $to"
+  puts $fh $rep
+  if {$rc} { puts $fh "KIPIN-ERROR $err" }
+  puts $fh "KIPIN-END $tag"
+}
+close $fh
+puts "KIPIN-DONE"
