@@ -49,8 +49,14 @@ GATES = (
     ("tools", "8.1, 8.2", "OpenSTA and Yosys acceptance"),
     ("faults", "10", "planted faults"),
 )
-# The references of section 7 that get an error histogram.
-HISTOGRAM_GATES = ("shipped", "ac", "direct", "paths")
+# The references of section 7 that get an error histogram, and what each compares.
+HISTOGRAM_AXES = {
+    "shipped": ("Kipin", "shipped Liberty"),
+    "ac": ("Kipin", "AC reference"),
+    "direct": ("OpenSTA on Kipin's Liberty", "ngspice"),
+    "paths": ("OpenSTA on Kipin's Liberty", "ngspice"),
+}
+HISTOGRAM_GATES = tuple(HISTOGRAM_AXES)
 EDGES = ("rise", "fall")
 RECORD_FIELDS = ("gate", "section", "ok", "figure", "limit", "command", "commit", "items")
 REPORT_COMMAND = "python -m kipin report"
@@ -362,17 +368,19 @@ def histogram(gate: Gate, errors: dict[str, list[float]], corner: str, out: Path
         lo, hi = lo - 1, hi + 1
     bins = np.linspace(lo, hi, min(40, max(8, int(math.sqrt(allv.size)) * 2)) + 1)
     fig, ax = plt.subplots(figsize=FIG_INCHES, dpi=FIG_DPI)
-    for group, vs in sorted(errors.items()):
-        a = np.array(vs) * 100
-        ax.hist(a, bins=bins, histtype="step", linewidth=1.5,
-                label=f"{group} (n={a.size}, median |error| {np.median(np.abs(a)):.2f}%)")
+    groups = sorted(errors)
+    arrays = [np.array(errors[g]) * 100 for g in groups]
+    # side-by-side bars: groups never hide one another
+    ax.hist(arrays, bins=bins, histtype="bar", rwidth=0.9,
+            label=[f"{g} (n={a.size}, median |error| {np.median(np.abs(a)):.2f}%)" for g, a in zip(groups, arrays)])
     for b in lines:
         for s in (-1, 1):
             ax.axvline(s * b * 100, color="k", linestyle="--", linewidth=0.8)
-    ax.set_xlabel("relative error (%)")
+    what, ref = HISTOGRAM_AXES[gate.name]
+    ax.set_xlabel(f"({what} - {ref}) / {ref} (%)")
     ax.set_ylabel("items")
-    ax.set_title(f"Section {gate.section}, {gate.title}, {corner}: Kipin against the reference", fontsize=9)
-    ax.legend(fontsize=7, loc="best")
+    ax.set_title(f"Section {gate.section}, {gate.title}, {corner}: {what} against {ref}", fontsize=9)
+    ax.legend(fontsize=7, loc="upper left")
     fig.text(0.01, 0.01, f"{bound_text}\nrecord made by: {gate.command()} at commit {gate.commit()}\n"
              f"drawn by: {REPORT_COMMAND} at commit {made_at}", fontsize=6.5, va="bottom")
     fig.subplots_adjust(bottom=0.25, top=0.92, left=0.09, right=0.98)
