@@ -58,3 +58,29 @@ def load(library: str, corner: str, kind: str, cell: str, root: Path | None = No
         return json.loads(p.read_text())
     except json.JSONDecodeError as exc:
         raise KipinError(f"results file is not valid JSON: {exc}", p) from None
+
+
+def left_out_path() -> Path:
+    return paths.build_dir() / "left_out.json"
+
+
+def left_out(library: str | None = None, corner: str | None = None) -> list[dict]:
+    """Cells the main job left out of the written library because their model missed a gate:
+    [{library, corner, cell, gate, error, where}]. No file: nothing was left out."""
+    p = left_out_path()
+    if not p.is_file():
+        return []
+    try:
+        rows = json.loads(p.read_text())
+    except json.JSONDecodeError as exc:
+        raise KipinError(f"left-out list is not valid JSON: {exc}", p) from None
+    return [r for r in rows if (library is None or r["library"] == library) and (corner is None or r["corner"] == corner)]
+
+
+def save_left_out(rows: list[dict]) -> Path:
+    p = left_out_path()
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(rows, indent=1, sort_keys=True))
+    tmp.replace(p)
+    return p

@@ -15,7 +15,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import characterise, inputs, ngspice, paths
+from . import characterise, inputs, ngspice, paths, results
 from .errors import KipinError, RunFailed
 from .liberty import writer
 from .netlists import extract, kit
@@ -38,6 +38,44 @@ def lvs_all(cells: list[inputs.CellEntry]) -> dict:
         except KipinError as exc:
             out[cell] = {"ok": False, "summary": f"LVS could not run: {exc}", "report": ""}
     return out
+
+
+def leave_out_misses(corners, cells) -> list[dict]:
+    """Run the direct transistor-run gate (7.3) on the merged libraries and leave out every listed
+    cell with a point past its limit; support cells (the driver, and the cells Yosys needs) are
+    never left out, so a miss of theirs fails the gate in the tests.
+
+    Returns and records (<build>/left_out.json) [{library, corner, cell, gate, error, where}]."""
+    from .gates import direct
+
+    results.save_left_out([])     # judge every written cell afresh
+    listed = {lib: {e.names[lib] for e in cells if e.role == "listed"} for lib in inputs.libraries()}
+    worst: dict = {}
+    for corner in corners:
+        res = direct.run(corner.name)
+        lim = res.verdict.limits
+        for c in res.verdict.compared:
+            if c.cell in listed[c.library] and c.ratio(lim) > 1:
+                key = (c.library, corner.name, c.cell)
+                if key not in worst or c.ratio(lim) > worst[key][0]:
+                    worst[key] = (c.ratio(lim), c)
+        for f in res.verdict.failures:
+            for lib, names in listed.items():
+                for cell in names:
+                    if lib in f and f" {cell}/" in f and (lib, corner.name, cell) not in worst:
+                        worst[(lib, corner.name, cell)] = (float("inf"), f)
+    rows = []
+    for (lib, corner, cell), (ratio, c) in sorted(worst.items()):
+        if isinstance(c, str):
+            rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.3", "error": "undecided",
+                         "where": c})
+        else:
+            rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.3",
+                         "error": f"{c.error_ns * 1e3:+.1f} ps ({c.error_ns / c.spice_ns:+.1%}), "
+                                  f"{ratio:.2f} of the limit",
+                         "where": c.where()})
+    results.save_left_out(rows)
+    return rows
 
 
 def tasks(corners, cells) -> list[tuple]:
@@ -87,10 +125,20 @@ def main_job(command: str) -> dict:
             left_out.append({"library": lib, "corner": corner.name, "cell": cell, "reason": str(exc)})
     build = paths.build_dir().resolve()
     build_arg = build.relative_to(paths.REPO) if build.is_relative_to(paths.REPO) else build
-    make = subprocess.run(["make", "-s", "-C", str(paths.REPO), "libs", f"BUILD={build_arg}"],
-                          capture_output=True, text=True)
-    if make.returncode != 0:
-        raise KipinError(f"make libs failed: {make.stderr.strip() or make.stdout.strip()}")
+    def make_libs():
+        make = subprocess.run(["make", "-s", "-C", str(paths.REPO), "libs", f"BUILD={build_arg}"],
+                              capture_output=True, text=True)
+        if make.returncode != 0:
+            raise KipinError(f"make libs failed: {make.stderr.strip() or make.stdout.strip()}")
+
+    make_libs()
+    gone = leave_out_misses(corners, cells)
+    if gone:
+        for g in gone:
+            writer.fragment_path(g["library"], g["corner"], g["cell"]).unlink(missing_ok=True)
+            left_out.append({"library": g["library"], "corner": g["corner"], "cell": g["cell"],
+                             "section": g["gate"], "reason": f"missed {g['gate']}: {g['where']}, error {g['error']}"})
+        make_libs()
     libs = sorted(str(writer.merged_path(lib, c.name)) for lib in inputs.libraries() for c in corners
                   if writer.merged_path(lib, c.name).is_file())
     manifest = {"command": command, "commit": writer.commit(), "corners": [c.name for c in corners],

@@ -59,7 +59,8 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
     for f in m.get("failed", []):
         add(f"figure {f['what']}", "5.6", f"run failed: {f['reason']}")
     for lo in m.get("left_out", []):
-        add(f"cell {lo['cell']} in {lo['library']} {lo['corner']}", "6.1", f"left out of the written library: {lo['reason']}")
+        add(f"cell {lo['cell']} in {lo['library']} {lo['corner']}", lo.get("section", "5.6"),
+            f"left out of the written library: {lo['reason']}")
     for cell, res in m.get("lvs", {}).items():
         if not res.get("ok"):
             add(f"extracted netlist of sky130_fd_sc_hd__{cell}", "2.4", f"LVS: {res.get('summary')}")
@@ -75,14 +76,13 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
             add(f"fault {f}", "10", "the faults gate has not run or has no case for it")
         elif not it.get("caught"):
             add(f"fault {f}", "10", it.get("reason", "not caught"))
-    # cells, arcs or pins left out by an accuracy gate (measured error named)
-    for gate in ("direct", "paths"):
-        try:
-            rec = record.read(gate)
-        except KipinError:
-            continue
-        for it in rec.get("left_out", []) if isinstance(rec, dict) else []:
-            add(f"{it.get('what')}", rec.get("section", ""), f"left out: measured error {it.get('error')}")
+    # timed paths (7.4) that run through a cell left out of the written library
+    from .gates import paths_gate
+
+    for lib in inputs.libraries():
+        for name, cells in paths_gate.skipped_paths(lib):
+            add(f"timed path {name} in {lib}", "7.4",
+                f"not timed: it runs through {', '.join(cells)}, left out of the written library")
     return out
 
 

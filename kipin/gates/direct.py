@@ -8,7 +8,11 @@ config/kipin.toml [direct] transition_ns, both edges.
 
 The reference is this module's own ngspice deck (kipin/gates/decks/direct_*.sp) and code path:
 ngspice's `meas` gives the delay from the driver's input to its output at the header's delay
-thresholds, echoed as text; Kipin's raw reader and measurement code are not used.
+thresholds, echoed as text; Kipin's raw reader and measurement code are not used. For
+sky130_fd_sc_hdll the deck's subcircuits come from kipin/gates/refnet.py, its own reader of the
+kit's CDL, not from Kipin's CDL conversion; hd decks include the written kind's netlist files.
+A reference run that passed its checks is kept under <cache>/direct/ by a key made from the deck's
+text and the contents of the netlists Kipin wrote (reference_key), and not run again.
 OpenSTA computes the same delay from Kipin's written Liberty (kipin/gates/tcl/sta_delay.tcl),
 in min analysis and in max analysis, for each input edge.
 
@@ -33,7 +37,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import inputs, paths, states
+from .. import inputs, paths, results, states
 from ..errors import KipinError, RunFailed
 from ..liberty import header as lh
 from ..liberty import parse as lp
@@ -281,6 +285,35 @@ def cell_net(lib: str, cell: str) -> CellNet:
     return CellNet(lib, cell, info.full, Path(net.include), ports, list(info.inputs), dict(info.outputs))
 
 
+def reference_nets(lib: str, cells: list[str], process: str) -> tuple[dict[str, CellNet], str]:
+    """The netlists the reference deck instantiates ({cell: CellNet}) and the deck text that defines them.
+
+    A library whose written kind is the kit's CDL turned into ngspice calls (sky130_fd_sc_hdll) gets
+    the subcircuits of kipin/gates/refnet.py, its own reader of the kit's CDL, written into the deck:
+    the reference does not share Kipin's conversion (kipin.netlists.kit.cdl_to_ngspice). Otherwise
+    the written kind's netlist files are included as they are (the kit's SPICE file, or Kipin's
+    extracted netlist)."""
+    from . import refnet
+
+    nets = {c: cell_net(lib, c) for c in cells}
+    conf = inputs.library(lib)
+    if conf["written_kind"] == "plain" and conf.get("plain_source") == "cdl":
+        ports, text = refnet.reference(lib, cells, process)
+        out = {}
+        for c, n in nets.items():
+            info = kit.cell_info(lib, c)
+            for p in info.inputs + list(info.outputs) + list(kit.PG_PINS):
+                if p not in ports[c]:
+                    raise KipinError(f"port {p} of {n.full} is not in the kit's CDL subckt", refnet.cdl_file(lib))
+            out[c] = CellNet(lib, c, n.full, refnet.cdl_file(lib), list(ports[c]), n.inputs, n.outputs)
+        return out, text
+    includes = []
+    for n in nets.values():
+        if n.include not in includes:
+            includes.append(n.include)
+    return nets, "\n".join(f'.include "{p}"' for p in includes)
+
+
 def instance(name: str, net: CellNet, conn: dict, vdd_node: str = "vpwr") -> str:
     conn = {**{"VGND": "0", "VNB": "0", "VPWR": vdd_node, "VPB": vdd_node}, **conn}
     missing = [p for p in net.ports if p not in conn]
@@ -305,17 +338,83 @@ _SPICE_BAD = re.compile(r"error|fatal|timestep too small|singular matrix|could n
                         r"no such vector|not parsed|failed", re.I)
 
 
-def run_ngspice(deck: str, folder: Path) -> dict[str, float]:
+def run_ngspice(deck: str, folder: Path, cache: bool = True) -> dict[str, float]:
     """Run one deck in batch mode in its own folder; {meas name: value} from its KIPIN-MEAS lines.
 
     Any error line, a non-zero exit, a missing KIPIN-DONE, a value that is not a number or a
-    name given twice raises RunFailed."""
+    name given twice raises RunFailed.
+
+    With cache, the output of a run that passed these checks is kept under
+    <cache>/direct/<key> (reference_key) and a deck of the same key is not run again: its kept
+    output goes through the same checks. A failed run is never kept."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
     (folder / "deck.sp").write_text(deck)
+    kept = reference_cache(reference_key(deck)) if cache else None
+    if kept is not None and (kept / "done").is_file():
+        out, err = (kept / "stdout.txt").read_text(), (kept / "stderr.txt").read_text()
+        (folder / "ngspice.log").write_text(f"* output of an earlier run of the same deck, kept in {kept}\n"
+                                            + out + "\n--- stderr ---\n" + err)
+        return parse_ngspice(0, out, err, kept / "stdout.txt")
     proc = subprocess.run([tool("ngspice"), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
-    return parse_ngspice(proc.returncode, proc.stdout, proc.stderr, folder / "ngspice.log")
+    values = parse_ngspice(proc.returncode, proc.stdout, proc.stderr, folder / "ngspice.log")
+    if kept is not None:
+        keep_output(kept, deck, proc.stdout, proc.stderr)
+    return values
+
+
+# ---------------------------------------------------------------- the reference runs' cache
+_INCLUDE_LINE = re.compile(r'^(\s*\.(?:include|lib)\s+)"?([^"\s]+)"?(.*)$', re.I)
+
+
+def reference_key(deck: str) -> str:
+    """Key of a reference deck: its text with each included file named by what it holds.
+
+    A file of the kit (below PDK_ROOT, never edited, section 2.1) keeps its path and adds its size
+    and modification time; any other file (a netlist Kipin wrote) is replaced by the SHA-256 of its
+    contents, so the same netlist under another build folder gives the same key and a changed one
+    a new key. The .spiceinit text is part of the key. A missing included file raises KipinError."""
+    import hashlib
+
+    kit_root = str(paths.pdk_root().resolve())
+    h = hashlib.sha256(b"kipin 7.3/7.4 reference deck\n")
+    h.update(spiceinit_text().encode())
+    for line in deck.splitlines():
+        m = _INCLUDE_LINE.match(line)
+        if m:
+            f = Path(m.group(2))
+            if not f.is_file():
+                raise KipinError("reference deck includes a missing file", f)
+            if str(f.resolve()).startswith(kit_root + "/"):
+                st = f.stat()
+                line = f"{m.group(1)}{f} kit:{st.st_size}:{int(st.st_mtime)}{m.group(3)}"
+            else:
+                line = f"{m.group(1)}sha256:{hashlib.sha256(f.read_bytes()).hexdigest()}{m.group(3)}"
+        h.update(line.encode() + b"\n")
+    return h.hexdigest()
+
+
+def reference_cache(key: str) -> Path:
+    return paths.cache_dir() / "direct" / key[:2] / key
+
+
+def keep_output(kept: Path, deck: str, stdout: str, stderr: str) -> None:
+    """Store a passed run's output under kept, written aside and renamed (another worker may race)."""
+    import os
+
+    tmp = kept.with_name(f"{kept.name}.tmp{os.getpid()}")
+    if tmp.exists():
+        shutil.rmtree(tmp)
+    tmp.mkdir(parents=True)
+    (tmp / "deck.sp").write_text(deck)
+    (tmp / "stdout.txt").write_text(stdout)
+    (tmp / "stderr.txt").write_text(stderr)
+    (tmp / "done").write_text("kipin/gates/direct.py reference run\n")
+    try:
+        tmp.rename(kept)
+    except OSError:
+        shutil.rmtree(tmp)      # the same deck was kept first by another run
 
 
 def parse_ngspice(rc: int, stdout: str, stderr: str, log: Path | str = "ngspice") -> dict[str, float]:
@@ -533,10 +632,14 @@ class StaPoint:
 
 
 def plan(lib: str, driver: str, copies: tuple[int, int]) -> list[Case]:
-    """Every (cell, pin, state, copies) of the characterised cells of lib."""
+    """Every (cell, pin, state, copies) of the cells written to lib's library (cells the main job
+    left out because they missed this gate stand on the unmet list with their error instead)."""
     out = []
+    gone = {r["cell"] for r in results.left_out(lib)}
     for entry in inputs.read_cells():
         cell = entry.names[lib]
+        if cell in gone:
+            continue
         net = cell_net(lib, cell)
         for pin in net.inputs:
             for st in states.combinational_states(net.inputs, net.outputs, pin):
@@ -554,11 +657,9 @@ def spice_deck(lib: str, corner: inputs.Corner, cases: list[Case], driver: str, 
     if len(drv.inputs) != 1 or len(drv.outputs) != 1:
         raise KipinError(f"driver {drv.full} must have one input and one output")
     d_in, (d_out, d_fn) = drv.inputs[0], next(iter(drv.outputs.items()))
-    nets = {c: cell_net(lib, c) for c in sorted({k.cell for k in cases})}
-    includes = []
-    for n in [drv, *nets.values()]:
-        if n.include not in includes:
-            includes.append(n.include)
+    refs, netlist_text = reference_nets(lib, sorted({driver} | {k.cell for k in cases}), corner.process)
+    drv = refs[driver]
+    nets = {c: refs[c] for c in sorted({k.cell for k in cases})}
     load = lim["output_load_pF"]
     lines = []
     for k in cases:
@@ -607,7 +708,7 @@ def spice_deck(lib: str, corner: inputs.Corner, cases: list[Case], driver: str, 
                          tmax=num(tmax), measures="\n".join(meas), echoes="\n".join(echoes)))
     deck = fill(DECKS / "direct_delay.sp", title=f"{lib} {corner.name}, driver {drv.full}",
                 transition_ns=num(conf["transition_ns"]), model_lib=paths.model_lib(), process=corner.process,
-                includes="\n".join(f'.include "{p}"' for p in includes), temperature=num(corner.temperature),
+                includes=netlist_text, temperature=num(corner.temperature),
                 vdd=num(vdd), pwl=tl.pwl, instances="\n".join(lines), runs="\n".join(runs))
     return deck, names
 
@@ -717,6 +818,7 @@ class Compared:
     spice_ns: float
     sta_ns: float
     load_pF: float
+    wrong_edge: str = ""     # set when OpenSTA's driver output edge is not the driver's: the point fails
 
     @property
     def error_ns(self) -> float:
@@ -795,7 +897,11 @@ def judge(cases: list[tuple], spice: list[SpicePoint], sta: list[StaPoint], caps
                 v.failures.append(f"undecided {label}: no OpenSTA delay")
                 continue
             if s.out_edge != out_edge[e]:
-                v.failures.append(f"{label}: OpenSTA's driver output edge is {s.out_edge}, the driver gives {out_edge[e]}")
+                wrong = f"OpenSTA's driver output edge is {s.out_edge}, the driver gives {out_edge[e]}"
+                v.failures.append(f"{label}: {wrong}")
+                # the point is failed; its delays are kept as figures too (the record shows by how much)
+                v.compared.append(Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, s.load_pF,
+                                           wrong))
                 continue
             c = caps.get((lib, cell, pin, e, a))
             if c is None or lib not in index2 or not index2[lib]:
@@ -970,7 +1076,8 @@ def record_items(res: Result) -> list[dict]:
     items = [{"corner": res.corner, "library": c.library, "cell": c.cell, "pin": c.pin, "copies": c.copies,
               "edge": c.edge, "analysis": c.analysis, "state": c.state, "load_pF": c.load_pF,
               "spice_ns": c.spice_ns, "sta_ns": c.sta_ns, "error_rel": c.error_ns / c.spice_ns,
-              "allowed_ns": c.allowed_ns(lim), "ok": c.ratio(lim) <= 1} for c in res.verdict.compared]
+              "allowed_ns": c.allowed_ns(lim), "ok": c.ratio(lim) <= 1 and not c.wrong_edge,
+              **({"wrong_edge": c.wrong_edge} if c.wrong_edge else {})} for c in res.verdict.compared]
     items += [{"corner": res.corner, "failure": f, "ok": False} for f in res.verdict.failures]
     return items
 

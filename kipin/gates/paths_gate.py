@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import inputs, paths, states
+from .. import inputs, paths, results, states
 from ..errors import KipinError, RunFailed
 from . import direct as dg
 from . import record
@@ -62,6 +62,18 @@ class TimedPath:
         return tuple(out)
 
 
+def skipped_paths(lib: str) -> list[tuple[str, list[str]]]:
+    """Paths of the config that run through a cell left out of lib's written library: (name, cells)."""
+    gone = {r["cell"] for r in results.left_out(lib)}
+    out = []
+    for row in dg.settings().get("paths", []):
+        cells = [t.split(".")[0] for t in row.get("stages", [])]
+        hit = [c for c in cells if c in gone]
+        if hit:
+            out.append((str(row.get("name")), hit))
+    return out
+
+
 def timed_paths(lib: str) -> list[TimedPath]:
     conf = dg.settings()
     where = paths.CONFIG / "kipin.toml"
@@ -69,11 +81,14 @@ def timed_paths(lib: str) -> list[TimedPath]:
     if not rows:
         raise KipinError("no [[direct.paths]] (the specification, section 7.4)", where)
     out = []
+    gone = {r["cell"] for r in results.left_out(lib)}
     for row in rows:
         try:
             name, stages, load = str(row["name"]), list(row["stages"]), float(row["load_pF"])
         except (KeyError, TypeError, ValueError):
             raise KipinError(f"[[direct.paths]] entry {row!r} needs name, stages and load_pF", where) from None
+        if any(text.split(".")[0] in gone for text in stages):
+            continue    # through a cell left out of the written library: see skipped_paths()
         if len(stages) < 2 or load <= 0:
             raise KipinError(f"path {name}: at least two stages and a positive load", where)
         built = []
@@ -94,6 +109,8 @@ def timed_paths(lib: str) -> list[TimedPath]:
         p = TimedPath(lib, name, tuple(built), load)
         p.edges("rise")
         out.append(p)
+    if not out:
+        raise KipinError(f"no path of [[direct.paths]] runs only through cells written to {lib}'s library", where)
     return out
 
 

@@ -31,6 +31,7 @@ from pathlib import Path
 from .. import paths
 from ..errors import KipinError
 from ..liberty import parse as lp
+from . import record
 
 HERE = Path(__file__).resolve().parent
 STA_TCL = HERE / "tcl" / "sta_read.tcl"
@@ -363,6 +364,12 @@ def main(argv: list[str] | None = None) -> int:
         print(r.summary())
     ok = all_ok(res)
     print("tool-acceptance gates (8.1, 8.2):", "PASS" if ok else "FAIL")
+    items = [{"gate": r.gate, "library": r.target, "ok": r.ok, "reasons": r.reasons, "command": r.command}
+             for r in res]
+    figure = "; ".join(f"{r.gate} {'PASS' if r.ok else 'FAIL'} {Path(r.target).name}" for r in res) or "no library"
+    record.write("tools", "8.1, 8.2", ok, figure,
+                 "no warning or error, no crash, timing paths found (OpenSTA); every cell mapped to the library (Yosys)",
+                 items, "python -m kipin.gates.tools")
     return 0 if ok else 1
 
 

@@ -350,7 +350,34 @@ def extract_hd_cell(cell: str, workdir: Path, *, style: str = "ngspice()") -> Pa
         raise RunFailed(f"Magic stopped before the end of its script on {name}", path=log)
     if not raw.is_file():
         raise RunFailed(f"Magic wrote no netlist for {name}", path=log)
-    return _check_and_reorder(raw, name, ports, kit_devices, area, workdir / f"{name}.spice")
+    out_path = _check_and_reorder(raw, name, ports, kit_devices, area, workdir / f"{name}.spice")
+    out_path.write_text(canonical(out_path.read_text()))
+    return out_path
+
+
+def canonical(text: str) -> str:
+    """The same netlist in one order: Magic lists parasitic capacitors (and may list devices) in an
+    order that changes from run to run, which would change ngspice's cache key every run.
+    Capacitors get their two nodes sorted, are sorted by nodes and renumbered C0, C1, ...; device
+    lines are sorted by their text. Comments and the subckt frame keep their places."""
+    lines = text.splitlines()
+    body = [i for i, ln in enumerate(lines) if ln[:1] in ("C", "c", "X", "x", "M", "m", "R", "r")]
+    if not body:
+        return text
+    first, last = body[0], body[-1]
+    if any(lines[i][:1] in ("*", ".", "+") for i in range(first, last + 1)):
+        return text     # interleaved comments or continuations: keep Magic's order as it is
+    devices, caps = [], []
+    for ln in lines[first:last + 1]:
+        f = ln.split()
+        if f and f[0][:1] in ("C", "c") and len(f) >= 4:
+            a, b = sorted(f[1:3])
+            caps.append((a, b, " ".join(f[3:])))
+        else:
+            devices.append(ln)
+    caps.sort()
+    new = sorted(devices) + [f"C{i} {a} {b} {v}" for i, (a, b, v) in enumerate(caps)]
+    return "\n".join(lines[:first] + new + lines[last + 1:]) + "\n"
 
 
 # ---------------------------------------------------------------------------
