@@ -149,7 +149,9 @@ def pin_capacitance(lib: str, kind: str, corner: Corner, cell: str, failed: list
     th = thresholds(lib, corner.name)
     conf = inputs.settings()["pincap"]
     lim = inputs.limits()["measure"]
-    slews = sorted({*conf["slews_ns"], *conf["range_slews_ns"], conf["reference_slew_ns"], lim["quasi_static_slew_ns"]})
+    rules = [edge_rule(conf, e) for e in EDGES]
+    slews = sorted({*conf["slews_ns"], *(x for _, r in rules for x in r), *(r for r, _ in rules),
+                    lim["quasi_static_slew_ns"]})
     load = lim["output_load_pF"]
     copies: list[Copy] = []
     skipped: dict = {p: [] for p in info.inputs}
@@ -214,19 +216,27 @@ def pin_capacitance(lib: str, kind: str, corner: Corner, cell: str, failed: list
     return pins
 
 
+def edge_rule(conf: dict, edge: str) -> tuple[float, list[float]]:
+    """(reference slew, range slews) of one pin edge from config [pincap]: a number and a list
+    for both edges, or tables keyed by edge."""
+    ref, rng = conf["reference_slew_ns"], conf["range_slews_ns"]
+    ref = ref[edge] if isinstance(ref, dict) else ref
+    rng = rng[edge] if isinstance(rng, dict) else rng
+    return float(ref), [float(x) for x in rng]
+
+
 def summarise(pin: str, recs: list[dict], info, nl, failed: list) -> dict:
     """Nominal rise/fall capacitance, capacitance and ranges of one pin (section 5.3)."""
     conf = inputs.settings()["pincap"]
-    ref = conf["reference_slew_ns"]
-    in_range = set(conf["range_slews_ns"])
     out = {}
     all_states = {r["state"] for r in recs}
     for edge in EDGES:
+        ref, in_range = edge_rule(conf, edge)
         at_ref = [r for r in recs if r["edge"] == edge and r["slew_ns"] == ref]
         sw = [r["total_pF"] for r in at_ref if r["switching"]]
         nominal = sw if sw else [r["total_pF"] for r in at_ref]
         rng = [r["total_pF"] for r in recs if r["edge"] == edge and r["slew_ns"] in in_range]
-        expected = len(all_states) * len(in_range)
+        expected = len(all_states) * len(set(in_range))
         if not nominal or len(rng) < expected or len({r["state"] for r in at_ref}) < len(all_states):
             failed.append({"what": f"{nl.subckt} {pin} {edge}_capacitance",
                            "reason": "a run it rests on failed or did not converge"})

@@ -102,6 +102,12 @@ def fmt_range(r) -> str:
     return f"{r[0] * 1e3:.4f} .. {r[1] * 1e3:.4f}"
 
 
+def shown(p: Path) -> str:
+    """A path as the report prints it: relative to the repository where it lies inside it."""
+    p = Path(p).resolve()
+    return str(p.relative_to(paths.REPO)) if p.is_relative_to(paths.REPO) else str(p)
+
+
 def slews_text(xs) -> str:
     return ", ".join(f"{x:g}" for x in xs)
 
@@ -405,16 +411,21 @@ class Report:
 def rule_text() -> list[str]:
     conf = inputs.settings()["pincap"]
     qs = inputs.limits()["measure"]["quasi_static_slew_ns"]
-    rs = conf["range_slews_ns"]
+    from .characterise import edge_rule
+
+    rules = {e: edge_rule(conf, e) for e in EDGES}
+    rs = sorted({x for _, r in rules.values() for x in r})
     return [
         f"- Characterisation slews (Liberty transition values, ns; config/kipin.toml [pincap] slews_ns): "
         f"{slews_text(conf['slews_ns'])}; the quasi-static slew {qs:g} ns (limits.toml [measure]) is measured too.",
-        f"- Reference slew: {conf['reference_slew_ns']:g} ns (config/kipin.toml [pincap] reference_slew_ns).",
+        "- Reference slew by the pin's edge: " + ", ".join(f"{e} {rules[e][0]:g} ns" for e in EDGES)
+        + " (config/kipin.toml [pincap] reference_slew_ns).",
         "- Nominal rise (fall) capacitance: the mean of the total capacitance on a rising (falling) pin over the "
         "switching states at the reference slew, over all simulated states where none switches; "
         "capacitance is the mean of rise and fall (the specification, sections 5.1 and 5.3).",
-        f"- Range: the least and greatest total capacitance over every simulated state at the range slews "
-        f"{slews_text(rs)} ns (config/kipin.toml [pincap] range_slews_ns)"
+        "- Range: the least and greatest total capacitance over every simulated state at the range slews of the "
+        "pin's edge: " + "; ".join(f"{e} {slews_text(rules[e][1])} ns" for e in EDGES)
+        + " (config/kipin.toml [pincap] range_slews_ns, which gives the measured reason for the choice)"
         + ("" if qs in rs else f"; the quasi-static slew {qs:g} ns does not enter the range") + ".",
         "- One rule for every pin: kipin/characterise.py (summarise) applies it to every pin alike; the "
         "specification, section 7.3, judges it.",
@@ -429,7 +440,10 @@ def build(corner: str) -> Report:
     missing: list[str] = []
     conf = inputs.settings()
     pin_conf = conf["pincap"]
-    ref_slew = pin_conf["reference_slew_ns"]
+    from .characterise import edge_rule
+
+    ref_slews = {e: edge_rule(pin_conf, e)[0] for e in EDGES}
+    ref_text = ", ".join(f"{e} {ref_slews[e]:g} ns" for e in EDGES)
     qs = inputs.limits()["measure"]["quasi_static_slew_ns"]
     libs = inputs.libraries()
     cells = inputs.read_cells(check_kit=False)
@@ -437,7 +451,7 @@ def build(corner: str) -> Report:
     build_dir = paths.build_dir()
 
     L: list[str] = [f"# Kipin report: {corner}", ""]
-    L.append(f"Made by `{REPORT_COMMAND}` at commit {made_at}, from the build folder {build_dir}. "
+    L.append(f"Made by `{REPORT_COMMAND}` at commit {made_at}, from the build folder {shown(build_dir)}. "
              "This report runs no simulation and computes no measurement: every figure is read from the files "
              "named below; the hdll/hd ratios and the histograms' binning are its only arithmetic.")
     L.append("")
@@ -492,7 +506,7 @@ def build(corner: str) -> Report:
 
     # ---------------- per-pin capacitance
     L += ["## Pin capacitance (fF)", "",
-          f"Nominal figures at the reference slew {ref_slew:g} ns; ranges as the rule above. "
+          f"Nominal figures at the reference slews ({ref_text}); ranges as the rule above. "
           f"Source: the results files, made by `{run_cmd}` at commit {run_commit}.", ""]
     for lib in libs:
         for kind in inputs.library(lib)["kinds"]:
@@ -526,7 +540,7 @@ def build(corner: str) -> Report:
 
     # ---------------- static and Miller parts
     L += ["## Static and Miller parts (fF) with the Miller sign", "",
-          f"Each row: one pin, edge and state. Total, static and Miller parts at the reference slew {ref_slew:g} ns "
+          f"Each row: one pin, edge and state. Total, static and Miller parts at the reference slew of the edge ({ref_text}) "
           f"and at the quasi-static slew {qs:g} ns, as measured; the sign of each Miller part is that of the "
           "measured total - static (never assumed). The last column gives the Miller sign at every measured slew. "
           f"Source: the results files, made by `{run_cmd}` at commit {run_commit}.", ""]
@@ -555,7 +569,7 @@ def build(corner: str) -> Report:
                     for edge, state, sw in keys:
                         recs = [r for r in pd["records"] if r["edge"] == edge and r["state"] == state]
                         row = [cell, pin, edge, state, "switching" if sw else "held"]
-                        for slew in (ref_slew, qs):
+                        for slew in (ref_slews[edge], qs):
                             at = [r for r in recs if r["slew_ns"] == slew]
                             if len(at) == 1:
                                 r = at[0]
@@ -577,8 +591,8 @@ def build(corner: str) -> Report:
                             row.append("; ".join(f"{s} at {', '.join(v)} ns" for s, v in signs.items()))
                         rows.append(row)
             L += table(["cell", "pin", "edge", "state", "state kind",
-                        f"total {ref_slew:g} ns", f"static {ref_slew:g} ns", f"Miller {ref_slew:g} ns",
-                        f"Miller sign {ref_slew:g} ns",
+                        "total at ref. slew", "static at ref. slew", "Miller at ref. slew",
+                        "Miller sign at ref. slew",
                         f"total {qs:g} ns", f"static {qs:g} ns", f"Miller {qs:g} ns", f"Miller sign {qs:g} ns",
                         "Miller sign at each slew"], rows)
             L.append("")
@@ -752,7 +766,8 @@ def write(rep: Report, out_dir: Path) -> list[Path]:
         written.append(histogram(g, errs, rep.corner, out_dir / fname, made_at))
     md = out_dir / f"{rep.corner}.md"
     tmp = md.with_suffix(".md.tmp")
-    tmp.write_text(rep.text.rstrip("\n") + "\n")
+    # paths inside the repository are shown relative to it (the report is committed)
+    tmp.write_text(rep.text.rstrip("\n").replace(str(paths.REPO) + "/", "") + "\n")
     tmp.replace(md)
     written.append(md)
     return written

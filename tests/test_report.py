@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from kipin import inputs, report, results
+from kipin import characterise, inputs, report, results
 
 CORNER = "tt_025C_1v80"
 HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
@@ -23,21 +23,22 @@ OTHER = {"A": "B", "B": "A"}
 def pin_data(cell: str, pin: str, base: float, miller: dict | None = None) -> dict:
     """One input pin: records at the reference and quasi-static slews; miller maps
     (edge, state) -> Miller part (pF) at every slew (default a small positive part)."""
-    ref = inputs.settings()["pincap"]["reference_slew_ns"]
+    conf = inputs.settings()["pincap"]
+    refs = {e: characterise.edge_rule(conf, e)[0] for e in ("rise", "fall")}
     qs = inputs.limits()["measure"]["quasi_static_slew_ns"]
     states = [("-", True)] if cell != "nand2_1" else [(f"{OTHER[pin]}=0", False), (f"{OTHER[pin]}=1", True)]
     recs = []
     for edge in ("rise", "fall"):
         for state, sw in states:
             m = (miller or {}).get((edge, state), 1e-4)
-            for slew in (ref, qs):
+            for slew in (refs[edge], qs):
                 static = base
                 recs.append({"state": state, "switching": sw, "edge": edge, "slew_ns": slew,
                              "total_pF": static + m, "static_pF": static, "miller_pF": (static + m) - static,
                              "halvings": 1})
     out = {"direction": "input", "records": recs, "skipped": []}
     for edge in ("rise", "fall"):
-        at = [r["total_pF"] for r in recs if r["edge"] == edge and r["slew_ns"] == ref and r["switching"]]
+        at = [r["total_pF"] for r in recs if r["edge"] == edge and r["slew_ns"] == refs[edge] and r["switching"]]
         allv = [r["total_pF"] for r in recs if r["edge"] == edge]
         out[f"{edge}_capacitance"] = sum(at) / len(at)
         out[f"{edge}_capacitance_range"] = [min(allv), max(allv)]
@@ -129,8 +130,10 @@ def test_every_section_present_and_require_all_passes(build, tmp_path):
         assert head in md, head
     # the rule comes from the configuration
     conf = inputs.settings()["pincap"]
-    assert f"Reference slew: {conf['reference_slew_ns']:g} ns" in md
-    assert ", ".join(f"{x:g}" for x in conf["range_slews_ns"]) in md
+    for e in ("rise", "fall"):
+        ref, rng = characterise.edge_rule(conf, e)
+        assert f"{e} {ref:g} ns" in md.split("Reference slew by the pin's edge:")[1].split("\n")[0]
+        assert f"{e} {report.slews_text(rng)} ns" in md.split("- Range:")[1].split("\n")[0]
     # every histogram exists, is small, and its caption names the record's command and commit
     for gate in report.HISTOGRAM_GATES:
         png = out / f"{CORNER}_{gate}_errors.png"
@@ -276,7 +279,8 @@ def test_miller_sign_mixed_over_slews(build, tmp_path):
     rows = {(r[0], r[2]): r for r in rows_of("## x\n" + part, "## x")[1:]}
     r = rows[("inv_8", "fall")]
     assert r[8] == "positive" and r[12] == "negative"
-    assert r[13] == "positive at 0.1 ns; negative at 20 ns"
+    ref = characterise.edge_rule(inputs.settings()["pincap"], "fall")[0]
+    assert r[13] == f"positive at {ref:g} ns; negative at 20 ns"
 
 
 def test_miller_sign_words():
