@@ -1,0 +1,83 @@
+"""The main job leaves out a listed cell that misses 7.3 and never a support cell (kipin/run.py)."""
+from types import SimpleNamespace
+
+import pytest
+
+from kipin import inputs, results, run
+from kipin.gates import direct
+
+LIM = {"delay_rel": 0.05, "delay_abs_ps": 2.0}
+
+
+def point(lib, cell, ratio, analysis="max"):
+    spice = 0.1
+    err = ratio * max(LIM["delay_rel"] * spice, LIM["delay_abs_ps"] * 1e-3)
+    return direct.Compared(lib, cell, "A", 8, "rise", analysis, "-", spice, spice + err, 0.1)
+
+
+def fake_run(points, failures=()):
+    def f(corner=None, *a, **k):
+        v = direct.Verdict(dict(LIM))
+        v.compared.extend(points)
+        v.failures.extend(failures)
+        return SimpleNamespace(verdict=v)
+    return f
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path))
+    return tmp_path
+
+
+def test_listed_cell_past_its_limit_is_left_out_support_cell_is_not(build, monkeypatch):
+    hd, hdll = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
+    monkeypatch.setattr(direct, "run", fake_run([point(hd, "inv_8", 1.01), point(hd, "inv_2", 3.0),
+                                                 point(hdll, "inv_8", 0.99), point(hdll, "nand2_1", 1.5)]))
+    rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
+    assert [(r["library"], r["cell"]) for r in rows] == [(hd, "inv_8")]
+    assert "1.01 of the limit" in rows[0]["error"]
+    assert results.left_out(hd) == rows and results.left_out(hdll) == []
+
+
+@pytest.mark.parametrize("ratio, out", [(1.001, True), (0.999, False)])
+@pytest.mark.parametrize("analysis", ["min", "max"])
+def test_just_past_and_just_inside(build, monkeypatch, ratio, out, analysis):
+    lib = "sky130_fd_sc_hdll"
+    pts = [point(lib, "inv_8", 0.5, "min"), point(lib, "inv_8", ratio, analysis), point(lib, "inv_8", 0.2, "max")]
+    monkeypatch.setattr(direct, "run", fake_run(pts))
+    rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
+    assert bool(rows) == out
+
+
+def test_the_worst_point_is_recorded_whatever_the_order(build, monkeypatch):
+    lib = "sky130_fd_sc_hd"
+    pts = [point(lib, "inv_8", 1.5), point(lib, "inv_8", 4.0), point(lib, "inv_8", 2.0)]
+    for order in (pts, pts[::-1]):
+        monkeypatch.setattr(direct, "run", fake_run(order))
+        rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
+        assert "4.00 of the limit" in rows[0]["error"]
+
+
+def test_an_undecided_point_of_a_listed_cell_leaves_it_out(build, monkeypatch):
+    lib = "sky130_fd_sc_hdll"
+    monkeypatch.setattr(direct, "run", fake_run(
+        [point(lib, "inv_8", 0.1)], [f"undecided {lib} inv_8/A x3 input rise min analysis (state -): load on the index"]))
+    rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
+    assert rows and rows[0]["error"] == "undecided"
+
+
+def test_the_list_starts_afresh(build, monkeypatch):
+    results.save_left_out([{"library": "sky130_fd_sc_hd", "corner": "tt_025C_1v80", "cell": "inv_8",
+                            "gate": "7.3", "error": "old", "where": "old"}])
+    seen = {}
+
+    def f(corner=None, *a, **k):
+        seen["left"] = results.left_out()
+        v = direct.Verdict(dict(LIM))
+        v.compared.append(point("sky130_fd_sc_hd", "inv_2", 0.1))
+        return SimpleNamespace(verdict=v)
+
+    monkeypatch.setattr(direct, "run", f)
+    assert run.leave_out_misses(inputs.read_corners(), inputs.read_cells()) == []
+    assert seen["left"] == [] and results.left_out() == []
