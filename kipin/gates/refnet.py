@@ -170,7 +170,9 @@ def subckt_text(lib: str, cell: str, process: str) -> tuple[list[str], str]:
     if name not in blocks:
         raise KipinError(f"the kit's CDL has no subckt {name}", path)
     ports, body = blocks[name]
-    out = [f"* {name}: read from $PDK_ROOT/{path.relative_to(paths.pdk_root())} by kipin/gates/refnet.py",
+    root = paths.pdk_root()
+    where = f"$PDK_ROOT/{path.relative_to(root)}" if path.is_relative_to(root) else str(path)
+    out = [f"* {name}: read from {where} by kipin/gates/refnet.py",
            f".subckt {name} {' '.join(ports)}"]
     devices = 0
     for no, ln in body:

@@ -1,0 +1,425 @@
+"""Gate of the specification, section 10: the planted faults.
+
+    python -m kipin.gates.faults [--fault F1 ...]
+
+The list is the specification's (limits.toml [faults] list). tests/faults/faults.toml gives each
+fault its patch (tests/faults/<F>.patch), the gate that must catch it and its arc; a fault without
+a patch gives the reason (`unbuilt`) and is recorded as not caught, so it stands on the unmet list.
+
+For each fault with a patch:
+1. the repository's files (`git ls-files`: tracked, and untracked files that are not ignored, as they
+   lie in the working tree) are copied into a fresh folder <build>/faults/<F>/repo;
+2. the patch is applied there with `patch -p1 --forward`; a patch that does not apply fails this
+   gate (it is never skipped);
+3. the main job runs in the copy (`python -m kipin.gates.faults copy-job`, which is
+   `python -m kipin run` with the cache note below) with KIPIN_BUILD=<copy>/build and
+   KIPIN_CACHE=<the main build's cache>, then the fault's gate (`python -m <module>`) in the copy;
+4. decide(): the fault is caught when the copy's gate record has an item of the fault's arc that fails
+   by a value outside its tolerance (|sta_ns - spice_ns| > allowed_ns) and the main build's clean
+   record of that gate (which must exist and be newer than the main build's run record) has the same
+   point (arc, copies, analysis) passing. A run that dies (a non-zero exit of the main job, a gate that
+   crashes or could not run, no record) is not a catch, nor is a failure without a value.
+
+The gate passes when every fault with a patch is caught. Its record: <build>/gates/faults.json,
+items [{fault, patch, gate, arc, caught, value, reason}].
+
+The shared ngspice cache (kipin.ngspice) keys a deck by its text, and a measurement deck names its
+netlist by its path under the build folder, which differs in the copy. copy-job therefore reads each
+deck's key with the copy's build folder written as the main build's, the included files' contents
+still read from the copy (kipin.ngspice._fingerprint): a deck whose netlists and text are those of the
+main build reuses the main build's run, a changed netlist (fault F4) gives a new key. The 7.3
+reference runs are kept by kipin.gates.direct under <cache>/direct/ by the contents of their netlists.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import inputs, paths
+from ..errors import KipinError
+from . import record
+
+COMMAND = "python -m kipin.gates.faults"
+FAULTS_DIR = paths.REPO / "tests" / "faults"
+TABLE = FAULTS_DIR / "faults.toml"
+# the keys of a gate record's item that name one compared point, besides the arc's own keys
+POINT_KEYS = ("library", "cell", "pin", "edge", "copies", "analysis")
+
+
+# ================================================================ the list
+@dataclass(frozen=True)
+class Fault:
+    name: str
+    patch: Path | None          # None: not built yet
+    gate: str = ""
+    module: str = ""
+    record: str = ""
+    arc: dict = field(default_factory=dict)
+    unbuilt: str = ""
+
+
+def spec_faults() -> list[str]:
+    spec = inputs.load_toml(paths.spec_dir() / "limits.toml")
+    try:
+        names = list(spec["faults"]["list"])
+    except (KeyError, TypeError):
+        raise KipinError("the specification's limits.toml has no [faults] list", paths.spec_dir() / "limits.toml") from None
+    if not names:
+        raise KipinError("the specification's [faults] list is empty", paths.spec_dir() / "limits.toml")
+    return names
+
+
+def read_faults(table: Path = TABLE, names: list[str] | None = None) -> list[Fault]:
+    """Every fault of the specification's list, in its order, with its entry of the table."""
+    names = spec_faults() if names is None else names
+    conf = inputs.load_toml(table)
+    gates = conf.get("gates", {})
+    extra = sorted(k for k in conf if k != "gates" and k not in names)
+    if extra:
+        raise KipinError(f"faults {', '.join(extra)} are not in the specification's list", table)
+    out = []
+    for n in names:
+        e = conf.get(n)
+        if not isinstance(e, dict):
+            raise KipinError(f"fault {n} of the specification's list has no entry", table)
+        if "patch" not in e:
+            if not e.get("unbuilt"):
+                raise KipinError(f"fault {n} has neither a patch nor an `unbuilt` reason", table)
+            out.append(Fault(n, None, unbuilt=str(e["unbuilt"])))
+            continue
+        patch = table.parent / str(e["patch"])
+        if not patch.is_file():
+            raise KipinError(f"the patch of fault {n} is missing", patch)
+        gate = str(e.get("gate", ""))
+        g = gates.get(gate)
+        if not isinstance(g, dict) or "module" not in g or "record" not in g:
+            raise KipinError(f"fault {n}: gate {gate!r} has no [gates.{gate}] with module and record", table)
+        arc = e.get("arc")
+        if not isinstance(arc, dict) or not {"library", "cell", "pin"} <= set(arc) or set(arc) - set(POINT_KEYS):
+            raise KipinError(f"fault {n}: arc must name library, cell and pin (and may name edge, copies, "
+                             f"analysis): {arc!r}", table)
+        out.append(Fault(n, patch, gate, str(g["module"]), str(g["record"]), dict(arc)))
+    return out
+
+
+# ================================================================ the verdict
+@dataclass
+class Decision:
+    fault: str
+    caught: bool
+    reason: str
+    value: dict | None = None
+
+
+def _number(x) -> float | None:
+    return float(x) if isinstance(x, (int, float)) and not isinstance(x, bool) else None
+
+
+def outside(item: dict) -> bool | None:
+    """True when the item's value lies outside its tolerance, False inside, None without a value."""
+    sta, spice, allowed = (_number(item.get(k)) for k in ("sta_ns", "spice_ns", "allowed_ns"))
+    if sta is None or spice is None or allowed is None or allowed <= 0:
+        return None
+    return abs(sta - spice) > allowed
+
+
+def _point(item: dict) -> tuple:
+    return tuple(item.get(k) for k in POINT_KEYS)
+
+
+def decide(fault: str, arc: dict, clean: dict | None, faulty: dict | None, died: str | None = None) -> Decision:
+    """Is the fault caught? A pure function of the two gate records.
+
+    clean: the main build's record of the gate; faulty: the copy's; died: why the run in the copy
+    did not finish (then nothing is caught)."""
+    if clean is None:
+        return Decision(fault, False, "no clean record of the gate (the main build's): nothing to compare with")
+    if died:
+        return Decision(fault, False, f"the run in the copy died, which is not a catch: {died}")
+    if faulty is None:
+        return Decision(fault, False, "the gate wrote no record in the copy")
+    if faulty.get("ok") is not False:
+        return Decision(fault, False, "the gate passed with the fault planted")
+    items = [it for it in faulty.get("items", []) if all(it.get(k) == v for k, v in arc.items())]
+    if not items:
+        return Decision(fault, False, f"the gate's record has no item of the arc {arc} (it failed elsewhere "
+                                      f"or without a value: {str(faulty.get('figure'))[:200]})")
+    failing = [it for it in items if it.get("ok") is False and outside(it)]
+    if not failing:
+        return Decision(fault, False, f"all {len(items)} items of the arc {arc} are within their tolerance "
+                                      "or carry no value")
+    passing = {}
+    for it in clean.get("items", []):
+        if all(it.get(k) == v for k, v in arc.items()) and it.get("ok") is True and outside(it) is False:
+            passing[_point(it)] = it
+    both = [it for it in failing if _point(it) in passing]
+    if not both:
+        return Decision(fault, False, f"the {len(failing)} failing items of the arc {arc} do not pass in the "
+                                      "clean record either: the fault is not what fails them")
+    worst = max(both, key=lambda it: abs(it["sta_ns"] - it["spice_ns"]) / it["allowed_ns"])
+    ref = passing[_point(worst)]
+    ratio = abs(worst["sta_ns"] - worst["spice_ns"]) / worst["allowed_ns"]
+    value = {k: worst.get(k) for k in POINT_KEYS + ("state", "sta_ns", "spice_ns", "allowed_ns", "error_rel")}
+    value.update({"ratio": ratio, "clean_sta_ns": ref.get("sta_ns"), "clean_error_rel": ref.get("error_rel"),
+                  "points_caught": len(both), "points_of_arc": len(items)})
+    if worst.get("wrong_edge"):
+        value["wrong_edge"] = worst["wrong_edge"]
+    return Decision(fault, True, f"{len(both)} of {len(items)} points of the arc fail by a value outside the "
+                                 f"tolerance and pass in the clean record; worst x{worst.get('copies')} "
+                                 f"{worst.get('analysis')}: {worst.get('error_rel', 0):+.1%}, "
+                                 f"{ratio:.2f} of the limit", value)
+
+
+# ================================================================ the runner
+def tracked_files(repo: Path) -> list[str]:
+    """Tracked files and untracked files git does not ignore, as relative paths."""
+    out: list[str] = []
+    for args in (["ls-files", "-z", "--cached"], ["ls-files", "-z", "--others", "--exclude-standard"]):
+        proc = subprocess.run(["git", "-C", str(repo), *args], capture_output=True)
+        if proc.returncode != 0:
+            raise KipinError(f"git {' '.join(args)} failed: {proc.stderr.decode(errors='replace').strip()}", repo)
+        out += [p for p in proc.stdout.decode().split("\0") if p]
+    return sorted(set(out))
+
+
+def copy_repo(repo: Path, dest: Path) -> int:
+    """Copy the working tree's files (tracked_files) into dest, which must not exist. Returns the count."""
+    if dest.exists():
+        raise KipinError("the copy's folder exists already", dest)
+    n = 0
+    for rel in tracked_files(repo):
+        src = repo / rel
+        if not src.is_file():       # a tracked file deleted in the working tree
+            continue
+        (dest / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(src, dest / rel)
+        n += 1
+    if not n:
+        raise KipinError("no files to copy", repo)
+    return n
+
+
+class PatchFailed(KipinError):
+    """A fault's patch does not apply to the copy: the gate fails."""
+
+
+def apply_patch(copy: Path, patch: Path, log: Path) -> None:
+    exe = shutil.which("patch")
+    if not exe:
+        raise KipinError("patch is not on PATH: the faults gate cannot plant its faults")
+    proc = subprocess.run([exe, "-p1", "--forward", "--batch", "-i", str(patch.resolve())], cwd=copy,
+                          capture_output=True, text=True)
+    log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    if proc.returncode != 0:
+        raise PatchFailed(f"the patch does not apply (patch exited with {proc.returncode}): "
+                          f"{(proc.stdout + proc.stderr).strip()[-400:]}", patch)
+
+
+def copy_env(copy: Path) -> dict:
+    env = dict(os.environ)
+    env.update({"KIPIN_BUILD": str(copy / "build"), "KIPIN_CACHE": str(paths.cache_dir().resolve()),
+                "KIPIN_SPEC": str(paths.spec_dir().resolve()), "PY": sys.executable})
+    return env
+
+
+def _run(cmd: list[str], cwd: Path, env: dict, log: Path) -> subprocess.CompletedProcess:
+    proc = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True)
+    log.write_text(f"$ {' '.join(cmd)}\n(in {cwd})\nexit {proc.returncode}\n{proc.stdout}\n--- stderr ---\n{proc.stderr}")
+    return proc
+
+
+def _tail(text: str, n: int = 300) -> str:
+    return " ".join(text.strip().split())[-n:]
+
+
+def clean_record(fault: Fault, main_build: Path) -> dict:
+    """The main build's record of the fault's gate: missing, unreadable or older than the main build's
+    run record raises KipinError."""
+    p = main_build / "gates" / f"{fault.record}.json"
+    if not p.is_file():
+        raise KipinError(f"the clean record of gate {fault.gate} is missing: run `python -m {fault.module}` "
+                         "on the main build first", p)
+    run_json = main_build / "run.json"
+    if run_json.is_file() and p.stat().st_mtime < run_json.stat().st_mtime:
+        raise KipinError(f"the clean record of gate {fault.gate} is older than the main build's run record "
+                         f"{run_json}: run `python -m {fault.module}` again", p)
+    try:
+        return json.loads(p.read_text())
+    except json.JSONDecodeError as exc:
+        raise KipinError(f"the clean record is not valid JSON: {exc}", p) from None
+
+
+@dataclass
+class Outcome:
+    fault: Fault
+    decision: Decision
+    seconds: float
+    folder: Path
+
+
+def run_fault(fault: Fault, main_build: Path, clean: dict) -> Outcome:
+    """Copy, patch, run the main job and the gate in the copy, and decide. PatchFailed propagates."""
+    t0 = time.monotonic()
+    base = main_build / "faults" / fault.name
+    if base.exists():
+        shutil.rmtree(base)
+    base.mkdir(parents=True)
+    copy = base / "repo"
+    copy_repo(paths.REPO, copy)
+    apply_patch(copy, fault.patch, base / "patch.log")
+    env = copy_env(copy)
+    died = None
+    faulty = None
+    job = _run([sys.executable, "-m", "kipin.gates.faults", "copy-job", "--main-build", str(main_build)],
+               copy, env, base / "main_job.log")
+    if job.returncode != 0:
+        died = f"the main job exited with {job.returncode}: {_tail(job.stderr or job.stdout)}"
+    else:
+        gate = _run([sys.executable, "-m", fault.module], copy, env, base / "gate.log")
+        rec = copy / "build" / "gates" / f"{fault.record}.json"
+        if gate.returncode not in (0, 1) or "Traceback (most recent call last)" in gate.stderr:
+            died = f"the gate {fault.module} crashed (exit {gate.returncode}): {_tail(gate.stderr or gate.stdout)}"
+        elif not rec.is_file():
+            died = f"the gate {fault.module} wrote no record (exit {gate.returncode})"
+        else:
+            faulty = json.loads(rec.read_text())
+            if not faulty.get("items") and str(faulty.get("figure", "")).startswith("the gate could not run"):
+                died = f"the gate could not run: {faulty.get('figure')}"
+    d = decide(fault.name, fault.arc, clean, faulty, died)
+    return Outcome(fault, d, time.monotonic() - t0, base)
+
+
+def item_of(o: Outcome) -> dict:
+    f = o.fault
+    return {"fault": f.name, "patch": str(f.patch.relative_to(paths.REPO)) if f.patch else None, "gate": f.gate,
+            "arc": f.arc, "caught": o.decision.caught, "value": o.decision.value, "reason": o.decision.reason,
+            "seconds": round(o.seconds, 1), "folder": str(o.folder)}
+
+
+def run(only: list[str] | None = None) -> tuple[bool, list[dict]]:
+    """Every fault of the list (those of `only` run; the others are recorded as not run). (ok, items)."""
+    faults = read_faults()
+    if only:
+        unknown = [x for x in only if x not in [f.name for f in faults]]
+        if unknown:
+            raise KipinError(f"no fault {', '.join(unknown)} in the list")
+    main_build = paths.build_dir().resolve()
+    for t in ("patch", "git"):
+        if not shutil.which(t):
+            raise KipinError(f"{t} is not on PATH: the faults gate cannot run")
+    cleans = {f.record: clean_record(f, main_build) for f in faults if f.patch}
+    items = []
+    for f in faults:
+        if f.patch is None:
+            items.append({"fault": f.name, "patch": None, "gate": f.gate or None, "arc": f.arc or None,
+                          "caught": False, "value": None, "reason": f.unbuilt})
+            continue
+        if only and f.name not in only:
+            items.append({"fault": f.name, "patch": str(f.patch.relative_to(paths.REPO)), "gate": f.gate,
+                          "arc": f.arc, "caught": False, "value": None, "reason": "not run (a subset was asked)"})
+            continue
+        t0 = time.monotonic()
+        try:
+            o = run_fault(f, main_build, cleans[f.record])
+            items.append(item_of(o))
+        except PatchFailed as exc:
+            items.append({"fault": f.name, "patch": str(f.patch.relative_to(paths.REPO)), "gate": f.gate,
+                          "arc": f.arc, "caught": False, "value": None, "reason": str(exc),
+                          "patch_failed": True, "seconds": round(time.monotonic() - t0, 1)})
+        print(f"  {items[-1]['fault']}: {'CAUGHT' if items[-1]['caught'] else 'NOT CAUGHT'} "
+              f"({items[-1].get('seconds', 0):.0f} s): {items[-1]['reason']}", flush=True)
+    return verdict(items), items
+
+
+def verdict(items: list[dict]) -> bool:
+    """Passed when at least one fault has a patch and every fault with a patch is caught;
+    a patch that did not apply fails."""
+    patched = [it for it in items if it.get("patch")]
+    return bool(patched) and all(it.get("caught") is True and not it.get("patch_failed") for it in patched)
+
+
+def figure(items: list[dict]) -> str:
+    patched = [it for it in items if it.get("patch")]
+    caught = [it for it in patched if it.get("caught")]
+    parts = [f"{len(caught)} of {len(patched)} faults with a patch caught"]
+    for it in items:
+        v = it.get("value") or {}
+        if it.get("caught"):
+            parts.append(f"{it['fault']}: {v.get('library')} {v.get('cell')}/{v.get('pin')} x{v.get('copies')} "
+                         f"input {v.get('edge')} {v.get('analysis')} {v.get('error_rel', 0):+.1%} "
+                         f"({v.get('ratio', 0):.2f} of the limit; clean {v.get('clean_error_rel', 0):+.1%})")
+        else:
+            parts.append(f"{it['fault']}: not caught: {it.get('reason')}")
+    return "; ".join(parts)
+
+
+LIMIT = ("each fault with a patch fails its gate on its own arc by a value outside the tolerance, "
+         "where the clean record passes; no catch by a run that dies")
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["copy-job"]:
+        return copy_job(argv[1:])
+    ap = argparse.ArgumentParser(description="Gate of the specification, section 10: the planted faults")
+    ap.add_argument("--fault", action="append", help="run only this fault (the others are recorded as not run)")
+    args = ap.parse_args(argv)
+    t0 = time.monotonic()
+    print("Gate 10 (planted faults):", flush=True)
+    try:
+        ok, items = run(args.fault)
+    except KipinError as exc:
+        print(f"Gate 10 (planted faults): FAIL: {exc}", file=sys.stderr)
+        record.write("faults", "10", False, f"the gate could not run: {exc}", LIMIT, [], COMMAND)
+        return 1
+    fig = figure(items) + f"; {time.monotonic() - t0:.0f} s in all"
+    print(f"Gate 10 (planted faults): {'PASS' if ok else 'FAIL'}: {fig}")
+    for it in items:
+        if it.get("patch_failed"):
+            print(f"  FAIL {it['fault']}: {it['reason']}", file=sys.stderr)
+    record.write("faults", "10", ok, fig, LIMIT, items, COMMAND)
+    return 0 if ok else 1
+
+
+# ================================================================ in the copy
+def relocate_cache_keys(ngspice_module, copy_build: str, main_build: str) -> None:
+    """Key each deck of kipin.ngspice as the main build would: the copy's build folder written as the
+    main build's in the deck's text, each included file's fingerprint read from the copy's file."""
+    if copy_build == main_build:
+        return
+    key, fingerprint = ngspice_module.cache_key, ngspice_module._fingerprint
+
+    def copy_file(path):
+        s = str(path)
+        if s == main_build or s.startswith(main_build + os.sep):
+            return fingerprint(Path(copy_build + s[len(main_build):]))
+        return fingerprint(path)
+
+    def relocated_key(deck: str) -> str:
+        return key(deck.replace(copy_build, main_build))
+
+    ngspice_module._fingerprint = copy_file
+    ngspice_module.cache_key = relocated_key
+
+
+def copy_job(argv: list[str]) -> int:
+    """`python -m kipin run` in a fault's copy, with the shared cache keyed as the main build keys it."""
+    ap = argparse.ArgumentParser(prog="python -m kipin.gates.faults copy-job")
+    ap.add_argument("--main-build", required=True)
+    args = ap.parse_args(argv)
+    from .. import __main__ as kipin_main
+    from .. import ngspice
+
+    relocate_cache_keys(ngspice, str(paths.build_dir()), str(args.main_build))
+    return kipin_main.main(["run"])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

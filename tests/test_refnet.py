@@ -1,0 +1,203 @@
+"""The 7.3 reference's own netlists and its kept runs (kipin/gates/refnet.py, kipin/gates/direct.py).
+
+The hdll reference must not rest on Kipin's CDL conversion (so that fault F4, planted in that
+conversion, is caught): it reads the kit's CDL itself and picks the narrow-device model from the
+kit's bins. Reference runs are kept by a key made from the deck and the contents of Kipin-written
+netlists, the same for the same netlist under another build folder.
+"""
+from __future__ import annotations
+
+import dataclasses
+import re
+
+import pytest
+
+from kipin import paths
+from kipin.errors import KipinError, RunFailed
+from kipin.gates import direct as dg
+from kipin.gates import refnet
+from kipin.netlists import kit
+
+HDLL = "sky130_fd_sc_hdll"
+SUPPORT = ("inv_2", "buf_1", "nand2_1")
+
+
+# ---------------------------------------------------------------- the reader
+def test_reference_subckts_follow_the_cdl():
+    ports, text = refnet.subckt_text(HDLL, "inv_2", "tt")
+    assert ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    lines = [ln for ln in text.splitlines() if ln.startswith("X")]
+    assert lines == ["XMMIN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 sa=0.265 sb=0.265 sd=0.28",
+                     "XMMIP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.18 m=2 sa=0.265 sb=0.265 sd=0.28"]
+    for cell in SUPPORT + ("inv_8",):
+        p, t = refnet.subckt_text(HDLL, cell, "tt")
+        assert t.count(".subckt") == 1 and t.rstrip().endswith(f".ends sky130_fd_sc_hdll__{cell}")
+
+
+def test_narrow_nfet_is_the_special_device_by_the_kits_bins():
+    bins = refnet.device_bins("tt")
+    narrowest = min(b[2] for b in bins["sky130_fd_pr__nfet_01v8"])
+    assert narrowest == pytest.approx(0.42)
+    assert refnet.device("nfet_01v8", 0.42, 0.15, "tt") == "sky130_fd_pr__nfet_01v8"
+    assert refnet.device("nfet_01v8", 0.36, 0.15, "tt") == "sky130_fd_pr__special_nfet_01v8"
+    assert refnet.device("pfet_01v8_hvt", 1.0, 0.18, "tt") == "sky130_fd_pr__pfet_01v8_hvt"
+    with pytest.raises(KipinError, match="no bin"):
+        refnet.device("nfet_01v8", 0.30, 0.15, "tt")       # below the special device's bins too
+    with pytest.raises(KipinError):
+        refnet.device("nofet_01v8", 1.0, 0.15, "tt")
+    # every narrow nfet of the kit's hdll CDL gets the special device (the kit's CDL has 0.36 um ones)
+    path = refnet.cdl_file(HDLL)
+    seen = 0
+    for name, (_, body) in refnet.read_cdl(str(path)).items():
+        if any(re.search(r"nfet_01v8 .*\bw=0\.36\b", ln) for _, ln in body):
+            _, text = refnet.subckt_text(HDLL, name.split("__", 1)[1], "tt")
+            assert "sky130_fd_pr__special_nfet_01v8 w=0.36" in text
+            seen += 1
+            if seen == 3:
+                break
+    assert seen == 3
+
+
+def test_garbled_cdl_fails(tmp_path):
+    good = ".SUBCKT c1 A Y VGND VNB VPB VPWR\nMM1 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15\n.ENDS c1\n"
+    cases = {
+        "noends": ".SUBCKT c1 A Y\nMM1 Y A VGND VNB nfet_01v8 w=0.65 l=0.15\n",
+        "twice": good + good,
+        "cont": "+ w=1\n" + good,
+        "nested": ".SUBCKT c0 A\n" + good,
+    }
+    for tag, text in cases.items():
+        p = tmp_path / f"{tag}.cdl"
+        p.write_text(text)
+        with pytest.raises(KipinError):
+            refnet.read_cdl(str(p))
+    p = tmp_path / "good.cdl"
+    p.write_text(good + ".SUBCKT c2 A Y\n.ENDS c2\n")
+    blocks = refnet.read_cdl(str(p))
+    assert blocks["c1"][0] == ("A", "Y", "VGND", "VNB", "VPB", "VPWR") and blocks["c2"][1] == ()
+    with pytest.raises(KipinError):
+        refnet.read_cdl(str(tmp_path / "missing.cdl"))
+
+
+def test_bad_device_lines_fail(monkeypatch, tmp_path):
+    texts = {
+        "nol": ("MM1 Y A VGND VNB nfet_01v8 m=1 w=0.65\n", "has no l"),
+        "badw": ("MM1 Y A VGND VNB nfet_01v8 m=1 w=abc l=0.15\n", "not a size"),
+        "zerol": ("MM1 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0\n", "not positive"),
+        "res": ("R1 Y A 1k\n", "not a transistor"),
+        "short": ("MM1 Y A VGND nfet_01v8\n", "fewer than 4 nodes"),
+        "stray": ("MM1 Y A VGND VNB nfet_01v8 w=0.65 l=0.15 junk\n", "not name=value"),
+        "none": ("* nothing\n", "no transistors"),
+    }
+    for tag, (body, msg) in texts.items():
+        p = tmp_path / f"{tag}.cdl"
+        p.write_text(f".SUBCKT sky130_fd_sc_hdll__x A VGND VNB VPB VPWR Y\n{body}.ENDS sky130_fd_sc_hdll__x\n")
+        monkeypatch.setattr(refnet, "cdl_file", lambda lib, p=p: p)
+        with pytest.raises(KipinError, match=msg):
+            refnet.subckt_text(HDLL, "x", "tt")
+    p = tmp_path / "ok.cdl"
+    p.write_text(".SUBCKT sky130_fd_sc_hdll__x A VGND VNB VPB VPWR Y\n"
+                 "MM1 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15\n.ENDS sky130_fd_sc_hdll__x\n")
+    monkeypatch.setattr(refnet, "cdl_file", lambda lib: p)
+    assert "sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1" in refnet.subckt_text(HDLL, "x", "tt")[1]
+    with pytest.raises(KipinError, match="no subckt"):
+        refnet.subckt_text(HDLL, "y", "tt")
+
+
+def test_reference_does_not_use_kipins_cdl_conversion(monkeypatch, tmp_path):
+    """A bug in kipin.netlists.kit.cdl_to_ngspice does not reach the hdll reference deck."""
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path))     # Kipin's converted netlists are written here
+    cells = ["inv_2", "nand2_1"]
+    nets, text = dg.reference_nets(HDLL, cells, "tt")
+    assert ".include" not in text and "refnet.py" in text
+    real = kit.cdl_to_ngspice
+
+    def broken(name, ports_, body, origin):
+        return real(name, ports_, body, origin).replace("l=0.15", "l=0.3")
+    monkeypatch.setattr(kit, "cdl_to_ngspice", broken)
+    nets2, text2 = dg.reference_nets(HDLL, cells, "tt")
+    assert "l=0.3" in kit.netlist(HDLL, "inv_2", "plain").include.read_text()   # Kipin's side is broken
+    assert str(tmp_path) in str(kit.netlist(HDLL, "inv_2", "plain").include)
+    assert text2 == text
+    assert {c: n.ports for c, n in nets2.items()} == {c: n.ports for c, n in nets.items()}
+
+
+def test_hd_reference_includes_the_written_kinds_netlists():
+    nets, text = dg.reference_nets("sky130_fd_sc_hd", ["inv_2"], "tt")
+    assert text.startswith(".include ") and str(nets["inv_2"].include) in text
+
+
+# ---------------------------------------------------------------- kept reference runs
+def test_reference_key_follows_contents_not_paths(tmp_path):
+    a, b = tmp_path / "a" / "x.spice", tmp_path / "b" / "x.spice"
+    for f in (a, b):
+        f.parent.mkdir()
+        f.write_text(".subckt x a b\nR1 a b 1k\n.ends x\n")
+    deck = '* t\n.lib "{lib}" tt\n.include "{inc}"\n.end\n'
+    lib = paths.model_lib()
+    ka = dg.reference_key(deck.format(lib=lib, inc=a))
+    assert ka == dg.reference_key(deck.format(lib=lib, inc=b))
+    b.write_text(".subckt x a b\nR1 a b 2k\n.ends x\n")
+    assert ka != dg.reference_key(deck.format(lib=lib, inc=b))
+    assert ka != dg.reference_key(deck.format(lib=lib, inc=a) + "* another line\n")
+    with pytest.raises(KipinError):
+        dg.reference_key(deck.format(lib=lib, inc=tmp_path / "missing.spice"))
+
+
+DECK = """* kept-run test deck
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+let vb = v(b)
+echo KIPIN-MEAS vb $&vb
+echo KIPIN-DONE
+quit
+.endc
+.end
+"""
+
+
+def test_reference_runs_are_kept_and_reread(tmp_path, monkeypatch):
+    monkeypatch.setenv("KIPIN_CACHE", str(tmp_path / "cache"))
+    v = dg.run_ngspice(DECK, tmp_path / "run1")
+    assert v == {"vb": pytest.approx(0.5)}
+    kept = dg.reference_cache(dg.reference_key(DECK))
+    assert (kept / "done").is_file()
+    (kept / "stdout.txt").write_text((kept / "stdout.txt").read_text().replace("KIPIN-MEAS vb", "KIPIN-MEAS vb2"))
+    v2 = dg.run_ngspice(DECK, tmp_path / "run2")
+    assert v2 == {"vb2": pytest.approx(0.5)}       # read from the kept output, not run again
+    assert "kept in" in (tmp_path / "run2" / "ngspice.log").read_text()
+    # the kept output goes through the same checks: garbled, it fails
+    (kept / "stdout.txt").write_text("KIPIN-MEAS vb abc\nKIPIN-DONE\n")
+    with pytest.raises(RunFailed):
+        dg.run_ngspice(DECK, tmp_path / "run3")
+    # without the cache the deck runs
+    assert dg.run_ngspice(DECK, tmp_path / "run4", cache=False) == {"vb": pytest.approx(0.5)}
+
+
+def test_failed_reference_run_is_not_kept(tmp_path, monkeypatch):
+    monkeypatch.setenv("KIPIN_CACHE", str(tmp_path / "cache"))
+    bad = DECK.replace("echo KIPIN-DONE\n", "")
+    with pytest.raises(RunFailed):
+        dg.run_ngspice(bad, tmp_path / "run")
+    assert not dg.reference_cache(dg.reference_key(bad)).exists()
+
+
+# ---------------------------------------------------------------- a wrong output edge keeps its values
+def test_wrong_output_edge_point_is_failed_with_its_values():
+    lim = {"delay_rel": 0.05, "delay_abs_ps": 2.0, "index_clearance_rel": 0.01, "load_match_rel": 0.002}
+    cases = [("L", "inv", "A", 1, "-")]
+    spice = [dg.SpicePoint("L", "inv", "A", 1, e, "-", 0.1) for e in dg.EDGES]
+    sta = [dg.StaPoint("L", "inv", "A", 1, e, "-", a, 0.1, dg.OPPOSITE[e], 0.0041) for e in dg.EDGES
+           for a in dg.ANALYSES]
+    sta[0] = dataclasses.replace(sta[0], out_edge=sta[0].edge, delay_ns=0.1)   # same delay, wrong edge
+    caps = {("L", "inv", "A", e, a): 0.0041 for e in dg.EDGES for a in dg.ANALYSES}
+    v = dg.judge(cases, spice, sta, caps, {"L": [0.001, 0.01]}, dict(dg.OPPOSITE), lim)
+    assert not v.passed and "output edge" in v.failures[0] and len(v.failures) == 1
+    wrong = [c for c in v.compared if c.wrong_edge]
+    assert len(wrong) == 1 and wrong[0].ratio(lim) <= 1
+    res = dg.Result(v, spice, sta, "tt", ["L"], {"L": [0.001, 0.01]}, caps)
+    items = [it for it in dg.record_items(res) if it.get("wrong_edge")]
+    assert len(items) == 1 and items[0]["ok"] is False and items[0]["sta_ns"] == 0.1
