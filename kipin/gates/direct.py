@@ -20,7 +20,8 @@ Verdict (judge): for each (library, cell, pin, copies, input edge), OpenSTA's mi
 against the least ngspice delay over the pin's states and OpenSTA's max-analysis delay against
 the greatest, each within max(delay_rel * ngspice, delay_abs_ps) (limits.toml [accuracy]); the
 load N*C must lie off the driver's index_2 values (else the point is undecided); the worst point
-decides. Anything missing, garbled or unparsed fails the gate.
+decides. Anything missing, garbled or unparsed fails the gate. A point where OpenSTA's driver
+output edge is not the driver's fails; its two delays are still recorded (item "wrong_edge").
 
 Run: python -m kipin.gates.direct [--corner NAME] [--library LIB ...]
 """
