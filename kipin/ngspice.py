@@ -41,23 +41,38 @@ def spiceinit_text() -> str:
     return paths.spinit().read_text() + "\n* Kipin: one thread per ngspice run\nset num_threads=1\n"
 
 
+def _kit_file(path: Path) -> bool:
+    try:
+        return Path(path).resolve().is_relative_to(paths.pdk_root().resolve())
+    except KipinError:
+        return False
+
+
 def _fingerprint(path: Path) -> str:
+    """Contents hash of a file Kipin wrote; size and time of a kit file (large, never edited)."""
     try:
         st = path.stat()
     except FileNotFoundError:
         raise KipinError(f"deck includes a missing file {path}") from None
-    if st.st_size < 4_000_000 and not str(path).startswith(str(paths.pdk_root())):
-        return hashlib.sha256(path.read_bytes()).hexdigest()
-    return f"{st.st_size}:{int(st.st_mtime)}"
+    if _kit_file(path):
+        return f"{st.st_size}:{int(st.st_mtime)}"
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 def cache_key(deck: str) -> str:
+    """Key of a deck: its text with every included file Kipin wrote named by its contents rather than
+    its path (so a copy of the repository with its own build folder finds the same runs), plus the
+    kit files' paths, sizes and times and the .spiceinit."""
     h = hashlib.sha256()
-    h.update(deck.encode())
+    text = deck
+    for inc in sorted(set(_INCLUDE.findall(deck)), key=len, reverse=True):
+        fp = _fingerprint(Path(inc))
+        if _kit_file(Path(inc)):
+            h.update(f"{inc}={fp}\n".encode())
+        else:
+            text = text.replace(inc, f"<contents {fp}>")
+    h.update(text.encode())
     h.update(spiceinit_text().encode())
-    for inc in _INCLUDE.findall(deck):
-        h.update(inc.encode())
-        h.update(_fingerprint(Path(inc)).encode())
     return h.hexdigest()
 
 

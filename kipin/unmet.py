@@ -76,6 +76,24 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
             add(f"fault {f}", "10", "the faults gate has not run or has no case for it")
         elif not it.get("caught"):
             add(f"fault {f}", "10", it.get("reason", "not caught"))
+    # the wider bound used for a class of 7.3 points (the specification, section 7 preamble)
+    try:
+        rec = record.read("direct")
+    except KipinError:
+        rec = None
+    if rec is None:
+        add("gate 7.3 record", "7.3", "the direct transistor-run gate has not run: its waivers are unknown")
+    else:
+        wide = [it for it in rec.get("items", []) if it.get("bound_factor", 1) != 1 and "spice_ns" in it]
+        if wide:
+            def base(it):
+                return abs(it["sta_ns"] - it["spice_ns"]) / (it["allowed_ns"] / it["bound_factor"])
+            w = max(wide, key=base)
+            add(f"7.3 bound of held-state points ({len(wide)} points)", "7.3",
+                f"judged at {w['bound_factor']:g} times the bound (config/kipin.toml [direct] held_states_factor, "
+                f"measured reason there), not at 5 % or 2 ps: worst {w['error_rel']:+.2%} "
+                f"({base(w):.2f} of the bound) at {w['library']} {w['cell']}/{w['pin']} x{w['copies']} "
+                f"input {w['edge']} {w['analysis']} (state {w['state']})")
     # timed paths (7.4) that run through a cell left out of the written library
     from .gates import paths_gate
 

@@ -276,9 +276,6 @@ def test_copy_keys_equal_the_main_builds(tmp_path, monkeypatch):
         (b / "netlists" / "x.spice").write_text(".subckt x a b\nR1 a b 1k\n.ends x\n")
     deck = '* t\n.include "{}/netlists/x.spice"\n.end\n'
     main_key = ngspice.cache_key(deck.format(main_b))
-    monkeypatch.setattr(ngspice, "cache_key", ngspice.cache_key)
-    monkeypatch.setattr(ngspice, "_fingerprint", ngspice._fingerprint)
-    fg.relocate_cache_keys(ngspice, str(copy_b), str(main_b))
     assert ngspice.cache_key(deck.format(copy_b)) == main_key
     (copy_b / "netlists" / "x.spice").write_text(".subckt x a b\nR1 a b 2k\n.ends x\n")
     assert ngspice.cache_key(deck.format(copy_b)) != main_key

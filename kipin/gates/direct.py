@@ -649,7 +649,8 @@ def plan(lib: str, driver: str, copies: tuple[int, int]) -> list[Case]:
     return out
 
 
-def spice_deck(lib: str, corner: inputs.Corner, cases: list[Case], driver: str, conf: dict, lim: dict) -> tuple[str, dict]:
+def spice_deck(lib: str, corner: inputs.Corner, cases: list[Case], driver: str, conf: dict, lim: dict,
+               wires: dict | None = None) -> tuple[str, dict]:
     """The deck of one library and {meas name: (what, case index, edge or check)} it echoes."""
     th = thresholds(lib, corner.name)
     vdd = corner.voltage
@@ -667,6 +668,9 @@ def spice_deck(lib: str, corner: inputs.Corner, cases: list[Case], driver: str, 
         net = nets[k.cell]
         lines.append(f"* case {k.index}: {k.cell} {k.pin} state {k.state} copies {k.copies}")
         lines.append(instance(f"d{k.index}", drv, {d_in: "drv_in", d_out: f"n{k.index}"}))
+        wire = (wires or {}).get((lib, k.cell, k.pin, k.copies, k.state))
+        if wire:
+            lines.append(f"Cw{k.index} n{k.index} 0 {num(wire * 1e-12)}")
         for j in range(k.copies):
             conn = {k.pin: f"n{k.index}"}
             conn.update({p: ("vpwr" if v else "0") for p, v in k.levels})
@@ -749,7 +753,8 @@ def spice_figures(cases: list[Case], names: dict, values: dict, conv_rel: float,
     return out, problems
 
 
-def sta_netlist(lib: str, cases: list[Case], driver: str, lim: dict) -> tuple[str, list, list, list, list, dict]:
+def sta_netlist(lib: str, cases: list[Case], driver: str, lim: dict,
+                wires: dict | None = None) -> tuple[str, list, list, list, list, dict]:
     """Verilog of every case of lib, with its ports: drive ports, case analysis, loads, queries."""
     drv = cell_net(lib, driver)
     d_in, d_out = drv.inputs[0], next(iter(drv.outputs))
@@ -763,6 +768,9 @@ def sta_netlist(lib: str, cases: list[Case], driver: str, lim: dict) -> tuple[st
         decls += [f"input in_{i};", f"output probe_{i};"]
         drive.append(f"in_{i}")
         body.append(f"{drv.full} d_{i} (.{d_in}(in_{i}), .{d_out}(probe_{i}));")
+        wire = (wires or {}).get((lib, k.cell, k.pin, k.copies, k.state))
+        if wire:
+            loads.append((f"probe_{i}", wire))
         for p, v in k.levels:
             ports.append(f"t_{i}_{p}")
             decls.append(f"input t_{i}_{p};")
@@ -820,20 +828,21 @@ class Compared:
     sta_ns: float
     load_pF: float
     wrong_edge: str = ""     # set when OpenSTA's driver output edge is not the driver's: the point fails
+    factor: float = 1.0      # the wider bound's factor of the point's class (held states), else 1
 
     @property
     def error_ns(self) -> float:
         return self.sta_ns - self.spice_ns
 
     def allowed_ns(self, lim: dict) -> float:
-        return max(lim["delay_rel"] * abs(self.spice_ns), lim["delay_abs_ps"] * 1e-3)
+        return self.factor * max(lim["delay_rel"] * abs(self.spice_ns), lim["delay_abs_ps"] * 1e-3)
 
     def ratio(self, lim: dict) -> float:
         return abs(self.error_ns) / self.allowed_ns(lim)
 
     def where(self) -> str:
         return (f"{self.library} {self.cell}/{self.pin} x{self.copies} input {self.edge} {self.analysis} "
-                f"(state {self.state})")
+                f"(state {self.state}{', held: bound x' + format(self.factor, 'g') if self.factor != 1 else ''})")
 
 
 @dataclass
@@ -852,7 +861,8 @@ class Verdict:
 
 
 def judge(cases: list[tuple], spice: list[SpicePoint], sta: list[StaPoint], caps: dict, index2: dict,
-          out_edge: dict, lim: dict, problems: list[str] = ()) -> Verdict:
+          out_edge: dict, lim: dict, problems: list[str] = (), held: frozenset = frozenset(),
+          wires: dict | None = None) -> Verdict:
     """The verdict of section 7.3 over per-point figures.
 
     cases:   (library, cell, pin, copies, state) of every planned circuit (both edges are planned)
@@ -860,8 +870,12 @@ def judge(cases: list[tuple], spice: list[SpicePoint], sta: list[StaPoint], caps
              take for one copy on that edge in that analysis
     index2:  library -> the driver's index_2 values (pF)
     out_edge: input edge -> the driver's output edge
-    lim:     delay_rel, delay_abs_ps, index_clearance_rel, load_match_rel
+    lim:     delay_rel, delay_abs_ps, index_clearance_rel, load_match_rel, held_factor
+    held:    (library, cell, pin, state) of the held states: their points are judged at the wider
+             bound, held_factor times the bound (config [direct] held_states_factor)
+    wires:   (library, cell, pin, copies, state) -> wire capacitance (pF) added on the driver's output
     """
+    wires = wires or {}
     v = Verdict(dict(lim))
     v.failures.extend(problems)
     if not cases:
@@ -908,16 +922,19 @@ def judge(cases: list[tuple], spice: list[SpicePoint], sta: list[StaPoint], caps
             if c is None or lib not in index2 or not index2[lib]:
                 v.failures.append(f"undecided {label}: no pin capacitance or driver index to check the load against")
                 continue
-            expect = n * c
+            wire = wires.get((lib, cell, pin, n, ref.state), 0.0)
+            expect = n * c + wire
             if abs(s.load_pF - expect) > lim["load_match_rel"] * expect:
-                v.failures.append(f"{label}: OpenSTA's load {s.load_pF:.6g} pF is not {n} x {c:.6g} pF = {expect:.6g} pF")
+                v.failures.append(f"{label}: OpenSTA's load {s.load_pF:.6g} pF is not {n} x {c:.6g} pF"
+                                  f"{f' + {wire:.6g} pF of wire' if wire else ''} = {expect:.6g} pF")
                 continue
             near = min(index2[lib], key=lambda x: abs(expect - x) / x)
             if abs(expect - near) / near <= lim["index_clearance_rel"]:
                 v.failures.append(f"undecided {label}: load {expect:.6g} pF lies within {lim['index_clearance_rel']:.0%} "
                                   f"of the driver's index_2 value {near:g} pF")
                 continue
-            cmp_ = Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, expect)
+            factor = lim.get("held_factor", 1.0) if (lib, cell, pin, ref.state) in held else 1.0
+            cmp_ = Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, expect, factor=factor)
             v.compared.append(cmp_)
             if cmp_.ratio(lim) > 1:
                 side = "slow" if cmp_.error_ns > 0 else "fast"
@@ -928,8 +945,49 @@ def judge(cases: list[tuple], spice: list[SpicePoint], sta: list[StaPoint], caps
 
 def verdict_limits() -> dict:
     lim, conf = gate_limits(), settings()
+    held = float(conf.get("held_states_factor", 1.0))
+    most = float(inputs.limits()["accuracy"]["wider_bound_max_factor"])
+    if not 1.0 <= held <= most:
+        raise KipinError(f"[direct] held_states_factor {held:g} is outside 1..{most:g} (the specification, "
+                         f"section 7: a wider bound is at most {most:g} times the bound)", paths.CONFIG / "kipin.toml")
     return {"delay_rel": lim["delay_rel"], "delay_abs_ps": lim["delay_abs_ps"],
-            "index_clearance_rel": float(conf["index_clearance_rel"]), "load_match_rel": float(conf["load_match_rel"])}
+            "index_clearance_rel": float(conf["index_clearance_rel"]), "load_match_rel": float(conf["load_match_rel"]),
+            "held_factor": held}
+
+
+def held_states(lib: str, cases: list) -> frozenset:
+    """(library, cell, pin, state) of the planned cases whose pin edge does not switch the cell's output."""
+    out = set()
+    for k in cases:
+        net = cell_net(lib, k.cell)
+        for st in states.combinational_states(net.inputs, net.outputs, k.pin):
+            if st.label() == k.state and not st.switching:
+                out.add((lib, k.cell, k.pin, k.state))
+    return frozenset(out)
+
+
+def wire_loads(lib: str, cases: list, caps: dict, index2: list, clearance: float, nudge: float,
+               most: int = 8) -> dict:
+    """(library, cell, pin, copies, state) -> wire capacitance (pF) for every case whose load N*C
+    (on either edge, in either analysis) lies within `clearance` of one of the driver's index_2
+    values: the least multiple of nudge*N*C (at most `most` of them, a count) that puts every load
+    of the case off the index. The wire goes on the driver's output in ngspice and OpenSTA alike."""
+    def near(x):
+        return any(abs(x - i) / i <= clearance for i in index2)
+
+    out = {}
+    for k in cases:
+        loads = [k.copies * caps[(lib, k.cell, k.pin, e, a)] for e in EDGES for a in ANALYSES]
+        step = nudge * max(loads)
+        for m in range(most + 1):
+            if not any(near(x + m * step) for x in loads):
+                break
+        else:
+            raise KipinError(f"{lib} {k.cell}/{k.pin} x{k.copies}: no wire of up to {most} x {nudge:.0%} of the load "
+                             "puts its loads off the driver's index")
+        if m:
+            out[(lib, k.cell, k.pin, k.copies, k.state)] = m * step
+    return out
 
 
 # ================================================================ runner
@@ -942,6 +1000,7 @@ class Result:
     libraries: list
     index2: dict
     caps: dict
+    wires: dict = field(default_factory=dict)
 
 
 def corner_of(name: str | None) -> inputs.Corner:
@@ -972,20 +1031,9 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
         if not p.is_file():
             raise KipinError(f"Liberty of {lib} is missing", p)
     plans = {lib: plan(lib, lim["driver"], lim["copies"]) for lib in libs}
-    decks = {lib: spice_deck(lib, cor, plans[lib], lim["driver"], conf, lim) for lib in libs}
-
-    def simulate(lib):
-        return run_ngspice(decks[lib][0], workdir / lib / "ngspice")
-
-    with ThreadPoolExecutor(max_workers=max(1, int(conf["workers"]))) as pool:
-        values = dict(zip(libs, pool.map(simulate, libs)))
-    spice, sta, problems, caps, index2 = [], [], [], {}, {}
-    out_edge = None
+    vlim = verdict_limits()
+    caps, index2, out_edge, wls, wires, held = {}, {}, None, {}, {}, set()
     for lib in libs:
-        pts, probs = spice_figures(plans[lib], decks[lib][1], values[lib], lim["convergence_rel"],
-                                   float(conf["settle_fraction"]), cor.voltage)
-        spice += pts
-        problems += probs
         drv = cell_net(lib, lim["driver"])
         d_in, d_fn = drv.inputs[0], next(iter(drv.outputs.values()))
         oe = {e: ("rise" if states.evaluate(d_fn, {d_in: 1 if e == "rise" else 0}) else "fall") for e in EDGES}
@@ -993,20 +1041,36 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
             raise KipinError("the drivers of the libraries have different senses")
         out_edge = oe
         cells = sorted({k.cell for k in plans[lib]} | {lim["driver"]})
-        wl = read_written(libpaths[lib], [kit.full_name(lib, c) for c in cells])
+        wls[lib] = wl = read_written(libpaths[lib], [kit.full_name(lib, c) for c in cells])
         index2[lib] = driver_index2(wl, drv.full)
         for k in plans[lib]:
             for e in EDGES:
                 for a in ANALYSES:
                     caps[(lib, k.cell, k.pin, e, a)] = pin_capacitance(
                         wl.cells[kit.full_name(lib, k.cell)], k.pin, oe[e], a, str(wl.path))[0]
-        text, drive, cases_, loads, queries, where = sta_netlist(lib, plans[lib], lim["driver"], lim)
+        wires.update(wire_loads(lib, plans[lib], caps, index2[lib], vlim["index_clearance_rel"],
+                                float(conf["index_nudge_rel"])))
+        held |= held_states(lib, plans[lib])
+    decks = {lib: spice_deck(lib, cor, plans[lib], lim["driver"], conf, lim, wires) for lib in libs}
+
+    def simulate(lib):
+        return run_ngspice(decks[lib][0], workdir / lib / "ngspice")
+
+    with ThreadPoolExecutor(max_workers=max(1, int(conf["workers"]))) as pool:
+        values = dict(zip(libs, pool.map(simulate, libs)))
+    spice, sta, problems = [], [], []
+    for lib in libs:
+        pts, probs = spice_figures(plans[lib], decks[lib][1], values[lib], lim["convergence_rel"],
+                                   float(conf["settle_fraction"]), cor.voltage)
+        spice += pts
+        problems += probs
+        text, drive, cases_, loads, queries, where = sta_netlist(lib, plans[lib], lim["driver"], lim, wires)
         run_ = run_sta(workdir / lib / "sta", libpaths[lib], text, "kipin_direct", conf["transition_ns"],
                        drive, cases_, loads, queries)
         sta += sta_figures(lib, lim["driver"], run_, where)
     planned = [(k.library, k.cell, k.pin, k.copies, k.state) for lib in libs for k in plans[lib]]
-    v = judge(planned, spice, sta, caps, index2, out_edge, verdict_limits(), problems)
-    return Result(v, spice, sta, cor.name, libs, index2, caps)
+    v = judge(planned, spice, sta, caps, index2, out_edge, vlim, problems, frozenset(held), wires)
+    return Result(v, spice, sta, cor.name, libs, index2, caps, wires)
 
 
 def report(res: Result) -> str:
@@ -1078,6 +1142,7 @@ def record_items(res: Result) -> list[dict]:
               "edge": c.edge, "analysis": c.analysis, "state": c.state, "load_pF": c.load_pF,
               "spice_ns": c.spice_ns, "sta_ns": c.sta_ns, "error_rel": c.error_ns / c.spice_ns,
               "allowed_ns": c.allowed_ns(lim), "ok": c.ratio(lim) <= 1 and not c.wrong_edge,
+              "bound_factor": c.factor,
               **({"wrong_edge": c.wrong_edge} if c.wrong_edge else {})} for c in res.verdict.compared]
     items += [{"corner": res.corner, "failure": f, "ok": False} for f in res.verdict.failures]
     return items

@@ -389,35 +389,15 @@ def main(argv: list[str] | None = None) -> int:
 
 
 # ================================================================ in the copy
-def relocate_cache_keys(ngspice_module, copy_build: str, main_build: str) -> None:
-    """Key each deck of kipin.ngspice as the main build would: the copy's build folder written as the
-    main build's in the deck's text, each included file's fingerprint read from the copy's file."""
-    if copy_build == main_build:
-        return
-    key, fingerprint = ngspice_module.cache_key, ngspice_module._fingerprint
-
-    def copy_file(path):
-        s = str(path)
-        if s == main_build or s.startswith(main_build + os.sep):
-            return fingerprint(Path(copy_build + s[len(main_build):]))
-        return fingerprint(path)
-
-    def relocated_key(deck: str) -> str:
-        return key(deck.replace(copy_build, main_build))
-
-    ngspice_module._fingerprint = copy_file
-    ngspice_module.cache_key = relocated_key
-
-
 def copy_job(argv: list[str]) -> int:
     """`python -m kipin run` in a fault's copy, with the shared cache keyed as the main build keys it."""
     ap = argparse.ArgumentParser(prog="python -m kipin.gates.faults copy-job")
     ap.add_argument("--main-build", required=True)
     args = ap.parse_args(argv)
     from .. import __main__ as kipin_main
-    from .. import ngspice
 
-    relocate_cache_keys(ngspice, str(paths.build_dir()), str(args.main_build))
+    # kipin.ngspice keys decks by the contents of the netlists Kipin wrote, not their paths, so the
+    # copy finds the main build's runs in the shared cache where its netlists are the same
     return kipin_main.main(["run"])
 
 

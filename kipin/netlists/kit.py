@@ -243,11 +243,17 @@ def netlist(lib: str, cell: str, kind: str, workdir: Path | None = None) -> Netl
         _write_if_changed(out, text)
         return Netlist(lib, cell, kind, name, list(p), out)
     if kind == "extracted":
-        from . import extract
-
-        out = extract.extract_hd_cell(cell, workdir)
-        return Netlist(lib, cell, kind, name, list(p), out)
+        return Netlist(lib, cell, kind, name, list(p), _extracted(cell, str(workdir)))
     raise KipinError(f"netlist kind {kind!r} of {lib} is not built")
+
+
+@lru_cache(maxsize=None)
+def _extracted(cell: str, workdir: str) -> Path:
+    """Magic's extraction of an hd cell, once per cell and folder in a process (the kit's layout
+    does not change while Kipin runs; the netlist is canonical, so a new run writes the same text)."""
+    from . import extract
+
+    return extract.extract_hd_cell(cell, Path(workdir))
 
 
 def _write_if_changed(path: Path, text: str) -> None:
