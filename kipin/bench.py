@@ -306,7 +306,8 @@ def main(argv: list[str] | None = None) -> int:
     except KipinError as exc:
         print(f"{COMMAND}: {exc}", file=sys.stderr)
         return 1
-    text = markdown(command, commit, runs_file, gs, tot, sample, a.repeats)
+    # paths inside the repository are shown relative to it (the benchmark report is committed)
+    text = markdown(command, commit, runs_file, gs, tot, sample, a.repeats).replace(str(paths.REPO) + "/", "")
     print(text)
     if a.out:
         a.out.mkdir(parents=True, exist_ok=True)
