@@ -1107,7 +1107,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--liberty", action="append", default=[], help="LIB=PATH: judge this Liberty instead of the written one")
     args = ap.parse_args(argv)
     acc = inputs.limits()["accuracy"]
-    limit = f"max(delay_rel x ngspice, delay_abs_ps) = max({acc['delay_rel']:.0%}, {acc['delay_abs_ps']:g} ps), the worst point"
+    limit = (f"max(delay_rel x ngspice, delay_abs_ps) = max({acc['delay_rel']:.0%}, {acc['delay_abs_ps']:g} ps), "
+             f"the worst point; held states {settings().get('held_states_factor', 1.0):g} times that "
+             "(the specification's wider bound, section 7 preamble; config/kipin.toml [direct])")
     try:
         over = dict(x.split("=", 1) for x in args.liberty)
         res = run(args.corner, args.library, over or None)

@@ -30,15 +30,58 @@ calls `make test`. Python packages (requirements.txt) come from PyPI; nothing el
   allows, output loaded by the fixed load; charge integrated with SciPy between the header's slew
   thresholds, C = Q/dV; total and static (output held) parts, Miller = total - static, each figure
   repeated with the time step halved until it changes by less than 0.5 %.
-- NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition) for every cell.
+- Nominal and range (section 5.3), one rule for every pin, by the pin's edge: rising pins at
+  0.04 ns, falling pins at 0.01 ns (config/kipin.toml [pincap] gives the measured reason).
+- NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition) for every cell, 7 slews by
+  11 loads.
 - Liberty: one fragment per cell and corner (`build/liberty/fragments/`), merged by `make libs`
   into `build/liberty/<library>__<corner>.lib`, header taken from the kit's shipped header of the
   same library (units, thresholds, derate, nominal and operating conditions, voltage map).
-  Small samples of the written libraries are in `samples/`.
-- Gates: OpenSTA and Yosys acceptance (8.1, 8.2), shipped tables (7.1), independent AC runs (7.2),
-  direct transistor runs (7.3), whole timed paths (7.4), planted faults (10), LVS; the unmet list
-  (`make unmet`) names what the specification asks for that is not built or not met.
-- Report: `make report` writes `reports/`.
+  The written libraries of the last recorded run are in `samples/`.
+- Gates, each failing `make test` when missed: OpenSTA and Yosys acceptance (8.1, 8.2), shipped
+  tables (7.1), independent AC runs (7.2), direct transistor runs (7.3), whole timed paths (7.4),
+  planted faults F1, F2, F4-F7 (10), Netgen LVS of the extracted netlists.
+- A listed cell whose model misses 7.3 is left out of the written library by the main job and
+  stands on the unmet list with its measured error (support cells are never left out: a miss of
+  theirs fails the gate). Now: `inv_8` is left out of both libraries.
+- The unmet list (`make unmet`, printed by `make test`) names what the specification asks for that
+  is not built or not met, with reasons and measured errors.
+- Report: `python -m kipin report --out reports` writes `reports/<corner>.md` and error
+  histograms; `python -m kipin.bench --run --jobs 2 --out reports` the benchmark.
+
+## Measured, and what stands in the way
+
+The figures of the last recorded run are in `reports/tt_025C_1v80.md` (each names the command
+and commit that made it). In short, from that report:
+
+| gate | figure (tt_025C_1v80) | limit |
+|---|---|---|
+| 7.1 shipped tables | median \|error\| of pin capacitance: hd plain 20.2 %, hd extracted 8.0 %, hdll plain 14.0 % | 25 % plain, 10 % extracted |
+| 7.2 independent AC run | 84 items within bound; worst 74.5 % of its bound (hd extracted nand2_1 A, B=0, rise, static) | 5 % or 0.05 fF |
+| 7.3 direct transistor runs | 256 points, none past its bound; switching states worst +3.99 % (hdll nand2_1 A x8, max); held states worst +9.70 % (hdll nand2_1 A x8, min) against the wider bound | 5 % or 2 ps; held states twice that |
+| 7.4 whole timed paths | worst -6.5 % (hdll, path inv_2 > nand2_1 > buf_1 > nand2_1 > inv_2) | 10 % |
+| 8.1, 8.2 OpenSTA, Yosys | both libraries read with no message and mapped | no warning or error |
+| 10 planted faults | F1, F2, F4, F5, F6, F7 caught on their own arcs; F3 needs two corners | each caught |
+| LVS (2.4) | inv_8, inv_2, buf_1, nand2_1 match uniquely | a mismatch fails |
+
+Commands: `python -m kipin run`, then `python -m kipin.gates.<gate>` (shipped, ac, direct,
+paths_gate, tools, faults); the commit of each figure is in the report's gate table.
+
+Two findings shape the written libraries:
+
+- `inv_8`'s input is not one capacitance for OpenSTA within 5 %. The main job's 7.3 run leaves it
+  out with its worst point: hd -15.0 % (2.99 of the limit), hdll -8.9 % (1.77), both at 8 copies,
+  rising pin, min analysis (`python -m kipin run`, recorded in `build/run.json` and on the unmet
+  list). An analysis of the 7.3 record of the run at commit edf42b6 (its ngspice delays inverted
+  through that run's inv_2 tables; the script was not kept) put the capacitance that matches the
+  driver's delay at 17.4 fF for one copy and 22.4 fF for eight (hd, rising pin): more of the Miller
+  charge lands before the delay threshold as the driver's edge slows. No single value passes; it
+  stands on the unmet list until a receiver model (or another fix) passes 7.3.
+- In a held state with a floating node between series transistors (`nand2_1` A with B=0; `nor2_1`
+  B with A=1 behaved the same in a trial run), the charge the driver sees before the 50 % delay
+  threshold differs from the charge in the 20-80 % window of section 5.1 (1.25 fF against
+  1.61 fF on a falling pin, hdll, from Kipin's own cached waveforms of that pin at commit e4dc7f4). Those points are judged at the specification's wider bound (twice
+  the bound, section 7 preamble) with that measured reason; the waiver stands on the unmet list.
 
 ## Layout
 
