@@ -64,6 +64,11 @@ and commit that made it). In short, from that report:
 | 10 planted faults | F1, F2, F4, F5, F6, F7 caught on their own arcs; F3 needs two corners | each caught |
 | LVS (2.4) | inv_8, inv_2, buf_1, nand2_1 match uniquely | a mismatch fails |
 
+Benchmark (`reports/bench.md`, `python -m kipin.bench --run --jobs 2` at commit c254268, fresh
+build and cache): 37 ngspice processes, 625 s of ngspice CPU of which 37 % model loading, 465 s
+wall time for the main job with 2 ngspice runs at once. `make test` on a clean clone with 2 cores
+took 26 minutes (main job about 9, tests 17).
+
 Commands: `python -m kipin run`, then `python -m kipin.gates.<gate>` (shipped, ac, direct,
 paths_gate, tools, faults); the commit of each figure is in the report's gate table.
 
