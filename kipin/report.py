@@ -351,7 +351,13 @@ def _bound_lines(gate: str) -> tuple[list[float], str]:
     if gate == "ac":
         return [acc["ac_rel"]], f"per-item bound +-{acc['ac_rel']:.0%} (or {acc['ac_abs_fF']:g} fF, whichever is larger)"
     if gate == "direct":
-        return [acc["delay_rel"]], f"per-point bound +-{acc['delay_rel']:.0%} (or {acc['delay_abs_ps']:g} ps, whichever is larger)"
+        held = float(inputs.settings().get("direct", {}).get("held_states_factor", 1.0))
+        text = f"per-point bound +-{acc['delay_rel']:.0%} (or {acc['delay_abs_ps']:g} ps, whichever is larger)"
+        if held != 1.0:
+            text += (f"; held states {held:g} times that, +-{held * acc['delay_rel']:.0%} "
+                     "(wider bound, on the unmet list)")
+            return [acc["delay_rel"], held * acc["delay_rel"]], text
+        return [acc["delay_rel"]], text
     if gate == "paths":
         return [acc["path_rel"]], f"per-path bound +-{acc['path_rel']:.0%}"
     return [], (f"limits on the median |error|: plain {acc['shipped_median_plain']:.0%}, "
