@@ -1,6 +1,6 @@
 # Kipin report: tt_025C_1v80
 
-Made by `python -m kipin report` at commit c1ab931aee47 (with uncommitted changes in kipin/ or config/), from the build folder build. This report runs no simulation and computes no measurement: every figure is read from the files named below; the hdll/hd ratios and the histograms' binning are its only arithmetic.
+Made by `python -m kipin report` at commit cd9e89910dc6, from the build folder build. This report runs no simulation and computes no measurement: every figure is read from the files named below; the hdll/hd ratios and the histograms' binning are its only arithmetic.
 
 ## What was read
 
@@ -225,25 +225,25 @@ A gate without a record is not run, and is not passed.
 
 ![shipped tables errors](tt_025C_1v80_shipped_errors.png)
 
-45 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.shipped` at commit e4dc7f4; drawn by `python -m kipin report` at commit c1ab931aee47 (with uncommitted changes in kipin/ or config/).
+45 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.shipped` at commit e4dc7f4; drawn by `python -m kipin report` at commit cd9e89910dc6.
 
 ### 7.2 independent AC run
 
 ![independent AC run errors](tt_025C_1v80_ac_errors.png)
 
-84 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.ac` at commit c254268; drawn by `python -m kipin report` at commit c1ab931aee47 (with uncommitted changes in kipin/ or config/).
+84 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.ac` at commit c254268; drawn by `python -m kipin report` at commit cd9e89910dc6.
 
 ### 7.3 direct transistor runs
 
 ![direct transistor runs errors](tt_025C_1v80_direct_errors.png)
 
-256 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.direct` at commit c254268; drawn by `python -m kipin report` at commit c1ab931aee47 (with uncommitted changes in kipin/ or config/).
+256 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.direct` at commit c254268; drawn by `python -m kipin report` at commit cd9e89910dc6.
 
 ### 7.4 whole timed paths
 
 ![whole timed paths errors](tt_025C_1v80_paths_errors.png)
 
-8 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.paths_gate` at commit e4dc7f4; drawn by `python -m kipin report` at commit c1ab931aee47 (with uncommitted changes in kipin/ or config/).
+8 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.paths_gate` at commit e4dc7f4; drawn by `python -m kipin report` at commit cd9e89910dc6.
 
 ## Unmet list
 
