@@ -135,7 +135,9 @@ def main_job(command: str) -> dict:
     gone = leave_out_misses(corners, cells)
     if gone:
         for g in gone:
-            writer.fragment_path(g["library"], g["corner"], g["cell"]).unlink(missing_ok=True)
+            frag = writer.fragment_path(g["library"], g["corner"], g["cell"])
+            frag.unlink(missing_ok=True)
+            fragments = [f for f in fragments if f != str(frag)]
             left_out.append({"library": g["library"], "corner": g["corner"], "cell": g["cell"],
                              "section": g["gate"], "reason": f"missed {g['gate']}: {g['where']}, error {g['error']}"})
         make_libs()
