@@ -33,6 +33,22 @@ from . import paths
 from .errors import KipinError
 
 
+def write_json(path: Path, data) -> Path:
+    """Write JSON through a temporary file and a rename: a reader never sees half a file.
+    numpy scalars are written as Python numbers; anything else unknown is an error."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text(json.dumps(data, indent=1, sort_keys=True, default=_plain))
+    tmp.replace(path)
+    return path
+
+
+def _plain(o):
+    if hasattr(o, "item"):
+        return o.item()
+    raise TypeError(f"{type(o).__name__} is not JSON serialisable")
+
+
 def results_dir() -> Path:
     return paths.build_dir() / "results"
 
@@ -42,12 +58,7 @@ def path_for(library: str, corner: str, kind: str, cell: str, root: Path | None 
 
 
 def save(data: dict, root: Path | None = None) -> Path:
-    p = path_for(data["library"], data["corner"], data["kind"], data["cell"], root)
-    p.parent.mkdir(parents=True, exist_ok=True)
-    tmp = p.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(data, indent=1, sort_keys=True))
-    tmp.replace(p)
-    return p
+    return write_json(path_for(data["library"], data["corner"], data["kind"], data["cell"], root), data)
 
 
 def load(library: str, corner: str, kind: str, cell: str, root: Path | None = None) -> dict:
@@ -78,9 +89,4 @@ def left_out(library: str | None = None, corner: str | None = None) -> list[dict
 
 
 def save_left_out(rows: list[dict]) -> Path:
-    p = left_out_path()
-    p.parent.mkdir(parents=True, exist_ok=True)
-    tmp = p.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(rows, indent=1, sort_keys=True))
-    tmp.replace(p)
-    return p
+    return write_json(left_out_path(), rows)

@@ -606,16 +606,7 @@ def save(ref: dict, v: Verdict | None = None, folder: Path | None = None) -> Pat
                      f"max(ac_rel x reference, ac_abs_fF) = max({inputs.limits()['accuracy']['ac_rel']:.0%}, "
                      f"{inputs.limits()['accuracy']['ac_abs_fF']} fF)",
                      data["verdict"]["items"], "python -m kipin.gates.ac")
-    out = folder / "ac_gate.json"
-    out.write_text(json.dumps(data, indent=1, sort_keys=True, default=_plain))
-    return out
-
-
-def _plain(o):
-    """numpy scalars as Python numbers for JSON."""
-    if hasattr(o, "item"):
-        return o.item()
-    raise TypeError(f"{type(o).__name__} is not JSON serialisable")
+    return results.write_json(folder / "ac_gate.json", data)
 
 
 def main(argv: list | None = None) -> int:

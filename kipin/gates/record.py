@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .. import paths
+from .. import paths, results
 from ..errors import KipinError
 
 
@@ -33,14 +33,9 @@ def command() -> str:
 
 
 def write(gate: str, section: str, ok: bool, figure: str, limit: str, items: list, command_: str | None = None) -> Path:
-    p = record_path(gate)
-    p.parent.mkdir(parents=True, exist_ok=True)
     data = {"gate": gate, "section": section, "ok": bool(ok), "figure": figure, "limit": limit,
             "command": command_ or command(), "commit": commit(), "items": items}
-    tmp = p.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(data, indent=1, sort_keys=True, default=_plain))
-    tmp.replace(p)
-    return p
+    return results.write_json(record_path(gate), data)
 
 
 def read(gate: str) -> dict:
@@ -52,9 +47,3 @@ def read(gate: str) -> dict:
     except json.JSONDecodeError as exc:
         raise KipinError(f"gate record is not valid JSON: {exc}", p) from None
 
-
-def _plain(o):
-    """numpy scalars as Python numbers; anything else is an error, not a string."""
-    if hasattr(o, "item"):
-        return o.item()
-    raise TypeError(f"{type(o).__name__} is not JSON serialisable")
