@@ -24,7 +24,6 @@ Command: python -m kipin.gates.ac [--results DIR] [--jobs N] [--reference-only]
 from __future__ import annotations
 
 import argparse
-import json
 import math
 import re
 import shutil
