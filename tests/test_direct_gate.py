@@ -14,6 +14,7 @@ import pytest
 from kipin import paths
 from kipin.errors import KipinError, RunFailed
 from kipin.gates import direct as dg
+from kipin.gates import cellnets, common, direct_verdict, spice_ref, sta_run, written
 
 LIBS = ("libA", "libB")
 LIM = {"delay_rel": 0.05, "delay_abs_ps": 2.0, "index_clearance_rel": 0.01, "load_match_rel": 0.002}
@@ -32,16 +33,16 @@ def base(delay_ps: float = 100.0, spread_ps: float = 10.0):
     caps = {}
     for lib in LIBS:
         for cell, pin, sts in PINS:
-            for e in dg.EDGES:
-                for a in dg.ANALYSES:
+            for e in common.EDGES:
+                for a in common.ANALYSES:
                     caps[(lib, cell, pin, e, a)] = C
             for n in COPIES:
                 for i, s in enumerate(sts):
                     cases.append((lib, cell, pin, n, s))
-                    for e in dg.EDGES:
+                    for e in common.EDGES:
                         d = (delay_ps + i * spread_ps) * n * 1e-3
                         spice.append(dg.SpicePoint(lib, cell, pin, n, e, s, d))
-                for e in dg.EDGES:
+                for e in common.EDGES:
                     lo = (delay_ps) * n * 1e-3
                     hi = (delay_ps + (len(sts) - 1) * spread_ps) * n * 1e-3
                     sta.append(dg.StaPoint(lib, cell, pin, n, e, sts[0], "min", lo, OUT_EDGE[e], n * C))
@@ -55,7 +56,7 @@ def base(delay_ps: float = 100.0, spread_ps: float = 10.0):
 
 
 def verdict(cases, spice, sta, caps, index2=INDEX2, problems=()):
-    return dg.judge(cases, spice, sta, caps, index2, OUT_EDGE, LIM, list(problems))
+    return direct_verdict.judge(cases, spice, sta, caps, index2, OUT_EDGE, LIM, list(problems))
 
 
 def set_sta(sta, lib, cell, pin, n, e, a, delay_ns, **more):
@@ -82,8 +83,8 @@ def test_base_passes():
 
 @pytest.mark.parametrize("lib", LIBS)
 @pytest.mark.parametrize("cell,pin", [("inv", "A"), ("nand", "A"), ("nand", "B")])
-@pytest.mark.parametrize("edge", dg.EDGES)
-@pytest.mark.parametrize("analysis", dg.ANALYSES)
+@pytest.mark.parametrize("edge", common.EDGES)
+@pytest.mark.parametrize("analysis", common.ANALYSES)
 @pytest.mark.parametrize("side", ["slow", "fast"])
 def test_relative_limit_each_side_one_point(lib, cell, pin, edge, analysis, side):
     """Two copies: ngspice 200 ps (least state) or 220 ps (greatest): the relative term decides; just
@@ -107,8 +108,8 @@ def test_relative_limit_each_side_one_point(lib, cell, pin, edge, analysis, side
 
 
 @pytest.mark.parametrize("lib", LIBS)
-@pytest.mark.parametrize("edge", dg.EDGES)
-@pytest.mark.parametrize("analysis", dg.ANALYSES)
+@pytest.mark.parametrize("edge", common.EDGES)
+@pytest.mark.parametrize("analysis", common.ANALYSES)
 @pytest.mark.parametrize("side", ["slow", "fast"])
 def test_absolute_limit_each_side_one_point(lib, edge, analysis, side):
     """ngspice 20 ps: 5% is 1 ps, so the 2 ps term decides."""
@@ -167,7 +168,7 @@ def test_wrong_output_edge_fails():
     assert not v.passed and "output edge is rise" in v.failures[0]
 
 
-@pytest.mark.parametrize("analysis", dg.ANALYSES)
+@pytest.mark.parametrize("analysis", common.ANALYSES)
 def test_load_on_driver_index_is_undecided(analysis):
     lib = "libB"
     cases, spice, sta, caps = base()
@@ -220,14 +221,14 @@ def test_duplicate_figures_fail():
 
 # ---------------------------------------------------------------- ramps and thresholds
 TH = {"slew_derate_from_library": 0.75,
-      **{f"{k}_{e}": v for e in dg.EDGES for k, v in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
+      **{f"{k}_{e}": v for e in common.EDGES for k, v in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
                                                       ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0))}}
 
 
 def test_ramp_from_liberty_transition():
-    assert dg.full_ramp_ns(TH, 0.08, "rise") == pytest.approx(0.1)
-    assert dg.full_ramp_ns({**TH, "slew_derate_from_library": 1.0}, 0.08, "fall") == pytest.approx(0.08 / 0.6)
-    tl = dg.input_ramp(TH, 1.8, 0.08, 0.1, 2.0)
+    assert common.full_ramp_ns(TH, 0.08, "rise") == pytest.approx(0.1)
+    assert common.full_ramp_ns({**TH, "slew_derate_from_library": 1.0}, 0.08, "fall") == pytest.approx(0.08 / 0.6)
+    tl = common.input_ramp(TH, 1.8, 0.08, 0.1, 2.0)
     vals = [float(x) for x in tl.pwl.split()]
     pts = list(zip(vals[::2], vals[1::2]))
     # breakpoints where the rising ramp crosses 20, 50 and 80 % and the falling one likewise
@@ -236,27 +237,27 @@ def test_ramp_from_liberty_transition():
         assert any(abs(a - t) < 1e-15 and abs(b - v) < 1e-9 for a, b in pts), (t, v)
     assert tl.fall_start == pytest.approx(2.1) and tl.stop == pytest.approx(4.1)
     with pytest.raises(KipinError):
-        dg.input_ramp(TH, 1.8, 5.0, 0.1, 2.0)
+        common.input_ramp(TH, 1.8, 5.0, 0.1, 2.0)
 
 
 # ---------------------------------------------------------------- tool output
 def test_ngspice_output_parsing():
     ok = "KIPIN-MEAS kd1_0_r 6.71313E-11\nKIPIN-MEAS kd1_0_f 1.2E-10\nKIPIN-DONE\n"
-    assert dg.parse_ngspice(0, ok, "") == {"kd1_0_r": 6.71313e-11, "kd1_0_f": 1.2e-10}
+    assert spice_ref.parse_ngspice(0, ok, "") == {"kd1_0_r": 6.71313e-11, "kd1_0_f": 1.2e-10}
     with pytest.raises(RunFailed):
-        dg.parse_ngspice(1, ok, "")
+        spice_ref.parse_ngspice(1, ok, "")
     with pytest.raises(RunFailed):            # a failed meas leaves the value empty
-        dg.parse_ngspice(0, "KIPIN-MEAS kd1_0_r\nKIPIN-DONE\n", "")
+        spice_ref.parse_ngspice(0, "KIPIN-MEAS kd1_0_r\nKIPIN-DONE\n", "")
     with pytest.raises(RunFailed):
-        dg.parse_ngspice(0, "KIPIN-MEAS kd1_0_r abc\nKIPIN-DONE\n", "")
+        spice_ref.parse_ngspice(0, "KIPIN-MEAS kd1_0_r abc\nKIPIN-DONE\n", "")
     with pytest.raises(RunFailed):
-        dg.parse_ngspice(0, ok + "KIPIN-MEAS kd1_0_r 1e-11\n", "")
+        spice_ref.parse_ngspice(0, ok + "KIPIN-MEAS kd1_0_r 1e-11\n", "")
     with pytest.raises(RunFailed):
-        dg.parse_ngspice(0, ok.replace("KIPIN-DONE", ""), "")
+        spice_ref.parse_ngspice(0, ok.replace("KIPIN-DONE", ""), "")
     with pytest.raises(RunFailed):
-        dg.parse_ngspice(0, ok, "Error: measure  kd1_0_r  when(WHEN) : out of interval\n")
+        spice_ref.parse_ngspice(0, ok, "Error: measure  kd1_0_r  when(WHEN) : out of interval\n")
     with pytest.raises(RunFailed):
-        dg.parse_ngspice(0, "doAnalyses: TRAN:  Timestep too small\n" + ok, "")
+        spice_ref.parse_ngspice(0, "doAnalyses: TRAN:  Timestep too small\n" + ok, "")
 
 
 REPORT = """Startpoint: in_0 (input port clocked by kipin_vclk)
@@ -286,7 +287,7 @@ Path Type: min
 
 
 def test_report_parsing():
-    r = dg.parse_report(REPORT, "t")
+    r = sta_run.parse_report(REPORT, "t")
     assert r.analysis == "min" and r.startpoint == "in_0" and r.endpoint == "probe_0"
     y = r.point("d_0/Y")
     assert (y.edge, y.cap, y.delay) == ("fall", 0.015221, 0.060684)
@@ -296,13 +297,13 @@ def test_report_parsing():
                    "\n".join(ln for ln in REPORT.splitlines() if "d_0/Y" not in ln),
                    REPORT.replace("data arrival time", "arrival")):
         with pytest.raises(RunFailed):
-            r = dg.parse_report(garble, "t")
+            r = sta_run.parse_report(garble, "t")
             r.point("d_0/Y")
 
 
 def test_sta_output_parsing():
     rep = f"KIPIN-QUERY c0_rise_min min rise in_0 probe_0\n{REPORT}\nKIPIN-END c0_rise_min\n"
-    run = dg.parse_sta(0, "KIPIN-DONE\n", "", "", rep, ["c0_rise_min"])
+    run = sta_run.parse_sta(0, "KIPIN-DONE\n", "", "", rep, ["c0_rise_min"])
     assert "c0_rise_min" in run.reports
     bad = [
         dict(rc=0, stdout="KIPIN-DONE\n", stderr="", messages="Warning: hd.lib line 12, unknown attribute\n", reports=rep),
@@ -317,13 +318,13 @@ def test_sta_output_parsing():
     ]
     for b in bad:
         with pytest.raises(RunFailed):
-            dg.parse_sta(b["rc"], b["stdout"], b["stderr"], b["messages"], b["reports"], ["c0_rise_min"])
+            sta_run.parse_sta(b["rc"], b["stdout"], b["stderr"], b["messages"], b["reports"], ["c0_rise_min"])
 
 
 def test_missing_tool_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(KipinError, match="not on PATH"):
-        dg.tool("sta")
+        common.tool("sta")
     with pytest.raises(KipinError, match="not on PATH"):
         dg.run(workdir=tmp_path / "w")
 
@@ -331,18 +332,18 @@ def test_missing_tool_fails(monkeypatch, tmp_path):
 def test_missing_netlist_fails(tmp_path):
     (tmp_path / "x.spice").write_text(".subckt other A Y\n.ends\n")
     with pytest.raises(KipinError):
-        dg.subckt_ports(tmp_path / "x.spice", "sky130_fd_sc_hd__inv_2")
+        cellnets.subckt_ports(tmp_path / "x.spice", "sky130_fd_sc_hd__inv_2")
     with pytest.raises(KipinError):
-        dg.subckt_ports(tmp_path / "missing.spice", "sky130_fd_sc_hd__inv_2")
+        cellnets.subckt_ports(tmp_path / "missing.spice", "sky130_fd_sc_hd__inv_2")
     p = tmp_path / "y.spice"
     p.write_text(".subckt sky130_fd_sc_hd__inv_2 A VGND VNB\n+ VPB VPWR Y\n.ends\n")
-    assert dg.subckt_ports(p, "sky130_fd_sc_hd__inv_2") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert cellnets.subckt_ports(p, "sky130_fd_sc_hd__inv_2") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
 def test_missing_written_liberty_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("KIPIN_BUILD", str(tmp_path))
     with pytest.raises(KipinError, match="written Liberty .* is missing"):
-        dg.written_liberty("sky130_fd_sc_hd", "tt_025C_1v80")
+        written.written_liberty("sky130_fd_sc_hd", "tt_025C_1v80")
     with pytest.raises(KipinError, match="missing"):
         dg.run(workdir=tmp_path / "w")
     with pytest.raises(KipinError, match="missing"):
@@ -351,51 +352,51 @@ def test_missing_written_liberty_fails(monkeypatch, tmp_path):
 
 
 # ---------------------------------------------------------------- on Kipin's written libraries
-def written(lib: str) -> Path:
+def written_lib(lib: str) -> Path:
     corner = dg.corner_of(None).name
     try:
-        return dg.written_liberty(lib, corner)
+        return written.written_liberty(lib, corner)
     except KipinError as exc:
         pytest.fail(f"the gate of section 7.3 needs Kipin's written libraries under {paths.build_dir()}: {exc}")
 
 
 def test_written_liberty_garbled_or_cut_fails(tmp_path):
     lib = "sky130_fd_sc_hd"
-    text = written(lib).read_text()
+    text = written_lib(lib).read_text()
     cut = tmp_path / "cut.lib"
     cut.write_text(text[: len(text) // 2])
-    lim, conf = dg.gate_limits(), dg.settings()
+    lim, conf = common.gate_limits(), common.settings()
     cases = [k for k in dg.plan(lib, lim["driver"], lim["copies"]) if k.copies == 1]
     net, drive, cases_, loads, queries, where = dg.sta_netlist(lib, cases, lim["driver"], lim)
     with pytest.raises(RunFailed):
-        dg.run_sta(tmp_path / "cut", cut, net, "kipin_direct", conf["transition_ns"], drive, cases_, loads, queries)
+        sta_run.run_sta(tmp_path / "cut", cut, net, "kipin_direct", conf["transition_ns"], drive, cases_, loads, queries)
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(text.replace('timing_sense : "negative_unate";', 'timing_sense : "negative_unat";', 1))
     with pytest.raises(RunFailed):
-        dg.run_sta(tmp_path / "garbled", garbled, net, "kipin_direct", conf["transition_ns"], drive, cases_, loads,
+        sta_run.run_sta(tmp_path / "garbled", garbled, net, "kipin_direct", conf["transition_ns"], drive, cases_, loads,
                    queries)
     nocell = tmp_path / "nocell.lib"
     nocell.write_text(text.replace("sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_9"))
     with pytest.raises(KipinError):
-        dg.read_written(nocell, ["sky130_fd_sc_hd__inv_8"])
+        written.read_written(nocell, ["sky130_fd_sc_hd__inv_8"])
 
 
 @pytest.fixture(scope="module")
 def gate_run(tmp_path_factory):
     for lib in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll"):
-        written(lib)
+        written_lib(lib)
     return dg.run(workdir=tmp_path_factory.mktemp("direct"))
 
 
 def test_runner_gives_every_planned_figure(gate_run):
     res = gate_run
     print(dg.report(res))
-    lim = dg.gate_limits()
+    lim = common.gate_limits()
     n_cases = {lib: len(dg.plan(lib, lim["driver"], lim["copies"])) for lib in res.libraries}
     for lib in res.libraries:
         assert len([p for p in res.spice if p.library == lib]) == 2 * n_cases[lib]
         assert len([p for p in res.sta if p.library == lib]) == 4 * n_cases[lib]
-        assert all(p.out_edge == dg.OPPOSITE[p.edge] for p in res.sta if p.library == lib)
+        assert all(p.out_edge == common.OPPOSITE[p.edge] for p in res.sta if p.library == lib)
     assert not [f for f in res.verdict.failures if "ngspice gave no" in f or "time step was halved" in f
                 or "not within" in f]
 
@@ -408,12 +409,12 @@ def test_runner_figures_fail_when_planted(gate_run):
     lim = v.limits
     c = v.compared[0]
     planned = [(p.library, p.cell, p.pin, p.copies, p.state) for p in res.spice if p.edge == "rise"]
-    oe = {e: dg.OPPOSITE[e] for e in dg.EDGES}
+    oe = {e: common.OPPOSITE[e] for e in common.EDGES}
     for sign in (1, -1):
         target = c.spice_ns + sign * c.allowed_ns(lim) * 1.001
         sta = [dataclasses.replace(p, delay_ns=target) if (p.library, p.cell, p.pin, p.copies, p.edge, p.analysis)
                == (c.library, c.cell, c.pin, c.copies, c.edge, c.analysis) else p for p in res.sta]
-        planted = dg.judge(planned, res.spice, sta, res.caps, res.index2, oe, lim)
+        planted = direct_verdict.judge(planned, res.spice, sta, res.caps, res.index2, oe, lim)
         assert not planted.passed
         assert any(c.where() in f for f in planted.failures)
 

@@ -5,6 +5,7 @@ import pytest
 from kipin import inputs
 from kipin.errors import KipinError
 from kipin.gates import direct
+from kipin.gates import common, direct_verdict
 from kipin.gates.direct import Case, SpicePoint, StaPoint
 
 LIB, CELL, PIN = "sky130_fd_sc_hd", "nand2_1", "A"
@@ -30,7 +31,7 @@ def verdict(errors, held_states=frozenset({(LIB, CELL, PIN, "B=0")}), wires=None
             err = errors.get((s, e, a), 0.0)
             sta.append(StaPoint(LIB, CELL, PIN, copies, e, s, a, spice_d[s] * (1 + err), OUT[e], copies * C + w))
             caps[(LIB, CELL, PIN, e, a)] = C
-    return direct.judge(cases, spice, sta, caps, {LIB: INDEX}, OUT, lim(factor), (), held_states, wires)
+    return direct_verdict.judge(cases, spice, sta, caps, {LIB: INDEX}, OUT, lim(factor), (), held_states, wires)
 
 
 def test_inside_both_bounds_passes():
@@ -68,26 +69,26 @@ def test_absolute_term_is_widened_too():
         for e in ("rise", "fall"):
             sta.append(StaPoint(LIB, CELL, PIN, 3, e, "B=0", "min", 0.030 + held_err_ps * 1e-3, OUT[e], 3 * C))
             sta.append(StaPoint(LIB, CELL, PIN, 3, e, "B=1", "max", 0.0301 + sw_err_ps * 1e-3, OUT[e], 3 * C))
-        return direct.judge(cases, spice, sta, caps, {LIB: INDEX}, OUT, lim(), (),
+        return direct_verdict.judge(cases, spice, sta, caps, {LIB: INDEX}, OUT, lim(), (),
                             frozenset({(LIB, CELL, PIN, "B=0")})).passed
 
     assert run(3.9, 1.9) and not run(4.1, 1.9) and not run(3.9, 2.1) and not run(-4.1, 1.9) and not run(3.9, -2.1)
 
 
 def test_factor_above_the_specifications_is_refused(monkeypatch):
-    conf = dict(direct.settings())
+    conf = dict(common.settings())
     conf["held_states_factor"] = inputs.limits()["accuracy"]["wider_bound_max_factor"] + 0.01
-    monkeypatch.setattr(direct, "settings", lambda: conf)
+    monkeypatch.setattr(direct_verdict, "settings", lambda: conf)
     with pytest.raises(KipinError, match="at most"):
-        direct.verdict_limits()
+        direct_verdict.verdict_limits()
     conf["held_states_factor"] = 0.99
     with pytest.raises(KipinError):
-        direct.verdict_limits()
+        direct_verdict.verdict_limits()
 
 
 def test_factor_is_the_configured_one():
-    assert direct.verdict_limits()["held_factor"] == direct.settings()["held_states_factor"]
-    assert direct.settings()["held_states_factor"] <= inputs.limits()["accuracy"]["wider_bound_max_factor"]
+    assert direct_verdict.verdict_limits()["held_factor"] == common.settings()["held_states_factor"]
+    assert common.settings()["held_states_factor"] <= inputs.limits()["accuracy"]["wider_bound_max_factor"]
 
 
 # ---------------------------------------------------------------- wires off the index
@@ -101,7 +102,7 @@ def caps_all(c):
 
 @pytest.mark.parametrize("c", [0.01 / 5 * 1.009, 0.01 / 5 * 0.991])
 def test_a_load_within_the_clearance_gets_a_wire_that_clears_it(c):
-    w = direct.wire_loads(LIB, cases_of(5), caps_all(c), INDEX, 0.01, 0.03)
+    w = direct_verdict.wire_loads(LIB, cases_of(5), caps_all(c), INDEX, 0.01, 0.03)
     wire = w[(LIB, CELL, PIN, 5, "B=0")]
     assert wire > 0
     assert all(abs(5 * c + wire - i) / i > 0.01 for i in INDEX)
@@ -109,14 +110,14 @@ def test_a_load_within_the_clearance_gets_a_wire_that_clears_it(c):
 
 @pytest.mark.parametrize("c", [0.01 / 5 * 1.011, 0.01 / 5 * 0.989])
 def test_a_load_just_outside_the_clearance_gets_none(c):
-    assert direct.wire_loads(LIB, cases_of(5), caps_all(c), INDEX, 0.01, 0.03) == {}
+    assert direct_verdict.wire_loads(LIB, cases_of(5), caps_all(c), INDEX, 0.01, 0.03) == {}
 
 
 def test_the_wire_counts_in_the_load_check():
     wires = {(LIB, CELL, PIN, 3, "B=0"): 0.0006, (LIB, CELL, PIN, 3, "B=1"): 0.0006}
     assert verdict({}, wires=wires).passed
     # OpenSTA reporting the load without the wire is a mismatch, never a pass
-    v = direct.judge([(LIB, CELL, PIN, 3, "B=0"), (LIB, CELL, PIN, 3, "B=1")],
+    v = direct_verdict.judge([(LIB, CELL, PIN, 3, "B=0"), (LIB, CELL, PIN, 3, "B=1")],
                      [SpicePoint(LIB, CELL, PIN, 3, e, s, d) for s, d in (("B=0", 0.1), ("B=1", 0.12))
                       for e in ("rise", "fall")],
                      [StaPoint(LIB, CELL, PIN, 3, e, s, a, d, OUT[e], 3 * C)

@@ -5,6 +5,7 @@ import pytest
 
 from kipin import inputs, results, run
 from kipin.gates import direct
+from kipin.gates import direct_verdict
 
 LIM = {"delay_rel": 0.05, "delay_abs_ps": 2.0}
 
@@ -12,12 +13,12 @@ LIM = {"delay_rel": 0.05, "delay_abs_ps": 2.0}
 def point(lib, cell, ratio, analysis="max"):
     spice = 0.1
     err = ratio * max(LIM["delay_rel"] * spice, LIM["delay_abs_ps"] * 1e-3)
-    return direct.Compared(lib, cell, "A", 8, "rise", analysis, "-", spice, spice + err, 0.1)
+    return direct_verdict.Compared(lib, cell, "A", 8, "rise", analysis, "-", spice, spice + err, 0.1)
 
 
 def fake_run(points, failures=()):
     def f(corner=None, *a, **k):
-        v = direct.Verdict(dict(LIM))
+        v = direct_verdict.Verdict(dict(LIM))
         v.compared.extend(points)
         v.failures.extend(failures)
         return SimpleNamespace(verdict=v)
@@ -74,7 +75,7 @@ def test_the_list_starts_afresh(build, monkeypatch):
 
     def f(corner=None, *a, **k):
         seen["left"] = results.left_out()
-        v = direct.Verdict(dict(LIM))
+        v = direct_verdict.Verdict(dict(LIM))
         v.compared.append(point("sky130_fd_sc_hd", "inv_2", 0.1))
         return SimpleNamespace(verdict=v)
 

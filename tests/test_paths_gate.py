@@ -8,6 +8,7 @@ import pytest
 from kipin import paths
 from kipin.errors import KipinError
 from kipin.gates import direct as dg
+from kipin.gates import common, written
 from kipin.gates import paths_gate as pg
 
 LIBS = ("libA", "libB")
@@ -21,10 +22,10 @@ def base(delay_ns: float = 0.400):
     for lib in LIBS:
         for name in NAMES:
             planned.append((lib, name))
-            for e in dg.EDGES:
+            for e in common.EDGES:
                 expected[(lib, name, e)] = EDGES_AT[e]
                 spice.append(pg.SpicePath(lib, name, e, delay_ns))
-                for a in dg.ANALYSES:
+                for a in common.ANALYSES:
                     sta.append(pg.StaPath(lib, name, e, a, delay_ns, EDGES_AT[e]))
     return planned, spice, sta, expected
 
@@ -42,8 +43,8 @@ def test_base_passes():
 
 @pytest.mark.parametrize("lib", LIBS)
 @pytest.mark.parametrize("name", NAMES)
-@pytest.mark.parametrize("edge", dg.EDGES)
-@pytest.mark.parametrize("analysis", dg.ANALYSES)
+@pytest.mark.parametrize("edge", common.EDGES)
+@pytest.mark.parametrize("analysis", common.ANALYSES)
 @pytest.mark.parametrize("side", ["slow", "fast"])
 def test_limit_each_side_one_path(lib, name, edge, analysis, side):
     planned, spice, sta, expected = base()
@@ -91,13 +92,13 @@ def test_path_logic_from_functions():
     tps = pg.timed_paths("sky130_fd_sc_hdll")
     assert tps, "no path configured"
     for p in tps:
-        for e in dg.EDGES:
+        for e in common.EDGES:
             edges = p.edges(e)
             assert len(edges) == len(p.stages)
             # each stage inverts except buf_1
             x = e
             for s, got in zip(p.stages, edges):
-                x = x if s.cell.startswith("buf") else dg.OPPOSITE[x]
+                x = x if s.cell.startswith("buf") else common.OPPOSITE[x]
                 assert got == x
         nand = [s for s in p.stages if s.cell == "nand2_1"]
         assert all(dict(s.held) == {({"A", "B"} - {s.pin}).pop(): 1} for s in nand)
@@ -117,7 +118,7 @@ def gate_run(tmp_path_factory):
     corner = dg.corner_of(None).name
     for lib in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll"):
         try:
-            dg.written_liberty(lib, corner)
+            written.written_liberty(lib, corner)
         except KipinError as exc:
             pytest.fail(f"the gate of section 7.4 needs Kipin's written libraries under {paths.build_dir()}: {exc}")
     return pg.run(workdir=tmp_path_factory.mktemp("paths"))
@@ -135,7 +136,7 @@ def test_runner_figures_fail_when_planted(gate_run):
     res = gate_run
     c = res.verdict.compared[0]
     planned = [(lib, p.name) for lib in res.libraries for p in res.paths[lib]]
-    expected = {(lib, p.name, e): p.edges(e) for lib in res.libraries for p in res.paths[lib] for e in dg.EDGES}
+    expected = {(lib, p.name, e): p.edges(e) for lib in res.libraries for p in res.paths[lib] for e in common.EDGES}
     for sign in (1, -1):
         sta = put(res.sta, c.library, c.path, c.edge, c.analysis, delay_ns=c.spice_ns * (1 + sign * REL * 1.001))
         assert not pg.judge_paths(planned, res.spice, sta, expected, REL).passed

@@ -15,6 +15,7 @@ import pytest
 from kipin import paths
 from kipin.errors import KipinError, RunFailed
 from kipin.gates import direct as dg
+from kipin.gates import cellnets, common, direct_verdict, spice_ref
 from kipin.gates import refnet
 from kipin.netlists import kit
 
@@ -108,14 +109,14 @@ def test_reference_does_not_use_kipins_cdl_conversion(monkeypatch, tmp_path):
     """A bug in kipin.netlists.kit.cdl_to_ngspice does not reach the hdll reference deck."""
     monkeypatch.setenv("KIPIN_BUILD", str(tmp_path))     # Kipin's converted netlists are written here
     cells = ["inv_2", "nand2_1"]
-    nets, text = dg.reference_nets(HDLL, cells, "tt")
+    nets, text = cellnets.reference_nets(HDLL, cells, "tt")
     assert ".include" not in text and "refnet.py" in text
     real = kit.cdl_to_ngspice
 
     def broken(name, ports_, body, origin):
         return real(name, ports_, body, origin).replace("l=0.15", "l=0.3")
     monkeypatch.setattr(kit, "cdl_to_ngspice", broken)
-    nets2, text2 = dg.reference_nets(HDLL, cells, "tt")
+    nets2, text2 = cellnets.reference_nets(HDLL, cells, "tt")
     assert "l=0.3" in kit.netlist(HDLL, "inv_2", "plain").include.read_text()   # Kipin's side is broken
     assert str(tmp_path) in str(kit.netlist(HDLL, "inv_2", "plain").include)
     assert text2 == text
@@ -123,7 +124,7 @@ def test_reference_does_not_use_kipins_cdl_conversion(monkeypatch, tmp_path):
 
 
 def test_hd_reference_includes_the_written_kinds_netlists():
-    nets, text = dg.reference_nets("sky130_fd_sc_hd", ["inv_2"], "tt")
+    nets, text = cellnets.reference_nets("sky130_fd_sc_hd", ["inv_2"], "tt")
     assert text.startswith(".include ") and str(nets["inv_2"].include) in text
 
 
@@ -135,13 +136,13 @@ def test_reference_key_follows_contents_not_paths(tmp_path):
         f.write_text(".subckt x a b\nR1 a b 1k\n.ends x\n")
     deck = '* t\n.lib "{lib}" tt\n.include "{inc}"\n.end\n'
     lib = paths.model_lib()
-    ka = dg.reference_key(deck.format(lib=lib, inc=a))
-    assert ka == dg.reference_key(deck.format(lib=lib, inc=b))
+    ka = spice_ref.reference_key(deck.format(lib=lib, inc=a))
+    assert ka == spice_ref.reference_key(deck.format(lib=lib, inc=b))
     b.write_text(".subckt x a b\nR1 a b 2k\n.ends x\n")
-    assert ka != dg.reference_key(deck.format(lib=lib, inc=b))
-    assert ka != dg.reference_key(deck.format(lib=lib, inc=a) + "* another line\n")
+    assert ka != spice_ref.reference_key(deck.format(lib=lib, inc=b))
+    assert ka != spice_ref.reference_key(deck.format(lib=lib, inc=a) + "* another line\n")
     with pytest.raises(KipinError):
-        dg.reference_key(deck.format(lib=lib, inc=tmp_path / "missing.spice"))
+        spice_ref.reference_key(deck.format(lib=lib, inc=tmp_path / "missing.spice"))
 
 
 DECK = """* kept-run test deck
@@ -161,40 +162,40 @@ quit
 
 def test_reference_runs_are_kept_and_reread(tmp_path, monkeypatch):
     monkeypatch.setenv("KIPIN_CACHE", str(tmp_path / "cache"))
-    v = dg.run_ngspice(DECK, tmp_path / "run1")
+    v = spice_ref.run_ngspice(DECK, tmp_path / "run1")
     assert v == {"vb": pytest.approx(0.5)}
-    kept = dg.reference_cache(dg.reference_key(DECK))
+    kept = spice_ref.reference_cache(spice_ref.reference_key(DECK))
     assert (kept / "done").is_file()
     (kept / "stdout.txt").write_text((kept / "stdout.txt").read_text().replace("KIPIN-MEAS vb", "KIPIN-MEAS vb2"))
-    v2 = dg.run_ngspice(DECK, tmp_path / "run2")
+    v2 = spice_ref.run_ngspice(DECK, tmp_path / "run2")
     assert v2 == {"vb2": pytest.approx(0.5)}       # read from the kept output, not run again
     assert "kept in" in (tmp_path / "run2" / "ngspice.log").read_text()
     # the kept output goes through the same checks: garbled, it fails
     (kept / "stdout.txt").write_text("KIPIN-MEAS vb abc\nKIPIN-DONE\n")
     with pytest.raises(RunFailed):
-        dg.run_ngspice(DECK, tmp_path / "run3")
+        spice_ref.run_ngspice(DECK, tmp_path / "run3")
     # without the cache the deck runs
-    assert dg.run_ngspice(DECK, tmp_path / "run4", cache=False) == {"vb": pytest.approx(0.5)}
+    assert spice_ref.run_ngspice(DECK, tmp_path / "run4", cache=False) == {"vb": pytest.approx(0.5)}
 
 
 def test_failed_reference_run_is_not_kept(tmp_path, monkeypatch):
     monkeypatch.setenv("KIPIN_CACHE", str(tmp_path / "cache"))
     bad = DECK.replace("echo KIPIN-DONE\n", "")
     with pytest.raises(RunFailed):
-        dg.run_ngspice(bad, tmp_path / "run")
-    assert not dg.reference_cache(dg.reference_key(bad)).exists()
+        spice_ref.run_ngspice(bad, tmp_path / "run")
+    assert not spice_ref.reference_cache(spice_ref.reference_key(bad)).exists()
 
 
 # ---------------------------------------------------------------- a wrong output edge keeps its values
 def test_wrong_output_edge_point_is_failed_with_its_values():
     lim = {"delay_rel": 0.05, "delay_abs_ps": 2.0, "index_clearance_rel": 0.01, "load_match_rel": 0.002}
     cases = [("L", "inv", "A", 1, "-")]
-    spice = [dg.SpicePoint("L", "inv", "A", 1, e, "-", 0.1) for e in dg.EDGES]
-    sta = [dg.StaPoint("L", "inv", "A", 1, e, "-", a, 0.1, dg.OPPOSITE[e], 0.0041) for e in dg.EDGES
-           for a in dg.ANALYSES]
+    spice = [dg.SpicePoint("L", "inv", "A", 1, e, "-", 0.1) for e in common.EDGES]
+    sta = [dg.StaPoint("L", "inv", "A", 1, e, "-", a, 0.1, common.OPPOSITE[e], 0.0041) for e in common.EDGES
+           for a in common.ANALYSES]
     sta[0] = dataclasses.replace(sta[0], out_edge=sta[0].edge, delay_ns=0.1)   # same delay, wrong edge
-    caps = {("L", "inv", "A", e, a): 0.0041 for e in dg.EDGES for a in dg.ANALYSES}
-    v = dg.judge(cases, spice, sta, caps, {"L": [0.001, 0.01]}, dict(dg.OPPOSITE), lim)
+    caps = {("L", "inv", "A", e, a): 0.0041 for e in common.EDGES for a in common.ANALYSES}
+    v = direct_verdict.judge(cases, spice, sta, caps, {"L": [0.001, 0.01]}, dict(common.OPPOSITE), lim)
     assert not v.passed and "output edge" in v.failures[0] and len(v.failures) == 1
     wrong = [c for c in v.compared if c.wrong_edge]
     assert len(wrong) == 1 and wrong[0].ratio(lim) <= 1

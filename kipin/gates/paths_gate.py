@@ -22,6 +22,7 @@ from pathlib import Path
 from .. import inputs, paths, results, states
 from ..errors import KipinError, RunFailed
 from . import direct as dg
+from . import cellnets, common, spice_ref, sta_run, written
 from . import record
 from .direct import ANALYSES, EDGES
 
@@ -66,7 +67,7 @@ def skipped_paths(lib: str) -> list[tuple[str, list[str]]]:
     """Paths of the config that run through a cell left out of lib's written library: (name, cells)."""
     gone = {r["cell"] for r in results.left_out(lib)}
     out = []
-    for row in dg.settings().get("paths", []):
+    for row in common.settings().get("paths", []):
         cells = [t.split(".")[0] for t in row.get("stages", [])]
         hit = [c for c in cells if c in gone]
         if hit:
@@ -75,7 +76,7 @@ def skipped_paths(lib: str) -> list[tuple[str, list[str]]]:
 
 
 def timed_paths(lib: str) -> list[TimedPath]:
-    conf = dg.settings()
+    conf = common.settings()
     where = paths.CONFIG / "kipin.toml"
     rows = conf.get("paths")
     if not rows:
@@ -96,7 +97,7 @@ def timed_paths(lib: str) -> list[TimedPath]:
             if text.count(".") != 1:
                 raise KipinError(f"path {name}: stage {text!r} is not cell.pin", where)
             cell, pin = text.split(".")
-            net = dg.cell_net(lib, cell)
+            net = cellnets.cell_net(lib, cell)
             if pin not in net.inputs:
                 raise KipinError(f"path {name}: {net.full} has no input {pin}", where)
             if len(net.outputs) != 1:
@@ -216,10 +217,10 @@ def judge_paths(planned: list[tuple], spice: list[SpicePath], sta: list[StaPath]
 
 # ================================================================ decks and runs
 def spice_deck(lib: str, corner: inputs.Corner, tps: list[TimedPath], conf: dict) -> tuple[str, dict]:
-    th = dg.thresholds(lib, corner.name)
+    th = common.thresholds(lib, corner.name)
     vdd = corner.voltage
-    tl = dg.input_ramp(th, vdd, conf["transition_ns"], conf["lead_ns"], conf["settle_ns"])
-    nets = {c: dg.cell_net(lib, c) for c in sorted({s.cell for p in tps for s in p.stages})}
+    tl = common.input_ramp(th, vdd, conf["transition_ns"], conf["lead_ns"], conf["settle_ns"])
+    nets = {c: cellnets.cell_net(lib, c) for c in sorted({s.cell for p in tps for s in p.stages})}
     includes = []
     for n in nets.values():
         if n.include not in includes:
@@ -232,9 +233,9 @@ def spice_deck(lib: str, corner: inputs.Corner, tps: list[TimedPath], conf: dict
             out = f"p{i}_s{j}"
             conn = {s.pin: node, s.output: out}
             conn.update({q: ("vpwr" if v else "0") for q, v in s.held})
-            lines.append(dg.instance(f"p{i}_{j}", nets[s.cell], conn))
+            lines.append(cellnets.instance(f"p{i}_{j}", nets[s.cell], conn))
             node = out
-        lines.append(f"Cload{i} {node} 0 {dg.num(p.load_pF * 1e-12)}")
+        lines.append(f"Cload{i} {node} 0 {common.num(p.load_pF * 1e-12)}")
     max_step = conf["max_step_ps"] * 1e-12
     for step, tmax in ((1, max_step), (2, max_step / 2)):
         meas = []
@@ -243,22 +244,22 @@ def spice_deck(lib: str, corner: inputs.Corner, tps: list[TimedPath], conf: dict
             for e in EDGES:
                 oe = p.edges(e)[-1]
                 nm = f"pd{step}_{i}_{e[0]}"
-                meas.append(dg.meas_delay(nm, "path_in", vdd * th[f"input_threshold_pct_{e}"] / 100, e,
+                meas.append(spice_ref.meas_delay(nm, "path_in", vdd * th[f"input_threshold_pct_{e}"] / 100, e,
                                           last, vdd * th[f"output_threshold_pct_{oe}"] / 100, oe))
                 names[nm] = ("delay", step, i, e)
             if step == 2:
                 for tag, t, x in (("pre", tl.fall_start, 1), ("end", tl.stop - 0.01, 0)):
                     for j, level in enumerate(p.levels(x)):
                         nm = f"ps_{i}_{j}_{tag}"
-                        meas.append(dg.meas_at(nm, f"p{i}_s{j}", t))
+                        meas.append(spice_ref.meas_at(nm, f"p{i}_s{j}", t))
                         names[nm] = ("settle", step, i, f"stage {j} output {tag}", level * vdd)
-        echoes = [dg.echo(nm) for nm, w in names.items() if w[1] == step]
-        runs.append(dg.fill(dg.DECKS / "path_run.sp", step=step, tstep=dg.num(tmax), tstop=dg.num(tl.stop * 1e-9),
-                            tmax=dg.num(tmax), measures="\n".join(meas), echoes="\n".join(echoes)))
-    deck = dg.fill(dg.DECKS / "path_delay.sp", title=f"{lib} {corner.name}, {len(tps)} paths",
-                   transition_ns=dg.num(conf["transition_ns"]), model_lib=paths.model_lib(), process=corner.process,
-                   includes="\n".join(f'.include "{p}"' for p in includes), temperature=dg.num(corner.temperature),
-                   vdd=dg.num(vdd), pwl=tl.pwl, instances="\n".join(lines), runs="\n".join(runs))
+        echoes = [spice_ref.echo(nm) for nm, w in names.items() if w[1] == step]
+        runs.append(common.fill(common.DECKS / "path_run.sp", step=step, tstep=common.num(tmax), tstop=common.num(tl.stop * 1e-9),
+                            tmax=common.num(tmax), measures="\n".join(meas), echoes="\n".join(echoes)))
+    deck = common.fill(common.DECKS / "path_delay.sp", title=f"{lib} {corner.name}, {len(tps)} paths",
+                   transition_ns=common.num(conf["transition_ns"]), model_lib=paths.model_lib(), process=corner.process,
+                   includes="\n".join(f'.include "{p}"' for p in includes), temperature=common.num(corner.temperature),
+                   vdd=common.num(vdd), pwl=tl.pwl, instances="\n".join(lines), runs="\n".join(runs))
     return deck, names
 
 
@@ -291,7 +292,7 @@ def spice_figures(tps: list[TimedPath], names: dict, values: dict, conv_rel: flo
 
 
 def sta_netlist(lib: str, tps: list[TimedPath]) -> tuple:
-    nets = {c: dg.cell_net(lib, c) for c in sorted({s.cell for p in tps for s in p.stages})}
+    nets = {c: cellnets.cell_net(lib, c) for c in sorted({s.cell for p in tps for s in p.stages})}
     ports, decls, body, drive, cases, loads, queries, where = [], [], [], [], [], [], [], {}
     for i, p in enumerate(tps):
         ports += [f"in_{i}", f"out_{i}"]
@@ -317,16 +318,16 @@ def sta_netlist(lib: str, tps: list[TimedPath]) -> tuple:
                 tag = f"p{i}_{e}_{a}"
                 queries.append((tag, a, e, f"in_{i}", f"out_{i}"))
                 where[tag] = (i, e, a)
-    text = dg.fill(dg.TCL / "sta_path_netlist.v", at=True, section="7.4", what="cells in series, one chain a path",
+    text = common.fill(common.TCL / "sta_path_netlist.v", at=True, section="7.4", what="cells in series, one chain a path",
                    top="kipin_paths", ports=", ".join(ports), declarations="\n".join(decls), body="\n".join(body))
     return text, drive, cases, loads, queries, where
 
 
-def sta_figures(tps: list[TimedPath], run_: dg.StaRun, where: dict) -> list[StaPath]:
+def sta_figures(tps: list[TimedPath], run_: sta_run.StaRun, where: dict) -> list[StaPath]:
     out = []
     for tag, (i, e, a) in where.items():
         p = tps[i]
-        rep = dg.parse_report(run_.reports[tag], tag)
+        rep = sta_run.parse_report(run_.reports[tag], tag)
         if rep.analysis != a or rep.startpoint != f"in_{i}" or rep.endpoint != f"out_{i}":
             raise RunFailed(f"OpenSTA query {tag}: {rep.analysis} path {rep.startpoint} -> {rep.endpoint}")
         if rep.point(f"in_{i}").edge != e:
@@ -351,20 +352,20 @@ class Result:
 
 def run(corner: str | None = None, libraries: list[str] | None = None, liberty: dict | None = None,
         workdir: Path | None = None) -> Result:
-    conf, lim = dg.settings(), dg.gate_limits()
+    conf, lim = common.settings(), common.gate_limits()
     cor = dg.corner_of(corner)
     libs = libraries or inputs.libraries()
     workdir = Path(workdir or paths.build_dir() / "gates" / "paths") / cor.name
     for t in ("ngspice", "sta"):
-        dg.tool(t)
-    libpaths = {lib: Path(liberty[lib]) if liberty and lib in liberty else dg.written_liberty(lib, cor.name) for lib in libs}
+        common.tool(t)
+    libpaths = {lib: Path(liberty[lib]) if liberty and lib in liberty else written.written_liberty(lib, cor.name) for lib in libs}
     for lib, p in libpaths.items():
         if not p.is_file():
             raise KipinError(f"Liberty of {lib} is missing", p)
     tps = {lib: timed_paths(lib) for lib in libs}
     decks = {lib: spice_deck(lib, cor, tps[lib], conf) for lib in libs}
     with ThreadPoolExecutor(max_workers=max(1, int(conf["workers"]))) as pool:
-        values = dict(zip(libs, pool.map(lambda lib: dg.run_ngspice(decks[lib][0], workdir / lib / "ngspice"), libs)))
+        values = dict(zip(libs, pool.map(lambda lib: spice_ref.run_ngspice(decks[lib][0], workdir / lib / "ngspice"), libs)))
     spice, sta, problems, expected, planned = [], [], [], {}, []
     for lib in libs:
         pts, probs = spice_figures(tps[lib], decks[lib][1], values[lib], lim["convergence_rel"],
@@ -372,7 +373,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
         spice += pts
         problems += probs
         text, drive, cases, loads, queries, where = sta_netlist(lib, tps[lib])
-        run_ = dg.run_sta(workdir / lib / "sta", libpaths[lib], text, "kipin_paths", conf["transition_ns"],
+        run_ = sta_run.run_sta(workdir / lib / "sta", libpaths[lib], text, "kipin_paths", conf["transition_ns"],
                           drive, cases, loads, queries)
         sta += sta_figures(tps[lib], run_, where)
         for p in tps[lib]:

@@ -1,0 +1,137 @@
+"""Shared pieces of Kipin's gates that run their own ngspice decks and OpenSTA (sections 7.3 to 7.5):
+templates with '@' placeholders, number formatting, tools on PATH, the header's thresholds and the
+input ramp of a Liberty transition."""
+from __future__ import annotations
+
+import shutil
+import string
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import inputs, paths
+from ..errors import KipinError
+from ..liberty import header as lh
+
+HERE = Path(__file__).resolve().parent
+DECKS = HERE / "decks"
+TCL = HERE / "tcl"
+EDGES = ("rise", "fall")
+ANALYSES = ("min", "max")
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+
+
+def settings() -> dict:
+    """config/kipin.toml [direct], every key this gate reads present."""
+    conf = inputs.settings().get("direct")
+    where = paths.CONFIG / "kipin.toml"
+    if conf is None:
+        raise KipinError("no [direct] table (the gates of the specification, sections 7.3 and 7.4)", where)
+    need = ("transition_ns", "lead_ns", "settle_ns", "settle_fraction", "max_step_ps", "workers",
+            "index_clearance_rel", "load_match_rel")
+    missing = [k for k in need if k not in conf]
+    if missing:
+        raise KipinError(f"[direct] lacks {', '.join(missing)}", where)
+    return conf
+
+
+def gate_limits() -> dict:
+    lim = inputs.limits()
+    try:
+        return {
+            "delay_rel": float(lim["accuracy"]["delay_rel"]),
+            "delay_abs_ps": float(lim["accuracy"]["delay_abs_ps"]),
+            "path_rel": float(lim["accuracy"]["path_rel"]),
+            "convergence_rel": float(lim["measure"]["convergence_rel"]),
+            "output_load_pF": float(lim["measure"]["output_load_pF"]),
+            "driver": str(lim["driver"]["cell"]),
+            "copies": (int(lim["driver"]["copies_min"]), int(lim["driver"]["copies_max"])),
+        }
+    except KeyError as exc:
+        raise KipinError(f"limits.toml lacks {exc}", paths.CONFIG / "limits.toml") from None
+
+
+class AtTemplate(string.Template):
+    """Templates whose placeholders start with '@' (Tcl and Verilog use '$' themselves)."""
+    delimiter = "@"
+
+
+def fill(path: Path, at: bool = False, **values) -> str:
+    if not path.is_file():
+        raise KipinError("template not found", path)
+    cls = AtTemplate if at else string.Template
+    try:
+        return cls(path.read_text()).substitute({k: str(v) for k, v in values.items()})
+    except KeyError as exc:
+        raise KipinError(f"template needs a value for {exc}", path) from None
+    except ValueError as exc:
+        raise KipinError(f"malformed placeholder in template: {exc}", path) from None
+
+
+def num(x: float) -> str:
+    return f"{x:.9g}"
+
+
+# ================================================================ Liberty header facts
+def thresholds(lib: str, corner: str) -> dict[str, float]:
+    """The header's thresholds (percent) and slew_derate_from_library, from kipin.liberty.header,
+    which reads the kit's shipped header that the written header matches (section 4.3)."""
+    th = lh.thresholds(lib, corner)
+    try:
+        out = {"slew_derate_from_library": float(th["slew_derate"])}
+        for e in EDGES:
+            out[f"input_threshold_pct_{e}"] = 100.0 * th["input_delay"][e]
+            out[f"output_threshold_pct_{e}"] = 100.0 * th["output_delay"][e]
+            out[f"slew_lower_threshold_pct_{e}"] = 100.0 * th["slew_lower"][e]
+            out[f"slew_upper_threshold_pct_{e}"] = 100.0 * th["slew_upper"][e]
+    except (KeyError, TypeError) as exc:
+        raise KipinError(f"kipin.liberty.header.thresholds({lib}, {corner}) lacks {exc}") from None
+    return out
+
+
+def full_ramp_ns(th: dict, transition_ns: float, edge: str) -> float:
+    """0-100 % ramp time of a Liberty transition: the lower-upper slew window is derate * transition."""
+    lo = th[f"slew_lower_threshold_pct_{edge}"]
+    hi = th[f"slew_upper_threshold_pct_{edge}"]
+    if not 0 <= lo < hi <= 100:
+        raise KipinError(f"slew thresholds {lo} .. {hi} % of the {edge} edge are not a window")
+    return transition_ns * th["slew_derate_from_library"] / ((hi - lo) / 100.0)
+
+
+@dataclass(frozen=True)
+class Timeline:
+    rise_start: float   # ns
+    fall_start: float
+    stop: float
+    pwl: str            # PWL pairs (s, V)
+
+
+def input_ramp(th: dict, vdd: float, transition_ns: float, lead_ns: float, settle_ns: float) -> Timeline:
+    """Low, a rising ramp at lead_ns, high for settle_ns, a falling ramp, low for settle_ns.
+
+    Each ramp has breakpoints where it crosses the slew thresholds and the delay threshold."""
+    pts = [(0.0, 0.0)]
+    starts = {"rise": lead_ns, "fall": lead_ns + settle_ns}
+    for edge in EDGES:
+        t0, full = starts[edge], full_ramp_ns(th, transition_ns, edge)
+        if full >= settle_ns:
+            raise KipinError(f"ramp of {full} ns does not fit in settle_ns {settle_ns}", paths.CONFIG / "kipin.toml")
+        fracs = {0.0, 1.0, th[f"slew_lower_threshold_pct_{edge}"] / 100, th[f"slew_upper_threshold_pct_{edge}"] / 100,
+                 th[f"input_threshold_pct_{edge}"] / 100}
+        for f in sorted(fracs):          # f: fraction of the swing crossed
+            v = f if edge == "rise" else 1.0 - f
+            pts.append((t0 + f * full, v * vdd))
+    stop = lead_ns + 2 * settle_ns
+    pts.append((stop, 0.0))
+    text = " ".join(f"{num(t * 1e-9)} {num(v)}" for t, v in pts)
+    return Timeline(starts["rise"], starts["fall"], stop, text)
+
+
+def tool(name: str) -> str:
+    exe = shutil.which(name)
+    if not exe:
+        raise KipinError(f"{name} is not on PATH: the gate cannot run without it")
+    return exe
+
+
+def spiceinit_text() -> str:
+    return paths.spinit().read_text() + "\n* Kipin gate run: one thread per ngspice run\nset num_threads=1\n"

@@ -1,0 +1,97 @@
+"""Kipin's written Liberty as the gates read it: the merged file, its cells, the capacitance
+OpenSTA takes for a pin, and the index of a driver's tables."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import paths
+from ..errors import KipinError
+from ..liberty import parse as lp
+from ..liberty import writer
+
+
+def written_liberty(lib: str, corner: str) -> Path:
+    """Kipin's merged Liberty of lib at corner (kipin.liberty.writer.merged_path); missing is an error."""
+    p = Path(writer.merged_path(lib, corner))
+    if not p.is_file():
+        raise KipinError(f"Kipin's written Liberty of {lib} at {corner} is missing: "
+                         f"run `make -C {paths.REPO} libs` first", p)
+    return p
+
+
+@dataclass
+class WrittenLib:
+    path: Path
+    header: str
+    cells: dict          # full name -> Group
+
+
+def read_written(path: Path, cells: list[str]) -> WrittenLib:
+    text = lp.read_text(path)
+    head, texts = lp.split_cells(text)
+    if not re.search(r"^\s*time_unit\s*:\s*\"1ns\"\s*;", head, flags=re.M):
+        raise KipinError("time_unit is not \"1ns\": this gate reads OpenSTA's reports in ns", path)
+    if not re.search(r"^\s*capacitive_load_unit\s*\(\s*1(?:\.0*)?\s*,\s*\"?pf\"?\s*\)", head, flags=re.M | re.I):
+        raise KipinError("capacitive_load_unit is not (1, pf): this gate reads OpenSTA's reports in pF", path)
+    out = {}
+    for c in cells:
+        if c not in texts:
+            raise KipinError(f"cell {c} is not in Kipin's written Liberty", path)
+        out[c] = lp.parse(texts[c], f"{path} {c}")
+    return WrittenLib(Path(path), head, out)
+
+
+def pin_capacitance(cell: lp.Group, pin: str, pin_edge: str, analysis: str, origin: str) -> tuple[float, str]:
+    """The capacitance OpenSTA takes for pin on a pin_edge transition in min or max analysis:
+    the range's min (max) first, then rise/fall_capacitance, then capacitance."""
+    g = cell.find("pin", pin)
+    if len(g) != 1:
+        raise KipinError(f"{len(g)} pin({pin}) groups in cell {cell.args[0]}", origin)
+    g = g[0]
+    rng = g.complex.get(f"{pin_edge}_capacitance_range")
+    if rng:
+        vals = [float(x) for x in rng[0]]
+        if len(vals) != 2:
+            raise KipinError(f"{pin_edge}_capacitance_range of {cell.args[0]}/{pin} has {len(vals)} values", origin)
+        return (vals[0] if analysis == "min" else vals[1]), f"{pin_edge}_capacitance_range"
+    for attr in (f"{pin_edge}_capacitance", "capacitance"):
+        if attr in g.attrs:
+            return float(g.attrs[attr]), attr
+    raise KipinError(f"{cell.args[0]}/{pin} has no capacitance", origin)
+
+
+def _templates(header: str) -> dict[str, dict[str, list[float]]]:
+    """{template name: {index_1/index_2: values}} of the lu_table_template groups of a header."""
+    out = {}
+    for m in re.finditer(r"lu_table_template\s*\(\s*\"?([^\")\s]+)\"?\s*\)\s*\{(.*?)\}", header, flags=re.S):
+        idx = {}
+        for k in ("index_1", "index_2"):
+            f = re.search(k + r"\s*\(\s*\"([^\"]*)\"\s*\)", m.group(2))
+            if f:
+                idx[k] = lp.numbers(f.group(1))
+        out[m.group(1)] = idx
+    return out
+
+
+def driver_index2(lib: WrittenLib, driver_full: str) -> list[float]:
+    """Every index_2 (load) value of the driver's timing tables."""
+    cell = lib.cells[driver_full]
+    tmpl = _templates(lib.header)
+    vals: set[float] = set()
+    tables = 0
+    for pin in cell.find("pin"):
+        for t in pin.find("timing"):
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                for tab in t.find(kind):
+                    tables += 1
+                    if "index_2" in tab.complex:
+                        vals.update(lp.numbers(" ".join(tab.complex["index_2"][0])))
+                    elif tab.args and tab.args[0] in tmpl and "index_2" in tmpl[tab.args[0]]:
+                        vals.update(tmpl[tab.args[0]]["index_2"])
+                    else:
+                        raise KipinError(f"{driver_full} {kind} table has no index_2", lib.path)
+    if not tables:
+        raise KipinError(f"{driver_full} has no timing tables", lib.path)
+    return sorted(vals)
