@@ -78,7 +78,7 @@ def _terms(info: kit.CellInfo, copy_id: str, hold: dict | None, loads: dict) -> 
 def _deck(template: str, title: str, netlist: kit.Netlist, corner: Corner, copies_text: list[str],
           saves: list[str], runs: list[dict], tr0: float) -> str:
     run_text = "\n".join(decks.fill("run.sp", **r).rstrip() for r in runs)
-    return decks.fill(template, title=title, model_lib=paths.model_lib(), process=corner.process,
+    return decks.fill(template, title=title, models=decks.models(corner.process),
                       netlist=netlist.include, temperature=decks.num(corner.temperature),
                       vdd=decks.num(corner.voltage), tr0=decks.num(tr0), td=decks.num(tr0 * 0.05),
                       options=inputs.settings()["ngspice"]["options"], copies="\n".join(copies_text), saves=" ".join(saves), runs=run_text)

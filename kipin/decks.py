@@ -1,7 +1,9 @@
 """Fill Kipin's SPICE deck templates (kipin/decks/*.sp): placeholders are string.Template $names."""
 from __future__ import annotations
 
+import re
 from functools import lru_cache
+from pathlib import Path
 from string import Template
 
 from . import paths
@@ -46,3 +48,37 @@ def ramp_points(edge: str, fractions: list[float]) -> list[tuple[str, str]]:
         y = x if edge == "rise" else 1.0 - x
         pts.append((f"td+tr*{num(x)}", f"vdd*{num(y)}"))
     return pts
+
+
+def section_lines(model_lib: Path, process: str) -> list[str]:
+    """The .param and .include lines of section `process` of the kit's model library, each include
+    made absolute (relative to the library's folder). Any other statement in the section is an error:
+    the lines must load what `.lib "<model_lib>" <process>` loads."""
+    text = Path(model_lib).read_text(errors="replace")
+    m = re.search(r"^\.lib\s+" + re.escape(process) + r"\s*$(.*?)^\.endl\b", text, flags=re.M | re.S | re.I)
+    if not m:
+        raise KipinError(f"the model library has no section {process}", model_lib)
+    out = []
+    for raw in m.group(1).splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        inc = re.fullmatch(r'\.include\s+"?([^"\s]+)"?', line, flags=re.I)
+        if inc:
+            f = (Path(model_lib).parent / inc.group(1)).resolve()
+            if not f.is_file():
+                raise KipinError(f"section {process} includes a missing file {inc.group(1)}", model_lib)
+            out.append(f'.include "{f}"')
+        elif re.match(r"\.param\b", line, flags=re.I):
+            out.append(line)
+        else:
+            raise KipinError(f"section {process} holds a line Kipin does not load by itself: {line!r}", model_lib)
+    if not any(x.startswith(".include") for x in out):
+        raise KipinError(f"section {process} includes no model file", model_lib)
+    return out
+
+
+def models(process: str) -> str:
+    """Deck text that loads section `process` of the kit's combined model library (template models.sp)."""
+    lib = paths.model_lib()
+    return fill("models.sp", process=process, model_lib=lib, lines="\n".join(section_lines(lib, process))).rstrip()

@@ -2,7 +2,7 @@
 * Template kipin/decks/nldm.sp. Each copy ramps one input with an ideal source, the other inputs
 * at a sensitising state, the output under test loaded by one table load. The ramp time tr is
 * set per input slew by alterparam below.
-.lib "$model_lib" $process
+$models
 .include "$netlist"
 .temp $temperature
 .options $options

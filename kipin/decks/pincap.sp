@@ -2,7 +2,7 @@
 * Template kipin/decks/pincap.sp. Each copy ramps one pin with an ideal source; the other inputs
 * sit at their state's levels; outputs carry the fixed load (total) or are held at their starting
 * level by an ideal source (static). The ramp time tr is set per slew by alterparam below.
-.lib "$model_lib" $process
+$models
 .include "$netlist"
 .temp $temperature
 .options $options

@@ -42,7 +42,7 @@ from ..errors import KipinError, RunFailed
 from ..liberty import header as lh
 from ..netlists import kit
 from ..states import combinational_states, output_levels
-from . import record
+from . import common, record
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
@@ -401,9 +401,8 @@ def plan(library: str, corner_name: str, kind: str, cells: list, workdir: Path, 
         sweeps.append(_render("ac_sweep.sp", window=name, npoints=n, vstart=repr(lo), vstep=repr((hi - lo) / (n - 1)),
                               opfile=f"{name}_op.txt", opvectors=opvec, acfile=f"{name}_ac.txt", acvectors=acvec,
                               fstart=repr(f / 10), fstop=repr(f * 10)))
-    model = paths.model_lib()
     deck = _render("ac_deck.sp", title=f"{library} {kind} {corner_name}: {', '.join(cells)}",
-                   model_lib=model, process=corner.process,
+                   models=common.model_lines(corner.process),
                    includes="\n".join(f'.include "{p}"' for p in includes), temperature=corner.temperature,
                    reltol=conf["reltol"], abstol=conf["abstol"], vntol=conf["vntol"],
                    supplies="\n".join(supplies), vbias0=repr(windows["w0"][0]), items="\n".join(item_text),

@@ -3,6 +3,7 @@ templates with '@' placeholders, number formatting, tools on PATH, the header's 
 input ramp of a Liberty transition."""
 from __future__ import annotations
 
+import re
 import shutil
 import string
 from dataclasses import dataclass
@@ -135,3 +136,31 @@ def tool(name: str) -> str:
 
 def spiceinit_text() -> str:
     return paths.spinit().read_text() + "\n* Kipin gate run: one thread per ngspice run\nset num_threads=1\n"
+
+
+def model_lines(process: str) -> str:
+    """Deck lines that load section `process` of the kit's combined model library: its .param lines
+    and an .include of each file it names (paths made absolute), read from the kit's file by the
+    gates themselves. ngspice given `.lib` reads the files of every section; these are the one
+    section's. A statement the gates do not know in the section is an error."""
+    lib = paths.model_lib()
+    text = lib.read_text(errors="replace")
+    m = re.search(r"^\.lib\s+" + re.escape(process) + r"\s*\n(.*?)^\.endl\b", text, flags=re.M | re.S | re.I)
+    if not m:
+        raise KipinError(f"the kit's model library has no section {process}", lib)
+    out = [f"* models: section {process} of {lib}, its .param lines and included files"]
+    for line in (ln.strip() for ln in m.group(1).splitlines()):
+        if not line or line.startswith("*"):
+            continue
+        word = line.split()[0].lower()
+        if word == ".param":
+            out.append(line)
+        elif word == ".include":
+            f = lib.parent / line.split(None, 1)[1].strip().strip('"')
+            if not f.is_file():
+                raise KipinError(f"section {process} of the model library names a missing file", f)
+            out.append(f'.include "{f}"')
+        else:
+            raise KipinError(f"section {process} of the model library holds {line!r}: the gates load "
+                             ".param and .include lines only", lib)
+    return "\n".join(out)

@@ -38,8 +38,8 @@ from ..errors import KipinError, RunFailed
 from ..netlists import kit
 from . import record
 from .cellnets import cell_net, instance, reference_nets
-from .common import (ANALYSES, DECKS, EDGES, OPPOSITE, TCL, fill, gate_limits, input_ramp, num, settings,
-                     thresholds, tool)
+from .common import (ANALYSES, DECKS, EDGES, OPPOSITE, TCL, fill, gate_limits, input_ramp, model_lines, num,
+                     settings, thresholds, tool)
 from .direct_verdict import Compared, Verdict, held_states, judge, verdict_limits, wire_loads
 from .spice_ref import echo, meas_at, meas_delay, run_ngspice
 from .sta_run import StaRun, parse_report, run_sta
@@ -162,7 +162,7 @@ def spice_deck(lib: str, corner: inputs.Corner, cases: list[Case], driver: str, 
         runs.append(fill(DECKS / "direct_run.sp", step=step, tstep=num(tmax), tstop=num(tl.stop * 1e-9),
                          tmax=num(tmax), measures="\n".join(meas), echoes="\n".join(echoes)))
     deck = fill(DECKS / "direct_delay.sp", title=f"{lib} {corner.name}, driver {drv.full}",
-                transition_ns=num(conf["transition_ns"]), model_lib=paths.model_lib(), process=corner.process,
+                transition_ns=num(conf["transition_ns"]), models=model_lines(corner.process),
                 includes=netlist_text, temperature=num(corner.temperature),
                 vdd=num(vdd), pwl=tl.pwl, instances="\n".join(lines), runs="\n".join(runs))
     return deck, names

@@ -257,7 +257,7 @@ def spice_deck(lib: str, corner: inputs.Corner, tps: list[TimedPath], conf: dict
         runs.append(common.fill(common.DECKS / "path_run.sp", step=step, tstep=common.num(tmax), tstop=common.num(tl.stop * 1e-9),
                             tmax=common.num(tmax), measures="\n".join(meas), echoes="\n".join(echoes)))
     deck = common.fill(common.DECKS / "path_delay.sp", title=f"{lib} {corner.name}, {len(tps)} paths",
-                   transition_ns=common.num(conf["transition_ns"]), model_lib=paths.model_lib(), process=corner.process,
+                   transition_ns=common.num(conf["transition_ns"]), models=common.model_lines(corner.process),
                    includes="\n".join(f'.include "{p}"' for p in includes), temperature=common.num(corner.temperature),
                    vdd=common.num(vdd), pwl=tl.pwl, instances="\n".join(lines), runs="\n".join(runs))
     return deck, names

@@ -4,7 +4,7 @@
 * held by ideal sources (static part) or free with the fixed load (total).
 * The bias of every pin is swept in .control by altering Vbias; at each point an operating point
 * and an AC analysis run, and their vectors go to text files with wrdata.
-.lib "$model_lib" $process
+$models
 $includes
 .temp $temperature
 .option reltol=$reltol abstol=$abstol vntol=$vntol

@@ -2,7 +2,7 @@
 * Written from kipin/gates/decks/direct_delay.sp by kipin/gates/direct.py.
 * The driver's input is an ideal ramp of Liberty transition $transition_ns ns (both edges);
 * ngspice's own meas gives each delay; the results are echoed as text lines KIPIN-MEAS.
-.lib "$model_lib" $process
+$models
 $includes
 .temp $temperature
 Vpwr vpwr 0 $vdd

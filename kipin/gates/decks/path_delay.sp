@@ -2,7 +2,7 @@
 * Written from kipin/gates/decks/path_delay.sp by kipin/gates/paths_gate.py.
 * Each path's input is an ideal ramp of Liberty transition $transition_ns ns (both edges);
 * ngspice's own meas gives each path delay; the results are echoed as text lines KIPIN-MEAS.
-.lib "$model_lib" $process
+$models
 $includes
 .temp $temperature
 Vpwr vpwr 0 $vdd
