@@ -1,33 +1,42 @@
 """Gate of the specification, section 7.3: direct transistor runs against OpenSTA.
 
-The kit inverter (limits.toml [driver], inv_2) of each library drives 1 to 8 copies of every
-input pin of every characterised cell, the copies' other inputs held at each state of the pin
-(kipin.states.combinational_states) and each copy's output loaded by limits.toml [measure]
-output_load_pF. The driver's input is an ideal ramp of the Liberty transition
-config/kipin.toml [direct] transition_ns, both edges.
+The kit inverter (the specification's driver, section 7.3: inv_2) of each library drives 1 to 8
+copies of every input pin of every written cell, the copies' other inputs held at each state of the
+pin (kipin.states.combinational_states) and each copy's output loaded by the specification's fixed
+load (section 5.1). The driver's input is an ideal ramp of the Liberty transition config/kipin.toml
+[direct] transition_ns, both edges. (The specification's list of driver input slews, section 7.3,
+is not built yet: it stands on the unmet list.)
 
-The reference is this module's own ngspice deck (kipin/gates/decks/direct_*.sp) and code path:
-ngspice's `meas` gives the delay from the driver's input to its output at the header's delay
-thresholds, echoed as text; Kipin's raw reader and measurement code are not used. For
-sky130_fd_sc_hdll the deck's subcircuits come from kipin/gates/refnet.py, its own reader of the
-kit's CDL, not from Kipin's CDL conversion; hd decks include the written kind's netlist files.
-A reference run that passed its checks is kept under <cache>/direct/ by a key made from the deck's
-text and the contents of the netlists Kipin wrote (reference_key), and not run again.
-OpenSTA computes the same delay from Kipin's written Liberty (kipin/gates/tcl/sta_delay.tcl),
-in min analysis and in max analysis, for each input edge.
+The reference is this module's own ngspice decks (kipin/gates/decks/direct_*.sp, one per library
+and cell so that the runs share the cores) and code path: ngspice's `meas` gives the delay from the
+driver's input to its output at the header's delay thresholds, echoed as text; Kipin's raw reader
+and measurement code are not used. For sky130_fd_sc_hdll the decks' subcircuits come from
+kipin/gates/refnet.py, its own reader of the kit's CDL, not from Kipin's CDL conversion; hd decks
+include the written kind's netlist files. A reference run that passed its checks is kept under
+<cache>/direct/ by a key made from the deck's text and the contents of the netlists Kipin wrote
+(reference_key), and not run again. OpenSTA computes the same delay (kipin/gates/tcl/sta_delay.tcl)
+from Kipin's written Liberty in min analysis and in max analysis, and from the same Liberty with its
+capacitance ranges removed (nominal.lib in the gate's folder), for each input edge.
 
-Verdict (judge): for each (library, cell, pin, copies, input edge), OpenSTA's min-analysis delay
-against the least ngspice delay over the pin's states and OpenSTA's max-analysis delay against
-the greatest, each within max(delay_rel * ngspice, delay_abs_ps) (limits.toml [accuracy]); the
-load N*C must lie off the driver's index_2 values (else the point is undecided); the worst point
-decides. Anything missing, garbled or unparsed fails the gate. A point where OpenSTA's driver
-output edge is not the driver's fails; its two delays are still recorded (item "wrong_edge").
+Verdict (kipin/gates/direct_verdict.py judge), each point within max(delay_rel x ngspice,
+delay_abs_ps), the specification's bound of section 7.3; the worst point decides:
+(a) nominal: on the library without ranges, at every point whose loaded pins switch their cell's
+    output, OpenSTA's delay against ngspice's in that state (items of analysis "nominal");
+(b) range: for each (library, cell, pin, copies, input edge), OpenSTA's min-analysis delay against
+    the least ngspice delay over the pin's states and its max-analysis delay against the greatest.
+    Held states are judged at the wider bound of config/kipin.toml [direct] held_states_factor (on
+    the unmet list with its figure). The second half of (b), a range no wider than the points need,
+    is not built yet (unmet list).
+The load N*C must lie off the driver's index_2 values (else the point is undecided). Anything
+missing, garbled or unparsed fails the gate. A point where OpenSTA's driver output edge is not the
+driver's fails; its two delays are still recorded (item "wrong_edge").
 
 Run: python -m kipin.gates.direct [--corner NAME] [--library LIB ...]
 """
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -40,10 +49,11 @@ from . import record
 from .cellnets import cell_net, instance, reference_nets
 from .common import (ANALYSES, DECKS, EDGES, OPPOSITE, TCL, fill, gate_limits, input_ramp, model_lines, num,
                      settings, thresholds, tool)
-from .direct_verdict import Compared, Verdict, held_states, judge, verdict_limits, wire_loads
+from .direct_verdict import (NOMINAL, Compared, Verdict, held_states, judge, switching_states, verdict_limits,
+                             wire_loads)
 from .spice_ref import echo, meas_at, meas_delay, run_ngspice
 from .sta_run import StaRun, parse_report, run_sta
-from .written import driver_index2, pin_capacitance, read_written, written_liberty
+from .written import driver_index2, pin_capacitance, read_written, without_ranges, written_liberty
 # ================================================================ the plan and its figures
 @dataclass(frozen=True)
 class Case:
@@ -307,7 +317,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
             raise KipinError(f"Liberty of {lib} is missing", p)
     plans = {lib: plan(lib, lim["driver"], lim["copies"]) for lib in libs}
     vlim = verdict_limits()
-    caps, index2, out_edge, wls, wires, held = {}, {}, None, {}, {}, set()
+    caps, index2, out_edge, wires, held, switching, nominal_libs = {}, {}, None, {}, set(), set(), {}
     for lib in libs:
         drv = cell_net(lib, lim["driver"])
         d_in, d_fn = drv.inputs[0], next(iter(drv.outputs.values()))
@@ -315,37 +325,68 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
         if out_edge is not None and oe != out_edge:
             raise KipinError("the drivers of the libraries have different senses")
         out_edge = oe
-        cells = sorted({k.cell for k in plans[lib]} | {lim["driver"]})
-        wls[lib] = wl = read_written(libpaths[lib], [kit.full_name(lib, c) for c in cells])
+        cells = [kit.full_name(lib, c) for c in sorted({k.cell for k in plans[lib]} | {lim["driver"]})]
+        wl = read_written(libpaths[lib], cells)
+        # (a): the same library with its capacitance ranges removed, read by OpenSTA and by this gate
+        nominal_libs[lib] = nominal_library(libpaths[lib], workdir / lib / "nominal.lib")
+        nl = read_written(nominal_libs[lib], cells)
         index2[lib] = driver_index2(wl, drv.full)
         for k in plans[lib]:
             for e in EDGES:
                 for a in ANALYSES:
                     caps[(lib, k.cell, k.pin, e, a)] = pin_capacitance(
                         wl.cells[kit.full_name(lib, k.cell)], k.pin, oe[e], a, str(wl.path))[0]
+                caps[(lib, k.cell, k.pin, e, NOMINAL)] = pin_capacitance(
+                    nl.cells[kit.full_name(lib, k.cell)], k.pin, oe[e], "max", str(nl.path))[0]
         wires.update(wire_loads(lib, plans[lib], caps, index2[lib], vlim["index_clearance_rel"],
                                 float(conf["index_nudge_rel"])))
         held |= held_states(lib, plans[lib])
-    decks = {lib: spice_deck(lib, cor, plans[lib], lim["driver"], conf, lim, wires) for lib in libs}
+        switching |= switching_states(lib, plans[lib])
+    # one reference deck per library and cell, so that the runs share the cores
+    groups = [(lib, cell, [k for k in plans[lib] if k.cell == cell])
+              for lib in libs for cell in sorted({k.cell for k in plans[lib]})]
+    decks = [spice_deck(lib, cor, cases, lim["driver"], conf, lim, wires) for lib, cell, cases in groups]
 
-    def simulate(lib):
-        return run_ngspice(decks[lib][0], workdir / lib / "ngspice")
+    def simulate(i):
+        lib, cell, _ = groups[i]
+        return run_ngspice(decks[i][0], workdir / lib / "ngspice" / cell)
 
     with ThreadPoolExecutor(max_workers=max(1, int(conf["workers"]))) as pool:
-        values = dict(zip(libs, pool.map(simulate, libs)))
+        values = list(pool.map(simulate, range(len(groups))))
     spice, sta, problems = [], [], []
-    for lib in libs:
-        pts, probs = spice_figures(plans[lib], decks[lib][1], values[lib], lim["convergence_rel"],
-                                   float(conf["settle_fraction"]), cor.voltage)
+    for (lib, cell, cases), (deck, names), vals in zip(groups, decks, values):
+        pts, probs = spice_figures(cases, names, vals, lim["convergence_rel"], float(conf["settle_fraction"]),
+                                   cor.voltage)
         spice += pts
         problems += probs
+    for lib in libs:
         text, drive, cases_, loads, queries, where = sta_netlist(lib, plans[lib], lim["driver"], lim, wires)
         run_ = run_sta(workdir / lib / "sta", libpaths[lib], text, "kipin_direct", conf["transition_ns"],
                        drive, cases_, loads, queries)
         sta += sta_figures(lib, lim["driver"], run_, where)
+        nom_where = {tag: w for tag, w in where.items() if w[2] == "max"}
+        run_ = run_sta(workdir / lib / "sta_nominal", nominal_libs[lib], text, "kipin_direct", conf["transition_ns"],
+                       drive, cases_, loads, [q for q in queries if q[0] in nom_where])
+        sta += [dataclasses.replace(p, analysis=NOMINAL)
+                for p in sta_figures(lib, lim["driver"], run_, nom_where)]
     planned = [(k.library, k.cell, k.pin, k.copies, k.state) for lib in libs for k in plans[lib]]
-    v = judge(planned, spice, sta, caps, index2, out_edge, vlim, problems, frozenset(held), wires)
+    v = judge(planned, spice, sta, caps, index2, out_edge, vlim, problems, frozenset(held), wires,
+              frozenset(switching))
     return Result(v, spice, sta, cor.name, libs, index2, caps, wires)
+
+
+def nominal_library(liberty: Path, out: Path) -> Path:
+    """Write liberty with its capacitance ranges removed to out (section 7.3 (a)); a library that
+    holds no range, or whose ranges do not all go, is an error."""
+    text = Path(liberty).read_text()
+    stripped, n = without_ranges(text)
+    if n == 0:
+        raise KipinError("the written library holds no capacitance range to remove for section 7.3 (a)", liberty)
+    if "_capacitance_range" in stripped:
+        raise KipinError("a capacitance range is left after removing every range line", liberty)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(stripped)
+    return out
 
 
 def report(res: Result) -> str:
@@ -363,7 +404,7 @@ def report(res: Result) -> str:
         lines.append(f"  {lib}: worst {w.where()}: OpenSTA {w.sta_ns * 1e3:.3f} ps, ngspice {w.spice_ns * 1e3:.3f} ps, "
                      f"error {w.error_ns * 1e3:+.3f} ps ({rel:+.2%}), {w.ratio(lim):.2f} of the limit; "
                      f"driver index_2 {', '.join(f'{x:g}' for x in res.index2.get(lib, []))} pF")
-        for a in ANALYSES:
+        for a in (*ANALYSES, NOMINAL):
             items = [c for c in v.compared if c.library == lib and c.analysis == a]
             if items:
                 big = max(items, key=lambda c: abs(c.error_ns))
@@ -383,7 +424,8 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     acc = inputs.limits()["accuracy"]
     limit = (f"max(delay_rel x ngspice, delay_abs_ps) = max({acc['delay_rel']:.0%}, {acc['delay_abs_ps']:g} ps), "
-             f"the worst point; held states {settings().get('held_states_factor', 1.0):g} times that "
+             "the worst point: (a) nominal capacitances alone at switching points, (b) ranges in min and max "
+             f"analysis; held states in (b) {settings().get('held_states_factor', 1.0):g} times that "
              "(the specification's wider bound, section 7 preamble; config/kipin.toml [direct])")
     try:
         over = dict(x.split("=", 1) for x in args.liberty)

@@ -8,6 +8,9 @@ from ..errors import KipinError
 from .cellnets import cell_net
 from .common import ANALYSES, EDGES, gate_limits, settings
 
+# the analysis label of the points of section 7.3 (a): OpenSTA on the library with its ranges removed
+NOMINAL = "nominal"
+
 
 @dataclass(frozen=True)
 class Compared:
@@ -56,7 +59,7 @@ class Verdict:
 
 def judge(cases: list[tuple], spice: list[SpicePoint], sta: list[StaPoint], caps: dict, index2: dict,
           out_edge: dict, lim: dict, problems: list[str] = (), held: frozenset = frozenset(),
-          wires: dict | None = None) -> Verdict:
+          wires: dict | None = None, switching: frozenset | None = None) -> Verdict:
     """The verdict of section 7.3 over per-point figures.
 
     cases:   (library, cell, pin, copies, state) of every planned circuit (both edges are planned)
@@ -68,6 +71,14 @@ def judge(cases: list[tuple], spice: list[SpicePoint], sta: list[StaPoint], caps
     held:    (library, cell, pin, state) of the held states: their points are judged at the wider
              bound, held_factor times the bound (config [direct] held_states_factor)
     wires:   (library, cell, pin, copies, state) -> wire capacitance (pF) added on the driver's output
+    switching: (library, cell, pin, state) of the switching states; when given, (a) is judged too: at
+             every point of a switching state, OpenSTA's figure of analysis NOMINAL (a run on the
+             library with its capacitance ranges removed) against ngspice's delay in that state, with
+             caps[(library, cell, pin, input edge, NOMINAL)] the nominal capacitance, at the bound
+
+    (b) range: for each (library, cell, pin, copies, input edge), OpenSTA's min-analysis figure
+    against the least ngspice delay over the pin's states and its max-analysis figure against the
+    greatest.
     """
     wires = wires or {}
     v = Verdict(dict(lim))
@@ -100,41 +111,58 @@ def judge(cases: list[tuple], spice: list[SpicePoint], sta: list[StaPoint], caps
         least = min(got, key=lambda g: g.delay_ns)
         greatest = max(got, key=lambda g: g.delay_ns)
         for a, ref in (("min", least), ("max", greatest)):
-            s = st.get((lib, cell, pin, n, e, ref.state, a))
-            label = f"{lib} {cell}/{pin} x{n} input {e} {a} analysis (state {ref.state})"
-            if s is None:
-                v.failures.append(f"undecided {label}: no OpenSTA delay")
-                continue
-            if s.out_edge != out_edge[e]:
-                wrong = f"OpenSTA's driver output edge is {s.out_edge}, the driver gives {out_edge[e]}"
-                v.failures.append(f"{label}: {wrong}")
-                # the point is failed; its delays are kept as figures too (the record shows by how much)
-                v.compared.append(Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, s.load_pF,
-                                           wrong))
-                continue
-            c = caps.get((lib, cell, pin, e, a))
-            if c is None or lib not in index2 or not index2[lib]:
-                v.failures.append(f"undecided {label}: no pin capacitance or driver index to check the load against")
-                continue
-            wire = wires.get((lib, cell, pin, n, ref.state), 0.0)
-            expect = n * c + wire
-            if abs(s.load_pF - expect) > lim["load_match_rel"] * expect:
-                v.failures.append(f"{label}: OpenSTA's load {s.load_pF:.6g} pF is not {n} x {c:.6g} pF"
-                                  f"{f' + {wire:.6g} pF of wire' if wire else ''} = {expect:.6g} pF")
-                continue
-            near = min(index2[lib], key=lambda x: abs(expect - x) / x)
-            if abs(expect - near) / near <= lim["index_clearance_rel"]:
-                v.failures.append(f"undecided {label}: load {expect:.6g} pF lies within {lim['index_clearance_rel']:.0%} "
-                                  f"of the driver's index_2 value {near:g} pF")
-                continue
             factor = lim.get("held_factor", 1.0) if (lib, cell, pin, ref.state) in held else 1.0
-            cmp_ = Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, expect, factor=factor)
-            v.compared.append(cmp_)
-            if cmp_.ratio(lim) > 1:
-                side = "slow" if cmp_.error_ns > 0 else "fast"
-                v.failures.append(f"{cmp_.where()}: OpenSTA {s.delay_ns * 1e3:.3f} ps vs ngspice {ref.delay_ns * 1e3:.3f} ps, "
-                                  f"{side} by {abs(cmp_.error_ns) * 1e3:.3f} ps, allowed {cmp_.allowed_ns(lim) * 1e3:.3f} ps")
+            _compare(v, lib, cell, pin, n, e, a, ref, st.get((lib, cell, pin, n, e, ref.state, a)),
+                     caps.get((lib, cell, pin, e, a)), wires.get((lib, cell, pin, n, ref.state), 0.0),
+                     index2, out_edge, lim, factor)
+    # (a) nominal capacitances alone: every point whose loaded pins switch their cell's output
+    if switching is not None:
+        for lib, cell, pin, n, state in cases:
+            if (lib, cell, pin, state) not in switching:
+                continue
+            for e in EDGES:
+                ref = sp.get((lib, cell, pin, n, e, state))
+                if ref is None:
+                    continue        # already failed above as undecided
+                _compare(v, lib, cell, pin, n, e, NOMINAL, ref, st.get((lib, cell, pin, n, e, state, NOMINAL)),
+                         caps.get((lib, cell, pin, e, NOMINAL)), wires.get((lib, cell, pin, n, state), 0.0),
+                         index2, out_edge, lim, 1.0)
     return v
+
+
+def _compare(v: Verdict, lib: str, cell: str, pin: str, n: int, e: str, a: str, ref, s, c: float | None,
+             wire: float, index2: dict, out_edge: dict, lim: dict, factor: float) -> None:
+    """Judge one point: OpenSTA's figure s against ngspice's ref, its load against n x c + wire and
+    off the driver's index; appends to v.compared and v.failures."""
+    label = f"{lib} {cell}/{pin} x{n} input {e} {a} analysis (state {ref.state})"
+    if s is None:
+        v.failures.append(f"undecided {label}: no OpenSTA delay")
+        return
+    if s.out_edge != out_edge[e]:
+        wrong = f"OpenSTA's driver output edge is {s.out_edge}, the driver gives {out_edge[e]}"
+        v.failures.append(f"{label}: {wrong}")
+        # the point is failed; its delays are kept as figures too (the record shows by how much)
+        v.compared.append(Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, s.load_pF, wrong))
+        return
+    if c is None or lib not in index2 or not index2[lib]:
+        v.failures.append(f"undecided {label}: no pin capacitance or driver index to check the load against")
+        return
+    expect = n * c + wire
+    if abs(s.load_pF - expect) > lim["load_match_rel"] * expect:
+        v.failures.append(f"{label}: OpenSTA's load {s.load_pF:.6g} pF is not {n} x {c:.6g} pF"
+                          f"{f' + {wire:.6g} pF of wire' if wire else ''} = {expect:.6g} pF")
+        return
+    near = min(index2[lib], key=lambda x: abs(expect - x) / x)
+    if abs(expect - near) / near <= lim["index_clearance_rel"]:
+        v.failures.append(f"undecided {label}: load {expect:.6g} pF lies within {lim['index_clearance_rel']:.0%} "
+                          f"of the driver's index_2 value {near:g} pF")
+        return
+    cmp_ = Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, expect, factor=factor)
+    v.compared.append(cmp_)
+    if cmp_.ratio(lim) > 1:
+        side = "slow" if cmp_.error_ns > 0 else "fast"
+        v.failures.append(f"{cmp_.where()}: OpenSTA {s.delay_ns * 1e3:.3f} ps vs ngspice {ref.delay_ns * 1e3:.3f} ps, "
+                          f"{side} by {abs(cmp_.error_ns) * 1e3:.3f} ps, allowed {cmp_.allowed_ns(lim) * 1e3:.3f} ps")
 
 
 def verdict_limits() -> dict:
@@ -147,6 +175,17 @@ def verdict_limits() -> dict:
     return {"delay_rel": lim["delay_rel"], "delay_abs_ps": lim["delay_abs_ps"],
             "index_clearance_rel": float(conf["index_clearance_rel"]), "load_match_rel": float(conf["load_match_rel"]),
             "held_factor": held}
+
+
+def switching_states(lib: str, cases: list) -> frozenset:
+    """(library, cell, pin, state) of the planned cases whose pin edge switches the cell's output."""
+    out = set()
+    for k in cases:
+        net = cell_net(lib, k.cell)
+        for st in states.combinational_states(net.inputs, net.outputs, k.pin):
+            if st.label() == k.state and st.switching:
+                out.add((lib, k.cell, k.pin, k.state))
+    return frozenset(out)
 
 
 def held_states(lib: str, cases: list) -> frozenset:
@@ -163,7 +202,7 @@ def held_states(lib: str, cases: list) -> frozenset:
 def wire_loads(lib: str, cases: list, caps: dict, index2: list, clearance: float, nudge: float,
                most: int = 8) -> dict:
     """(library, cell, pin, copies, state) -> wire capacitance (pF) for every case whose load N*C
-    (on either edge, in either analysis) lies within `clearance` of one of the driver's index_2
+    (on either edge, in either analysis, nominal too where caps has it) lies within `clearance` of one of the driver's index_2
     values: the least multiple of nudge*N*C (at most `most` of them, a count) that puts every load
     of the case off the index. The wire goes on the driver's output in ngspice and OpenSTA alike."""
     def near(x):
@@ -172,6 +211,8 @@ def wire_loads(lib: str, cases: list, caps: dict, index2: list, clearance: float
     out = {}
     for k in cases:
         loads = [k.copies * caps[(lib, k.cell, k.pin, e, a)] for e in EDGES for a in ANALYSES]
+        loads += [k.copies * caps[(lib, k.cell, k.pin, e, NOMINAL)] for e in EDGES
+                  if (lib, k.cell, k.pin, e, NOMINAL) in caps]
         step = nudge * max(loads)
         for m in range(most + 1):
             if not any(near(x + m * step) for x in loads):

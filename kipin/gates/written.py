@@ -95,3 +95,13 @@ def driver_index2(lib: WrittenLib, driver_full: str) -> list[float]:
     if not tables:
         raise KipinError(f"{driver_full} has no timing tables", lib.path)
     return sorted(vals)
+
+
+_RANGE_LINE = re.compile(r"^[ \t]*(?:rise|fall)_capacitance_range\s*\([^)]*\)\s*;[ \t]*\n", re.M)
+
+
+def without_ranges(text: str) -> tuple[str, int]:
+    """Liberty text with every rise_capacitance_range and fall_capacitance_range statement removed, and
+    how many were removed: the library of the specification, section 7.3 (a), in which OpenSTA takes
+    the nominal rise_capacitance and fall_capacitance."""
+    return _RANGE_LINE.subn("", text)
