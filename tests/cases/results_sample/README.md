@@ -1,7 +1,8 @@
 # results_sample: TEST INPUT ONLY
 
-Hand-made results JSON (format of `kipin/results.py`) for the tests of the Liberty writer and of the
-OpenSTA and Yosys gates (`tests/test_liberty_writer.py`, `tests/test_tools_gate.py`).
+Results JSON (format of `kipin/results.py`) written by the script `make_sample.py` beside this file,
+for the tests of the Liberty writer and of the OpenSTA and Yosys gates (`tests/test_liberty_writer.py`,
+`tests/test_tools_gate.py`).
 
 The numbers are plausible MADE-UP values from a simple formula in `make_sample.py` (not measured,
 not taken from any shipped table). They exist only so that those tests have something to write; they
