@@ -1,4 +1,5 @@
-"""The report (the specification, section 6.2) from a small hand-made build folder.
+"""The report (the specification, section 6.2) from a small build folder that make_build() below
+writes for each test.
 
 Every number below is made up for the test (TEST INPUT ONLY); nothing is measured or taken from
 a shipped table.
@@ -6,6 +7,7 @@ a shipped table.
 from __future__ import annotations
 
 import json
+import math
 import re
 import struct
 from pathlib import Path
@@ -13,11 +15,13 @@ from pathlib import Path
 import pytest
 
 from kipin import characterise, inputs, report, results
+from kipin.report import tables
 
 CORNER = "tt_025C_1v80"
 HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
 PINS = {"inv_8": ["A"], "inv_2": ["A"], "buf_1": ["A"], "nand2_1": ["A", "B"]}
 OTHER = {"A": "B", "B": "A"}
+RUN_ID = "run-0001"
 
 
 def pin_data(cell: str, pin: str, base: float, miller: dict | None = None) -> dict:
@@ -54,12 +58,13 @@ def write_cell(root: Path, lib: str, kind: str, cell: str, base: float = 2e-3, m
     return results.save(data, root)
 
 
-def write_record(build: Path, gate: str, section: str, ok: bool, items: list, command: str | None = None) -> None:
+def write_record(build: Path, gate: str, section: str, ok: bool, items: list, command: str | None = None,
+                 run_id: str = RUN_ID) -> None:
     p = build / "gates" / f"{gate}.json"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps({"gate": gate, "section": section, "ok": ok, "figure": f"{gate} figure (made up)",
                              "limit": f"{gate} limit", "command": command or f"python -m kipin.gates.{gate}",
-                             "commit": "0123abcd", "items": items}))
+                             "commit": "0123abcd", "run_id": run_id, "run_commit": "feedbeef", "items": items}))
 
 
 def make_build(build: Path) -> None:
@@ -69,7 +74,7 @@ def make_build(build: Path) -> None:
             for cell in PINS:
                 write_cell(root, lib, kind, cell)
     (build / "run.json").write_text(json.dumps({
-        "command": "python -m kipin run", "commit": "feedbeef", "corners": [CORNER],
+        "command": "python -m kipin run", "commit": "feedbeef", "run_id": RUN_ID, "corners": [CORNER],
         "cells": [{HDLL: c, HD: c} for c in PINS],
         "lvs": {c: {"ok": True, "summary": "Circuits match uniquely.", "report": ""} for c in PINS},
         "fragments": [], "left_out": [], "libraries": [], "failed": []}))
@@ -86,6 +91,9 @@ def make_build(build: Path) -> None:
         {"library": HD, "cell": "inv_8", "pin": "A", "copies": n, "edge": "rise", "analysis": "max",
          "state": "-", "spice_ns": 0.05, "sta_ns": 0.05 + 0.0005 * n, "load_pF": 0.01 * n} for n in range(1, 9)])
     write_record(build, "paths", "7.4", True, [{"library": HD, "path": "nand_a", "error_rel": 0.03}])
+    write_record(build, "nldm", "7.5", True, [
+        {"library": HD, "corner": CORNER, "cell": "inv_2", "related_pin": "A", "table": t, "slew_ns": 0.05,
+         "load_pF": 0.004, "spice_ns": 0.05, "sta_ns": 0.0505, "ok": True} for t in ("cell_rise", "fall_transition")])
     write_record(build, "tools", "8.1, 8.2", True, [{"library": HD, "tool": "sta", "ok": True}])
     write_record(build, "faults", "10", True, [{"fault": f, "caught": True} for f in
                                                 ("F1", "F2", "F3", "F4", "F5", "F6", "F7")])
@@ -115,8 +123,8 @@ def png_size(p: Path) -> tuple[int, int]:
 def rows_of(md: str, section: str) -> list[list[str]]:
     """Table rows (cells stripped) of the markdown between `section` and the next ## heading."""
     part = md.split(section, 1)[1].split("\n## ", 1)[0]
-    return [[c.strip() for c in line.strip().strip("|").split("|")] for line in part.splitlines()
-            if line.startswith("| ") and not line.startswith("|---")]
+    return [[c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+            for line in part.splitlines() if line.startswith("| ") and not line.startswith("|---")]
 
 
 # ---------------------------------------------------------------- sections
@@ -173,18 +181,89 @@ def test_missing_gate_record_is_not_run_and_fails_require_all(build, tmp_path, g
     assert rc == 0
     rows = {r[0]: r[1] for r in rows_of(md, "## Gates")[1:]}
     title = next(f"{s} {t}" for n, s, t in report.GATES if n == gate)
-    assert rows[title] == "not run"
+    assert rows[title] == "MISSING"
     assert all(v == "pass" for k, v in rows.items() if k != title)
-    assert "not run" in md.split("## Missing from this report", 1)[1]
+    assert f"gate {gate} " in md.split("## Missing from this report", 1)[1]
+    assert "missing: no record at" in md.split("## Missing from this report", 1)[1]
     rc, _, _ = run_report(tmp_path, "--require-all")
     assert rc == 1
 
 
-def test_failed_gate_shows_fail(build, tmp_path):
+def test_failed_gate_shows_fail_and_fails_require_all(build, tmp_path):
     write_record(build, "direct", "7.3", False, [])
-    _, md, _ = run_report(tmp_path)
+    rc, md, _ = run_report(tmp_path)
+    assert rc == 0
     rows = {r[0]: r[1] for r in rows_of(md, "## Gates")[1:]}
     assert rows["7.3 direct transistor runs"] == "FAIL"
+    assert "gate direct (7.3): failing" in md.split("## Missing from this report", 1)[1]
+    rc, _, _ = run_report(tmp_path, "--require-all")
+    assert rc == 1
+
+
+@pytest.mark.parametrize("gate", [g[0] for g in report.GATES])
+def test_stale_gate_record_is_flagged_and_fails_require_all(build, tmp_path, gate):
+    """A record that judged another run than the current run.json is stale, even when it passed."""
+    p = build / "gates" / f"{gate}.json"
+    d = json.loads(p.read_text())
+    d["run_id"], d["run_commit"] = "run-0000", "aaaa1111"
+    p.write_text(json.dumps(d))
+    rc, md, out = run_report(tmp_path)
+    assert rc == 0
+    title = next(f"{s} {t}" for n, s, t in report.GATES if n == gate)
+    rows = {r[0]: r for r in rows_of(md, "## Gates")[1:]}
+    assert rows[title][1] == "STALE"
+    assert rows[title][6] == "run-0000 (commit aaaa1111)"
+    assert "run-0000" in rows[title][7] and RUN_ID in rows[title][7]
+    assert all(r[1] == "pass" for k, r in rows.items() if k != title)
+    if gate in report.HISTOGRAM_GATES:
+        assert not (out / f"{CORNER}_{gate}_errors.png").exists()
+    rc, _, _ = run_report(tmp_path, "--require-all")
+    assert rc == 1
+
+
+def test_gate_without_run_id_or_run_record_without_run_id_is_stale(build, tmp_path):
+    p = build / "gates" / "paths.json"
+    d = json.loads(p.read_text())
+    del d["run_id"]
+    p.write_text(json.dumps(d))
+    _, md, _ = run_report(tmp_path)
+    rows = {r[0]: r for r in rows_of(md, "## Gates")[1:]}
+    assert rows["7.4 whole timed paths"][1] == "STALE" and "no run_id" in rows["7.4 whole timed paths"][7]
+    assert rows["7.1 shipped tables"][1] == "pass"
+    run = json.loads((build / "run.json").read_text())
+    del run["run_id"]
+    (build / "run.json").write_text(json.dumps(run))
+    rc, md, _ = run_report(tmp_path, "--require-all")
+    assert rc == 1
+    assert {r[1] for r in rows_of(md, "## Gates")[1:]} == {"STALE"}
+
+
+def test_gate_table_names_the_commit_that_ran_and_the_run_judged(build, tmp_path):
+    _, md, _ = run_report(tmp_path)
+    head, *rows = rows_of(md, "## Gates")
+    assert head[5:7] == ["commit (ran the gate)", "run judged"]
+    assert all(r[5] == "0123abcd" and r[6] == f"{RUN_ID} (commit feedbeef)" for r in rows)
+
+
+@pytest.mark.parametrize("state", ["ok", "failing", "missing", "stale", "garbled"])
+def test_status_states(build, state):
+    p = build / "gates" / "tools.json"
+    if state == "failing":
+        write_record(build, "tools", "8.1, 8.2", False, [])
+    elif state == "missing":
+        p.unlink()
+    elif state == "stale":
+        write_record(build, "tools", "8.1, 8.2", True, [], run_id="run-0000")
+    elif state == "garbled":
+        p.write_text("{")
+    st = report.status("tools")
+    assert (st.gate, st.section, st.title) == ("tools", "8.1, 8.2", "OpenSTA and Yosys acceptance")
+    assert st.state == state and st.reason
+    assert (st.record is None) == (state in ("missing", "garbled"))
+
+
+def test_gates_include_the_nldm_gate():
+    assert ("nldm", "7.5", "NLDM tables against own simulations") in report.GATES
 
 
 def test_missing_results_file_and_run_record_fail_require_all(build, tmp_path):
@@ -218,37 +297,25 @@ def test_record_without_command_fails_require_all(build, tmp_path):
     p.write_text(json.dumps(d))
     rc, md, _ = run_report(tmp_path, "--require-all")
     assert rc == 1
+    rows = {r[0]: r for r in rows_of(md, "## Gates")[1:]}
+    assert rows["7.4 whole timed paths"][1] == "GARBLED" and "names no command" in rows["7.4 whole timed paths"][7]
 
 
-def test_ac_file_without_verdict_is_not_run(build, tmp_path):
+def test_ac_file_of_the_old_layout_is_not_read(build, tmp_path):
+    """The AC gate's record is gates/ac.json; its own file gates/ac/ac_gate.json stands for nothing."""
     (build / "gates" / "ac.json").unlink()
     f = build / "gates" / "ac" / "ac_gate.json"
     f.parent.mkdir(parents=True)
-    f.write_text(json.dumps({"reference": [{"cell": "inv_8"}]}))
+    f.write_text(json.dumps({"reference": [], "verdict": {"ok": True, "message": "all pass", "items": []},
+                             "command": "python -m kipin.gates.ac", "commit": "0123abcd"}))
     rc, md, _ = run_report(tmp_path, "--require-all")
     assert rc == 1
     rows = {r[0]: r[1] for r in rows_of(md, "## Gates")[1:]}
-    assert rows["7.2 independent AC run"] == "not run"
-    assert "no verdict" in md
-
-
-def test_ac_file_with_verdict_is_read(build, tmp_path):
-    (build / "gates" / "ac.json").unlink()
-    f = build / "gates" / "ac" / "ac_gate.json"
-    f.parent.mkdir(parents=True)
-    f.write_text(json.dumps({"reference": [], "verdict": {"ok": False, "message": "1 of 2 items fail", "items": [
-        {"library": HD, "kind": "plain", "corner": CORNER, "part": "static", "reference_pF": 0.01,
-         "kipin_pF": 0.0112, "error_pF": 0.0012, "ok": False}]}}))
-    rc, md, out = run_report(tmp_path, "--require-all")
-    rows = {r[0]: r for r in rows_of(md, "## Gates")[1:]}
-    assert rows["7.2 independent AC run"][1] == "FAIL"
-    assert rows["7.2 independent AC run"][2] == "1 of 2 items fail"
-    assert (out / f"{CORNER}_ac_errors.png").is_file()
-    assert rc == 1   # that file names no command or commit
+    assert rows["7.2 independent AC run"] == "MISSING"
 
 
 # ---------------------------------------------------------------- the Miller sign follows the data
-@pytest.mark.parametrize("first,second", [(+3e-4, -2e-5), (-2e-5, +3e-4)])
+@pytest.mark.parametrize("first,second", [(+3e-4, -6e-5), (-6e-5, +3e-4)])
 def test_miller_sign_matches_data(build, tmp_path, first, second):
     write_cell(build / "results", HD, "extracted", "nand2_1",
                miller={"A": {("rise", "B=1"): first, ("rise", "B=0"): second,
@@ -271,7 +338,7 @@ def test_miller_sign_mixed_over_slews(build, tmp_path):
     d = json.loads(p.read_text())
     for r in d["pins"]["A"]["records"]:
         if r["edge"] == "fall" and r["slew_ns"] == 20.0:
-            r["total_pF"] = r["static_pF"] - 1e-5
+            r["total_pF"] = r["static_pF"] - 1e-4
             r["miller_pF"] = r["total_pF"] - r["static_pF"]
     p.write_text(json.dumps(d))
     _, md, _ = run_report(tmp_path)
@@ -283,10 +350,55 @@ def test_miller_sign_mixed_over_slews(build, tmp_path):
     assert r[13] == f"positive at {ref:g} ns; negative at 20 ns"
 
 
-def test_miller_sign_words():
-    assert report.miller_sign(1e-9) == "positive"
-    assert report.miller_sign(-1e-9) == "negative"
-    assert report.miller_sign(0.0) == "zero"
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("factor,word", [(0.0, None), (0.5, None), (1.0, None), (1.5, "sign"), (40.0, "sign")])
+def test_miller_sign_stands_only_beyond_resolution(sign, factor, word):
+    res = 2e-5
+    got = report.miller_sign(sign * factor * res, res)
+    want = ("positive" if sign > 0 else "negative") if word else "zero within resolution"
+    assert got == want
+
+
+@pytest.mark.parametrize("total,static", [(4.1e-3, 4.0e-3), (4.0e-3, 4.1e-3), (-1e-4, 3e-3)])
+def test_miller_resolution_is_convergence_rel_of_total_and_static(total, static):
+    rel = inputs.limits()["measure"]["convergence_rel"]
+    assert rel == 0.005   # the specification, section 5.5: 0.5 %
+    assert report.miller_resolution(total, static, rel) == pytest.approx(rel * (abs(total) + abs(static)))
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("factor", [0.8, 1.25])
+def test_report_states_miller_sign_only_beyond_its_bound(build, tmp_path, sign, factor):
+    """Miller parts on both sides of the bound rel x (|total| + |static|), of both signs."""
+    rel = inputs.limits()["measure"]["convergence_rel"]
+    base = 2e-3
+    m = sign * factor * rel * 2 * base
+    write_cell(build / "results", HD, "extracted", "inv_8", base=base,
+               miller={"A": {("rise", "-"): m, ("fall", "-"): m}})
+    _, md, _ = run_report(tmp_path)
+    part = md.split("## Static and Miller parts", 1)[1].split(f"### {HD}, extracted", 1)[1].split("###", 1)[0]
+    rows = {(r[0], r[2]): r for r in rows_of("## x\n" + part, "## x")[1:]}
+    bound = rel * (abs(base + m) + base) * 1e3
+    for edge in ("rise", "fall"):
+        r = rows[("inv_8", edge)]
+        if factor > 1:
+            word = "positive" if sign > 0 else "negative"
+            assert r[8] == word and r[12] == word and r[13] == f"{word} at all 2 slews", r
+        else:
+            want = f"zero within resolution (bound {bound:.3g} fF)"
+            assert r[8] == want and r[12] == want, r
+            assert r[13].startswith("zero within resolution at ") and f"(bound {bound:.3g} fF)" in r[13], r
+        assert r[7] == f"{m * 1e3:+.3g}"
+
+
+def test_miller_part_of_a_millionth_fF_has_no_sign(build, tmp_path):
+    write_cell(build / "results", HDLL, "plain", "buf_1", miller={"A": {("rise", "-"): 1e-9, ("fall", "-"): -1e-9}})
+    _, md, _ = run_report(tmp_path)
+    part = md.split("## Static and Miller parts", 1)[1].split(f"### {HDLL}, plain", 1)[1].split("\n## ", 1)[0]
+    rows = {(r[0], r[2]): r for r in rows_of("## x\n" + part, "## x")[1:]}
+    for edge in ("rise", "fall"):
+        assert rows[("buf_1", edge)][8].startswith("zero within resolution (bound ")
+        assert "positive" not in rows[("buf_1", edge)][13] and "negative" not in rows[("buf_1", edge)][13]
 
 
 # ---------------------------------------------------------------- hdll versus hd ratio
@@ -345,14 +457,26 @@ def test_garbled_results_fails_clearly(build, tmp_path, capsys, garble, words):
     assert str(p) in err and "garbled" in err and words in err
 
 
-@pytest.mark.parametrize("text", ["[1, 2", "[]", json.dumps({"gate": "shipped", "ok": True})])
-def test_garbled_gate_record_fails_clearly(build, tmp_path, capsys, text):
+@pytest.mark.parametrize("text,words", [
+    ("[1, 2", "not valid JSON"),
+    ("[]", "not hold a JSON object"),
+    (json.dumps({"gate": "shipped", "ok": True}), "lacks section, figure, limit, command, commit, items"),
+    (json.dumps({"gate": "ac", "section": "7.1", "ok": True, "figure": "f", "limit": "l", "command": "c",
+                 "commit": "0123abcd", "run_id": RUN_ID, "items": []}), "record of gate 'ac'"),
+    (json.dumps({"gate": "shipped", "section": "7.1", "ok": "yes", "figure": "f", "limit": "l", "command": "c",
+                 "commit": "0123abcd", "run_id": RUN_ID, "items": []}), "'ok' is 'yes'"),
+])
+def test_garbled_gate_record_is_shown_garbled_and_fails_require_all(build, tmp_path, text, words):
     p = build / "gates" / "shipped.json"
     p.write_text(text)
     rc, md, _ = run_report(tmp_path)
-    err = capsys.readouterr().err
-    assert rc == 2 and md == ""
-    assert str(p) in err
+    assert rc == 0
+    row = {r[0]: r for r in rows_of(md, "## Gates")[1:]}["7.1 shipped tables"]
+    assert row[1] == "GARBLED"
+    assert str(p) in row[7] and words in row[7], row[7]
+    assert "No histogram: the record is GARBLED" in md
+    rc, _, _ = run_report(tmp_path, "--require-all")
+    assert rc == 1
 
 
 # ---------------------------------------------------------------- per-item errors for the histograms
@@ -369,3 +493,96 @@ def test_item_errors_leave_out_other_corners():
     items = [{"library": HD, "kind": "plain", "corner": "ss_n40C_1v44", "error": 0.5},
              {"library": HD, "kind": "plain", "corner": CORNER, "error": -0.1}]
     assert report.item_errors("shipped", items, CORNER) == {f"{HD} plain": [-0.1]}
+
+
+# ---------------------------------------------------------------- error statistics (pandas)
+def stats_of(errors: list, attrs: list | None = None) -> dict:
+    items = [{"library": HD, "kind": "plain", "corner": CORNER, "cell": f"c{i}", "pin": "A",
+              "attr": (attrs or ["capacitance"] * len(errors))[i], "error": e} for i, e in enumerate(errors)]
+    st = report.error_stats(report.item_frame("shipped", items, CORNER, {HD: "extracted"}))
+    return {r["attribute"]: r for r in st.to_dict("records")}
+
+
+@pytest.mark.parametrize("errors,worst,where", [
+    ([-0.09, 0.02, 0.05], -0.09, "c0"),     # the largest |error| is negative: a largest-signed pick gives +0.05
+    ([0.09, -0.02, -0.05], 0.09, "c0"),     # the largest |error| is positive: a least-signed pick gives -0.05
+])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_error_stats_worst_is_largest_magnitude_in_either_order(errors, worst, where, reverse):
+    es = list(reversed(errors)) if reverse else errors
+    cells = [f"c{errors.index(e)}" for e in es]
+    items = [{"library": HD, "kind": "plain", "corner": CORNER, "cell": c, "attr": "capacitance", "error": e}
+             for c, e in zip(cells, es)]
+    st = report.error_stats(report.item_frame("shipped", items, CORNER, {}))
+    assert len(st) == 1
+    r = st.iloc[0]
+    assert r["items"] == 3 and r["without a figure"] == 0
+    assert r["worst error"] == pytest.approx(worst)
+    assert r["worst at"] == f"cell {where}"
+    assert r["median |error|"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("errors", [[0.05, -0.05], [-0.05, 0.05]])
+def test_error_stats_tie_does_not_depend_on_order(errors):
+    assert stats_of(errors)["capacitance"]["worst error"] == pytest.approx(0.05)
+
+
+def test_error_stats_group_by_library_kind_and_attribute():
+    items = [{"library": lib, "kind": kind, "corner": CORNER, "cell": "inv_2", "attr": a, "error": e}
+             for lib, kind, a, e in ((HD, "plain", "capacitance", 0.10), (HD, "plain", "capacitance", -0.30),
+                                     (HD, "plain", "rise_capacitance", 0.20), (HD, "extracted", "capacitance", 0.01),
+                                     (HDLL, "plain", "capacitance", -0.04), (HDLL, "plain", "capacitance", None))]
+    items.append({"library": HD, "kind": "plain", "corner": "ss_n40C_1v44", "attr": "capacitance", "error": 9.0})
+    st = report.error_stats(report.item_frame("shipped", items, CORNER, {}))
+    got = {(r["library"], r["kind"], r["attribute"]): (r["items"], r["without a figure"], r["median |error|"],
+                                                        r["worst error"]) for r in st.to_dict("records")}
+    assert got == {(HD, "extracted", "capacitance"): (1, 0, pytest.approx(0.01), pytest.approx(0.01)),
+                   (HD, "plain", "capacitance"): (2, 0, pytest.approx(0.20), pytest.approx(-0.30)),
+                   (HD, "plain", "rise_capacitance"): (1, 0, pytest.approx(0.20), pytest.approx(0.20)),
+                   (HDLL, "plain", "capacitance"): (1, 1, pytest.approx(0.04), pytest.approx(-0.04))}
+
+
+def test_item_frame_kind_and_attribute_per_gate():
+    direct = report.item_frame("direct", [{"library": HD, "corner": CORNER, "cell": "inv_8", "analysis": "max",
+                                           "spice_ns": 0.1, "sta_ns": 0.11}], CORNER, {HD: "extracted"})
+    assert direct.iloc[0][["kind", "attribute"]].tolist() == ["extracted (written)", "max"]
+    assert direct.iloc[0]["error"] == pytest.approx(0.1)
+    ac = report.item_frame("ac", [{"library": HD, "kind": "plain", "corner": CORNER, "part": "static",
+                                   "reference_pF": 0.01, "kipin_pF": 0.009}], CORNER, {HD: "extracted"})
+    assert ac.iloc[0][["kind", "attribute"]].tolist() == ["plain", "static"]
+    assert ac.iloc[0]["error"] == pytest.approx(-0.1)
+
+
+def test_report_shows_error_statistics_per_gate(build, tmp_path):
+    write_record(build, "shipped", "7.1", True, [
+        {"library": HD, "kind": "plain", "corner": CORNER, "cell": c, "pin": "A", "attr": "capacitance",
+         "kipin_pF": 1.0, "shipped_pF": 1.0, "error": e} for c, e in (("inv_2", 0.02), ("inv_8", -0.12), ("buf_1", 0.07))])
+    _, md, _ = run_report(tmp_path)
+    sec = md.split("## Error statistics per library, netlist kind and attribute", 1)[1].split("\n## ", 1)[0]
+    part = sec.split("### 7.1 shipped tables", 1)[1].split("###", 1)[0]
+    head, *rows = rows_of("## x\n" + part, "## x")
+    assert head == list(report.tables.STAT_COLUMNS)
+    assert rows == [[HD, "plain", "capacitance", "3", "0", "7.00 %", "-12.00 %", "cell inv_8 pin A"]]
+    for title in ("7.2 independent AC run", "7.3 direct transistor runs", "7.4 whole timed paths",
+                  "7.5 NLDM tables against own simulations"):
+        assert "| library | kind | attribute |" in sec.split(f"### {title}", 1)[1].split("###", 1)[0], title
+
+
+# ---------------------------------------------------------------- the hdll-versus-hd join (pandas)
+@pytest.mark.parametrize("a,b", [(4e-3, 2e-3), (2e-3, 4e-3)])
+def test_hdll_vs_hd_join_on_cell_and_pin(a, b):
+    hdll = tables.pin_frame([("nand2_1", 0, "A", {"capacitance": a, "rise_capacitance": a, "fall_capacitance": a}),
+                             ("nand2_1", 0, "B", {"capacitance": a}),
+                             ("inv_2", 1, "A", {"capacitance": b})])
+    hd = tables.pin_frame([("inv_2", 1, "A", {"capacitance": a}),
+                           ("nand2_1", 0, "B", {"capacitance": b}),
+                           ("nand2_1", 0, "C", {"capacitance": b})])
+    j = report.hdll_vs_hd(hdll, hd)
+    caps = j[j["attribute"] == "capacitance"]
+    assert list(zip(caps["cell"], caps["pin"])) == [("nand2_1", "A"), ("nand2_1", "B"), ("nand2_1", "C"),
+                                                    ("inv_2", "A")]
+    r = {(c, p): x for c, p, x in zip(caps["cell"], caps["pin"], caps["ratio"])}
+    assert r[("nand2_1", "B")] == pytest.approx(a / b) and r[("inv_2", "A")] == pytest.approx(b / a)
+    assert math.isnan(r[("nand2_1", "A")]) and math.isnan(r[("nand2_1", "C")])   # one side only: absent
+    rise = j[(j["attribute"] == "rise_capacitance") & (j["pin"] == "A") & (j["cell"] == "nand2_1")].iloc[0]
+    assert rise["hdll"] == a and math.isnan(rise["hd"]) and math.isnan(rise["ratio"])

@@ -1,0 +1,82 @@
+"""The report's error histograms (PNG, matplotlib): one per section 7 gate record with per-item errors."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from .. import inputs
+from .read import Status, recorded
+
+# The references of section 7 that get an error histogram, and what each compares.
+HISTOGRAM_AXES = {
+    "shipped": ("Kipin", "shipped Liberty"),
+    "ac": ("Kipin", "AC reference"),
+    "direct": ("OpenSTA on Kipin's Liberty", "ngspice"),
+    "paths": ("OpenSTA on Kipin's Liberty", "ngspice"),
+    "nldm": ("OpenSTA on Kipin's Liberty", "ngspice"),
+}
+HISTOGRAM_GATES = tuple(HISTOGRAM_AXES)
+REPORT_COMMAND = "python -m kipin report"
+# PNG size: 7.5 x 5 inches at 80 dpi = 600 x 400 pixels.
+FIG_INCHES = (7.5, 5.0)
+FIG_DPI = 80
+
+
+def bound_lines(gate: str) -> tuple[list[float], str]:
+    """The per-item bounds (fractions) a gate's histogram draws, and their text, from the specification's limits."""
+    acc = inputs.limits()["accuracy"]
+    if gate == "ac":
+        return [acc["ac_rel"]], f"per-item bound +-{acc['ac_rel']:.0%} (or {acc['ac_abs_fF']:g} fF, whichever is larger)"
+    if gate in ("direct", "nldm"):
+        text = f"per-point bound +-{acc['delay_rel']:.0%} (or {acc['delay_abs_ps']:g} ps, whichever is larger)"
+        held = float(inputs.settings().get("direct", {}).get("held_states_factor", 1.0)) if gate == "direct" else 1.0
+        if held != 1.0:
+            text += (f"; held states {held:g} times that, +-{held * acc['delay_rel']:.0%} "
+                     "(wider bound, on the unmet list)")
+            return [acc["delay_rel"], held * acc["delay_rel"]], text
+        return [acc["delay_rel"]], text
+    if gate == "paths":
+        return [acc["path_rel"]], f"per-path bound +-{acc['path_rel']:.0%}"
+    return [], (f"limits on the median |error|: plain {acc['shipped_median_plain']:.0%}, "
+                f"extracted {acc['shipped_median_extracted']:.0%}")
+
+
+def histogram(gate: Status, errors: dict[str, list[float]], corner: str, out: Path, made_at: str) -> Path:
+    """One PNG of the relative errors (%) of a gate's items, each group a bar series."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    allv = np.array([v for vs in errors.values() for v in vs]) * 100
+    lines, bound_text = bound_lines(gate.gate)
+    lo, hi = float(allv.min()), float(allv.max())
+    for b in lines:
+        lo, hi = min(lo, -b * 100), max(hi, b * 100)
+    if hi - lo < 1e-9:
+        lo, hi = lo - 1, hi + 1
+    bins = np.linspace(lo, hi, min(40, max(8, int(math.sqrt(allv.size)) * 2)) + 1)
+    fig, ax = plt.subplots(figsize=FIG_INCHES, dpi=FIG_DPI)
+    groups = sorted(errors)
+    arrays = [np.array(errors[g]) * 100 for g in groups]
+    # side-by-side bars: groups never hide one another
+    ax.hist(arrays, bins=bins, histtype="bar", rwidth=0.9,
+            label=[f"{g} (n={a.size}, median |error| {np.median(np.abs(a)):.2f}%)" for g, a in zip(groups, arrays)])
+    for b in lines:
+        for s in (-1, 1):
+            ax.axvline(s * b * 100, color="k", linestyle="--", linewidth=0.8)
+    what, ref = HISTOGRAM_AXES[gate.gate]
+    ax.set_xlabel(f"({what} - {ref}) / {ref} (%)")
+    ax.set_ylabel("items")
+    ax.set_title(f"Section {gate.section}, {gate.title}, {corner}: {what} against {ref}", fontsize=9)
+    ax.legend(fontsize=7, loc="upper left")
+    fig.text(0.01, 0.01, f"{bound_text}\nrecord made by: {recorded(gate, 'command')} at commit "
+             f"{recorded(gate, 'commit')}, judging run {recorded(gate, 'run_id')}\n"
+             f"drawn by: {REPORT_COMMAND} at commit {made_at}", fontsize=6.5, va="bottom")
+    fig.subplots_adjust(bottom=0.25, top=0.92, left=0.09, right=0.98)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.stem + ".tmp.png")
+    fig.savefig(tmp, dpi=FIG_DPI)
+    plt.close(fig)
+    tmp.replace(out)
+    return out

@@ -1,0 +1,507 @@
+"""The report's last stage: the markdown text of one corner from what kipin.report.read read and
+kipin.report.tables tabled. It names the source, command and commit of every part."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import inputs, paths, results, unmet
+from ..errors import KipinError
+from . import read, tables
+from .figures import HISTOGRAM_GATES, REPORT_COMMAND, bound_lines
+from .read import EDGES, Status, recorded
+
+# How the gate table shows each state of a record (kipin.report.read.STATES).
+STATE_WORDS = {"ok": "pass", "failing": "FAIL", "missing": "MISSING", "stale": "STALE", "garbled": "GARBLED"}
+ZERO = "zero within resolution"
+
+
+# ================================================================ small pure helpers
+def fF(x: float | None, signed: bool = False) -> str:
+    """A capacitance in pF shown in fF."""
+    if x is None or tables._nan(x):
+        return "absent"
+    return f"{x * 1e3:+.4f}" if signed else f"{x * 1e3:.4f}"
+
+
+def fF_small(x: float | None) -> str:
+    """A Miller part in pF shown in fF with three significant digits and its sign."""
+    if x is None:
+        return "absent"
+    return f"{x * 1e3:+.3g}"
+
+
+def fmt_range(r) -> str:
+    if r is None:
+        return "absent"
+    return f"{r[0] * 1e3:.4f} .. {r[1] * 1e3:.4f}"
+
+
+def pct(x, signed: bool = False) -> str:
+    if x is None or tables._nan(x):
+        return "-"
+    return f"{x * 100:+.2f} %" if signed else f"{x * 100:.2f} %"
+
+
+def shown(p: Path) -> str:
+    """A path as the report prints it: relative to the repository where it lies inside it."""
+    p = Path(p).resolve()
+    return str(p.relative_to(paths.REPO)) if p.is_relative_to(paths.REPO) else str(p)
+
+
+def slews_text(xs) -> str:
+    return ", ".join(f"{x:g}" for x in xs)
+
+
+def cell_text(x) -> str:
+    """Text for a markdown table cell: no pipes or line breaks."""
+    return str(x).replace("|", "\\|").replace("\n", " ")
+
+
+def table(head: list[str], rows: list[list]) -> list[str]:
+    out = ["| " + " | ".join(cell_text(h) for h in head) + " |", "|" + "---|" * len(head)]
+    for r in rows:
+        out.append("| " + " | ".join(cell_text(c) for c in r) + " |")
+    return out
+
+
+def sign_text(r: dict, rel: float) -> str:
+    """The Miller sign of one record, with its resolution where the part is within it."""
+    res = tables.miller_resolution(r["total_pF"], r["static_pF"], rel)
+    w = tables.miller_sign(r["miller_pF"], res)
+    return f"{w} (bound {res * 1e3:.3g} fF)" if w == ZERO else w
+
+
+def signs_over_slews(recs: list[dict], rel: float) -> str:
+    """The Miller sign at every measured slew of one pin, edge and state."""
+    groups: dict[str, list[str]] = {}
+    for r in sorted(recs, key=lambda r: r["slew_ns"]):
+        res = tables.miller_resolution(r["total_pF"], r["static_pF"], rel)
+        w = tables.miller_sign(r["miller_pF"], res)
+        groups.setdefault(w, []).append(f"{r['slew_ns']:g} ns (bound {res * 1e3:.3g} fF)" if w == ZERO
+                                        else f"{r['slew_ns']:g}")
+    if len(groups) == 1 and ZERO not in groups:
+        return f"{next(iter(groups))} at all {len(recs)} slews"
+    return "; ".join(f"{w} at {', '.join(v)}" + ("" if w == ZERO else " ns") for w, v in groups.items())
+
+
+# ================================================================ the report of one corner
+@dataclass
+class Report:
+    corner: str
+    text: str
+    pngs: dict          # file name -> (gate status, errors)
+    gates: list         # kipin.report.read.Status of every gate
+    missing: list       # inputs missing, and gate records not passed on the current run
+
+
+@dataclass
+class Ctx:
+    corner: str
+    made_at: str
+    libs: list
+    cells: list
+    run: dict | None
+    data: dict = field(default_factory=dict)      # (library, kind, cell) -> results or None
+    missing: list = field(default_factory=list)
+    run_cmd: str = "not recorded"
+    run_commit: str = "not recorded"
+
+    def source(self) -> str:
+        return f"Source: the results files, made by `{self.run_cmd}` at commit {self.run_commit}."
+
+
+def rule_text() -> list[str]:
+    conf = inputs.settings()["pincap"]
+    qs = inputs.limits()["measure"]["quasi_static_slew_ns"]
+    from ..characterise import edge_rule
+
+    rules = {e: edge_rule(conf, e) for e in EDGES}
+    rs = sorted({x for _, r in rules.values() for x in r})
+    return [
+        f"- Characterisation slews (Liberty transition values, ns; config/kipin.toml [pincap] slews_ns): "
+        f"{slews_text(conf['slews_ns'])}; the quasi-static slew {qs:g} ns (the specification's limits, "
+        "section 5) is measured too.",
+        "- Reference slew by the pin's edge: " + ", ".join(f"{e} {rules[e][0]:g} ns" for e in EDGES)
+        + " (config/kipin.toml [pincap] reference_slew_ns).",
+        "- Nominal rise (fall) capacitance: the mean of the total capacitance on a rising (falling) pin over the "
+        "switching states at the reference slew, over all simulated states where none switches; "
+        "capacitance is the mean of rise and fall (the specification, sections 5.1 and 5.3).",
+        "- Range: the least and greatest total capacitance over every simulated state at the range slews of the "
+        "pin's edge: " + "; ".join(f"{e} {slews_text(rules[e][1])} ns" for e in EDGES)
+        + " (config/kipin.toml [pincap] range_slews_ns, which gives the measured reason for the choice)"
+        + ("" if qs in rs else f"; the quasi-static slew {qs:g} ns does not enter the range") + ".",
+        "- One rule for every pin: kipin/characterise.py (summarise) applies it to every pin alike; the "
+        "specification, section 7.3, judges it.",
+        "- Static part: the same run with the output held by an ideal source at its starting level; "
+        "Miller = total - static; its sign is the sign of the measured difference where that exceeds its "
+        "resolution (the specification, sections 5.4 and 5.5).",
+    ]
+
+
+def sources(c: Ctx, gates: list[Status]) -> list[str]:
+    build_dir = paths.build_dir()
+    L = ["## What was read", ""]
+    if c.run is None:
+        c.missing.append(f"run record {build_dir / 'run.json'}")
+        L.append(f"- Run record: **not found** at {build_dir / 'run.json'}: the main job (`python -m kipin run`) "
+                 "has not recorded a run; its command, commit and run id are unknown.")
+    else:
+        L.append(f"- Run record {build_dir / 'run.json'}: command `{c.run_cmd}`, commit {c.run_commit}, "
+                 f"run {c.run.get('run_id') or 'not recorded'}.")
+        if c.corner not in c.run.get("corners", [c.corner]):
+            L.append(f"- The run record does not list the corner {c.corner}.")
+    absent = [results.path_for(lib, c.corner, kind, cell) for (lib, kind, cell), d in c.data.items() if d is None]
+    n = len(c.data)
+    L.append(f"- Results files: {n - len(absent)} of {n} expected (every library, netlist kind "
+             f"and listed cell) read from {results.results_dir() / '<library>' / c.corner / '<kind>'}. A results "
+             "file carries no command or commit of its own: the tables below name the run record's, the last "
+             "main job recorded in this build folder.")
+    for p in absent:
+        c.missing.append(f"results file {p}")
+        L.append(f"  - **not found**: {p} (not characterised; nothing of it is shown)")
+    for g in gates:
+        if g.state != "ok":
+            c.missing.append(f"gate {g.gate} ({g.section}): {g.state}: {g.reason}")
+        L.append(f"- Gate {g.gate} (section {g.section}): {STATE_WORDS[g.state]}: {g.reason}.")
+    L.append("")
+    return L
+
+
+def pin_capacitance(c: Ctx, ref_text: str) -> list[str]:
+    L = ["## Pin capacitance (fF)", "",
+         f"Nominal figures at the reference slews ({ref_text}); ranges as the rule above. {c.source()}", ""]
+    for lib in c.libs:
+        for kind in inputs.library(lib)["kinds"]:
+            L += [f"### {lib}, {kind}", ""]
+            rows = []
+            for e in c.cells:
+                cell = e.names[lib]
+                d = c.data[(lib, kind, cell)]
+                if d is None:
+                    rows.append([cell, "-", "not run", "", "", "", "", ""])
+                    continue
+                for pin, pd_ in read.input_pins(lib, cell, d):
+                    if pd_ is None:
+                        rows.append([cell, pin, "absent: the results file has no entry for this input pin",
+                                     "", "", "", "", ""])
+                        c.missing.append(f"{lib} {kind} {cell} pin {pin}: no entry in the results file")
+                        continue
+                    inside = []
+                    for edge in EDGES:
+                        nom, rg = pd_.get(f"{edge}_capacitance"), pd_.get(f"{edge}_capacitance_range")
+                        if nom is not None and rg is not None:
+                            inside.append(rg[0] <= nom <= rg[1])
+                    ok = ("yes" if inside and all(inside) and len(inside) == 2 else
+                          "NO" if inside and not all(inside) else "absent")
+                    rows.append([cell, pin, fF(pd_.get("rise_capacitance")), fF(pd_.get("fall_capacitance")),
+                                 fF(pd_.get("capacitance")), fmt_range(pd_.get("rise_capacitance_range")),
+                                 fmt_range(pd_.get("fall_capacitance_range")), ok])
+            L += table(["cell", "pin", "rise", "fall", "capacitance", "rise range", "fall range",
+                        "range min <= nominal <= range max"], rows)
+            L.append("")
+    return L
+
+
+def miller_parts(c: Ctx, ref_slews: dict, ref_text: str, qs: float) -> list[str]:
+    rel = inputs.limits()["measure"]["convergence_rel"]
+    L = ["## Static and Miller parts (fF) with the Miller sign", "",
+         f"Each row: one pin, edge and state. Total, static and Miller parts at the reference slew of the edge "
+         f"({ref_text}) and at the quasi-static slew {qs:g} ns, as measured; the sign of each Miller part is that "
+         "of the measured total - static (never assumed). A sign is stated only where |Miller| exceeds its "
+         f"resolution: total and static are each repeated with the time step halved until they change by "
+         f"less than {rel:.1%} (the specification, section 5.5), so each carries that bound and the Miller "
+         f"part's resolution is {rel:.1%} x (|total| + |static|); below it the part reads "
+         f"\"{ZERO}\" with its bound. The last column gives the Miller sign at every measured slew. "
+         f"{c.source()}", ""]
+    for lib in c.libs:
+        for kind in inputs.library(lib)["kinds"]:
+            L += [f"### {lib}, {kind}", ""]
+            rows = []
+            for e in c.cells:
+                cell = e.names[lib]
+                d = c.data[(lib, kind, cell)]
+                if d is None:
+                    rows.append([cell, "-", "-", "-", "-", "not run"] + [""] * 8)
+                    continue
+                for pin, pd_ in read.input_pins(lib, cell, d):
+                    if pd_ is None:
+                        rows.append([cell, pin, "-", "-", "-", "absent: no entry in the results file"] + [""] * 8)
+                        continue
+                    rows += _miller_rows(c, lib, kind, cell, pin, pd_, ref_slews, qs, rel)
+            L += table(["cell", "pin", "edge", "state", "state kind",
+                        "total at ref. slew", "static at ref. slew", "Miller at ref. slew",
+                        "Miller sign at ref. slew",
+                        f"total {qs:g} ns", f"static {qs:g} ns", f"Miller {qs:g} ns", f"Miller sign {qs:g} ns",
+                        "Miller sign at each slew"], rows)
+            L.append("")
+    return L
+
+
+def _miller_rows(c: Ctx, lib, kind, cell, pin, pd_, ref_slews, qs, rel) -> list[list]:
+    keys = []
+    for r in pd_["records"]:
+        k = (r["edge"], r["state"], r["switching"])
+        if k not in keys:
+            keys.append(k)
+    keys.sort(key=lambda k: (EDGES.index(k[0]), k[1]))
+    if not keys:
+        return [[cell, pin, "-", "-", "-", "no records"] + [""] * 8]
+    rows = []
+    for edge, state, sw in keys:
+        recs = [r for r in pd_["records"] if r["edge"] == edge and r["state"] == state]
+        row = [cell, pin, edge, state, "switching" if sw else "held"]
+        for slew in (ref_slews[edge], qs):
+            at = [r for r in recs if r["slew_ns"] == slew]
+            if len(at) == 1:
+                r = at[0]
+                row += [fF(r["total_pF"]), fF(r["static_pF"]), fF_small(r["miller_pF"]), sign_text(r, rel)]
+            elif not at:
+                row += ["absent"] * 4
+            else:
+                raise KipinError(f"results file is garbled: {len(at)} records of pin {pin} {edge} "
+                                 f"{state} at slew {slew:g} ns", results.path_for(lib, c.corner, kind, cell))
+        row.append(signs_over_slews(recs, rel))
+        rows.append(row)
+    return rows
+
+
+def skipped(c: Ctx) -> list[str]:
+    L = ["## Skipped states, pin by pin", "",
+         "Every state of section 5.2 that was not simulated, with its reason, as the results files list them.", ""]
+    rows = []
+    for lib in c.libs:
+        for kind in inputs.library(lib)["kinds"]:
+            for e in c.cells:
+                cell = e.names[lib]
+                d = c.data[(lib, kind, cell)]
+                if d is None:
+                    rows.append([lib, kind, cell, "-", "not run: no results file"])
+                    continue
+                for pin, pd_ in read.input_pins(lib, cell, d):
+                    if pd_ is None:
+                        rows.append([lib, kind, cell, pin, "absent: no entry in the results file"])
+                        continue
+                    sk = pd_["skipped"]
+                    rows.append([lib, kind, cell, pin,
+                                 "none" if not sk else "; ".join(f"{s['state']}: {s['reason']}" for s in sk)])
+    L += table(["library", "kind", "cell", "pin", "skipped states"], rows)
+    L += ["", "## Failed figures", "",
+          "Figures whose runs failed (absent, never defaulted; section 5.6), per results file.", ""]
+    rows = [[lib, kind, cell, f["what"], f["reason"]]
+            for (lib, kind, cell), d in c.data.items() if d is not None for f in d.get("failed", [])]
+    L += table(["library", "kind", "cell", "figure", "reason"], rows) if rows else ["None in the results files read."]
+    if c.run is not None:
+        lo = [x for x in c.run.get("left_out", []) if x.get("corner") in (None, c.corner)]
+        L += ["", "Cells left out of the written library by the run: "
+              + ("none." if not lo else "; ".join(f"{x.get('library')} {x.get('cell')}: {x.get('reason')}"
+                                                 for x in lo))]
+    L.append("")
+    return L
+
+
+def _side(c: Ctx, lib: str, kind: str):
+    """One side of the hdll-versus-hd join: a pin frame of every cell with a results file."""
+    pins = []
+    for i, e in enumerate(c.cells):
+        d = c.data[(lib, kind, e.names[lib])]
+        if d is not None:
+            pins += [(_pair_name(e), i, pin, pd_) for pin, pd_ in read.input_pins(lib, e.names[lib], d)]
+    return tables.pin_frame(pins)
+
+
+def _pair_name(e) -> str:
+    a, b = e.names["sky130_fd_sc_hdll"], e.names["sky130_fd_sc_hd"]
+    return a if a == b else f"{a} / {b}"
+
+
+def hdll_versus_hd(c: Ctx) -> list[str]:
+    L = ["## hdll versus hd, pin by pin (fF)", "",
+         "Ratio = hdll / hd, from the nominal figures at the reference slew; the two sides are joined on cell "
+         f"and pin (a pandas merge; a pin on one side only reads absent on the other). {c.source()}", ""]
+    hdll, hd = "sky130_fd_sc_hdll", "sky130_fd_sc_hd"
+    if hdll not in c.libs or hd not in c.libs:
+        c.missing.append("hdll-versus-hd table: both libraries are not configured")
+        return L + ["Not made: both sky130_fd_sc_hdll and sky130_fd_sc_hd must be configured.", ""]
+    for k1 in inputs.library(hdll)["kinds"]:
+        for k2 in inputs.library(hd)["kinds"]:
+            L += [f"### hdll {k1} against hd {k2}", ""]
+            joined = tables.hdll_vs_hd(_side(c, hdll, k1), _side(c, hd, k2))
+            rows = []
+            for e in c.cells:
+                a, b = c.data[(hdll, k1, e.names[hdll])], c.data[(hd, k2, e.names[hd])]
+                name = _pair_name(e)
+                if a is None or b is None:
+                    rows.append([name, "-", "-", "not run" if a is None else "", "not run" if b is None else "", ""])
+                    continue
+                for r in joined[joined["cell"] == name].itertuples(index=False):
+                    rows.append([name, r.pin, r.attribute, fF(r.hdll), fF(r.hd),
+                                 "absent" if r.ratio is None or tables._nan(r.ratio) else f"{r.ratio:.3f}"])
+            L += table(["cell", "pin", "attribute", "hdll", "hd", "hdll / hd"], rows)
+            L.append("")
+    return L
+
+
+def lvs(c: Ctx) -> list[str]:
+    L = ["## LVS of the extracted netlists (section 2.4)", ""]
+    ext_libs = [lib for lib in c.libs if "extracted" in inputs.library(lib)["kinds"]]
+    if c.run is None:
+        c.missing.append("LVS results: no run record")
+        return L + ["Not known: there is no run record.", ""]
+    got = c.run.get("lvs", {})
+    rows = []
+    for lib in ext_libs:
+        for e in c.cells:
+            cell = e.names[lib]
+            r = got.get(cell)
+            if r is None:
+                rows.append([lib, cell, "not run", "the run record has no LVS result"])
+                c.missing.append(f"LVS of {lib} {cell}")
+            else:
+                rows.append([lib, cell, "match" if r.get("ok") else "FAIL", r.get("summary", "")])
+    L += table(["library", "cell", "Netgen LVS", "summary"], rows)
+    L += ["", f"LVS was run by `{c.run_cmd}` at commit {c.run_commit}."]
+    L += [f"{lib}: no extracted kind is built, so no LVS (on the unmet list)." for lib in c.libs if lib not in ext_libs]
+    L.append("")
+    return L
+
+
+def gate_table(gates: list[Status]) -> list[str]:
+    L = ["## Gates", "",
+         "Each gate's record, its state against the current run record (pass; FAIL; MISSING: no record, the gate "
+         "has not run; STALE: it judged another run than the current run.json; GARBLED: not in the record "
+         "format), the commit of the code that ran it and the run it judged. Only a pass on the current run "
+         "is passed.", ""]
+    rows = []
+    for g in gates:
+        rec = g.record or {}
+        judged = (f"{recorded(g, 'run_id')} (commit {recorded(g, 'run_commit')})" if g.record is not None else "-")
+        rows.append([f"{g.section} {g.title}", STATE_WORDS[g.state], rec.get("figure", "-") or "-",
+                     rec.get("limit", "-") or "-", f"`{recorded(g, 'command')}`" if g.record is not None else "-",
+                     recorded(g, "commit") if g.record is not None else "-", judged, g.reason])
+    L += table(["gate", "state", "figure", "limit", "command", "commit (ran the gate)", "run judged", "reason"], rows)
+    L.append("")
+    return L
+
+
+def _judged(g: Status) -> bool:
+    """A record whose figures the report shows as of the current run."""
+    return g.state in ("ok", "failing")
+
+
+def histograms(c: Ctx, gates: list[Status]) -> tuple[list[str], dict]:
+    L = ["## Error histograms against the references of section 7", ""]
+    pngs = {}
+    for g in gates:
+        if g.gate not in HISTOGRAM_GATES:
+            continue
+        L += [f"### {g.section} {g.title}", ""]
+        if not _judged(g):
+            L += [f"No histogram: the record is {STATE_WORDS[g.state]} ({g.reason}).", ""]
+            continue
+        errs = tables.item_errors(g.gate, g.record["items"], c.corner)
+        if not errs:
+            L += ["No histogram: the record holds no per-item errors at this corner.", ""]
+            c.missing.append(f"histogram of gate {g.gate}: no per-item errors at {c.corner}")
+            continue
+        fname = f"{c.corner}_{g.gate}_errors.png"
+        pngs[fname] = (g, errs)
+        n = sum(len(v) for v in errs.values())
+        L += [f"![{g.title} errors]({fname})", "",
+              f"{n} items, relative error of Kipin against the reference. Record made by `{recorded(g, 'command')}` "
+              f"at commit {recorded(g, 'commit')}, judging run {recorded(g, 'run_id')}; drawn by "
+              f"`{REPORT_COMMAND}` at commit {c.made_at}.", ""]
+    return L, pngs
+
+
+def error_statistics(c: Ctx, gates: list[Status]) -> list[str]:
+    L = ["## Error statistics per library, netlist kind and attribute", "",
+         "Per section 7 gate record, the items at this corner grouped by library, netlist kind and attribute "
+         "(7.1 the Liberty attribute, 7.2 the part, 7.3 and 7.4 the analysis): items with a figure, items "
+         "without one (the gate judges those), the median |error| and the worst error (signed, the largest "
+         "|error|) with where it is. Errors are relative, as in the histograms; a kind marked \"(written)\" is "
+         "the library's written kind, which those gates judge. Tabled with pandas by "
+         f"`{REPORT_COMMAND}` at commit {c.made_at}.", ""]
+    written = {lib: inputs.library(lib)["written_kind"] for lib in c.libs}
+    for g in gates:
+        if g.gate not in HISTOGRAM_GATES:
+            continue
+        L += [f"### {g.section} {g.title}", ""]
+        if not _judged(g):
+            L += [f"Not tabled: the record is {STATE_WORDS[g.state]} ({g.reason}).", ""]
+            continue
+        st = tables.error_stats(tables.item_frame(g.gate, g.record["items"], c.corner, written))
+        if st.empty:
+            L += ["Not tabled: the record holds no items at this corner.", ""]
+            continue
+        rows = [[r[0], r[1], r[2], r[3], r[4], pct(r[5]), pct(r[6], signed=True), r[7] if r[3] else "-"]
+                for r in st.itertuples(index=False)]
+        L += table(list(tables.STAT_COLUMNS), rows)
+        L += ["", f"Record made by `{recorded(g, 'command')}` at commit {recorded(g, 'commit')}, judging run "
+              f"{recorded(g, 'run_id')}; {bound_lines(g.gate)[1]}.", ""]
+    return L
+
+
+def unmet_list(c: Ctx) -> list[str]:
+    L = ["## Unmet list", ""]
+    try:
+        rs = unmet.rows(c.run) if c.run is not None else unmet.rows()
+        L += ["Made by kipin.unmet.rows from the specification's limits, config/unmet_static.toml, "
+              "the run record and the gate records.", "", "```", unmet.text(rs), "```"]
+    except KipinError as exc:
+        c.missing.append(f"unmet list: {exc}")
+        L.append(f"**The unmet list could not be made**: {exc}. It is not empty; it is unknown.")
+    L.append("")
+    return L
+
+
+def build(corner: str) -> Report:
+    """Read everything for one corner and make the report's text and the histograms' data."""
+    from ..characterise import edge_rule
+
+    made_at = read.report_commit()
+    pin_conf = inputs.settings()["pincap"]
+    ref_slews = {e: edge_rule(pin_conf, e)[0] for e in EDGES}
+    ref_text = ", ".join(f"{e} {ref_slews[e]:g} ns" for e in EDGES)
+    qs = inputs.limits()["measure"]["quasi_static_slew_ns"]
+    c = Ctx(corner, made_at, inputs.libraries(), inputs.read_cells(check_kit=False), read.read_run())
+    if c.run is not None:
+        c.run_cmd = c.run.get("command") or "not recorded"
+        c.run_commit = c.run.get("commit") or "not recorded"
+    for lib in c.libs:
+        for kind in inputs.library(lib)["kinds"]:
+            for e in c.cells:
+                c.data[(lib, kind, e.names[lib])] = read.read_results(lib, corner, kind, e.names[lib])
+    gates = read.statuses(c.run)
+
+    L: list[str] = [f"# Kipin report: {corner}", "",
+                    f"Made by `{REPORT_COMMAND}` at commit {made_at}, from the build folder {shown(paths.build_dir())}. "
+                    "This report runs no simulation and computes no measurement: every figure is read from the files "
+                    "named below; the hdll/hd ratios, the Miller signs' resolution, the error statistics and the "
+                    "histograms' binning are its only arithmetic.", ""]
+    L += sources(c, gates)
+    L += ["## Netlist kinds and the rule for nominal and range", ""]
+    for lib in c.libs:
+        lc = inputs.library(lib)
+        L.append(f"- {lib}: kinds characterised {', '.join(lc['kinds'])}; the written Liberty uses the "
+                 f"{lc['written_kind']} kind (the specification, section 2.4).")
+    L += rule_text() + [""]
+    L += pin_capacitance(c, ref_text)
+    L += miller_parts(c, ref_slews, ref_text, qs)
+    L += skipped(c)
+    L += hdll_versus_hd(c)
+    L += lvs(c)
+    L += gate_table(gates)
+    hist, pngs = histograms(c, gates)
+    L += hist
+    L += error_statistics(c, gates)
+    L += unmet_list(c)
+    L += ["## Missing from this report", ""]
+    if c.missing:
+        L.append("These inputs are missing, or these gate records are not passed on the current run (missing, "
+                 "stale, failing or garbled), so the parts above that rest on them say so and do not stand as passed:")
+        L += [f"- {m}" for m in c.missing]
+    else:
+        L.append("Nothing: every expected input was found, and every gate record passed on the current run.")
+    L.append("")
+    return Report(corner, "\n".join(L), pngs, gates, c.missing)
