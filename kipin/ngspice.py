@@ -65,7 +65,9 @@ def cache_key(deck: str) -> str:
     kit files' paths, sizes and times and the .spiceinit."""
     h = hashlib.sha256()
     text = deck
-    for inc in sorted(set(_INCLUDE.findall(deck)), key=len, reverse=True):
+    # longest first (a path that holds another is replaced before it), ties by name: the order must not
+    # depend on the process (a set's order follows PYTHONHASHSEED)
+    for inc in sorted(set(_INCLUDE.findall(deck)), key=lambda s: (-len(s), s)):
         fp = _fingerprint(Path(inc))
         if _kit_file(Path(inc)):
             h.update(f"{inc}={fp}\n".encode())
