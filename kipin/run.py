@@ -8,10 +8,10 @@ the written kind, merge them with `make libs`, and record what ran in <build>/ru
 """
 from __future__ import annotations
 
-import json
 import shlex
 import subprocess
 import sys
+import uuid
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,6 +23,12 @@ from .netlists import extract, kit
 
 def manifest_path() -> Path:
     return paths.build_dir() / "run.json"
+
+
+def new_run_id() -> str:
+    """A fresh identity of one main-job run (not a seed: nothing is drawn from it). Every gate record
+    names the run_id of the run record it judged (kipin.gates.record)."""
+    return uuid.uuid4().hex
 
 
 def lvs_all(cells: list[inputs.CellEntry]) -> dict:
@@ -93,6 +99,9 @@ def main_job(command: str) -> dict:
     corners = inputs.read_corners()
     cells = inputs.read_cells()
     paths.build_dir().mkdir(parents=True, exist_ok=True)
+    # the last run's record goes first: a run that stops half way leaves none, so no gate record
+    # reads as judging what this run wrote (kipin.gates.record.status)
+    manifest_path().unlink(missing_ok=True)
     ngspice.ngspice_exe()
     lvs = {}
     if any("extracted" in inputs.library(lib)["kinds"] for lib in inputs.libraries()):
@@ -143,11 +152,12 @@ def main_job(command: str) -> dict:
         make_libs()
     libs = sorted(str(writer.merged_path(lib, c.name)) for lib in inputs.libraries() for c in corners
                   if writer.merged_path(lib, c.name).is_file())
-    manifest = {"command": command, "commit": writer.commit(), "corners": [c.name for c in corners],
+    manifest = {"command": command, "commit": writer.commit(), "run_id": new_run_id(),
+                "corners": [c.name for c in corners],
                 "cells": [e.names for e in cells], "lvs": lvs, "fragments": fragments, "left_out": left_out,
                 "libraries": libs,
                 "failed": [f for d in done for f in d.get("failed", [])]}
-    manifest_path().write_text(json.dumps(manifest, indent=1))
+    results.write_json(manifest_path(), manifest)
     return manifest
 
 
