@@ -5,8 +5,10 @@ specification not built yet. Empty only when all are.
 
 Rows come from the specification's limits.toml (cells, corners, faults), config/unmet_static.toml
 (parts no run can detect), the run record (failed figures, cells left out of the written library)
-and the gate records (faults not caught). An input that is missing makes the list fail to print:
-a list that cannot be made is never shown as empty.
+and the gate records: one row for each gate of kipin.gates.record.GATES whose record is missing,
+stale (it judged another run), failing or garbled, the faults not caught and the 7.3 waivers. An
+input that is missing makes the list fail to print: a list that cannot be made is never shown as
+empty.
 """
 from __future__ import annotations
 
@@ -52,10 +54,9 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
     # the run: failed figures and cells left out of the written library
     m = run_manifest
     if m is None:
-        p = paths.build_dir() / "run.json"
-        if not p.is_file():
-            raise KipinError("no run record: run `python -m kipin run` first", p)
-        m = json.loads(p.read_text())
+        m = record.run_record()
+        if m is None:
+            raise KipinError("no run record: run `python -m kipin run` first", record.run_path())
     for f in m.get("failed", []):
         add(f"figure {f['what']}", "5.6", f"run failed: {f['reason']}")
     for lo in m.get("left_out", []):
@@ -64,26 +65,30 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
     for cell, res in m.get("lvs", {}).items():
         if not res.get("ok"):
             add(f"extracted netlist of sky130_fd_sc_hd__{cell}", "2.4", f"LVS: {res.get('summary')}")
-    # faults (section 10): the faults gate records which it catches
-    try:
-        faults = record.read("faults")
-        by = {it["fault"]: it for it in faults["items"]}
-    except KipinError:
-        by = {}
+    # every gate's record (kipin.gates.record.GATES): missing, stale, failing or garbled is a row
+    states = {s.gate: s for s in record.statuses(m)}
+    for s in states.values():
+        if s.state != "ok":
+            add(f"gate {s.section} record ({s.title})", s.section, f"{s.state}: {s.reason}")
+    # faults (section 10): the faults gate records which it catches; only a record of this run counts
+    fs = states["faults"]
+    by = {}
+    if fs.state in ("ok", "failing"):
+        by = {it.get("fault"): it for it in fs.record["items"] if isinstance(it, dict)}
     for f in spec["faults"]["list"]:
         it = by.get(f)
-        if it is None:
-            add(f"fault {f}", "10", "the faults gate has not run or has no case for it")
+        if fs.state not in ("ok", "failing"):
+            add(f"fault {f}", "10", f"the faults gate's record is {fs.state}: not known to be caught")
+        elif it is None:
+            add(f"fault {f}", "10", "the faults gate has no case for it" if by
+                else f"the faults gate judged no fault: {fs.reason}")
         elif not it.get("caught"):
             add(f"fault {f}", "10", it.get("reason", "not caught"))
-    # the wider bound used for a class of 7.3 points (the specification, section 7 preamble)
-    try:
-        rec = record.read("direct")
-    except KipinError:
-        rec = None
-    if rec is None:
-        add("gate 7.3 record", "7.3", "the direct transistor-run gate has not run: its waivers are unknown")
-    else:
+    # the wider bound used for a class of 7.3 points (the specification, section 7 preamble), from a
+    # 7.3 record of this run (a record in another state has its own row above: its waivers are unknown)
+    ds = states["direct"]
+    if ds.state in ("ok", "failing"):
+        rec = ds.record
         wide = [it for it in rec.get("items", []) if it.get("bound_factor", 1) != 1 and "spice_ns" in it]
         if wide:
             def base(it):

@@ -8,11 +8,19 @@ from kipin.errors import KipinError
 from kipin.gates import record
 
 
+RUN_ID = "run-of-this-test"
+
+
 @pytest.fixture
 def build(tmp_path, monkeypatch):
     monkeypatch.setenv("KIPIN_BUILD", str(tmp_path))
-    (tmp_path / "run.json").write_text(json.dumps({"failed": [], "left_out": [], "lvs": {}}))
+    (tmp_path / "run.json").write_text(json.dumps({"failed": [], "left_out": [], "lvs": {}, "run_id": RUN_ID,
+                                                   "commit": "abc1234"}))
     return tmp_path
+
+
+def spec_faults():
+    return list(unmet.spec_limits()["faults"]["list"])
 
 
 def held_item(err, factor=2.0):
@@ -44,6 +52,95 @@ def test_missing_gate_record_is_a_row_not_silence(build):
     assert any("7.3 record" in r["part"] for r in rs)
 
 
+# ---------------------------------------------------------------- a row per gate record not ok
+def gate_rows(rs):
+    return {r["part"]: r for r in rs if r["part"].startswith("gate ") and r["part"].endswith(")")}
+
+
+def write_all(ok=True):
+    for name, section, _ in record.GATES:
+        record.write(name, section, ok, f"figure of {name}", "l", [])
+
+
+def test_fresh_passing_records_give_no_row(build):
+    write_all()
+    assert gate_rows(unmet.rows()) == {}
+
+
+def test_every_gate_without_a_record_is_a_row(build):
+    rows = gate_rows(unmet.rows())
+    assert len(rows) == len(record.GATES)
+    for name, section, title in record.GATES:
+        r = rows[f"gate {section} record ({title})"]
+        assert r["section"] == section and r["reason"].startswith("missing:")
+
+
+@pytest.mark.parametrize("gate", [g[0] for g in record.GATES])
+@pytest.mark.parametrize("how", ["deleted", "stale", "failing", "garbled", "no_run_id", "other_gate"])
+def test_one_record_not_ok_is_one_row(build, gate, how):
+    write_all()
+    p = record.record_path(gate)
+    if how == "deleted":
+        p.unlink()
+    elif how == "stale":
+        data = json.loads(p.read_text())
+        data["run_id"] = "an-earlier-run"
+        p.write_text(json.dumps(data))
+    elif how == "failing":
+        section = record.gate_entry(gate)[1]
+        record.write(gate, section, False, "worst point past its limit", "l", [])
+    elif how == "garbled":
+        p.write_text(p.read_text()[:40])
+    elif how == "no_run_id":
+        data = json.loads(p.read_text())
+        del data["run_id"]
+        p.write_text(json.dumps(data))
+    elif how == "other_gate":
+        data = json.loads(p.read_text())
+        data["gate"] = "nokit"
+        p.write_text(json.dumps(data))
+    want = {"deleted": "missing", "stale": "stale", "failing": "failing", "garbled": "garbled",
+            "no_run_id": "stale", "other_gate": "garbled"}[how]
+    rows = gate_rows(unmet.rows())
+    _, section, title = record.gate_entry(gate)
+    assert list(rows) == [f"gate {section} record ({title})"]
+    assert rows[f"gate {section} record ({title})"]["reason"].startswith(want + ":")
+    if how == "failing":
+        assert "worst point past its limit" in rows[f"gate {section} record ({title})"]["reason"]
+
+
+def test_records_written_before_a_new_run_are_stale(build):
+    write_all()
+    assert gate_rows(unmet.rows()) == {}
+    (build / "run.json").write_text(json.dumps({"failed": [], "left_out": [], "lvs": {}, "run_id": "the-next-run"}))
+    rows = gate_rows(unmet.rows())
+    assert len(rows) == len(record.GATES) and all(r["reason"].startswith("stale:") for r in rows.values())
+
+
+def test_run_record_without_run_id_makes_every_record_stale(build):
+    write_all()
+    (build / "run.json").write_text(json.dumps({"failed": [], "left_out": [], "lvs": {}}))
+    rows = gate_rows(unmet.rows())
+    assert len(rows) == len(record.GATES) and all("no run_id" in r["reason"] for r in rows.values())
+
+
+def test_garbled_run_record_fails(build):
+    (build / "run.json").write_text("{not json")
+    with pytest.raises(KipinError, match="not valid JSON"):
+        unmet.rows()
+
+
+def test_stale_faults_record_catches_nothing(build):
+    record.write("faults", "10", True, "f", "l", [{"fault": f, "caught": True} for f in spec_faults()])
+    assert not [r for r in unmet.rows() if r["part"].startswith("fault ")]
+    data = json.loads(record.record_path("faults").read_text())
+    data["run_id"] = "an-earlier-run"
+    record.record_path("faults").write_text(json.dumps(data))
+    rows = [r for r in unmet.rows() if r["part"].startswith("fault ")]
+    assert [r["part"] for r in rows] == [f"fault {f}" for f in spec_faults()]
+    assert all("stale" in r["reason"] for r in rows)
+
+
 def test_missing_run_record_fails(build):
     (build / "run.json").unlink()
     with pytest.raises(KipinError, match="no run record"):
@@ -51,10 +148,15 @@ def test_missing_run_record_fails(build):
 
 
 def test_every_spec_fault_is_a_row_until_caught(build):
+    faults = spec_faults()
+    assert len(faults) >= 2 and "F3" in faults
     rs = unmet.rows()
-    for f in ("F1", "F2", "F3", "F4", "F5", "F6", "F7"):
-        assert any(r["part"] == f"fault {f}" for r in rs)
-    record.write("faults", "10", True, "f", "l", [{"fault": f, "caught": True} for f in ("F1", "F2", "F4", "F5", "F6", "F7")]
+    assert [r["part"] for r in rs if r["part"].startswith("fault")] == [f"fault {f}" for f in faults]
+    record.write("faults", "10", True, "f", "l", [{"fault": f, "caught": True} for f in faults if f != "F3"]
                  + [{"fault": "F3", "caught": False, "reason": "needs two corners"}])
     rs = unmet.rows()
     assert [r["part"] for r in rs if r["part"].startswith("fault")] == ["fault F3"]
+    # a fault of the specification's list with no case in the record is a row
+    record.write("faults", "10", True, "f", "l", [{"fault": f, "caught": True} for f in faults[:-1]])
+    rs = unmet.rows()
+    assert [r["part"] for r in rs if r["part"].startswith("fault")] == [f"fault {faults[-1]}"]
