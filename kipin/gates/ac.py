@@ -41,6 +41,7 @@ from .. import inputs, paths, results
 from ..errors import KipinError, RunFailed
 from ..liberty import header as lh
 from ..netlists import kit
+from ..ngspice import workers as ngspice_workers
 from ..states import combinational_states, output_levels
 from . import record
 
@@ -601,29 +602,38 @@ def save(ref: dict, v: Verdict | None = None, folder: Path | None = None) -> Pat
                                       "kipin_pF": i.kipin_pF, "error_pF": i.error_pF, "bound_pF": i.bound_pF,
                                       "ok": i.ok, "note": i.note} for i in v.items]}
         (folder / "verdict.txt").write_text(v.text() + "\n")
-        record.write("ac", "7.2", bool(v.ok), v.message,
-                     f"max(ac_rel x reference, ac_abs_fF) = max({inputs.limits()['accuracy']['ac_rel']:.0%}, "
-                     f"{inputs.limits()['accuracy']['ac_abs_fF']} fF)",
-                     data["verdict"]["items"], "python -m kipin.gates.ac")
+        record.write("ac", "7.2", bool(v.ok), v.message, limit_text(), data["verdict"]["items"], COMMAND)
     return results.write_json(folder / "ac_gate.json", data)
+
+
+COMMAND = "python -m kipin.gates.ac"
+
+
+def limit_text() -> str:
+    acc = inputs.limits()["accuracy"]
+    return f"max(ac_rel x reference, ac_abs_fF) = max({acc['ac_rel']:.0%}, {acc['ac_abs_fF']} fF)"
 
 
 def main(argv: list | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m kipin.gates.ac", description="The independent AC gate (section 7.2).")
     ap.add_argument("--results", type=Path, default=None, help="results folder (default <build>/results)")
-    ap.add_argument("--jobs", type=int, default=1, help="ngspice processes at once (each one thread)")
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="ngspice processes at once (each one thread; default KIPIN_JOBS, else the cores)")
     ap.add_argument("--corner", action="append", default=None, help="corner name (default: every listed corner)")
     ap.add_argument("--reference-only", action="store_true", help="print the reference figures, judge nothing")
     a = ap.parse_args(argv)
     try:
+        jobs = a.jobs if a.jobs is not None else ngspice_workers()
         if a.reference_only:
-            ref = reference_all(a.jobs, a.corner)
+            ref = reference_all(jobs, a.corner)
             save(ref)
             print(reference_table(ref))
             return 0
-        v = run_gate(a.results, a.jobs, a.corner)
+        v = run_gate(a.results, jobs, a.corner)
     except KipinError as exc:
         print(f"AC gate (the specification, section 7.2): FAIL: {exc}", file=sys.stderr)
+        if not a.reference_only:
+            record.write("ac", "7.2", False, f"the gate could not run: {exc}", limit_text(), [], COMMAND)
         return 1
     print(v.text())
     return 0 if v.ok else 1

@@ -125,6 +125,8 @@ def main(argv=None) -> int:
         v = run_gate()
     except KipinError as exc:
         print(f"kipin: shipped-table gate cannot run: {exc}", file=sys.stderr)
+        record.write("shipped", "7.1", False, f"the gate could not run: {exc}", "the limit of each netlist kind",
+                     [], "python -m kipin.gates.shipped")
         return 1
     for (lib, kind), g in v.groups.items():
         med = "none" if g["median"] is None else f"{g['median']:.2%}"

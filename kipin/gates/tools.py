@@ -352,12 +352,17 @@ def written_libraries() -> list[Path]:
     return [writer.merged_path(lib, c.name) for lib in inputs.libraries() for c in inputs.read_corners()]
 
 
+LIMIT = "no warning or error, no crash, timing paths found (OpenSTA); every cell mapped to the library (Yosys)"
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     try:
         libs = [Path(a) for a in argv] if argv else written_libraries()
     except KipinError as exc:
         print(f"kipin: {exc}", file=sys.stderr)
+        record.write("tools", "8.1, 8.2", False, f"the gate could not run: {exc}", LIMIT, [],
+                     "python -m kipin.gates.tools")
         return 1
     res = check_libraries(libs)
     for r in res:
@@ -367,9 +372,7 @@ def main(argv: list[str] | None = None) -> int:
     items = [{"gate": r.gate, "library": r.target, "ok": r.ok, "reasons": r.reasons, "command": r.command}
              for r in res]
     figure = "; ".join(f"{r.gate} {'PASS' if r.ok else 'FAIL'} {Path(r.target).name}" for r in res) or "no library"
-    record.write("tools", "8.1, 8.2", ok, figure,
-                 "no warning or error, no crash, timing paths found (OpenSTA); every cell mapped to the library (Yosys)",
-                 items, "python -m kipin.gates.tools")
+    record.write("tools", "8.1, 8.2", ok, figure, LIMIT, items, "python -m kipin.gates.tools")
     return 0 if ok else 1
 
 
