@@ -1,7 +1,8 @@
 """Tool-acceptance gates: OpenSTA (the specification, section 8.1) and Yosys (section 8.2).
 
-The libraries judged here are written by Kipin's writer from the TEST-ONLY made-up results in
-tests/cases/results_sample (see its README). A missing tool makes a gate fail, never skip.
+Most libraries judged here are written by Kipin's writer from the TEST-ONLY made-up results in
+tests/cases/results_sample (see its README); the last tests read the gates' record of the
+libraries the main job wrote and garble copies of them. A missing tool makes a gate fail, never skip.
 """
 from __future__ import annotations
 
@@ -13,14 +14,15 @@ from pathlib import Path
 
 import pytest
 
-from kipin import inputs, results
-from kipin.gates import tools
+from kipin import inputs, paths, results
+from kipin.gates import record, tools
 from kipin.liberty import writer
 
 SAMPLE = Path(__file__).parent / "cases" / "results_sample"
 TT = "tt_025C_1v80"
 LIBS = {"sky130_fd_sc_hd": "extracted", "sky130_fd_sc_hdll": "plain"}
 CELLS = ("inv_8", "inv_2", "buf_1", "nand2_1")
+BUILD = paths.build_dir()          # the main job's build, read before the tests move KIPIN_BUILD
 
 
 @pytest.fixture(autouse=True)
@@ -309,3 +311,36 @@ def test_opensta_reads_range_min_and_max(tmp_path, lib, order):
     for k in want:
         assert got[k] == pytest.approx(want[k], rel=1e-6), k
     assert got[("rise", "min")] < got[("rise", "max")] and got[("fall", "min")] < got[("fall", "max")]
+
+
+# ---------------------------------------------------------------- on the libraries the main job wrote
+# The gate step of `make test` runs both gates on every written library (python -m kipin.gates.tools,
+# record <build>/gates/tools.json); these tests read that record and garble copies of those libraries.
+def _written(monkeypatch) -> list[Path]:
+    monkeypatch.setenv("KIPIN_BUILD", str(BUILD))
+    libs = tools.written_libraries()
+    missing = [str(p) for p in libs if not p.is_file()]
+    if not libs or missing:
+        pytest.fail(f"the gates of sections 8.1 and 8.2 need the main job's libraries: missing {missing or libs}")
+    return libs
+
+
+def test_tools_record_judges_every_written_library(monkeypatch):
+    libs = _written(monkeypatch)
+    st = record.status("tools")
+    assert st.state == "ok", f"the 8.1/8.2 record is {st.state}: {st.reason} (run `make gates` after the main job)"
+    got = sorted((it["gate"], it["library"]) for it in st.record["items"])
+    assert got == sorted((g, str(p.resolve())) for p in libs for g in ("opensta", "yosys"))
+    assert all(it["ok"] and not it["reasons"] for it in st.record["items"])
+
+
+@pytest.mark.parametrize("how, sta_evidence", [("truncated", "read_liberty did not succeed"),
+                                              ("no_delay_model", "no timing path")])
+def test_garbled_copy_of_a_written_library_fails(monkeypatch, tmp_path, how, sta_evidence):
+    for lib in _written(monkeypatch):
+        bad = _garble(lib, tmp_path / f"{how}_{lib.name}", how)
+        s = tools.sta_gate(bad, workdir=tmp_path / f"sta_{lib.name}")
+        assert not s.ok and any(sta_evidence in r for r in s.reasons), s.summary()
+        if how == "truncated":
+            y = tools.yosys_gate(bad, workdir=tmp_path / f"ys_{lib.name}")
+            assert not y.ok, y.summary()
