@@ -10,7 +10,7 @@ import pytest
 
 from kipin import inputs, results
 from kipin.errors import KipinError, RunFailed
-from kipin.gates import ac
+from kipin.gates import ac, record
 
 LIM = inputs.limits()
 REL = LIM["accuracy"]["ac_rel"]
@@ -392,8 +392,17 @@ def test_ngspice_error_fails(tmp_path):
         ac.reduce(p, tmp_path, conf)
 
 
-def test_full_gate_on_kipin_results():
-    """The gate itself, on the characterisation's results (fails while they are missing)."""
-    v = ac.run_gate(jobs=2)
-    print(v.text())
-    assert v.ok, v.text()
+def test_ac_record_of_the_build_judges_every_cell():
+    """The gate itself runs once in the gate step of `make test` (python -m kipin.gates.ac, record
+    <build>/gates/ac.json) on the characterisation's results: its record must be of the current run,
+    passing, with both parts of every pin, state and edge of every library, kind and cell."""
+    st = record.status("ac")
+    assert st.state == "ok", f"the 7.2 record is {st.state}: {st.reason} (run `make gates` after the main job)"
+    items = st.record["items"]
+    assert items and all(it["ok"] for it in items)
+    for lib, corner, kind, cells in ac.groups():
+        for cell in cells:
+            for pin in ac.kit.cell_info(lib, cell).inputs:
+                got = {(it["edge"], it["part"]) for it in items
+                       if (it["library"], it["corner"], it["kind"], it["cell"], it["pin"]) == (lib, corner, kind, cell, pin)}
+                assert got == {(e, part) for e in ("rise", "fall") for part in ac.PARTS}, (lib, kind, cell, pin)

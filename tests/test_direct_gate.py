@@ -1,12 +1,14 @@
 """Gate of the specification, section 7.3 (kipin/gates/direct.py).
 
 The verdict is tested on planted figures just past its limits on each side; the runner's parsers on
-garbled tool output; the integration tests run the gate on Kipin's written libraries under the
-build folder (they fail with a clear message when those are missing).
+garbled tool output; the integration tests rerun the gate's figures on Kipin's written libraries under the
+build folder (its ngspice runs come from the cache) and read the record the gate step of `make test`
+wrote (they fail with a clear message when those are missing).
 """
 from __future__ import annotations
 
 import dataclasses
+import json
 from pathlib import Path
 
 import pytest
@@ -14,6 +16,7 @@ import pytest
 from kipin import paths
 from kipin.errors import KipinError, RunFailed
 from kipin.gates import direct as dg
+from kipin.gates import record
 
 LIBS = ("libA", "libB")
 LIM = {"delay_rel": 0.05, "delay_abs_ps": 2.0, "index_clearance_rel": 0.01, "load_match_rel": 0.002}
@@ -418,7 +421,11 @@ def test_runner_figures_fail_when_planted(gate_run):
         assert any(c.where() in f for f in planted.failures)
 
 
-def test_direct_gate_passes_on_written_libraries(gate_run):
-    """The gate itself (the specification, section 7.3): fails CI when Kipin's written Liberty misses."""
-    print(dg.report(gate_run))
+def test_direct_record_of_the_build_passes_and_matches_a_rerun(gate_run):
+    """The gate itself (the specification, section 7.3) runs once in the gate step of `make test`
+    (python -m kipin.gates.direct, record <build>/gates/direct.json); its record must be of the current
+    run and passing, and hold the figures this rerun (its ngspice runs from the cache) gives."""
+    st = record.status("direct")
+    assert st.state == "ok", f"the 7.3 record is {st.state}: {st.reason} (run `make gates` after the main job)"
+    assert st.record["items"] == json.loads(json.dumps(dg.record_items(gate_run)))
     assert gate_run.verdict.passed, dg.report(gate_run)

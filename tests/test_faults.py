@@ -4,22 +4,21 @@ The decision is tested on planted gate records: a catch just past the tolerance 
 just inside it, a failure by a simulator error, a failure without a value, an arc that fails in the
 clean record too, a missing clean record. The runner's parts are tested on scratch copies: every
 patch applies and leaves code that compiles, a patch that does not apply fails the gate, the cache
-keys of a copy equal the main build's for the same netlists. The real-build test runs the whole gate
-once on the build folder and checks that every fault with a patch is caught on its named arc.
+keys of a copy equal the main build's for the same netlists. The real-build tests read the record
+the gate step of `make test` wrote (the whole gate, once, on the build folder) and check that every
+fault with a patch is caught on its named arc.
 """
 from __future__ import annotations
 
 import json
 import py_compile
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
 from kipin import ngspice, paths
 from kipin.errors import KipinError
 from kipin.gates import faults as fg
+from kipin.gates import record
 
 ARC = {"library": "libA", "cell": "inv_2", "pin": "A", "edge": "rise"}
 
@@ -282,35 +281,18 @@ def test_copy_keys_equal_the_main_builds(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------- the real build
-def _clean_direct_record() -> Path:
-    """The main build's 7.3 record, run afresh when it is missing or older than the run record."""
-    p = paths.build_dir() / "gates" / "direct.json"
-    run_json = paths.build_dir() / "run.json"
-    if not run_json.is_file():
-        raise AssertionError(f"no main build at {paths.build_dir()}: run `python -m kipin run` first")
-    if not p.is_file() or p.stat().st_mtime < run_json.stat().st_mtime:
-        proc = subprocess.run([sys.executable, "-m", "kipin.gates.direct"], cwd=paths.REPO, capture_output=True,
-                              text=True)
-        if proc.returncode not in (0, 1) or not p.is_file() or p.stat().st_mtime < run_json.stat().st_mtime:
-            raise AssertionError(f"the clean 7.3 gate could not run (exit {proc.returncode}): "
-                                 f"{proc.stderr[-1500:]}")
-    return p
-
-
 @pytest.fixture(scope="module")
 def gate_record():
-    _clean_direct_record()
-    proc = subprocess.run([sys.executable, "-m", "kipin.gates.faults"], cwd=paths.REPO, capture_output=True,
-                          text=True)
-    print(proc.stdout[-6000:], proc.stderr[-3000:])
-    rec_path = paths.build_dir() / "gates" / "faults.json"
-    assert rec_path.is_file(), f"the faults gate wrote no record (exit {proc.returncode}): {proc.stderr[-2000:]}"
-    r = json.loads(rec_path.read_text())
-    return proc.returncode, r
+    """The record of the faults gate, run once by the gate step of `make test` (python -m
+    kipin.gates.runner runs kipin.gates.direct before it, so its clean 7.3 record is of the same run)."""
+    st = record.status("faults")
+    assert st.state in ("ok", "failing"), (f"the faults record is {st.state}: {st.reason} "
+                                           "(run `make gates` after the main job)")
+    return st.record
 
 
 def test_faults_gate_catches_every_patched_fault(gate_record):
-    rc, r = gate_record
+    r = gate_record
     table = {f.name: f for f in fg.read_faults()}
     by = {it["fault"]: it for it in r["items"]}
     assert sorted(by) == sorted(table)
@@ -322,10 +304,10 @@ def test_faults_gate_catches_every_patched_fault(gate_record):
         v = by[n]["value"]
         assert all(v[k] == x for k, x in f.arc.items()), (n, v)
         assert abs(v["sta_ns"] - v["spice_ns"]) > v["allowed_ns"]
-    assert r["ok"] is True and rc == 0, r["figure"]
+    assert r["ok"] is True, r["figure"]
 
 
 def test_faults_gate_records_f3_as_not_built(gate_record):
-    _, r = gate_record
+    r = gate_record
     f3 = [it for it in r["items"] if it["fault"] == "F3"]
     assert len(f3) == 1 and f3[0]["caught"] is False and "two corners" in f3[0]["reason"]

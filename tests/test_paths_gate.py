@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import dataclasses
+import json
 
 import pytest
 
@@ -9,6 +10,7 @@ from kipin import paths
 from kipin.errors import KipinError
 from kipin.gates import direct as dg
 from kipin.gates import paths_gate as pg
+from kipin.gates import record
 
 LIBS = ("libA", "libB")
 NAMES = ("p1", "p2")
@@ -141,7 +143,11 @@ def test_runner_figures_fail_when_planted(gate_run):
         assert not pg.judge_paths(planned, res.spice, sta, expected, REL).passed
 
 
-def test_paths_gate_passes_on_written_libraries(gate_run):
-    """The gate itself (the specification, section 7.4): fails CI when Kipin's written Liberty misses."""
-    print(pg.report(gate_run))
+def test_paths_record_of_the_build_passes_and_matches_a_rerun(gate_run):
+    """The gate itself (the specification, section 7.4) runs once in the gate step of `make test`
+    (python -m kipin.gates.paths_gate, record <build>/gates/paths.json); its record must be of the
+    current run and passing, and hold the figures this rerun (its ngspice runs from the cache) gives."""
+    st = record.status("paths")
+    assert st.state == "ok", f"the 7.4 record is {st.state}: {st.reason} (run `make gates` after the main job)"
+    assert st.record["items"] == json.loads(json.dumps(pg.record_items(gate_run)))
     assert gate_run.verdict.passed, pg.report(gate_run)
