@@ -14,7 +14,7 @@ libs:
 VENV_STAMP := .venv/.kipin-requirements
 SYS_PY ?= python3
 
-.PHONY: venv run test report samples unmet
+.PHONY: venv run gates check test report samples unmet
 venv: $(VENV_STAMP)
 $(VENV_STAMP): requirements.txt
 	$(SYS_PY) -m venv .venv
@@ -26,10 +26,26 @@ $(VENV_STAMP): requirements.txt
 run: venv
 	$(PY) -m kipin run
 
-# The tests: the main job first (the gates judge what it writes), then every test and gate,
-# then the unmet list. Exit status is the tests'.
+# The gate step: every gate of kipin.gates.record.GATES (config/gates.toml) run once on what the
+# main job wrote, each writing <build>/gates/<gate>.json. Fails when a gate fails, crashes, writes
+# no record or has no module.
+gates: venv
+	$(PY) -m kipin.gates.runner
+
+# One line per gate record; fails unless every record is of the current run and passing.
+check: venv
+	$(PY) -m kipin.gates.check
+
+# The tests: the main job first (the gates judge what it writes), then the gate step, every test
+# (they read the gate records), the check of the gate records, and the unmet list, which is printed
+# in any case. The exit status is non-zero when any step failed.
 test: run
-	$(PY) -m pytest -q -p no:cacheprovider tests; status=$$?; \
+	status=0; \
+	$(PY) -m kipin.gates.runner || status=1; \
+	$(PY) -m pytest -q -p no:cacheprovider tests; rc=$$?; \
+	if [ $$rc = 5 ]; then echo "kipin: pytest collected no tests" >&2; fi; \
+	if [ $$rc != 0 ]; then status=1; fi; \
+	$(PY) -m kipin.gates.check || status=1; \
 	$(PY) -m kipin unmet || status=1; \
 	exit $$status
 

@@ -12,7 +12,20 @@ On a fresh machine of this project's kind (the EDA tools and the kit come with i
 `PDK_ROOT` must point at the kit):
 
     make run      # main job: venv, characterise, write and merge the libraries, print where they are
-    make test     # the tests: the main job, every test and gate (pytest), then the unmet list
+    make test     # the main job, the gate step, every test (pytest), the check of the gate records,
+                  # then the unmet list; fails when any of these fails
+
+`make test` runs, in order: the main job (`python -m kipin run`, which writes a fresh `run_id` into
+`build/run.json`); the gate step (`make gates`, `python -m kipin.gates.runner`), which runs every
+gate of `kipin.gates.record.GATES` once on what the main job wrote, each with the module named in
+`config/gates.toml`, each writing its record `build/gates/<gate>.json`; the tests, which read those
+records and plant misses in copies of the build's results and libraries; the check (`make check`,
+`python -m kipin.gates.check`), one line per gate with the state of its record; and the unmet list,
+printed in any case. A gate record names the code commit that ran the gate and the `run_id` and
+commit of the run record it judged. Its state is `ok` (of the current run, passing), `failing`,
+`missing` (the gate has not run, crashed, or has no module yet), `stale` (it judged another run,
+or there is no run record) or `garbled` (unreadable). The check fails unless every record is `ok`;
+the unmet list has a row for each record that is not.
 
 `.ci/run` checks that ngspice, sta, yosys, magic and netgen are on PATH, makes a fresh venv and
 calls `make test`. Python packages (requirements.txt) come from PyPI; nothing else is installed.
@@ -38,14 +51,19 @@ calls `make test`. Python packages (requirements.txt) come from PyPI; nothing el
   into `build/liberty/<library>__<corner>.lib`, header taken from the kit's shipped header of the
   same library (units, thresholds, derate, nominal and operating conditions, voltage map).
   The written libraries of the last recorded run are in `samples/`.
-- Gates, each failing `make test` when missed: OpenSTA and Yosys acceptance (8.1, 8.2), shipped
-  tables (7.1), independent AC runs (7.2), direct transistor runs (7.3), whole timed paths (7.4),
-  planted faults F1, F2, F4-F7 (10), Netgen LVS of the extracted netlists.
+- Gates, each run once on the build by the gate step of `make test` and failing it when missed
+  or when its record is missing, stale or garbled: shipped tables (7.1, on the results of every
+  library and netlist kind), independent AC runs (7.2), direct transistor runs (7.3), whole timed
+  paths (7.4), NLDM tables (7.5: in `record.GATES`, its module `kipin.gates.nldm` is not in the code
+  yet, so its record is missing and stands on the unmet list), OpenSTA and Yosys acceptance (8.1,
+  8.2, on every written library), planted faults F1, F2, F4-F7 (10); and Netgen LVS of the
+  extracted netlists (in the main job).
 - A listed cell whose model misses 7.3 is left out of the written library by the main job and
   stands on the unmet list with its measured error (support cells are never left out: a miss of
   theirs fails the gate). Now: `inv_8` is left out of both libraries.
 - The unmet list (`make unmet`, printed by `make test`) names what the specification asks for that
-  is not built or not met, with reasons and measured errors.
+  is not built or not met, with reasons and measured errors, and every gate record that is missing,
+  stale, failing or garbled.
 - Report: `python -m kipin report --out reports` writes `reports/<corner>.md` and error
   histograms; `python -m kipin.bench --run --jobs 2 --out reports` the benchmark.
 
@@ -69,8 +87,10 @@ build and cache): 37 ngspice processes, 625 s of ngspice CPU of which 37 % model
 wall time for the main job with 2 ngspice runs at once. `make test` on a clean clone with 2 cores
 took 26 minutes (main job about 9, tests 17).
 
-Commands: `python -m kipin run`, then `python -m kipin.gates.<gate>` (shipped, ac, direct,
-paths_gate, tools, faults); the commit of each figure is in the report's gate table.
+Commands: `python -m kipin run`, then `python -m kipin.gates.runner` (each gate of
+`config/gates.toml` in turn: shipped, ac, direct, paths_gate, nldm, tools, faults; one alone with
+`--gate <record name>`, or `python -m kipin.gates.<module>`), then `python -m kipin.gates.check`;
+the commit of each figure is in the report's gate table.
 
 Two findings shape the written libraries:
 
@@ -95,8 +115,8 @@ One folder per stage, data flowing one way:
 (states from the function string) -> `kipin/decks/*.sp` (deck templates) -> `kipin/ngspice.py`
 (batch runs, cache keyed by the deck text) -> `kipin/rawfile.py` (binary raw reader) ->
 `kipin/measure.py`, `kipin/characterise.py` (measurement and fitting) -> `kipin/liberty`
-(writer, merge) -> `kipin/gates` (OpenSTA, Yosys, reference decks) -> `kipin/report.py`,
-`kipin/unmet.py`.
+(writer, merge) -> `kipin/gates` (OpenSTA, Yosys, reference decks; `record.py` the records,
+`runner.py` the gate step, `check.py` the check) -> `kipin/report.py`, `kipin/unmet.py`.
 
 Environment: `KIPIN_BUILD` (build folder, default `build/`), `KIPIN_CACHE` (ngspice cache),
 `KIPIN_JOBS` (parallel ngspice runs, default the cores this process may use), `KIPIN_SPEC`
