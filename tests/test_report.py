@@ -184,7 +184,7 @@ def test_missing_gate_record_is_not_run_and_fails_require_all(build, tmp_path, g
     assert rows[title] == "MISSING"
     assert all(v == "pass" for k, v in rows.items() if k != title)
     assert f"gate {gate} " in md.split("## Missing from this report", 1)[1]
-    assert "missing: no record at" in md.split("## Missing from this report", 1)[1]
+    assert "missing: no record " in md.split("## Missing from this report", 1)[1]
     rc, _, _ = run_report(tmp_path, "--require-all")
     assert rc == 1
 
@@ -459,12 +459,12 @@ def test_garbled_results_fails_clearly(build, tmp_path, capsys, garble, words):
 
 @pytest.mark.parametrize("text,words", [
     ("[1, 2", "not valid JSON"),
-    ("[]", "not hold a JSON object"),
-    (json.dumps({"gate": "shipped", "ok": True}), "lacks section, figure, limit, command, commit, items"),
+    ("[]", "not a JSON object"),
+    (json.dumps({"gate": "shipped", "ok": True}), "has no 'section'"),
     (json.dumps({"gate": "ac", "section": "7.1", "ok": True, "figure": "f", "limit": "l", "command": "c",
-                 "commit": "0123abcd", "run_id": RUN_ID, "items": []}), "record of gate 'ac'"),
+                 "commit": "0123abcd", "run_id": RUN_ID, "items": []}), "names gate 'ac'"),
     (json.dumps({"gate": "shipped", "section": "7.1", "ok": "yes", "figure": "f", "limit": "l", "command": "c",
-                 "commit": "0123abcd", "run_id": RUN_ID, "items": []}), "'ok' is 'yes'"),
+                 "commit": "0123abcd", "run_id": RUN_ID, "items": []}), "'ok' is a str"),
 ])
 def test_garbled_gate_record_is_shown_garbled_and_fails_require_all(build, tmp_path, text, words):
     p = build / "gates" / "shipped.json"

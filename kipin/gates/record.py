@@ -131,6 +131,9 @@ def garbled_reason(gate: str, data) -> str | None:
             return f"the record's {key!r} is a {type(data[key]).__name__}, not a {typ.__name__}"
     if data["gate"] != gate:
         return f"the record names gate {data['gate']!r}, not {gate!r}"
+    for key in ("command", "commit"):
+        if not data[key].strip():
+            return f"the record names no {key}"
     for key in ("run_id", "run_commit"):
         if data.get(key) is not None and not isinstance(data[key], str):
             return f"the record's {key!r} is a {type(data[key]).__name__}, not a string or null"

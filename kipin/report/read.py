@@ -7,31 +7,20 @@
   run.json) or garbled;
 * the git commit the report is made at.
 
-GATES and status() below have the names and meaning of kipin.gates.record.GATES and
-kipin.gates.record.status(): until that module gives them, the report reads the JSON files itself.
+The gates and the state of each record are kipin.gates.record's (GATES, status()).
 """
 from __future__ import annotations
 
 import json
 import math
 import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
 from .. import paths, results
 from ..errors import KipinError
+from ..gates.record import GATES, STATES, RecordStatus, status
+from ..gates.record import statuses as record_statuses
 
-# The gates the report expects: (record name, specification section, title).
-GATES = (
-    ("shipped", "7.1", "shipped tables"),
-    ("ac", "7.2", "independent AC run"),
-    ("direct", "7.3", "direct transistor runs"),
-    ("paths", "7.4", "whole timed paths"),
-    ("nldm", "7.5", "NLDM tables against own simulations"),
-    ("tools", "8.1, 8.2", "OpenSTA and Yosys acceptance"),
-    ("faults", "10", "planted faults"),
-)
-STATES = ("ok", "failing", "missing", "stale", "garbled")
 RECORD_FIELDS = ("gate", "section", "ok", "figure", "limit", "command", "commit", "items")
 EDGES = ("rise", "fall")
 
@@ -157,94 +146,12 @@ def input_pins(lib: str, cell: str, d: dict) -> list[tuple[str, dict | None]]:
 
 
 # ================================================================ gate records
-@dataclass
-class Status:
-    """The state of one gate's record (names as kipin.gates.record.status)."""
-    gate: str
-    section: str
-    title: str
-    state: str              # one of STATES
-    reason: str
-    record: dict | None     # the record as read (None when missing or not JSON)
-
-    @property
-    def path(self) -> Path:
-        return record_path(self.gate)
+# The gates, their states and each record's state are kipin.gates.record's (GATES, status).
+Status = RecordStatus
 
 
-def record_path(gate: str) -> Path:
-    return paths.build_dir() / "gates" / f"{gate}.json"
-
-
-def gate_entry(gate: str) -> tuple[str, str, str]:
-    for g in GATES:
-        if g[0] == gate:
-            return g
-    raise KipinError(f"no gate named {gate!r} (known: {', '.join(g[0] for g in GATES)})")
-
-
-def garbled_reason(data) -> str | None:
-    """Why a gate record is not in the format of kipin/gates/record.py, or None when it is."""
-    if not isinstance(data, dict):
-        return "it does not hold a JSON object"
-    lacking = [f for f in RECORD_FIELDS if f not in data]
-    if lacking:
-        return f"it lacks {', '.join(lacking)} (format in kipin/gates/record.py)"
-    if not isinstance(data["ok"], bool):
-        return f"'ok' is {data['ok']!r}, not true/false"
-    if not isinstance(data["items"], list):
-        return "'items' is not a list"
-    for f in ("command", "commit"):
-        if not isinstance(data[f], str) or not data[f].strip():
-            return f"it names no {f}"
-    return None
-
-
-def stale_reason(data: dict, run: dict | None) -> str | None:
-    """Why a record does not judge the current run (run.json's run_id), or None when it does.
-
-    A record or run record without a run_id cannot be matched, so it is stale, never current."""
-    rid = data.get("run_id")
-    if not isinstance(rid, str) or not rid:
-        return "the record names no run it judged (no run_id)"
-    if run is None:
-        return f"it judged run {rid}, and there is no run record {run_path()} to compare with"
-    cur = run.get("run_id")
-    if not isinstance(cur, str) or not cur:
-        return f"it judged run {rid}, and the run record {run_path()} names no run_id"
-    if rid != cur:
-        return f"it judged run {rid} (commit {data.get('run_commit') or 'not recorded'}), not the current run {cur}"
-    return None
-
-
-def status(gate: str, run: dict | None = None) -> Status:
-    """The state of a gate's record against the current run record (read here when not given)."""
-    name, section, title = gate_entry(gate)
-    p = record_path(name)
-    if not p.is_file():
-        return Status(name, section, title, "missing", f"no record at {p}: the gate has not run; it is not passed", None)
-    try:
-        data = json.loads(p.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
-        return Status(name, section, title, "garbled", f"{p} is not valid JSON: {exc}", None)
-    why = garbled_reason(data)
-    if why is None and data["gate"] != name:
-        why = f"it is the record of gate {data['gate']!r}, not {name!r}"
-    if why is not None:
-        return Status(name, section, title, "garbled", f"{p}: {why}", data if isinstance(data, dict) else None)
-    if run is None:
-        run = read_run()
-    why = stale_reason(data, run)
-    if why is not None:
-        return Status(name, section, title, "stale",
-                      f"{why}; its verdict ({'pass' if data['ok'] else 'fail'}) is not of the current run", data)
-    if not data["ok"]:
-        return Status(name, section, title, "failing", f"the gate failed: {data['figure']}", data)
-    return Status(name, section, title, "ok", "passed on the current run", data)
-
-
-def statuses(run: dict | None) -> list[Status]:
-    return [status(g[0], run) for g in GATES]
+def statuses(run: dict | None | str = "read") -> list[Status]:
+    return record_statuses(run)
 
 
 def recorded(st: Status, key: str) -> str:
