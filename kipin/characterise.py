@@ -226,21 +226,31 @@ def edge_rule(conf: dict, edge: str) -> tuple[float, list[float]]:
 
 
 def summarise(pin: str, recs: list[dict], info, nl, failed: list) -> dict:
-    """Nominal rise/fall capacitance, capacitance and ranges of one pin (section 5.3)."""
+    """Nominal rise/fall capacitance, capacitance and ranges of one pin (section 5.3).
+
+    The states are counted from the cell's function (states.combinational_states), not from the
+    records: a state whose runs all failed leaves the figure absent and named in `failed`.
+    """
     conf = inputs.settings()["pincap"]
+    every = states.combinational_states(info.inputs, info.outputs, pin)
+    switching = {s.label() for s in every if s.switching}
+    stray = sorted({r["state"] for r in recs} - {s.label() for s in every})
+    if stray:
+        raise KipinError(f"{nl.subckt} {pin}: records of states {', '.join(stray)}, which the function "
+                         f"{info.outputs} does not have")
     out = {}
-    all_states = {r["state"] for r in recs}
     for edge in EDGES:
         ref, in_range = edge_rule(conf, edge)
+        missing = missing_records(recs, [s.label() for s in every], edge, sorted({ref, *in_range}))
+        if missing:
+            failed.append({"what": f"{nl.subckt} {pin} {edge}_capacitance",
+                           "reason": "a run it rests on failed or did not converge: no record of "
+                                     + ", ".join(missing)})
+            continue
         at_ref = [r for r in recs if r["edge"] == edge and r["slew_ns"] == ref]
-        sw = [r["total_pF"] for r in at_ref if r["switching"]]
+        sw = [r["total_pF"] for r in at_ref if r["state"] in switching]
         nominal = sw if sw else [r["total_pF"] for r in at_ref]
         rng = [r["total_pF"] for r in recs if r["edge"] == edge and r["slew_ns"] in in_range]
-        expected = len(all_states) * len(set(in_range))
-        if not nominal or len(rng) < expected or len({r["state"] for r in at_ref}) < len(all_states):
-            failed.append({"what": f"{nl.subckt} {pin} {edge}_capacitance",
-                           "reason": "a run it rests on failed or did not converge"})
-            continue
         nom = float(np.mean(nominal))
         lo, hi = float(min(rng)), float(max(rng))
         if not lo <= nom <= hi:
@@ -250,6 +260,12 @@ def summarise(pin: str, recs: list[dict], info, nl, failed: list) -> dict:
     if "rise_capacitance" in out and "fall_capacitance" in out:
         out["capacitance"] = (out["rise_capacitance"] + out["fall_capacitance"]) / 2
     return out
+
+
+def missing_records(recs: list[dict], state_labels: list[str], edge: str, slews: list[float]) -> list[str]:
+    """The (state, slew) points of one edge that have no record, as "state at slew ns"."""
+    have = {(r["state"], r["slew_ns"]) for r in recs if r["edge"] == edge}
+    return [f"{s} at {sl} ns" for s in state_labels for sl in slews if (s, sl) not in have]
 
 
 # ---------------------------------------------------------------- NLDM timing
