@@ -28,6 +28,8 @@ limits.toml `[faults] list`):
 | F5 | `F5.patch` | `kipin/liberty/writer.py`: cell_rise and cell_fall tables written under each other's names | 7.3 (`direct`) | sky130_fd_sc_hdll inv_2/A, rise |
 | F6 | `F6.patch` | `kipin/liberty/writer.py`: timing_sense positive_unate where the function makes it negative_unate | 7.3 (`direct`) | sky130_fd_sc_hdll inv_2/A, rise |
 | F7 | `F7.patch` | `kipin/liberty/writer.py`: each capacitance range written as (min, min) | 7.3 (`direct`) | sky130_fd_sc_hdll nand2_1/A, fall, max analysis |
+| F8 | none yet | `rise_capacitance` and `fall_capacitance` written under each other's names: being built (issue 5) | - | - |
+| F9 | none yet | a transition table scaled by 2: being built (issue 5) | - | - |
 
 In gate 7.3 the driver is inv_2 and the arc is the pin it drives: cell/pin and copies name the
 load, the edge is the driver's input edge. F5 and F6 break the driver's own timing arc, so they are
