@@ -8,15 +8,15 @@ SciPy (Simpson) divided by the window's width.
 
 * static part: the output(s) held by ideal sources at the level before the pin's edge (rising
   edge: the output level with the pin low; falling edge: with the pin high);
-* total: the output(s) free, loaded by limits.toml [measure] output_load_pF, following their DC
-  transfer.
+* total: the output(s) free, loaded by output_load_pF (the specification's limit, section 5.1),
+  following their DC transfer.
 
 The decks are this gate's own templates (kipin/gates/decks/ac_*.sp); ngspice writes text with
 wrdata, read by this module. Neither Kipin's measurement decks nor its raw-file reader are used.
 
 Verdict: each (library, corner, kind, cell, pin, state, edge) and part (static, total) of Kipin's
-results at limits.toml [measure] quasi_static_slew_ns must lie within
-max(ac_rel * |reference|, ac_abs_fF) of the reference; a missing or unreadable figure fails; the
+results at quasi_static_slew_ns (the specification's limit, section 7.2) must lie within
+max(ac_rel * |reference|, ac_abs_fF) (the specification's limits, section 7.2) of the reference; a missing or unreadable figure fails; the
 item with the greatest error relative to its bound decides.
 
 Command: python -m kipin.gates.ac [--results DIR] [--jobs N] [--reference-only]

@@ -2,8 +2,8 @@
 
 At every corner the kit ships, the median absolute relative error of Kipin's pin capacitance
 (capacitance, rise_capacitance and fall_capacitance of every input pin) against the kit's shipped
-Liberty must be at most the limit of the netlist kind: plain 25 %, extracted 10 %
-(limits.toml [accuracy]). Judged per library and netlist kind; a missing figure on either side
+Liberty must be at most the limit of the netlist kind: plain 25 %, extracted 10 % (the
+specification's limits, section 7.1). Judged per library and netlist kind; a missing figure on either side
 makes the gate fail.
 
     python -m kipin.gates.shipped

@@ -66,8 +66,7 @@ and commit that made it). In short, from that report:
 
 Benchmark (`reports/bench.md`, `python -m kipin.bench --run --jobs 2` at commit c254268, fresh
 build and cache): 37 ngspice processes, 625 s of ngspice CPU of which 37 % model loading, 465 s
-wall time for the main job with 2 ngspice runs at once. `make test` on a clean clone with 2 cores
-took 26 minutes (main job about 9, tests 17).
+wall time for the main job with 2 ngspice runs at once.
 
 Commands: `python -m kipin run`, then `python -m kipin.gates.<gate>` (shipped, ac, direct,
 paths_gate, tools, faults); the commit of each figure is in the report's gate table.
@@ -77,11 +76,10 @@ Two findings shape the written libraries:
 - `inv_8`'s input is not one capacitance for OpenSTA within 5 %. The main job's 7.3 run leaves it
   out with its worst point: hd -15.0 % (2.99 of the limit), hdll -8.9 % (1.77), both at 8 copies,
   rising pin, min analysis (`python -m kipin run`, recorded in `build/run.json` and on the unmet
-  list). An analysis of the 7.3 record of the run at commit edf42b6 (its ngspice delays inverted
-  through that run's inv_2 tables; the script was not kept) put the capacitance that matches the
-  driver's delay at 17.4 fF for one copy and 22.4 fF for eight (hd, rising pin): more of the Miller
-  charge lands before the delay threshold as the driver's edge slows. No single value passes; it
-  stands on the unmet list until a receiver model (or another fix) passes 7.3.
+  list). The nominal of section 5.3 is one value per edge for every copy count; an earlier
+  analysis of which capacitance matches the driver's delay at each copy count was not kept (neither
+  its script nor the run it read), so no figure of it is given here. `inv_8` stands on the unmet
+  list until a receiver model (or another fix) passes 7.3.
 - In a held state with a floating node between series transistors (`nand2_1` A with B=0; `nor2_1`
   B with A=1 behaved the same in a trial run), the charge the driver sees before the 50 % delay
   threshold differs from the charge in the 20-80 % window of section 5.1 (1.25 fF against
