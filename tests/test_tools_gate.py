@@ -61,7 +61,11 @@ def sta_pass(libs, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def yosys_pass(libs, tmp_path_factory):
-    return {lib: tools.yosys_gate(p, workdir=tmp_path_factory.mktemp("ys")) for lib, p in libs.items()}
+    out, wds = {}, {}
+    for lib, p in libs.items():
+        wds[lib] = tmp_path_factory.mktemp("ys")
+        out[lib] = tools.yosys_gate(p, workdir=wds[lib])
+    return {**out, "workdirs": wds}
 
 
 # ---------------------------------------------------------------- the sample passes both
@@ -81,7 +85,9 @@ def test_sample_library_passes_opensta(sta_pass, lib):
 def test_sample_library_passes_yosys(yosys_pass, libs, lib):
     r = yosys_pass[lib]
     assert r.ok, r.summary()
-    assert "TMPDIR=/tmp/ky" in r.command
+    tmpdir = r.command.split()[0].removeprefix("TMPDIR=")
+    assert Path(tmpdir).parent == yosys_pass["workdirs"][lib] and Path(tmpdir).name.startswith(tools.TMP_PREFIX)
+    assert len(tmpdir) <= tools.tmpdir_max_chars(inputs.settings())
     types = r.figures["cell_types"]
     assert types and all(t.startswith(lib + "__") for t in types)
     assert "libcache -scl -disable" in tools.YOSYS_TCL.read_text()

@@ -28,7 +28,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import paths
+from .. import inputs, paths
 from ..errors import KipinError
 from ..liberty import parse as lp
 from . import record
@@ -89,6 +89,31 @@ def _workdir(gate: str, workdir: Path | None) -> Path:
     base = paths.build_dir() / "gates"
     base.mkdir(parents=True, exist_ok=True)
     return Path(tempfile.mkdtemp(prefix=f"{gate}-", dir=base))
+
+
+TMP_PREFIX = "ky"
+_MKDTEMP_SUFFIX = 8     # tempfile.mkdtemp adds 8 random characters after the prefix
+
+
+def tmpdir_max_chars(settings: dict) -> int:
+    """The longest TMPDIR Yosys's abc gets (config/kipin.toml [tools] yosys_tmpdir_max_chars)."""
+    tools = settings.get("tools")
+    val = tools.get("yosys_tmpdir_max_chars") if isinstance(tools, dict) else None
+    if not isinstance(val, int) or isinstance(val, bool) or val <= 0:
+        raise KipinError(f"[tools] yosys_tmpdir_max_chars must be a positive whole number, not {val!r}",
+                         paths.CONFIG / "kipin.toml")
+    return val
+
+
+def short_tmp_base(candidates: list[Path], max_chars: int) -> Path:
+    """The first folder in which a fresh TMPDIR (prefix and mkdtemp's suffix) is at most max_chars long."""
+    extra = len("/" + TMP_PREFIX) + _MKDTEMP_SUFFIX
+    for c in candidates:
+        if len(str(c)) + extra <= max_chars:
+            return Path(c)
+    raise KipinError(f"no folder short enough for Yosys's TMPDIR (at most {max_chars} characters, "
+                     f"config/kipin.toml [tools] yosys_tmpdir_max_chars): "
+                     + ", ".join(f"{c} ({len(str(c)) + extra})" for c in candidates))
 
 
 def library_cells(liberty: Path) -> dict[str, dict]:
@@ -314,7 +339,12 @@ def yosys_gate(liberty: Path, yosys: str = "yosys", workdir: Path | None = None,
     script.write_text(_Tmpl(YOSYS_TCL.read_text()).substitute(
         design=str(Path(design).resolve()), liberty=str(liberty), top=top, json=str(json_path)))
     cmd = [yosys, "-c", str(script)]
-    short_tmp = tempfile.mkdtemp(prefix="ky", dir="/tmp")  # abc needs a short TMPDIR of the run's own
+    # abc needs a short TMPDIR of the run's own (config/kipin.toml [tools]); none short enough fails
+    try:
+        base = short_tmp_base([wd, Path(tempfile.gettempdir())], tmpdir_max_chars(inputs.settings()))
+    except KipinError as exc:
+        return GateResult("yosys", str(liberty), False, [str(exc)], "", shlex.join(cmd), {})
+    short_tmp = tempfile.mkdtemp(prefix=TMP_PREFIX, dir=base)
     env = dict(os.environ, TMPDIR=short_tmp)
     try:
         rc, out, err, run_error = _run(cmd, wd, env)
@@ -346,7 +376,6 @@ def all_ok(results: list[GateResult]) -> bool:
 
 def written_libraries() -> list[Path]:
     """The merged library of every kit library and listed corner (a missing one fails its gates)."""
-    from .. import inputs
     from ..liberty import writer
 
     return [writer.merged_path(lib, c.name) for lib in inputs.libraries() for c in inputs.read_corners()]

@@ -2,7 +2,7 @@
 # design with one Liberty file Kipin wrote, the Liberty cache disabled, using only that library's cells.
 # A template: kipin/gates/tools.py fills the placeholders (an at sign before a name in braces) and runs
 #   yosys -c <this file>
-# with TMPDIR set to a short folder of the run's own (Yosys's abc hangs with a long TMPDIR).
+# with TMPDIR set to a short folder of the run's own (config/kipin.toml [tools]).
 
 yosys read_verilog {@{design}}
 yosys read_liberty -lib {@{liberty}}
