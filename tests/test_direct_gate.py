@@ -148,17 +148,40 @@ def test_min_and_max_cannot_change_places(order):
     assert any("min" in f and "slow" in f for f in v.failures) and any("max" in f and "fast" in f for f in v.failures)
 
 
-def test_worst_point_decides_not_the_median():
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_decides_not_the_median(order):
+    """Unequal errors listed in both orders: worst() is the greatest ratio to the bound; the least
+    (min and max changed places) fails."""
     cases, spice, sta, caps = base()
     # every point 4% slow (inside), one 6% slow (outside)
     sta = [dataclasses.replace(p, delay_ns=p.delay_ns * 1.04) for p in sta]
     assert verdict(cases, spice, sta, caps).passed
     sta = set_sta(sta, "libB", "nand", "B", 3, "fall", "max", (0.110 * 3) * 1.06)
+    if order == -1:
+        cases, spice, sta = cases[::-1], spice[::-1], sta[::-1]
     v = verdict(cases, spice, sta, caps)
     assert not v.passed
     w = v.worst()
     assert (w.library, w.pin, w.copies, w.edge, w.analysis) == ("libB", "B", 3, "fall", "max")
-    assert v.worst("libA").ratio(LIM) < 1
+    assert w.ratio(LIM) == pytest.approx(0.06 / 0.05)
+    assert v.worst("libA").ratio(LIM) == pytest.approx(0.04 / 0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_library_in_both_orders(order):
+    """Inside the bound, one point 3 % fast and one 4.5 % slow in libA: worst("libA") is the second,
+    whichever is listed first; worst() over both libraries too."""
+    cases, spice, sta, caps = base()
+    sta = set_sta(sta, "libA", "inv", "A", 2, "rise", "min", 0.200 * 0.97)
+    sta = set_sta(sta, "libA", "nand", "A", 1, "fall", "max", 0.110 * 1.045)
+    if order == -1:
+        cases, spice, sta = cases[::-1], spice[::-1], sta[::-1]
+    v = verdict(cases, spice, sta, caps)
+    assert v.passed, v.failures
+    for w in (v.worst("libA"), v.worst()):
+        assert (w.library, w.cell, w.pin, w.copies, w.edge, w.analysis) == ("libA", "nand", "A", 1, "fall", "max")
+        assert w.ratio(LIM) == pytest.approx(0.045 / 0.05)
+    assert v.worst("libB").ratio(LIM) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_wrong_output_edge_fails():

@@ -19,8 +19,9 @@ def lim(held=2.0):
             "held_factor": held}
 
 
-def verdict(errors, held_states=frozenset({(LIB, CELL, PIN, "B=0")}), wires=None, factor=2.0, copies=3):
-    """errors: {(state, edge, analysis): relative error of OpenSTA}; ngspice delays 100 ps (B=0) < 120 ps (B=1)."""
+def verdict(errors, held_states=frozenset({(LIB, CELL, PIN, "B=0")}), wires=None, factor=2.0, copies=3, order=1):
+    """errors: {(state, edge, analysis): relative error of OpenSTA}; ngspice delays 100 ps (B=0) < 120 ps (B=1);
+    order -1 lists every input the other way round."""
     spice_d = {"B=0": 0.100, "B=1": 0.120}
     cases = [(LIB, CELL, PIN, copies, s) for s in spice_d]
     spice = [SpicePoint(LIB, CELL, PIN, copies, e, s, d) for s, d in spice_d.items() for e in ("rise", "fall")]
@@ -31,26 +32,53 @@ def verdict(errors, held_states=frozenset({(LIB, CELL, PIN, "B=0")}), wires=None
             err = errors.get((s, e, a), 0.0)
             sta.append(StaPoint(LIB, CELL, PIN, copies, e, s, a, spice_d[s] * (1 + err), OUT[e], copies * C + w))
             caps[(LIB, CELL, PIN, e, a)] = C
+    if order == -1:
+        cases, spice, sta = cases[::-1], spice[::-1], sta[::-1]
     return direct_verdict.judge(cases, spice, sta, caps, {LIB: INDEX}, OUT, lim(factor), (), held_states, wires)
 
 
-def test_inside_both_bounds_passes():
-    assert verdict({("B=0", "rise", "min"): 0.099, ("B=1", "rise", "max"): 0.049}).passed
+ORDERS = pytest.mark.parametrize("order", [1, -1])
 
 
+@ORDERS
+def test_inside_both_bounds_passes(order):
+    v = verdict({("B=0", "rise", "min"): 0.099, ("B=1", "rise", "max"): 0.049}, order=order)
+    assert v.passed, v.failures
+    judged = {(c.edge, c.analysis): c for c in v.compared}
+    for e in ("rise", "fall"):
+        # min analysis against the least ngspice delay (B=0), max against the greatest (B=1)
+        assert (judged[(e, "min")].state, judged[(e, "min")].spice_ns) == ("B=0", pytest.approx(0.100))
+        assert (judged[(e, "max")].state, judged[(e, "max")].spice_ns) == ("B=1", pytest.approx(0.120))
+
+
+@ORDERS
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_held_point_just_past_the_wider_bound_fails(sign, edge):
-    assert not verdict({("B=0", edge, "min"): sign * 0.101}).passed
-    assert verdict({("B=0", edge, "min"): sign * 0.099}).passed
+def test_held_point_just_past_the_wider_bound_fails(sign, edge, order):
+    assert not verdict({("B=0", edge, "min"): sign * 0.101}, order=order).passed
+    assert verdict({("B=0", edge, "min"): sign * 0.099}, order=order).passed
 
 
+@ORDERS
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_switching_point_keeps_the_bound(sign, edge):
+def test_switching_point_keeps_the_bound(sign, edge, order):
     """A switching state is judged at 5 % whatever the held factor."""
-    assert not verdict({("B=1", edge, "max"): sign * 0.051}).passed
-    assert verdict({("B=1", edge, "max"): sign * 0.049}).passed
+    assert not verdict({("B=1", edge, "max"): sign * 0.051}, order=order).passed
+    assert verdict({("B=1", edge, "max"): sign * 0.049}, order=order).passed
+
+
+@ORDERS
+def test_worst_weighs_the_held_factor_in_both_orders(order):
+    """Held 9 % (0.9 of its doubled bound) against switching 4.6 % (0.92 of its bound): worst() is the
+    switching point; with the switching point at 4.4 % (0.88) it is the held one."""
+    v = verdict({("B=0", "rise", "min"): 0.09, ("B=1", "fall", "max"): 0.046}, order=order)
+    assert v.passed, v.failures
+    w = v.worst()
+    assert (w.state, w.edge, w.analysis) == ("B=1", "fall", "max") and w.ratio(lim()) == pytest.approx(0.92)
+    v = verdict({("B=0", "rise", "min"): 0.09, ("B=1", "fall", "max"): 0.044}, order=order)
+    w = v.worst()
+    assert (w.state, w.edge, w.analysis) == ("B=0", "rise", "min") and w.ratio(lim()) == pytest.approx(0.90)
 
 
 def test_without_held_states_the_held_point_keeps_the_bound():

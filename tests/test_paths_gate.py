@@ -60,6 +60,26 @@ def test_limit_each_side_one_path(lib, name, edge, analysis, side):
     assert v.worst([x for x in LIBS if x != lib][0]).rel == 0
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_greatest_magnitude_in_both_orders(order):
+    """Unequal errors (+7 %, -8 %, -3 %, inside the limit) listed in both orders: worst() is the path
+    of the greatest |error|, per library too; the least, or the greatest signed error, fails."""
+    planned, spice, sta, expected = base()
+    sta = put(sta, "libA", "p1", "rise", "min", delay_ns=0.400 * 1.07)
+    sta = put(sta, "libA", "p2", "fall", "max", delay_ns=0.400 * 0.92)
+    sta = put(sta, "libB", "p2", "rise", "max", delay_ns=0.400 * 0.97)
+    if order == -1:
+        planned, spice, sta = planned[::-1], spice[::-1], sta[::-1]
+    v = pg.judge_paths(planned, spice, sta, expected, REL)
+    assert v.passed, v.failures
+    w = v.worst()
+    assert (w.library, w.path, w.edge, w.analysis) == ("libA", "p2", "fall", "max")
+    assert w.rel == pytest.approx(-0.08)
+    wb = v.worst("libB")
+    assert (wb.library, wb.path, wb.edge, wb.analysis) == ("libB", "p2", "rise", "max")
+    assert wb.rel == pytest.approx(-0.03)
+
+
 def test_min_and_max_are_each_judged():
     """A min-analysis delay below and a max-analysis delay above ngspice, in both orders of listing."""
     planned, spice, sta, expected = base()
