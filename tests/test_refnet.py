@@ -202,3 +202,66 @@ def test_wrong_output_edge_point_is_failed_with_its_values():
     res = dg.Result(v, spice, sta, "tt", ["L"], {"L": [0.001, 0.01]}, caps)
     items = [it for it in dg.record_items(res) if it.get("wrong_edge")]
     assert len(items) == 1 and items[0]["ok"] is False and items[0]["sta_ns"] == 0.1
+
+
+# ---------------------------------------------------------------- 7.2 and 7.4 read the kit's CDL too
+def _no_conversion(monkeypatch, tmp_path):
+    """Kipin's CDL conversion raises: a reference deck that still builds does not call it."""
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path / "build"))
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("a gate's reference called Kipin's CDL conversion")
+    monkeypatch.setattr(kit, "cdl_to_ngspice", refuse)
+
+
+def _cells_of(deck: str) -> set[str]:
+    return set(re.findall(r"^\.subckt\s+(\S+)", deck, flags=re.M | re.I))
+
+
+def test_ac_reference_of_hdll_reads_the_kits_cdl_itself(monkeypatch, tmp_path):
+    from kipin.gates import ac
+    _no_conversion(monkeypatch, tmp_path)
+    cells = ["inv_2", "nand2_1"]
+    tt = [c for c in dg.inputs.read_corners()][0]
+    p = ac.plan(HDLL, tt.name, "plain", cells, tmp_path / "ac", ac.settings())
+    assert _cells_of(p.deck) == {f"{HDLL}__{c}" for c in cells}
+    assert "refnet.py" in p.deck and str(tmp_path / "build") not in p.deck
+    assert not (tmp_path / "ac" / "netlists").exists()
+    _, text = refnet.reference(HDLL, cells, tt.process)
+    assert text in p.deck
+    assert p.includes == [str(refnet.cdl_file(HDLL))]
+
+
+def test_ac_reference_of_hd_plain_includes_the_kits_spice(monkeypatch, tmp_path):
+    from kipin.gates import ac
+    _no_conversion(monkeypatch, tmp_path)
+    tt = [c for c in dg.inputs.read_corners()][0]
+    p = ac.plan("sky130_fd_sc_hd", tt.name, "plain", ["inv_2"], tmp_path / "ac", ac.settings())
+    spice = kit.netlist("sky130_fd_sc_hd", "inv_2", "plain").include
+    assert f'.include "{spice}"' in p.deck and "refnet.py" not in p.deck and not _cells_of(p.deck)
+
+
+def _support_path(lib):
+    pg = __import__("kipin.gates.paths_gate", fromlist=["paths_gate"])
+    stages = (pg.Stage("inv_2", "A", "Y", "!A", ()), pg.Stage("nand2_1", "A", "Y", "!(A&B)", (("B", 1),)),
+              pg.Stage("buf_1", "A", "X", "A", ()))
+    return pg, pg.TimedPath(lib, "t", stages, 0.01)
+
+
+def test_paths_reference_of_hdll_reads_the_kits_cdl_itself(monkeypatch, tmp_path):
+    _no_conversion(monkeypatch, tmp_path)
+    pg, tp = _support_path(HDLL)
+    cor = dg.corner_of(None)
+    deck, names = pg.spice_deck(HDLL, cor, [tp], common.settings())
+    assert _cells_of(deck) == {f"{HDLL}__{c}" for c in ("inv_2", "nand2_1", "buf_1")}
+    assert "refnet.py" in deck and str(tmp_path / "build") not in deck and names
+    _, text = refnet.reference(HDLL, ["buf_1", "inv_2", "nand2_1"], cor.process)
+    assert text in deck
+
+
+def test_paths_reference_of_hd_includes_the_written_kinds_netlists(monkeypatch, tmp_path):
+    _no_conversion(monkeypatch, tmp_path)
+    pg, tp = _support_path("sky130_fd_sc_hd")
+    nets, text = cellnets.reference_nets("sky130_fd_sc_hd", ["buf_1", "inv_2", "nand2_1"], dg.corner_of(None).process)
+    deck, _ = pg.spice_deck("sky130_fd_sc_hd", dg.corner_of(None), [tp], common.settings())
+    assert text.startswith(".include ") and text in deck and "refnet.py" not in deck

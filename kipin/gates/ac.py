@@ -42,7 +42,7 @@ from ..errors import KipinError, RunFailed
 from ..liberty import header as lh
 from ..netlists import kit
 from ..states import combinational_states, output_levels
-from . import common, record
+from . import cellnets, common, record
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
@@ -321,7 +321,7 @@ class Plan:
     windows: dict             # name -> (v_lower, v_upper) in volts
     edge_window: dict         # edge -> window name
     deck: str
-    includes: list
+    includes: list            # the netlist files the deck's subcircuits come from (included, or read by refnet)
 
 
 def _render(name: str, **values) -> str:
@@ -353,14 +353,14 @@ def plan(library: str, corner_name: str, kind: str, cells: list, workdir: Path, 
 
     items: list = []
     item_text = []
+    # hdll plain: the kit's CDL read by the gates' own reader, not Kipin's conversion (cellnets)
+    nets, netlist_text = cellnets.reference_nets(library, cells, corner.process, kind, workdir / "netlists")
     includes: list = []
     for cell in cells:
-        nl = kit.netlist(library, cell, kind, workdir / "netlists")
+        nl = nets[cell]
         if str(nl.include) not in includes:
             includes.append(str(nl.include))
         info = kit.cell_info(library, cell)
-        if info.kind_of_cell != "combinational":
-            raise KipinError(f"{info.full} is {info.kind_of_cell}: the AC gate handles combinational cells only")
         for pin in info.inputs:
             for st in combinational_states(info.inputs, info.outputs, pin):
                 lv = st.levels()
@@ -381,7 +381,7 @@ def plan(library: str, corner_name: str, kind: str, cells: list, workdir: Path, 
                         elif port in _PG_LEVEL:
                             nodes.append("pg_" + port.lower())
                         else:
-                            raise KipinError(f"port {port} of {nl.subckt} is neither an input, an output nor a supply the AC gate knows")
+                            raise KipinError(f"port {port} of {nl.full} is neither an input, an output nor a supply the AC gate knows")
                     if mode == "free":
                         outs = [f"Cl{k}_{o.lower()} {n} 0 {load_pF}p" for o, n in onodes.items()]
                     else:
@@ -389,7 +389,7 @@ def plan(library: str, corner_name: str, kind: str, cells: list, workdir: Path, 
                     what = f"{cell} pin {pin} state {st.label()} {mode}"
                     items.append(DeckItem(k, cell, pin, st.label(), mode, onodes, held))
                     item_text.append(_render("ac_item.sp", index=k, what=what, vac=conf["vac"], nodes=" ".join(nodes),
-                                             subckt=nl.subckt, outputs="\n".join(outs)))
+                                             subckt=nl.full, outputs="\n".join(outs)))
     supplies = [f"Vpg_{p.lower()} pg_{p.lower()} 0 dc {vdd * lvl}" for p, lvl in _PG_LEVEL.items()]
     supplies += [f"Vtie_hi tie_hi 0 dc {vdd}", "Vtie_lo tie_lo 0 dc 0"]
     n = conf["points"]
@@ -403,7 +403,7 @@ def plan(library: str, corner_name: str, kind: str, cells: list, workdir: Path, 
                               fstart=repr(f / 10), fstop=repr(f * 10)))
     deck = _render("ac_deck.sp", title=f"{library} {kind} {corner_name}: {', '.join(cells)}",
                    models=common.model_lines(corner.process),
-                   includes="\n".join(f'.include "{p}"' for p in includes), temperature=corner.temperature,
+                   includes=netlist_text, temperature=corner.temperature,
                    reltol=conf["reltol"], abstol=conf["abstol"], vntol=conf["vntol"],
                    supplies="\n".join(supplies), vbias0=repr(windows["w0"][0]), items="\n".join(item_text),
                    sweeps="\n".join(sweeps))

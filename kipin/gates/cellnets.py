@@ -1,5 +1,6 @@
-"""The netlists the gates' reference decks instantiate: the written kind's netlist of each cell, or
-for sky130_fd_sc_hdll the kit's CDL read by the gates' own reader (kipin/gates/refnet.py)."""
+"""The netlists the gates' reference decks instantiate: a netlist kind's netlist of each cell (the
+written kind unless named), or for sky130_fd_sc_hdll plain the kit's CDL read by the gates' own
+reader (kipin/gates/refnet.py)."""
 from __future__ import annotations
 
 import re
@@ -34,14 +35,12 @@ class CellNet:
     outputs: dict        # output pin -> function
 
 
-def cell_net(lib: str, cell: str) -> CellNet:
-    """The written kind's netlist of a cell (config/kipin.toml written_kind) and its pins."""
-    kind = inputs.library(lib)["written_kind"]
-    net = kit.netlist(lib, cell, kind)
-    info = kit.cell_info(lib, cell)
-    if info.kind_of_cell != "combinational":
-        raise KipinError(f"{info.full} is {info.kind_of_cell}: this gate drives combinational cells only "
-                         "(not built yet for others)")
+def cell_net(lib: str, cell: str, kind: str | None = None, workdir: Path | None = None) -> CellNet:
+    """A netlist kind's netlist of a cell (default: config/kipin.toml written_kind) and its pins;
+    workdir: where Kipin writes the netlists it makes (kipin.netlists.kit.netlist's default when None)."""
+    kind = kind or inputs.library(lib)["written_kind"]
+    net = kit.netlist(lib, cell, kind, workdir)
+    info = combinational_info(lib, cell)
     ports = subckt_ports(net.include, net.subckt)
     for p in info.inputs + list(info.outputs) + list(kit.PG_PINS):
         if p not in ports:
@@ -49,28 +48,46 @@ def cell_net(lib: str, cell: str) -> CellNet:
     return CellNet(lib, cell, info.full, Path(net.include), ports, list(info.inputs), dict(info.outputs))
 
 
-def reference_nets(lib: str, cells: list[str], process: str) -> tuple[dict[str, CellNet], str]:
-    """The netlists the reference deck instantiates ({cell: CellNet}) and the deck text that defines them.
+def combinational_info(lib: str, cell: str) -> kit.CellInfo:
+    """The cell's pins and functions from the kit's shipped Liberty; a gate here drives combinational cells only."""
+    info = kit.cell_info(lib, cell)
+    if info.kind_of_cell != "combinational":
+        raise KipinError(f"{info.full} is {info.kind_of_cell}: this gate drives combinational cells only "
+                         "(not built yet for others)")
+    return info
 
-    A library whose written kind is the kit's CDL turned into ngspice calls (sky130_fd_sc_hdll) gets
-    the subcircuits of kipin/gates/refnet.py, its own reader of the kit's CDL, written into the deck:
-    the reference does not share Kipin's conversion (kipin.netlists.kit.cdl_to_ngspice). Otherwise
-    the written kind's netlist files are included as they are (the kit's SPICE file, or Kipin's
-    extracted netlist)."""
+
+def reads_kit_cdl(lib: str, kind: str) -> bool:
+    """True where Kipin's netlist of this kind is its own conversion of the kit's CDL (hdll plain)."""
+    conf = inputs.library(lib)
+    return kind == "plain" and conf.get("plain_source") == "cdl"
+
+
+def reference_nets(lib: str, cells: list[str], process: str, kind: str | None = None,
+                   workdir: Path | None = None) -> tuple[dict[str, CellNet], str]:
+    """The netlists a reference deck instantiates ({cell: CellNet}) and the deck text that defines them.
+
+    kind: the netlist kind (default: the written kind). Where Kipin's netlist of that kind is its own
+    conversion of the kit's CDL (sky130_fd_sc_hdll plain), the deck gets the subcircuits of
+    kipin/gates/refnet.py, the gates' own reader of the kit's CDL, written into its text: the reference
+    neither shares nor calls Kipin's conversion (kipin.netlists.kit.cdl_to_ngspice). Otherwise the
+    kind's netlist files are included as they are (the kit's SPICE file, or Kipin's extracted
+    netlist, made in workdir when given)."""
     from . import refnet
 
-    nets = {c: cell_net(lib, c) for c in cells}
-    conf = inputs.library(lib)
-    if conf["written_kind"] == "plain" and conf.get("plain_source") == "cdl":
+    kind = kind or inputs.library(lib)["written_kind"]
+    if reads_kit_cdl(lib, kind):
         ports, text = refnet.reference(lib, cells, process)
         out = {}
-        for c, n in nets.items():
-            info = kit.cell_info(lib, c)
+        for c in cells:
+            info = combinational_info(lib, c)
             for p in info.inputs + list(info.outputs) + list(kit.PG_PINS):
                 if p not in ports[c]:
-                    raise KipinError(f"port {p} of {n.full} is not in the kit's CDL subckt", refnet.cdl_file(lib))
-            out[c] = CellNet(lib, c, n.full, refnet.cdl_file(lib), list(ports[c]), n.inputs, n.outputs)
+                    raise KipinError(f"port {p} of {info.full} is not in the kit's CDL subckt", refnet.cdl_file(lib))
+            out[c] = CellNet(lib, c, info.full, refnet.cdl_file(lib), list(ports[c]), list(info.inputs),
+                             dict(info.outputs))
         return out, text
+    nets = {c: cell_net(lib, c, kind, workdir) for c in cells}
     includes = []
     for n in nets.values():
         if n.include not in includes:

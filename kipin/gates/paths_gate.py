@@ -6,8 +6,10 @@ the other inputs of each stage held at the first state in which the pin switches
 (this module's own deck, kipin/gates/decks/path_*.sp) from an ideal ramp of [direct]
 transition_ns at the path's input, both edges; OpenSTA gives the path delay from the same input to
 the same output with Kipin's written Liberty, in min analysis and in max analysis. Each must be
-within limits.toml [accuracy] path_rel of the ngspice delay, per library; the edge OpenSTA reports
-at every stage's output must be the one the cells' functions give.
+within path_rel (the specification's limit, section 7.4) of the ngspice delay, per library; the edge
+OpenSTA reports at every stage's output must be the one the cells' functions give. The transistors
+are the written kind's netlists; for sky130_fd_sc_hdll, the kit's CDL read by the gates' own reader
+(kipin/gates/refnet.py through kipin/gates/cellnets.py), as in 7.3.
 
 Run: python -m kipin.gates.paths_gate [--corner NAME] [--library LIB ...]
 """
@@ -220,11 +222,9 @@ def spice_deck(lib: str, corner: inputs.Corner, tps: list[TimedPath], conf: dict
     th = common.thresholds(lib, corner.name)
     vdd = corner.voltage
     tl = common.input_ramp(th, vdd, conf["transition_ns"], conf["lead_ns"], conf["settle_ns"])
-    nets = {c: cellnets.cell_net(lib, c) for c in sorted({s.cell for p in tps for s in p.stages})}
-    includes = []
-    for n in nets.values():
-        if n.include not in includes:
-            includes.append(n.include)
+    # hdll: the kit's CDL read by the gates' own reader, not Kipin's conversion (as in 7.3)
+    nets, netlist_text = cellnets.reference_nets(lib, sorted({s.cell for p in tps for s in p.stages}),
+                                                 corner.process)
     lines, names, runs = [], {}, []
     for i, p in enumerate(tps):
         lines.append(f"* path {p.name}: {' -> '.join(f'{s.cell}.{s.pin}' for s in p.stages)}, load {p.load_pF} pF")
@@ -258,7 +258,7 @@ def spice_deck(lib: str, corner: inputs.Corner, tps: list[TimedPath], conf: dict
                             tmax=common.num(tmax), measures="\n".join(meas), echoes="\n".join(echoes)))
     deck = common.fill(common.DECKS / "path_delay.sp", title=f"{lib} {corner.name}, {len(tps)} paths",
                    transition_ns=common.num(conf["transition_ns"]), models=common.model_lines(corner.process),
-                   includes="\n".join(f'.include "{p}"' for p in includes), temperature=common.num(corner.temperature),
+                   includes=netlist_text, temperature=common.num(corner.temperature),
                    vdd=common.num(vdd), pwl=tl.pwl, instances="\n".join(lines), runs="\n".join(runs))
     return deck, names
 
