@@ -420,7 +420,9 @@ def test_runner_gives_every_planned_figure(gate_run):
     n_cases = {lib: len(dg.plan(lib, lim["driver"], lim["copies"])) for lib in res.libraries}
     for lib in res.libraries:
         assert len([p for p in res.spice if p.library == lib]) == 2 * n_cases[lib]
-        assert len([p for p in res.sta if p.library == lib]) == 4 * n_cases[lib]
+        # min and max analysis on both edges, and the nominal point (section 7.3 (a)) on both edges
+        assert len([p for p in res.sta if p.library == lib and p.analysis != direct_verdict.NOMINAL]) == 4 * n_cases[lib]
+        assert len([p for p in res.sta if p.library == lib and p.analysis == direct_verdict.NOMINAL]) == 2 * n_cases[lib]
         assert all(p.out_edge == common.OPPOSITE[p.edge] for p in res.sta if p.library == lib)
     assert not [f for f in res.verdict.failures if "ngspice gave no" in f or "time step was halved" in f
                 or "not within" in f]

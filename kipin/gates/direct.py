@@ -46,7 +46,7 @@ from .. import inputs, paths, results, states
 from ..errors import KipinError, RunFailed
 from ..netlists import kit
 from . import record
-from .cellnets import cell_net, instance, reference_nets
+from .cellnets import combinational_info, instance, reference_nets
 from .common import (ANALYSES, DECKS, EDGES, OPPOSITE, TCL, fill, gate_limits, input_ramp, model_lines, num,
                      settings, thresholds, tool)
 from .direct_verdict import (NOMINAL, Compared, Verdict, held_states, judge, switching_states, verdict_limits,
@@ -101,7 +101,7 @@ def plan(lib: str, driver: str, copies: tuple[int, int]) -> list[Case]:
         cell = entry.names[lib]
         if cell in gone:
             continue
-        net = cell_net(lib, cell)
+        net = combinational_info(lib, cell)
         for pin in net.inputs:
             for st in states.combinational_states(net.inputs, net.outputs, pin):
                 for n in range(copies[0], copies[1] + 1):
@@ -115,12 +115,11 @@ def spice_deck(lib: str, corner: inputs.Corner, cases: list[Case], driver: str, 
     th = thresholds(lib, corner.name)
     vdd = corner.voltage
     tl = input_ramp(th, vdd, conf["transition_ns"], conf["lead_ns"], conf["settle_ns"])
-    drv = cell_net(lib, driver)
+    refs, netlist_text = reference_nets(lib, sorted({driver} | {k.cell for k in cases}), corner.process)
+    drv = refs[driver]
     if len(drv.inputs) != 1 or len(drv.outputs) != 1:
         raise KipinError(f"driver {drv.full} must have one input and one output")
     d_in, (d_out, d_fn) = drv.inputs[0], next(iter(drv.outputs.items()))
-    refs, netlist_text = reference_nets(lib, sorted({driver} | {k.cell for k in cases}), corner.process)
-    drv = refs[driver]
     nets = {c: refs[c] for c in sorted({k.cell for k in cases})}
     load = lim["output_load_pF"]
     lines = []
@@ -216,9 +215,9 @@ def spice_figures(cases: list[Case], names: dict, values: dict, conv_rel: float,
 def sta_netlist(lib: str, cases: list[Case], driver: str, lim: dict,
                 wires: dict | None = None) -> tuple[str, list, list, list, list, dict]:
     """Verilog of every case of lib, with its ports: drive ports, case analysis, loads, queries."""
-    drv = cell_net(lib, driver)
+    drv = combinational_info(lib, driver)
     d_in, d_out = drv.inputs[0], next(iter(drv.outputs))
-    nets = {c: cell_net(lib, c) for c in sorted({k.cell for k in cases})}
+    nets = {c: combinational_info(lib, c) for c in sorted({k.cell for k in cases})}
     ports, decls, body, drive, cases_, loads, queries = [], [], [], [], [], [], []
     where: dict[str, tuple] = {}
     for k in cases:
@@ -256,7 +255,7 @@ def sta_netlist(lib: str, cases: list[Case], driver: str, lim: dict,
 
 def sta_figures(lib: str, driver: str, sta: StaRun, where: dict) -> list[StaPoint]:
     """Driver arc delay, output edge and load from each report."""
-    d_out = next(iter(cell_net(lib, driver).outputs))
+    d_out = next(iter(combinational_info(lib, driver).outputs))
     out = []
     for tag, (k, e, a) in where.items():
         rep = parse_report(sta.reports[tag], tag)
@@ -319,7 +318,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
     vlim = verdict_limits()
     caps, index2, out_edge, wires, held, switching, nominal_libs = {}, {}, None, {}, set(), set(), {}
     for lib in libs:
-        drv = cell_net(lib, lim["driver"])
+        drv = combinational_info(lib, lim["driver"])
         d_in, d_fn = drv.inputs[0], next(iter(drv.outputs.values()))
         oe = {e: ("rise" if states.evaluate(d_fn, {d_in: 1 if e == "rise" else 0}) else "fall") for e in EDGES}
         if out_edge is not None and oe != out_edge:

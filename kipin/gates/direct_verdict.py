@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from .. import inputs, paths, states
 from ..errors import KipinError
-from .cellnets import cell_net
+from .cellnets import combinational_info
 from .common import ANALYSES, EDGES, gate_limits, settings
 
 # the analysis label of the points of section 7.3 (a): OpenSTA on the library with its ranges removed
@@ -181,7 +181,7 @@ def switching_states(lib: str, cases: list) -> frozenset:
     """(library, cell, pin, state) of the planned cases whose pin edge switches the cell's output."""
     out = set()
     for k in cases:
-        net = cell_net(lib, k.cell)
+        net = combinational_info(lib, k.cell)
         for st in states.combinational_states(net.inputs, net.outputs, k.pin):
             if st.label() == k.state and st.switching:
                 out.add((lib, k.cell, k.pin, k.state))
@@ -192,7 +192,7 @@ def held_states(lib: str, cases: list) -> frozenset:
     """(library, cell, pin, state) of the planned cases whose pin edge does not switch the cell's output."""
     out = set()
     for k in cases:
-        net = cell_net(lib, k.cell)
+        net = combinational_info(lib, k.cell)
         for st in states.combinational_states(net.inputs, net.outputs, k.pin):
             if st.label() == k.state and not st.switching:
                 out.add((lib, k.cell, k.pin, k.state))

@@ -99,7 +99,7 @@ def timed_paths(lib: str) -> list[TimedPath]:
             if text.count(".") != 1:
                 raise KipinError(f"path {name}: stage {text!r} is not cell.pin", where)
             cell, pin = text.split(".")
-            net = cellnets.cell_net(lib, cell)
+            net = cellnets.combinational_info(lib, cell)
             if pin not in net.inputs:
                 raise KipinError(f"path {name}: {net.full} has no input {pin}", where)
             if len(net.outputs) != 1:
@@ -292,7 +292,7 @@ def spice_figures(tps: list[TimedPath], names: dict, values: dict, conv_rel: flo
 
 
 def sta_netlist(lib: str, tps: list[TimedPath]) -> tuple:
-    nets = {c: cellnets.cell_net(lib, c) for c in sorted({s.cell for p in tps for s in p.stages})}
+    nets = {c: cellnets.combinational_info(lib, c) for c in sorted({s.cell for p in tps for s in p.stages})}
     ports, decls, body, drive, cases, loads, queries, where = [], [], [], [], [], [], [], {}
     for i, p in enumerate(tps):
         ports += [f"in_{i}", f"out_{i}"]
