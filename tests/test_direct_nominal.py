@@ -189,3 +189,19 @@ def test_nominal_library_reads_nominal_capacitances(tmp_path):
     for a in ("min", "max"):
         assert written.pin_capacitance(cell, "A", "rise", a, "x") == (0.0021, "rise_capacitance")
         assert written.pin_capacitance(cell, "A", "fall", a, "x") == (0.0019, "fall_capacitance")
+
+
+@pytest.mark.parametrize("cap,ok", [("0.002", True), ("0.00200021", False), ("0.00199979", False), ("0.00200019", True), ("0.00199981", True), ("0.004", False)])
+def test_capacitance_must_be_the_mean_of_rise_and_fall(cap, ok):
+    """capacitance (section 5.1: the mean of rise and fall, 0.002 pF here) is checked against the two
+    figures section 7.3 (a) judges; a factor of 2, or a value just past 1e-4 of the mean, fails."""
+    from kipin.liberty import parse as lp
+    text = LIB_TEXT.replace("capacitance : 0.002;", f"capacitance : {cap};", 1)
+    cell = lp.parse(lp.split_cells(text)[1]["c"], "x")
+    assert (written.capacitance_not_mean(cell, "A") is None) is ok
+
+
+def test_capacitance_check_needs_all_three_figures():
+    from kipin.liberty import parse as lp
+    cell = lp.parse(lp.split_cells(LIB_TEXT.replace("        fall_capacitance : 0.0019;\n", ""))[1]["c"], "x")
+    assert "no fall_capacitance" in written.capacitance_not_mean(cell, "A")

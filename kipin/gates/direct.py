@@ -53,7 +53,8 @@ from .direct_verdict import (NOMINAL, Compared, Verdict, held_states, judge, swi
                              wire_loads)
 from .spice_ref import echo, meas_at, meas_delay, run_ngspice
 from .sta_run import StaRun, parse_report, run_sta
-from .written import driver_index2, pin_capacitance, read_written, without_ranges, written_liberty
+from .written import (capacitance_not_mean, driver_index2, pin_capacitance, read_written, without_ranges,
+                      written_liberty)
 # ================================================================ the plan and its figures
 @dataclass(frozen=True)
 class Case:
@@ -317,6 +318,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
     plans = {lib: plan(lib, lim["driver"], lim["copies"]) for lib in libs}
     vlim = verdict_limits()
     caps, index2, out_edge, wires, held, switching, nominal_libs = {}, {}, None, {}, set(), set(), {}
+    entry_problems: list[str] = []
     for lib in libs:
         drv = combinational_info(lib, lim["driver"])
         d_in, d_fn = drv.inputs[0], next(iter(drv.outputs.values()))
@@ -330,6 +332,10 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
         nominal_libs[lib] = nominal_library(libpaths[lib], workdir / lib / "nominal.lib")
         nl = read_written(nominal_libs[lib], cells)
         index2[lib] = driver_index2(wl, drv.full)
+        for cell, pin in sorted({(k.cell, k.pin) for k in plans[lib]}):
+            why = capacitance_not_mean(wl.cells[kit.full_name(lib, cell)], pin)
+            if why:
+                entry_problems.append(f"{lib} {why}")
         for k in plans[lib]:
             for e in EDGES:
                 for a in ANALYSES:
@@ -352,7 +358,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
 
     with ThreadPoolExecutor(max_workers=max(1, int(conf["workers"]))) as pool:
         values = list(pool.map(simulate, range(len(groups))))
-    spice, sta, problems = [], [], []
+    spice, sta, problems = [], [], list(entry_problems)
     for (lib, cell, cases), (deck, names), vals in zip(groups, decks, values):
         pts, probs = spice_figures(cases, names, vals, lim["convergence_rel"], float(conf["settle_fraction"]),
                                    cor.voltage)

@@ -105,3 +105,22 @@ def without_ranges(text: str) -> tuple[str, int]:
     how many were removed: the library of the specification, section 7.3 (a), in which OpenSTA takes
     the nominal rise_capacitance and fall_capacitance."""
     return _RANGE_LINE.subn("", text)
+
+
+def capacitance_not_mean(cell: lp.Group, pin: str, rel: float = 1e-4) -> str | None:
+    """Why the pin's `capacitance` is not the mean of its rise_capacitance and fall_capacitance (the
+    specification, section 5.1), or None when it is within rel. The two it rests on are judged by
+    section 7.3 (a); OpenSTA takes `capacitance` only where they are absent."""
+    g = cell.find("pin", pin)
+    if len(g) != 1:
+        return f"{len(g)} pin({pin}) groups in cell {cell.args[0]}"
+    attrs = g[0].attrs
+    missing = [a for a in ("capacitance", "rise_capacitance", "fall_capacitance") if a not in attrs]
+    if missing:
+        return f"{cell.args[0]}/{pin} has no {', '.join(missing)}"
+    c, r, f = (float(attrs[a]) for a in ("capacitance", "rise_capacitance", "fall_capacitance"))
+    mean = (r + f) / 2
+    if not abs(c - mean) <= rel * abs(mean):
+        return (f"{cell.args[0]}/{pin}: capacitance {c:.6g} pF is not the mean {mean:.6g} pF of rise_capacitance "
+                f"{r:.6g} and fall_capacitance {f:.6g} (section 5.1)")
+    return None
