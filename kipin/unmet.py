@@ -99,6 +99,16 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
                 f"measured reason there), not at 5 % or 2 ps: worst {w['error_rel']:+.2%} "
                 f"({base(w):.2f} of the bound) at {w['library']} {w['cell']}/{w['pin']} x{w['copies']} "
                 f"input {w['edge']} {w['analysis']} (state {w['state']})")
+        alone = [it for it in rec.get("items", []) if it.get("judged") is False and "spice_ns" in it]
+        if alone:
+            w = max(alone, key=lambda it: abs(it["sta_ns"] - it["spice_ns"]) / it["allowed_ns"])
+            add("capacitance (the mean of rise and fall) judged by its own simulation", "7.5",
+                f"measured, not judged: OpenSTA with capacitance alone (ranges, rise and fall removed) at "
+                f"{len(alone)} switching points, worst {w['error_rel']:+.2%} "
+                f"({abs(w['sta_ns'] - w['spice_ns']) / w['allowed_ns']:.2f} of the bound of 7.3) at {w['library']} "
+                f"{w['cell']}/{w['pin']} x{w['copies']} input {w['edge']}; 7.3 checks that each capacitance is "
+                "the mean of rise and fall, which (a) judges; whether any one value meets the bound (the format "
+                "limit of section 7, 7.3 (c)) is not measured")
     # timed paths (7.4) that run through a cell left out of the written library
     from .gates import paths_gate
 

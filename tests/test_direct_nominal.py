@@ -205,3 +205,22 @@ def test_capacitance_check_needs_all_three_figures():
     from kipin.liberty import parse as lp
     cell = lp.parse(lp.split_cells(LIB_TEXT.replace("        fall_capacitance : 0.0019;\n", ""))[1]["c"], "x")
     assert "no fall_capacitance" in written.capacitance_not_mean(cell, "A")
+
+
+def test_capacitance_library_leaves_capacitance_alone(tmp_path):
+    p = tmp_path / "x.lib"
+    p.write_text(LIB_TEXT)
+    out = dg.capacitance_library(dg.nominal_library(p, tmp_path / "nom.lib"), tmp_path / "cap.lib")
+    text = out.read_text()
+    assert "capacitance : 0.002;" in text and "rise_capacitance" not in text and "fall_capacitance" not in text
+    from kipin.liberty import parse as lp
+    cell = lp.parse(lp.split_cells(text)[1]["c"], "x")
+    for e in common.EDGES:
+        assert written.pin_capacitance(cell, "A", e, "max", "x") == (0.002, "capacitance")
+
+
+def test_capacitance_library_of_a_library_without_edge_capacitances_fails(tmp_path):
+    p = tmp_path / "x.lib"
+    p.write_text(written.without_edge_capacitances(written.without_ranges(LIB_TEXT)[0])[0])
+    with pytest.raises(KipinError, match="no rise_capacitance"):
+        dg.capacitance_library(p, tmp_path / "cap.lib")

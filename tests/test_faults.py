@@ -69,6 +69,21 @@ def test_just_past_the_tolerance_is_caught_just_inside_is_not(side):
     assert not inside.caught and "within their tolerance" in inside.reason
 
 
+def test_a_measured_item_not_judged_is_never_a_catch():
+    """7.3 records OpenSTA with capacitance alone as measured, not judged (judged: false): such an
+    item failing in the copy and passing in the clean record is not a catch."""
+    c = clean()
+    c["items"].append(item(4, "capacitance", judged=False))
+    f = faulty()
+    f["items"] = [i for i in f["items"] if not (i["copies"] == 4 and i["analysis"] == "max")]
+    f["items"] += [item(4, "max"), item(4, "capacitance", sta=0.120, judged=False)]
+    f["ok"] = False
+    d = fg.decide("F9", ARC, c, f)
+    assert not d.caught and "within their tolerance" in d.reason
+    f["items"][-1]["judged"] = True
+    assert fg.decide("F9", ARC, c, f).caught
+
+
 def test_simulator_error_is_not_a_catch():
     d = fg.decide("F9", ARC, clean(), faulty(), died="ngspice exited with 1: timestep too small")
     assert not d.caught and "died" in d.reason

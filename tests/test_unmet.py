@@ -160,3 +160,24 @@ def test_every_spec_fault_is_a_row_until_caught(build):
     record.write("faults", "10", True, "f", "l", [{"fault": f, "caught": True} for f in faults[:-1]])
     rs = unmet.rows()
     assert [r["part"] for r in rs if r["part"].startswith("fault")] == [f"fault {faults[-1]}"]
+
+
+# ---------------------------------------------------------------- capacitance alone (7.3, measured, not judged)
+def alone_item(err):
+    it = dict(held_item(err, factor=1.0), analysis="capacitance", judged=False, state="-", cell="inv_2")
+    return it
+
+
+def alone_rows(items):
+    record.write("direct", "7.3", True, "f", "l", items)
+    return [r for r in unmet.rows() if r["section"] == "7.5" and r["part"].startswith("capacitance (the mean")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_capacitance_alone_row_names_the_worst_point_in_both_orders(build, order):
+    (row,) = alone_rows([alone_item(0.02), alone_item(-0.081), alone_item(0.07)][::order])
+    assert "-8.10%" in row["reason"] and "1.62 of the bound" in row["reason"] and "3 switching points" in row["reason"]
+
+
+def test_judged_items_give_no_capacitance_alone_row(build):
+    assert alone_rows([dict(alone_item(0.02), judged=True)]) == []

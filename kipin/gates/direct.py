@@ -37,6 +37,7 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -49,12 +50,12 @@ from . import record
 from .cellnets import combinational_info, instance, reference_nets
 from .common import (ANALYSES, DECKS, EDGES, OPPOSITE, TCL, fill, gate_limits, input_ramp, model_lines, num,
                      settings, thresholds, tool)
-from .direct_verdict import (NOMINAL, Compared, Verdict, held_states, judge, switching_states, verdict_limits,
+from .direct_verdict import (CAPACITANCE, NOMINAL, Compared, Verdict, held_states, judge, switching_states, verdict_limits,
                              wire_loads)
 from .spice_ref import echo, meas_at, meas_delay, run_ngspice
 from .sta_run import StaRun, parse_report, run_sta
-from .written import (capacitance_not_mean, driver_index2, pin_capacitance, read_written, without_ranges,
-                      written_liberty)
+from .written import (capacitance_not_mean, driver_index2, pin_capacitance, read_written,
+                      without_edge_capacitances, without_ranges, written_liberty)
 # ================================================================ the plan and its figures
 @dataclass(frozen=True)
 class Case:
@@ -286,6 +287,9 @@ class Result:
     index2: dict
     caps: dict
     wires: dict = field(default_factory=dict)
+    # measured, not judged: OpenSTA with `capacitance` alone (ranges, rise and fall removed) at every
+    # switching point, against the bound of (a); the unmet list shows the worst (section 7.5)
+    capacitance_alone: list = field(default_factory=list)
 
 
 def corner_of(name: str | None) -> inputs.Corner:
@@ -317,8 +321,9 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
             raise KipinError(f"Liberty of {lib} is missing", p)
     plans = {lib: plan(lib, lim["driver"], lim["copies"]) for lib in libs}
     vlim = verdict_limits()
-    caps, index2, out_edge, wires, held, switching, nominal_libs = {}, {}, None, {}, set(), set(), {}
+    caps, index2, out_edge, wires, held, switching, nominal_libs, mean_libs = {}, {}, None, {}, set(), set(), {}, {}
     entry_problems: list[str] = []
+    mean_caps: dict = {}
     for lib in libs:
         drv = combinational_info(lib, lim["driver"])
         d_in, d_fn = drv.inputs[0], next(iter(drv.outputs.values()))
@@ -330,6 +335,8 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
         wl = read_written(libpaths[lib], cells)
         # (a): the same library with its capacitance ranges removed, read by OpenSTA and by this gate
         nominal_libs[lib] = nominal_library(libpaths[lib], workdir / lib / "nominal.lib")
+        mean_libs[lib] = capacitance_library(nominal_libs[lib], workdir / lib / "capacitance.lib")
+        ml = read_written(mean_libs[lib], cells)
         nl = read_written(nominal_libs[lib], cells)
         index2[lib] = driver_index2(wl, drv.full)
         for cell, pin in sorted({(k.cell, k.pin) for k in plans[lib]}):
@@ -343,6 +350,8 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
                         wl.cells[kit.full_name(lib, k.cell)], k.pin, oe[e], a, str(wl.path))[0]
                 caps[(lib, k.cell, k.pin, e, NOMINAL)] = pin_capacitance(
                     nl.cells[kit.full_name(lib, k.cell)], k.pin, oe[e], "max", str(nl.path))[0]
+                mean_caps[(lib, k.cell, k.pin, e, CAPACITANCE)] = pin_capacitance(
+                    ml.cells[kit.full_name(lib, k.cell)], k.pin, oe[e], "max", str(ml.path))[0]
         wires.update(wire_loads(lib, plans[lib], caps, index2[lib], vlim["index_clearance_rel"],
                                 float(conf["index_nudge_rel"])))
         held |= held_states(lib, plans[lib])
@@ -358,7 +367,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
 
     with ThreadPoolExecutor(max_workers=max(1, int(conf["workers"]))) as pool:
         values = list(pool.map(simulate, range(len(groups))))
-    spice, sta, problems = [], [], list(entry_problems)
+    spice, sta, problems, mean_sta = [], [], list(entry_problems), []
     for (lib, cell, cases), (deck, names), vals in zip(groups, decks, values):
         pts, probs = spice_figures(cases, names, vals, lim["convergence_rel"], float(conf["settle_fraction"]),
                                    cor.voltage)
@@ -374,10 +383,24 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
                        drive, cases_, loads, [q for q in queries if q[0] in nom_where])
         sta += [dataclasses.replace(p, analysis=NOMINAL)
                 for p in sta_figures(lib, lim["driver"], run_, nom_where)]
+        run_ = run_sta(workdir / lib / "sta_capacitance", mean_libs[lib], text, "kipin_direct", conf["transition_ns"],
+                       drive, cases_, loads, [q for q in queries if q[0] in nom_where])
+        mean_sta += [dataclasses.replace(p, analysis=CAPACITANCE)
+                     for p in sta_figures(lib, lim["driver"], run_, nom_where)]
     planned = [(k.library, k.cell, k.pin, k.copies, k.state) for lib in libs for k in plans[lib]]
     v = judge(planned, spice, sta, caps, index2, out_edge, vlim, problems, frozenset(held), wires,
               frozenset(switching))
-    return Result(v, spice, sta, cor.name, libs, index2, caps, wires)
+    alone = measure_alone(planned, spice, mean_sta, mean_caps, index2, out_edge, vlim, frozenset(switching), wires)
+    return Result(v, spice, sta, cor.name, libs, index2, caps, wires, alone)
+
+
+def measure_alone(planned, spice, sta, caps, index2, out_edge, vlim, switching, wires) -> list[Compared]:
+    """The points of OpenSTA with `capacitance` alone, compared as (a) compares its own: a measurement
+    for the unmet list, not a verdict (its failures are not the gate's)."""
+    scratch = judge(planned, spice, [dataclasses.replace(p, analysis=NOMINAL) for p in sta],
+                    {k[:4] + (NOMINAL,): c for k, c in caps.items()}, index2, out_edge, vlim, [], frozenset(),
+                    wires, switching)
+    return [dataclasses.replace(c, analysis=CAPACITANCE) for c in scratch.compared if c.analysis == NOMINAL]
 
 
 def nominal_library(liberty: Path, out: Path) -> Path:
@@ -389,6 +412,19 @@ def nominal_library(liberty: Path, out: Path) -> Path:
         raise KipinError("the written library holds no capacitance range to remove for section 7.3 (a)", liberty)
     if "_capacitance_range" in stripped:
         raise KipinError("a capacitance range is left after removing every range line", liberty)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(stripped)
+    return out
+
+
+def capacitance_library(nominal: Path, out: Path) -> Path:
+    """Write the library without ranges (nominal_library) with its rise_capacitance and
+    fall_capacitance removed too, so that OpenSTA takes `capacitance` for both edges."""
+    stripped, n = without_edge_capacitances(Path(nominal).read_text())
+    if n == 0:
+        raise KipinError("the library holds no rise_capacitance or fall_capacitance to remove", nominal)
+    if re.search(r"^\s*(?:rise|fall)_capacitance\b", stripped, flags=re.M):
+        raise KipinError("a rise or fall capacitance is left after removing every such line", nominal)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(stripped)
     return out
@@ -457,17 +493,25 @@ def figure(res: Result) -> str:
             parts.append(f"{lib}: worst {w.error_ns * 1e3:+.3f} ps ({w.error_ns / w.spice_ns:+.2%}) at {w.where()}, "
                          f"{w.ratio(v.limits):.2f} of the limit")
     parts.append(f"{len(v.compared)} points compared, {len(v.failures)} failures")
+    if res.capacitance_alone:
+        w = max(res.capacitance_alone, key=lambda c: c.ratio(v.limits))
+        parts.append(f"measured, not judged: OpenSTA with capacitance alone, worst {w.error_ns / w.spice_ns:+.2%} "
+                     f"at {w.where()}, {w.ratio(v.limits):.2f} of the bound")
     return "; ".join(parts)
 
 
 def record_items(res: Result) -> list[dict]:
     lim = res.verdict.limits
-    items = [{"corner": res.corner, "library": c.library, "cell": c.cell, "pin": c.pin, "copies": c.copies,
-              "edge": c.edge, "analysis": c.analysis, "state": c.state, "load_pF": c.load_pF,
-              "spice_ns": c.spice_ns, "sta_ns": c.sta_ns, "error_rel": c.error_ns / c.spice_ns,
-              "allowed_ns": c.allowed_ns(lim), "ok": c.ratio(lim) <= 1 and not c.wrong_edge,
-              "bound_factor": c.factor,
-              **({"wrong_edge": c.wrong_edge} if c.wrong_edge else {})} for c in res.verdict.compared]
+    def item(c: Compared, judged: bool) -> dict:
+        return {"corner": res.corner, "library": c.library, "cell": c.cell, "pin": c.pin, "copies": c.copies,
+                "edge": c.edge, "analysis": c.analysis, "state": c.state, "load_pF": c.load_pF,
+                "spice_ns": c.spice_ns, "sta_ns": c.sta_ns, "error_rel": c.error_ns / c.spice_ns,
+                "allowed_ns": c.allowed_ns(lim), "ok": c.ratio(lim) <= 1 and not c.wrong_edge,
+                "bound_factor": c.factor, "judged": judged,
+                **({"wrong_edge": c.wrong_edge} if c.wrong_edge else {})}
+
+    items = [item(c, True) for c in res.verdict.compared]
+    items += [item(c, False) for c in res.capacitance_alone]
     items += [{"corner": res.corner, "failure": f, "ok": False} for f in res.verdict.failures]
     return items
 

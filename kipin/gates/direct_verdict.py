@@ -10,6 +10,8 @@ from .common import ANALYSES, EDGES, gate_limits, settings
 
 # the analysis label of the points of section 7.3 (a): OpenSTA on the library with its ranges removed
 NOMINAL = "nominal"
+# the analysis label of the measured, not judged, points of OpenSTA with `capacitance` alone
+CAPACITANCE = "capacitance"
 
 
 @dataclass(frozen=True)

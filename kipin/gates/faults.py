@@ -147,7 +147,9 @@ def decide(fault: str, arc: dict, clean: dict | None, faulty: dict | None, died:
         return Decision(fault, False, "the gate wrote no record in the copy")
     if faulty.get("ok") is not False:
         return Decision(fault, False, "the gate passed with the fault planted")
-    items = [it for it in faulty.get("items", []) if all(it.get(k) == v for k, v in arc.items())]
+    # an item the gate measured but did not judge ("judged": false) is never a catch
+    items = [it for it in faulty.get("items", []) if all(it.get(k) == v for k, v in arc.items())
+             and it.get("judged", True) is not False]
     if not items:
         return Decision(fault, False, f"the gate's record has no item of the arc {arc} (it failed elsewhere "
                                       f"or without a value: {str(faulty.get('figure'))[:200]})")

@@ -124,3 +124,11 @@ def capacitance_not_mean(cell: lp.Group, pin: str, rel: float = 1e-4) -> str | N
         return (f"{cell.args[0]}/{pin}: capacitance {c:.6g} pF is not the mean {mean:.6g} pF of rise_capacitance "
                 f"{r:.6g} and fall_capacitance {f:.6g} (section 5.1)")
     return None
+
+
+_EDGE_CAP_LINE = re.compile(r"^[ \t]*(?:rise|fall)_capacitance\s*:[^;\n]*;[ \t]*\n", re.M)
+
+
+def without_edge_capacitances(text: str) -> tuple[str, int]:
+    """Liberty text with every rise_capacitance and fall_capacitance statement removed, and how many."""
+    return _EDGE_CAP_LINE.subn("", text)
