@@ -131,6 +131,14 @@ def meas_delay(name: str, trig_node: str, trig_val: float, trig_edge: str,
             f"targ v({targ_node}) val={num(targ_val)} {targ_edge}=1")
 
 
+def meas_transition(name: str, node: str, lower: float, upper: float, edge: str) -> str:
+    """Time between the node's crossings of lower and upper (V) on its first edge of that kind:
+    lower then upper on a rising edge, upper then lower on a falling one."""
+    a, b = (lower, upper) if edge == "rise" else (upper, lower)
+    return (f"meas tran {name} trig v({node}) val={num(a)} {edge}=1 "
+            f"targ v({node}) val={num(b)} {edge}=1")
+
+
 def meas_at(name: str, node: str, t_ns: float) -> str:
     return f"meas tran {name} find v({node}) at={num(t_ns * 1e-9)}"
 

@@ -17,9 +17,11 @@ class StaRun:
 
 
 def run_sta(folder: Path, liberty: Path, netlist: str, top: str, transition_ns: float,
-            drive_ports: list[str], cases: list[tuple[str, int]], loads: list[tuple[str, float]],
+            drive_ports: list, cases: list[tuple[str, int]], loads: list[tuple[str, float]],
             queries: list[tuple[str, str, str, str, str]]) -> StaRun:
     """One OpenSTA run (kipin/gates/tcl/sta_delay.tcl): read, link, constrain, one report per query.
+
+    drive_ports: port names, each given transition_ns, or (port, transition in ns) pairs.
 
     A message while reading or constraining, a non-zero exit, no KIPIN-DONE, a missing report or
     one holding a warning or error raises RunFailed."""
@@ -29,7 +31,7 @@ def run_sta(folder: Path, liberty: Path, netlist: str, top: str, transition_ns: 
     for n in ("messages.txt", "reports.txt"):
         files[n].unlink(missing_ok=True)
     files["top.v"].write_text(netlist)
-    files["drive_ports.txt"].write_text("".join(f"{p}\n" for p in drive_ports))
+    files["drive_ports.txt"].write_text(drive_rows(drive_ports))
     files["cases.txt"].write_text("".join(f"{p} {v}\n" for p, v in cases))
     files["loads.txt"].write_text("".join(f"{p} {num(c)}\n" for p, c in loads))
     files["queries.txt"].write_text("".join(" ".join(q) + "\n" for q in queries))
@@ -44,6 +46,20 @@ def run_sta(folder: Path, liberty: Path, netlist: str, top: str, transition_ns: 
     msgs = files["messages.txt"].read_text() if files["messages.txt"].is_file() else None
     reps = files["reports.txt"].read_text() if files["reports.txt"].is_file() else None
     return parse_sta(proc.returncode, proc.stdout, proc.stderr, msgs, reps, [q[0] for q in queries], folder / "sta.log")
+
+
+def drive_rows(drive_ports: list) -> str:
+    """The drive ports file: one row per port, its own transition after it where one is given."""
+    rows = []
+    for p in drive_ports:
+        if isinstance(p, str):
+            rows.append(f"{p}\n")
+        else:
+            port, tr = p
+            if not (isinstance(tr, (int, float)) and tr > 0):
+                raise RunFailed(f"drive port {port}: transition {tr!r} is not a positive number of ns")
+            rows.append(f"{port} {num(tr)}\n")
+    return "".join(rows)
 
 
 def parse_sta(rc: int, stdout: str, stderr: str, messages: str | None, reports: str | None,

@@ -95,3 +95,69 @@ def driver_index2(lib: WrittenLib, driver_full: str) -> list[float]:
     if not tables:
         raise KipinError(f"{driver_full} has no timing tables", lib.path)
     return sorted(vals)
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass(frozen=True)
+class WrittenArc:
+    """One timing group of an output pin, as written: its tables' indices (values are OpenSTA's to read)."""
+    cell: str            # full name
+    output: str
+    pin: str             # related_pin
+    timing_type: str
+    sense: str | None
+    when: str | None
+    index: dict          # table name -> (index_1, index_2), each a tuple of floats
+
+
+def table_index(tab: lp.Group, tmpl: dict, what: str, origin: str) -> tuple[tuple, tuple]:
+    """(index_1, index_2) of a table group: its own index lines, else its template's."""
+    out = []
+    for k in ("index_1", "index_2"):
+        if k in tab.complex:
+            vals = lp.numbers(" ".join(tab.complex[k][0]))
+        elif tab.args and k in tmpl.get(tab.args[0], {}):
+            vals = tmpl[tab.args[0]][k]
+        else:
+            raise KipinError(f"{what} has no {k}", origin)
+        if len(vals) < 2 or any(b <= a for a, b in zip(vals, vals[1:])):
+            raise KipinError(f"{what} {k} is not two or more increasing values: {vals}", origin)
+        out.append(tuple(vals))
+    return out[0], out[1]
+
+
+def timing_arcs(lib: WrittenLib, cell_full: str) -> list[WrittenArc]:
+    """Every timing group of every output pin of a written cell with the indices of its delay tables.
+    A table given twice in one group, or a related_pin missing, is an error."""
+    cell = lib.cells[cell_full]
+    tmpl = _templates(lib.header)
+    origin = str(lib.path)
+    out = []
+    for pin in cell.find("pin"):
+        if pin.attrs.get("direction") != "output":
+            continue
+        for n, t in enumerate(pin.find("timing")):
+            what = f"{cell_full} pin {pin.args[0]} timing group {n}"
+            rp = t.attrs.get("related_pin")
+            if not rp:
+                raise KipinError(f"{what} has no related_pin", origin)
+            index = {}
+            for kind in DELAY_TABLES:
+                tabs = t.find(kind)
+                if len(tabs) > 1:
+                    raise KipinError(f"{what} has {len(tabs)} {kind} tables", origin)
+                if tabs:
+                    index[kind] = table_index(tabs[0], tmpl, f"{what} {kind}", origin)
+            out.append(WrittenArc(cell_full, pin.args[0], rp, t.attrs.get("timing_type", "combinational"),
+                                  t.attrs.get("timing_sense"), t.attrs.get("when"), index))
+    return out
+
+
+def cell_names(path: Path) -> list[str]:
+    """Names of the cell groups of a written Liberty file, sorted (their text is not parsed here)."""
+    _, texts = lp.split_cells(lp.read_text(path))
+    if not texts:
+        raise KipinError("no cell group in Kipin's written Liberty", path)
+    return sorted(texts)

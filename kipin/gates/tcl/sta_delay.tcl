@@ -1,4 +1,4 @@
-# OpenSTA run of Kipin's timing gates (the specification, sections 7.3 and 7.4).
+# OpenSTA run of Kipin's timing gates (the specification, sections 7.3, 7.4 and 7.5).
 # Written from kipin/gates/tcl/sta_delay.tcl (its placeholders start with an at sign).
 # Every message OpenSTA prints while it reads the Liberty and the netlist and applies the
 # constraints is captured and written to the messages file; each query's report goes to the
@@ -29,7 +29,10 @@ set kipin_rc [catch {
   set_input_delay 0 -clock kipin_vclk [all_inputs]
   set_output_delay 0 -clock kipin_vclk [all_outputs]
   foreach row [kipin_rows {@drive_ports}] {
-    set_input_transition $kipin_transition [get_ports [lindex $row 0]]
+    # a row is a port, or a port and its own transition
+    set kipin_tr $kipin_transition
+    if {[llength $row] > 1} { set kipin_tr [lindex $row 1] }
+    set_input_transition $kipin_tr [get_ports [lindex $row 0]]
   }
   foreach row [kipin_rows {@cases}] {
     set_case_analysis [lindex $row 1] [get_ports [lindex $row 0]]
