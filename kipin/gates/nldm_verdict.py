@@ -1,0 +1,270 @@
+"""The verdict of the gate of section 7.5 for NLDM tables over per-point figures, and the choice of
+the points (kipin/gates/nldm.py runs both sides). Pure functions: no file, tool or setting is read here.
+
+A point is one (library, cell, related pin, output, state, input edge, input transition, output load);
+each table of an arc is compared at its own points: the delay tables (cell_rise, cell_fall) with
+ngspice's delay, the transition tables with ngspice's transition, of the table's output edge.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from ..errors import KipinError
+
+TABLE_EDGE = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
+WHERE = ("first", "mid", "last")
+
+
+# ================================================================ the points
+def interval(n_values: int, where: str) -> int:
+    """Index of the interval named by where among the n_values - 1 intervals of an index."""
+    if n_values < 2:
+        raise KipinError(f"an index of {n_values} value(s) has no interval to put a point in")
+    if where not in WHERE:
+        raise KipinError(f"point rule names interval {where!r}, not one of {', '.join(WHERE)}")
+    return {"first": 0, "mid": (n_values - 1) // 2, "last": n_values - 2}[where]
+
+
+def mid_point(a: float, b: float) -> float:
+    """Geometric mid-point of (a, b); the arithmetic one where a is not positive."""
+    return math.sqrt(a * b) if a > 0 else (a + b) / 2
+
+
+def table_points(index_1: tuple, index_2: tuple, rule: list) -> list[tuple[float, float]]:
+    """(input transition, output load) of each rule entry [where in index_1, where in index_2],
+    each rounded to 9 significant digits (the text every tool is given), without repeats."""
+    out = []
+    for w1, w2 in rule:
+        i, j = interval(len(index_1), w1), interval(len(index_2), w2)
+        p = (float(f"{mid_point(index_1[i], index_1[i + 1]):.9g}"), float(f"{mid_point(index_2[j], index_2[j + 1]):.9g}"))
+        if p not in out:
+            out.append(p)
+    return out
+
+
+def off_grid(x: float, index: tuple, clearance: float) -> str | None:
+    """Why x is not a point between the index values (None when it is one)."""
+    if not index[0] < x < index[-1]:
+        return f"{x:.6g} lies outside the index ({index[0]:g} .. {index[-1]:g})"
+    near = min(index, key=lambda v: abs(x - v))
+    if abs(x - near) <= clearance * abs(near):
+        return f"{x:.6g} lies within {clearance:.0%} of the index value {near:g}"
+    return None
+
+
+def in_last(x: float, index: tuple) -> bool:
+    return index[-2] < x < index[-1]
+
+
+# ================================================================ the figures
+@dataclass(frozen=True)
+class Planned:
+    """One table's comparison at one point."""
+    library: str
+    cell: str
+    pin: str             # related input pin
+    output: str
+    state: str           # the other inputs' levels, e.g. "B=1" ("-" for a one-input cell)
+    edge: str            # input edge
+    out_edge: str        # the output edge the function gives
+    table: str
+    slew_ns: float
+    load_pF: float
+
+    def point(self) -> tuple:
+        return (self.library, self.cell, self.pin, self.output, self.state, self.edge, self.slew_ns, self.load_pF)
+
+    def arc_table(self) -> tuple:
+        return (self.library, self.cell, self.pin, self.output, self.state, self.table)
+
+
+@dataclass(frozen=True)
+class SpiceFig:
+    library: str
+    cell: str
+    pin: str
+    output: str
+    state: str
+    edge: str            # input edge
+    slew_ns: float
+    load_pF: float
+    delay_ns: float
+    transition_ns: float  # the Liberty transition: the slew window's time / slew_derate_from_library
+
+    def point(self) -> tuple:
+        return (self.library, self.cell, self.pin, self.output, self.state, self.edge, self.slew_ns, self.load_pF)
+
+
+@dataclass(frozen=True)
+class StaFig:
+    library: str
+    cell: str
+    pin: str
+    output: str
+    state: str
+    edge: str            # input edge
+    slew_ns: float
+    load_pF: float
+    delay_ns: float
+    transition_ns: float
+    out_edge: str        # the output edge OpenSTA reports
+    in_slew_ns: float    # the transition OpenSTA reports at the input pin
+    out_load_pF: float   # the load OpenSTA reports at the output pin
+
+    def point(self) -> tuple:
+        return (self.library, self.cell, self.pin, self.output, self.state, self.edge, self.slew_ns, self.load_pF)
+
+
+@dataclass(frozen=True)
+class Compared:
+    library: str
+    cell: str
+    pin: str
+    output: str
+    state: str
+    edge: str
+    table: str
+    slew_ns: float
+    load_pF: float
+    spice_ns: float
+    sta_ns: float
+    wrong_edge: str = ""   # set when OpenSTA's output edge is not the function's: the point fails
+
+    @property
+    def error_ns(self) -> float:
+        return self.sta_ns - self.spice_ns
+
+    @property
+    def error_rel(self) -> float:
+        return self.error_ns / self.spice_ns
+
+    def allowed_ns(self, lim: dict) -> float:
+        return max(lim["delay_rel"] * abs(self.spice_ns), lim["delay_abs_ps"] * 1e-3)
+
+    def ratio(self, lim: dict) -> float:
+        return abs(self.error_ns) / self.allowed_ns(lim)
+
+    def ok(self, lim: dict) -> bool:
+        return self.ratio(lim) <= 1 and not self.wrong_edge
+
+    def where(self) -> str:
+        return (f"{self.library} {self.cell} {self.pin}->{self.output} (state {self.state}) input {self.edge} "
+                f"{self.table} at {self.slew_ns:g} ns, {self.load_pF:g} pF")
+
+
+@dataclass
+class Verdict:
+    limits: dict
+    compared: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self) -> bool:
+        return not self.failures and bool(self.compared)
+
+    def worst(self, library: str | None = None, table: str | None = None) -> Compared | None:
+        items = [c for c in self.compared if (library is None or c.library == library)
+                 and (table is None or c.table == table)]
+        return max(items, key=lambda c: (c.ratio(self.limits), c.where())) if items else None
+
+
+def _index_failures(planned: list[Planned], tables: dict, clearance: float) -> tuple[list[str], set]:
+    """Failures of the points' placement, and the points (Planned) that are undecided for it.
+
+    Each table needs points, every one strictly between its index values off every value by the
+    clearance in both axes, and at least one in the last interval of both axes."""
+    fails, bad = [], set()
+    by_table: dict[tuple, list[Planned]] = {}
+    for p in planned:
+        by_table.setdefault(p.arc_table(), []).append(p)
+    for key in sorted(set(by_table) - set(tables)):
+        fails.append(f"undecided {' '.join(key)}: the table's index is not known")
+        bad.update(by_table[key])
+    for key, (i1, i2) in tables.items():
+        pts = by_table.get(key, [])
+        label = " ".join(key)
+        if not pts:
+            fails.append(f"{label}: no point planned")
+            continue
+        for p in pts:
+            why = [f"input transition {w}" for w in [off_grid(p.slew_ns, i1, clearance)] if w]
+            why += [f"load {w}" for w in [off_grid(p.load_pF, i2, clearance)] if w]
+            if why:
+                fails.append(f"undecided {label} at {p.slew_ns:g} ns, {p.load_pF:g} pF: {'; '.join(why)}")
+                bad.add(p)
+        if not any(in_last(p.slew_ns, i1) and in_last(p.load_pF, i2) for p in pts):
+            fails.append(f"{label}: no point in the last interval of both axes")
+    return fails, bad
+
+
+def judge(planned: list[Planned], tables: dict, spice: list[SpiceFig], sta: list[StaFig], lim: dict,
+          problems: list[str] = ()) -> Verdict:
+    """The verdict of section 7.5 for NLDM tables over per-point figures.
+
+    planned: every table's comparison at every one of its points
+    tables:  (library, cell, pin, output, state, table) -> (index_1, index_2) of every written table
+    lim:     delay_rel, delay_abs_ps (the specification's), index_clearance_rel, match_rel
+    problems: failures found while running (a run that failed, a figure that did not converge)
+    Each figure within max(delay_rel x ngspice, delay_abs_ps); OpenSTA's output edge the function's;
+    OpenSTA's input transition and load the point's within match_rel; anything missing, doubled or
+    off its place fails."""
+    v = Verdict(dict(lim))
+    v.failures.extend(problems)
+    if not planned:
+        v.failures.append("nothing to judge: no planned point")
+        return v
+    seen = set()
+    for p in planned:
+        if (p.arc_table(), p.slew_ns, p.load_pF) in seen:
+            v.failures.append(f"point planned twice: {' '.join(p.arc_table())} at {p.slew_ns:g} ns, {p.load_pF:g} pF")
+        seen.add((p.arc_table(), p.slew_ns, p.load_pF))
+    fails, bad = _index_failures(planned, tables, lim["index_clearance_rel"])
+    v.failures.extend(fails)
+    sp: dict[tuple, SpiceFig] = {}
+    for f in spice:
+        if f.point() in sp:
+            v.failures.append(f"ngspice figures given twice: {f.point()}")
+        sp[f.point()] = f
+    st: dict[tuple, StaFig] = {}
+    for f in sta:
+        if f.point() in st:
+            v.failures.append(f"OpenSTA figures given twice: {f.point()}")
+        st[f.point()] = f
+    for p in planned:
+        if p in bad:
+            continue
+        label = (f"{p.library} {p.cell} {p.pin}->{p.output} (state {p.state}) input {p.edge} {p.table} "
+                 f"at {p.slew_ns:g} ns, {p.load_pF:g} pF")
+        if TABLE_EDGE.get(p.table) != p.out_edge:
+            v.failures.append(f"{label}: planned on output edge {p.out_edge}, the table's is {TABLE_EDGE.get(p.table)}")
+            continue
+        s, t = sp.get(p.point()), st.get(p.point())
+        if s is None or t is None:
+            v.failures.append(f"undecided {label}: no {'ngspice' if s is None else 'OpenSTA'} figure")
+            continue
+        ref, got = ((s.delay_ns, t.delay_ns) if p.table.startswith("cell_") else (s.transition_ns, t.transition_ns))
+        if not (math.isfinite(ref) and math.isfinite(got)) or (ref <= 0 and not p.table.startswith("cell_")):
+            v.failures.append(f"undecided {label}: ngspice {ref!r} ns, OpenSTA {got!r} ns")
+            continue
+        if t.out_edge != p.out_edge:
+            wrong = f"OpenSTA's output edge is {t.out_edge}, the function gives {p.out_edge}"
+            v.failures.append(f"{label}: {wrong}")
+            v.compared.append(Compared(p.library, p.cell, p.pin, p.output, p.state, p.edge, p.table, p.slew_ns,
+                                       p.load_pF, ref, got, wrong))
+            continue
+        off = []
+        if abs(t.in_slew_ns - p.slew_ns) > lim["match_rel"] * p.slew_ns:
+            off.append(f"input transition {t.in_slew_ns:g} ns")
+        if abs(t.out_load_pF - p.load_pF) > lim["match_rel"] * p.load_pF:
+            off.append(f"load {t.out_load_pF:g} pF")
+        if off:
+            v.failures.append(f"{label}: OpenSTA reports {' and '.join(off)}, not the point's")
+            continue
+        c = Compared(p.library, p.cell, p.pin, p.output, p.state, p.edge, p.table, p.slew_ns, p.load_pF, ref, got)
+        v.compared.append(c)
+        if c.ratio(lim) > 1:
+            side = "above" if c.error_ns > 0 else "below"
+            v.failures.append(f"{c.where()}: OpenSTA {got * 1e3:.3f} ps vs ngspice {ref * 1e3:.3f} ps, {side} by "
+                              f"{abs(c.error_ns) * 1e3:.3f} ps ({c.error_rel:+.2%}), allowed {c.allowed_ns(lim) * 1e3:.3f} ps")
+    return v

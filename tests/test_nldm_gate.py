@@ -1,0 +1,524 @@
+"""Gate of the specification, section 7.5, for NLDM tables (kipin/gates/nldm.py, nldm_verdict.py).
+
+The verdict is tested on planted figures just past its limit on each side (relative and absolute
+term), one point failing while the others pass; the choice of points off the grid in both axes and in
+the last interval; the runner's parsers on made-up and garbled tool output; the integration tests run
+the gate on Kipin's written libraries under the build folder (they fail with a clear message when
+those are missing).
+"""
+from __future__ import annotations
+
+import dataclasses
+import json
+from pathlib import Path
+
+import pytest
+
+from kipin import paths, states
+from kipin.errors import KipinError, RunFailed
+from kipin.gates import common, nldm, spice_ref, sta_run, written
+from kipin.gates import nldm_verdict as nv
+
+LIBS = ("libA", "libB")
+LIM = {"delay_rel": 0.05, "delay_abs_ps": 2.0, "index_clearance_rel": 0.01, "match_rel": 0.002}
+RULE = [["mid", "mid"], ["last", "last"], ["first", "last"], ["last", "first"]]
+I1 = (0.01, 0.03, 0.08, 0.2, 0.5)                      # input transition (ns)
+I2 = (0.001, 0.002, 0.004, 0.008, 0.016, 0.032)        # load (pF)
+# (cell, pin, output, state, output edge of a rising input)
+ARCS = (("inv", "A", "Y", "-", "fall"), ("nand", "A", "Y", "B=1", "fall"), ("nand", "B", "Y", "A=1", "fall"),
+        ("buf", "A", "X", "-", "rise"))
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def delay(slew, load):
+    return 0.02 + 0.3 * slew + 5.0 * load
+
+
+def transition(slew, load):
+    return 0.01 + 0.1 * slew + 8.0 * load
+
+
+def base():
+    """Figures of a passing gate: ngspice and OpenSTA agree at every point."""
+    planned, tables, spice, sta = [], {}, [], []
+    for lib in LIBS:
+        for cell, pin, out, state, rise_out in ARCS:
+            oe = {"rise": rise_out, "fall": common.OPPOSITE[rise_out]}
+            pts = set()
+            for t in TABLES:
+                tables[(lib, cell, pin, out, state, t)] = (I1, I2)
+                edge = next(e for e in common.EDGES if oe[e] == nv.TABLE_EDGE[t])
+                for s, c in nv.table_points(I1, I2, RULE):
+                    planned.append(nv.Planned(lib, cell, pin, out, state, edge, oe[edge], t, s, c))
+                    pts.add((edge, s, c))
+            for edge, s, c in sorted(pts):
+                d, tr = delay(s, c), transition(s, c)
+                spice.append(nv.SpiceFig(lib, cell, pin, out, state, edge, s, c, d, tr))
+                sta.append(nv.StaFig(lib, cell, pin, out, state, edge, s, c, d, tr, oe[edge], s, c))
+    return planned, tables, spice, sta
+
+
+def judge(planned, tables, spice, sta, problems=()):
+    return nv.judge(planned, tables, spice, sta, LIM, list(problems))
+
+
+def one(planned, lib="libB", cell="nand", pin="B", table="rise_transition", where=("last", "last")):
+    """The planned comparison of one table at the point of one rule entry."""
+    s, c = nv.table_points(I1, I2, [list(where)])[0]
+    found = [p for p in planned if (p.library, p.cell, p.pin, p.table, p.slew_ns, p.load_pF) == (lib, cell, pin, table, s, c)]
+    assert len(found) == 1
+    return found[0]
+
+
+def move(figs, p, **changes):
+    """Every figure of the point of p changed."""
+    return [dataclasses.replace(f, **changes) if f.point() == p.point() else f for f in figs]
+
+
+def figure_key(table):
+    return "delay_ns" if table.startswith("cell_") else "transition_ns"
+
+
+# ---------------------------------------------------------------- the verdict
+def test_base_passes():
+    v = judge(*base())
+    assert v.passed, v.failures
+    assert len(v.compared) == len(LIBS) * len(ARCS) * len(TABLES) * len(RULE)
+
+
+@pytest.mark.parametrize("table", TABLES)
+@pytest.mark.parametrize("side", (1, -1))
+def test_relative_limit_each_side_one_point(table, side):
+    planned, tables, spice, sta = base()
+    p = one(planned, table=table)
+    ref = [f for f in spice if f.point() == p.point()][0]
+    ref_ns = getattr(ref, figure_key(table))
+    assert LIM["delay_rel"] * ref_ns > LIM["delay_abs_ps"] * 1e-3      # the relative term decides here
+    past = move(sta, p, **{figure_key(table): ref_ns * (1 + side * LIM["delay_rel"] * 1.001)})
+    v = judge(planned, tables, spice, past)
+    assert not v.passed and len(v.failures) == 1, v.failures
+    assert p.table in v.failures[0] and f"{p.slew_ns:g} ns" in v.failures[0]
+    inside = move(sta, p, **{figure_key(table): ref_ns * (1 + side * LIM["delay_rel"] * 0.999)})
+    assert judge(planned, tables, spice, inside).passed
+
+
+@pytest.mark.parametrize("table", TABLES)
+@pytest.mark.parametrize("side", (1, -1))
+def test_absolute_limit_each_side_one_point(table, side):
+    planned, tables, spice, sta = base()
+    p = one(planned, lib="libA", cell="inv", pin="A", table=table, where=("first", "last"))
+    small = 0.02       # ns: 5 % of it is 1 ps, below the 2 ps of the absolute term
+    spice = move(spice, p, **{figure_key(table): small})
+    abs_ns = LIM["delay_abs_ps"] * 1e-3
+    v = judge(planned, tables, spice, move(sta, p, **{figure_key(table): small + side * abs_ns * 1.001}))
+    assert not v.passed and len(v.failures) == 1, v.failures
+    assert judge(planned, tables, spice, move(sta, p, **{figure_key(table): small + side * abs_ns * 0.999})).passed
+
+
+def test_wrong_output_edge_fails():
+    planned, tables, spice, sta = base()
+    p = one(planned, table="cell_fall")
+    v = judge(planned, tables, spice, move(sta, p, out_edge=common.OPPOSITE[p.out_edge]))
+    assert not v.passed
+    assert any("output edge" in f for f in v.failures)
+    wrong = [c for c in v.compared if c.wrong_edge]
+    assert wrong and not any(c.ok(LIM) for c in wrong)
+
+
+def test_swapped_tables_fail():
+    """cell_rise and cell_fall of one arc under each other's names: OpenSTA's delays are the other edge's."""
+    planned, tables, spice, sta = base()
+    swapped = [dataclasses.replace(f, delay_ns=f.delay_ns * (1.3 if f.edge == "rise" else 0.7))
+               if (f.library, f.cell, f.pin) == ("libA", "inv", "A") else f for f in sta]
+    v = judge(planned, tables, spice, swapped)
+    assert not v.passed and all("libA inv A" in f for f in v.failures)
+
+
+def test_negative_delay_is_a_figure_a_negative_transition_is_not():
+    """A slow input can put the output's threshold crossing before the input's: a negative delay."""
+    planned, tables, spice, sta = base()
+    p = one(planned, table="cell_rise", where=("last", "first"))
+    v = judge(planned, tables, move(spice, p, delay_ns=-0.0135), move(sta, p, delay_ns=-0.0135 - 0.00199))
+    assert v.passed, v.failures
+    v = judge(planned, tables, move(spice, p, delay_ns=-0.0135), move(sta, p, delay_ns=-0.0135 + 0.00201))
+    assert not v.passed
+    q = one(planned, table="rise_transition", where=("last", "first"))
+    v = judge(planned, tables, move(spice, q, transition_ns=0.0), move(sta, q, transition_ns=0.0))
+    assert not v.passed and any("undecided" in f for f in v.failures)
+
+
+def test_missing_figures_fail():
+    planned, tables, spice, sta = base()
+    p = one(planned)
+    for sp, st, what in ((spice, [f for f in sta if f.point() != p.point()], "OpenSTA"),
+                         ([f for f in spice if f.point() != p.point()], sta, "ngspice")):
+        v = judge(planned, tables, sp, st)
+        assert not v.passed and any(f"no {what} figure" in f for f in v.failures)
+    v = judge([], {}, [], [])
+    assert not v.passed
+    # a table of the written library with no planned point
+    v = judge([q for q in planned if q.arc_table() != p.arc_table()], tables, spice, sta)
+    assert not v.passed and any("no point planned" in f for f in v.failures)
+    # a planned point whose table's index is unknown
+    v = judge(planned, {k: x for k, x in tables.items() if k != p.arc_table()}, spice, sta)
+    assert not v.passed and any("index is not known" in f for f in v.failures)
+    # a problem of the runs fails the gate
+    assert not judge(planned, tables, spice, sta, ["undecided libA inv: the reference run failed"]).passed
+
+
+def test_doubled_figures_fail():
+    planned, tables, spice, sta = base()
+    assert not judge(planned, tables, spice + spice[:1], sta).passed
+    assert not judge(planned, tables, spice, sta + sta[-1:]).passed
+    assert not judge(planned + planned[:1], tables, spice, sta).passed
+
+
+def relocate(planned, spice, sta, p, axis, x):
+    """The point of p (every table compared there, both sides' figures) moved to x on one axis."""
+    rep = {"in_slew_ns" if axis == "slew_ns" else "out_load_pF": x}
+    return ([dataclasses.replace(q, **{axis: x}) if q.point() == p.point() else q for q in planned],
+            [dataclasses.replace(f, **{axis: x}) if f.point() == p.point() else f for f in spice],
+            [dataclasses.replace(f, **{axis: x}, **rep) if f.point() == p.point() else f for f in sta])
+
+
+@pytest.mark.parametrize("axis", ("slew_ns", "load_pF"))
+def test_point_on_the_grid_or_outside_is_undecided(axis):
+    planned, tables, spice, sta = base()
+    p = one(planned, where=("mid", "mid"))
+    index = I1 if axis == "slew_ns" else I2
+    for x in (index[2] * 1.009, index[2] * 0.991, index[-1] * 1.1, index[0] * 0.5):
+        pl, sp, st = relocate(planned, spice, sta, p, axis, x)
+        v = judge(pl, tables, sp, st)
+        assert not v.passed and all("undecided" in f for f in v.failures), (axis, x, v.failures)
+    # just outside the clearance, on each side, it is a point
+    for x in (index[2] * 1.011, index[2] * 0.989):
+        pl, sp, st = relocate(planned, spice, sta, p, axis, x)
+        v = judge(pl, tables, sp, st)
+        assert v.passed, v.failures
+
+
+def test_table_without_a_point_in_its_last_interval_fails():
+    planned, tables, spice, sta = base()
+    p = one(planned, where=("last", "last"))
+    kept = [q for q in planned if q is not p]
+    v = judge(kept, tables, spice, sta)
+    assert not v.passed and any("last interval" in f for f in v.failures)
+
+
+def test_reported_input_transition_or_load_not_the_points_fails():
+    planned, tables, spice, sta = base()
+    p = one(planned)
+    for change in ({"in_slew_ns": p.slew_ns * 1.0021}, {"out_load_pF": p.load_pF * 0.9979}):
+        v = judge(planned, tables, spice, move(sta, p, **change))
+        assert not v.passed and any("not the point's" in f for f in v.failures)
+    assert judge(planned, tables, spice, move(sta, p, in_slew_ns=p.slew_ns * 1.0019)).passed
+
+
+def test_worst_in_both_orders():
+    planned, tables, spice, sta = base()
+    a, b = one(planned, table="cell_rise", where=("mid", "mid")), one(planned, table="cell_rise", where=("last", "last"))
+    ra = [f for f in spice if f.point() == a.point()][0].delay_ns
+    rb = [f for f in spice if f.point() == b.point()][0].delay_ns
+    sta = move(move(sta, a, delay_ns=ra * 1.02), b, delay_ns=rb * 1.04)
+    for sp, st in ((spice, sta), (spice[::-1], sta[::-1])):
+        for pl in (planned, planned[::-1]):
+            v = judge(pl, tables, sp, st)
+            assert v.passed
+            w = v.worst("libB", "cell_rise")
+            assert (w.slew_ns, w.load_pF) == (b.slew_ns, b.load_pF)
+            assert v.worst("libB", "cell_fall").error_ns == 0
+
+
+# ---------------------------------------------------------------- the points
+# a table whose corners all differ, its index uneven
+T1 = (0.01, 0.03, 0.08, 0.2, 0.5, 1.0, 1.5)
+T2 = (0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16)
+
+
+def test_points_off_the_grid_in_both_axes_and_in_the_last_interval():
+    pts = nv.table_points(T1, T2, RULE)
+    assert len(pts) == 4
+    for s, c in pts:
+        assert nv.off_grid(s, T1, 0.01) is None and nv.off_grid(c, T2, 0.01) is None
+        assert s not in T1 and c not in T2
+    mid, last, mixed1, mixed2 = pts
+    assert T1[3] < mid[0] < T1[4] and T2[5] < mid[1] < T2[6]           # interior intervals
+    assert mid[0] == pytest.approx((0.2 * 0.5) ** 0.5) and mid[1] == pytest.approx((0.009 * 0.016) ** 0.5)
+    assert nv.in_last(last[0], T1) and nv.in_last(last[1], T2)
+    assert T1[0] < mixed1[0] < T1[1] and nv.in_last(mixed1[1], T2)
+    assert nv.in_last(mixed2[0], T1) and T2[0] < mixed2[1] < T2[1]
+    # the transposed index gives the transposed points
+    assert [(c, s) for s, c in nv.table_points(T2, T1, [[b, a] for a, b in RULE])] == pts
+
+
+def test_point_rule_errors():
+    with pytest.raises(KipinError):
+        nv.table_points((0.1,), T2, RULE)
+    with pytest.raises(KipinError):
+        nv.table_points(T1, T2, [["middle", "last"]])
+    assert nv.interval(3, "mid") == 1 and nv.interval(4, "mid") == 1 and nv.interval(7, "mid") == 3
+
+
+def test_plan_of_a_written_library(tmp_path):
+    """Every arc of the recorded sample library: four tables, each at its points, the edges from the function."""
+    lib = "sky130_fd_sc_hd"
+    p = paths.REPO / "samples" / f"{lib}__tt_025C_1v80.lib"
+    wl = written.read_written(p, written.cell_names(p))
+    arcs, planned, tables = nldm.plan(lib, wl, RULE)
+    assert arcs and len(tables) == 4 * len(arcs)
+    fails, bad = nv._index_failures(planned, tables, 0.01)
+    assert not fails and not bad
+    for a in arcs:
+        want = "fall" if a.cell.startswith(("inv", "nand")) else "rise"
+        assert a.out_edge["rise"] == want
+        mine = [q for q in planned if (q.cell, q.pin) == (a.cell, a.pin)]
+        assert {q.table for q in mine if q.edge == "rise"} == ({"cell_fall", "fall_transition"} if want == "fall"
+                                                              else {"cell_rise", "rise_transition"})
+    nand = [a for a in arcs if a.cell == "nand2_1"]
+    assert {(a.pin, a.state.label()) for a in nand} == {("A", "B=1"), ("B", "A=1")}
+    insts = nldm.instances(arcs, planned)
+    assert len(insts) == len({(q.cell, q.pin, q.slew_ns, q.load_pF) for q in planned})
+
+
+def test_arc_state_from_when():
+    st = nldm.arc_state(["A", "B", "C"], "Y", "(A&B)|C", "A", None)
+    assert st.levels() == {"B": 1, "C": 0}
+    with pytest.raises(KipinError):
+        nldm.arc_state(["A", "B", "C"], "Y", "(A&B)|C", "A", "C")     # C=1 holds Y: no state switches
+    st = nldm.arc_state(["A", "B"], "Y", "A^B", "A", "B")
+    assert st.levels() == {"B": 1} and nldm.output_edge("A^B", st.levels(), "A", "rise") == "fall"
+
+
+# ---------------------------------------------------------------- ngspice: deck and output
+def inv_arc():
+    return nldm.Arc("libA", "inv", "x_inv", "A", "Y", states.State("A", (), True), {"rise": "fall", "fall": "rise"}, {})
+
+
+def names_for(n=1):
+    names = {}
+    for i in range(n):
+        for step in (1, 2):
+            for e in common.EDGES:
+                names[f"d{step}_{i}_{e[0]}"] = ("delay", step, i, e)
+                names[f"t{step}_{i}_{e[0]}"] = ("transition", step, i, e)
+        names[f"s_{i}_pre"] = ("settle", 2, i, "output Y pre", 0.0)
+        names[f"s_{i}_end"] = ("settle", 2, i, "output Y end", 1.8)
+    return names
+
+
+def values_for(n=1):
+    v = {}
+    for i in range(n):
+        for step in (1, 2):
+            v.update({f"d{step}_{i}_r": 30e-12, f"d{step}_{i}_f": 40e-12, f"t{step}_{i}_r": 45e-12, f"t{step}_{i}_f": 60e-12})
+        v.update({f"s_{i}_pre": 0.001, f"s_{i}_end": 1.799})
+    return v
+
+
+def test_spice_figures():
+    arcs, insts = [inv_arc()], [nldm.Inst(0, 0, 0.1, 0.01)]
+    figs, probs = nldm.spice_figures(arcs, insts, names_for(), values_for(), 0.005, 0.01, 1.8, 0.75)
+    assert not probs and len(figs) == 2
+    r = [f for f in figs if f.edge == "rise"][0]
+    assert r.delay_ns == pytest.approx(0.030) and r.transition_ns == pytest.approx(0.045 / 0.75)
+    figs, probs = nldm.spice_figures(arcs, insts, names_for(), {**values_for(), "d1_0_r": -13.55e-12,
+                                                                "d2_0_r": -13.56e-12}, 0.005, 0.01, 1.8, 0.75)
+    assert not probs and [f.delay_ns for f in figs if f.edge == "rise"] == [pytest.approx(-0.01356)]
+    # not converged, missing, not settled, not positive: each point absent with its reason
+    for change, edges, word in (({"d1_0_r": 30.2e-12}, {"fall"}, "halved"), ({"t2_0_f": None}, {"rise"}, "gave no"),
+                                ({"s_0_pre": 0.02}, set(), "not within"), ({"t1_0_f": -1e-12, "t2_0_f": -1e-12}, {"rise"},
+                                                                            "not positive")):
+        vals = {k: x for k, x in {**values_for(), **change}.items() if x is not None}
+        figs, probs = nldm.spice_figures(arcs, insts, names_for(), vals, 0.005, 0.01, 1.8, 0.75)
+        assert {f.edge for f in figs} == edges and any(word in p for p in probs), (change, probs)
+
+
+def test_ngspice_output_parsing():
+    out = "".join(f"KIPIN-MEAS {k} {x:.6E}\n" for k, x in values_for().items()) + "KIPIN-DONE\n"
+    vals = spice_ref.parse_ngspice(0, out, "")
+    figs, probs = nldm.spice_figures([inv_arc()], [nldm.Inst(0, 0, 0.1, 0.01)], names_for(), vals, 0.005, 0.01, 1.8, 0.75)
+    assert not probs and len(figs) == 2
+    for bad in (out.replace("KIPIN-MEAS t2_0_r 4.500000E-11", "KIPIN-MEAS t2_0_r"), out.replace("KIPIN-DONE", ""),
+                out + "KIPIN-MEAS d1_0_r 1e-11\n", "Error: measure t2_0_r : out of interval\n" + out):
+        with pytest.raises(RunFailed):
+            spice_ref.parse_ngspice(0, bad, "")
+
+
+def test_meas_transition_text():
+    assert spice_ref.meas_transition("t", "o", 0.36, 1.44, "rise") == \
+        "meas tran t trig v(o) val=0.36 rise=1 targ v(o) val=1.44 rise=1"
+    assert spice_ref.meas_transition("t", "o", 0.36, 1.44, "fall") == \
+        "meas tran t trig v(o) val=1.44 fall=1 targ v(o) val=0.36 fall=1"
+
+
+def test_spice_deck_text():
+    """The deck of hdll inv_2 (the gate's own CDL reader) at two points: ramps, loads and measures."""
+    lib = "sky130_fd_sc_hdll"
+    cor = nldm.corner_of(None)
+    th = common.thresholds(lib, cor.name)
+    a = nldm.Arc(lib, "inv_2", "sky130_fd_sc_hdll__inv_2", "A", "Y", states.State("A", (), True),
+                 {"rise": "fall", "fall": "rise"}, {})
+    insts = [nldm.Inst(0, 0, 0.0173205081, 0.24), nldm.Inst(1, 0, 1.22474487, 0.00134164079)]
+    deck, names, derate = nldm.spice_deck(lib, cor, "inv_2", [a], insts, nldm.settings(), common.gate_limits())
+    assert derate == th["slew_derate_from_library"]
+    assert ".subckt sky130_fd_sc_hdll__inv_2" in deck.lower()
+    assert "C0_y o0_y 0 2.4e-13" in deck and "C1_y o1_y 0 1.34164079e-15" in deck
+    vdd = cor.voltage
+    lo, hi = common.num(vdd * th["slew_lower_threshold_pct_fall"] / 100), common.num(vdd * th["slew_upper_threshold_pct_fall"] / 100)
+    assert f"meas tran t2_0_r trig v(o0_y) val={hi} fall=1 targ v(o0_y) val={lo} fall=1" in deck
+    ramp = common.full_ramp_ns(th, 1.22474487, "rise")
+    assert f"{common.num((0.2 + ramp) * 1e-9)} {common.num(vdd)}" in deck       # the slow point's ramp ends at vdd
+    assert sum(1 for k in names if k.startswith(("d", "t"))) == 2 * 2 * 2 * 2
+    assert len([ln for ln in deck.splitlines() if ln.startswith("tran ")]) == 2 and "KIPIN-DONE" in deck
+
+
+# ---------------------------------------------------------------- OpenSTA: report and ports
+REPORT = """Startpoint: in_0 (input port clocked by kipin_vclk)
+Endpoint: out_0 (output port clocked by kipin_vclk)
+Path Group: kipin_vclk
+Path Type: max
+
+        Cap        Slew       Delay        Time   Description
+---------------------------------------------------------------------------------------
+               0.000000    0.000000    0.000000   clock kipin_vclk (rise edge)
+                           0.000000    0.000000   clock network delay (ideal)
+                           0.000000    0.000000 ^ input external delay
+   0.001704    0.316228    0.000000    0.000000 ^ in_0 (in)
+               0.316228    0.000000    0.000000 ^ u_0/A (sky130_fd_sc_hdll__buf_1)
+   0.012000    0.213739    0.190849    0.190849 ^ u_0/X (sky130_fd_sc_hdll__buf_1)
+               0.213739    0.000000    0.190849 ^ out_0 (out)
+                                       0.190849   data arrival time
+
+               0.000000  100.000000  100.000000   clock kipin_vclk (rise edge)
+                                     100.000000   data required time
+---------------------------------------------------------------------------------------
+                                      99.809143   slack (MET)
+"""
+
+
+def test_sta_figures_from_a_report():
+    a = nldm.Arc("libA", "buf_1", "sky130_fd_sc_hdll__buf_1", "A", "X", states.State("A", (), True),
+                 {"rise": "rise", "fall": "fall"}, {})
+    k = nldm.Inst(0, 0, 0.316227766, 0.012)
+    where = {"n0_rise": (k, "rise")}
+    f = nldm.sta_figures([a], sta_run.StaRun({"n0_rise": REPORT}, ""), where)[0]
+    assert (f.delay_ns, f.transition_ns, f.out_edge, f.in_slew_ns, f.out_load_pF) == (0.190849, 0.213739, "rise",
+                                                                                       0.316228, 0.012)
+    for garble in (REPORT.replace("0.012000    0.213739", "0.012000    0.2137x9"),
+                   "\n".join(ln for ln in REPORT.splitlines() if "u_0/X" not in ln),
+                   "\n".join(ln for ln in REPORT.splitlines() if "u_0/A" not in ln),
+                   REPORT.replace("^ in_0 (in)", "v in_0 (in)"),
+                   REPORT.replace("Endpoint: out_0", "Endpoint: out_1")):
+        with pytest.raises(RunFailed):
+            nldm.sta_figures([a], sta_run.StaRun({"n0_rise": garble}, ""), where)
+
+
+def test_drive_ports_with_their_own_transitions():
+    assert sta_run.drive_rows(["a", ("b", 0.0173205081)]) == "a\nb 0.0173205081\n"
+    for bad in (("b", 0), ("b", -1.0), ("b", "x")):
+        with pytest.raises(RunFailed):
+            sta_run.drive_rows([bad])
+
+
+# ---------------------------------------------------------------- could not run
+def test_missing_tool_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(KipinError, match="not on PATH"):
+        nldm.run(workdir=tmp_path / "w")
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path / "build"))
+    assert nldm.main([]) == 1
+    r = json.loads((tmp_path / "build" / "gates" / "nldm.json").read_text())
+    assert r["ok"] is False and r["figure"].startswith("the gate could not run") and "not on PATH" in r["figure"]
+
+
+def test_missing_written_liberty_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path))
+    with pytest.raises(KipinError, match="missing"):
+        nldm.run(workdir=tmp_path / "w")
+    assert nldm.main(["--library", "sky130_fd_sc_hd"]) == 1
+    assert json.loads((tmp_path / "gates" / "nldm.json").read_text())["ok"] is False
+
+
+def test_missing_settings_fail(monkeypatch):
+    from kipin import inputs
+    real = inputs.settings()
+    monkeypatch.setattr(inputs, "settings", lambda path=None: {k: v for k, v in real.items() if k != "nldm_gate"})
+    with pytest.raises(KipinError, match="nldm_gate"):
+        nldm.settings()
+    monkeypatch.setattr(inputs, "settings", lambda path=None: {**real, "nldm_gate": {**real["nldm_gate"], "points": [["mid"]]}})
+    with pytest.raises(KipinError, match="pairs"):
+        nldm.settings()
+
+
+# ---------------------------------------------------------------- on Kipin's written libraries
+def written_lib(lib: str) -> Path:
+    try:
+        return written.written_liberty(lib, nldm.corner_of(None).name)
+    except KipinError as exc:
+        pytest.fail(f"the gate of section 7.5 needs Kipin's written libraries under {paths.build_dir()}: {exc}")
+
+
+def test_written_liberty_garbled_or_cut_fails(tmp_path):
+    lib = "sky130_fd_sc_hdll"
+    text = written_lib(lib).read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[: len(text) * 2 // 3])
+    with pytest.raises(KipinError):
+        nldm.run(liberty={lib: cut}, libraries=[lib], workdir=tmp_path / "w")
+    empty = tmp_path / "empty.lib"
+    empty.write_text(text.split("cell (")[0])
+    with pytest.raises(KipinError, match="no cell"):
+        nldm.run(liberty={lib: empty}, libraries=[lib], workdir=tmp_path / "w")
+    noindex = tmp_path / "noindex.lib"
+    noindex.write_text(text.replace("index_2 (", "index_9 (", 1).replace("lu_table_template", "lu_table_templat"))
+    with pytest.raises(KipinError):
+        nldm.run(liberty={lib: noindex}, libraries=[lib], workdir=tmp_path / "w")
+    # OpenSTA refuses a garbled sense: the run fails, never a pass
+    wl = written.read_written(written_lib(lib), written.cell_names(written_lib(lib)))
+    arcs, planned, _ = nldm.plan(lib, wl, nldm.settings()["points"])
+    insts = nldm.instances(arcs, planned)
+    net, drive, cases, loads, queries, _ = nldm.sta_netlist(lib, arcs, insts, common.gate_limits())
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace('timing_sense : "negative_unate";', 'timing_sense : "negative_unat";', 1))
+    with pytest.raises(RunFailed):
+        sta_run.run_sta(tmp_path / "garbled", garbled, net, nldm.TOP, 0.1, drive, cases, loads, queries)
+
+
+@pytest.fixture(scope="module")
+def gate_run(tmp_path_factory):
+    for lib in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll"):
+        written_lib(lib)
+    return nldm.run(workdir=tmp_path_factory.mktemp("nldm"))
+
+
+def test_runner_gives_every_planned_figure(gate_run):
+    res = gate_run
+    print(nldm.report(res))
+    assert not [f for f in res.verdict.failures if "undecided" in f or "failed" in f]
+    points = {p.point() for p in res.planned}
+    assert {f.point() for f in res.spice} == points and {f.point() for f in res.sta} == points
+    assert len(res.verdict.compared) == len(res.planned)
+    for lib in res.libraries:
+        for t in TABLES:
+            assert res.verdict.worst(lib, t) is not None, (lib, t)
+
+
+def test_runner_figures_fail_when_planted(gate_run):
+    """The real figures with one OpenSTA figure moved just past the limit on each side must fail."""
+    res = gate_run
+    lim = res.verdict.limits
+    for c in (res.verdict.compared[0], res.verdict.compared[-1]):
+        key = figure_key(c.table)
+        for sign in (1, -1):
+            target = c.spice_ns + sign * c.allowed_ns(lim) * 1.001
+            sta = [dataclasses.replace(f, **{key: target}) if (f.library, f.cell, f.pin, f.output, f.edge, f.slew_ns,
+                                                               f.load_pF) == (c.library, c.cell, c.pin, c.output, c.edge,
+                                                                              c.slew_ns, c.load_pF) else f for f in res.sta]
+            v = nv.judge(res.planned, res.tables, res.spice, sta, lim)
+            assert not v.passed and any(c.where() in f for f in v.failures)
+
+
+def test_nldm_gate_passes_on_written_libraries(gate_run):
+    """The gate itself (the specification, section 7.5, NLDM tables): fails CI when Kipin's written Liberty misses."""
+    print(nldm.report(gate_run))
+    assert gate_run.verdict.passed, nldm.report(gate_run)
