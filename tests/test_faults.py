@@ -131,6 +131,25 @@ def test_worst_point_is_reported_in_both_orders():
         assert d.caught and d.value["copies"] == 4 and d.value["analysis"] == "max"
 
 
+def test_points_of_one_arc_stay_distinct_by_table_slew_and_load():
+    """Gate 7.5 compares one arc at several points: a point failing in the clean record too is not made a
+    catch by another point of the same arc that passes there (absent keys read as None for 7.3 items)."""
+    arc = {**ARC, "table": "rise_transition"}
+
+    def pt(slew, sta, table="rise_transition"):
+        return item(None, None, sta=sta, table=table, slew_ns=slew, load_pF=0.12)
+
+    c = rec([pt(0.3, 0.101), pt(1.2, 0.120), pt(1.2, 0.101, table="cell_rise")], ok=False)
+    f = rec([pt(0.3, 0.101), pt(1.2, 0.130), pt(1.2, 0.101, table="cell_rise")], ok=False)
+    d = fg.decide("F9", arc, c, f)
+    assert not d.caught and "clean record" in d.reason
+    f = rec([pt(0.3, 0.130), pt(1.2, 0.130), pt(1.2, 0.101, table="cell_rise")], ok=False)
+    d = fg.decide("F9", arc, c, f)
+    assert d.caught and d.value["slew_ns"] == 0.3 and d.value["table"] == "rise_transition"
+    assert d.value["copies"] is None and "slew_ns=0.3" in d.reason
+    assert fg._point(item()) == ("libA", "inv_2", "A", "rise", 4, "max", None, None, None)
+
+
 # ---------------------------------------------------------------- the verdict over faults
 def test_verdict():
     ok = [{"fault": "F1", "patch": "p", "caught": True}, {"fault": "F3", "patch": None, "caught": False}]
@@ -282,24 +301,24 @@ def test_copy_keys_equal_the_main_builds(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------- the real build
-def _clean_direct_record() -> Path:
-    """The main build's 7.3 record, run afresh when it is missing or older than the run record."""
-    p = paths.build_dir() / "gates" / "direct.json"
+def _clean_records() -> None:
+    """The main build's record of every gate a fault names, run afresh when it is missing or older than
+    the run record."""
     run_json = paths.build_dir() / "run.json"
     if not run_json.is_file():
         raise AssertionError(f"no main build at {paths.build_dir()}: run `python -m kipin run` first")
-    if not p.is_file() or p.stat().st_mtime < run_json.stat().st_mtime:
-        proc = subprocess.run([sys.executable, "-m", "kipin.gates.direct"], cwd=paths.REPO, capture_output=True,
-                              text=True)
-        if proc.returncode not in (0, 1) or not p.is_file() or p.stat().st_mtime < run_json.stat().st_mtime:
-            raise AssertionError(f"the clean 7.3 gate could not run (exit {proc.returncode}): "
-                                 f"{proc.stderr[-1500:]}")
-    return p
+    for module, name in sorted({(f.module, f.record) for f in fg.read_faults() if f.patch}):
+        p = paths.build_dir() / "gates" / f"{name}.json"
+        if not p.is_file() or p.stat().st_mtime < run_json.stat().st_mtime:
+            proc = subprocess.run([sys.executable, "-m", module], cwd=paths.REPO, capture_output=True, text=True)
+            if proc.returncode not in (0, 1) or not p.is_file() or p.stat().st_mtime < run_json.stat().st_mtime:
+                raise AssertionError(f"the clean gate {module} could not run (exit {proc.returncode}): "
+                                     f"{proc.stderr[-1500:]}")
 
 
 @pytest.fixture(scope="module")
 def gate_record():
-    _clean_direct_record()
+    _clean_records()
     proc = subprocess.run([sys.executable, "-m", "kipin.gates.faults"], cwd=paths.REPO, capture_output=True,
                           text=True)
     print(proc.stdout[-6000:], proc.stderr[-3000:])

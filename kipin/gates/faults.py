@@ -49,8 +49,10 @@ from . import record
 COMMAND = "python -m kipin.gates.faults"
 FAULTS_DIR = paths.REPO / "tests" / "faults"
 TABLE = FAULTS_DIR / "faults.toml"
-# the keys of a gate record's item that name one compared point, besides the arc's own keys
-POINT_KEYS = ("library", "cell", "pin", "edge", "copies", "analysis")
+# the keys of a gate record's item that name one compared point, besides the arc's own keys; a key
+# absent from an item reads as None (7.3 items have no table, 7.5 items no copies or analysis), so
+# the several points of one 7.5 arc stay distinct by table, input transition and load
+POINT_KEYS = ("library", "cell", "pin", "edge", "copies", "analysis", "table", "slew_ns", "load_pF")
 
 
 # ================================================================ the list
@@ -103,8 +105,8 @@ def read_faults(table: Path = TABLE, names: list[str] | None = None) -> list[Fau
             raise KipinError(f"fault {n}: gate {gate!r} has no [gates.{gate}] with module and record", table)
         arc = e.get("arc")
         if not isinstance(arc, dict) or not {"library", "cell", "pin"} <= set(arc) or set(arc) - set(POINT_KEYS):
-            raise KipinError(f"fault {n}: arc must name library, cell and pin (and may name edge, copies, "
-                             f"analysis): {arc!r}", table)
+            raise KipinError(f"fault {n}: arc must name library, cell and pin (and may name "
+                             f"{', '.join(POINT_KEYS[3:])}): {arc!r}", table)
         out.append(Fault(n, patch, gate, str(g["module"]), str(g["record"]), dict(arc)))
     return out
 
@@ -132,6 +134,18 @@ def outside(item: dict) -> bool | None:
 
 def _point(item: dict) -> tuple:
     return tuple(item.get(k) for k in POINT_KEYS)
+
+
+def where(value: dict) -> str:
+    """The point's keys that it has (None left out), e.g. "x4 max" or "cell_rise slew_ns=0.3 load_pF=0.01"."""
+    parts = []
+    for k in POINT_KEYS[3:]:
+        v = value.get(k)
+        if v is None:
+            continue
+        parts.append(f"x{v}" if k == "copies" else (f"input {v}" if k == "edge" else
+                                                     (f"{k}={v:g}" if isinstance(v, float) else str(v))))
+    return " ".join(parts)
 
 
 def decide(fault: str, arc: dict, clean: dict | None, faulty: dict | None, died: str | None = None) -> Decision:
@@ -172,9 +186,8 @@ def decide(fault: str, arc: dict, clean: dict | None, faulty: dict | None, died:
     if worst.get("wrong_edge"):
         value["wrong_edge"] = worst["wrong_edge"]
     return Decision(fault, True, f"{len(both)} of {len(items)} points of the arc fail by a value outside the "
-                                 f"tolerance and pass in the clean record; worst x{worst.get('copies')} "
-                                 f"{worst.get('analysis')}: {worst.get('error_rel', 0):+.1%}, "
-                                 f"{ratio:.2f} of the limit", value)
+                                 f"tolerance and pass in the clean record; worst {where(worst)}: "
+                                 f"{worst.get('error_rel', 0):+.1%}, {ratio:.2f} of the limit", value)
 
 
 # ================================================================ the runner
@@ -352,8 +365,8 @@ def figure(items: list[dict]) -> str:
     for it in items:
         v = it.get("value") or {}
         if it.get("caught"):
-            parts.append(f"{it['fault']}: {v.get('library')} {v.get('cell')}/{v.get('pin')} x{v.get('copies')} "
-                         f"input {v.get('edge')} {v.get('analysis')} {v.get('error_rel', 0):+.1%} "
+            parts.append(f"{it['fault']}: {v.get('library')} {v.get('cell')}/{v.get('pin')} {where(v)} "
+                         f"{v.get('error_rel', 0):+.1%} "
                          f"({v.get('ratio', 0):.2f} of the limit; clean {v.get('clean_error_rel', 0):+.1%})")
         else:
             parts.append(f"{it['fault']}: not caught: {it.get('reason')}")
