@@ -401,7 +401,9 @@ def test_sta_figures_from_a_report():
                  {"rise": "rise", "fall": "fall"}, {})
     k = nldm.Inst(0, 0, 0.316227766, 0.012)
     where = {"n0_rise": (k, "rise")}
-    f = nldm.sta_figures([a], sta_run.StaRun({"n0_rise": REPORT}, ""), where)[0]
+    figs, probs = nldm.sta_figures([a], sta_run.StaRun({"n0_rise": REPORT}, ""), where)
+    assert not probs and len(figs) == 1
+    f = figs[0]
     assert (f.delay_ns, f.transition_ns, f.out_edge, f.in_slew_ns, f.out_load_pF) == (0.190849, 0.213739, "rise",
                                                                                        0.316228, 0.012)
     for garble in (REPORT.replace("0.012000    0.213739", "0.012000    0.2137x9"),
@@ -410,7 +412,28 @@ def test_sta_figures_from_a_report():
                    REPORT.replace("^ in_0 (in)", "v in_0 (in)"),
                    REPORT.replace("Endpoint: out_0", "Endpoint: out_1")):
         with pytest.raises(RunFailed):
-            nldm.sta_figures([a], sta_run.StaRun({"n0_rise": garble}, ""), where)
+            nldm.sta_figure(a, k, "rise", garble, "n0_rise")
+        figs, probs = nldm.sta_figures([a], sta_run.StaRun({"n0_rise": garble}, ""), where)
+        assert not figs and len(probs) == 1 and probs[0].startswith("undecided")
+    # a query OpenSTA found no path for, or gave no report of: that point is undecided
+    for run_ in (sta_run.StaRun({}, "", {"n0_rise": "OpenSTA query n0_rise: No paths found."}), sta_run.StaRun({}, "")):
+        figs, probs = nldm.sta_figures([a], run_, where)
+        assert not figs and len(probs) == 1 and "undecided" in probs[0]
+
+
+def test_lenient_sta_run_keeps_each_querys_failure():
+    ok = f"KIPIN-QUERY n0_rise max rise in_0 out_0\n{REPORT}\nKIPIN-END n0_rise\n"
+    bad = "KIPIN-QUERY n0_fall max fall in_0 out_0\nNo paths found.\nKIPIN-END n0_fall\n"
+    tags = ["n0_rise", "n0_fall"]
+    with pytest.raises(RunFailed):
+        sta_run.parse_sta(0, "KIPIN-DONE\n", "", "", ok + bad, tags)
+    run_ = sta_run.parse_sta(0, "KIPIN-DONE\n", "", "", ok + bad, tags, lenient=True)
+    assert list(run_.reports) == ["n0_rise"] and "No paths found" in run_.errors["n0_fall"]
+    for args in (dict(messages="Warning: x.lib line 3, unknown attribute\n", reports=ok + bad),   # reading: never lenient
+                 dict(messages="", reports=ok),                                                      # a report missing
+                 dict(messages="", reports=ok + bad + bad)):                                         # given twice
+        with pytest.raises(RunFailed):
+            sta_run.parse_sta(0, "KIPIN-DONE\n", "", args["messages"], args["reports"], tags, lenient=True)
 
 
 def test_drive_ports_with_their_own_transitions():

@@ -300,23 +300,37 @@ def sta_netlist(lib: str, arcs: list[Arc], insts: list[Inst], lim: dict) -> tupl
     return text, drive, cases, loads, queries, where
 
 
-def sta_figures(arcs: list[Arc], sta: StaRun, where: dict) -> list[StaFig]:
-    """The cell's delay, output edge and transition, its input transition and load, from each report."""
-    out = []
+def sta_figure(a: Arc, k: Inst, e: str, text: str, tag: str) -> StaFig:
+    """The cell's delay, output edge and transition, its input transition and load, from one report."""
+    rep = parse_report(text, tag)
+    if rep.startpoint != f"in_{k.index}" or rep.endpoint != f"out_{k.index}":
+        raise RunFailed(f"OpenSTA query {tag}: path {rep.startpoint} -> {rep.endpoint}")
+    if rep.point(f"in_{k.index}").edge != e:
+        raise RunFailed(f"OpenSTA query {tag}: the input does not start with a {e} edge")
+    pin = rep.point(f"u_{k.index}/{a.pin}")
+    o = rep.point(f"u_{k.index}/{a.output}")
+    if o.cap is None:
+        raise RunFailed(f"OpenSTA query {tag}: no load at the cell's output")
+    return StaFig(a.library, a.cell, a.pin, a.output, a.state.label(), e, k.slew_ns, k.load_pF,
+                  o.delay, o.slew, o.edge, pin.slew, o.cap)
+
+
+def sta_figures(arcs: list[Arc], sta: StaRun, where: dict) -> tuple[list[StaFig], list[str]]:
+    """The figures of every query; a query without a report, or whose report does not read, leaves its
+    point without an OpenSTA figure and its reason is returned."""
+    out, problems = [], []
     for tag, (k, e) in where.items():
         a = arcs[k.arc]
-        rep = parse_report(sta.reports[tag], tag)
-        if rep.startpoint != f"in_{k.index}" or rep.endpoint != f"out_{k.index}":
-            raise RunFailed(f"OpenSTA query {tag}: path {rep.startpoint} -> {rep.endpoint}")
-        if rep.point(f"in_{k.index}").edge != e:
-            raise RunFailed(f"OpenSTA query {tag}: the input does not start with a {e} edge")
-        pin = rep.point(f"u_{k.index}/{a.pin}")
-        o = rep.point(f"u_{k.index}/{a.output}")
-        if o.cap is None:
-            raise RunFailed(f"OpenSTA query {tag}: no load at the cell's output")
-        out.append(StaFig(a.library, a.cell, a.pin, a.output, a.state.label(), e, k.slew_ns, k.load_pF,
-                          o.delay, o.slew, o.edge, pin.slew, o.cap))
-    return out
+        label = (f"{a.library} {a.cell} {a.pin}->{a.output} (state {a.state.label()}) at {k.slew_ns:g} ns, "
+                 f"{k.load_pF:g} pF input {e}")
+        if tag in sta.errors or tag not in sta.reports:
+            problems.append(f"undecided {label}: {sta.errors.get(tag, f'no OpenSTA report {tag}')}")
+            continue
+        try:
+            out.append(sta_figure(a, k, e, sta.reports[tag], tag))
+        except RunFailed as exc:
+            problems.append(f"undecided {label}: {exc}")
+    return out, problems
 
 
 # ================================================================ runner
@@ -380,8 +394,10 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
         text, drive, cases, loads, queries, where = sta_netlist(lib, arcs, insts, lim)
         try:
             run_ = run_sta(workdir / lib / "sta", libpaths[lib], text, TOP, min(k.slew_ns for k in insts),
-                           drive, cases, loads, queries)
-            sta += sta_figures(arcs, run_, where)
+                           drive, cases, loads, queries, lenient=True)
+            figs, probs = sta_figures(arcs, run_, where)
+            sta += figs
+            problems += probs
         except RunFailed as exc:
             problems.append(f"undecided {lib}: the OpenSTA run failed: {exc}")
     v = judge(planned_all, tables_all, spice, sta, verdict_limits(conf), problems)

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import RunFailed
@@ -14,11 +14,12 @@ from .common import ANALYSES, TCL, fill, num, tool
 class StaRun:
     reports: dict        # tag -> report text
     messages: str
+    errors: dict = field(default_factory=dict)   # tag -> why its report is absent (lenient runs only)
 
 
 def run_sta(folder: Path, liberty: Path, netlist: str, top: str, transition_ns: float,
             drive_ports: list, cases: list[tuple[str, int]], loads: list[tuple[str, float]],
-            queries: list[tuple[str, str, str, str, str]]) -> StaRun:
+            queries: list[tuple[str, str, str, str, str]], lenient: bool = False) -> StaRun:
     """One OpenSTA run (kipin/gates/tcl/sta_delay.tcl): read, link, constrain, one report per query.
 
     drive_ports: port names, each given transition_ns, or (port, transition in ns) pairs.
@@ -45,7 +46,8 @@ def run_sta(folder: Path, liberty: Path, netlist: str, top: str, transition_ns: 
     (folder / "sta.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     msgs = files["messages.txt"].read_text() if files["messages.txt"].is_file() else None
     reps = files["reports.txt"].read_text() if files["reports.txt"].is_file() else None
-    return parse_sta(proc.returncode, proc.stdout, proc.stderr, msgs, reps, [q[0] for q in queries], folder / "sta.log")
+    return parse_sta(proc.returncode, proc.stdout, proc.stderr, msgs, reps, [q[0] for q in queries], folder / "sta.log",
+                     lenient)
 
 
 def drive_rows(drive_ports: list) -> str:
@@ -63,7 +65,11 @@ def drive_rows(drive_ports: list) -> str:
 
 
 def parse_sta(rc: int, stdout: str, stderr: str, messages: str | None, reports: str | None,
-              tags: list[str], log: Path | str = "sta") -> StaRun:
+              tags: list[str], log: Path | str = "sta", lenient: bool = False) -> StaRun:
+    """The reports of a run. Any message while reading or constraining, a bad exit, a report missing,
+    given twice or cut raises RunFailed; so does a report holding a warning, an error or no path, unless
+    lenient: then that query's reason is kept in StaRun.errors and its report left out (the caller
+    fails that query's points and judges the rest)."""
     if messages is None:
         raise RunFailed(f"OpenSTA wrote no messages file (exit {rc}): {stderr.strip()[:200]}", log)
     if messages.strip():
@@ -80,20 +86,24 @@ def parse_sta(rc: int, stdout: str, stderr: str, messages: str | None, reports: 
     if reports is None:
         raise RunFailed("OpenSTA wrote no reports file", log)
     out: dict[str, str] = {}
+    errors: dict[str, str] = {}
     for m in re.finditer(r"^KIPIN-QUERY (\S+)[^\n]*\n(.*?)^KIPIN-END (\S+)\s*$", reports, flags=re.M | re.S):
         tag, body, end = m.group(1), m.group(2), m.group(3)
         if tag != end:
             raise RunFailed(f"report of {tag} ends as {end}", log)
-        if tag in out:
+        if tag in out or tag in errors:
             raise RunFailed(f"report of {tag} given twice", log)
         if re.search(r"KIPIN-ERROR|\bWarning\b|\bError\b|No paths found", body):
             line = next(ln for ln in body.splitlines() if re.search(r"KIPIN-ERROR|Warning|Error|No paths", ln))
-            raise RunFailed(f"OpenSTA query {tag}: {line.strip()}", log)
+            if not lenient:
+                raise RunFailed(f"OpenSTA query {tag}: {line.strip()}", log)
+            errors[tag] = f"OpenSTA query {tag}: {line.strip()}"
+            continue
         out[tag] = body
-    missing = [t for t in tags if t not in out]
+    missing = [t for t in tags if t not in out and t not in errors]
     if missing:
         raise RunFailed(f"OpenSTA gave no report for {len(missing)} queries, first {missing[0]}", log)
-    return StaRun(out, messages)
+    return StaRun(out, messages, errors)
 
 
 @dataclass(frozen=True)
