@@ -493,8 +493,9 @@ def test_written_liberty_garbled_or_cut_fails(tmp_path):
     with pytest.raises(KipinError, match="no cell"):
         nldm.run(liberty={lib: empty}, libraries=[lib], workdir=tmp_path / "w")
     noindex = tmp_path / "noindex.lib"
-    noindex.write_text(text.replace("index_2 (", "index_9 (", 1).replace("lu_table_template", "lu_table_templat"))
-    with pytest.raises(KipinError):
+    head, cells = text.split("cell (", 1)
+    noindex.write_text(head.replace("lu_table_template", "lu_table_templat") + "cell (" + cells.replace("index_2 (", "index_9 (", 1))
+    with pytest.raises(KipinError, match="no index_2"):
         nldm.run(liberty={lib: noindex}, libraries=[lib], workdir=tmp_path / "w")
     # OpenSTA refuses a garbled sense: the run fails, never a pass
     wl = written.read_written(written_lib(lib), written.cell_names(written_lib(lib)))
