@@ -40,7 +40,9 @@ calls `make test`. Python packages (requirements.txt) come from PyPI; nothing el
   The written libraries of the last recorded run are in `samples/`.
 - Gates, each failing `make test` when missed: OpenSTA and Yosys acceptance (8.1, 8.2), shipped
   tables (7.1), independent AC runs (7.2), direct transistor runs (7.3), whole timed paths (7.4),
-  planted faults F1, F2, F4-F7 (10), Netgen LVS of the extracted netlists.
+  every written NLDM table against the gate's own ngspice runs at points off its grid (7.5,
+  `tests/test_nldm_gate.py`), planted faults F1, F2, F4-F7, F9 (10), Netgen LVS of the extracted
+  netlists. The report does not show the 7.5 record yet.
 - A listed cell whose model misses 7.3 is left out of the written library by the main job and
   stands on the unmet list with its measured error (support cells are never left out: a miss of
   theirs fails the gate). Now: `inv_8` is left out of both libraries.
@@ -70,7 +72,7 @@ wall time for the main job with 2 ngspice runs at once. `make test` on a clean c
 took 26 minutes (main job about 9, tests 17).
 
 Commands: `python -m kipin run`, then `python -m kipin.gates.<gate>` (shipped, ac, direct,
-paths_gate, tools, faults); the commit of each figure is in the report's gate table.
+paths_gate, nldm, tools, faults); the commit of each figure is in the report's gate table.
 
 Two findings shape the written libraries:
 
