@@ -278,6 +278,13 @@ def test_plan_of_a_written_library(tmp_path):
     assert {(a.pin, a.state.label()) for a in nand} == {("A", "B=1"), ("B", "A=1")}
     insts = nldm.instances(arcs, planned)
     assert len(insts) == len({(q.cell, q.pin, q.slew_ns, q.load_pF) for q in planned})
+    # the tables these points are read on have corners that all differ
+    from kipin.liberty import parse as lp
+    for full, cell in wl.cells.items():
+        for t in cell.one("pin", "Y" if "buf" not in full else "X").find("timing"):
+            for kind in TABLES:
+                rows = [lp.numbers(r) for r in t.one(kind).complex["values"][0]]
+                assert len({rows[0][0], rows[0][-1], rows[-1][0], rows[-1][-1]}) == 4, (full, kind)
 
 
 def test_arc_state_from_when():
