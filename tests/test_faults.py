@@ -145,6 +145,25 @@ def test_worst_point_is_reported_in_both_orders():
         assert d.caught and d.value["copies"] == 4 and d.value["analysis"] == "max"
 
 
+def test_points_of_one_arc_stay_distinct_by_table_slew_and_load():
+    """Gate 7.5 compares one arc at several points: a point failing in the clean record too is not made a
+    catch by another point of the same arc that passes there (absent keys read as None for 7.3 items)."""
+    arc = {**ARC, "table": "rise_transition"}
+
+    def pt(slew, sta, table="rise_transition"):
+        return item(None, None, sta=sta, table=table, slew_ns=slew, load_pF=0.12)
+
+    c = rec([pt(0.3, 0.101), pt(1.2, 0.120), pt(1.2, 0.101, table="cell_rise")], ok=False)
+    f = rec([pt(0.3, 0.101), pt(1.2, 0.130), pt(1.2, 0.101, table="cell_rise")], ok=False)
+    d = fg.decide("F9", arc, c, f)
+    assert not d.caught and "clean record" in d.reason
+    f = rec([pt(0.3, 0.130), pt(1.2, 0.130), pt(1.2, 0.101, table="cell_rise")], ok=False)
+    d = fg.decide("F9", arc, c, f)
+    assert d.caught and d.value["slew_ns"] == 0.3 and d.value["table"] == "rise_transition"
+    assert d.value["copies"] is None and "slew_ns=0.3" in d.reason
+    assert fg._point(item()) == ("libA", "inv_2", "A", "rise", 4, "max", None, None, None)
+
+
 # ---------------------------------------------------------------- the verdict over faults
 def test_verdict():
     ok = [{"fault": "F1", "patch": "p", "caught": True}, {"fault": "F3", "patch": None, "caught": False}]
