@@ -16,6 +16,7 @@ import pytest
 
 from kipin import paths, states
 from kipin.errors import KipinError, RunFailed
+from kipin.gates import record
 from kipin.gates import common, nldm, spice_ref, sta_run, written
 from kipin.gates import nldm_verdict as nv
 
@@ -549,7 +550,12 @@ def test_runner_figures_fail_when_planted(gate_run):
             assert not v.passed and any(c.where() in f for f in v.failures)
 
 
-def test_nldm_gate_passes_on_written_libraries(gate_run):
-    """The gate itself (the specification, section 7.5, NLDM tables): fails CI when Kipin's written Liberty misses."""
+def test_nldm_record_of_the_build_passes_and_matches_a_rerun(gate_run):
+    """The gate itself (the specification, section 7.5, NLDM tables) runs once in the gate step of
+    `make test` (python -m kipin.gates.nldm, record <build>/gates/nldm.json); its record must be of
+    the current run and passing, and hold the figures this rerun (ngspice runs from the cache) gives."""
     print(nldm.report(gate_run))
+    st = record.status("nldm")
+    assert st.state == "ok", f"the 7.5 record is {st.state}: {st.reason} (run `make gates` after the main job)"
+    assert st.record["items"] == json.loads(json.dumps(nldm.record_items(gate_run)))
     assert gate_run.verdict.passed, nldm.report(gate_run)
