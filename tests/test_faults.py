@@ -69,6 +69,28 @@ def test_just_past_the_tolerance_is_caught_just_inside_is_not(side):
     assert not inside.caught and "within their tolerance" in inside.reason
 
 
+DIRECT_POINT = ("library", "cell", "pin", "edge", "copies", "analysis")
+
+
+def test_a_direct_point_is_the_same_when_the_fault_moves_its_load():
+    """Fault F1 changes the pin capacitance, so OpenSTA's load (a figure of the 7.3 item) moves: with
+    7.3's point keys the point is still the clean record's; with the load as a key it would not be."""
+    c = clean()
+    for it in c["items"]:
+        it["load_pF"] = 0.0123
+    f = faulty(load_pF=0.0111)
+    for it in f["items"]:
+        it.setdefault("load_pF", 0.0123)
+    assert fg.decide("F1", ARC, c, f, point_keys=DIRECT_POINT).caught
+    assert not fg.decide("F1", ARC, c, f, point_keys=fg.POINT_KEYS).caught
+
+
+def test_the_gates_of_the_table_name_their_point_keys():
+    fs = {f.name: f for f in fg.read_faults() if f.patch}
+    assert fs["F1"].point_keys == DIRECT_POINT
+    assert fs["F9"].point_keys == ("library", "cell", "pin", "edge", "table", "slew_ns", "load_pF")
+
+
 def test_a_measured_item_not_judged_is_never_a_catch():
     """7.3 records OpenSTA with capacitance alone as measured, not judged (judged: false): such an
     item failing in the copy and passing in the clean record is not a catch."""
@@ -212,6 +234,10 @@ def test_list_entries_checked(tmp_path):
     t.write_text(base + '[F2]\npatch = "missing.patch"\ngate = "direct"\narc = { library = "l", cell = "c", pin = "A" }\n')
     with pytest.raises(KipinError, match="missing"):
         fg.read_faults(t, ["F1", "F2"])
+    for keys in ('["copies"]', '["library", "cell", "pin", "edge", "nokey"]', '[]'):
+        t.write_text(base.replace('record = "direct"\n', f'record = "direct"\npoint = {keys}\n'))
+        with pytest.raises(KipinError, match="point must name"):
+            fg.read_faults(t, ["F1"])
     assert good == fg.TABLE.read_text()
 
 

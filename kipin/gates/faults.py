@@ -49,9 +49,10 @@ from . import record
 COMMAND = "python -m kipin.gates.faults"
 FAULTS_DIR = paths.REPO / "tests" / "faults"
 TABLE = FAULTS_DIR / "faults.toml"
-# the keys of a gate record's item that name one compared point, besides the arc's own keys; a key
-# absent from an item reads as None (7.3 items have no table, 7.5 items no copies or analysis), so
-# the several points of one 7.5 arc stay distinct by table, input transition and load
+# the keys an arc may name, and by default the keys that name one compared point of a gate's record;
+# a key absent from an item reads as None. Each gate of faults.toml names its own point keys
+# ([gates.<gate>] point): 7.3 by copies and analysis (its load_pF is a figure, which a fault moves),
+# 7.5 by table, input transition and load
 POINT_KEYS = ("library", "cell", "pin", "edge", "copies", "analysis", "table", "slew_ns", "load_pF")
 
 
@@ -65,6 +66,7 @@ class Fault:
     record: str = ""
     arc: dict = field(default_factory=dict)
     unbuilt: str = ""
+    point_keys: tuple = POINT_KEYS
 
 
 def spec_faults() -> list[str]:
@@ -107,7 +109,11 @@ def read_faults(table: Path = TABLE, names: list[str] | None = None) -> list[Fau
         if not isinstance(arc, dict) or not {"library", "cell", "pin"} <= set(arc) or set(arc) - set(POINT_KEYS):
             raise KipinError(f"fault {n}: arc must name library, cell and pin (and may name "
                              f"{', '.join(POINT_KEYS[3:])}): {arc!r}", table)
-        out.append(Fault(n, patch, gate, str(g["module"]), str(g["record"]), dict(arc)))
+        keys = tuple(g.get("point", POINT_KEYS))
+        if not keys or set(keys) - set(POINT_KEYS) or not {"library", "cell", "pin", "edge"} <= set(keys):
+            raise KipinError(f"[gates.{gate}] point must name library, cell, pin and edge among "
+                             f"{', '.join(POINT_KEYS)}: {keys!r}", table)
+        out.append(Fault(n, patch, gate, str(g["module"]), str(g["record"]), dict(arc), point_keys=keys))
     return out
 
 
@@ -132,8 +138,8 @@ def outside(item: dict) -> bool | None:
     return abs(sta - spice) > allowed
 
 
-def _point(item: dict) -> tuple:
-    return tuple(item.get(k) for k in POINT_KEYS)
+def _point(item: dict, keys: tuple = POINT_KEYS) -> tuple:
+    return tuple(item.get(k) for k in keys)
 
 
 def where(value: dict) -> str:
@@ -148,8 +154,9 @@ def where(value: dict) -> str:
     return " ".join(parts)
 
 
-def decide(fault: str, arc: dict, clean: dict | None, faulty: dict | None, died: str | None = None) -> Decision:
-    """Is the fault caught? A pure function of the two gate records.
+def decide(fault: str, arc: dict, clean: dict | None, faulty: dict | None, died: str | None = None,
+           point_keys: tuple = POINT_KEYS) -> Decision:
+    """Is the fault caught? A pure function of the two gate records; point_keys name one point.
 
     clean: the main build's record of the gate; faulty: the copy's; died: why the run in the copy
     did not finish (then nothing is caught)."""
@@ -174,13 +181,13 @@ def decide(fault: str, arc: dict, clean: dict | None, faulty: dict | None, died:
     passing = {}
     for it in clean.get("items", []):
         if all(it.get(k) == v for k, v in arc.items()) and it.get("ok") is True and outside(it) is False:
-            passing[_point(it)] = it
-    both = [it for it in failing if _point(it) in passing]
+            passing[_point(it, point_keys)] = it
+    both = [it for it in failing if _point(it, point_keys) in passing]
     if not both:
         return Decision(fault, False, f"the {len(failing)} failing items of the arc {arc} do not pass in the "
                                       "clean record either: the fault is not what fails them")
     worst = max(both, key=lambda it: abs(it["sta_ns"] - it["spice_ns"]) / it["allowed_ns"])
-    ref = passing[_point(worst)]
+    ref = passing[_point(worst, point_keys)]
     ratio = abs(worst["sta_ns"] - worst["spice_ns"]) / worst["allowed_ns"]
     value = {k: worst.get(k) for k in POINT_KEYS + ("state", "sta_ns", "spice_ns", "allowed_ns", "error_rel")}
     value.update({"ratio": ratio, "clean_sta_ns": ref.get("sta_ns"), "clean_error_rel": ref.get("error_rel"),
@@ -307,7 +314,7 @@ def run_fault(fault: Fault, main_build: Path, clean: dict) -> Outcome:
             faulty = json.loads(rec.read_text())
             if not faulty.get("items") and str(faulty.get("figure", "")).startswith("the gate could not run"):
                 died = f"the gate could not run: {faulty.get('figure')}"
-    d = decide(fault.name, fault.arc, clean, faulty, died)
+    d = decide(fault.name, fault.arc, clean, faulty, died, fault.point_keys)
     return Outcome(fault, d, time.monotonic() - t0, base)
 
 
