@@ -24,10 +24,11 @@ from .errors import KipinError, RunFailed
 
 RAW_NAME = "out.raw"
 _INCLUDE = re.compile(r'^\s*\.(?:include|lib)\s+"?([^"\s]+)"?', re.I | re.M)
-# ngspice messages that mean the run is not to be trusted
+# ngspice messages that mean the run is not to be trusted. None is exempted: no line of the logs of
+# Kipin's runs with this kit and ngspice matches them (the logs under build/runs and build/cache
+# were read), so a line that does is a failed run.
 _FATAL = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*timestep too small.*|.*singular matrix.*|"
                     r".*could not find.*|.*unknown subckt.*|.*no such vector.*|.*not parsed.*)$", re.I | re.M)
-_BENIGN = re.compile(r"^(?:.*error.*threshold.*)$", re.I)
 
 
 @dataclass
@@ -84,11 +85,9 @@ def ngspice_exe() -> str:
 
 
 def check_log(log: str, name: str) -> None:
-    for m in _FATAL.finditer(log):
-        line = m.group(0).strip()
-        if _BENIGN.match(line):
-            continue
-        raise RunFailed(f"ngspice run {name!r} reported: {line}")
+    m = _FATAL.search(log)
+    if m:
+        raise RunFailed(f"ngspice run {name!r} reported: {m.group(0).strip()}")
 
 
 def _stats_file() -> Path:
