@@ -90,60 +90,72 @@ def _run_spec(tr: float, tstop: float, tmax: float) -> dict:
 
 
 # ---------------------------------------------------------------- convergence driver
-def _converge(make_deck, points: list, figures_of, name: str, failed: list) -> dict:
-    """Run every point (a slew) at halvings 0, 1, ... until each figure converges (section 5.5).
+def _converge(jobs: dict, make_deck, figures_of, name: str, failed: list, halvings: dict | None = None) -> dict:
+    """Run every point at halvings 0, 1, ... until each of its figures converges (section 5.5).
 
-    make_deck(runs) builds a deck for a list of (point, halving); figures_of(point, plot) returns
-    {figure key: value or MeasureError}. Returns {figure key: (value, halvings)}.
+    jobs maps a job label to its points (hashable, each a tuple starting with its slew, or a slew);
+    every round starts one ngspice process per job that still has open points, holding the runs of
+    those points only, and submits them together (ngspice.run_many), so the jobs of every cell share
+    the cores and each point converges on its own. make_deck(runs) builds a deck for a list of
+    (point, halving) of one job; figures_of(point, plot) returns {figure key: value or MeasureError},
+    each key a tuple starting with its point. Returns {figure key: (value, halvings)}; halvings, when
+    given, counts the converged figures by their halvings.
     """
     lim = inputs.limits()["measure"]
     rel, max_h = lim["convergence_rel"], lim["max_timestep_halvings"]
     series: dict = {}
     errors: dict = {}
-    pending = list(points)
     done: dict = {}
-    h_next = {p: 0 for p in points}
+    h_next = {p: 0 for ps in jobs.values() for p in ps}
+    pending = {label: list(ps) for label, ps in jobs.items() if ps}
     while pending:
-        todo = []
-        for p in pending:
-            hs = [h_next[p], h_next[p] + 1] if h_next[p] == 0 else [h_next[p]]
-            todo += [(p, h) for h in hs]
-        job = ngspice.Job(f"{name} halvings {sorted({h for _, h in todo})}", make_deck(todo), len(todo))
-        (res,) = ngspice.run_many([job])
-        if isinstance(res, RunFailed):
-            for p in pending:
-                failed.append({"what": f"{name} slew {p}", "reason": str(res)})
-            break
-        for (p, h), plot in zip(todo, res):
-            for key, val in figures_of(p, plot).items():
-                if isinstance(val, Exception):
-                    errors[key] = str(val)
-                else:
-                    series.setdefault(key, []).append(val)
-            h_next[p] = h + 1
-        still = []
-        for p in pending:
-            keys = [k for k in series if k[0] == p and k not in done and k not in errors]
-            open_ = []
-            for k in keys:
-                c = measure.converged(series[k], rel)
-                if c is not None:
-                    done[k] = c
-                else:
-                    open_.append(k)
-            if open_ and h_next[p] <= max_h:
-                still.append(p)
-            elif open_:
-                for k in open_:
-                    errors[k] = f"no convergence after {max_h} halvings: {', '.join(f'{v:.6g}' for v in series[k])}"
+        batch = []
+        for label, ps in pending.items():
+            todo = [(p, h) for p in ps for h in ([0, 1] if h_next[p] == 0 else [h_next[p]])]
+            batch.append((label, ps, todo, ngspice.Job(f"{name} {label} halvings {sorted({h for _, h in todo})}",
+                                                       make_deck(todo), len(todo))))
+        results_ = ngspice.run_many([b[3] for b in batch])
+        still: dict = {}
+        for (label, ps, todo, _), res in zip(batch, results_):
+            if isinstance(res, RunFailed):
+                for p in ps:
+                    failed.append({"what": f"{name} {_point_label(p)}", "reason": str(res)})
+                continue
+            for (p, h), plot in zip(todo, res):
+                for key, val in figures_of(p, plot).items():
+                    if isinstance(val, Exception):
+                        errors[key] = str(val)
+                    else:
+                        series.setdefault(key, []).append(val)
+                h_next[p] = h + 1
+            for p in ps:
+                open_ = []
+                for k in (k for k in series if k[0] == p and k not in done and k not in errors):
+                    c = measure.converged(series[k], rel)
+                    if c is not None:
+                        done[k] = c
+                    else:
+                        open_.append(k)
+                if open_ and h_next[p] <= max_h:
+                    still.setdefault(label, []).append(p)
+                elif open_:
+                    for k in open_:
+                        errors[k] = f"no convergence after {max_h} halvings: {', '.join(f'{v:.6g}' for v in series[k])}"
         pending = still
     for k, msg in errors.items():
         failed.append({"what": f"{name} {k}", "reason": msg})
+    if halvings is not None:
+        for _, h in done.values():
+            halvings[h] = halvings.get(h, 0) + 1
     return done
 
 
+def _point_label(p) -> str:
+    return f"slew {p}" if not isinstance(p, tuple) else f"slew {p[0]} " + " ".join(str(x) for x in p[1:])
+
+
 # ---------------------------------------------------------------- pin capacitance
-def pin_capacitance(lib: str, kind: str, corner: Corner, cell: str, failed: list) -> dict:
+def pin_capacitance(lib: str, kind: str, corner: Corner, cell: str, failed: list, halvings: dict | None = None) -> dict:
     info = kit.cell_info(lib, cell)
     nl = kit.netlist(lib, cell, kind)
     th = thresholds(lib, corner.name)
@@ -197,7 +209,8 @@ def pin_capacitance(lib: str, kind: str, corner: Corner, cell: str, failed: list
                 out[key] = exc
         return out
 
-    done = _converge(make_deck, slews, figures_of, f"{nl.subckt} {kind} {corner.name} pin capacitance", failed)
+    done = _converge({"all slews": slews}, make_deck, figures_of, f"{nl.subckt} {kind} {corner.name} pin capacitance",
+                     failed, halvings)
     pins = {}
     for pin in info.inputs:
         recs = []
@@ -260,7 +273,43 @@ def drive_strength(cell: str) -> int:
     return max(1, int(m.group(1)))
 
 
-def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list) -> dict:
+def load_groups(conf: dict) -> list[list[int]]:
+    """Indices into [nldm] loads_pF of each load group: consecutive loads, group sizes from load_groups."""
+    sizes, n = conf["load_groups"], len(conf["loads_pF"])
+    if not all(isinstance(s, int) and s > 0 for s in sizes) or sum(sizes) != n:
+        raise KipinError(f"[nldm] load_groups {sizes} must be positive counts adding up to the {n} loads",
+                         paths.CONFIG / "kipin.toml")
+    starts = [sum(sizes[:i]) for i in range(len(sizes))]
+    return [list(range(a, a + s)) for a, s in zip(starts, sizes)]
+
+
+def group_label(idx: list[int]) -> str:
+    return f"loads {idx[0] + 1}-{idx[-1] + 1}"
+
+
+def run_window(conf: dict, tr: float, unit_loads_pF: list[float]) -> tuple[float, float]:
+    """(run time, largest time step of halving 0) in seconds of a deck whose input ramp lasts tr and
+    whose copies carry the given loads (per unit of drive, [nldm] loads_pF).
+
+    The run lasts the ramp plus the settling time of the group's largest load. The first step is
+    tmax_fraction of the longer of the ramp, tmax_floor_ns and the settling time of the group's
+    smallest load: it follows the output edge of the group's fastest copy where that is slower than
+    the input ramp."""
+    settle = lambda x: (conf["settle_min_ns"] + conf["settle_ns_per_pF"] * x) * 1e-9
+    tmax = conf["tmax_fraction"] * max(tr, conf["tmax_floor_ns"] * 1e-9, settle(min(unit_loads_pF)))
+    return tr * 1.05 + settle(max(unit_loads_pF)), tmax
+
+
+def settled(v: np.ndarray, vdd: float, rising: bool, fraction: float) -> None:
+    """The output must end within fraction of the rail it moves to, else the run was too short."""
+    end = float(v[-1])
+    if abs(end - (vdd if rising else 0.0)) > fraction * vdd:
+        raise measure.MeasureError(f"the run ended with the output at {end:.4g} V, not within {fraction:.0%} of "
+                                   f"its {'upper' if rising else 'lower'} rail: [nldm] settle_min_ns and "
+                                   "settle_ns_per_pF are too short for this cell")
+
+
+def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list, halvings: dict | None = None) -> dict:
     info = kit.cell_info(lib, cell)
     if info.kind_of_cell != "combinational":
         raise KipinError(f"{info.full}: timing of {info.kind_of_cell} cells is not built yet")
@@ -294,37 +343,46 @@ def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list) ->
     def ramp(slew, edge):
         return measure.full_ramp(slew * 1e-9, th[f"slew_lower_{edge}"], th[f"slew_upper_{edge}"], th["derate"])
 
+    groups = load_groups(conf)
+    group_of = {c.id: next(g for g, idx in enumerate(groups) if loads.index(c.load) in idx) for c in copies}
+    by_group = {g: [i for i, c in enumerate(copies) if group_of[c.id] == g] for g in range(len(groups))}
+
     def make_deck(todo):
+        g = todo[0][0][1]
         runs = []
-        for slew, h in todo:
+        for (slew, _), h in todo:
             tr = max(ramp(slew, e) for e in EDGES)
-            tmax = conf["tmax_fraction"] * max(tr, conf["tmax_floor_ns"] * 1e-9) / 2 ** h
-            runs.append(_run_spec(tr, tr * 1.05 + conf["settle_ns"] * 1e-9, tmax))
-        return _deck("nldm.sp", f"{nl.subckt} {kind} {corner.name}", nl, corner, texts, saves, runs,
+            tstop, tmax = run_window(conf, tr, [conf["loads_pF"][i] for i in groups[g]])
+            runs.append(_run_spec(tr, tstop, tmax / 2 ** h))
+        return _deck("nldm.sp", f"{nl.subckt} {kind} {corner.name} {group_label(groups[g])}", nl, corner,
+                     [texts[i] for i in by_group[g]], [s for i in by_group[g] for s in saves[2 * i:2 * i + 2]], runs,
                      max(ramp(slews[0], e) for e in EDGES))
 
-    def figures_of(slew, plot):
+    def figures_of(point, plot):
         out = {}
         t = plot["time"]
-        for c in copies:
+        for c in (copies[i] for i in by_group[point[1]]):
             vin, vout = plot[f"v(in{c.id})"], plot[f"v(o{c.id}_{c.mode.lower()})"]
             levels = c.state.levels()
             before = states.evaluate(info.outputs[c.mode], {**levels, c.pin: 0 if c.edge == "rise" else 1})
             after = states.evaluate(info.outputs[c.mode], {**levels, c.pin: 1 if c.edge == "rise" else 0})
             out_edge = "rise" if after > before else "fall"
             try:
-                out[(slew, c.id, "delay")] = measure.delay(
+                settled(vout, corner.voltage, out_edge == "rise", conf["end_fraction"])
+                out[(point, c.id, "delay")] = measure.delay(
                     t, vin, vout, corner.voltage, th[f"input_{c.edge}"], th[f"output_{out_edge}"],
                     c.edge == "rise", out_edge == "rise")
-                out[(slew, c.id, "transition")] = measure.transition(
+                out[(point, c.id, "transition")] = measure.transition(
                     t, vout, corner.voltage, th[f"slew_lower_{out_edge}"], th[f"slew_upper_{out_edge}"],
                     out_edge == "rise", th["derate"])
             except measure.MeasureError as exc:
-                out[(slew, c.id, "delay")] = exc
-                out[(slew, c.id, "transition")] = exc
+                out[(point, c.id, "delay")] = exc
+                out[(point, c.id, "transition")] = exc
         return out
 
-    done = _converge(make_deck, slews, figures_of, f"{nl.subckt} {kind} {corner.name} timing", failed)
+    jobs = {group_label(groups[g]): [(s, g) for s in slews] for g in range(len(groups))}
+    done = _converge(jobs, make_deck, figures_of, f"{nl.subckt} {kind} {corner.name} timing", failed, halvings)
+    done = {(k[0][0], k[1], k[2]): v for k, v in done.items()}
     outputs = {o: {"direction": "output", "function": fn, "max_capacitance": max(loads), "timing": []}
                for o, fn in info.outputs.items()}
     for o, pin, st, state_dependent in arcs:
@@ -364,11 +422,13 @@ def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list) ->
 
 def characterise(lib: str, kind: str, corner: Corner, cell: str, timing: bool = True) -> dict:
     failed: list = []
-    pins = pin_capacitance(lib, kind, corner, cell, failed)
+    halvings: dict = {"pin capacitance": {}, "timing": {}}
+    pins = pin_capacitance(lib, kind, corner, cell, failed, halvings["pin capacitance"])
     if timing:
-        pins.update(nldm_tables(lib, kind, corner, cell, failed))
+        pins.update(nldm_tables(lib, kind, corner, cell, failed, halvings["timing"]))
     data = {"library": lib, "corner": corner.name, "kind": kind, "cell": cell,
             "cell_name": kit.full_name(lib, cell), "area": kit.lef_area(lib, cell),
-            "pins": pins, "failed": failed}
+            "pins": pins, "failed": failed,
+            "halvings": {stage: {str(h): n for h, n in sorted(c.items())} for stage, c in halvings.items()}}
     results.save(data)
     return data

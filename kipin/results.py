@@ -19,7 +19,9 @@ Layout: <build>/results/<library>/<corner>/<kind>/<cell>.json, units pF and ns.
                       "cell_rise": [[ns]], "cell_fall": [[ns]],
                       "rise_transition": [[ns]], "fall_transition": [[ns]]}]}
   },
-  "failed": [{"what": "A rise B=1 slew 0.01", "reason": "no convergence after 4 halvings"}]
+  "failed": [{"what": "A rise B=1 slew 0.01", "reason": "no convergence after 4 halvings"}],
+  "halvings": {"pin capacitance": {"1": 40, "2": 3}, "timing": {"1": 300, "2": 8}}
+                                  # converged figures by the time-step halvings they needed (5.5)
 }
 
 A figure whose run failed is absent (never defaulted) and named in "failed" (section 5.6).
