@@ -11,11 +11,15 @@ ngspice processes at once, timing it with os.wait4 (wall time and the CPU time o
 every process it waited for), and reads that folder's ngspice_runs.jsonl.
 
 Load cost: for each library and netlist kind among the processes, a deck made from the template
-kipin/decks/bench_load.sp that holds only the .lib and .include lines of that group's measurement
-decks (read from a cached deck) is run --repeats times, one process at a time, and the median CPU
-time (user + sys, from os.wait4) is taken. Model-load CPU = processes x that median, per group;
-simulation CPU = the processes' total CPU - model-load CPU. The same deck with one instance of the
-cell placed is timed as well, and reported beside it.
+kipin/decks/bench_load.sp that holds only what that group's measurement decks load (read from a
+cached deck: the lines before its .temp/.options line, i.e. the model library section's .param and
+.include lines of kipin/decks/models.sp and the netlist's .include) is run --repeats times, one
+process at a time, and the median CPU time (user + sys, from os.wait4) is taken. Model-load CPU =
+processes x that median, per group; simulation CPU = the processes' total CPU - model-load CPU. The
+same deck with one instance of the cell placed is timed as well, and reported beside it.
+
+Per cell: processes and ngspice CPU from the process log, and the time-step halvings from the
+"halvings" record of each cell's results file (converged figures by the halvings they needed).
 
 The report goes to stdout, and to <out>/bench.md with --out.
 """
@@ -34,11 +38,13 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import decks, inputs, ngspice, paths
+from . import decks, inputs, ngspice, paths, results
 from .errors import KipinError
 
 COMMAND = "python -m kipin.bench"
-_LOAD_LINE = re.compile(r"^\s*\.(?:lib|include)\s", re.I)
+LOAD_SHARE_TARGET = 0.05     # issue 5, item 8: model loading at most this share of ngspice CPU
+_LOAD_LINE = re.compile(r"^\s*\.(?:lib|include|param)\s", re.I)
+_LOAD_END = re.compile(r"^\s*\.(?:temp|options)\b", re.I)
 _SUPPLY = re.compile(r"^\s*(?:\.param\s|vpwr\s|vgnd\s)", re.I)
 _INSTANCE = re.compile(r"^\s*x\S*\s", re.I)
 
@@ -138,6 +144,49 @@ def totals(gs: dict) -> dict:
             "simulation_cpu_s": cpu - load, "process_wall_s": sum(g.wall_s for g in gs.values())}
 
 
+# ================================================================ per cell
+@dataclass
+class CellCost:
+    library: str
+    kind: str
+    corner: str
+    cell: str
+    processes: int = 0
+    cpu_s: float = 0.0
+    halvings: dict = field(default_factory=dict)   # halvings -> converged figures (every stage)
+
+    @property
+    def most(self) -> int:
+        return max(self.halvings) if self.halvings else 0
+
+
+def cell_of(job: str) -> str:
+    """Short cell name of a characterisation job ("<library>__<cell> <kind> <corner> ...")."""
+    return job.split()[0].split("__", 1)[1]
+
+
+def cell_costs(procs: list[Proc], results_root: Path) -> dict[tuple, CellCost]:
+    """ngspice processes and CPU per library, kind, corner and cell, and the halvings its results
+    record ("halvings" of the results file: converged figures by the halvings they needed)."""
+    out: dict = {}
+    for p in procs:
+        c = out.setdefault((p.library, p.kind, p.corner, cell_of(p.job)), CellCost(p.library, p.kind, p.corner, cell_of(p.job)))
+        c.processes += 1
+        c.cpu_s += p.cpu_s
+    for (lib, kind, corner, cell), c in out.items():
+        data = results.load(lib, corner, kind, cell, results_root)
+        where = results.path_for(lib, corner, kind, cell, results_root)
+        rec = data.get("halvings")
+        if not isinstance(rec, dict) or not rec:
+            raise KipinError("the results hold no halvings record (made by an older Kipin?)", where)
+        for stage, counts in rec.items():
+            for h, n in counts.items():
+                if not str(h).isdigit() or not isinstance(n, int):
+                    raise KipinError(f"halvings record of {stage!r} is not counts by halvings: {counts!r}", where)
+                c.halvings[int(h)] = c.halvings.get(int(h), 0) + n
+    return out
+
+
 # ================================================================ load decks
 def cached_deck(key: str, cache: Path) -> str | None:
     p = cache / key[:2] / key / "deck.sp"
@@ -145,19 +194,21 @@ def cached_deck(key: str, cache: Path) -> str | None:
 
 
 def load_parts(deck: str) -> tuple[str, str]:
-    """(the .lib/.include lines; the .param lines, supply sources and first cell instance) of a
-    measurement deck."""
+    """(what the measurement deck loads: its .lib, .include and model .param lines before its .temp
+    or .options line; the deck's own .param lines, supply sources and first cell instance after it)."""
     lines = deck.splitlines()
-    loads = [l for l in lines if _LOAD_LINE.match(l)]
-    supplies = [l for l in lines if _SUPPLY.match(l)]
-    inst = next((l for l in lines if _INSTANCE.match(l)), None)
-    if not loads:
+    end = next((i for i, l in enumerate(lines) if _LOAD_END.match(l)), len(lines))
+    loads = [l for l in lines[:end] if _LOAD_LINE.match(l)]
+    supplies = [l for l in lines[end:] if _SUPPLY.match(l)]
+    inst = next((l for l in lines[end:] if _INSTANCE.match(l)), None)
+    if not any(re.match(r"^\s*\.(?:lib|include)\s", l, re.I) for l in loads):
         raise KipinError("the measurement deck has no .lib or .include line")
     return "\n".join(loads), "\n".join(supplies + ([inst] if inst else []))
 
 
 def fallback_parts(p: Proc) -> tuple[str, str]:
-    """The .lib/.include lines of a group without a cached deck, from the kit and the netlist code."""
+    """What a measurement deck of a group without a cached deck loads: the model library section's
+    lines (kipin.decks.models, as every measurement deck) and the netlist Kipin makes for the cell."""
     from .netlists import kit
 
     corner = next((c for c in inputs.read_corners() if c.name == p.corner), None)
@@ -165,7 +216,7 @@ def fallback_parts(p: Proc) -> tuple[str, str]:
         raise KipinError(f"corner {p.corner} of job {p.job!r} is not in the corner list")
     cell = p.job.split()[0].split("__", 1)[1]
     nl = kit.netlist(p.library, cell, p.kind)
-    return f'.lib "{paths.model_lib()}" {corner.process}\n.include "{nl.include}"', ""
+    return f'{decks.models(corner.process)}\n.include "{nl.include}"', ""
 
 
 def run_timed(cmd: list[str], cwd: Path, env: dict | None = None, log: Path | None = None) -> tuple[int, float, float]:
@@ -207,10 +258,10 @@ def measure_groups(gs: dict, procs: list[Proc], cache: Path, work: Path, repeats
         deck = next((d for d in (cached_deck(p.key, cache) for p in mine) if d), None)
         if deck is not None:
             loads, body = load_parts(deck)
-            g.source = "the .lib and .include lines of a cached measurement deck of this group"
+            g.source = "the model and netlist lines of a cached measurement deck of this group"
         else:
             loads, body = fallback_parts(mine[0])
-            g.source = "no cached deck: the model library section and the netlist Kipin makes for the cell"
+            g.source = "no cached deck: the model library section's lines and the netlist Kipin makes for the cell"
         g.load_samples = measure_load(f"{lib} {kind} load only", loads, "", work / f"{lib}_{kind}_load", repeats)
         if body:
             g.instance_samples = measure_load(f"{lib} {kind} load and one instance", loads, body,
@@ -229,11 +280,12 @@ def run_sample(folder: Path, jobs: int) -> dict:
     if rc != 0:
         raise KipinError(f"the main job exited with {rc}; see its log", folder / "run.log")
     return {"command": f"KIPIN_BUILD={folder} KIPIN_CACHE={folder / 'cache'} KIPIN_JOBS={jobs} python -m kipin run",
-            "wall_s": wall, "cpu_s": cpu, "jobs": jobs}
+            "wall_s": wall, "cpu_s": cpu, "jobs": jobs, "cores": len(os.sched_getaffinity(0))}
 
 
 # ================================================================ the report
-def markdown(command: str, commit: str, runs_file: Path, gs: dict, tot: dict, sample: dict | None, repeats: int) -> str:
+def markdown(command: str, commit: str, runs_file: Path, gs: dict, tot: dict, sample: dict | None, repeats: int,
+             cells: dict | None = None) -> str:
     def s(x):
         return f"{x:.1f} s"
 
@@ -251,16 +303,19 @@ def markdown(command: str, commit: str, runs_file: Path, gs: dict, tot: dict, sa
     L += ["", "| figure | value |", "|---|---|",
           f"| ngspice processes started | {tot['processes']} ({tot['failed']} exited non-zero) |",
           f"| ngspice CPU time (user + sys), total | {s(tot['cpu_s'])} |",
-          f"| model-load CPU (processes x median load cost, per group) | {s(tot['model_load_cpu_s'])} ({pct:.0f}%) |",
-          f"| simulation CPU (total - model load) | {s(tot['simulation_cpu_s'])} ({100 - pct:.0f}%) |",
+          f"| model-load CPU (processes x median load cost, per group) | {s(tot['model_load_cpu_s'])} ({pct:.1f}%; "
+          f"target at most {LOAD_SHARE_TARGET:.0%}) |",
+          f"| simulation CPU (total - model load) | {s(tot['simulation_cpu_s'])} ({100 - pct:.1f}%) |",
           f"| sum of the processes' wall times | {s(tot['process_wall_s'])} |"]
     if sample:
-        L += [f"| wall time of the sample (the whole main job) | {s(sample['wall_s'])} |",
+        L += [f"| wall time of the sample (the whole main job), {sample['jobs']} ngspice runs at once on "
+              f"{sample['cores']} cores | {s(sample['wall_s'])} |",
               f"| CPU time of the whole main job (Python, Magic, Netgen, ngspice, make) | {s(sample['cpu_s'])} |"]
     else:
         L.append("| wall time of the sample | not measured (read mode) |")
     L += ["", "## Per library and netlist kind", "",
-          f"Load cost: CPU time of an ngspice process on a deck holding only the group's .lib and .include lines "
+          f"Load cost: CPU time of an ngspice process on a deck holding only what the group's measurement decks "
+          f"load (the model library section's .param and .include lines and the netlist's .include) "
           f"(template kipin/decks/bench_load.sp), {repeats} processes one at a time, median. The last column is the "
           "same deck with one instance of the cell and its supplies placed, no analysis run.", "",
           "| library | kind | processes | ngspice CPU | load cost (samples) | model-load CPU | simulation CPU | "
@@ -270,6 +325,16 @@ def markdown(command: str, commit: str, runs_file: Path, gs: dict, tot: dict, sa
         inst = f"{statistics.median(g.instance_samples):.2f} s" if g.instance_samples else "not measured"
         L.append(f"| {lib} | {kind} | {g.processes} | {s(g.cpu_s)} | {g.load_s:.2f} s ({samples}) | "
                  f"{s(g.model_load_cpu_s)} | {s(g.simulation_cpu_s)} | {inst} |")
+    if cells:
+        L += ["", "## Per cell", "",
+              "ngspice processes and their CPU time (user + sys) per cell, and the time-step halvings its figures "
+              "needed to converge (section 5.5; every figure of the cell's results, pin capacitance and timing): "
+              "the most, and how many figures needed each count.", "",
+              "| library | kind | corner | cell | processes | ngspice CPU | halvings, most | figures by halvings |",
+              "|---|---|---|---|---|---|---|---|"]
+        for k, c in sorted(cells.items()):
+            by = ", ".join(f"{h}: {n}" for h, n in sorted(c.halvings.items()))
+            L.append(f"| {c.library} | {c.kind} | {c.corner} | {c.cell} | {c.processes} | {s(c.cpu_s)} | {c.most} | {by} |")
     L += ["", "Where the load decks' lines came from: "
           + "; ".join(f"{lib} {kind}: {g.source}" for (lib, kind), g in sorted(gs.items())) + ".",
           "", "CPU and wall times come from os.wait4 (kipin/ngspice.py for the measurement processes, "
@@ -294,12 +359,13 @@ def main(argv: list[str] | None = None) -> int:
     try:
         work = paths.build_dir() / "bench"
         sample = None
-        runs_file, cache = paths.build_dir() / "ngspice_runs.jsonl", paths.cache_dir()
+        runs_file, cache, res_root = paths.build_dir() / "ngspice_runs.jsonl", paths.cache_dir(), results.results_dir()
         if a.run:
             folder = work / "sample"
             sample = run_sample(folder, a.jobs)
-            runs_file, cache = folder / "ngspice_runs.jsonl", folder / "cache"
+            runs_file, cache, res_root = folder / "ngspice_runs.jsonl", folder / "cache", folder / "results"
         procs = read_runs(runs_file)
+        cells = cell_costs(procs, res_root)
         gs = groups(procs)
         measure_groups(gs, procs, cache, work / "load", a.repeats)
         tot = totals(gs)
@@ -307,7 +373,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"{COMMAND}: {exc}", file=sys.stderr)
         return 1
     # paths inside the repository are shown relative to it (the benchmark report is committed)
-    text = markdown(command, commit, runs_file, gs, tot, sample, a.repeats).replace(str(paths.REPO) + "/", "")
+    text = markdown(command, commit, runs_file, gs, tot, sample, a.repeats, cells).replace(str(paths.REPO) + "/", "")
     print(text)
     if a.out:
         a.out.mkdir(parents=True, exist_ok=True)

@@ -84,3 +84,64 @@ def test_load_parts_and_template():
     assert "tran" not in text and "x0" not in text
     with pytest.raises(KipinError):
         bench.load_parts("* nothing\n.end\n")
+
+
+def test_load_parts_of_a_deck_loading_the_section_lines():
+    """A measurement deck loads the section's .param and .include lines (kipin/decks/models.sp): the
+    load deck takes every one of them and the netlist, and none of the deck's own .param lines."""
+    deck = "\n".join(["* title", "* Device models: section tt ...", ".param MC_MM_SWITCH=0", ".param corner_factor=1",
+                      '.include "/k/continuous/models_fet.spice"', '.include "/k/corners/tt.spice"',
+                      '.include "/n/cell.spice"', ".temp 25", ".options reltol=1e-4",
+                      ".param vdd=1.8 tr=1 td=0.05", "vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0",
+                      "x0 in0 vgnd vgnd vpwr vpwr o0_y cell", ".control", "tran 1p 1n", ".endc", ".end"])
+    loads, body = bench.load_parts(deck)
+    assert loads.splitlines() == [".param MC_MM_SWITCH=0", ".param corner_factor=1",
+                                  '.include "/k/continuous/models_fet.spice"', '.include "/k/corners/tt.spice"',
+                                  '.include "/n/cell.spice"']
+    assert body.splitlines() == [".param vdd=1.8 tr=1 td=0.05", "vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0",
+                                 "x0 in0 vgnd vgnd vpwr vpwr o0_y cell"]
+    with pytest.raises(KipinError):
+        bench.load_parts("* t\n.param a=1\n.temp 25\n.end\n")
+
+
+def _results(root, lib, cell, halvings):
+    p = root / lib / "tt_025C_1v80" / "plain" / f"{cell}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    data = {"library": lib, "corner": "tt_025C_1v80", "kind": "plain", "cell": cell, "pins": {}, "failed": []}
+    if halvings is not None:
+        data["halvings"] = halvings
+    p.write_text(json.dumps(data))
+
+
+def test_cell_costs_processes_cpu_and_halvings(tmp_path):
+    procs = [bench.Proc(f"{HD}__inv_2 plain tt_025C_1v80 timing loads 1-4 halvings [0, 1]", HD, "plain",
+                        "tt_025C_1v80", "", 5.0, 4.0, 0),
+             bench.Proc(f"{HD}__inv_2 plain tt_025C_1v80 timing loads 1-4 halvings [2]", HD, "plain",
+                        "tt_025C_1v80", "", 2.0, 1.5, 0),
+             bench.Proc(f"{HDLL}__buf_1 plain tt_025C_1v80 pin capacitance all slews halvings [0, 1]", HDLL, "plain",
+                        "tt_025C_1v80", "", 1.0, 0.5, 0)]
+    _results(tmp_path, HD, "inv_2", {"pin capacitance": {"1": 10}, "timing": {"1": 300, "2": 7, "3": 1}})
+    _results(tmp_path, HDLL, "buf_1", {"pin capacitance": {"1": 12, "2": 2}, "timing": {}})
+    cells = bench.cell_costs(procs, tmp_path)
+    a, b = cells[(HD, "plain", "tt_025C_1v80", "inv_2")], cells[(HDLL, "plain", "tt_025C_1v80", "buf_1")]
+    assert (a.processes, a.cpu_s, a.most, a.halvings) == (2, 5.5, 3, {1: 310, 2: 7, 3: 1})
+    assert (b.processes, b.cpu_s, b.most, b.halvings) == (1, 0.5, 2, {1: 12, 2: 2})
+    text = bench.markdown("cmd", "abc", tmp_path / "r.jsonl", {}, {"processes": 3, "failed": 0, "cpu_s": 6.0,
+                          "model_load_cpu_s": 0.3, "simulation_cpu_s": 5.7, "process_wall_s": 8.0}, None, 3, cells)
+    assert f"| {HD} | plain | tt_025C_1v80 | inv_2 | 2 | 5.5 s | 3 | 1: 310, 2: 7, 3: 1 |" in text
+    assert "5.0%; target at most 5%" in text
+
+
+@pytest.mark.parametrize("halvings", [None, {}, {"timing": {"x": 1}}, {"timing": {"1": 2.5}}])
+def test_cell_costs_without_a_halvings_record_fails(tmp_path, halvings):
+    procs = [bench.Proc(f"{HD}__inv_2 plain tt_025C_1v80 timing loads 1-4 halvings [0, 1]", HD, "plain",
+                        "tt_025C_1v80", "", 5.0, 4.0, 0)]
+    _results(tmp_path, HD, "inv_2", halvings)
+    with pytest.raises(KipinError, match="halvings"):
+        bench.cell_costs(procs, tmp_path)
+
+
+def test_cell_costs_without_results_fails(tmp_path):
+    procs = [bench.Proc(f"{HD}__inv_2 plain tt_025C_1v80 timing x", HD, "plain", "tt_025C_1v80", "", 5.0, 4.0, 0)]
+    with pytest.raises(KipinError, match="no results"):
+        bench.cell_costs(procs, tmp_path)
