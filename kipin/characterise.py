@@ -292,11 +292,11 @@ def run_window(conf: dict, tr: float, unit_loads_pF: list[float]) -> tuple[float
     whose copies carry the given loads (per unit of drive, [nldm] loads_pF).
 
     The run lasts the ramp plus the settling time of the group's largest load. The first step is
-    tmax_fraction of the longer of the ramp, tmax_floor_ns and the settling time of the group's
-    smallest load: it follows the output edge of the group's fastest copy where that is slower than
-    the input ramp."""
+    tmax_fraction of the settling time of the group's smallest load (not below tmax_floor_ns): it
+    follows the output edge of the group's fastest copy, not the input ramp, since a cell can make a
+    fast output edge from a slow input (a buffer)."""
     settle = lambda x: (conf["settle_min_ns"] + conf["settle_ns_per_pF"] * x) * 1e-9
-    tmax = conf["tmax_fraction"] * max(tr, conf["tmax_floor_ns"] * 1e-9, settle(min(unit_loads_pF)))
+    tmax = conf["tmax_fraction"] * max(conf["tmax_floor_ns"] * 1e-9, settle(min(unit_loads_pF)))
     return tr * 1.05 + settle(max(unit_loads_pF)), tmax
 
 

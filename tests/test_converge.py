@@ -102,9 +102,9 @@ def test_run_window_follows_the_group_loads():
     assert stop_l == pytest.approx(tr * 1.05 + settle(0.16))
     assert tmax_s == pytest.approx(CONF["tmax_fraction"] * max(CONF["tmax_floor_ns"] * 1e-9, settle(0.0005)))
     assert tmax_l == pytest.approx(CONF["tmax_fraction"] * settle(0.16))
-    # a slow ramp sets the step where it is longer than the output edge
-    _, tmax_slow = characterise.run_window(CONF, 5e-9, small)
-    assert tmax_slow == pytest.approx(CONF["tmax_fraction"] * 5e-9)
+    # the step follows the output edge of the fastest copy, not a slow input ramp; the run follows both
+    stop_slow, tmax_slow = characterise.run_window(CONF, 5e-9, small)
+    assert tmax_slow == pytest.approx(tmax_s) and stop_slow == pytest.approx(5e-9 * 1.05 + settle(0.0009))
 
 
 def test_settled_output_passes_and_a_half_made_edge_fails():
