@@ -60,6 +60,7 @@ class Proc:
     wall_s: float
     cpu_s: float        # user + sys
     rc: int
+    end: float | None = None   # time.time() when the process ended (lines written before it was kept lack it)
 
 
 def group_of(job: str) -> tuple[str, str, str]:
@@ -83,7 +84,8 @@ def read_runs(path: Path) -> list[Proc]:
             d = json.loads(line)
             lib, kind, corner = group_of(d["job"])
             p = Proc(d["job"], lib, kind, corner, str(d.get("key", "")), float(d["wall_s"]),
-                     float(d["user_s"]) + float(d["sys_s"]), int(d["rc"]))
+                     float(d["user_s"]) + float(d["sys_s"]), int(d["rc"]),
+                     None if d.get("end") is None else float(d["end"]))
         except (json.JSONDecodeError, KeyError, TypeError, ValueError) as exc:
             raise KipinError(f"unreadable ngspice process line ({type(exc).__name__}: {exc})", path, no) from None
         except KipinError as exc:
@@ -276,11 +278,21 @@ def run_sample(folder: Path, jobs: int) -> dict:
     folder.mkdir(parents=True)
     env = {**os.environ, "KIPIN_BUILD": str(folder), "KIPIN_CACHE": str(folder / "cache"), "KIPIN_JOBS": str(jobs)}
     cmd = [sys.executable, "-m", "kipin", "run"]
+    start = time.time()
     rc, wall, cpu = run_timed(cmd, paths.REPO, env, folder / "run.log")
     if rc != 0:
         raise KipinError(f"the main job exited with {rc}; see its log", folder / "run.log")
     return {"command": f"KIPIN_BUILD={folder} KIPIN_CACHE={folder / 'cache'} KIPIN_JOBS={jobs} python -m kipin run",
-            "wall_s": wall, "cpu_s": cpu, "jobs": jobs, "cores": len(os.sched_getaffinity(0))}
+            "wall_s": wall, "cpu_s": cpu, "jobs": jobs, "cores": len(os.sched_getaffinity(0)), "start": start}
+
+
+def characterisation_span(sample: dict, procs: list[Proc]) -> float | None:
+    """Seconds from the start of the sample's main job to the end of its last characterisation
+    process (the rest of the job is extraction before it, and the 7.3 gate and merging after it)."""
+    ends = [p.end for p in procs if p.end is not None]
+    if not ends or len(ends) != len(procs):
+        return None
+    return max(ends) - sample["start"]
 
 
 # ================================================================ the report
@@ -308,8 +320,11 @@ def markdown(command: str, commit: str, runs_file: Path, gs: dict, tot: dict, sa
           f"| simulation CPU (total - model load) | {s(tot['simulation_cpu_s'])} ({100 - pct:.1f}%) |",
           f"| sum of the processes' wall times | {s(tot['process_wall_s'])} |"]
     if sample:
+        span = sample.get("characterisation_s")
         L += [f"| wall time of the sample (the whole main job), {sample['jobs']} ngspice runs at once on "
               f"{sample['cores']} cores | {s(sample['wall_s'])} |",
+              f"| of it, from the start to the end of the last characterisation ngspice process | "
+              f"{s(span) if span is not None else 'not known (process end times missing)'} |",
               f"| CPU time of the whole main job (Python, Magic, Netgen, ngspice, make) | {s(sample['cpu_s'])} |"]
     else:
         L.append("| wall time of the sample | not measured (read mode) |")
@@ -365,6 +380,8 @@ def main(argv: list[str] | None = None) -> int:
             sample = run_sample(folder, a.jobs)
             runs_file, cache, res_root = folder / "ngspice_runs.jsonl", folder / "cache", folder / "results"
         procs = read_runs(runs_file)
+        if sample:
+            sample["characterisation_s"] = characterisation_span(sample, procs)
         cells = cell_costs(procs, res_root)
         gs = groups(procs)
         measure_groups(gs, procs, cache, work / "load", a.repeats)

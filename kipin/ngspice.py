@@ -115,7 +115,7 @@ def run_one(job: Job, folder: Path) -> list[rawfile.Plot]:
     wall = time.time() - t0
     text = (folder / "ngspice.log").read_text(errors="replace")
     with open(_stats_file(), "a") as fh:
-        fh.write(json.dumps({"job": job.name, "key": key, "wall_s": wall, "user_s": ru.ru_utime,
+        fh.write(json.dumps({"job": job.name, "key": key, "end": time.time(), "wall_s": wall, "user_s": ru.ru_utime,
                              "sys_s": ru.ru_stime, "rc": proc.returncode}) + "\n")
     if proc.returncode != 0:
         tail = "\n".join(text.splitlines()[-5:])

@@ -145,3 +145,15 @@ def test_cell_costs_without_results_fails(tmp_path):
     procs = [bench.Proc(f"{HD}__inv_2 plain tt_025C_1v80 timing x", HD, "plain", "tt_025C_1v80", "", 5.0, 4.0, 0)]
     with pytest.raises(KipinError, match="no results"):
         bench.cell_costs(procs, tmp_path)
+
+
+def test_characterisation_span_from_process_end_times(tmp_path):
+    p = tmp_path / "runs.jsonl"
+    lines = [json.dumps({"job": f"{HD}__inv_2 plain tt_025C_1v80 x", "key": "k", "end": 1000.0 + e, "wall_s": 1.0,
+                         "user_s": 1.0, "sys_s": 0.0, "rc": 0}) for e in (5.0, 42.5, 17.0)]
+    p.write_text("\n".join(lines) + "\n")
+    procs = bench.read_runs(p)
+    assert bench.characterisation_span({"start": 1000.0}, procs) == pytest.approx(42.5)
+    # a line without its end time: the span is not known, never a guess
+    p.write_text("\n".join(lines + [line(f"{HD}__inv_2 plain tt_025C_1v80 x")]) + "\n")
+    assert bench.characterisation_span({"start": 1000.0}, bench.read_runs(p)) is None
