@@ -64,9 +64,14 @@ and commit that made it). In short, from that report:
 | 10 planted faults | F1, F2, F4, F5, F6, F7 caught on their own arcs; F3 needs two corners | each caught |
 | LVS (2.4) | inv_8, inv_2, buf_1, nand2_1 match uniquely | a mismatch fails |
 
-Benchmark (`reports/bench.md`, `python -m kipin.bench --run --jobs 2` at commit c254268, fresh
-build and cache): 37 ngspice processes, 625 s of ngspice CPU of which 37 % model loading, 465 s
-wall time for the main job with 2 ngspice runs at once. `make test` on a clean clone with 2 cores
+Benchmark (`reports/bench.md`, `taskset -c 6,7 python -m kipin.bench --run --jobs 2 --out reports`
+at commit 1d323eb, fresh build and cache, 2 cores): 68 ngspice processes, 178 s of ngspice CPU
+(0.28 of the 625 s at commit c254268) of which 11 % model loading (target at most 5 %: each process
+loads the model section's files for about 0.2-0.35 s), 356 s wall time for the main job with 2
+ngspice runs at once (0.76 of the 465 s at c254268), of which 138 s up to the end of the last
+characterisation run and the rest mostly the 7.3 gate's run. Each cell's NLDM runs are one deck per
+load group, each slew converging on its own; the per-cell lines of the report give processes, CPU
+and halvings. `make test` on a clean clone with 2 cores
 took 26 minutes (main job about 9, tests 17).
 
 Commands: `python -m kipin run`, then `python -m kipin.gates.<gate>` (shipped, ac, direct,
