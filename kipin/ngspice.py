@@ -24,10 +24,11 @@ from .errors import KipinError, RunFailed
 
 RAW_NAME = "out.raw"
 _INCLUDE = re.compile(r'^\s*\.(?:include|lib)\s+"?([^"\s]+)"?', re.I | re.M)
-# ngspice messages that mean the run is not to be trusted
+# ngspice messages that mean the run is not to be trusted. None is exempted: no line of the logs of
+# Kipin's runs with this kit and ngspice matches them (the logs under build/runs and build/cache
+# were read), so a line that does is a failed run.
 _FATAL = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*timestep too small.*|.*singular matrix.*|"
                     r".*could not find.*|.*unknown subckt.*|.*no such vector.*|.*not parsed.*)$", re.I | re.M)
-_BENIGN = re.compile(r"^(?:.*error.*threshold.*)$", re.I)
 
 
 @dataclass
@@ -86,11 +87,9 @@ def ngspice_exe() -> str:
 
 
 def check_log(log: str, name: str) -> None:
-    for m in _FATAL.finditer(log):
-        line = m.group(0).strip()
-        if _BENIGN.match(line):
-            continue
-        raise RunFailed(f"ngspice run {name!r} reported: {line}")
+    m = _FATAL.search(log)
+    if m:
+        raise RunFailed(f"ngspice run {name!r} reported: {m.group(0).strip()}")
 
 
 def _stats_file() -> Path:
@@ -118,7 +117,7 @@ def run_one(job: Job, folder: Path) -> list[rawfile.Plot]:
     wall = time.time() - t0
     text = (folder / "ngspice.log").read_text(errors="replace")
     with open(_stats_file(), "a") as fh:
-        fh.write(json.dumps({"job": job.name, "key": key, "wall_s": wall, "user_s": ru.ru_utime,
+        fh.write(json.dumps({"job": job.name, "key": key, "end": time.time(), "wall_s": wall, "user_s": ru.ru_utime,
                              "sys_s": ru.ru_stime, "rc": proc.returncode}) + "\n")
     if proc.returncode != 0:
         tail = "\n".join(text.splitlines()[-5:])
