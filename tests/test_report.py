@@ -136,6 +136,9 @@ def test_every_section_present_and_require_all_passes(build, tmp_path):
                  "## hdll versus hd, pin by pin (fF)", "## LVS of the extracted netlists (section 2.4)", "## Gates",
                  "## Error histograms against the references of section 7", "## Unmet list"):
         assert head in md, head
+    # what max_capacitance rests on: the greatest load of the NLDM tables, from the configuration
+    line = md.split("- max_capacitance of each output pin:")[1].split("\n")[0]
+    assert f"largest {max(inputs.settings()['nldm']['loads_pF']):g} pF" in line and "greatest load" in line
     # the rule comes from the configuration
     conf = inputs.settings()["pincap"]
     for e in ("rise", "fall"):

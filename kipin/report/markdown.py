@@ -136,6 +136,10 @@ def rule_text() -> list[str]:
         "- Static part: the same run with the output held by an ideal source at its starting level; "
         "Miller = total - static; its sign is the sign of the measured difference where that exceeds its "
         "resolution (the specification, sections 5.4 and 5.5).",
+        "- max_capacitance of each output pin: the greatest load of its NLDM tables (config/kipin.toml [nldm] "
+        f"loads_pF, largest {max(inputs.settings()['nldm']['loads_pF']):g} pF, times the cell's drive strength), "
+        "the largest load at which Kipin measured the pin's timing; it rests on no limit of slew or current "
+        "(tests/test_max_capacitance.py checks each written pin against its own tables).",
     ]
 
 
