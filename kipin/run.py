@@ -47,9 +47,10 @@ def lvs_all(cells: list[inputs.CellEntry]) -> dict:
 
 
 def leave_out_misses(corners, cells) -> list[dict]:
-    """Run the direct transistor-run gate (7.3) on the merged libraries and leave out every listed
-    cell with a point past its limit; support cells (the driver, and the cells Yosys needs) are
-    never left out, so a miss of theirs fails the gate in the tests.
+    """Run the direct transistor-run gate (7.3) on the merged libraries, loading the listed cells only,
+    and leave out every listed cell with a point past its limit; support cells (the driver, and the
+    cells Yosys needs) are never left out, so a miss of theirs fails the gate step of `make test`,
+    which runs 7.3 on every written cell.
 
     Returns and records (<build>/left_out.json) [{library, corner, cell, gate, error, where}]."""
     from .gates import direct
@@ -57,8 +58,10 @@ def leave_out_misses(corners, cells) -> list[dict]:
     results.save_left_out([])     # judge every written cell afresh
     listed = {lib: {e.names[lib] for e in cells if e.role == "listed"} for lib in inputs.libraries()}
     worst: dict = {}
+    if not any(listed.values()):
+        return []
     for corner in corners:
-        res = direct.run(corner.name)
+        res = direct.run(corner.name, roles={"listed"})
         lim = res.verdict.limits
         for c in res.verdict.compared:
             if c.cell in listed[c.library] and c.ratio(lim) > 1:

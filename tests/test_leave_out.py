@@ -82,3 +82,25 @@ def test_the_list_starts_afresh(build, monkeypatch):
     monkeypatch.setattr(direct, "run", f)
     assert run.leave_out_misses(inputs.read_corners(), inputs.read_cells()) == []
     assert seen["left"] == [] and results.left_out() == []
+
+
+def test_the_leave_out_step_loads_the_listed_cells_only(build, monkeypatch):
+    calls = []
+
+    def f(corner=None, *a, **k):
+        calls.append(k.get("roles"))
+        return SimpleNamespace(verdict=direct_verdict.Verdict(dict(LIM)))
+    monkeypatch.setattr(direct, "run", f)
+    run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
+    assert calls and all(r == {"listed"} for r in calls)
+
+
+def test_plan_by_role():
+    lib = "sky130_fd_sc_hdll"
+    listed = {c.cell for c in direct.plan(lib, "inv_2", (1, 1), {"listed"})}
+    support = {c.cell for c in direct.plan(lib, "inv_2", (1, 1), {"support"})}
+    every = {c.cell for c in direct.plan(lib, "inv_2", (1, 1))}
+    roles = {e.names[lib]: e.role for e in inputs.read_cells()}
+    assert listed == {c for c, r in roles.items() if r == "listed"} - {r["cell"] for r in results.left_out(lib)}
+    assert support == {c for c, r in roles.items() if r == "support"}
+    assert every == listed | support

@@ -94,14 +94,15 @@ class StaPoint:
     load_pF: float       # the driver's load OpenSTA reports
 
 
-def plan(lib: str, driver: str, copies: tuple[int, int]) -> list[Case]:
+def plan(lib: str, driver: str, copies: tuple[int, int], roles: set | None = None) -> list[Case]:
     """Every (cell, pin, state, copies) of the cells written to lib's library (cells the main job
-    left out because they missed this gate stand on the unmet list with their error instead)."""
+    left out because they missed this gate stand on the unmet list with their error instead); with
+    roles, only the cells of those roles of the cell list ("listed", "support")."""
     out = []
     gone = {r["cell"] for r in results.left_out(lib)}
     for entry in inputs.read_cells():
         cell = entry.names[lib]
-        if cell in gone:
+        if cell in gone or (roles is not None and entry.role not in roles):
             continue
         net = combinational_info(lib, cell)
         for pin in net.inputs:
@@ -305,9 +306,11 @@ def corner_of(name: str | None) -> inputs.Corner:
 
 
 def run(corner: str | None = None, libraries: list[str] | None = None, liberty: dict | None = None,
-        workdir: Path | None = None) -> Result:
+        workdir: Path | None = None, roles: set | None = None) -> Result:
     """Run both sides of the gate and judge. liberty overrides the written library per kit library
-    (for development against another Liberty file); workdir defaults to <build>/gates/direct."""
+    (for development against another Liberty file); workdir defaults to <build>/gates/direct; roles
+    limits the loaded cells to those roles of the cell list (the main job's leave-out step judges the
+    listed cells only: a support cell is never left out, its miss fails the gate step)."""
     conf, lim = settings(), gate_limits()
     cor = corner_of(corner)
     libs = libraries or inputs.libraries()
@@ -319,7 +322,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
     for lib, p in libpaths.items():
         if not p.is_file():
             raise KipinError(f"Liberty of {lib} is missing", p)
-    plans = {lib: plan(lib, lim["driver"], lim["copies"]) for lib in libs}
+    plans = {lib: plan(lib, lim["driver"], lim["copies"], roles) for lib in libs}
     vlim = verdict_limits()
     caps, index2, out_edge, wires, held, switching, nominal_libs, mean_libs = {}, {}, None, {}, set(), set(), {}, {}
     entry_problems: list[str] = []
