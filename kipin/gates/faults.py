@@ -2,7 +2,7 @@
 
     python -m kipin.gates.faults [--fault F1 ...]
 
-The list is the specification's (limits.toml [faults] list). tests/faults/faults.toml gives each
+The list is the specification's (section 10). tests/faults/faults.toml gives each
 fault its patch (tests/faults/<F>.patch), the gate that must catch it and its arc; a fault without
 a patch gives the reason (`unbuilt`) and is recorded as not caught, so it stands on the unmet list.
 

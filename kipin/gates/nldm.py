@@ -10,11 +10,11 @@ of both. The arc's other inputs are held at its `when` state, or at the first st
 The reference is this module's own ngspice deck (kipin/gates/decks/nldm_*.sp), one per library and
 cell: one instance of the cell per point, its input an ideal ramp whose 0-100 % time comes from the
 point's Liberty transition through the header's slew thresholds and slew_derate_from_library, its
-output loaded by a plain capacitor of the point's load (the cell's other outputs by limits.toml
-[measure] output_load_pF). ngspice's `meas` gives the delay (header's delay thresholds) and the
+output loaded by a plain capacitor of the point's load (the cell's other outputs by the
+specification's fixed load, section 5.1). ngspice's `meas` gives the delay (header's delay thresholds) and the
 output transition (header's slew thresholds; the window's time divided by slew_derate_from_library
 is the Liberty transition), echoed as text; each transient runs at two largest time steps that must
-agree within limits.toml [measure] convergence_rel. For sky130_fd_sc_hdll the cell's subcircuit comes
+agree within the specification's convergence limit (section 5.5). For sky130_fd_sc_hdll the cell's subcircuit comes
 from kipin/gates/refnet.py, the gates' own reader of the kit's CDL; sky130_fd_sc_hd decks include the
 written kind's netlist file (kipin/gates/cellnets.py reference_nets). Reference runs that passed are
 kept in the cache of kipin/gates/spice_ref.py.
@@ -24,7 +24,7 @@ with the point's transition, its output port loaded by the point's load, the oth
 set_case_analysis; the cell's delay, its output edge and transition are read from report_checks.
 
 Verdict (kipin/gates/nldm_verdict.py judge): each figure within max(delay_rel x ngspice, delay_abs_ps)
-(the specification's, limits.toml [accuracy]); OpenSTA's output edge the function's; anything missing,
+(the specification's bound, section 7.5); OpenSTA's output edge the function's; anything missing,
 doubled, unparsed or undecided fails; the worst point per library and table is reported.
 
 Run: python -m kipin.gates.nldm [--corner NAME] [--library LIB ...] [--liberty LIB=PATH ...]
