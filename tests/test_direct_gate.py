@@ -378,7 +378,7 @@ def test_missing_written_liberty_fails(monkeypatch, tmp_path):
 
 # ---------------------------------------------------------------- on Kipin's written libraries
 def written_lib(lib: str) -> Path:
-    corner = dg.corner_of(None).name
+    corner = common.corner_of(None).name
     try:
         return written.written_liberty(lib, corner)
     except KipinError as exc:

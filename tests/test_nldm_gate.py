@@ -362,7 +362,7 @@ def test_meas_transition_text():
 def test_spice_deck_text():
     """The deck of hdll inv_2 (the gate's own CDL reader) at two points: ramps, loads and measures."""
     lib = "sky130_fd_sc_hdll"
-    cor = nldm.corner_of(None)
+    cor = common.corner_of(None)
     th = common.thresholds(lib, cor.name)
     a = nldm.Arc(lib, "inv_2", "sky130_fd_sc_hdll__inv_2", "A", "Y", states.State("A", (), True),
                  {"rise": "fall", "fall": "rise"}, {})
@@ -484,7 +484,7 @@ def test_missing_settings_fail(monkeypatch):
 # ---------------------------------------------------------------- on Kipin's written libraries
 def written_lib(lib: str) -> Path:
     try:
-        return written.written_liberty(lib, nldm.corner_of(None).name)
+        return written.written_liberty(lib, common.corner_of(None).name)
     except KipinError as exc:
         pytest.fail(f"the gate of section 7.5 needs Kipin's written libraries under {paths.build_dir()}: {exc}")
 

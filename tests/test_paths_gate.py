@@ -137,7 +137,7 @@ def test_missing_tool_or_liberty_fails(monkeypatch, tmp_path):
 
 @pytest.fixture(scope="module")
 def gate_run(tmp_path_factory):
-    corner = dg.corner_of(None).name
+    corner = common.corner_of(None).name
     for lib in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll"):
         try:
             written.written_liberty(lib, corner)

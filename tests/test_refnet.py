@@ -251,7 +251,7 @@ def _support_path(lib):
 def test_paths_reference_of_hdll_reads_the_kits_cdl_itself(monkeypatch, tmp_path):
     _no_conversion(monkeypatch, tmp_path)
     pg, tp = _support_path(HDLL)
-    cor = dg.corner_of(None)
+    cor = common.corner_of(None)
     deck, names = pg.spice_deck(HDLL, cor, [tp], common.settings())
     assert _cells_of(deck) == {f"{HDLL}__{c}" for c in ("inv_2", "nand2_1", "buf_1")}
     assert "refnet.py" in deck and str(tmp_path / "build") not in deck and names
@@ -262,6 +262,6 @@ def test_paths_reference_of_hdll_reads_the_kits_cdl_itself(monkeypatch, tmp_path
 def test_paths_reference_of_hd_includes_the_written_kinds_netlists(monkeypatch, tmp_path):
     _no_conversion(monkeypatch, tmp_path)
     pg, tp = _support_path("sky130_fd_sc_hd")
-    nets, text = cellnets.reference_nets("sky130_fd_sc_hd", ["buf_1", "inv_2", "nand2_1"], dg.corner_of(None).process)
-    deck, _ = pg.spice_deck("sky130_fd_sc_hd", dg.corner_of(None), [tp], common.settings())
+    nets, text = cellnets.reference_nets("sky130_fd_sc_hd", ["buf_1", "inv_2", "nand2_1"], common.corner_of(None).process)
+    deck, _ = pg.spice_deck("sky130_fd_sc_hd", common.corner_of(None), [tp], common.settings())
     assert text.startswith(".include ") and text in deck and "refnet.py" not in deck

@@ -164,3 +164,36 @@ def model_lines(process: str) -> str:
             raise KipinError(f"section {process} of the model library holds {line!r}: the gates load "
                              ".param and .include lines only", lib)
     return "\n".join(out)
+
+
+def corner_of(name: str | None) -> inputs.Corner:
+    """The corner of the corner list named name; with None, the only corner listed."""
+    corners = inputs.read_corners()
+    if name is None:
+        if len(corners) != 1:
+            raise KipinError(f"{len(corners)} corners listed: name one")
+        return corners[0]
+    for c in corners:
+        if c.name == name:
+            return c
+    raise KipinError(f"corner {name} is not in the corner list", paths.CONFIG / "corners.txt")
+
+
+def gate_run_setup(gate: str, corner: str | None, libraries: list[str] | None, liberty: dict | None,
+                   workdir: Path | None) -> tuple[inputs.Corner, list[str], Path, dict[str, Path]]:
+    """What a gate that runs ngspice and OpenSTA on the written libraries starts from: the corner, the
+    libraries, its run folder (<build>/gates/<gate>/<corner> unless given) and each library's Liberty
+    (the written one, or liberty[lib] instead). A missing tool or Liberty stops it before any run."""
+    from .written import written_liberty
+
+    cor = corner_of(corner)
+    libs = libraries or inputs.libraries()
+    folder = Path(workdir or paths.build_dir() / "gates" / gate) / cor.name
+    for t in ("ngspice", "sta"):
+        tool(t)
+    libpaths = {lib: Path(liberty[lib]) if liberty and lib in liberty else written_liberty(lib, cor.name)
+                for lib in libs}
+    for lib, p in libpaths.items():
+        if not p.is_file():
+            raise KipinError(f"Liberty of {lib} is missing", p)
+    return cor, libs, folder, libpaths

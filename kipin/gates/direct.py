@@ -43,19 +43,19 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import inputs, paths, results, states
+from .. import inputs, results, states
 from ..errors import KipinError, RunFailed
 from ..netlists import kit
 from . import record
 from .cellnets import combinational_info, instance, reference_nets
-from .common import (ANALYSES, DECKS, EDGES, OPPOSITE, TCL, fill, gate_limits, input_ramp, model_lines, num,
-                     settings, thresholds, tool)
+from .common import (ANALYSES, DECKS, EDGES, TCL, fill, gate_limits, gate_run_setup, input_ramp, model_lines, num,
+                     settings, thresholds)
 from .direct_verdict import (CAPACITANCE, NOMINAL, Compared, Verdict, held_states, judge, switching_states, verdict_limits,
                              wire_loads)
 from .spice_ref import echo, meas_at, meas_delay, run_ngspice
 from .sta_run import StaRun, parse_report, run_sta
 from .written import (capacitance_not_mean, driver_index2, pin_capacitance, read_written,
-                      without_edge_capacitances, without_ranges, written_liberty)
+                      without_edge_capacitances, without_ranges)
 # ================================================================ the plan and its figures
 @dataclass(frozen=True)
 class Case:
@@ -293,18 +293,6 @@ class Result:
     capacitance_alone: list = field(default_factory=list)
 
 
-def corner_of(name: str | None) -> inputs.Corner:
-    corners = inputs.read_corners()
-    if name is None:
-        if len(corners) != 1:
-            raise KipinError(f"{len(corners)} corners listed: name one")
-        return corners[0]
-    for c in corners:
-        if c.name == name:
-            return c
-    raise KipinError(f"corner {name} is not in the corner list", paths.CONFIG / "corners.txt")
-
-
 def run(corner: str | None = None, libraries: list[str] | None = None, liberty: dict | None = None,
         workdir: Path | None = None, roles: set | None = None) -> Result:
     """Run both sides of the gate and judge. liberty overrides the written library per kit library
@@ -312,16 +300,8 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
     limits the loaded cells to those roles of the cell list (the main job's leave-out step judges the
     listed cells only: a support cell is never left out, its miss fails the gate step)."""
     conf, lim = settings(), gate_limits()
-    cor = corner_of(corner)
-    libs = libraries or inputs.libraries()
-    workdir = Path(workdir or paths.build_dir() / "gates" / "direct") / cor.name
-    for t in ("ngspice", "sta"):
-        tool(t)
     # the written libraries first: a missing one stops the gate before any simulation
-    libpaths = {lib: Path(liberty[lib]) if liberty and lib in liberty else written_liberty(lib, cor.name) for lib in libs}
-    for lib, p in libpaths.items():
-        if not p.is_file():
-            raise KipinError(f"Liberty of {lib} is missing", p)
+    cor, libs, workdir, libpaths = gate_run_setup("direct", corner, libraries, liberty, workdir)
     plans = {lib: plan(lib, lim["driver"], lim["copies"], roles) for lib in libs}
     vlim = verdict_limits()
     caps, index2, out_edge, wires, held, switching, nominal_libs, mean_libs = {}, {}, None, {}, set(), set(), {}, {}

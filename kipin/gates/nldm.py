@@ -41,12 +41,11 @@ from .. import inputs, paths, states
 from ..errors import KipinError, RunFailed
 from . import record
 from .cellnets import cell_net, instance, reference_nets
-from .common import DECKS, EDGES, TCL, fill, gate_limits, input_ramp, model_lines, num, thresholds, tool
-from .direct import corner_of
+from .common import DECKS, EDGES, TCL, fill, gate_limits, gate_run_setup, input_ramp, model_lines, num, thresholds
 from .nldm_verdict import TABLE_EDGE, Planned, SpiceFig, StaFig, Verdict, judge, table_points
 from .spice_ref import echo, meas_at, meas_delay, meas_transition, run_ngspice
 from .sta_run import StaRun, parse_report, run_sta
-from .written import DELAY_TABLES, WrittenLib, cell_names, read_written, timing_arcs, written_liberty
+from .written import DELAY_TABLES, WrittenLib, cell_names, read_written, timing_arcs
 
 COMMAND = "python -m kipin.gates.nldm"
 TOP = "kipin_nldm"
@@ -349,15 +348,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
         workdir: Path | None = None) -> Result:
     """Both sides of the gate on every written library (or liberty[lib] instead), and the verdict."""
     conf, lim = settings(), gate_limits()
-    cor = corner_of(corner)
-    libs = libraries or inputs.libraries()
-    workdir = Path(workdir or paths.build_dir() / "gates" / "nldm") / cor.name
-    for t in ("ngspice", "sta"):
-        tool(t)
-    libpaths = {lib: Path(liberty[lib]) if liberty and lib in liberty else written_liberty(lib, cor.name) for lib in libs}
-    for lib, p in libpaths.items():
-        if not p.is_file():
-            raise KipinError(f"Liberty of {lib} is missing", p)
+    cor, libs, workdir, libpaths = gate_run_setup("nldm", corner, libraries, liberty, workdir)
     plans = {}
     for lib in libs:
         wl = read_written(libpaths[lib], cell_names(libpaths[lib]))

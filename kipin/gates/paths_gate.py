@@ -23,10 +23,8 @@ from pathlib import Path
 
 from .. import inputs, paths, results, states
 from ..errors import KipinError, RunFailed
-from . import direct as dg
-from . import cellnets, common, spice_ref, sta_run, written
-from . import record
-from .direct import ANALYSES, EDGES
+from . import cellnets, common, record, spice_ref, sta_run
+from .common import ANALYSES, EDGES
 
 
 # ================================================================ paths
@@ -353,15 +351,7 @@ class Result:
 def run(corner: str | None = None, libraries: list[str] | None = None, liberty: dict | None = None,
         workdir: Path | None = None) -> Result:
     conf, lim = common.settings(), common.gate_limits()
-    cor = dg.corner_of(corner)
-    libs = libraries or inputs.libraries()
-    workdir = Path(workdir or paths.build_dir() / "gates" / "paths") / cor.name
-    for t in ("ngspice", "sta"):
-        common.tool(t)
-    libpaths = {lib: Path(liberty[lib]) if liberty and lib in liberty else written.written_liberty(lib, cor.name) for lib in libs}
-    for lib, p in libpaths.items():
-        if not p.is_file():
-            raise KipinError(f"Liberty of {lib} is missing", p)
+    cor, libs, workdir, libpaths = common.gate_run_setup("paths", corner, libraries, liberty, workdir)
     tps = {lib: timed_paths(lib) for lib in libs}
     decks = {lib: spice_deck(lib, cor, tps[lib], conf) for lib in libs}
     with ThreadPoolExecutor(max_workers=max(1, int(conf["workers"]))) as pool:

@@ -11,14 +11,13 @@ The gates and the state of each record are kipin.gates.record's (GATES, status()
 """
 from __future__ import annotations
 
-import json
 import math
 import subprocess
 from pathlib import Path
 
 from .. import paths, results
 from ..errors import KipinError
-from ..gates.record import GATES, STATES, RecordStatus, status
+from ..gates.record import GATES, STATES, RecordStatus, run_record, status
 from ..gates.record import statuses as record_statuses
 
 RECORD_FIELDS = ("gate", "section", "ok", "figure", "limit", "command", "commit", "items")
@@ -48,24 +47,11 @@ def num(x) -> bool:
 
 
 # ================================================================ the run record
-def run_path() -> Path:
-    return paths.build_dir() / "run.json"
-
-
 def read_run() -> dict | None:
-    p = run_path()
-    if not p.is_file():
-        return None
-    try:
-        m = json.loads(p.read_text())
-    except json.JSONDecodeError as exc:
-        raise KipinError(f"run record is not valid JSON: {exc}", p) from None
-    if not isinstance(m, dict):
-        raise KipinError("run record does not hold a JSON object", p)
-    return m
+    """The main job's run record (kipin.gates.record.run_record): None when missing, an error when garbled."""
+    return run_record()
 
 
-# ================================================================ results files
 def validate_results(data, path: Path, library: str, corner: str, kind: str, cell: str) -> None:
     """Raise KipinError naming the file when a results file is not in the format of kipin/results.py."""
     def bad(msg):
