@@ -3,7 +3,7 @@
  * Header from the kit's $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib (section 4.3), with corner tt_025C_1v80: 1.8 V, 25 C, process section tt.
  * Measured on the extracted netlists of sky130_fd_sc_hd (section 2.4) by Kipin's ngspice runs; 3 cells.
  * Made by: python -m kipin.liberty.merge build
- * Commit: c25426825a7f
+ * Commit: edf5eed639cd
  */
 library ("kipin_sky130_fd_sc_hd__tt_025C_1v80") {
     technology ("cmos");
@@ -59,7 +59,7 @@ library ("kipin_sky130_fd_sc_hd__tt_025C_1v80") {
 /* kipin fragment: library=sky130_fd_sc_hd corner=tt_025C_1v80 cell=buf_1 kind=extracted
  * Figures from Kipin's ngspice runs on the extracted netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: c25426825a7f */
+ * Commit: edf5eed639cd */
 cell ("sky130_fd_sc_hd__buf_1") {
     area : 3.7536;
     pg_pin ("VGND") {
@@ -105,46 +105,46 @@ cell ("sky130_fd_sc_hd__buf_1") {
             cell_rise ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.05366080128, 0.05791242, 0.06509468367, 0.07698709748, 0.0981215851, 0.1357315226, 0.2008751057, 0.3121386733, 0.5158902011, 0.8862294386, 1.534268649", \
-                    "0.060726426, 0.06492495326, 0.07203368502, 0.08386864145, 0.1050130838, 0.1427118668, 0.2079549663, 0.3192834638, 0.523066051, 0.8934160102, 1.541457801", \
-                    "0.0772957996, 0.08143014941, 0.08845491789, 0.1001944463, 0.1213075591, 0.1591135327, 0.2245632621, 0.3360931627, 0.5400254733, 0.9104637017, 1.558551367", \
-                    "0.1006133238, 0.1048695622, 0.1120016227, 0.1238078863, 0.1449921713, 0.1829996195, 0.248486606, 0.3601584516, 0.5642612615, 0.9348343372, 1.583005628", \
-                    "0.1271088569, 0.1319183636, 0.1395418829, 0.1515847787, 0.1726497116, 0.2103635119, 0.2760041325, 0.3880671592, 0.5923535044, 0.9630274552, 1.611294502", \
-                    "0.1385814771, 0.1443245573, 0.1533898014, 0.1667054719, 0.188371619, 0.2260053707, 0.2912903998, 0.4030190311, 0.6075614935, 0.9786408011, 1.626921195", \
-                    "0.13347469, 0.1401200772, 0.150820679, 0.1656294902, 0.1885611542, 0.2264426356, 0.2916569304, 0.4031928793, 0.6075359869, 0.9786843276, 1.627260652");
+                values ("0.05365354943, 0.05790312234, 0.06509424615, 0.07698277858, 0.09812025643, 0.1357302243, 0.2008715845, 0.3121154529, 0.5158667984, 0.886237201, 1.534300594", \
+                    "0.06072523004, 0.06492218364, 0.07204043742, 0.08387005929, 0.1050192669, 0.1427159426, 0.2079620714, 0.3192886374, 0.5230732531, 0.893453675, 1.541535113", \
+                    "0.07730204645, 0.08143652026, 0.08845696599, 0.1001941781, 0.1213279005, 0.1591316264, 0.2245825118, 0.3361337702, 0.5400538759, 0.9104087384, 1.558513165", \
+                    "0.1005964614, 0.1048563018, 0.1119866796, 0.1237917569, 0.1450008247, 0.1829996753, 0.2484885905, 0.3601235553, 0.5642096187, 0.9342913542, 1.582879932", \
+                    "0.12709521, 0.1318338978, 0.1394171562, 0.1514556214, 0.1725588865, 0.2102969938, 0.2759547518, 0.3880945021, 0.5923797688, 0.9627583014, 1.610931066", \
+                    "0.1385883081, 0.1444476403, 0.1533698084, 0.1665465555, 0.1881884494, 0.2257825786, 0.2911295691, 0.4029921161, 0.6075274565, 0.9786926969, 1.626824498", \
+                    "0.1336269204, 0.1404825091, 0.1508130417, 0.1656139687, 0.1884692871, 0.2263605912, 0.2915201464, 0.4031922546, 0.6075645886, 0.978797186, 1.627229729");
             }
             cell_fall ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.0683311606, 0.07120154808, 0.07570362442, 0.08251110143, 0.09351131134, 0.111562567, 0.141345527, 0.1913492963, 0.2826440587, 0.4485176776, 0.7387427055", \
-                    "0.07613676564, 0.07898633706, 0.08347641053, 0.09027871181, 0.1012810423, 0.1193413132, 0.1491322878, 0.1991401113, 0.2904363898, 0.4563109884, 0.7465365238", \
-                    "0.09849015831, 0.1013219214, 0.105790963, 0.1125875517, 0.1236172054, 0.1417248608, 0.1715616792, 0.2216034022, 0.3129233627, 0.4788119528, 0.7690452767", \
-                    "0.148386788, 0.1514847301, 0.156304016, 0.1635542657, 0.1751168289, 0.1935930579, 0.2236046682, 0.2737040258, 0.3650497178, 0.5309576663, 0.8212023818", \
-                    "0.2341221191, 0.2382557352, 0.2443405504, 0.2531628493, 0.266379667, 0.2866036297, 0.3179824361, 0.3689156864, 0.4608329354, 0.6265953695, 0.9167507925", \
-                    "0.3358043103, 0.3408805062, 0.3488242098, 0.3596944518, 0.3759204602, 0.3989081308, 0.4322582343, 0.4839602676, 0.5758558041, 0.7424111377, 1.032894829", \
-                    "0.4189726767, 0.4245471429, 0.4335658476, 0.4463386312, 0.4647190035, 0.4904291658, 0.525986426, 0.578840571, 0.6708331021, 0.8370614966, 1.127990342");
+                values ("0.06833467071, 0.07120207129, 0.07570417846, 0.08251242936, 0.09349302804, 0.1115426739, 0.1413250271, 0.1914444897, 0.2827242337, 0.4486633751, 0.7389210455", \
+                    "0.07613269987, 0.07898489545, 0.08347566064, 0.09027756856, 0.1012679452, 0.1193271772, 0.1491132211, 0.199205122, 0.290489896, 0.4564221218, 0.7466823019", \
+                    "0.09849112701, 0.1013197042, 0.1057892172, 0.1125883164, 0.1236251476, 0.1417312096, 0.171567797, 0.2216623299, 0.3129665602, 0.4789041567, 0.7691716195", \
+                    "0.1483827268, 0.1514775673, 0.156307812, 0.1635541926, 0.1751165065, 0.1935941768, 0.2236047129, 0.2737835198, 0.3651185214, 0.531131698, 0.8213439855", \
+                    "0.2342462803, 0.2382933279, 0.2444172096, 0.2531910657, 0.2664066913, 0.2866080299, 0.3179761207, 0.3689204574, 0.4608421462, 0.6265875637, 0.916924944", \
+                    "0.3361251183, 0.3412542597, 0.3489956817, 0.3599806171, 0.3760340463, 0.3989901274, 0.432309285, 0.4840457307, 0.5759460599, 0.742781147, 1.033760729", \
+                    "0.4192290809, 0.425102789, 0.4339722464, 0.4465545991, 0.4648535265, 0.4905453912, 0.526070859, 0.578951644, 0.6709482216, 0.8374356259, 1.128779545");
             }
             rise_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.02387357525, 0.02902056366, 0.0380795424, 0.05376669708, 0.08273027491, 0.1355209984, 0.2279356194, 0.3863660881, 0.6768171381, 1.204908587, 2.129067051", \
-                    "0.02389726469, 0.02903158786, 0.03808442084, 0.05377690649, 0.0827282453, 0.1355205341, 0.2279365997, 0.3863656685, 0.6768174782, 1.204908724, 2.129066958", \
-                    "0.02439694438, 0.02937036494, 0.03828881586, 0.05386888051, 0.08275549664, 0.1355186838, 0.2279353802, 0.3863659073, 0.6768168352, 1.204908518, 2.129067074", \
-                    "0.02642141173, 0.03119905603, 0.03980730819, 0.05508364364, 0.08371158044, 0.1361063614, 0.228202732, 0.3863665521, 0.6768193602, 1.204909073, 2.129067929", \
-                    "0.03219931969, 0.0363486238, 0.04393173803, 0.05783147887, 0.08527770085, 0.1369391775, 0.2291726959, 0.3873300365, 0.6773456448, 1.204921466, 2.129068935", \
-                    "0.04422440048, 0.04692536357, 0.05391669505, 0.06447263413, 0.09052057823, 0.1392296414, 0.2297305911, 0.3878138259, 0.678190209, 1.205750646, 2.129347902", \
-                    "0.05242604519, 0.0553028748, 0.06082525034, 0.07322852395, 0.09620333563, 0.1422337158, 0.2312105892, 0.3883295383, 0.6785622509, 1.206329968, 2.129910213");
+                values ("0.02387217303, 0.02902336553, 0.03808548324, 0.05376677929, 0.08275650872, 0.1355322782, 0.2279424473, 0.3863778147, 0.6768478683, 1.204946545, 2.129300331", \
+                    "0.02392511763, 0.0290332312, 0.03809739832, 0.05377420974, 0.08274938058, 0.1355202056, 0.2279440013, 0.386393843, 0.6768493287, 1.204998146, 2.129338392", \
+                    "0.0243937278, 0.0293626219, 0.03829669181, 0.05386861242, 0.08277819785, 0.1355286489, 0.2279443575, 0.3864133419, 0.6768484921, 1.204990003, 2.129270536", \
+                    "0.02645225859, 0.03117918502, 0.03983759392, 0.05506763809, 0.08371496467, 0.1360973128, 0.2282033959, 0.3864233312, 0.6768401205, 1.205068463, 2.129272882", \
+                    "0.03216087968, 0.03635949812, 0.04391465317, 0.05783770761, 0.08512865461, 0.1369174007, 0.2291272043, 0.3873441673, 0.6773448107, 1.205036057, 2.129317098", \
+                    "0.0417110559, 0.04564100646, 0.05236342225, 0.06447573212, 0.08918382507, 0.1386650842, 0.2296508415, 0.3878462684, 0.6781806606, 1.205788922, 2.129571493", \
+                    "0.04981666247, 0.05403756545, 0.06078761541, 0.07209575992, 0.09475042824, 0.1415480916, 0.2307267149, 0.3882648874, 0.6784748194, 1.206405292, 2.129935342");
             }
             fall_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.01645274031, 0.01871173879, 0.02251794983, 0.0288790715, 0.04020480328, 0.06082137574, 0.09770900385, 0.1624440845, 0.2826060345, 0.5018103423, 0.8855364604", \
-                    "0.01646849451, 0.0187274458, 0.02257879848, 0.02885760597, 0.04021370706, 0.06082749204, 0.09771462362, 0.1624405977, 0.2826044937, 0.5018116976, 0.8855368423", \
-                    "0.01657669637, 0.01884218129, 0.02265166659, 0.02895686504, 0.04027175892, 0.06085834221, 0.09772103613, 0.1624458424, 0.282606102, 0.5018104613, 0.8855364992", \
-                    "0.01958551871, 0.02178307234, 0.02547793034, 0.03143335989, 0.04221014731, 0.06213398942, 0.09828434062, 0.1626168695, 0.2826330889, 0.5018160712, 0.8855378157", \
-                    "0.02825868778, 0.03060187228, 0.03410149547, 0.03974568122, 0.05017281922, 0.06876530946, 0.1032913141, 0.1660296234, 0.2842693493, 0.502323407, 0.8855578595", \
-                    "0.03859876836, 0.0413288658, 0.04550509502, 0.05210717577, 0.06236307861, 0.07936216821, 0.1107590498, 0.1700766794, 0.2869474122, 0.5045323387, 0.8870116168", \
-                    "0.0463016975, 0.05041091288, 0.05408714971, 0.0619108125, 0.07132143922, 0.08860059885, 0.1183606464, 0.1749185816, 0.2887976224, 0.505688636, 0.8883986922");
+                values ("0.01645662192, 0.01871265729, 0.02252776188, 0.02884174668, 0.04020055373, 0.06085107316, 0.09772738108, 0.1625544876, 0.2826758373, 0.5021292498, 0.8859176325", \
+                    "0.01647373176, 0.01872820619, 0.02254124636, 0.02890542066, 0.04020932776, 0.06087022232, 0.09773382098, 0.1625124112, 0.2826512741, 0.5020049455, 0.8859428615", \
+                    "0.01657966322, 0.01884325631, 0.02265342312, 0.02896198579, 0.04027674272, 0.06087839119, 0.09774185261, 0.1625914148, 0.2826950189, 0.5021096208, 0.8858337378", \
+                    "0.01958817639, 0.02174368405, 0.02538599892, 0.0314157781, 0.04221779782, 0.06215693061, 0.0983032222, 0.1627790409, 0.2827194145, 0.5022550726, 0.8862853227", \
+                    "0.0282767311, 0.03052855611, 0.03409554656, 0.03974593956, 0.04974580452, 0.06846587286, 0.103092997, 0.1661179756, 0.2843325058, 0.5024445104, 0.8857540636", \
+                    "0.03859084009, 0.04133513772, 0.04549860525, 0.05165078021, 0.06149466265, 0.07855633807, 0.1102670878, 0.1701184086, 0.2867684819, 0.504811198, 0.887264454", \
+                    "0.04626941065, 0.04937332826, 0.05407469801, 0.0608693427, 0.07132099687, 0.08802476263, 0.1178644833, 0.1747366961, 0.2886660904, 0.5056354509, 0.8889256686");
             }
         }
     }
@@ -152,7 +152,7 @@ cell ("sky130_fd_sc_hd__buf_1") {
 /* kipin fragment: library=sky130_fd_sc_hd corner=tt_025C_1v80 cell=inv_2 kind=extracted
  * Figures from Kipin's ngspice runs on the extracted netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: c25426825a7f */
+ * Commit: edf5eed639cd */
 cell ("sky130_fd_sc_hd__inv_2") {
     area : 3.7536;
     pg_pin ("VGND") {
@@ -198,46 +198,46 @@ cell ("sky130_fd_sc_hd__inv_2") {
             cell_rise ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.001, 0.0018, 0.0032, 0.0056, 0.01, 0.018, 0.032, 0.056, 0.1, 0.18, 0.32");
-                values ("0.02136979181, 0.0247090995, 0.03037739549, 0.03977100062, 0.05650782464, 0.08638083778, 0.1381871172, 0.2266741605, 0.3886796738, 0.683093117, 1.198236145", \
-                    "0.02998569787, 0.03314960338, 0.03862841205, 0.04791637327, 0.06472079543, 0.09481496121, 0.1468899265, 0.2356036712, 0.3977780449, 0.692301374, 1.207508938", \
-                    "0.0495118561, 0.05411462089, 0.06103795138, 0.0707482422, 0.08723403326, 0.1171651788, 0.169298744, 0.2582168069, 0.4206338459, 0.7153574351, 1.230699931", \
-                    "0.08100107612, 0.08877185425, 0.1003636602, 0.1166233403, 0.1401613612, 0.1730320874, 0.2247540312, 0.3134943471, 0.4759693409, 0.7708860029, 1.286426022", \
-                    "0.1358563716, 0.1486358073, 0.1680226326, 0.1953908941, 0.2350044226, 0.2895661952, 0.360832129, 0.4541058488, 0.6159765427, 0.9106220386, 1.426180625", \
-                    "0.2077396825, 0.2254654191, 0.2527534859, 0.2921685016, 0.3501961811, 0.4310036843, 0.5363587721, 0.6699964529, 0.8515329405, 1.145191493, 1.660127478", \
-                    "0.2715090946, 0.2926740958, 0.3254983461, 0.3732258883, 0.4445901159, 0.5453780311, 0.6778252807, 0.84585175, 1.071879323, 1.380900033, 1.894960727");
+                values ("0.02136774464, 0.02470897719, 0.03037529352, 0.03976738332, 0.05652075264, 0.08638611845, 0.1381912859, 0.2266828094, 0.3886884358, 0.6831022009, 1.198323364", \
+                    "0.02999600759, 0.03314885333, 0.03862715516, 0.04792132323, 0.06470709001, 0.09479951652, 0.1468719258, 0.2355843552, 0.3977396947, 0.6922965619, 1.207510312", \
+                    "0.04951384346, 0.05411857862, 0.06103444247, 0.07074870461, 0.08723560964, 0.1171583101, 0.1692891229, 0.2581586068, 0.4205663366, 0.7153079739, 1.230630779", \
+                    "0.0810075235, 0.08877561559, 0.1003655211, 0.1166307281, 0.1401667307, 0.1730318437, 0.224753918, 0.3134705049, 0.4759309122, 0.7707785511, 1.286372741", \
+                    "0.1358681842, 0.1486803121, 0.1680294274, 0.1954219321, 0.2350164218, 0.2895866764, 0.3608446234, 0.4541153852, 0.6159709609, 0.9105408612, 1.426058102", \
+                    "0.2077653782, 0.2255546585, 0.2528396091, 0.2922183924, 0.3502291984, 0.4310587885, 0.5363816003, 0.6699956095, 0.8515224515, 1.145169643, 1.659973146", \
+                    "0.2715454958, 0.2927573973, 0.3255127007, 0.3732705231, 0.4446058459, 0.5454348265, 0.6779183492, 0.8459126168, 1.071876982, 1.380900883, 1.894906104");
             }
             cell_fall ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.001, 0.0018, 0.0032, 0.0056, 0.01, 0.018, 0.032, 0.056, 0.1, 0.18, 0.32");
-                values ("0.01216865224, 0.01359909319, 0.01602023151, 0.0200377901, 0.02723810789, 0.04018279975, 0.06272025589, 0.1012890854, 0.1719554887, 0.3004121738, 0.5251964382", \
-                    "0.01802300394, 0.02004321268, 0.02306183704, 0.02733475948, 0.03461311045, 0.04763662852, 0.0702399615, 0.1088523055, 0.1795459108, 0.3080192943, 0.532813251", \
-                    "0.02471827879, 0.02818633427, 0.03341111196, 0.04080161969, 0.05154398085, 0.06659741116, 0.08919739696, 0.1278296408, 0.1985479261, 0.3270393697, 0.5518444585", \
-                    "0.02931804642, 0.03512697484, 0.04381179619, 0.05610104372, 0.07394005924, 0.09875895884, 0.1314708095, 0.1738803734, 0.2444187856, 0.3728230322, 0.5975861236", \
-                    "0.02269425141, 0.0323462494, 0.04683185558, 0.0673116386, 0.09708697215, 0.1383345472, 0.192407001, 0.2616205652, 0.3559725446, 0.4881857354, 0.7124478301", \
-                    "-0.005106918751, 0.008916957205, 0.03008340565, 0.06003569345, 0.1037651588, 0.1644300108, 0.2439332472, 0.3452828482, 0.4825309101, 0.6656749041, 0.9054452277", \
-                    "-0.04070705913, -0.02336678443, 0.002826984335, 0.03999954578, 0.09448849418, 0.1703974778, 0.2700645342, 0.3970376623, 0.5685801661, 0.7964192373, 1.089616844");
+                values ("0.01215145137, 0.013598521, 0.01601539103, 0.02003404255, 0.02722849447, 0.04017598517, 0.06270925074, 0.1012833071, 0.1719508336, 0.3004401275, 0.5252173006", \
+                    "0.01801687955, 0.02003270621, 0.02306454635, 0.02733129485, 0.0346015972, 0.04762395442, 0.07022559946, 0.1088134735, 0.1794904976, 0.3080190405, 0.5328486313", \
+                    "0.02472436149, 0.02818415864, 0.03341498379, 0.04080115794, 0.05152911511, 0.06659261442, 0.08919150822, 0.1277704088, 0.1984740622, 0.3268999237, 0.5517788027", \
+                    "0.02933241063, 0.035129345, 0.04382797535, 0.05611094967, 0.07393753179, 0.09875156372, 0.1314637835, 0.1738505208, 0.244383776, 0.3725766183, 0.597432082", \
+                    "0.02269901017, 0.03235675903, 0.04686711075, 0.06737526645, 0.0971148471, 0.1383702961, 0.1924227402, 0.261597725, 0.3559557165, 0.4880949301, 0.7122299677", \
+                    "-0.005093774527, 0.008944866831, 0.03010151187, 0.06011405702, 0.1037987287, 0.1645054822, 0.2439914907, 0.3453277726, 0.4825682247, 0.6655923484, 0.9053272666", \
+                    "-0.04067122973, -0.02335766739, 0.002829732351, 0.04011619491, 0.09458470501, 0.1705273194, 0.2701428702, 0.3971169925, 0.5686235902, 0.7964357902, 1.089404318");
             }
             rise_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.001, 0.0018, 0.0032, 0.0056, 0.01, 0.018, 0.032, 0.056, 0.1, 0.18, 0.32");
-                values ("0.01588778769, 0.02008649817, 0.02742723228, 0.04000309637, 0.0630815348, 0.1050349046, 0.1784490398, 0.3043117403, 0.535053955, 0.9545837822, 1.688762328", \
-                    "0.01644736507, 0.0201505007, 0.02741900875, 0.04000820574, 0.06308099044, 0.1050319782, 0.1784499883, 0.3043116053, 0.5350536329, 0.9545839215, 1.688762518", \
-                    "0.02634422746, 0.02936633576, 0.03413763397, 0.0438498693, 0.06417069451, 0.1050356389, 0.178452074, 0.3043109198, 0.5350536865, 0.9545841298, 1.688762231", \
-                    "0.04509283924, 0.04997908743, 0.05744732688, 0.06806426895, 0.08403719577, 0.1156821761, 0.1808307964, 0.3043118258, 0.5350556307, 0.9545846823, 1.688763028", \
-                    "0.07867349408, 0.08718672464, 0.09964698075, 0.1170251037, 0.1417660361, 0.1765416436, 0.2267895872, 0.3259225817, 0.537445976, 0.9545972132, 1.688768676", \
-                    "0.1185993164, 0.1311340526, 0.1501757928, 0.1765527138, 0.2141714882, 0.2647716141, 0.3307450011, 0.4192578434, 0.5915483431, 0.96511922, 1.688787221", \
-                    "0.1525451478, 0.1674578437, 0.190576326, 0.2236809066, 0.2717847516, 0.3367063144, 0.4193681007, 0.5253610106, 0.6830956063, 1.015480513, 1.693924725");
+                values ("0.01591399273, 0.02007224402, 0.02742912805, 0.04001104806, 0.06310815963, 0.1050412944, 0.1784621, 0.3043800125, 0.5350908519, 0.9547143911, 1.688915119", \
+                    "0.01645242748, 0.02015100206, 0.02743241715, 0.04000419641, 0.06308210526, 0.1050482472, 0.1784514571, 0.3043223482, 0.5350701426, 0.9547639988, 1.689051281", \
+                    "0.02627123842, 0.02938166275, 0.03416258383, 0.04384115293, 0.06420144152, 0.1050408631, 0.1784573821, 0.3043735363, 0.5350818622, 0.9546190888, 1.68907109", \
+                    "0.04505081205, 0.0499788305, 0.05737899358, 0.06802203171, 0.08403503264, 0.1156864308, 0.1808360101, 0.3043531749, 0.535086022, 0.9547648947, 1.688925607", \
+                    "0.07834630927, 0.08688818539, 0.09945902918, 0.1168060389, 0.1415804813, 0.1764435292, 0.2266573645, 0.3259563797, 0.5374449546, 0.95474958, 1.689054216", \
+                    "0.1183787079, 0.1308691125, 0.1497504939, 0.1762617415, 0.2138261374, 0.2644311034, 0.330470195, 0.4190609019, 0.5914207725, 0.9651052866, 1.689071132", \
+                    "0.1521024296, 0.1670881471, 0.1901983824, 0.2234200479, 0.2714579432, 0.3363329372, 0.4189285912, 0.5249417829, 0.6828849538, 1.015500415, 1.694296993");
             }
             fall_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.001, 0.0018, 0.0032, 0.0056, 0.01, 0.018, 0.032, 0.056, 0.1, 0.18, 0.32");
-                values ("0.006455530634, 0.00812579602, 0.01104928817, 0.01606518734, 0.02533549137, 0.04222455595, 0.07178391209, 0.1224735175, 0.2154002483, 0.384365009, 0.6800519794", \
-                    "0.009782519092, 0.01105668628, 0.0131375386, 0.01717815059, 0.02561781815, 0.04222817622, 0.07179211943, 0.1224742842, 0.2154026038, 0.3843652317, 0.6800513433", \
-                    "0.01770253853, 0.0198637567, 0.02312467497, 0.02780488461, 0.0348718555, 0.047342708, 0.07317315593, 0.1224740134, 0.2154003409, 0.3843650404, 0.6800519754", \
-                    "0.03244461542, 0.03593083259, 0.04116135913, 0.0484755006, 0.05920491913, 0.07460314809, 0.09586101217, 0.1342205745, 0.2174180498, 0.3843668809, 0.6800544848", \
-                    "0.06051217377, 0.06631690065, 0.07497038478, 0.08706861386, 0.1042844682, 0.1284548984, 0.1606963356, 0.2035788084, 0.2676810943, 0.4038855377, 0.6807358465", \
-                    "0.09845700366, 0.1073534083, 0.1194515064, 0.1374721691, 0.1624770495, 0.1976298862, 0.2434517428, 0.3032535639, 0.3868658636, 0.5051135297, 0.7328402614", \
-                    "0.1319793045, 0.1431331217, 0.1581534596, 0.1802028825, 0.2118432184, 0.2557254346, 0.3128038111, 0.3862403687, 0.4879384724, 0.6282648985, 0.8313214712");
+                values ("0.006486866, 0.00813435154, 0.01106237746, 0.01609442066, 0.02538675535, 0.04225966488, 0.07179941626, 0.1226846729, 0.2154708408, 0.3846658938, 0.6807950345", \
+                    "0.00976997143, 0.0110469748, 0.01311481308, 0.01717419326, 0.02567582339, 0.0422816862, 0.07181706993, 0.1226920863, 0.2154889138, 0.3849171339, 0.6805658029", \
+                    "0.01770045398, 0.01983424714, 0.02307268604, 0.02782529837, 0.03493508429, 0.04738315305, 0.07321532913, 0.1225834611, 0.2155320429, 0.3846385203, 0.6808998686", \
+                    "0.032454397, 0.03594843784, 0.04112797863, 0.04843794107, 0.05919989839, 0.07462851599, 0.09587495377, 0.1344858638, 0.2175539539, 0.3845691887, 0.6806237645", \
+                    "0.06046941529, 0.06627343128, 0.07487522417, 0.08687367322, 0.1042006591, 0.1283280662, 0.160614086, 0.2036419008, 0.267754581, 0.4044321992, 0.6816591431", \
+                    "0.09832853201, 0.1068002722, 0.1194017671, 0.1370185827, 0.1623483929, 0.197303572, 0.2432957302, 0.3031382154, 0.3866935901, 0.5057374366, 0.733631007", \
+                    "0.1317413606, 0.1422254581, 0.1579174119, 0.1799576176, 0.2116770634, 0.2553710568, 0.3125208551, 0.38615788, 0.4878071697, 0.6286921512, 0.8321572376");
             }
         }
     }
@@ -245,7 +245,7 @@ cell ("sky130_fd_sc_hd__inv_2") {
 /* kipin fragment: library=sky130_fd_sc_hd corner=tt_025C_1v80 cell=nand2_1 kind=extracted
  * Figures from Kipin's ngspice runs on the extracted netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: c25426825a7f */
+ * Commit: edf5eed639cd */
 cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536;
     pg_pin ("VGND") {
@@ -301,46 +301,46 @@ cell ("sky130_fd_sc_hd__nand2_1") {
             cell_rise ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.02877183441, 0.03208204094, 0.03770351855, 0.04704860765, 0.06374825795, 0.09359328827, 0.1453888016, 0.2338734077, 0.3958780568, 0.6902914914, 1.20543442", \
-                    "0.03674500268, 0.03997275349, 0.04557463421, 0.05500933588, 0.07193893823, 0.1021169363, 0.1542214618, 0.242937474, 0.4051069377, 0.6996249306, 1.214828796", \
-                    "0.05834318157, 0.06214487089, 0.06804095516, 0.07719132111, 0.09393112125, 0.1241479123, 0.1765051643, 0.2655410221, 0.4280016177, 0.7227309291, 1.238068555", \
-                    "0.09534711745, 0.1016571494, 0.1115019179, 0.1259639999, 0.1477662009, 0.1794031336, 0.231454828, 0.3205158713, 0.4832193899, 0.7782411474, 1.293811121", \
-                    "0.158940308, 0.1695301643, 0.1860920011, 0.2104549879, 0.2470030463, 0.298872453, 0.3681017997, 0.460508475, 0.6227488837, 0.9177310289, 1.433477642", \
-                    "0.2390109526, 0.2540329478, 0.2778704551, 0.313327176, 0.3671569577, 0.4441499725, 0.5463522263, 0.6777311721, 0.8577537683, 1.151833149, 1.667141664", \
-                    "0.3078632215, 0.325937084, 0.3549517505, 0.3983439004, 0.4649416638, 0.5612373501, 0.6899858118, 0.8551211676, 1.078967148, 1.387163329, 1.901663614");
+                values ("0.02877510183, 0.03208651727, 0.03770134538, 0.04705254162, 0.06374073556, 0.09358521268, 0.1453788284, 0.2338798941, 0.3958705169, 0.6903129589, 1.205495857", \
+                    "0.03674565065, 0.03997587877, 0.04557708363, 0.05500636601, 0.07192878313, 0.102098382, 0.1542025168, 0.2429002522, 0.4050668818, 0.6995920031, 1.2148646", \
+                    "0.0583462958, 0.06214537545, 0.06804126984, 0.07719274046, 0.09393207705, 0.1241384222, 0.1764953912, 0.2655085444, 0.4279503597, 0.7226983543, 1.238061282", \
+                    "0.09535045196, 0.1016597195, 0.1115051133, 0.1259688245, 0.1477663459, 0.1794010863, 0.2314537386, 0.3204920937, 0.4831780158, 0.7781325959, 1.293777303", \
+                    "0.1589819541, 0.1695540906, 0.1861185256, 0.2104843327, 0.2470131577, 0.2988946791, 0.3681168756, 0.4605112186, 0.6227473524, 0.9176265592, 1.433296751", \
+                    "0.2390677445, 0.2541130505, 0.2779261295, 0.3134062954, 0.3672424169, 0.4441926076, 0.5464078691, 0.6777438957, 0.8577616289, 1.151827037, 1.666995908", \
+                    "0.3078842674, 0.3260710245, 0.3550013433, 0.3984454878, 0.4650759476, 0.5613673659, 0.6900596364, 0.855187755, 1.079017119, 1.387186174, 1.901626844");
             }
             cell_fall ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.02235614632, 0.02464339278, 0.02857482497, 0.03518873892, 0.04714038875, 0.06868073572, 0.1062219991, 0.1704738586, 0.2881992143, 0.5022003781, 0.8766769184", \
-                    "0.02854301404, 0.03086641901, 0.03487029998, 0.04160194372, 0.05371011269, 0.07540651014, 0.1130681309, 0.1774013882, 0.2951802268, 0.509213745, 0.8837086488", \
-                    "0.04039966461, 0.04395040139, 0.04957701128, 0.05797821354, 0.07087281261, 0.09264558375, 0.1304334828, 0.194884154, 0.312754145, 0.5268481547, 0.9013791745", \
-                    "0.05260340512, 0.05836816699, 0.06743431943, 0.0809478792, 0.1015842498, 0.1316323835, 0.1729418788, 0.2372980302, 0.3551697194, 0.5692971632, 0.943858871", \
-                    "0.05777759699, 0.06711757843, 0.08186948618, 0.103852071, 0.1373036273, 0.1857439803, 0.2515950191, 0.3384982292, 0.4624929043, 0.6761277394, 1.050447717", \
-                    "0.04356836443, 0.05685796204, 0.07783443558, 0.1093171952, 0.1574332425, 0.2272864546, 0.3220732559, 0.4464295379, 0.6191202407, 0.8561780291, 1.229269329", \
-                    "0.01876797268, 0.0348892882, 0.06068474131, 0.09905191045, 0.1583385845, 0.2446198125, 0.3620343935, 0.5159784415, 0.7289300876, 1.018721417, 1.409440932");
+                values ("0.02234674677, 0.02463482344, 0.02856863705, 0.03518168141, 0.04712455377, 0.06866061435, 0.1061988371, 0.1704635961, 0.2881789402, 0.5022152594, 0.8767085599", \
+                    "0.02854451082, 0.03086642258, 0.03487093869, 0.04160335698, 0.05370075951, 0.07539449195, 0.1130524649, 0.1773513839, 0.2951237393, 0.5091895385, 0.8836952682", \
+                    "0.0403991604, 0.04394980836, 0.04958040132, 0.05797995889, 0.070869496, 0.09263850092, 0.1304273561, 0.1948189681, 0.312675056, 0.526691129, 0.9012667685", \
+                    "0.05261771549, 0.05836605271, 0.06744497577, 0.08095491475, 0.101583719, 0.1316248775, 0.1729414861, 0.2372783706, 0.3551424155, 0.5691007013, 0.9437755735", \
+                    "0.05784125979, 0.06717982932, 0.08192118473, 0.103869086, 0.1373121602, 0.185767641, 0.2516043583, 0.3384993678, 0.4624910314, 0.6760539186, 1.050190548", \
+                    "0.04360101444, 0.05689291726, 0.07793069029, 0.1093690119, 0.1574772553, 0.227347146, 0.3221318089, 0.4464640094, 0.6191633902, 0.8561550063, 1.229177001", \
+                    "0.01877469156, 0.0350060562, 0.06074174521, 0.09928920401, 0.1584764258, 0.2447693446, 0.3621413521, 0.5160568487, 0.7290104924, 1.018702149, 1.409410516");
             }
             rise_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.0239403898, 0.02815724729, 0.03549987046, 0.048075884, 0.07115280437, 0.1131042448, 0.1865183835, 0.3123801967, 0.5431221168, 0.9626517507, 1.696830076", \
-                    "0.02393955999, 0.02814808735, 0.03547851847, 0.04807768185, 0.07114907829, 0.1131001964, 0.1865196814, 0.3123801882, 0.5431219234, 0.9626515994, 1.696830259", \
-                    "0.03148693966, 0.03438385808, 0.03992811401, 0.05043302342, 0.07157330043, 0.1131033652, 0.1865198187, 0.3123790415, 0.5431217281, 0.9626520284, 1.696830016", \
-                    "0.05392078493, 0.05793987605, 0.06426758973, 0.07386151262, 0.0892413992, 0.1220511459, 0.1882513661, 0.3123854232, 0.543124245, 0.9626536299, 1.696831081", \
-                    "0.09445160538, 0.100900407, 0.1114579091, 0.1265338971, 0.1491030241, 0.1823084336, 0.2321407732, 0.3324475645, 0.5451097294, 0.9626643628, 1.696835837", \
-                    "0.1430407707, 0.1532211889, 0.1690616366, 0.1919693677, 0.225847849, 0.2733357314, 0.3371862158, 0.4244044618, 0.5978740722, 0.9725429163, 1.696850232", \
-                    "0.1831250665, 0.1954406001, 0.2148785858, 0.2440634734, 0.2875525572, 0.3483819768, 0.4277725686, 0.5315772584, 0.6888214451, 1.022194975, 1.701636575");
+                values ("0.02397614469, 0.02814022662, 0.03550500689, 0.04807898614, 0.07116834688, 0.1131017633, 0.1865298446, 0.3124484146, 0.5431598179, 0.9628309033, 1.697126354", \
+                    "0.02394505741, 0.02816622355, 0.03548099667, 0.04808266335, 0.07114582228, 0.1131209227, 0.1865218691, 0.3124135794, 0.5431500934, 0.9628164117, 1.69713208", \
+                    "0.03151731163, 0.03439057123, 0.03993821021, 0.05042439747, 0.07157892976, 0.1131203515, 0.1865231828, 0.3124375503, 0.5431622138, 0.9628313315, 1.697123495", \
+                    "0.05392655266, 0.05791205176, 0.06422392494, 0.07380979763, 0.08923681977, 0.1220655117, 0.1882544556, 0.3124365273, 0.5431622371, 0.9628317666, 1.697123746", \
+                    "0.09417656613, 0.1008748673, 0.1112219477, 0.1262961357, 0.1489648796, 0.182139089, 0.2320714413, 0.3325434975, 0.5451509922, 0.9628355082, 1.696960542", \
+                    "0.1426075948, 0.1527153999, 0.1684961196, 0.1915026135, 0.2254612483, 0.2729986856, 0.3368518088, 0.424244489, 0.5977239174, 0.9727108372, 1.697090564", \
+                    "0.1821772542, 0.1946413264, 0.2143542562, 0.2435271502, 0.2870647983, 0.3477803662, 0.4272227732, 0.5311220508, 0.6884062059, 1.022129244, 1.702145298");
             }
             fall_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.01728491251, 0.0201482242, 0.02512310657, 0.03374367535, 0.04947877208, 0.07809549662, 0.128167059, 0.2139991906, 0.3713612154, 0.6574687044, 1.15815647", \
-                    "0.01795133125, 0.02053686391, 0.02526551461, 0.03372524885, 0.04948248938, 0.07809216336, 0.1281676749, 0.2139984324, 0.3713612784, 0.6574686614, 1.158156465", \
-                    "0.02743281232, 0.03009998585, 0.03441459532, 0.04059506361, 0.05328854907, 0.07907800735, 0.128167347, 0.2139988363, 0.371361331, 0.6574686262, 1.158156466", \
-                    "0.04585105729, 0.04956500991, 0.05551694505, 0.06446268848, 0.07865741396, 0.1005442964, 0.1396308447, 0.2166042112, 0.3713656619, 0.6574717745, 1.158158103", \
-                    "0.08070357881, 0.08662057582, 0.09605854511, 0.1097652644, 0.1305913678, 0.1613699197, 0.2054140245, 0.2689313068, 0.3950642479, 0.6596003326, 1.158162279", \
-                    "0.1254860859, 0.1340058119, 0.147368672, 0.1673367177, 0.1971341767, 0.2402072662, 0.2993161296, 0.3797340494, 0.5001083232, 0.7197178127, 1.169337596", \
-                    "0.1645574818, 0.1742911456, 0.190713789, 0.2156768137, 0.2522630957, 0.3055474754, 0.3776632587, 0.4736090571, 0.6131246983, 0.8235368075, 1.226540784");
+                values ("0.01724366269, 0.02011231611, 0.02516320435, 0.03374676594, 0.04951618572, 0.07810931303, 0.1281828151, 0.2141136119, 0.3714193831, 0.6577829675, 1.15868365", \
+                    "0.01795483132, 0.02054208436, 0.025229041, 0.03373589861, 0.04948576338, 0.07812047093, 0.1281777488, 0.2140454724, 0.3714353304, 0.6577773122, 1.158702378", \
+                    "0.02739266891, 0.0300510927, 0.03442134725, 0.04062931788, 0.05334460448, 0.07911767324, 0.1281768733, 0.214111226, 0.3714222834, 0.6577267333, 1.158534323", \
+                    "0.04586739829, 0.04957388391, 0.05548368303, 0.06441630519, 0.07865332013, 0.100564898, 0.139631909, 0.216758383, 0.3713897782, 0.6576010819, 1.158437888", \
+                    "0.08066227847, 0.08658646677, 0.09586017982, 0.1095556292, 0.1304606054, 0.1613082711, 0.2052920444, 0.2689649594, 0.3951240737, 0.6599121117, 1.158605375", \
+                    "0.1253935264, 0.1339154905, 0.1472825602, 0.1670161586, 0.1968616435, 0.2398955272, 0.2988998275, 0.3794825972, 0.5000549492, 0.7200450808, 1.169862713", \
+                    "0.1636241598, 0.1740913632, 0.1905481635, 0.2149372898, 0.2518981767, 0.3050886203, 0.3771311211, 0.4732278885, 0.6126824508, 0.8237533798, 1.2272249");
             }
         }
         timing () {
@@ -350,46 +350,46 @@ cell ("sky130_fd_sc_hd__nand2_1") {
             cell_rise ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.03773178358, 0.04086489653, 0.04625585755, 0.05537712846, 0.07188410835, 0.101617543, 0.1533695265, 0.2418532217, 0.4038778345, 0.6983166859, 1.213481535", \
-                    "0.04606175226, 0.04921622365, 0.05467898233, 0.06390106283, 0.08054734258, 0.1104388894, 0.1623303835, 0.2509180069, 0.4130159034, 0.7075010982, 1.222693026", \
-                    "0.06885802614, 0.07195216147, 0.07734463791, 0.08651048227, 0.1031528359, 0.1331196903, 0.1851520698, 0.273893065, 0.4361264322, 0.7307093461, 1.245962491", \
-                    "0.1139596607, 0.1189422912, 0.1269750859, 0.1393023873, 0.1587087285, 0.1888855995, 0.2407751665, 0.3295182264, 0.4918490151, 0.7865547573, 1.301906195", \
-                    "0.191377102, 0.1997169979, 0.2132763547, 0.2338373039, 0.2660898793, 0.3137895503, 0.3794456464, 0.4701279935, 0.632092199, 0.9266643773, 1.442024872", \
-                    "0.2865109618, 0.2985326828, 0.3182409536, 0.3485283117, 0.3962310058, 0.4668500264, 0.563571367, 0.6906058353, 0.8675423186, 1.161310361, 1.676203756", \
-                    "0.3660538575, 0.381160931, 0.4052609312, 0.4425227728, 0.501815386, 0.5903505179, 0.7120249206, 0.8715500762, 1.090943279, 1.396937545, 1.911046817");
+                values ("0.03773629749, 0.04085447022, 0.04625694245, 0.05537370918, 0.07187228705, 0.1016064615, 0.1533590827, 0.2418562022, 0.4038704085, 0.6983377528, 1.213556393", \
+                    "0.04605118468, 0.04921804505, 0.0546777275, 0.06390039742, 0.08052647252, 0.1104186878, 0.16231014, 0.2508775555, 0.4129774867, 0.7074866138, 1.222729085", \
+                    "0.06885702713, 0.07195425234, 0.07734078279, 0.0865101606, 0.1031452393, 0.1331113248, 0.1851433334, 0.2738469502, 0.4360784777, 0.7306503326, 1.245969352", \
+                    "0.1139916704, 0.118953051, 0.1269983827, 0.1393183253, 0.1587022906, 0.1888853471, 0.2407749415, 0.329484748, 0.4918109963, 0.7864368541, 1.301862802", \
+                    "0.1915443592, 0.1998610593, 0.2133242971, 0.2339242172, 0.2661520295, 0.3138111674, 0.3794488248, 0.4701332134, 0.6320869501, 0.9265395974, 1.441800087", \
+                    "0.2868677527, 0.2989114166, 0.3185282168, 0.3487610174, 0.3963716404, 0.4669691573, 0.5636470799, 0.6906141775, 0.8675322675, 1.161289848, 1.67608563", \
+                    "0.3666796475, 0.381394998, 0.4054543785, 0.4427575696, 0.5019746307, 0.5904594901, 0.71215052, 0.8716417899, 1.090974749, 1.396941176, 1.91100653");
             }
             cell_fall ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.02629971454, 0.02854268493, 0.03241765804, 0.03896952411, 0.05086612921, 0.07236475064, 0.1098777235, 0.1741128162, 0.2918276113, 0.50582267, 0.8802958427", \
-                    "0.03237923823, 0.03467726033, 0.03863145168, 0.04529433948, 0.05731865039, 0.07893679705, 0.1165408564, 0.1808371022, 0.2985918561, 0.5126110922, 0.8870980007", \
-                    "0.04390311489, 0.04684651428, 0.05166170967, 0.05927836172, 0.07198453387, 0.0938124063, 0.1316070218, 0.1960473997, 0.3139041061, 0.5279879179, 0.9025124764", \
-                    "0.0586548254, 0.06330252023, 0.07071952438, 0.08192206854, 0.09942096493, 0.1262610794, 0.1670371019, 0.231936724, 0.3501193262, 0.564417384, 0.9390706694", \
-                    "0.06858517534, 0.07654960354, 0.08916388684, 0.1079203984, 0.1365972352, 0.1782460395, 0.2355366331, 0.3148937003, 0.439520446, 0.6547684738, 1.029989683", \
-                    "0.05844159037, 0.07045091865, 0.08940969407, 0.1176142701, 0.1604529836, 0.2219856478, 0.3048800869, 0.4136530625, 0.5689491682, 0.8030764391, 1.180356118", \
-                    "0.03606364004, 0.05129488006, 0.07524046293, 0.1107239947, 0.164780787, 0.242344995, 0.3463967215, 0.4816632052, 0.6691871487, 0.9351180582, 1.329273245");
+                values ("0.02629167014, 0.02853541305, 0.03241147823, 0.03896481221, 0.05085187363, 0.07234531468, 0.1098563738, 0.1740975635, 0.2918082938, 0.5058405056, 0.8803229172", \
+                    "0.0323827185, 0.03467873505, 0.03863148166, 0.04529487827, 0.05731399656, 0.07893027815, 0.1165313459, 0.1807982606, 0.2985516267, 0.5125923996, 0.8870802616", \
+                    "0.04390352554, 0.04684456736, 0.05166181008, 0.05927808814, 0.07198575139, 0.0938143992, 0.1316058065, 0.1960248426, 0.3138675773, 0.5279107691, 0.9024847851", \
+                    "0.05865611838, 0.06331452178, 0.07072854979, 0.08192392078, 0.09941982584, 0.1262630008, 0.1670371932, 0.2319464014, 0.3501200326, 0.564408659, 0.9391344494", \
+                    "0.06859531476, 0.07657228331, 0.08918226102, 0.1079703978, 0.1366254947, 0.1782693286, 0.2355573714, 0.3148887654, 0.4395224773, 0.6547563841, 1.029970741", \
+                    "0.05840795849, 0.07047516354, 0.08949574483, 0.1177280816, 0.1605369406, 0.222098352, 0.3049756367, 0.4137011722, 0.5689714613, 0.8030721612, 1.180352713", \
+                    "0.03604509541, 0.05125986079, 0.07525156577, 0.1108786003, 0.1649109679, 0.2425259493, 0.3466141388, 0.4818127044, 0.6692126876, 0.9351080097, 1.329260575");
             }
             rise_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.03167858447, 0.0358779222, 0.04325231131, 0.05587882426, 0.07902715996, 0.1210729089, 0.194604627, 0.320597668, 0.5514863613, 0.97116855, 1.705495606", \
-                    "0.03165078238, 0.03588649848, 0.04326352848, 0.05588824089, 0.07902873147, 0.12107141, 0.1946051714, 0.3205976559, 0.551486331, 0.9711686755, 1.705495649", \
-                    "0.0354548726, 0.03898975878, 0.04539453714, 0.05688491221, 0.07904753689, 0.1210719219, 0.194607393, 0.3205975074, 0.551486245, 0.9711689842, 1.705495506", \
-                    "0.05718185677, 0.06097880297, 0.0670562476, 0.07634352325, 0.09320167148, 0.128000917, 0.195748027, 0.3205995414, 0.55148941, 0.971169777, 1.705496626", \
-                    "0.09925137081, 0.105678377, 0.1152790832, 0.1297033029, 0.1518466123, 0.1848514165, 0.2362072959, 0.3388334347, 0.5531010196, 0.9711729084, 1.705504239", \
-                    "0.150848349, 0.1604205666, 0.1751695661, 0.1970467804, 0.229604942, 0.2763904158, 0.3398498946, 0.4275903924, 0.6036606939, 0.9803545301, 1.705529928", \
-                    "0.1919214675, 0.2039421519, 0.2226703584, 0.2505071607, 0.292629762, 0.3521437953, 0.4308471586, 0.53413688, 0.6925349767, 1.028741461, 1.709951616");
+                values ("0.03168679646, 0.03587542396, 0.04326700065, 0.05587648095, 0.07905462594, 0.1210788081, 0.1946175415, 0.3206691142, 0.5515253663, 0.9712482339, 1.705778319", \
+                    "0.0316662042, 0.03589547704, 0.04325457416, 0.05589048003, 0.0790223785, 0.121086007, 0.1946080201, 0.3206177786, 0.5515098917, 0.9711962359, 1.705745252", \
+                    "0.03541712558, 0.0390058601, 0.04540039262, 0.05690561119, 0.07906524298, 0.121089892, 0.1946094816, 0.3206524824, 0.5515237007, 0.9713283971, 1.705783844", \
+                    "0.05710718142, 0.06089280211, 0.06704062316, 0.07629886744, 0.09323839728, 0.1280121487, 0.1957616396, 0.3206583748, 0.5515253782, 0.9712473952, 1.705699159", \
+                    "0.09916559065, 0.1053399389, 0.1150599435, 0.129524113, 0.1517344854, 0.1847216315, 0.2361351072, 0.3388600952, 0.5531332736, 0.9712665374, 1.705718331", \
+                    "0.1503589027, 0.1597882571, 0.1746189315, 0.1964864618, 0.2292977157, 0.2760254135, 0.3395119385, 0.4274323976, 0.6036306063, 0.9806554784, 1.705799233", \
+                    "0.1908415986, 0.2028428519, 0.2218030059, 0.2498828426, 0.2920405372, 0.3514885726, 0.4301723321, 0.5338004951, 0.692439096, 1.028889405, 1.710319997");
             }
             fall_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.01728890082, 0.02015062552, 0.02512730963, 0.03374328898, 0.04948224626, 0.07809243498, 0.1281678045, 0.2139991222, 0.3713613314, 0.657468184, 1.158156303", \
-                    "0.01746448458, 0.02023386841, 0.02520397285, 0.03373339967, 0.04948176745, 0.07809033804, 0.1281670199, 0.2140005953, 0.3713610492, 0.6574678207, 1.158156092", \
-                    "0.0232061657, 0.02571948152, 0.03007563513, 0.03731039828, 0.05152361991, 0.07873482688, 0.1281631685, 0.2140014207, 0.3713602624, 0.6574684136, 1.158155924", \
-                    "0.03826450729, 0.04131215637, 0.04613766352, 0.05406740348, 0.06765966511, 0.09141385987, 0.134917247, 0.2158690551, 0.3713636244, 0.6574688862, 1.158156581", \
-                    "0.0698796749, 0.07411767514, 0.08098800158, 0.09161730356, 0.1088492309, 0.135846128, 0.1784301863, 0.2480990194, 0.3860578442, 0.6596136563, 1.158170899", \
-                    "0.1136453226, 0.1196658384, 0.1290890347, 0.143055589, 0.1662663616, 0.2005335833, 0.2511387634, 0.3260074805, 0.4538785671, 0.6962083475, 1.166807517", \
-                    "0.1523068526, 0.158888254, 0.1701600096, 0.1878299156, 0.2153205242, 0.2566441279, 0.3155547934, 0.3990153083, 0.5325678084, 0.762908883, 1.201399427");
+                values ("0.01725119842, 0.02013440911, 0.0251244355, 0.03374810762, 0.04952081954, 0.07810462918, 0.1281838684, 0.2140522105, 0.3714348498, 0.6577141795, 1.158711069", \
+                    "0.01746977662, 0.02022856749, 0.02519524253, 0.03373888008, 0.04949221914, 0.07811990634, 0.1281774718, 0.2141247492, 0.3713982309, 0.6577090891, 1.158719606", \
+                    "0.02320462187, 0.02572617506, 0.0300839258, 0.03729578909, 0.05151345705, 0.07877111698, 0.1281769642, 0.214083941, 0.3714318002, 0.6577485471, 1.158565717", \
+                    "0.03827824759, 0.04125042815, 0.04614887197, 0.0540332996, 0.0676703358, 0.09142091102, 0.1349206788, 0.2159554632, 0.3714358568, 0.6577258401, 1.158341887", \
+                    "0.06981849198, 0.07406375403, 0.08093836707, 0.091553775, 0.1086602177, 0.1356820859, 0.1782872483, 0.2482409183, 0.3860673469, 0.6598222875, 1.15869677", \
+                    "0.1135688149, 0.1192781277, 0.1285745187, 0.1429066212, 0.1656244292, 0.2001167094, 0.2505536093, 0.325785821, 0.4536668982, 0.6965733738, 1.1672695", \
+                    "0.1520696435, 0.1588306919, 0.169945226, 0.187196923, 0.2145985388, 0.2558686801, 0.3146396693, 0.3984080301, 0.5323408985, 0.7631795179, 1.201953415");
             }
         }
     }

@@ -3,7 +3,7 @@
  * Header from the kit's $PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz (section 4.3), with corner tt_025C_1v80: 1.8 V, 25 C, process section tt.
  * Measured on the plain netlists of sky130_fd_sc_hdll (section 2.4) by Kipin's ngspice runs; 3 cells.
  * Made by: python -m kipin.liberty.merge build
- * Commit: c25426825a7f
+ * Commit: edf5eed639cd
  */
 library ("kipin_sky130_fd_sc_hdll__tt_025C_1v80") {
     technology ("cmos");
@@ -55,7 +55,7 @@ library ("kipin_sky130_fd_sc_hdll__tt_025C_1v80") {
 /* kipin fragment: library=sky130_fd_sc_hdll corner=tt_025C_1v80 cell=buf_1 kind=plain
  * Figures from Kipin's ngspice runs on the plain netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: c25426825a7f */
+ * Commit: edf5eed639cd */
 cell ("sky130_fd_sc_hdll__buf_1") {
     area : 5.0048;
     pg_pin ("VGND") {
@@ -101,46 +101,46 @@ cell ("sky130_fd_sc_hdll__buf_1") {
             cell_rise ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.0367747901, 0.04122993231, 0.04849545739, 0.06019073715, 0.08070799634, 0.1171782276, 0.1805074631, 0.288853363, 0.4874014976, 0.8483709127, 1.480061129", \
-                    "0.04211955304, 0.04651041897, 0.05366203762, 0.06530662834, 0.08587413894, 0.1224588111, 0.1858718278, 0.2942581895, 0.4928199026, 0.8537905935, 1.485479393", \
-                    "0.05480008412, 0.05910063756, 0.06614829671, 0.07770815886, 0.0983104934, 0.1350599161, 0.1986807074, 0.3072240151, 0.5058839768, 0.8669060954, 1.498619829", \
-                    "0.07320795169, 0.07765781801, 0.08481584718, 0.09643676541, 0.1171766377, 0.1540791836, 0.2178099193, 0.3265056199, 0.5253034319, 0.8864172736, 1.518182375", \
-                    "0.09638243465, 0.1014820826, 0.1091443469, 0.1209305558, 0.1415152352, 0.1783689752, 0.2423755321, 0.3514153689, 0.5503027785, 0.9115116409, 1.54334527", \
-                    "0.1109786292, 0.1176341261, 0.1266821072, 0.1393707521, 0.1602486554, 0.1969405279, 0.2607170979, 0.3697138202, 0.5690350281, 0.9303784995, 1.562249466", \
-                    "0.1137930175, 0.1217106631, 0.1322265389, 0.1462606183, 0.1678408201, 0.2045475737, 0.2682268535, 0.3770910577, 0.5763206204, 0.9380237822, 1.569902358");
+                values ("0.03676490603, 0.04123100989, 0.04849660778, 0.06018828979, 0.08070474983, 0.1171712695, 0.1805019545, 0.28886576, 0.4874035497, 0.848400075, 1.480110451", \
+                    "0.04212959516, 0.04651577479, 0.05367021749, 0.06531070246, 0.0858885439, 0.1224731284, 0.1858853842, 0.2942786296, 0.4928318803, 0.8538249544, 1.485548021", \
+                    "0.054808091, 0.05910896948, 0.06614393668, 0.07771097563, 0.09834722783, 0.1350931911, 0.1987096251, 0.3072438042, 0.5058913803, 0.866892957, 1.498630422", \
+                    "0.07320325853, 0.0776506937, 0.08480427066, 0.09643625275, 0.1171909455, 0.1540894939, 0.2178163309, 0.3264848755, 0.5252734091, 0.8861315551, 1.517994418", \
+                    "0.09638067299, 0.101455459, 0.1090735466, 0.1208533434, 0.1414661635, 0.1783411521, 0.2423448538, 0.3514654301, 0.5503476484, 0.9113367305, 1.542858991", \
+                    "0.111227556, 0.1177002536, 0.1266922595, 0.1393462087, 0.1601849078, 0.1968854506, 0.2607189976, 0.3697963942, 0.5691101825, 0.9304215423, 1.561843577", \
+                    "0.114184811, 0.1218520255, 0.1323473834, 0.1463632402, 0.1678754159, 0.2045843709, 0.2682929764, 0.3772766286, 0.5764998931, 0.9382659575, 1.569968684");
             }
             cell_fall ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.04730365674, 0.05048988151, 0.05523757136, 0.06212802494, 0.07311978226, 0.09142890602, 0.1223387992, 0.1748630588, 0.2709991984, 0.4457171796, 0.7514351775", \
-                    "0.05345084121, 0.056611741, 0.06133325987, 0.06821307029, 0.07920885811, 0.09752708765, 0.1284428639, 0.1809703412, 0.2771078313, 0.4518262539, 0.7575445122", \
-                    "0.0707647155, 0.07387790479, 0.07855310728, 0.08542118194, 0.09644875318, 0.1148193122, 0.1457796893, 0.1983371608, 0.294493825, 0.469223462, 0.774947792", \
-                    "0.1082827253, 0.1116187748, 0.1165769895, 0.1238387389, 0.1353155722, 0.1539531192, 0.1850338988, 0.2376511127, 0.3338479068, 0.5086034137, 0.8143426272", \
-                    "0.1719160457, 0.1760341977, 0.1819559697, 0.190135741, 0.2025275484, 0.2222211705, 0.2541528651, 0.3075403576, 0.4039044205, 0.5786025078, 0.8843120503", \
-                    "0.2452915845, 0.2507525179, 0.2583394362, 0.2681830318, 0.2821467057, 0.3029597245, 0.3355169301, 0.3888456099, 0.4857275461, 0.6613643414, 0.9669243335", \
-                    "0.3037182478, 0.3101130622, 0.3186982295, 0.3300893024, 0.3457070273, 0.3677790272, 0.4010413637, 0.4545444098, 0.551223862, 0.7267217793, 1.033235518");
+                values ("0.04730275273, 0.05048972655, 0.05523585258, 0.06212751436, 0.07313663162, 0.09144074107, 0.122345266, 0.174934932, 0.2710568517, 0.4457985733, 0.7515647876", \
+                    "0.05344750737, 0.05661333001, 0.06133234169, 0.06821188807, 0.07919506448, 0.09751061074, 0.1284212443, 0.1810088477, 0.2771344301, 0.4518636731, 0.7576419006", \
+                    "0.0707674594, 0.07387797427, 0.07855368595, 0.08542241657, 0.09646190548, 0.1148278961, 0.1457862104, 0.1983885822, 0.2945334965, 0.4692442482, 0.7750168662", \
+                    "0.1082953811, 0.1116106312, 0.1165730982, 0.1238336902, 0.1353242991, 0.1539622088, 0.1850402257, 0.2377678687, 0.3339481309, 0.5086877002, 0.8144288765", \
+                    "0.1719115335, 0.1761342646, 0.1820320685, 0.1901334459, 0.202529834, 0.2222138362, 0.2541447897, 0.3075435338, 0.4039108137, 0.5786343694, 0.8845250277", \
+                    "0.2455351897, 0.250962022, 0.2584484243, 0.2683049869, 0.2822181767, 0.3030354049, 0.3355823405, 0.3889739826, 0.4858479126, 0.6618758261, 0.9669526612", \
+                    "0.304043513, 0.3102902554, 0.318931823, 0.3302675765, 0.345851076, 0.3678931032, 0.401151984, 0.4547149216, 0.5513916249, 0.7271539826, 1.033283051");
             }
             rise_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.01819898347, 0.02480812178, 0.03656667373, 0.05685412374, 0.09419254139, 0.1621276739, 0.2809878299, 0.4847320986, 0.8582428145, 1.537341579, 2.725759652", \
-                    "0.01820784028, 0.02480811903, 0.03655339152, 0.05683512169, 0.09419170754, 0.1621258986, 0.2809911755, 0.4847320947, 0.8582421247, 1.537342061, 2.725759779", \
-                    "0.0187588793, 0.02518285859, 0.03674997469, 0.05690954647, 0.0941987626, 0.1621291647, 0.2809916594, 0.4847328363, 0.8582426422, 1.537342178, 2.725759719", \
-                    "0.02060010648, 0.02681710508, 0.03803177397, 0.05793841362, 0.09500505706, 0.1625852585, 0.2810715108, 0.4847325197, 0.8582437586, 1.537342301, 2.725759671", \
-                    "0.02739249614, 0.03140560534, 0.04221530195, 0.05998477325, 0.09609967145, 0.1634342139, 0.2821945912, 0.4855394895, 0.8585309154, 1.53734904, 2.725764906", \
-                    "0.03454224007, 0.041616704, 0.04881880536, 0.06599474162, 0.09883190875, 0.1644481372, 0.2825854626, 0.486328758, 0.859433146, 1.537951792, 2.725784398", \
-                    "0.04156977131, 0.04929726144, 0.0580025171, 0.07261653589, 0.1029691443, 0.1663462871, 0.2832506679, 0.4865650979, 0.8599516823, 1.538534985, 2.726310297");
+                values ("0.01821069191, 0.02480782325, 0.03655562663, 0.05685223887, 0.09420051317, 0.1621471772, 0.2809961084, 0.4848103319, 0.8582913606, 1.537463869, 2.726044847", \
+                    "0.01821740263, 0.02482113619, 0.03655992868, 0.0568622307, 0.09422714408, 0.1621434337, 0.2810003033, 0.4848159344, 0.8582889242, 1.537507575, 2.72607117", \
+                    "0.01876181018, 0.025169887, 0.03675533814, 0.05690722284, 0.09421979465, 0.1621500304, 0.2809899117, 0.4847636316, 0.8582792415, 1.537459711, 2.726068192", \
+                    "0.02056575395, 0.026806048, 0.03802999355, 0.05793261363, 0.09501371581, 0.1626030474, 0.2810703619, 0.4847933214, 0.8582648563, 1.537518017, 2.725864795", \
+                    "0.0259939648, 0.03142314157, 0.04142056773, 0.05995145401, 0.09597886845, 0.1633748342, 0.2821588665, 0.4855368322, 0.8585516351, 1.537565833, 2.725935866", \
+                    "0.03451152387, 0.03994405823, 0.0487979721, 0.0650877185, 0.09857913138, 0.1643280587, 0.2825469119, 0.4862948017, 0.8594160061, 1.538152787, 2.726075905", \
+                    "0.04145975711, 0.04747173273, 0.0565034349, 0.07141420077, 0.1024490615, 0.1659225352, 0.2831416811, 0.486599666, 0.8599257892, 1.53856391, 2.726503001");
             }
             fall_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.01292231289, 0.01615533932, 0.02153771515, 0.03043694713, 0.0464769119, 0.07599657773, 0.1288092389, 0.220594173, 0.3896623401, 0.6972509383, 1.235534423", \
-                    "0.01293065657, 0.01616939732, 0.02154583355, 0.03041095512, 0.0464880346, 0.07600272919, 0.1288077391, 0.2205955565, 0.3896630443, 0.6972511859, 1.235534593", \
-                    "0.01299417603, 0.01641068551, 0.02164362755, 0.03049769163, 0.0465400577, 0.07602166764, 0.1288124572, 0.2205953071, 0.3896625821, 0.6972508309, 1.235534454", \
-                    "0.01545090621, 0.01856933615, 0.02397320665, 0.03261816077, 0.04812216435, 0.0768916998, 0.1290971359, 0.2206468761, 0.3896701906, 0.6972527713, 1.235535827", \
-                    "0.0226163034, 0.02586784241, 0.03092286516, 0.03833767722, 0.05379316734, 0.08163169218, 0.1329129364, 0.2232037407, 0.3908859461, 0.6973098645, 1.235547195", \
-                    "0.03330411856, 0.03628162198, 0.0416312834, 0.0485485714, 0.06187057624, 0.08773781961, 0.136544719, 0.2254565507, 0.3935079334, 0.6997403108, 1.236568886", \
-                    "0.03948373946, 0.04403426612, 0.04922665928, 0.05651545249, 0.06996506258, 0.09381357024, 0.1405362907, 0.2277198147, 0.394273898, 0.7013693572, 1.238111285");
+                values ("0.01292482607, 0.01615658598, 0.021537099, 0.03045736231, 0.04659342482, 0.07604730125, 0.1288314795, 0.2207337299, 0.3897195753, 0.6977982409, 1.236501885", \
+                    "0.01292492229, 0.01620339915, 0.02156004564, 0.03040947753, 0.04659870487, 0.07602169161, 0.128812093, 0.2207811316, 0.3897267521, 0.6977666432, 1.236453146", \
+                    "0.01298757757, 0.01625456213, 0.02165872607, 0.03057021174, 0.04653401205, 0.07608494213, 0.1288425441, 0.2207785532, 0.3897232272, 0.6977456548, 1.236359659", \
+                    "0.01538550502, 0.01855909368, 0.02395230521, 0.03269200483, 0.0482653365, 0.07694631102, 0.1291280667, 0.2207474104, 0.3897425336, 0.697798877, 1.236188313", \
+                    "0.02257324349, 0.02563043823, 0.03036184765, 0.03831787783, 0.05324810836, 0.08142416625, 0.132882771, 0.223397435, 0.3909752051, 0.6978335526, 1.236413682", \
+                    "0.03161391538, 0.03535643349, 0.04054556073, 0.04798708524, 0.06129936022, 0.08729098996, 0.136295277, 0.2255832815, 0.3935404485, 0.7002315454, 1.237334733", \
+                    "0.03831853549, 0.04269341588, 0.04857707966, 0.05648679941, 0.06916460853, 0.09333958327, 0.1401274549, 0.2273990922, 0.3939985179, 0.7013776803, 1.238973684");
             }
         }
     }
@@ -148,7 +148,7 @@ cell ("sky130_fd_sc_hdll__buf_1") {
 /* kipin fragment: library=sky130_fd_sc_hdll corner=tt_025C_1v80 cell=inv_2 kind=plain
  * Figures from Kipin's ngspice runs on the plain netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: c25426825a7f */
+ * Commit: edf5eed639cd */
 cell ("sky130_fd_sc_hdll__inv_2") {
     area : 5.0048;
     pg_pin ("VGND") {
@@ -194,46 +194,46 @@ cell ("sky130_fd_sc_hdll__inv_2") {
             cell_rise ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.001, 0.0018, 0.0032, 0.0056, 0.01, 0.018, 0.032, 0.056, 0.1, 0.18, 0.32");
-                values ("0.01615375519, 0.01945364055, 0.02486945329, 0.03366252168, 0.04920063131, 0.07690929949, 0.1250191, 0.207260751, 0.3578888194, 0.6316674574, 1.110729214", \
-                    "0.02274217818, 0.02579382105, 0.03102381756, 0.03978671556, 0.05547174331, 0.08342639246, 0.1317648506, 0.2141729784, 0.36491549, 0.6387643292, 1.117866487", \
-                    "0.03737477248, 0.04189890776, 0.04833161957, 0.05704292108, 0.07253874616, 0.1004877933, 0.1489881919, 0.2316135847, 0.3825534391, 0.6565454287, 1.135737159", \
-                    "0.05966932424, 0.06759935365, 0.07878152319, 0.093669253, 0.1142750033, 0.1429903169, 0.1913297495, 0.2739873194, 0.4250975773, 0.6992894648, 1.17863955", \
-                    "0.09564107644, 0.1092266078, 0.1285984424, 0.1546010788, 0.1904887739, 0.2380229504, 0.298316136, 0.3813752914, 0.5323216157, 0.8065617084, 1.286068439", \
-                    "0.1396270797, 0.1587986338, 0.1867933834, 0.2253323541, 0.2795476953, 0.3519129106, 0.4430510502, 0.555847137, 0.7122337343, 0.9861742041, 1.465568614", \
-                    "0.1772320337, 0.2002332515, 0.2342226235, 0.2816102805, 0.3494998466, 0.4413927365, 0.557884015, 0.7015263123, 0.8906470848, 1.166323724, 1.64545909");
+                values ("0.01615726829, 0.01943867417, 0.02486747308, 0.03365975347, 0.04920830914, 0.07691497411, 0.1250227691, 0.2072813215, 0.3578910336, 0.6317215974, 1.110798141", \
+                    "0.02275106879, 0.02579181123, 0.03101951327, 0.03978468469, 0.0554534806, 0.08340769039, 0.1317466863, 0.21415588, 0.3648851794, 0.6387433816, 1.117916999", \
+                    "0.03737566224, 0.0419050743, 0.04833581356, 0.05704657162, 0.07252720312, 0.1004747198, 0.1489762718, 0.2315633482, 0.3824864334, 0.6564916932, 1.135688768", \
+                    "0.0596750708, 0.067609912, 0.07877792886, 0.09366792303, 0.1142680075, 0.1429906396, 0.1913293662, 0.273934896, 0.425038187, 0.6991845782, 1.178533386", \
+                    "0.09567813817, 0.1092351561, 0.1286177863, 0.1546311087, 0.1904976212, 0.2380456128, 0.2983252816, 0.3813653864, 0.5323093406, 0.8064446822, 1.285885991", \
+                    "0.1397086497, 0.1588666486, 0.1868894483, 0.2254341802, 0.2795917264, 0.3519335789, 0.4430950898, 0.5558607109, 0.712223139, 0.9861085146, 1.465422126", \
+                    "0.177341605, 0.2003070342, 0.234267387, 0.2816999345, 0.3495374011, 0.4414306089, 0.5579049561, 0.7015716334, 0.8906794517, 1.166306898, 1.645337766");
             }
             cell_fall ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.001, 0.0018, 0.0032, 0.0056, 0.01, 0.018, 0.032, 0.056, 0.1, 0.18, 0.32");
-                values ("0.01031308184, 0.0119406359, 0.0146086485, 0.01896324013, 0.02665991743, 0.04043686172, 0.06440884873, 0.1054253978, 0.1805733191, 0.3171780225, 0.556220321", \
-                    "0.01506704975, 0.01711874462, 0.02002616969, 0.02445211127, 0.03227979081, 0.04617459555, 0.07022672794, 0.111292614, 0.1864708498, 0.3230935725, 0.5621458571", \
-                    "0.02142726667, 0.02492220656, 0.02996409147, 0.03685160092, 0.04660368533, 0.06076305098, 0.08488909126, 0.1260217654, 0.2012491697, 0.3379029743, 0.5769733467", \
-                    "0.02793873358, 0.03374312386, 0.0420868124, 0.05349946511, 0.06962910096, 0.09167946273, 0.1204849143, 0.1616574325, 0.2368565799, 0.3735094578, 0.6125855065", \
-                    "0.03040157475, 0.04010439017, 0.05402585092, 0.07301368539, 0.09980971539, 0.136326566, 0.1837138021, 0.2441148478, 0.3267746119, 0.4630152057, 0.7018803745", \
-                    "0.0219565074, 0.03598800765, 0.05648115553, 0.08428627567, 0.1236777669, 0.1772936482, 0.2467271156, 0.3348359366, 0.4540605578, 0.6135030779, 0.8515538032", \
-                    "0.007574325219, 0.02511645294, 0.05037318203, 0.08511318311, 0.1342912463, 0.2014063229, 0.2883320918, 0.3984911963, 0.5470612704, 0.7448151334, 1.002219779");
+                values ("0.01030244741, 0.01193662659, 0.01461535068, 0.01896096893, 0.02666972533, 0.04044226062, 0.06441007143, 0.1054452826, 0.180577953, 0.3172357962, 0.5563045552", \
+                    "0.0150706454, 0.017124776, 0.02002667835, 0.02445291652, 0.03227432425, 0.04616234725, 0.07021012993, 0.11125063, 0.1864165479, 0.3230553919, 0.5621647311", \
+                    "0.02142092967, 0.02491773318, 0.02996419487, 0.03684405155, 0.04658592229, 0.06076089183, 0.08488288608, 0.1259500803, 0.2011724959, 0.3378060553, 0.5768307333", \
+                    "0.02794047017, 0.03373795177, 0.0420951215, 0.0534969356, 0.06961878687, 0.09167071321, 0.1204773479, 0.1616169551, 0.2368164973, 0.3733170568, 0.6124603047", \
+                    "0.03044835738, 0.0401231436, 0.0540471312, 0.07303671551, 0.09984429186, 0.1363466951, 0.1837245569, 0.2441077931, 0.3267633044, 0.4629257463, 0.701720873", \
+                    "0.02195694711, 0.03611205376, 0.05650898496, 0.08435628429, 0.1237207921, 0.1773487106, 0.2467793395, 0.3348567314, 0.4540718298, 0.6133578886, 0.8513923826", \
+                    "0.007589360316, 0.02514643496, 0.05051031648, 0.08521607621, 0.1343807534, 0.2014800294, 0.2883993694, 0.3985474247, 0.5471273247, 0.7447505041, 1.002165549");
             }
             rise_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.001, 0.0018, 0.0032, 0.0056, 0.01, 0.018, 0.032, 0.056, 0.1, 0.18, 0.32");
-                values ("0.01466218186, 0.01979118154, 0.02889740298, 0.04443166057, 0.07290150261, 0.1246720058, 0.2152803276, 0.3705956386, 0.6553386659, 1.173049651, 2.07904477", \
-                    "0.01487836164, 0.01981029225, 0.0289024079, 0.04442918736, 0.07290221831, 0.1246753888, 0.2152827277, 0.3705970054, 0.6553375932, 1.17305031, 2.079044836", \
-                    "0.02477691408, 0.02844222848, 0.03441068709, 0.04687872805, 0.07304784412, 0.1246809149, 0.2152811824, 0.3705944967, 0.655338797, 1.17304979, 2.079044883", \
-                    "0.0424372814, 0.04882800173, 0.05807287986, 0.07082387697, 0.08985629977, 0.131259936, 0.2155692753, 0.37059434, 0.6553402807, 1.173050047, 2.079044495", \
-                    "0.07491456775, 0.08630795126, 0.1019634061, 0.1223153736, 0.1506075416, 0.1900189747, 0.2523044893, 0.3822748994, 0.6553490462, 1.173052596, 2.079047017", \
-                    "0.1128659479, 0.129871313, 0.1545568486, 0.1865769146, 0.2294692539, 0.28589623, 0.3588564419, 0.4629615536, 0.6901388187, 1.174028045, 2.079061347", \
-                    "0.1441882071, 0.1649147968, 0.1954056934, 0.2369826406, 0.2928238744, 0.3652428022, 0.4560265361, 0.5727956456, 0.7685583319, 1.204498252, 2.079095965");
+                values ("0.01469412472, 0.01982314959, 0.02891455623, 0.04444002029, 0.07294693232, 0.1246898027, 0.2152970569, 0.3707102541, 0.6553958205, 1.173328063, 2.079502651", \
+                    "0.01489325863, 0.01983018433, 0.0288727888, 0.04442640297, 0.07292575037, 0.1246857688, 0.2152881791, 0.3706724761, 0.6553655875, 1.173240363, 2.079397006", \
+                    "0.02490962952, 0.02846017877, 0.03441906764, 0.04689336206, 0.07307060721, 0.1246903571, 0.2152833403, 0.3707084337, 0.6554020999, 1.173243083, 2.079123044", \
+                    "0.04241644685, 0.04889014423, 0.05807822161, 0.0708086819, 0.08991125819, 0.1312709545, 0.2155993699, 0.3706336378, 0.6553607299, 1.173356728, 2.079162879", \
+                    "0.07463841683, 0.08598045466, 0.1016495365, 0.1221603598, 0.1505469177, 0.1899566622, 0.2522686571, 0.382417386, 0.6554049267, 1.173271121, 2.079375313", \
+                    "0.1125115197, 0.1296441024, 0.1540174541, 0.1860983173, 0.2291915848, 0.2855049174, 0.3586158291, 0.4630441989, 0.6900669066, 1.174564673, 2.079354582", \
+                    "0.1436110488, 0.1645367888, 0.1950891755, 0.2363962943, 0.2925627938, 0.3649585417, 0.4555251406, 0.5723423219, 0.7683723213, 1.204838188, 2.07951368");
             }
             fall_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.001, 0.0018, 0.0032, 0.0056, 0.01, 0.018, 0.032, 0.056, 0.1, 0.18, 0.32");
-                values ("0.006451965286, 0.00869669814, 0.01296248721, 0.02014638019, 0.03324485451, 0.05717877553, 0.09903113041, 0.1708168481, 0.3024220641, 0.5417057875, 0.9604556331", \
-                    "0.008914105267, 0.0105910719, 0.01401182373, 0.02036277286, 0.03327151111, 0.05717758312, 0.09903780681, 0.1708188025, 0.3024225932, 0.541706302, 0.9604561902", \
-                    "0.01630599797, 0.01920981015, 0.02348798341, 0.02948005994, 0.03896156874, 0.05914400288, 0.09903802274, 0.1708181012, 0.3024223416, 0.541705925, 0.960455708", \
-                    "0.03016185497, 0.03500107121, 0.04187005451, 0.05113450211, 0.06438854426, 0.08321678813, 0.1132522541, 0.1749532733, 0.3024257772, 0.541708635, 0.9604562487", \
-                    "0.05659604698, 0.06475978081, 0.07617055298, 0.09139484152, 0.1127053979, 0.1417659626, 0.1804560726, 0.2318553859, 0.3308721683, 0.545879727, 0.960470149", \
-                    "0.09206511466, 0.1041467371, 0.1211950859, 0.1437513596, 0.1747491742, 0.2166152882, 0.2711818357, 0.3420821659, 0.4416630796, 0.6129102173, 0.9770829926", \
-                    "0.1228931474, 0.138012623, 0.1594047445, 0.187694296, 0.227040914, 0.2790639708, 0.3467216861, 0.4334823011, 0.5538683138, 0.7220142421, 1.041068214");
+                values ("0.006473050113, 0.008765134548, 0.01298368651, 0.02015861994, 0.03333626403, 0.0572153443, 0.09907943443, 0.1710661159, 0.30258035, 0.5420030059, 0.9616787982", \
+                    "0.008862613695, 0.01057767588, 0.01401525662, 0.02036930897, 0.03331944592, 0.05721690787, 0.09907915748, 0.1711042334, 0.3025693601, 0.5423978036, 0.9609876637", \
+                    "0.01627118611, 0.01921818399, 0.02356719681, 0.02955774064, 0.03908464304, 0.05920201392, 0.09906770643, 0.1710390007, 0.3024783519, 0.5420755558, 0.9615197163", \
+                    "0.03015904032, 0.03505030473, 0.04185594658, 0.05111798283, 0.06443239802, 0.08326237498, 0.1132844711, 0.1753030978, 0.302518378, 0.5424059696, 0.9616944955", \
+                    "0.05656045343, 0.06472745248, 0.07614242788, 0.09134802015, 0.1125991834, 0.14165907, 0.1803345974, 0.2320427527, 0.3310407605, 0.5468665491, 0.9609584685", \
+                    "0.09197056905, 0.1040331546, 0.1209130816, 0.1433644553, 0.1744444878, 0.2163528968, 0.270939314, 0.3420040894, 0.4415286261, 0.6134785282, 0.9788334452", \
+                    "0.122848851, 0.1379525869, 0.1591927536, 0.1874393596, 0.2264805691, 0.278847759, 0.3464923997, 0.4333461702, 0.5536571772, 0.722386661, 1.042399738");
             }
         }
     }
@@ -241,7 +241,7 @@ cell ("sky130_fd_sc_hdll__inv_2") {
 /* kipin fragment: library=sky130_fd_sc_hdll corner=tt_025C_1v80 cell=nand2_1 kind=plain
  * Figures from Kipin's ngspice runs on the plain netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: c25426825a7f */
+ * Commit: edf5eed639cd */
 cell ("sky130_fd_sc_hdll__nand2_1") {
     area : 5.0048;
     pg_pin ("VGND") {
@@ -297,46 +297,46 @@ cell ("sky130_fd_sc_hdll__nand2_1") {
             cell_rise ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.01861481541, 0.02195945745, 0.02744472188, 0.03626769193, 0.05181547375, 0.0795238634, 0.1276324779, 0.2098722821, 0.3604991563, 0.6342766283, 1.113337917", \
-                    "0.02481079271, 0.02798148754, 0.03337277561, 0.04231218822, 0.05813951433, 0.08615949915, 0.1345088616, 0.2169120299, 0.3676475082, 0.6414902679, 1.120588269", \
-                    "0.04030355302, 0.04445222324, 0.05049222795, 0.05916113866, 0.07489462145, 0.1030768838, 0.1517185941, 0.2343929707, 0.3853379428, 0.6593214137, 1.138504078", \
-                    "0.0645957651, 0.07178413909, 0.08220642758, 0.09645193076, 0.1165365217, 0.1451643268, 0.1937769778, 0.2766452884, 0.4278651242, 0.7020877897, 1.181435111", \
-                    "0.1037545184, 0.1161257345, 0.1342457213, 0.1590803253, 0.1939126731, 0.2406962173, 0.3004525485, 0.383620695, 0.5348490225, 0.8092745197, 1.288856858", \
-                    "0.1504035839, 0.168217651, 0.1946569672, 0.2316622449, 0.2843299232, 0.3555204894, 0.445829116, 0.5580730133, 0.7143842135, 0.9886322281, 1.468237323", \
-                    "0.1893439549, 0.2108360548, 0.2431159439, 0.2889874891, 0.3550914385, 0.4456044693, 0.5611118725, 0.7040876428, 0.8927172341, 1.16853315, 1.647970191");
+                values ("0.01860440872, 0.02196550101, 0.02743752341, 0.03626682411, 0.05181496012, 0.07952236281, 0.1276302397, 0.2098748182, 0.3605067924, 0.6343044378, 1.113430105", \
+                    "0.02483122934, 0.02797043018, 0.03337406151, 0.04231377392, 0.05812497659, 0.08614152711, 0.134488623, 0.2168730256, 0.3676057647, 0.6414798045, 1.120622154", \
+                    "0.04030404483, 0.04445333422, 0.05049182076, 0.05916368674, 0.07489331632, 0.1030692685, 0.151706803, 0.2343454313, 0.3852862591, 0.6592292852, 1.138485869", \
+                    "0.06459839875, 0.07178860077, 0.08221229704, 0.09644970583, 0.1165285251, 0.1451634759, 0.1937750167, 0.2765922306, 0.4278104072, 0.7019874428, 1.18136781", \
+                    "0.1037739352, 0.1161417057, 0.1342576897, 0.1590918416, 0.1939290956, 0.2406980332, 0.300464185, 0.3836208764, 0.5348343982, 0.8091282848, 1.288621566", \
+                    "0.1505187107, 0.1682495754, 0.1946988802, 0.2316916974, 0.2843958382, 0.3555506138, 0.4458670315, 0.5580830525, 0.7143785417, 0.9885782178, 1.468022676", \
+                    "0.189535122, 0.2109870517, 0.2432764274, 0.2890360843, 0.3552392386, 0.4457250376, 0.5611529333, 0.7041098025, 0.8927328385, 1.16853254, 1.647854317");
             }
             cell_fall ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.01698448909, 0.0196170599, 0.02400863203, 0.03122448825, 0.04407042174, 0.06711461182, 0.1072284174, 0.1758739673, 0.3016505435, 0.5302902975, 0.9303855541", \
-                    "0.02133589137, 0.02400289042, 0.02849919268, 0.03590734678, 0.04899366956, 0.07224319868, 0.1124978794, 0.1812306491, 0.307060819, 0.5357320782, 0.9358446901", \
-                    "0.03037873289, 0.03434825312, 0.04033254903, 0.04884177125, 0.06204581802, 0.08547867844, 0.1259334608, 0.1948185387, 0.3207554117, 0.5494928706, 0.9496435913", \
-                    "0.04080039655, 0.04717958781, 0.05674607046, 0.07028662029, 0.09010285077, 0.1180859646, 0.1587739061, 0.2277357624, 0.353780518, 0.5826073421, 0.9828166043", \
-                    "0.04925391886, 0.05962701786, 0.07508623353, 0.09703037106, 0.1289705877, 0.1737420585, 0.2333761492, 0.3114549882, 0.4371216834, 0.6657982747, 1.065966119", \
-                    "0.04782065664, 0.06245879724, 0.08461996551, 0.116029015, 0.1619375664, 0.226351403, 0.3117956637, 0.4226415227, 0.576125413, 0.8056317012, 1.205206861", \
-                    "0.0392290305, 0.05711803301, 0.08442039385, 0.1229332241, 0.1794685858, 0.2589577379, 0.3646888755, 0.5014415935, 0.6898221095, 0.9467618418, 1.345226063");
+                values ("0.01698403001, 0.01961781411, 0.0240105788, 0.03121792282, 0.04407630399, 0.067114943, 0.1072287228, 0.1758836965, 0.3016538942, 0.5303254978, 0.9304183245", \
+                    "0.02134078039, 0.02399943827, 0.0285018662, 0.03590768668, 0.048979548, 0.0722301064, 0.112481139, 0.1811843014, 0.3070068166, 0.5357066245, 0.9358010175", \
+                    "0.03037800594, 0.03434514221, 0.04033209897, 0.04883982186, 0.06203854741, 0.08547315012, 0.1259246045, 0.1947408864, 0.3206735201, 0.5493614323, 0.9495254361", \
+                    "0.04079893304, 0.04718234917, 0.05674999181, 0.07029110558, 0.09009919295, 0.1180822873, 0.1587727215, 0.2277070016, 0.3537427541, 0.5824707363, 0.9827014093", \
+                    "0.04929420828, 0.05963360239, 0.07512279761, 0.09703622758, 0.1289801047, 0.1737599947, 0.2333844234, 0.3114437998, 0.4371143917, 0.6656885085, 1.065729455", \
+                    "0.04783588683, 0.06258094352, 0.08470899345, 0.1160983291, 0.1620143399, 0.22641542, 0.3118486817, 0.4226668256, 0.5761420312, 0.8055795834, 1.205030495", \
+                    "0.03927469775, 0.05733147952, 0.08445104623, 0.122990562, 0.1795224705, 0.2590664905, 0.3647247399, 0.5014965578, 0.6898629979, 0.9467385971, 1.34515178");
             }
             rise_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.01791040689, 0.02307902828, 0.03218434369, 0.04772116914, 0.07619125567, 0.1279604634, 0.2185680155, 0.3738829465, 0.6586247386, 1.176336297, 2.08233117", \
-                    "0.01793607047, 0.02308021629, 0.03219153791, 0.04771037296, 0.07618574665, 0.1279620363, 0.2185691552, 0.3738836319, 0.6586239362, 1.176336693, 2.082331199", \
-                    "0.02729465761, 0.0302771484, 0.03660396864, 0.04951756481, 0.07619874757, 0.1279682263, 0.2185661793, 0.373881224, 0.6586247142, 1.176336527, 2.082331253", \
-                    "0.04666109477, 0.05237952346, 0.06090925576, 0.07300964902, 0.09188168232, 0.1338346894, 0.2187260854, 0.3738852856, 0.6586263255, 1.176337369, 2.082331676", \
-                    "0.08268866199, 0.0925936487, 0.1070702539, 0.1262478844, 0.1534655214, 0.1920528129, 0.2544393642, 0.3849357483, 0.6586421124, 1.176346581, 2.082336689", \
-                    "0.1253688137, 0.1405788655, 0.163417162, 0.1930757221, 0.2343916181, 0.2891585957, 0.3611255009, 0.4650835449, 0.6926088748, 1.177257873, 2.082359869", \
-                    "0.1601217914, 0.1794345317, 0.2075997183, 0.246464883, 0.3000394045, 0.3698866805, 0.4592716677, 0.5749129339, 0.7707179595, 1.207195192, 2.082399222");
+                values ("0.01789149327, 0.02308673117, 0.03218202973, 0.04769936341, 0.07622211907, 0.1279955661, 0.2185704523, 0.3739793461, 0.6586873869, 1.176598637, 2.082657458", \
+                    "0.01797180896, 0.02309002119, 0.03215862514, 0.04771974084, 0.07620019616, 0.1279818635, 0.218570498, 0.3739885325, 0.6586936452, 1.176636749, 2.082777049", \
+                    "0.027299287, 0.03021233797, 0.03660518351, 0.04954019857, 0.07619730466, 0.1279907392, 0.218575068, 0.3739524624, 0.6586758091, 1.176512214, 2.082731629", \
+                    "0.04670664887, 0.05242874893, 0.06089495706, 0.07298075436, 0.09194022397, 0.1338534787, 0.2187348918, 0.3739842681, 0.6586936506, 1.176641756, 2.0825721", \
+                    "0.08263016672, 0.09254663287, 0.1067483982, 0.1259901327, 0.1532917122, 0.1919002986, 0.2543665535, 0.3850636726, 0.6586826635, 1.176629632, 2.082743992", \
+                    "0.1252440409, 0.1404674762, 0.1626694643, 0.1926360319, 0.2338522245, 0.2887132281, 0.3608296108, 0.465007485, 0.6925398574, 1.177761194, 2.082430799", \
+                    "0.159817433, 0.1786832009, 0.2067638039, 0.2454829284, 0.2991564056, 0.3695149874, 0.45862496, 0.5744905632, 0.7705538282, 1.207567161, 2.082651235");
             }
             fall_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.01456491457, 0.01864898446, 0.02576771822, 0.03798666697, 0.06030087402, 0.100860237, 0.1718551292, 0.293547199, 0.5166483707, 0.9222859333, 1.632151603", \
-                    "0.01502841006, 0.01876432076, 0.02575237183, 0.03798766682, 0.06030080394, 0.1008666462, 0.1718483261, 0.2935430417, 0.5166471018, 0.9222862127, 1.632151906", \
-                    "0.02324391079, 0.02725795385, 0.03320912986, 0.04241963235, 0.06182974357, 0.1008552774, 0.1718554281, 0.2935469459, 0.5166475373, 0.9222863226, 1.63215191", \
-                    "0.03930789925, 0.04506162876, 0.05350300059, 0.06581396904, 0.08470727154, 0.1150130129, 0.1762817832, 0.293550299, 0.5166471301, 0.9222870629, 1.632152636", \
-                    "0.07007965341, 0.07930529119, 0.09255867612, 0.1114040766, 0.1386341868, 0.1777985217, 0.2335101441, 0.3256580059, 0.5236002925, 0.9222938354, 1.632154307", \
-                    "0.1095442974, 0.1226320699, 0.1421803219, 0.1691820005, 0.2081231216, 0.2620684066, 0.3347829675, 0.4346123403, 0.5984366762, 0.9459024668, 1.632177948", \
-                    "0.1438160859, 0.1594549201, 0.1838427384, 0.2173771471, 0.2653137462, 0.3318839938, 0.4200806524, 0.53725117, 0.7098665546, 1.017338505, 1.650727233");
+                values ("0.0145648971, 0.01864807413, 0.02576940817, 0.03798925415, 0.06035111041, 0.1008638721, 0.1718740085, 0.2936924798, 0.5166852675, 0.9227076142, 1.632559617", \
+                    "0.01502463872, 0.01876577132, 0.0257589259, 0.03795011749, 0.06028224727, 0.1009035833, 0.1718629491, 0.2936714243, 0.5166782083, 0.9227112234, 1.632702153", \
+                    "0.02322349293, 0.02726193273, 0.03322528033, 0.04245122976, 0.06190028978, 0.1009036687, 0.171870546, 0.2937092513, 0.5167415768, 0.9225156073, 1.632458909", \
+                    "0.03936853054, 0.04504001641, 0.05348782612, 0.06579221652, 0.08476783414, 0.1150604942, 0.1763104297, 0.2936511122, 0.5167329246, 0.9224952713, 1.632899029", \
+                    "0.06988216592, 0.07909112183, 0.09255069903, 0.11124095, 0.138479283, 0.1776647994, 0.233439529, 0.3257130055, 0.5236898984, 0.922684447, 1.632617245", \
+                    "0.1092218057, 0.1225518968, 0.1420714269, 0.1690888965, 0.207809004, 0.2616650473, 0.3344968435, 0.4345382112, 0.5983156201, 0.9463006184, 1.632857245", \
+                    "0.1427832429, 0.1592387564, 0.1834151251, 0.2169581631, 0.2650207376, 0.331390311, 0.4194550127, 0.5368657928, 0.7097348902, 1.017738029, 1.651654766");
             }
         }
         timing () {
@@ -346,46 +346,46 @@ cell ("sky130_fd_sc_hdll__nand2_1") {
             cell_rise ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.02630961522, 0.02929269723, 0.03440489788, 0.04293556251, 0.0583046178, 0.08594105206, 0.1340439985, 0.2163084738, 0.3669701268, 0.6407804993, 1.119867224", \
-                    "0.03256228499, 0.03560157409, 0.04080164277, 0.04945113845, 0.06496682458, 0.0927432501, 0.1409526967, 0.223288722, 0.3739971307, 0.6478360183, 1.126938888", \
-                    "0.04998998197, 0.05295113109, 0.05806381101, 0.06670729572, 0.08227185587, 0.1101725868, 0.1585313564, 0.2409963495, 0.3918040832, 0.6657083866, 1.144850344", \
-                    "0.08223478878, 0.08742640148, 0.09548992795, 0.1072672593, 0.1249441075, 0.1527853889, 0.2011641572, 0.2837306187, 0.4346668266, 0.7086804266, 1.187897709", \
-                    "0.1353480029, 0.1442603563, 0.1582946007, 0.1787273764, 0.2091361164, 0.2519845199, 0.3087239715, 0.3913030538, 0.5422206493, 0.8163036018, 1.295611169", \
-                    "0.1969182004, 0.2101789628, 0.2313009192, 0.2617928522, 0.3080104491, 0.3731849542, 0.4586922408, 0.5673960702, 0.7221975678, 0.9961195323, 1.475374644", \
-                    "0.2463863947, 0.262630403, 0.2889884312, 0.3273384727, 0.3854889294, 0.4684107968, 0.577794655, 0.7161155068, 0.9012468871, 1.176295239, 1.655373368");
+                values ("0.02628357911, 0.02930058823, 0.03439317625, 0.04293092112, 0.05829654783, 0.08593668025, 0.1340404352, 0.2163184955, 0.3669717467, 0.6408252855, 1.119948155", \
+                    "0.03256339843, 0.03559730964, 0.04079706325, 0.04945231396, 0.06493925106, 0.09271920417, 0.140928928, 0.2232523797, 0.3739550813, 0.6478382797, 1.126957682", \
+                    "0.04998910899, 0.05294508034, 0.05806524618, 0.06670502557, 0.08225674814, 0.1101584628, 0.1585172073, 0.240953274, 0.3917447141, 0.6656427395, 1.144823086", \
+                    "0.08226863783, 0.08744320999, 0.09551145654, 0.1072722253, 0.1249413891, 0.152782288, 0.2011610992, 0.2836793272, 0.4346075894, 0.7085842764, 1.187843805", \
+                    "0.1354522967, 0.1444113171, 0.158364852, 0.1787594524, 0.2091388397, 0.252006294, 0.308731115, 0.3912904098, 0.5422080133, 0.8161499083, 1.295404448", \
+                    "0.1973672929, 0.2105732062, 0.231346633, 0.2620228124, 0.3080934465, 0.3732220973, 0.4587424108, 0.5674132059, 0.7221968336, 0.9960711379, 1.47515562", \
+                    "0.2471303796, 0.2633905397, 0.2891141165, 0.3274648498, 0.3856540255, 0.4685921091, 0.5778618979, 0.7161763992, 0.9012933493, 1.176278977, 1.65524734");
             }
             cell_fall ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.02053811347, 0.02310911924, 0.02740885439, 0.03452705707, 0.04730356022, 0.07029749457, 0.1103849768, 0.1790162852, 0.3047839054, 0.533418791, 0.9335112792", \
-                    "0.02505966663, 0.02769937429, 0.03213481867, 0.03944327948, 0.05241968102, 0.07558017611, 0.1157769528, 0.1844746811, 0.3102841451, 0.5389432869, 0.9390493314", \
-                    "0.03427741219, 0.03756393662, 0.04276423074, 0.05077321684, 0.06399247165, 0.08739021689, 0.1277930152, 0.1966355286, 0.3225420008, 0.5512603678, 0.9514001664", \
-                    "0.04718800447, 0.05230371756, 0.0600929083, 0.07136806661, 0.08853272736, 0.1149430506, 0.156134516, 0.2253162062, 0.3514740614, 0.5803570528, 0.9805943122", \
-                    "0.06003583936, 0.068757673, 0.08190009573, 0.1005803732, 0.127932889, 0.1665413282, 0.2197122231, 0.2959186056, 0.4232362885, 0.6526960293, 1.053285119", \
-                    "0.06244456182, 0.07557922513, 0.09539478597, 0.1233294021, 0.1638966469, 0.2203767612, 0.2949802107, 0.3931740842, 0.5388864134, 0.7723176167, 1.17386424", \
-                    "0.05600392627, 0.07292351805, 0.0977390891, 0.1330794224, 0.1842990289, 0.255313288, 0.3484494651, 0.4685456509, 0.6377712186, 0.8902246153, 1.293760885");
+                values ("0.02052752557, 0.02310811082, 0.02740851552, 0.03452815059, 0.04730965683, 0.07029974028, 0.1103875387, 0.1790217704, 0.3047890357, 0.5334522112, 0.9335348472", \
+                    "0.02506545218, 0.02769757206, 0.03213464841, 0.03944499282, 0.05241343785, 0.07557491464, 0.1157676418, 0.1844289753, 0.3102391084, 0.5389260439, 0.9390171827", \
+                    "0.03427834226, 0.0375639836, 0.04276451481, 0.05077349283, 0.06399589419, 0.08738920751, 0.1277905488, 0.1966193968, 0.3225194481, 0.5511909653, 0.9513358597", \
+                    "0.0471876362, 0.05230684951, 0.06009622671, 0.07136542807, 0.08852734809, 0.1149430025, 0.1561361296, 0.2253131477, 0.3514670823, 0.5803532048, 0.9805971022", \
+                    "0.06001398994, 0.06876388165, 0.08193506777, 0.1006228373, 0.1279447697, 0.1665551722, 0.2197192816, 0.295919387, 0.4232376678, 0.6526687062, 1.053318143", \
+                    "0.06223915841, 0.07551450879, 0.09538793203, 0.1234056033, 0.1640032666, 0.2204343438, 0.2950197998, 0.3931707407, 0.5388895665, 0.7723174693, 1.173852275", \
+                    "0.05590324142, 0.0727124898, 0.09784315406, 0.133234012, 0.1844545574, 0.25543517, 0.3485598052, 0.4686170776, 0.6378013227, 0.8902143205, 1.293769719");
             }
             rise_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.02573204789, 0.03099232974, 0.04004585125, 0.05565149722, 0.08418746657, 0.1360605735, 0.2267865249, 0.3822343264, 0.6671211987, 1.184978522, 2.091113395", \
-                    "0.02572554769, 0.03093784862, 0.0400548843, 0.05565133003, 0.08419010161, 0.1360596399, 0.226788651, 0.3822362069, 0.6671199885, 1.184979111, 2.091113373", \
-                    "0.02984394709, 0.03401971528, 0.04192756746, 0.05617599689, 0.08419242949, 0.1360665674, 0.2267845198, 0.3822334915, 0.6671211816, 1.184978694, 2.091113421", \
-                    "0.05007610529, 0.05536843998, 0.06356325594, 0.07499851708, 0.09611177734, 0.1403139728, 0.2268030877, 0.3822339358, 0.6671227299, 1.184978924, 2.091113286", \
-                    "0.08853919692, 0.09729510068, 0.1104882547, 0.1289459249, 0.1556727691, 0.1940467126, 0.2591108602, 0.3919995999, 0.6671347205, 1.184983016, 2.091116108", \
-                    "0.1354391424, 0.1498347827, 0.1697754144, 0.1976280779, 0.2372303283, 0.291471965, 0.3633252677, 0.4688991744, 0.6993131965, 1.185684222, 2.091132044", \
-                    "0.1726484348, 0.1906700116, 0.2166774453, 0.2525667227, 0.3039940752, 0.3729702599, 0.4614460101, 0.5769299754, 0.775690757, 1.214579996, 2.091148163");
+                values ("0.02573621908, 0.03094294169, 0.04007627421, 0.05564994696, 0.08423925869, 0.1360921481, 0.2268013653, 0.3822719336, 0.6671606772, 1.185275859, 2.091579666", \
+                    "0.02573892925, 0.03094012431, 0.04007053524, 0.05564993657, 0.08422896359, 0.1360935048, 0.2267963959, 0.3822963866, 0.6671706354, 1.185257122, 2.091618234", \
+                    "0.02977560463, 0.03402329987, 0.04193716248, 0.05621491894, 0.08424224111, 0.1360874524, 0.2268055358, 0.3822781542, 0.6671357445, 1.185265063, 2.091612904", \
+                    "0.05006578218, 0.05540316218, 0.06350881671, 0.07499970066, 0.09614169278, 0.1403715444, 0.2268123953, 0.3823019557, 0.6671747652, 1.185219902, 2.091256541", \
+                    "0.08849011289, 0.09723291981, 0.110324037, 0.1287025475, 0.1555519114, 0.1939771054, 0.2591027228, 0.3921340781, 0.6671858796, 1.185153995, 2.091384917", \
+                    "0.1351956613, 0.1488138042, 0.1690691844, 0.1971609527, 0.2368991756, 0.2910210662, 0.3630152979, 0.4689459739, 0.6992666906, 1.186176101, 2.091425419", \
+                    "0.1716186285, 0.1891379241, 0.2153581038, 0.2518969847, 0.3034364176, 0.3723685206, 0.4608925062, 0.5767240381, 0.7753729405, 1.214796873, 2.091583053");
             }
             fall_transition ("kipin_delay_7x11") {
                 index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5");
                 index_2 ("0.0005, 0.0009, 0.0016, 0.0028, 0.005, 0.009, 0.016, 0.028, 0.05, 0.09, 0.16");
-                values ("0.01456932697, 0.01865087603, 0.02575765639, 0.03796557767, 0.06027878715, 0.1008645835, 0.1718517616, 0.2935453362, 0.5166479724, 0.9222859254, 1.63215179", \
-                    "0.01467770404, 0.0187023392, 0.0257756752, 0.03798406891, 0.06029748507, 0.100858463, 0.1718549785, 0.2935470964, 0.5166481803, 0.9222860852, 1.632151716", \
-                    "0.01983751224, 0.02345563457, 0.02947030203, 0.04019789647, 0.06114784485, 0.1008729148, 0.1718555259, 0.2935472822, 0.5166482262, 0.9222861308, 1.632151774", \
-                    "0.0335172273, 0.03777366427, 0.04471435176, 0.05569603946, 0.07467652993, 0.1089923851, 0.1746729181, 0.2936045741, 0.5166475526, 0.9222873967, 1.632152639", \
-                    "0.06259104887, 0.06878113439, 0.07867980218, 0.09310740071, 0.1157829442, 0.1517305509, 0.2102103615, 0.3130887908, 0.5216589648, 0.9222983327, 1.632155269", \
-                    "0.1031642739, 0.1115236083, 0.1246991784, 0.1448164014, 0.1744999818, 0.2185810207, 0.2837671412, 0.3845463803, 0.5674442754, 0.9380363152, 1.632346314", \
-                    "0.1388514298, 0.1496468803, 0.1647906617, 0.1891758382, 0.2251503069, 0.2771631702, 0.3515364374, 0.4592788424, 0.6407646293, 0.9815702624, 1.645975342");
+                values ("0.01458220355, 0.01864220793, 0.02581299066, 0.03797239911, 0.0603558273, 0.1008752496, 0.1718770513, 0.2937100129, 0.5167399081, 0.9227082778, 1.632658489", \
+                    "0.01467501309, 0.01870048638, 0.02577140441, 0.03799273966, 0.06030224591, 0.1009011452, 0.1718577762, 0.2937134343, 0.5167349301, 0.9227013575, 1.63277705", \
+                    "0.01982979217, 0.02345830693, 0.02955801114, 0.04025870661, 0.06124573347, 0.1008803408, 0.1718715959, 0.2936784609, 0.516742541, 0.9225724643, 1.632526556", \
+                    "0.0335127635, 0.0378406389, 0.04470964913, 0.05567673825, 0.07465242564, 0.1090362186, 0.1747078965, 0.2937664298, 0.5167441578, 0.922413596, 1.63290532", \
+                    "0.06253660983, 0.06875307203, 0.0784374352, 0.09285560641, 0.1155824706, 0.1515793806, 0.2101139513, 0.3132717923, 0.5217562293, 0.9225360948, 1.632869982", \
+                    "0.103034777, 0.1114470044, 0.1246562018, 0.1441768061, 0.1739457089, 0.2182133257, 0.2833997574, 0.3844827397, 0.5673465577, 0.9385106447, 1.632971945", \
+                    "0.1387322739, 0.1487509247, 0.1646342698, 0.1882515246, 0.2241717779, 0.2765697209, 0.3507096639, 0.4588650785, 0.6404754871, 0.9820118619, 1.646889364");
             }
         }
     }

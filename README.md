@@ -28,7 +28,10 @@ or there is no run record) or `garbled` (unreadable). The check fails unless eve
 the unmet list has a row for each record that is not.
 
 `.ci/run` checks that ngspice, sta, yosys, magic and netgen are on PATH, makes a fresh venv and
-calls `make test`. Python packages (requirements.txt) come from PyPI; nothing else is installed.
+calls `make test`. Measured: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone at
+commit edf5eed, 2 cores: green, 806 tests passed, 23 min 39 s in all (the venv about 1 min, the
+main job about 3, the gate step about 18 of which the planted faults 14, the tests 2.5). Python
+packages (requirements.txt) come from PyPI; nothing else is installed.
 
 ## What it does now
 
@@ -51,13 +54,31 @@ calls `make test`. Python packages (requirements.txt) come from PyPI; nothing el
   into `build/liberty/<library>__<corner>.lib`, header taken from the kit's shipped header of the
   same library (units, thresholds, derate, nominal and operating conditions, voltage map).
   The written libraries of the last recorded run are in `samples/`.
+- Models: every deck loads only its corner's process section of the kit's
+  `combined/sky130.lib.spice`: the section's `.param` lines and an `.include` of each file it names,
+  read from the kit's file when the deck is written (`kipin/decks/models.sp`; the gates read it with
+  their own code). ngspice given `.lib` reads the files of every section (about 6-8 s a process
+  here); the section's files take 0.2-0.5 s.
 - Gates, each run once on the build by the gate step of `make test` and failing it when missed
-  or when its record is missing, stale or garbled: shipped tables (7.1, on the results of every
-  library and netlist kind), independent AC runs (7.2), direct transistor runs (7.3), whole timed
-  paths (7.4), NLDM tables (7.5: in `record.GATES`, its module `kipin.gates.nldm` is not in the code
-  yet, so its record is missing and stands on the unmet list), OpenSTA and Yosys acceptance (8.1,
-  8.2, on every written library), planted faults F1, F2, F4-F7 (10); and Netgen LVS of the
-  extracted netlists (in the main job).
+  or when its record is missing, stale or garbled:
+  - 7.1 shipped tables, on the results of every library and netlist kind;
+  - 7.2 independent AC runs;
+  - 7.3 direct transistor runs: (a) the nominal rise and fall capacitances alone (OpenSTA on the
+    written library with its ranges removed) at every point whose loaded pins switch their output,
+    (b) the ranges in min and max analysis; each written `capacitance` must be the mean of the two
+    (a) judges. OpenSTA with `capacitance` alone is measured and not judged (unmet list);
+  - 7.4 whole timed paths;
+  - 7.5 NLDM tables: every written cell_rise, cell_fall, rise_transition and fall_transition table
+    at points off its grid in both axes and in its last interval, on a plain capacitor load, with
+    the gate's own deck against OpenSTA's interpolation (`kipin/gates/nldm.py`);
+  - 8.1 and 8.2 OpenSTA and Yosys acceptance, on every written library;
+  - 10 planted faults F1, F2, F4-F9, each a patch applied to a copy of the repository and caught on
+    its own arc (F3 needs two corners);
+  - and Netgen LVS of the extracted netlists (in the main job).
+  The 7.2, 7.3, 7.4 and 7.5 references read the kit's hdll CDL with the gates' own reader
+  (`kipin/gates/refnet.py`), never Kipin's CDL conversion. `max_capacitance` of each output pin is
+  the greatest load of its own NLDM tables (`tests/test_max_capacitance.py` checks the written
+  libraries against that).
 - A listed cell whose model misses 7.3 is left out of the written library by the main job and
   stands on the unmet list with its measured error (support cells are never left out: a miss of
   theirs fails the gate). Now: `inv_8` is left out of both libraries.
@@ -69,47 +90,49 @@ calls `make test`. Python packages (requirements.txt) come from PyPI; nothing el
 
 ## Measured, and what stands in the way
 
-The figures of the last recorded run are in `reports/tt_025C_1v80.md` (each names the command
-and commit that made it). In short, from that report:
+The figures of the last recorded run are in `reports/tt_025C_1v80.md`, made from the build of
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone at commit edf5eed (each gate's
+record names the commit that ran it and the run it judged). In short, from that report:
 
 | gate | figure (tt_025C_1v80) | limit |
 |---|---|---|
 | 7.1 shipped tables | median \|error\| of pin capacitance: hd plain 20.2 %, hd extracted 8.0 %, hdll plain 14.0 % | 25 % plain, 10 % extracted |
 | 7.2 independent AC run | 84 items within bound; worst 74.5 % of its bound (hd extracted nand2_1 A, B=0, rise, static) | 5 % or 0.05 fF |
-| 7.3 direct transistor runs | 256 points, none past its bound; switching states worst +3.99 % (hdll nand2_1 A x8, max); held states worst +9.70 % (hdll nand2_1 A x8, min) against the wider bound | 5 % or 2 ps; held states twice that |
-| 7.4 whole timed paths | worst -6.5 % (hdll, path inv_2 > nand2_1 > buf_1 > nand2_1 > inv_2) | 10 % |
+| 7.3 (a) nominal capacitances alone | 128 switching points; worst +3.98 % (hdll nand2_1 A x8, input rise), 0.80 of the bound | 5 % or 2 ps |
+| 7.3 (b) ranges, min and max analysis | 256 points; switching states worst +3.98 % (hdll nand2_1 A x8, max); held states worst +9.68 % (hdll nand2_1 A x8, min) against the wider bound, on the unmet list | 5 % or 2 ps; held states twice that |
+| 7.3, capacitance alone (measured, not judged) | worst +7.63 % (hdll inv_2 A x7, input rise), 1.53 of the bound; on the unmet list | - |
+| 7.4 whole timed paths | worst -6.46 % (hdll, path inv_2 > nand2_1 > buf_1 > nand2_1 > inv_2) | 10 % |
+| 7.5 NLDM tables off the grid | 32 tables, 128 figures; worst -4.33 % (hd inv_2 cell_fall at 0.316 ns, 0.024 pF), 0.87 of the bound | 5 % or 2 ps |
 | 8.1, 8.2 OpenSTA, Yosys | both libraries read with no message and mapped | no warning or error |
-| 10 planted faults | F1, F2, F4, F5, F6, F7 caught on their own arcs; F3 needs two corners | each caught |
+| 10 planted faults | F1, F2, F4-F9 caught on their own arcs (F1 at 1.21 of the limit, F7 at 1.86, F8 at 2.50, the others at 12 or more); F3 needs two corners | each caught |
 | LVS (2.4) | inv_8, inv_2, buf_1, nand2_1 match uniquely | a mismatch fails |
 
-Benchmark (`reports/bench.md`, `taskset -c 6,7 python -m kipin.bench --run --jobs 2 --out reports`
-at commit 1d323eb, fresh build and cache, 2 cores): 68 ngspice processes, 178 s of ngspice CPU
-(0.28 of the 625 s at commit c254268) of which 11 % model loading (target at most 5 %: each process
-loads the model section's files for about 0.2-0.35 s), 356 s wall time for the main job with 2
-ngspice runs at once (0.76 of the 465 s at c254268), of which 138 s up to the end of the last
-characterisation run and the rest mostly the 7.3 gate's run. Each cell's NLDM runs are one deck per
-load group, each slew converging on its own; the per-cell lines of the report give processes, CPU
-and halvings.
+Benchmark (`reports/bench.md`, `taskset -c 0,1 python -m kipin.bench --run --jobs 2 --out reports`
+at commit edf5eed, fresh build and cache, 2 cores, no other run on the machine): 68 ngspice
+processes, 154 s of ngspice CPU (0.25 of the 625 s at commit c254268), of which 17 % model loading
+(target at most 5 %, not met: each process loads its section's model files in 0.25-0.5 s, against
+6-8 s for the whole library before; on the unmet list), 176 s wall time for the main job with 2
+ngspice runs at once (0.38 of the 465 s at c254268), of which 117 s up to the end of the last
+characterisation run and the rest mostly the 7.3 leave-out run of the listed cells. Each cell's NLDM
+runs are one deck per load group, each slew converging on its own; the per-cell lines of the report
+give processes, CPU and halvings.
 
 Commands: `python -m kipin run`, then `python -m kipin.gates.runner` (each gate of
 `config/gates.toml` in turn: shipped, ac, direct, paths_gate, nldm, tools, faults; one alone with
-`--gate <record name>`, or `python -m kipin.gates.<module>`), then `python -m kipin.gates.check`;
-the commit of each figure is in the report's gate table.
+`--gate <record name>`, or `python -m kipin.gates.<module>`), then `python -m kipin.gates.check`.
 
 Two findings shape the written libraries:
 
 - `inv_8`'s input is not one capacitance for OpenSTA within 5 %. The main job's 7.3 run leaves it
-  out with its worst point: hd -15.0 % (2.99 of the limit), hdll -8.9 % (1.77), both at 8 copies,
+  out with its worst point: hd -15.0 % (2.99 of the limit), hdll -8.9 % (1.78), both at 8 copies,
   rising pin, min analysis (`python -m kipin run`, recorded in `build/run.json` and on the unmet
-  list). The nominal of section 5.3 is one value per edge for every copy count; an earlier
-  analysis of which capacitance matches the driver's delay at each copy count was not kept (neither
-  its script nor the run it read), so no figure of it is given here. `inv_8` stands on the unmet
-  list until a receiver model (or another fix) passes 7.3.
-- In a held state with a floating node between series transistors (`nand2_1` A with B=0; `nor2_1`
-  B with A=1 behaved the same in a trial run), the charge the driver sees before the 50 % delay
-  threshold differs from the charge in the 20-80 % window of section 5.1 (1.25 fF against
-  1.61 fF on a falling pin, hdll, from Kipin's own cached waveforms of that pin at commit e4dc7f4). Those points are judged at the specification's wider bound (twice
-  the bound, section 7 preamble) with that measured reason; the waiver stands on the unmet list.
+  list). `inv_8` stands on the unmet list until a receiver model (or another fix) passes 7.3.
+- In a held state with a floating node between series transistors (`nand2_1` A with B=0), the
+  charge the driver sees before the 50 % delay threshold differs from the charge in the 20-80 %
+  window of section 5.1 (1.25 fF against 1.61 fF on a falling pin, hdll, from Kipin's own cached
+  waveforms of that pin at commit e4dc7f4). Those points are judged at the specification's wider
+  bound (twice the bound, section 7 preamble) with that measured reason; the waiver stands on the
+  unmet list.
 
 ## Layout
 
@@ -119,7 +142,8 @@ One folder per stage, data flowing one way:
 (batch runs, cache keyed by the deck text) -> `kipin/rawfile.py` (binary raw reader) ->
 `kipin/measure.py`, `kipin/characterise.py` (measurement and fitting) -> `kipin/liberty`
 (writer, merge) -> `kipin/gates` (OpenSTA, Yosys, reference decks; `record.py` the records,
-`runner.py` the gate step, `check.py` the check) -> `kipin/report.py`, `kipin/unmet.py`.
+`runner.py` the gate step, `check.py` the check) -> `kipin/report/` (read, tables, figures,
+markdown), `kipin/unmet.py`.
 
 Environment: `KIPIN_BUILD` (build folder, default `build/`), `KIPIN_CACHE` (ngspice cache),
 `KIPIN_JOBS` (parallel ngspice runs, default the cores this process may use), `KIPIN_SPEC`
