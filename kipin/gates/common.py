@@ -6,7 +6,7 @@ from __future__ import annotations
 import re
 import shutil
 import string
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import inputs, paths
@@ -197,3 +197,23 @@ def gate_run_setup(gate: str, corner: str | None, libraries: list[str] | None, l
         if not p.is_file():
             raise KipinError(f"Liberty of {lib} is missing", p)
     return cor, libs, folder, libpaths
+
+
+@dataclass
+class Verdict:
+    """A gate's verdict over its compared points (each with library, ratio(limits) and where()) and
+    its failures: passed when something was compared and nothing failed. Used by 7.3 and 7.5."""
+    limits: dict
+    compared: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self) -> bool:
+        return not self.failures and bool(self.compared)
+
+    def worst(self, library: str | None = None, table: str | None = None):
+        """The point with the greatest error relative to its bound (ties by where()), among the
+        library's (and the table's, for points that carry one), or None when there is none."""
+        items = [c for c in self.compared if (library is None or c.library == library)
+                 and (table is None or getattr(c, "table", None) == table)]
+        return max(items, key=lambda c: (c.ratio(self.limits), c.where())) if items else None

@@ -1,12 +1,12 @@
 """The verdict of the gate of section 7.3 over per-point figures (kipin/gates/direct.py runs both sides)."""
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .. import inputs, paths, states
 from ..errors import KipinError
 from .cellnets import combinational_info
-from .common import ANALYSES, EDGES, gate_limits, settings
+from .common import ANALYSES, EDGES, Verdict, gate_limits, settings
 
 # the analysis label of the points of section 7.3 (a): OpenSTA on the library with its ranges removed
 NOMINAL = "nominal"
@@ -42,21 +42,6 @@ class Compared:
     def where(self) -> str:
         return (f"{self.library} {self.cell}/{self.pin} x{self.copies} input {self.edge} {self.analysis} "
                 f"(state {self.state}{', held: bound x' + format(self.factor, 'g') if self.factor != 1 else ''})")
-
-
-@dataclass
-class Verdict:
-    limits: dict
-    compared: list = field(default_factory=list)
-    failures: list = field(default_factory=list)
-
-    @property
-    def passed(self) -> bool:
-        return not self.failures and bool(self.compared)
-
-    def worst(self, library: str | None = None) -> Compared | None:
-        items = [c for c in self.compared if library is None or c.library == library]
-        return max(items, key=lambda c: c.ratio(self.limits)) if items else None
 
 
 def judge(cases: list[tuple], spice: list[SpicePoint], sta: list[StaPoint], caps: dict, index2: dict,

@@ -8,9 +8,10 @@ ngspice's delay, the transition tables with ngspice's transition, of the table's
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from ..errors import KipinError
+from .common import Verdict
 
 TABLE_EDGE = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
 WHERE = ("first", "mid", "last")
@@ -97,23 +98,11 @@ class SpiceFig:
 
 
 @dataclass(frozen=True)
-class StaFig:
-    library: str
-    cell: str
-    pin: str
-    output: str
-    state: str
-    edge: str            # input edge
-    slew_ns: float
-    load_pF: float
-    delay_ns: float
-    transition_ns: float
+class StaFig(SpiceFig):
+    """OpenSTA's figures of a point: those of SpiceFig, and what OpenSTA reports besides."""
     out_edge: str        # the output edge OpenSTA reports
     in_slew_ns: float    # the transition OpenSTA reports at the input pin
     out_load_pF: float   # the load OpenSTA reports at the output pin
-
-    def point(self) -> tuple:
-        return (self.library, self.cell, self.pin, self.output, self.state, self.edge, self.slew_ns, self.load_pF)
 
 
 @dataclass(frozen=True)
@@ -151,22 +140,6 @@ class Compared:
     def where(self) -> str:
         return (f"{self.library} {self.cell} {self.pin}->{self.output} (state {self.state}) input {self.edge} "
                 f"{self.table} at {self.slew_ns:g} ns, {self.load_pF:g} pF")
-
-
-@dataclass
-class Verdict:
-    limits: dict
-    compared: list = field(default_factory=list)
-    failures: list = field(default_factory=list)
-
-    @property
-    def passed(self) -> bool:
-        return not self.failures and bool(self.compared)
-
-    def worst(self, library: str | None = None, table: str | None = None) -> Compared | None:
-        items = [c for c in self.compared if (library is None or c.library == library)
-                 and (table is None or c.table == table)]
-        return max(items, key=lambda c: (c.ratio(self.limits), c.where())) if items else None
 
 
 def _index_failures(planned: list[Planned], tables: dict, clearance: float) -> tuple[list[str], set]:
