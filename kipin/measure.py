@@ -1,6 +1,6 @@
 """Signals and numbers: threshold crossings, charge, capacitance, delay, transition, convergence.
 
-Pure functions on numpy arrays (the specification, sections 5.1, 5.5 and 5.7).
+Pure functions on numpy arrays (the specification, sections 5.1, 5.3, 5.5 and 5.7).
 """
 from __future__ import annotations
 
@@ -66,6 +66,29 @@ def pin_capacitance(t: np.ndarray, v_pin: np.ndarray, i_source: np.ndarray, vdd:
     first, second = (lower, upper) if rising else (upper, lower)
     ta = crossing(t, v_pin, first * vdd, rising)
     tb = crossing(t, v_pin, second * vdd, rising, after=ta)
+    q = window_charge(t, -i_source, ta, tb)
+    dv = float(np.interp(tb, t, v_pin) - np.interp(ta, t, v_pin))
+    if dv == 0:
+        raise MeasureError("no voltage change across the window")
+    return q / dv
+
+
+def delay_effective_capacitance(t: np.ndarray, v_pin: np.ndarray, i_source: np.ndarray, vdd: float,
+                                first: float, delay_th: float, rising: bool) -> float:
+    """Delay-effective capacitance (section 5.3): Q / dV from the time the pin crosses first*vdd to
+    the time it then crosses delay_th*vdd.
+
+    The specification names the start "the lower slew threshold"; Kipin takes it as the edge's
+    first slew threshold (the lower one on a rising pin, the upper one on a falling pin), because a
+    driver's delay sees the charge from the start of the edge. delay_th is the header's
+    input_threshold_pct of the edge, as a fraction. i_source is ngspice's current through the
+    driving source, as in pin_capacitance: the current into the pin is its negative.
+    """
+    if (delay_th <= first) if rising else (delay_th >= first):
+        raise MeasureError(f"delay threshold {delay_th:.4g} does not come after the first threshold "
+                           f"{first:.4g} on a {'rising' if rising else 'falling'} pin")
+    ta = crossing(t, v_pin, first * vdd, rising)
+    tb = crossing(t, v_pin, delay_th * vdd, rising, after=ta)
     q = window_charge(t, -i_source, ta, tb)
     dv = float(np.interp(tb, t, v_pin) - np.interp(ta, t, v_pin))
     if dv == 0:

@@ -9,8 +9,11 @@ Layout: <build>/results/<library>/<corner>/<kind>/<cell>.json, units pF and ns.
     "A": {"direction": "input",
           "capacitance": 0.0179, "rise_capacitance": 0.0185, "fall_capacitance": 0.0173,
           "rise_capacitance_range": [lo, hi], "fall_capacitance_range": [lo, hi],
+          "range_widened_to_nominal": ["fall"],   # edges whose range was widened to take in the nominal
           "records": [{"state": "B=1", "switching": true, "edge": "rise", "slew_ns": 0.1,
-                       "total_pF": .., "static_pF": .., "miller_pF": .., "halvings": 1}, ...],
+                       "total_pF": .., "static_pF": .., "miller_pF": ..,
+                       "delay_effective_pF": ..,   # absent where that figure failed
+                       "halvings": 1}, ...],
           "skipped": [{"state": "B=0", "reason": "..."}]},
     "Y": {"direction": "output", "function": "(!A)", "max_capacitance": 0.25,
           "timing": [{"related_pin": "A", "timing_sense": "negative_unate",

@@ -62,3 +62,55 @@ def test_convergence_rule():
     assert measure.converged([1.0, 1.006], 0.005) is None       # just past the limit
     assert measure.converged([1.0, 0.994], 0.005) is None       # just past, other side
     assert measure.converged([1.0], 0.005) is None
+
+
+# ---------------------------------------------------------------- delay-effective capacitance (5.3)
+def test_delay_effective_of_a_linear_capacitor_is_its_value_on_both_edges():
+    c = 3e-15
+    for v0, v1, rising, first in ((0.0, 1.8, True, 0.2), (1.8, 0.0, False, 0.8)):
+        t, v = ramp(1e-10, 5e-10, v0, v1)
+        i_source = -c * np.gradient(v, t)
+        got = measure.delay_effective_capacitance(t, v, i_source, 1.8, first, 0.5, rising)
+        assert got == pytest.approx(c, rel=1e-3)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_charge_after_the_delay_threshold_does_not_count(rising):
+    """No current before the pin reaches the delay threshold, a large one after: the delay-effective
+    figure is near zero while the 5.1 figure (20-80 %) takes the late charge in."""
+    t, v = ramp(1e-10, 5e-10, 0.0, 1.8) if rising else ramp(1e-10, 5e-10, 1.8, 0.0)
+    past = (v > 0.5 * 1.8) if rising else (v < 0.5 * 1.8)
+    i_source = np.where(past, -1e-4 if rising else 1e-4, 0.0)
+    first = 0.2 if rising else 0.8
+    de = measure.delay_effective_capacitance(t, v, i_source, 1.8, first, 0.5, rising)
+    total = measure.pin_capacitance(t, v, i_source, 1.8, 0.2, 0.8, rising)
+    assert total > 0
+    assert abs(de) < 0.01 * total
+
+
+def test_delay_effective_counts_only_from_the_first_threshold():
+    """A spike before the first slew threshold does not count."""
+    t, v = ramp(1e-10, 5e-10, 0.0, 1.8)
+    i_source = -2e-15 * np.gradient(v, t)
+    i_source[t < 0.5e-10] += 1e-3
+    assert measure.delay_effective_capacitance(t, v, i_source, 1.8, 0.2, 0.5, True) == pytest.approx(2e-15, rel=1e-3)
+
+
+def test_delay_effective_without_a_crossing_raises():
+    t = np.linspace(0, 1e-9, 101)
+    v = np.full_like(t, 0.3)       # never reaches the delay threshold
+    with pytest.raises(MeasureError):
+        measure.delay_effective_capacitance(t, v, np.zeros_like(t), 1.8, 0.2, 0.5, True)
+    t, v = ramp(1e-10, 5e-10, 0.0, 1.8)
+    v = np.minimum(v, 0.45 * 1.8)                  # crosses 20 %, never 50 %
+    with pytest.raises(MeasureError):
+        measure.delay_effective_capacitance(t, v, np.zeros_like(t), 1.8, 0.2, 0.5, True)
+
+
+def test_delay_effective_on_a_swapped_edge_raises():
+    t, v = ramp(1e-10, 5e-10, 0.0, 1.8)
+    i_source = -3e-15 * np.gradient(v, t)
+    with pytest.raises(MeasureError):                 # a falling edge's thresholds on a rising wave
+        measure.delay_effective_capacitance(t, v, i_source, 1.8, 0.8, 0.5, False)
+    with pytest.raises(MeasureError):                 # a rising edge's first threshold, told falling
+        measure.delay_effective_capacitance(t, v, i_source, 1.8, 0.2, 0.5, False)

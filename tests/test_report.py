@@ -446,6 +446,8 @@ def test_invalid_json_results_fails_clearly(build, tmp_path, capsys):
     (lambda d: d["pins"]["A"].update(rise_capacitance="big"), "rise_capacitance"),
     (lambda d: d["pins"]["A"].update(fall_capacitance_range=[1.0]), "fall_capacitance_range"),
     (lambda d: d["pins"]["A"].pop("skipped"), "skipped"),
+    (lambda d: d["pins"]["A"]["records"][0].update(delay_effective_pF="big"), "delay_effective_pF"),
+    (lambda d: d["pins"]["A"].update(range_widened_to_nominal=["up"]), "range_widened_to_nominal"),
     (lambda d: d.update(cell="inv_2"), "cell"),
     (lambda d: d.update(pins=[]), "pins"),
 ])
@@ -589,3 +591,21 @@ def test_hdll_vs_hd_join_on_cell_and_pin(a, b):
     assert math.isnan(r[("nand2_1", "A")]) and math.isnan(r[("nand2_1", "C")])   # one side only: absent
     rise = j[(j["attribute"] == "rise_capacitance") & (j["pin"] == "A") & (j["cell"] == "nand2_1")].iloc[0]
     assert rise["hdll"] == a and math.isnan(rise["hd"]) and math.isnan(rise["ratio"])
+
+
+def test_range_widened_to_nominal_shown_by_pin(build, tmp_path):
+    """The edges whose range was widened to the nominal (section 5.3) are shown; a results file
+    without the key (made before it) reads "not recorded"; records without delay_effective_pF read."""
+    for cell, wide in (("inv_8", ["fall"]), ("inv_2", [])):
+        p = results.path_for(HD, CORNER, "extracted", cell, build / "results")
+        d = json.loads(p.read_text())
+        d["pins"]["A"]["range_widened_to_nominal"] = wide
+        d["pins"]["A"]["records"][0]["delay_effective_pF"] = 1e-3
+        p.write_text(json.dumps(d))
+    rc, md, _ = run_report(tmp_path)
+    assert rc in (0, 1) and md
+    part = md.split("## Pin capacitance (fF)", 1)[1].split(f"### {HD}, extracted\n", 1)[1].split("\n### ", 1)[0]
+    rows = {(r[0], r[1]): r for r in rows_of("start" + part, "start")[1:]}
+    assert rows[("inv_8", "A")][8] == "fall"
+    assert rows[("inv_2", "A")][8] == "none"
+    assert rows[("buf_1", "A")][8] == "not recorded"

@@ -37,6 +37,13 @@ def fmt_range(r) -> str:
     return f"{r[0] * 1e3:.4f} .. {r[1] * 1e3:.4f}"
 
 
+def widened_text(edges) -> str:
+    """The edges whose range was widened to take in the nominal (results key range_widened_to_nominal)."""
+    if edges is None:
+        return "not recorded"
+    return ", ".join(edges) if edges else "none"
+
+
 def pct(x, signed: bool = False) -> str:
     if x is None or tables._nan(x):
         return "-"
@@ -114,9 +121,10 @@ class Ctx:
 def rule_text() -> list[str]:
     conf = inputs.settings()["pincap"]
     qs = inputs.limits()["measure"]["quasi_static_slew_ns"]
-    from ..characterise import edge_rule
+    from ..characterise import edge_rule, range_figures
 
     rules = {e: edge_rule(conf, e) for e in EDGES}
+    figs = {e: range_figures(conf, e) for e in EDGES}
     rs = sorted({x for _, r in rules.values() for x in r})
     return [
         f"- Characterisation slews (Liberty transition values, ns; config/kipin.toml [pincap] slews_ns): "
@@ -127,10 +135,15 @@ def rule_text() -> list[str]:
         "- Nominal rise (fall) capacitance: the mean of the total capacitance on a rising (falling) pin over the "
         "switching states at the reference slew, over all simulated states where none switches; "
         "capacitance is the mean of rise and fall (the specification, sections 5.1 and 5.3).",
-        "- Range: the least and greatest total capacitance over every simulated state at the range slews of the "
+        "- Range: the least and greatest of the range figures over every simulated state at the range slews of the "
         "pin's edge: " + "; ".join(f"{e} {slews_text(rules[e][1])} ns" for e in EDGES)
         + " (config/kipin.toml [pincap] range_slews_ns, which gives the measured reason for the choice)"
         + ("" if qs in rs else f"; the quasi-static slew {qs:g} ns does not enter the range") + ".",
+        "- Range figures by the pin's edge: " + "; ".join(f"{e} {', '.join(figs[e])}" for e in EDGES)
+        + " (config/kipin.toml [pincap] range_figures; total: Q/dV between the slew thresholds, section 5.1; "
+        "delay_effective: Q/dV from the edge's first slew threshold to the header's input delay threshold). "
+        "Where the nominal lies outside that span the range is widened to take it in (section 5.3: range min "
+        "<= nominal <= range max); the pin capacitance table names the edges so widened.",
         "- One rule for every pin: kipin/characterise.py (summarise) applies it to every pin alike; the "
         "specification, section 7.3, judges it.",
         "- Static part: the same run with the output held by an ideal source at its starting level; "
@@ -183,12 +196,12 @@ def pin_capacitance(c: Ctx, ref_text: str) -> list[str]:
                 cell = e.names[lib]
                 d = c.data[(lib, kind, cell)]
                 if d is None:
-                    rows.append([cell, "-", "not run", "", "", "", "", ""])
+                    rows.append([cell, "-", "not run", "", "", "", "", "", ""])
                     continue
                 for pin, pd_ in read.input_pins(lib, cell, d):
                     if pd_ is None:
                         rows.append([cell, pin, "absent: the results file has no entry for this input pin",
-                                     "", "", "", "", ""])
+                                     "", "", "", "", "", ""])
                         c.missing.append(f"{lib} {kind} {cell} pin {pin}: no entry in the results file")
                         continue
                     inside = []
@@ -200,9 +213,10 @@ def pin_capacitance(c: Ctx, ref_text: str) -> list[str]:
                           "NO" if inside and not all(inside) else "absent")
                     rows.append([cell, pin, fF(pd_.get("rise_capacitance")), fF(pd_.get("fall_capacitance")),
                                  fF(pd_.get("capacitance")), fmt_range(pd_.get("rise_capacitance_range")),
-                                 fmt_range(pd_.get("fall_capacitance_range")), ok])
+                                 fmt_range(pd_.get("fall_capacitance_range")), ok,
+                                 widened_text(pd_.get("range_widened_to_nominal"))])
             L += table(["cell", "pin", "rise", "fall", "capacitance", "rise range", "fall range",
-                        "range min <= nominal <= range max"], rows)
+                        "range min <= nominal <= range max", "range widened to nominal"], rows)
             L.append("")
     return L
 

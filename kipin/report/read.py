@@ -81,6 +81,9 @@ def validate_results(data, path: Path, library: str, corner: str, kind: str, cel
                 r = pd[attr]
                 if not (isinstance(r, list) and len(r) == 2 and all(num(x) for x in r)):
                     bad(f"pin {pin} {attr} is {r!r}, not [least, greatest]")
+        wide = pd.get("range_widened_to_nominal", [])
+        if not isinstance(wide, list) or not all(e in EDGES for e in wide):
+            bad(f"pin {pin} range_widened_to_nominal is {wide!r}, not a list of edges")
         recs = pd.get("records")
         if not isinstance(recs, list):
             bad(f"pin {pin} has no list of records")
@@ -104,6 +107,8 @@ def _validate_record(r, where: str, bad) -> None:
     for k in ("slew_ns", "total_pF", "static_pF", "miller_pF"):
         if not num(r.get(k)):
             bad(f"{where}: {k} is {r.get(k)!r}, not a number")
+    if "delay_effective_pF" in r and not num(r["delay_effective_pF"]):   # absent where the figure failed
+        bad(f"{where}: delay_effective_pF is {r['delay_effective_pF']!r}, not a number")
     if not isinstance(r.get("halvings"), int) or isinstance(r.get("halvings"), bool):
         bad(f"{where}: halvings is {r.get('halvings')!r}, not a count")
     expect = r["total_pF"] - r["static_pF"]
