@@ -1,286 +1,78 @@
 """Gate of the specification, section 7.3: direct transistor runs against OpenSTA.
 
-The kit inverter (the specification's driver, section 7.3: inv_2) of each library drives 1 to 8
-copies of every input pin of every written cell, the copies' other inputs held at each state of the
-pin (kipin.states.combinational_states) and each copy's output loaded by the specification's fixed
-load (section 5.1). The driver's input is an ideal ramp of the Liberty transition config/kipin.toml
-[direct] transition_ns, both edges. (The specification's list of driver input slews, section 7.3,
-is not built yet: it stands on the unmet list.)
+The kit inverter of each library (limits.toml [driver] cell, inv_2), its input an ideal ramp of each
+Liberty transition of [driver] input_slews_ns (both edges), drives 1 to 8 copies ([driver]
+copies_min..copies_max) of every input pin of every written cell, the copies' other inputs held at
+each state of the pin (kipin.states.combinational_states) and each copy's output loaded by the
+specification's fixed load (section 5.1). None of these slews is a point the rule of section 5.3
+was chosen on (config/kipin.toml [pincap], chosen by python -m kipin.gates.rule_choice on the points
+of [rule_choice]).
 
-The reference is this module's own ngspice decks (kipin/gates/decks/direct_*.sp, one per library
-and cell so that the runs share the cores) and code path: ngspice's `meas` gives the delay from the
-driver's input to its output at the header's delay thresholds, echoed as text; Kipin's raw reader
-and measurement code are not used. For sky130_fd_sc_hdll the decks' subcircuits come from
-kipin/gates/refnet.py, its own reader of the kit's CDL, not from Kipin's CDL conversion; hd decks
-include the written kind's netlist files. A reference run that passed its checks is kept under
-<cache>/direct/ by a key made from the deck's text and the contents of the netlists Kipin wrote
-(reference_key), and not run again. OpenSTA computes the same delay (kipin/gates/tcl/sta_delay.tcl)
-from Kipin's written Liberty in min analysis and in max analysis, and from the same Liberty with its
-capacitance ranges removed (nominal.lib in the gate's folder), for each input edge.
+ngspice side (kipin/gates/direct_decks.py, this gate's own decks and netlist reader: refnet for
+sky130_fd_sc_hdll, the written kind's netlist files for hd; Kipin's raw reader and measurement code
+are not used): the driver's delay at the header's delay thresholds and the transition at the loaded
+pins, at each point; and a capacitor sweep of the driver alone at each input slew, from which each
+point's delay-effective capacitance per copy is read (kipin/gates/ceff.py): the plain capacitor of
+the same driver delay, less the point's wire, over the copies (7.3 (c)). A reference run that passed
+its checks is kept under <cache>/direct/ by a key made from the deck's text and the contents of the
+netlists it includes, and not run again.
 
-Verdict (kipin/gates/direct_verdict.py judge), each point within max(delay_rel x ngspice,
-delay_abs_ps), the specification's bound of section 7.3; the worst point decides:
+OpenSTA side (kipin/gates/direct_sta.py, kipin/gates/tcl/sta_delay.tcl): the same delay from Kipin's
+written Liberty in min and max analysis, and from the same Liberty with its capacitance ranges
+removed (nominal.lib in the gate's folder), each driver input given its point's transition.
+
+Verdict (kipin/gates/direct_verdict.py), the specification's bound max(delay_rel x ngspice,
+delay_abs_ps), the worst point decides:
 (a) nominal: on the library without ranges, at every point whose loaded pins switch their cell's
-    output, OpenSTA's delay against ngspice's in that state (items of analysis "nominal");
-(b) range: for each (library, cell, pin, copies, input edge), OpenSTA's min-analysis delay against
-    the least ngspice delay over the pin's states and its max-analysis delay against the greatest.
-    Held states are judged at the wider bound of config/kipin.toml [direct] held_states_factor (on
-    the unmet list with its figure). The second half of (b), a range no wider than the points need,
-    is not built yet (unmet list).
+    output, OpenSTA's delay against ngspice's in that state, within the bound either way. A pin edge
+    whose best single value misses the bound in ngspice alone (7.3 (c)) is a format-limit class: its
+    points are judged at the wider bound ([direct] format_limit_factor) and stand on the unmet list
+    as waivers with the best value's figure and Kipin's.
+(b) range: for each (library, cell, pin, copies, input edge, input slew), OpenSTA's min-analysis
+    delay not later than the least ngspice delay over the pin's states by more than the bound, its
+    max-analysis delay not earlier than the greatest, held states included; and each end of the
+    written range within 5 % of the least (greatest) delay-effective capacitance per copy over the
+    pin edge's points.
+(c) the delay-effective capacitance of every point, and per pin edge the best single value over its
+    switching points with its worst error (ceff.best_single): ngspice alone, no OpenSTA.
 The load N*C must lie off the driver's index_2 values (else the point is undecided). Anything
 missing, garbled or unparsed fails the gate. A point where OpenSTA's driver output edge is not the
 driver's fails; its two delays are still recorded (item "wrong_edge").
 
-Run: python -m kipin.gates.direct [--corner NAME] [--library LIB ...]
+Run: python -m kipin.gates.direct [--corner NAME] [--library LIB ...] [--slew NS ...]
 """
 from __future__ import annotations
 
 import argparse
 import dataclasses
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import inputs, results, states
-from ..errors import KipinError, RunFailed
+from .. import inputs
+from ..errors import KipinError
 from ..netlists import kit
-from . import record
-from .cellnets import combinational_info, instance, reference_nets
-from .common import (ANALYSES, DECKS, EDGES, TCL, fill, gate_limits, gate_run_setup, input_ramp, model_lines, num,
-                     settings, thresholds)
-from .direct_verdict import (CAPACITANCE, NOMINAL, Compared, Verdict, held_states, judge, switching_states, verdict_limits,
-                             wire_loads)
-from .spice_ref import echo, meas_at, meas_delay, run_ngspice
-from .sta_run import StaRun, parse_report, run_sta
+from . import ceff, record
+from .cellnets import combinational_info
+from .common import ANALYSES, EDGES, gate_limits, gate_run_setup, settings, thresholds
+from .direct_decks import (Case, SpicePoint, driver_edges, plan, spice_deck, spice_figures, sweep_caps,  # noqa: F401
+                           sweep_deck, sweep_figures, wire_key)
+from .direct_sta import StaPoint, sta_figures, sta_netlist  # noqa: F401
+from .direct_verdict import (CAPACITANCE, NOMINAL, Compared, DirectVerdict, format_classes, judge,
+                             switching_states, verdict_limits, wire_loads)
+from .spice_ref import run_ngspice
+from .sta_run import run_sta
 from .written import (capacitance_not_mean, driver_index2, pin_capacitance, read_written,
-                      without_edge_capacitances, without_ranges)
-# ================================================================ the plan and its figures
-@dataclass(frozen=True)
-class Case:
-    """One driver circuit: the driver loaded by `copies` copies of cell/pin in one state."""
-    index: int
-    library: str
-    cell: str
-    pin: str
-    state: str           # label, e.g. "B=1" ("-" for a one-input cell)
-    levels: tuple        # ((pin, level), ...)
-    copies: int
-
-
-@dataclass(frozen=True)
-class SpicePoint:
-    library: str
-    cell: str
-    pin: str
-    copies: int
-    edge: str            # the driver's input edge
-    state: str
-    delay_ns: float
-
-
-@dataclass(frozen=True)
-class StaPoint:
-    library: str
-    cell: str
-    pin: str
-    copies: int
-    edge: str            # the driver's input edge
-    state: str
-    analysis: str        # min or max
-    delay_ns: float
-    out_edge: str        # the driver's output edge OpenSTA reports
-    load_pF: float       # the driver's load OpenSTA reports
-
-
-def plan(lib: str, driver: str, copies: tuple[int, int], roles: set | None = None) -> list[Case]:
-    """Every (cell, pin, state, copies) of the cells written to lib's library (cells the main job
-    left out because they missed this gate stand on the unmet list with their error instead); with
-    roles, only the cells of those roles of the cell list ("listed", "support")."""
-    out = []
-    gone = {r["cell"] for r in results.left_out(lib)}
-    for entry in inputs.read_cells():
-        cell = entry.names[lib]
-        if cell in gone or (roles is not None and entry.role not in roles):
-            continue
-        net = combinational_info(lib, cell)
-        for pin in net.inputs:
-            for st in states.combinational_states(net.inputs, net.outputs, pin):
-                for n in range(copies[0], copies[1] + 1):
-                    out.append(Case(len(out), lib, cell, pin, st.label(), st.others, n))
-    return out
-
-
-def spice_deck(lib: str, corner: inputs.Corner, cases: list[Case], driver: str, conf: dict, lim: dict,
-               wires: dict | None = None) -> tuple[str, dict]:
-    """The deck of one library and {meas name: (what, case index, edge or check)} it echoes."""
-    th = thresholds(lib, corner.name)
-    vdd = corner.voltage
-    tl = input_ramp(th, vdd, conf["transition_ns"], conf["lead_ns"], conf["settle_ns"])
-    refs, netlist_text = reference_nets(lib, sorted({driver} | {k.cell for k in cases}), corner.process)
-    drv = refs[driver]
-    if len(drv.inputs) != 1 or len(drv.outputs) != 1:
-        raise KipinError(f"driver {drv.full} must have one input and one output")
-    d_in, (d_out, d_fn) = drv.inputs[0], next(iter(drv.outputs.items()))
-    nets = {c: refs[c] for c in sorted({k.cell for k in cases})}
-    load = lim["output_load_pF"]
-    lines = []
-    for k in cases:
-        net = nets[k.cell]
-        lines.append(f"* case {k.index}: {k.cell} {k.pin} state {k.state} copies {k.copies}")
-        lines.append(instance(f"d{k.index}", drv, {d_in: "drv_in", d_out: f"n{k.index}"}))
-        wire = (wires or {}).get((lib, k.cell, k.pin, k.copies, k.state))
-        if wire:
-            lines.append(f"Cw{k.index} n{k.index} 0 {num(wire * 1e-12)}")
-        for j in range(k.copies):
-            conn = {k.pin: f"n{k.index}"}
-            conn.update({p: ("vpwr" if v else "0") for p, v in k.levels})
-            conn.update({o: f"o{k.index}_{j}_{o.lower()}" for o in net.outputs})
-            lines.append(instance(f"u{k.index}_{j}", net, conn))
-            for o in net.outputs:
-                lines.append(f"C{k.index}_{j}_{o.lower()} o{k.index}_{j}_{o.lower()} 0 {num(load * 1e-12)}")
-    # driver's output edge for each input edge, from its function
-    d_after = {"rise": states.evaluate(d_fn, {d_in: 1}), "fall": states.evaluate(d_fn, {d_in: 0})}
-    d_edge = {e: ("rise" if d_after[e] else "fall") for e in EDGES}
-    if d_after["rise"] == d_after["fall"]:
-        raise KipinError(f"driver {drv.full} output {d_fn!r} does not follow its input")
-    names: dict[str, tuple] = {}
-    max_step = conf["max_step_ps"] * 1e-12
-    runs = []
-    for step, tmax in ((1, max_step), (2, max_step / 2)):
-        meas = []
-        for k in cases:
-            net = nets[k.cell]
-            for e in EDGES:
-                nm = f"kd{step}_{k.index}_{e[0]}"
-                meas.append(meas_delay(nm, "drv_in", vdd * th[f"input_threshold_pct_{e}"] / 100, e,
-                                       f"n{k.index}", vdd * th[f"output_threshold_pct_{d_edge[e]}"] / 100, d_edge[e]))
-                names[nm] = ("delay", step, k.index, e)
-            if step == 2:
-                # settled before the falling edge and at the end: the driver's output and the first copy's outputs
-                checks = [("pre", tl.fall_start, "rise"), ("end", tl.stop - 0.01, "fall")]
-                for tag, t, last in checks:
-                    drv_level = d_after[last]
-                    nm = f"ks_{k.index}_{tag}_d"
-                    meas.append(meas_at(nm, f"n{k.index}", t))
-                    names[nm] = ("settle", step, k.index, f"driver output {tag}", drv_level * vdd)
-                    vals = {**dict(k.levels), k.pin: drv_level}
-                    for o, fn in net.outputs.items():
-                        nm = f"ks_{k.index}_{tag}_{o.lower()}"
-                        meas.append(meas_at(nm, f"o{k.index}_0_{o.lower()}", t))
-                        names[nm] = ("settle", step, k.index, f"copy output {o} {tag}", states.evaluate(fn, vals) * vdd)
-        echoes = [echo(nm) for nm, v in names.items() if v[1] == step]
-        runs.append(fill(DECKS / "direct_run.sp", step=step, tstep=num(tmax), tstop=num(tl.stop * 1e-9),
-                         tmax=num(tmax), measures="\n".join(meas), echoes="\n".join(echoes)))
-    deck = fill(DECKS / "direct_delay.sp", title=f"{lib} {corner.name}, driver {drv.full}",
-                transition_ns=num(conf["transition_ns"]), models=model_lines(corner.process),
-                includes=netlist_text, temperature=num(corner.temperature),
-                vdd=num(vdd), pwl=tl.pwl, instances="\n".join(lines), runs="\n".join(runs))
-    return deck, names
-
-
-def spice_figures(cases: list[Case], names: dict, values: dict, conv_rel: float, settle_frac: float,
-                  vdd: float) -> tuple[list[SpicePoint], list[str]]:
-    """ngspice delays of the finer step, each agreeing with the coarser within conv_rel, every
-    output settled; a point that fails either is absent and its reason is returned."""
-    by_index = {k.index: k for k in cases}
-    problems = []
-    bad: set[tuple[int, str]] = set()
-    for nm, what in names.items():
-        if nm not in values:
-            k = by_index[what[2]]
-            problems.append(f"ngspice gave no {nm} ({what[0]}) for {k.library} {k.cell} {k.pin} {k.state} x{k.copies}")
-            bad.update({(k.index, "rise"), (k.index, "fall")} if what[0] == "settle" else {(k.index, what[3])})
-    for nm, what in names.items():
-        if what[0] == "settle" and nm in values and abs(values[nm] - what[4]) > settle_frac * vdd:
-            k = by_index[what[2]]
-            problems.append(f"{k.library} {k.cell} {k.pin} {k.state} x{k.copies}: {what[3]} is {values[nm]:.4g} V, "
-                            f"not within {settle_frac:g} of the supply of {what[4]:.4g} V")
-            bad.update({(k.index, "rise"), (k.index, "fall")})
-    out = []
-    for k in cases:
-        for e in EDGES:
-            coarse, fine = values.get(f"kd1_{k.index}_{e[0]}"), values.get(f"kd2_{k.index}_{e[0]}")
-            if (k.index, e) in bad or coarse is None or fine is None:
-                continue
-            if fine <= 0:
-                problems.append(f"{k.library} {k.cell} {k.pin} {k.state} x{k.copies} {e}: delay {fine:.4g} s is not positive")
-                continue
-            if abs(coarse - fine) > conv_rel * abs(fine):
-                problems.append(f"{k.library} {k.cell} {k.pin} {k.state} x{k.copies} {e}: delay changed from "
-                                f"{coarse * 1e12:.4f} to {fine * 1e12:.4f} ps when the time step was halved")
-                continue
-            out.append(SpicePoint(k.library, k.cell, k.pin, k.copies, e, k.state, fine * 1e9))
-    return out, problems
-
-
-def sta_netlist(lib: str, cases: list[Case], driver: str, lim: dict,
-                wires: dict | None = None) -> tuple[str, list, list, list, list, dict]:
-    """Verilog of every case of lib, with its ports: drive ports, case analysis, loads, queries."""
-    drv = combinational_info(lib, driver)
-    d_in, d_out = drv.inputs[0], next(iter(drv.outputs))
-    nets = {c: combinational_info(lib, c) for c in sorted({k.cell for k in cases})}
-    ports, decls, body, drive, cases_, loads, queries = [], [], [], [], [], [], []
-    where: dict[str, tuple] = {}
-    for k in cases:
-        i = k.index
-        net = nets[k.cell]
-        ports += [f"in_{i}", f"probe_{i}"]
-        decls += [f"input in_{i};", f"output probe_{i};"]
-        drive.append(f"in_{i}")
-        body.append(f"{drv.full} d_{i} (.{d_in}(in_{i}), .{d_out}(probe_{i}));")
-        wire = (wires or {}).get((lib, k.cell, k.pin, k.copies, k.state))
-        if wire:
-            loads.append((f"probe_{i}", wire))
-        for p, v in k.levels:
-            ports.append(f"t_{i}_{p}")
-            decls.append(f"input t_{i}_{p};")
-            cases_.append((f"t_{i}_{p}", v))
-        for j in range(k.copies):
-            conn = [f".{k.pin}(probe_{i})"] + [f".{p}(t_{i}_{p})" for p, _ in k.levels]
-            for o in net.outputs:
-                ports.append(f"o_{i}_{j}_{o}")
-                decls.append(f"output o_{i}_{j}_{o};")
-                conn.append(f".{o}(o_{i}_{j}_{o})")
-                loads.append((f"o_{i}_{j}_{o}", lim["output_load_pF"]))
-            body.append(f"{net.full} u_{i}_{j} ({', '.join(conn)});")
-        for e in EDGES:
-            for a in ANALYSES:
-                tag = f"c{i}_{e}_{a}"
-                queries.append((tag, a, e, f"in_{i}", f"probe_{i}"))
-                where[tag] = (k, e, a)
-    top = "kipin_direct"
-    text = fill(TCL / "sta_direct_netlist.v", at=True, section="7.3", what=f"{drv.full} driving copies of each pin",
-                top=top, ports=", ".join(ports), declarations="\n".join(decls), body="\n".join(body))
-    return text, drive, cases_, loads, queries, where
-
-
-def sta_figures(lib: str, driver: str, sta: StaRun, where: dict) -> list[StaPoint]:
-    """Driver arc delay, output edge and load from each report."""
-    d_out = next(iter(combinational_info(lib, driver).outputs))
-    out = []
-    for tag, (k, e, a) in where.items():
-        rep = parse_report(sta.reports[tag], tag)
-        if rep.analysis != a:
-            raise RunFailed(f"OpenSTA query {tag}: path type {rep.analysis}, asked {a}")
-        if rep.startpoint != f"in_{k.index}" or rep.endpoint != f"probe_{k.index}":
-            raise RunFailed(f"OpenSTA query {tag}: path {rep.startpoint} -> {rep.endpoint}")
-        start = rep.point(f"in_{k.index}")
-        if start.edge != e:
-            raise RunFailed(f"OpenSTA query {tag}: the input starts with a {start.edge} edge, asked {e}")
-        pt = rep.point(f"d_{k.index}/{d_out}")
-        if pt.cap is None:
-            raise RunFailed(f"OpenSTA query {tag}: no load at the driver's output")
-        out.append(StaPoint(lib, k.cell, k.pin, k.copies, e, k.state, a, pt.delay, pt.edge, pt.cap))
-    return out
-
+                      without_edge_capacitances, without_ranges, written_range)
 
 
 # ================================================================ runner
 @dataclass
 class Result:
-    verdict: Verdict
+    verdict: DirectVerdict
     spice: list
     sta: list
     corner: str
@@ -291,29 +83,45 @@ class Result:
     # measured, not judged: OpenSTA with `capacitance` alone (ranges, rise and fall removed) at every
     # switching point, against the bound of (a); the unmet list shows the worst (section 7.5)
     capacitance_alone: list = field(default_factory=list)
+    slews: tuple = ()
+    ceffs: dict = field(default_factory=dict)      # point key -> pF per copy, or the reason it has none
+    switching: frozenset = frozenset()
+    out_edge: dict = field(default_factory=dict)
+
+
+def driver_slews(slews=None) -> tuple:
+    """The driver's input transitions (ns): limits.toml [driver] input_slews_ns unless given."""
+    lim = inputs.limits()
+    out = tuple(float(x) for x in (slews if slews is not None else lim.get("driver", {}).get("input_slews_ns", ())))
+    if not out or any(not (x > 0 and math.isfinite(x)) for x in out):
+        raise KipinError(f"driver input slews {out} are not positive numbers of ns", "config/limits.toml [driver]")
+    return out
+
+
+def point_key(p) -> tuple:
+    return (p.library, p.cell, p.pin, p.copies, p.edge, p.state, p.slew_ns)
 
 
 def run(corner: str | None = None, libraries: list[str] | None = None, liberty: dict | None = None,
-        workdir: Path | None = None, roles: set | None = None) -> Result:
+        workdir: Path | None = None, roles: set | None = None, slews=None) -> Result:
     """Run both sides of the gate and judge. liberty overrides the written library per kit library
     (for development against another Liberty file); workdir defaults to <build>/gates/direct; roles
     limits the loaded cells to those roles of the cell list (the main job's leave-out step judges the
-    listed cells only: a support cell is never left out, its miss fails the gate step)."""
+    listed cells only: a support cell is never left out, its miss fails the gate step); slews
+    replaces the driver's input slews (kipin.gates.rule_choice runs the gate's circuits at its own)."""
     conf, lim = settings(), gate_limits()
-    # the written libraries first: a missing one stops the gate before any simulation
+    slews = driver_slews(slews)
     cor, libs, workdir, libpaths = gate_run_setup("direct", corner, libraries, liberty, workdir)
-    plans = {lib: plan(lib, lim["driver"], lim["copies"], roles) for lib in libs}
+    plans = {lib: plan(lib, lim["copies"], slews, roles) for lib in libs}
     vlim = verdict_limits()
-    caps, index2, out_edge, wires, held, switching, nominal_libs, mean_libs = {}, {}, None, {}, set(), set(), {}, {}
-    entry_problems: list[str] = []
-    mean_caps: dict = {}
+    caps, index2, out_edge, wires, switching, nominal_libs, mean_libs = {}, {}, None, {}, set(), {}, {}
+    ranges, entry_problems, mean_caps = {}, [], {}
     for lib in libs:
-        drv = combinational_info(lib, lim["driver"])
-        d_in, d_fn = drv.inputs[0], next(iter(drv.outputs.values()))
-        oe = {e: ("rise" if states.evaluate(d_fn, {d_in: 1 if e == "rise" else 0}) else "fall") for e in EDGES}
+        oe = driver_edges(lib, lim["driver"])
         if out_edge is not None and oe != out_edge:
             raise KipinError("the drivers of the libraries have different senses")
         out_edge = oe
+        drv = combinational_info(lib, lim["driver"])
         cells = [kit.full_name(lib, c) for c in sorted({k.cell for k in plans[lib]} | {lim["driver"]})]
         wl = read_written(libpaths[lib], cells)
         # (a): the same library with its capacitance ranges removed, read by OpenSTA and by this gate
@@ -326,6 +134,8 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
             why = capacitance_not_mean(wl.cells[kit.full_name(lib, cell)], pin)
             if why:
                 entry_problems.append(f"{lib} {why}")
+            for pe in EDGES:
+                ranges[(lib, cell, pin, pe)] = written_range(wl.cells[kit.full_name(lib, cell)], pin, pe, str(wl.path))
         for k in plans[lib]:
             for e in EDGES:
                 for a in ANALYSES:
@@ -337,52 +147,114 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
                     ml.cells[kit.full_name(lib, k.cell)], k.pin, oe[e], "max", str(ml.path))[0]
         wires.update(wire_loads(lib, plans[lib], caps, index2[lib], vlim["index_clearance_rel"],
                                 float(conf["index_nudge_rel"])))
-        held |= held_states(lib, plans[lib])
         switching |= switching_states(lib, plans[lib])
-    # one reference deck per library and cell, so that the runs share the cores
-    groups = [(lib, cell, [k for k in plans[lib] if k.cell == cell])
-              for lib in libs for cell in sorted({k.cell for k in plans[lib]})]
-    decks = [spice_deck(lib, cor, cases, lim["driver"], conf, lim, wires) for lib, cell, cases in groups]
-
-    def simulate(i):
-        lib, cell, _ = groups[i]
-        return run_ngspice(decks[i][0], workdir / lib / "ngspice" / cell)
-
-    with ThreadPoolExecutor(max_workers=max(1, int(conf["workers"]))) as pool:
-        values = list(pool.map(simulate, range(len(groups))))
-    spice, sta, problems, mean_sta = [], [], list(entry_problems), []
-    for (lib, cell, cases), (deck, names), vals in zip(groups, decks, values):
-        pts, probs = spice_figures(cases, names, vals, lim["convergence_rel"], float(conf["settle_fraction"]),
-                                   cor.voltage)
-        spice += pts
-        problems += probs
+    spice, sweeps, problems = simulate(cor, libs, plans, slews, conf, lim, wires, workdir)
+    problems = entry_problems + problems
+    ceffs = point_ceffs(spice, sweeps, wires)
+    fpoints: dict = {}
+    for p in spice:
+        if (p.library, p.cell, p.pin, p.state) in switching and isinstance(ceffs.get(point_key(p)), float):
+            sw = sweeps.get((p.library, p.slew_ns, p.edge))
+            fpoints.setdefault((p.library, p.cell, p.pin, out_edge[p.edge]), []).append(
+                ceff.Point(sw, p.copies, wires.get((p.library, p.cell, p.pin, p.copies, p.state), 0.0), p.delay_ns))
+    formats, fproblems = format_classes(fpoints, vlim)
+    problems += fproblems
+    sta, mean_sta = [], []
     for lib in libs:
         text, drive, cases_, loads, queries, where = sta_netlist(lib, plans[lib], lim["driver"], lim, wires)
-        run_ = run_sta(workdir / lib / "sta", libpaths[lib], text, "kipin_direct", conf["transition_ns"],
-                       drive, cases_, loads, queries)
-        sta += sta_figures(lib, lim["driver"], run_, where)
         nom_where = {tag: w for tag, w in where.items() if w[2] == "max"}
-        run_ = run_sta(workdir / lib / "sta_nominal", nominal_libs[lib], text, "kipin_direct", conf["transition_ns"],
-                       drive, cases_, loads, [q for q in queries if q[0] in nom_where])
-        sta += [dataclasses.replace(p, analysis=NOMINAL)
-                for p in sta_figures(lib, lim["driver"], run_, nom_where)]
-        run_ = run_sta(workdir / lib / "sta_capacitance", mean_libs[lib], text, "kipin_direct", conf["transition_ns"],
-                       drive, cases_, loads, [q for q in queries if q[0] in nom_where])
-        mean_sta += [dataclasses.replace(p, analysis=CAPACITANCE)
-                     for p in sta_figures(lib, lim["driver"], run_, nom_where)]
-    planned = [(k.library, k.cell, k.pin, k.copies, k.state) for lib in libs for k in plans[lib]]
-    v = judge(planned, spice, sta, caps, index2, out_edge, vlim, problems, frozenset(held), wires,
-              frozenset(switching))
+        nom_queries = [q for q in queries if q[0] in nom_where]
+        for name, path, qs, wh, label in (("sta", libpaths[lib], queries, where, None),
+                                          ("sta_nominal", nominal_libs[lib], nom_queries, nom_where, NOMINAL),
+                                          ("sta_capacitance", mean_libs[lib], nom_queries, nom_where, CAPACITANCE)):
+            run_ = run_sta(workdir / lib / name, path, text, "kipin_direct", slews[0], drive, cases_, loads, qs)
+            pts = sta_figures(lib, lim["driver"], run_, wh)
+            if label is None:
+                sta += pts
+            elif label == NOMINAL:
+                sta += [dataclasses.replace(p, analysis=NOMINAL) for p in pts]
+            else:
+                mean_sta += [dataclasses.replace(p, analysis=CAPACITANCE) for p in pts]
+    planned = [(k.library, k.cell, k.pin, k.copies, k.state, k.slew_ns) for lib in libs for k in plans[lib]]
+    v = judge(planned, spice, sta, caps, index2, out_edge, vlim, problems, wires, frozenset(switching),
+              ranges, ceffs, formats)
     alone = measure_alone(planned, spice, mean_sta, mean_caps, index2, out_edge, vlim, frozenset(switching), wires)
-    return Result(v, spice, sta, cor.name, libs, index2, caps, wires, alone)
+    return Result(v, spice, sta, cor.name, libs, index2, caps, wires, alone, slews, ceffs, frozenset(switching),
+                  out_edge)
+
+
+def simulate(cor, libs: list, plans: dict, slews: tuple, conf: dict, lim: dict, wires: dict,
+             workdir: Path) -> tuple[list, dict, list]:
+    """Every reference deck (one per library, cell and slew; one sweep per library and slew) on
+    [direct] workers at once: the ngspice points, {(library, slew, input edge): ceff.Sweep} and the
+    reasons of whatever failed."""
+    caps = sweep_caps(conf)
+    jobs = []
+    for lib in libs:
+        for slew in slews:
+            jobs.append(("sweep", lib, slew, None, sweep_deck(lib, cor, slew, caps, lim["driver"], conf)))
+            for cell in sorted({k.cell for k in plans[lib]}):
+                cases = [k for k in plans[lib] if k.cell == cell and k.slew_ns == slew]
+                if cases:
+                    jobs.append(("points", lib, slew, cases, spice_deck(lib, cor, cases, lim["driver"], conf, lim, wires)))
+
+    def one(j):
+        kind, lib, slew, cases, (deck, _) = j
+        tag = f"sweep_{slew:g}" if kind == "sweep" else f"{cases[0].cell}_{slew:g}"
+        try:
+            return run_ngspice(deck, workdir / lib / "ngspice" / tag)
+        except KipinError as exc:
+            return exc
+
+    with ThreadPoolExecutor(max_workers=max(1, int(conf["workers"]))) as pool:
+        values = list(pool.map(one, jobs))
+    spice, sweeps, problems = [], {}, []
+    for (kind, lib, slew, cases, (deck, names)), vals in zip(jobs, values):
+        if isinstance(vals, KipinError):
+            problems.append(f"{lib} slew {slew:g} ns {'sweep' if kind == 'sweep' else cases[0].cell}: {vals}")
+            continue
+        derate = thresholds(lib, cor.name)["slew_derate_from_library"]
+        if kind == "points":
+            pts, probs = spice_figures(cases, names, vals, lim["convergence_rel"], float(conf["settle_fraction"]),
+                                       cor.voltage, derate)
+            spice += pts
+            problems += probs
+            continue
+        curves, probs = sweep_figures(caps, names, vals, lim["convergence_rel"], float(conf["settle_fraction"]),
+                                      cor.voltage)
+        if probs:
+            problems += [f"{lib} slew {slew:g} ns sweep: {p}" for p in probs]
+            continue
+        for e, pts in curves.items():
+            try:
+                sweeps[(lib, slew, e)] = ceff.Sweep(tuple(c for c, _ in pts), tuple(d for _, d in pts),
+                                                    f"{lib} slew {slew:g} ns input {e}")
+            except KipinError as exc:
+                problems.append(str(exc))
+    return spice, sweeps, problems
+
+
+def point_ceffs(spice: list, sweeps: dict, wires: dict) -> dict:
+    """{point key: delay-effective capacitance per copy (pF)}, or the reason a point has none."""
+    out = {}
+    for p in spice:
+        sw = sweeps.get((p.library, p.slew_ns, p.edge))
+        if sw is None:
+            out[point_key(p)] = f"no capacitor sweep of {p.library} at slew {p.slew_ns:g} ns, input {p.edge}"
+            continue
+        try:
+            out[point_key(p)] = ceff.per_copy(sw, p.delay_ns, p.copies,
+                                              wires.get((p.library, p.cell, p.pin, p.copies, p.state), 0.0))
+        except KipinError as exc:
+            out[point_key(p)] = str(exc)
+    return out
 
 
 def measure_alone(planned, spice, sta, caps, index2, out_edge, vlim, switching, wires) -> list[Compared]:
     """The points of OpenSTA with `capacitance` alone, compared as (a) compares its own: a measurement
     for the unmet list, not a verdict (its failures are not the gate's)."""
     scratch = judge(planned, spice, [dataclasses.replace(p, analysis=NOMINAL) for p in sta],
-                    {k[:4] + (NOMINAL,): c for k, c in caps.items()}, index2, out_edge, vlim, [], frozenset(),
-                    wires, switching)
+                    {k[:4] + (NOMINAL,): c for k, c in caps.items()}, index2, out_edge, vlim, [], wires, switching)
     return [dataclasses.replace(c, analysis=CAPACITANCE) for c in scratch.compared if c.analysis == NOMINAL]
 
 
@@ -413,28 +285,53 @@ def capacitance_library(nominal: Path, out: Path) -> Path:
     return out
 
 
+def class_figures(res: Result) -> list[dict]:
+    """Per pin edge of 7.3 (c): the best single value in ngspice alone and its figure, Kipin's nominal
+    and its figure in (a) (worst point over the bound, OpenSTA against ngspice), the factor judged at."""
+    v = res.verdict
+    out = []
+    for key, fc in sorted(v.formats.items()):
+        pts = [c for c in v.compared if c.analysis == NOMINAL and (c.library, c.cell, c.pin) == key[:3]
+               and res.out_edge.get(c.edge) == key[3]]
+        kipin_ratio = max((abs(c.error_ns) / (c.allowed_ns(v.limits) / c.factor) for c in pts), default=None)
+        nominal = res.caps.get((key[0], key[1], key[2], next((e for e, o in res.out_edge.items() if o == key[3]), ""),
+                                NOMINAL))
+        out.append({"library": key[0], "cell": key[1], "pin": key[2], "pin_edge": key[3], "best_pF": fc.best_pF,
+                    "best_ratio": fc.best_ratio, "points": fc.points, "factor": fc.factor, "nominal_pF": nominal,
+                    "kipin_ratio": kipin_ratio})
+    return out
+
+
 def report(res: Result) -> str:
     v = res.verdict
     lim = v.limits
     lines = [f"Gate 7.3 (direct transistor runs), corner {res.corner}: {'PASS' if v.passed else 'FAIL'}",
-             f"limit: max({lim['delay_rel']:.0%} of ngspice, {lim['delay_abs_ps']:g} ps); "
-             f"{len(v.compared)} points compared, {len(v.failures)} failures"]
+             f"driver input slews {', '.join(f'{s:g}' for s in res.slews)} ns; limit: max({lim['delay_rel']:.0%} of "
+             f"ngspice, {lim['delay_abs_ps']:g} ps); range ends within {lim['range_rel']:.0%}; {len(v.compared)} "
+             f"delay points and {len(v.range_ends)} range ends compared, {len(v.failures)} failures"]
     for lib in res.libraries:
         w = v.worst(lib)
         if w is None:
             lines.append(f"  {lib}: nothing compared")
             continue
-        rel = w.error_ns / w.spice_ns
         lines.append(f"  {lib}: worst {w.where()}: OpenSTA {w.sta_ns * 1e3:.3f} ps, ngspice {w.spice_ns * 1e3:.3f} ps, "
-                     f"error {w.error_ns * 1e3:+.3f} ps ({rel:+.2%}), {w.ratio(lim):.2f} of the limit; "
-                     f"driver index_2 {', '.join(f'{x:g}' for x in res.index2.get(lib, []))} pF")
+                     f"error {w.error_ns * 1e3:+.3f} ps ({w.error_ns / w.spice_ns:+.2%}), {w.ratio(lim):.2f} of the limit")
         for a in (*ANALYSES, NOMINAL):
             items = [c for c in v.compared if c.library == lib and c.analysis == a]
             if items:
-                big = max(items, key=lambda c: abs(c.error_ns))
-                rl = max(items, key=lambda c: abs(c.error_ns / c.spice_ns))
-                lines.append(f"    {a}: largest error {big.error_ns * 1e3:+.3f} ps at {big.where()}; largest relative "
-                             f"{rl.error_ns / rl.spice_ns:+.2%} at {rl.where()}")
+                big = max(items, key=lambda c: (c.ratio(lim), c.where()))
+                lines.append(f"    {a}: worst {big.error_ns / big.spice_ns:+.2%} ({big.ratio(lim):.2f} of the limit "
+                             f"{'later' if big.side == 'late' else 'earlier' if big.side == 'early' else 'either way'}) "
+                             f"at {big.where()}")
+        for r in (r for r in v.range_ends if r.library == lib):
+            lines.append(f"    range {r.where()}: written {r.written_pF * 1e3:.4f} fF, delay-effective "
+                         f"{r.ceff_pF * 1e3:.4f} fF over {r.points} points, {r.rel:+.2%}")
+    for c in class_figures(res):
+        lines.append(f"  (c) {c['library']} {c['cell']}/{c['pin']} {c['pin_edge']}: best single value "
+                     f"{c['best_pF'] * 1e3:.4f} fF at {c['best_ratio']:.2f} of the bound; nominal "
+                     f"{(c['nominal_pF'] or float('nan')) * 1e3:.4f} fF at "
+                     f"{(c['kipin_ratio'] if c['kipin_ratio'] is not None else float('nan')):.2f}"
+                     f"{'; format limit: judged at ' + format(c['factor'], 'g') + ' times the bound' if c['factor'] != 1 else ''}")
     for f in v.failures:
         lines.append(f"  FAIL {f}")
     return "\n".join(lines)
@@ -448,9 +345,11 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     acc = inputs.limits()["accuracy"]
     limit = (f"max(delay_rel x ngspice, delay_abs_ps) = max({acc['delay_rel']:.0%}, {acc['delay_abs_ps']:g} ps), "
-             "the worst point: (a) nominal capacitances alone at switching points, (b) ranges in min and max "
-             f"analysis; held states in (b) {settings().get('held_states_factor', 1.0):g} times that "
-             "(the specification's wider bound, section 7 preamble; config/kipin.toml [direct])")
+             "the worst point: (a) nominal capacitances alone at switching points, either way; (b) min analysis not "
+             "later and max analysis not earlier, every state; range ends within "
+             f"{acc['delay_rel']:.0%} of the least and greatest delay-effective capacitance; format-limit classes "
+             f"(7.3 (c)) in (a) at {verdict_limits()['format_factor']:g} times the bound (config/kipin.toml [direct] "
+             "format_limit_factor, the specification's wider bound, section 7 preamble)")
     try:
         over = dict(x.split("=", 1) for x in args.liberty)
         res = run(args.corner, args.library, over or None)
@@ -467,7 +366,7 @@ COMMAND = "python -m kipin.gates.direct"
 
 
 def figure(res: Result) -> str:
-    """The gate's figure: the worst point per library, and the failures."""
+    """The gate's figure: the worst point per library, the waivers, and the failures."""
     v = res.verdict
     parts = []
     for lib in res.libraries:
@@ -475,26 +374,54 @@ def figure(res: Result) -> str:
         if w is not None:
             parts.append(f"{lib}: worst {w.error_ns * 1e3:+.3f} ps ({w.error_ns / w.spice_ns:+.2%}) at {w.where()}, "
                          f"{w.ratio(v.limits):.2f} of the limit")
-    parts.append(f"{len(v.compared)} points compared, {len(v.failures)} failures")
+        ends = [r for r in v.range_ends if r.library == lib]
+        if ends:
+            r = max(ends, key=lambda r: (r.ratio(v.limits), r.where()))
+            parts.append(f"{lib}: range end furthest from the delay-effective capacitance {r.rel:+.2%} at {r.where()}")
+    for c in class_figures(res):
+        if c["factor"] != 1:
+            parts.append(f"format limit {c['library']} {c['cell']}/{c['pin']} {c['pin_edge']}: best single value "
+                         f"{c['best_ratio']:.2f} of the bound, Kipin's nominal {c['kipin_ratio']:.2f}")
+    parts.append(f"{len(v.compared)} points and {len(v.range_ends)} range ends compared, {len(v.failures)} failures")
     if res.capacitance_alone:
-        w = max(res.capacitance_alone, key=lambda c: c.ratio(v.limits))
+        w = max(res.capacitance_alone, key=lambda c: (c.ratio(v.limits), c.where()))
         parts.append(f"measured, not judged: OpenSTA with capacitance alone, worst {w.error_ns / w.spice_ns:+.2%} "
                      f"at {w.where()}, {w.ratio(v.limits):.2f} of the bound")
     return "; ".join(parts)
 
 
 def record_items(res: Result) -> list[dict]:
+    """The record's items, each with its part of 7.3: "a" and "b" (delay points), "b-range" (range
+    ends), "c" (per pin edge: the best single value), "c-point" (the delay-effective capacitance and
+    edge rate of each ngspice point), "alone" (measured, not judged) and failures."""
     lim = res.verdict.limits
-    def item(c: Compared, judged: bool) -> dict:
-        return {"corner": res.corner, "library": c.library, "cell": c.cell, "pin": c.pin, "copies": c.copies,
-                "edge": c.edge, "analysis": c.analysis, "state": c.state, "load_pF": c.load_pF,
-                "spice_ns": c.spice_ns, "sta_ns": c.sta_ns, "error_rel": c.error_ns / c.spice_ns,
-                "allowed_ns": c.allowed_ns(lim), "ok": c.ratio(lim) <= 1 and not c.wrong_edge,
-                "bound_factor": c.factor, "judged": judged,
-                **({"wrong_edge": c.wrong_edge} if c.wrong_edge else {})}
 
-    items = [item(c, True) for c in res.verdict.compared]
-    items += [item(c, False) for c in res.capacitance_alone]
+    def item(c: Compared, judged: bool, part: str) -> dict:
+        return {"part": part, "corner": res.corner, "library": c.library, "cell": c.cell, "pin": c.pin,
+                "copies": c.copies, "slew_ns": c.slew_ns, "edge": c.edge, "pin_edge": res.out_edge.get(c.edge),
+                "analysis": c.analysis, "state": c.state, "load_pF": c.load_pF, "spice_ns": c.spice_ns,
+                "sta_ns": c.sta_ns, "error_rel": c.error_ns / c.spice_ns, "allowed_ns": c.allowed_ns(lim),
+                "side": c.side, "ok": c.ratio(lim) <= 1 and not c.wrong_edge, "bound_factor": c.factor,
+                "judged": judged, **({"wrong_edge": c.wrong_edge} if c.wrong_edge else {})}
+
+    items = [item(c, True, "a" if c.analysis == NOMINAL else "b") for c in res.verdict.compared]
+    items += [item(c, False, "alone") for c in res.capacitance_alone]
+    for r in res.verdict.range_ends:
+        items.append({"part": "b-range", "corner": res.corner, "library": r.library, "cell": r.cell, "pin": r.pin,
+                      "pin_edge": r.pin_edge, "end": r.end, "written_pF": r.written_pF, "ceff_pF": r.ceff_pF,
+                      "rel": r.rel, "points": r.points, "ok": r.ratio(lim) <= 1})
+    for c in class_figures(res):
+        items.append({"part": "c", "corner": res.corner, **c,
+                      "ok": c["kipin_ratio"] is not None and c["kipin_ratio"] <= c["factor"]})
+    for p in res.spice:
+        ce = res.ceffs.get(point_key(p))
+        items.append({"part": "c-point", "corner": res.corner, "library": p.library, "cell": p.cell, "pin": p.pin,
+                      "copies": p.copies, "slew_ns": p.slew_ns, "edge": p.edge, "pin_edge": res.out_edge.get(p.edge),
+                      "state": p.state, "switching": (p.library, p.cell, p.pin, p.state) in res.switching,
+                      "spice_delay_ns": p.delay_ns, "pin_transition_ns": p.pin_transition_ns,
+                      "wire_pF": res.wires.get((p.library, p.cell, p.pin, p.copies, p.state), 0.0),
+                      "ceff_pF": ce if isinstance(ce, float) else None,
+                      **({} if isinstance(ce, float) else {"why": ce}), "ok": isinstance(ce, float)})
     items += [{"corner": res.corner, "failure": f, "ok": False} for f in res.verdict.failures]
     return items
 

@@ -1,7 +1,7 @@
 """The verdict of the gate of section 7.3 over per-point figures (kipin/gates/direct.py runs both sides)."""
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .. import inputs, paths, states
 from ..errors import KipinError
@@ -20,14 +20,16 @@ class Compared:
     cell: str
     pin: str
     copies: int
-    edge: str
-    analysis: str
+    edge: str                # the driver's input edge
+    analysis: str            # min, max (7.3 (b)) or nominal (7.3 (a))
     state: str
     spice_ns: float
     sta_ns: float
     load_pF: float
+    slew_ns: float = float("nan")   # the driver's input transition
     wrong_edge: str = ""     # set when OpenSTA's driver output edge is not the driver's: the point fails
-    factor: float = 1.0      # the wider bound's factor of the point's class (held states), else 1
+    factor: float = 1.0      # the wider bound's factor of the point's class (a format-limit waiver), else 1
+    side: str = "both"       # "late": only later than ngspice counts (min analysis); "early": only earlier (max)
 
     @property
     def error_ns(self) -> float:
@@ -36,92 +38,186 @@ class Compared:
     def allowed_ns(self, lim: dict) -> float:
         return self.factor * max(lim["delay_rel"] * abs(self.spice_ns), lim["delay_abs_ps"] * 1e-3)
 
+    def excess_ns(self) -> float:
+        """The error in the judged direction: later (late), earlier (early) or either (both)."""
+        return {"late": self.error_ns, "early": -self.error_ns}.get(self.side, abs(self.error_ns))
+
     def ratio(self, lim: dict) -> float:
-        return abs(self.error_ns) / self.allowed_ns(lim)
+        return self.excess_ns() / self.allowed_ns(lim)
 
     def where(self) -> str:
-        return (f"{self.library} {self.cell}/{self.pin} x{self.copies} input {self.edge} {self.analysis} "
-                f"(state {self.state}{', held: bound x' + format(self.factor, 'g') if self.factor != 1 else ''})")
+        return (f"{self.library} {self.cell}/{self.pin} x{self.copies} slew {self.slew_ns:g} ns input {self.edge} "
+                f"{self.analysis} (state {self.state}"
+                f"{', format-limit waiver: bound x' + format(self.factor, 'g') if self.factor != 1 else ''})")
 
 
-def judge(cases: list[tuple], spice: list[SpicePoint], sta: list[StaPoint], caps: dict, index2: dict,
-          out_edge: dict, lim: dict, problems: list[str] = (), held: frozenset = frozenset(),
-          wires: dict | None = None, switching: frozenset | None = None) -> Verdict:
+@dataclass(frozen=True)
+class RangeEnd:
+    """7.3 (b), the range no wider than the points need: one end of a written range against the
+    least (min) or greatest (max) delay-effective capacitance per copy over the pin edge's points."""
+    library: str
+    cell: str
+    pin: str
+    pin_edge: str
+    end: str                 # min or max, as written (first or second value of the range)
+    written_pF: float
+    ceff_pF: float
+    points: int
+
+    @property
+    def rel(self) -> float:
+        return self.written_pF / self.ceff_pF - 1.0
+
+    def ratio(self, lim: dict) -> float:
+        return abs(self.rel) / lim["range_rel"]
+
+    def where(self) -> str:
+        return f"{self.library} {self.cell}/{self.pin} {self.pin_edge}_capacitance_range {self.end}"
+
+
+@dataclass(frozen=True)
+class FormatClass:
+    """7.3 (c): the best single per-copy value of a pin edge over its switching points, in ngspice
+    alone, and the bound factor (a) judges the class at: 1 where that value meets the bound, else the
+    wider bound (a format-limit waiver; the unmet list names it)."""
+    library: str
+    cell: str
+    pin: str
+    pin_edge: str
+    best_pF: float
+    best_ratio: float        # the best value's worst error over the bound
+    points: int
+    factor: float
+
+
+@dataclass
+class DirectVerdict(Verdict):
+    range_ends: list = field(default_factory=list)
+    formats: dict = field(default_factory=dict)
+
+
+def judge(cases: list[tuple], spice: list, sta: list, caps: dict, index2: dict,
+          out_edge: dict, lim: dict, problems: list[str] = (), wires: dict | None = None,
+          switching: frozenset | None = None, ranges: dict | None = None, ceffs: dict | None = None,
+          formats: dict | None = None) -> DirectVerdict:
     """The verdict of section 7.3 over per-point figures.
 
-    cases:   (library, cell, pin, copies, state) of every planned circuit (both edges are planned)
+    cases:   (library, cell, pin, copies, state, input slew) of every planned circuit (both edges are planned)
     caps:    (library, cell, pin, input edge, analysis) -> the pin capacitance (pF) OpenSTA should
              take for one copy on that edge in that analysis
     index2:  library -> the driver's index_2 values (pF)
-    out_edge: input edge -> the driver's output edge
-    lim:     delay_rel, delay_abs_ps, index_clearance_rel, load_match_rel, held_factor
-    held:    (library, cell, pin, state) of the held states: their points are judged at the wider
-             bound, held_factor times the bound (config [direct] held_states_factor)
+    out_edge: input edge -> the driver's output edge (the edge at the loaded pins)
+    lim:     delay_rel, delay_abs_ps, index_clearance_rel, load_match_rel, range_rel
     wires:   (library, cell, pin, copies, state) -> wire capacitance (pF) added on the driver's output
-    switching: (library, cell, pin, state) of the switching states; when given, (a) is judged too: at
+    switching: (library, cell, pin, state) of the switching states; when given, (a) is judged: at
              every point of a switching state, OpenSTA's figure of analysis NOMINAL (a run on the
              library with its capacitance ranges removed) against ngspice's delay in that state, with
-             caps[(library, cell, pin, input edge, NOMINAL)] the nominal capacitance, at the bound
+             caps[(library, cell, pin, input edge, NOMINAL)] the nominal capacitance
+    ranges:  (library, cell, pin, pin edge) -> the written range (first, second value); with ceffs,
+             the second half of (b) is judged
+    ceffs:   (library, cell, pin, copies, input edge, state, input slew) -> delay-effective capacitance
+             per copy (pF) of the point (7.3 (c)), or the reason it has none
+    formats: (library, cell, pin, pin edge) -> FormatClass: (a) judges the class's points at its factor
 
-    (b) range: for each (library, cell, pin, copies, input edge), OpenSTA's min-analysis figure
-    against the least ngspice delay over the pin's states and its max-analysis figure against the
-    greatest.
+    (b) range, first half: for each (library, cell, pin, copies, input edge, input slew), OpenSTA's
+    min-analysis figure may not be later than the least ngspice delay over the pin's states by more
+    than the bound, and its max-analysis figure not earlier than the greatest. Second half: the
+    range's min within range_rel of the least delay-effective capacitance per copy over the pin
+    edge's points (every state, slew and copy count), its max within range_rel of the greatest.
     """
     wires = wires or {}
-    v = Verdict(dict(lim))
+    formats = formats or {}
+    v = DirectVerdict(dict(lim))
     v.failures.extend(problems)
+    v.formats = dict(formats)
     if not cases:
         v.failures.append("nothing to judge: no planned point")
         return v
     sp = {}
     for p in spice:
-        key = (p.library, p.cell, p.pin, p.copies, p.edge, p.state)
+        key = (p.library, p.cell, p.pin, p.copies, p.edge, p.state, p.slew_ns)
         if key in sp:
             v.failures.append(f"ngspice figure given twice: {key}")
         sp[key] = p
     st = {}
     for p in sta:
-        key = (p.library, p.cell, p.pin, p.copies, p.edge, p.state, p.analysis)
+        key = (p.library, p.cell, p.pin, p.copies, p.edge, p.state, p.slew_ns, p.analysis)
         if key in st:
             v.failures.append(f"OpenSTA figure given twice: {key}")
         st[key] = p
     groups: dict[tuple, list[str]] = {}
-    for lib, cell, pin, n, state in cases:
+    for lib, cell, pin, n, state, slew in cases:
         for e in EDGES:
-            groups.setdefault((lib, cell, pin, n, e), []).append(state)
-    for (lib, cell, pin, n, e), sts in groups.items():
-        got = [sp.get((lib, cell, pin, n, e, s)) for s in sts]
+            groups.setdefault((lib, cell, pin, n, e, slew), []).append(state)
+    for (lib, cell, pin, n, e, slew), sts in groups.items():
+        got = [sp.get((lib, cell, pin, n, e, s, slew)) for s in sts]
         if any(g is None for g in got):
             miss = [s for s, g in zip(sts, got) if g is None]
-            v.failures.append(f"undecided {lib} {cell}/{pin} x{n} input {e}: no ngspice delay in state(s) {', '.join(miss)}")
+            v.failures.append(f"undecided {lib} {cell}/{pin} x{n} slew {slew:g} ns input {e}: no ngspice delay in "
+                              f"state(s) {', '.join(miss)}")
             continue
-        least = min(got, key=lambda g: g.delay_ns)
-        greatest = max(got, key=lambda g: g.delay_ns)
-        for a, ref in (("min", least), ("max", greatest)):
-            factor = lim.get("held_factor", 1.0) if (lib, cell, pin, ref.state) in held else 1.0
-            _compare(v, lib, cell, pin, n, e, a, ref, st.get((lib, cell, pin, n, e, ref.state, a)),
+        least = min(got, key=lambda g: (g.delay_ns, g.state))
+        greatest = max(got, key=lambda g: (g.delay_ns, g.state))
+        for a, ref, side in (("min", least, "late"), ("max", greatest, "early")):
+            _compare(v, lib, cell, pin, n, e, a, ref, st.get((lib, cell, pin, n, e, ref.state, slew, a)),
                      caps.get((lib, cell, pin, e, a)), wires.get((lib, cell, pin, n, ref.state), 0.0),
-                     index2, out_edge, lim, factor)
+                     index2, out_edge, lim, 1.0, side)
     # (a) nominal capacitances alone: every point whose loaded pins switch their cell's output
     if switching is not None:
-        for lib, cell, pin, n, state in cases:
+        for lib, cell, pin, n, state, slew in cases:
             if (lib, cell, pin, state) not in switching:
                 continue
             for e in EDGES:
-                ref = sp.get((lib, cell, pin, n, e, state))
+                ref = sp.get((lib, cell, pin, n, e, state, slew))
                 if ref is None:
                     continue        # already failed above as undecided
-                _compare(v, lib, cell, pin, n, e, NOMINAL, ref, st.get((lib, cell, pin, n, e, state, NOMINAL)),
+                fc = formats.get((lib, cell, pin, out_edge[e]))
+                _compare(v, lib, cell, pin, n, e, NOMINAL, ref, st.get((lib, cell, pin, n, e, state, slew, NOMINAL)),
                          caps.get((lib, cell, pin, e, NOMINAL)), wires.get((lib, cell, pin, n, state), 0.0),
-                         index2, out_edge, lim, 1.0)
+                         index2, out_edge, lim, fc.factor if fc else 1.0, "both")
+    if ranges is not None and ceffs is not None:
+        judge_range_ends(v, cases, ranges, ceffs, out_edge, lim)
     return v
 
 
+def judge_range_ends(v: DirectVerdict, cases: list[tuple], ranges: dict, ceffs: dict, out_edge: dict,
+                     lim: dict) -> None:
+    """7.3 (b), second half: each end of each written range against the delay-effective capacitances
+    of its pin edge's points; a point without one leaves the range undecided."""
+    by_pin: dict[tuple, list] = {}
+    for lib, cell, pin, n, state, slew in cases:
+        for e in EDGES:
+            by_pin.setdefault((lib, cell, pin, out_edge[e]), []).append((lib, cell, pin, n, e, state, slew))
+    for (lib, cell, pin, pe), keys in sorted(by_pin.items()):
+        got = [ceffs.get(k) for k in keys]
+        bad = [(k, g) for k, g in zip(keys, got) if not isinstance(g, float)]
+        if bad:
+            k, why = bad[0]
+            v.failures.append(f"undecided {lib} {cell}/{pin} {pe}_capacitance_range: {len(bad)} of {len(keys)} points "
+                              f"have no delay-effective capacitance, first x{k[3]} slew {k[6]:g} ns state {k[5]}: "
+                              f"{why or 'not measured'}")
+            continue
+        written = ranges.get((lib, cell, pin, pe))
+        if written is None:
+            v.failures.append(f"undecided {lib} {cell}/{pin} {pe}_capacitance_range: no range written")
+            continue
+        least, greatest = min(got), max(got)
+        for end, w, c in (("min", written[0], least), ("max", written[1], greatest)):
+            r = RangeEnd(lib, cell, pin, pe, end, float(w), float(c), len(got))
+            v.range_ends.append(r)
+            if r.ratio(lim) > 1:
+                side = "wider" if (end == "min") == (r.rel < 0) else "narrower"
+                v.failures.append(f"{r.where()}: written {r.written_pF * 1e3:.4f} fF, the "
+                                  f"{'least' if end == 'min' else 'greatest'} delay-effective capacitance per copy "
+                                  f"is {r.ceff_pF * 1e3:.4f} fF ({r.rel:+.2%}, the range is {side} than the points "
+                                  f"need by more than {lim['range_rel']:.0%})")
+
+
 def _compare(v: Verdict, lib: str, cell: str, pin: str, n: int, e: str, a: str, ref, s, c: float | None,
-             wire: float, index2: dict, out_edge: dict, lim: dict, factor: float) -> None:
+             wire: float, index2: dict, out_edge: dict, lim: dict, factor: float, side: str) -> None:
     """Judge one point: OpenSTA's figure s against ngspice's ref, its load against n x c + wire and
     off the driver's index; appends to v.compared and v.failures."""
-    label = f"{lib} {cell}/{pin} x{n} input {e} {a} analysis (state {ref.state})"
+    label = f"{lib} {cell}/{pin} x{n} slew {ref.slew_ns:g} ns input {e} {a} analysis (state {ref.state})"
     if s is None:
         v.failures.append(f"undecided {label}: no OpenSTA delay")
         return
@@ -129,7 +225,8 @@ def _compare(v: Verdict, lib: str, cell: str, pin: str, n: int, e: str, a: str, 
         wrong = f"OpenSTA's driver output edge is {s.out_edge}, the driver gives {out_edge[e]}"
         v.failures.append(f"{label}: {wrong}")
         # the point is failed; its delays are kept as figures too (the record shows by how much)
-        v.compared.append(Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, s.load_pF, wrong))
+        v.compared.append(Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, s.load_pF,
+                                   ref.slew_ns, wrong, factor, side))
         return
     if c is None or lib not in index2 or not index2[lib]:
         v.failures.append(f"undecided {label}: no pin capacitance or driver index to check the load against")
@@ -144,24 +241,48 @@ def _compare(v: Verdict, lib: str, cell: str, pin: str, n: int, e: str, a: str, 
         v.failures.append(f"undecided {label}: load {expect:.6g} pF lies within {lim['index_clearance_rel']:.0%} "
                           f"of the driver's index_2 value {near:g} pF")
         return
-    cmp_ = Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, expect, factor=factor)
+    cmp_ = Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, expect, ref.slew_ns,
+                    factor=factor, side=side)
     v.compared.append(cmp_)
     if cmp_.ratio(lim) > 1:
-        side = "slow" if cmp_.error_ns > 0 else "fast"
+        how = {"late": "later", "early": "earlier"}.get(side, "slow" if cmp_.error_ns > 0 else "fast")
         v.failures.append(f"{cmp_.where()}: OpenSTA {s.delay_ns * 1e3:.3f} ps vs ngspice {ref.delay_ns * 1e3:.3f} ps, "
-                          f"{side} by {abs(cmp_.error_ns) * 1e3:.3f} ps, allowed {cmp_.allowed_ns(lim) * 1e3:.3f} ps")
+                          f"{how} by {abs(cmp_.error_ns) * 1e3:.3f} ps, allowed {cmp_.allowed_ns(lim) * 1e3:.3f} ps")
 
 
 def verdict_limits() -> dict:
+    """The limits the verdict reads: the specification's bound of 7.3 (delay_rel, delay_abs_ps; range_rel
+    is its 5 % of (b), the same figure as delay_rel), the wider bound's factor of a format-limit class
+    (config [direct] format_limit_factor, at most the specification's wider_bound_max_factor) and
+    Kipin's load checks."""
     lim, conf = gate_limits(), settings()
-    held = float(conf.get("held_states_factor", 1.0))
+    factor = float(conf.get("format_limit_factor", 1.0))
     most = float(inputs.limits()["accuracy"]["wider_bound_max_factor"])
-    if not 1.0 <= held <= most:
-        raise KipinError(f"[direct] held_states_factor {held:g} is outside 1..{most:g} (the specification, "
+    if not 1.0 <= factor <= most:
+        raise KipinError(f"[direct] format_limit_factor {factor:g} is outside 1..{most:g} (the specification, "
                          f"section 7: a wider bound is at most {most:g} times the bound)", paths.CONFIG / "kipin.toml")
-    return {"delay_rel": lim["delay_rel"], "delay_abs_ps": lim["delay_abs_ps"],
+    if "held_states_factor" in conf:
+        raise KipinError("[direct] held_states_factor is gone: held states are judged at the bound (7.3 (b))",
+                         paths.CONFIG / "kipin.toml")
+    return {"delay_rel": lim["delay_rel"], "delay_abs_ps": lim["delay_abs_ps"], "range_rel": lim["delay_rel"],
             "index_clearance_rel": float(conf["index_clearance_rel"]), "load_match_rel": float(conf["load_match_rel"]),
-            "held_factor": held}
+            "format_factor": factor}
+
+
+def format_classes(points: dict, lim: dict) -> tuple[dict, list[str]]:
+    """7.3 (c): {(library, cell, pin, pin edge): FormatClass} from {(library, cell, pin, pin edge):
+    [ceff.Point of each switching point]}; a class whose best value cannot be found is a reason."""
+    from . import ceff
+
+    out, problems = {}, []
+    for key, pts in sorted(points.items()):
+        try:
+            best, ratio = ceff.best_single(pts, lim["delay_rel"], lim["delay_abs_ps"])
+        except KipinError as exc:
+            problems.append(f"undecided 7.3 (c) {key[0]} {key[1]}/{key[2]} {key[3]}: {exc}")
+            continue
+        out[key] = FormatClass(*key, best, ratio, len(pts), 1.0 if ratio <= 1 else lim["format_factor"])
+    return out, problems
 
 
 def switching_states(lib: str, cases: list) -> frozenset:
@@ -171,17 +292,6 @@ def switching_states(lib: str, cases: list) -> frozenset:
         net = combinational_info(lib, k.cell)
         for st in states.combinational_states(net.inputs, net.outputs, k.pin):
             if st.label() == k.state and st.switching:
-                out.add((lib, k.cell, k.pin, k.state))
-    return frozenset(out)
-
-
-def held_states(lib: str, cases: list) -> frozenset:
-    """(library, cell, pin, state) of the planned cases whose pin edge does not switch the cell's output."""
-    out = set()
-    for k in cases:
-        net = combinational_info(lib, k.cell)
-        for st in states.combinational_states(net.inputs, net.outputs, k.pin):
-            if st.label() == k.state and not st.switching:
                 out.add((lib, k.cell, k.pin, k.state))
     return frozenset(out)
 

@@ -62,6 +62,20 @@ def pin_capacitance(cell: lp.Group, pin: str, pin_edge: str, analysis: str, orig
     raise KipinError(f"{cell.args[0]}/{pin} has no capacitance", origin)
 
 
+def written_range(cell: lp.Group, pin: str, pin_edge: str, origin: str) -> tuple[float, float] | None:
+    """The pin's <pin_edge>_capacitance_range as written (first value, second value), or None."""
+    g = cell.find("pin", pin)
+    if len(g) != 1:
+        raise KipinError(f"{len(g)} pin({pin}) groups in cell {cell.args[0]}", origin)
+    rng = g[0].complex.get(f"{pin_edge}_capacitance_range")
+    if not rng:
+        return None
+    vals = [float(x) for x in rng[0]]
+    if len(vals) != 2:
+        raise KipinError(f"{pin_edge}_capacitance_range of {cell.args[0]}/{pin} has {len(vals)} values", origin)
+    return vals[0], vals[1]
+
+
 def _templates(header: str) -> dict[str, dict[str, list[float]]]:
     """{template name: {index_1/index_2: values}} of the lu_table_template groups of a header."""
     out = {}
