@@ -87,6 +87,7 @@ class Result:
     ceffs: dict = field(default_factory=dict)      # point key -> pF per copy, or the reason it has none
     switching: frozenset = frozenset()
     out_edge: dict = field(default_factory=dict)
+    ranges: dict = field(default_factory=dict)     # (library, cell, pin, pin edge) -> written range
 
 
 def driver_slews(slews=None) -> tuple:
@@ -180,7 +181,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
               ranges, ceffs, formats)
     alone = measure_alone(planned, spice, mean_sta, mean_caps, index2, out_edge, vlim, frozenset(switching), wires)
     return Result(v, spice, sta, cor.name, libs, index2, caps, wires, alone, slews, ceffs, frozenset(switching),
-                  out_edge)
+                  out_edge, ranges)
 
 
 def simulate(cor, libs: list, plans: dict, slews: tuple, conf: dict, lim: dict, wires: dict,
@@ -410,6 +411,11 @@ def record_items(res: Result) -> list[dict]:
         items.append({"part": "b-range", "corner": res.corner, "library": r.library, "cell": r.cell, "pin": r.pin,
                       "pin_edge": r.pin_edge, "end": r.end, "written_pF": r.written_pF, "ceff_pF": r.ceff_pF,
                       "rel": r.rel, "points": r.points, "ok": r.ratio(lim) <= 1})
+    in_edge = {o: e for e, o in res.out_edge.items()}
+    for (lib, cell, pin, pe), rng in sorted(res.ranges.items()):
+        items.append({"part": "pin", "corner": res.corner, "library": lib, "cell": cell, "pin": pin, "pin_edge": pe,
+                      "nominal_pF": res.caps.get((lib, cell, pin, in_edge.get(pe), NOMINAL)),
+                      "range_pF": list(rng) if rng else None, "ok": True})
     for c in class_figures(res):
         items.append({"part": "c", "corner": res.corner, **c,
                       "ok": c["kipin_ratio"] is not None and c["kipin_ratio"] <= c["factor"]})

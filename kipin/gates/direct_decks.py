@@ -57,12 +57,14 @@ class SpicePoint:
     pin_transition_ns: float = float("nan")   # Liberty transition of the edge at the loaded pins
 
 
-def plan(lib: str, copies: tuple[int, int], slews: tuple, roles: set | None = None) -> list[Case]:
+def plan(lib: str, copies: tuple[int, int], slews: tuple, roles: set | None = None,
+         include_left_out: bool = False) -> list[Case]:
     """Every (cell, pin, state, copies, input slew) of the cells written to lib's library (cells the
     main job left out because they missed this gate stand on the unmet list with their error
-    instead); with roles, only the cells of those roles of the cell list ("listed", "support")."""
+    instead, unless include_left_out); with roles, only the cells of those roles of the cell list
+    ("listed", "support")."""
     out = []
-    gone = {r["cell"] for r in results.left_out(lib)}
+    gone = set() if include_left_out else {r["cell"] for r in results.left_out(lib)}
     for entry in inputs.read_cells():
         cell = entry.names[lib]
         if cell in gone or (roles is not None and entry.role not in roles):

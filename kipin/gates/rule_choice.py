@@ -1,0 +1,265 @@
+"""The choice of the rule of the specification, section 5.3 (nominal and range), on points that are
+not those of section 7.3.
+
+    python -m kipin.gates.rule_choice [--corner NAME] [--out reports]
+
+The circuits are 7.3's (kipin/gates/direct_decks.py: the driver inv_2 loaded by 1 to 8 copies of
+each input pin of every cell of the cell list, each state), but the driver's input is driven at
+the slews of config/kipin.toml [rule_choice] slews_ns, none of which is a slew of limits.toml
+[driver] (checked). ngspice alone judges here (no OpenSTA, no Liberty): the delay-effective
+capacitance per copy of every point (kipin/gates/ceff.py, from the capacitor sweep at the same slew).
+
+Each candidate rule is one rule for every pin, by the edge of the pin: a reference slew (the nominal
+is the 5.1 figure, the mean over switching states at that slew), the figures that enter the range
+(the 5.1 figure "total", the delay-effective figure "delay_effective", or both) and the range slews
+(a run of consecutive slews of [pincap] slews_ns). Its figures come from the main job's records
+(<build>/results, the written kind of each library). On each pin edge it is scored, in ngspice terms:
+* nominal: the worst error of the nominal over the switching points, over the bound
+  (ceff.worst_ratio), over the wider bound's factor where no single value meets the bound there;
+* range, first half: the min (max) loading every copy, against the least (greatest) ngspice delay
+  over the states at each copy count, input edge and slew: later (earlier) over the bound;
+* range, second half: each end against the least (greatest) delay-effective capacitance per copy,
+  over the 5 % of 7.3 (b).
+A candidate's figure is its worst score over every pin edge; the chosen rule is the candidate of
+least figure (ties: fewer figures in the range, then fewer range slews, then the order of the list).
+Pin edges whose best single value misses even the wider bound are listed and not scored (no rule
+can meet them). The report (<out>/rule_choice.md) names the points, the candidates and the choice;
+config/kipin.toml [pincap] holds the rule chosen, copied from it.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import inputs, paths, results, states
+from ..errors import KipinError
+from . import ceff, direct, record
+from .common import EDGES, corner_of, gate_limits, settings
+from .direct_decks import driver_edges, plan
+from .direct_verdict import switching_states, verdict_limits
+
+FIGURES = (("total",), ("delay_effective",), ("total", "delay_effective"))
+COMMAND = "python -m kipin.gates.rule_choice"
+
+
+@dataclass(frozen=True)
+class Rule:
+    reference_slew: float
+    figures: tuple
+    range_slews: tuple
+
+    def text(self) -> str:
+        return (f"reference {self.reference_slew:g} ns; range of {' and '.join(self.figures)} at "
+                f"{', '.join(f'{s:g}' for s in self.range_slews)} ns")
+
+
+def choice_slews(conf: dict | None = None) -> tuple:
+    """[rule_choice] slews_ns, none of them a slew of limits.toml [driver] (7.3's own points)."""
+    conf = conf if conf is not None else inputs.settings().get("rule_choice", {})
+    got = tuple(float(x) for x in conf.get("slews_ns", ()))
+    if not got:
+        raise KipinError("[rule_choice] slews_ns is missing or empty", paths.CONFIG / "kipin.toml")
+    gate = set(direct.driver_slews())
+    both = sorted(set(got) & gate)
+    if both:
+        raise KipinError(f"[rule_choice] slews_ns holds {both}, slews of 7.3's own points (limits.toml [driver])",
+                         paths.CONFIG / "kipin.toml")
+    return got
+
+
+def candidates(char_slews: list[float]) -> list[Rule]:
+    runs = [tuple(char_slews[i:j + 1]) for i in range(len(char_slews)) for j in range(i, len(char_slews))]
+    return [Rule(r, f, s) for r in char_slews for f in FIGURES for s in runs]
+
+
+def pin_records(lib: str, corner: str) -> dict:
+    """{(cell, pin): records} of the written kind of lib from the main job's results."""
+    kind = inputs.library(lib)["written_kind"]
+    out = {}
+    for entry in inputs.read_cells():
+        cell = entry.names[lib]
+        data = results.load(lib, corner, kind, cell)
+        if data is None:
+            raise KipinError(f"no results of {lib} {kind} {cell} at {corner}: run `python -m kipin run` first")
+        for pin, pd in data.get("pins", {}).items():
+            if pd.get("direction") == "input":
+                out[(cell, pin)] = pd["records"]
+    return out
+
+
+def rule_values(recs: list[dict], edge: str, rule: Rule) -> tuple[float, float, float] | None:
+    """(nominal, range min, range max) of one pin edge under a rule, the range widened to the
+    nominal; None when a record the rule needs is absent."""
+    at = [r for r in recs if r["edge"] == edge and r["slew_ns"] == rule.reference_slew]
+    sw = [r["total_pF"] for r in at if r["switching"]] or [r["total_pF"] for r in at]
+    vals = []
+    for r in recs:
+        if r["edge"] == edge and r["slew_ns"] in rule.range_slews:
+            for f in rule.figures:
+                key = "total_pF" if f == "total" else "delay_effective_pF"
+                if key not in r:
+                    return None
+                vals.append(r[key])
+    if not sw or not vals:
+        return None
+    nom = float(np.mean(sw))
+    return nom, min(min(vals), nom), max(max(vals), nom)
+
+
+@dataclass
+class PinPoints:
+    """The choice points of one pin edge: every ngspice point with its sweep and ceff."""
+    switching: list     # ceff.Point of the switching points
+    groups: dict        # (copies, input edge, slew) -> [(ceff.Point, state)] over the states
+    ceffs: list         # per-copy delay-effective capacitance of every point
+    best: tuple         # (best single value, its ratio) over the switching points
+
+
+def score(nom: float, lo: float, hi: float, pp: PinPoints, lim: dict, factor: float) -> dict:
+    rel, abs_ps = lim["delay_rel"], lim["delay_abs_ps"]
+    a = ceff.worst_ratio(nom, pp.switching, rel, abs_ps) / factor
+    late, early = -np.inf, -np.inf
+    for pts in pp.groups.values():
+        least = min(pts, key=lambda x: x[0].delay_ns)[0]
+        most = max(pts, key=lambda x: x[0].delay_ns)[0]
+        d_lo = least.sweep.delay(least.copies * lo + least.wire_pF)
+        d_hi = most.sweep.delay(most.copies * hi + most.wire_pF)
+        late = max(late, (d_lo - least.delay_ns) / ceff.bound_ns(least.delay_ns, rel, abs_ps))
+        early = max(early, (most.delay_ns - d_hi) / ceff.bound_ns(most.delay_ns, rel, abs_ps))
+    width = max(abs(lo / min(pp.ceffs) - 1), abs(hi / max(pp.ceffs) - 1)) / lim["range_rel"]
+    return {"nominal": a, "late": late, "early": early, "width": width,
+            "score": max(a, late, early, width)}
+
+
+def choice_points(corner: str | None = None, workdir: Path | None = None) -> tuple[dict, dict, tuple, list]:
+    """Run the choice points: {(library, cell, pin, pin edge): PinPoints}, the pins' states, the slews, problems."""
+    conf, lim = settings(), gate_limits()
+    slews = choice_slews()
+    cor = corner_of(corner)
+    libs = inputs.libraries()
+    plans = {lib: plan(lib, lim["copies"], slews, include_left_out=True) for lib in libs}
+    work = Path(workdir or paths.build_dir() / "gates" / "rule_choice") / cor.name
+    spice, sweeps, problems = direct.simulate(cor, libs, plans, slews, conf, lim, {}, work)
+    ce = direct.point_ceffs(spice, sweeps, {})
+    vlim = verdict_limits()
+    out: dict = {}
+    sw_states = set()
+    for lib in libs:
+        sw_states |= switching_states(lib, plans[lib])
+    oe = None
+    for lib in libs:
+        oe = driver_edges(lib, lim["driver"])
+    raw: dict = {}
+    for p in spice:
+        c = ce.get(direct.point_key(p))
+        if not isinstance(c, float):
+            problems.append(f"{p.library} {p.cell}/{p.pin} x{p.copies} slew {p.slew_ns:g} {p.edge} {p.state}: {c}")
+            continue
+        key = (p.library, p.cell, p.pin, oe[p.edge])
+        pt = ceff.Point(sweeps[(p.library, p.slew_ns, p.edge)], p.copies, 0.0, p.delay_ns)
+        r = raw.setdefault(key, {"sw": [], "groups": {}, "ceffs": []})
+        if (p.library, p.cell, p.pin, p.state) in sw_states:
+            r["sw"].append(pt)
+        r["groups"].setdefault((p.copies, p.edge, p.slew_ns), []).append((pt, p.state))
+        r["ceffs"].append(c)
+    for key, r in sorted(raw.items()):
+        best = ceff.best_single(r["sw"], vlim["delay_rel"], vlim["delay_abs_ps"])
+        out[key] = PinPoints(r["sw"], r["groups"], r["ceffs"], best)
+    return out, {"planned": sum(len(p) for p in plans.values())}, slews, problems
+
+
+def choose(points: dict, records: dict, char_slews: list[float], lim: dict) -> dict:
+    """Score every candidate on every pin edge; {edge: {"ranked": [(figure, rule, per-pin scores)], ...}}."""
+    out = {}
+    for edge in EDGES:
+        keys = [k for k in points if k[3] == edge]
+        unmeetable = [k for k in keys if points[k].best[1] > lim["format_factor"]]
+        scored = [k for k in keys if k not in unmeetable]
+        ranked = []
+        for rule in candidates(char_slews):
+            per = {}
+            for k in scored:
+                v = rule_values(records[(k[0], k[1], k[2])], edge, rule)
+                if v is None:
+                    break
+                factor = 1.0 if points[k].best[1] <= 1 else lim["format_factor"]
+                per[k] = {"values": v, **score(*v, points[k], lim, factor)}
+            else:
+                fig = max(s["score"] for s in per.values())
+                ranked.append((fig, len(rule.figures), len(rule.range_slews), rule, per))
+        ranked.sort(key=lambda x: x[:3])
+        out[edge] = {"ranked": ranked, "unmeetable": unmeetable}
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description="Choose the rule of section 5.3 on points that are not 7.3's")
+    ap.add_argument("--corner")
+    ap.add_argument("--out", default=str(paths.REPO / "reports"))
+    args = ap.parse_args(argv)
+    try:
+        lim = verdict_limits()
+        points, meta, slews, problems = choice_points(args.corner)
+        cor = corner_of(args.corner)
+        records = {}
+        for lib in inputs.libraries():
+            for (cell, pin), recs in pin_records(lib, cor.name).items():
+                records[(lib, cell, pin)] = recs
+        char_slews = sorted(float(x) for x in inputs.settings()["pincap"]["slews_ns"])
+        result = choose(points, records, char_slews, lim)
+    except KipinError as exc:
+        print(f"kipin rule choice: {exc}", file=sys.stderr)
+        return 1
+    text = markdown(result, points, slews, meta, problems, lim)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "rule_choice.md").write_text(text)
+    print(text)
+    return 1 if problems else 0
+
+
+def markdown(result: dict, points: dict, slews: tuple, meta: dict, problems: list, lim: dict) -> str:
+    conf = inputs.limits()["driver"]
+    L = ["# The rule of section 5.3, chosen on points that are not 7.3's", "",
+         f"Made by `{COMMAND}` at commit {record.commit()}.", "",
+         f"Points: the driver {conf['cell']}, its input at Liberty transitions {', '.join(f'{s:g}' for s in slews)} ns "
+         f"(config/kipin.toml [rule_choice]; 7.3 judges at {', '.join(f'{s:g}' for s in conf['input_slews_ns'])} ns), "
+         f"loaded by {conf['copies_min']} to {conf['copies_max']} copies of every input pin of every cell of the cell "
+         f"list, in each state: {meta['planned']} circuits, both input edges, ngspice alone. Each candidate is scored "
+         "per pin edge as the module's docstring states; a score above 1 misses.", ""]
+    if problems:
+        L += ["Problems (points left out of the choice):", ""] + [f"- {p}" for p in problems[:20]] + [""]
+    for edge in EDGES:
+        r = result[edge]
+        L += [f"## {edge.capitalize()} pins", ""]
+        if r["unmeetable"]:
+            L.append("Not scored (no single value meets even the wider bound): " + ", ".join(
+                f"{k[0]} {k[1]}/{k[2]} (best {points[k].best[1]:.2f} of the bound)" for k in r["unmeetable"]) + ".")
+            L.append("")
+        L += ["| rank | rule | worst score |", "|---|---|---|"]
+        for i, (fig, _, _, rule, _) in enumerate(r["ranked"][:10]):
+            L.append(f"| {i + 1} | {rule.text()} | {fig:.3f} |")
+        if not r["ranked"]:
+            L.append("| - | no candidate could be scored | - |")
+            continue
+        fig, _, _, rule, per = r["ranked"][0]
+        L += ["", f"Chosen: {rule.text()} (worst score {fig:.3f}{', which misses' if fig > 1 else ''}).", "",
+              "| pin | nominal fF | range fF | best single fF (ratio) | nominal | later | earlier | width |",
+              "|---|---|---|---|---|---|---|---|"]
+        for k, s in sorted(per.items()):
+            nom, lo, hi = s["values"]
+            L.append(f"| {k[0]} {k[1]}/{k[2]} | {nom * 1e3:.3f} | {lo * 1e3:.3f}..{hi * 1e3:.3f} | "
+                     f"{points[k].best[0] * 1e3:.3f} ({points[k].best[1]:.2f}) | {s['nominal']:.2f} | {s['late']:.2f} | "
+                     f"{s['early']:.2f} | {s['width']:.2f} |")
+        L.append("")
+    return "\n".join(L) + "\n"
+
+
+if __name__ == "__main__":
+    sys.exit(main())
