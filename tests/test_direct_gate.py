@@ -26,6 +26,13 @@ C = 0.0041   # pF per copy: N*C stays clear of INDEX2 for N = 1..3 (0.0041, 0.00
 # (cell, pin, states): nand2 pins have two states, inv one
 PINS = (("inv", "A", ("-",)), ("nand", "A", ("B=0", "B=1")), ("nand", "B", ("A=0", "A=1")))
 COPIES = (1, 2, 3)
+SLEWS = (0.02, 0.6)      # the driver's input transitions (ns); ngspice's delays grow with the slew
+SLEW_FACTOR = {0.02: 1.0, 0.6: 1.5}
+
+
+def delay_of(i: int, n: int, slew: float, delay_ps: float = 100.0, spread_ps: float = 10.0) -> float:
+    """ngspice delay (ns) in a pin's i-th state with n copies at one input slew."""
+    return (delay_ps + i * spread_ps) * n * SLEW_FACTOR[slew] * 1e-3
 
 
 def base(delay_ps: float = 100.0, spread_ps: float = 10.0):
@@ -38,22 +45,20 @@ def base(delay_ps: float = 100.0, spread_ps: float = 10.0):
             for e in common.EDGES:
                 for a in common.ANALYSES:
                     caps[(lib, cell, pin, e, a)] = C
-            for n in COPIES:
-                for i, s in enumerate(sts):
-                    cases.append((lib, cell, pin, n, s))
+            for slew in SLEWS:
+                for n in COPIES:
+                    for i, s in enumerate(sts):
+                        cases.append((lib, cell, pin, n, s, slew))
+                        for e in common.EDGES:
+                            d = delay_of(i, n, slew, delay_ps, spread_ps)
+                            spice.append(dg.SpicePoint(lib, cell, pin, n, e, s, d, slew))
                     for e in common.EDGES:
-                        d = (delay_ps + i * spread_ps) * n * 1e-3
-                        spice.append(dg.SpicePoint(lib, cell, pin, n, e, s, d))
-                for e in common.EDGES:
-                    lo = (delay_ps) * n * 1e-3
-                    hi = (delay_ps + (len(sts) - 1) * spread_ps) * n * 1e-3
-                    sta.append(dg.StaPoint(lib, cell, pin, n, e, sts[0], "min", lo, OUT_EDGE[e], n * C))
-                    sta.append(dg.StaPoint(lib, cell, pin, n, e, sts[-1], "max", hi, OUT_EDGE[e], n * C))
-                    # OpenSTA runs every state; its delay does not depend on the state
-                    for s in sts[1:]:
-                        sta.append(dg.StaPoint(lib, cell, pin, n, e, s, "min", lo, OUT_EDGE[e], n * C))
-                    for s in sts[:-1]:
-                        sta.append(dg.StaPoint(lib, cell, pin, n, e, s, "max", hi, OUT_EDGE[e], n * C))
+                        lo = delay_of(0, n, slew, delay_ps, spread_ps)
+                        hi = delay_of(len(sts) - 1, n, slew, delay_ps, spread_ps)
+                        # OpenSTA runs every state; its delay does not depend on the state
+                        for s in sts:
+                            sta.append(dg.StaPoint(lib, cell, pin, n, e, s, "min", lo, OUT_EDGE[e], n * C, slew))
+                            sta.append(dg.StaPoint(lib, cell, pin, n, e, s, "max", hi, OUT_EDGE[e], n * C, slew))
     return cases, spice, sta, caps
 
 
@@ -61,93 +66,106 @@ def verdict(cases, spice, sta, caps, index2=INDEX2, problems=()):
     return direct_verdict.judge(cases, spice, sta, caps, index2, OUT_EDGE, LIM, list(problems))
 
 
-def set_sta(sta, lib, cell, pin, n, e, a, delay_ns, **more):
-    """Every OpenSTA figure of one (library, pin, copies, edge, analysis), over all states, set to delay_ns."""
+def set_sta(sta, lib, cell, pin, n, e, a, delay_ns=None, slew=None, **more):
+    """Every OpenSTA figure of one (library, pin, copies, edge, analysis), over all states, and of one
+    slew (every slew when None), set to delay_ns (kept when None)."""
     out = []
     for p in sta:
-        if (p.library, p.cell, p.pin, p.copies, p.edge, p.analysis) == (lib, cell, pin, n, e, a):
-            p = dataclasses.replace(p, delay_ns=delay_ns, **more)
+        if (p.library, p.cell, p.pin, p.copies, p.edge, p.analysis) == (lib, cell, pin, n, e, a) and \
+                (slew is None or p.slew_ns == slew):
+            p = dataclasses.replace(p, **({"delay_ns": delay_ns} if delay_ns is not None else {}), **more)
         out.append(p)
     return out
 
 
-def set_spice(spice, lib, cell, pin, n, e, state, delay_ns):
-    return [dataclasses.replace(p, delay_ns=delay_ns) if (p.library, p.cell, p.pin, p.copies, p.edge, p.state)
-            == (lib, cell, pin, n, e, state) else p for p in spice]
+def set_spice(spice, lib, cell, pin, n, e, state, delay_ns, slew):
+    return [dataclasses.replace(p, delay_ns=delay_ns) if (p.library, p.cell, p.pin, p.copies, p.edge, p.state,
+                                                          p.slew_ns) == (lib, cell, pin, n, e, state, slew) else p
+            for p in spice]
 
 
 # ---------------------------------------------------------------- the verdict
 def test_base_passes():
     v = verdict(*base())
     assert v.passed, v.failures
-    assert len(v.compared) == len(LIBS) * len(PINS) * len(COPIES) * 2 * 2
+    assert len(v.compared) == len(LIBS) * len(PINS) * len(COPIES) * len(SLEWS) * 2 * 2
 
 
 @pytest.mark.parametrize("lib", LIBS)
 @pytest.mark.parametrize("cell,pin", [("inv", "A"), ("nand", "A"), ("nand", "B")])
 @pytest.mark.parametrize("edge", common.EDGES)
 @pytest.mark.parametrize("analysis", common.ANALYSES)
-@pytest.mark.parametrize("side", ["slow", "fast"])
-def test_relative_limit_each_side_one_point(lib, cell, pin, edge, analysis, side):
-    """Two copies: ngspice 200 ps (least state) or 220 ps (greatest): the relative term decides; just
-    inside passes, just past fails, with every other library, pin, edge and analysis passing."""
+@pytest.mark.parametrize("slew", SLEWS)
+def test_relative_limit_one_point(lib, cell, pin, edge, analysis, slew):
+    """Two copies: ngspice 200 ps (least state) or 220 ps (greatest) times the slew's factor: the
+    relative term decides. min analysis later (max analysis earlier) by just inside passes, just past
+    fails, with every other library, pin, edge, slew and analysis passing; the other way, by three
+    times the bound, passes (section 7.3 (b) is one-sided)."""
     cases, spice, sta, caps = base()
     n_states = len(next(s for c, p, s in PINS if (c, p) == (cell, pin)))
-    ref = 0.200 if analysis == "min" else 0.200 + 0.020 * (n_states - 1)
+    ref = delay_of(0 if analysis == "min" else n_states - 1, 2, slew)
     allowed = 0.05 * ref
-    sign = 1 if side == "slow" else -1
-    inside = set_sta(sta, lib, cell, pin, 2, edge, analysis, ref + sign * allowed * 0.999)
+    sign, how = (1, "later") if analysis == "min" else (-1, "earlier")
+    inside = set_sta(sta, lib, cell, pin, 2, edge, analysis, ref + sign * allowed * 0.999, slew)
     v = verdict(cases, spice, inside, caps)
     assert v.passed, v.failures
-    past = set_sta(sta, lib, cell, pin, 2, edge, analysis, ref + sign * allowed * 1.001)
+    past = set_sta(sta, lib, cell, pin, 2, edge, analysis, ref + sign * allowed * 1.001, slew)
     v = verdict(cases, spice, past, caps)
     assert not v.passed
     assert len(v.failures) == 1, v.failures
-    assert side in v.failures[0] and f"{lib} {cell}/{pin} x2 input {edge} {analysis}" in v.failures[0]
+    assert how in v.failures[0] and f"{lib} {cell}/{pin} x2 slew {slew:g} ns input {edge} {analysis}" in v.failures[0]
     w = v.worst()
-    assert (w.library, w.cell, w.pin, w.copies, w.edge, w.analysis) == (lib, cell, pin, 2, edge, analysis)
+    assert (w.library, w.cell, w.pin, w.copies, w.edge, w.analysis, w.slew_ns) == (lib, cell, pin, 2, edge, analysis,
+                                                                                    slew)
     assert w.ratio(LIM) > 1
+    other_way = set_sta(sta, lib, cell, pin, 2, edge, analysis, ref - sign * allowed * 3, slew)
+    assert verdict(cases, spice, other_way, caps).passed
 
 
 @pytest.mark.parametrize("lib", LIBS)
 @pytest.mark.parametrize("edge", common.EDGES)
 @pytest.mark.parametrize("analysis", common.ANALYSES)
-@pytest.mark.parametrize("side", ["slow", "fast"])
-def test_absolute_limit_each_side_one_point(lib, edge, analysis, side):
-    """ngspice 20 ps: 5% is 1 ps, so the 2 ps term decides."""
+def test_absolute_limit_one_point(lib, edge, analysis):
+    """ngspice 20 ps: 5% is 1 ps, so the 2 ps term decides, in the judged direction (min analysis
+    later, max analysis earlier); the other way 4 ps passes."""
     cases, spice, sta, caps = base()
-    spice = set_spice(spice, lib, "inv", "A", 1, edge, "-", 0.020)
+    slew = SLEWS[0]
+    spice = set_spice(spice, lib, "inv", "A", 1, edge, "-", 0.020, slew)
     other = "max" if analysis == "min" else "min"
-    sta = set_sta(sta, lib, "inv", "A", 1, edge, other, 0.020)    # one state: both analyses judge it
-    sign = 1 if side == "slow" else -1
-    v = verdict(cases, spice, set_sta(sta, lib, "inv", "A", 1, edge, analysis, 0.020 + sign * 0.00199), caps)
+    sta = set_sta(sta, lib, "inv", "A", 1, edge, other, 0.020, slew)    # one state: both analyses judge it
+    sign = 1 if analysis == "min" else -1
+    v = verdict(cases, spice, set_sta(sta, lib, "inv", "A", 1, edge, analysis, 0.020 + sign * 0.00199, slew), caps)
     assert v.passed, v.failures
-    v = verdict(cases, spice, set_sta(sta, lib, "inv", "A", 1, edge, analysis, 0.020 + sign * 0.00201), caps)
-    assert not v.passed and len(v.failures) == 1 and side in v.failures[0]
+    v = verdict(cases, spice, set_sta(sta, lib, "inv", "A", 1, edge, analysis, 0.020 + sign * 0.00201, slew), caps)
+    assert not v.passed and len(v.failures) == 1 and ("later" if sign > 0 else "earlier") in v.failures[0]
+    assert verdict(cases, spice, set_sta(sta, lib, "inv", "A", 1, edge, analysis, 0.020 - sign * 0.004, slew),
+                   caps).passed
 
 
 @pytest.mark.parametrize("order", ["least first", "greatest first"])
 def test_min_and_max_cannot_change_places(order):
     """Unequal state delays (100 and 120 ps) listed in both orders: min analysis is judged against the
     least, max against the greatest; OpenSTA's min and max swapped fails."""
-    lib, cell, pin, n, e = "libA", "nand", "A", 1, "rise"
+    lib, cell, pin, n, e, slew = "libA", "nand", "A", 1, "rise", SLEWS[0]
     cases, spice, sta, caps = base()
     slow_state, fast_state = ("B=1", "B=0") if order == "least first" else ("B=0", "B=1")
-    spice = set_spice(spice, lib, cell, pin, n, e, fast_state, 0.100)
-    spice = set_spice(spice, lib, cell, pin, n, e, slow_state, 0.120)
+    spice = set_spice(spice, lib, cell, pin, n, e, fast_state, 0.100, slew)
+    spice = set_spice(spice, lib, cell, pin, n, e, slow_state, 0.120, slew)
     if order == "greatest first":
         spice = list(reversed(spice))
         cases = list(reversed(cases))
-    good = set_sta(set_sta(sta, lib, cell, pin, n, e, "min", 0.100), lib, cell, pin, n, e, "max", 0.120)
+    good = set_sta(set_sta(sta, lib, cell, pin, n, e, "min", 0.100, slew), lib, cell, pin, n, e, "max", 0.120, slew)
     v = verdict(cases, spice, good, caps)
     assert v.passed, v.failures
-    judged = {c.analysis: c for c in v.compared if (c.library, c.cell, c.pin, c.copies, c.edge) == (lib, cell, pin, n, e)}
+    judged = {c.analysis: c for c in v.compared
+              if (c.library, c.cell, c.pin, c.copies, c.edge, c.slew_ns) == (lib, cell, pin, n, e, slew)}
     assert judged["min"].state == fast_state and judged["min"].spice_ns == pytest.approx(0.100)
     assert judged["max"].state == slow_state and judged["max"].spice_ns == pytest.approx(0.120)
-    swapped = set_sta(set_sta(sta, lib, cell, pin, n, e, "min", 0.120), lib, cell, pin, n, e, "max", 0.100)
+    swapped = set_sta(set_sta(sta, lib, cell, pin, n, e, "min", 0.120, slew), lib, cell, pin, n, e, "max", 0.100, slew)
     v = verdict(cases, spice, swapped, caps)
     assert not v.passed
-    assert any("min" in f and "slow" in f for f in v.failures) and any("max" in f and "fast" in f for f in v.failures)
+    assert any("min" in f and "later" in f for f in v.failures)
+    assert any("max" in f and "earlier" in f for f in v.failures)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -155,27 +173,27 @@ def test_worst_point_decides_not_the_median(order):
     """Unequal errors listed in both orders: worst() is the greatest ratio to the bound; the least
     (min and max changed places) fails."""
     cases, spice, sta, caps = base()
-    # every point 4% slow (inside), one 6% slow (outside)
-    sta = [dataclasses.replace(p, delay_ns=p.delay_ns * 1.04) for p in sta]
+    # every min point 4% later, every max point 4% earlier (inside), one max point 6% earlier (outside)
+    sta = [dataclasses.replace(p, delay_ns=p.delay_ns * (1.04 if p.analysis == "min" else 0.96)) for p in sta]
     assert verdict(cases, spice, sta, caps).passed
-    sta = set_sta(sta, "libB", "nand", "B", 3, "fall", "max", (0.110 * 3) * 1.06)
+    sta = set_sta(sta, "libB", "nand", "B", 3, "fall", "max", delay_of(1, 3, 0.6) * 0.94, 0.6)
     if order == -1:
         cases, spice, sta = cases[::-1], spice[::-1], sta[::-1]
     v = verdict(cases, spice, sta, caps)
     assert not v.passed
     w = v.worst()
-    assert (w.library, w.pin, w.copies, w.edge, w.analysis) == ("libB", "B", 3, "fall", "max")
+    assert (w.library, w.pin, w.copies, w.edge, w.analysis, w.slew_ns) == ("libB", "B", 3, "fall", "max", 0.6)
     assert w.ratio(LIM) == pytest.approx(0.06 / 0.05)
     assert v.worst("libA").ratio(LIM) == pytest.approx(0.04 / 0.05)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_of_a_library_in_both_orders(order):
-    """Inside the bound, one point 3 % fast and one 4.5 % slow in libA: worst("libA") is the second,
-    whichever is listed first; worst() over both libraries too."""
+    """Inside the bound, one min point 3 % later and one max point 4.5 % earlier in libA: worst("libA")
+    is the second, whichever is listed first; worst() over both libraries too."""
     cases, spice, sta, caps = base()
-    sta = set_sta(sta, "libA", "inv", "A", 2, "rise", "min", 0.200 * 0.97)
-    sta = set_sta(sta, "libA", "nand", "A", 1, "fall", "max", 0.110 * 1.045)
+    sta = set_sta(sta, "libA", "inv", "A", 2, "rise", "min", delay_of(0, 2, 0.02) * 1.03, 0.02)
+    sta = set_sta(sta, "libA", "nand", "A", 1, "fall", "max", delay_of(1, 1, 0.6) * 0.955, 0.6)
     if order == -1:
         cases, spice, sta = cases[::-1], spice[::-1], sta[::-1]
     v = verdict(cases, spice, sta, caps)
@@ -188,46 +206,50 @@ def test_worst_of_a_library_in_both_orders(order):
 
 def test_wrong_output_edge_fails():
     cases, spice, sta, caps = base()
-    sta = set_sta(sta, "libA", "inv", "A", 2, "rise", "min", 0.200, out_edge="rise")
+    sta = set_sta(sta, "libA", "inv", "A", 2, "rise", "min", None, 0.6, out_edge="rise")
     v = verdict(cases, spice, sta, caps)
-    assert not v.passed and "output edge is rise" in v.failures[0]
+    assert not v.passed and len(v.failures) == 1 and "output edge is rise" in v.failures[0]
 
 
 @pytest.mark.parametrize("analysis", common.ANALYSES)
 def test_load_on_driver_index_is_undecided(analysis):
     lib = "libB"
     cases, spice, sta, caps = base()
-    # 2 copies of 0.00453 pF = 0.00906 pF: within 1% of index 0.009 -> undecided
+    # 2 copies of 0.00453 pF = 0.00906 pF: within 1% of index 0.009 -> undecided, at each slew
     caps = {**caps, (lib, "inv", "A", "rise", analysis): 0.00453}
-    sta2 = set_sta(sta, lib, "inv", "A", 2, "rise", analysis, 0.200, load_pF=0.00906)
-    sta2 = set_sta(sta2, lib, "inv", "A", 1, "rise", analysis, 0.100, load_pF=0.00453)
-    sta2 = set_sta(sta2, lib, "inv", "A", 3, "rise", analysis, 0.300, load_pF=0.01359)
+    sta2 = set_sta(sta, lib, "inv", "A", 2, "rise", analysis, load_pF=0.00906)
+    sta2 = set_sta(sta2, lib, "inv", "A", 1, "rise", analysis, load_pF=0.00453)
+    sta2 = set_sta(sta2, lib, "inv", "A", 3, "rise", analysis, load_pF=0.01359)
     v = verdict(cases, spice, sta2, caps)
     assert not v.passed
-    assert len(v.failures) == 1 and "undecided" in v.failures[0] and "0.009" in v.failures[0]
+    assert len(v.failures) == len(SLEWS), v.failures
+    assert all("undecided" in f and "0.009" in f and "x2" in f for f in v.failures)
     # just clear of the index (1.1% away): decided, and passing
     caps = {**caps, (lib, "inv", "A", "rise", analysis): 0.00455}
-    sta3 = set_sta(sta, lib, "inv", "A", 2, "rise", analysis, 0.200, load_pF=0.0091)
-    sta3 = set_sta(sta3, lib, "inv", "A", 1, "rise", analysis, 0.100, load_pF=0.00455)
-    sta3 = set_sta(sta3, lib, "inv", "A", 3, "rise", analysis, 0.300, load_pF=0.01365)
+    sta3 = set_sta(sta, lib, "inv", "A", 2, "rise", analysis, load_pF=0.0091)
+    sta3 = set_sta(sta3, lib, "inv", "A", 1, "rise", analysis, load_pF=0.00455)
+    sta3 = set_sta(sta3, lib, "inv", "A", 3, "rise", analysis, load_pF=0.01365)
     v = verdict(cases, spice, sta3, caps)
     assert v.passed, v.failures
 
 
 def test_load_not_n_times_pin_capacitance_fails():
     cases, spice, sta, caps = base()
-    sta = set_sta(sta, "libA", "nand", "B", 3, "fall", "max", 0.330, load_pF=3 * C * 1.01)
+    sta = set_sta(sta, "libA", "nand", "B", 3, "fall", "max", None, 0.02, load_pF=3 * C * 1.01)
     v = verdict(cases, spice, sta, caps)
-    assert not v.passed and "OpenSTA's load" in v.failures[0]
+    assert not v.passed and len(v.failures) == 1 and "OpenSTA's load" in v.failures[0]
 
 
 def test_missing_figures_fail():
     cases, spice, sta, caps = base()
-    drop = ("libA", "nand", "A", 2, "fall", "B=1")
-    v = verdict(cases, [p for p in spice if (p.library, p.cell, p.pin, p.copies, p.edge, p.state) != drop], sta, caps)
-    assert not v.passed and "no ngspice delay" in v.failures[0]
+    drop = ("libA", "nand", "A", 2, "fall", "B=1", 0.6)
+    v = verdict(cases, [p for p in spice if (p.library, p.cell, p.pin, p.copies, p.edge, p.state, p.slew_ns) != drop],
+                sta, caps)
+    assert not v.passed and len(v.failures) == 1 and "no ngspice delay" in v.failures[0]
     v = verdict(cases, spice, [p for p in sta if not (p.library == "libB" and p.copies == 3 and p.analysis == "max")], caps)
     assert not v.passed and all("no OpenSTA delay" in f for f in v.failures)
+    v = verdict(cases, spice, [p for p in sta if not (p.slew_ns == 0.6 and p.copies == 1)], caps)
+    assert not v.passed and all("no OpenSTA delay" in f and "slew 0.6 ns" in f for f in v.failures)
     v = verdict(cases, spice, sta, {})
     assert not v.passed
     v = verdict(cases, spice, sta, caps, index2={})
@@ -236,6 +258,14 @@ def test_missing_figures_fail():
     assert not v.passed
     v = verdict(cases, spice, sta, caps, problems=["ngspice gave no kd2_3_r"])
     assert not v.passed
+
+
+def test_figures_of_another_slew_are_not_taken():
+    """ngspice and OpenSTA figures of a slew not planned leave the planned slew's points undecided."""
+    cases, spice, sta, caps = base()
+    cases = [c for c in cases if c[5] == 0.02] + [c[:5] + (0.2,) for c in cases if c[5] == 0.6]
+    v = verdict(cases, spice, sta, caps)
+    assert not v.passed and all("undecided" in f and "slew 0.2 ns" in f for f in v.failures)
 
 
 def test_duplicate_figures_fail():
@@ -391,7 +421,7 @@ def test_written_liberty_garbled_or_cut_fails(tmp_path):
     cut = tmp_path / "cut.lib"
     cut.write_text(text[: len(text) // 2])
     lim, conf = common.gate_limits(), common.settings()
-    cases = [k for k in dg.plan(lib, lim["driver"], lim["copies"]) if k.copies == 1]
+    cases = [k for k in dg.plan(lib, lim["copies"], dg.driver_slews()) if k.copies == 1]
     net, drive, cases_, loads, queries, where = dg.sta_netlist(lib, cases, lim["driver"], lim)
     with pytest.raises(RunFailed):
         sta_run.run_sta(tmp_path / "cut", cut, net, "kipin_direct", conf["transition_ns"], drive, cases_, loads, queries)
@@ -417,7 +447,7 @@ def test_runner_gives_every_planned_figure(gate_run):
     res = gate_run
     print(dg.report(res))
     lim = common.gate_limits()
-    n_cases = {lib: len(dg.plan(lib, lim["driver"], lim["copies"])) for lib in res.libraries}
+    n_cases = {lib: len(dg.plan(lib, lim["copies"], res.slews)) for lib in res.libraries}
     for lib in res.libraries:
         assert len([p for p in res.spice if p.library == lib]) == 2 * n_cases[lib]
         # min and max analysis on both edges, and the nominal point (section 7.3 (a)) on both edges
@@ -429,18 +459,20 @@ def test_runner_gives_every_planned_figure(gate_run):
 
 
 def test_runner_figures_fail_when_planted(gate_run):
-    """The real figures with one OpenSTA point moved just past the limit on each side must fail."""
+    """The real figures with one OpenSTA point moved just past the limit in each judged direction
+    (min analysis later, max analysis earlier, nominal either way) must fail."""
     res = gate_run
     v = res.verdict
     assert v.compared, "the gate compared nothing"
     lim = v.limits
-    c = v.compared[0]
-    planned = [(p.library, p.cell, p.pin, p.copies, p.state) for p in res.spice if p.edge == "rise"]
+    planned = [(p.library, p.cell, p.pin, p.copies, p.state, p.slew_ns) for p in res.spice if p.edge == "rise"]
     oe = {e: common.OPPOSITE[e] for e in common.EDGES}
-    for sign in (1, -1):
+    for c, sign in [(next(c for c in v.compared if c.analysis == "min"), 1),
+                    (next(c for c in v.compared if c.analysis == "max"), -1)]:
         target = c.spice_ns + sign * c.allowed_ns(lim) * 1.001
-        sta = [dataclasses.replace(p, delay_ns=target) if (p.library, p.cell, p.pin, p.copies, p.edge, p.analysis)
-               == (c.library, c.cell, c.pin, c.copies, c.edge, c.analysis) else p for p in res.sta]
+        sta = [dataclasses.replace(p, delay_ns=target) if (p.library, p.cell, p.pin, p.copies, p.edge, p.slew_ns,
+                                                           p.analysis)
+               == (c.library, c.cell, c.pin, c.copies, c.edge, c.slew_ns, c.analysis) else p for p in res.sta]
         planted = direct_verdict.judge(planned, res.spice, sta, res.caps, res.index2, oe, lim)
         assert not planted.passed
         assert any(c.where() in f for f in planted.failures)

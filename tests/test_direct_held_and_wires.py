@@ -1,127 +1,118 @@
-"""7.3: the wider bound of held states (the specification, section 7 preamble) and the wire that
-moves a load off the driver's index. Planted cases just past each limit, on each side."""
+"""7.3 (b): held states are judged at the bound (the wider bound of held states is gone: the
+specification, section 7.3 (b), "at every point and state (held states too)"), and the wire that
+moves a load off the driver's index. Planted cases just past each limit, on each side, inputs in
+both orders."""
 import pytest
 
-from kipin import inputs
-from kipin.errors import KipinError
-from kipin.gates import direct
-from kipin.gates import common, direct_verdict
+from kipin.gates import direct_verdict
 from kipin.gates.direct import Case, SpicePoint, StaPoint
 
 LIB, CELL, PIN = "sky130_fd_sc_hd", "nand2_1", "A"
+HELD, SWITCHING = "B=0", "B=1"     # nand2 A: with B=0 the output stays 1
 OUT = {"rise": "fall", "fall": "rise"}
 C = 0.002          # pF per copy
 INDEX = [0.001, 0.01, 0.1]
+SLEW = 0.2         # ns, the driver's input transition
+LIM = {"delay_rel": 0.05, "delay_abs_ps": 2.0, "index_clearance_rel": 0.01, "load_match_rel": 0.002,
+       "range_rel": 0.05}
+# ngspice delays (ns) with the held state the least, or the greatest
+DELAYS = {"least": {HELD: 0.100, SWITCHING: 0.120}, "greatest": {HELD: 0.130, SWITCHING: 0.120}}
 
 
-def lim(held=2.0):
-    return {"delay_rel": 0.05, "delay_abs_ps": 2.0, "index_clearance_rel": 0.01, "load_match_rel": 0.002,
-            "held_factor": held}
-
-
-def verdict(errors, held_states=frozenset({(LIB, CELL, PIN, "B=0")}), wires=None, factor=2.0, copies=3, order=1):
-    """errors: {(state, edge, analysis): relative error of OpenSTA}; ngspice delays 100 ps (B=0) < 120 ps (B=1);
-    order -1 lists every input the other way round."""
-    spice_d = {"B=0": 0.100, "B=1": 0.120}
-    cases = [(LIB, CELL, PIN, copies, s) for s in spice_d]
-    spice = [SpicePoint(LIB, CELL, PIN, copies, e, s, d) for s, d in spice_d.items() for e in ("rise", "fall")]
+def verdict(errors, held_is="least", wires=None, copies=3, order=1, delays=None):
+    """errors: {(edge, analysis): relative error of OpenSTA against the ngspice delay that analysis is
+    judged against (min: the least over the states, max: the greatest)}; OpenSTA gives the same figure
+    in every state. order -1 lists every input the other way round."""
+    spice_d = delays or DELAYS[held_is]
+    least, greatest = min(spice_d, key=spice_d.get), max(spice_d, key=spice_d.get)
+    cases = [(LIB, CELL, PIN, copies, s, SLEW) for s in spice_d]
+    spice = [SpicePoint(LIB, CELL, PIN, copies, e, s, d, SLEW) for s, d in spice_d.items() for e in ("rise", "fall")]
     sta, caps = [], {}
     for e in ("rise", "fall"):
-        for a, s in (("min", "B=0"), ("max", "B=1")):
-            w = (wires or {}).get((LIB, CELL, PIN, copies, s), 0.0)
-            err = errors.get((s, e, a), 0.0)
-            sta.append(StaPoint(LIB, CELL, PIN, copies, e, s, a, spice_d[s] * (1 + err), OUT[e], copies * C + w))
+        for a, ref in (("min", least), ("max", greatest)):
+            err = errors.get((e, a), 0.0)
+            for s in spice_d:
+                w = (wires or {}).get((LIB, CELL, PIN, copies, s), 0.0)
+                sta.append(StaPoint(LIB, CELL, PIN, copies, e, s, a, spice_d[ref] * (1 + err), OUT[e], copies * C + w,
+                                    SLEW))
             caps[(LIB, CELL, PIN, e, a)] = C
     if order == -1:
         cases, spice, sta = cases[::-1], spice[::-1], sta[::-1]
-    return direct_verdict.judge(cases, spice, sta, caps, {LIB: INDEX}, OUT, lim(factor), (), held_states, wires)
+    return direct_verdict.judge(cases, spice, sta, caps, {LIB: INDEX}, OUT, LIM, [], wires)
 
 
 ORDERS = pytest.mark.parametrize("order", [1, -1])
 
 
 @ORDERS
-def test_inside_both_bounds_passes(order):
-    v = verdict({("B=0", "rise", "min"): 0.099, ("B=1", "rise", "max"): 0.049}, order=order)
+@pytest.mark.parametrize("held_is", ["least", "greatest"])
+def test_inside_the_bound_passes_and_judges_the_least_and_greatest(order, held_is):
+    v = verdict({("rise", "min"): 0.0499, ("rise", "max"): -0.0499}, held_is, order=order)
     assert v.passed, v.failures
     judged = {(c.edge, c.analysis): c for c in v.compared}
+    lo, hi = (HELD, SWITCHING) if held_is == "least" else (SWITCHING, HELD)
     for e in ("rise", "fall"):
-        # min analysis against the least ngspice delay (B=0), max against the greatest (B=1)
-        assert (judged[(e, "min")].state, judged[(e, "min")].spice_ns) == ("B=0", pytest.approx(0.100))
-        assert (judged[(e, "max")].state, judged[(e, "max")].spice_ns) == ("B=1", pytest.approx(0.120))
+        # min analysis against the least ngspice delay, max against the greatest, each at the bound
+        assert (judged[(e, "min")].state, judged[(e, "min")].spice_ns) == (lo, DELAYS[held_is][lo])
+        assert (judged[(e, "max")].state, judged[(e, "max")].spice_ns) == (hi, DELAYS[held_is][hi])
+        assert judged[(e, "min")].factor == judged[(e, "max")].factor == 1.0
 
 
 @ORDERS
-@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("state", [HELD, SWITCHING])
+@pytest.mark.parametrize("held_is", ["least", "greatest"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_held_point_just_past_the_wider_bound_fails(sign, edge, order):
-    assert not verdict({("B=0", edge, "min"): sign * 0.101}, order=order).passed
-    assert verdict({("B=0", edge, "min"): sign * 0.099}, order=order).passed
+def test_each_state_is_judged_at_the_bound(order, state, held_is, edge):
+    """The state's point is judged by min analysis where it is the least (later counts) and by max
+    analysis where it is the greatest (earlier counts): just past 5 % fails, just inside passes, the
+    other way by ten times the bound passes. A held state keeps the bound: 5.01 % fails."""
+    rank = "least" if (state == HELD) == (held_is == "least") else "greatest"
+    a, sign = ("min", 1) if rank == "least" else ("max", -1)
+    assert verdict({(edge, a): sign * 0.05 * 0.999}, held_is, order=order).passed
+    v = verdict({(edge, a): sign * 0.05 * 1.001}, held_is, order=order)
+    assert not v.passed and len(v.failures) == 1, v.failures
+    assert f"input {edge} {a} (state {state})" in v.failures[0] and "waiver" not in v.failures[0]
+    assert ("later" if sign > 0 else "earlier") in v.failures[0]
+    assert verdict({(edge, a): -sign * 0.5}, held_is, order=order).passed
 
 
 @ORDERS
-@pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_switching_point_keeps_the_bound(sign, edge, order):
-    """A switching state is judged at 5 % whatever the held factor."""
-    assert not verdict({("B=1", edge, "max"): sign * 0.051}, order=order).passed
-    assert verdict({("B=1", edge, "max"): sign * 0.049}, order=order).passed
-
-
-@ORDERS
-def test_worst_weighs_the_held_factor_in_both_orders(order):
-    """Held 9 % (0.9 of its doubled bound) against switching 4.6 % (0.92 of its bound): worst() is the
-    switching point; with the switching point at 4.4 % (0.88) it is the held one."""
-    v = verdict({("B=0", "rise", "min"): 0.09, ("B=1", "fall", "max"): 0.046}, order=order)
+def test_worst_in_both_orders(order):
+    """Held (least) min 4.6 % later (0.92 of the bound) against switching (greatest) max 4.4 % earlier
+    (0.88): worst() is the held point; with the two swapped it is the switching one. A min point 9 %
+    earlier (not judged, -1.8) is never the worst."""
+    v = verdict({("rise", "min"): 0.046, ("fall", "max"): -0.044, ("fall", "min"): -0.09}, order=order)
     assert v.passed, v.failures
     w = v.worst()
-    assert (w.state, w.edge, w.analysis) == ("B=1", "fall", "max") and w.ratio(lim()) == pytest.approx(0.92)
-    v = verdict({("B=0", "rise", "min"): 0.09, ("B=1", "fall", "max"): 0.044}, order=order)
+    assert (w.state, w.edge, w.analysis) == (HELD, "rise", "min") and w.ratio(LIM) == pytest.approx(0.92)
+    v = verdict({("rise", "min"): 0.044, ("fall", "max"): -0.046, ("fall", "min"): -0.09}, order=order)
     w = v.worst()
-    assert (w.state, w.edge, w.analysis) == ("B=0", "rise", "min") and w.ratio(lim()) == pytest.approx(0.90)
+    assert (w.state, w.edge, w.analysis) == (SWITCHING, "fall", "max") and w.ratio(LIM) == pytest.approx(0.92)
 
 
-def test_without_held_states_the_held_point_keeps_the_bound():
-    assert not verdict({("B=0", "rise", "min"): 0.06}, held_states=frozenset()).passed
-
-
-def test_absolute_term_is_widened_too():
-    """At 30 ps the 2 ps absolute term decides: held 4 ps allowed, switching 2 ps."""
-    spice = [SpicePoint(LIB, CELL, PIN, 3, e, s, d) for s, d in (("B=0", 0.030), ("B=1", 0.0301))
-             for e in ("rise", "fall")]
-    caps = {(LIB, CELL, PIN, e, a): C for e in ("rise", "fall") for a in ("min", "max")}
-    cases = [(LIB, CELL, PIN, 3, s) for s in ("B=0", "B=1")]
+@ORDERS
+def test_absolute_term_of_a_held_state_is_not_widened(order):
+    """At 30 ps the 2 ps absolute term decides: the held point (least) may be 2 ps later, no more
+    (4 ps, twice the bound, fails); the switching point (greatest) 2 ps earlier."""
+    d = {HELD: 0.030, SWITCHING: 0.0301}
 
     def run(held_err_ps, sw_err_ps):
-        sta = []
-        for e in ("rise", "fall"):
-            sta.append(StaPoint(LIB, CELL, PIN, 3, e, "B=0", "min", 0.030 + held_err_ps * 1e-3, OUT[e], 3 * C))
-            sta.append(StaPoint(LIB, CELL, PIN, 3, e, "B=1", "max", 0.0301 + sw_err_ps * 1e-3, OUT[e], 3 * C))
-        return direct_verdict.judge(cases, spice, sta, caps, {LIB: INDEX}, OUT, lim(), (),
-                            frozenset({(LIB, CELL, PIN, "B=0")})).passed
+        return verdict({(e, "min"): held_err_ps * 1e-3 / d[HELD] for e in ("rise", "fall")}
+                       | {(e, "max"): -sw_err_ps * 1e-3 / d[SWITCHING] for e in ("rise", "fall")},
+                       delays=d, order=order).passed
 
-    assert run(3.9, 1.9) and not run(4.1, 1.9) and not run(3.9, 2.1) and not run(-4.1, 1.9) and not run(3.9, -2.1)
-
-
-def test_factor_above_the_specifications_is_refused(monkeypatch):
-    conf = dict(common.settings())
-    conf["held_states_factor"] = inputs.limits()["accuracy"]["wider_bound_max_factor"] + 0.01
-    monkeypatch.setattr(direct_verdict, "settings", lambda: conf)
-    with pytest.raises(KipinError, match="at most"):
-        direct_verdict.verdict_limits()
-    conf["held_states_factor"] = 0.99
-    with pytest.raises(KipinError):
-        direct_verdict.verdict_limits()
+    assert run(1.99, 1.99)
+    assert not run(2.01, 1.99) and not run(1.99, 2.01) and not run(3.9, 1.9)
+    assert run(-4.1, -4.1)     # min earlier, max later: not judged
 
 
-def test_factor_is_the_configured_one():
-    assert direct_verdict.verdict_limits()["held_factor"] == common.settings()["held_states_factor"]
-    assert common.settings()["held_states_factor"] <= inputs.limits()["accuracy"]["wider_bound_max_factor"]
+def test_verdict_limits_have_no_held_factor():
+    assert "held_factor" not in direct_verdict.verdict_limits()
 
 
 # ---------------------------------------------------------------- wires off the index
 def cases_of(copies):
-    return [Case(0, LIB, CELL, PIN, "B=0", (("B", 0),), copies)]
+    return [Case(0, LIB, CELL, PIN, "B=0", (("B", 0),), copies, SLEW)]
 
 
 def caps_all(c):
@@ -145,10 +136,10 @@ def test_the_wire_counts_in_the_load_check():
     wires = {(LIB, CELL, PIN, 3, "B=0"): 0.0006, (LIB, CELL, PIN, 3, "B=1"): 0.0006}
     assert verdict({}, wires=wires).passed
     # OpenSTA reporting the load without the wire is a mismatch, never a pass
-    v = direct_verdict.judge([(LIB, CELL, PIN, 3, "B=0"), (LIB, CELL, PIN, 3, "B=1")],
-                     [SpicePoint(LIB, CELL, PIN, 3, e, s, d) for s, d in (("B=0", 0.1), ("B=1", 0.12))
-                      for e in ("rise", "fall")],
-                     [StaPoint(LIB, CELL, PIN, 3, e, s, a, d, OUT[e], 3 * C)
-                      for e in ("rise", "fall") for a, s, d in (("min", "B=0", 0.1), ("max", "B=1", 0.12))],
-                     caps_all(C), {LIB: INDEX}, OUT, lim(), (), frozenset(), wires)
+    v = direct_verdict.judge([(LIB, CELL, PIN, 3, "B=0", SLEW), (LIB, CELL, PIN, 3, "B=1", SLEW)],
+                             [SpicePoint(LIB, CELL, PIN, 3, e, s, d, SLEW) for s, d in (("B=0", 0.1), ("B=1", 0.12))
+                              for e in ("rise", "fall")],
+                             [StaPoint(LIB, CELL, PIN, 3, e, s, a, d, OUT[e], 3 * C, SLEW)
+                              for e in ("rise", "fall") for a, s, d in (("min", "B=0", 0.1), ("max", "B=1", 0.12))],
+                             caps_all(C), {LIB: INDEX}, OUT, LIM, (), wires)
     assert not v.passed and any("of wire" in f for f in v.failures)

@@ -23,11 +23,17 @@ C_NOM = 0.0041
 # (cell, pin, states, switching states)
 PINS = (("inv", "A", ("-",), ("-",)), ("nand", "A", ("B=0", "B=1"), ("B=1",)))
 COPIES = (1, 2, 3)
+SLEWS = (0.02, 0.6)      # the driver's input transitions (ns)
+
+
+def delay_of(i: int, n: int, slew: float) -> float:
+    return (100 + 10 * i) * n * (1 + slew) * 1e-3
 
 
 def base():
-    """Passing figures: ngspice 100 ps x copies in the first state, 110 ps x copies in the second;
-    OpenSTA's min/max analyses equal the least/greatest and its nominal figure ngspice's own."""
+    """Passing figures: ngspice 100 ps x copies x (1 + slew/ns) in the first state, 110 ps x copies x
+    (1 + slew/ns) in the second; OpenSTA's min/max analyses equal the least/greatest and its nominal
+    figure ngspice's own."""
     cases, spice, sta, caps, switching = [], [], [], {}, set()
     lib = "libA"
     for cell, pin, sts, sw in PINS:
@@ -35,18 +41,19 @@ def base():
         for e in common.EDGES:
             caps[(lib, cell, pin, e, "min")], caps[(lib, cell, pin, e, "max")] = C_RANGE
             caps[(lib, cell, pin, e, NOMINAL)] = C_NOM
-        for n in COPIES:
-            for i, s in enumerate(sts):
-                cases.append((lib, cell, pin, n, s))
+        for slew in SLEWS:
+            for n in COPIES:
+                for i, s in enumerate(sts):
+                    cases.append((lib, cell, pin, n, s, slew))
+                    for e in common.EDGES:
+                        d = delay_of(i, n, slew)
+                        spice.append(dg.SpicePoint(lib, cell, pin, n, e, s, d, slew))
+                        sta.append(dg.StaPoint(lib, cell, pin, n, e, s, NOMINAL, d, OUT_EDGE[e], n * C_NOM, slew))
                 for e in common.EDGES:
-                    d = (100 + 10 * i) * n * 1e-3
-                    spice.append(dg.SpicePoint(lib, cell, pin, n, e, s, d))
-                    sta.append(dg.StaPoint(lib, cell, pin, n, e, s, NOMINAL, d, OUT_EDGE[e], n * C_NOM))
-            for e in common.EDGES:
-                lo, hi = 100 * n * 1e-3, (100 + 10 * (len(sts) - 1)) * n * 1e-3
-                for s in sts:
-                    sta.append(dg.StaPoint(lib, cell, pin, n, e, s, "min", lo, OUT_EDGE[e], n * C_RANGE[0]))
-                    sta.append(dg.StaPoint(lib, cell, pin, n, e, s, "max", hi, OUT_EDGE[e], n * C_RANGE[1]))
+                    lo, hi = delay_of(0, n, slew), delay_of(len(sts) - 1, n, slew)
+                    for s in sts:
+                        sta.append(dg.StaPoint(lib, cell, pin, n, e, s, "min", lo, OUT_EDGE[e], n * C_RANGE[0], slew))
+                        sta.append(dg.StaPoint(lib, cell, pin, n, e, s, "max", hi, OUT_EDGE[e], n * C_RANGE[1], slew))
     return cases, spice, sta, caps, frozenset(switching)
 
 
@@ -54,10 +61,10 @@ def judge(cases, spice, sta, caps, switching):
     return direct_verdict.judge(cases, spice, sta, caps, INDEX2, OUT_EDGE, LIM, [], switching=switching)
 
 
-def set_nominal(sta, cell, pin, n, e, state, delay_ns=None, **more):
+def set_nominal(sta, cell, pin, n, e, state, delay_ns=None, slew=SLEWS[0], **more):
     out = []
     for p in sta:
-        if (p.cell, p.pin, p.copies, p.edge, p.state, p.analysis) == (cell, pin, n, e, state, NOMINAL):
+        if (p.cell, p.pin, p.copies, p.edge, p.state, p.slew_ns, p.analysis) == (cell, pin, n, e, state, slew, NOMINAL):
             p = dataclasses.replace(p, **({"delay_ns": delay_ns} if delay_ns is not None else {}), **more)
         out.append(p)
     return out
@@ -71,9 +78,10 @@ def test_base_passes_and_judges_every_switching_point_only():
     cases, spice, sta, caps, sw = base()
     v = judge(cases, spice, sta, caps, sw)
     assert v.passed, v.failures
-    # inv A (one state) and nand A in B=1: 2 pins x 3 copies x 2 edges
-    assert len(nominal_items(v)) == 2 * len(COPIES) * 2
+    # inv A (one state) and nand A in B=1: 2 pins x 3 copies x 2 slews x 2 edges
+    assert len(nominal_items(v)) == 2 * len(COPIES) * len(SLEWS) * 2
     assert all(c.state != "B=0" for c in nominal_items(v))
+    assert all(c.side == "both" and c.factor == 1.0 for c in nominal_items(v))
 
 
 def test_without_switching_set_no_nominal_point_is_judged():
@@ -84,27 +92,31 @@ def test_without_switching_set_no_nominal_point_is_judged():
 
 @pytest.mark.parametrize("cell,pin,state", [("inv", "A", "-"), ("nand", "A", "B=1")])
 @pytest.mark.parametrize("edge", common.EDGES)
+@pytest.mark.parametrize("slew", SLEWS)
 @pytest.mark.parametrize("side", [1, -1])
-def test_relative_limit_each_side_one_point(cell, pin, state, edge, side):
+def test_relative_limit_each_side_one_point(cell, pin, state, edge, slew, side):
     cases, spice, sta, caps, sw = base()
-    ref = next(p.delay_ns for p in spice if (p.cell, p.pin, p.copies, p.edge, p.state) == (cell, pin, 2, edge, state))
-    inside = set_nominal(sta, cell, pin, 2, edge, state, ref * (1 + side * 0.05 * 0.999))
+    ref = next(p.delay_ns for p in spice
+               if (p.cell, p.pin, p.copies, p.edge, p.state, p.slew_ns) == (cell, pin, 2, edge, state, slew))
+    inside = set_nominal(sta, cell, pin, 2, edge, state, ref * (1 + side * 0.05 * 0.999), slew)
     assert judge(cases, spice, inside, caps, sw).passed
-    past = set_nominal(sta, cell, pin, 2, edge, state, ref * (1 + side * 0.05 * 1.001))
+    past = set_nominal(sta, cell, pin, 2, edge, state, ref * (1 + side * 0.05 * 1.001), slew)
     v = judge(cases, spice, past, caps, sw)
     assert not v.passed and len(v.failures) == 1, v.failures
-    assert f"{cell}/{pin} x2 input {edge} {NOMINAL}" in v.failures[0]
+    assert f"{cell}/{pin} x2 slew {slew:g} ns input {edge} {NOMINAL}" in v.failures[0]
+    assert ("slow" if side > 0 else "fast") in v.failures[0]
     w = v.worst()
-    assert (w.cell, w.pin, w.copies, w.edge, w.analysis) == (cell, pin, 2, edge, NOMINAL)
+    assert (w.cell, w.pin, w.copies, w.edge, w.slew_ns, w.analysis) == (cell, pin, 2, edge, slew, NOMINAL)
 
 
 @pytest.mark.parametrize("side", [1, -1])
 def test_absolute_limit_each_side(side):
     """ngspice 20 ps: 5 % is 1 ps, the 2 ps term decides."""
     cases, spice, sta, caps, sw = base()
-    spice = [dataclasses.replace(p, delay_ns=0.020) if (p.cell, p.copies, p.edge) == ("inv", 1, "rise") else p
+    pick = ("inv", 1, "rise", SLEWS[0])
+    spice = [dataclasses.replace(p, delay_ns=0.020) if (p.cell, p.copies, p.edge, p.slew_ns) == pick else p
              for p in spice]
-    sta = [dataclasses.replace(p, delay_ns=0.020) if (p.cell, p.copies, p.edge) == ("inv", 1, "rise") else p
+    sta = [dataclasses.replace(p, delay_ns=0.020) if (p.cell, p.copies, p.edge, p.slew_ns) == pick else p
            for p in sta]
     assert judge(cases, spice, set_nominal(sta, "inv", "A", 1, "rise", "-", 0.020 + side * 0.00199), caps, sw).passed
     v = judge(cases, spice, set_nominal(sta, "inv", "A", 1, "rise", "-", 0.020 + side * 0.00201), caps, sw)
@@ -120,9 +132,10 @@ def test_held_state_is_not_judged_by_nominal():
 
 def test_missing_nominal_figure_is_undecided_and_fails():
     cases, spice, sta, caps, sw = base()
-    sta = [p for p in sta if not (p.analysis == NOMINAL and p.cell == "nand" and p.copies == 3 and p.edge == "fall")]
+    sta = [p for p in sta if not (p.analysis == NOMINAL and p.cell == "nand" and p.copies == 3 and p.edge == "fall"
+                                  and p.slew_ns == SLEWS[1])]
     v = judge(cases, spice, sta, caps, sw)
-    assert not v.passed and any("undecided" in f and NOMINAL in f for f in v.failures)
+    assert not v.passed and len(v.failures) == 1 and "undecided" in v.failures[0] and NOMINAL in v.failures[0]
 
 
 def test_nominal_load_must_be_copies_times_the_nominal_capacitance():
@@ -138,7 +151,8 @@ def test_rise_and_fall_nominal_swapped_fails():
     follows the other edge's load; with ngspice 10 % away the point fails."""
     cases, spice, sta, caps, sw = base()
     sta = set_nominal(sta, "nand", "A", 3, "rise", "B=1",
-                      next(p.delay_ns for p in spice if (p.cell, p.copies, p.edge, p.state) == ("nand", 3, "rise", "B=1")) * 1.10)
+                      next(p.delay_ns for p in spice if (p.cell, p.copies, p.edge, p.state, p.slew_ns)
+                           == ("nand", 3, "rise", "B=1", SLEWS[0])) * 1.10)
     assert not judge(cases, spice, sta, caps, sw).passed
 
 

@@ -10,10 +10,13 @@ from kipin.gates import direct_verdict
 LIM = {"delay_rel": 0.05, "delay_abs_ps": 2.0}
 
 
-def point(lib, cell, ratio, analysis="max"):
+def point(lib, cell, ratio, analysis="max", slew=0.2):
+    """A point at `ratio` of its bound in its judged direction: min analysis later, max analysis
+    earlier (section 7.3 (b)), nominal either way (here later)."""
     spice = 0.1
-    err = ratio * max(LIM["delay_rel"] * spice, LIM["delay_abs_ps"] * 1e-3)
-    return direct_verdict.Compared(lib, cell, "A", 8, "rise", analysis, "-", spice, spice + err, 0.1)
+    side = {"min": "late", "max": "early"}.get(analysis, "both")
+    err = ratio * max(LIM["delay_rel"] * spice, LIM["delay_abs_ps"] * 1e-3) * (-1 if side == "early" else 1)
+    return direct_verdict.Compared(lib, cell, "A", 8, "rise", analysis, "-", spice, spice + err, 0.1, slew, side=side)
 
 
 def fake_run(points, failures=()):
@@ -42,13 +45,22 @@ def test_listed_cell_past_its_limit_is_left_out_support_cell_is_not(build, monke
 
 
 @pytest.mark.parametrize("ratio, out", [(1.001, True), (0.999, False)])
-@pytest.mark.parametrize("analysis", ["min", "max"])
+@pytest.mark.parametrize("analysis", ["min", "max", "nominal"])
 def test_just_past_and_just_inside(build, monkeypatch, ratio, out, analysis):
     lib = "sky130_fd_sc_hdll"
     pts = [point(lib, "inv_8", 0.5, "min"), point(lib, "inv_8", ratio, analysis), point(lib, "inv_8", 0.2, "max")]
     monkeypatch.setattr(direct, "run", fake_run(pts))
     rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
     assert bool(rows) == out
+
+
+@pytest.mark.parametrize("analysis", ["min", "max"])
+def test_the_direction_not_judged_never_leaves_a_cell_out(build, monkeypatch, analysis):
+    """min analysis three bounds earlier, max analysis three bounds later: inside 7.3 (b)."""
+    lib = "sky130_fd_sc_hdll"
+    pts = [point(lib, "inv_8", -3.0, analysis), point(lib, "inv_8", 0.5, "nominal")]
+    monkeypatch.setattr(direct, "run", fake_run(pts))
+    assert run.leave_out_misses(inputs.read_corners(), inputs.read_cells()) == []
 
 
 def test_the_worst_point_is_recorded_whatever_the_order(build, monkeypatch):
@@ -97,10 +109,19 @@ def test_the_leave_out_step_loads_the_listed_cells_only(build, monkeypatch):
 
 def test_plan_by_role():
     lib = "sky130_fd_sc_hdll"
-    listed = {c.cell for c in direct.plan(lib, "inv_2", (1, 1), {"listed"})}
-    support = {c.cell for c in direct.plan(lib, "inv_2", (1, 1), {"support"})}
-    every = {c.cell for c in direct.plan(lib, "inv_2", (1, 1))}
+    listed = {c.cell for c in direct.plan(lib, (1, 1), (0.2,), {"listed"})}
+    support = {c.cell for c in direct.plan(lib, (1, 1), (0.2,), {"support"})}
+    every = {c.cell for c in direct.plan(lib, (1, 1), (0.2,))}
     roles = {e.names[lib]: e.role for e in inputs.read_cells()}
     assert listed == {c for c, r in roles.items() if r == "listed"} - {r["cell"] for r in results.left_out(lib)}
     assert support == {c for c, r in roles.items() if r == "support"}
     assert every == listed | support
+
+
+def test_plan_covers_every_slew_and_copy_count():
+    lib = "sky130_fd_sc_hdll"
+    one = direct.plan(lib, (1, 1), (0.2,), {"support"})
+    many = direct.plan(lib, (1, 3), (0.02, 0.2, 0.6), {"support"})
+    assert len(many) == 9 * len(one)
+    assert {(k.copies, k.slew_ns) for k in many} == {(n, s) for n in (1, 2, 3) for s in (0.02, 0.2, 0.6)}
+    assert [k.index for k in many] == list(range(len(many)))

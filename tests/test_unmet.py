@@ -23,28 +23,40 @@ def spec_faults():
     return list(unmet.spec_limits()["faults"]["list"])
 
 
-def held_item(err, factor=2.0):
+def waiver_item(err, factor=2.0):
+    """A 7.3 (a) point of a format-limit class (the specification, section 7 preamble; 7.3 (c)),
+    judged at factor times the bound, as kipin.gates.direct.record_items writes it."""
     spice = 0.1
     allowed = factor * max(0.05 * spice, 0.002)
-    return {"library": "sky130_fd_sc_hdll", "cell": "nand2_1", "pin": "A", "copies": 8, "edge": "rise",
-            "analysis": "min", "state": "B=0", "spice_ns": spice, "sta_ns": spice * (1 + err),
-            "error_rel": err, "allowed_ns": allowed, "bound_factor": factor}
+    return {"part": "a", "library": "sky130_fd_sc_hdll", "cell": "nand2_1", "pin": "A", "copies": 8,
+            "slew_ns": 0.2, "edge": "rise", "pin_edge": "fall", "analysis": "nominal", "state": "B=1",
+            "spice_ns": spice, "sta_ns": spice * (1 + err), "error_rel": err, "allowed_ns": allowed,
+            "side": "both", "bound_factor": factor, "judged": True}
 
 
 def rows_for(items):
     record.write("direct", "7.3", True, "f", "l", items)
-    return [r for r in unmet.rows() if r["section"] == "7.3" and "held-state" in r["part"]]
+    return [r for r in unmet.rows() if r["section"] == "7.3" and "times the bound" in r["reason"]]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_held_row_names_the_worst_point_in_both_orders(build, order):
-    items = [held_item(0.03), held_item(-0.097), held_item(0.06)][::order]
+def test_waiver_row_names_the_worst_point_in_both_orders(build, order):
+    items = [waiver_item(0.03), waiver_item(-0.097), waiver_item(0.06)][::order]
     (row,) = rows_for(items)
     assert "-9.70%" in row["reason"] and "1.94 of the bound" in row["reason"] and "(3 points)" in row["part"]
 
 
 def test_no_wider_bound_no_row(build):
-    assert rows_for([dict(held_item(0.01, factor=1.0))]) == []
+    assert rows_for([dict(waiver_item(0.01, factor=1.0))]) == []
+
+
+@pytest.mark.xfail(strict=True, reason="kipin/unmet.py still names the waiver row '7.3 bound of held-state points' "
+                   "and gives config [direct] held_states_factor as its reason; commit 04da192 removed that factor "
+                   "and judges only format-limit classes (7.3 (c), [direct] format_limit_factor) at a wider bound")
+def test_waiver_row_names_the_format_limit_not_held_states(build):
+    (row,) = rows_for([waiver_item(0.06)])
+    assert "held" not in row["part"] + row["reason"]
+    assert "format_limit_factor" in row["reason"]
 
 
 def test_missing_gate_record_is_a_row_not_silence(build):
@@ -164,7 +176,8 @@ def test_every_spec_fault_is_a_row_until_caught(build):
 
 # ---------------------------------------------------------------- capacitance alone (7.3, measured, not judged)
 def alone_item(err):
-    it = dict(held_item(err, factor=1.0), analysis="capacitance", judged=False, state="-", cell="inv_2")
+    it = dict(waiver_item(err, factor=1.0), part="alone", analysis="capacitance", judged=False, state="-",
+              cell="inv_2")
     return it
 
 
