@@ -63,8 +63,8 @@ def leave_out_misses(corners, cells) -> list[dict]:
     for corner in corners:
         res = direct.run(corner.name, roles={"listed"})
         lim = res.verdict.limits
-        for c in res.verdict.compared:
-            if c.cell in listed[c.library] and c.ratio(lim) > 1:
+        for c in [*res.verdict.compared, *res.verdict.range_ends]:
+            if c.cell in listed[c.library] and not c.ratio(lim) <= 1:
                 key = (c.library, corner.name, c.cell)
                 if key not in worst or c.ratio(lim) > worst[key][0]:
                     worst[key] = (c.ratio(lim), c)
@@ -76,8 +76,12 @@ def leave_out_misses(corners, cells) -> list[dict]:
     rows = []
     for (lib, corner, cell), (ratio, c) in sorted(worst.items()):
         if isinstance(c, str):
-            rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.3", "error": "undecided",
-                         "where": c})
+            rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.3",
+                         "error": "undecided" if c.startswith("undecided") else "failed", "where": c})
+        elif hasattr(c, "written_pF"):
+            rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.3",
+                         "error": f"range end {c.rel:+.1%} from the delay-effective capacitance, {ratio:.2f} of the limit",
+                         "where": c.where()})
         else:
             rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.3",
                          "error": f"{c.error_ns * 1e3:+.1f} ps ({c.error_ns / c.spice_ns:+.1%}), "

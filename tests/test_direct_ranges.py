@@ -359,13 +359,11 @@ def test_range_written_max_first_fails(order, cell):
     assert hi / lo - 1 > 0.05
     v = judge(set_range(f, cell, "fall", lo=hi, hi=lo), order)
     assert not v.passed
-    assert len([x for x in v.failures if f"{cell}/A fall_capacitance_range" in x]) == 2, v.failures
+    mine = [x for x in v.failures if f"{cell}/A fall_capacitance_range" in x]
+    # both ends miss their delay-effective capacitance, and the order check names the swap
+    assert len(mine) == 3 and any("change places" in x for x in mine), v.failures
 
 
-@pytest.mark.xfail(strict=True, reason="direct_verdict.judge_range_ends judges each end as written and never "
-                   "checks first <= second: a range written (max, min) whose ends lie within 5 % of each other "
-                   "passes, although section 7.5 asks 7.3 (b) to catch min written for max and 5.3 asks "
-                   "range min <= range max")
 @ORDERS
 def test_range_written_max_first_fails_when_the_ends_are_close(order):
     """Every delay-effective capacitance of nand A on the falling pin edge 4.00 or 4.12 fF (3 % apart):
@@ -576,9 +574,6 @@ def test_class_figure_is_the_worst_nominal_point_of_the_class(order):
     assert c["kipin_ratio"] == pytest.approx(0.04 / 0.05) and c["factor"] == 2.0 and c["nominal_pF"] == C_NOM
 
 
-@pytest.mark.xfail(strict=True, reason="direct_verdict.judge_range_ends compares with '> 1' only: a written range "
-                   "end that is not a number (nan, which written.written_range reads from a Liberty "
-                   "'rise_capacitance_range (nan, ...)') gives a nan ratio and passes")
 @pytest.mark.parametrize("end", ["min", "max"])
 def test_a_range_end_that_is_not_a_number_fails(end):
     f = base()

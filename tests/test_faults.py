@@ -69,7 +69,7 @@ def test_just_past_the_tolerance_is_caught_just_inside_is_not(side):
     assert not inside.caught and "within their tolerance" in inside.reason
 
 
-DIRECT_POINT = ("library", "cell", "pin", "edge", "copies", "analysis")
+DIRECT_POINT = ("library", "cell", "pin", "edge", "copies", "slew_ns", "analysis")
 
 
 def test_a_direct_point_is_the_same_when_the_fault_moves_its_load():
@@ -371,3 +371,13 @@ def test_faults_gate_records_f3_as_not_built(gate_record):
     r = gate_record
     f3 = [it for it in r["items"] if it["fault"] == "F3"]
     assert len(f3) == 1 and f3[0]["caught"] is False and "two corners" in f3[0]["reason"]
+
+
+@pytest.mark.parametrize("side,sign,want", [("late", 1, True), ("late", -1, False), ("early", -1, True),
+                                            ("early", 1, False), ("both", 1, True), ("both", -1, True)])
+def test_outside_honours_the_judged_side(side, sign, want):
+    """7.3 (b) judges min analysis for lateness only and max analysis for earliness only: a value
+    past the tolerance on the other side is not outside; just inside on the judged side is not either."""
+    item = {"spice_ns": 0.100, "allowed_ns": 0.005, "side": side}
+    assert fg.outside({**item, "sta_ns": 0.100 + sign * 0.005 * 1.001}) is want
+    assert fg.outside({**item, "sta_ns": 0.100 + sign * 0.005 * 0.999}) is False

@@ -16,6 +16,7 @@ is least: the format limit of the section 7 preamble is measured by that least w
 from __future__ import annotations
 
 from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -44,6 +45,7 @@ class Sweep:
             raise KipinError(f"sweep {self.label}: the delay does not grow with the load between "
                              f"{c[i]:.6g} and {c[i + 1]:.6g} pF ({d[i]:.6g}, {d[i + 1]:.6g} ns)")
 
+    @cached_property
     def _curve(self) -> PchipInterpolator:
         return PchipInterpolator(np.log(np.asarray(self.caps_pF, float)), np.asarray(self.delays_ns, float))
 
@@ -52,7 +54,7 @@ class Sweep:
         lo, hi = self.caps_pF[0], self.caps_pF[-1]
         if not lo <= cap_pF <= hi:
             raise KipinError(f"sweep {self.label}: {cap_pF:.6g} pF lies outside the swept {lo:.6g}..{hi:.6g} pF")
-        return float(self._curve()(np.log(cap_pF)))
+        return float(self._curve(np.log(cap_pF)))
 
     def capacitance(self, delay_ns: float) -> float:
         """The plain capacitor (pF) whose interpolated delay is delay_ns; outside the sweep an error."""
@@ -61,7 +63,7 @@ class Sweep:
             raise KipinError(f"sweep {self.label}: delay {delay_ns * 1e3:.4g} ps lies outside the swept "
                              f"{lo * 1e3:.4g}..{hi * 1e3:.4g} ps (capacitors {self.caps_pF[0]:.6g}.."
                              f"{self.caps_pF[-1]:.6g} pF)")
-        f = self._curve()
+        f = self._curve
         x = brentq(lambda u: float(f(u)) - delay_ns, np.log(self.caps_pF[0]), np.log(self.caps_pF[-1]),
                    xtol=1e-12, rtol=1e-12)
         return float(np.exp(x))

@@ -124,7 +124,9 @@ def _deck(lib: str, corner: inputs.Corner, title: str, slew_ns: float, conf: dic
     instances, _ = body(refs, tl, th, vdd, d_edge, 0)
     names: dict = {}
     runs = []
-    max_step = float(conf[step_key]) * 1e-12
+    # the largest step: [direct] max_step_ps, and at fast slews max_step_ramp_fraction of the ramp
+    max_step = min(float(conf[step_key]) * 1e-12,
+                   float(conf["max_step_ramp_fraction"]) * min(full_ramp_ns(th, slew_ns, e) for e in EDGES) * 1e-9)
     for step, tmax in ((1, max_step), (2, max_step / 2)):
         _, (meas, nm) = body(refs, tl, th, vdd, d_edge, step)
         names.update(nm)

@@ -1,6 +1,7 @@
 """The verdict of the gate of section 7.3 over per-point figures (kipin/gates/direct.py runs both sides)."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 from .. import inputs, paths, states
@@ -201,11 +202,18 @@ def judge_range_ends(v: DirectVerdict, cases: list[tuple], ranges: dict, ceffs: 
         if written is None:
             v.failures.append(f"undecided {lib} {cell}/{pin} {pe}_capacitance_range: no range written")
             continue
+        if not all(math.isfinite(x) and x > 0 for x in written):
+            v.failures.append(f"{lib} {cell}/{pin} {pe}_capacitance_range: written ({written[0]}, {written[1]}) is not "
+                              "two positive numbers")
+            continue
+        if written[0] > written[1]:
+            v.failures.append(f"{lib} {cell}/{pin} {pe}_capacitance_range: written min {written[0] * 1e3:.4f} fF lies above "
+                              f"its max {written[1] * 1e3:.4f} fF (min and max change places)")
         least, greatest = min(got), max(got)
         for end, w, c in (("min", written[0], least), ("max", written[1], greatest)):
             r = RangeEnd(lib, cell, pin, pe, end, float(w), float(c), len(got))
             v.range_ends.append(r)
-            if r.ratio(lim) > 1:
+            if not r.ratio(lim) <= 1:
                 side = "wider" if (end == "min") == (r.rel < 0) else "narrower"
                 v.failures.append(f"{r.where()}: written {r.written_pF * 1e3:.4f} fF, the "
                                   f"{'least' if end == 'min' else 'greatest'} delay-effective capacitance per copy "

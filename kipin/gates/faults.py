@@ -131,10 +131,17 @@ def _number(x) -> float | None:
 
 
 def outside(item: dict) -> bool | None:
-    """True when the item's value lies outside its tolerance, False inside, None without a value."""
+    """True when the item's value lies outside its tolerance, False inside, None without a value.
+    An item judged on one side only (7.3 (b): "side" "late" for min analysis, "early" for max) is
+    outside only on that side."""
     sta, spice, allowed = (_number(item.get(k)) for k in ("sta_ns", "spice_ns", "allowed_ns"))
     if sta is None or spice is None or allowed is None or allowed <= 0:
         return None
+    side = item.get("side", "both")
+    if side == "late":
+        return sta - spice > allowed
+    if side == "early":
+        return spice - sta > allowed
     return abs(sta - spice) > allowed
 
 

@@ -20,8 +20,12 @@ is the 5.1 figure, the mean over switching states at that slew), the figures tha
   over the states at each copy count, input edge and slew: later (earlier) over the bound;
 * range, second half: each end against the least (greatest) delay-effective capacitance per copy,
   over the 5 % of 7.3 (b).
-A candidate's figure is its worst score over every pin edge; the chosen rule is the candidate of
-least figure (ties: fewer figures in the range, then fewer range slews, then the order of the list).
+A candidate's figure is, over the support cells' pin edges, the count it misses (score above 1), its
+worst nominal score and its worst range score (the largest margin for the range among rules of equal
+nominal), then the count and worst score over the listed cells' pin edges (the libraries and their gates need
+the support cells, the specification's section 3.2; a listed cell's pin the rule misses leaves the
+cell out of the library with its figure); the chosen rule is the candidate of least figure (ties: fewer figures in the range,
+then fewer range slews, then the order of the list).
 Pin edges whose best single value misses even the wider bound are listed and not scored (no rule
 can meet them). The report (<out>/rule_choice.md) names the points, the candidates and the choice;
 config/kipin.toml [pincap] holds the rule chosen, copied from it.
@@ -91,6 +95,11 @@ def pin_records(lib: str, corner: str) -> dict:
             if pd.get("direction") == "input":
                 out[(cell, pin)] = pd["records"]
     return out
+
+
+def support_pins() -> set:
+    """{(library, cell)} of the support cells of the cell list."""
+    return {(lib, e.names[lib]) for e in inputs.read_cells() if e.role == "support" for lib in inputs.libraries()}
 
 
 def rule_values(recs: list[dict], edge: str, rule: Rule) -> tuple[float, float, float] | None:
@@ -181,7 +190,7 @@ def choose(points: dict, records: dict, char_slews: list[float], lim: dict) -> d
         keys = [k for k in points if k[3] == edge]
         unmeetable = [k for k in keys if points[k].best[1] > lim["format_factor"]]
         scored = [k for k in keys if k not in unmeetable]
-        ranked = []
+        every = []
         for rule in candidates(char_slews):
             per = {}
             for k in scored:
@@ -191,10 +200,21 @@ def choose(points: dict, records: dict, char_slews: list[float], lim: dict) -> d
                 factor = 1.0 if points[k].best[1] <= 1 else lim["format_factor"]
                 per[k] = {"values": v, **score(*v, points[k], lim, factor)}
             else:
-                fig = max(s["score"] for s in per.values())
-                ranked.append((fig, len(rule.figures), len(rule.range_slews), rule, per))
-        ranked.sort(key=lambda x: x[:3])
-        out[edge] = {"ranked": ranked, "unmeetable": unmeetable}
+                every.append((rule, per))
+        # the support cells first: the libraries and their gates need them (the specification, 3.2);
+        # a listed cell that the rule misses is left out of the library with its figure
+        support = support_pins()
+        ranked = []
+        for rule, per in every:
+            sup = [s for k, s in per.items() if (k[0], k[1]) in support]
+            lst = [s["score"] for k, s in per.items() if (k[0], k[1]) not in support]
+            ranked.append((sum(1 for x in sup if not x["score"] <= 1), max((x["nominal"] for x in sup), default=0.0),
+                           max((max(x["late"], x["early"], x["width"]) for x in sup), default=0.0),
+                           sum(1 for x in lst if not x <= 1), max(lst, default=0.0),
+                           len(rule.figures), len(rule.range_slews), rule, per))
+        ranked.sort(key=lambda x: x[:7])
+        always = []
+        out[edge] = {"ranked": ranked, "unmeetable": unmeetable, "always_missed": always}
     return out
 
 
@@ -242,14 +262,20 @@ def markdown(result: dict, points: dict, slews: tuple, meta: dict, problems: lis
             L.append("Not scored (no single value meets even the wider bound): " + ", ".join(
                 f"{k[0]} {k[1]}/{k[2]} (best {points[k].best[1]:.2f} of the bound)" for k in r["unmeetable"]) + ".")
             L.append("")
-        L += ["| rank | rule | worst score |", "|---|---|---|"]
-        for i, (fig, _, _, rule, _) in enumerate(r["ranked"][:10]):
-            L.append(f"| {i + 1} | {rule.text()} | {fig:.3f} |")
+        if r.get("always_missed"):
+            L.append("Missed by every candidate (listed, not deciding between them): " + ", ".join(
+                f"{k[0]} {k[1]}/{k[2]}" for k in r["always_missed"]) + ".")
+            L.append("")
+        L += ["| rank | rule | support pin edges missed | their worst nominal score | their worst range score | "
+              "listed pin edges missed | their worst score |", "|---|---|---|---|---|---|---|"]
+        for i, (sm, sn, sr, lm, lw, _, _, rule, _) in enumerate(r["ranked"][:10]):
+            L.append(f"| {i + 1} | {rule.text()} | {sm} | {sn:.3f} | {sr:.3f} | {lm} | {lw:.3f} |")
         if not r["ranked"]:
             L.append("| - | no candidate could be scored | - |")
             continue
-        fig, _, _, rule, per = r["ranked"][0]
-        L += ["", f"Chosen: {rule.text()} (worst score {fig:.3f}{', which misses' if fig > 1 else ''}).", "",
+        sm, sn, sr, lm, lw, _, _, rule, per = r["ranked"][0]
+        L += ["", f"Chosen: {rule.text()} (support cells: {sm} pin edges missed, worst nominal score {sn:.3f}, worst "
+              f"range score {sr:.3f}; listed cells: {lm} missed, worst score {lw:.3f}).", "",
               "| pin | nominal fF | range fF | best single fF (ratio) | nominal | later | earlier | width |",
               "|---|---|---|---|---|---|---|---|"]
         for k, s in sorted(per.items()):
