@@ -9,6 +9,7 @@ from .errors import KipinError
 REPO = Path(__file__).resolve().parent.parent
 CONFIG = REPO / "config"
 DECKS = Path(__file__).resolve().parent / "decks"
+REPORTS = REPO / "reports"
 
 
 def pdk_root() -> Path:
@@ -24,6 +25,12 @@ def pdk_root() -> Path:
 def build_dir() -> Path:
     """Run folders, cache and written libraries; KIPIN_BUILD overrides the default <repo>/build."""
     return Path(os.environ.get("KIPIN_BUILD", REPO / "build"))
+
+
+def rule_choice_record() -> Path:
+    """The record of the choice of the rule of section 5.3: `python -m kipin.gates.rule_choice` writes
+    rule_choice.md to its --out folder, reports/ by default."""
+    return REPORTS / "rule_choice.md"
 
 
 def cache_dir() -> Path:

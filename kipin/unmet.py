@@ -6,14 +6,17 @@ specification not built yet. Empty only when all are.
 Rows come from the specification's limits.toml (cells, corners, faults), config/unmet_static.toml
 (parts no run can detect), the run record (failed figures, cells left out of the written library)
 and the gate records: one row for each gate of kipin.gates.record.GATES whose record is missing,
-stale (it judged another run), failing or garbled, the faults not caught and the 7.3 waivers. An
+stale (it judged another run), failing or garbled, the faults not caught, the 7.3 format-limit
+waivers (one per pin edge judged at the wider bound) and the measurement of `capacitance` alone. An
 input that is missing makes the list fail to print: a list that cannot be made is never shown as
 empty.
 """
 from __future__ import annotations
 
 import json
+import math
 import sys
+from pathlib import Path
 
 from . import inputs, paths
 from .errors import KipinError
@@ -84,31 +87,21 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
                 else f"the faults gate judged no fault: {fs.reason}")
         elif not it.get("caught"):
             add(f"fault {f}", "10", it.get("reason", "not caught"))
-    # the wider bound used for a class of 7.3 points (the specification, section 7 preamble), from a
-    # 7.3 record of this run (a record in another state has its own row above: its waivers are unknown)
+    # the 7.3 format-limit waivers (the specification, section 7 preamble) and the measurement of
+    # `capacitance` alone, from a 7.3 record of this run (a record in another state has its own row
+    # above: its waivers are unknown)
     ds = states["direct"]
     if ds.state in ("ok", "failing"):
-        rec = ds.record
-        wide = [it for it in rec.get("items", []) if it.get("bound_factor", 1) != 1 and "spice_ns" in it]
-        if wide:
-            def base(it):
-                return abs(it["sta_ns"] - it["spice_ns"]) / (it["allowed_ns"] / it["bound_factor"])
-            w = max(wide, key=base)
-            add(f"7.3 bound of held-state points ({len(wide)} points)", "7.3",
-                f"judged at {w['bound_factor']:g} times the bound (config/kipin.toml [direct] held_states_factor, "
-                f"measured reason there), not at 5 % or 2 ps: worst {w['error_rel']:+.2%} "
-                f"({base(w):.2f} of the bound) at {w['library']} {w['cell']}/{w['pin']} x{w['copies']} "
-                f"input {w['edge']} {w['analysis']} (state {w['state']})")
-        alone = [it for it in rec.get("items", []) if it.get("judged") is False and "spice_ns" in it]
-        if alone:
-            w = max(alone, key=lambda it: abs(it["sta_ns"] - it["spice_ns"]) / it["allowed_ns"])
-            add("capacitance (the mean of rise and fall) judged by its own simulation", "7.5",
-                f"measured, not judged: OpenSTA with capacitance alone (ranges, rise and fall removed) at "
-                f"{len(alone)} switching points, worst {w['error_rel']:+.2%} "
-                f"({abs(w['sta_ns'] - w['spice_ns']) / w['allowed_ns']:.2f} of the bound of 7.3) at {w['library']} "
-                f"{w['cell']}/{w['pin']} x{w['copies']} input {w['edge']}; 7.3 checks that each capacitance is "
-                "the mean of rise and fall, which (a) judges; whether any one value meets the bound (the format "
-                "limit of section 7, 7.3 (c)) is not measured")
+        items = [it for it in ds.record.get("items", []) if isinstance(it, dict)]
+        for r in waiver_rows(items, spec["accuracy"]):
+            add(*r)
+        r = alone_row(items)
+        if r is not None:
+            add(*r)
+    # the rule of section 5.3 is stated with the points it was chosen on: the record of its choice
+    r = rule_choice_row(paths.rule_choice_record(), inputs.settings())
+    if r is not None:
+        add(*r)
     # timed paths (7.4) that run through a cell left out of the written library
     from .gates import paths_gate
 
@@ -117,6 +110,93 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
             add(f"timed path {name} in {lib}", "7.4",
                 f"not timed: it runs through {', '.join(cells)}, left out of the written library")
     return out
+
+
+def _pct(x) -> str:
+    return f"{x:+.2%}" if _num(x) else "not recorded"
+
+
+def _num(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def _fF(x) -> str:
+    return f"{x * 1e3:.4f} fF" if _num(x) else "not recorded"
+
+
+def _ratio(x) -> str:
+    return f"{x:.2f} of the bound" if _num(x) else "not measured"
+
+
+def point_ratio(it: dict) -> float:
+    """A 7.3 delay item's |error| over the bound of 7.3 at factor 1 (its allowed_ns over its bound_factor)."""
+    f = it.get("bound_factor")
+    return abs(it["sta_ns"] - it["spice_ns"]) / (it["allowed_ns"] / (f if _num(f) and f > 0 else 1))
+
+
+def point_where(it: dict) -> str:
+    return (f"{it.get('library')} {it.get('cell')}/{it.get('pin')} x{it.get('copies')} slew {it.get('slew_ns')} ns "
+            f"input {it.get('edge')} (state {it.get('state')})")
+
+
+def worst_point(items: list[dict]) -> dict | None:
+    """The delay item of largest point_ratio (on a tie, the first by point_where), or None."""
+    have = [it for it in items if all(_num(it.get(k)) for k in ("sta_ns", "spice_ns", "allowed_ns"))
+            and it["allowed_ns"] > 0]
+    return max(sorted(have, key=point_where), key=point_ratio, default=None)
+
+
+def waiver_rows(items: list[dict], acc: dict) -> list[tuple[str, str, str]]:
+    """(part, section, reason) of each 7.3 format-limit class of the record: a "c" item whose factor is
+    not 1, its (a) points judged at that factor times the bound (kipin/gates/direct.py record_items);
+    acc is the specification's [accuracy] (the bound of 7.3)."""
+    out = []
+    for c in items:
+        if c.get("part") != "c" or not _num(c.get("factor")) or c["factor"] == 1:
+            continue
+        key = (c.get("library"), c.get("cell"), c.get("pin"), c.get("pin_edge"))
+        pts = [it for it in items if it.get("part") == "a"
+               and (it.get("library"), it.get("cell"), it.get("pin"), it.get("pin_edge")) == key]
+        w = worst_point(pts)
+        at = f", worst {_pct(w.get('error_rel'))} at {point_where(w)}" if w is not None else ""
+        bound = f"{acc['delay_rel']:.0%} or {acc['delay_abs_ps']:g} ps"
+        out.append((f"7.3 format-limit waiver: {key[0]} {key[1]}/{key[2]} {key[3]} nominal", "7.3",
+                    f"its {len(pts)} points of (a) judged at {c['factor']:g} times the bound of {bound} "
+                    "(config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): in ngspice "
+                    f"alone no single value meets the bound on its {c.get('points', 'unrecorded')} switching points, "
+                    f"the best {_fF(c.get('best_pF'))} at {_ratio(c.get('best_ratio'))} (7.3 (c)); Kipin's "
+                    f"nominal {_fF(c.get('nominal_pF'))} at {_ratio(c.get('kipin_ratio'))} (OpenSTA against "
+                    f"ngspice{at})"))
+    return out
+
+
+def rule_choice_row(md: Path, settings: dict) -> tuple[str, str, str] | None:
+    """(part, section, reason) while the record of the choice of the rule of section 5.3 (written by
+    `python -m kipin.gates.rule_choice` on the points of config/kipin.toml [rule_choice] slews_ns) does
+    not exist; None when it does."""
+    if md.is_file():
+        return None
+    got = settings.get("rule_choice", {}).get("slews_ns")
+    where = (f"config/kipin.toml [rule_choice] slews_ns is {', '.join(f'{x:g}' for x in got)} ns" if got
+             else "config/kipin.toml has no [rule_choice] slews_ns")
+    return ("rule of section 5.3: the points it was chosen on, stated in the report", "5.3",
+            f"{md.relative_to(paths.REPO) if md.is_relative_to(paths.REPO) else md} does not exist ({where}): no "
+            "record of `python -m kipin.gates.rule_choice` choosing the rule of config/kipin.toml [pincap] on "
+            "points that are not 7.3's, so the report cannot name the points it was chosen on")
+
+
+def alone_row(items: list[dict]) -> tuple[str, str, str] | None:
+    """(part, section, reason) of OpenSTA with `capacitance` alone (measured, not judged), or None."""
+    alone = [it for it in items if it.get("judged") is False and "spice_ns" in it]
+    w = worst_point(alone)
+    if w is None:
+        return None
+    return ("capacitance (the mean of rise and fall) judged by its own simulation", "7.5",
+            f"measured, not judged: OpenSTA with capacitance alone (ranges, rise and fall removed) at "
+            f"{len(alone)} switching points, worst {_pct(w.get('error_rel'))} ({_ratio(point_ratio(w))} of 7.3) "
+            f"at {point_where(w)}; 7.3 checks that each capacitance is the mean of rise and fall, which (a) judges, "
+            "and 7.3 (c) measures the best single value of each pin edge (rise_capacitance, fall_capacitance); "
+            "whether one capacitance value for both edges meets the bound is not measured")
 
 
 def text(rs: list[dict]) -> str:

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from kipin import unmet
+from kipin import paths, unmet
 from kipin.errors import KipinError
 from kipin.gates import record
 
@@ -23,28 +23,92 @@ def spec_faults():
     return list(unmet.spec_limits()["faults"]["list"])
 
 
-def held_item(err, factor=2.0):
+def delay_item(err, factor=1.0, part="a", cell="nand2_1", pin="A", pin_edge="fall", copies=8, state="B=1"):
+    """A made-up 7.3 delay item (kipin/gates/direct.py record_items) with relative error err."""
     spice = 0.1
     allowed = factor * max(0.05 * spice, 0.002)
-    return {"library": "sky130_fd_sc_hdll", "cell": "nand2_1", "pin": "A", "copies": 8, "edge": "rise",
-            "analysis": "min", "state": "B=0", "spice_ns": spice, "sta_ns": spice * (1 + err),
-            "error_rel": err, "allowed_ns": allowed, "bound_factor": factor}
+    return {"part": part, "library": "sky130_fd_sc_hdll", "cell": cell, "pin": pin, "copies": copies,
+            "slew_ns": 0.2, "edge": "rise", "pin_edge": pin_edge, "analysis": "nominal", "state": state,
+            "spice_ns": spice, "sta_ns": spice * (1 + err), "error_rel": err, "allowed_ns": allowed,
+            "bound_factor": factor, "judged": True}
 
 
-def rows_for(items):
+def class_item(factor, cell="nand2_1", pin="A", pin_edge="fall", best_ratio=1.37, kipin_ratio=1.52, points=9):
+    """A made-up 7.3 (c) item: the best single value of one pin edge and the factor (a) judges it at."""
+    return {"part": "c", "library": "sky130_fd_sc_hdll", "cell": cell, "pin": pin, "pin_edge": pin_edge,
+            "best_pF": 0.0023652, "best_ratio": best_ratio, "points": points, "factor": factor,
+            "nominal_pF": 0.0024, "kipin_ratio": kipin_ratio, "ok": True}
+
+
+def waiver_rows(items):
     record.write("direct", "7.3", True, "f", "l", items)
-    return [r for r in unmet.rows() if r["section"] == "7.3" and "held-state" in r["part"]]
+    return [r for r in unmet.rows() if r["part"].startswith("7.3 format-limit waiver")]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_held_row_names_the_worst_point_in_both_orders(build, order):
-    items = [held_item(0.03), held_item(-0.097), held_item(0.06)][::order]
-    (row,) = rows_for(items)
-    assert "-9.70%" in row["reason"] and "1.94 of the bound" in row["reason"] and "(3 points)" in row["part"]
+def test_waiver_row_for_the_factor_2_class_only_in_both_orders(build, order):
+    items = [class_item(1.0, pin="B", pin_edge="rise", best_ratio=0.58, kipin_ratio=0.71), class_item(2.0)][::order]
+    (row,) = waiver_rows(items)
+    assert row["part"] == "7.3 format-limit waiver: sky130_fd_sc_hdll nand2_1/A fall nominal"
+    assert row["section"] == "7.3"
+    r = row["reason"]
+    assert "2.3652 fF at 1.37 of the bound" in r and "Kipin's nominal 2.4000 fF at 1.52 of the bound" in r
+    assert "judged at 2 times the bound" in r and "on its 9 switching points" in r
 
 
-def test_no_wider_bound_no_row(build):
-    assert rows_for([dict(held_item(0.01, factor=1.0))]) == []
+def test_no_waiver_row_for_factor_1(build):
+    assert waiver_rows([class_item(1.0, best_ratio=0.58, kipin_ratio=0.71), delay_item(0.03)]) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_waiver_row_names_the_worst_point_of_its_own_class_in_both_orders(build, order):
+    mine = [delay_item(0.03, 2.0, copies=1), delay_item(-0.097, 2.0, copies=4), delay_item(0.06, 2.0, copies=8)]
+    other = [delay_item(0.2, 1.0, pin="B", copies=2)]       # larger, but another pin: not the class's
+    part_b = [delay_item(0.15, 1.0, copies=3, part="b")]    # (b), not (a)
+    (row,) = waiver_rows((mine + other + part_b + [class_item(2.0)])[::order])
+    assert "its 3 points of (a)" in row["reason"]
+    assert "worst -9.70% at sky130_fd_sc_hdll nand2_1/A x4 slew 0.2 ns" in row["reason"], row["reason"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_waiver_rows_one_per_class_in_both_orders(build, order):
+    items = [class_item(2.0), class_item(2.0, cell="inv_2", pin_edge="rise"), class_item(1.0, pin="B")][::order]
+    parts = sorted(r["part"] for r in waiver_rows(items))
+    assert parts == ["7.3 format-limit waiver: sky130_fd_sc_hdll inv_2/A rise nominal",
+                     "7.3 format-limit waiver: sky130_fd_sc_hdll nand2_1/A fall nominal"]
+
+
+def test_held_state_row_is_gone(build):
+    """Held states are judged at the bound (7.3 (b)): a record with items at a wider bound gives no
+    held-state row, and no row names the removed held_states_factor."""
+    record.write("direct", "7.3", True, "f", "l", [dict(delay_item(0.097, 2.0, part="b", state="B=0"),
+                                                        analysis="min")])
+    rs = unmet.rows()
+    assert not [r for r in rs if "held" in r["part"] or "held_states_factor" in r["reason"]]
+
+
+def test_static_rows_of_7_3_built_here_are_gone(build):
+    rs = [r for r in unmet.rows() if r["section"] == "7.3"]
+    assert not [r for r in rs if "transition_ns = 0.08" in r["reason"] or r["part"].startswith("7.3 (b), second half")
+                or r["part"].startswith("7.3 (c): the format limit")]
+
+
+def test_rule_choice_row_while_its_record_is_absent(build, tmp_path, monkeypatch):
+    md = tmp_path / "reports" / "rule_choice.md"
+    monkeypatch.setattr(paths, "rule_choice_record", lambda: md)
+    (row,) = [r for r in unmet.rows() if r["section"] == "5.3"]
+    assert "does not exist" in row["reason"] and "python -m kipin.gates.rule_choice" in row["reason"]
+    md.parent.mkdir()
+    md.write_text("# made-up record (TEST INPUT ONLY)\n")
+    assert [r for r in unmet.rows() if r["section"] == "5.3"] == []
+
+
+def test_rule_choice_row_names_the_choice_slews():
+    absent = paths.REPO / "no-such-folder" / "rule_choice.md"
+    row = unmet.rule_choice_row(absent, {"rule_choice": {"slews_ns": [0.03, 0.1]}})
+    assert "[rule_choice] slews_ns is 0.03, 0.1 ns" in row[2]
+    row = unmet.rule_choice_row(absent, {})
+    assert "has no [rule_choice] slews_ns" in row[2]
 
 
 def test_missing_gate_record_is_a_row_not_silence(build):
@@ -164,8 +228,7 @@ def test_every_spec_fault_is_a_row_until_caught(build):
 
 # ---------------------------------------------------------------- capacitance alone (7.3, measured, not judged)
 def alone_item(err):
-    it = dict(held_item(err, factor=1.0), analysis="capacitance", judged=False, state="-", cell="inv_2")
-    return it
+    return dict(delay_item(err), part="alone", analysis="capacitance", judged=False, state="-", cell="inv_2")
 
 
 def alone_rows(items):
@@ -177,6 +240,8 @@ def alone_rows(items):
 def test_capacitance_alone_row_names_the_worst_point_in_both_orders(build, order):
     (row,) = alone_rows([alone_item(0.02), alone_item(-0.081), alone_item(0.07)][::order])
     assert "-8.10%" in row["reason"] and "1.62 of the bound" in row["reason"] and "3 switching points" in row["reason"]
+    assert "7.3 (c) measures the best single value of each pin edge" in row["reason"]
+    assert "whether one capacitance value for both edges meets the bound is not measured" in row["reason"]
 
 
 def test_judged_items_give_no_capacitance_alone_row(build):

@@ -11,13 +11,15 @@ It reads, and never recomputes, what the other stages wrote under the build fold
   record: ok, failing, missing, stale (it judged another run) or garbled;
 * tables.py: the tables, built with pandas: the Miller sign within its resolution, the error
   statistics per library, netlist kind and attribute, the pin-by-pin hdll-versus-hd join;
-* figures.py: the error histograms (matplotlib);
+* figures.py: the error histograms (matplotlib); ceff_figure.py: the figure of 7.3 (c), one per library;
+* text.py: small helpers for the text; rule.py: the statement of the rule of section 5.3 and the record
+  of its choice (reports/rule_choice.md); direct.py: the section "7.3 (c): delay-effective capacitance";
 * markdown.py: the text of one corner, and the unmet list (kipin.unmet.rows);
 * this file: writing the files, and the command.
 
 Exit status: 0 when the report is written; 1 with --require-all when an expected input (run
-record, results file, the command or commit of a record, a histogram's per-item errors, the unmet
-list) is missing or a gate record is missing, stale, failing or garbled; 2 when an input other than
+record, results file, the command or commit of a record, a histogram's per-item errors, the parts of
+the 7.3 record its figure needs, the unmet list) is missing or a gate record is missing, stale, failing or garbled; 2 when an input other than
 a gate record is garbled or the configuration is bad (nothing is written then).
 """
 from __future__ import annotations
@@ -28,10 +30,12 @@ from pathlib import Path
 
 from .. import inputs, paths
 from ..errors import KipinError
+from . import ceff_figure
 from .figures import HISTOGRAM_GATES, REPORT_COMMAND, histogram
-from .markdown import Report, build, slews_text
+from .markdown import Report, build
 from .read import GATES, Status, report_commit, status
 from .tables import error_stats, hdll_vs_hd, item_errors, item_frame, miller_resolution, miller_sign, ratio
+from .text import slews_text
 
 # The names other modules and the tests use.
 __all__ = ["GATES", "HISTOGRAM_GATES", "REPORT_COMMAND", "Report", "Status", "build", "error_stats", "hdll_vs_hd",
@@ -45,6 +49,8 @@ def write(rep: Report, out_dir: Path) -> list[Path]:
     written = []
     for fname, (g, errs) in rep.pngs.items():
         written.append(histogram(g, errs, rep.corner, out_dir / fname, made_at))
+    for fname, (g, lib, edges) in rep.ceff_pngs.items():
+        written.append(ceff_figure.draw(g, lib, edges, rep.corner, out_dir / fname, made_at))
     md = out_dir / f"{rep.corner}.md"
     tmp = md.with_suffix(".md.tmp")
     # paths inside the repository are shown relative to it (the report is committed)

@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 from .. import inputs
-from .read import Status, recorded
+from .read import Status, num, recorded
 
 # The references of section 7 that get an error histogram, and what each compares.
 HISTOGRAM_AXES = {
@@ -22,19 +22,30 @@ FIG_INCHES = (7.5, 5.0)
 FIG_DPI = 80
 
 
-def bound_lines(gate: str) -> tuple[list[float], str]:
-    """The per-item bounds (fractions) a gate's histogram draws, and their text, from the specification's limits."""
+def waiver_factors(items: list) -> dict[float, int]:
+    """{factor: pin edges} of the 7.3 record's format-limit classes ("c" items whose factor is not 1:
+    their (a) points are judged at factor x the bound, the wider bound of the specification, section 7)."""
+    out: dict[float, int] = {}
+    for it in items:
+        if isinstance(it, dict) and it.get("part") == "c" and num(it.get("factor")) and it["factor"] != 1:
+            out[float(it["factor"])] = out.get(float(it["factor"]), 0) + 1
+    return out
+
+
+def bound_lines(gate: str, items: list = ()) -> tuple[list[float], str]:
+    """The per-item bounds (fractions) a gate's histogram draws, and their text, from the specification's
+    limits; for 7.3, the wider bound of each format-limit factor its record's items hold (waiver_factors)."""
     acc = inputs.limits()["accuracy"]
     if gate == "ac":
         return [acc["ac_rel"]], f"per-item bound +-{acc['ac_rel']:.0%} (or {acc['ac_abs_fF']:g} fF, whichever is larger)"
     if gate in ("direct", "nldm"):
         text = f"per-point bound +-{acc['delay_rel']:.0%} (or {acc['delay_abs_ps']:g} ps, whichever is larger)"
-        held = float(inputs.settings().get("direct", {}).get("held_states_factor", 1.0)) if gate == "direct" else 1.0
-        if held != 1.0:
-            text += (f"; held states {held:g} times that, +-{held * acc['delay_rel']:.0%} "
-                     "(wider bound, on the unmet list)")
-            return [acc["delay_rel"], held * acc["delay_rel"]], text
-        return [acc["delay_rel"]], text
+        lines = [acc["delay_rel"]]
+        for f, n in sorted((waiver_factors(items) if gate == "direct" else {}).items()):
+            text += (f"; format-limit waivers (7.3 (c)): the (a) points of {n} pin edge{'s' if n != 1 else ''} "
+                     f"judged at {f:g} times that, +-{f * acc['delay_rel']:.0%} (the wider bound, on the unmet list)")
+            lines.append(f * acc["delay_rel"])
+        return lines, text
     if gate == "paths":
         return [acc["path_rel"]], f"per-path bound +-{acc['path_rel']:.0%}"
     return [], (f"limits on the median |error|: plain {acc['shipped_median_plain']:.0%}, "
@@ -49,7 +60,7 @@ def histogram(gate: Status, errors: dict[str, list[float]], corner: str, out: Pa
     import numpy as np
 
     allv = np.array([v for vs in errors.values() for v in vs]) * 100
-    lines, bound_text = bound_lines(gate.gate)
+    lines, bound_text = bound_lines(gate.gate, (gate.record or {}).get("items", []))
     lo, hi = float(allv.min()), float(allv.max())
     for b in lines:
         lo, hi = min(lo, -b * 100), max(hi, b * 100)

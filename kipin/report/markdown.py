@@ -3,75 +3,17 @@ kipin.report.tables tabled. It names the source, command and commit of every par
 from __future__ import annotations
 
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from .. import inputs, paths, results, unmet
 from ..errors import KipinError
-from . import read, tables
+from . import direct, read, tables
 from .figures import HISTOGRAM_GATES, REPORT_COMMAND, bound_lines
 from .read import EDGES, Status, recorded
-
-# How the gate table shows each state of a record (kipin.report.read.STATES).
-STATE_WORDS = {"ok": "pass", "failing": "FAIL", "missing": "MISSING", "stale": "STALE", "garbled": "GARBLED"}
-ZERO = "zero within resolution"
+from .rule import rule_text
+from .text import STATE_WORDS, ZERO, fF, fF_small, fmt_range, pct, shown, table, widened_text
 
 
-# ================================================================ small pure helpers
-def fF(x: float | None, signed: bool = False) -> str:
-    """A capacitance in pF shown in fF."""
-    if x is None or tables._nan(x):
-        return "absent"
-    return f"{x * 1e3:+.4f}" if signed else f"{x * 1e3:.4f}"
-
-
-def fF_small(x: float | None) -> str:
-    """A Miller part in pF shown in fF with three significant digits and its sign."""
-    if x is None:
-        return "absent"
-    return f"{x * 1e3:+.3g}"
-
-
-def fmt_range(r) -> str:
-    if r is None:
-        return "absent"
-    return f"{r[0] * 1e3:.4f} .. {r[1] * 1e3:.4f}"
-
-
-def widened_text(edges) -> str:
-    """The edges whose range was widened to take in the nominal (results key range_widened_to_nominal)."""
-    if edges is None:
-        return "not recorded"
-    return ", ".join(edges) if edges else "none"
-
-
-def pct(x, signed: bool = False) -> str:
-    if x is None or tables._nan(x):
-        return "-"
-    return f"{x * 100:+.2f} %" if signed else f"{x * 100:.2f} %"
-
-
-def shown(p: Path) -> str:
-    """A path as the report prints it: relative to the repository where it lies inside it."""
-    p = Path(p).resolve()
-    return str(p.relative_to(paths.REPO)) if p.is_relative_to(paths.REPO) else str(p)
-
-
-def slews_text(xs) -> str:
-    return ", ".join(f"{x:g}" for x in xs)
-
-
-def cell_text(x) -> str:
-    """Text for a markdown table cell: no pipes or line breaks."""
-    return str(x).replace("|", "\\|").replace("\n", " ")
-
-
-def table(head: list[str], rows: list[list]) -> list[str]:
-    out = ["| " + " | ".join(cell_text(h) for h in head) + " |", "|" + "---|" * len(head)]
-    for r in rows:
-        out.append("| " + " | ".join(cell_text(c) for c in r) + " |")
-    return out
-
-
+# ================================================================ Miller sign text
 def sign_text(r: dict, rel: float) -> str:
     """The Miller sign of one record, with its resolution where the part is within it."""
     res = tables.miller_resolution(r["total_pF"], r["static_pF"], rel)
@@ -100,6 +42,7 @@ class Report:
     pngs: dict          # file name -> (gate status, errors)
     gates: list         # kipin.report.read.Status of every gate
     missing: list       # inputs missing, and gate records not passed on the current run
+    ceff_pngs: dict = field(default_factory=dict)   # file name -> (7.3 status, library, [direct.PinEdge])
 
 
 @dataclass
@@ -116,44 +59,6 @@ class Ctx:
 
     def source(self) -> str:
         return f"Source: the results files, made by `{self.run_cmd}` at commit {self.run_commit}."
-
-
-def rule_text() -> list[str]:
-    conf = inputs.settings()["pincap"]
-    qs = inputs.limits()["measure"]["quasi_static_slew_ns"]
-    from ..characterise import edge_rule, range_figures
-
-    rules = {e: edge_rule(conf, e) for e in EDGES}
-    figs = {e: range_figures(conf, e) for e in EDGES}
-    rs = sorted({x for _, r in rules.values() for x in r})
-    return [
-        f"- Characterisation slews (Liberty transition values, ns; config/kipin.toml [pincap] slews_ns): "
-        f"{slews_text(conf['slews_ns'])}; the quasi-static slew {qs:g} ns (the specification's limits, "
-        "section 5) is measured too.",
-        "- Reference slew by the pin's edge: " + ", ".join(f"{e} {rules[e][0]:g} ns" for e in EDGES)
-        + " (config/kipin.toml [pincap] reference_slew_ns).",
-        "- Nominal rise (fall) capacitance: the mean of the total capacitance on a rising (falling) pin over the "
-        "switching states at the reference slew, over all simulated states where none switches; "
-        "capacitance is the mean of rise and fall (the specification, sections 5.1 and 5.3).",
-        "- Range: the least and greatest of the range figures over every simulated state at the range slews of the "
-        "pin's edge: " + "; ".join(f"{e} {slews_text(rules[e][1])} ns" for e in EDGES)
-        + " (config/kipin.toml [pincap] range_slews_ns, which gives the measured reason for the choice)"
-        + ("" if qs in rs else f"; the quasi-static slew {qs:g} ns does not enter the range") + ".",
-        "- Range figures by the pin's edge: " + "; ".join(f"{e} {', '.join(figs[e])}" for e in EDGES)
-        + " (config/kipin.toml [pincap] range_figures; total: Q/dV between the slew thresholds, section 5.1; "
-        "delay_effective: Q/dV from the edge's first slew threshold to the header's input delay threshold). "
-        "Where the nominal lies outside that span the range is widened to take it in (section 5.3: range min "
-        "<= nominal <= range max); the pin capacitance table names the edges so widened.",
-        "- One rule for every pin: kipin/characterise.py (summarise) applies it to every pin alike; the "
-        "specification, section 7.3, judges it.",
-        "- Static part: the same run with the output held by an ideal source at its starting level; "
-        "Miller = total - static; its sign is the sign of the measured difference where that exceeds its "
-        "resolution (the specification, sections 5.4 and 5.5).",
-        "- max_capacitance of each output pin: the greatest load of its NLDM tables (config/kipin.toml [nldm] "
-        f"loads_pF, largest {max(inputs.settings()['nldm']['loads_pF']):g} pF, times the cell's drive strength), "
-        "the largest load at which Kipin measured the pin's timing; it rests on no limit of slew or current "
-        "(tests/test_max_capacitance.py checks each written pin against its own tables).",
-    ]
 
 
 def sources(c: Ctx, gates: list[Status]) -> list[str]:
@@ -456,7 +361,7 @@ def error_statistics(c: Ctx, gates: list[Status]) -> list[str]:
                 for r in st.itertuples(index=False)]
         L += table(list(tables.STAT_COLUMNS), rows)
         L += ["", f"Record made by `{recorded(g, 'command')}` at commit {recorded(g, 'commit')}, judging run "
-              f"{recorded(g, 'run_id')}; {bound_lines(g.gate)[1]}.", ""]
+              f"{recorded(g, 'run_id')}; {bound_lines(g.gate, g.record['items'])[1]}.", ""]
     return L
 
 
@@ -495,8 +400,9 @@ def build(corner: str) -> Report:
     L: list[str] = [f"# Kipin report: {corner}", "",
                     f"Made by `{REPORT_COMMAND}` at commit {made_at}, from the build folder {shown(paths.build_dir())}. "
                     "This report runs no simulation and computes no measurement: every figure is read from the files "
-                    "named below; the hdll/hd ratios, the Miller signs' resolution, the error statistics and the "
-                    "histograms' binning are its only arithmetic.", ""]
+                    "named below; the hdll/hd ratios, the Miller signs' resolution, the error statistics, the "
+                    "least and greatest delay-effective capacitance of each pin edge of 7.3 and the histograms' "
+                    "binning are its only arithmetic.", ""]
     L += sources(c, gates)
     L += ["## Netlist kinds and the rule for nominal and range", ""]
     for lib in c.libs:
@@ -512,6 +418,10 @@ def build(corner: str) -> Report:
     L += gate_table(gates)
     hist, pngs = histograms(c, gates)
     L += hist
+    ceff_lines, ceff_pngs, ceff_missing = direct.section(next((g for g in gates if g.gate == "direct"), None),
+                                                         corner, c.libs, made_at)
+    L += ceff_lines
+    c.missing += ceff_missing
     L += error_statistics(c, gates)
     L += unmet_list(c)
     L += ["## Missing from this report", ""]
@@ -522,4 +432,4 @@ def build(corner: str) -> Report:
     else:
         L.append("Nothing: every expected input was found, and every gate record passed on the current run.")
     L.append("")
-    return Report(corner, "\n".join(L), pngs, gates, c.missing)
+    return Report(corner, "\n".join(L), pngs, gates, c.missing, ceff_pngs)

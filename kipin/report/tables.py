@@ -97,6 +97,23 @@ def item_error(gate: str, it: dict) -> float | None:
     return float(e) if num(e) else None
 
 
+# The parts of a 7.3 record whose items the gate judges by their delay (kipin/gates/direct.py
+# record_items): (a) nominal and (b) min and max analysis. Its other parts ("alone", measured and not
+# judged; "b-range", "pin", "c", "c-point") hold no delay error of OpenSTA against ngspice.
+DIRECT_JUDGED_PARTS = ("a", "b")
+
+
+def judged(gate: str, it: dict) -> bool:
+    """Whether an item is one the gate judged by its error (or a failure the gate lists): every item
+    of the other gates; of 7.3, the parts "a" and "b" and the failures, and in a record whose items
+    name no part, every item not marked "judged": false."""
+    if gate != "direct" or "failure" in it:
+        return True
+    if "part" in it:
+        return it["part"] in DIRECT_JUDGED_PARTS
+    return it.get("judged") is not False
+
+
 def _at_corner(items: list, corner: str):
     for it in items:
         if isinstance(it, dict) and it.get("corner", corner) == corner:
@@ -104,10 +121,13 @@ def _at_corner(items: list, corner: str):
 
 
 def item_errors(gate: str, items: list, corner: str) -> dict[str, list[float]]:
-    """Relative errors of one gate's items at one corner, grouped for the histogram by library,
-    kind, part and analysis. Items of another corner, and items without a finite figure, are left out."""
+    """Relative errors of one gate's judged items (judged()) at one corner, grouped for the histogram by
+    library, kind, part and analysis. Items of another corner, items the gate did not judge and items
+    without a finite figure are left out."""
     out: dict[str, list[float]] = {}
     for it in _at_corner(items, corner):
+        if not judged(gate, it):
+            continue
         e = item_error(gate, it)
         if e is None:
             continue
@@ -119,14 +139,19 @@ def item_errors(gate: str, items: list, corner: str) -> dict[str, list[float]]:
 def item_frame(gate: str, items: list, corner: str, written: dict[str, str]) -> pd.DataFrame:
     """One row per item of the corner: library, kind, attribute, error (NaN without a figure), where.
 
-    An item without a kind (7.3, 7.4 and 7.5 judge the written library) gets the library's written
-    kind from `written` (library -> kind), marked "(written)". A failed run the gate lists without a
-    library counts as an item without a figure under library, kind and attribute "-"."""
+    Only the items the gate judged (judged()) are rows. An item without a kind (7.3, 7.4 and 7.5 judge
+    the written library) gets the library's written kind from `written` (library -> kind), marked
+    "(written)". A failed run the gate lists without a library counts as an item without a figure under
+    library, kind and attribute "-". A 7.3 item's attribute is its analysis (nominal for (a), min and
+    max for (b))."""
     rows = []
     for it in _at_corner(items, corner):
+        if not judged(gate, it):
+            continue
         lib = str(it.get("library", "-"))
         kind = it.get("kind") or (f"{written[lib]} (written)" if lib in written else "-")
-        attr = next((str(it[k]) for k in ATTRIBUTE_KEYS if it.get(k) is not None), "-")
+        keys = ("analysis",) if gate == "direct" else ATTRIBUTE_KEYS
+        attr = next((str(it[k]) for k in keys if it.get(k) is not None), "-")
         e = item_error(gate, it)
         rows.append({"library": lib, "kind": str(kind), "attribute": attr,
                      "error": math.nan if e is None else e,

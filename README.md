@@ -83,10 +83,12 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
   stands on the unmet list with its measured error (support cells are never left out: a miss of
   theirs fails the gate). Now: `inv_8` is left out of both libraries.
 - The unmet list (`make unmet`, printed by `make test`) names what the specification asks for that
-  is not built or not met, with reasons and measured errors, and every gate record that is missing,
-  stale, failing or garbled.
-- Report: `python -m kipin report --out reports` writes `reports/<corner>.md` and error
-  histograms; `python -m kipin.bench --run --jobs 2 --out reports` the benchmark.
+  is not built or not met, with reasons and measured errors, every gate record that is missing,
+  stale, failing or garbled, and each 7.3 format-limit waiver (a pin edge whose (a) points are judged
+  at the wider bound) with its best single value's figure and Kipin's.
+- Report: `python -m kipin report --out reports` writes `reports/<corner>.md`, error histograms and,
+  per library, the delay-effective capacitance of 7.3's points against the edge rate at the loaded
+  pins (section "7.3 (c)"); `python -m kipin.bench --run --jobs 2 --out reports` the benchmark.
 
 ## Measured, and what stands in the way
 
