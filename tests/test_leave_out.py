@@ -19,11 +19,12 @@ def point(lib, cell, ratio, analysis="max", slew=0.2):
     return direct_verdict.Compared(lib, cell, "A", 8, "rise", analysis, "-", spice, spice + err, 0.1, slew, side=side)
 
 
-def fake_run(points, failures=()):
+def fake_run(points, failures=(), range_ends=()):
     def f(corner=None, *a, **k):
-        v = direct_verdict.Verdict(dict(LIM))
+        v = direct_verdict.DirectVerdict(dict(LIM, range_rel=0.05))
         v.compared.extend(points)
         v.failures.extend(failures)
+        v.range_ends.extend(range_ends)
         return SimpleNamespace(verdict=v)
     return f
 
@@ -125,3 +126,15 @@ def test_plan_covers_every_slew_and_copy_count():
     assert len(many) == 9 * len(one)
     assert {(k.copies, k.slew_ns) for k in many} == {(n, s) for n in (1, 2, 3) for s in (0.02, 0.2, 0.6)}
     assert [k.index for k in many] == list(range(len(many)))
+
+
+@pytest.mark.parametrize("rel,out", [(-0.0501, True), (-0.0499, False), (0.0501, True), (0.0499, False)])
+def test_a_range_end_past_its_limit_leaves_a_listed_cell_out(build, monkeypatch, rel, out):
+    """7.3 (b), second half: a range end of a listed cell just past 5 % of the delay-effective
+    capacitance (either side) leaves the cell out with that figure; just inside does not."""
+    end = direct_verdict.RangeEnd("sky130_fd_sc_hdll", "inv_8", "A", "rise", "max", 0.02 * (1 + rel), 0.02, 48)
+    monkeypatch.setattr(direct, "run", fake_run([point("sky130_fd_sc_hdll", "inv_8", 0.5)], range_ends=[end]))
+    rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
+    assert bool(rows) is out
+    if out:
+        assert rows[0]["cell"] == "inv_8" and "range end" in rows[0]["error"] and "rise_capacitance_range max" in rows[0]["where"]

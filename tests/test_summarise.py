@@ -28,8 +28,10 @@ class NL:
 
 def recs(values):
     """values: {(state, switching, edge, slew): total}"""
-    return [{"state": s, "switching": sw, "edge": e, "slew_ns": sl, "total_pF": v, "static_pF": v, "miller_pF": 0.0}
-            for (s, sw, e, sl), v in values.items()]
+    # the delay-effective figure equal to the total: these tests hold whichever figures the rule of
+    # config [pincap] range_figures names
+    return [{"state": s, "switching": sw, "edge": e, "slew_ns": sl, "total_pF": v, "static_pF": v, "miller_pF": 0.0,
+             "delay_effective_pF": v} for (s, sw, e, sl), v in values.items()]
 
 
 def full(states, fn):
@@ -77,7 +79,8 @@ def test_each_edge_takes_its_own_slews():
     for e in ("rise", "fall"):
         ref, rng = RULE[e]
         assert out[f"{e}_capacitance"] == pytest.approx(10.0 + ref)
-        assert out[f"{e}_capacitance_range"] == pytest.approx([10.0 + min(rng), 10.0 + max(rng)])
+        # the range slews' values, widened to the nominal where the reference slew lies outside them
+        assert out[f"{e}_capacitance_range"] == pytest.approx([10.0 + min(*rng, ref), 10.0 + max(*rng, ref)])
 
 
 def test_rise_and_fall_not_swapped():
@@ -166,9 +169,10 @@ def in_range(e, sl):
     return sl in RANGE2[e]
 
 
-def test_config_range_figures_is_total_for_both_edges():
-    """Today's rule: the written libraries stay as they were before range_figures."""
-    assert [characterise.range_figures(CONF, e) for e in EDGES] == [["total"], ["total"]]
+def test_config_range_figures_is_the_delay_effective_figure_for_both_edges():
+    """The rule chosen by python -m kipin.gates.rule_choice (config [pincap]): the range of the
+    delay-effective figure on both edges."""
+    assert [characterise.range_figures(CONF, e) for e in EDGES] == [["delay_effective"], ["delay_effective"]]
 
 
 def spread(order):
