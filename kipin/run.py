@@ -58,11 +58,14 @@ def leave_out_misses(corners, cells) -> list[dict]:
     results.save_left_out([])     # judge every written cell afresh
     listed = {lib: {e.names[lib] for e in cells if e.role == "listed"} for lib in inputs.libraries()}
     worst: dict = {}
+    classes: dict = {}
     if not any(listed.values()):
         return []
     for corner in corners:
         res = direct.run(corner.name, roles={"listed"})
         lim = res.verdict.limits
+        for c in class_figures(res):
+            classes.setdefault((c["library"], corner.name, c["cell"]), []).append(c)
         for c in [*res.verdict.compared, *res.verdict.range_ends]:
             if c.cell in listed[c.library] and not c.ratio(lim) <= 1:
                 key = (c.library, corner.name, c.cell)
@@ -75,20 +78,41 @@ def leave_out_misses(corners, cells) -> list[dict]:
                         worst[(lib, corner.name, cell)] = (float("inf"), f)
     rows = []
     for (lib, corner, cell), (ratio, c) in sorted(worst.items()):
+        fig = format_text(classes.get((lib, corner, cell), []))
         if isinstance(c, str):
             rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.3",
-                         "error": "undecided" if c.startswith("undecided") else "failed", "where": c})
+                         "error": "undecided" if c.startswith("undecided") else "failed", "where": c,
+                         **({"format": fig} if fig else {})})
         elif hasattr(c, "written_pF"):
             rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.3",
                          "error": f"range end {c.rel:+.1%} from the delay-effective capacitance, {ratio:.2f} of the limit",
-                         "where": c.where()})
+                         "where": c.where(), **({"format": fig} if fig else {})})
         else:
             rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.3",
                          "error": f"{c.error_ns * 1e3:+.1f} ps ({c.error_ns / c.spice_ns:+.1%}), "
                                   f"{ratio:.2f} of the limit",
-                         "where": c.where()})
+                         "where": c.where(), **({"format": fig} if fig else {})})
     results.save_left_out(rows)
     return rows
+
+
+def class_figures(res) -> list[dict]:
+    """7.3 (c) figures of a gate run (kipin.gates.direct.class_figures), none for a run without them."""
+    from .gates import direct
+
+    return direct.class_figures(res) if hasattr(res, "out_edge") else []
+
+
+def format_text(classes: list[dict]) -> str:
+    """The 7.3 (c) figures of a left-out cell's pin edges: the best single value in ngspice alone and
+    Kipin's nominal, each over the bound (section 7 preamble: the format limit)."""
+    parts = []
+    for c in sorted(classes, key=lambda c: (c["pin"], c["pin_edge"])):
+        kr = c["kipin_ratio"]
+        parts.append(f"{c['pin']} {c['pin_edge']}: best single value {c['best_pF'] * 1e3:.3f} fF at "
+                     f"{c['best_ratio']:.2f} of the bound, Kipin's nominal {c['nominal_pF'] * 1e3:.3f} fF at "
+                     f"{'-' if kr is None else format(kr, '.2f')}")
+    return "; ".join(parts)
 
 
 def tasks(corners, cells) -> list[tuple]:
@@ -155,7 +179,8 @@ def main_job(command: str) -> dict:
             frag.unlink(missing_ok=True)
             fragments = [f for f in fragments if f != str(frag)]
             left_out.append({"library": g["library"], "corner": g["corner"], "cell": g["cell"],
-                             "section": g["gate"], "reason": f"missed {g['gate']}: {g['where']}, error {g['error']}"})
+                             "section": g["gate"], "reason": f"missed {g['gate']}: {g['where']}, error {g['error']}"
+                                                            + (f"; 7.3 (c): {g['format']}" if g.get("format") else "")})
         make_libs()
     libs = sorted(str(writer.merged_path(lib, c.name)) for lib in inputs.libraries() for c in corners
                   if writer.merged_path(lib, c.name).is_file())

@@ -69,7 +69,7 @@ def test_just_past_the_tolerance_is_caught_just_inside_is_not(side):
     assert not inside.caught and "within their tolerance" in inside.reason
 
 
-DIRECT_POINT = ("library", "cell", "pin", "edge", "copies", "slew_ns", "analysis")
+DIRECT_POINT = ("library", "cell", "pin", "edge", "pin_edge", "end", "copies", "slew_ns", "analysis")
 
 
 def test_a_direct_point_is_the_same_when_the_fault_moves_its_load():
@@ -381,3 +381,10 @@ def test_outside_honours_the_judged_side(side, sign, want):
     item = {"spice_ns": 0.100, "allowed_ns": 0.005, "side": side}
     assert fg.outside({**item, "sta_ns": 0.100 + sign * 0.005 * 1.001}) is want
     assert fg.outside({**item, "sta_ns": 0.100 + sign * 0.005 * 0.999}) is False
+
+
+@pytest.mark.parametrize("rel,want", [(0.0501, True), (-0.0501, True), (0.0499, False), (-0.0499, False)])
+def test_a_range_end_is_outside_by_its_relative_error(rel, want):
+    """7.3 (b): a written range end against the delay-effective capacitance, limit 5 %, each side."""
+    assert fg.outside({"part": "b-range", "rel": rel, "limit_rel": 0.05}) is want
+    assert fg.item_ratio({"rel": rel, "limit_rel": 0.05}) == pytest.approx(abs(rel) / 0.05)

@@ -410,7 +410,7 @@ def record_items(res: Result) -> list[dict]:
     for r in res.verdict.range_ends:
         items.append({"part": "b-range", "corner": res.corner, "library": r.library, "cell": r.cell, "pin": r.pin,
                       "pin_edge": r.pin_edge, "end": r.end, "written_pF": r.written_pF, "ceff_pF": r.ceff_pF,
-                      "rel": r.rel, "points": r.points, "ok": r.ratio(lim) <= 1})
+                      "rel": r.rel, "limit_rel": lim["range_rel"], "points": r.points, "ok": r.ratio(lim) <= 1})
     in_edge = {o: e for e, o in res.out_edge.items()}
     for (lib, cell, pin, pe), rng in sorted(res.ranges.items()):
         items.append({"part": "pin", "corner": res.corner, "library": lib, "cell": cell, "pin": pin, "pin_edge": pe,

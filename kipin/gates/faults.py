@@ -53,7 +53,7 @@ TABLE = FAULTS_DIR / "faults.toml"
 # a key absent from an item reads as None. Each gate of faults.toml names its own point keys
 # ([gates.<gate>] point): 7.3 by copies and analysis (its load_pF is a figure, which a fault moves),
 # 7.5 by table, input transition and load
-POINT_KEYS = ("library", "cell", "pin", "edge", "copies", "analysis", "table", "slew_ns", "load_pF")
+POINT_KEYS = ("library", "cell", "pin", "edge", "pin_edge", "end", "copies", "analysis", "table", "slew_ns", "load_pF")
 
 
 # ================================================================ the list
@@ -134,6 +134,11 @@ def outside(item: dict) -> bool | None:
     """True when the item's value lies outside its tolerance, False inside, None without a value.
     An item judged on one side only (7.3 (b): "side" "late" for min analysis, "early" for max) is
     outside only on that side."""
+    rel, limit = _number(item.get("rel")), _number(item.get("limit_rel"))
+    if rel is not None and limit is not None and limit > 0:
+        # a value judged relative to its reference (7.3 (b): a written range end against the
+        # delay-effective capacitance)
+        return abs(rel) > limit
     sta, spice, allowed = (_number(item.get(k)) for k in ("sta_ns", "spice_ns", "allowed_ns"))
     if sta is None or spice is None or allowed is None or allowed <= 0:
         return None
@@ -193,17 +198,25 @@ def decide(fault: str, arc: dict, clean: dict | None, faulty: dict | None, died:
     if not both:
         return Decision(fault, False, f"the {len(failing)} failing items of the arc {arc} do not pass in the "
                                       "clean record either: the fault is not what fails them")
-    worst = max(both, key=lambda it: abs(it["sta_ns"] - it["spice_ns"]) / it["allowed_ns"])
+    worst = max(both, key=item_ratio)
     ref = passing[_point(worst, point_keys)]
-    ratio = abs(worst["sta_ns"] - worst["spice_ns"]) / worst["allowed_ns"]
-    value = {k: worst.get(k) for k in POINT_KEYS + ("state", "sta_ns", "spice_ns", "allowed_ns", "error_rel")}
-    value.update({"ratio": ratio, "clean_sta_ns": ref.get("sta_ns"), "clean_error_rel": ref.get("error_rel"),
+    ratio = item_ratio(worst)
+    value = {k: worst.get(k) for k in POINT_KEYS + ("state", "sta_ns", "spice_ns", "allowed_ns", "error_rel",
+                                                    "written_pF", "ceff_pF", "rel", "limit_rel")}
+    value.update({"ratio": ratio, "clean_sta_ns": ref.get("sta_ns"), "clean_error_rel": ref.get("error_rel", ref.get("rel")),
                   "points_caught": len(both), "points_of_arc": len(items)})
     if worst.get("wrong_edge"):
         value["wrong_edge"] = worst["wrong_edge"]
     return Decision(fault, True, f"{len(both)} of {len(items)} points of the arc fail by a value outside the "
                                  f"tolerance and pass in the clean record; worst {where(worst)}: "
-                                 f"{worst.get('error_rel', 0):+.1%}, {ratio:.2f} of the limit", value)
+                                 f"{worst.get('error_rel', worst.get('rel', 0)):+.1%}, {ratio:.2f} of the limit", value)
+
+
+def item_ratio(item: dict) -> float:
+    """How far outside its tolerance an item lies (outside() gives the side)."""
+    if _number(item.get("rel")) is not None and _number(item.get("limit_rel")):
+        return abs(item["rel"]) / item["limit_rel"]
+    return abs(item["sta_ns"] - item["spice_ns"]) / item["allowed_ns"]
 
 
 # ================================================================ the runner
