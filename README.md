@@ -46,9 +46,16 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
   allows, output loaded by the fixed load; charge integrated with SciPy between the header's slew
   thresholds, C = Q/dV; total and static (output held) parts, Miller = total - static, each figure
   repeated with the time step halved until it changes by less than 0.5 %.
-- Nominal and range (section 5.3), one rule for every pin, by the pin's edge: rising pins at
-  0.04 ns, falling pins at 0.01 ns (config/kipin.toml [pincap] gives the measured reason).
-- NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition) for every cell, 7 slews by
+- Pin capacitance is measured at 16 ramp slews from 0.001 to 1.5 ns (config/kipin.toml [pincap]),
+  each record with the 5.1 figure and the delay-effective figure (Q/dV from the edge's first slew
+  threshold to its delay threshold).
+- Nominal and range (section 5.3), one rule for every pin, by the pin's edge, chosen by
+  `python -m kipin.gates.rule_choice` on 7.3's circuits driven at 0.01, 0.08 and 0.4 ns (none of them
+  a slew 7.3 judges at; `reports/rule_choice.md` lists the points, the candidates and their scores):
+  nominal = the 5.1 figure at 0.035 ns on rising pins and at 0.001 ns on falling pins; range = the
+  least and greatest delay-effective figure over every state at 0.004-0.1 ns (rising) and
+  0.002-0.01 ns (falling), taking in the nominal.
+- NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition) for every cell, 12 slews by
   11 loads.
 - Liberty: one fragment per cell and corner (`build/liberty/fragments/`), merged by `make libs`
   into `build/liberty/<library>__<corner>.lib`, header taken from the kit's shipped header of the
@@ -63,10 +70,17 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
   or when its record is missing, stale or garbled:
   - 7.1 shipped tables, on the results of every library and netlist kind;
   - 7.2 independent AC runs;
-  - 7.3 direct transistor runs: (a) the nominal rise and fall capacitances alone (OpenSTA on the
-    written library with its ranges removed) at every point whose loaded pins switch their output,
-    (b) the ranges in min and max analysis; each written `capacitance` must be the mean of the two
-    (a) judges. OpenSTA with `capacitance` alone is measured and not judged (unmet list);
+  - 7.3 direct transistor runs: the driver `inv_2`, its input at 0.02, 0.2 and 0.6 ns (the
+    specification's [driver] slews), loaded by 1 to 8 copies of each pin in each state. (a) the
+    nominal rise and fall capacitances alone (OpenSTA on the written library with its ranges
+    removed) at every point whose loaded pins switch their output; (b) the ranges: min analysis not
+    later and max analysis not earlier than ngspice by more than the bound, held states included,
+    and each range end within 5 % of the least (greatest) delay-effective capacitance per copy of
+    the pin edge's points; (c) that capacitance at every point, from a capacitor sweep of the driver
+    in ngspice alone, and per pin edge the best single value: a pin edge whose best value misses (a)
+    is a format limit, judged at twice the bound and listed as a waiver (none among the written
+    cells now). Each written `capacitance` must be the mean of the two (a) judges; OpenSTA with
+    `capacitance` alone is measured and not judged (unmet list);
   - 7.4 whole timed paths;
   - 7.5 NLDM tables: every written cell_rise, cell_fall, rise_transition and fall_transition table
     at points off its grid in both axes and in its last interval, on a plain capacitor load, with
