@@ -258,6 +258,7 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def markdown(result: dict, points: dict, slews: tuple, meta: dict, problems: list, lim: dict) -> str:
+    support = support_pins()
     conf = inputs.limits()["driver"]
     L = ["# The rule of section 5.3, chosen on points that are not 7.3's", "",
          f"Made by `{COMMAND}` at commit {record.commit()}.", "",
