@@ -5,17 +5,28 @@ the other inputs of each stage held at the first state in which the pin switches
 (kipin.states), the last stage driving the path's load. ngspice simulates the chain as transistors
 (this module's own deck, kipin/gates/decks/path_*.sp) from an ideal ramp of [direct]
 transition_ns at the path's input, both edges; OpenSTA gives the path delay from the same input to
-the same output with Kipin's written Liberty, in min analysis and in max analysis. Each must be
-within path_rel (the specification's limit, section 7.4) of the ngspice delay, per library; the edge
-OpenSTA reports at every stage's output must be the one the cells' functions give. The transistors
-are the written kind's netlists; for sky130_fd_sc_hdll, the kit's CDL read by the gates' own reader
-(kipin/gates/refnet.py through kipin/gates/cellnets.py), as in 7.3.
+the same output three times: with Kipin's written Liberty in min analysis and in max analysis, and
+with the same Liberty with its capacitance ranges removed (kipin.gates.direct.nominal_library, the
+analysis labelled "nominal", as 7.3 (a) does), in max analysis. Each is judged against the ngspice
+delay of the same path and input edge, per library, the way 7.3 judges (a) and (b):
+
+* nominal (the estimate): within path_rel (the specification's limit, section 7.4) either way;
+  this is 7.4's "within 10 %";
+* min analysis (a bound): not later than ngspice by more than path_rel; earlier by any amount passes;
+* max analysis (a bound): not earlier than ngspice by more than path_rel; later by any amount passes.
+
+The edge OpenSTA reports at every stage's output must be the one the cells' functions give, in
+every analysis. The worst point reported is the one of greatest error in its judged direction (later
+for min, earlier for max, either way for nominal). The transistors are the written kind's netlists;
+for sky130_fd_sc_hdll, the kit's CDL read by the gates' own reader (kipin/gates/refnet.py through
+kipin/gates/cellnets.py), as in 7.3.
 
 Run: python -m kipin.gates.paths_gate [--corner NAME] [--library LIB ...]
 """
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -25,6 +36,8 @@ from .. import inputs, paths, results, states
 from ..errors import KipinError, RunFailed
 from . import cellnets, common, record, spice_ref, sta_run
 from .common import ANALYSES, EDGES
+from .direct import nominal_library
+from .direct_verdict import NOMINAL
 
 
 # ================================================================ paths
@@ -134,21 +147,49 @@ class StaPath:
     edges: tuple         # the edge OpenSTA reports at each stage's output
 
 
+# the side each analysis is judged on (the way 7.3 judges (a) and (b)): "late" counts only a delay
+# later than ngspice, "early" only an earlier one, "both" either
+SIDES = {"min": "late", "max": "early", NOMINAL: "both"}
+JUDGED = (NOMINAL, *ANALYSES)
+
+
+def allowed_text(side: str, path_rel: float) -> str:
+    """What a side allows, in words."""
+    return {"late": f"not later than ngspice by more than {path_rel:.0%}",
+            "early": f"not earlier than ngspice by more than {path_rel:.0%}"}.get(
+        side, f"within {path_rel:.0%} of ngspice either way")
+
+
 @dataclass(frozen=True)
 class PathCompared:
     library: str
     path: str
     edge: str
-    analysis: str
+    analysis: str        # min, max or nominal (the library with its ranges removed)
     spice_ns: float
     sta_ns: float
+    side: str = "both"   # "late" (min analysis), "early" (max analysis) or "both" (nominal)
 
     @property
     def rel(self) -> float:
         return (self.sta_ns - self.spice_ns) / self.spice_ns
 
+    def excess_rel(self) -> float:
+        """The relative error in the judged direction: later (late), earlier (early) or either (both)."""
+        return {"late": self.rel, "early": -self.rel}.get(self.side, abs(self.rel))
+
+    def ratio(self, path_rel: float) -> float:
+        return self.excess_rel() / path_rel
+
     def where(self) -> str:
         return f"{self.library} path {self.path} input {self.edge} {self.analysis}"
+
+
+def worst_of(items: list) -> PathCompared | None:
+    """The item of greatest error in its judged direction; on equal errors the first by library, path,
+    input edge and analysis, so the choice does not depend on the items' order."""
+    ordered = sorted(items, key=lambda c: (c.library, c.path, c.edge, c.analysis))
+    return max(ordered, key=lambda c: c.excess_rel(), default=None)
 
 
 @dataclass
@@ -161,17 +202,23 @@ class PathVerdict:
     def passed(self) -> bool:
         return not self.failures and bool(self.compared)
 
-    def worst(self, library: str | None = None) -> PathCompared | None:
-        items = [c for c in self.compared if library is None or c.library == library]
-        return max(items, key=lambda c: abs(c.rel)) if items else None
+    def worst(self, library: str | None = None, analysis: str | None = None) -> PathCompared | None:
+        """The worst compared item in its judged direction (worst_of), of one library and analysis if given."""
+        return worst_of([c for c in self.compared if (library is None or c.library == library)
+                         and (analysis is None or c.analysis == analysis)])
 
 
 def judge_paths(planned: list[tuple], spice: list[SpicePath], sta: list[StaPath], expected_edges: dict,
                 path_rel: float, problems: list[str] = ()) -> PathVerdict:
     """The verdict of section 7.4.
 
-    planned: (library, path) of every path (both input edges, both analyses are planned)
+    planned: (library, path) of every path (both input edges, and the analyses of JUDGED, are planned)
+    sta: OpenSTA's figures, analysis min or max on the written library, NOMINAL on it with its ranges removed
     expected_edges: (library, path, input edge) -> the edge at each stage's output
+
+    Each analysis is judged on its side of SIDES: nominal within path_rel either way, min not later and
+    max not earlier than ngspice by more than path_rel. A missing figure leaves its point undecided (a
+    failure); OpenSTA's stage output edges must be the cells' in every analysis.
     """
     v = PathVerdict(path_rel)
     v.failures.extend(problems)
@@ -195,24 +242,28 @@ def judge_paths(planned: list[tuple], spice: list[SpicePath], sta: list[StaPath]
             if ref is None:
                 v.failures.append(f"undecided {lib} path {name} input {e}: no ngspice delay")
                 continue
-            for a in ANALYSES:
-                s = st.get((lib, name, e, a))
-                label = f"{lib} path {name} input {e} {a}"
-                if s is None:
-                    v.failures.append(f"undecided {label}: no OpenSTA delay")
-                    continue
-                want = expected_edges.get((lib, name, e))
-                if want is None or tuple(s.edges) != tuple(want):
-                    v.failures.append(f"{label}: OpenSTA's stage output edges {', '.join(s.edges)}, "
-                                      f"the cells give {', '.join(want or ())}")
-                    continue
-                c = PathCompared(lib, name, e, a, ref.delay_ns, s.delay_ns)
-                v.compared.append(c)
-                if abs(c.sta_ns - c.spice_ns) > path_rel * c.spice_ns:
-                    side = "slow" if c.rel > 0 else "fast"
-                    v.failures.append(f"{label}: OpenSTA {c.sta_ns * 1e3:.2f} ps vs ngspice {c.spice_ns * 1e3:.2f} ps, "
-                                      f"{side} by {abs(c.rel):.2%}, allowed {path_rel:.0%}")
+            for a in JUDGED:
+                _judge_one(v, lib, name, e, a, ref, st.get((lib, name, e, a)), expected_edges.get((lib, name, e)))
     return v
+
+
+def _judge_one(v: PathVerdict, lib: str, name: str, e: str, a: str, ref: SpicePath, s: StaPath | None,
+               want: tuple | None) -> None:
+    """Judge one OpenSTA figure s against ngspice's ref on its analysis's side; appends to v."""
+    label = f"{lib} path {name} input {e} {a}"
+    if s is None:
+        v.failures.append(f"undecided {label}: no OpenSTA delay")
+        return
+    if want is None or tuple(s.edges) != tuple(want):
+        v.failures.append(f"{label}: OpenSTA's stage output edges {', '.join(s.edges)}, "
+                          f"the cells give {', '.join(want or ())}")
+        return
+    c = PathCompared(lib, name, e, a, ref.delay_ns, s.delay_ns, SIDES[a])
+    v.compared.append(c)
+    if c.ratio(v.path_rel) > 1:
+        how = {"late": "later", "early": "earlier"}.get(c.side, "slow" if c.rel > 0 else "fast")
+        v.failures.append(f"{label}: OpenSTA {c.sta_ns * 1e3:.2f} ps vs ngspice {c.spice_ns * 1e3:.2f} ps, "
+                          f"{how} by {abs(c.rel):.2%}; allowed: {allowed_text(c.side, v.path_rel)}")
 
 
 # ================================================================ decks and runs
@@ -366,6 +417,12 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
         run_ = sta_run.run_sta(workdir / lib / "sta", libpaths[lib], text, "kipin_paths", conf["transition_ns"],
                           drive, cases, loads, queries)
         sta += sta_figures(tps[lib], run_, where)
+        # nominal: the same library with its capacitance ranges removed, in max analysis (as 7.3 (a))
+        nominal = nominal_library(libpaths[lib], workdir / lib / "nominal.lib")
+        nom_where = {tag: w for tag, w in where.items() if w[2] == "max"}
+        run_ = sta_run.run_sta(workdir / lib / "sta_nominal", nominal, text, "kipin_paths", conf["transition_ns"],
+                               drive, cases, loads, [q for q in queries if q[0] in nom_where])
+        sta += [dataclasses.replace(p, analysis=NOMINAL) for p in sta_figures(tps[lib], run_, nom_where)]
         for p in tps[lib]:
             planned.append((lib, p.name))
             for e in EDGES:
@@ -374,20 +431,35 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
     return Result(v, spice, sta, cor.name, libs, tps)
 
 
+def limit_text(path_rel: float) -> str:
+    """The limit of section 7.4 as this gate judges it."""
+    return (f"path_rel = {path_rel:.0%} of the ngspice path delay: nominal (OpenSTA on the library with its "
+            f"capacitance ranges removed) within {path_rel:.0%} either way; min analysis not later and max analysis "
+            f"not earlier than ngspice by more than {path_rel:.0%}")
+
+
+def worst_text(c: PathCompared, path_rel: float) -> str:
+    """A compared item as the report and the record's figure name it: its error, signed, and in the
+    judged direction over the limit."""
+    judged = {"late": "later", "early": "earlier"}.get(c.side, "either way")
+    return f"{c.rel:+.2%} at {c.where()} ({c.ratio(path_rel):+.2f} of the limit, judged {judged})"
+
+
 def report(res: Result) -> str:
     v = res.verdict
     lines = [f"Gate 7.4 (whole timed paths), corner {res.corner}: {'PASS' if v.passed else 'FAIL'}",
-             f"limit: {v.path_rel:.0%} of the ngspice path delay; {len(v.compared)} compared, {len(v.failures)} failures"]
+             f"limit: {limit_text(v.path_rel)}; {len(v.compared)} compared, {len(v.failures)} failures"]
     for lib in res.libraries:
         for p in res.paths.get(lib, []):
             lines.append(f"  {lib} {p.name}: {' -> '.join(f'{s.cell}.{s.pin}' for s in p.stages)}, load {p.load_pF:g} pF")
             for c in v.compared:
                 if c.library == lib and c.path == p.name:
                     lines.append(f"    input {c.edge} {c.analysis}: OpenSTA {c.sta_ns * 1e3:.2f} ps, ngspice "
-                                 f"{c.spice_ns * 1e3:.2f} ps, {c.rel:+.2%}")
-        w = v.worst(lib)
-        if w:
-            lines.append(f"  {lib}: worst {w.where()}: {w.rel:+.2%}")
+                                 f"{c.spice_ns * 1e3:.2f} ps, {c.rel:+.2%} (judged {c.side})")
+        for a in JUDGED:
+            w = v.worst(lib, a)
+            if w:
+                lines.append(f"  {lib} {a}: worst {worst_text(w, v.path_rel)}")
     for f in v.failures:
         lines.append(f"  FAIL {f}")
     return "\n".join(lines)
@@ -399,7 +471,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--library", action="append")
     ap.add_argument("--liberty", action="append", default=[], help="LIB=PATH: judge this Liberty instead of the written one")
     args = ap.parse_args(argv)
-    limit = f"path_rel = {inputs.limits()['accuracy']['path_rel']:.0%} of the ngspice path delay, min and max analysis"
+    limit = limit_text(float(inputs.limits()["accuracy"]["path_rel"]))
     try:
         res = run(args.corner, args.library, dict(x.split("=", 1) for x in args.liberty) or None)
     except KipinError as exc:
@@ -415,17 +487,22 @@ COMMAND = "python -m kipin.gates.paths_gate"
 
 
 def figure(res: Result) -> str:
+    """Per library and analysis, the worst item in its judged direction; then the counts."""
     v = res.verdict
-    parts = [f"{lib}: worst {w.rel:+.2%} at {w.where()}" for lib in res.libraries if (w := v.worst(lib))]
+    parts = [f"{lib} {a}: worst {worst_text(w, v.path_rel)}" for lib in res.libraries for a in JUDGED
+             if (w := v.worst(lib, a))]
     parts.append(f"{len(v.compared)} compared, {len(v.failures)} failures")
     return "; ".join(parts)
 
 
 def record_items(res: Result) -> list[dict]:
+    """One item per compared figure (its side: late for min, early for max, both for nominal; ok when
+    its error in that direction is within path_rel), then one per failure."""
+    v = res.verdict
     items = [{"corner": res.corner, "library": c.library, "path": c.path, "edge": c.edge, "analysis": c.analysis,
-              "spice_ns": c.spice_ns, "sta_ns": c.sta_ns, "error_rel": c.rel,
-              "ok": abs(c.rel) <= res.verdict.path_rel} for c in res.verdict.compared]
-    items += [{"corner": res.corner, "failure": f, "ok": False} for f in res.verdict.failures]
+              "spice_ns": c.spice_ns, "sta_ns": c.sta_ns, "error_rel": c.rel, "side": c.side,
+              "ok": c.ratio(v.path_rel) <= 1} for c in v.compared]
+    items += [{"corner": res.corner, "failure": f, "ok": False} for f in v.failures]
     return items
 
 

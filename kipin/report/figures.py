@@ -47,7 +47,11 @@ def bound_lines(gate: str, items: list = ()) -> tuple[list[float], str]:
             lines.append(f * acc["delay_rel"])
         return lines, text
     if gate == "paths":
-        return [acc["path_rel"]], f"per-path bound +-{acc['path_rel']:.0%}"
+        # every item of the 7.4 record is a judged figure (kipin/gates/paths_gate.py record_items): its
+        # signed error is drawn; the bound each analysis is judged on is stated
+        b = acc["path_rel"]
+        return [b], (f"per-path bound: nominal (ranges removed) within +-{b:.0%}; min analysis judged late only "
+                     f"(at most +{b:.0%}), max analysis early only (at least -{b:.0%})")
     return [], (f"limits on the median |error|: plain {acc['shipped_median_plain']:.0%}, "
                 f"extracted {acc['shipped_median_extracted']:.0%}")
 

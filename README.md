@@ -81,7 +81,9 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
     is a format limit, judged at twice the bound and listed as a waiver (none among the written
     cells now). Each written `capacitance` must be the mean of the two (a) judges; OpenSTA with
     `capacitance` alone is measured and not judged (unmet list);
-  - 7.4 whole timed paths;
+  - 7.4 whole timed paths, judged as 7.3 judges (a) and (b): OpenSTA on the written library with
+    its ranges removed (nominal) within 10 % of ngspice either way, min analysis not later and max
+    analysis not earlier than ngspice by more than 10 % (`kipin/gates/paths_gate.py`);
   - 7.5 NLDM tables: every written cell_rise, cell_fall, rise_transition and fall_transition table
     at points off its grid in both axes and in its last interval, on a plain capacitor load, with
     the gate's own deck against OpenSTA's interpolation (`kipin/gates/nldm.py`);
