@@ -188,10 +188,11 @@ def test_failed_reference_run_is_not_kept(tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- a wrong output edge keeps its values
 def test_wrong_output_edge_point_is_failed_with_its_values():
-    lim = {"delay_rel": 0.05, "delay_abs_ps": 2.0, "index_clearance_rel": 0.01, "load_match_rel": 0.002}
-    cases = [("L", "inv", "A", 1, "-")]
-    spice = [dg.SpicePoint("L", "inv", "A", 1, e, "-", 0.1) for e in common.EDGES]
-    sta = [dg.StaPoint("L", "inv", "A", 1, e, "-", a, 0.1, common.OPPOSITE[e], 0.0041) for e in common.EDGES
+    lim = {"delay_rel": 0.05, "delay_abs_ps": 2.0, "index_clearance_rel": 0.01, "load_match_rel": 0.002,
+           "range_rel": 0.05}
+    cases = [("L", "inv", "A", 1, "-", 0.2)]
+    spice = [dg.SpicePoint("L", "inv", "A", 1, e, "-", 0.1, 0.2) for e in common.EDGES]
+    sta = [dg.StaPoint("L", "inv", "A", 1, e, "-", a, 0.1, common.OPPOSITE[e], 0.0041, 0.2) for e in common.EDGES
            for a in common.ANALYSES]
     sta[0] = dataclasses.replace(sta[0], out_edge=sta[0].edge, delay_ns=0.1)   # same delay, wrong edge
     caps = {("L", "inv", "A", e, a): 0.0041 for e in common.EDGES for a in common.ANALYSES}
@@ -199,7 +200,7 @@ def test_wrong_output_edge_point_is_failed_with_its_values():
     assert not v.passed and "output edge" in v.failures[0] and len(v.failures) == 1
     wrong = [c for c in v.compared if c.wrong_edge]
     assert len(wrong) == 1 and wrong[0].ratio(lim) <= 1
-    res = dg.Result(v, spice, sta, "tt", ["L"], {"L": [0.001, 0.01]}, caps)
+    res = dg.Result(v, spice, sta, "tt", ["L"], {"L": [0.001, 0.01]}, caps, out_edge=dict(common.OPPOSITE))
     items = [it for it in dg.record_items(res) if it.get("wrong_edge")]
     assert len(items) == 1 and items[0]["ok"] is False and items[0]["sta_ns"] == 0.1
 

@@ -186,7 +186,10 @@ def choice_md(tmp_path, rules: dict):
     """A rule_choice.md written by kipin.gates.rule_choice.markdown from made-up scores (TEST INPUT ONLY)."""
     from kipin.gates import rule_choice
 
-    result = {e: {"ranked": [(0.8, len(r.figures), len(r.range_slews), r, {})], "unmeetable": []}
+    # a ranked entry as kipin.gates.rule_choice.choose writes it: support misses, -reference slew,
+    # support range score, listed misses, listed worst score, figures, slews, the rule, per-pin scores
+    result = {e: {"ranked": [(0, -r.reference_slew, 0.8, 0, 0.0, len(r.figures), len(r.range_slews), r, {})],
+                  "unmeetable": []}
               for e, r in rules.items()}
     p = tmp_path / "reports" / "rule_choice.md"
     p.parent.mkdir(parents=True, exist_ok=True)
@@ -240,6 +243,7 @@ def test_rule_text_says_when_the_choice_differs(tmp_path):
 ])
 def test_rule_text_names_the_points_of_the_choice(tmp_path, slews, words):
     settings = json.loads(json.dumps(inputs.settings()))
+    settings.pop("rule_choice", None)
     if slews is not None:
         settings["rule_choice"] = {"slews_ns": slews}
     limits = json.loads(json.dumps(inputs.limits()))
