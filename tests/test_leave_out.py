@@ -88,7 +88,7 @@ def test_the_list_starts_afresh(build, monkeypatch):
 
     def f(corner=None, *a, **k):
         seen["left"] = results.left_out()
-        v = direct_verdict.Verdict(dict(LIM))
+        v = direct_verdict.DirectVerdict(dict(LIM))
         v.compared.append(point("sky130_fd_sc_hd", "inv_2", 0.1))
         return SimpleNamespace(verdict=v)
 
@@ -102,7 +102,7 @@ def test_the_leave_out_step_loads_the_listed_cells_only(build, monkeypatch):
 
     def f(corner=None, *a, **k):
         calls.append(k.get("roles"))
-        return SimpleNamespace(verdict=direct_verdict.Verdict(dict(LIM)))
+        return SimpleNamespace(verdict=direct_verdict.DirectVerdict(dict(LIM)))
     monkeypatch.setattr(direct, "run", f)
     run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
     assert calls and all(r == {"listed"} for r in calls)

@@ -57,7 +57,8 @@ def test_range_is_least_and_greatest_in_both_orders(order):
     assert not failed
     for e in EDGES:
         ref, rng = RULE[e]
-        in_range = [v for (s, sw, ed, sl), v in vals.items() if ed == e and sl in rng]
+        # the range slews' values over both states, taking in the nominal (5.3: min <= nominal <= max)
+        in_range = [v for (s, sw, ed, sl), v in vals.items() if ed == e and sl in rng] + [vals[("B=1", True, e, ref)]]
         assert out[f"{e}_capacitance_range"] == [min(in_range), max(in_range)]
         assert out[f"{e}_capacitance_range"][0] < out[f"{e}_capacitance_range"][1]
         # nominal: switching states only (B=1), at the edge's reference slew
