@@ -11,7 +11,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from .figures import FIG_DPI, REPORT_COMMAND
+from .figures import FIG_DPI, REPORT_COMMAND, save_png
 from .read import Status, num, recorded
 
 EDGE_COLOURS = {"rise": "tab:blue", "fall": "tab:red"}
@@ -108,9 +108,4 @@ def draw(gate: Status, library: str, edges: list, corner: str, out: Path, made_a
     # fixed margins in inches (matplotlib's tight_layout doubled the drawing time)
     fig.subplots_adjust(left=0.55 / w, right=1 - 0.15 / w, bottom=(FOOT_INCHES + 0.45) / h, top=1 - 0.55 / h,
                         hspace=0.6, wspace=0.35)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.stem + ".tmp.png")
-    fig.savefig(tmp, dpi=FIG_DPI)
-    plt.close(fig)
-    tmp.replace(out)
-    return out
+    return save_png(fig, out)

@@ -89,6 +89,13 @@ def histogram(gate: Status, errors: dict[str, list[float]], corner: str, out: Pa
              f"{recorded(gate, 'commit')}, judging run {recorded(gate, 'run_id')}\n"
              f"drawn by: {REPORT_COMMAND} at commit {made_at}", fontsize=6.5, va="bottom")
     fig.subplots_adjust(bottom=0.25, top=0.92, left=0.09, right=0.98)
+    return save_png(fig, out)
+
+
+def save_png(fig, out: Path) -> Path:
+    """Write a figure to out (written aside and renamed, so a half-written PNG never stands) and close it."""
+    import matplotlib.pyplot as plt
+
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.stem + ".tmp.png")
     fig.savefig(tmp, dpi=FIG_DPI)
