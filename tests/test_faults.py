@@ -183,7 +183,8 @@ def test_points_of_one_arc_stay_distinct_by_table_slew_and_load():
     d = fg.decide("F9", arc, c, f)
     assert d.caught and d.value["slew_ns"] == 0.3 and d.value["table"] == "rise_transition"
     assert d.value["copies"] is None and "slew_ns=0.3" in d.reason
-    assert fg._point(item()) == ("libA", "inv_2", "A", "rise", 4, "max", None, None, None)
+    # POINT_KEYS: library, cell, pin, edge, pin_edge, end, copies, analysis, table, slew_ns, load_pF
+    assert fg._point(item()) == ("libA", "inv_2", "A", "rise", None, None, 4, "max", None, None, None)
 
 
 # ---------------------------------------------------------------- the verdict over faults
