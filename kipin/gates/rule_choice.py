@@ -226,8 +226,7 @@ def choose(points: dict, records: dict, char_slews: list[float], lim: dict) -> d
                            sum(1 for x in lst if not x <= 1), max(lst, default=0.0),
                            len(rule.figures), len(rule.range_slews), rule, per))
         ranked.sort(key=lambda x: x[:7])
-        always = []
-        out[edge] = {"ranked": ranked, "unmeetable": unmeetable, "always_missed": always}
+        out[edge] = {"ranked": ranked, "unmeetable": unmeetable}
     return out
 
 
@@ -275,10 +274,6 @@ def markdown(result: dict, points: dict, slews: tuple, meta: dict, problems: lis
         if r["unmeetable"]:
             L.append("Not scored (no single value meets even the wider bound): " + ", ".join(
                 f"{k[0]} {k[1]}/{k[2]} (best {points[k].best[1]:.2f} of the bound)" for k in r["unmeetable"]) + ".")
-            L.append("")
-        if r.get("always_missed"):
-            L.append("Missed by every candidate (listed, not deciding between them): " + ", ".join(
-                f"{k[0]} {k[1]}/{k[2]}" for k in r["always_missed"]) + ".")
             L.append("")
         L += ["| rank | rule | support pin edges missed | their worst nominal score | their worst range score | "
               "listed pin edges missed | their worst score |", "|---|---|---|---|---|---|---|"]
