@@ -112,20 +112,22 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
 ## Measured, and what stands in the way
 
 The figures of the last recorded run are in `reports/tt_025C_1v80.md`, made from the build of
-`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone at commit edf5eed (each gate's
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone at commit 2046bac (each gate's
 record names the commit that ran it and the run it judged). In short, from that report:
 
 | gate | figure (tt_025C_1v80) | limit |
 |---|---|---|
-| 7.1 shipped tables | median \|error\| of pin capacitance: hd plain 20.2 %, hd extracted 8.0 %, hdll plain 14.0 % | 25 % plain, 10 % extracted |
+| 7.1 shipped tables | median \|error\| of pin capacitance: hd plain 22.74 %, hd extracted 9.70 %, hdll plain 16.89 % | 25 % plain, 10 % extracted |
 | 7.2 independent AC run | 84 items within bound; worst 74.5 % of its bound (hd extracted nand2_1 A, B=0, rise, static) | 5 % or 0.05 fF |
-| 7.3 (a) nominal capacitances alone | 128 switching points; worst +3.98 % (hdll nand2_1 A x8, input rise), 0.80 of the bound | 5 % or 2 ps |
-| 7.3 (b) ranges, min and max analysis | 256 points; switching states worst +3.98 % (hdll nand2_1 A x8, max); held states worst +9.68 % (hdll nand2_1 A x8, min) against the wider bound, on the unmet list | 5 % or 2 ps; held states twice that |
-| 7.3, capacitance alone (measured, not judged) | worst +7.63 % (hdll inv_2 A x7, input rise), 1.53 of the bound; on the unmet list | - |
-| 7.4 whole timed paths | worst -6.46 % (hdll, path inv_2 > nand2_1 > buf_1 > nand2_1 > inv_2) | 10 % |
-| 7.5 NLDM tables off the grid | 32 tables, 128 figures; worst -4.33 % (hd inv_2 cell_fall at 0.316 ns, 0.024 pF), 0.87 of the bound | 5 % or 2 ps |
+| 7.3 (a) nominal capacitances alone | 384 switching points (driver slews 0.02, 0.2, 0.6 ns, 1-8 copies); worst -4.81 % (hdll nand2_1 A x8, slew 0.02 ns, rising pin), 0.96 of the bound | 5 % or 2 ps |
+| 7.3 (b) ranges, min and max analysis | 768 points, held states at the bound; min analysis at most 0.06 of the bound later, max analysis at most 0.49 earlier | 5 % or 2 ps, one-sided |
+| 7.3 (b) range ends | 32 ends; furthest -4.03 % from the least delay-effective capacitance (hdll nand2_1 B, falling pin, min) | 5 % |
+| 7.3 (c) delay-effective capacitance | 576 points, pin edge rates 8-322 ps; best single values of the written pin edges 0.07-0.49 of the bound: no format-limit waiver | - |
+| 7.3, capacitance alone (measured, not judged) | worst -8.79 % (hdll inv_2 A x8, slew 0.02 ns, rising pin), 1.76 of the bound; on the unmet list | - |
+| 7.4 whole timed paths | path support (the paths through inv_8 are not timed: it is left out); nominal worst -5.34 % (hdll); min analysis at most 0.83 of the limit earlier (judged later only); max analysis worst -5.27 % (hdll, 0.53) | 10 %: nominal either way, min not later, max not earlier |
+| 7.5 NLDM tables off the grid | 32 tables, 128 figures; worst +4.78 % (hdll nand2_1 rise_transition at 0.161 ns, 0.012 pF), 0.96 of the bound | 5 % or 2 ps |
 | 8.1, 8.2 OpenSTA, Yosys | both libraries read with no message and mapped | no warning or error |
-| 10 planted faults | F1, F2, F4-F9 caught on their own arcs (F1 at 1.21 of the limit, F7 at 1.86, F8 at 2.50, the others at 12 or more); F3 needs two corners | each caught |
+| 10 planted faults | F1, F2, F4-F9 caught on their own arcs (F1 at 1.41 of the limit, F7 at 1.17, F8 at 3.10, the others at 14 or more); F3 needs two corners | each caught |
 | LVS (2.4) | inv_8, inv_2, buf_1, nand2_1 match uniquely | a mismatch fails |
 
 Benchmark (`reports/bench.md`, `taskset -c 0,1 python -m kipin.bench --run --jobs 2 --out reports`
@@ -138,22 +140,34 @@ characterisation run and the rest mostly the 7.3 leave-out run of the listed cel
 runs are one deck per load group, each slew converging on its own; the per-cell lines of the report
 give processes, CPU and halvings.
 
+CI time: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone at commit 2046bac took
+24 min 54 s on 2 cores (main job 4 min 46 s, gate step about 15 min 30 s of which the planted faults
+12 min 10 s, tests 3 min 21 s). 7.3 runs its full point list in CI (three driver slews, 1 to 8
+copies, every state of every written pin): it fits the 60-minute budget, so CI runs no subset of it.
+The benchmark above was measured at edf5eed, before the characterisation slews (17) and the NLDM
+slews (12) grew; it has not been run again.
+
 Commands: `python -m kipin run`, then `python -m kipin.gates.runner` (each gate of
 `config/gates.toml` in turn: shipped, ac, direct, paths_gate, nldm, tools, faults; one alone with
 `--gate <record name>`, or `python -m kipin.gates.<module>`), then `python -m kipin.gates.check`.
 
 Two findings shape the written libraries:
 
-- `inv_8`'s input is not one capacitance for OpenSTA within 5 %. The main job's 7.3 run leaves it
-  out with its worst point: hd -15.0 % (2.99 of the limit), hdll -8.9 % (1.78), both at 8 copies,
-  rising pin, min analysis (`python -m kipin run`, recorded in `build/run.json` and on the unmet
-  list). `inv_8` stands on the unmet list until a receiver model (or another fix) passes 7.3.
-- In a held state with a floating node between series transistors (`nand2_1` A with B=0), the
-  charge the driver sees before the 50 % delay threshold differs from the charge in the 20-80 %
-  window of section 5.1 (1.25 fF against 1.61 fF on a falling pin, hdll, from Kipin's own cached
-  waveforms of that pin at commit e4dc7f4). Those points are judged at the specification's wider
-  bound (twice the bound, section 7 preamble) with that measured reason; the waiver stands on the
-  unmet list.
+- `inv_8` is left out of both libraries by 7.3 (b): one rule for every pin puts its rising range
+  (the delay-effective figure at 0.004-0.1 ns ramps) far below what its points need, because the
+  driver `inv_2` loaded by up to 8 copies of a 14-20 fF pin gives slow edges: hd range max -17.7 %
+  from the greatest delay-effective capacitance (3.55 of the 5 % limit), hdll range min -21.0 %
+  (4.21). 7.3 (c) of the same run: hd rising best single value 19.907 fF at 2.15 of the bound
+  (beyond even the wider bound: no value Liberty's rise_capacitance can carry meets it), hdll rising
+  18.471 fF at 1.33 (a format limit inside the wider bound); falling pins 0.20 and 0.22
+  (`python -m kipin run`, recorded in `build/run.json` and on the unmet list).
+- The nominal is the 5.1 figure (section 5.3) at one reference slew per edge, and it meets 7.3 (a)
+  only near the ramp rates the rule choice found: the 5.1 window takes in charge after the delay
+  threshold (on a falling pin the pfets turning on and the output's Miller charge), so on falling
+  pins only ramps of a few picoseconds give a figure close to what the driver's delay sees, while the
+  shipped tables (7.1) sit higher still. Both gates pass with little margin: 7.3 (a) worst 0.96 of
+  the bound (hdll `nand2_1` A, rising pin, 8 copies, driver slew 0.02 ns), 7.1 hd extracted median
+  9.70 % against 10 %.
 
 ## Layout
 
