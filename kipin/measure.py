@@ -64,8 +64,15 @@ def pin_capacitance(t: np.ndarray, v_pin: np.ndarray, i_source: np.ndarray, vdd:
     current into the pin is its negative.
     """
     first, second = (lower, upper) if rising else (upper, lower)
-    ta = crossing(t, v_pin, first * vdd, rising)
-    tb = crossing(t, v_pin, second * vdd, rising, after=ta)
+    return window_capacitance(t, v_pin, i_source, vdd, first, second, rising)
+
+
+def window_capacitance(t: np.ndarray, v_pin: np.ndarray, i_source: np.ndarray, vdd: float,
+                       start: float, stop: float, rising: bool) -> float:
+    """Q / dV of the charge into the pin (-i_source) from its crossing of start*vdd to its next
+    crossing of stop*vdd, in the edge's direction."""
+    ta = crossing(t, v_pin, start * vdd, rising)
+    tb = crossing(t, v_pin, stop * vdd, rising, after=ta)
     q = window_charge(t, -i_source, ta, tb)
     dv = float(np.interp(tb, t, v_pin) - np.interp(ta, t, v_pin))
     if dv == 0:
@@ -87,13 +94,7 @@ def delay_effective_capacitance(t: np.ndarray, v_pin: np.ndarray, i_source: np.n
     if (delay_th <= first) if rising else (delay_th >= first):
         raise MeasureError(f"delay threshold {delay_th:.4g} does not come after the first threshold "
                            f"{first:.4g} on a {'rising' if rising else 'falling'} pin")
-    ta = crossing(t, v_pin, first * vdd, rising)
-    tb = crossing(t, v_pin, delay_th * vdd, rising, after=ta)
-    q = window_charge(t, -i_source, ta, tb)
-    dv = float(np.interp(tb, t, v_pin) - np.interp(ta, t, v_pin))
-    if dv == 0:
-        raise MeasureError("no voltage change across the window")
-    return q / dv
+    return window_capacitance(t, v_pin, i_source, vdd, first, delay_th, rising)
 
 
 def delay(t: np.ndarray, v_in: np.ndarray, v_out: np.ndarray, vdd: float, in_th: float, out_th: float,
