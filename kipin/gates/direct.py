@@ -115,13 +115,10 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
     cor, libs, workdir, libpaths = gate_run_setup("direct", corner, libraries, liberty, workdir)
     plans = {lib: plan(lib, lim["copies"], slews, roles) for lib in libs}
     vlim = verdict_limits()
-    caps, index2, out_edge, wires, switching, nominal_libs, mean_libs = {}, {}, None, {}, set(), {}, {}
+    caps, index2, wires, switching, nominal_libs, mean_libs = {}, {}, {}, set(), {}, {}
     ranges, entry_problems, mean_caps = {}, [], {}
+    out_edge = out_edges(libs, lim["driver"])
     for lib in libs:
-        oe = driver_edges(lib, lim["driver"])
-        if out_edge is not None and oe != out_edge:
-            raise KipinError("the drivers of the libraries have different senses")
-        out_edge = oe
         drv = combinational_info(lib, lim["driver"])
         cells = [kit.full_name(lib, c) for c in sorted({k.cell for k in plans[lib]} | {lim["driver"]})]
         wl = read_written(libpaths[lib], cells)
@@ -141,24 +138,20 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
             for e in EDGES:
                 for a in ANALYSES:
                     caps[(lib, k.cell, k.pin, e, a)] = pin_capacitance(
-                        wl.cells[kit.full_name(lib, k.cell)], k.pin, oe[e], a, str(wl.path))[0]
+                        wl.cells[kit.full_name(lib, k.cell)], k.pin, out_edge[e], a, str(wl.path))[0]
                 caps[(lib, k.cell, k.pin, e, NOMINAL)] = pin_capacitance(
-                    nl.cells[kit.full_name(lib, k.cell)], k.pin, oe[e], "max", str(nl.path))[0]
+                    nl.cells[kit.full_name(lib, k.cell)], k.pin, out_edge[e], "max", str(nl.path))[0]
                 mean_caps[(lib, k.cell, k.pin, e, CAPACITANCE)] = pin_capacitance(
-                    ml.cells[kit.full_name(lib, k.cell)], k.pin, oe[e], "max", str(ml.path))[0]
+                    ml.cells[kit.full_name(lib, k.cell)], k.pin, out_edge[e], "max", str(ml.path))[0]
         wires.update(wire_loads(lib, plans[lib], caps, index2[lib], vlim["index_clearance_rel"],
                                 float(conf["index_nudge_rel"])))
         switching |= switching_states(lib, plans[lib])
     spice, sweeps, problems = simulate(cor, libs, plans, slews, conf, lim, wires, workdir)
     problems = entry_problems + problems
     ceffs = point_ceffs(spice, sweeps, wires)
-    fpoints: dict = {}
-    for p in spice:
-        if (p.library, p.cell, p.pin, p.state) in switching and isinstance(ceffs.get(point_key(p)), float):
-            sw = sweeps.get((p.library, p.slew_ns, p.edge))
-            fpoints.setdefault((p.library, p.cell, p.pin, out_edge[p.edge]), []).append(
-                ceff.Point(sw, p.copies, wires.get((p.library, p.cell, p.pin, p.copies, p.state), 0.0), p.delay_ns))
-    formats, fproblems = format_classes(fpoints, vlim)
+    fpoints = {key: [pt for pt, p in pts if (p.library, p.cell, p.pin, p.state) in switching]
+               for key, pts in pin_edge_points(spice, sweeps, ceffs, wires, out_edge).items()}
+    formats, fproblems = format_classes({k: v for k, v in fpoints.items() if v}, vlim)
     problems += fproblems
     sta, mean_sta = [], []
     for lib in libs:
@@ -233,6 +226,26 @@ def simulate(cor, libs: list, plans: dict, slews: tuple, conf: dict, lim: dict, 
             except KipinError as exc:
                 problems.append(str(exc))
     return spice, sweeps, problems
+
+
+def out_edges(libs: list, driver: str) -> dict:
+    """The driver's output edge for each input edge, the same in every library (else an error)."""
+    got = {lib: driver_edges(lib, driver) for lib in libs}
+    if len({tuple(sorted(v.items())) for v in got.values()}) > 1:
+        raise KipinError("the drivers of the libraries have different senses")
+    return next(iter(got.values()))
+
+
+def pin_edge_points(spice: list, sweeps: dict, ceffs: dict, wires: dict, out_edge: dict) -> dict:
+    """{(library, cell, pin, pin edge): [(ceff.Point, SpicePoint)]} of the ngspice points that have
+    a delay-effective capacitance (each with its sweep, copies, wire and delay)."""
+    out: dict = {}
+    for p in spice:
+        if isinstance(ceffs.get(point_key(p)), float):
+            pt = ceff.Point(sweeps[(p.library, p.slew_ns, p.edge)], p.copies,
+                            wires.get((p.library, p.cell, p.pin, p.copies, p.state), 0.0), p.delay_ns)
+            out.setdefault((p.library, p.cell, p.pin, out_edge[p.edge]), []).append((pt, p))
+    return out
 
 
 def point_ceffs(spice: list, sweeps: dict, wires: dict) -> dict:

@@ -42,19 +42,17 @@ figure is not independent of this choice.
 from __future__ import annotations
 
 import argparse
-import itertools
-import json
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .. import inputs, paths, results, states
+from .. import inputs, paths, results
 from ..errors import KipinError
 from . import ceff, direct, record
 from .common import EDGES, corner_of, gate_limits, settings
-from .direct_decks import driver_edges, plan
+from .direct_decks import plan
 from .direct_verdict import switching_states, verdict_limits
 
 FIGURES = (("total",), ("delay_effective",), ("total", "delay_effective"))
@@ -174,22 +172,16 @@ def choice_points(corner: str | None = None, workdir: Path | None = None) -> tup
     sw_states = set()
     for lib in libs:
         sw_states |= switching_states(lib, plans[lib])
-    oe = None
-    for lib in libs:
-        oe = driver_edges(lib, lim["driver"])
+    problems += [f"{k[0]} {k[1]}/{k[2]} x{k[3]} slew {k[6]:g} {k[4]} {k[5]}: {c}" for k, c in ce.items()
+                 if not isinstance(c, float)]
     raw: dict = {}
-    for p in spice:
-        c = ce.get(direct.point_key(p))
-        if not isinstance(c, float):
-            problems.append(f"{p.library} {p.cell}/{p.pin} x{p.copies} slew {p.slew_ns:g} {p.edge} {p.state}: {c}")
-            continue
-        key = (p.library, p.cell, p.pin, oe[p.edge])
-        pt = ceff.Point(sweeps[(p.library, p.slew_ns, p.edge)], p.copies, 0.0, p.delay_ns)
+    for key, pts in direct.pin_edge_points(spice, sweeps, ce, {}, direct.out_edges(libs, lim["driver"])).items():
         r = raw.setdefault(key, {"sw": [], "groups": {}, "ceffs": []})
-        if (p.library, p.cell, p.pin, p.state) in sw_states:
-            r["sw"].append(pt)
-        r["groups"].setdefault((p.copies, p.edge, p.slew_ns), []).append((pt, p.state))
-        r["ceffs"].append(c)
+        for pt, p in pts:
+            if (p.library, p.cell, p.pin, p.state) in sw_states:
+                r["sw"].append(pt)
+            r["groups"].setdefault((p.copies, p.edge, p.slew_ns), []).append((pt, p.state))
+            r["ceffs"].append(ce[direct.point_key(p)])
     for key, r in sorted(raw.items()):
         best = ceff.best_single(r["sw"], vlim["delay_rel"], vlim["delay_abs_ps"])
         out[key] = PinPoints(r["sw"], r["groups"], r["ceffs"], best)
