@@ -78,20 +78,19 @@ def leave_out_misses(corners, cells) -> list[dict]:
                         worst[(lib, corner.name, cell)] = (float("inf"), f)
     rows = []
     for (lib, corner, cell), (ratio, c) in sorted(worst.items()):
-        fig = format_text(classes.get((lib, corner, cell), []))
+        row = {"library": lib, "corner": corner, "cell": cell, "gate": "7.3"}
         if isinstance(c, str):
-            rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.3",
-                         "error": "undecided" if c.startswith("undecided") else "failed", "where": c,
-                         **({"format": fig} if fig else {})})
+            row.update(error="undecided" if c.startswith("undecided") else "failed", where=c)
         elif hasattr(c, "written_pF"):
-            rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.3",
-                         "error": f"range end {c.rel:+.1%} from the delay-effective capacitance, {ratio:.2f} of the limit",
-                         "where": c.where(), **({"format": fig} if fig else {})})
+            row.update(error=f"range end {c.rel:+.1%} from the delay-effective capacitance, {ratio:.2f} of the limit",
+                       where=c.where())
         else:
-            rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.3",
-                         "error": f"{c.error_ns * 1e3:+.1f} ps ({c.error_ns / c.spice_ns:+.1%}), "
-                                  f"{ratio:.2f} of the limit",
-                         "where": c.where(), **({"format": fig} if fig else {})})
+            row.update(error=f"{c.error_ns * 1e3:+.1f} ps ({c.error_ns / c.spice_ns:+.1%}), {ratio:.2f} of the limit",
+                       where=c.where())
+        fig = format_text(classes.get((lib, corner, cell), []))
+        if fig:
+            row["format"] = fig
+        rows.append(row)
     results.save_left_out(rows)
     return rows
 

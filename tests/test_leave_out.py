@@ -138,3 +138,16 @@ def test_a_range_end_past_its_limit_leaves_a_listed_cell_out(build, monkeypatch,
     assert bool(rows) is out
     if out:
         assert rows[0]["cell"] == "inv_8" and "range end" in rows[0]["error"] and "rise_capacitance_range max" in rows[0]["where"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_format_text_names_each_pin_edge_in_a_fixed_order(order):
+    """A left-out cell's 7.3 (c) figures, one per pin edge, whatever order they come in."""
+    cs = [{"pin": "A", "pin_edge": "rise", "best_pF": 0.019907, "best_ratio": 2.15, "nominal_pF": 0.01843,
+           "kipin_ratio": 3.42},
+          {"pin": "A", "pin_edge": "fall", "best_pF": 0.014879, "best_ratio": 0.20, "nominal_pF": 0.014453,
+           "kipin_ratio": None}][::order]
+    assert run.format_text(cs) == ("A fall: best single value 14.879 fF at 0.20 of the bound, Kipin's nominal "
+                                   "14.453 fF at -; A rise: best single value 19.907 fF at 2.15 of the bound, "
+                                   "Kipin's nominal 18.430 fF at 3.42")
+    assert run.format_text([]) == ""
