@@ -62,13 +62,22 @@ def _conns(netlist: kit.Netlist, info: kit.CellInfo, copy_id: str, pin: str, lev
     return " ".join(out)
 
 
-def _terms(info: kit.CellInfo, copy_id: str, hold: dict | None, loads: dict) -> str:
+def _terms(info: kit.CellInfo, copy_id: str, hold: dict | None, loads: dict, start: dict | None = None,
+           vdd: float = 0.0) -> str:
+    """Output terminations of one copy: each output held by an ideal source at hold[o] (static), or
+    loaded by loads[o] pF. start ({output: (level, driven)}, states.start_levels): an output disabled
+    when the edge starts (driven False) is held at its level only by its load and an initial
+    condition (.ic), which ngspice applies to the operating point before each run."""
     lines = []
     for o in info.outputs:
         node = f"o{copy_id}_{o.lower()}"
         if hold is not None:
             lines.append(decks.fill("term_hold.sp", name=f"{copy_id}_{o.lower()}", node=node,
                                     level="{vdd}" if hold[o] else "0").rstrip())
+        elif start is not None and not start[o][1]:
+            lines.append(decks.fill("term_float.sp", name=f"{copy_id}_{o.lower()}", node=node,
+                                    load=decks.num(loads[o] * 1e-12),
+                                    level=decks.num(vdd if start[o][0] else 0.0)).rstrip())
         else:
             lines.append(decks.fill("term_load.sp", name=f"{copy_id}_{o.lower()}", node=node,
                                     load=decks.num(loads[o] * 1e-12)).rstrip())
@@ -170,20 +179,21 @@ def pin_capacitance(lib: str, kind: str, corner: Corner, cell: str, failed: list
     copies: list[Copy] = []
     skipped: dict = {p: [] for p in info.inputs}
     for pin in info.inputs:
-        for st in states.combinational_states(info.inputs, info.outputs, pin):
-            for edge in EDGES:
+        for st in states.combinational_states(info.inputs, info.outputs, pin, info.three_state):
+            for edge in st.edges:
                 for mode in ("total", "static"):
                     copies.append(Copy(f"{len(copies)}", pin, edge, st, mode))
     texts, saves = [], []
     for c in copies:
         levels = c.state.levels()
-        start = states.output_levels(info.outputs, {**levels, c.pin: 0 if c.edge == "rise" else 1})
+        start = states.start_levels(info.outputs, c.state, c.edge, info.three_state)
         fr = [th[f"slew_lower_{c.edge}"], th[f"slew_upper_{c.edge}"]]
         texts.append(decks.fill("copy.sp", id=c.id, label=f"{c.pin} {c.edge} {c.state.label()} {c.mode}",
                                 pwl=decks.pwl(decks.ramp_points(c.edge, fr)), subckt=nl.subckt,
                                 conns=_conns(nl, info, c.id, c.pin, levels),
-                                terms=_terms(info, c.id, start if c.mode == "static" else None,
-                                             {o: load for o in info.outputs})).rstrip())
+                                terms=_terms(info, c.id, {o: lv for o, (lv, _) in start.items()}
+                                             if c.mode == "static" else None,
+                                             {o: load for o in info.outputs}, start, corner.voltage)).rstrip())
         saves += [f"v(in{c.id})", f"i(v{c.id})"]
 
     def ramp(slew: float, edge: str) -> float:
@@ -224,8 +234,8 @@ def pin_capacitance(lib: str, kind: str, corner: Corner, cell: str, failed: list
     pins = {}
     for pin in info.inputs:
         recs = []
-        for st in states.combinational_states(info.inputs, info.outputs, pin):
-            for edge in EDGES:
+        for st in states.combinational_states(info.inputs, info.outputs, pin, info.three_state):
+            for edge in st.edges:
                 for slew in slews:
                     tot = [c for c in copies if c.pin == pin and c.state == st and c.edge == edge and c.mode == "total"][0]
                     sta = [c for c in copies if c.pin == pin and c.state == st and c.edge == edge and c.mode == "static"][0]
@@ -312,7 +322,7 @@ def summarise(pin: str, recs: list[dict], info, nl, failed: list) -> dict:
     widened.
     """
     conf = inputs.settings()["pincap"]
-    every = states.combinational_states(info.inputs, info.outputs, pin)
+    every = states.combinational_states(info.inputs, info.outputs, pin, getattr(info, "three_state", None))
     switching = {s.label() for s in every if s.switching}
     stray = sorted({r["state"] for r in recs} - {s.label() for s in every})
     if stray:
@@ -323,7 +333,7 @@ def summarise(pin: str, recs: list[dict], info, nl, failed: list) -> dict:
     for edge in EDGES:
         ref, in_range = edge_rule(conf, edge)
         keys = [RANGE_FIGURE_KEYS[n] for n in range_figures(conf, edge)]
-        missing = missing_records(recs, [s.label() for s in every], edge, sorted({ref, *in_range}))
+        missing = missing_records(recs, [s.label() for s in every if edge in s.edges], edge, sorted({ref, *in_range}))
         if missing:
             failed.append({"what": f"{nl.subckt} {pin} {edge}_capacitance",
                            "reason": "a run it rests on failed or did not converge: no record of "
@@ -406,65 +416,161 @@ def settled(v: np.ndarray, vdd: float, rising: bool, fraction: float) -> None:
                                    "settle_ns_per_pF are too short for this cell")
 
 
+@dataclass
+class Arc:
+    """One timing arc of an output (section 5.7): its related pin, timing_type and sense, its `when`
+    (None where one state gives the arc), and its parts: (pin edge, state, output edge) each giving the
+    tables of its output edge. one_d: the tables are indexed by input transition alone (disable)."""
+    output: str
+    pin: str
+    timing_type: str
+    sense: str
+    when: str | None
+    parts: list
+    one_d: bool = False
+
+
+def when_text(state: states.State) -> str:
+    return "&".join(p if v else f"!{p}" for p, v in state.others)
+
+
+def timing_arcs(info: kit.CellInfo) -> list[Arc]:
+    """The timing arcs of a combinational or three-state cell, from its function strings.
+
+    combinational: every state in which the pin's edge changes a driven output's level. One arc per
+    switching state, each with its own `when` and its own sense, where the pin has more than one
+    (state_sense: xor2's A is positive_unate with B=0 and negative_unate with B=1); one arc without
+    `when` where it has one.
+    three_state_enable: the pin's edge that takes a disabled output to driven, the output starting at
+    the opposite level (a full swing); cell_rise where it ends at 1, cell_fall where it ends at 0.
+    three_state_disable: the pin's edge that takes a driven output to disabled; cell_rise is 0 -> Z,
+    cell_fall 1 -> Z (Liberty's convention), each indexed by input transition alone
+    (kipin.measure.disable_delay: no load enters it)."""
+    arcs: list[Arc] = []
+    ts = info.three_state
+    for o, fn in info.outputs.items():
+        for pin in info.inputs:
+            every = states.combinational_states(info.inputs, {o: fn}, pin, {o: ts[o]} if o in ts else None)
+            sw = [s for s in every if s.switching and not s.z_start and s.edges == EDGES
+                  and all(v != "Z" for lv in (0, 1)
+                          for v in states.output_values({o: fn}, {**s.levels(), pin: lv}, ts).values())]
+            for s in sw:
+                parts = []
+                for edge in EDGES:
+                    before = states.evaluate(fn, {**s.levels(), pin: 0 if edge == "rise" else 1})
+                    parts.append((edge, s, "fall" if before else "rise"))
+                arcs.append(Arc(o, pin, "combinational", states.state_sense(fn, s),
+                                when_text(s) if len(sw) > 1 else None, parts))
+            if o not in ts:
+                continue
+            enable, disable = [], []
+            for s in every:
+                for edge in s.edges:
+                    vals_end = {**s.levels(), pin: 1 if edge == "rise" else 0}
+                    vals_start = {**s.levels(), pin: 0 if edge == "rise" else 1}
+                    off_start, off_end = states.disabled(ts, o, vals_start), states.disabled(ts, o, vals_end)
+                    if off_start and not off_end:
+                        final = states.evaluate(fn, vals_end)
+                        if dict(s.z_start)[o] == 1 - final:
+                            enable.append((edge, s, "rise" if final else "fall"))
+                    elif off_end and not off_start:
+                        level = states.evaluate(fn, vals_start)
+                        disable.append((edge, s, "rise" if level == 0 else "fall"))
+            for ttype, parts in (("three_state_enable", enable), ("three_state_disable", disable)):
+                if not parts:
+                    continue
+                edges_in = {e for e, _, _ in parts}
+                out_edges = [oe for _, _, oe in parts]
+                if len(edges_in) != 1 or sorted(out_edges) != ["fall", "rise"]:
+                    raise KipinError(f"{info.full} {pin}->{o}: a {ttype} arc with pin edges {sorted(edges_in)} and "
+                                     f"output edges {out_edges} is not built (one pin edge, one state per output edge)")
+                sense = "positive_unate" if edges_in == {"rise"} else "negative_unate"
+                arcs.append(Arc(o, pin, ttype, sense, None, parts, one_d=ttype == "three_state_disable"))
+    return arcs
+
+
+def nldm_grid(conf: dict, n_arcs: int) -> dict:
+    """[nldm] with the compact grid ([nldm.compact] slews_ns, loads_pF, load_groups) for a cell of more
+    than [nldm.compact] above_arcs timing arcs (the fragment limit of section 6.1), else as it is."""
+    comp = conf.get("compact")
+    if comp is None or n_arcs <= comp["above_arcs"]:
+        return conf
+    return {**conf, **{k: comp[k] for k in ("slews_ns", "loads_pF", "load_groups")}}
+
+
 def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list, halvings: dict | None = None) -> dict:
     info = kit.cell_info(lib, cell)
-    if info.kind_of_cell != "combinational":
+    if info.kind_of_cell not in ("combinational", "three_state"):
         raise KipinError(f"{info.full}: timing of {info.kind_of_cell} cells is not built yet")
     nl = kit.netlist(lib, cell, kind)
     th = thresholds(lib, corner.name)
-    conf = inputs.settings()["nldm"]
+    arcs = timing_arcs(info)
+    conf = nldm_grid(inputs.settings()["nldm"], len(arcs))
     lim = inputs.limits()["measure"]
     slews = list(conf["slews_ns"])
     loads = [x * drive_strength(cell) for x in conf["loads_pF"]]
-    arcs = []   # (output, pin, state)
-    for o, fn in info.outputs.items():
-        for pin in info.inputs:
-            sw = [s for s in states.combinational_states(info.inputs, {o: fn}, pin) if s.switching]
-            for s in sw:
-                arcs.append((o, pin, s, len(sw) > 1))
     copies: list[Copy] = []
-    for o, pin, st, _ in arcs:
-        for edge in EDGES:
-            for ld in loads:
-                copies.append(Copy(f"{len(copies)}", pin, edge, st, o, ld))
+    for n, arc in enumerate(arcs):
+        for edge, st, out_edge in arc.parts:
+            for ld in ([0.0] if arc.one_d else loads):
+                copies.append(Copy(f"{len(copies)}", arc.pin, edge, st, arc.output, ld,
+                                   {"arc": n, "out_edge": out_edge, "disable": arc.one_d}))
     texts, saves = [], []
     for c in copies:
         fr = [th[f"slew_lower_{c.edge}"], th[f"input_{c.edge}"], th[f"slew_upper_{c.edge}"]]
-        ld = {o: (c.load if o == c.mode else lim["output_load_pF"]) for o in info.outputs}
-        texts.append(decks.fill("copy.sp", id=c.id, label=f"{c.pin} {c.edge} {c.state.label()} -> {c.mode} load {c.load} pF",
+        start = states.start_levels(info.outputs, c.state, c.edge, info.three_state)
+        name = f"{c.id}_{c.mode.lower()}"
+        if c.extra["disable"]:
+            # the output held at the rail opposite its driven level: the current the cell drives into it
+            hold = {o: (1 - start[o][0]) if o == c.mode else start[o][0] for o in info.outputs}
+            terms = _terms(info, c.id, hold, {})
+            sig = f"i(v{name})"
+        else:
+            ld = {o: (c.load if o == c.mode else lim["output_load_pF"]) for o in info.outputs}
+            terms = _terms(info, c.id, None, ld, start, corner.voltage)
+            sig = f"v(o{name})"
+        texts.append(decks.fill("copy.sp", id=c.id, label=f"{c.pin} {c.edge} {c.state.label()} -> {c.mode} "
+                                + ("disable" if c.extra["disable"] else f"load {c.load} pF"),
                                 pwl=decks.pwl(decks.ramp_points(c.edge, fr)), subckt=nl.subckt,
                                 conns=_conns(nl, info, c.id, c.pin, c.state.levels()),
-                                terms=_terms(info, c.id, None, ld)).rstrip())
-        saves += [f"v(in{c.id})", f"v(o{c.id}_{c.mode.lower()})"]
+                                terms=terms).rstrip())
+        saves.append([f"v(in{c.id})", sig])
 
     def ramp(slew, edge):
         return measure.full_ramp(slew * 1e-9, th[f"slew_lower_{edge}"], th[f"slew_upper_{edge}"], th["derate"])
 
     groups = load_groups(conf)
-    group_of = {c.id: next(g for g, idx in enumerate(groups) if loads.index(c.load) in idx) for c in copies}
-    by_group = {g: [i for i, c in enumerate(copies) if group_of[c.id] == g] for g in range(len(groups))}
+    group_of = {c.id: (len(groups) if c.extra["disable"] else
+                       next(g for g, idx in enumerate(groups) if loads.index(c.load) in idx)) for c in copies}
+    n_groups = len(groups) + (1 if any(c.extra["disable"] for c in copies) else 0)
+    by_group = {g: [i for i, c in enumerate(copies) if group_of[c.id] == g] for g in range(n_groups)}
+    unit = lambda g: [conf["loads_pF"][i] for i in groups[g]] if g < len(groups) else [min(conf["loads_pF"])]
+    label_of = lambda g: group_label(groups[g]) if g < len(groups) else "disable"
 
     def make_deck(todo):
         g = todo[0][0][1]
         runs = []
         for (slew, _), h in todo:
             tr = max(ramp(slew, e) for e in EDGES)
-            tstop, tmax = run_window(conf, tr, [conf["loads_pF"][i] for i in groups[g]])
+            tstop, tmax = run_window(conf, tr, unit(g))
             runs.append(_run_spec(tr, tstop, tmax / 2 ** h))
-        return _deck("nldm.sp", f"{nl.subckt} {kind} {corner.name} {group_label(groups[g])}", nl, corner,
-                     [texts[i] for i in by_group[g]], [s for i in by_group[g] for s in saves[2 * i:2 * i + 2]], runs,
+        return _deck("nldm.sp", f"{nl.subckt} {kind} {corner.name} {label_of(g)}", nl, corner,
+                     [texts[i] for i in by_group[g]], [x for i in by_group[g] for x in saves[i]], runs,
                      max(ramp(slews[0], e) for e in EDGES))
 
     def figures_of(point, plot):
         out = {}
         t = plot["time"]
         for c in (copies[i] for i in by_group[point[1]]):
-            vin, vout = plot[f"v(in{c.id})"], plot[f"v(o{c.id}_{c.mode.lower()})"]
-            levels = c.state.levels()
-            before = states.evaluate(info.outputs[c.mode], {**levels, c.pin: 0 if c.edge == "rise" else 1})
-            after = states.evaluate(info.outputs[c.mode], {**levels, c.pin: 1 if c.edge == "rise" else 0})
-            out_edge = "rise" if after > before else "fall"
+            vin = plot[f"v(in{c.id})"]
+            out_edge = c.extra["out_edge"]
             try:
+                if c.extra["disable"]:
+                    out[(point, c.id, "delay")] = measure.disable_delay(
+                        t, vin, plot[f"i(v{c.id}_{c.mode.lower()})"], corner.voltage, th[f"input_{c.edge}"],
+                        c.edge == "rise", 1.0 - th[f"output_{out_edge}"])
+                    continue
+                vout = plot[f"v(o{c.id}_{c.mode.lower()})"]
                 settled(vout, corner.voltage, out_edge == "rise", conf["end_fraction"])
                 out[(point, c.id, "delay")] = measure.delay(
                     t, vin, vout, corner.voltage, th[f"input_{c.edge}"], th[f"output_{out_edge}"],
@@ -474,46 +580,52 @@ def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list, ha
                     out_edge == "rise", th["derate"])
             except measure.MeasureError as exc:
                 out[(point, c.id, "delay")] = exc
-                out[(point, c.id, "transition")] = exc
+                if not c.extra["disable"]:
+                    out[(point, c.id, "transition")] = exc
         return out
 
-    jobs = {group_label(groups[g]): [(s, g) for s in slews] for g in range(len(groups))}
+    jobs = {label_of(g): [(s, g) for s in slews] for g in range(n_groups)}
     done = _converge(jobs, make_deck, figures_of, f"{nl.subckt} {kind} {corner.name} timing", failed, halvings)
     done = {(k[0][0], k[1], k[2]): v for k, v in done.items()}
     outputs = {o: {"direction": "output", "function": fn, "max_capacitance": max(loads), "timing": []}
                for o, fn in info.outputs.items()}
-    for o, pin, st, state_dependent in arcs:
-        fn = info.outputs[o]
-        sense = states.sense(fn, info.inputs, pin)
-        arc = {"related_pin": pin, "timing_sense": sense, "timing_type": "combinational",
-               "index_1": slews, "index_2": loads}
-        if state_dependent:
-            arc["when"] = "&".join(p if v else f"!{p}" for p, v in st.others)
+    for o in info.three_state:
+        outputs[o]["three_state"] = info.three_state[o]
+    for n, arc in enumerate(arcs):
+        entry = {"related_pin": arc.pin, "timing_sense": arc.sense, "timing_type": arc.timing_type,
+                 "index_1": slews}
+        if not arc.one_d:
+            entry["index_2"] = loads
+        if arc.when:
+            entry["when"] = arc.when
         complete = True
-        for edge in EDGES:
-            levels = st.levels()
-            before = states.evaluate(fn, {**levels, pin: 0 if edge == "rise" else 1})
-            after = states.evaluate(fn, {**levels, pin: 1 if edge == "rise" else 0})
-            out_edge = "rise" if after > before else "fall"
-            cs = [c for c in copies if c.mode == o and c.pin == pin and c.state == st and c.edge == edge]
+        for edge, st, out_edge in arc.parts:
+            cs = [c for c in copies if c.extra["arc"] == n and c.edge == edge and c.state == st]
             d_tab, t_tab = [], []
             for slew in slews:
                 d_row, t_row = [], []
                 for c in cs:
-                    d, t = done.get((slew, c.id, "delay")), done.get((slew, c.id, "transition"))
-                    if d is None or t is None:
+                    d = done.get((slew, c.id, "delay"))
+                    t = None if arc.one_d else done.get((slew, c.id, "transition"))
+                    if d is None or (t is None and not arc.one_d):
                         complete = False
                         continue
                     d_row.append(d[0] * 1e9)
-                    t_row.append(t[0] * 1e9)
+                    if t is not None:
+                        t_row.append(t[0] * 1e9)
                 d_tab.append(d_row)
                 t_tab.append(t_row)
-            arc[f"cell_{out_edge}"] = d_tab
-            arc[f"{out_edge}_transition"] = t_tab
+            if arc.one_d:
+                entry[f"cell_{out_edge}"] = [r[0] if r else None for r in d_tab]
+            else:
+                entry[f"cell_{out_edge}"] = d_tab
+                entry[f"{out_edge}_transition"] = t_tab
         if complete:
-            outputs[o]["timing"].append(arc)
+            outputs[arc.output]["timing"].append(entry)
         else:
-            failed.append({"what": f"{nl.subckt} {pin}->{o} timing", "reason": "a run it rests on failed or did not converge"})
+            failed.append({"what": f"{nl.subckt} {arc.pin}->{arc.output} {arc.timing_type}"
+                                   + (f" when {arc.when}" if arc.when else "") + " timing",
+                           "reason": "a run it rests on failed or did not converge"})
     return outputs
 
 

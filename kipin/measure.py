@@ -106,6 +106,19 @@ def delay(t: np.ndarray, v_in: np.ndarray, v_out: np.ndarray, vdd: float, in_th:
     return tb - ta
 
 
+def disable_delay(t: np.ndarray, v_in: np.ndarray, i_out: np.ndarray, vdd: float, in_th: float,
+                  in_rising: bool, fraction: float) -> float:
+    """Three-state disable delay: from the input's crossing of in_th (a fraction of vdd) to the time the
+    current the output drives into a source holding it at the opposite rail falls to `fraction` of
+    its value at the start of the run (the output driven, before the edge)."""
+    i0 = float(i_out[0])
+    if i0 == 0:
+        raise MeasureError("the output drives no current before the edge")
+    ta = crossing(t, v_in, in_th * vdd, in_rising)
+    tb = crossing(t, np.asarray(i_out) / i0, fraction, rising=False)
+    return tb - ta
+
+
 def transition(t: np.ndarray, v: np.ndarray, vdd: float, lower: float, upper: float, rising: bool,
                derate: float) -> float:
     """Liberty transition value: time between the slew thresholds divided by slew_derate_from_library."""

@@ -109,28 +109,91 @@ def evaluate(expr: str, values: dict[str, int]) -> int:
 
 @dataclass(frozen=True)
 class State:
+    """One sensitising state of a pin: the levels of the cell's other inputs and, where an output is
+    disabled (three-state, high impedance) when the pin's edge starts, the level that output sits at
+    (z_start: a disabled output keeps the level its bus left it at; both levels are states).
+
+    edges: the pin edges this state applies to. A state with a disabled output at the start of one
+    edge only (an enable pin: its enabling edge starts disabled, its disabling edge starts driven)
+    is split by edge."""
     pin: str
     others: tuple          # ((pin, level), ...) in the cell's input order
-    switching: bool        # the pin's edge changes the output
-    out_before: dict | None = None   # for rising pin: output levels with pin low
+    switching: bool        # the pin's edge changes the output (its level, or driven <-> disabled)
+    out_before: dict | None = None   # output values (0, 1 or "Z") with the pin low
+    edges: tuple = ("rise", "fall")
+    z_start: tuple = ()    # ((output, level), ...) of each output disabled at the edge's start
 
     def label(self) -> str:
-        return ",".join(f"{p}={v}" for p, v in self.others) or "-"
+        parts = [f"{p}={v}" for p, v in self.others] + [f"{o}={v}" for o, v in self.z_start]
+        return ",".join(parts) or "-"
 
     def levels(self) -> dict[str, int]:
         return dict(self.others)
 
 
-def combinational_states(inputs: list[str], outputs: dict[str, str], pin: str) -> list[State]:
-    """Every assignment of the other inputs, each marked switching or held."""
+def disabled(three_state: dict | None, output: str, values: dict[str, int]) -> bool:
+    """True when a three-state output is disabled (its three_state function is 1) at these input levels."""
+    fn = (three_state or {}).get(output)
+    return bool(fn) and evaluate(fn, values) == 1
+
+
+def output_values(outputs: dict[str, str], values: dict[str, int], three_state: dict | None = None) -> dict:
+    """Each output's value at these input levels: 0, 1, or "Z" where its three_state function is 1."""
+    return {o: ("Z" if disabled(three_state, o, values) else evaluate(f, values)) for o, f in outputs.items()}
+
+
+def combinational_states(inputs: list[str], outputs: dict[str, str], pin: str,
+                         three_state: dict | None = None) -> list[State]:
+    """Every assignment of the other inputs, each marked switching or held.
+
+    Three-state outputs (three_state: output -> Liberty three_state function, 1 = disabled): an
+    output's value is 0, 1 or Z; the pin's edge switches when it changes any output's value, a change
+    between driven and disabled included. An output disabled at an edge's start sits at a level set
+    by its bus, 0 or 1, each its own state (z_start); an output disabled before and after the edge
+    keeps that level and is held."""
     others = [p for p in inputs if p != pin]
     out = []
     for bits in itertools.product((0, 1), repeat=len(others)):
         vals = dict(zip(others, bits))
-        low = {o: evaluate(f, {**vals, pin: 0}) for o, f in outputs.items()}
-        high = {o: evaluate(f, {**vals, pin: 1}) for o, f in outputs.items()}
-        out.append(State(pin, tuple(vals.items()), low != high, low))
+        low = output_values(outputs, {**vals, pin: 0}, three_state)
+        high = output_values(outputs, {**vals, pin: 1}, three_state)
+        switching = low != high
+        z_rise = [o for o in outputs if low[o] == "Z"]      # disabled at the start of a rising edge
+        z_fall = [o for o in outputs if high[o] == "Z"]
+        if not z_rise and not z_fall:
+            out.append(State(pin, tuple(vals.items()), switching, low))
+            continue
+        groups = [(("rise", "fall"), z_rise)] if z_rise == z_fall else [(("rise",), z_rise), (("fall",), z_fall)]
+        for edges, zs in groups:
+            for zbits in itertools.product((0, 1), repeat=len(zs)):
+                out.append(State(pin, tuple(vals.items()), switching, low, edges, tuple(zip(zs, zbits))))
     return out
+
+
+def start_levels(outputs: dict[str, str], state: State, edge: str,
+                 three_state: dict | None = None) -> dict[str, tuple[int, bool]]:
+    """{output: (level, driven)} when the pin's edge starts: a driven output at its function's level, a
+    disabled one at its z_start level (driven False: only its load and an initial condition hold it)."""
+    vals = {**state.levels(), state.pin: 0 if edge == "rise" else 1}
+    z = dict(state.z_start)
+    out = {}
+    for o, f in outputs.items():
+        if disabled(three_state, o, vals):
+            if o not in z:
+                raise KipinError(f"state {state.label()} of {state.pin} gives disabled output {o} no level")
+            out[o] = (z[o], False)
+        else:
+            out[o] = (evaluate(f, vals), True)
+    return out
+
+
+def state_sense(fn: str, state: State) -> str:
+    """timing_sense of the pin's arc in this one state: positive_unate when the output follows the pin."""
+    lo = evaluate(fn, {**state.levels(), state.pin: 0})
+    hi = evaluate(fn, {**state.levels(), state.pin: 1})
+    if lo == hi:
+        raise KipinError(f"pin {state.pin} does not change {fn!r} in state {state.label()}")
+    return "positive_unate" if hi > lo else "negative_unate"
 
 
 def output_levels(outputs: dict[str, str], values: dict[str, int]) -> dict[str, int]:

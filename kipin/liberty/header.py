@@ -27,6 +27,7 @@ FALLBACK_CORNER = "tt_025C_1v80"
 HERE = Path(__file__).resolve().parent
 HEADER_TEMPLATE = HERE / "header_template.lib"
 TABLE_TEMPLATE = HERE / "table_template.lib"
+TABLE_TEMPLATE_1D = HERE / "table_template_1d.lib"
 
 TEXT_ATTRS = ("delay_model", "bus_naming_style", "time_unit", "voltage_unit", "current_unit",
               "pulling_resistance_unit", "leakage_power_unit")
@@ -43,8 +44,9 @@ CORNER_KEYS = ("nom_process", "nom_temperature", "nom_voltage", "default_operati
                "operating_conditions", "voltage_map")
 PG_NAMES = ("VPWR", "VGND", "VNB", "VPB")
 
-# lu_table_template names Kipin writes: kipin_<delay|constraint>_<n1>x<n2>
-_TEMPLATE_NAME = re.compile(r"kipin_(delay|constraint)_(\d+)x(\d+)")
+# lu_table_template names Kipin writes: kipin_<delay|constraint>_<n1>x<n2>, and kipin_delay_<n1> for
+# a table indexed by input transition alone (three_state_disable)
+_TEMPLATE_NAME = re.compile(r"kipin_(delay|constraint)_(\d+)(?:x(\d+))?")
 _TEMPLATE_VARS = {
     "delay": ("input_net_transition", "total_output_net_capacitance"),
     "constraint": ("related_pin_transition", "constrained_pin_transition"),
@@ -57,8 +59,8 @@ class _Tmpl(string.Template):
 
 
 def fmt(x: float) -> str:
-    """A number as Kipin writes it in Liberty (10 significant digits)."""
-    return f"{float(x):.10g}"
+    """A number as Kipin writes it in Liberty (6 significant digits: the figures converge to 0.5 %, section 5.5)."""
+    return f"{float(x):.6g}"
 
 
 def library_name(lib: str, corner: str) -> str:
@@ -197,10 +199,10 @@ def full_ramp_ns(slew_ns: float, th: dict, edge: str) -> float:
     return slew_ns * th["slew_derate"] / span
 
 
-def template_name(kind: str, n1: int, n2: int) -> str:
+def template_name(kind: str, n1: int, n2: int | None) -> str:
     if kind not in _TEMPLATE_VARS:
         raise KipinError(f"unknown table template kind {kind!r}")
-    return f"kipin_{kind}_{n1}x{n2}"
+    return f"kipin_{kind}_{n1}" if n2 is None else f"kipin_{kind}_{n1}x{n2}"
 
 
 def templates_used(text: str) -> list[str]:
@@ -212,8 +214,12 @@ def _template_text(name: str) -> str:
     m = _TEMPLATE_NAME.fullmatch(name)
     if not m:
         raise KipinError(f"not a Kipin table template name: {name!r}")
-    kind, n1, n2 = m.group(1), int(m.group(2)), int(m.group(3))
+    kind, n1 = m.group(1), int(m.group(2))
     v1, v2 = _TEMPLATE_VARS[kind]
+    if m.group(3) is None:
+        return _Tmpl(TABLE_TEMPLATE_1D.read_text()).substitute(
+            name=name, variable_1=v1, index_1=", ".join(str(i) for i in range(1, n1 + 1)))
+    n2 = int(m.group(3))
     # The template's index is a placeholder 1..n; every table carries its own index_1/index_2
     # from the results (the loads scale with each cell's drive).
     return _Tmpl(TABLE_TEMPLATE.read_text()).substitute(

@@ -40,6 +40,10 @@ TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 # Tables each timing_type needs; a needed table absent from the results is a failed run.
 REQUIRED_TABLES = {
     "combinational": DELAY_TABLES,
+    "three_state_enable": DELAY_TABLES,
+    # 0 -> Z and 1 -> Z, indexed by input transition alone (kipin.characterise.timing_arcs): a disabled
+    # output has no transition of its own, so none is written
+    "three_state_disable": ("cell_rise", "cell_fall"),
     "rising_edge": DELAY_TABLES,
     "falling_edge": DELAY_TABLES,
     "clear": ("cell_fall", "fall_transition"),
@@ -254,9 +258,10 @@ def fragment_text(results: dict, corner: Corner, command: str | None = None) -> 
         lines += related(p)
         arcs = d.get("timing") or []
         states.evaluate(fn, {q: 0 for q in info.inputs})  # a function naming an unknown pin stops here
-        if info.kind_of_cell == "combinational":
-            # every input the function depends on needs an arc: an absent one is a failed run
-            related_pins = {a.get("related_pin") for a in arcs}
+        if info.kind_of_cell in ("combinational", "three_state"):
+            # every input the function depends on needs an arc, and every input of a three_state
+            # function an enable and a disable arc: an absent one is a failed run
+            related_pins = {a.get("related_pin") for a in arcs if a.get("timing_type", "combinational") == "combinational"}
             for q in info.inputs:
                 try:
                     states.sense(fn, info.inputs, q)
@@ -264,6 +269,19 @@ def fragment_text(results: dict, corner: Corner, command: str | None = None) -> 
                     continue  # the output does not depend on q
                 if q not in related_pins:
                     raise _missing(results, f"output {p} has no timing arc from {q}")
+            ts = info.three_state.get(p)
+            if bool(ts) != bool(d.get("three_state")) or (ts and d.get("three_state") != ts):
+                raise KipinError(f"results give output {p} of {full} three_state {d.get('three_state')!r}; "
+                                 f"the cell's is {ts!r}")
+            if ts:
+                for q in info.inputs:
+                    try:
+                        states.sense(ts, info.inputs, q)
+                    except KipinError:
+                        continue
+                    for tt in ("three_state_enable", "three_state_disable"):
+                        if not any(a.get("related_pin") == q and a.get("timing_type") == tt for a in arcs):
+                            raise _missing(results, f"output {p} has no {tt} arc from {q}")
         if not arcs:
             raise _missing(results, f"output {p} has no timing arcs")
         lines += _timing_lines(results, d, p, info.inputs, full)
@@ -288,9 +306,12 @@ def _timing_lines(res: dict, pin: dict, p: str, input_pins: list[str], full: str
         if sense is not None and sense not in TIMING_SENSES:
             raise KipinError(f"{full} {label}: timing_sense {sense!r} is not one of {', '.join(TIMING_SENSES)}")
         i1 = _index(res, arc, "index_1", label)
-        i2 = _index(res, arc, "index_2", label)
+        one_d = ttype == "three_state_disable"
+        if one_d and arc.get("index_2") is not None:
+            raise KipinError(f"{full} {label}: a {ttype} arc is indexed by input transition alone, not by index_2")
+        i2 = None if one_d else _index(res, arc, "index_2", label)
         kind = "constraint" if REQUIRED_TABLES[ttype][0] in CONSTRAINT_TABLES else "delay"
-        tmpl = hdr.template_name(kind, len(i1), len(i2))
+        tmpl = hdr.template_name(kind, len(i1), None if one_d else len(i2))
         names = CONSTRAINT_TABLES if kind == "constraint" else DELAY_TABLES
         for t in REQUIRED_TABLES[ttype]:
             if arc.get(t) is None:
@@ -304,6 +325,15 @@ def _timing_lines(res: dict, pin: dict, p: str, input_pins: list[str], full: str
             out.append(f"            when : {_quoted(arc['when'])};")
         for t in names:
             if arc.get(t) is None:
+                continue
+            if one_d:
+                if t not in REQUIRED_TABLES[ttype]:
+                    raise KipinError(f"{full} {label}: a {ttype} arc carries no {t}")
+                row = _table(res, {t: [arc[t]]}, t, 1, len(i1), label)[0]
+                out.append(f"            {t} ({_quoted(tmpl)}) {{")
+                out.append(f"                index_1 (\"{', '.join(hdr.fmt(x) for x in i1)}\");")
+                out.append(f"                values (\"{', '.join(hdr.fmt(x) for x in row)}\");")
+                out.append("            }")
                 continue
             vals = _table(res, arc, t, len(i1), len(i2), label)
             rows = [", ".join(hdr.fmt(x) for x in row) for row in vals]

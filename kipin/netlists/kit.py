@@ -36,6 +36,7 @@ class CellInfo:
     outputs: dict = field(default_factory=dict)   # output pin -> function string (Liberty syntax)
     area: float = 0.0                      # um2, from the kit's LEF SIZE
     kind_of_cell: str = "combinational"    # or "sequential", "three_state"
+    three_state: dict = field(default_factory=dict)  # output pin -> three_state function (1 = disabled)
 
 
 def full_name(lib: str, cell: str) -> str:
@@ -142,6 +143,7 @@ def cell_info(lib: str, cell: str) -> CellInfo:
             info.outputs[name] = fn
             if "three_state" in pins[name].attrs:
                 info.kind_of_cell = "three_state"
+                info.three_state[name] = pins[name].attrs["three_state"]
         else:
             raise KipinError(f"pin {name} of {info.full} has direction {d!r}: not built yet")
     if g.find("ff") or g.find("latch"):

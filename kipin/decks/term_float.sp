@@ -1,0 +1,2 @@
+c$name $node 0 $load
+.ic v($node)=$level
