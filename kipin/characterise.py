@@ -444,8 +444,11 @@ def timing_arcs(info: kit.CellInfo) -> list[Arc]:
     three_state_enable: the pin's edge that takes a disabled output to driven, the output starting at
     the opposite level (a full swing); cell_rise where it ends at 1, cell_fall where it ends at 0.
     three_state_disable: the pin's edge that takes a driven output to disabled; cell_rise is 0 -> Z,
-    cell_fall 1 -> Z (Liberty's convention), each indexed by input transition alone
-    (kipin.measure.disable_delay: no load enters it)."""
+    cell_fall 1 -> Z (Liberty's convention), each indexed by input transition alone: the output is
+    held by an ideal source at the rail opposite its driven level, and the delay runs from the pin's
+    input delay threshold to the time the current the cell drives into that source has fallen to
+    config [three_state] disable_current_fraction of its value before the edge
+    (kipin.measure.disable_delay; no load enters it)."""
     arcs: list[Arc] = []
     ts = info.three_state
     for o, fn in info.outputs.items():
@@ -487,6 +490,16 @@ def timing_arcs(info: kit.CellInfo) -> list[Arc]:
                 sense = "positive_unate" if edges_in == {"rise"} else "negative_unate"
                 arcs.append(Arc(o, pin, ttype, sense, None, parts, one_d=ttype == "three_state_disable"))
     return arcs
+
+
+def disable_fraction() -> float:
+    """config/kipin.toml [three_state] disable_current_fraction, a fraction strictly between 0 and 1."""
+    conf = inputs.settings().get("three_state", {})
+    f = conf.get("disable_current_fraction")
+    if not isinstance(f, (int, float)) or not 0 < f < 1:
+        raise KipinError(f"[three_state] disable_current_fraction is {f!r}, not a fraction between 0 and 1",
+                         paths.CONFIG / "kipin.toml")
+    return float(f)
 
 
 def nldm_grid(conf: dict, n_arcs: int) -> dict:
@@ -553,6 +566,9 @@ def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list, ha
         for (slew, _), h in todo:
             tr = max(ramp(slew, e) for e in EDGES)
             tstop, tmax = run_window(conf, tr, unit(g))
+            if g == len(groups):
+                # disable: no load sets the pace; the drive current falls within the ramp
+                tmax = min(tmax, conf["tmax_fraction"] * tr)
             runs.append(_run_spec(tr, tstop, tmax / 2 ** h))
         return _deck("nldm.sp", f"{nl.subckt} {kind} {corner.name} {label_of(g)}", nl, corner,
                      [texts[i] for i in by_group[g]], [x for i in by_group[g] for x in saves[i]], runs,
@@ -568,7 +584,7 @@ def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list, ha
                 if c.extra["disable"]:
                     out[(point, c.id, "delay")] = measure.disable_delay(
                         t, vin, plot[f"i(v{c.id}_{c.mode.lower()})"], corner.voltage, th[f"input_{c.edge}"],
-                        c.edge == "rise", 1.0 - th[f"output_{out_edge}"])
+                        c.edge == "rise", disable_fraction())
                     continue
                 vout = plot[f"v(o{c.id}_{c.mode.lower()})"]
                 settled(vout, corner.voltage, out_edge == "rise", conf["end_fraction"])
