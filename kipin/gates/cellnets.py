@@ -33,6 +33,7 @@ class CellNet:
     ports: list
     inputs: list
     outputs: dict        # output pin -> function
+    three_state: dict = None   # output pin -> three_state function (1 = disabled), {} for none
 
 
 def cell_net(lib: str, cell: str, kind: str | None = None, workdir: Path | None = None) -> CellNet:
@@ -45,15 +46,17 @@ def cell_net(lib: str, cell: str, kind: str | None = None, workdir: Path | None 
     for p in info.inputs + list(info.outputs) + list(kit.PG_PINS):
         if p not in ports:
             raise KipinError(f"port {p} of {info.full} is not in its {kind} netlist", net.include)
-    return CellNet(lib, cell, info.full, Path(net.include), ports, list(info.inputs), dict(info.outputs))
+    return CellNet(lib, cell, info.full, Path(net.include), ports, list(info.inputs), dict(info.outputs),
+                   dict(info.three_state))
 
 
 def combinational_info(lib: str, cell: str) -> kit.CellInfo:
-    """The cell's pins and functions from the kit's shipped Liberty; a gate here drives combinational cells only."""
+    """The cell's pins and functions (and three_state functions) from the kit's shipped Liberty; a gate
+    here drives combinational and three-state cells only."""
     info = kit.cell_info(lib, cell)
-    if info.kind_of_cell != "combinational":
-        raise KipinError(f"{info.full} is {info.kind_of_cell}: this gate drives combinational cells only "
-                         "(not built yet for others)")
+    if info.kind_of_cell not in ("combinational", "three_state"):
+        raise KipinError(f"{info.full} is {info.kind_of_cell}: this gate drives combinational and three-state "
+                         "cells only (not built yet for others)")
     return info
 
 
@@ -85,7 +88,7 @@ def reference_nets(lib: str, cells: list[str], process: str, kind: str | None = 
                 if p not in ports[c]:
                     raise KipinError(f"port {p} of {info.full} is not in the kit's CDL subckt", refnet.cdl_file(lib))
             out[c] = CellNet(lib, c, info.full, refnet.cdl_file(lib), list(ports[c]), list(info.inputs),
-                             dict(info.outputs))
+                             dict(info.outputs), dict(info.three_state))
         return out, text
     nets = {c: cell_net(lib, c, kind, workdir) for c in cells}
     includes = []
