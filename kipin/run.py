@@ -15,7 +15,7 @@ import uuid
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import characterise, inputs, ngspice, paths, results
+from . import characterise, inputs, ngspice, paths, results, sample
 from .errors import KipinError, RunFailed
 from .liberty import writer
 from .netlists import extract, kit
@@ -183,7 +183,7 @@ def main_job(command: str) -> dict:
         make_libs()
     libs = sorted(str(writer.merged_path(lib, c.name)) for lib in inputs.libraries() for c in corners
                   if writer.merged_path(lib, c.name).is_file())
-    manifest = {"command": command, "commit": writer.commit(), "run_id": new_run_id(),
+    manifest = {"command": command, "commit": writer.commit(), "run_id": new_run_id(), "sample": sample.describe(),
                 "corners": [c.name for c in corners],
                 "cells": [e.names for e in cells], "lvs": lvs, "fragments": fragments, "left_out": left_out,
                 "libraries": libs,

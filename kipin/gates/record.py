@@ -86,9 +86,11 @@ def run_identity() -> tuple[str | None, str | None]:
 
 def write(gate: str, section: str, ok: bool, figure: str, limit: str, items: list, command_: str | None = None) -> Path:
     run_id, run_commit = run_identity()
+    from .. import sample
+
     data = {"gate": gate, "section": section, "ok": bool(ok), "figure": figure, "limit": limit,
             "command": command_ or command(), "commit": commit(), "run_id": run_id, "run_commit": run_commit,
-            "items": items}
+            "sample": sample.describe(), "items": items}
     return results.write_json(record_path(gate), data)
 
 
