@@ -13,7 +13,8 @@ def write(tmp_path, name, text):
 
 
 def test_the_repository_lists_read():
-    assert [e.names["sky130_fd_sc_hdll"] for e in inputs.read_cells()] == ["inv_8", "inv_2", "buf_1", "nand2_1"]
+    assert [e.names["sky130_fd_sc_hdll"] for e in inputs.read_cells()] == ["inv_8", "mux2i_1", "a22oi_1", "xor2_1", "einvp_1",
+                                                                               "inv_2", "buf_1", "nand2_1"]
     assert [c.name for c in inputs.read_corners()] == ["tt_025C_1v80"]
 
 

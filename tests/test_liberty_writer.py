@@ -53,8 +53,13 @@ def num(x) -> float:
     return float(x)
 
 
+# Kipin writes 6 significant digits (kipin.liberty.header.fmt): a written number is within half a
+# unit of its 6th digit of the result, 5e-6 relative at most
+WRITTEN_REL = 1e-5
+
+
 def close(a: float, b: float) -> bool:
-    return math.isclose(float(a), float(b), rel_tol=1e-9, abs_tol=0.0)
+    return math.isclose(float(a), float(b), rel_tol=WRITTEN_REL, abs_tol=0.0)
 
 
 # ---------------------------------------------------------------- fragments carry the results
@@ -90,10 +95,10 @@ def test_fragment_carries_results(built, lib, cell):
                 assert t.attrs.get("when") == want.get("when")
                 for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     (tg,) = t.find(tab)
-                    assert [num(x) for x in lp.numbers(tg.complex["index_1"][0][0])] == pytest.approx(want["index_1"], rel=1e-9)
-                    assert [num(x) for x in lp.numbers(tg.complex["index_2"][0][0])] == pytest.approx(want["index_2"], rel=1e-9)
+                    assert [num(x) for x in lp.numbers(tg.complex["index_1"][0][0])] == pytest.approx(want["index_1"], rel=WRITTEN_REL)
+                    assert [num(x) for x in lp.numbers(tg.complex["index_2"][0][0])] == pytest.approx(want["index_2"], rel=WRITTEN_REL)
                     rows = [lp.numbers(r) for r in tg.complex["values"][0]]
-                    assert rows == [pytest.approx(r, rel=1e-9) for r in want[tab]]
+                    assert rows == [pytest.approx(r, rel=WRITTEN_REL) for r in want[tab]]
 
 
 @pytest.mark.parametrize("lib", LIBS)
