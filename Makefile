@@ -14,7 +14,7 @@ libs:
 VENV_STAMP := .venv/.kipin-requirements
 SYS_PY ?= python3
 
-.PHONY: venv run gates check test report samples unmet
+.PHONY: venv run gates gates-full check test report samples unmet
 venv: $(VENV_STAMP)
 $(VENV_STAMP): requirements.txt
 	$(SYS_PY) -m venv .venv
@@ -28,17 +28,30 @@ run: venv
 
 # The gate step: every gate of kipin.gates.record.GATES (config/gates.toml) run once on what the
 # main job wrote, each writing <build>/gates/<gate>.json. Fails when a gate fails, crashes, writes
-# no record or has no module.
+# no record or has no module. It runs under the caller's KIPIN_SAMPLE (none: every point).
 gates: venv
 	$(PY) -m kipin.gates.runner
+
+# The full gates: the main job and every gate on every point (no sample), then the check and the
+# unmet list; the report of `make report` shows their figures.
+gates-full: venv
+	env -u KIPIN_SAMPLE $(PY) -m kipin run
+	env -u KIPIN_SAMPLE $(PY) -m kipin.gates.runner
+	$(PY) -m kipin.gates.check
+	$(PY) -m kipin unmet
+
+# CI's fixed sample of points (the specification, section 11; kipin/sample.py)
+CI_SAMPLE ?= config/ci_sample.toml
 
 # One line per gate record; fails unless every record is of the current run and passing.
 check: venv
 	$(PY) -m kipin.gates.check
 
-# The tests: the main job first (the gates judge what it writes), then the gate step, every test
+# The tests (CI): the main job first (the gates judge what it writes), then the gate step, every test
 # (they read the gate records), the check of the gate records, and the unmet list, which is printed
-# in any case. The exit status is non-zero when any step failed.
+# in any case, all on CI's fixed sample of points (CI_SAMPLE). The exit status is non-zero when any
+# step failed.
+test: export KIPIN_SAMPLE = $(CI_SAMPLE)
 test: run
 	status=0; \
 	$(PY) -m kipin.gates.runner || status=1; \
