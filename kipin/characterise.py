@@ -582,9 +582,11 @@ def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list, ha
             out_edge = c.extra["out_edge"]
             try:
                 if c.extra["disable"]:
+                    i_out = plot[f"i(v{c.id}_{c.mode.lower()})"]
                     out[(point, c.id, "delay")] = measure.disable_delay(
-                        t, vin, plot[f"i(v{c.id}_{c.mode.lower()})"], corner.voltage, th[f"input_{c.edge}"],
-                        c.edge == "rise", disable_fraction())
+                        t, vin, i_out, corner.voltage, th[f"input_{c.edge}"], c.edge == "rise", disable_fraction())
+                    out[(point, c.id, "transition")] = measure.current_transition(
+                        t, i_out, th[f"slew_lower_{out_edge}"], th[f"slew_upper_{out_edge}"], th["derate"])
                     continue
                 vout = plot[f"v(o{c.id}_{c.mode.lower()})"]
                 settled(vout, corner.voltage, out_edge == "rise", conf["end_fraction"])
@@ -596,8 +598,7 @@ def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list, ha
                     out_edge == "rise", th["derate"])
             except measure.MeasureError as exc:
                 out[(point, c.id, "delay")] = exc
-                if not c.extra["disable"]:
-                    out[(point, c.id, "transition")] = exc
+                out[(point, c.id, "transition")] = exc
         return out
 
     jobs = {label_of(g): [(s, g) for s in slews] for g in range(n_groups)}
@@ -622,17 +623,17 @@ def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list, ha
                 d_row, t_row = [], []
                 for c in cs:
                     d = done.get((slew, c.id, "delay"))
-                    t = None if arc.one_d else done.get((slew, c.id, "transition"))
-                    if d is None or (t is None and not arc.one_d):
+                    t = done.get((slew, c.id, "transition"))
+                    if d is None or t is None:
                         complete = False
                         continue
                     d_row.append(d[0] * 1e9)
-                    if t is not None:
-                        t_row.append(t[0] * 1e9)
+                    t_row.append(t[0] * 1e9)
                 d_tab.append(d_row)
                 t_tab.append(t_row)
             if arc.one_d:
                 entry[f"cell_{out_edge}"] = [r[0] if r else None for r in d_tab]
+                entry[f"{out_edge}_transition"] = [r[0] if r else None for r in t_tab]
             else:
                 entry[f"cell_{out_edge}"] = d_tab
                 entry[f"{out_edge}_transition"] = t_tab

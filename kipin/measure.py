@@ -119,6 +119,19 @@ def disable_delay(t: np.ndarray, v_in: np.ndarray, i_out: np.ndarray, vdd: float
     return tb - ta
 
 
+def current_transition(t: np.ndarray, i_out: np.ndarray, lower: float, upper: float, derate: float) -> float:
+    """Liberty transition of a falling drive current (a three-state disable): the time from its
+    crossing of `upper` to its crossing of `lower` (fractions of its value at the start of the run),
+    divided by slew_derate_from_library, as a voltage's transition between the slew thresholds."""
+    i0 = float(i_out[0])
+    if i0 == 0:
+        raise MeasureError("the output drives no current before the edge")
+    x = np.asarray(i_out) / i0
+    ta = crossing(t, x, upper, rising=False)
+    tb = crossing(t, x, lower, rising=False, after=ta)
+    return (tb - ta) / derate
+
+
 def transition(t: np.ndarray, v: np.ndarray, vdd: float, lower: float, upper: float, rising: bool,
                derate: float) -> float:
     """Liberty transition value: time between the slew thresholds divided by slew_derate_from_library."""

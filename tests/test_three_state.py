@@ -165,6 +165,12 @@ def test_disable_delay_that_never_ends_fails():
         measure.disable_delay(t, vin, np.full_like(t, 1e-4), 1.8, 0.5, False, 0.1)
 
 
+def test_current_transition_by_hand():
+    t, _, i = disable_wave(0.65, 0.05, 1e-4)
+    # 80 % -> 20 % of an exponential: tau x ln(4); derate 0.75 divides it
+    assert measure.current_transition(t, i, 0.2, 0.8, 0.75) == pytest.approx(0.05e-9 * np.log(4) / 0.75, rel=1e-3)
+
+
 @pytest.mark.parametrize("bad", [0, 1, -0.1, 1.5, "x"])
 def test_disable_fraction_must_be_a_fraction(monkeypatch, bad):
     real = inputs.settings()
@@ -195,7 +201,8 @@ def einvp_results():
     arcs = [{"related_pin": "A", "timing_sense": "negative_unate", "timing_type": "combinational", **two_d()},
             {"related_pin": "TE", "timing_sense": "positive_unate", "timing_type": "three_state_enable", **two_d()},
             {"related_pin": "TE", "timing_sense": "negative_unate", "timing_type": "three_state_disable",
-             "index_1": SLEWS, "cell_rise": [0.01, 0.02, 0.03], "cell_fall": [0.06, 0.08, 0.2]}]
+             "index_1": SLEWS, "cell_rise": [0.01, 0.02, 0.03], "cell_fall": [0.06, 0.08, 0.2],
+             "rise_transition": [0.005, 0.01, 0.05], "fall_transition": [0.02, 0.03, 0.1]}]
     return {"library": HD, "corner": TT, "kind": "extracted", "cell": "einvp_1",
             "cell_name": "sky130_fd_sc_hd__einvp_1", "area": 8.0, "failed": [],
             "pins": {"A": pin_caps(0.0024), "TE": pin_caps(0.0025),
@@ -218,7 +225,7 @@ def test_three_state_fragment(tmp_path, tt):
     tgs = {tg.attrs["timing_type"]: tg for tg in z.find("timing")}
     assert set(tgs) == {"combinational", "three_state_enable", "three_state_disable"}
     dis = tgs["three_state_disable"]
-    assert {g.kind for g in dis.groups} == {"cell_rise", "cell_fall"}       # no transition of a Z output
+    assert {g.kind for g in dis.groups} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     rise = dis.one("cell_rise")
     assert rise.args == ["kipin_delay_3"]
     assert "index_2" not in rise.complex

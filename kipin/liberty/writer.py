@@ -41,9 +41,9 @@ TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 REQUIRED_TABLES = {
     "combinational": DELAY_TABLES,
     "three_state_enable": DELAY_TABLES,
-    # 0 -> Z and 1 -> Z, indexed by input transition alone (kipin.characterise.timing_arcs): a disabled
-    # output has no transition of its own, so none is written
-    "three_state_disable": ("cell_rise", "cell_fall"),
+    # 0 -> Z and 1 -> Z, indexed by input transition alone (kipin.characterise.timing_arcs); the
+    # transitions are those of the drive current as it falls
+    "three_state_disable": DELAY_TABLES,
     "rising_edge": DELAY_TABLES,
     "falling_edge": DELAY_TABLES,
     "clear": ("cell_fall", "fall_transition"),
