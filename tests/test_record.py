@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from kipin import inputs, ngspice, paths, run
+from kipin import inputs, ngspice, paths, run, sample
 from kipin.errors import KipinError
 from kipin.gates import check, record, runner
 
@@ -18,6 +18,7 @@ RUN = {"run_id": "0123abcd", "commit": "abc1234", "failed": [], "left_out": [], 
 @pytest.fixture
 def build(tmp_path, monkeypatch):
     monkeypatch.setenv("KIPIN_BUILD", str(tmp_path))
+    monkeypatch.delenv("KIPIN_SAMPLE", raising=False)   # `make test` sets it; RUN names no sample
     (tmp_path / "run.json").write_text(json.dumps(RUN))
     return tmp_path
 
@@ -115,6 +116,33 @@ def test_record_of_another_run_is_stale(build):
     record.record_path("tools").write_text(json.dumps(data))
     assert states() == {**{g[0]: "ok" for g in record.GATES}, "tools": "stale"}
     assert "ffff0000" in record.status("tools").reason and RUN["run_id"] in record.status("tools").reason
+
+
+@pytest.mark.parametrize("gate_sample, run_sample", [(True, False), (False, True)])
+def test_record_of_another_sample_is_stale(build, monkeypatch, gate_sample, run_sample):
+    """A gate judged on CI's sample of points while the run ran every point, or the other way round."""
+    sample_file = paths.CONFIG / "ci_sample.toml"
+    if run_sample:
+        monkeypatch.setenv("KIPIN_SAMPLE", str(sample_file))
+        (build / "run.json").write_text(json.dumps({**RUN, "sample": sample.describe()}))
+        monkeypatch.delenv("KIPIN_SAMPLE")
+    write_all()
+    if gate_sample:
+        monkeypatch.setenv("KIPIN_SAMPLE", str(sample_file))
+        record.write("nldm", "7.5", True, "figure of nldm", "l", [])
+    # the run on every point and nldm on the sample: nldm alone is stale; the run on the sample and
+    # every gate on every point: all are stale
+    want = {g[0]: ("stale" if run_sample or g[0] == "nldm" else "ok") for g in record.GATES}
+    assert states() == want
+    assert "sample" in record.status("nldm").reason
+
+
+def test_records_of_the_runs_sample_are_ok(build, monkeypatch):
+    monkeypatch.setenv("KIPIN_SAMPLE", "config/ci_sample.toml")
+    (build / "run.json").write_text(json.dumps({**RUN, "sample": sample.describe()}))
+    write_all()
+    assert set(states().values()) == {"ok"}
+    assert record.status("direct").record["sample"]["file"] == "config/ci_sample.toml"
 
 
 @pytest.mark.parametrize("how", ["no_run_record", "run_record_without_id", "garbled_run_record"])
