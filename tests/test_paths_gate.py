@@ -207,6 +207,12 @@ def test_limit_text_and_histogram_bounds_say_the_sides():
     assert "max analysis early only" in bound
 
 
+# stages whose output follows the pin (the rest invert), from the cells' functions at the held levels:
+# buf_1 A; xor2_1 A with B=0 and B with A=0; mux2i_1 S with A0=1, A1=0 (Y = S ? !A1 : !A0)
+FOLLOWS = {("buf_1", "A", ()), ("xor2_1", "A", (("B", 0),)), ("xor2_1", "B", (("A", 0),)),
+           ("mux2i_1", "S", (("A0", 1), ("A1", 0)))}
+
+
 def test_path_logic_from_functions():
     tps = pg.timed_paths("sky130_fd_sc_hdll")
     assert tps, "no path configured"
@@ -214,11 +220,10 @@ def test_path_logic_from_functions():
         for e in common.EDGES:
             edges = p.edges(e)
             assert len(edges) == len(p.stages)
-            # each stage inverts except buf_1
             x = e
             for s, got in zip(p.stages, edges):
-                x = x if s.cell.startswith("buf") else common.OPPOSITE[x]
-                assert got == x
+                x = x if (s.cell, s.pin, s.held) in FOLLOWS else common.OPPOSITE[x]
+                assert got == x, (p.name, s)
         nand = [s for s in p.stages if s.cell == "nand2_1"]
         assert all(dict(s.held) == {({"A", "B"} - {s.pin}).pop(): 1} for s in nand)
 

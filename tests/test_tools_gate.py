@@ -76,9 +76,11 @@ def test_sample_library_passes_opensta(sta_pass, lib):
     r = sta_pass[lib]
     assert r.ok, r.summary()
     assert r.reasons == [] and "sta" in r.command and "-exit" in r.command
-    # every input pin of every cell, in min and max analysis, has a finite positive path delay
+    # every input pin of every cell, both input edges (combinational arcs), in min and max analysis,
+    # has a finite positive path delay
     n_inputs = 1 + 1 + 1 + 2
-    assert len(r.figures["paths"]) == 2 * n_inputs
+    assert len(r.figures["paths"]) == 2 * 2 * n_inputs
+    assert {k.split()[1] for k in r.figures["paths"]} == {"rise", "fall"}
     assert all(0 < a < 100 for a in r.figures["paths"].values())
     assert "KIPIN begin read_liberty" in r.messages
 
@@ -227,11 +229,11 @@ def test_sta_verdict_smallest_positive_delay_passes(sta_pass):
 
 
 def test_sta_arrival_parse():
-    text = ("KIPIN begin path u0/A max\n               0.123456   data arrival time\nKIPIN end path u0/A max rc=0\n"
-            "KIPIN begin path u0/A min\nNo paths found.\nKIPIN end path u0/A min rc=0\n")
-    fig = tools.sta_figures(0, text + "KIPIN done\n", "", None, ["u0/A"], None)
-    assert fig["paths"] == {"u0/A max": 0.123456, "u0/A min": None}
-    assert any("no timing path through u0/A min" in r for r in tools.sta_verdict(fig))
+    text = ("KIPIN begin path u0/A rise max\n               0.123456   data arrival time\nKIPIN end path u0/A rise max rc=0\n"
+            "KIPIN begin path u0/A rise min\nNo paths found.\nKIPIN end path u0/A rise min rc=0\n")
+    fig = tools.sta_figures(0, text + "KIPIN done\n", "", None, ["u0/A rise"], None)
+    assert fig["paths"] == {"u0/A rise max": 0.123456, "u0/A rise min": None}
+    assert any("no timing path through u0/A rise min" in r for r in tools.sta_verdict(fig))
 
 
 # ---------------------------------------------------------------- the Yosys verdict over planted figures
@@ -278,11 +280,16 @@ def test_yosys_verdict_planted(yosys_pass, how):
 
 # ---------------------------------------------------------------- over several libraries
 def test_one_bad_library_fails_the_set(libs, tmp_path):
+    """Three gates per library: the chain, the listed cells' design and Yosys. The sample libraries
+    hold the support cells alone, so their listed cells' design fails (its cells are not in them)."""
     bad = _garble(libs["sky130_fd_sc_hd"], tmp_path / "bad.lib", "no_delay_model")
     res = tools.check_libraries([libs["sky130_fd_sc_hd"], bad, libs["sky130_fd_sc_hdll"]])
-    assert [r.ok for r in res] == [True, True, False, True, True, True]
+    assert [r.gate for r in res] == ["opensta", "opensta-listed", "yosys"] * 3
+    assert [r.ok for r in res] == [True, False, True, False, False, True, True, False, True]
+    listed = [r for r in res if r.gate == "opensta-listed"]
+    assert all(any("is not in the library" in x for x in r.reasons) for r in listed)
     assert not tools.all_ok(res)
-    assert tools.all_ok([r for r in res if r.target != str(bad.resolve())])
+    assert tools.all_ok([r for r in res if r.target != str(bad.resolve()) and r.gate != "opensta-listed"])
     assert not tools.all_ok([])
 
 
@@ -336,7 +343,7 @@ def test_tools_record_judges_every_written_library(monkeypatch):
     st = record.status("tools")
     assert st.state == "ok", f"the 8.1/8.2 record is {st.state}: {st.reason} (run `make gates` after the main job)"
     got = sorted((it["gate"], it["library"]) for it in st.record["items"])
-    assert got == sorted((g, str(p.resolve())) for p in libs for g in ("opensta", "yosys"))
+    assert got == sorted((g, str(p.resolve())) for p in libs for g in ("opensta", "opensta-listed", "yosys"))
     assert all(it["ok"] and not it["reasons"] for it in st.record["items"])
 
 

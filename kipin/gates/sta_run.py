@@ -19,16 +19,19 @@ class StaRun:
 
 def run_sta(folder: Path, liberty: Path, netlist: str, top: str, transition_ns: float,
             drive_ports: list, cases: list[tuple[str, int]], loads: list[tuple[str, float]],
-            queries: list[tuple[str, str, str, str, str]], lenient: bool = False) -> StaRun:
+            queries: list[tuple[str, str, str, str, str]], lenient: bool = False,
+            arcs: list[tuple[str, str, str]] = ()) -> StaRun:
     """One OpenSTA run (kipin/gates/tcl/sta_delay.tcl): read, link, constrain, one report per query.
 
     drive_ports: port names, each given transition_ns, or (port, transition in ns) pairs.
+    arcs: (tag, from pin, to pin): OpenSTA's report_edges between two pins of an instance, kept
+    under its tag like a query's report.
 
     A message while reading or constraining, a non-zero exit, no KIPIN-DONE, a missing report or
     one holding a warning or error raises RunFailed."""
     folder.mkdir(parents=True, exist_ok=True)
     files = {n: folder / n for n in ("top.v", "drive_ports.txt", "cases.txt", "loads.txt", "queries.txt",
-                                     "messages.txt", "reports.txt", "run.tcl")}
+                                     "arcs.txt", "messages.txt", "reports.txt", "run.tcl")}
     for n in ("messages.txt", "reports.txt"):
         files[n].unlink(missing_ok=True)
     files["top.v"].write_text(netlist)
@@ -36,17 +39,20 @@ def run_sta(folder: Path, liberty: Path, netlist: str, top: str, transition_ns: 
     files["cases.txt"].write_text("".join(f"{p} {v}\n" for p, v in cases))
     files["loads.txt"].write_text("".join(f"{p} {num(c)}\n" for p, c in loads))
     files["queries.txt"].write_text("".join(" ".join(q) + "\n" for q in queries))
+    files["arcs.txt"].write_text("".join(" ".join(a) + "\n" for a in arcs))
     script = fill(TCL / "sta_delay.tcl", at=True, liberty=Path(liberty).resolve(), verilog=files["top.v"],
                   top=top, messages=files["messages.txt"], reports=files["reports.txt"],
                   transition_ns=num(transition_ns), period_ns=100, drive_ports=files["drive_ports.txt"],
-                  cases=files["cases.txt"], loads=files["loads.txt"], queries=files["queries.txt"])
+                  cases=files["cases.txt"], loads=files["loads.txt"], queries=files["queries.txt"],
+                  arcs=files["arcs.txt"])
     files["run.tcl"].write_text(script)
     proc = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
                           capture_output=True, text=True)
     (folder / "sta.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     msgs = files["messages.txt"].read_text() if files["messages.txt"].is_file() else None
     reps = files["reports.txt"].read_text() if files["reports.txt"].is_file() else None
-    return parse_sta(proc.returncode, proc.stdout, proc.stderr, msgs, reps, [q[0] for q in queries], folder / "sta.log",
+    return parse_sta(proc.returncode, proc.stdout, proc.stderr, msgs, reps, [q[0] for q in queries] + [a[0] for a in arcs],
+                     folder / "sta.log",
                      lenient)
 
 

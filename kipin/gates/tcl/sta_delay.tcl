@@ -2,7 +2,8 @@
 # Written from kipin/gates/tcl/sta_delay.tcl (its placeholders start with an at sign).
 # Every message OpenSTA prints while it reads the Liberty and the netlist and applies the
 # constraints is captured and written to the messages file; each query's report goes to the
-# reports file between KIPIN-QUERY and KIPIN-END lines.
+# reports file between KIPIN-QUERY and KIPIN-END lines; so does each arc query's report_edges (the
+# arcs OpenSTA has from one instance pin to another, each marked where a constant disables it).
 set kipin_liberty {@liberty}
 set kipin_verilog {@verilog}
 set kipin_top {@top}
@@ -61,6 +62,16 @@ foreach row [kipin_rows {@queries}] {
   } err]
   set rep [sta::redirect_string_end]
   puts $fh "KIPIN-QUERY $tag $analysis $edge $from $to"
+  puts $fh $rep
+  if {$rc} { puts $fh "KIPIN-ERROR $err" }
+  puts $fh "KIPIN-END $tag"
+}
+foreach row [kipin_rows {@arcs}] {
+  lassign $row tag from to
+  sta::redirect_string_begin
+  set rc [catch { report_edges -from [get_pins $from] -to [get_pins $to] } err]
+  set rep [sta::redirect_string_end]
+  puts $fh "KIPIN-QUERY $tag edges $from $to"
   puts $fh $rep
   if {$rc} { puts $fh "KIPIN-ERROR $err" }
   puts $fh "KIPIN-END $tag"

@@ -1,9 +1,10 @@
 # Kipin tool-acceptance gate 8.1 (the specification, section 8.1): OpenSTA reads one Liberty file
-# Kipin wrote and finds timing paths through a small netlist of that library's cells.
-# A template: kipin/gates/tools.py fills the placeholders (an at sign before a name in braces) and runs
+# Kipin wrote and finds timing paths through a small netlist of that library's cells (the chain
+# through every cell, or the listed cells' design: kipin/gates/tools_sta.py).
+# A template: kipin/gates/tools_sta.py fills the placeholders (an at sign before a name in braces) and runs
 #   sta -no_init -no_splash -exit <this file>
 # Every message OpenSTA prints while reading, linking and constraining is captured with
-# sta::redirect_string_begin/end and printed between KIPIN markers, for tools.py to search.
+# sta::redirect_string_begin/end and printed between KIPIN markers, for tools_sta.py to search.
 
 # Constraints of the chain (ns, pF): a slow virtual clock; ports driven at a slew and loaded with a
 # capacitance that lie inside every table Kipin writes (its grid starts at 0.01 ns and 0.0005 pF).
@@ -41,11 +42,17 @@ if {[kipin_section link {
     set_load $kipin_output_load [all_outputs]
 }]} { exit 1 }
 
-# One report per instance input pin and analysis: a path must run through each pin.
-foreach kipin_pin {@{through_pins}} {
+# One report per instance input pin, input edge and analysis: a path must run through each pin on
+# that edge ("any": through the pin on either edge).
+foreach {kipin_pin kipin_edge} {@{through}} {
     foreach kipin_delay {max min} {
-        kipin_section "path $kipin_pin $kipin_delay" {
-            report_checks -through [get_pins $kipin_pin] -path_delay $kipin_delay -format full -digits 6
+        if {$kipin_edge eq "any"} {
+            set kipin_thru [list -through [get_pins $kipin_pin]]
+        } else {
+            set kipin_thru [list -${kipin_edge}_through [get_pins $kipin_pin]]
+        }
+        kipin_section "path $kipin_pin $kipin_edge $kipin_delay" {
+            report_checks {*}$kipin_thru -path_delay $kipin_delay -format full -digits 6
         }
     }
 }

@@ -1,6 +1,6 @@
 # Kipin tool-acceptance gate 8.2 (the specification, section 8.2): Yosys maps a small combinational
 # design with one Liberty file Kipin wrote, the Liberty cache disabled, using only that library's cells.
-# A template: kipin/gates/tools.py fills the placeholders (an at sign before a name in braces) and runs
+# A template: kipin/gates/tools_yosys.py fills the placeholders (an at sign before a name in braces) and runs
 #   yosys -c <this file>
 # with TMPDIR set to a short folder of the run's own (config/kipin.toml [tools]).
 

@@ -1,0 +1,182 @@
+"""Gate 8.1 on the cells of issue 7 (kipin/gates/tools_sta.py): the input edges each pin needs a path
+for (three-state enable and disable arcs included), the listed cells' structural design, and its
+failures: a cell the library lacks, a report not read, an OpenSTA warning. The last tests run OpenSTA
+on copies of Kipin's written libraries of the build; a missing library fails them, never skips."""
+from __future__ import annotations
+
+import copy
+import re
+from pathlib import Path
+
+import pytest
+
+from kipin import inputs, paths
+from kipin.errors import KipinError
+from kipin.gates import tools, tools_sta
+from kipin.liberty import writer
+
+LISTED = ("mux2i_1", "a22oi_1", "xor2_1", "einvp_1")
+BUILD = paths.build_dir()
+
+
+# ---------------------------------------------------------------- the edges each pin needs
+def cell(*arcs, inputs_=("A", "TE")):
+    return {"inputs": list(inputs_), "outputs": ["Z"], "arcs": list(arcs)}
+
+
+EINVP = cell(("A", "Z", "combinational", "negative_unate"), ("TE", "Z", "three_state_enable", "positive_unate"),
+             ("TE", "Z", "three_state_disable", "negative_unate"))
+
+
+def test_three_state_enable_and_disable_need_their_own_edges():
+    assert tools.pin_edges(EINVP, "A") == ("rise", "fall")
+    assert tools.pin_edges(EINVP, "TE") == ("rise", "fall")
+    only_disable = cell(("TE", "Z", "three_state_disable", "negative_unate"))
+    assert tools.pin_edges(only_disable, "TE") == ("fall",)
+    only_enable = cell(("TE", "Z", "three_state_enable", "positive_unate"))
+    assert tools.pin_edges(only_enable, "TE") == ("rise",)
+    # an active-low enable (einvn's TE_B): enable on the falling edge, disable on the rising one
+    low = cell(("TE_B", "Z", "three_state_enable", "negative_unate"))
+    assert tools.pin_edges(low, "TE_B") == ("fall",)
+    assert tools.pin_edges(cell(("X", "Z", "three_state_enable", "non_unate")), "X") == ("rise", "fall")
+
+
+def test_clock_and_check_pins():
+    ff = cell(("CLK", "Q", "rising_edge", "non_unate"), ("D", "CLK", "setup_rising", ""), inputs_=("CLK", "D"))
+    assert tools.pin_edges(ff, "CLK") == ("rise",)
+    assert tools.pin_edges(ff, "D") == ("any",)
+    assert tools.pin_edges(cell(("A", "Z", "combinational", "positive_unate")), "TE") == ("any",)
+
+
+def test_through_items_of_einvp():
+    cells = {"L__einvp_1": EINVP}
+    assert tools.through_items(cells, [("L__einvp_1", "u")]) == ["u/A rise", "u/A fall", "u/TE rise", "u/TE fall"]
+    assert tools.through_items(cells, [("L__nokit_1", "v")]) == []
+
+
+# ---------------------------------------------------------------- the listed cells' design
+def test_listed_design_instantiates_the_four_cells_under_the_prefix():
+    text, inst = tools.listed_netlist("sky130_fd_sc_hdll__")
+    assert sorted(c for c, _ in inst) == sorted(f"sky130_fd_sc_hdll__{c}" for c in LISTED)
+    assert len({i for _, i in inst}) == 4
+    assert "@" not in text and "module kipin_listed" in text
+
+
+def test_library_prefix():
+    assert tools_sta.library_prefix({"a__x": {}, "a__y": {}}) == "a__"
+    for bad in ({"a__x": {}, "b__y": {}}, {"x": {}}, {}, {"a__x": {}, "y": {}}):
+        with pytest.raises(KipinError):
+            tools_sta.library_prefix(bad)
+
+
+def passing_figures() -> dict:
+    """Figures of a run that found every path of the listed design (made here, not run)."""
+    _, inst = tools.listed_netlist("L__")
+    through = []
+    for c, i in inst:
+        through += [f"{i}/P rise", f"{i}/P fall"]
+    stdout = "KIPIN begin read_liberty\nKIPIN end read_liberty rc=0\nKIPIN begin link\nKIPIN end link rc=0\n"
+    for t in through:
+        for d in ("max", "min"):
+            stdout += f"KIPIN begin path {t} {d}\n   0.100000   data arrival time\nKIPIN end path {t} {d} rc=0\n"
+    return tools.sta_figures(0, stdout + "KIPIN done\n", "", None, through, None, instances=inst)
+
+
+def test_listed_verdict_passes_and_each_planted_fault_fails():
+    fig = passing_figures()
+    assert tools.sta_verdict(fig) == []
+    missing = copy.deepcopy(fig)
+    missing["missing_cells"] = ["L__xor2_1"]
+    assert tools.sta_verdict(missing) == ["cell L__xor2_1 of the netlist is not in the library"]
+    warned = copy.deepcopy(fig)
+    warned["flagged"] = ["Warning 1210: x.lib line 1043, missing rise_transition."]
+    assert tools.sta_verdict(warned) == ["OpenSTA message: Warning 1210: x.lib line 1043, missing rise_transition."]
+    left = copy.deepcopy(fig)
+    left["left_off"] = ["L__tap_1"]
+    assert len(tools.sta_verdict(left)) == 1
+
+
+@pytest.mark.parametrize("garble", ["   0.1x   data arrival time", "   data arrival time 0.1", "No paths found.", ""])
+def test_a_report_not_read_fails(garble):
+    """One report whose arrival time is not read leaves its path undecided: the gate fails on it alone."""
+    fig = passing_figures()
+    key = sorted(fig["paths"])[3]
+    stdout = ""
+    for k in fig["paths"]:
+        it, d = k.rsplit(" ", 1)
+        body = garble if k == key else "   0.100000   data arrival time"
+        stdout += f"KIPIN begin path {it} {d}\n{body}\nKIPIN end path {it} {d} rc=0\n"
+    stdout = "KIPIN begin read_liberty\nKIPIN end read_liberty rc=0\nKIPIN begin link\nKIPIN end link rc=0\n" + stdout
+    got = tools.sta_figures(0, stdout + "KIPIN done\n", "", None, fig["through"], None, instances=fig["instances"])
+    assert got["paths"][key] is None
+    assert tools.sta_verdict(got) == [f"no timing path through {key}"]
+
+
+# ---------------------------------------------------------------- on the written libraries
+def written(monkeypatch) -> list[Path]:
+    monkeypatch.setenv("KIPIN_BUILD", str(BUILD))
+    libs = [writer.merged_path(lib, c.name) for lib in inputs.libraries() for c in inputs.read_corners()]
+    missing = [str(p) for p in libs if not p.is_file()]
+    if not libs or missing:
+        pytest.fail(f"these tests need the main job's libraries: missing {missing or libs}")
+    return libs
+
+
+def drop_cell(src: Path, dst: Path, name: str) -> Path:
+    """A copy of a written library without one cell group (its fragment's comment and group)."""
+    text = src.read_text()
+    start = text.index(f'cell ("{name}")')
+    depth, i = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+        if depth == 0:
+            break
+    dst.write_text(text[:start] + text[i:])
+    return dst
+
+
+def test_the_chain_finds_paths_through_every_written_cell(monkeypatch, tmp_path):
+    """Every cell of each written library, the four of issue 7 among them, has a path through each
+    input pin edge in min and max analysis; einvp_1 TE rising (three-state enable) and falling
+    (disable) included. (The gate's verdict, messages included, is judged by the record's test.)"""
+    for lib in written(monkeypatch):
+        r = tools.sta_gate(lib, workdir=tmp_path / lib.stem)
+        cells = set(tools.library_cells(lib))
+        assert {c.split("__")[-1] for c in cells} >= set(LISTED)
+        placed = {c for c, _ in r.figures["instances"]}
+        assert placed == cells and not r.figures["left_off"]
+        missing = [k for k, a in r.figures["paths"].items() if a is None or a <= 0]
+        assert not missing, missing
+        inst = {c.split("__")[-1]: i for c, i in r.figures["instances"]}
+        for e in ("rise", "fall"):
+            for d in ("max", "min"):
+                assert r.figures["paths"][f"{inst['einvp_1']}/TE {e} {d}"] > 0
+
+
+def test_the_listed_design_times_on_each_written_library(monkeypatch, tmp_path):
+    for lib in written(monkeypatch):
+        r = tools.listed_gate(lib, workdir=tmp_path / lib.stem)
+        assert r.ok, r.summary()
+        timed = {k.split("/")[0] for k, a in r.figures["paths"].items() if a and a > 0}
+        assert timed == {i for _, i in r.figures["instances"]} and len(timed) == 4
+
+
+def test_a_cell_missing_from_the_written_library_fails_the_listed_design(monkeypatch, tmp_path):
+    for lib in written(monkeypatch):
+        prefix = lib.name.split("__")[0] + "__"
+        bad = drop_cell(lib, tmp_path / f"no_xor_{lib.name}", f"{prefix}xor2_1")
+        assert f'"{prefix}xor2_1"' not in bad.read_text()
+        r = tools.listed_gate(bad, workdir=tmp_path / f"sta_{lib.stem}")
+        assert not r.ok
+        assert f"cell {prefix}xor2_1 of the netlist is not in the library" in r.reasons, r.summary()
+
+
+def test_an_opensta_warning_fails_the_listed_design(monkeypatch, tmp_path):
+    for lib in written(monkeypatch):
+        bad = tmp_path / f"unit_{lib.name}"
+        text = lib.read_text()
+        bad.write_text(text.replace('time_unit : "1ns"', 'time_unit : "1xs"'))
+        assert bad.read_text() != text
+        r = tools.listed_gate(bad, workdir=tmp_path / f"sta_{lib.stem}")
+        assert not r.ok and any(re.search(r"OpenSTA message: Warning", x) for x in r.reasons), r.summary()

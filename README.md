@@ -86,11 +86,18 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
     `capacitance` alone is measured and not judged (unmet list);
   - 7.4 whole timed paths, judged as 7.3 judges (a) and (b): OpenSTA on the written library with
     its ranges removed (nominal) within 10 % of ngspice either way, min analysis not later and max
-    analysis not earlier than ngspice by more than 10 % (`kipin/gates/paths_gate.py`);
+    analysis not earlier than ngspice by more than 10 % (`kipin/gates/paths_gate.py`); each stage's
+    side inputs are tied in ngspice and case constants in OpenSTA, which must time each stage with
+    the written arc whose `when` holds there (xor2_1 and mux2i_1 S in both of their senses, einvp_1
+    A with TE=1);
   - 7.5 NLDM tables: every written cell_rise, cell_fall, rise_transition and fall_transition table
     at points off its grid in both axes and in its last interval, on a plain capacitor load, with
     the gate's own deck against OpenSTA's interpolation (`kipin/gates/nldm.py`);
-  - 8.1 and 8.2 OpenSTA and Yosys acceptance, on every written library;
+  - 8.1 and 8.2 OpenSTA and Yosys acceptance, on every written library: OpenSTA finds a path
+    through every input pin edge of a chain of every cell (einvp_1 TE rising and falling: its
+    three-state enable and disable arcs) and of a structural design of mux2i_1, a22oi_1, xor2_1 and
+    einvp_1 (`kipin/gates/designs/kipin_listed.v`); Yosys maps `kipin_mapcheck.v` with the library's
+    cells alone (`kipin/gates/tools.py`);
   - 10 planted faults F1, F2, F4-F9, each a patch applied to a copy of the repository and caught on
     its own arc (F3 needs two corners);
   - and Netgen LVS of the extracted netlists (in the main job).
