@@ -16,7 +16,7 @@ import pytest
 
 from kipin import inputs, paths, results
 from kipin.gates import record, tools
-from kipin.liberty import writer
+from kipin.liberty import header, writer
 
 SAMPLE = Path(__file__).parent / "cases" / "results_sample"
 TT = "tt_025C_1v80"
@@ -322,7 +322,8 @@ def test_opensta_reads_range_min_and_max(tmp_path, lib, order):
         got[(m.group(1), m.group(2))] = float(cap.group(1))
     assert set(got) == set(want)
     for k in want:
-        assert got[k] == pytest.approx(want[k], rel=1e-6), k
+        # the value as the writer writes it (kipin.liberty.header.fmt, 6 significant digits)
+        assert got[k] == pytest.approx(float(header.fmt(want[k])), rel=1e-6), k
     assert got[("rise", "min")] < got[("rise", "max")] and got[("fall", "min")] < got[("fall", "max")]
 
 

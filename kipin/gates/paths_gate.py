@@ -179,6 +179,7 @@ class Result:
     corner: str
     libraries: list
     paths: dict
+    arcs: dict = field(default_factory=dict)   # library -> {(path, stage): the written arc OpenSTA must time with}
 
 
 def run(corner: str | None = None, libraries: list[str] | None = None, liberty: dict | None = None,
@@ -213,7 +214,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
             for e in EDGES:
                 expected[(lib, p.name, e)] = p.edges(e)
     v = judge_paths(planned, spice, sta, expected, lim["path_rel"], problems)
-    return Result(v, spice, sta, cor.name, libs, tps)
+    return Result(v, spice, sta, cor.name, libs, tps, want)
 
 
 def limit_text(path_rel: float) -> str:
@@ -230,6 +231,14 @@ def worst_text(c: PathCompared, path_rel: float) -> str:
     return f"{c.rel:+.2%} at {c.where()} ({c.ratio(path_rel):+.2f} of the limit, judged {judged})"
 
 
+def arc_lines(arcs: dict, i: int, p) -> list[str]:
+    """The written arcs with a `when` that the path's stages are timed with (OpenSTA's enabled arc at
+    each stage is checked against them in the run)."""
+    parts = [f"stage {j + 1} {p.stages[j].cell}.{p.stages[j].pin} when {a.when} ({a.sense})"
+             for (k, j), a in sorted(arcs.items()) if k == i and a.when]
+    return [f"    arcs: {'; '.join(parts)}"] if parts else []
+
+
 def report(res: Result) -> str:
     v = res.verdict
     lines = [f"Gate 7.4 (whole timed paths), corner {res.corner}: {'PASS' if v.passed else 'FAIL'}",
@@ -237,6 +246,7 @@ def report(res: Result) -> str:
     for lib in res.libraries:
         for p in res.paths.get(lib, []):
             lines.append(f"  {lib} {p.name}: {' -> '.join(held_text(s) for s in p.stages)}, load {p.load_pF:g} pF")
+            lines += arc_lines(res.arcs.get(lib, {}), res.paths[lib].index(p), p)
             for c in v.compared:
                 if c.library == lib and c.path == p.name:
                     lines.append(f"    input {c.edge} {c.analysis}: OpenSTA {c.sta_ns * 1e3:.2f} ps, ngspice "
