@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 
 from .. import inputs, paths, results, unmet
 from ..errors import KipinError
-from . import direct, read, tables
+from . import arcs, direct, names, pairs, read, states_section, tables, three_state, written_lib
+from .context import Ctx
 from .figures import HISTOGRAM_GATES, REPORT_COMMAND, bound_lines
 from .read import EDGES, Status, recorded
 from .rule import rule_text
@@ -43,22 +44,6 @@ class Report:
     gates: list         # kipin.report.read.Status of every gate
     missing: list       # inputs missing, and gate records not passed on the current run
     ceff_pngs: dict = field(default_factory=dict)   # file name -> (7.3 status, library, [direct.PinEdge])
-
-
-@dataclass
-class Ctx:
-    corner: str
-    made_at: str
-    libs: list
-    cells: list
-    run: dict | None
-    data: dict = field(default_factory=dict)      # (library, kind, cell) -> results or None
-    missing: list = field(default_factory=list)
-    run_cmd: str = "not recorded"
-    run_commit: str = "not recorded"
-
-    def source(self) -> str:
-        return f"Source: the results files, made by `{self.run_cmd}` at commit {self.run_commit}."
 
 
 def sources(c: Ctx, gates: list[Status]) -> list[str]:
@@ -223,48 +208,6 @@ def skipped(c: Ctx) -> list[str]:
     return L
 
 
-def _side(c: Ctx, lib: str, kind: str):
-    """One side of the hdll-versus-hd join: a pin frame of every cell with a results file."""
-    pins = []
-    for i, e in enumerate(c.cells):
-        d = c.data[(lib, kind, e.names[lib])]
-        if d is not None:
-            pins += [(_pair_name(e), i, pin, pd_) for pin, pd_ in read.input_pins(lib, e.names[lib], d)]
-    return tables.pin_frame(pins)
-
-
-def _pair_name(e) -> str:
-    a, b = e.names["sky130_fd_sc_hdll"], e.names["sky130_fd_sc_hd"]
-    return a if a == b else f"{a} / {b}"
-
-
-def hdll_versus_hd(c: Ctx) -> list[str]:
-    L = ["## hdll versus hd, pin by pin (fF)", "",
-         "Ratio = hdll / hd, from the nominal figures at the reference slew; the two sides are joined on cell "
-         f"and pin (a pandas merge; a pin on one side only reads absent on the other). {c.source()}", ""]
-    hdll, hd = "sky130_fd_sc_hdll", "sky130_fd_sc_hd"
-    if hdll not in c.libs or hd not in c.libs:
-        c.missing.append("hdll-versus-hd table: both libraries are not configured")
-        return L + ["Not made: both sky130_fd_sc_hdll and sky130_fd_sc_hd must be configured.", ""]
-    for k1 in inputs.library(hdll)["kinds"]:
-        for k2 in inputs.library(hd)["kinds"]:
-            L += [f"### hdll {k1} against hd {k2}", ""]
-            joined = tables.hdll_vs_hd(_side(c, hdll, k1), _side(c, hd, k2))
-            rows = []
-            for e in c.cells:
-                a, b = c.data[(hdll, k1, e.names[hdll])], c.data[(hd, k2, e.names[hd])]
-                name = _pair_name(e)
-                if a is None or b is None:
-                    rows.append([name, "-", "-", "not run" if a is None else "", "not run" if b is None else "", ""])
-                    continue
-                for r in joined[joined["cell"] == name].itertuples(index=False):
-                    rows.append([name, r.pin, r.attribute, fF(r.hdll), fF(r.hd),
-                                 "absent" if r.ratio is None or tables._nan(r.ratio) else f"{r.ratio:.3f}"])
-            L += table(["cell", "pin", "attribute", "hdll", "hd", "hdll / hd"], rows)
-            L.append("")
-    return L
-
-
 def lvs(c: Ctx) -> list[str]:
     L = ["## LVS of the extracted netlists (section 2.4)", ""]
     ext_libs = [lib for lib in c.libs if "extracted" in inputs.library(lib)["kinds"]]
@@ -400,9 +343,9 @@ def build(corner: str) -> Report:
     L: list[str] = [f"# Kipin report: {corner}", "",
                     f"Made by `{REPORT_COMMAND}` at commit {made_at}, from the build folder {shown(paths.build_dir())}. "
                     "This report runs no simulation and computes no measurement: every figure is read from the files "
-                    "named below; the hdll/hd ratios, the Miller signs' resolution, the error statistics, the "
-                    "least and greatest delay-effective capacitance of each pin edge of 7.3 and the histograms' "
-                    "binning are its only arithmetic.", ""]
+                    "named below; the hdll/hd ratios, the Miller signs' resolution, the means, least and greatest "
+                    "over the states of a kind, the error statistics, the least and greatest delay-effective "
+                    "capacitance of each pin edge of 7.3 and the histograms' binning are its only arithmetic.", ""]
     L += sources(c, gates)
     L += ["## Netlist kinds and the rule for nominal and range", ""]
     for lib in c.libs:
@@ -410,10 +353,15 @@ def build(corner: str) -> Report:
         L.append(f"- {lib}: kinds characterised {', '.join(lc['kinds'])}; the written Liberty uses the "
                  f"{lc['written_kind']} kind (the specification, section 2.4).")
     L += rule_text() + [""]
+    L += names.section(c)
     L += pin_capacitance(c, ref_text)
     L += miller_parts(c, ref_slews, ref_text, qs)
+    L += states_section.section(c)
     L += skipped(c)
-    L += hdll_versus_hd(c)
+    L += pairs.section(c, ref_slews, ref_text)
+    written = {lib: written_lib.read_written(lib, corner, [e.names[lib] for e in c.cells]) for lib in c.libs}
+    L += arcs.section(c, written)
+    L += three_state.section(c, written, ref_slews, ref_text)
     L += lvs(c)
     L += gate_table(gates)
     hist, pngs = histograms(c, gates)

@@ -4,7 +4,8 @@
   convergence bound of the specification, section 5.5, on total and on static);
 * per-item errors of the section 7 gate records, and their statistics per library, netlist kind
   and attribute (count, median |error|, worst signed error and where);
-* the pin-by-pin hdll-versus-hd join (a merge on cell and pin) with the ratio hdll / hd.
+* the pin-by-pin hdll-versus-hd join (a merge on cell and pin) with the ratio hdll / hd, and the
+  static and Miller parts of each side per pin, edge and state kind (switching or held) joined the same way.
 """
 from __future__ import annotations
 
@@ -17,8 +18,8 @@ from .read import num
 PIN_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
 # The item keys that name an item's attribute (first present wins), and that say where it is.
 ATTRIBUTE_KEYS = ("attr", "part", "table", "analysis")
-WHERE_KEYS = ("cell", "pin", "related_pin", "attr", "table", "state", "edge", "copies", "path",
-              "slew_ns", "load_pF", "analysis")
+WHERE_KEYS = ("cell", "pin", "related_pin", "output", "timing_type", "when", "attr", "table", "state", "edge",
+              "pin_edge", "copies", "path", "slew_ns", "load_pF", "analysis")
 STAT_COLUMNS = ("library", "kind", "attribute", "items", "without a figure", "median |error|",
                 "worst error", "worst at")
 
@@ -76,6 +77,83 @@ def hdll_vs_hd(hdll: pd.DataFrame, hd: pd.DataFrame) -> pd.DataFrame:
     long = long.sort_values(["cell_pos", "pin_pos", "attr_pos"], kind="mergesort").reset_index(drop=True)
     long["ratio"] = [math.nan if (r := ratio(x, y)) is None else r for x, y in zip(long["hdll"], long["hd"])]
     return long[["cell", "pin", "attribute", "hdll", "hd", "ratio"]]
+
+
+# ================================================================ static and Miller parts, hdll / hd
+SIGN_WORDS = ("positive", "negative", "zero within resolution")
+KINDS = ("switching", "held")
+PART_KEYS = ["cell", "pin", "edge", "kind"]
+
+
+def state_parts(pins: list[tuple[str, int, str, dict | None]], ref_slews: dict, rel: float) -> pd.DataFrame:
+    """One side's parts: a row per (cell, pin, edge, state) of the records at the reference slew of the
+    edge (ref_slews: edge -> ns), with the state kind, static and Miller parts (pF) and the Miller sign
+    within its resolution (miller_resolution with rel). pins as pin_frame() takes them."""
+    rows, pos = [], {}
+    for cell, cell_pos, pin, pd_ in pins:
+        pos[cell] = pos.get(cell, -1) + 1
+        for r in (pd_ or {}).get("records", []):
+            if r["slew_ns"] != ref_slews[r["edge"]]:
+                continue
+            res = miller_resolution(r["total_pF"], r["static_pF"], rel)
+            rows.append({"cell": cell, "cell_pos": cell_pos, "pin_pos": pos[cell], "pin": pin, "edge": r["edge"],
+                         "kind": KINDS[0] if r["switching"] else KINDS[1], "state": r["state"],
+                         "total": r["total_pF"], "static": r["static_pF"], "miller": r["miller_pF"],
+                         "sign": miller_sign(r["miller_pF"], res)})
+    return pd.DataFrame(rows, columns=["cell", "cell_pos", "pin_pos", "pin", "edge", "kind", "state", "total",
+                                       "static", "miller", "sign"])
+
+
+def sign_counts(signs) -> str:
+    """The Miller signs of a kind's states as words: "positive in 3 of 3 states", "positive in 2,
+    negative in 1 of 3 states"."""
+    signs = list(signs)
+    parts = [f"{w} in {signs.count(w)}" for w in SIGN_WORDS if signs.count(w)]
+    return f"{', '.join(parts)} of {len(signs)} state{'s' if len(signs) != 1 else ''}"
+
+
+def kind_parts(frame: pd.DataFrame) -> pd.DataFrame:
+    """Per cell, pin, edge and state kind: the states, the mean static part, the least and greatest
+    Miller part over the states and their signs (sign_counts)."""
+    cols = PART_KEYS + ["cell_pos", "pin_pos", "states", "static", "miller_least", "miller_greatest", "signs"]
+    if frame.empty:
+        return pd.DataFrame(columns=cols)
+    g = frame.groupby(PART_KEYS, sort=False)
+    out = g.agg(cell_pos=("cell_pos", "first"), pin_pos=("pin_pos", "first"), states=("state", "nunique"),
+                static=("static", "mean"), miller_least=("miller", "min"), miller_greatest=("miller", "max"))
+    out["signs"] = g["sign"].apply(sign_counts)
+    return out.reset_index()[cols]
+
+
+def kind_totals(frame: pd.DataFrame) -> pd.DataFrame:
+    """Per cell, pin, edge and state kind, in pin order, rise before fall and switching before held: the
+    states' labels (joined by "; "), the mean, least and greatest total
+    (the 5.1 figure) over them and their Miller signs (sign_counts)."""
+    cols = PART_KEYS + ["states", "total", "total_least", "total_greatest", "signs"]
+    if frame.empty:
+        return pd.DataFrame(columns=cols)
+    g = frame.groupby(PART_KEYS, sort=False)
+    out = g.agg(pin_pos=("pin_pos", "first"), states=("state", lambda s: "; ".join(dict.fromkeys(s))),
+                total=("total", "mean"), total_least=("total", "min"), total_greatest=("total", "max"))
+    out["signs"] = g["sign"].apply(sign_counts)
+    out = out.reset_index()
+    order = [out["pin_pos"], out["edge"].map({"rise": 0, "fall": 1}), out["kind"].map({k: i for i, k in enumerate(KINDS)})]
+    out = out.assign(_p=order[0], _e=order[1], _k=order[2]).sort_values(["_p", "_e", "_k"], kind="mergesort")
+    return out.reset_index(drop=True)[cols]
+
+
+def parts_vs(hdll: pd.DataFrame, hd: pd.DataFrame) -> pd.DataFrame:
+    """The join of two kind_parts() frames on cell, pin, edge and state kind (outer: a row on one side
+    only has NaN on the other), with the ratio of the static parts hdll / hd; rows follow the cell list,
+    the hdll pin order, rise before fall and switching before held."""
+    m = hdll.merge(hd, on=PART_KEYS, how="outer", suffixes=("_hdll", "_hd"))
+    m["cell_pos"] = m["cell_pos_hdll"].fillna(m["cell_pos_hd"])
+    m["pin_pos"] = m["pin_pos_hdll"].fillna(m["pin_pos_hd"] + 10_000)
+    m["edge_pos"] = m["edge"].map({"rise": 0, "fall": 1})
+    m["kind_pos"] = m["kind"].map({k: i for i, k in enumerate(KINDS)})
+    m = m.sort_values(["cell_pos", "pin_pos", "edge_pos", "kind_pos"], kind="mergesort").reset_index(drop=True)
+    m["static_ratio"] = [math.nan if (r := ratio(x, y)) is None else r for x, y in zip(m["static_hdll"], m["static_hd"])]
+    return m.drop(columns=["cell_pos_hdll", "cell_pos_hd", "pin_pos_hdll", "pin_pos_hd", "edge_pos", "kind_pos"])
 
 
 # ================================================================ per-item errors of the references

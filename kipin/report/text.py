@@ -64,3 +64,20 @@ def table(head: list[str], rows: list[list]) -> list[str]:
     for r in rows:
         out.append("| " + " | ".join(cell_text(c) for c in r) + " |")
     return out
+
+
+def included(path: Path, **values) -> list[str]:
+    """The lines of a markdown text the report includes (kept in one file, not in code), with each
+    $name filled from values; a missing file or a $name without a value is a KipinError naming it."""
+    from string import Template
+
+    from ..errors import KipinError
+
+    if not Path(path).is_file():
+        raise KipinError("the report's text is missing", path)
+    try:
+        return Template(Path(path).read_text()).substitute(values).rstrip("\n").splitlines()
+    except KeyError as exc:
+        raise KipinError(f"the report's text names ${exc.args[0]}, which has no value", path) from None
+    except ValueError as exc:
+        raise KipinError(f"the report's text has a malformed $ placeholder: {exc}", path) from None
