@@ -21,6 +21,8 @@ def test_every_section_present_and_require_all_passes(build, tmp_path):
     for head in ("## What was read", "## Netlist kinds and the rule for nominal and range", "## Pin capacitance (fF)",
                  "## Static and Miller parts (fF) with the Miller sign", "## Skipped states, pin by pin",
                  "## hdll versus hd, pin by pin (fF)", "## LVS of the extracted netlists (section 2.4)", "## Gates",
+                 "## Cell names in each library (section 2.2)", "## Sensitising states, pin by pin (section 5.2)",
+                 "## Timing arcs and senses", "## Three-state outputs",
                  "## Error histograms against the references of section 7", "## Unmet list"):
         assert head in md, head
     # what max_capacitance rests on: the greatest load of the NLDM tables, from the configuration

@@ -14,13 +14,24 @@ It reads, and never recomputes, what the other stages wrote under the build fold
 * figures.py: the error histograms (matplotlib); ceff_figure.py: the figure of 7.3 (c), one per library;
 * text.py: small helpers for the text; rule.py: the statement of the rule of section 5.3 and the record
   of its choice (reports/rule_choice.md); direct.py: the section "7.3 (c): delay-effective capacitance";
+* written_lib.py: the written Liberty of each library (its arcs, tables, command and commit) and the
+  fragments' sizes;
+* the sections of issue 7, each adding to the report's list of what is missing where it cannot show
+  what it is asked for: names.py (cell names, section 2.2), states_section.py (every state of every pin,
+  section 5.2), pairs.py (hdll versus hd with the static and Miller parts per state kind, 5.4),
+  arcs.py with timing_arcs.md (timing arcs and senses, grids, fragment sizes), three_state.py with
+  three_state.md (Kipin's definitions for three-state outputs and the figures of its three-state cells);
+  context.py: what every section reads (Ctx);
 * markdown.py: the text of one corner, and the unmet list (kipin.unmet.rows);
 * this file: writing the files, and the command.
 
 Exit status: 0 when the report is written; 1 with --require-all when an expected input (run
 record, results file, the command or commit of a record, a histogram's per-item errors, the parts of
-the 7.3 record its figure needs, the unmet list) is missing or a gate record is missing, stale, failing or garbled; 2 when an input other than
-a gate record is garbled or the configuration is bad (nothing is written then).
+the 7.3 record its figure needs, the unmet list, the written Liberty or a fragment, a state neither
+simulated nor listed as skipped, a cell the kit lacks) is missing or a gate record is missing, stale,
+failing or garbled; 2 when an input other than a gate record is garbled or the configuration or the
+report's own text is bad (a missing [three_state] or [nldm.compact] setting, a missing
+three_state.md or timing_arcs.md; nothing is written then).
 """
 from __future__ import annotations
 

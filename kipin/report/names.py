@@ -6,6 +6,7 @@ from __future__ import annotations
 
 from .. import inputs, paths
 from .context import Ctx
+from .figures import REPORT_COMMAND
 from .text import table
 
 
@@ -30,7 +31,8 @@ def section(c: Ctx) -> list[str]:
          "function and says so here. Per cell of the cell list (config/cells.txt), whether each library's kit "
          "netlist has the cell by name (kipin.netlists.kit.has_cell, read from the kit), and the substitution "
          "made, read from the results files' cell_name. Kipin builds no nearest-cell substitution: a \"-\" in the "
-         "cell list stops it (kipin/inputs.py read_cells).", ""]
+         f"cell list stops it (kipin/inputs.py read_cells). Looked up in the kit by `{REPORT_COMMAND}` at commit "
+         f"{c.made_at}; {c.source()[0].lower()}{c.source()[1:]}", ""]
     rows = []
     for e in c.cells:
         row = [e.role, f"{paths.CONFIG / 'cells.txt'}:{e.line}"]

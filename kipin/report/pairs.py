@@ -69,10 +69,10 @@ def parts_rows(c: Ctx, k1: str, k2: str, ref_slews: dict, rel: float) -> list[li
             c.missing.append(f"hdll-versus-hd parts of {name}: no records at the reference slews")
         for r in mine.itertuples(index=False):
             rows.append([name, r.pin, r.edge, r.kind,
-                         _count(r.states_hdll), fF(None if _absent(r.static_hdll) else r.static_hdll),
+                         _count(r.states_hdll), fF(r.static_hdll),
                          _span(r.miller_least_hdll, r.miller_greatest_hdll),
                          "absent" if _absent(r.signs_hdll) else r.signs_hdll,
-                         _count(r.states_hd), fF(None if _absent(r.static_hd) else r.static_hd),
+                         _count(r.states_hd), fF(r.static_hd),
                          _span(r.miller_least_hd, r.miller_greatest_hd),
                          "absent" if _absent(r.signs_hd) else r.signs_hd, _ratio_text(r.static_ratio)])
     return rows

@@ -8,6 +8,7 @@ from __future__ import annotations
 from .. import inputs, states
 from . import read
 from .context import Ctx
+from .figures import REPORT_COMMAND
 from .read import EDGES
 from .text import table
 
@@ -63,7 +64,9 @@ def section(c: Ctx) -> list[str]:
          "from the kit's function strings, and for a three-state output disabled when the edge starts the "
          "level it sits at, Z=0 or Z=1), the edges it applies to (a state of an enable pin may apply to one "
          "edge only), switching or held, and per edge what the results file holds: records (simulated, at "
-         "how many slews) or a skipped entry with its reason. " + c.source(), ""]
+         "how many slews) or a skipped entry with its reason. The states are enumerated by "
+         f"`{REPORT_COMMAND}` at commit {c.made_at}; the records and skipped entries are the results files'. "
+         + c.source(), ""]
     for lib in c.libs:
         for kind in inputs.library(lib)["kinds"]:
             L += [f"### {lib}, {kind}", ""]
