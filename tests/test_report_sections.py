@@ -385,6 +385,7 @@ def test_enable_and_disable_delays_at_first_and_last_slews_as_written(build, tmp
         want += [["einvp_1", "TE->Z", "three_state_disable", "negative_unate", t, f"{a:g}",
                   "- (indexed by input transition alone)", f"{delay(a, None) * 1e3:.2f}"] for a in (s[0], s[-1])]
     assert rows[1:] == want
+    assert "Disable delays below zero in the written tables: none." in lib_part(md, TRI, lib)
 
 
 @pytest.mark.parametrize("first,second", [(2.5e-3, 1.5e-3), (1.5e-3, 2.5e-3)])
@@ -431,3 +432,12 @@ def test_error_statistics_take_the_new_cells_from_the_record(build, tmp_path):
     worst = {r[2]: r for r in rows[1:]}
     assert worst["cell_rise"][3] == "2" and "cell xor2_1" in worst["cell_rise"][7] and "when B" in worst["cell_rise"][7]
     assert "timing_type three_state_disable" in worst["cell_fall"][7]
+
+
+def test_negative_disable_delays_are_named():
+    from kipin.report.written_lib import ArcRow, Table
+
+    t = Table((0.01, 0.5, 1.5), None, ((0.01, -0.002, -0.009),))
+    a = ArcRow("Z", "TE", "three_state_disable", "negative_unate", None, {"cell_rise": t, "cell_fall": Table(
+        (0.01, 0.5, 1.5), None, ((0.1, 0.2, 0.3),))})
+    assert three_state.negative_disable("einvp_1", [a]) == ["einvp_1 TE->Z cell_rise at 0.5, 1.5 ns (least -9.00 ps)"]

@@ -58,6 +58,23 @@ def delay_rows(cell: str, arcs: list[written_lib.ArcRow]) -> list[list]:
     return out
 
 
+def negative_disable(cell: str, arcs: list[written_lib.ArcRow]) -> list[str]:
+    """Each disable table's input transitions whose written delay is below zero, e.g.
+    "einvp_1 TE->Z cell_rise at 0.71, 1, 1.5 ns (least -9.68 ps)"."""
+    out = []
+    for a in arcs:
+        if a.timing_type != "three_state_disable":
+            continue
+        for name, t in a.tables.items():
+            if not name.startswith("cell_") or t.index_2 is not None:
+                continue
+            neg = [(s, v) for s, v in zip(t.index_1, t.values[0]) if v < 0]
+            if neg:
+                out.append(f"{cell} {a.related_pin}->{a.output} {name} at {', '.join(f'{s:g}' for s, _ in neg)} ns "
+                           f"(least {min(v for _, v in neg) * 1e3:.2f} ps)")
+    return out
+
+
 def cap_rows(c: Ctx, lib: str, kind: str, cell: str, ref_slews: dict, rel: float) -> list[list]:
     d = c.data[(lib, kind, cell)]
     if d is None:
@@ -95,7 +112,7 @@ def library_part(c: Ctx, lib: str, w: written_lib.Written | None, ref_slews: dic
         c.missing.append(f"three-state delays of {lib}: {why}")
         return L + [f"**Not made**: {why}.", ""]
     L += [w.source(), ""]
-    rows = []
+    rows, neg = [], []
     for cell in cells:
         if cell not in w.cells:
             why, miss = written_lib.absent_why(w, lib, c.corner, cell)
@@ -112,7 +129,9 @@ def library_part(c: Ctx, lib: str, w: written_lib.Written | None, ref_slews: dic
         if any(r[5] == "absent" for r in mine):
             c.missing.append(f"three-state delays of {lib} {cell}: a cell_rise or cell_fall table is absent")
         rows += mine
-    return L + table(DELAY_HEAD, rows) + [""]
+        neg += negative_disable(cell, arcs)
+    return L + table(DELAY_HEAD, rows) + ["", "Disable delays below zero in the written tables: "
+                                          + ("; ".join(neg) if neg else "none") + ".", ""]
 
 
 def section(c: Ctx, written: dict, ref_slews: dict, ref_text: str) -> list[str]:

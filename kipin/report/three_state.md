@@ -35,7 +35,8 @@ build them; the one setting is config/kipin.toml [three_state] disable_current_f
   index_1 the input transition (template kipin_delay_<n>, variable_1 input_net_transition). Which
   tables each disable arc carries is read from the written library in the section "Timing arcs and
   senses".
-- **Why $disable_current_fraction** (config/kipin.toml [three_state] records it): at the header's 20 %
-  (the lower slew threshold) the 0 -> Z delays of einvp_1 came out negative from 0.08 ns on (the
-  TE-gated nfet's saturation current is down to about a fifth when TE crosses 50 %); the fraction is
-  the one of a $disable_current_percent change, the datasheet convention for the end of a disable.
+- **Why $disable_current_fraction.** As config/kipin.toml [three_state] recorded it at commit 969ecd6,
+  which set the fraction: with the delay ending at the header's 20 % (the lower slew threshold) the
+  0 -> Z delays of einvp_1 came out negative from 0.08 ns on (the TE-gated nfet's saturation current
+  is down to about a fifth when TE crosses 50 %); the fraction is the one of a
+  $disable_current_percent change, the datasheet convention for the end of a disable.
