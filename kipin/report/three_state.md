@@ -32,7 +32,11 @@ build them; the one setting is config/kipin.toml [three_state] disable_current_f
   timing_sense is positive_unate where the disabling edge is a rise, negative_unate where it is a fall.
 - **The disable table is indexed by input transition alone.** The source that holds the output takes
   the place of a load, so no load enters the measurement: each table of a disable arc has one axis,
-  index_1 the input transition (template kipin_delay_<n>, variable_1 input_net_transition). Which
+  index_1 the input transition (template kipin_delay_<n>, variable_1 input_net_transition). Its
+  rise_transition (0 -> Z) and fall_transition (1 -> Z) are the transition of that current: the time
+  between its crossings of the header's upper and lower slew thresholds, as fractions of its value
+  before the edge, divided by slew_derate_from_library (kipin.measure.current_transition). OpenSTA
+  warns of a delay arc without transitions (message 1210), so every delay arc carries them. Which
   tables each disable arc carries is read from the written library in the section "Timing arcs and
   senses".
 - **Why $disable_current_fraction.** As config/kipin.toml [three_state] recorded it at commit 969ecd6,
