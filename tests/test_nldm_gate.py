@@ -19,65 +19,12 @@ from kipin.errors import KipinError, RunFailed
 from kipin.gates import record
 from kipin.gates import common, nldm, spice_ref, sta_run, written
 from kipin.gates import nldm_verdict as nv
+from kipin.gates.nldm_plan import Part
 
-LIBS = ("libA", "libB")
-LIM = {"delay_rel": 0.05, "delay_abs_ps": 2.0, "index_clearance_rel": 0.01, "match_rel": 0.002}
-RULE = [["mid", "mid"], ["last", "last"], ["first", "last"], ["last", "first"]]
-I1 = (0.01, 0.03, 0.08, 0.2, 0.5)                      # input transition (ns)
-I2 = (0.001, 0.002, 0.004, 0.008, 0.016, 0.032)        # load (pF)
-# (cell, pin, output, state, output edge of a rising input)
-ARCS = (("inv", "A", "Y", "-", "fall"), ("nand", "A", "Y", "B=1", "fall"), ("nand", "B", "Y", "A=1", "fall"),
-        ("buf", "A", "X", "-", "rise"))
+from nldm_fakes import (ARCS, BOTH_FALL, COMB, I1, I2, LIBS, LIM, RULE, base, figure_key, judge, move,  # noqa: F401
+                        one)
+
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
-def delay(slew, load):
-    return 0.02 + 0.3 * slew + 5.0 * load
-
-
-def transition(slew, load):
-    return 0.01 + 0.1 * slew + 8.0 * load
-
-
-def base():
-    """Figures of a passing gate: ngspice and OpenSTA agree at every point."""
-    planned, tables, spice, sta = [], {}, [], []
-    for lib in LIBS:
-        for cell, pin, out, state, rise_out in ARCS:
-            oe = {"rise": rise_out, "fall": common.OPPOSITE[rise_out]}
-            pts = set()
-            for t in TABLES:
-                tables[(lib, cell, pin, out, state, t)] = (I1, I2)
-                edge = next(e for e in common.EDGES if oe[e] == nv.TABLE_EDGE[t])
-                for s, c in nv.table_points(I1, I2, RULE):
-                    planned.append(nv.Planned(lib, cell, pin, out, state, edge, oe[edge], t, s, c))
-                    pts.add((edge, s, c))
-            for edge, s, c in sorted(pts):
-                d, tr = delay(s, c), transition(s, c)
-                spice.append(nv.SpiceFig(lib, cell, pin, out, state, edge, s, c, d, tr))
-                sta.append(nv.StaFig(lib, cell, pin, out, state, edge, s, c, d, tr, oe[edge], s, c))
-    return planned, tables, spice, sta
-
-
-def judge(planned, tables, spice, sta, problems=()):
-    return nv.judge(planned, tables, spice, sta, LIM, list(problems))
-
-
-def one(planned, lib="libB", cell="nand", pin="B", table="rise_transition", where=("last", "last")):
-    """The planned comparison of one table at the point of one rule entry."""
-    s, c = nv.table_points(I1, I2, [list(where)])[0]
-    found = [p for p in planned if (p.library, p.cell, p.pin, p.table, p.slew_ns, p.load_pF) == (lib, cell, pin, table, s, c)]
-    assert len(found) == 1
-    return found[0]
-
-
-def move(figs, p, **changes):
-    """Every figure of the point of p changed."""
-    return [dataclasses.replace(f, **changes) if f.point() == p.point() else f for f in figs]
-
-
-def figure_key(table):
-    return "delay_ns" if table.startswith("cell_") else "transition_ns"
 
 
 # ---------------------------------------------------------------- the verdict
@@ -265,20 +212,20 @@ def test_plan_of_a_written_library(tmp_path):
     lib = "sky130_fd_sc_hd"
     p = paths.REPO / "samples" / f"{lib}__tt_025C_1v80.lib"
     wl = written.read_written(p, written.cell_names(p))
-    arcs, planned, tables = nldm.plan(lib, wl, RULE)
-    assert arcs and len(tables) == 4 * len(arcs)
-    fails, bad = nv._index_failures(planned, tables, 0.01)
-    assert not fails and not bad
+    arcs, planned, tables, problems = nldm.plan(lib, wl, RULE, 0.005)
+    assert arcs and len(tables) == 4 * len(arcs) and not problems
+    fails, bad = nv._index_failures(planned, tables, 0.01, set())
+    assert not fails and not bad and not nv.shape_failures(tables)[0]
     for a in arcs:
         want = "fall" if a.cell.startswith(("inv", "nand")) else "rise"
-        assert a.out_edge["rise"] == want
+        assert dict(a.parts[0].edges)["rise"] == want
         mine = [q for q in planned if (q.cell, q.pin) == (a.cell, a.pin)]
         assert {q.table for q in mine if q.edge == "rise"} == ({"cell_fall", "fall_transition"} if want == "fall"
                                                               else {"cell_rise", "rise_transition"})
     nand = [a for a in arcs if a.cell == "nand2_1"]
-    assert {(a.pin, a.state.label()) for a in nand} == {("A", "B=1"), ("B", "A=1")}
+    assert {(a.pin, a.parts[0].state.label()) for a in nand} == {("A", "B=1"), ("B", "A=1")}
     insts = nldm.instances(arcs, planned)
-    assert len(insts) == len({(q.cell, q.pin, q.slew_ns, q.load_pF) for q in planned})
+    assert len(insts) == len({(q.cell, q.pin, q.edge, q.slew_ns, q.load_pF) for q in planned})
     # the tables these points are read on have corners that all differ
     from kipin.liberty import parse as lp
     for full, cell in wl.cells.items():
@@ -298,33 +245,37 @@ def test_arc_state_from_when():
 
 
 # ---------------------------------------------------------------- ngspice: deck and output
-def inv_arc():
-    return nldm.Arc("libA", "inv", "x_inv", "A", "Y", states.State("A", (), True), {"rise": "fall", "fall": "rise"}, {})
+def inv_arc(lib="libA", cell="inv", full="x_inv"):
+    return nldm.Arc(lib, cell, full, "A", "Y", COMB, 0, None, [Part(states.State("A", (), True), BOTH_FALL)], {})
 
 
-def names_for(n=1):
+INV_INSTS = [nldm.Inst(0, 0, 0, "rise", 0.1, 0.01), nldm.Inst(1, 0, 0, "fall", 0.1, 0.01)]
+# (instance, input edge, delay, transition, output level before, output level after) of an inverter
+INV_FIGS = ((0, "rise", 30e-12, 45e-12, 1.8, 0.0), (1, "fall", 40e-12, 60e-12, 0.0, 1.8))
+
+
+def names_for():
     names = {}
-    for i in range(n):
+    for i, e, _, _, pre, end in INV_FIGS:
         for step in (1, 2):
-            for e in common.EDGES:
-                names[f"d{step}_{i}_{e[0]}"] = ("delay", step, i, e)
-                names[f"t{step}_{i}_{e[0]}"] = ("transition", step, i, e)
-        names[f"s_{i}_pre"] = ("settle", 2, i, "output Y pre", 0.0)
-        names[f"s_{i}_end"] = ("settle", 2, i, "output Y end", 1.8)
+            names[f"d{step}_{i}_{e[0]}"] = ("delay", step, i, e)
+            names[f"t{step}_{i}_{e[0]}"] = ("transition", step, i, e)
+            names[f"s{step}_{i}_pre"] = ("settle", step, i, "output Y pre", pre)
+            names[f"s{step}_{i}_end"] = ("settle", step, i, "output Y end", end)
     return names
 
 
-def values_for(n=1):
+def values_for():
     v = {}
-    for i in range(n):
+    for i, e, d, t, pre, end in INV_FIGS:
         for step in (1, 2):
-            v.update({f"d{step}_{i}_r": 30e-12, f"d{step}_{i}_f": 40e-12, f"t{step}_{i}_r": 45e-12, f"t{step}_{i}_f": 60e-12})
-        v.update({f"s_{i}_pre": 0.001, f"s_{i}_end": 1.799})
+            v.update({f"d{step}_{i}_{e[0]}": d, f"t{step}_{i}_{e[0]}": t, f"s{step}_{i}_pre": abs(pre - 0.001),
+                      f"s{step}_{i}_end": abs(end - 0.001)})
     return v
 
 
 def test_spice_figures():
-    arcs, insts = [inv_arc()], [nldm.Inst(0, 0, 0.1, 0.01)]
+    arcs, insts = [inv_arc()], INV_INSTS
     figs, probs = nldm.spice_figures(arcs, insts, names_for(), values_for(), 0.005, 0.01, 1.8, 0.75)
     assert not probs and len(figs) == 2
     r = [f for f in figs if f.edge == "rise"][0]
@@ -333,9 +284,9 @@ def test_spice_figures():
                                                                 "d2_0_r": -13.56e-12}, 0.005, 0.01, 1.8, 0.75)
     assert not probs and [f.delay_ns for f in figs if f.edge == "rise"] == [pytest.approx(-0.01356)]
     # not converged, missing, not settled, not positive: each point absent with its reason
-    for change, edges, word in (({"d1_0_r": 30.2e-12}, {"fall"}, "halved"), ({"t2_0_f": None}, {"rise"}, "gave no"),
-                                ({"s_0_pre": 0.02}, set(), "not within"), ({"t1_0_f": -1e-12, "t2_0_f": -1e-12}, {"rise"},
-                                                                            "not positive")):
+    for change, edges, word in (({"d1_0_r": 30.2e-12}, {"fall"}, "halved"), ({"t2_1_f": None}, {"rise"}, "gave no"),
+                                ({"s2_0_pre": 1.78}, {"fall"}, "not within"), ({"s1_1_end": 1.78}, {"rise"}, "not within"),
+                                ({"t1_1_f": -1e-12, "t2_1_f": -1e-12}, {"rise"}, "not positive")):
         vals = {k: x for k, x in {**values_for(), **change}.items() if x is not None}
         figs, probs = nldm.spice_figures(arcs, insts, names_for(), vals, 0.005, 0.01, 1.8, 0.75)
         assert {f.edge for f in figs} == edges and any(word in p for p in probs), (change, probs)
@@ -344,7 +295,7 @@ def test_spice_figures():
 def test_ngspice_output_parsing():
     out = "".join(f"KIPIN-MEAS {k} {x:.6E}\n" for k, x in values_for().items()) + "KIPIN-DONE\n"
     vals = spice_ref.parse_ngspice(0, out, "")
-    figs, probs = nldm.spice_figures([inv_arc()], [nldm.Inst(0, 0, 0.1, 0.01)], names_for(), vals, 0.005, 0.01, 1.8, 0.75)
+    figs, probs = nldm.spice_figures([inv_arc()], INV_INSTS, names_for(), vals, 0.005, 0.01, 1.8, 0.75)
     assert not probs and len(figs) == 2
     for bad in (out.replace("KIPIN-MEAS t2_0_r 4.500000E-11", "KIPIN-MEAS t2_0_r"), out.replace("KIPIN-DONE", ""),
                 out + "KIPIN-MEAS d1_0_r 1e-11\n", "Error: measure t2_0_r : out of interval\n" + out):
@@ -364,19 +315,25 @@ def test_spice_deck_text():
     lib = "sky130_fd_sc_hdll"
     cor = common.corner_of(None)
     th = common.thresholds(lib, cor.name)
-    a = nldm.Arc(lib, "inv_2", "sky130_fd_sc_hdll__inv_2", "A", "Y", states.State("A", (), True),
-                 {"rise": "fall", "fall": "rise"}, {})
-    insts = [nldm.Inst(0, 0, 0.0173205081, 0.24), nldm.Inst(1, 0, 1.22474487, 0.00134164079)]
-    deck, names, derate = nldm.spice_deck(lib, cor, "inv_2", [a], insts, nldm.settings(), common.gate_limits())
+    a = inv_arc(lib, "inv_2", "sky130_fd_sc_hdll__inv_2")
+    insts = [nldm.Inst(0, 0, 0, "rise", 0.0173205081, 0.24), nldm.Inst(1, 0, 0, "fall", 1.22474487, 0.00134164079)]
+    conf = nldm.settings()
+    deck, names, derate = nldm.spice_deck(lib, cor, "inv_2", [a], insts, conf, common.gate_limits(),
+                                          conf["disable_current_fraction"], 2.0)
     assert derate == th["slew_derate_from_library"]
     assert ".subckt sky130_fd_sc_hdll__inv_2" in deck.lower()
     assert "C0_y o0_y 0 2.4e-13" in deck and "C1_y o1_y 0 1.34164079e-15" in deck
     vdd = cor.voltage
     lo, hi = common.num(vdd * th["slew_lower_threshold_pct_fall"] / 100), common.num(vdd * th["slew_upper_threshold_pct_fall"] / 100)
     assert f"meas tran t2_0_r trig v(o0_y) val={hi} fall=1 targ v(o0_y) val={lo} fall=1" in deck
-    ramp = common.full_ramp_ns(th, 1.22474487, "rise")
-    assert f"{common.num((0.2 + ramp) * 1e-9)} {common.num(vdd)}" in deck       # the slow point's ramp ends at vdd
-    assert sum(1 for k in names if k.startswith(("d", "t"))) == 2 * 2 * 2 * 2
+    # each instance makes one edge from the level before it: the falling one starts at vdd and ends at 0
+    ramp = common.full_ramp_ns(th, 1.22474487, "fall")
+    vin1 = next(ln for ln in deck.splitlines() if ln.startswith("Vin1 "))
+    assert vin1.startswith(f"Vin1 in1 0 PWL(0 {common.num(vdd)} 2e-10 {common.num(vdd)} ")
+    assert f"{common.num((0.2 + ramp) * 1e-9)} 0 " in vin1 and vin1.endswith(f"{common.num(12.2e-9)} 0)")
+    assert "tran 2e-12 1.2195e-08 0 2e-12" in deck                               # stop_before_ns before 12.2 ns
+    assert sum(1 for k in names if k.startswith(("d", "t"))) == 2 * 2 * 2
+    assert names["s1_1_pre"][4] == 0.0 and names["s1_1_end"][4] == vdd           # the inverter's output rises
     assert len([ln for ln in deck.splitlines() if ln.startswith("tran ")]) == 2 and "KIPIN-DONE" in deck
 
 
@@ -405,14 +362,20 @@ Path Type: max
 
 
 def test_sta_figures_from_a_report():
-    a = nldm.Arc("libA", "buf_1", "sky130_fd_sc_hdll__buf_1", "A", "X", states.State("A", (), True),
-                 {"rise": "rise", "fall": "fall"}, {})
-    k = nldm.Inst(0, 0, 0.316227766, 0.012)
+    a = nldm.Arc("libA", "buf_1", "sky130_fd_sc_hdll__buf_1", "A", "X", COMB, 0, None,
+                 [Part(states.State("A", (), True), (("rise", "rise"), ("fall", "fall")))], {})
+    k = nldm.Inst(0, 0, 0, "rise", 0.316227766, 0.012)
     where = {"n0_rise": (k, "rise")}
-    figs, probs = nldm.sta_figures([a], sta_run.StaRun({"n0_rise": REPORT}, ""), where)
+    edges = "A -> X combinational\n  ^ -> ^ 0.190849:0.190849\n  v -> v 0.22:0.22\n"
+    dcalc = ("Library: l\nCell: c\nArc sense: positive_unate\nArc type: combinational\nA ^ -> X ^\n"
+             "Table value = 0.190849\nDelay = 0.190849\n\nSlew = 0.210100\n.......\n\nA v -> X v\nDelay = 0.22\n"
+             "Slew = 0.1\n.......\n")
+    reps = {"e0": edges, "c0": dcalc}
+    figs, probs = nldm.sta_figures([a], [k], sta_run.StaRun({"n0_rise": REPORT, **reps}, ""), where)
     assert not probs and len(figs) == 1
     f = figs[0]
-    assert (f.delay_ns, f.transition_ns, f.out_edge, f.in_slew_ns, f.out_load_pF) == (0.190849, 0.213739, "rise",
+    # the transition is the arc's own (report_dcalc), not the slew the path prints at the pin
+    assert (f.delay_ns, f.transition_ns, f.out_edge, f.in_slew_ns, f.out_load_pF) == (0.190849, 0.2101, "rise",
                                                                                        0.316228, 0.012)
     for garble in (REPORT.replace("0.012000    0.213739", "0.012000    0.2137x9"),
                    "\n".join(ln for ln in REPORT.splitlines() if "u_0/X" not in ln),
@@ -421,12 +384,22 @@ def test_sta_figures_from_a_report():
                    REPORT.replace("Endpoint: out_0", "Endpoint: out_1")):
         with pytest.raises(RunFailed):
             nldm.sta_figure(a, k, "rise", garble, "n0_rise")
-        figs, probs = nldm.sta_figures([a], sta_run.StaRun({"n0_rise": garble}, ""), where)
+        figs, probs = nldm.sta_figures([a], [k], sta_run.StaRun({"n0_rise": garble, **reps}, ""), where)
         assert not figs and len(probs) == 1 and probs[0].startswith("undecided")
     # a query OpenSTA found no path for, or gave no report of: that point is undecided
-    for run_ in (sta_run.StaRun({}, "", {"n0_rise": "OpenSTA query n0_rise: No paths found."}), sta_run.StaRun({}, "")):
-        figs, probs = nldm.sta_figures([a], run_, where)
+    for run_ in (sta_run.StaRun(reps, "", {"n0_rise": "OpenSTA query n0_rise: No paths found."}),
+                 sta_run.StaRun(reps, "")):
+        figs, probs = nldm.sta_figures([a], [k], run_, where)
         assert not figs and len(probs) == 1 and "undecided" in probs[0]
+    # no report of the arcs OpenSTA times: undecided, the path's figures kept
+    for tag in reps:
+        figs, probs = nldm.sta_figures([a], [k], sta_run.StaRun({"n0_rise": REPORT, **{t: x for t, x in reps.items()
+                                                                                     if t != tag}}, ""), where)
+        assert len(figs) == 1 and len(probs) == 1 and f"no OpenSTA report {tag}" in probs[0]
+    # the path's delay not its arc's: undecided
+    figs, probs = nldm.sta_figures([a], [k], sta_run.StaRun({"n0_rise": REPORT, "e0": edges,
+                                                            "c0": dcalc.replace("0.190849", "0.190855")}, ""), where)
+    assert not figs and len(probs) == 1 and "not its arc's" in probs[0]
 
 
 def test_lenient_sta_run_keeps_each_querys_failure():
@@ -507,13 +480,19 @@ def test_written_liberty_garbled_or_cut_fails(tmp_path):
         nldm.run(liberty={lib: noindex}, libraries=[lib], workdir=tmp_path / "w")
     # OpenSTA refuses a garbled sense: the run fails, never a pass
     wl = written.read_written(written_lib(lib), written.cell_names(written_lib(lib)))
-    arcs, planned, _ = nldm.plan(lib, wl, nldm.settings()["points"])
+    arcs, planned, _, _ = nldm.plan(lib, wl, nldm.settings()["points"], 0.005)
     insts = nldm.instances(arcs, planned)
     net, drive, cases, loads, queries, _ = nldm.sta_netlist(lib, arcs, insts, common.gate_limits())
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(text.replace('timing_sense : "negative_unate";', 'timing_sense : "negative_unat";', 1))
-    with pytest.raises(RunFailed):
+    with pytest.raises(RunFailed, match="negative_unat"):
         sta_run.run_sta(tmp_path / "garbled", garbled, net, nldm.TOP, 0.1, drive, cases, loads, queries)
+    # the gate keeps OpenSTA's messages (so that its figures are still compared) and fails on each
+    run_ = sta_run.run_sta(tmp_path / "garbled_kept", garbled, net, nldm.TOP, 0.1, drive, cases, loads, queries,
+                           lenient=True, keep_messages=True)
+    fails = nldm.message_failures(lib, run_.messages)
+    assert any("unknown timing_sense negative_unat" in f for f in fails)
+    assert nldm.message_failures(lib, "") == []
 
 
 @pytest.fixture(scope="module")
@@ -543,9 +522,8 @@ def test_runner_figures_fail_when_planted(gate_run):
         key = figure_key(c.table)
         for sign in (1, -1):
             target = c.spice_ns + sign * c.allowed_ns(lim) * 1.001
-            sta = [dataclasses.replace(f, **{key: target}) if (f.library, f.cell, f.pin, f.output, f.edge, f.slew_ns,
-                                                               f.load_pF) == (c.library, c.cell, c.pin, c.output, c.edge,
-                                                                              c.slew_ns, c.load_pF) else f for f in res.sta]
+            here = (c.library, c.cell, c.pin, c.output, c.timing_type, c.group, c.state, c.edge, c.slew_ns, c.load_pF)
+            sta = [dataclasses.replace(f, **{key: target}) if f.point() == here else f for f in res.sta]
             v = nv.judge(res.planned, res.tables, res.spice, sta, lim)
             assert not v.passed and any(c.where() in f for f in v.failures)
 

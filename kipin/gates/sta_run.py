@@ -19,10 +19,14 @@ class StaRun:
 
 def run_sta(folder: Path, liberty: Path, netlist: str, top: str, transition_ns: float,
             drive_ports: list, cases: list[tuple[str, int]], loads: list[tuple[str, float]],
-            queries: list[tuple[str, str, str, str, str]], lenient: bool = False) -> StaRun:
+            queries: list[tuple], lenient: bool = False, keep_messages: bool = False) -> StaRun:
     """One OpenSTA run (kipin/gates/tcl/sta_delay.tcl): read, link, constrain, one report per query.
 
     drive_ports: port names, each given transition_ns, or (port, transition in ns) pairs.
+    queries: (tag, analysis, input edge, from port, to port), and optionally the output edge the path
+    must end with ("-" for either); analysis "edges" gives report_edges between two instance pins.
+    keep_messages: messages while reading or constraining do not raise; they are in StaRun.messages
+    for the caller to fail on.
 
     A message while reading or constraining, a non-zero exit, no KIPIN-DONE, a missing report or
     one holding a warning or error raises RunFailed."""
@@ -47,7 +51,7 @@ def run_sta(folder: Path, liberty: Path, netlist: str, top: str, transition_ns: 
     msgs = files["messages.txt"].read_text() if files["messages.txt"].is_file() else None
     reps = files["reports.txt"].read_text() if files["reports.txt"].is_file() else None
     return parse_sta(proc.returncode, proc.stdout, proc.stderr, msgs, reps, [q[0] for q in queries], folder / "sta.log",
-                     lenient)
+                     lenient, keep_messages)
 
 
 def drive_rows(drive_ports: list) -> str:
@@ -65,14 +69,15 @@ def drive_rows(drive_ports: list) -> str:
 
 
 def parse_sta(rc: int, stdout: str, stderr: str, messages: str | None, reports: str | None,
-              tags: list[str], log: Path | str = "sta", lenient: bool = False) -> StaRun:
-    """The reports of a run. Any message while reading or constraining, a bad exit, a report missing,
-    given twice or cut raises RunFailed; so does a report holding a warning, an error or no path, unless
-    lenient: then that query's reason is kept in StaRun.errors and its report left out (the caller
-    fails that query's points and judges the rest)."""
+              tags: list[str], log: Path | str = "sta", lenient: bool = False, keep_messages: bool = False) -> StaRun:
+    """The reports of a run. Any message while reading or constraining (unless keep_messages: then
+    the caller fails on StaRun.messages), a bad exit, a report missing, given twice or cut raises
+    RunFailed; so does a report holding a warning, an error or no path, unless lenient: then that
+    query's reason is kept in StaRun.errors and its report left out (the caller fails that query's
+    points and judges the rest)."""
     if messages is None:
         raise RunFailed(f"OpenSTA wrote no messages file (exit {rc}): {stderr.strip()[:200]}", log)
-    if messages.strip():
+    if re.search(r"^KIPIN-ERROR", messages, flags=re.M) or (messages.strip() and not keep_messages):
         raise RunFailed(f"OpenSTA printed messages reading Kipin's Liberty or the netlist: {messages.strip()[:400]}", log)
     if rc != 0:
         raise RunFailed(f"OpenSTA exited with {rc}: {(stdout + stderr).strip()[-300:]}", log)

@@ -160,17 +160,23 @@ class WrittenArc:
     timing_type: str
     sense: str | None
     when: str | None
-    index: dict          # table name -> (index_1, index_2), each a tuple of floats
+    index: dict          # table name -> (index_1, index_2), each a tuple of floats; index_2 () where absent
+    group: int = 0       # the timing group's position among the output pin's timing groups
 
 
 def table_index(tab: lp.Group, tmpl: dict, what: str, origin: str) -> tuple[tuple, tuple]:
-    """(index_1, index_2) of a table group: its own index lines, else its template's."""
+    """(index_1, index_2) of a table group: its own index lines, else its template's. index_2 is ()
+    where neither the table nor its template has one (a table indexed by one variable, as Kipin writes
+    three_state_disable tables); a missing index_1 is an error."""
     out = []
     for k in ("index_1", "index_2"):
         if k in tab.complex:
             vals = lp.numbers(" ".join(tab.complex[k][0]))
         elif tab.args and k in tmpl.get(tab.args[0], {}):
             vals = tmpl[tab.args[0]][k]
+        elif k == "index_2":
+            out.append(())
+            continue
         else:
             raise KipinError(f"{what} has no {k}", origin)
         if len(vals) < 2 or any(b <= a for a, b in zip(vals, vals[1:])):
@@ -202,7 +208,7 @@ def timing_arcs(lib: WrittenLib, cell_full: str) -> list[WrittenArc]:
                 if tabs:
                     index[kind] = table_index(tabs[0], tmpl, f"{what} {kind}", origin)
             out.append(WrittenArc(cell_full, pin.args[0], rp, t.attrs.get("timing_type", "combinational"),
-                                  t.attrs.get("timing_sense"), t.attrs.get("when"), index))
+                                  t.attrs.get("timing_sense"), t.attrs.get("when"), index, n))
     return out
 
 

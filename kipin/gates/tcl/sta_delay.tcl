@@ -53,14 +53,25 @@ if {$kipin_rc} {
 
 set fh [open $kipin_reports w]
 foreach row [kipin_rows {@queries}] {
-  lassign $row tag analysis edge from to
+  # a row: tag analysis edge from to, and optionally the output edge (rise or fall) the path must end
+  # with; analysis "edges" reports the timing arc sets between two instance pins (report_edges),
+  # "dcalc" OpenSTA's delay calculation of each of their arcs (report_dcalc), in the same order
+  lassign $row tag analysis edge from to to_edge
   sta::redirect_string_begin
   set rc [catch {
-    report_checks -path_delay $analysis -${edge}_from [get_ports $from] -to [get_ports $to] \
-      -format full -fields {capacitance slew input_pins} -digits 6
+    if {$analysis eq "edges"} {
+      report_edges -from $from -to $to -digits 6
+    } elseif {$analysis eq "dcalc"} {
+      report_dcalc -from $from -to $to -digits 6
+    } else {
+      set kipin_to [list -to [get_ports $to]]
+      if {$to_edge ne "" && $to_edge ne "-"} { set kipin_to [list -${to_edge}_to [get_ports $to]] }
+      report_checks -path_delay $analysis -${edge}_from [get_ports $from] {*}$kipin_to \
+        -format full -fields {capacitance slew input_pins} -digits 6
+    }
   } err]
   set rep [sta::redirect_string_end]
-  puts $fh "KIPIN-QUERY $tag $analysis $edge $from $to"
+  puts $fh "KIPIN-QUERY $row"
   puts $fh $rep
   if {$rc} { puts $fh "KIPIN-ERROR $err" }
   puts $fh "KIPIN-END $tag"

@@ -89,7 +89,12 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
     analysis not earlier than ngspice by more than 10 % (`kipin/gates/paths_gate.py`);
   - 7.5 NLDM tables: every written cell_rise, cell_fall, rise_transition and fall_transition table
     at points off its grid in both axes and in its last interval, on a plain capacitor load, with
-    the gate's own deck against OpenSTA's interpolation (`kipin/gates/nldm.py`);
+    the gate's own deck against OpenSTA's interpolation (`kipin/gates/nldm.py`): each `when` arc in
+    its own state (OpenSTA's case analysis on the other inputs, report_edges read to confirm the arc
+    OpenSTA times and its sense, the arc's own transition from report_dcalc), three_state_enable arcs
+    from the opposite level (`.ic`), and the 1-D three_state_disable tables at points off their
+    index_1 against the gate's own `meas` on the current into a holding source; each edge from the
+    operating point; an arc whose tables do not fit its timing_type fails by name;
   - 8.1 and 8.2 OpenSTA and Yosys acceptance, on every written library;
   - 10 planted faults F1, F2, F4-F9, each a patch applied to a copy of the repository and caught on
     its own arc (F3 needs two corners);
