@@ -55,7 +55,7 @@ def base(arcs=ARCS, libs=LIBS):
                     pts.add((state, edge, s, c))
             oe_of = {(st, e): oe for st, edges in parts for e, oe in edges}
             for state, edge, s, c in sorted(pts):
-                d, tr = delay(s, c), (None if ttype == DISABLE else transition(s, c))
+                d, tr = delay(s, c), transition(s, c)
                 spice.append(nv.SpiceFig(lib, cell, pin, out, ttype, group, state, edge, s, c, d, tr))
                 sta.append(nv.StaFig(lib, cell, pin, out, ttype, group, state, edge, s, c, d,
                                      transition(s, c), oe_of[(state, edge)], s, c))

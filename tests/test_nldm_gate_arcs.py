@@ -2,7 +2,8 @@
 (kipin/gates/nldm_plan.py, nldm_spice.py, nldm_sta.py, nldm_verdict.py).
 
 The verdict on planted figures just past its limit on each side for a `when` arc and for enable and
-disable arcs, one failing item among passing ones, tables whose shape does not fit their timing_type;
+disable arcs (a disable arc's delays and transitions), one failing item among passing ones, tables
+whose shape does not fit their timing_type and a disable arc without its transition tables;
 the plan's states from the function strings and its check of the written arcs against them; the
 reference deck's text and figures of three-state arcs; the reading of OpenSTA's report_edges; and on
 Kipin's written libraries, an enable arc written as a disable arc (a copy of the written library text
@@ -10,6 +11,7 @@ with that timing_type changed) failing on that arc.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -32,12 +34,13 @@ ARCS = WHEN_ARCS + TRI_ARCS
 def test_base_of_when_and_three_state_arcs_passes():
     v = judge(*base(ARCS))
     assert v.passed, v.failures
-    n_disable = 2 * len(nv.table_points(I1, (), RULE))          # cell_rise and cell_fall, index_1 alone
+    n_disable = 4 * len(nv.table_points(I1, (), RULE))          # the four tables, index_1 alone
     assert len(v.compared) == 2 * (4 * 4 * len(RULE) + n_disable)    # xor's two arcs, einvp's A->Z and enable
 
 
 CASES = (("xor", "A", "cell_fall", 1), ("xor", "A", "rise_transition", 0), ("einvp", "TE", "cell_rise", 1),
-         ("einvp", "TE", "fall_transition", 1), ("einvp", "TE", "cell_rise", 2), ("einvp", "TE", "cell_fall", 2))
+         ("einvp", "TE", "fall_transition", 1), ("einvp", "TE", "cell_rise", 2), ("einvp", "TE", "cell_fall", 2),
+         ("einvp", "TE", "rise_transition", 2), ("einvp", "TE", "fall_transition", 2))
 
 
 @pytest.mark.parametrize("cell,pin,table,group", CASES)
@@ -59,6 +62,23 @@ def test_limit_each_side_one_point(cell, pin, table, group, side):
     v = judge(planned, tables, sp, move(sta, p, **{figure_key(table): small + side * abs_ns * 1.001}))
     assert not v.passed and len(v.failures) == 1, v.failures
     assert judge(planned, tables, sp, move(sta, p, **{figure_key(table): small + side * abs_ns * 0.999})).passed
+
+
+@pytest.mark.parametrize("table", ("rise_transition", "fall_transition"))
+def test_one_failing_disable_transition_among_passing_items_fails(table):
+    """One disable transition (0 -> Z or 1 -> Z) just past the limit among every other item passing:
+    the verdict fails on that item alone, and a disable transition that is not positive is no figure."""
+    planned, tables, spice, sta = base(ARCS)
+    p = one(planned, cell="einvp", pin="TE", table=table, group=2, where=("mid", "mid"))
+    ref_ns = [f for f in spice if f.point() == p.point()][0].transition_ns
+    v = judge(planned, tables, spice, move(sta, p, transition_ns=ref_ns * 1.06))
+    assert not v.passed and len(v.failures) == 1, v.failures
+    assert f"three_state_disable (timing group 2, state {p.state}) input fall {table}" in v.failures[0]
+    bad = [c for c in v.compared if not c.ok(LIM)]
+    assert [(c.timing_type, c.table, c.slew_ns) for c in bad] == [(DISABLE, table, p.slew_ns)]
+    assert len(v.compared) - len(bad) == len(planned) - 1
+    v = judge(planned, tables, move(spice, p, transition_ns=0.0), sta)
+    assert not v.passed and len(v.failures) == 1 and "undecided" in v.failures[0]
 
 
 def test_negative_disable_delay_is_a_figure():
@@ -91,23 +111,27 @@ def test_disable_table_points_index_1_alone():
 
 def enable_as_disable(planned, tables, spice, sta):
     """The figures a library gives whose enable arc (timing group 1) is written under three_state_disable:
-    its four tables keep their load axis; the gate plans cell_rise and cell_fall as disable points and its
-    reference is the disable deck's; OpenSTA reads the enable tables at the disable load."""
+    its four tables keep their load axis; the gate plans them as disable points and its reference is
+    the disable deck's; OpenSTA reads the enable tables at the disable load."""
     ref = {(f.state, f.edge): f for f in spice if f.timing_type == DISABLE}
     tables = {(k[:4] + (DISABLE,) + k[5:] if k[5] == 1 else k): x for k, x in tables.items()}
     planned = [p for p in planned if p.group != 1]
     spice = [f for f in spice if f.group != 1]
     sta = [f for f in sta if f.group != 1]
     for lib in ("libA", "libB"):
-        for t, state in (("cell_rise", "A=1"), ("cell_fall", "A=0")):
+        for t, state in (("cell_rise", "A=1"), ("cell_fall", "A=0"), ("rise_transition", "A=1"),
+                         ("fall_transition", "A=0")):
             for s, _ in nv.table_points(I1, (), RULE):
                 planned.append(nv.Planned(lib, "einvp", "TE", "Z", DISABLE, 1, state, "fall", nv.TABLE_EDGE[t], t, s,
                                           DISABLE_LOAD))
+        for state in ("A=1", "A=0"):
+            for s, _ in nv.table_points(I1, (), RULE):
                 r = ref[(state, "fall")]
                 spice.append(nv.SpiceFig(lib, "einvp", "TE", "Z", DISABLE, 1, state, "fall", s, DISABLE_LOAD,
-                                         r.delay_ns * 0.2, None))
+                                         r.delay_ns * 0.2, r.transition_ns * 0.2))
                 sta.append(nv.StaFig(lib, "einvp", "TE", "Z", DISABLE, 1, state, "fall", s, DISABLE_LOAD,
-                                     r.delay_ns, 0.1, nv.TABLE_EDGE[t], s, DISABLE_LOAD))
+                                     r.delay_ns, r.transition_ns, "rise" if state == "A=1" else "fall", s,
+                                     DISABLE_LOAD))
     return planned, tables, spice, sta
 
 
@@ -115,31 +139,62 @@ def test_enable_tables_under_three_state_disable_fail_by_shape_and_value():
     v = judge(*enable_as_disable(*base(ARCS)))
     assert not v.passed
     mine = [f for f in v.failures if "einvp TE->Z three_state_disable (timing group 1" in f]
-    assert any("indexed by load too" in f and "cell_rise" in f for f in mine)
-    assert any("has no rise_transition" in f for f in mine) and any("has no fall_transition" in f for f in mine)
+    for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert any(f"{t}: indexed by load too" in f for f in mine), t
     assert any("OpenSTA" in f and "above" in f for f in mine)                       # by value
     assert all("timing group 1" in f for f in v.failures), [f for f in v.failures if "timing group 1" not in f]
 
 
+def disable_tables(names=("cell_rise", "cell_fall", "rise_transition", "fall_transition"), i2=()):
+    return {("l", "c", "TE", "Z", DISABLE, 2, t): (I1, i2) for t in names}
+
+
 def test_table_shapes():
     key = ("l", "c", "TE", "Z", DISABLE, 2, "cell_rise")
-    assert nv.shape_failures({key: (I1, ())}) == ([], set())
-    assert "indexed by load too" in nv.shape_failures({key: (I1, I2)})[0][0]
-    assert "no index_2" in nv.shape_failures({key[:4] + (ENABLE, 1, "cell_rise"): (I1, ())})[0][0]
+    assert nv.shape_failures(disable_tables()) == ([], set())
+    for t in ("cell_rise", "rise_transition", "fall_transition"):
+        fails, bad = nv.shape_failures({**disable_tables(), key[:6] + (t,): (I1, I2)})
+        assert len(fails) == 1 and f"{t}: indexed by load too" in fails[0] and bad == {key[:6] + (t,)}
+    # a disable arc without its transition tables (OpenSTA warns: message 1210)
+    fails, bad = nv.shape_failures(disable_tables(("cell_rise", "cell_fall")))
+    assert [f.split(": ")[0] for f in fails] == [nv.arc_label(key[:6] + (t,)) for t in ("rise_transition",
+                                                                                     "fall_transition")]
+    assert all("missing" in f and "message 1210" in f for f in fails) and bad == set()
+    fails, _ = nv.shape_failures(disable_tables(("cell_rise", "cell_fall", "fall_transition")))
+    assert len(fails) == 1 and "rise_transition: missing" in fails[0]
+    flat_enable = nv.shape_failures({key[:4] + (ENABLE, 1, "cell_rise"): (I1, ())})[0]
+    assert any("cell_rise: no index_2" in f for f in flat_enable)
     assert "not one this gate judges" in nv.shape_failures({key[:4] + ("rising_edge", 1, "cell_rise"): (I1, I2)})[0][0]
     with pytest.raises(KipinError):
         nv.has_load_axis("combinational_rise")
+
+
+def test_disable_arc_without_transition_tables_fails():
+    """A disable arc written with cell_rise and cell_fall alone (as before its transitions were
+    written) fails by name, while its delays and every other table still pass."""
+    planned, tables, spice, sta = base(ARCS)
+    gone = lambda lib, t: lib == "libA" and t in ("rise_transition", "fall_transition")
+    tables = {k: x for k, x in tables.items() if not (k[4] == DISABLE and gone(k[0], k[6]))}
+    planned = [p for p in planned if not (p.timing_type == DISABLE and gone(p.library, p.table))]
+    v = judge(planned, tables, spice, sta)
+    assert not v.passed and len(v.failures) == 2, v.failures
+    assert all("libA einvp TE->Z three_state_disable (timing group 2)" in f and "missing" in f for f in v.failures)
+    assert all(c.ok(LIM) for c in v.compared)
 
 
 def test_missing_or_doubled_figures_of_three_state_arcs_fail():
     planned, tables, spice, sta = base(ARCS)
     p = one(planned, cell="einvp", pin="TE", table="cell_fall", group=2)
     v = judge(planned, tables, [f for f in spice if f.point() != p.point()], sta)
-    assert not v.passed and len(v.failures) == 1 and "no ngspice figure" in v.failures[0]
+    assert not v.passed and len(v.failures) == 2                   # cell_fall and fall_transition of the point
+    assert all("no ngspice figure" in f for f in v.failures)
     assert not judge(planned, tables, spice, sta + [f for f in sta if f.point() == p.point()]).passed
-    q = one(planned, cell="einvp", pin="TE", table="rise_transition", group=1)
-    v = judge(planned, tables, move(spice, q, transition_ns=None), sta)
-    assert not v.passed and any("undecided" in f for f in v.failures)
+    for group in (1, 2):
+        q = one(planned, cell="einvp", pin="TE", table="rise_transition", group=group)
+        v = judge(planned, tables, move(spice, q, transition_ns=None), sta)
+        assert not v.passed and len(v.failures) == 1 and "undecided" in v.failures[0]
+        v = judge(planned, tables, spice, move(sta, q, transition_ns=None))
+        assert not v.passed and len(v.failures) == 1 and "undecided" in v.failures[0]
 
 
 # ---------------------------------------------------------------- the plan
@@ -215,7 +270,18 @@ def test_three_state_deck_text():
     assert f"targ i(vh2) val=$&k1_2_f rise=1 td={common.num(fall_start)}" in deck       # held at vdd: rises to 0
     assert f"targ i(vh3) val=$&k2_3_f fall=1 td={common.num(fall_start)}" in deck       # held at 0: falls to 0
     assert names["h1_2_f"] == ("current", 1, 2, "fall", -1) and names["h2_3_f"] == ("current", 2, 3, "fall", 1)
-    assert "t1_2_f" not in names and "d1_0_r" in names and "d1_0_f" not in names       # the enabling edge alone
+    # the disable transition: the current's crossings of the header's upper then lower slew threshold of
+    # the output edge (0 -> Z rise for instance 2, 1 -> Z fall for instance 3), fractions of its value
+    # when the edge starts, in the direction its size falls
+    th = common.thresholds(lib, cor.name)
+    for step, i, oe, way in ((1, 2, "rise", "rise"), (2, 3, "fall", "fall")):
+        up, lo = (common.num(th[f"slew_{x}_threshold_pct_{oe}"] / 100) for x in ("upper", "lower"))
+        assert f"let ut{step}_{i}_f = h{step}_{i}_f * {up}" in deck
+        assert f"let lt{step}_{i}_f = h{step}_{i}_f * {lo}" in deck
+        assert (f"meas tran t{step}_{i}_f trig i(vh{i}) val=$&ut{step}_{i}_f {way}=1 td={common.num(fall_start)} "
+                f"targ i(vh{i}) val=$&lt{step}_{i}_f {way}=1 td={common.num(fall_start)}") in deck
+        assert names[f"t{step}_{i}_f"] == ("transition", step, i, "fall")
+    assert "d1_0_r" in names and "d1_0_f" not in names                                  # the enabling edge alone
     assert names["s1_0_pre"][4] == 0.0 and names["s2_1_end"][4] == 0.0 and names["s1_1_pre"][4] == cor.voltage
     assert "tran 1e-12 " in deck and "tran 5e-13 " in deck
 
@@ -228,16 +294,21 @@ def test_three_state_figures():
              "t1_0_r": ("transition", 1, 0, "rise"), "t2_0_r": ("transition", 2, 0, "rise"),
              "s1_0_pre": ("settle", 1, 0, "output Z pre", 0.0), "s1_0_end": ("settle", 1, 0, "output Z end", 1.8),
              "h1_1_f": ("current", 1, 1, "fall", -1), "h2_1_f": ("current", 2, 1, "fall", -1),
-             "d1_1_f": ("delay", 1, 1, "fall"), "d2_1_f": ("delay", 2, 1, "fall")}
+             "d1_1_f": ("delay", 1, 1, "fall"), "d2_1_f": ("delay", 2, 1, "fall"),
+             "t1_1_f": ("transition", 1, 1, "fall"), "t2_1_f": ("transition", 2, 1, "fall")}
     values = {"d1_0_r": 120e-12, "d2_0_r": 120.1e-12, "t1_0_r": 90e-12, "t2_0_r": 90.05e-12, "s1_0_pre": 0.002,
-              "s1_0_end": 1.799, "h1_1_f": -2e-4, "h2_1_f": -2e-4, "d1_1_f": -6.59e-12, "d2_1_f": -6.588e-12}
+              "s1_0_end": 1.799, "h1_1_f": -2e-4, "h2_1_f": -2e-4, "d1_1_f": -6.59e-12, "d2_1_f": -6.588e-12,
+              "t1_1_f": 399.6e-12, "t2_1_f": 399.603e-12}
     figs, probs = nldm_spice.spice_figures(arcs, insts, names, values, 0.005, 0.01, 1.8, 0.75)
     assert not probs and len(figs) == 2
     en, dis = figs
     assert (en.timing_type, en.state, en.edge) == (ENABLE, "A=0,Z=0", "rise") and en.transition_ns == pytest.approx(0.09005 / 0.75)
-    assert (dis.timing_type, dis.state, dis.transition_ns) == (DISABLE, "A=1", None) and dis.delay_ns == pytest.approx(-0.006588)
+    assert (dis.timing_type, dis.state) == (DISABLE, "A=1") and dis.delay_ns == pytest.approx(-0.006588)
+    assert dis.transition_ns == pytest.approx(0.399603 / 0.75)
     for change, word in (({"h2_1_f": 1e-6}, "not a cell driving"), ({"d2_1_f": None}, "gave no"),
-                         ({"d1_1_f": -6.7e-12}, "halved"), ({"s1_0_pre": 0.05}, "not within")):
+                         ({"d1_1_f": -6.7e-12}, "halved"), ({"s1_0_pre": 0.05}, "not within"),
+                         ({"t2_1_f": None}, "gave no"), ({"t1_1_f": 402e-12}, "halved"),
+                         ({"t1_1_f": -1e-12, "t2_1_f": -1e-12}, "not positive")):
         vals = {k: x for k, x in {**values, **change}.items() if x is not None}
         figs, probs = nldm_spice.spice_figures(arcs, insts, names, vals, 0.005, 0.01, 1.8, 0.75)
         assert len(figs) == 1 and len(probs) == 1 and word in probs[0], (change, probs)
@@ -348,13 +419,25 @@ def test_report_dcalc_gives_the_arc_of_the_enabled_set():
     assert nldm_sta.own_figures(good, k_fall, edges, dcalc) == {"fall": (0.217223, 0.069778)}
     with pytest.raises(RunFailed):
         nldm_sta.paired(edges[::-1], dcalc)
-    # three-state: the disable arcs have no transition table, so no Slew
+    # three-state: each disable arc (0Z, 1Z) has its Slew from its transition table, which the gate takes;
+    # report_checks printed 0.143532 at Z for this point (the enable arc's Z1 slew)
     sets = nldm_sta.parse_edges(EINVP_EDGES, "TE", "Z")
-    dc = nldm_sta.parse_dcalc(fixture("opensta_dcalc_einvp_1_hd.txt"), "TE", "Z")
+    dc = nldm_sta.parse_dcalc(fixture("opensta_dcalc_einvp_1_hd_disable_transitions.txt"), "TE", "Z")
     nldm_sta.paired(sets, dc)
     en, dis = einvp_arcs()
-    assert nldm_sta.own_figures(dis, nldm.Inst(0, 1, 0, "fall", 0.1, 0.01), sets, dc) == {"fall": (0.011144, None)}
-    assert nldm_sta.own_figures(en, nldm.Inst(0, 0, 1, "rise", 0.1, 0.01), sets, dc) == {"rise": (0.100732, 0.086668)}
+    assert nldm_sta.own_figures(dis, nldm.Inst(0, 1, 0, "fall", 0.161245155, DISABLE_LOAD), sets, dc) == \
+        {"fall": (0.011846, 0.073953)}
+    assert nldm_sta.own_figures(dis, nldm.Inst(0, 1, 1, "fall", 0.161245155, DISABLE_LOAD), sets, dc) == \
+        {"fall": (0.167663, 0.044103)}
+    assert nldm_sta.own_figures(en, nldm.Inst(0, 0, 0, "rise", 0.161245155, DISABLE_LOAD), sets, dc) == \
+        {"rise": (0.193949, 0.143532)}
+    # a library whose disable arcs have no transition tables: report_dcalc prints no Slew for them, and the
+    # gate takes no figure for the arc
+    old = nldm_sta.parse_dcalc(fixture("opensta_dcalc_einvp_1_hd.txt"), "TE", "Z")
+    nldm_sta.paired(sets, old)
+    with pytest.raises(RunFailed, match="no Slew"):
+        nldm_sta.own_figures(dis, nldm.Inst(0, 1, 0, "fall", 0.1, 0.01), sets, old)
+    assert nldm_sta.own_figures(en, nldm.Inst(0, 0, 1, "rise", 0.1, 0.01), sets, old) == {"rise": (0.100732, 0.086668)}
 
 
 @pytest.mark.parametrize("change", (("Delay = 0.117931", "Delay = 0.1179x1"), ("Delay = 0.117931\n", ""),
@@ -429,3 +512,29 @@ def test_enable_arc_written_as_disable_arc_fails(tmp_path):
                and "^ -> 0Z, ^ -> 1Z" in f for f in fails)
     # the A->Z arc of the same cell is judged and passes
     assert [c.ok(res.verdict.limits) for c in res.verdict.compared if c.pin == "A"] == [True] * 16
+
+
+def drop_disable_transitions(text: str, cell: str) -> str:
+    """The library text with the rise_transition and fall_transition tables of cell's disable arc removed."""
+    head, rest = text.split(f'cell ("{cell}")', 1)
+    at = rest.index('timing_type : "three_state_disable";')
+    body = rest[at:]
+    for t in ("rise_transition", "fall_transition"):
+        body, n = re.subn(r"\n\s*" + t + r' \("[^"]*"\) \{[^}]*\}', "", body, count=1)
+        assert n == 1, t
+    return head + f'cell ("{cell}")' + rest[:at] + body
+
+
+def test_written_disable_arc_without_transitions_fails_its_shape_check(tmp_path):
+    """Kipin's written hdll library with einvp_1's disable transitions removed: the plan still plans the
+    disable delays, and the shape check names the two missing tables."""
+    lib = "sky130_fd_sc_hdll"
+    bad = tmp_path / "no_disable_transitions.lib"
+    bad.write_text(drop_disable_transitions(written_lib(lib).read_text(), f"{lib}__einvp_1"))
+    wl = written.read_written(bad, [f"{lib}__einvp_1"])
+    arcs, planned, tables, fails = nldm_plan.plan(lib, wl, RULE, DISABLE_LOAD)
+    assert not fails
+    assert {p.table for p in planned if p.timing_type == DISABLE} == {"cell_rise", "cell_fall"}
+    shape, _ = nv.shape_failures(tables)
+    assert [f.split(": ")[0] for f in shape] == [f"{lib} einvp_1 TE->Z three_state_disable (timing group 2) {t}"
+                                                 for t in ("rise_transition", "fall_transition")]

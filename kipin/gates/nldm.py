@@ -1,8 +1,8 @@
 """Gate of the specification, section 7.5, for the NLDM tables: every table of every timing arc of
 every cell in each written library (<build>/liberty/<library>__<corner>.lib) against the gate's own
 ngspice runs: cell_rise, cell_fall, rise_transition and fall_transition of combinational arcs (one per
-`when` where the library has them) and of three_state_enable arcs, and cell_rise (0 -> Z) and
-cell_fall (1 -> Z) of three_state_disable arcs.
+`when` where the library has them) and of three_state_enable arcs, and cell_rise and rise_transition
+(0 -> Z), cell_fall and fall_transition (1 -> Z) of three_state_disable arcs.
 
 Plan (kipin/gates/nldm_plan.py): each timing group is judged as the behaviour its timing_type names;
 the state of the other inputs each table is measured in comes from the kit's function and
@@ -14,9 +14,10 @@ Points: each table at the points of config/kipin.toml [nldm_gate] `points` (kipi
 table_points), chosen from the table's own index: off the grid in both axes, one in the last interval
 of both; a three_state_disable table, indexed by input transition alone, at the index_1 part of each
 entry (off its grid, one in its last interval). A table that does not have the shape its timing_type
-names (a disable table with a load axis or transition tables, an enable table without a load axis)
-fails by name (nldm_verdict.shape_failures), and is also compared with the reference of the timing_type
-it is written under.
+names (a disable table with a load axis, an enable table without a load axis), and a table the
+timing_type names that the arc lacks (a disable arc without its transition tables, of which OpenSTA
+warns), fails by name (nldm_verdict.shape_failures); a table is compared with the reference of the
+timing_type it is written under.
 
 The reference (kipin/gates/nldm_spice.py) is this gate's own ngspice deck
 (kipin/gates/decks/nldm_*.sp), one per library and cell, each figure read from ngspice's `meas`: one
@@ -26,7 +27,9 @@ the point's Liberty transition, its output
 loaded by a plain capacitor of the point's load (an enable's output starting disabled at the opposite
 level by `.ic`), or for a disable arc held by an ideal source at the rail opposite its driven level,
 the delay ending when that source's current has fallen to config [three_state]
-disable_current_fraction of its value when the edge starts. For sky130_fd_sc_hdll the cell's
+disable_current_fraction of its value when the edge starts, the transition the time between the
+current's crossings of the header's upper and lower slew thresholds of the output edge (fractions of
+that value) divided by slew_derate_from_library. For sky130_fd_sc_hdll the cell's
 subcircuit comes from kipin/gates/refnet.py, the gates' own reader of the kit's CDL; sky130_fd_sc_hd
 decks include the written kind's netlist file (kipin/gates/cellnets.py reference_nets). Reference runs
 that passed are kept in the cache of kipin/gates/spice_ref.py.
@@ -34,8 +37,10 @@ that passed are kept in the cache of kipin/gates/spice_ref.py.
 OpenSTA gives the library's value (kipin/gates/nldm_sta.py, kipin/gates/tcl/sta_delay.tcl): the cell
 driven from an input port with the point's transition, its output port loaded by the point's load
 (a disable point: the specification's fixed load, which a table without a load axis does not read),
-the other inputs held by set_case_analysis; the delay, output edge and transition from report_checks
-(a three-state arc's path ending with the table's output edge), and report_edges confirming that
+the other inputs held by set_case_analysis; the delay and output edge from report_checks (a
+three-state arc's path ending with the table's output edge), the transition the arc's own "Slew ="
+from report_dcalc (0Z and 1Z included; report_checks prints at the pin a slew merged over the pin's
+arc sets), and report_edges confirming that
 OpenSTA times the written arc: its `when` (as OpenSTA's condition under the case constants) and its
 sense. OpenSTA times three_state_disable arcs through report_checks like other arcs, so a disable
 table's value is OpenSTA's own reading, not an interpolation of this gate's.

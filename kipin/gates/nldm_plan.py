@@ -9,9 +9,10 @@ A timing group is judged as the behaviour its timing_type names:
 - three_state_enable: the pin's edge that takes the disabled output to driven; cell_rise is the state
   that drives it to 1, cell_fall the one that drives it to 0, the output starting disabled at the
   opposite level (the reference deck sets it with `.ic`).
-- three_state_disable: the pin's edge that takes the driven output to disabled; cell_rise is the
-  state in which the output was driven at 0 (0 -> Z), cell_fall at 1 (1 -> Z); the reference deck
-  holds the output at the opposite rail with an ideal source.
+- three_state_disable: the pin's edge that takes the driven output to disabled; cell_rise and
+  rise_transition are the state in which the output was driven at 0 (0 -> Z), cell_fall and
+  fall_transition at 1 (1 -> Z); the reference deck holds the output at the opposite rail with an
+  ideal source.
 The states come from kipin.states.evaluate of the kit's function and three_state strings; nothing of
 Kipin's own arc building (kipin.characterise) is used. arc_failures states where the written arcs do
 not cover what the function gives.
@@ -233,11 +234,12 @@ def plan(lib: str, wl: WrittenLib, rule: list, disable_load_pF: float) -> tuple[
                 continue                                   # named by arc_failures
             load_axis = has_load_axis(wa.timing_type)
             names = TYPE_TABLES[wa.timing_type][0]
-            missing = [t for t in names if t not in wa.index]
-            if missing:
-                raise KipinError(f"{what} has no {', '.join(missing)} table", wl.path)
+            if not wa.index:
+                fails.append(f"{lib} {what}: no table")
+                continue
+            # a table the timing_type names that the arc lacks: nldm_verdict.shape_failures
             if load_axis:
-                flat = [t for t in names if not wa.index[t][1]]
+                flat = [t for t in names if t in wa.index and not wa.index[t][1]]
                 if flat:
                     raise KipinError(f"{what} {', '.join(flat)} has no index_2", wl.path)
             arc = Arc(lib, short, full, wa.pin, wa.output, wa.timing_type, wa.group, wa.when,

@@ -16,12 +16,15 @@ entry describes.) The instance's output, by the arc's timing_type:
   the enabling edge drives it to (the output is disabled before the edge);
 - three_state_disable: an ideal voltage source at the rail opposite the output's driven level; the
   delay runs from the input's crossing of its delay threshold to the time the source's current has
-  fallen to config [three_state] disable_current_fraction of its value when the edge starts,
-  measured by ngspice `meas` on that current (no transition).
+  fallen to config [three_state] disable_current_fraction of its value when the edge starts, and the
+  transition is the time from the current's crossing of the header's upper slew threshold of the
+  output edge (0 -> Z rise, 1 -> Z fall) to its crossing of the lower one, each as a fraction of its
+  value when the edge starts; both measured by ngspice `meas` on that current.
 The cell's other outputs carry the specification's fixed load (section 5.1). Delays use the header's
 delay thresholds, transitions its slew thresholds (the window's time divided by
-slew_derate_from_library is the Liberty transition). Each transient runs at two largest time steps
-whose figures must agree within the specification's convergence limit (section 5.5).
+slew_derate_from_library is the Liberty transition, of a voltage or of a disable's current). Each
+transient runs at two largest time steps whose figures must agree within the specification's
+convergence limit (section 5.5).
 """
 from __future__ import annotations
 
@@ -89,6 +92,18 @@ def _elements(a: Arc, k: Inst, net, ramp: EdgeRamp, lim: dict, vdd: float) -> li
     return lines
 
 
+def _current_transition(name: str, i: int, start_current: str, falls: str, start_ns: float, upper: float,
+                        lower: float) -> list[str]:
+    """The lines that measure the transition of the current into holding source vh<i>: from its
+    crossing of upper to its crossing of lower (fractions of start_current, the meas result of its
+    value when the edge starts), both crossings in the direction falls ("fall" where the current is
+    positive, "rise" where it is negative: its size falls), searched from start_ns."""
+    hi, lo = f"u{name}", f"l{name}"
+    td = num(start_ns * 1e-9)
+    return [f"let {hi} = {start_current} * {num(upper)}", f"let {lo} = {start_current} * {num(lower)}",
+            f"meas tran {name} trig i(vh{i}) val=$&{hi} {falls}=1 td={td} targ i(vh{i}) val=$&{lo} {falls}=1 td={td}"]
+
+
 def _measures(a: Arc, k: Inst, net, ramp: EdgeRamp, th: dict, vdd: float, step: int, fraction: float,
               names: dict) -> list[str]:
     """The meas lines of one instance at one time step; names gets what each result is."""
@@ -99,7 +114,7 @@ def _measures(a: Arc, k: Inst, net, ramp: EdgeRamp, th: dict, vdd: float, step: 
     out = []
     if a.timing_type == "three_state_disable":
         # the current the cell drives into the source: positive (into the node) when the source holds 0
-        h, k_, d = f"h{step}_{i}_{e[0]}", f"k{step}_{i}_{e[0]}", f"d{step}_{i}_{e[0]}"
+        h, k_, d, tn = (f"{x}{step}_{i}_{e[0]}" for x in "hkdt")
         out.append(f"meas tran {h} find i(vh{i}) at={num(ramp.start * 1e-9)}")
         names[h] = ("current", step, i, e, 1 if part.level == 0 else -1)
         out.append(f"let {k_} = {h} * {num(fraction)}")
@@ -107,6 +122,9 @@ def _measures(a: Arc, k: Inst, net, ramp: EdgeRamp, th: dict, vdd: float, step: 
         out.append(f"meas tran {d} trig v(in{i}) val={num(trig)} {e}=1 "
                    f"targ i(vh{i}) val=$&{k_} {falls}=1 td={num(ramp.start * 1e-9)}")
         names[d] = ("delay", step, i, e)
+        out += _current_transition(tn, i, h, falls, ramp.start, th[f"slew_upper_threshold_pct_{oe}"] / 100,
+                                   th[f"slew_lower_threshold_pct_{oe}"] / 100)
+        names[tn] = ("transition", step, i, e)
         return out
     nm = f"d{step}_{i}_{e[0]}"
     out.append(meas_delay(nm, f"in{i}", trig, e, node, vdd * th[f"output_threshold_pct_{oe}"] / 100, oe))
@@ -191,16 +209,16 @@ def _bad_points(arcs: list[Arc], insts: list[Inst], names: dict, values: dict, s
 
 def spice_figures(arcs: list[Arc], insts: list[Inst], names: dict, values: dict, conv_rel: float,
                   settle_frac: float, vdd: float, derate: float) -> tuple[list[SpiceFig], list[str]]:
-    """Delay and Liberty transition (delay alone for a disable arc) of the finer step at each instance
-    and measured input edge, each agreeing with the coarser step within conv_rel, the transition
-    positive, the output settled, a disable's current of the sign of the cell driving; a point failing
-    any is absent and its reason returned."""
+    """Delay and Liberty transition of the finer step at each instance and measured input edge, each
+    agreeing with the coarser step within conv_rel, the transition positive, the output settled, a
+    disable's current of the sign of the cell driving; a point failing any is absent and its reason
+    returned."""
     bad, problems = _bad_points(arcs, insts, names, values, settle_frac, vdd)
     out = []
     for k in insts:
         a = arcs[k.arc]
         part = a.parts[k.part]
-        wanted = (("delay", "d"),) if a.timing_type == "three_state_disable" else (("delay", "d"), ("transition", "t"))
+        wanted = (("delay", "d"), ("transition", "t"))
         for e in (k.edge,):
             if (k.index, e) in bad:
                 continue
@@ -218,7 +236,6 @@ def spice_figures(arcs: list[Arc], insts: list[Inst], names: dict, values: dict,
                 else:
                     figs[what] = fine * 1e9
             if len(figs) == len(wanted):
-                tr = figs["transition"] / derate if "transition" in figs else None
                 out.append(SpiceFig(a.library, a.cell, a.pin, a.output, a.timing_type, a.group, part.state.label(), e,
-                                    k.slew_ns, k.load_pF, figs["delay"], tr))
+                                    k.slew_ns, k.load_pF, figs["delay"], figs["transition"] / derate))
     return out, problems

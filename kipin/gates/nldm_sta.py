@@ -20,9 +20,13 @@ the other inputs held by set_case_analysis at the part's levels. Per instance:
 The transition compared is the arc's own (report_dcalc), not the slew report_checks prints at the
 output pin: OpenSTA 3.1.0 merges that slew over every arc set into the pin from the driving input, its
 sets disabled by the case constants (the other `when` arcs) included (seen on xor2_1: with B=0 the path
-printed the fall slew of the `when B` arc). Where the arc cannot be singled out (not one enabled set),
-the instance fails and its figures are the path's (delay and printed slew), so that a library whose
-arcs are mislabelled still fails by value too.
+printed the fall slew of the `when B` arc). The same holds for a disable arc: report_dcalc prints the
+0Z (1Z) arc's "Slew =", read from its rise_transition (fall_transition) table, while report_checks
+printed at Z the enable arc's Z1 slew (sky130_fd_sc_hd einvp_1, TE falling at 0.161245 ns, A=1: path
+0.143532 ns, the 0Z arc's Slew 0.073953 ns, the Z1 arc's 0.143532 ns). Every arc's "Slew =" must be
+there: each timing type the gate judges has transition tables. Where the arc cannot be singled out
+(not one enabled set, or no "Slew ="), the instance fails and its figures are the path's (delay and
+printed slew), so that a library whose arcs are mislabelled still fails by value too.
 """
 from __future__ import annotations
 
@@ -264,14 +268,17 @@ def edge_problem(a: Arc, k: Inst, sets: list[EdgeSet], other_inputs: list[str]) 
 
 
 def own_figures(a: Arc, k: Inst, edges: list[EdgeSet], dcalc: list[DcalcSet]) -> dict:
-    """{input edge: (delay, slew or None)} of the arc OpenSTA times (the one enabled set of the arc's
-    role, which edge_problem has confirmed), from report_dcalc."""
+    """{input edge: (delay, slew)} of the arc OpenSTA times (the one enabled set of the arc's role,
+    which edge_problem has confirmed), from report_dcalc; an arc without its "Slew =" raises RunFailed."""
     n = next(i for i, s in enumerate(edges) if s.role == ROLE[a.timing_type] and s.disabled is None)
     out = {}
     for e, oe in [(k.edge, dict(a.parts[k.part].edges)[k.edge])]:
         found = [x for x in dcalc[n].arcs if (x[0], x[1]) == (SYMBOL[e], out_symbol(a, oe))]
         if len(found) != 1:
             raise RunFailed(f"OpenSTA's report_dcalc has {len(found)} arcs {SYMBOL[e]} -> {out_symbol(a, oe)}")
+        if found[0][3] is None:
+            raise RunFailed(f"OpenSTA's report_dcalc gives arc {SYMBOL[e]} -> {out_symbol(a, oe)} no Slew (its "
+                            "transition table)")
         out[e] = found[0][2:]
     return out
 

@@ -6,13 +6,15 @@ input transition, output load); each table of an arc is compared at its own poin
 (cell_rise, cell_fall) with ngspice's delay, the transition tables with ngspice's transition, of the
 table's output edge.
 
-Each arc is judged against the behaviour its timing_type names (TYPE_TABLES): a combinational or
-three_state_enable arc has the four tables, each indexed by input transition and load; a
-three_state_disable arc has cell_rise (0 -> Z) and cell_fall (1 -> Z) alone, indexed by input
-transition alone (Kipin's disable delay has no load: config/kipin.toml [three_state]). A table that
-does not fit its arc's timing_type fails by name (shape_failures), and its values are compared with
-the reference of the timing_type it is written under, so an arc written under another timing_type
-fails by value too.
+Each arc is judged against the behaviour its timing_type names (TYPE_TABLES): every arc has the four
+tables; those of a combinational or three_state_enable arc are indexed by input transition and load,
+those of a three_state_disable arc (cell_rise and rise_transition 0 -> Z, cell_fall and
+fall_transition 1 -> Z) by input transition alone (Kipin's disable delay and transition have no
+load: kipin/report/three_state.md). OpenSTA warns of a delay arc without transitions (message 1210),
+so a disable arc without its transition tables fails too. A table that does not fit its arc's
+timing_type, or one its timing_type names that the arc lacks, fails by name (shape_failures); the
+values of a table are compared with the reference of the timing_type it is written under, so an arc
+written under another timing_type fails by value too.
 """
 from __future__ import annotations
 
@@ -28,7 +30,7 @@ WHERE = ("first", "mid", "last")
 TYPE_TABLES = {
     "combinational": (("cell_rise", "cell_fall", "rise_transition", "fall_transition"), True),
     "three_state_enable": (("cell_rise", "cell_fall", "rise_transition", "fall_transition"), True),
-    "three_state_disable": (("cell_rise", "cell_fall"), False),
+    "three_state_disable": (("cell_rise", "cell_fall", "rise_transition", "fall_transition"), False),
 }
 
 
@@ -129,7 +131,8 @@ class SpiceFig:
     slew_ns: float
     load_pF: float
     delay_ns: float
-    transition_ns: float | None  # the Liberty transition (slew window / slew_derate_from_library); None for disable
+    transition_ns: float | None  # the Liberty transition (slew window / slew_derate_from_library); of a disable
+                                 # arc, the window of the current into the holding source
 
     def point(self) -> tuple:
         return (self.library, self.cell, self.pin, self.output, self.timing_type, self.group, self.state, self.edge,
@@ -186,11 +189,31 @@ class Compared:
                 f"state {self.state}) input {self.edge} {self.table} at {self.slew_ns:g} ns, {self.load_pF:g} pF")
 
 
+def missing_tables(tables: dict) -> list[str]:
+    """Failures of arcs that lack a table their timing_type names (TYPE_TABLES), one per table, for
+    every arc (library, cell, pin, output, timing_type, group) that has some table in tables."""
+    have: dict[tuple, set] = {}
+    for key in tables:
+        have.setdefault(key[:6], set()).add(key[6])
+    fails = []
+    for arc, names in sorted(have.items()):
+        if arc[4] not in TYPE_TABLES:
+            continue                                   # named by shape_failures
+        want = TYPE_TABLES[arc[4]][0]
+        for t in want:
+            if t not in names:
+                fails.append(f"{arc_label(arc + (t,))}: missing: a {arc[4]} arc has {', '.join(want)}"
+                             + (" (OpenSTA warns of a delay arc without transitions, message 1210)"
+                                if t.endswith("_transition") else ""))
+    return fails
+
+
 def shape_failures(tables: dict) -> tuple[list[str], set]:
-    """Failures of tables that do not fit their arc's timing_type (TYPE_TABLES), and their keys.
+    """Failures of tables that do not fit their arc's timing_type (TYPE_TABLES), and their keys; and
+    of the tables an arc's timing_type names that the arc lacks (missing_tables, no key).
 
     tables: (library, cell, pin, output, timing_type, group, table) -> (index_1, index_2)."""
-    fails, bad = [], set()
+    fails, bad = missing_tables(tables), set()
     for key, (i1, i2) in sorted(tables.items(), key=lambda kv: kv[0]):
         ttype, table = key[4], key[6]
         label = arc_label(key)
