@@ -1,4 +1,4 @@
-"""The independent AC gate (the specification, section 7.2): verdict, inputs, and ngspice runs."""
+"""The independent AC gate (the specification, section 7.2): deck plan, verdict, inputs, and ngspice runs."""
 from __future__ import annotations
 
 import json
@@ -10,7 +10,9 @@ import pytest
 
 from kipin import inputs, results
 from kipin.errors import KipinError, RunFailed
-from kipin.gates import ac, record
+from kipin.gates import ac, ac_plan, ac_run, ac_verdict, record
+from kipin.netlists import kit
+from kipin.states import combinational_states
 
 LIM = inputs.limits()
 REL = LIM["accuracy"]["ac_rel"]
@@ -37,6 +39,11 @@ def planted_reference():
             ref[key(lib, kind, "inv_8", "A", "-", edge)] = {"static": BIG * 0.8, "total": BIG}
             for pin, state in (("A", "B=1"), ("B", "A=1"), ("A", "B=0")):
                 ref[key(lib, kind, "nand2_1", pin, state, edge)] = {"static": SMALL, "total": SMALL * 1.2}
+            # three-state: the output disabled at its z_start level on both edges of A
+            ref[key(lib, kind, "einvp_1", "A", "TE=0,Z=1", edge)] = {"static": BIG * 0.07, "total": BIG * 0.065}
+        # TE's enabling edge (output starts disabled at its z_start level) and disabling edge
+        ref[key(lib, kind, "einvp_1", "TE", "A=1,Z=1", "rise")] = {"static": BIG * 0.11, "total": BIG * 0.12}
+        ref[key(lib, kind, "einvp_1", "TE", "A=1", "fall")] = {"static": BIG * 0.11, "total": BIG * 0.11}
     return ref
 
 
@@ -320,6 +327,193 @@ def test_thresholds_of_an_unknown_kit_fail():
         ac.thresholds("nokit", TT)
 
 
+# ---------------------------------------------------------------- deck plan
+EINVP_IN, EINVP_OUT, EINVP_TS = ["A", "TE"], {"Z": "(!A)"}, {"Z": "(TE')"}
+NEW_CELLS = ("mux2i_1", "a22oi_1", "xor2_1", "einvp_1")
+
+
+def _one(items, pin, state, part, edges=None):
+    got = [it for it in items if (it.pin, it.state, it.part) == (pin, state, part)
+           and (edges is None or it.edges == edges)]
+    assert len(got) == 1, [(it.pin, it.state, it.part, it.edges) for it in items]
+    return got[0]
+
+
+# (pin, state, edges, static held level, total pull level, total z checks (output, pin level, level))
+THREE_STATE_CASES = {
+    # A with the output disabled on both edges at its z_start level 1: held there (static), tied
+    # there by z_hold_ohm and checked at both rails (total)
+    "z_start held": ("A", "TE=0,Z=1", ("rise", "fall"), 1, 1, (("Z", 0, 1), ("Z", 1, 1))),
+    "z_start held 0": ("A", "TE=0,Z=0", ("rise", "fall"), 0, 0, (("Z", 0, 0), ("Z", 1, 0))),
+    # TE's enabling edge: the output starts disabled at its z_start level, driven to !A = 0 at the end
+    "enable edge": ("TE", "A=1,Z=1", ("rise",), 1, 1, (("Z", 0, 1),)),
+    "enable edge 0": ("TE", "A=0,Z=0", ("rise",), 0, 0, (("Z", 0, 0),)),
+    # TE's disabling edge: driven to !A at the start, floating at that level at the end
+    "disable edge": ("TE", "A=1", ("fall",), 0, 0, (("Z", 0, 0),)),
+    "disable edge 1": ("TE", "A=0", ("fall",), 1, 1, (("Z", 0, 1),)),
+}
+
+
+@pytest.mark.parametrize("case", sorted(THREE_STATE_CASES))
+def test_deck_plan_of_each_three_state_kind(case):
+    pin, state, edges, held, pull, checks = THREE_STATE_CASES[case]
+    items = ac_plan.pin_items("einvp_1", EINVP_IN, EINVP_OUT, EINVP_TS)
+    st = _one(items, pin, state, "static")
+    tot = _one(items, pin, state, "total")
+    assert st.edges == edges and tot.edges == edges
+    assert st.held == {"Z": held} and not st.pull and not st.z_checks
+    assert tot.pull == {"Z": pull} and tot.z_checks == checks and not tot.held
+    lines = ac_plan.output_lines(tot, 1.8, 0.005, 3.2e9)
+    assert lines == [f"Cl{tot.index}_z {tot.outputs['Z']} 0 0.005p",
+                     f"Rz{tot.index}_z {tot.outputs['Z']} {'tie_hi' if pull else 'tie_lo'} 3200000000.0"]
+    assert ac_plan.output_lines(st, 1.8, 0.005, 3.2e9) == [f"Vh{st.index}_z {st.outputs['Z']} 0 dc {1.8 * held!r}"]
+
+
+def test_deck_plan_of_a_driven_three_state_output_is_a_plain_one():
+    """A with TE=1: static held at !A's start level per edge, total free without a resistor, one item."""
+    items = ac_plan.pin_items("einvp_1", EINVP_IN, EINVP_OUT, EINVP_TS)
+    assert _one(items, "A", "TE=1", "static", ("rise",)).held == {"Z": 1}
+    assert _one(items, "A", "TE=1", "static", ("fall",)).held == {"Z": 0}
+    tot = _one(items, "A", "TE=1", "total")
+    assert tot.edges == ("rise", "fall") and not tot.pull and not tot.z_checks
+    assert ac_plan.output_lines(tot, 1.8, 0.005, 3.2e9) == [f"Cl{tot.index}_z {tot.outputs['Z']} 0 0.005p"]
+
+
+@pytest.mark.parametrize("lib", [HD, HDLL])
+@pytest.mark.parametrize("cell", NEW_CELLS)
+def test_deck_plan_covers_every_state_edge_and_part_once(lib, cell):
+    info = kit.cell_info(lib, cell)
+    items = ac_plan.pin_items(cell, info.inputs, info.outputs, info.three_state)
+    got = [(it.pin, it.state, e, it.part) for it in items for e in it.edges]
+    want = [(pin, s.label(), e, part) for pin in info.inputs
+            for s in combinational_states(info.inputs, info.outputs, pin, info.three_state)
+            for e in s.edges for part in ac.PARTS]
+    assert sorted(got) == sorted(want) and len(got) == len(set(got))
+    assert [it.index for it in items] == list(range(1, len(items) + 1))
+    assert all(it.pull == {} for it in items) == (not info.three_state)
+
+
+@pytest.mark.parametrize("lib", [HD, HDLL])
+def test_deck_of_einvp_holds_and_ties_its_disabled_output(lib, tmp_path):
+    conf = ac.settings()
+    p = ac.plan(lib, TT, "plain", ["einvp_1"], tmp_path, conf)
+    deck = p.deck
+    for it in p.items:
+        for line in ac_plan.output_lines(it, p.vdd, LIM["measure"]["output_load_pF"], conf["z_hold_ohm"]):
+            assert line in deck.splitlines(), line
+    assert sum(line.startswith("Rz") for line in deck.splitlines()) == sum(len(it.pull) for it in p.items) == 8
+    assert "rails_op.txt" in deck
+
+
+def test_plan_of_one_pin_holds_its_items_alone(tmp_path):
+    conf = ac.settings()
+    whole = ac_plan.pin_items("einvp_1", EINVP_IN, EINVP_OUT, EINVP_TS)
+    p = ac.plan(HD, TT, "plain", ["einvp_1"], tmp_path, conf, pins=["TE"])
+    got = [(it.pin, it.state, it.part, it.edges, it.held, it.pull) for it in p.items]
+    assert got == [(it.pin, it.state, it.part, it.edges, it.held, it.pull) for it in whole if it.pin == "TE"]
+    assert [it.index for it in p.items] == list(range(1, len(p.items) + 1))
+    with pytest.raises(KipinError, match="not inputs"):
+        ac.plan(HD, TT, "plain", ["einvp_1"], tmp_path, conf, pins=["Q"])
+
+
+def test_units_are_every_input_pin_of_every_cell():
+    for lib in (HD, HDLL):
+        assert ac.units(lib, list(NEW_CELLS)) == [(c, p) for c in NEW_CELLS for p in kit.cell_info(lib, c).inputs]
+
+
+@pytest.mark.parametrize("change", ["missing", "unknown", "string", "bool", "zero", "even-points", "fraction-half"])
+def test_ac_gate_settings_are_all_required_and_checked(change):
+    conf = dict(ac.settings())
+    if change == "missing":
+        del conf["z_hold_ohm"]
+    elif change == "unknown":
+        conf["z_hold"] = 1e9
+    elif change == "string":
+        conf["z_hold_ohm"] = "3.2e9"
+    elif change == "bool":
+        conf["z_level_fraction"] = True
+    elif change == "zero":
+        conf["z_hold_ohm"] = 0
+    elif change == "even-points":
+        conf["points"] = 400
+    elif change == "fraction-half":
+        conf["z_level_fraction"] = 0.5
+    with pytest.raises(KipinError, match=r"\[ac_gate\]"):
+        ac_plan.check_settings(conf, Path("kipin.toml"))
+
+
+# ---------------------------------------------------------------- the z level check (pure)
+def _tot_item(pin="A", state="TE=0,Z=1"):
+    items = ac_plan.pin_items("einvp_1", EINVP_IN, EINVP_OUT, EINVP_TS)
+    return _one(items, pin, state, "total")
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_z_level_check_just_inside_passes_and_just_past_fails(side):
+    it = _tot_item()
+    frac, vdd = 0.01, 1.8
+    node = it.outputs["Z"]
+    for factor, ok in ((1 - EPS, True), (1 + EPS, False)):
+        rails = {(node, 0): vdd, (node, 1): vdd}
+        rails[(node, 1)] = vdd + side * factor * frac * vdd
+        assert (ac_run.z_level_problems(it, rails, vdd, frac) == []) is ok
+
+
+def test_z_level_check_without_its_operating_point_fails():
+    it = _tot_item("TE", "A=1,Z=1")
+    assert ac_run.z_level_problems(it, {}, 1.8, 0.01)
+    assert ac_run.z_level_problems(it, {(it.outputs["Z"], 1): 1.8}, 1.8, 0.01)   # the wrong rail only
+
+
+def test_reference_that_is_a_reason_fails_alone():
+    ref = planted_reference()
+    k = key(HDLL, "plain", "einvp_1", "TE", "A=1,Z=1", "rise")
+    kip = exact(ref)
+    ref[k]["total"] = "DC level: Z sits at 1.5 V"
+    v = judge(ref, kip)
+    assert not v.ok and [(i.key, i.part) for i in v.items if not i.ok] == [(k, "total")]
+    assert "DC level" in v.message
+
+
+@pytest.mark.parametrize("state,edge", [("TE=0,Z=1", "rise"), ("A=1,Z=1", "rise"), ("A=1", "fall")])
+def test_missing_three_state_record_fails_alone(tmp_path, state, edge):
+    ref = planted_reference()
+    _write_planted(tmp_path, ref)
+    pin = "A" if state.startswith("TE") else "TE"
+    p = results.path_for(HD, TT, "extracted", "einvp_1", tmp_path)
+    data = json.loads(p.read_text())
+    data["pins"][pin]["records"] = [r for r in data["pins"][pin]["records"] if (r["state"], r["edge"]) != (state, edge)]
+    p.write_text(json.dumps(data))
+    v = judge(ref, ac.load_kipin(sorted(ref), tmp_path, QS))
+    k = key(HD, "extracted", "einvp_1", pin, state, edge)
+    assert not v.ok and {i.key for i in v.items if not i.ok} == {k}
+    assert "no record" in v.message
+
+
+def test_worst_by_cell_takes_the_greatest_ratio_in_both_orders():
+    ref = planted_reference()
+    ka = key(HD, "plain", "einvp_1", "TE", "A=1,Z=1", "rise")
+    kb = key(HD, "plain", "einvp_1", "TE", "A=1", "fall")
+    for big, small in ((ka, kb), (kb, ka)):
+        kip = exact(ref)
+        kip[big]["total"] = ref[big]["total"] * 1.04
+        kip[small]["total"] = ref[small]["total"] * 1.01
+        w = ac_verdict.worst_by_cell(judge(ref, kip))[(HD, "plain", "einvp_1", "TE")]
+        assert (w.key, w.part) == (big, "total") and w.ratio == pytest.approx(0.8)
+
+
+def test_worst_table_names_each_pin_and_a_failing_one():
+    ref = planted_reference()
+    kip = exact(ref)
+    k = key(HDLL, "plain", "einvp_1", "A", "TE=0,Z=1", "fall")
+    kip[k]["total"] = ref[k]["total"] * 1.08
+    text = ac_verdict.worst_table(judge(ref, kip))
+    pins = {(k2.library, k2.kind, k2.cell, k2.pin) for k2 in ref}
+    assert len(text.splitlines()) == 1 + len(pins)
+    line = [ln for ln in text.splitlines() if f"{HDLL} plain einvp_1 A:" in ln]
+    assert len(line) == 1 and "TE=0,Z=1 fall total +8.00%" in line[0] and line[0].endswith("FAIL")
+
+
 # ---------------------------------------------------------------- ngspice runs
 @pytest.fixture(scope="module")
 def inv8_run(tmp_path_factory):
@@ -382,6 +576,63 @@ def test_truncated_ngspice_output_fails(inv8_run, tmp_path):
         ac.reduce(p, copy)
 
 
+def test_missing_rails_file_fails(inv8_run, tmp_path):
+    p, wd, _ = inv8_run
+    copy = tmp_path / "run"
+    shutil.copytree(wd, copy)
+    (copy / "rails_op.txt").unlink()
+    with pytest.raises(RunFailed, match="no data file"):
+        ac.reduce(p, copy)
+
+
+@pytest.fixture(scope="module")
+def einvp_run(tmp_path_factory):
+    wd = tmp_path_factory.mktemp("ac_einvp")
+    conf = ac.settings()
+    p = ac.plan(HD, TT, "plain", ["einvp_1"], wd, conf)
+    ac.run_plan(p, wd)
+    return p, wd, ac.reduce(p, wd, conf)
+
+
+def test_einvp_reference_has_every_state_edge_and_part(einvp_run):
+    """Every state and edge of einvp_1 (three-state) gets both figures; the disabled outputs passed
+    their DC level check. The reference's uncertainty (dominated by the difference of f/10 from f
+    where the output is tied by z_hold_ohm) stays under a quarter of the bound (0.13 of it at TE
+    A=1,Z=1 rise total when the setting came in)."""
+    p, wd, ref = einvp_run
+    info = kit.cell_info(HD, "einvp_1")
+    want = {key(HD, "plain", "einvp_1", pin, s.label(), e) for pin in info.inputs
+            for s in combinational_states(info.inputs, info.outputs, pin, info.three_state) for e in s.edges}
+    assert set(ref) == want
+    for k, parts in ref.items():
+        for part in ac.PARTS:
+            r = parts[part]
+            assert isinstance(r, ac.RefFigure), (k, part, r)
+            assert r.value_pF > 0 and r.uncertainty_pF < 0.25 * bound(r.value_pF), (k, part, r)
+    rails = ac_run.read_rails(p, wd)
+    checked = [(it, c) for it in p.items for c in it.z_checks]
+    assert len(checked) == 10
+    for it, (o, pin_level, level) in checked:
+        assert abs(rails[(it.outputs[o], pin_level)] - level * p.vdd) <= 0.01 * p.vdd
+
+
+def test_einvp_disabled_output_tied_too_weakly_fails_its_level(tmp_path):
+    """With a resistor of 1e12 ohm the cell's leakage sets the disabled output's DC level (0.39 V off
+    at 1e11 ohm when the setting came in): every total figure with a tied output becomes a reason."""
+    conf = dict(ac.settings(), z_hold_ohm=1e12)
+    p = ac.plan(HD, TT, "plain", ["einvp_1"], tmp_path, conf)
+    ac.run_plan(p, tmp_path)
+    ref = ac.reduce(p, tmp_path, conf)
+    tied = {(it.pin, it.state, e) for it in p.items if it.pull for e in it.edges}
+    assert len(tied) == 10
+    for k, parts in ref.items():
+        if (k.pin, k.state, k.edge) in tied:
+            assert isinstance(parts["total"], str) and "DC level" in parts["total"], (k, parts["total"])
+        else:
+            assert isinstance(parts["total"], ac.RefFigure)
+        assert isinstance(parts["static"], ac.RefFigure)
+
+
 def test_ngspice_error_fails(tmp_path):
     conf = ac.settings()
     p = ac.plan(HD, TT, "plain", ["inv_8"], tmp_path, conf)
@@ -395,14 +646,18 @@ def test_ngspice_error_fails(tmp_path):
 def test_ac_record_of_the_build_judges_every_cell():
     """The gate itself runs once in the gate step of `make test` (python -m kipin.gates.ac, record
     <build>/gates/ac.json) on the characterisation's results: its record must be of the current run,
-    passing, with both parts of every pin, state and edge of every library, kind and cell."""
+    passing, with both parts of every pin, state and edge (kipin.states.combinational_states with the
+    cell's three_state functions) of every library, kind and cell."""
     st = record.status("ac")
     assert st.state == "ok", f"the 7.2 record is {st.state}: {st.reason} (run `make gates` after the main job)"
     items = st.record["items"]
     assert items and all(it["ok"] for it in items)
     for lib, corner, kind, cells in ac.groups():
         for cell in cells:
-            for pin in ac.kit.cell_info(lib, cell).inputs:
-                got = {(it["edge"], it["part"]) for it in items
+            info = ac.kit.cell_info(lib, cell)
+            for pin in info.inputs:
+                got = {(it["state"], it["edge"], it["part"]) for it in items
                        if (it["library"], it["corner"], it["kind"], it["cell"], it["pin"]) == (lib, corner, kind, cell, pin)}
-                assert got == {(e, part) for e in ("rise", "fall") for part in ac.PARTS}, (lib, kind, cell, pin)
+                want = {(s.label(), e, part) for s in combinational_states(info.inputs, info.outputs, pin, info.three_state)
+                        for e in s.edges for part in ac.PARTS}
+                assert got == want, (lib, kind, cell, pin)

@@ -72,7 +72,12 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
 - Gates, each run once on the build by the gate step of `make test` and failing it when missed
   or when its record is missing, stale or garbled:
   - 7.1 shipped tables, on the results of every library and netlist kind;
-  - 7.2 independent AC runs;
+  - 7.2 independent AC runs (`kipin/gates/ac.py`, in stages `ac_plan`, `ac_run`, `ac_verdict`):
+    every pin, state and edge (three-state states with their z_start level and per-edge enable and
+    disable states included) of every library and netlist kind. A three-state output disabled at
+    the edge's start is held at its z_start level (static part); in the total it is tied to the
+    level a floating output keeps by a resistor of `[ac_gate] z_hold_ohm`, and its DC level at the
+    disabled rail is checked;
   - 7.3 direct transistor runs: the driver `inv_2`, its input at 0.02, 0.2 and 0.6 ns (the
     specification's [driver] slews), loaded by 1 to 8 copies of each pin in each state. (a) the
     nominal rise and fall capacitances alone (OpenSTA on the written library with its ranges
