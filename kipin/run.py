@@ -95,6 +95,46 @@ def leave_out_misses(corners, cells) -> list[dict]:
     return rows
 
 
+def ac_misses(corners, cells, gone: list[dict]) -> list[dict]:
+    """Run the independent AC gate (7.2) on the listed cells that 7.3 did not leave out, in every
+    netlist kind of each library, and leave out every listed cell with an item past its bound, or
+    with no figure to judge, in any kind of that library (its written library rests on that
+    characterisation); support cells are never left out, so a miss of theirs fails the gate step.
+    The AC runs are kept in the cache (kipin.gates.ac_run): the gate step's run reads them.
+
+    Appends to and records (<build>/left_out.json) the rows of `gone`; returns the new rows."""
+    from .gates import ac
+    from .ngspice import workers
+
+    listed = {lib: {e.names[lib] for e in cells if e.role == "listed"} for lib in inputs.libraries()}
+    if not any(listed.values()):
+        return []
+    _, v = ac.judge(jobs=workers(), corners=[c.name for c in corners], roles={"listed"})
+    out_already = {(r["library"], r["corner"], r["cell"]) for r in gone}
+    worst: dict = {}
+    for it in v.items:
+        k = it.key
+        where = (k.library, k.corner, k.cell)
+        if it.ok or k.cell not in listed[k.library] or where in out_already:
+            continue
+        if where not in worst or it.ratio > worst[where].ratio:
+            worst[where] = it
+    rows = []
+    for (lib, corner, cell), it in sorted(worst.items()):
+        k = it.key
+        spot = f"{k.kind} {cell} {k.pin} {k.state} {k.edge} {it.part}"
+        if it.error_pF is None:
+            row = {"error": "no figure to judge" + (f": {it.note}" if it.note else ""), "where": spot}
+        else:
+            rel = it.error_pF / abs(it.reference_pF) if it.reference_pF else float("nan")
+            row = {"error": f"{it.error_pF * 1e3:+.4f} fF ({rel:+.1%}) against the AC reference "
+                            f"{it.reference_pF * 1e3:.4f} fF, {it.ratio:.2f} of the bound"
+                            + (f" [{it.note}]" if it.note else ""), "where": spot}
+        rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.2", **row})
+    results.save_left_out([*gone, *rows])
+    return rows
+
+
 def class_figures(res) -> list[dict]:
     """7.3 (c) figures of a gate run (kipin.gates.direct.class_figures), none for a run without them."""
     from .gates import direct
@@ -172,6 +212,7 @@ def main_job(command: str) -> dict:
 
     make_libs()
     gone = leave_out_misses(corners, cells)
+    gone = gone + ac_misses(corners, cells, gone)
     if gone:
         for g in gone:
             frag = writer.fragment_path(g["library"], g["corner"], g["cell"])

@@ -5,6 +5,7 @@ on copies of Kipin's written libraries of the build; a missing library fails the
 from __future__ import annotations
 
 import copy
+import json
 import re
 from pathlib import Path
 
@@ -180,3 +181,25 @@ def test_an_opensta_warning_fails_the_listed_design(monkeypatch, tmp_path):
         assert bad.read_text() != text
         r = tools.listed_gate(bad, workdir=tmp_path / f"sta_{lib.stem}")
         assert not r.ok and any(re.search(r"OpenSTA message: Warning", x) for x in r.reasons), r.summary()
+
+
+# ---------------------------------------------------------------- cells the main job left out
+@pytest.mark.parametrize("gone", [{"xor2_1"}, {"einvp_1"}, {"xor2_1", "einvp_1", "mux2i_1"}])
+def test_left_out_cells_are_bridged(gone):
+    """A listed cell left out of the library (results.left_out) is replaced by an assign from its first
+    input's net to its output's net; the others keep their instances."""
+    text, inst = tools_sta.listed_netlist("sky130_fd_sc_hdll__", gone)
+    kept = {c.removeprefix("sky130_fd_sc_hdll__") for c, _ in inst}
+    assert kept == set(tools_sta.listed_cells()) - gone
+    for cell in gone:
+        assert re.search(r"^\s*assign \w+ = \w+;\s*// " + cell, text, flags=re.M)
+
+
+def test_left_out_of_reads_the_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path))
+    (tmp_path / "left_out.json").write_text(json.dumps([
+        {"library": "sky130_fd_sc_hdll", "corner": "tt_025C_1v80", "cell": "einvp_1", "gate": "7.2"},
+        {"library": "sky130_fd_sc_hd", "corner": "tt_025C_1v80", "cell": "xor2_1", "gate": "7.2"},
+        {"library": "sky130_fd_sc_hdll", "corner": "tt_025C_1v80", "cell": "inv_8", "gate": "7.3"}]))
+    lib = tmp_path / "sky130_fd_sc_hdll__tt_025C_1v80.lib"
+    assert tools_sta.left_out_of(lib, "sky130_fd_sc_hdll__") == {"einvp_1"}

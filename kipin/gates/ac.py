@@ -94,26 +94,34 @@ def reference_group(library: str, corner: str, kind: str, cells: list, workdir: 
 
 
 # ---------------------------------------------------------------- the whole gate
-def groups(corners: list | None = None) -> list:
-    """(library, corner, kind, [cells]) for every library, its netlist kinds and the listed cells."""
-    cells = inputs.read_cells()
+def groups(corners: list | None = None, roles: set | None = None, include_left_out: bool = False) -> list:
+    """(library, corner, kind, [cells]) for every library, its netlist kinds and the cells of the cell
+    list written to the library: a cell the main job left out of it (results.left_out: it missed this
+    gate or 7.3) stands on the unmet list with its error instead, unless include_left_out; with roles,
+    only the cells of those roles ("listed", "support")."""
+    entries = [c for c in inputs.read_cells() if roles is None or c.role in roles]
     corners = corners or [c.name for c in inputs.read_corners()]
     out = []
     for lib in inputs.libraries():
         for corner in corners:
+            gone = set() if include_left_out else {r["cell"] for r in results.left_out(lib, corner)}
+            cells = [c.names[lib] for c in entries if c.names[lib] not in gone]
+            if not cells:
+                continue
             for kind in inputs.library(lib)["kinds"]:
-                out.append((lib, corner, kind, [c.names[lib] for c in cells]))
+                out.append((lib, corner, kind, cells))
     return out
 
 
-def reference_all(jobs: int = 1, corners: list | None = None, conf: dict | None = None) -> dict:
+def reference_all(jobs: int = 1, corners: list | None = None, conf: dict | None = None,
+                  roles: set | None = None, include_left_out: bool = False) -> dict:
     """The reference of every group, one deck per cell and pin; at most jobs ngspice processes at
     once (each one thread)."""
     conf = conf or settings()
     if jobs < 1:
         raise KipinError(f"jobs must be at least 1, not {jobs}")
     todo = []
-    for lib, corner, kind, cells in groups(corners):
+    for lib, corner, kind, cells in groups(corners, roles, include_left_out):
         workdir = group_dir(lib, corner, kind)
         netdir = prepare(lib, corner, kind, cells, workdir)
         todo += [(lib, corner, kind, cell, pin, workdir, netdir) for cell, pin in units(lib, cells)]
@@ -125,27 +133,35 @@ def reference_all(jobs: int = 1, corners: list | None = None, conf: dict | None 
     return out
 
 
-def missing_results(results_root: Path | None = None, corners: list | None = None) -> list:
+def missing_results(results_root: Path | None = None, corners: list | None = None, roles: set | None = None,
+                    include_left_out: bool = False) -> list:
     """Results files the gate needs that do not exist."""
     return [results.path_for(lib, corner, kind, cell, results_root)
-            for lib, corner, kind, cells in groups(corners) for cell in cells
+            for lib, corner, kind, cells in groups(corners, roles, include_left_out) for cell in cells
             if not results.path_for(lib, corner, kind, cell, results_root).is_file()]
 
 
-def run_gate(results_root: Path | None = None, jobs: int = 1, corners: list | None = None) -> Verdict:
-    """Reference for every library, kind and cell, judged against Kipin's results.
+def judge(results_root: Path | None = None, jobs: int = 1, corners: list | None = None, roles: set | None = None,
+          include_left_out: bool = False) -> tuple[dict, Verdict]:
+    """(reference, verdict) of the cells of groups(corners, roles, include_left_out), no record
+    written: the gate (run_gate) and the main job's leave-out step (kipin.run) call it.
 
-    Missing results files stop the gate before any ngspice run, with a KipinError naming them.
-    """
+    Missing results files stop it before any ngspice run, with a KipinError naming them."""
     conf = settings()
     lim = inputs.limits()
-    missing = missing_results(results_root, corners)
+    missing = missing_results(results_root, corners, roles, include_left_out)
     if missing:
         raise KipinError(f"no Kipin results for {len(missing)} cells (run the characterisation first): "
                          + ", ".join(str(m) for m in missing))
-    ref = reference_all(jobs, corners, conf)
+    ref = reference_all(jobs, corners, conf, roles, include_left_out)
     kip = load_kipin(sorted(ref), results_root, lim["measure"]["quasi_static_slew_ns"])
-    v = verdict(ref, kip, lim["accuracy"]["ac_rel"], lim["accuracy"]["ac_abs_fF"])
+    return ref, verdict(ref, kip, lim["accuracy"]["ac_rel"], lim["accuracy"]["ac_abs_fF"])
+
+
+def run_gate(results_root: Path | None = None, jobs: int = 1, corners: list | None = None) -> Verdict:
+    """Reference for every library, kind and written cell, judged against Kipin's results; writes
+    the record."""
+    ref, v = judge(results_root, jobs, corners)
     save(ref, v)
     return v
 

@@ -14,6 +14,8 @@ number.
 """
 from __future__ import annotations
 
+import hashlib
+import os
 import re
 import shutil
 import subprocess
@@ -86,13 +88,51 @@ def read_wrdata(path: Path, names: list, rows_per_block: int, blocks: int) -> np
     return out
 
 
+def cache_key(p: Plan, spiceinit: str) -> str:
+    """Key of a finished run: the deck's text, the .spiceinit and the contents of every netlist file
+    the deck's subcircuits come from (a changed netlist or deck never reuses an old run)."""
+    h = hashlib.sha256()
+    for part in (p.deck, spiceinit, *(Path(f).read_text(errors="replace") for f in p.includes)):
+        h.update(part.encode())
+        h.update(b"\0")
+    return h.hexdigest()
+
+
+def cache_folder(key: str) -> Path:
+    return paths.cache_dir() / "ac" / key
+
+
 def run_plan(p: Plan, workdir: Path) -> None:
-    """Run the deck in workdir (.spiceinit = kit spinit + one thread); data files land there."""
-    exe = ngspice()
+    """Run the deck in workdir (.spiceinit = kit spinit + one thread); data files land there.
+
+    A run whose key (cache_key) has finished before, in this build or another sharing its cache
+    (KIPIN_CACHE: the planted faults' copies), gives its data files from <cache>/ac/<key> instead:
+    the reference rests on the netlists and the deck alone, never on Kipin's results."""
     workdir.mkdir(parents=True, exist_ok=True)
     for name in data_files(p):
         (workdir / name).unlink(missing_ok=True)
-    (workdir / ".spiceinit").write_text(paths.spinit().read_text().rstrip("\n") + "\nset num_threads=1\n")
+    spiceinit = paths.spinit().read_text().rstrip("\n") + "\nset num_threads=1\n"
+    cdir = cache_folder(cache_key(p, spiceinit))
+    if (cdir / "done").is_file():
+        for name in data_files(p):
+            shutil.copyfile(cdir / name, workdir / name)
+        (workdir / "ac.sp").write_text(p.deck)
+        (workdir / "ac.log").write_text(f"from the cache: {cdir}\n")
+        return
+    _run(p, workdir, spiceinit)
+    tmp = cdir.with_name(cdir.name + f".tmp{os.getpid()}")
+    shutil.rmtree(tmp, ignore_errors=True)
+    tmp.mkdir(parents=True)
+    for name in data_files(p):
+        shutil.copyfile(workdir / name, tmp / name)
+    (tmp / "done").write_text("")
+    shutil.rmtree(cdir, ignore_errors=True)
+    tmp.replace(cdir)
+
+
+def _run(p: Plan, workdir: Path, spiceinit: str) -> None:
+    exe = ngspice()
+    (workdir / ".spiceinit").write_text(spiceinit)
     deck = workdir / "ac.sp"
     deck.write_text(p.deck)
     log = workdir / "ac.log"

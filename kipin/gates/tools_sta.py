@@ -26,7 +26,9 @@ import shlex
 import shutil
 from pathlib import Path
 
+from .. import results
 from ..errors import KipinError
+from ..netlists import kit
 from .tools_common import HERE, GateResult, Tmpl, crashed, library_cells, run_tool, workdir_of
 
 STA_TCL = HERE / "tcl" / "sta_read.tcl"
@@ -133,16 +135,55 @@ def design_instances(text: str) -> list[tuple[str, str]]:
     return [(m.group(1), m.group(2)) for m in _INSTANCE.finditer(body) if m.group(1) not in _KEYWORDS]
 
 
-def listed_netlist(prefix: str) -> tuple[str, list[tuple[str, str]]]:
-    """(Verilog text, instances (cell, inst)) of the listed cells' design under the library's prefix."""
-    text = Tmpl(LISTED_TEMPLATE.read_text()).substitute(prefix=prefix, top=LISTED_TOP)
+_TEMPLATE_INSTANCE = re.compile(r"^(\s*)@\{prefix\}(\w+)\s+(\w+)\s*\((.*)\);[ \t]*$", re.M)
+
+
+def listed_cells() -> list[str]:
+    """The short cell names the listed cells' design instantiates, in its order."""
+    return [m.group(2) for m in _TEMPLATE_INSTANCE.finditer(LISTED_TEMPLATE.read_text())]
+
+
+def bridged_template(text: str, lib: str, absent: set[str]) -> str:
+    """The design's template with each instance of a cell of `absent` (left out of the library by the
+    main job) replaced by an assign from the net on its first input to the net on its output, so that
+    the other cells keep their paths; the line says which cell it stands for."""
+    def repl(m):
+        short = m.group(2)
+        if short not in absent:
+            return m.group(0)
+        conns = dict(re.findall(r"\.(\w+)\((\w+)\)", m.group(4)))
+        info = kit.cell_info(lib, short)
+        out_pin, in_pin = next(iter(info.outputs)), info.inputs[0]
+        if out_pin not in conns or in_pin not in conns:
+            raise KipinError(f"instance {m.group(3)} of {short} does not connect {in_pin} and {out_pin}", LISTED_TEMPLATE)
+        return (f"{m.group(1)}assign {conns[out_pin]} = {conns[in_pin]};"
+                f"  // {short} ({m.group(3)}): left out of the library by the main job")
+    return _TEMPLATE_INSTANCE.sub(repl, text)
+
+
+def listed_netlist(prefix: str, absent: set[str] | None = None) -> tuple[str, list[tuple[str, str]]]:
+    """(Verilog text, instances (cell, inst)) of the listed cells' design under the library's prefix;
+    absent: the short names of its cells the main job left out of the library (bridged_template)."""
+    text = LISTED_TEMPLATE.read_text()
+    if absent:
+        text = bridged_template(text, prefix.removesuffix("__"), absent)
+    text = Tmpl(text).substitute(prefix=prefix, top=LISTED_TOP)
     return text, design_instances(text)
+
+
+def left_out_of(liberty: Path, prefix: str) -> set[str]:
+    """Cells of the listed design that the main job left out of this library (results.left_out of the
+    library the prefix names, at the corner in the Liberty file's name)."""
+    lib = prefix.removesuffix("__")
+    corner = Path(liberty).stem.split("__")[-1]
+    return {r["cell"] for r in results.left_out(lib, corner)} & set(listed_cells())
 
 
 # ---------------------------------------------------------------- figures and verdict
 def sta_figures(rc: int | None, stdout: str, stderr: str, run_error: str | None,
                 through: list[str], netlist_error: str | None, instances: list | None = None,
-                left_off: list | None = None, missing_cells: list | None = None) -> dict:
+                left_off: list | None = None, missing_cells: list | None = None,
+                left_out: list | None = None) -> dict:
     """The run's figures: one arrival time (or None) per "inst/pin edge analysis", the messages
     flagged, the markers and exit code; the instances timed, the cells left off the netlist and the
     netlist's cells the library lacks."""
@@ -171,6 +212,7 @@ def sta_figures(rc: int | None, stdout: str, stderr: str, run_error: str | None,
         "stderr": stderr.strip(),
         "instances": [list(x) for x in instances or []],
         "left_off": list(left_off or []),
+        "left_out": list(left_out or []),   # cells the main job left out of the library (bridged)
         "missing_cells": list(missing_cells or []),
     }
 
@@ -255,11 +297,15 @@ def listed_gate(liberty: Path, sta: str = "sta", workdir: Path | None = None) ->
     netlist_error, text, through, extra = None, None, [], {}
     try:
         cells = library_cells(liberty)
-        text, instances = listed_netlist(library_prefix(cells))
+        prefix = library_prefix(cells)
+        gone = left_out_of(liberty, prefix)
+        text, instances = listed_netlist(prefix, gone)
+        extra = {"left_out": sorted(gone)}
         if not instances:
-            raise KipinError("the listed cells' design instantiates no cell", LISTED_TEMPLATE)
+            raise KipinError("the listed cells' design instantiates no cell"
+                             + (f" (left out of the library: {', '.join(sorted(gone))})" if gone else ""), LISTED_TEMPLATE)
         through = through_items(cells, instances)
-        extra = {"instances": instances, "missing_cells": sorted({c for c, _ in instances if c not in cells})}
+        extra.update(instances=instances, missing_cells=sorted({c for c, _ in instances if c not in cells}))
     except KipinError as exc:
         netlist_error = str(exc)
     res = run_netlist("opensta-listed", liberty, sta, wd, text, LISTED_TOP, through, extra, netlist_error)
