@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from kipin import paths
+from kipin import paths, sample
 from kipin.errors import KipinError, RunFailed
 from kipin.gates import direct as dg
 from kipin.gates import cellnets, common, direct_verdict, record, spice_ref, sta_run, written
@@ -421,7 +421,7 @@ def test_written_liberty_garbled_or_cut_fails(tmp_path):
     cut = tmp_path / "cut.lib"
     cut.write_text(text[: len(text) // 2])
     lim, conf = common.gate_limits(), common.settings()
-    cases = [k for k in dg.plan(lib, lim["copies"], dg.driver_slews()) if k.copies == 1]
+    cases = dg.plan(lib, (1,), dg.driver_slews())
     net, drive, cases_, loads, queries, where = dg.sta_netlist(lib, cases, lim["driver"], lim)
     with pytest.raises(RunFailed):
         sta_run.run_sta(tmp_path / "cut", cut, net, "kipin_direct", conf["transition_ns"], drive, cases_, loads, queries)
@@ -447,12 +447,13 @@ def test_runner_gives_every_planned_figure(gate_run):
     res = gate_run
     print(dg.report(res))
     lim = common.gate_limits()
-    n_cases = {lib: len(dg.plan(lib, lim["copies"], res.slews)) for lib in res.libraries}
+    counts = dg.copy_counts(lim["copies"], sample.table("direct"))
+    n_cases = {lib: sum(len(k.edges) for k in dg.plan(lib, counts, res.slews)) for lib in res.libraries}
     for lib in res.libraries:
-        assert len([p for p in res.spice if p.library == lib]) == 2 * n_cases[lib]
+        assert len([p for p in res.spice if p.library == lib]) == n_cases[lib]
         # min and max analysis on both edges, and the nominal point (section 7.3 (a)) on both edges
-        assert len([p for p in res.sta if p.library == lib and p.analysis != direct_verdict.NOMINAL]) == 4 * n_cases[lib]
-        assert len([p for p in res.sta if p.library == lib and p.analysis == direct_verdict.NOMINAL]) == 2 * n_cases[lib]
+        assert len([p for p in res.sta if p.library == lib and p.analysis != direct_verdict.NOMINAL]) == 2 * n_cases[lib]
+        assert len([p for p in res.sta if p.library == lib and p.analysis == direct_verdict.NOMINAL]) == n_cases[lib]
         assert all(p.out_edge == common.OPPOSITE[p.edge] for p in res.sta if p.library == lib)
     assert not [f for f in res.verdict.failures if "ngspice gave no" in f or "time step was halved" in f
                 or "not within" in f]
@@ -465,7 +466,7 @@ def test_runner_figures_fail_when_planted(gate_run):
     v = res.verdict
     assert v.compared, "the gate compared nothing"
     lim = v.limits
-    planned = [(p.library, p.cell, p.pin, p.copies, p.state, p.slew_ns) for p in res.spice if p.edge == "rise"]
+    planned = [(p.library, p.cell, p.pin, p.copies, p.state, p.slew_ns, (p.edge,)) for p in res.spice]
     oe = {e: common.OPPOSITE[e] for e in common.EDGES}
     for c, sign in [(next(c for c in v.compared if c.analysis == "min"), 1),
                     (next(c for c in v.compared if c.analysis == "max"), -1)]:

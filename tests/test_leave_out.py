@@ -55,6 +55,29 @@ def test_just_past_and_just_inside(build, monkeypatch, ratio, out, analysis):
     assert bool(rows) == out
 
 
+NEW = ("mux2i_1", "a22oi_1", "xor2_1", "einvp_1")     # the listed cells of issue 7
+
+
+@pytest.mark.parametrize("cell", NEW)
+@pytest.mark.parametrize("analysis, ratio, out", [("nominal", 1.001, True), ("nominal", -1.001, True),
+                                                  ("nominal", 0.999, False), ("nominal", -0.999, False),
+                                                  ("min", 1.001, True), ("min", 0.999, False),
+                                                  ("max", 1.001, True), ("max", 0.999, False)])
+def test_one_point_of_a_new_listed_cell_past_its_limit_leaves_it_out_alone(build, monkeypatch, cell, analysis, ratio,
+                                                                          out):
+    """Among passing points of every new listed cell in both libraries, one point of one cell just past
+    its bound (7.3 (a) either way, (b) in its judged direction) leaves that cell of that library out,
+    with its figure; just inside, nothing is left out."""
+    hd, hdll = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
+    pts = [point(lib, c, 0.9, a) for lib in (hd, hdll) for c in NEW for a in ("min", "max", "nominal")]
+    pts.insert(len(pts) // 2, point(hd, cell, ratio, analysis))
+    monkeypatch.setattr(direct, "run", fake_run(pts))
+    rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
+    assert [(r["library"], r["cell"]) for r in rows] == ([(hd, cell)] if out else [])
+    if out:
+        assert f"{abs(ratio):.2f} of the limit" in rows[0]["error"] and f" {cell}/A " in rows[0]["where"]
+
+
 @pytest.mark.parametrize("analysis", ["min", "max"])
 def test_the_direction_not_judged_never_leaves_a_cell_out(build, monkeypatch, analysis):
     """min analysis three bounds earlier, max analysis three bounds later: inside 7.3 (b)."""
@@ -110,9 +133,9 @@ def test_the_leave_out_step_loads_the_listed_cells_only(build, monkeypatch):
 
 def test_plan_by_role():
     lib = "sky130_fd_sc_hdll"
-    listed = {c.cell for c in direct.plan(lib, (1, 1), (0.2,), {"listed"})}
-    support = {c.cell for c in direct.plan(lib, (1, 1), (0.2,), {"support"})}
-    every = {c.cell for c in direct.plan(lib, (1, 1), (0.2,))}
+    listed = {c.cell for c in direct.plan(lib, (1,), (0.2,), {"listed"})}
+    support = {c.cell for c in direct.plan(lib, (1,), (0.2,), {"support"})}
+    every = {c.cell for c in direct.plan(lib, (1,), (0.2,))}
     roles = {e.names[lib]: e.role for e in inputs.read_cells()}
     assert listed == {c for c, r in roles.items() if r == "listed"} - {r["cell"] for r in results.left_out(lib)}
     assert support == {c for c, r in roles.items() if r == "support"}
@@ -121,8 +144,8 @@ def test_plan_by_role():
 
 def test_plan_covers_every_slew_and_copy_count():
     lib = "sky130_fd_sc_hdll"
-    one = direct.plan(lib, (1, 1), (0.2,), {"support"})
-    many = direct.plan(lib, (1, 3), (0.02, 0.2, 0.6), {"support"})
+    one = direct.plan(lib, (1,), (0.2,), {"support"})
+    many = direct.plan(lib, (1, 2, 3), (0.02, 0.2, 0.6), {"support"})
     assert len(many) == 9 * len(one)
     assert {(k.copies, k.slew_ns) for k in many} == {(n, s) for n in (1, 2, 3) for s in (0.02, 0.2, 0.6)}
     assert [k.index for k in many] == list(range(len(many)))

@@ -28,7 +28,7 @@ def settings() -> dict:
     if conf is None:
         raise KipinError("no [direct] table (the gates of the specification, sections 7.3 and 7.4)", where)
     need = ("transition_ns", "lead_ns", "settle_ns", "settle_fraction", "max_step_ps", "workers",
-            "index_clearance_rel", "load_match_rel")
+            "index_clearance_rel", "load_match_rel", "deck_copies_max")
     missing = [k for k in need if k not in conf]
     if missing:
         raise KipinError(f"[direct] lacks {', '.join(missing)}", where)
@@ -106,13 +106,18 @@ class Timeline:
     pwl: str            # PWL pairs (s, V)
 
 
-def input_ramp(th: dict, vdd: float, transition_ns: float, lead_ns: float, settle_ns: float) -> Timeline:
-    """Low, a rising ramp at lead_ns, high for settle_ns, a falling ramp, low for settle_ns.
+def input_ramp(th: dict, vdd: float, transition_ns: float, lead_ns: float, settle_ns: float,
+               first: str = "rise") -> Timeline:
+    """Low, a rising ramp at lead_ns, high for settle_ns, a falling ramp, low for settle_ns; with
+    first "fall", the other way round (high, a falling ramp at lead_ns, low, a rising ramp, high).
 
     Each ramp has breakpoints where it crosses the slew thresholds and the delay threshold."""
-    pts = [(0.0, 0.0)]
-    starts = {"rise": lead_ns, "fall": lead_ns + settle_ns}
-    for edge in EDGES:
+    if first not in EDGES:
+        raise KipinError(f"an input ramp starts with a rise or a fall, not {first!r}")
+    rest = 0.0 if first == "rise" else vdd
+    pts = [(0.0, rest)]
+    starts = {first: lead_ns, OPPOSITE[first]: lead_ns + settle_ns}
+    for edge in (first, OPPOSITE[first]):
         t0, full = starts[edge], full_ramp_ns(th, transition_ns, edge)
         if full >= settle_ns:
             raise KipinError(f"ramp of {full} ns does not fit in settle_ns {settle_ns}", paths.CONFIG / "kipin.toml")
@@ -122,7 +127,7 @@ def input_ramp(th: dict, vdd: float, transition_ns: float, lead_ns: float, settl
             v = f if edge == "rise" else 1.0 - f
             pts.append((t0 + f * full, v * vdd))
     stop = lead_ns + 2 * settle_ns
-    pts.append((stop, 0.0))
+    pts.append((stop, rest))
     text = " ".join(f"{num(t * 1e-9)} {num(v)}" for t, v in pts)
     return Timeline(starts["rise"], starts["fall"], stop, text)
 

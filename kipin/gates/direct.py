@@ -3,10 +3,17 @@
 The kit inverter of each library (limits.toml [driver] cell, inv_2), its input an ideal ramp of each
 Liberty transition of [driver] input_slews_ns (both edges), drives 1 to 8 copies ([driver]
 copies_min..copies_max) of every input pin of every written cell, the copies' other inputs held at
-each state of the pin (kipin.states.combinational_states) and each copy's output loaded by the
-specification's fixed load (section 5.1). None of these slews is a point the rule of section 5.3
-was chosen on (config/kipin.toml [pincap], chosen by python -m kipin.gates.rule_choice on the points
-of [rule_choice]).
+each state of the pin (kipin.states.combinational_states with the cell's three_state functions)
+and each copy's output loaded by the specification's fixed load (section 5.1). A state of some pin
+edges only is run on those (the pin's edge is the driver's output edge); a copy output disabled
+when the edge starts floats on its load from the state's z_start level (direct_decks). None of these
+slews is a point the rule of section 5.3 was chosen on (config/kipin.toml [pincap], chosen by
+python -m kipin.gates.rule_choice on the points of [rule_choice]).
+
+With KIPIN_SAMPLE set (kipin/sample.py; config/ci_sample.toml for `make test`), the plan runs only
+the copy counts of the sample's [direct] copies (every state, both edges and every [driver] input
+slew still run); the record names the sample. The main job's leave-out run (kipin.run
+leave_out_misses, run(roles={"listed"})) plans the same way.
 
 ngspice side (kipin/gates/direct_decks.py, this gate's own decks and netlist reader: refnet for
 sky130_fd_sc_hdll, the written kind's netlist files for hd; Kipin's raw reader and measurement code
@@ -35,11 +42,18 @@ delay_abs_ps), the worst point decides:
     pin edge's points.
 (c) the delay-effective capacitance of every point, and per pin edge the best single value over its
     switching points with its worst error (ceff.best_single): ngspice alone, no OpenSTA.
+A point's state is switching when the pin's edge changes the cell's output value, a change between
+driven and disabled (three-state) included: a three-state enable pin's enabling and disabling edges
+are switching, a data pin with its output disabled is held.
 The load N*C must lie off the driver's index_2 values (else the point is undecided). Anything
 missing, garbled or unparsed fails the gate. A point where OpenSTA's driver output edge is not the
 driver's fails; its two delays are still recorded (item "wrong_edge").
 
-Run: python -m kipin.gates.direct [--corner NAME] [--library LIB ...] [--slew NS ...]
+Each reference deck holds one library, cell, pin, input slew and first edge, at most [direct]
+deck_copies_max copies (direct_decks.deck_groups); [direct] workers decks run at once, the largest first.
+
+Run: [KIPIN_SAMPLE=config/ci_sample.toml] python -m kipin.gates.direct [--corner NAME] [--library LIB ...]
+     [--liberty LIB=PATH ...]
 """
 from __future__ import annotations
 
@@ -52,14 +66,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import inputs
+from .. import inputs, sample
 from ..errors import KipinError
 from ..netlists import kit
 from . import ceff, record
 from .cellnets import combinational_info
 from .common import ANALYSES, EDGES, gate_limits, gate_run_setup, settings, thresholds
-from .direct_decks import (Case, SpicePoint, driver_edges, plan, spice_deck, spice_figures, sweep_caps,  # noqa: F401
-                           sweep_deck, sweep_figures, wire_key)
+from .direct_decks import (Case, SpicePoint, copy_counts, deck_groups, driver_edges, plan,  # noqa: F401
+                           spice_deck, spice_figures, sweep_caps, sweep_deck, sweep_figures, wire_key)
 from .direct_sta import StaPoint, sta_figures, sta_netlist  # noqa: F401
 from .direct_verdict import (CAPACITANCE, NOMINAL, Compared, DirectVerdict, format_classes, judge,
                              switching_states, verdict_limits, wire_loads)
@@ -112,8 +126,9 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
     replaces the driver's input slews (kipin.gates.rule_choice runs the gate's circuits at its own)."""
     conf, lim = settings(), gate_limits()
     slews = driver_slews(slews)
+    counts = copy_counts(lim["copies"], sample.table("direct"))
     cor, libs, workdir, libpaths = gate_run_setup("direct", corner, libraries, liberty, workdir)
-    plans = {lib: plan(lib, lim["copies"], slews, roles) for lib in libs}
+    plans = {lib: plan(lib, counts, slews, roles) for lib in libs}
     vlim = verdict_limits()
     caps, index2, wires, switching, nominal_libs, mean_libs = {}, {}, {}, set(), {}, {}
     ranges, entry_problems, mean_caps = {}, [], {}
@@ -169,7 +184,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
                 sta += [dataclasses.replace(p, analysis=NOMINAL) for p in pts]
             else:
                 mean_sta += [dataclasses.replace(p, analysis=CAPACITANCE) for p in pts]
-    planned = [(k.library, k.cell, k.pin, k.copies, k.state, k.slew_ns) for lib in libs for k in plans[lib]]
+    planned = [(k.library, k.cell, k.pin, k.copies, k.state, k.slew_ns, k.edges) for lib in libs for k in plans[lib]]
     v = judge(planned, spice, sta, caps, index2, out_edge, vlim, problems, wires, frozenset(switching),
               ranges, ceffs, formats)
     alone = measure_alone(planned, spice, mean_sta, mean_caps, index2, out_edge, vlim, frozenset(switching), wires)
@@ -179,33 +194,33 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
 
 def simulate(cor, libs: list, plans: dict, slews: tuple, conf: dict, lim: dict, wires: dict,
              workdir: Path) -> tuple[list, dict, list]:
-    """Every reference deck (one per library, cell and slew; one sweep per library and slew) on
-    [direct] workers at once: the ngspice points, {(library, slew, input edge): ceff.Sweep} and the
-    reasons of whatever failed."""
+    """Every reference deck (one per library, cell, pin, input slew and first edge, of at most [direct]
+    deck_copies_max copies: deck_groups; one sweep per library and slew) on [direct] workers at once, the largest decks first: the ngspice
+    points, {(library, slew, input edge): ceff.Sweep} and the reasons of whatever failed."""
     caps = sweep_caps(conf)
     jobs = []
     for lib in libs:
         for slew in slews:
             jobs.append(("sweep", lib, slew, None, sweep_deck(lib, cor, slew, caps, lim["driver"], conf)))
-            for cell in sorted({k.cell for k in plans[lib]}):
-                cases = [k for k in plans[lib] if k.cell == cell and k.slew_ns == slew]
-                if cases:
-                    jobs.append(("points", lib, slew, cases, spice_deck(lib, cor, cases, lim["driver"], conf, lim, wires)))
+        for cases in deck_groups(plans[lib], conf["deck_copies_max"]):
+            jobs.append(("points", lib, cases[0].slew_ns, cases,
+                         spice_deck(lib, cor, cases, lim["driver"], conf, lim, wires)))
 
     def one(j):
         kind, lib, slew, cases, (deck, _) = j
-        tag = f"sweep_{slew:g}" if kind == "sweep" else f"{cases[0].cell}_{slew:g}"
+        tag = f"sweep_{slew:g}" if kind == "sweep" else deck_tag(cases)
         try:
             return run_ngspice(deck, workdir / lib / "ngspice" / tag)
         except KipinError as exc:
             return exc
 
+    jobs.sort(key=job_size, reverse=True)
     with ThreadPoolExecutor(max_workers=max(1, int(conf["workers"]))) as pool:
         values = list(pool.map(one, jobs))
     spice, sweeps, problems = [], {}, []
     for (kind, lib, slew, cases, (deck, names)), vals in zip(jobs, values):
         if isinstance(vals, KipinError):
-            problems.append(f"{lib} slew {slew:g} ns {'sweep' if kind == 'sweep' else cases[0].cell}: {vals}")
+            problems.append(f"{lib} slew {slew:g} ns {'sweep' if kind == 'sweep' else deck_tag(cases)}: {vals}")
             continue
         derate = thresholds(lib, cor.name)["slew_derate_from_library"]
         if kind == "points":
@@ -226,6 +241,21 @@ def simulate(cor, libs: list, plans: dict, slews: tuple, conf: dict, lim: dict, 
             except KipinError as exc:
                 problems.append(str(exc))
     return spice, sweeps, problems
+
+
+def deck_tag(cases: list) -> str:
+    """The folder name of one points deck: cell, pin, input slew, first edge and its first case."""
+    k = cases[0]
+    return f"{k.cell}_{k.pin}_{k.slew_ns:g}_{k.first}_{k.index}"
+
+
+def job_size(job: tuple) -> int:
+    """A deck's size for the order of the runs: the copies it holds times the edges each is run on; a
+    sweep (the driver alone) 0, so that the sweeps run last."""
+    kind, _, _, cases, (deck, _) = job
+    if kind == "sweep":
+        return 0
+    return sum(k.copies * len(k.edges) for k in cases)
 
 
 def out_edges(libs: list, driver: str) -> dict:

@@ -1,13 +1,19 @@
 """The OpenSTA side of the gate of section 7.3 (kipin/gates/direct.py): the Verilog of every point
 of a library (the driver and its copies), each driver input port given its point's transition, and
-the driver's delay, output edge and load read from each report."""
+the driver's delay, output edge and load read from each report.
+
+Nothing here depends on the pin's state beyond its case's levels and edges: the driver's delay in
+OpenSTA depends on its load, copies x the pin's capacitance (plus the case's wire), and the
+capacitance a Liberty pin carries is one value per edge for every state. A case is queried on its
+own driver input edges (a state of one pin edge, or a copy output that floats at the edge's start,
+gives one case per edge: direct_decks.case_edges)."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 from ..errors import RunFailed
 from .cellnets import combinational_info
-from .common import ANALYSES, EDGES, TCL, fill
+from .common import ANALYSES, TCL, fill
 from .direct_decks import Case, wire_key
 from .sta_run import StaRun, parse_report
 
@@ -58,7 +64,7 @@ def sta_netlist(lib: str, cases: list[Case], driver: str, lim: dict,
                 conn.append(f".{o}(o_{i}_{j}_{o})")
                 loads.append((f"o_{i}_{j}_{o}", lim["output_load_pF"]))
             body.append(f"{net.full} u_{i}_{j} ({', '.join(conn)});")
-        for e in EDGES:
+        for e in k.edges:
             for a in ANALYSES:
                 tag = f"c{i}_{e}_{a}"
                 queries.append((tag, a, e, f"in_{i}", f"probe_{i}"))

@@ -103,7 +103,8 @@ def judge(cases: list[tuple], spice: list, sta: list, caps: dict, index2: dict,
           formats: dict | None = None) -> DirectVerdict:
     """The verdict of section 7.3 over per-point figures.
 
-    cases:   (library, cell, pin, copies, state, input slew) of every planned circuit (both edges are planned)
+    cases:   (library, cell, pin, copies, state, input slew[, driver input edges]) of every planned
+             circuit; without the edges, both edges are planned (case_edges)
     caps:    (library, cell, pin, input edge, analysis) -> the pin capacitance (pF) OpenSTA should
              take for one copy on that edge in that analysis
     index2:  library -> the driver's index_2 values (pF)
@@ -147,8 +148,9 @@ def judge(cases: list[tuple], spice: list, sta: list, caps: dict, index2: dict,
             v.failures.append(f"OpenSTA figure given twice: {key}")
         st[key] = p
     groups: dict[tuple, list[str]] = {}
-    for lib, cell, pin, n, state, slew in cases:
-        for e in EDGES:
+    for c in cases:
+        lib, cell, pin, n, state, slew = c[:6]
+        for e in case_edges(c):
             groups.setdefault((lib, cell, pin, n, e, slew), []).append(state)
     for (lib, cell, pin, n, e, slew), sts in groups.items():
         got = [sp.get((lib, cell, pin, n, e, s, slew)) for s in sts]
@@ -165,10 +167,11 @@ def judge(cases: list[tuple], spice: list, sta: list, caps: dict, index2: dict,
                      index2, out_edge, lim, 1.0, side)
     # (a) nominal capacitances alone: every point whose loaded pins switch their cell's output
     if switching is not None:
-        for lib, cell, pin, n, state, slew in cases:
+        for c in cases:
+            lib, cell, pin, n, state, slew = c[:6]
             if (lib, cell, pin, state) not in switching:
                 continue
-            for e in EDGES:
+            for e in case_edges(c):
                 ref = sp.get((lib, cell, pin, n, e, state, slew))
                 if ref is None:
                     continue        # already failed above as undecided
@@ -181,13 +184,22 @@ def judge(cases: list[tuple], spice: list, sta: list, caps: dict, index2: dict,
     return v
 
 
+def case_edges(case: tuple) -> tuple:
+    """The driver input edges of a planned case: its seventh element, both edges when it has none."""
+    edges = tuple(case[6]) if len(case) > 6 else EDGES
+    if not edges or any(e not in EDGES for e in edges):
+        raise KipinError(f"planned case {case[:6]} has edges {edges!r}, not rise and/or fall")
+    return edges
+
+
 def judge_range_ends(v: DirectVerdict, cases: list[tuple], ranges: dict, ceffs: dict, out_edge: dict,
                      lim: dict) -> None:
     """7.3 (b), second half: each end of each written range against the delay-effective capacitances
     of its pin edge's points; a point without one leaves the range undecided."""
     by_pin: dict[tuple, list] = {}
-    for lib, cell, pin, n, state, slew in cases:
-        for e in EDGES:
+    for c in cases:
+        lib, cell, pin, n, state, slew = c[:6]
+        for e in case_edges(c):
             by_pin.setdefault((lib, cell, pin, out_edge[e]), []).append((lib, cell, pin, n, e, state, slew))
     for (lib, cell, pin, pe), keys in sorted(by_pin.items()):
         got = [ceffs.get(k) for k in keys]
@@ -294,11 +306,13 @@ def format_classes(points: dict, lim: dict) -> tuple[dict, list[str]]:
 
 
 def switching_states(lib: str, cases: list) -> frozenset:
-    """(library, cell, pin, state) of the planned cases whose pin edge switches the cell's output."""
+    """(library, cell, pin, state) of the planned cases whose pin edge switches the cell's output (a
+    change between driven and disabled of a three-state output counts: states.combinational_states
+    with the cell's three_state functions)."""
     out = set()
     for k in cases:
         net = combinational_info(lib, k.cell)
-        for st in states.combinational_states(net.inputs, net.outputs, k.pin):
+        for st in states.combinational_states(net.inputs, net.outputs, k.pin, net.three_state):
             if st.label() == k.state and st.switching:
                 out.add((lib, k.cell, k.pin, k.state))
     return frozenset(out)

@@ -52,7 +52,7 @@ from .. import inputs, paths, results
 from ..errors import KipinError
 from . import ceff, direct, record
 from .common import EDGES, corner_of, gate_limits, settings
-from .direct_decks import plan
+from .direct_decks import copy_counts, plan
 from .direct_verdict import switching_states, verdict_limits
 
 FIGURES = (("total",), ("delay_effective",), ("total", "delay_effective"))
@@ -163,7 +163,8 @@ def choice_points(corner: str | None = None, workdir: Path | None = None) -> tup
     slews = choice_slews()
     cor = corner_of(corner)
     libs = inputs.libraries()
-    plans = {lib: plan(lib, lim["copies"], slews, include_left_out=True) for lib in libs}
+    # every copy count of [driver] copies_min..copies_max: the fixed CI sample (KIPIN_SAMPLE) is 7.3's
+    plans = {lib: plan(lib, copy_counts(lim["copies"]), slews, include_left_out=True) for lib in libs}
     work = Path(workdir or paths.build_dir() / "gates" / "rule_choice") / cor.name
     spice, sweeps, problems = direct.simulate(cor, libs, plans, slews, conf, lim, {}, work)
     ce = direct.point_ceffs(spice, sweeps, {})

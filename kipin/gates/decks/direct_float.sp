@@ -1,0 +1,2 @@
+C$name $node 0 $load
+.ic v($node)=$level

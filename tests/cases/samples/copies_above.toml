@@ -1,0 +1,3 @@
+# TEST-ONLY (tests/cases/samples/README.md): a copy count just above [driver] copies_max
+[direct]
+copies = [1, 9]
