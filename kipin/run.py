@@ -8,6 +8,7 @@ the written kind, merge them with `make libs`, and record what ran in <build>/ru
 """
 from __future__ import annotations
 
+import re
 import shlex
 import subprocess
 import sys
@@ -74,7 +75,7 @@ def leave_out_misses(corners, cells) -> list[dict]:
         for f in res.verdict.failures:
             for lib, names in listed.items():
                 for cell in names:
-                    if lib in f and f" {cell}/" in f and (lib, corner.name, cell) not in worst:
+                    if names_cell(f, lib, cell) and (lib, corner.name, cell) not in worst:
                         worst[(lib, corner.name, cell)] = (float("inf"), f)
     rows = []
     for (lib, corner, cell), (ratio, c) in sorted(worst.items()):
@@ -93,6 +94,12 @@ def leave_out_misses(corners, cells) -> list[dict]:
         rows.append(row)
     results.save_left_out(rows)
     return rows
+
+
+def names_cell(failure: str, lib: str, cell: str) -> bool:
+    """Whether a 7.3 failure names this library and cell ("... <library> <cell>/<pin> ..."): the
+    library as a whole word (sky130_fd_sc_hd is not sky130_fd_sc_hdll)."""
+    return re.search(rf"(?<![\w]){re.escape(lib)}\s+{re.escape(cell)}/", failure) is not None
 
 
 def class_figures(res) -> list[dict]:

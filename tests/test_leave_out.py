@@ -104,6 +104,16 @@ def test_an_undecided_point_of_a_listed_cell_leaves_it_out(build, monkeypatch):
     assert rows and rows[0]["error"] == "undecided"
 
 
+@pytest.mark.parametrize("failing, kept", [("sky130_fd_sc_hdll", "sky130_fd_sc_hd"),
+                                           ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")])
+def test_a_failure_leaves_out_the_cell_of_its_own_library_only(build, monkeypatch, failing, kept):
+    """One library's name is the start of the other's: a failure of one never leaves out the other's twin."""
+    f = f"undecided {failing} einvp_1/TE x2 slew 0.2 ns input fall: no ngspice delay in state(s) A=1,Z=0"
+    monkeypatch.setattr(direct, "run", fake_run([point(kept, "einvp_1", 0.1)], [f]))
+    rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
+    assert [(r["library"], r["cell"], r["error"]) for r in rows] == [(failing, "einvp_1", "undecided")]
+
+
 def test_the_list_starts_afresh(build, monkeypatch):
     results.save_left_out([{"library": "sky130_fd_sc_hd", "corner": "tt_025C_1v80", "cell": "inv_8",
                             "gate": "7.3", "error": "old", "where": "old"}])
