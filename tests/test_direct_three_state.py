@@ -305,7 +305,7 @@ def test_the_leave_out_run_plans_the_samples_copy_counts(monkeypatch, tmp_path):
 
 def test_a_sample_outside_the_range_stops_the_gate_before_any_run(monkeypatch, tmp_path):
     monkeypatch.setenv(sample.ENV, str(CASES / "copies_above.toml"))
-    with pytest.raises(KipinError, match="copies name 9"):
+    with pytest.raises(KipinError, match="copies_above.toml: the sample's .direct. copies name 9, outside"):
         direct.run(workdir=tmp_path)
     assert not any(tmp_path.iterdir())
 

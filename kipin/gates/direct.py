@@ -126,7 +126,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
     replaces the driver's input slews (kipin.gates.rule_choice runs the gate's circuits at its own)."""
     conf, lim = settings(), gate_limits()
     slews = driver_slews(slews)
-    counts = copy_counts(lim["copies"], sample.table("direct"))
+    counts = copy_counts(lim["copies"], sample.table("direct"), sample.path())
     cor, libs, workdir, libpaths = gate_run_setup("direct", corner, libraries, liberty, workdir)
     plans = {lib: plan(lib, counts, slews, roles) for lib in libs}
     vlim = verdict_limits()

@@ -69,10 +69,11 @@ class SpicePoint:
     pin_transition_ns: float = float("nan")   # Liberty transition of the edge at the loaded pins
 
 
-def copy_counts(copies: tuple[int, int], table: dict | None = None) -> tuple[int, ...]:
+def copy_counts(copies: tuple[int, int], table: dict | None = None, where=None) -> tuple[int, ...]:
     """The copy counts 7.3 runs: every count of copies (limits.toml [driver] copies_min..copies_max),
     or, with the fixed CI sample's [direct] table (kipin.sample.table("direct")), its `copies`, each
-    within that range."""
+    within that range; where: the sample file an error names (kipin.sample.path())."""
+    where = where or "KIPIN_SAMPLE"
     lo, hi = int(copies[0]), int(copies[1])
     if not 1 <= lo <= hi:
         raise KipinError(f"[driver] copies_min..copies_max {lo}..{hi} is no range of copy counts",
@@ -82,16 +83,16 @@ def copy_counts(copies: tuple[int, int], table: dict | None = None) -> tuple[int
     extra = sorted(set(table) - {"copies"})
     if extra or "copies" not in table:
         raise KipinError(f"the sample's [direct] table must hold copies alone (it holds {sorted(table)})",
-                         "KIPIN_SAMPLE")
+                         where)
     got = table["copies"]
     if not isinstance(got, list) or not got or any(isinstance(n, bool) or not isinstance(n, int) for n in got):
-        raise KipinError(f"the sample's [direct] copies {got!r} is not a list of whole numbers", "KIPIN_SAMPLE")
+        raise KipinError(f"the sample's [direct] copies {got!r} is not a list of whole numbers", where)
     out = [n for n in got if not lo <= n <= hi]
     if out:
         raise KipinError(f"the sample's [direct] copies name {', '.join(map(str, out))}, outside limits.toml "
-                         f"[driver] copies_min..copies_max {lo}..{hi}", "KIPIN_SAMPLE")
+                         f"[driver] copies_min..copies_max {lo}..{hi}", where)
     if len(set(got)) != len(got):
-        raise KipinError(f"the sample's [direct] copies {got} name a count twice", "KIPIN_SAMPLE")
+        raise KipinError(f"the sample's [direct] copies {got} name a count twice", where)
     return tuple(sorted(got))
 
 
