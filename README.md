@@ -74,7 +74,11 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
   - 7.1 shipped tables, on the results of every library and netlist kind;
   - 7.2 independent AC runs;
   - 7.3 direct transistor runs: the driver `inv_2`, its input at 0.02, 0.2 and 0.6 ns (the
-    specification's [driver] slews), loaded by 1 to 8 copies of each pin in each state. (a) the
+    specification's [driver] slews), loaded by 1 to 8 copies of each pin in each state (a state of
+    one pin edge on that edge alone; a copy output disabled when the edge starts floats on its load
+    from the state's level, `.ic`; `make test` runs the copy counts of `config/ci_sample.toml`
+    [direct], 1, 2 and 8, `make gates-full` all eight; one deck per pin, slew and first edge of at
+    most [direct] deck_copies_max copies, two at once). (a) the
     nominal rise and fall capacitances alone (OpenSTA on the written library with its ranges
     removed) at every point whose loaded pins switch their output; (b) the ranges: min analysis not
     later and max analysis not earlier than ngspice by more than the bound, held states included,
