@@ -52,23 +52,30 @@ def leave_out_misses(corners, cells) -> list[dict]:
     cells Yosys needs) are never left out, so a miss of theirs fails the gate step of `make test`,
     which runs 7.3 on every written cell.
 
-    Returns and records (<build>/left_out.json) [{library, corner, cell, gate, error, where}]."""
+    Returns and records (<build>/left_out.json) [{library, corner, cell, gate, error, where, items}]:
+    items are the 7.3 record items (kipin.gates.direct delay_item, range_item) of the cell's points
+    past their limit, so that what left the cell out can be read by value (the faults gate reads them
+    in a fault's copy, where the leave-out step may leave out the cell of the fault's arc)."""
     from .gates import direct
 
     results.save_left_out([])     # judge every written cell afresh
     listed = {lib: {e.names[lib] for e in cells if e.role == "listed"} for lib in inputs.libraries()}
     worst: dict = {}
+    missed: dict = {}
     classes: dict = {}
     if not any(listed.values()):
         return []
     for corner in corners:
         res = direct.run(corner.name, roles={"listed"})
         lim = res.verdict.limits
+        out_edge = getattr(res, "out_edge", {})
         for c in class_figures(res):
             classes.setdefault((c["library"], corner.name, c["cell"]), []).append(c)
         for c in [*res.verdict.compared, *res.verdict.range_ends]:
             if c.cell in listed[c.library] and not c.ratio(lim) <= 1:
                 key = (c.library, corner.name, c.cell)
+                missed.setdefault(key, []).append(direct.range_item(c, corner.name, lim) if hasattr(c, "written_pF")
+                                                  else direct.delay_item(c, corner.name, out_edge, lim, True))
                 if key not in worst or c.ratio(lim) > worst[key][0]:
                     worst[key] = (c.ratio(lim), c)
         for f in res.verdict.failures:
@@ -78,7 +85,7 @@ def leave_out_misses(corners, cells) -> list[dict]:
                         worst[(lib, corner.name, cell)] = (float("inf"), f)
     rows = []
     for (lib, corner, cell), (ratio, c) in sorted(worst.items()):
-        row = {"library": lib, "corner": corner, "cell": cell, "gate": "7.3"}
+        row = {"library": lib, "corner": corner, "cell": cell, "gate": "7.3", "items": missed.get((lib, corner, cell), [])}
         if isinstance(c, str):
             row.update(error="undecided" if c.startswith("undecided") else "failed", where=c)
         elif hasattr(c, "written_pF"):

@@ -2,14 +2,19 @@
 
 The decision is tested on planted gate records: a catch just past the tolerance on each side, a value
 just inside it, a failure by a simulator error, a failure without a value, an arc that fails in the
-clean record too, a missing clean record. The runner's parts are tested on scratch copies: every
-patch applies and leaves code that compiles, a patch that does not apply fails the gate, the cache
-keys of a copy equal the main build's for the same netlists. The real-build tests read the record
-the gate step of `make test` wrote (the whole gate, once, on the build folder) and check that every
-fault with a patch is caught on its named arc.
+clean record too, a missing clean record, the items of a cell the copy's main job left out, and
+Kipin's own fault F6T on a made-up record of gate 7.5 with three-state items. The list: the
+specification's faults then Kipin's own, arcs named or picked by a rule (kipin/gates/fault_rules.py,
+tested in tests/test_fault_rules.py), the options that restrict a gate in a copy. The runner's parts
+are tested on scratch copies: every patch applies and leaves code that compiles, a patch that does not
+apply fails the gate, the cache keys of a copy equal the main build's for the same netlists. None of
+these needs a gate record. The real-build tests at the end read the record the gate step of `make
+test` wrote (the whole gate, once, on the build folder) and check that every fault with a patch is
+caught on its arc, and that each rule picks on the build the arc the record names.
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import py_compile
 
@@ -197,17 +202,194 @@ def test_verdict():
 
 
 # ---------------------------------------------------------------- the list
-def test_list_is_the_specifications(tmp_path):
+def test_list_is_the_specifications_then_kipins_own(tmp_path):
     fl = fg.read_faults()
-    assert [f.name for f in fl] == fg.spec_faults()
+    own = fg.inputs.load_toml(fg.TABLE)[fg.EXTRA_KEY]
+    assert own == ["F6T"]
+    assert [f.name for f in fl] == fg.spec_faults() + own
+    assert [f.name for f in fl if f.extra] == own
     f3 = [f for f in fl if f.name == "F3"][0]
     assert f3.patch is None and "two corners" in f3.unbuilt
-    for f in fl:
-        if f.patch is not None:
-            assert f.arc["cell"] in ("inv_2", "buf_1", "nand2_1"), "a fault's arc lies on a support cell"
+    by = {f.name: f for f in fl}
+    # the specification names the arcs of F1, F5 and F8 by a property: a rule picks them on the build
+    assert {n: by[n].rule for n in ("F1", "F5", "F8")} == {"F1": "miller_part", "F5": "driver_rise_fall",
+                                                           "F8": "pin_rise_fall"}
+    assert all(by[n].arc == {} for n in ("F1", "F5", "F8"))
+    assert by["F6T"].gate == "nldm" and by["F6T"].arc == {"library": "sky130_fd_sc_hdll", "cell": "einvp_1", "pin": "TE"}
     readme = (fg.FAULTS_DIR / "README.md").read_text()
     for f in fl:
         assert f"| {f.name} |" in readme
+        if f.rule:
+            assert f"`{f.rule}`" in readme
+
+
+def test_kipins_own_faults_and_rules_are_checked(tmp_path):
+    t = tmp_path / "faults.toml"
+    for name in ("F1.patch", "F6T.patch"):
+        (tmp_path / name).write_text((fg.FAULTS_DIR / name).read_text())
+    gates = ('[gates.direct]\nmodule = "kipin.gates.direct"\nrecord = "direct"\nrestrict = ["library", "cell"]\n'
+             '[gates.nldm]\nmodule = "kipin.gates.nldm"\nrecord = "nldm"\nrestrict = ["library"]\n')
+    f1 = '[F1]\npatch = "F1.patch"\ngate = "direct"\nrule = "miller_part"\n'
+    f6t = ('[F6T]\npatch = "F6T.patch"\ngate = "nldm"\narc = { library = "l", cell = "einvp_1", pin = "TE", '
+           'edge = "rise", timing_type = "three_state_enable" }\n')
+    t.write_text('kipin_faults = ["F6T"]\n' + gates + f1 + f6t)
+    fl = fg.read_faults(t, ["F1"])
+    assert [(f.name, f.extra, f.rule, f.restrict) for f in fl] == [
+        ("F1", False, "miller_part", ("library", "cell")), ("F6T", True, "", ("library",))]
+    with pytest.raises(KipinError, match="in the specification's list"):
+        fg.read_faults(t, ["F1", "F6T"])
+    with pytest.raises(KipinError, match="has no entry"):
+        t.write_text('kipin_faults = ["F6T", "F6U"]\n' + gates + f1 + f6t)
+        fg.read_faults(t, ["F1"])
+    t.write_text(gates + f1 + f6t)
+    with pytest.raises(KipinError, match="neither in the specification's list nor in kipin_faults"):
+        fg.read_faults(t, ["F1"])
+    t.write_text(gates + f1.replace("miller_part", "nosuch"))
+    with pytest.raises(KipinError, match="no rule 'nosuch'"):
+        fg.read_faults(t, ["F1"])
+    t.write_text(gates + f1 + 'arc = { library = "l", cell = "c", pin = "A" }\n')
+    with pytest.raises(KipinError, match="names none of its own"):
+        fg.read_faults(t, ["F1"])
+    t.write_text(gates.replace('["library", "cell"]', '["library", "slew_ns"]') + f1)
+    with pytest.raises(KipinError, match="restrict may name"):
+        fg.read_faults(t, ["F1"])
+
+
+def test_rules_pick_arcs_once_and_a_rule_that_picks_none_is_recorded():
+    from kipin.gates.fault_rules import Choice
+
+    fs = [fg.Fault("F1", fg.TABLE, "direct", "m", "direct", rule="miller_part"),
+          fg.Fault("F2", fg.TABLE, "direct", "m", "direct", arc=dict(ARC)),
+          fg.Fault("F8", fg.TABLE, "direct", "m", "direct", rule="pin_rise_fall"),
+          fg.Fault("F8b", fg.TABLE, "direct", "m", "direct", rule="pin_rise_fall")]
+    asked = []
+
+    def choose(rule):
+        asked.append(rule)
+        if rule == "pin_rise_fall":
+            raise KipinError("no pin where they differ by more than the tolerance")
+        return Choice(rule, dict(ARC), 0.12, "the largest")
+
+    out, failed = fg.pick_arcs(fs, choose)
+    assert asked == ["miller_part", "pin_rise_fall"]
+    assert out[0].arc == ARC and out[0].choice == {"rule": "miller_part", "figure": 0.12, "why": "the largest"}
+    assert out[1] is fs[1]
+    assert set(failed) == {"F8", "F8b"} and "no pin where they differ" in failed["F8"]
+
+
+def test_gate_args_restrict_the_gate_to_the_arc():
+    f = fg.Fault("F1", fg.TABLE, "direct", "m", "direct", arc=dict(ARC), restrict=("library", "cell"))
+    assert fg.gate_args(f) == ["--library", "libA", "--cell", "inv_2"]
+    assert fg.gate_args(dataclasses.replace(f, restrict=())) == []
+    with pytest.raises(KipinError, match="names no cell"):
+        fg.gate_args(dataclasses.replace(f, arc={"library": "libA"}))
+
+
+def test_a_fault_runs_only_on_an_arc_the_gate_runs_on():
+    assert fg.runs_on(ARC, clean(), []) is None
+    gone = [{"library": "libA", "cell": "inv_2", "error": "+9.0 ps (+9.0%), 1.80 of the limit"}]
+    assert "left out" in fg.runs_on(ARC, clean(), gone)
+    assert "no judged item" in fg.runs_on({**ARC, "cell": "xor2_1"}, clean(), [])
+    # every item of the arc fails in the clean record, or carries no value, or is not judged
+    assert "no judged item" in fg.runs_on(ARC, rec([item(n, a, sta=0.2) for n in (1, 2) for a in ("min", "max")]), [])
+    bare = [{k: v for k, v in item(n, a).items() if k != "sta_ns"} for n in (1, 2) for a in ("min", "max")]
+    assert "no judged item" in fg.runs_on(ARC, rec(bare), [])
+    assert "no judged item" in fg.runs_on(ARC, rec([item(1, "max", judged=False)]), [])
+
+
+# ---------------------------------------------------------------- a cell the copy's main job left out
+def test_the_items_of_a_left_out_cell_are_the_copys_record_of_its_arc():
+    """The copy's leave-out step left out the arc's cell with the items of its misses: a miss of the
+    arc by a value, at a point that passes clean, is a catch; a row without such an item is not."""
+    miss = item(4, "max", sta=0.120, part="b", judged=True)
+    rows = [{"library": "libA", "corner": "c", "cell": "inv_2", "gate": "7.3", "error": "x", "where": "y",
+             "items": [miss]},
+            {"library": "libA", "corner": "c", "cell": "nand2_1", "gate": "7.3", "items": []}]
+    lo = fg.left_out_record(rows, ARC)
+    assert lo["ok"] is False and lo["items"] == [miss]
+    d = fg.decide("F1", ARC, clean(), lo)
+    assert d.caught and d.value["copies"] == 4, d.reason
+    assert fg.left_out_record(rows, {**ARC, "cell": "inv_8"}) is None
+    bare = fg.left_out_record([{**rows[0], "items": []}], ARC)
+    d = fg.decide("F1", ARC, clean(), bare)
+    assert not d.caught and "no item of the arc" in d.reason
+    # a left-out row of the arc's cell whose misses lie on another pin only is not a catch
+    other = fg.left_out_record([{**rows[0], "items": [{**miss, "pin": "B"}]}], ARC)
+    assert not fg.decide("F1", ARC, clean(), other).caught
+
+
+# ---------------------------------------------------------------- F6T on a made-up 7.5 record
+F6T_ARC = {"library": "libA", "cell": "einvp_1", "pin": "TE"}
+NLDM_POINT = ("library", "cell", "pin", "edge", "table", "slew_ns", "load_pF")
+
+
+def nldm_item(table, slew, load, sta, spice=0.080, edge="rise", ttype="three_state_enable", **more):
+    """An item of gate 7.5 as kipin/gates/nldm.py record_items writes one, with the arc's timing type."""
+    it = {"library": "libA", "cell": "einvp_1", "pin": "TE", "output": "Z", "edge": edge, "timing_type": ttype,
+          "state": "A=0,Z=1", "analysis": None, "copies": None, "table": table, "slew_ns": slew, "load_pF": load,
+          "spice_ns": spice, "sta_ns": sta, "allowed_ns": max(0.05 * spice, 0.002),
+          "error_rel": (sta - spice) / spice}
+    it["ok"] = abs(sta - spice) <= it["allowed_ns"]
+    it.update(more)
+    return it
+
+
+def nldm_clean():
+    """The enable arc (TE rising, 2-D tables) and the disable arc (TE falling, by input transition alone)."""
+    its = [nldm_item(t, s, c, 0.081) for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+           for s, c in ((0.1, 0.004), (1.2, 0.12))]
+    its += [nldm_item(t, s, None, 0.050, spice=0.050, edge="fall", ttype="three_state_disable", state="A=1")
+            for t in ("cell_rise", "cell_fall") for s in (0.1, 1.2)]
+    return rec(its)
+
+
+def moved(pick, **change):
+    """The clean record with the items that pick() selects changed; the gate fails."""
+    r = nldm_clean()
+    r["items"] = [dict(i, **change) if pick(i) else i for i in r["items"]]
+    for i in r["items"]:
+        if pick(i) and "sta_ns" in i:
+            i["ok"] = abs(i["sta_ns"] - i["spice_ns"]) <= i["allowed_ns"]
+    r["ok"] = False
+    return r
+
+
+def test_f6t_is_caught_by_a_value_on_an_item_of_its_arc():
+    # an enable item (TE rising) whose written value is read as a disable's: 31 ps against 80 ps
+    f = moved(lambda i: (i["timing_type"], i["table"], i["slew_ns"]) == ("three_state_enable", "cell_rise", 0.1),
+              sta_ns=0.031)
+    d = fg.decide("F6T", F6T_ARC, nldm_clean(), f, point_keys=NLDM_POINT)
+    assert d.caught, d.reason
+    assert d.value["table"] == "cell_rise" and d.value["slew_ns"] == 0.1 and d.value["ratio"] > 1
+    # a disable item (TE falling, no load) whose table now holds the enable's values
+    g = moved(lambda i: i["timing_type"] == "three_state_disable" and i["table"] == "cell_rise", sta_ns=0.125)
+    d = fg.decide("F6T", F6T_ARC, nldm_clean(), g, point_keys=NLDM_POINT)
+    assert d.caught and d.value["edge"] == "fall" and d.value["load_pF"] is None, d.reason
+    assert not fg.decide("F6T", F6T_ARC, nldm_clean(), nldm_clean(), point_keys=NLDM_POINT).caught
+
+
+def test_f6t_failing_without_a_value_or_off_the_clean_points_is_not_caught():
+    # the gate stops on the arc (no OpenSTA figure, or a structural failure): no value, no catch
+    f = nldm_clean()
+    f["items"] = [i for i in f["items"] if i["timing_type"] != "three_state_enable"]
+    f["items"] += [{"library": "libA", "cell": "einvp_1", "pin": "TE", "edge": "rise", "table": "cell_rise",
+                    "slew_ns": 0.1, "load_pF": 0.004, "spice_ns": 0.080, "ok": False,
+                    "failure": "OpenSTA reported no path from TE rise to Z"},
+                   {"failure": "sky130_fd_sc_hdll__einvp_1 TE->Z: a three_state_disable arc with index_2", "ok": False}]
+    f["ok"] = False
+    d = fg.decide("F6T", F6T_ARC, nldm_clean(), f, point_keys=NLDM_POINT)
+    assert not d.caught and "within their tolerance or carry no value" in d.reason
+    # the mislabelled arc judged as a disable at its own 2-D points only: no such point in the clean
+    # record, so the failure is not shown to be the fault's
+    g = nldm_clean()
+    g["items"] += [nldm_item("cell_rise", 0.1, 0.004, 0.125, spice=0.050, edge="fall", ttype="three_state_disable")]
+    g["ok"] = False
+    d = fg.decide("F6T", F6T_ARC, nldm_clean(), g, point_keys=NLDM_POINT)
+    assert not d.caught and "clean record" in d.reason
+    # a failure of another cell's arc is not F6T's; a gate that could not run is not a catch
+    h = moved(lambda i: True, cell="einvp_2", sta_ns=0.5)
+    assert not fg.decide("F6T", F6T_ARC, nldm_clean(), h, point_keys=NLDM_POINT).caught
+    assert not fg.decide("F6T", F6T_ARC, nldm_clean(), rec([], ok=False), point_keys=NLDM_POINT).caught
 
 
 def test_list_entries_checked(tmp_path):
@@ -221,7 +403,7 @@ def test_list_entries_checked(tmp_path):
     assert [f.name for f in fg.read_faults(t, ["F1"])] == ["F1"]
     with pytest.raises(KipinError, match="has no entry"):
         fg.read_faults(t, ["F1", "F2"])
-    with pytest.raises(KipinError, match="not in the specification"):
+    with pytest.raises(KipinError, match="neither in the specification"):
         fg.read_faults(t, [])
     t.write_text(base + "[F2]\ngate = \"direct\"\n")
     with pytest.raises(KipinError, match="neither a patch"):
@@ -362,10 +544,24 @@ def test_faults_gate_catches_every_patched_fault(gate_record):
     for n, f in table.items():
         if f.patch is None:
             continue
-        v = by[n]["value"]
-        assert all(v[k] == x for k, x in f.arc.items()), (n, v)
-        assert abs(v["sta_ns"] - v["spice_ns"]) > v["allowed_ns"]
+        v, arc = by[n]["value"], by[n]["arc"]
+        assert arc and (f.rule or arc == f.arc), (n, arc)
+        assert all(v[k] == x for k, x in arc.items() if k in v), (n, v)
+        assert fg.outside(v) is True and v["ratio"] > 1, (n, v)
     assert r["ok"] is True, r["figure"]
+
+
+def test_the_record_names_the_arcs_the_rules_pick_on_the_build(gate_record):
+    """Each fault whose arc a rule picks records the arc and the rule's figure; the rule run again on
+    the build picks the same arc."""
+    by = {it["fault"]: it for it in gate_record["items"]}
+    for f in fg.read_faults():
+        if not f.rule:
+            continue
+        it = by[f.name]
+        assert it["rule"] and it["rule"]["rule"] == f.rule and isinstance(it["rule"]["figure"], float), it
+        assert it["rule"]["why"], it
+        assert fg.choose_on_build(f.rule).arc == it["arc"], (f.name, it["arc"])
 
 
 def test_faults_gate_records_f3_as_not_built(gate_record):

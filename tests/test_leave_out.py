@@ -151,3 +151,19 @@ def test_format_text_names_each_pin_edge_in_a_fixed_order(order):
                                    "14.453 fF at -; A rise: best single value 19.907 fF at 2.15 of the bound, "
                                    "Kipin's nominal 18.430 fF at 3.42")
     assert run.format_text([]) == ""
+
+
+def test_a_left_out_cell_keeps_the_items_of_its_misses(build, monkeypatch):
+    """Each row holds the 7.3 record items (kipin.gates.direct delay_item) of the cell's points past
+    their limit, and no item of a point within it or of another cell: the faults gate reads them in a
+    fault's copy where the leave-out step left out the cell of the fault's arc."""
+    lib = "sky130_fd_sc_hd"
+    pts = [point(lib, "inv_8", 1.5, "nominal"), point(lib, "inv_8", 0.5, "max"), point(lib, "inv_2", 3.0)]
+    monkeypatch.setattr(direct, "run", fake_run(pts))
+    rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
+    assert [r["cell"] for r in rows] == ["inv_8"]
+    items = rows[0]["items"]
+    assert len(items) == 1 and items[0]["part"] == "a" and items[0]["analysis"] == "nominal"
+    assert items[0]["ok"] is False and items[0]["judged"] is True
+    assert abs(items[0]["sta_ns"] - items[0]["spice_ns"]) / items[0]["allowed_ns"] == pytest.approx(1.5)
+    assert results.left_out(lib)[0]["items"] == items

@@ -39,7 +39,7 @@ The load N*C must lie off the driver's index_2 values (else the point is undecid
 missing, garbled or unparsed fails the gate. A point where OpenSTA's driver output edge is not the
 driver's fails; its two delays are still recorded (item "wrong_edge").
 
-Run: python -m kipin.gates.direct [--corner NAME] [--library LIB ...] [--slew NS ...]
+Run: python -m kipin.gates.direct [--corner NAME] [--library LIB ...] [--cell CELL ...] [--liberty LIB=PATH ...]
 """
 from __future__ import annotations
 
@@ -104,16 +104,21 @@ def point_key(p) -> tuple:
 
 
 def run(corner: str | None = None, libraries: list[str] | None = None, liberty: dict | None = None,
-        workdir: Path | None = None, roles: set | None = None, slews=None) -> Result:
+        workdir: Path | None = None, roles: set | None = None, slews=None, load_cells: set | None = None) -> Result:
     """Run both sides of the gate and judge. liberty overrides the written library per kit library
     (for development against another Liberty file); workdir defaults to <build>/gates/direct; roles
     limits the loaded cells to those roles of the cell list (the main job's leave-out step judges the
     listed cells only: a support cell is never left out, its miss fails the gate step); slews
-    replaces the driver's input slews (kipin.gates.rule_choice runs the gate's circuits at its own)."""
+    replaces the driver's input slews (kipin.gates.rule_choice runs the gate's circuits at its own);
+    load_cells limits the loaded cells to those short names (the faults gate runs the gate in a fault's
+    copy on the cell of the fault's arc alone; the driver drives them as ever). A run that loads no
+    cell is an error."""
     conf, lim = settings(), gate_limits()
     slews = driver_slews(slews)
     cor, libs, workdir, libpaths = gate_run_setup("direct", corner, libraries, liberty, workdir)
     plans = {lib: plan(lib, lim["copies"], slews, roles) for lib in libs}
+    if load_cells is not None:
+        plans = only_cells(plans, load_cells)
     vlim = verdict_limits()
     caps, index2, wires, switching, nominal_libs, mean_libs = {}, {}, {}, set(), {}, {}
     ranges, entry_problems, mean_caps = {}, [], {}
@@ -175,6 +180,20 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
     alone = measure_alone(planned, spice, mean_sta, mean_caps, index2, out_edge, vlim, frozenset(switching), wires)
     return Result(v, spice, sta, cor.name, libs, index2, caps, wires, alone, slews, ceffs, frozenset(switching),
                   out_edge, ranges)
+
+
+def only_cells(plans: dict, cells: set) -> dict:
+    """The plans ({library: [Case]}) with the loads of those cells alone; a name that is no cell of the
+    cell list is an error, and so is a plan left with no load."""
+    known = {e.names[lib] for e in inputs.read_cells() for lib in plans}
+    unknown = sorted(set(cells) - known)
+    if unknown:
+        raise KipinError(f"no cell {', '.join(unknown)} in the cell list", "config/cells.txt")
+    out = {lib: [k for k in cases if k.cell in cells] for lib, cases in plans.items()}
+    if not any(out.values()):
+        raise KipinError(f"no written cell of {', '.join(plans)} among {', '.join(sorted(cells))} to load "
+                         "(left out of the written library?)")
+    return out
 
 
 def simulate(cor, libs: list, plans: dict, slews: tuple, conf: dict, lim: dict, wires: dict,
@@ -356,6 +375,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner")
     ap.add_argument("--library", action="append")
     ap.add_argument("--liberty", action="append", default=[], help="LIB=PATH: judge this Liberty instead of the written one")
+    ap.add_argument("--cell", action="append", help="load only this cell (short name; the driver drives it as ever)")
     args = ap.parse_args(argv)
     acc = inputs.limits()["accuracy"]
     limit = (f"max(delay_rel x ngspice, delay_abs_ps) = max({acc['delay_rel']:.0%}, {acc['delay_abs_ps']:g} ps), "
@@ -366,7 +386,7 @@ def main(argv: list[str] | None = None) -> int:
              "format_limit_factor, the specification's wider bound, section 7 preamble)")
     try:
         over = dict(x.split("=", 1) for x in args.liberty)
-        res = run(args.corner, args.library, over or None)
+        res = run(args.corner, args.library, over or None, load_cells=set(args.cell) if args.cell else None)
     except KipinError as exc:
         print(f"Gate 7.3 (direct transistor runs): FAIL: {exc}", file=sys.stderr)
         record.write("direct", "7.3", False, f"the gate could not run: {exc}", limit, [], COMMAND)
@@ -404,26 +424,33 @@ def figure(res: Result) -> str:
     return "; ".join(parts)
 
 
+def delay_item(c: Compared, corner: str, out_edge: dict, lim: dict, judged: bool) -> dict:
+    """The record item of one delay point: part "a" (nominal) or "b" (min, max analysis) when judged,
+    "alone" when measured only; pin_edge is the driver's output edge of c's input edge (out_edge)."""
+    part = ("a" if c.analysis == NOMINAL else "b") if judged else "alone"
+    return {"part": part, "corner": corner, "library": c.library, "cell": c.cell, "pin": c.pin,
+            "copies": c.copies, "slew_ns": c.slew_ns, "edge": c.edge, "pin_edge": out_edge.get(c.edge),
+            "analysis": c.analysis, "state": c.state, "load_pF": c.load_pF, "spice_ns": c.spice_ns,
+            "sta_ns": c.sta_ns, "error_rel": c.error_ns / c.spice_ns, "allowed_ns": c.allowed_ns(lim),
+            "side": c.side, "ok": c.ratio(lim) <= 1 and not c.wrong_edge, "bound_factor": c.factor,
+            "judged": judged, **({"wrong_edge": c.wrong_edge} if c.wrong_edge else {})}
+
+
+def range_item(r, corner: str, lim: dict) -> dict:
+    """The record item of one range end of 7.3 (b) (part "b-range")."""
+    return {"part": "b-range", "corner": corner, "library": r.library, "cell": r.cell, "pin": r.pin,
+            "pin_edge": r.pin_edge, "end": r.end, "written_pF": r.written_pF, "ceff_pF": r.ceff_pF,
+            "rel": r.rel, "limit_rel": lim["range_rel"], "points": r.points, "ok": r.ratio(lim) <= 1}
+
+
 def record_items(res: Result) -> list[dict]:
     """The record's items, each with its part of 7.3: "a" and "b" (delay points), "b-range" (range
     ends), "c" (per pin edge: the best single value), "c-point" (the delay-effective capacitance and
     edge rate of each ngspice point), "alone" (measured, not judged) and failures."""
     lim = res.verdict.limits
-
-    def item(c: Compared, judged: bool, part: str) -> dict:
-        return {"part": part, "corner": res.corner, "library": c.library, "cell": c.cell, "pin": c.pin,
-                "copies": c.copies, "slew_ns": c.slew_ns, "edge": c.edge, "pin_edge": res.out_edge.get(c.edge),
-                "analysis": c.analysis, "state": c.state, "load_pF": c.load_pF, "spice_ns": c.spice_ns,
-                "sta_ns": c.sta_ns, "error_rel": c.error_ns / c.spice_ns, "allowed_ns": c.allowed_ns(lim),
-                "side": c.side, "ok": c.ratio(lim) <= 1 and not c.wrong_edge, "bound_factor": c.factor,
-                "judged": judged, **({"wrong_edge": c.wrong_edge} if c.wrong_edge else {})}
-
-    items = [item(c, True, "a" if c.analysis == NOMINAL else "b") for c in res.verdict.compared]
-    items += [item(c, False, "alone") for c in res.capacitance_alone]
-    for r in res.verdict.range_ends:
-        items.append({"part": "b-range", "corner": res.corner, "library": r.library, "cell": r.cell, "pin": r.pin,
-                      "pin_edge": r.pin_edge, "end": r.end, "written_pF": r.written_pF, "ceff_pF": r.ceff_pF,
-                      "rel": r.rel, "limit_rel": lim["range_rel"], "points": r.points, "ok": r.ratio(lim) <= 1})
+    items = [delay_item(c, res.corner, res.out_edge, lim, True) for c in res.verdict.compared]
+    items += [delay_item(c, res.corner, res.out_edge, lim, False) for c in res.capacitance_alone]
+    items += [range_item(r, res.corner, lim) for r in res.verdict.range_ends]
     in_edge = {o: e for e, o in res.out_edge.items()}
     for (lib, cell, pin, pe), rng in sorted(res.ranges.items()):
         items.append({"part": "pin", "corner": res.corner, "library": lib, "cell": cell, "pin": pin, "pin_edge": pe,

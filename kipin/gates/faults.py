@@ -2,9 +2,15 @@
 
     python -m kipin.gates.faults [--fault F1 ...]
 
-The list is the specification's (section 10). tests/faults/faults.toml gives each
-fault its patch (tests/faults/<F>.patch), the gate that must catch it and its arc; a fault without
-a patch gives the reason (`unbuilt`) and is recorded as not caught, so it stands on the unmet list.
+The list is the specification's (section 10), followed by Kipin's own faults beyond it (faults.toml
+`kipin_faults`, e.g. F6T). tests/faults/faults.toml gives each fault its patch (tests/faults/<F>.patch),
+the gate that must catch it and its arc, or the rule that picks its arc from the main build
+(`rule`, kipin/gates/fault_rules.py: F1, F5, F8); a fault without a patch gives the reason (`unbuilt`)
+and is recorded as not caught, so it stands on the unmet list.
+
+Before a fault runs, its arc must be one the gate runs on in the main build: the arc's cell is not
+left out (<build>/left_out.json) and the clean record has a judged item of the arc with a value that
+passes; else the fault is not caught (it is not run).
 
 For each fault with a patch:
 1. the repository's files (`git ls-files`: tracked, and untracked files that are not ignored, as they
@@ -13,7 +19,13 @@ For each fault with a patch:
    gate (it is never skipped);
 3. the main job runs in the copy (`python -m kipin.gates.faults copy-job`, which is
    `python -m kipin run` with the cache note below) with KIPIN_BUILD=<copy>/build and
-   KIPIN_CACHE=<the main build's cache>, then the fault's gate (`python -m <module>`) in the copy;
+   KIPIN_CACHE=<the main build's cache>, then the fault's gate (`python -m <module>`) in the copy,
+   restricted to the arc's library (and for 7.3 to the arc's cell as the load; the driver drives it
+   as ever) by the options that [gates.<gate>] restrict names;
+   the main job's leave-out step (kipin.run.leave_out_misses) runs 7.3 on the listed cells and leaves
+   out those that miss it, with the 7.3 items of their misses (<copy>/build/left_out.json): when it
+   left out the cell of a 7.3 fault's arc, the gate in the copy cannot load that cell, and those items
+   are the copy's 7.3 record of the arc (the gate is not run);
 4. decide(): the fault is caught when the copy's gate record has an item of the fault's arc that fails
    by a value outside its tolerance (|sta_ns - spice_ns| > allowed_ns) and the main build's clean
    record of that gate (which must exist and be newer than the main build's run record) has the same
@@ -21,7 +33,8 @@ For each fault with a patch:
    crashes or could not run, no record) is not a catch, nor is a failure without a value.
 
 The gate passes when every fault with a patch is caught. Its record: <build>/gates/faults.json,
-items [{fault, patch, gate, arc, caught, value, reason}].
+items [{fault, patch, gate, arc, rule, caught, value, reason}], rule being the rule's choice (its
+name, figure and why) for a fault whose arc a rule picks.
 
 The shared ngspice cache (kipin.ngspice) keys a deck by its text, and a measurement deck names its
 netlist by its path under the build folder, which differs in the copy. copy-job therefore reads each
@@ -33,6 +46,7 @@ reference runs are kept by kipin.gates.direct under <cache>/direct/ by the conte
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import os
 import shutil
@@ -42,7 +56,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import inputs, paths
+from .. import inputs, paths, results
 from ..errors import KipinError
 from . import record
 
@@ -54,6 +68,10 @@ TABLE = FAULTS_DIR / "faults.toml"
 # ([gates.<gate>] point): 7.3 by copies and analysis (its load_pF is a figure, which a fault moves),
 # 7.5 by table, input transition and load
 POINT_KEYS = ("library", "cell", "pin", "edge", "pin_edge", "end", "copies", "analysis", "table", "slew_ns", "load_pF")
+# the keys an arc may name besides (gate 7.5 items carry the arc's output pin and timing type)
+ARC_KEYS = POINT_KEYS + ("output", "timing_type")
+# the options of a gate that restrict its run in a fault's copy, by the arc's key they take
+RESTRICT = {"library": "--library", "cell": "--cell"}
 
 
 # ================================================================ the list
@@ -67,6 +85,10 @@ class Fault:
     arc: dict = field(default_factory=dict)
     unbuilt: str = ""
     point_keys: tuple = POINT_KEYS
+    rule: str = ""               # kipin/gates/fault_rules.py picks the arc on the main build
+    extra: bool = False          # Kipin's own fault, beyond the specification's list
+    restrict: tuple = ()         # the arc's keys whose options restrict the gate's run in the copy
+    choice: dict | None = None   # the rule's choice (Choice.record()) once picked
 
 
 def spec_faults() -> list[str]:
@@ -80,23 +102,37 @@ def spec_faults() -> list[str]:
     return names
 
 
+EXTRA_KEY = "kipin_faults"      # faults.toml: Kipin's own faults beyond the specification's list
+
+
 def read_faults(table: Path = TABLE, names: list[str] | None = None) -> list[Fault]:
-    """Every fault of the specification's list, in its order, with its entry of the table."""
+    """Every fault of the specification's list, in its order, then Kipin's own (faults.toml
+    kipin_faults, none of them in the specification's list), each with its entry of the table."""
+    from .fault_rules import RULES
+
     names = spec_faults() if names is None else names
     conf = inputs.load_toml(table)
     gates = conf.get("gates", {})
-    extra = sorted(k for k in conf if k != "gates" and k not in names)
+    own = conf.get(EXTRA_KEY, [])
+    if not isinstance(own, list) or not all(isinstance(x, str) for x in own):
+        raise KipinError(f"{EXTRA_KEY} must be a list of fault names: {own!r}", table)
+    both = sorted(set(own) & set(names))
+    if both:
+        raise KipinError(f"faults {', '.join(both)} of {EXTRA_KEY} are in the specification's list", table)
+    extra = sorted(k for k in conf if k not in ("gates", EXTRA_KEY) and k not in names and k not in own)
     if extra:
-        raise KipinError(f"faults {', '.join(extra)} are not in the specification's list", table)
+        raise KipinError(f"faults {', '.join(extra)} are neither in the specification's list nor in {EXTRA_KEY}",
+                         table)
     out = []
-    for n in names:
+    for n in [*names, *own]:
         e = conf.get(n)
         if not isinstance(e, dict):
-            raise KipinError(f"fault {n} of the specification's list has no entry", table)
+            raise KipinError(f"fault {n} of {'the specification' if n in names else EXTRA_KEY}'s list has no entry",
+                             table)
         if "patch" not in e:
             if not e.get("unbuilt"):
                 raise KipinError(f"fault {n} has neither a patch nor an `unbuilt` reason", table)
-            out.append(Fault(n, None, unbuilt=str(e["unbuilt"])))
+            out.append(Fault(n, None, unbuilt=str(e["unbuilt"]), extra=n in own))
             continue
         patch = table.parent / str(e["patch"])
         if not patch.is_file():
@@ -105,16 +141,83 @@ def read_faults(table: Path = TABLE, names: list[str] | None = None) -> list[Fau
         g = gates.get(gate)
         if not isinstance(g, dict) or "module" not in g or "record" not in g:
             raise KipinError(f"fault {n}: gate {gate!r} has no [gates.{gate}] with module and record", table)
+        rule = str(e.get("rule", ""))
         arc = e.get("arc")
-        if not isinstance(arc, dict) or not {"library", "cell", "pin"} <= set(arc) or set(arc) - set(POINT_KEYS):
+        if rule:
+            if arc is not None:
+                raise KipinError(f"fault {n}: a rule picks its arc; it names none of its own", table)
+            if rule not in RULES:
+                raise KipinError(f"fault {n}: no rule {rule!r} (kipin/gates/fault_rules.py: {', '.join(RULES)})", table)
+            arc = {}
+        elif not isinstance(arc, dict) or not {"library", "cell", "pin"} <= set(arc) or set(arc) - set(ARC_KEYS):
             raise KipinError(f"fault {n}: arc must name library, cell and pin (and may name "
-                             f"{', '.join(POINT_KEYS[3:])}): {arc!r}", table)
+                             f"{', '.join(ARC_KEYS[3:])}), or a rule name it: {arc!r}", table)
         keys = tuple(g.get("point", POINT_KEYS))
         if not keys or set(keys) - set(POINT_KEYS) or not {"library", "cell", "pin", "edge"} <= set(keys):
             raise KipinError(f"[gates.{gate}] point must name library, cell, pin and edge among "
                              f"{', '.join(POINT_KEYS)}: {keys!r}", table)
-        out.append(Fault(n, patch, gate, str(g["module"]), str(g["record"]), dict(arc), point_keys=keys))
+        restrict = tuple(g.get("restrict", ()))
+        if set(restrict) - set(RESTRICT):
+            raise KipinError(f"[gates.{gate}] restrict may name {', '.join(RESTRICT)}: {restrict!r}", table)
+        out.append(Fault(n, patch, gate, str(g["module"]), str(g["record"]), dict(arc), point_keys=keys,
+                         rule=rule, extra=n in own, restrict=restrict))
     return out
+
+
+def pick_arcs(faults: list[Fault], choose) -> tuple[list[Fault], dict]:
+    """Each fault whose arc a rule picks, with its arc and choice: choose(rule) -> fault_rules.Choice.
+    Returns (faults, {name: the reason a rule could not pick}), a rule asked once."""
+    done, out, failed = {}, [], {}
+    for f in faults:
+        if not f.rule:
+            out.append(f)
+            continue
+        if f.rule not in done:
+            try:
+                done[f.rule] = choose(f.rule)
+            except KipinError as exc:
+                done[f.rule] = exc
+        c = done[f.rule]
+        if isinstance(c, KipinError):
+            failed[f.name] = f"rule {f.rule} picked no arc: {c}"
+            out.append(f)
+            continue
+        out.append(dataclasses.replace(f, arc=dict(c.arc), choice=c.record()))
+    return out, failed
+
+
+def gate_args(fault: Fault) -> list[str]:
+    """The options that restrict the fault's gate in the copy to its arc ([gates.<gate>] restrict)."""
+    out = []
+    for k in fault.restrict:
+        if fault.arc.get(k) is None:
+            raise KipinError(f"fault {fault.name}: its arc names no {k} to restrict gate {fault.gate} by")
+        out += [RESTRICT[k], str(fault.arc[k])]
+    return out
+
+
+def runs_on(arc: dict, clean: dict, left_out: list[dict]) -> str | None:
+    """Why the gate does not run on the arc in the main build (None: it does): the arc's cell is left
+    out, or the clean record has no judged item of the arc with a value that passes."""
+    gone = [r for r in left_out if r.get("library") == arc.get("library") and r.get("cell") == arc.get("cell")]
+    if gone:
+        return f"{arc.get('library')} {arc.get('cell')} is left out of the main build's library: {gone[0].get('error')}"
+    items = [it for it in clean.get("items", []) if all(it.get(k) == v for k, v in arc.items())
+             and it.get("judged", True) is not False and it.get("ok") is True and outside(it) is False]
+    if not items:
+        return f"the clean record has no judged item of the arc {arc} that passes with a value: the gate does not run on it"
+    return None
+
+
+def left_out_record(rows: list[dict], arc: dict) -> dict | None:
+    """The copy's 7.3 record of the arc's cell where the copy's main job left the cell out: the items
+    of its misses (kipin.run.leave_out_misses), or None when the cell was not left out."""
+    rows = [r for r in rows if r.get("library") == arc.get("library") and r.get("cell") == arc.get("cell")]
+    if not rows:
+        return None
+    items = [it for r in rows for it in r.get("items", [])]
+    return {"ok": False, "figure": "; ".join(f"left out by the main job: {r.get('error')} at {r.get('where')}" for r in rows),
+            "items": items, "left_out": True}
 
 
 # ================================================================ the verdict
@@ -201,7 +304,7 @@ def decide(fault: str, arc: dict, clean: dict | None, faulty: dict | None, died:
     worst = max(both, key=item_ratio)
     ref = passing[_point(worst, point_keys)]
     ratio = item_ratio(worst)
-    value = {k: worst.get(k) for k in POINT_KEYS + ("state", "sta_ns", "spice_ns", "allowed_ns", "error_rel",
+    value = {k: worst.get(k) for k in ARC_KEYS + ("state", "sta_ns", "spice_ns", "allowed_ns", "error_rel",
                                                     "written_pF", "ceff_pF", "rel", "limit_rel")}
     value.update({"ratio": ratio, "clean_sta_ns": ref.get("sta_ns"), "clean_error_rel": ref.get("error_rel", ref.get("rel")),
                   "points_caught": len(both), "points_of_arc": len(items)})
@@ -324,25 +427,54 @@ def run_fault(fault: Fault, main_build: Path, clean: dict) -> Outcome:
     if job.returncode != 0:
         died = f"the main job exited with {job.returncode}: {_tail(job.stderr or job.stdout)}"
     else:
-        gate = _run([sys.executable, "-m", fault.module], copy, env, base / "gate.log")
-        rec = copy / "build" / "gates" / f"{fault.record}.json"
-        if gate.returncode not in (0, 1) or "Traceback (most recent call last)" in gate.stderr:
-            died = f"the gate {fault.module} crashed (exit {gate.returncode}): {_tail(gate.stderr or gate.stdout)}"
-        elif not rec.is_file():
-            died = f"the gate {fault.module} wrote no record (exit {gate.returncode})"
-        else:
-            faulty = json.loads(rec.read_text())
-            if not faulty.get("items") and str(faulty.get("figure", "")).startswith("the gate could not run"):
-                died = f"the gate could not run: {faulty.get('figure')}"
+        # a 7.3 fault whose cell the copy's leave-out step left out: its items are the record
+        faulty = left_out_record(copy_left_out(copy), fault.arc) if fault.record == "direct" else None
+        if faulty is None:
+            faulty, died = run_gate(fault, copy, env, base)
     d = decide(fault.name, fault.arc, clean, faulty, died, fault.point_keys)
     return Outcome(fault, d, time.monotonic() - t0, base)
 
 
+def copy_left_out(copy: Path) -> list[dict]:
+    p = copy / "build" / "left_out.json"
+    if not p.is_file():
+        return []
+    try:
+        rows = json.loads(p.read_text())
+    except json.JSONDecodeError as exc:
+        raise KipinError(f"the copy's left-out list is not valid JSON: {exc}", p) from None
+    return rows if isinstance(rows, list) else []
+
+
+def run_gate(fault: Fault, copy: Path, env: dict, base: Path) -> tuple[dict | None, str | None]:
+    """The fault's gate in the copy, restricted to the arc (gate_args): (its record, why it died)."""
+    gate = _run([sys.executable, "-m", fault.module, *gate_args(fault)], copy, env, base / "gate.log")
+    rec = copy / "build" / "gates" / f"{fault.record}.json"
+    if gate.returncode not in (0, 1) or "Traceback (most recent call last)" in gate.stderr:
+        return None, f"the gate {fault.module} crashed (exit {gate.returncode}): {_tail(gate.stderr or gate.stdout)}"
+    if not rec.is_file():
+        return None, f"the gate {fault.module} wrote no record (exit {gate.returncode})"
+    faulty = json.loads(rec.read_text())
+    if not faulty.get("items") and str(faulty.get("figure", "")).startswith("the gate could not run"):
+        return faulty, f"the gate could not run: {faulty.get('figure')}"
+    return faulty, None
+
+
+def base_item(f: Fault, **more) -> dict:
+    return {"fault": f.name, "extra": f.extra, "patch": str(f.patch.relative_to(paths.REPO)) if f.patch else None,
+            "gate": f.gate or None, "arc": f.arc or None, "rule": f.choice, "caught": False, "value": None, **more}
+
+
 def item_of(o: Outcome) -> dict:
-    f = o.fault
-    return {"fault": f.name, "patch": str(f.patch.relative_to(paths.REPO)) if f.patch else None, "gate": f.gate,
-            "arc": f.arc, "caught": o.decision.caught, "value": o.decision.value, "reason": o.decision.reason,
-            "seconds": round(o.seconds, 1), "folder": str(o.folder)}
+    return base_item(o.fault, caught=o.decision.caught, value=o.decision.value, reason=o.decision.reason,
+                     seconds=round(o.seconds, 1), folder=str(o.folder))
+
+
+def choose_on_build(rule: str):
+    """A rule's choice on the main build (kipin/gates/fault_rules.py)."""
+    from . import fault_rules
+
+    return fault_rules.choose(rule, fault_rules.build_view(), fault_rules.gate73())
 
 
 def run(only: list[str] | None = None) -> tuple[bool, list[dict]]:
@@ -357,26 +489,29 @@ def run(only: list[str] | None = None) -> tuple[bool, list[dict]]:
         if not shutil.which(t):
             raise KipinError(f"{t} is not on PATH: the faults gate cannot run")
     cleans = {f.record: clean_record(f, main_build) for f in faults if f.patch}
+    faults, unpicked = pick_arcs(faults, choose_on_build)
+    gone = results.left_out()
     items = []
     for f in faults:
         if f.patch is None:
-            items.append({"fault": f.name, "patch": None, "gate": f.gate or None, "arc": f.arc or None,
-                          "caught": False, "value": None, "reason": f.unbuilt})
+            items.append(base_item(f, reason=f.unbuilt))
             continue
         if only and f.name not in only:
-            items.append({"fault": f.name, "patch": str(f.patch.relative_to(paths.REPO)), "gate": f.gate,
-                          "arc": f.arc, "caught": False, "value": None, "reason": "not run (a subset was asked)"})
+            items.append(base_item(f, reason="not run (a subset was asked)"))
             continue
-        t0 = time.monotonic()
-        try:
-            o = run_fault(f, main_build, cleans[f.record])
-            items.append(item_of(o))
-        except PatchFailed as exc:
-            items.append({"fault": f.name, "patch": str(f.patch.relative_to(paths.REPO)), "gate": f.gate,
-                          "arc": f.arc, "caught": False, "value": None, "reason": str(exc),
-                          "patch_failed": True, "seconds": round(time.monotonic() - t0, 1)})
+        why = unpicked.get(f.name) or runs_on(f.arc, cleans[f.record], gone)
+        if why:
+            items.append(base_item(f, reason=f"not run: {why}"))
+        else:
+            t0 = time.monotonic()
+            try:
+                items.append(item_of(run_fault(f, main_build, cleans[f.record])))
+            except PatchFailed as exc:
+                items.append(base_item(f, reason=str(exc), patch_failed=True,
+                                       seconds=round(time.monotonic() - t0, 1)))
+        rule = f" [{f.rule}: {f.choice['why']}]" if f.choice else ""
         print(f"  {items[-1]['fault']}: {'CAUGHT' if items[-1]['caught'] else 'NOT CAUGHT'} "
-              f"({items[-1].get('seconds', 0):.0f} s): {items[-1]['reason']}", flush=True)
+              f"({items[-1].get('seconds', 0):.0f} s) on {f.arc or '-'}{rule}: {items[-1]['reason']}", flush=True)
     return verdict(items), items
 
 
@@ -387,16 +522,23 @@ def verdict(items: list[dict]) -> bool:
     return bool(patched) and all(it.get("caught") is True and not it.get("patch_failed") for it in patched)
 
 
+def _rel(*xs) -> str:
+    """The first number of xs as a signed percentage, else "-"."""
+    x = next((_number(x) for x in xs if _number(x) is not None), None)
+    return "-" if x is None else f"{x:+.1%}"
+
+
 def figure(items: list[dict]) -> str:
     patched = [it for it in items if it.get("patch")]
     caught = [it for it in patched if it.get("caught")]
     parts = [f"{len(caught)} of {len(patched)} faults with a patch caught"]
     for it in items:
         v = it.get("value") or {}
+        rule = f" (arc by rule {it['rule']['rule']}, figure {it['rule']['figure']:.4g})" if it.get("rule") else ""
         if it.get("caught"):
-            parts.append(f"{it['fault']}: {v.get('library')} {v.get('cell')}/{v.get('pin')} {where(v)} "
-                         f"{v.get('error_rel', 0):+.1%} "
-                         f"({v.get('ratio', 0):.2f} of the limit; clean {v.get('clean_error_rel', 0):+.1%})")
+            parts.append(f"{it['fault']}{rule}: {v.get('library')} {v.get('cell')}/{v.get('pin')} {where(v)} "
+                         f"{_rel(v.get('error_rel'), v.get('rel'))} "
+                         f"({v.get('ratio', 0):.2f} of the limit; clean {_rel(v.get('clean_error_rel'))})")
         else:
             parts.append(f"{it['fault']}: not caught: {it.get('reason')}")
     return "; ".join(parts)

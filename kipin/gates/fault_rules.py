@@ -1,0 +1,278 @@
+"""The rules by which planted faults of the specification, section 10, pick their arc from the build.
+
+Section 10 names three faults by a property of their arc:
+F1 "the Miller part dropped on a pin where it exceeds the bound", F5 "rise and fall swapped on an arc
+where they differ by more than the tolerance", F8 "rise_capacitance and fall_capacitance written under
+each other's names on a pin where they differ by more than the tolerance". tests/faults/faults.toml
+names each such fault's rule (`rule`) instead of an arc; the faults gate (kipin/gates/faults.py) asks
+choose() for the arc on the main build and records the arc with its figure.
+
+All three faults are caught by gate 7.3 (kipin/gates/direct.py), whose arcs are (library, load cell,
+load pin, the driver's input edge): the driver (limits.toml [driver] cell, inv_2) at each input slew
+of [driver] input_slews_ns drives copies_min..copies_max copies of the pin; OpenSTA times the driver
+from its own written tables at the load the copies give. The rules read Kipin's results of the
+written kind at the gate's corner, for the cells of the written library (build()):
+
+- miller_part (F1): per written pin edge, the Miller part relative to the total as F1 removes it from
+  the nominal (the mean Miller part over the pin edge's switching states at the rule's reference slew
+  of config/kipin.toml [pincap], over the mean total; all states where none switches, as
+  kipin.characterise summarise() takes the nominal). The pin edge where it is largest in size is
+  chosen. Its figure in 7.3's terms: the driver's delay from its written table at the nominal load
+  against the delay at the load without the Miller part, over the bound of 7.3 (a), at the gate's
+  greatest point (copies and slews); a chosen pin edge whose figure is not above 1 is an error.
+- driver_rise_fall (F5): F5 swaps cell_rise and cell_fall of every arc; 7.3 times only the driver's,
+  so the arc is the driver's own, looked for on the points that load it with copies of the driver's
+  pin. Per library and driver input edge: the swapped table against the driver's own at each of
+  those points (the nominal rise or fall capacitance of the pin times the copies), over the bound;
+  the greatest over the points is the figure, and the library and edge of the greatest figure are
+  chosen (not above 1 is an error).
+- pin_rise_fall (F8): F8 swaps rise_capacitance and fall_capacitance of every pin; 7.3 (a) (the
+  library without ranges, analysis "nominal") sees it. Per written pin edge: the driver's delay at
+  the copies times the other edge's figure against its delay at the copies times the pin edge's own,
+  over the bound, greatest over the points; the pin edge of the greatest figure is chosen (not above
+  1 is an error).
+
+The bound is the specification's, max(delay_rel x delay, delay_abs_ps), with the written table's delay
+standing for ngspice's (the clean 7.3 record has them within that bound). The wire 7.3 adds to a load
+that falls on the driver's index (config [direct] index_nudge_rel) is not counted here.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..errors import KipinError
+
+EDGES = ("rise", "fall")
+OTHER = {"rise": "fall", "fall": "rise"}
+
+
+@dataclass(frozen=True)
+class Gate73:
+    """What 7.3 does that the rules need: the driver's input edge -> output edge, its input slews (ns),
+    the copy counts it runs and the bound (delay_rel, delay_abs_ps)."""
+    out_edge: dict
+    slews: tuple
+    copies: tuple
+    delay_rel: float
+    delay_abs_ps: float
+
+
+@dataclass(frozen=True)
+class BuildView:
+    """The main build as the rules read it: pins {(library, cell, pin): results pin dict} of the written
+    cells' input pins, drivers {library: the driver's timing dict (results)}, the driver's name and pin,
+    the reference slews {edge: ns} of the rule of section 5.3."""
+    pins: dict
+    drivers: dict
+    driver: str
+    driver_pin: str
+    ref_slews: dict
+
+
+@dataclass(frozen=True)
+class Choice:
+    rule: str
+    arc: dict                    # the keys an item of the gate's record must match
+    figure: float                # the rule's figure of the chosen arc
+    why: str                     # the figure in words
+    detail: dict = field(default_factory=dict)
+
+    def record(self) -> dict:
+        return {"rule": self.rule, "figure": self.figure, "why": self.why, **self.detail}
+
+
+# ================================================================ tables
+def _bracket(index: list, x: float) -> int:
+    """The interval of index that x lies in (the first or last for x outside: linear extrapolation)."""
+    for i in range(len(index) - 2):
+        if x < index[i + 1]:
+            return i
+    return len(index) - 2
+
+
+def table_at(index_1: list, index_2: list, values: list, x: float, y: float) -> float:
+    """Bilinear interpolation of a 2-D table (values[i][j] at index_1[i], index_2[j]) at (x, y),
+    extrapolated linearly from the end intervals outside the index."""
+    if len(index_1) < 2 or len(index_2) < 2 or len(values) != len(index_1) or any(len(r) != len(index_2) for r in values):
+        raise KipinError(f"a table of {len(values)} rows does not fit its index of {len(index_1)} x {len(index_2)}")
+    i, j = _bracket(index_1, x), _bracket(index_2, y)
+    tx = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    ty = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    v00, v01, v10, v11 = values[i][j], values[i][j + 1], values[i + 1][j], values[i + 1][j + 1]
+    return (v00 * (1 - tx) * (1 - ty) + v01 * (1 - tx) * ty + v10 * tx * (1 - ty) + v11 * tx * ty)
+
+
+def allowed_ns(delay_ns: float, g: Gate73) -> float:
+    return max(g.delay_rel * abs(delay_ns), g.delay_abs_ps * 1e-3)
+
+
+def delay_shift(timing: dict, table: str, g: Gate73, cap_own: float, cap_new: float,
+                other_table: str | None = None) -> tuple[float, dict]:
+    """The greatest over 7.3's points (slews x copies) of |delay(new) - delay(own)| / bound(delay(own)),
+    the driver's delay read from its written table `table` at copies x cap (pF); with other_table, the
+    new delay is read from that table at the own load (F5). Returns (ratio, the point)."""
+    best = (-1.0, {})
+    for s in g.slews:
+        for n in g.copies:
+            own = table_at(timing["index_1"], timing["index_2"], timing[table], s, n * cap_own)
+            new = table_at(timing["index_1"], timing["index_2"], timing[other_table or table], s,
+                           n * (cap_own if other_table else cap_new))
+            r = abs(new - own) / allowed_ns(own, g)
+            if r > best[0]:
+                best = (r, {"slew_ns": s, "copies": n, "delay_ns": own, "faulty_delay_ns": new})
+    return best
+
+
+def in_edge(g: Gate73, pin_edge: str) -> str:
+    """The driver's input edge whose output edge is pin_edge (the edge the loaded pin makes)."""
+    got = [e for e, o in g.out_edge.items() if o == pin_edge]
+    if len(got) != 1:
+        raise KipinError(f"the driver's output edges {g.out_edge} do not give one input edge for a {pin_edge} pin")
+    return got[0]
+
+
+def _table_of(pin_edge: str) -> str:
+    return f"cell_{pin_edge}"
+
+
+# ================================================================ F1
+def miller_fraction(pin: dict, edge: str, ref_slew: float) -> tuple[float, float, float] | None:
+    """(mean Miller / mean total, mean total, mean Miller) over the pin edge's switching states at the
+    reference slew (all its states there where none switches), or None without records there."""
+    at = [r for r in pin.get("records", []) if r.get("edge") == edge and r.get("slew_ns") == ref_slew
+          and "total_pF" in r and "miller_pF" in r]
+    sw = [r for r in at if r.get("switching")] or at
+    if not sw:
+        return None
+    total = sum(r["total_pF"] for r in sw) / len(sw)
+    miller = sum(r["miller_pF"] for r in sw) / len(sw)
+    return miller / total, total, miller
+
+
+def miller_part(view: BuildView, g: Gate73) -> Choice:
+    cands = []
+    for (lib, cell, pin), p in sorted(view.pins.items()):
+        for pe in EDGES:
+            got = miller_fraction(p, pe, view.ref_slews[pe])
+            if got is not None:
+                cands.append((abs(got[0]), lib, cell, pin, pe, got))
+    if not cands:
+        raise KipinError("no written pin has records at the reference slews: the Miller part of no pin is known")
+    cands.sort(key=lambda c: (-c[0], c[1:5]))
+    _, lib, cell, pin, pe, (frac, total, miller) = cands[0]
+    nominal = view.pins[(lib, cell, pin)][f"{pe}_capacitance"]
+    ratio, at = delay_shift(view.drivers[lib], _table_of(pe), g, nominal, nominal - miller)
+    if not ratio > 1:
+        raise KipinError(f"the largest Miller part, {lib} {cell}/{pin} {pe} ({frac:+.2%} of its total), moves the "
+                         f"driver's delay by {ratio:.2f} of 7.3's bound only: no pin where it exceeds the bound")
+    nxt = cands[1] if len(cands) > 1 else None
+    why = (f"Miller part {frac:+.2%} of the total ({miller * 1e3:+.4f} of {total * 1e3:.4f} fF, mean over the switching "
+           f"states at the reference slew {view.ref_slews[pe]:g} ns), the largest of {len(cands)} written pin edges"
+           + (f" (next {nxt[1]} {nxt[2]}/{nxt[3]} {nxt[4]} {nxt[5][0]:+.2%})" if nxt else "")
+           + f"; without it the driver's table moves 7.3's delay by {ratio:.2f} of the bound at x{at['copies']}, "
+             f"slew {at['slew_ns']:g} ns")
+    return Choice("miller_part", {"library": lib, "cell": cell, "pin": pin, "edge": in_edge(g, pe)}, frac, why,
+                  {"pin_edge": pe, "delay_ratio": ratio, "at": at, "candidates": len(cands)})
+
+
+# ================================================================ F5
+def driver_rise_fall(view: BuildView, g: Gate73) -> Choice:
+    cands = []
+    for lib, timing in sorted(view.drivers.items()):
+        p = view.pins.get((lib, view.driver, view.driver_pin))
+        if p is None:
+            raise KipinError(f"the driver {view.driver}/{view.driver_pin} of {lib} is not among the written pins")
+        for e in EDGES:
+            pe = g.out_edge[e]
+            ratio, at = delay_shift(timing, _table_of(pe), g, p[f"{pe}_capacitance"], p[f"{pe}_capacitance"],
+                                    other_table=_table_of(OTHER[pe]))
+            cands.append((ratio, lib, e, pe, at))
+    cands.sort(key=lambda c: (-c[0], c[1:3]))
+    ratio, lib, e, pe, at = cands[0]
+    if not ratio > 1:
+        raise KipinError(f"the driver's cell_rise and cell_fall differ by {ratio:.2f} of 7.3's bound at most: "
+                         "no arc where they differ by more than the tolerance")
+    why = (f"{_table_of(OTHER[pe])} read for {_table_of(pe)} moves the driver's delay from {at['delay_ns'] * 1e3:.2f} to "
+           f"{at['faulty_delay_ns'] * 1e3:.2f} ps, {ratio:.2f} of 7.3's bound, at x{at['copies']} {lib} "
+           f"{view.driver}/{view.driver_pin}, slew {at['slew_ns']:g} ns; the largest of {len(cands)} (library, edge)")
+    return Choice("driver_rise_fall", {"library": lib, "cell": view.driver, "pin": view.driver_pin, "edge": e},
+                  ratio, why, {"pin_edge": pe, "at": at})
+
+
+# ================================================================ F8
+def pin_rise_fall(view: BuildView, g: Gate73) -> Choice:
+    cands = []
+    for (lib, cell, pin), p in sorted(view.pins.items()):
+        for pe in EDGES:
+            own, other = p.get(f"{pe}_capacitance"), p.get(f"{OTHER[pe]}_capacitance")
+            if own is None or other is None:
+                continue
+            ratio, at = delay_shift(view.drivers[lib], _table_of(pe), g, own, other)
+            cands.append((ratio, lib, cell, pin, pe, own, other, at))
+    if not cands:
+        raise KipinError("no written pin carries both rise_capacitance and fall_capacitance")
+    cands.sort(key=lambda c: (-c[0], c[1:5]))
+    ratio, lib, cell, pin, pe, own, other, at = cands[0]
+    if not ratio > 1:
+        raise KipinError(f"swapping rise and fall capacitance moves 7.3's delay by {ratio:.2f} of the bound at most: "
+                         "no pin where they differ by more than the tolerance")
+    why = (f"{pe}_capacitance {own * 1e3:.4f} fF, {OTHER[pe]}_capacitance {other * 1e3:.4f} fF "
+           f"({other / own - 1:+.2%}): the swap moves the driver's delay from {at['delay_ns'] * 1e3:.2f} to "
+           f"{at['faulty_delay_ns'] * 1e3:.2f} ps, {ratio:.2f} of 7.3's bound, at x{at['copies']}, slew "
+           f"{at['slew_ns']:g} ns; the largest of {len(cands)} written pin edges")
+    return Choice("pin_rise_fall", {"library": lib, "cell": cell, "pin": pin, "edge": in_edge(g, pe),
+                                    "analysis": "nominal"}, ratio, why,
+                  {"pin_edge": pe, "own_pF": own, "other_pF": other, "at": at})
+
+
+RULES = {"miller_part": miller_part, "driver_rise_fall": driver_rise_fall, "pin_rise_fall": pin_rise_fall}
+
+
+def choose(rule: str, view: BuildView, g: Gate73) -> Choice:
+    if rule not in RULES:
+        raise KipinError(f"no fault rule {rule!r} (known: {', '.join(RULES)})")
+    return RULES[rule](view, g)
+
+
+# ================================================================ the build (reads files)
+def gate73() -> Gate73:
+    """7.3's driver edges, slews, copies and bound, as kipin.gates.direct takes them."""
+    from .. import inputs
+    from .common import gate_limits
+    from .direct import driver_slews, out_edges
+
+    lim = gate_limits()
+    lo, hi = lim["copies"]
+    return Gate73(out_edges(inputs.libraries(), lim["driver"]), driver_slews(), tuple(range(lo, hi + 1)),
+                  lim["delay_rel"], lim["delay_abs_ps"])
+
+
+def build_view(corner: str | None = None) -> BuildView:
+    """The written cells' input pins and the driver's timing from Kipin's results of the written kind at
+    the gate's corner (the build of KIPIN_BUILD); a cell of the written library without results is an error."""
+    from .. import inputs, results
+    from .common import corner_of, gate_limits
+    from .written import cell_names, written_liberty
+
+    cor = corner_of(corner)
+    driver = gate_limits()["driver"]
+    conf = inputs.settings()["pincap"]
+    ref = {e: float(conf["reference_slew_ns"][e]) for e in EDGES}
+    pins, drivers, dpin = {}, {}, None
+    for lib in inputs.libraries():
+        prefix, kind = inputs.library(lib)["prefix"], inputs.library(lib)["written_kind"]
+        for full in cell_names(written_liberty(lib, cor.name)):
+            cell = full[len(prefix):] if full.startswith(prefix) else full
+            data = results.load(lib, cor.name, kind, cell)
+            for name, p in data["pins"].items():
+                if p.get("direction") == "input":
+                    pins[(lib, cell, name)] = p
+                elif cell == driver and p.get("direction") == "output":
+                    arcs = [t for t in p.get("timing", []) if t.get("timing_type", "combinational") == "combinational"]
+                    if len(arcs) != 1:
+                        raise KipinError(f"the driver {full} has {len(arcs)} combinational arcs, not one",
+                                         results.path_for(lib, cor.name, kind, cell))
+                    drivers[lib], dpin = arcs[0], arcs[0]["related_pin"]
+        if lib not in drivers:
+            raise KipinError(f"the driver {driver} is not in the written library of {lib}", written_liberty(lib, cor.name))
+    return BuildView(pins, drivers, driver, dpin, ref)

@@ -1,0 +1,144 @@
+"""The rules by which faults F1, F5 and F8 pick their arc (kipin/gates/fault_rules.py), on made-up
+results; the test at the end runs them on the build (KIPIN_BUILD) and checks what they pick is a
+written pin of 7.3's plan."""
+from __future__ import annotations
+
+import pytest
+
+from kipin.errors import KipinError
+from kipin.gates import fault_rules as fr
+
+I1, I2 = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
+G = fr.Gate73({"rise": "fall", "fall": "rise"}, (0.02, 0.2), (1, 4, 8), 0.05, 2.0)
+
+
+def plane(a, b, c):
+    """A table linear in both indices (bilinear interpolation is exact on it): a + b x slew + c x load."""
+    return [[a + b * s + c * ld for ld in I2] for s in I1]
+
+
+def driver(rise=(0.02, 0.5, 4.0), fall=(0.015, 0.3, 2.5)):
+    return {"related_pin": "A", "index_1": I1, "index_2": I2, "cell_rise": plane(*rise), "cell_fall": plane(*fall)}
+
+
+def rec(edge, state, total, static, switching=True, slew=0.035):
+    return {"edge": edge, "state": state, "slew_ns": slew, "total_pF": total, "static_pF": static,
+            "miller_pF": total - static, "switching": switching}
+
+
+def pin(rise, fall, records=()):
+    return {"direction": "input", "rise_capacitance": rise, "fall_capacitance": fall, "records": list(records)}
+
+
+REF = {"rise": 0.035, "fall": 0.003}
+
+
+def view(pins, drivers=None):
+    return fr.BuildView(pins, drivers or {"libA": driver(), "libB": driver()}, "inv_2", "A", REF)
+
+
+# ---------------------------------------------------------------- tables
+def test_table_at_is_exact_on_the_grid_and_bilinear_between():
+    t = plane(0.01, 0.2, 3.0)
+    assert fr.table_at(I1, I2, t, 0.1, 0.01) == pytest.approx(0.01 + 0.02 + 0.03)
+    assert fr.table_at(I1, I2, t, 0.05, 0.005) == pytest.approx(0.01 + 0.01 + 0.015)
+    # outside the index: linear from the end interval
+    assert fr.table_at(I1, I2, t, 2.0, 0.2) == pytest.approx(0.01 + 0.4 + 0.6)
+    with pytest.raises(KipinError):
+        fr.table_at(I1, I2, t[:2], 0.1, 0.01)
+
+
+def test_delay_shift_is_the_greatest_over_the_points():
+    d = driver()
+    r, at = fr.delay_shift(d, "cell_fall", G, 0.002, 0.003)
+    assert at["copies"] == 8
+    own = 0.015 + 0.3 * at["slew_ns"] + 2.5 * 8 * 0.002
+    assert at["delay_ns"] == pytest.approx(own)
+    assert r == pytest.approx(2.5 * 8 * 0.001 / max(0.05 * own, 0.002))
+
+
+# ---------------------------------------------------------------- F1
+def test_miller_fraction_is_over_switching_states_else_all():
+    p = pin(0.002, 0.002, [rec("rise", "B=1", 0.0020, 0.0016), rec("rise", "B=0", 0.0030, 0.0030, switching=False),
+                           rec("rise", "B=1", 0.0099, 0.0001, slew=0.2)])
+    frac, total, miller = fr.miller_fraction(p, "rise", 0.035)
+    assert frac == pytest.approx(0.2) and total == pytest.approx(0.002) and miller == pytest.approx(0.0004)
+    held = pin(0.002, 0.002, [rec("fall", "B=0", 0.002, 0.0021, switching=False, slew=0.003),
+                              rec("fall", "B=1", 0.004, 0.0041, switching=False, slew=0.003)])
+    assert fr.miller_fraction(held, "fall", 0.003)[0] == pytest.approx(-0.0001 / 0.003)
+    assert fr.miller_fraction(held, "rise", 0.035) is None
+
+
+def test_miller_part_picks_the_largest_in_size_and_its_driver_edge():
+    pins = {("libA", "nand2_1", "A"): pin(0.002, 0.002, [rec("rise", "B=1", 0.002, 0.0019)]),
+            ("libB", "inv_8", "A"): pin(0.018, 0.014, [rec("fall", "-", 0.014, 0.0155, slew=0.003),
+                                                         rec("rise", "-", 0.018, 0.017)])}
+    c = fr.miller_part(view(pins), G)
+    # inv_8 fall: -1.5/14 = -10.7 % beats +5.6 % (inv_8 rise) and +5 % (nand2_1)
+    assert c.arc == {"library": "libB", "cell": "inv_8", "pin": "A", "edge": "rise"}
+    assert c.figure == pytest.approx(-0.0015 / 0.014)
+    assert c.detail["pin_edge"] == "fall" and c.detail["delay_ratio"] > 1
+    assert "largest of 3 written pin edges" in c.why     # nand2_1 A fall has no records
+
+
+def test_miller_part_that_does_not_exceed_the_bound_is_an_error():
+    pins = {("libA", "nand2_1", "A"): pin(0.002, 0.002, [rec("rise", "B=1", 0.002, 0.0019)])}
+    with pytest.raises(KipinError, match="no pin where it exceeds the bound"):
+        fr.miller_part(view(pins), G)
+    with pytest.raises(KipinError, match="Miller part of no pin"):
+        fr.miller_part(view({("libA", "nand2_1", "A"): pin(0.002, 0.002)}), G)
+
+
+# ---------------------------------------------------------------- F5
+def test_driver_rise_fall_picks_the_library_and_edge_furthest_over_the_bound():
+    pins = {(lib, "inv_2", "A"): pin(0.004, 0.0036) for lib in ("libA", "libB")}
+    far = driver(rise=(0.06, 0.5, 4.0))
+    c = fr.driver_rise_fall(view(pins, {"libA": driver(), "libB": far}), G)
+    assert c.arc["library"] == "libB" and c.arc["cell"] == "inv_2" and c.arc["pin"] == "A"
+    # the falling output (driver input rise) read from cell_rise: own delay the smaller, error the larger
+    assert c.arc["edge"] == "rise" and c.detail["pin_edge"] == "fall" and c.figure > 1
+
+
+def test_driver_tables_within_the_bound_are_an_error():
+    pins = {("libA", "inv_2", "A"): pin(0.004, 0.0036)}
+    same = driver(rise=(0.02, 0.5, 4.0), fall=(0.0201, 0.5, 4.0))
+    with pytest.raises(KipinError, match="no arc where they differ"):
+        fr.driver_rise_fall(view(pins, {"libA": same}), G)
+    with pytest.raises(KipinError, match="not among the written pins"):
+        fr.driver_rise_fall(view({}, {"libA": same}), G)
+
+
+# ---------------------------------------------------------------- F8
+def test_pin_rise_fall_picks_the_pin_edge_furthest_over_the_bound():
+    pins = {("libA", "inv_2", "A"): pin(0.0042, 0.0036), ("libA", "inv_8", "A"): pin(0.0177, 0.0135),
+            ("libB", "nand2_1", "B"): pin(0.0020, 0.0021)}
+    c = fr.pin_rise_fall(view(pins), G)
+    # inv_8 A falling (driver input rise, cell_fall): 13.5 -> 17.7 fF moves the driver by 5.9 of the bound;
+    # rising (cell_rise): 17.7 -> 13.5 fF by 4.5
+    assert c.arc == {"library": "libA", "cell": "inv_8", "pin": "A", "edge": "rise", "analysis": "nominal"}
+    assert c.detail["pin_edge"] == "fall" and c.detail["own_pF"] == 0.0135
+    assert c.figure == pytest.approx(2.5 * 8 * 0.0042 / (0.05 * (0.015 + 0.3 * 0.02 + 2.5 * 8 * 0.0135)))
+    with pytest.raises(KipinError, match="no pin where they differ"):
+        fr.pin_rise_fall(view({("libB", "nand2_1", "B"): pin(0.0020, 0.0020)}), G)
+
+
+def test_choose_names_the_rules():
+    with pytest.raises(KipinError, match="no fault rule"):
+        fr.choose("nosuch", view({}), G)
+    assert set(fr.RULES) == {"miller_part", "driver_rise_fall", "pin_rise_fall"}
+
+
+# ---------------------------------------------------------------- the build
+def test_the_rules_pick_written_pins_of_7_3s_plan_on_the_build():
+    """On the build of KIPIN_BUILD (results and written libraries; fails without them): each rule picks
+    an arc on a cell and pin that 7.3 loads, with a figure past the bound."""
+    from kipin.gates import direct
+
+    v, g = fr.build_view(), fr.gate73()
+    for rule in fr.RULES:
+        c = fr.choose(rule, v, g)
+        lib = c.arc["library"]
+        planned = {(k.cell, k.pin) for k in direct.plan(lib, (1, 1), (0.2,))}
+        assert (c.arc["cell"], c.arc["pin"]) in planned, (rule, c.arc)
+        assert c.arc["edge"] in ("rise", "fall")
+        assert (c.detail.get("delay_ratio") or c.figure) > 1, (rule, c.why)

@@ -17,20 +17,27 @@ exist and be newer than `<build>/run.json`: run `python -m kipin.gates.direct` a
 `python -m kipin.gates.nldm` after the main job. tests/test_faults.py does so when one is missing or
 older.
 
-The list (machine-readable in `faults.toml`; the list of names is the specification's
-limits.toml `[faults] list`):
+The list (machine-readable in `faults.toml`): the specification's faults (its limits.toml `[faults]
+list`), then Kipin's own beyond it (`kipin_faults` in faults.toml), run and judged like the others.
+The arcs of F1, F5 and F8, which the specification names by a property, are picked on the main build
+by a rule (`rule` in faults.toml; `kipin/gates/fault_rules.py`, from Kipin's results of the written
+kind and the cells of the written library); the gate's record gives each of them its arc and the
+rule's figure (`rule`: name, figure, why). Before a fault runs, its arc must be one its gate runs on in
+the main build (its cell not left out, a judged item of the arc passing in the clean record); else it
+is recorded as not caught, not run.
 
 | Fault | File | What the patch breaks | Gate | Arc that must fail (library, cell/pin, input edge: 7.3 the driver's, 7.5 the cell's) |
 |---|---|---|---|---|
-| F1 | `F1.patch` | `kipin/characterise.py` summarise(): nominal capacitance and range from the static part, the Miller part dropped | 7.3 (`direct`) | sky130_fd_sc_hd inv_2/A, fall |
+| F1 | `F1.patch` | `kipin/characterise.py` summarise(): nominal capacitance and range from the static part, the Miller part dropped | 7.3 (`direct`) | rule `miller_part`: the written pin edge whose Miller part is largest in size relative to its total (means over its switching states at the reference slew of config/kipin.toml [pincap]); the driver's input edge of that pin edge. It must move 7.3's driver delay (the driver's written table, nominal load against the load without it) past the bound at some point, else the rule picks nothing |
 | F2 | `F2.patch` | `kipin/liberty/writer.py`: pin capacitances and ranges written in fF under the pF unit (x1000) | 7.3 (`direct`) | sky130_fd_sc_hdll inv_2/A, fall |
 | F3 | none | two corner files swapped: needs two corners, one corner is built (on the unmet list) | - | - |
 | F4 | `F4.patch` | `kipin/netlists/kit.py` cdl_to_ngspice(): l of the first transistor of sky130_fd_sc_hdll__inv_2 (MMIN1) doubled; 7.3's hdll reference reads the kit's CDL with its own reader (`kipin/gates/refnet.py`) | 7.3 (`direct`) | sky130_fd_sc_hdll inv_2/A, rise |
-| F5 | `F5.patch` | `kipin/liberty/writer.py`: cell_rise and cell_fall tables written under each other's names | 7.3 (`direct`) | sky130_fd_sc_hdll inv_2/A, rise |
+| F5 | `F5.patch` | `kipin/liberty/writer.py`: cell_rise and cell_fall tables written under each other's names | 7.3 (`direct`) | rule `driver_rise_fall`: the driver's own arc (inv_2 A -> Y), looked for on the points loaded by inv_2/A: the library and driver input edge where the other table read for the edge's own moves the driver's delay furthest over the bound (written tables at 7.3's slews and copies x the pin's nominal capacitance) |
 | F6 | `F6.patch` | `kipin/liberty/writer.py`: timing_sense positive_unate where the function makes it negative_unate | 7.3 (`direct`) | sky130_fd_sc_hdll inv_2/A, rise |
 | F7 | `F7.patch` | `kipin/liberty/writer.py`: each capacitance range written as (min, min) | 7.3 (`direct`) | sky130_fd_sc_hdll nand2_1/A, fall, max analysis |
-| F8 | `F8.patch` | `kipin/liberty/writer.py`: each input pin's rise_capacitance written with the fall figure and its fall_capacitance with the rise figure | 7.3 (`direct`), part (a): OpenSTA on the library with its ranges removed | sky130_fd_sc_hdll inv_2/A, rise, analysis nominal |
+| F8 | `F8.patch` | `kipin/liberty/writer.py`: each input pin's rise_capacitance written with the fall figure and its fall_capacitance with the rise figure | 7.3 (`direct`), part (a): OpenSTA on the library with its ranges removed | rule `pin_rise_fall`: the written pin edge whose other edge's figure moves the driver's delay (its written table at copies x capacitance) furthest over the bound; analysis nominal |
 | F9 | `F9.patch` | `kipin/liberty/writer.py`: every rise_transition table written with its values doubled | 7.5 (`nldm`) | sky130_fd_sc_hdll inv_2/A, fall, table rise_transition |
+| F6T | `F6T.patch` | Kipin's own (F6 does not fit a three-state arc): `kipin/liberty/writer.py` writes einvp_1's three_state_enable arc (TE -> Z) with timing_type three_state_disable, its tables and sense unchanged | 7.5 (`nldm`) | sky130_fd_sc_hdll einvp_1/TE, rise, timing_type three_state_enable: an item of the enable arc (TE rising) at a point (table, input transition, load) that passes in the clean record |
 
 In gate 7.3 the driver is inv_2 and the arc is the pin it drives: cell/pin and copies name the
 load, the edge is the driver's input edge. F5 and F6 break the driver's own timing arc, so they are
@@ -39,3 +46,18 @@ In gate 7.5 (`kipin/gates/nldm.py`) the arc is the cell's own timing arc: cell/p
 input pin, the edge the input edge, and each table is compared at several points (input transition,
 load); an inverter's output rises on a falling input, so F9 is looked for on inv_2/A, fall,
 rise_transition.
+
+In a fault's copy the gate runs restricted to the arc (`[gates.<gate>] restrict` in faults.toml):
+7.3 on the arc's library with the arc's cell as the only load (`python -m kipin.gates.direct
+--library L --cell C`; the driver drives it as ever), 7.5 on the arc's library (`--library L`).
+The copy's main job (`python -m kipin run`) runs its leave-out step as ever: 7.3 on every listed
+cell, leaving out those that miss it, each with the 7.3 items of its misses (`left_out.json`,
+`items`). F1 and F8 change every pin, so that step may leave out the cell of their arc (a listed cell
+such as inv_8); the gate in the copy then cannot load it, and those items, from the same 7.3 code
+on the same points, are the copy's record of the arc (the gate is not run again).
+
+F6T and gate 7.5: the fault is caught only by an item of the enable arc's own points that fails by a
+value (OpenSTA on the faulty Liberty against the gate's own enable deck) where the clean record
+passes. A 7.5 gate that judges each written arc by the timing type written on it has no enable item
+in the copy, and one that stops on the mislabelled arc fails without a value: neither counts as a
+catch (`tests/test_faults.py` decides both on a made-up 7.5 record).
