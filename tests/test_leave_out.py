@@ -167,3 +167,16 @@ def test_a_left_out_cell_keeps_the_items_of_its_misses(build, monkeypatch):
     assert items[0]["ok"] is False and items[0]["judged"] is True
     assert abs(items[0]["sta_ns"] - items[0]["spice_ns"]) / items[0]["allowed_ns"] == pytest.approx(1.5)
     assert results.left_out(lib)[0]["items"] == items
+
+
+def test_only_cells_restricts_the_loads_of_7_3():
+    """python -m kipin.gates.direct --cell C (the faults gate in a fault's copy): the loads of C alone;
+    a name not in the cell list, or a cell with no planned load (left out), is an error."""
+    lib = "sky130_fd_sc_hdll"
+    plans = {lib: direct.plan(lib, (1, 1), (0.2,))}
+    got = direct.only_cells(plans, {"inv_2"})
+    assert got[lib] and {k.cell for k in got[lib]} == {"inv_2"}
+    with pytest.raises(direct.KipinError, match="no cell nosuch"):
+        direct.only_cells(plans, {"nosuch"})
+    with pytest.raises(direct.KipinError, match="no written cell"):
+        direct.only_cells({lib: [k for k in plans[lib] if k.cell != "inv_8"]}, {"inv_8"})
