@@ -35,8 +35,10 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
 
 ## What it does now
 
-- Cells (config/cells.txt): `inv_8` and the support cells `inv_2`, `buf_1`, `nand2_1`, in
-  sky130_fd_sc_hdll and sky130_fd_sc_hd. Corner (config/corners.txt): `tt_025C_1v80`.
+- Cells (config/cells.txt): the listed cells `inv_8`, `mux2i_1`, `a22oi_1`, `xor2_1`, `einvp_1` and the
+  support cells `inv_2`, `buf_1`, `nand2_1`, in sky130_fd_sc_hdll and sky130_fd_sc_hd (each is in
+  both kits by name: no nearest-cell substitution, the report's section 2.2 says so per cell).
+  `dfrtp_1` is not built yet. Corner (config/corners.txt): `tt_025C_1v80`.
 - Netlist kinds (the specification, section 2.4): hd plain (the kit's SPICE netlist), hd extracted
   (Magic re-extraction from the kit's layout with parasitic capacitance, Netgen LVS against the
   kit's netlist), hdll plain (the kit's CDL turned into ngspice subcircuit calls; nfets narrower
@@ -58,8 +60,21 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
   points, the one with the slowest reference slew; that preference and the grid point 0.003 ns were
   set after reading the shipped-table medians (7.1) of candidate rules, so the 7.1 figure is not
   independent of this choice (kipin/gates/rule_choice.py says what was read).
-- NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition) for every cell, 12 slews by
-  11 loads.
+- States (section 5.2, `kipin/states.py`): every assignment of the other inputs, switching where
+  the pin's edge changes an output's value. A three-state output (`einvp_1` Z, three_state "(TE')")
+  has the values 0, 1 and Z: driven <-> disabled is a switch, and a disabled output sits at the level
+  its bus left it at (both levels are states; it floats on its load from an initial condition in the
+  total run, an ideal source holds it in the static run). The definitions are written once, in
+  `kipin/report/three_state.md`, which the report includes.
+- NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition), 12 slews by 11 loads, and
+  7 by 7 for cells of more than 4 arcs (`a22oi_1`, `mux2i_1`: [nldm.compact], so that the fragment
+  stays under the 50 KB of section 6.1). Arcs from the function string (`kipin.characterise.timing_arcs`):
+  one arc per switching state with its own `when` and its own timing_sense where a pin has several
+  (`xor2_1` A: `when "!B"` positive_unate and `when "B"` negative_unate, rather than one non_unate
+  arc, so that OpenSTA bounds min and max analysis by each state's own tables; gates 7.4 and 7.5 read
+  OpenSTA's report_edges to check it times the written arc and sense). `einvp_1`: three_state_enable
+  (output from the opposite level, loaded) and three_state_disable (output held at the opposite rail,
+  delay to 10 % of the drive current, transitions of that current, indexed by input transition alone).
 - Liberty: one fragment per cell and corner (`build/liberty/fragments/`), merged by `make libs`
   into `build/liberty/<library>__<corner>.lib`, header taken from the kit's shipped header of the
   same library (units, thresholds, derate, nominal and operating conditions, voltage map).
