@@ -18,7 +18,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import inputs, paths
+from . import inputs, paths, results
 from .errors import KipinError
 from .gates import record
 
@@ -87,6 +87,10 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
                 else f"the faults gate judged no fault: {fs.reason}")
         elif not it.get("caught"):
             add(f"fault {f}", "10", it.get("reason", "not caught"))
+    # Kipin's own faults (tests/faults/faults.toml kipin_faults), beyond the specification's list
+    for name, it in sorted(by.items()):
+        if name not in spec["faults"]["list"] and isinstance(name, str) and not it.get("caught"):
+            add(f"fault {name} (Kipin's own)", "10", it.get("reason", "not caught"))
     # the 7.3 format-limit waivers (the specification, section 7 preamble) and the measurement of
     # `capacitance` alone, from a 7.3 record of this run (a record in another state has its own row
     # above: its waivers are unknown)
@@ -109,6 +113,14 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
         for name, cells in paths_gate.skipped_paths(lib):
             add(f"timed path {name} in {lib}", "7.4",
                 f"not timed: it runs through {', '.join(cells)}, left out of the written library")
+    # the listed cells' structural design (8.1): a cell left out of a library is bridged (not timed)
+    from .gates import tools_sta
+
+    design = set(tools_sta.listed_cells())
+    for row in results.left_out():
+        if row.get("cell") in design:
+            add(f"8.1 listed design: {row['cell']} in {row['library']} ({row['corner']})", "8.1",
+                "not timed: left out of the written library (its row above gives the figure)")
     return out
 
 

@@ -82,11 +82,23 @@ def test_miller_part_picks_the_largest_in_size_and_its_driver_edge():
 
 
 def test_miller_part_that_does_not_exceed_the_bound_is_an_error():
-    pins = {("libA", "nand2_1", "A"): pin(0.002, 0.002, [rec("rise", "B=1", 0.002, 0.0019)])}
+    pins = {("libA", "nand2_1", "A"): pin(0.002, 0.002, [rec("rise", "B=1", 0.002, 0.00191)])}
     with pytest.raises(KipinError, match="no pin where it exceeds the bound"):
         fr.miller_part(view(pins), G)
     with pytest.raises(KipinError, match="Miller part of no pin"):
         fr.miller_part(view({("libA", "nand2_1", "A"): pin(0.002, 0.002)}), G)
+
+
+@pytest.mark.parametrize("static, picked", [(0.0019 - 0.000004, True), (0.0019 + 0.000004, False)])
+def test_miller_part_just_past_and_just_inside_the_bound(static, picked):
+    """The Miller part as a fraction of the total against 7.3's relative bound (5 %): 5.2 % is a pin
+    where it exceeds the bound, 4.8 % is not, whatever the driver's delay shift alone."""
+    pins = {("libA", "nand2_1", "A"): pin(0.002, 0.002, [rec("rise", "B=1", 0.002, static)])}
+    if picked:
+        assert fr.miller_part(view(pins), G).arc["cell"] == "nand2_1"
+    else:
+        with pytest.raises(KipinError, match="no pin where it exceeds the bound"):
+            fr.miller_part(view(pins), G)
 
 
 # ---------------------------------------------------------------- F5

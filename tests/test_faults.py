@@ -199,6 +199,16 @@ def test_verdict():
     assert not fg.verdict(ok + [{"fault": "F2", "patch": "p", "caught": False}])
     assert not fg.verdict([{"fault": "F3", "patch": None, "caught": False}])
     assert not fg.verdict(ok + [{"fault": "F2", "patch": "p", "caught": True, "patch_failed": True}])
+    # a fault whose arc's cell the main job left out stands on the unmet list, not in the verdict
+    assert fg.verdict(ok + [{"fault": "F6T", "patch": "p", "caught": False, "left_out": True}])
+    assert not fg.verdict([{"fault": "F6T", "patch": "p", "caught": False, "left_out": True}])
+
+
+def test_cell_left_out():
+    rows = [{"library": "sky130_fd_sc_hdll", "cell": "einvp_1"}]
+    assert fg.cell_left_out({"library": "sky130_fd_sc_hdll", "cell": "einvp_1", "pin": "TE"}, rows)
+    assert not fg.cell_left_out({"library": "sky130_fd_sc_hd", "cell": "einvp_1", "pin": "TE"}, rows)
+    assert not fg.cell_left_out({"library": "sky130_fd_sc_hdll", "cell": "inv_2", "pin": "A"}, rows)
 
 
 # ---------------------------------------------------------------- the list

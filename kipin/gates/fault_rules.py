@@ -162,9 +162,13 @@ def miller_part(view: BuildView, g: Gate73) -> Choice:
     _, lib, cell, pin, pe, (frac, total, miller) = cands[0]
     nominal = view.pins[(lib, cell, pin)][f"{pe}_capacitance"]
     ratio, at = delay_shift(view.drivers[lib], _table_of(pe), g, nominal, nominal - miller)
-    if not ratio > 1:
-        raise KipinError(f"the largest Miller part, {lib} {cell}/{pin} {pe} ({frac:+.2%} of its total), moves the "
-                         f"driver's delay by {ratio:.2f} of 7.3's bound only: no pin where it exceeds the bound")
+    # "a pin where it exceeds the bound" (the specification, section 10): the Miller part, as a
+    # fraction of the pin's capacitance, above 7.3's relative bound. The shift of OpenSTA's delay
+    # alone (ratio) is reported, not required: the catch adds the point's clean error to it, and 7.3
+    # judges it (at commit e2316d7 F1 on hd inv_2/A, Miller part about 5.4 %, was caught at 1.41).
+    if not abs(frac) > g.delay_rel:
+        raise KipinError(f"the largest Miller part, {lib} {cell}/{pin} {pe} ({frac:+.2%} of its total), is within "
+                         f"7.3's bound of {g.delay_rel:.0%}: no pin where it exceeds the bound")
     nxt = cands[1] if len(cands) > 1 else None
     why = (f"Miller part {frac:+.2%} of the total ({miller * 1e3:+.4f} of {total * 1e3:.4f} fF, mean over the switching "
            f"states at the reference slew {view.ref_slews[pe]:g} ns), the largest of {len(cands)} written pin edges"

@@ -196,6 +196,11 @@ def gate_args(fault: Fault) -> list[str]:
     return out
 
 
+def cell_left_out(arc: dict, left_out: list[dict]) -> bool:
+    """Whether the main job left the arc's cell out of the arc's library."""
+    return any(r.get("library") == arc.get("library") and r.get("cell") == arc.get("cell") for r in left_out)
+
+
 def runs_on(arc: dict, clean: dict, left_out: list[dict]) -> str | None:
     """Why the gate does not run on the arc in the main build (None: it does): the arc's cell is left
     out, or the clean record has no judged item of the arc with a value that passes."""
@@ -500,7 +505,11 @@ def run(only: list[str] | None = None) -> tuple[bool, list[dict]]:
             items.append(base_item(f, reason="not run (a subset was asked)"))
             continue
         why = unpicked.get(f.name) or runs_on(f.arc, cleans[f.record], gone)
-        if why:
+        if why and not unpicked.get(f.name) and cell_left_out(f.arc, gone):
+            # the arc's cell is not in the main build's library (it missed a gate there, with its
+            # figure on the unmet list): the fault has nothing to land on and stands on the unmet list
+            items.append(base_item(f, reason=f"not run: {why}", left_out=True))
+        elif why:
             items.append(base_item(f, reason=f"not run: {why}"))
         else:
             t0 = time.monotonic()
@@ -516,9 +525,10 @@ def run(only: list[str] | None = None) -> tuple[bool, list[dict]]:
 
 
 def verdict(items: list[dict]) -> bool:
-    """Passed when at least one fault has a patch and every fault with a patch is caught;
-    a patch that did not apply fails."""
-    patched = [it for it in items if it.get("patch")]
+    """Passed when at least one fault has a patch and every fault with a patch is caught, but a fault
+    whose arc's cell the main job left out of the library (item left_out: it stands on the unmet list
+    with that reason); a patch that did not apply fails."""
+    patched = [it for it in items if it.get("patch") and not it.get("left_out")]
     return bool(patched) and all(it.get("caught") is True and not it.get("patch_failed") for it in patched)
 
 

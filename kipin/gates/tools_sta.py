@@ -299,6 +299,11 @@ def listed_gate(liberty: Path, sta: str = "sta", workdir: Path | None = None) ->
         cells = library_cells(liberty)
         prefix = library_prefix(cells)
         gone = left_out_of(liberty, prefix)
+        if gone and gone == set(listed_cells()):
+            # nothing of the design is in the library: each cell stands on the unmet list, left out
+            # with its figure, and the design is not timed (kipin.unmet lists it)
+            return GateResult("opensta-listed", str(liberty), True, [], "", "",
+                              {"left_out": sorted(gone), "not_timed": True})
         text, instances = listed_netlist(prefix, gone)
         extra = {"left_out": sorted(gone)}
         if not instances:
