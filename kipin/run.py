@@ -8,6 +8,7 @@ the written kind, merge them with `make libs`, and record what ran in <build>/ru
 """
 from __future__ import annotations
 
+import json
 import re
 import shlex
 import subprocess
@@ -149,6 +150,23 @@ def names_cell(failure: str, lib: str, cell: str) -> bool:
     return re.search(rf"(?<![\w]){re.escape(lib)}\s+{re.escape(cell)}/", failure) is not None
 
 
+def taken_left_out(path: Path, corners) -> list[dict]:
+    """The rows of another build's left-out list at these corners, recorded as this build's."""
+    if not path.is_file():
+        raise KipinError("no left-out list to take", path)
+    try:
+        rows = json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise KipinError(f"the left-out list is not valid JSON: {exc}", path) from None
+    names = {c.name for c in corners}
+    if not isinstance(rows, list) or not all(isinstance(r, dict) and {"library", "corner", "cell", "gate"} <= set(r)
+                                             for r in rows):
+        raise KipinError("the left-out list is not a list of rows with library, corner, cell and gate", path)
+    rows = [r for r in rows if r["corner"] in names]
+    results.save_left_out(rows)
+    return rows
+
+
 def class_figures(res) -> list[dict]:
     """7.3 (c) figures of a gate run (kipin.gates.direct.class_figures), none for a run without them."""
     from .gates import direct
@@ -179,7 +197,11 @@ def tasks(corners, cells) -> list[tuple]:
     return out
 
 
-def main_job(command: str) -> dict:
+def main_job(command: str, left_out_from: Path | None = None) -> dict:
+    """The main job. left_out_from: a left-out list (<build>/left_out.json of another build) whose
+    cells are left out instead of judging the listed cells here; the planted faults' copies take the
+    main build's (kipin.gates.faults copy-job), so that a fault is judged by its own gate on its own
+    arc and the copies do not judge every listed cell again."""
     corners = inputs.read_corners()
     cells = inputs.read_cells()
     paths.build_dir().mkdir(parents=True, exist_ok=True)
@@ -225,8 +247,11 @@ def main_job(command: str) -> dict:
             raise KipinError(f"make libs failed: {make.stderr.strip() or make.stdout.strip()}")
 
     make_libs()
-    gone = leave_out_misses(corners, cells)
-    gone = gone + ac_misses(corners, cells, gone)
+    if left_out_from is None:
+        gone = leave_out_misses(corners, cells)
+        gone = gone + ac_misses(corners, cells, gone)
+    else:
+        gone = taken_left_out(Path(left_out_from), corners)
     if gone:
         for g in gone:
             frag = writer.fragment_path(g["library"], g["corner"], g["cell"])

@@ -1,6 +1,8 @@
 """The main job leaves out a listed cell that misses 7.3 and never a support cell (kipin/run.py)."""
 from types import SimpleNamespace
 
+import json
+
 import pytest
 
 from kipin import inputs, results, run
@@ -213,3 +215,29 @@ def test_only_cells_restricts_the_loads_of_7_3():
         direct.only_cells(plans, {"nosuch"})
     with pytest.raises(direct.KipinError, match="no written cell"):
         direct.only_cells({lib: [k for k in plans[lib] if k.cell != "inv_8"]}, {"inv_8"})
+
+
+# ---------------------------------------------------------------- a left-out list taken from another build
+def test_taken_left_out_keeps_the_corners_rows(tmp_path, monkeypatch):
+    from kipin import inputs, results, run
+
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path / "copy"))
+    src = tmp_path / "left_out.json"
+    rows = [{"library": "sky130_fd_sc_hd", "corner": "tt_025C_1v80", "cell": "einvp_1", "gate": "7.2"},
+            {"library": "sky130_fd_sc_hd", "corner": "ss_100C_1v60", "cell": "xor2_1", "gate": "7.3"}]
+    src.write_text(json.dumps(rows))
+    got = run.taken_left_out(src, [c for c in inputs.read_corners() if c.name == "tt_025C_1v80"])
+    assert got == rows[:1] and results.left_out() == rows[:1]
+
+
+@pytest.mark.parametrize("text", [None, "{", "[1, 2]", '[{"library": "x"}]'])
+def test_taken_left_out_refuses_a_missing_or_garbled_list(tmp_path, monkeypatch, text):
+    from kipin import inputs, run
+    from kipin.errors import KipinError
+
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path / "copy"))
+    src = tmp_path / "left_out.json"
+    if text is not None:
+        src.write_text(text)
+    with pytest.raises(KipinError):
+        run.taken_left_out(src, inputs.read_corners())

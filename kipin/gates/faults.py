@@ -22,10 +22,11 @@ For each fault with a patch:
    KIPIN_CACHE=<the main build's cache>, then the fault's gate (`python -m <module>`) in the copy,
    restricted to the arc's library (and for 7.3 to the arc's cell as the load; the driver drives it
    as ever) by the options that [gates.<gate>] restrict names;
-   the main job's leave-out step (kipin.run.leave_out_misses) runs 7.3 on the listed cells and leaves
-   out those that miss it, with the 7.3 items of their misses (<copy>/build/left_out.json): when it
-   left out the cell of a 7.3 fault's arc, the gate in the copy cannot load that cell, and those items
-   are the copy's 7.3 record of the arc (the gate is not run);
+   the copy's main job leaves out the cells the main build left out (its <build>/left_out.json:
+   kipin.run.main_job left_out_from) instead of running the leave-out step (7.3 and 7.2 on every
+   listed cell) again: the fault is judged by its own gate on its own arc. A fault whose arc's cell
+   the main build left out is not run and stands on the unmet list with that reason. (Should a copy's
+   left-out list name the arc's cell, the items of its misses are the copy's 7.3 record of the arc.)
 4. decide(): the fault is caught when the copy's gate record has an item of the fault's arc that fails
    by a value outside its tolerance (|sta_ns - spice_ns| > allowed_ns) and the main build's clean
    record of that gate (which must exist and be newer than the main build's run record) has the same
@@ -49,6 +50,7 @@ import argparse
 import dataclasses
 import json
 import os
+import shlex
 import shutil
 import subprocess
 import sys
@@ -588,11 +590,21 @@ def copy_job(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="python -m kipin.gates.faults copy-job")
     ap.add_argument("--main-build", required=True)
     args = ap.parse_args(argv)
-    from .. import __main__ as kipin_main
+    from .. import run as kipin_run
 
     # kipin.ngspice keys decks by the contents of the netlists Kipin wrote, not their paths, so the
-    # copy finds the main build's runs in the shared cache where its netlists are the same
-    return kipin_main.main(["run"])
+    # copy finds the main build's runs in the shared cache where its netlists are the same. The copy
+    # leaves out the cells the main build left out (kipin.run.main_job left_out_from): the fault is
+    # judged by its own gate on its own arc, not by the main job's leave-out step
+    command = shlex.join(["python", "-m", "kipin.gates.faults", "copy-job", *argv])
+    try:
+        m = kipin_run.main_job(command, left_out_from=Path(args.main_build) / "left_out.json")
+    except KipinError as exc:
+        print(f"kipin: {exc}", file=sys.stderr)
+        return 2
+    for f in m["failed"]:
+        print(f"failed: {f['what']}: {f['reason']}")
+    return 0
 
 
 if __name__ == "__main__":
