@@ -309,6 +309,7 @@ def test_read_wrdata_rejects_garbled_output(tmp_path, garble):
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("KIPIN_CACHE", str(tmp_path / "cache"))   # no finished run to read instead
     with pytest.raises(RunFailed, match="ngspice is not on PATH"):
         ac.ngspice()
     with pytest.raises(RunFailed, match="ngspice is not on PATH"):

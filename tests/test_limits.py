@@ -76,23 +76,31 @@ def test_driver_is_the_specifications():
 
 def test_faults_named_by_kipin_are_the_specifications():
     """tests/faults/faults.toml names each fault of the specification's [faults] list (section 10), in
-    its order, and no other; the faults gate's own list is the same."""
+    its order, and besides them only Kipin's own faults, named in its kipin_faults list (after the
+    specification's); the faults gate's own list is the same."""
     theirs = list(spec()["faults"]["list"])
     assert theirs, "the specification's [faults] list is empty"
-    assert table_faults(fg.TABLE) == theirs
-    assert [f.name for f in fg.read_faults()] == theirs
+    own = list(inputs.load_toml(fg.TABLE).get("kipin_faults", []))
+    assert not set(own) & set(theirs)
+    assert table_faults(fg.TABLE) == theirs + own
+    assert [f.name for f in fg.read_faults()] == theirs + own
 
 
 def table_faults(table) -> list[str]:
-    return [k for k in inputs.load_toml(table) if k != "gates"]
+    return [k for k in inputs.load_toml(table) if k not in ("gates", "kipin_faults")]
 
 
 def test_a_fault_missing_from_a_copy_of_the_table_is_caught(tmp_path):
     text = fg.TABLE.read_text()
     last = spec()["faults"]["list"][-1]
     copy = tmp_path / "faults.toml"
-    copy.write_text(text[:text.index(f"[{last}]")])
-    assert table_faults(copy) == spec()["faults"]["list"][:-1] != spec()["faults"]["list"]
+    own = inputs.load_toml(fg.TABLE).get("kipin_faults", [])
+    cut = text.index(f"[{last}]")
+    rest = text[cut:]
+    after = rest.index("\n[", 1) if "\n[" in rest[1:] else len(rest)
+    copy.write_text(text[:cut] + rest[after:])
+    assert table_faults(copy) == spec()["faults"]["list"][:-1] + own
+    assert table_faults(copy)[:len(spec()["faults"]["list"])] != spec()["faults"]["list"]
 
 
 # ---------------------------------------------------------------- the comparison itself

@@ -122,6 +122,7 @@ def test_record_of_another_run_is_stale(build):
 def test_record_of_another_sample_is_stale(build, monkeypatch, gate_sample, run_sample):
     """A gate judged on CI's sample of points while the run ran every point, or the other way round."""
     sample_file = paths.CONFIG / "ci_sample.toml"
+    (build / "run.json").write_text(json.dumps({**RUN, "sample": None}))   # the run on every point
     if run_sample:
         monkeypatch.setenv("KIPIN_SAMPLE", str(sample_file))
         (build / "run.json").write_text(json.dumps({**RUN, "sample": sample.describe()}))
@@ -135,6 +136,13 @@ def test_record_of_another_sample_is_stale(build, monkeypatch, gate_sample, run_
     want = {g[0]: ("stale" if run_sample or g[0] == "nldm" else "ok") for g in record.GATES}
     assert states() == want
     assert "sample" in record.status("nldm").reason
+
+
+def test_a_run_record_naming_no_sample_is_not_compared(build, monkeypatch):
+    """A run record without the key (written before samples were recorded) names none."""
+    monkeypatch.setenv("KIPIN_SAMPLE", "config/ci_sample.toml")
+    write_all()
+    assert set(states().values()) == {"ok"}
 
 
 def test_records_of_the_runs_sample_are_ok(build, monkeypatch):

@@ -147,7 +147,8 @@ def status(gate: str, run: dict | None | str = "read") -> RecordStatus:
 
     missing: no record file; garbled: not valid JSON or a key missing or of the wrong type;
     stale: its run_id is not the run record's (or there is no run record, or it has no run_id), or it
-    ran under another sample of points than the run (kipin/sample.py; none: every point);
+    ran under another sample of points than the run record names (kipin/sample.py; null: every
+    point; a run record without the key, written before samples were recorded, names none);
     failing: the gate's verdict is a miss; ok: fresh and passing."""
     name, section, title = gate_entry(gate)
 
@@ -179,7 +180,7 @@ def status(gate: str, run: dict | None | str = "read") -> RecordStatus:
     if data["run_id"] != current:
         return st("stale", f"it judged run {data['run_id']} (commit {data.get('run_commit')}), not the current "
                            f"run {current} (commit {run.get('commit')}): the gate has not run since", data)
-    if data.get("sample") != run.get("sample"):
+    if "sample" in run and data.get("sample") != run.get("sample"):
         return st("stale", f"it ran on the sample {data.get('sample')} while the run record's is {run.get('sample')} "
                            "(kipin/sample.py): run the gate again under the run's sample", data)
     if not data["ok"]:
