@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from kipin import inputs, run, sample, states
+from kipin import inputs, paths, run, sample, states
 from kipin.errors import KipinError
 from kipin.gates import common, direct, direct_decks, direct_verdict
 from kipin.gates.direct import SpicePoint, StaPoint
@@ -234,14 +234,15 @@ def test_without_a_sample_every_copy_count_runs(monkeypatch):
 
 def test_the_ci_sample_restricts_the_copy_counts(monkeypatch):
     monkeypatch.setenv(sample.ENV, "config/ci_sample.toml")
+    want = tuple(inputs.load_toml(paths.CONFIG / "ci_sample.toml")["direct"]["copies"])
     counts = direct_decks.copy_counts(common.gate_limits()["copies"], sample.table("direct"))
-    assert counts == (1, 2, 8)
+    assert counts == want and set(counts) < set(range(1, 9))
     every = direct.plan(HDLL, tuple(range(1, 9)), (0.02, 0.2, 0.6), {"listed"}, include_left_out=True)
     some = direct.plan(HDLL, counts, (0.02, 0.2, 0.6), {"listed"}, include_left_out=True)
     key = lambda k: (k.cell, k.pin, k.state, k.edges, k.slew_ns)      # noqa: E731
     # every state, edge and slew still runs; only the copy counts are fewer
     assert {key(k) for k in some} == {key(k) for k in every}
-    assert {k.copies for k in some} == {1, 2, 8} and len(some) * 8 == len(every) * 3
+    assert {k.copies for k in some} == set(want) and len(some) * 8 == len(every) * len(want)
 
 
 @pytest.mark.parametrize("name, ok", [("copies_inside.toml", True), ("copies_below.toml", False),
@@ -258,7 +259,8 @@ def test_a_sample_count_outside_the_drivers_range_fails(monkeypatch, name, ok):
 
 
 @pytest.mark.parametrize("table", [{"copies": []}, {"copies": [1, 1]}, {"copies": [1.5]}, {"copies": "1"},
-                                   {"copies": [True]}, {}, {"copies": [1], "slews": [0.2]}])
+                                   {"copies": [True]}, {}, {"copies": [1], "slews": [0.2]},
+                                   {"slews_ns": [0.2]}])
 def test_a_garbled_sample_table_fails(table):
     with pytest.raises(KipinError, match="sample"):
         direct_decks.copy_counts((1, 8), table)
@@ -290,7 +292,8 @@ def test_the_gate_plans_the_samples_copy_counts(monkeypatch):
     monkeypatch.delenv(sample.ENV)
     with pytest.raises(Planned):
         direct.run()
-    assert seen == [((1, 2, 8), None), (tuple(range(1, 9)), None)]
+    want = tuple(inputs.load_toml(paths.CONFIG / "ci_sample.toml")["direct"]["copies"])
+    assert seen == [(want, None), (tuple(range(1, 9)), None)]
 
 
 def test_the_leave_out_run_plans_the_samples_copy_counts(monkeypatch, tmp_path):
@@ -300,7 +303,7 @@ def test_the_leave_out_run_plans_the_samples_copy_counts(monkeypatch, tmp_path):
     monkeypatch.setenv(sample.ENV, "config/ci_sample.toml")
     with pytest.raises(Planned):
         run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
-    assert seen == [((1, 2, 8), {"listed"})]
+    assert seen == [(tuple(inputs.load_toml(paths.CONFIG / "ci_sample.toml")["direct"]["copies"]), {"listed"})]
 
 
 def test_a_sample_outside_the_range_stops_the_gate_before_any_run(monkeypatch, tmp_path):
@@ -345,3 +348,17 @@ def test_the_full_plan_of_a22oi_1_is_cut_under_the_limit():
     assert all(sum(k.copies for k in d) <= most for d in decks)
     assert sorted(k.index for d in decks for k in d) == sorted(k.index for k in ks)
     assert len(decks) == 8          # 4 pins x 8 states x 36 copies, two decks a pin
+
+
+# ---------------------------------------------------------------- the sample's driver slews
+def test_sampled_slews_restrict_and_check():
+    from kipin.errors import KipinError
+    from kipin.gates.direct_decks import sampled_slews
+
+    full = (0.02, 0.2, 0.6)
+    assert sampled_slews(full, None) == full
+    assert sampled_slews(full, {"copies": [1, 8]}) == full
+    assert sampled_slews(full, {"copies": [1], "slews_ns": [0.6, 0.02]}) == (0.02, 0.6)
+    for bad in ([0.3], [], [0.02, 0.02], ["x"], 0.02):
+        with pytest.raises(KipinError):
+            sampled_slews(full, {"copies": [1], "slews_ns": bad})

@@ -72,7 +72,7 @@ from ..netlists import kit
 from . import ceff, record
 from .cellnets import combinational_info
 from .common import ANALYSES, EDGES, gate_limits, gate_run_setup, settings, thresholds
-from .direct_decks import (Case, SpicePoint, copy_counts, deck_groups, driver_edges, plan,  # noqa: F401
+from .direct_decks import (Case, sampled_slews, SpicePoint, copy_counts, deck_groups, driver_edges, plan,  # noqa: F401
                            spice_deck, spice_figures, sweep_caps, sweep_deck, sweep_figures, wire_key)
 from .direct_sta import StaPoint, sta_figures, sta_netlist  # noqa: F401
 from .direct_verdict import (CAPACITANCE, NOMINAL, Compared, DirectVerdict, format_classes, judge,
@@ -128,7 +128,10 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
     copy on the cell of the fault's arc alone; the driver drives them as ever). A run that loads no
     cell is an error."""
     conf, lim = settings(), gate_limits()
+    given = slews is not None
     slews = driver_slews(slews)
+    if not given:       # slews given (the rule choice's own points) are run as they are
+        slews = sampled_slews(slews, sample.table("direct"), sample.path())
     counts = copy_counts(lim["copies"], sample.table("direct"), sample.path())
     cor, libs, workdir, libpaths = gate_run_setup("direct", corner, libraries, liberty, workdir)
     plans = {lib: plan(lib, counts, slews, roles) for lib in libs}

@@ -80,10 +80,10 @@ def copy_counts(copies: tuple[int, int], table: dict | None = None, where=None) 
                          "config/limits.toml")
     if table is None:
         return tuple(range(lo, hi + 1))
-    extra = sorted(set(table) - {"copies"})
+    extra = sorted(set(table) - {"copies", "slews_ns"})
     if extra or "copies" not in table:
-        raise KipinError(f"the sample's [direct] table must hold copies alone (it holds {sorted(table)})",
-                         where)
+        raise KipinError(f"the sample's [direct] table must hold copies and may hold slews_ns, nothing else "
+                         f"(it holds {sorted(table)})", where)
     got = table["copies"]
     if not isinstance(got, list) or not got or any(isinstance(n, bool) or not isinstance(n, int) for n in got):
         raise KipinError(f"the sample's [direct] copies {got!r} is not a list of whole numbers", where)
@@ -94,6 +94,24 @@ def copy_counts(copies: tuple[int, int], table: dict | None = None, where=None) 
     if len(set(got)) != len(got):
         raise KipinError(f"the sample's [direct] copies {got} name a count twice", where)
     return tuple(sorted(got))
+
+
+def sampled_slews(slews: tuple, table: dict | None = None, where=None) -> tuple:
+    """The driver input slews 7.3 runs: slews (limits.toml [driver] input_slews_ns), or, with the fixed
+    CI sample's [direct] table holding slews_ns, those, each one of slews."""
+    where = where or "KIPIN_SAMPLE"
+    if table is None or "slews_ns" not in table:
+        return tuple(slews)
+    got = table["slews_ns"]
+    if not isinstance(got, list) or not got or any(isinstance(x, bool) or not isinstance(x, (int, float)) for x in got):
+        raise KipinError(f"the sample's [direct] slews_ns {got!r} is not a list of numbers", where)
+    out = [x for x in got if not any(abs(float(x) - s) <= 1e-12 for s in slews)]
+    if out:
+        raise KipinError(f"the sample's [direct] slews_ns name {', '.join(map(str, out))}, not slews of limits.toml "
+                         f"[driver] input_slews_ns {list(slews)}", where)
+    if len(set(got)) != len(got):
+        raise KipinError(f"the sample's [direct] slews_ns {got} name a slew twice", where)
+    return tuple(sorted(float(x) for x in got))
 
 
 def case_edges(st: states.State, out_edge: dict) -> list[tuple[str, tuple]]:

@@ -240,15 +240,17 @@ def choose(rule: str, view: BuildView, g: Gate73) -> Choice:
 
 # ================================================================ the build (reads files)
 def gate73() -> Gate73:
-    """7.3's driver edges, slews, copies and bound, as kipin.gates.direct takes them."""
-    from .. import inputs
+    """7.3's driver edges, slews, copies and bound, as kipin.gates.direct takes them (under the fixed CI
+    sample of KIPIN_SAMPLE, its slews and copy counts: the points the gate then runs)."""
+    from .. import inputs, sample
     from .common import gate_limits
     from .direct import driver_slews, out_edges
+    from .direct_decks import copy_counts, sampled_slews
 
     lim = gate_limits()
-    lo, hi = lim["copies"]
-    return Gate73(out_edges(inputs.libraries(), lim["driver"]), driver_slews(), tuple(range(lo, hi + 1)),
-                  lim["delay_rel"], lim["delay_abs_ps"])
+    table, where = sample.table("direct"), sample.path()
+    return Gate73(out_edges(inputs.libraries(), lim["driver"]), sampled_slews(driver_slews(), table, where),
+                  copy_counts(lim["copies"], table, where), lim["delay_rel"], lim["delay_abs_ps"])
 
 
 def build_view(corner: str | None = None) -> BuildView:
