@@ -13,7 +13,14 @@ On a fresh machine of this project's kind (the EDA tools and the kit come with i
 
     make run      # main job: venv, characterise, write and merge the libraries, print where they are
     make test     # the main job, the gate step, every test (pytest), the check of the gate records,
-                  # then the unmet list; fails when any of these fails
+                  # then the unmet list, on CI's fixed sample of points; fails when any of these fails
+
+`make gates-full` runs the main job and every gate on every point (no sample), then the check and
+the unmet list. `make test` runs on the fixed sample of `config/ci_sample.toml` (`KIPIN_SAMPLE`,
+`kipin/sample.py`): 7.3, in the gate step and in the main job's leave-out step, at 1 and 8 copies and
+the driver slews 0.02 and 0.6 ns instead of 1 to 8 copies at 0.02, 0.2 and 0.6 ns; everything else
+runs every point. The run record and every gate record name the sample they ran under, and a gate
+record of another sample than the run's is stale.
 
 `make test` runs, in order: the main job (`python -m kipin run`, which writes a fresh `run_id` into
 `build/run.json`); the gate step (`make gates`, `python -m kipin.gates.runner`), which runs every
@@ -134,9 +141,13 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
   (`kipin/gates/refnet.py`), never Kipin's CDL conversion. `max_capacitance` of each output pin is
   the greatest load of its own NLDM tables (`tests/test_max_capacitance.py` checks the written
   libraries against that).
-- A listed cell whose model misses 7.3 is left out of the written library by the main job and
-  stands on the unmet list with its measured error (support cells are never left out: a miss of
-  theirs fails the gate). Now: `inv_8` is left out of both libraries.
+- A listed cell whose model misses 7.3 or 7.2 is left out of the written library by the main job
+  (`kipin/run.py` leave_out_misses, ac_misses: 7.3 on the merged libraries, then the AC gate on the
+  listed cells in every netlist kind of the library) and stands on the unmet list with its measured
+  error (support cells are never left out: a miss of theirs fails the gate). The gates then judge the
+  cells written; a timed path (7.4), a cell of the listed design (8.1) or a planted fault whose cell
+  is left out stands on the unmet list as not timed or not run. Which cells the last recorded run
+  left out, and why, is under "Measured" below.
 - The unmet list (`make unmet`, printed by `make test`) names what the specification asks for that
   is not built or not met, with reasons and measured errors, every gate record that is missing,
   stale, failing or garbled, and each 7.3 format-limit waiver (a pin edge whose (a) points are judged
