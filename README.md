@@ -222,7 +222,7 @@ One folder per stage, data flowing one way:
 `kipin/netlists` (kit netlists, CDL conversion, Magic extraction and LVS) -> `kipin/states.py`
 (states from the function string) -> `kipin/decks/*.sp` (deck templates) -> `kipin/ngspice.py`
 (batch runs, cache keyed by the deck text) -> `kipin/rawfile.py` (binary raw reader) ->
-`kipin/measure.py`, `kipin/characterise.py` (measurement and fitting) -> `kipin/liberty`
+`kipin/measure.py`, `kipin/copies.py` (decks of a cell's copies, the convergence driver), `kipin/characterise.py` (pin capacitance, nominal and range), `kipin/timing.py` (arcs and NLDM tables) -> `kipin/liberty`
 (writer, merge) -> `kipin/gates` (OpenSTA, Yosys, reference decks; `record.py` the records,
 `runner.py` the gate step, `check.py` the check) -> `kipin/report/` (read, tables, figures,
 markdown), `kipin/unmet.py`.
