@@ -143,7 +143,10 @@ def test_choose_names_the_rules():
 # ---------------------------------------------------------------- the build
 def test_the_rules_pick_written_pins_of_7_3s_plan_on_the_build():
     """On the build of KIPIN_BUILD (results and written libraries; fails without them): each rule picks
-    an arc on a cell and pin that 7.3 loads, with a figure past the bound."""
+    an arc on a cell and pin that 7.3 loads, with a figure past the bound: for F1 (miller_part) the
+    Miller part as a fraction of the pin's capacitance above 7.3's relative bound, the same fraction
+    read again from the pin's records (the driver's delay shift, detail delay_ratio, is reported, not
+    required); for the others their ratio to 7.3's bound above 1."""
     from kipin.gates import direct
 
     v, g = fr.build_view(), fr.gate73()
@@ -153,4 +156,10 @@ def test_the_rules_pick_written_pins_of_7_3s_plan_on_the_build():
         planned = {(k.cell, k.pin) for k in direct.plan(lib, (1, 1), (0.2,))}
         assert (c.arc["cell"], c.arc["pin"]) in planned, (rule, c.arc)
         assert c.arc["edge"] in ("rise", "fall")
-        assert (c.detail.get("delay_ratio") or c.figure) > 1, (rule, c.why)
+        if rule == "miller_part":
+            pe = c.detail["pin_edge"]
+            frac = fr.miller_fraction(v.pins[(lib, c.arc["cell"], c.arc["pin"])], pe, v.ref_slews[pe])[0]
+            assert c.figure == frac and abs(c.figure) > g.delay_rel, (rule, c.why)
+            assert isinstance(c.detail["delay_ratio"], float), c.detail
+        else:
+            assert c.figure > 1, (rule, c.why)

@@ -545,20 +545,42 @@ def gate_record():
 
 
 def test_faults_gate_catches_every_patched_fault(gate_record):
+    """Every fault with a patch whose arc's cell is in the main build's written library is caught on
+    its arc by a value outside the tolerance. A fault whose arc's cell the main job left out
+    (kipin.results.left_out; kipin.gates.faults.cell_left_out) is recorded left_out, not caught, with
+    that reason, and stands on the unmet list with it; an item is left_out only where its cell is.
+    The record's verdict is kipin.gates.faults.verdict of its items, and passes."""
+    from full_library import short_cells
+    from kipin import results, unmet
+    from kipin.gates import common, written
+
     r = gate_record
     table = {f.name: f for f in fg.read_faults()}
     by = {it["fault"]: it for it in r["items"]}
     assert sorted(by) == sorted(table)
-    missed = [f"{n}: {by[n]['reason']}" for n, f in table.items() if f.patch and not by[n]["caught"]]
+    gone = results.left_out()
+    for n, it in by.items():
+        assert bool(it.get("left_out")) == bool(it.get("arc") and fg.cell_left_out(it["arc"], gone)), (n, it)
+    on_written = {n: f for n, f in table.items() if f.patch and not by[n].get("left_out")}
+    assert on_written, "no fault with a patch has its arc on a written cell"
+    missed = [f"{n}: {by[n]['reason']}" for n in on_written if not by[n]["caught"]]
     assert not missed, "\n".join(missed)
-    for n, f in table.items():
-        if f.patch is None:
-            continue
+    corner = common.corner_of(None).name
+    for n, f in on_written.items():
         v, arc = by[n]["value"], by[n]["arc"]
         assert arc and (f.rule or arc == f.arc), (n, arc)
+        assert arc["cell"] in short_cells(written.written_liberty(arc["library"], corner)), (n, arc)
         assert all(v[k] == x for k, x in arc.items() if k in v), (n, v)
         assert fg.outside(v) is True and v["ratio"] > 1, (n, v)
-    assert r["ok"] is True, r["figure"]
+    rows = unmet.rows()
+    for n, f in table.items():
+        it = by[n]
+        if not (f.patch and it.get("left_out")):
+            continue
+        assert it["caught"] is False and "left out of the main build's library" in it["reason"], (n, it)
+        assert any(row["part"] in (f"fault {n}", f"fault {n} (Kipin's own)") and row["reason"] == it["reason"]
+                   for row in rows), (n, [row for row in rows if n in row["part"]])
+    assert r["ok"] is fg.verdict(r["items"]) is True, r["figure"]
 
 
 def test_the_record_names_the_arcs_the_rules_pick_on_the_build(gate_record):

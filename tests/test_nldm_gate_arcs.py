@@ -6,8 +6,9 @@ disable arcs (a disable arc's delays and transitions), one failing item among pa
 whose shape does not fit their timing_type and a disable arc without its transition tables;
 the plan's states from the function strings and its check of the written arcs against them; the
 reference deck's text and figures of three-state arcs; the reading of OpenSTA's report_edges; and on
-Kipin's written libraries, an enable arc written as a disable arc (a copy of the written library text
-with that timing_type changed) failing on that arc.
+a library of every cell of config/cells.txt written from the build's results (tests/full_library.py:
+the main job may leave einvp_1 out of its written libraries), an enable arc written as a disable arc
+(a copy of that library text with the timing_type changed) failing on that arc.
 """
 from __future__ import annotations
 
@@ -472,12 +473,11 @@ def test_sta_queries_of_three_state_arcs():
     assert cases == [("t_0_A", 1), ("t_1_A", 1)] and loads == [("out_0", 0.01), ("out_1", DISABLE_LOAD)]
 
 
-# ---------------------------------------------------------------- on Kipin's written libraries
-def written_lib(lib: str):
-    try:
-        return written.written_liberty(lib, common.corner_of(None).name)
-    except KipinError as exc:
-        pytest.fail(f"the gate of section 7.5 needs Kipin's written libraries: {exc}")
+# ---------------------------------------------------------------- on a library of every listed cell
+def full_lib(full_libraries, lib: str) -> Path:
+    """The library of every cell of config/cells.txt written from the build's results (tests/full_library.py);
+    it holds einvp_1 whether or not the main job left it out of its written library."""
+    return full_libraries[(lib, common.corner_of(None).name)]
 
 
 def mislabel_enable(text: str, cell: str) -> str:
@@ -489,8 +489,9 @@ def mislabel_enable(text: str, cell: str) -> str:
     return head + f'cell ("{cell}")' + body + ("" if tail is None else "\ncell (" + tail)
 
 
-def test_enable_arc_written_as_disable_arc_fails(tmp_path):
-    """Issue 7's planted fault: einvp_1's enable arc under three_state_disable fails on that arc, by
+def test_enable_arc_written_as_disable_arc_fails(tmp_path, full_libraries):
+    """Issue 7's planted fault, on the library of every listed cell written from the build's results
+    (tests/full_library.py): einvp_1's enable arc under three_state_disable fails on that arc, by
     the arcs the function gives, by its tables' shape and by the arcs OpenSTA times. (Not by value on
     this library: OpenSTA times the mislabelled tables from a rising TE, the sense written with them,
     and the gate's disable points are on the falling TE of the function, where OpenSTA's path takes
@@ -498,7 +499,7 @@ def test_enable_arc_written_as_disable_arc_fails(tmp_path):
     the mislabelled tables at the gate's points.)"""
     lib = "sky130_fd_sc_hdll"
     bad = tmp_path / "enable_as_disable.lib"
-    bad.write_text(mislabel_enable(written_lib(lib).read_text(), f"{lib}__einvp_1"))
+    bad.write_text(mislabel_enable(full_lib(full_libraries, lib).read_text(), f"{lib}__einvp_1"))
     res = nldm.run(libraries=[lib], liberty={lib: bad}, workdir=tmp_path / "w", cells=["einvp_1"])
     print(nldm.report(res))
     fails = res.verdict.failures
@@ -525,12 +526,13 @@ def drop_disable_transitions(text: str, cell: str) -> str:
     return head + f'cell ("{cell}")' + rest[:at] + body
 
 
-def test_written_disable_arc_without_transitions_fails_its_shape_check(tmp_path):
-    """Kipin's written hdll library with einvp_1's disable transitions removed: the plan still plans the
-    disable delays, and the shape check names the two missing tables."""
+def test_written_disable_arc_without_transitions_fails_its_shape_check(tmp_path, full_libraries):
+    """The hdll library of every listed cell written from the build's results (tests/full_library.py)
+    with einvp_1's disable transitions removed: the plan still plans the disable delays, and the shape
+    check names the two missing tables."""
     lib = "sky130_fd_sc_hdll"
     bad = tmp_path / "no_disable_transitions.lib"
-    bad.write_text(drop_disable_transitions(written_lib(lib).read_text(), f"{lib}__einvp_1"))
+    bad.write_text(drop_disable_transitions(full_lib(full_libraries, lib).read_text(), f"{lib}__einvp_1"))
     wl = written.read_written(bad, [f"{lib}__einvp_1"])
     arcs, planned, tables, fails = nldm_plan.plan(lib, wl, RULE, DISABLE_LOAD)
     assert not fails

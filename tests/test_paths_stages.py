@@ -1,14 +1,18 @@
 """Gate 7.4's stages and arcs: stage texts and side-input levels (kipin/gates/paths_def.py), the
 written arc each stage must time with, and OpenSTA's arcs read from report_edges
 (kipin/gates/paths_sta.py). The report_edges texts below are written here in the format OpenSTA 3.1.0
-prints; the last tests run OpenSTA on Kipin's written libraries of the build."""
+prints; the last tests run OpenSTA on Kipin's written libraries of the build and on libraries of every
+cell of config/cells.txt written from the build's results (tests/full_library.py), which hold the new
+cells whichever the main job left out of its written libraries. Tests of the config's new paths take
+an empty left-out list (the `nothing_left_out` fixture); the paths of the build skip exactly those
+through its left-out cells."""
 from __future__ import annotations
 
 import dataclasses
 
 import pytest
 
-from kipin import paths, states
+from kipin import paths, results, states
 from kipin.errors import KipinError, RunFailed
 from kipin.gates import cellnets, common, sta_run, written
 from kipin.gates import paths_def as pd
@@ -77,7 +81,9 @@ HAND_EDGES = {
 
 
 @pytest.mark.parametrize("lib", LIBS)
-def test_the_new_paths_parse_and_take_the_new_cells(lib):
+def test_the_new_paths_parse_and_take_the_new_cells(lib, nothing_left_out):
+    """The config's paths with no cell left out (the `nothing_left_out` fixture): the new paths are
+    built, through the new cells, with the output edges worked out by hand."""
     tps = {p.name: p for p in pg.timed_paths(lib)}
     assert set(HAND_EDGES) <= set(tps)
     cells = {s.cell for n in HAND_EDGES for s in tps[n].stages}
@@ -91,6 +97,21 @@ def test_the_new_paths_parse_and_take_the_new_cells(lib):
     assert {("A", (("B", 1),)), ("B", (("A", 0),)), ("A", (("B", 0),))} <= xor
     assert {s.held for s in stages if (s.cell, s.pin) == ("mux2i_1", "S")} == {(("A0", 1), ("A1", 0)), (("A0", 0), ("A1", 1))}
     assert {s.held for s in stages if s.cell == "einvp_1"} == {(("TE", 1),)}
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_the_builds_paths_skip_exactly_those_through_left_out_cells(lib):
+    """On the build (whichever cells its main job left out, kipin.results.left_out): every path of the
+    config is either timed or skipped, a skipped path runs through a left-out cell and a timed one
+    through none."""
+    gone = {r["cell"] for r in results.left_out(lib)}
+    rows = common.settings()["paths"]
+    timed = {p.name: p for p in pg.timed_paths(lib)}
+    skipped = dict(pg.skipped_paths(lib))
+    assert set(timed) | set(skipped) == {str(r["name"]) for r in rows} and not set(timed) & set(skipped)
+    assert set(skipped) == {str(r["name"]) for r in rows if set(pd.stage_cells(r)) & gone}
+    assert all(cells and set(cells) <= gone for cells in skipped.values()), skipped
+    assert all(s.cell not in gone for p in timed.values() for s in p.stages)
 
 
 # ---------------------------------------------------------------- the written arc of a stage
@@ -237,8 +258,11 @@ def config_base():
 
 
 @pytest.mark.parametrize("name", sorted(HAND_EDGES))
-def test_one_new_path_failing_alone_fails_the_gate(name):
+def test_one_new_path_failing_alone_fails_the_gate(name, nothing_left_out):
+    """The config's paths with no cell left out (the `nothing_left_out` fixture): one new path past
+    the limit in one library, edge and analysis fails the gate alone."""
     planned, spice, sta, expected = config_base()
+    assert {(lib, n) for lib in LIBS for n in HAND_EDGES} <= set(planned)
     assert pg.judge_paths(planned, spice, sta, expected, REL).passed
     sta = [dataclasses.replace(s, delay_ns=0.4 * (1 + REL * 1.001))
            if (s.library, s.path, s.edge, s.analysis) == ("sky130_fd_sc_hdll", name, "fall", pg.NOMINAL) else s for s in sta]
@@ -261,10 +285,30 @@ def liberty_of(lib):
         pytest.fail(f"this test needs Kipin's written libraries under {paths.build_dir()}: {exc}")
 
 
+def full_liberty_of(request, lib):
+    """The library of every cell of config/cells.txt written from the build's results (tests/full_library.py)
+    with an empty left-out list for the test, so that the config's new paths are timed on it."""
+    request.getfixturevalue("nothing_left_out")
+    return request.getfixturevalue("full_libraries")[(lib, common.corner_of(None).name)]
+
+
+SOURCES = ("written", "full")
+
+
+def library_for(request, source, lib):
+    return liberty_of(lib) if source == "written" else full_liberty_of(request, lib)
+
+
+@pytest.mark.parametrize("source", SOURCES)
 @pytest.mark.parametrize("lib", LIBS)
-def test_written_arcs_of_the_new_stages(lib):
+def test_written_arcs_of_the_new_stages(lib, source, request):
+    """On the written library (the paths through its cells) and on the library of every listed cell
+    (every path of the config, the new cells among them)."""
+    liberty = library_for(request, source, lib)
     tps = pg.timed_paths(lib)
-    want = pd.stage_arcs(liberty_of(lib), tps)
+    if source == "full":
+        assert set(NEW) <= {s.cell for p in tps for s in p.stages}
+    want = pd.stage_arcs(liberty, tps)
     for (i, j), arc in want.items():
         s = tps[i].stages[j]
         if s.cell in ("xor2_1", "mux2i_1", "a22oi_1"):
@@ -275,12 +319,16 @@ def test_written_arcs_of_the_new_stages(lib):
         assert arc.sense == ("positive_unate" if follows else "negative_unate"), (s, arc)
 
 
+@pytest.mark.parametrize("source", SOURCES)
 @pytest.mark.parametrize("lib", LIBS)
-def test_opensta_picks_the_written_arc_at_each_stage(lib, tmp_path):
+def test_opensta_picks_the_written_arc_at_each_stage(lib, source, tmp_path, request):
     """With the side inputs as case constants, OpenSTA has exactly the written arc enabled at every
-    stage; without them, every stage with more than one arc fails."""
-    liberty = liberty_of(lib)
+    stage; without them, every stage with more than one arc fails. On the written library, the paths
+    through its cells (at least one path); on the library of every listed cell, every path of the
+    config, with at least six stages on a `when` arc."""
+    liberty = library_for(request, source, lib)
     tps = pg.timed_paths(lib)
+    assert tps
     want = pd.stage_arcs(liberty, tps)
     text, drive, cases, loads, queries, where, arcs, arc_where = ps.sta_netlist(lib, tps)
     assert len(arcs) == sum(len(p.stages) for p in tps) and len(cases) == sum(len(s.held) for p in tps for s in p.stages)
@@ -290,4 +338,6 @@ def test_opensta_picks_the_written_arc_at_each_stage(lib, tmp_path):
     run_ = sta_run.run_sta(tmp_path / "none", liberty, text, ps.TOP, tr, drive, [], loads, queries[:1], arcs=arcs)
     got = ps.stage_arc_problems(tps, run_, arc_where, want, "t")
     n_when = sum(1 for a in want.values() if a.when)
-    assert n_when >= 6 and len(got) == n_when and all("enabled arcs" in g for g in got), got
+    assert len(got) == n_when and all("enabled arcs" in g for g in got), got
+    if source == "full":
+        assert n_when >= 6, want

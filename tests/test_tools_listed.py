@@ -1,7 +1,10 @@
 """Gate 8.1 on the cells of issue 7 (kipin/gates/tools_sta.py): the input edges each pin needs a path
 for (three-state enable and disable arcs included), the listed cells' structural design, and its
 failures: a cell the library lacks, a report not read, an OpenSTA warning. The last tests run OpenSTA
-on copies of Kipin's written libraries of the build; a missing library fails them, never skips."""
+on Kipin's written libraries of the build (each expected to hold exactly the cells of config/cells.txt
+its main job did not leave out, the listed design bridged for the left-out ones) and on libraries of
+every cell of config/cells.txt written from the build's results (tests/full_library.py), which hold the
+listed cells whichever the main job left out; a missing library fails them, never skips."""
 from __future__ import annotations
 
 import copy
@@ -11,10 +14,12 @@ from pathlib import Path
 
 import pytest
 
-from kipin import inputs, paths
+from kipin import inputs, paths, results
 from kipin.errors import KipinError
 from kipin.gates import tools, tools_sta
 from kipin.liberty import writer
+
+from full_library import short_cells
 
 LISTED = ("mux2i_1", "a22oi_1", "xor2_1", "einvp_1")
 BUILD = paths.build_dir()
@@ -137,34 +142,85 @@ def drop_cell(src: Path, dst: Path, name: str) -> Path:
     return dst
 
 
-def test_the_chain_finds_paths_through_every_written_cell(monkeypatch, tmp_path):
-    """Every cell of each written library, the four of issue 7 among them, has a path through each
-    input pin edge in min and max analysis; einvp_1 TE rising (three-state enable) and falling
-    (disable) included. (The gate's verdict, messages included, is judged by the record's test.)"""
-    for lib in written(monkeypatch):
-        r = tools.sta_gate(lib, workdir=tmp_path / lib.stem)
-        cells = set(tools.library_cells(lib))
-        assert {c.split("__")[-1] for c in cells} >= set(LISTED)
-        placed = {c for c, _ in r.figures["instances"]}
-        assert placed == cells and not r.figures["left_off"]
-        missing = [k for k, a in r.figures["paths"].items() if a is None or a <= 0]
-        assert not missing, missing
-        inst = {c.split("__")[-1]: i for c, i in r.figures["instances"]}
+def expected_cells(lib: Path) -> set[str]:
+    """The short names of the cells of config/cells.txt the main job did not leave out of lib (by its
+    name <library>__<corner>.lib and kipin.results.left_out)."""
+    name, corner = lib.stem.split("__", 1)
+    gone = {r["cell"] for r in results.left_out(name, corner)}
+    return {e.names[name] for e in inputs.read_cells()} - gone
+
+
+def chain_finds_every_cell(lib: Path, workdir: Path) -> set[str]:
+    """Gate 8.1's chain on lib: every cell placed, a path through each input pin edge in min and max
+    analysis, einvp_1 TE rising (three-state enable) and falling (disable) where the library holds
+    it. Returns the short names of the cells placed."""
+    r = tools.sta_gate(lib, workdir=workdir)
+    cells = set(tools.library_cells(lib))
+    placed = {c for c, _ in r.figures["instances"]}
+    assert placed == cells and not r.figures["left_off"]
+    missing = [k for k, a in r.figures["paths"].items() if a is None or a <= 0]
+    assert not missing, missing
+    inst = {c.split("__")[-1]: i for c, i in r.figures["instances"]}
+    if "einvp_1" in inst:
         for e in ("rise", "fall"):
             for d in ("max", "min"):
                 assert r.figures["paths"][f"{inst['einvp_1']}/TE {e} {d}"] > 0
+    return {c.split("__")[-1] for c in placed}
+
+
+def test_the_chain_finds_paths_through_every_written_cell(monkeypatch, tmp_path):
+    """Every cell of each written library, exactly the cells of config/cells.txt the main job did not
+    leave out, has a path through each input pin edge in min and max analysis. (The gate's verdict,
+    messages included, is judged by the record's test.)"""
+    for lib in written(monkeypatch):
+        assert short_cells(lib) == expected_cells(lib), lib
+        assert chain_finds_every_cell(lib, tmp_path / lib.stem) == expected_cells(lib)
+
+
+def test_the_chain_finds_paths_through_every_listed_cell(full_libraries, tmp_path):
+    """The same on the library of every cell of config/cells.txt (tests/full_library.py): the four of
+    issue 7 among them, einvp_1 TE rising (three-state enable) and falling (disable) included."""
+    for key, lib in full_libraries.items():
+        want = {e.names[key[0]] for e in inputs.read_cells()}
+        assert want >= set(LISTED) and short_cells(lib) == want
+        assert chain_finds_every_cell(lib, tmp_path / lib.stem) == want
 
 
 def test_the_listed_design_times_on_each_written_library(monkeypatch, tmp_path):
+    """On each written library: the listed design with each left-out cell bridged times every cell
+    the library holds; when every listed cell is left out, it is not timed and the gate passes with
+    figures saying so (each cell stands on the unmet list)."""
     for lib in written(monkeypatch):
+        prefix = lib.name.split("__")[0] + "__"
+        gone = tools_sta.left_out_of(lib, prefix)
+        held = short_cells(lib) & set(LISTED)
+        assert gone == set(LISTED) - held, (lib, gone, held)
         r = tools.listed_gate(lib, workdir=tmp_path / lib.stem)
         assert r.ok, r.summary()
+        if gone == set(tools_sta.listed_cells()):
+            assert r.figures == {"left_out": sorted(gone), "not_timed": True}, r.figures
+            continue
+        assert r.figures["left_out"] == sorted(gone)
+        assert {c.removeprefix(prefix) for c, _ in r.figures["instances"]} == held
+        timed = {k.split("/")[0] for k, a in r.figures["paths"].items() if a and a > 0}
+        assert timed == {i for _, i in r.figures["instances"]} and len(timed) == len(held)
+
+
+def test_the_listed_design_times_on_the_library_of_every_listed_cell(full_libraries, nothing_left_out, tmp_path):
+    """The listed design with no cell left out, on the library of every cell of config/cells.txt
+    (tests/full_library.py): all four cells instantiated and timed."""
+    for lib in full_libraries.values():
+        r = tools.listed_gate(lib, workdir=tmp_path / lib.stem)
+        assert r.ok, r.summary()
+        assert not r.figures["left_out"] and not r.figures.get("not_timed")
         timed = {k.split("/")[0] for k, a in r.figures["paths"].items() if a and a > 0}
         assert timed == {i for _, i in r.figures["instances"]} and len(timed) == 4
 
 
-def test_a_cell_missing_from_the_written_library_fails_the_listed_design(monkeypatch, tmp_path):
-    for lib in written(monkeypatch):
+def test_a_cell_missing_from_the_library_fails_the_listed_design(full_libraries, nothing_left_out, tmp_path):
+    """The library of every listed cell (tests/full_library.py) without xor2_1, no cell left out:
+    the design's xor2_1 is not in the library and the gate fails naming it."""
+    for lib in full_libraries.values():
         prefix = lib.name.split("__")[0] + "__"
         bad = drop_cell(lib, tmp_path / f"no_xor_{lib.name}", f"{prefix}xor2_1")
         assert f'"{prefix}xor2_1"' not in bad.read_text()
@@ -173,13 +229,28 @@ def test_a_cell_missing_from_the_written_library_fails_the_listed_design(monkeyp
         assert f"cell {prefix}xor2_1 of the netlist is not in the library" in r.reasons, r.summary()
 
 
-def test_an_opensta_warning_fails_the_listed_design(monkeypatch, tmp_path):
-    for lib in written(monkeypatch):
-        bad = tmp_path / f"unit_{lib.name}"
-        text = lib.read_text()
-        bad.write_text(text.replace('time_unit : "1ns"', 'time_unit : "1xs"'))
-        assert bad.read_text() != text
+def time_unit_garbled(lib: Path, dst: Path) -> Path:
+    text = lib.read_text()
+    dst.write_text(text.replace('time_unit : "1ns"', 'time_unit : "1xs"'))
+    assert dst.read_text() != text
+    return dst
+
+
+def test_an_opensta_warning_fails_the_listed_design(full_libraries, nothing_left_out, tmp_path):
+    """A garbled time unit in the library of every listed cell (tests/full_library.py), no cell left
+    out: OpenSTA warns and the listed design fails."""
+    for lib in full_libraries.values():
+        bad = time_unit_garbled(lib, tmp_path / f"unit_{lib.name}")
         r = tools.listed_gate(bad, workdir=tmp_path / f"sta_{lib.stem}")
+        assert not r.ok and any(re.search(r"OpenSTA message: Warning", x) for x in r.reasons), r.summary()
+
+
+def test_an_opensta_warning_fails_the_chain_on_each_written_library(monkeypatch, tmp_path):
+    """The same garble in each written library fails the chain through its cells (which runs
+    whichever listed cells the main job left out)."""
+    for lib in written(monkeypatch):
+        bad = time_unit_garbled(lib, tmp_path / f"unit_{lib.name}")
+        r = tools.sta_gate(bad, workdir=tmp_path / f"sta_{lib.stem}")
         assert not r.ok and any(re.search(r"OpenSTA message: Warning", x) for x in r.reasons), r.summary()
 
 
