@@ -159,23 +159,48 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
 ## Measured, and what stands in the way
 
 The figures of the last recorded run are in `reports/tt_025C_1v80.md`, made from the build of
-`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone at commit 2046bac (each gate's
-record names the commit that ran it and the run it judged). In short, from that report:
+`make gates-full` (every point, no sample) at commit 7e09bff on 6 cores of this machine (each gate's
+record names the commit that ran it and the run it judged); `samples/` holds its two libraries. In
+short, from that report:
 
 | gate | figure (tt_025C_1v80) | limit |
 |---|---|---|
-| 7.1 shipped tables | median \|error\| of pin capacitance: hd plain 22.74 %, hd extracted 9.70 %, hdll plain 16.89 % | 25 % plain, 10 % extracted |
-| 7.2 independent AC run | 84 items within bound; worst 74.5 % of its bound (hd extracted nand2_1 A, B=0, rise, static) | 5 % or 0.05 fF |
-| 7.3 (a) nominal capacitances alone | 384 switching points (driver slews 0.02, 0.2, 0.6 ns, 1-8 copies); worst -4.81 % (hdll nand2_1 A x8, slew 0.02 ns, rising pin), 0.96 of the bound | 5 % or 2 ps |
-| 7.3 (b) ranges, min and max analysis | 768 points, held states at the bound; min analysis at most 0.06 of the bound later, max analysis at most 0.49 earlier | 5 % or 2 ps, one-sided |
-| 7.3 (b) range ends | 32 ends; furthest -4.03 % from the least delay-effective capacitance (hdll nand2_1 B, falling pin, min) | 5 % |
-| 7.3 (c) delay-effective capacitance | 576 points, pin edge rates 8-322 ps; best single values of the written pin edges 0.07-0.49 of the bound: no format-limit waiver | - |
-| 7.3, capacitance alone (measured, not judged) | worst -8.79 % (hdll inv_2 A x8, slew 0.02 ns, rising pin), 1.76 of the bound; on the unmet list | - |
-| 7.4 whole timed paths | path support (the paths through inv_8 are not timed: it is left out); nominal worst -5.34 % (hdll); min analysis at most 0.83 of the limit earlier (judged later only); max analysis worst -5.27 % (hdll, 0.53) | 10 %: nominal either way, min not later, max not earlier |
-| 7.5 NLDM tables off the grid | 32 tables, 128 figures; worst +4.78 % (hdll nand2_1 rise_transition at 0.161 ns, 0.012 pF), 0.96 of the bound | 5 % or 2 ps |
-| 8.1, 8.2 OpenSTA, Yosys | both libraries read with no message and mapped | no warning or error |
-| 10 planted faults | F1, F2, F4-F9 caught on their own arcs (F1 at 1.41 of the limit, F7 at 1.17, F8 at 3.10, the others at 14 or more); F3 needs two corners | each caught |
-| LVS (2.4) | inv_8, inv_2, buf_1, nand2_1 match uniquely | a mismatch fails |
+| 7.1 shipped tables | median \|error\| of pin capacitance over every cell's results, the new cells' included: hd plain 24.91 %, hd extracted 8.00 %, hdll plain 19.26 % (48 figures each) | 25 % plain, 10 % extracted |
+| 7.2 independent AC run | written cells: 72 items within bound; worst 74.5 % of its bound (hd extracted nand2_1 A, B=0, rise, static) | 5 % or 0.05 fF |
+| 7.3 (a), (b) | written cells: 1152 points, 32 range ends, 0 failures; (a) worst -4.81 % (hdll nand2_1 A x8, slew 0.02 ns), 0.96 of the bound; range ends furthest -4.04 % | 5 % or 2 ps; 5 % |
+| 7.3, capacitance alone (measured, not judged) | worst -8.78 % (hdll inv_2 A x8, slew 0.02 ns), 1.76 of the bound; on the unmet list | - |
+| 7.4 whole timed paths | path support (the other five paths run through left-out cells: not timed, on the unmet list); nominal worst -5.34 % (hdll), min analysis at most 0.83 of the limit earlier, max worst -5.27 % | 10 % |
+| 7.5 NLDM tables off the grid | written cells: 32 tables, 0 failures, worst 0.53 of the bound (hd nand2_1 cell_fall) | 5 % or 2 ps |
+| 8.1, 8.2 OpenSTA, Yosys | both libraries read with no message, every pin edge timed, mapped | no warning or error |
+| 10 planted faults | F1, F2, F4-F9 caught on their own arcs (F1 on hd inv_2/A by rule at 1.41 of the limit, F7 at 1.17, F8 at 3.10); F3 needs two corners; F6T (Kipin's own: an enable arc written as a disable arc) not run, einvp_1 being left out | each caught |
+| LVS (2.4) | the eight hd cells match uniquely | a mismatch fails |
+
+Left out of both written libraries, each with its figure on the unmet list (the main job's leave-out
+step, `python -m kipin run`, recorded in `build/left_out.json`):
+
+| cell | sky130_fd_sc_hd | sky130_fd_sc_hdll |
+|---|---|---|
+| inv_8 | 7.3 (b) rise range max -17.7 % (3.55 of the limit) | 7.3 (b) rise range min -21.0 % (4.21) |
+| a22oi_1 | 7.3 (b) B2 fall range min -5.5 % (1.10) | 7.3 (b) B2 fall range min -8.3 % (1.65) |
+| einvp_1 | 7.3 (a) TE rise, nominal, +11.8 % (2.36) | 7.3 (a) TE rise, nominal, +15.4 % (3.07) |
+| xor2_1 | 7.3 (a) B rise, nominal, +5.5 % (1.11) | 7.3 (b) A rise range min -9.1 % (1.82) |
+| mux2i_1 | 7.2 extracted A0 (A1=0, S=1) rise static -5.5 % (1.13) | 7.3 (b) S rise range min -6.8 % (1.36) |
+
+The rule of 5.3 (nominal and range, chosen at e83ad02 on the support pins) does not carry to the new
+listed cells: their ranges span wider than their points need, and einvp_1 TE's nominal (the mean of
+its enable states' 5.1 figures) sits 15-19 % above the best single value 7.3 (c) finds (0.51 and 0.64
+of the bound). xor2_1 B rise is a format limit (7.3 (c) best single value 1.78 of the bound in hd,
+2.24 in hdll, beyond the wider bound). In 7.2 the states with a floating node (an internal node
+behind an off transistor, or a disabled output) are where the AC reference and Kipin's transient
+part: the reference's DC level of that node is set by gmin and leakage.
+
+The paths gate, the tools gate and 7.5 were run on libraries holding the new cells too, before the
+leave-out step judged them (bootstrap builds of this change; `python -m kipin.gates.paths_gate`,
+`python -m kipin.gates.tools`, `python -m kipin.gates.nldm`): 7.4 on the three new paths within
+-6.04 % (nominal) and every stage timed on the written arc; 8.1 paths through every pin edge of the
+four cells and the structural design; 7.5 on the new cells' tables within the bound (xor2_1 and
+einvp_1 on the 12 x 11 grid; mux2i_1 and a22oi_1, 144 tables, on the compact grid kept, worst 0.87 of
+the bound). Those libraries are not the written ones, and CI does not judge these figures.
 
 Benchmark (`reports/bench.md`, `taskset -c 0,1 python -m kipin.bench --run --jobs 2 --out reports`
 at commit edf5eed, fresh build and cache, 2 cores, no other run on the machine): 68 ngspice
