@@ -201,7 +201,8 @@ def main_job(command: str, left_out_from: Path | None = None) -> dict:
     """The main job. left_out_from: a left-out list (<build>/left_out.json of another build) whose
     cells are left out instead of judging the listed cells here; the planted faults' copies take the
     main build's (kipin.gates.faults copy-job), so that a fault is judged by its own gate on its own
-    arc and the copies do not judge every listed cell again."""
+    arc and the copies do not judge every listed cell again; a cell that list leaves out of a library
+    at a corner is not characterised there either (its figures would reach no library or gate)."""
     corners = inputs.read_corners()
     cells = inputs.read_cells()
     paths.build_dir().mkdir(parents=True, exist_ok=True)
@@ -213,6 +214,9 @@ def main_job(command: str, left_out_from: Path | None = None) -> dict:
     if any("extracted" in inputs.library(lib)["kinds"] for lib in inputs.libraries()):
         lvs = lvs_all(cells)
     todo = tasks(corners, cells)
+    if left_out_from is not None:
+        taken = {(r["library"], r["corner"], r["cell"]) for r in taken_left_out(Path(left_out_from), corners)}
+        todo = [t for t in todo if (t[0], t[2].name, t[3]) not in taken]
 
     def one(t):
         lib, kind, corner, cell, written = t

@@ -241,3 +241,33 @@ def test_taken_left_out_refuses_a_missing_or_garbled_list(tmp_path, monkeypatch,
         src.write_text(text)
     with pytest.raises(KipinError):
         run.taken_left_out(src, inputs.read_corners())
+
+
+def test_a_copy_does_not_characterise_the_cells_it_takes_as_left_out(tmp_path, monkeypatch):
+    """main_job(left_out_from=...) characterises only the cells the taken list leaves in a library."""
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path / "copy"))
+    src = tmp_path / "left_out.json"
+    src.write_text(json.dumps([{"library": "sky130_fd_sc_hdll", "corner": "tt_025C_1v80", "cell": "xor2_1",
+                                "gate": "7.3", "error": "e", "where": "w"}]))
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    monkeypatch.setattr(run, "lvs_all", lambda cells: {})
+    monkeypatch.setattr(run.ngspice, "ngspice_exe", lambda: "ngspice")
+
+    def fake(lib, kind, corner, cell, timing=True):
+        seen.append((lib, kind, cell))
+        raise run.RunFailed("made up: no run in this test")
+
+    def stop(*a, **k):
+        raise Stop
+
+    monkeypatch.setattr(run.characterise, "characterise", fake)
+    monkeypatch.setattr(run.subprocess, "run", stop)       # make libs: every task has been tried by then
+    with pytest.raises(Stop):
+        run.main_job("pytest", left_out_from=src)
+    assert ("sky130_fd_sc_hdll", "plain", "xor2_1") not in seen
+    assert ("sky130_fd_sc_hd", "extracted", "xor2_1") in seen and ("sky130_fd_sc_hd", "plain", "xor2_1") in seen
+    assert ("sky130_fd_sc_hdll", "plain", "a22oi_1") in seen
