@@ -36,8 +36,8 @@ the unmet list has a row for each record that is not.
 
 `.ci/run` checks that ngspice, sta, yosys, magic and netgen are on PATH, makes a fresh venv and
 calls `make test`. Measured: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone at
-commit edf5eed, 2 cores: green, 806 tests passed, 23 min 39 s in all (the venv about 1 min, the
-main job about 3, the gate step about 18 of which the planted faults 14, the tests 2.5). Python
+commit 7e09bff, 2 cores: green, 1407 tests passed, 35 min 2 s in all (the parts under "CI time"
+below). Python
 packages (requirements.txt) come from PyPI; nothing else is installed.
 
 ## What it does now
@@ -212,12 +212,14 @@ characterisation run and the rest mostly the 7.3 leave-out run of the listed cel
 runs are one deck per load group, each slew converging on its own; the per-cell lines of the report
 give processes, CPU and halvings.
 
-CI time: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone at commit 2046bac took
-24 min 54 s on 2 cores (main job 4 min 46 s, gate step about 15 min 30 s of which the planted faults
-12 min 10 s, tests 3 min 21 s). 7.3 runs its full point list in CI (three driver slews, 1 to 8
-copies, every state of every written pin): it fits the 60-minute budget, so CI runs no subset of it.
-The benchmark above was measured at edf5eed, before the characterisation slews (17) and the NLDM
-slews (12) grew; it has not been run again.
+CI time: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone at commit 7e09bff took
+35 min 2 s on 2 cores, green, 1407 tests passed, unmet list 48 rows: the venv about 0.5 min, the main
+job about 21 (the characterisation of the eight cells in three netlist kinds about 11, the leave-out
+step's 7.3 and 7.2 on the listed cells most of the rest), the gate step about 10 (the planted faults
+about 9), the tests 4 min 37 s. It runs 7.3 on CI's fixed sample (`config/ci_sample.toml`); at copies
+1, 2 and 8 and the three driver slews the leave-out step alone ran about 20 minutes. The benchmark
+above was measured at edf5eed, before the characterisation slews (17), the NLDM slews (12) and the
+four listed cells; it has not been run again.
 
 Commands: `python -m kipin run`, then `python -m kipin.gates.runner` (each gate of
 `config/gates.toml` in turn: shipped, ac, direct, paths_gate, nldm, tools, faults; one alone with
