@@ -187,6 +187,16 @@ def start_levels(outputs: dict[str, str], state: State, edge: str,
     return out
 
 
+def same_function(a: str, b: str, names: list[str]) -> bool:
+    """True when two Liberty function strings take the same value at every assignment of names
+    (e.g. an arc's `when` and OpenSTA's condition of it, over the other inputs)."""
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        vals = dict(zip(names, bits))
+        if evaluate(a, vals) != evaluate(b, vals):
+            return False
+    return True
+
+
 def state_sense(fn: str, state: State) -> str:
     """timing_sense of the pin's arc in this one state: positive_unate when the output follows the pin."""
     lo = evaluate(fn, {**state.levels(), state.pin: 0})

@@ -71,8 +71,8 @@ def test_named_levels_choose_the_state(lib):
         state_of(lib, "xor2_1", "A", {"C": 1})
 
 
-# the output edge of each stage of the new paths for a rising path input, worked out by hand from the
-# cells' functions at the levels config/kipin.toml names
+# the output edge of each stage of the new paths for a rising path input, written out here from the
+# cells' function strings at the levels config/kipin.toml names (not computed by the code under test)
 HAND_EDGES = {
     "xor_a22oi": ("fall", "rise", "fall", "fall", "rise"),
     "mux_s_einvp": ("fall", "fall", "rise", "fall", "rise"),
@@ -83,7 +83,7 @@ HAND_EDGES = {
 @pytest.mark.parametrize("lib", LIBS)
 def test_the_new_paths_parse_and_take_the_new_cells(lib, nothing_left_out):
     """The config's paths with no cell left out (the `nothing_left_out` fixture): the new paths are
-    built, through the new cells, with the output edges worked out by hand."""
+    built, through the new cells, with the output edges written out in HAND_EDGES."""
     tps = {p.name: p for p in pg.timed_paths(lib)}
     assert set(HAND_EDGES) <= set(tps)
     cells = {s.cell for n in HAND_EDGES for s in tps[n].stages}

@@ -30,7 +30,6 @@ printed slew), so that a library whose arcs are mislabelled still fails by value
 """
 from __future__ import annotations
 
-import itertools
 import re
 from dataclasses import dataclass
 
@@ -220,13 +219,7 @@ def paired(edges: list[EdgeSet], dcalc: list[DcalcSet], tag: str = "") -> None:
         raise RunFailed(f"OpenSTA reports {tag}: report_edges and report_dcalc list other arc sets")
 
 
-def same_function(a: str, b: str, names: list[str]) -> bool:
-    """True when two Liberty-style expressions take the same value at every assignment of names."""
-    for bits in itertools.product((0, 1), repeat=len(names)):
-        vals = dict(zip(names, bits))
-        if states.evaluate(a, vals) != states.evaluate(b, vals):
-            return False
-    return True
+same_function = states.same_function    # kipin/states.py: two function strings equal at every assignment
 
 
 def out_symbol(a: Arc, oe: str) -> str:

@@ -8,7 +8,6 @@ one combinational arc may be enabled, with the written arc's `when` (the same fu
 inputs; none where the written arc has none) and the written arc's sense."""
 from __future__ import annotations
 
-import itertools
 import re
 from dataclasses import dataclass, field
 
@@ -125,13 +124,7 @@ def parse_edges(text: str, tag: str = "") -> list[EdgeArc]:
 SENSE_EDGES = {"negative_unate": {("^", "v"), ("v", "^")}, "positive_unate": {("^", "^"), ("v", "v")}}
 
 
-def same_function(a: str, b: str, names: list[str]) -> bool:
-    """True when two conditions take the same value at every assignment of names (the other inputs)."""
-    for bits in itertools.product((0, 1), repeat=len(names)):
-        vals = dict(zip(names, bits))
-        if states.evaluate(a, vals) != states.evaluate(b, vals):
-            return False
-    return True
+same_function = states.same_function    # kipin/states.py: two function strings equal at every assignment
 
 
 def arc_problems(label: str, arcs: list[EdgeArc], want: StageArc, held: dict[str, int]) -> list[str]:
