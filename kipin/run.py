@@ -61,6 +61,8 @@ def leave_out_misses(corners, cells) -> list[dict]:
     from .gates import direct
 
     results.save_left_out([])     # judge every written cell afresh
+    leave_out_record_path("direct").unlink(missing_ok=True)
+    step_items: list = []
     listed = {lib: {e.names[lib] for e in cells if e.role == "listed"} for lib in inputs.libraries()}
     worst: dict = {}
     missed: dict = {}
@@ -69,6 +71,8 @@ def leave_out_misses(corners, cells) -> list[dict]:
         return []
     for corner in corners:
         res = direct.run(corner.name, roles={"listed"})
+        if hasattr(res, "out_edge"):      # a full run's Result (not a verdict alone)
+            step_items += direct.record_items(res)
         lim = res.verdict.limits
         out_edge = getattr(res, "out_edge", {})
         for c in class_figures(res):
@@ -100,8 +104,21 @@ def leave_out_misses(corners, cells) -> list[dict]:
         if fig:
             row["format"] = fig
         rows.append(row)
+    save_leave_out_record("direct", step_items)
     results.save_left_out(rows)
     return rows
+
+
+def leave_out_record_path(gate: str) -> Path:
+    """<build>/gates/leave_out_<gate>.json: the items of the leave-out step's run of a gate (7.3, 7.2) on
+    the listed cells, the report's histograms of the cells it judged, written or left out."""
+    return paths.build_dir() / "gates" / f"leave_out_{gate}.json"
+
+
+def save_leave_out_record(gate: str, items: list[dict]) -> Path:
+    return results.write_json(leave_out_record_path(gate), {
+        "gate": gate, "command": "python -m kipin run (the leave-out step, on the listed cells)",
+        "commit": writer.commit(), "items": items})
 
 
 def ac_misses(corners, cells, gone: list[dict]) -> list[dict]:
@@ -118,7 +135,9 @@ def ac_misses(corners, cells, gone: list[dict]) -> list[dict]:
     listed = {lib: {e.names[lib] for e in cells if e.role == "listed"} for lib in inputs.libraries()}
     if not any(listed.values()):
         return []
+    leave_out_record_path("ac").unlink(missing_ok=True)
     _, v = ac.judge(jobs=workers(), corners=[c.name for c in corners], roles={"listed"})
+    save_leave_out_record("ac", ac.verdict_items(v))
     out_already = {(r["library"], r["corner"], r["cell"]) for r in gone}
     worst: dict = {}
     for it in v.items:

@@ -441,3 +441,28 @@ def test_negative_disable_delays_are_named():
     a = ArcRow("Z", "TE", "three_state_disable", "negative_unate", None, {"cell_rise": t, "cell_fall": Table(
         (0.01, 0.5, 1.5), None, ((0.1, 0.2, 0.3),))})
     assert three_state.negative_disable("einvp_1", [a]) == ["einvp_1 TE->Z cell_rise at 0.5, 1.5 ns (least -9.00 ps)"]
+
+
+# ---------------------------------------------------------------- the leave-out step's histograms
+def test_leave_out_step_histogram_of_the_listed_cells(build, tmp_path):
+    """The main job's leave-out step's AC items (<build>/gates/leave_out_ac.json, kipin.run) give a
+    histogram of the listed cells, written or left out; without the file there is none; a garbled file
+    counts as missing."""
+    from report_build import run_report
+
+    from kipin import run as kipin_run
+
+    rc, md, out = run_report(tmp_path)
+    assert "leave-out step" not in md
+    p = kipin_run.leave_out_record_path("ac")
+    p.write_text(json.dumps({"gate": "ac", "command": "python -m kipin run (the leave-out step, on the listed cells)",
+                             "commit": "0123abcd", "items": [
+        {"library": HD, "kind": "plain", "corner": CORNER, "cell": "einvp_1", "pin": "TE", "state": "A=1,Z=1",
+         "edge": "rise", "part": part, "reference_pF": 0.002, "kipin_pF": k, "error_pF": k - 0.002, "ok": k < 0.0021}
+        for part, k in (("static", 0.00201), ("total", 0.00222))]}))
+    rc, md, out = run_report(tmp_path / "again")
+    assert "2 items of the listed cells, written or left out" in md
+    assert (out / f"{CORNER}_ac_leave_out_errors.png").is_file()
+    p.write_text("{")
+    rc, md, out = run_report(tmp_path / "garbled", "--require-all")
+    assert "does not read" in md and rc != 0

@@ -180,16 +180,19 @@ def reference_table(ref: dict) -> str:
     return "\n".join(lines)
 
 
+def verdict_items(v: Verdict) -> list[dict]:
+    """The verdict's items as the gate record holds them."""
+    return [{**asdict(i.key), "part": i.part, "reference_pF": i.reference_pF, "kipin_pF": i.kipin_pF,
+             "error_pF": i.error_pF, "bound_pF": i.bound_pF, "ok": i.ok, "note": i.note} for i in v.items]
+
+
 def save(ref: dict, v: Verdict | None = None, folder: Path | None = None) -> Path:
     folder = Path(folder or paths.build_dir() / "gates" / "ac")
     folder.mkdir(parents=True, exist_ok=True)
     data = {"reference": [{**asdict(k), **{part: asdict(r) if isinstance(r, RefFigure) else {"reason": str(r)}
                                            for part, r in ref[k].items()}} for k in sorted(ref)]}
     if v is not None:
-        data["verdict"] = {"ok": v.ok, "message": v.message,
-                           "items": [{**asdict(i.key), "part": i.part, "reference_pF": i.reference_pF,
-                                      "kipin_pF": i.kipin_pF, "error_pF": i.error_pF, "bound_pF": i.bound_pF,
-                                      "ok": i.ok, "note": i.note} for i in v.items]}
+        data["verdict"] = {"ok": v.ok, "message": v.message, "items": verdict_items(v)}
         (folder / "verdict.txt").write_text(v.text() + "\n" + worst_table(v) + "\n")
         record.write("ac", "7.2", bool(v.ok), v.message, limit_text(), data["verdict"]["items"], COMMAND)
     return results.write_json(folder / "ac_gate.json", data)

@@ -2,6 +2,8 @@
 kipin.report.tables tabled. It names the source, command and commit of every part."""
 from __future__ import annotations
 
+import json
+
 from dataclasses import dataclass, field
 
 from .. import inputs, paths, results, unmet
@@ -277,7 +279,35 @@ def histograms(c: Ctx, gates: list[Status]) -> tuple[list[str], dict]:
               f"{n} items, relative error of Kipin against the reference. Record made by `{recorded(g, 'command')}` "
               f"at commit {recorded(g, 'commit')}, judging run {recorded(g, 'run_id')}; drawn by "
               f"`{REPORT_COMMAND}` at commit {c.made_at}.", ""]
+        L += leave_out_histogram(c, g, pngs)
     return L, pngs
+
+
+def leave_out_histogram(c: Ctx, g: Status, pngs: dict) -> list[str]:
+    """The histogram of the main job's leave-out step's run of this gate (7.3, 7.2) on the listed cells,
+    written and left out alike (<build>/gates/leave_out_<gate>.json, kipin.run); none for a gate the
+    step does not run, or a build without the file (a main job before the step wrote it)."""
+    from .. import run as kipin_run
+
+    p = kipin_run.leave_out_record_path(g.gate)
+    if not p.is_file():
+        return []
+    try:
+        data = json.loads(p.read_text())
+        items = data["items"]
+    except (json.JSONDecodeError, KeyError, TypeError) as exc:
+        c.missing.append(f"leave-out histogram of gate {g.gate}: {p} does not read ({exc})")
+        return [f"No histogram of the leave-out step: {p} does not read.", ""]
+    errs = tables.item_errors(g.gate, items, c.corner)
+    if not errs:
+        return ["The leave-out step's record holds no per-item errors at this corner.", ""]
+    fname = f"{c.corner}_{g.gate}_leave_out_errors.png"
+    pngs[fname] = (g, errs)
+    n = sum(len(v) for v in errs.values())
+    return [f"![{g.title} errors, listed cells, leave-out step]({fname})", "",
+            f"{n} items of the listed cells, written or left out, as the main job's leave-out step judged them "
+            f"(`{data.get('command')}` at commit {data.get('commit')}; the gate step above judges the written "
+            f"cells alone); drawn by `{REPORT_COMMAND}` at commit {c.made_at}.", ""]
 
 
 def error_statistics(c: Ctx, gates: list[Status]) -> list[str]:
