@@ -122,8 +122,8 @@ def save_leave_out_record(gate: str, items: list[dict]) -> Path:
 
 
 def ac_misses(corners, cells, gone: list[dict]) -> list[dict]:
-    """Run the independent AC gate (7.2) on the listed cells that 7.3 did not leave out, in every
-    netlist kind of each library, and leave out every listed cell with an item past its bound, or
+    """Run the independent AC gate (7.2) on every listed cell, in every netlist kind of each library,
+    and leave out every listed cell that 7.3 did not leave out with an item past its bound, or
     with no figure to judge, in any kind of that library (its written library rests on that
     characterisation); support cells are never left out, so a miss of theirs fails the gate step.
     The AC runs are kept in the cache (kipin.gates.ac_run): the gate step's run reads them.
@@ -136,7 +136,8 @@ def ac_misses(corners, cells, gone: list[dict]) -> list[dict]:
     if not any(listed.values()):
         return []
     leave_out_record_path("ac").unlink(missing_ok=True)
-    _, v = ac.judge(jobs=workers(), corners=[c.name for c in corners], roles={"listed"})
+    # every listed cell, those 7.3 just left out too: their figures are the report's (leave_out_ac.json)
+    _, v = ac.judge(jobs=workers(), corners=[c.name for c in corners], roles={"listed"}, include_left_out=True)
     save_leave_out_record("ac", ac.verdict_items(v))
     out_already = {(r["library"], r["corner"], r["cell"]) for r in gone}
     worst: dict = {}

@@ -2,6 +2,7 @@
 kipin.report.tables tabled. It names the source, command and commit of every part."""
 from __future__ import annotations
 
+import dataclasses
 import json
 
 from dataclasses import dataclass, field
@@ -302,7 +303,10 @@ def leave_out_histogram(c: Ctx, g: Status, pngs: dict) -> list[str]:
     if not errs:
         return ["The leave-out step's record holds no per-item errors at this corner.", ""]
     fname = f"{c.corner}_{g.gate}_leave_out_errors.png"
-    pngs[fname] = (g, errs)
+    # the PNG names what made these items: the main job's leave-out step, not the gate step
+    own = dataclasses.replace(g, record={"command": data.get("command"), "commit": data.get("commit"),
+                                         "run_id": "the main job's own (its leave-out step)", "items": items})
+    pngs[fname] = (own, errs)
     n = sum(len(v) for v in errs.values())
     return [f"![{g.title} errors, listed cells, leave-out step]({fname})", "",
             f"{n} items of the listed cells, written or left out, as the main job's leave-out step judged them "
