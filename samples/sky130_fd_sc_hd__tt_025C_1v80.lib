@@ -3,7 +3,7 @@
  * Header from the kit's $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib (section 4.3), with corner tt_025C_1v80: 1.8 V, 25 C, process section tt.
  * Measured on the extracted netlists of sky130_fd_sc_hd (section 2.4) by Kipin's ngspice runs; 3 cells.
  * Made by: python -m kipin.liberty.merge build
- * Commit: 7e09bffa701c
+ * Commit: 0f3a2671b902
  */
 library ("kipin_sky130_fd_sc_hd__tt_025C_1v80") {
     technology ("cmos");
@@ -59,7 +59,7 @@ library ("kipin_sky130_fd_sc_hd__tt_025C_1v80") {
 /* kipin fragment: library=sky130_fd_sc_hd corner=tt_025C_1v80 cell=buf_1 kind=extracted
  * Figures from Kipin's ngspice runs on the extracted netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: 7e09bffa701c */
+ * Commit: 0f3a2671b902 */
 cell ("sky130_fd_sc_hd__buf_1") {
     area : 3.7536;
     pg_pin ("VGND") {
@@ -172,7 +172,7 @@ cell ("sky130_fd_sc_hd__buf_1") {
 /* kipin fragment: library=sky130_fd_sc_hd corner=tt_025C_1v80 cell=inv_2 kind=extracted
  * Figures from Kipin's ngspice runs on the extracted netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: 7e09bffa701c */
+ * Commit: 0f3a2671b902 */
 cell ("sky130_fd_sc_hd__inv_2") {
     area : 3.7536;
     pg_pin ("VGND") {
@@ -285,7 +285,7 @@ cell ("sky130_fd_sc_hd__inv_2") {
 /* kipin fragment: library=sky130_fd_sc_hd corner=tt_025C_1v80 cell=nand2_1 kind=extracted
  * Figures from Kipin's ngspice runs on the extracted netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: 7e09bffa701c */
+ * Commit: 0f3a2671b902 */
 cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536;
     pg_pin ("VGND") {

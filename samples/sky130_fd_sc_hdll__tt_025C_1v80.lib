@@ -3,7 +3,7 @@
  * Header from the kit's $PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz (section 4.3), with corner tt_025C_1v80: 1.8 V, 25 C, process section tt.
  * Measured on the plain netlists of sky130_fd_sc_hdll (section 2.4) by Kipin's ngspice runs; 3 cells.
  * Made by: python -m kipin.liberty.merge build
- * Commit: 7e09bffa701c
+ * Commit: 0f3a2671b902
  */
 library ("kipin_sky130_fd_sc_hdll__tt_025C_1v80") {
     technology ("cmos");
@@ -55,7 +55,7 @@ library ("kipin_sky130_fd_sc_hdll__tt_025C_1v80") {
 /* kipin fragment: library=sky130_fd_sc_hdll corner=tt_025C_1v80 cell=buf_1 kind=plain
  * Figures from Kipin's ngspice runs on the plain netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: 7e09bffa701c */
+ * Commit: 0f3a2671b902 */
 cell ("sky130_fd_sc_hdll__buf_1") {
     area : 5.0048;
     pg_pin ("VGND") {
@@ -168,7 +168,7 @@ cell ("sky130_fd_sc_hdll__buf_1") {
 /* kipin fragment: library=sky130_fd_sc_hdll corner=tt_025C_1v80 cell=inv_2 kind=plain
  * Figures from Kipin's ngspice runs on the plain netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: 7e09bffa701c */
+ * Commit: 0f3a2671b902 */
 cell ("sky130_fd_sc_hdll__inv_2") {
     area : 5.0048;
     pg_pin ("VGND") {
@@ -281,7 +281,7 @@ cell ("sky130_fd_sc_hdll__inv_2") {
 /* kipin fragment: library=sky130_fd_sc_hdll corner=tt_025C_1v80 cell=nand2_1 kind=plain
  * Figures from Kipin's ngspice runs on the plain netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: 7e09bffa701c */
+ * Commit: 0f3a2671b902 */
 cell ("sky130_fd_sc_hdll__nand2_1") {
     area : 5.0048;
     pg_pin ("VGND") {

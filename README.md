@@ -159,9 +159,10 @@ packages (requirements.txt) come from PyPI; nothing else is installed.
 ## Measured, and what stands in the way
 
 The figures of the last recorded run are in `reports/tt_025C_1v80.md`, made from the build of
-`make gates-full` (every point, no sample) at commit 7e09bff on 6 cores of this machine (each gate's
-record names the commit that ran it and the run it judged); `samples/` holds its two libraries. In
-short, from that report:
+`make gates-full` (every point, no sample) at commit 0f3a267 on 6 cores of this machine (each gate's
+record names the commit that ran it and the run it judged); `samples/` holds its two libraries. The
+report also draws the leave-out step's 7.3 and 7.2 runs on the listed cells, written or left out
+(660 AC items, 13 past their bound, all of the four new cells). In short, from that report:
 
 | gate | figure (tt_025C_1v80) | limit |
 |---|---|---|

@@ -1,10 +1,10 @@
 # Kipin report: tt_025C_1v80
 
-Made by `python -m kipin report` at commit 7e09bffa701c, from the build folder build. This report runs no simulation and computes no measurement: every figure is read from the files named below; the hdll/hd ratios, the Miller signs' resolution, the means, least and greatest over the states of a kind, the error statistics, the least and greatest delay-effective capacitance of each pin edge of 7.3 and the histograms' binning are its only arithmetic.
+Made by `python -m kipin report` at commit 0f3a2671b902, from the build folder build. This report runs no simulation and computes no measurement: every figure is read from the files named below; the hdll/hd ratios, the Miller signs' resolution, the means, least and greatest over the states of a kind, the error statistics, the least and greatest delay-effective capacitance of each pin edge of 7.3 and the histograms' binning are its only arithmetic.
 
 ## What was read
 
-- Run record build/run.json: command `python -m kipin run`, commit 7e09bffa701c, run 2a8ebc569f0148d08d39e207c55c3c08.
+- Run record build/run.json: command `python -m kipin run`, commit 0f3a2671b902, run 9b9a207d69f8415e83cc39b739297d21.
 - Results files: 24 of 24 expected (every library, netlist kind and listed cell) read from build/results/<library>/tt_025C_1v80/<kind>. A results file carries no command or commit of its own: the tables below name the run record's, the last main job recorded in this build folder.
 - Gate shipped (section 7.1): pass: sky130_fd_sc_hd plain: median |error| 24.91% over 48; sky130_fd_sc_hd extracted: median |error| 8.00% over 48; sky130_fd_sc_hdll plain: median |error| 19.26% over 48.
 - Gate ac (section 7.2): pass: 72 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it).
@@ -12,7 +12,7 @@ Made by `python -m kipin report` at commit 7e09bffa701c, from the build folder b
 - Gate paths (section 7.4): pass: sky130_fd_sc_hd nominal: worst -4.66% at sky130_fd_sc_hd path support input rise nominal (+0.47 of the limit, judged either way); sky130_fd_sc_hd min: worst -6.56% at sky130_fd_sc_hd path support input fall min (-0.66 of the limit, judged later); sky130_fd_sc_hd max: worst -4.55% at sky130_fd_sc_hd path support input rise max (+0.46 of the limit, judged earlier); sky130_fd_sc_hdll nominal: worst -5.34% at sky130_fd_sc_hdll path support input rise nominal (+0.53 of the limit, judged either way); sky130_fd_sc_hdll min: worst -8.31% at sky130_fd_sc_hdll path support input fall min (-0.83 of the limit, judged later); sky130_fd_sc_hdll max: worst -5.27% at sky130_fd_sc_hdll path support input rise max (+0.53 of the limit, judged earlier); 12 compared, 0 failures.
 - Gate nldm (section 7.5): pass: sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (16 points); sky130_fd_sc_hd combinational cell_fall: worst nand2_1 A->Y (state B=1) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 38.681 ps, ngspice 39.740 ps, -2.67%, 0.53 of the limit (16 points); sky130_fd_sc_hd combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 140.361 ps, ngspice 138.768 ps, +1.15%, 0.23 of the limit (16 points); sky130_fd_sc_hd combinational fall_transition: worst nand2_1 A->Y (state B=1) input rise at 1.22474 ns, 0.12 pF: OpenSTA 951.848 ps, ngspice 937.896 ps, +1.49%, 0.30 of the limit (16 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (16 points); sky130_fd_sc_hdll combinational cell_fall: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.00134164 pF: OpenSTA 22.197 ps, ngspice 23.053 ps, -3.71%, 0.43 of the limit (16 points); sky130_fd_sc_hdll combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 165.436 ps, ngspice 163.899 ps, +0.94%, 0.19 of the limit (16 points); sky130_fd_sc_hdll combinational fall_transition: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.24 pF: OpenSTA 811.907 ps, ngspice 797.448 ps, +1.81%, 0.36 of the limit (16 points); 32 tables, 128 figures compared, 0 failures.
 - Gate tools (section 8.1, 8.2): pass: opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib.
-- Gate faults (section 10): pass: 8 of 9 faults with a patch caught; F1 (arc by rule miller_part, figure 0.05415): sky130_fd_sc_hd inv_2/A input fall rise x8 nominal slew_ns=0.02 load_pF=0.0337127 -7.0% (1.41 of the limit; clean -2.7%); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 nominal slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0374551 +72.5% (14.50 of the limit; clean +1.8%); F5 (arc by rule driver_rise_fall, figure 56.9): sky130_fd_sc_hd inv_2/A input rise fall x1 nominal slew_ns=0.6 load_pF=0.00384433 +281.9% (56.38 of the limit; clean -0.7%); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 nominal slew_ns=0.6 load_pF=0.004209 +160.0% (31.99 of the limit; clean -0.3%); F7: sky130_fd_sc_hdll nand2_1/A input fall rise x8 max slew_ns=0.02 load_pF=0.0154434 -5.8% (1.17 of the limit; clean +1.1%); F8 (arc by rule pin_rise_fall, figure 2.687): sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0336753 +15.5% (3.10 of the limit; clean +1.8%); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +8.6 ps (+15.4%), 3.07 of the limit; 618 s in all.
+- Gate faults (section 10): pass: 8 of 9 faults with a patch caught; F1 (arc by rule miller_part, figure 0.05415): sky130_fd_sc_hd inv_2/A input fall rise x8 nominal slew_ns=0.02 load_pF=0.0337127 -7.0% (1.41 of the limit; clean -2.7%); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 nominal slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0374551 +72.5% (14.50 of the limit; clean +1.8%); F5 (arc by rule driver_rise_fall, figure 56.9): sky130_fd_sc_hd inv_2/A input rise fall x1 nominal slew_ns=0.6 load_pF=0.00384433 +281.9% (56.38 of the limit; clean -0.7%); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 nominal slew_ns=0.6 load_pF=0.004209 +160.0% (31.99 of the limit; clean -0.3%); F7: sky130_fd_sc_hdll nand2_1/A input fall rise x8 max slew_ns=0.02 load_pF=0.0154434 -5.8% (1.17 of the limit; clean +1.1%); F8 (arc by rule pin_rise_fall, figure 2.687): sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0336753 +15.5% (3.10 of the limit; clean +1.8%); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +8.6 ps (+15.4%), 3.07 of the limit; 198 s in all.
 
 ## Netlist kinds and the rule for nominal and range
 
@@ -100,7 +100,7 @@ Chosen: reference 0.003 ns; range of delay_effective at 0.002 ns (support cells:
 
 ## Cell names in each library (section 2.2)
 
-Section 2.2: where a name is missing from one library, Kipin takes the nearest cell with the same function and says so here. Per cell of the cell list (config/cells.txt), whether each library's kit netlist has the cell by name (kipin.netlists.kit.has_cell, read from the kit), and the substitution made, read from the results files' cell_name. Kipin builds no nearest-cell substitution: a "-" in the cell list stops it (kipin/inputs.py read_cells). Looked up in the kit by `python -m kipin report` at commit 7e09bffa701c; source: the results files, made by `python -m kipin run` at commit 7e09bffa701c.
+Section 2.2: where a name is missing from one library, Kipin takes the nearest cell with the same function and says so here. Per cell of the cell list (config/cells.txt), whether each library's kit netlist has the cell by name (kipin.netlists.kit.has_cell, read from the kit), and the substitution made, read from the results files' cell_name. Kipin builds no nearest-cell substitution: a "-" in the cell list stops it (kipin/inputs.py read_cells). Looked up in the kit by `python -m kipin report` at commit 0f3a2671b902; source: the results files, made by `python -m kipin run` at commit 0f3a2671b902.
 
 | role | cell list line | sky130_fd_sc_hd name | sky130_fd_sc_hd: in the kit | sky130_fd_sc_hd: substitution | sky130_fd_sc_hdll name | sky130_fd_sc_hdll: in the kit | sky130_fd_sc_hdll: substitution |
 |---|---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ Section 2.2: where a name is missing from one library, Kipin takes the nearest c
 
 ## Pin capacitance (fF)
 
-Nominal figures at the reference slews (rise 0.035 ns, fall 0.003 ns); ranges as the rule above. Source: the results files, made by `python -m kipin run` at commit 7e09bffa701c.
+Nominal figures at the reference slews (rise 0.035 ns, fall 0.003 ns); ranges as the rule above. Source: the results files, made by `python -m kipin run` at commit 0f3a2671b902.
 
 ### sky130_fd_sc_hd, plain
 
@@ -182,7 +182,7 @@ Nominal figures at the reference slews (rise 0.035 ns, fall 0.003 ns); ranges as
 
 ## Static and Miller parts (fF) with the Miller sign
 
-Each row: one pin, edge and state. Total, static and Miller parts at the reference slew of the edge (rise 0.035 ns, fall 0.003 ns) and at the quasi-static slew 20 ns, as measured; the sign of each Miller part is that of the measured total - static (never assumed). A sign is stated only where |Miller| exceeds its resolution: total and static are each repeated with the time step halved until they change by less than 0.5% (the specification, section 5.5), so each carries that bound and the Miller part's resolution is 0.5% x (|total| + |static|); below it the part reads "zero within resolution" with its bound. The last column gives the Miller sign at every measured slew. Source: the results files, made by `python -m kipin run` at commit 7e09bffa701c.
+Each row: one pin, edge and state. Total, static and Miller parts at the reference slew of the edge (rise 0.035 ns, fall 0.003 ns) and at the quasi-static slew 20 ns, as measured; the sign of each Miller part is that of the measured total - static (never assumed). A sign is stated only where |Miller| exceeds its resolution: total and static are each repeated with the time step halved until they change by less than 0.5% (the specification, section 5.5), so each carries that bound and the Miller part's resolution is 0.5% x (|total| + |static|); below it the part reads "zero within resolution" with its bound. The last column gives the Miller sign at every measured slew. Source: the results files, made by `python -m kipin run` at commit 0f3a2671b902.
 
 ### sky130_fd_sc_hd, plain
 
@@ -567,7 +567,7 @@ Each row: one pin, edge and state. Total, static and Miller parts at the referen
 
 ## Sensitising states, pin by pin (section 5.2)
 
-For every input pin, every state of kipin.states.combinational_states (the other inputs' levels from the kit's function strings, and for a three-state output disabled when the edge starts the level it sits at, Z=0 or Z=1), the edges it applies to (a state of an enable pin may apply to one edge only), switching or held, and per edge what the results file holds: records (simulated, at how many slews) or a skipped entry with its reason. The states are enumerated by `python -m kipin report` at commit 7e09bffa701c; the records and skipped entries are the results files'. Source: the results files, made by `python -m kipin run` at commit 7e09bffa701c.
+For every input pin, every state of kipin.states.combinational_states (the other inputs' levels from the kit's function strings, and for a three-state output disabled when the edge starts the level it sits at, Z=0 or Z=1), the edges it applies to (a state of an enable pin may apply to one edge only), switching or held, and per edge what the results file holds: records (simulated, at how many slews) or a skipped entry with its reason. The states are enumerated by `python -m kipin report` at commit 0f3a2671b902; the records and skipped entries are the results files'. Source: the results files, made by `python -m kipin run` at commit 0f3a2671b902.
 
 ### sky130_fd_sc_hd, plain
 
@@ -841,7 +841,7 @@ Cells left out of the written library by the run: sky130_fd_sc_hd a22oi_1: misse
 
 ## hdll versus hd, pin by pin (fF)
 
-Every input pin of every cell of the cell list (the kit's pins, kipin.netlists.kit.cell_info), three-state cells and cells of several inputs alike. Ratio = hdll / hd, from the nominal figures at the reference slew; the two sides are joined on cell and pin (a pandas merge; a pin on one side only reads absent on the other). Source: the results files, made by `python -m kipin run` at commit 7e09bffa701c.
+Every input pin of every cell of the cell list (the kit's pins, kipin.netlists.kit.cell_info), three-state cells and cells of several inputs alike. Ratio = hdll / hd, from the nominal figures at the reference slew; the two sides are joined on cell and pin (a pandas merge; a pin on one side only reads absent on the other). Source: the results files, made by `python -m kipin run` at commit 0f3a2671b902.
 
 ### hdll plain against hd plain
 
@@ -1091,7 +1091,7 @@ from the function strings of the kit's Liberty. The report includes this text fr
 
 ### sky130_fd_sc_hd
 
-Read from the written Liberty build/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit 7e09bffa701c. Fragments: each one's own comment names its command and commit.
+Read from the written Liberty build/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit 0f3a2671b902. Fragments: each one's own comment names its command and commit.
 
 | cell | output | related pin | timing_type | timing_sense | when | tables |
 |---|---|---|---|---|---|---|
@@ -1116,13 +1116,13 @@ Grid of each cell: the grid of its written 2-D tables against the rule (config/k
 | a22oi_1 | - | - | - | - | - | left out by the run (7.3: range end -5.5% from the delay-effective capacitance, 1.10 of the limit); on the unmet list |
 | xor2_1 | - | - | - | - | - | left out by the run (7.3: +3.4 ps (+5.5%), 1.11 of the limit); on the unmet list |
 | einvp_1 | - | - | - | - | - | left out by the run (7.3: +8.5 ps (+11.8%), 2.36 of the limit); on the unmet list |
-| inv_2 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9141 (under 50000) | `python -m kipin run` at commit 7e09bffa701c |
-| buf_1 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9099 (under 50000) | `python -m kipin run` at commit 7e09bffa701c |
-| nand2_1 | 2 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 17169 (under 50000) | `python -m kipin run` at commit 7e09bffa701c |
+| inv_2 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9141 (under 50000) | `python -m kipin run` at commit 0f3a2671b902 |
+| buf_1 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9099 (under 50000) | `python -m kipin run` at commit 0f3a2671b902 |
+| nand2_1 | 2 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 17169 (under 50000) | `python -m kipin run` at commit 0f3a2671b902 |
 
 ### sky130_fd_sc_hdll
 
-Read from the written Liberty build/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit 7e09bffa701c. Fragments: each one's own comment names its command and commit.
+Read from the written Liberty build/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit 0f3a2671b902. Fragments: each one's own comment names its command and commit.
 
 | cell | output | related pin | timing_type | timing_sense | when | tables |
 |---|---|---|---|---|---|---|
@@ -1147,9 +1147,9 @@ Grid of each cell: the grid of its written 2-D tables against the rule (config/k
 | a22oi_1 | - | - | - | - | - | left out by the run (7.3: range end -8.3% from the delay-effective capacitance, 1.65 of the limit); on the unmet list |
 | xor2_1 | - | - | - | - | - | left out by the run (7.3: range end -9.1% from the delay-effective capacitance, 1.82 of the limit); on the unmet list |
 | einvp_1 | - | - | - | - | - | left out by the run (7.3: +8.6 ps (+15.4%), 3.07 of the limit); on the unmet list |
-| inv_2 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9106 (under 50000) | `python -m kipin run` at commit 7e09bffa701c |
-| buf_1 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9108 (under 50000) | `python -m kipin run` at commit 7e09bffa701c |
-| nand2_1 | 2 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 17168 (under 50000) | `python -m kipin run` at commit 7e09bffa701c |
+| inv_2 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9106 (under 50000) | `python -m kipin run` at commit 0f3a2671b902 |
+| buf_1 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9108 (under 50000) | `python -m kipin run` at commit 0f3a2671b902 |
+| nand2_1 | 2 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 17168 (under 50000) | `python -m kipin run` at commit 0f3a2671b902 |
 
 ## Three-state outputs
 
@@ -1202,7 +1202,7 @@ build them; the one setting is config/kipin.toml [three_state] disable_current_f
 
 ### sky130_fd_sc_hd
 
-Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the reference slew of the edge (rise 0.035 ns, fall 0.003 ns): the states of that kind, the mean, least and greatest total (the 5.1 figure) over them and their Miller signs within resolution. Source: the results files, made by `python -m kipin run` at commit 7e09bffa701c.
+Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the reference slew of the edge (rise 0.035 ns, fall 0.003 ns): the states of that kind, the mean, least and greatest total (the 5.1 figure) over them and their Miller signs within resolution. Source: the results files, made by `python -m kipin run` at commit 0f3a2671b902.
 
 #### sky130_fd_sc_hd, plain
 
@@ -1228,7 +1228,7 @@ Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the r
 
 Enable and disable delays at the first and last input transitions of each table (and, for the enable tables, its first and last loads), as written.
 
-Read from the written Liberty build/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit 7e09bffa701c.
+Read from the written Liberty build/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit 0f3a2671b902.
 
 | cell | arc | timing_type | timing_sense | table | input transition (ns) | load (pF) | delay (ps) |
 |---|---|---|---|---|---|---|---|
@@ -1238,7 +1238,7 @@ Disable delays below zero in the written tables: none.
 
 ### sky130_fd_sc_hdll
 
-Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the reference slew of the edge (rise 0.035 ns, fall 0.003 ns): the states of that kind, the mean, least and greatest total (the 5.1 figure) over them and their Miller signs within resolution. Source: the results files, made by `python -m kipin run` at commit 7e09bffa701c.
+Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the reference slew of the edge (rise 0.035 ns, fall 0.003 ns): the states of that kind, the mean, least and greatest total (the 5.1 figure) over them and their Miller signs within resolution. Source: the results files, made by `python -m kipin run` at commit 0f3a2671b902.
 
 #### sky130_fd_sc_hdll, plain (the written kind)
 
@@ -1253,7 +1253,7 @@ Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the r
 
 Enable and disable delays at the first and last input transitions of each table (and, for the enable tables, its first and last loads), as written.
 
-Read from the written Liberty build/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit 7e09bffa701c.
+Read from the written Liberty build/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit 0f3a2671b902.
 
 | cell | arc | timing_type | timing_sense | table | input transition (ns) | load (pF) | delay (ps) |
 |---|---|---|---|---|---|---|---|
@@ -1274,7 +1274,7 @@ Disable delays below zero in the written tables: none.
 | sky130_fd_sc_hd | buf_1 | match | sky130_fd_sc_hd__buf_1: Circuits match uniquely. |
 | sky130_fd_sc_hd | nand2_1 | match | sky130_fd_sc_hd__nand2_1: Circuits match uniquely. |
 
-LVS was run by `python -m kipin run` at commit 7e09bffa701c.
+LVS was run by `python -m kipin run` at commit 0f3a2671b902.
 sky130_fd_sc_hdll: no extracted kind is built, so no LVS (on the unmet list).
 
 ## Gates
@@ -1283,13 +1283,13 @@ Each gate's record, its state against the current run record (pass; FAIL; MISSIN
 
 | gate | state | figure | limit | command | commit (ran the gate) | run judged | reason |
 |---|---|---|---|---|---|---|---|
-| 7.1 shipped tables | pass | sky130_fd_sc_hd plain: median \|error\| 24.91% over 48; sky130_fd_sc_hd extracted: median \|error\| 8.00% over 48; sky130_fd_sc_hdll plain: median \|error\| 19.26% over 48 | sky130_fd_sc_hd plain <= 25%; sky130_fd_sc_hd extracted <= 10%; sky130_fd_sc_hdll plain <= 25% | `python -m kipin.gates.shipped` | 7e09bff | 2a8ebc569f0148d08d39e207c55c3c08 (commit 7e09bffa701c) | sky130_fd_sc_hd plain: median \|error\| 24.91% over 48; sky130_fd_sc_hd extracted: median \|error\| 8.00% over 48; sky130_fd_sc_hdll plain: median \|error\| 19.26% over 48 |
-| 7.2 independent AC run | pass | 72 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it) | max(ac_rel x reference, ac_abs_fF) = max(5%, 0.05 fF) | `python -m kipin.gates.ac` | 7e09bff | 2a8ebc569f0148d08d39e207c55c3c08 (commit 7e09bffa701c) | 72 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it) |
-| 7.3 direct transistor runs | pass | sky130_fd_sc_hd: worst -4.095 ps (-4.47%) at sky130_fd_sc_hd nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.89 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance +3.00% at sky130_fd_sc_hd nand2_1/A fall_capacitance_range max; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance -4.04% at sky130_fd_sc_hdll nand2_1/B fall_capacitance_range min; 1152 points and 32 range ends compared, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst -8.78% at sky130_fd_sc_hdll inv_2/A x8 slew 0.02 ns input fall capacitance (state -), 1.76 of the bound | max(delay_rel x ngspice, delay_abs_ps) = max(5%, 2 ps), the worst point: (a) nominal capacitances alone at switching points, either way; (b) min analysis not later and max analysis not earlier, every state; range ends within 5% of the least and greatest delay-effective capacitance; format-limit classes (7.3 (c)) in (a) at 2 times the bound (config/kipin.toml [direct] format_limit_factor, the specification's wider bound, section 7 preamble) | `python -m kipin.gates.direct` | 7e09bff | 2a8ebc569f0148d08d39e207c55c3c08 (commit 7e09bffa701c) | sky130_fd_sc_hd: worst -4.095 ps (-4.47%) at sky130_fd_sc_hd nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.89 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance +3.00% at sky130_fd_sc_hd nand2_1/A fall_capacitance_range max; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance -4.04% at sky130_fd_sc_hdll nand2_1/B fall_capacitance_range min; 1152 points and 32 range ends compared, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst -8.78% at sky130_fd_sc_hdll inv_2/A x8 slew 0.02 ns input fall capacitance (state -), 1.76 of the bound |
-| 7.4 whole timed paths | pass | sky130_fd_sc_hd nominal: worst -4.66% at sky130_fd_sc_hd path support input rise nominal (+0.47 of the limit, judged either way); sky130_fd_sc_hd min: worst -6.56% at sky130_fd_sc_hd path support input fall min (-0.66 of the limit, judged later); sky130_fd_sc_hd max: worst -4.55% at sky130_fd_sc_hd path support input rise max (+0.46 of the limit, judged earlier); sky130_fd_sc_hdll nominal: worst -5.34% at sky130_fd_sc_hdll path support input rise nominal (+0.53 of the limit, judged either way); sky130_fd_sc_hdll min: worst -8.31% at sky130_fd_sc_hdll path support input fall min (-0.83 of the limit, judged later); sky130_fd_sc_hdll max: worst -5.27% at sky130_fd_sc_hdll path support input rise max (+0.53 of the limit, judged earlier); 12 compared, 0 failures | path_rel = 10% of the ngspice path delay: nominal (OpenSTA on the library with its capacitance ranges removed) within 10% either way; min analysis not later and max analysis not earlier than ngspice by more than 10% | `python -m kipin.gates.paths_gate` | 7e09bff | 2a8ebc569f0148d08d39e207c55c3c08 (commit 7e09bffa701c) | sky130_fd_sc_hd nominal: worst -4.66% at sky130_fd_sc_hd path support input rise nominal (+0.47 of the limit, judged either way); sky130_fd_sc_hd min: worst -6.56% at sky130_fd_sc_hd path support input fall min (-0.66 of the limit, judged later); sky130_fd_sc_hd max: worst -4.55% at sky130_fd_sc_hd path support input rise max (+0.46 of the limit, judged earlier); sky130_fd_sc_hdll nominal: worst -5.34% at sky130_fd_sc_hdll path support input rise nominal (+0.53 of the limit, judged either way); sky130_fd_sc_hdll min: worst -8.31% at sky130_fd_sc_hdll path support input fall min (-0.83 of the limit, judged later); sky130_fd_sc_hdll max: worst -5.27% at sky130_fd_sc_hdll path support input rise max (+0.53 of the limit, judged earlier); 12 compared, 0 failures |
-| 7.5 NLDM tables against own simulations | pass | sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (16 points); sky130_fd_sc_hd combinational cell_fall: worst nand2_1 A->Y (state B=1) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 38.681 ps, ngspice 39.740 ps, -2.67%, 0.53 of the limit (16 points); sky130_fd_sc_hd combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 140.361 ps, ngspice 138.768 ps, +1.15%, 0.23 of the limit (16 points); sky130_fd_sc_hd combinational fall_transition: worst nand2_1 A->Y (state B=1) input rise at 1.22474 ns, 0.12 pF: OpenSTA 951.848 ps, ngspice 937.896 ps, +1.49%, 0.30 of the limit (16 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (16 points); sky130_fd_sc_hdll combinational cell_fall: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.00134164 pF: OpenSTA 22.197 ps, ngspice 23.053 ps, -3.71%, 0.43 of the limit (16 points); sky130_fd_sc_hdll combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 165.436 ps, ngspice 163.899 ps, +0.94%, 0.19 of the limit (16 points); sky130_fd_sc_hdll combinational fall_transition: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.24 pF: OpenSTA 811.907 ps, ngspice 797.448 ps, +1.81%, 0.36 of the limit (16 points); 32 tables, 128 figures compared, 0 failures | max(delay_rel x ngspice, delay_abs_ps) = max(5%, 2 ps) for every delay and transition at every point; OpenSTA's output edge the function's | `python -m kipin.gates.nldm` | 7e09bff | 2a8ebc569f0148d08d39e207c55c3c08 (commit 7e09bffa701c) | sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (16 points); sky130_fd_sc_hd combinational cell_fall: worst nand2_1 A->Y (state B=1) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 38.681 ps, ngspice 39.740 ps, -2.67%, 0.53 of the limit (16 points); sky130_fd_sc_hd combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 140.361 ps, ngspice 138.768 ps, +1.15%, 0.23 of the limit (16 points); sky130_fd_sc_hd combinational fall_transition: worst nand2_1 A->Y (state B=1) input rise at 1.22474 ns, 0.12 pF: OpenSTA 951.848 ps, ngspice 937.896 ps, +1.49%, 0.30 of the limit (16 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (16 points); sky130_fd_sc_hdll combinational cell_fall: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.00134164 pF: OpenSTA 22.197 ps, ngspice 23.053 ps, -3.71%, 0.43 of the limit (16 points); sky130_fd_sc_hdll combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 165.436 ps, ngspice 163.899 ps, +0.94%, 0.19 of the limit (16 points); sky130_fd_sc_hdll combinational fall_transition: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.24 pF: OpenSTA 811.907 ps, ngspice 797.448 ps, +1.81%, 0.36 of the limit (16 points); 32 tables, 128 figures compared, 0 failures |
-| 8.1, 8.2 OpenSTA and Yosys acceptance | pass | opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib | no warning or error, no crash, timing paths found through every input pin edge of every cell (OpenSTA: a chain of every cell, and the listed cells' design); every cell mapped to the library (Yosys) | `python -m kipin.gates.tools` | 7e09bff | 2a8ebc569f0148d08d39e207c55c3c08 (commit 7e09bffa701c) | opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib |
-| 10 planted faults | pass | 8 of 9 faults with a patch caught; F1 (arc by rule miller_part, figure 0.05415): sky130_fd_sc_hd inv_2/A input fall rise x8 nominal slew_ns=0.02 load_pF=0.0337127 -7.0% (1.41 of the limit; clean -2.7%); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 nominal slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0374551 +72.5% (14.50 of the limit; clean +1.8%); F5 (arc by rule driver_rise_fall, figure 56.9): sky130_fd_sc_hd inv_2/A input rise fall x1 nominal slew_ns=0.6 load_pF=0.00384433 +281.9% (56.38 of the limit; clean -0.7%); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 nominal slew_ns=0.6 load_pF=0.004209 +160.0% (31.99 of the limit; clean -0.3%); F7: sky130_fd_sc_hdll nand2_1/A input fall rise x8 max slew_ns=0.02 load_pF=0.0154434 -5.8% (1.17 of the limit; clean +1.1%); F8 (arc by rule pin_rise_fall, figure 2.687): sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0336753 +15.5% (3.10 of the limit; clean +1.8%); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +8.6 ps (+15.4%), 3.07 of the limit; 618 s in all | each fault with a patch fails its gate on its own arc by a value outside the tolerance, where the clean record passes; no catch by a run that dies | `python -m kipin.gates.faults` | 7e09bff | 2a8ebc569f0148d08d39e207c55c3c08 (commit 7e09bffa701c) | 8 of 9 faults with a patch caught; F1 (arc by rule miller_part, figure 0.05415): sky130_fd_sc_hd inv_2/A input fall rise x8 nominal slew_ns=0.02 load_pF=0.0337127 -7.0% (1.41 of the limit; clean -2.7%); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 nominal slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0374551 +72.5% (14.50 of the limit; clean +1.8%); F5 (arc by rule driver_rise_fall, figure 56.9): sky130_fd_sc_hd inv_2/A input rise fall x1 nominal slew_ns=0.6 load_pF=0.00384433 +281.9% (56.38 of the limit; clean -0.7%); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 nominal slew_ns=0.6 load_pF=0.004209 +160.0% (31.99 of the limit; clean -0.3%); F7: sky130_fd_sc_hdll nand2_1/A input fall rise x8 max slew_ns=0.02 load_pF=0.0154434 -5.8% (1.17 of the limit; clean +1.1%); F8 (arc by rule pin_rise_fall, figure 2.687): sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0336753 +15.5% (3.10 of the limit; clean +1.8%); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +8.6 ps (+15.4%), 3.07 of the limit; 618 s in all |
+| 7.1 shipped tables | pass | sky130_fd_sc_hd plain: median \|error\| 24.91% over 48; sky130_fd_sc_hd extracted: median \|error\| 8.00% over 48; sky130_fd_sc_hdll plain: median \|error\| 19.26% over 48 | sky130_fd_sc_hd plain <= 25%; sky130_fd_sc_hd extracted <= 10%; sky130_fd_sc_hdll plain <= 25% | `python -m kipin.gates.shipped` | 0f3a267 | 9b9a207d69f8415e83cc39b739297d21 (commit 0f3a2671b902) | sky130_fd_sc_hd plain: median \|error\| 24.91% over 48; sky130_fd_sc_hd extracted: median \|error\| 8.00% over 48; sky130_fd_sc_hdll plain: median \|error\| 19.26% over 48 |
+| 7.2 independent AC run | pass | 72 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it) | max(ac_rel x reference, ac_abs_fF) = max(5%, 0.05 fF) | `python -m kipin.gates.ac` | 0f3a267 | 9b9a207d69f8415e83cc39b739297d21 (commit 0f3a2671b902) | 72 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it) |
+| 7.3 direct transistor runs | pass | sky130_fd_sc_hd: worst -4.095 ps (-4.47%) at sky130_fd_sc_hd nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.89 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance +3.00% at sky130_fd_sc_hd nand2_1/A fall_capacitance_range max; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance -4.04% at sky130_fd_sc_hdll nand2_1/B fall_capacitance_range min; 1152 points and 32 range ends compared, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst -8.78% at sky130_fd_sc_hdll inv_2/A x8 slew 0.02 ns input fall capacitance (state -), 1.76 of the bound | max(delay_rel x ngspice, delay_abs_ps) = max(5%, 2 ps), the worst point: (a) nominal capacitances alone at switching points, either way; (b) min analysis not later and max analysis not earlier, every state; range ends within 5% of the least and greatest delay-effective capacitance; format-limit classes (7.3 (c)) in (a) at 2 times the bound (config/kipin.toml [direct] format_limit_factor, the specification's wider bound, section 7 preamble) | `python -m kipin.gates.direct` | 0f3a267 | 9b9a207d69f8415e83cc39b739297d21 (commit 0f3a2671b902) | sky130_fd_sc_hd: worst -4.095 ps (-4.47%) at sky130_fd_sc_hd nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.89 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance +3.00% at sky130_fd_sc_hd nand2_1/A fall_capacitance_range max; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance -4.04% at sky130_fd_sc_hdll nand2_1/B fall_capacitance_range min; 1152 points and 32 range ends compared, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst -8.78% at sky130_fd_sc_hdll inv_2/A x8 slew 0.02 ns input fall capacitance (state -), 1.76 of the bound |
+| 7.4 whole timed paths | pass | sky130_fd_sc_hd nominal: worst -4.66% at sky130_fd_sc_hd path support input rise nominal (+0.47 of the limit, judged either way); sky130_fd_sc_hd min: worst -6.56% at sky130_fd_sc_hd path support input fall min (-0.66 of the limit, judged later); sky130_fd_sc_hd max: worst -4.55% at sky130_fd_sc_hd path support input rise max (+0.46 of the limit, judged earlier); sky130_fd_sc_hdll nominal: worst -5.34% at sky130_fd_sc_hdll path support input rise nominal (+0.53 of the limit, judged either way); sky130_fd_sc_hdll min: worst -8.31% at sky130_fd_sc_hdll path support input fall min (-0.83 of the limit, judged later); sky130_fd_sc_hdll max: worst -5.27% at sky130_fd_sc_hdll path support input rise max (+0.53 of the limit, judged earlier); 12 compared, 0 failures | path_rel = 10% of the ngspice path delay: nominal (OpenSTA on the library with its capacitance ranges removed) within 10% either way; min analysis not later and max analysis not earlier than ngspice by more than 10% | `python -m kipin.gates.paths_gate` | 0f3a267 | 9b9a207d69f8415e83cc39b739297d21 (commit 0f3a2671b902) | sky130_fd_sc_hd nominal: worst -4.66% at sky130_fd_sc_hd path support input rise nominal (+0.47 of the limit, judged either way); sky130_fd_sc_hd min: worst -6.56% at sky130_fd_sc_hd path support input fall min (-0.66 of the limit, judged later); sky130_fd_sc_hd max: worst -4.55% at sky130_fd_sc_hd path support input rise max (+0.46 of the limit, judged earlier); sky130_fd_sc_hdll nominal: worst -5.34% at sky130_fd_sc_hdll path support input rise nominal (+0.53 of the limit, judged either way); sky130_fd_sc_hdll min: worst -8.31% at sky130_fd_sc_hdll path support input fall min (-0.83 of the limit, judged later); sky130_fd_sc_hdll max: worst -5.27% at sky130_fd_sc_hdll path support input rise max (+0.53 of the limit, judged earlier); 12 compared, 0 failures |
+| 7.5 NLDM tables against own simulations | pass | sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (16 points); sky130_fd_sc_hd combinational cell_fall: worst nand2_1 A->Y (state B=1) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 38.681 ps, ngspice 39.740 ps, -2.67%, 0.53 of the limit (16 points); sky130_fd_sc_hd combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 140.361 ps, ngspice 138.768 ps, +1.15%, 0.23 of the limit (16 points); sky130_fd_sc_hd combinational fall_transition: worst nand2_1 A->Y (state B=1) input rise at 1.22474 ns, 0.12 pF: OpenSTA 951.848 ps, ngspice 937.896 ps, +1.49%, 0.30 of the limit (16 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (16 points); sky130_fd_sc_hdll combinational cell_fall: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.00134164 pF: OpenSTA 22.197 ps, ngspice 23.053 ps, -3.71%, 0.43 of the limit (16 points); sky130_fd_sc_hdll combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 165.436 ps, ngspice 163.899 ps, +0.94%, 0.19 of the limit (16 points); sky130_fd_sc_hdll combinational fall_transition: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.24 pF: OpenSTA 811.907 ps, ngspice 797.448 ps, +1.81%, 0.36 of the limit (16 points); 32 tables, 128 figures compared, 0 failures | max(delay_rel x ngspice, delay_abs_ps) = max(5%, 2 ps) for every delay and transition at every point; OpenSTA's output edge the function's | `python -m kipin.gates.nldm` | 0f3a267 | 9b9a207d69f8415e83cc39b739297d21 (commit 0f3a2671b902) | sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (16 points); sky130_fd_sc_hd combinational cell_fall: worst nand2_1 A->Y (state B=1) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 38.681 ps, ngspice 39.740 ps, -2.67%, 0.53 of the limit (16 points); sky130_fd_sc_hd combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 140.361 ps, ngspice 138.768 ps, +1.15%, 0.23 of the limit (16 points); sky130_fd_sc_hd combinational fall_transition: worst nand2_1 A->Y (state B=1) input rise at 1.22474 ns, 0.12 pF: OpenSTA 951.848 ps, ngspice 937.896 ps, +1.49%, 0.30 of the limit (16 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (16 points); sky130_fd_sc_hdll combinational cell_fall: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.00134164 pF: OpenSTA 22.197 ps, ngspice 23.053 ps, -3.71%, 0.43 of the limit (16 points); sky130_fd_sc_hdll combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 165.436 ps, ngspice 163.899 ps, +0.94%, 0.19 of the limit (16 points); sky130_fd_sc_hdll combinational fall_transition: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.24 pF: OpenSTA 811.907 ps, ngspice 797.448 ps, +1.81%, 0.36 of the limit (16 points); 32 tables, 128 figures compared, 0 failures |
+| 8.1, 8.2 OpenSTA and Yosys acceptance | pass | opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib | no warning or error, no crash, timing paths found through every input pin edge of every cell (OpenSTA: a chain of every cell, and the listed cells' design); every cell mapped to the library (Yosys) | `python -m kipin.gates.tools` | 0f3a267 | 9b9a207d69f8415e83cc39b739297d21 (commit 0f3a2671b902) | opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib |
+| 10 planted faults | pass | 8 of 9 faults with a patch caught; F1 (arc by rule miller_part, figure 0.05415): sky130_fd_sc_hd inv_2/A input fall rise x8 nominal slew_ns=0.02 load_pF=0.0337127 -7.0% (1.41 of the limit; clean -2.7%); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 nominal slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0374551 +72.5% (14.50 of the limit; clean +1.8%); F5 (arc by rule driver_rise_fall, figure 56.9): sky130_fd_sc_hd inv_2/A input rise fall x1 nominal slew_ns=0.6 load_pF=0.00384433 +281.9% (56.38 of the limit; clean -0.7%); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 nominal slew_ns=0.6 load_pF=0.004209 +160.0% (31.99 of the limit; clean -0.3%); F7: sky130_fd_sc_hdll nand2_1/A input fall rise x8 max slew_ns=0.02 load_pF=0.0154434 -5.8% (1.17 of the limit; clean +1.1%); F8 (arc by rule pin_rise_fall, figure 2.687): sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0336753 +15.5% (3.10 of the limit; clean +1.8%); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +8.6 ps (+15.4%), 3.07 of the limit; 198 s in all | each fault with a patch fails its gate on its own arc by a value outside the tolerance, where the clean record passes; no catch by a run that dies | `python -m kipin.gates.faults` | 0f3a267 | 9b9a207d69f8415e83cc39b739297d21 (commit 0f3a2671b902) | 8 of 9 faults with a patch caught; F1 (arc by rule miller_part, figure 0.05415): sky130_fd_sc_hd inv_2/A input fall rise x8 nominal slew_ns=0.02 load_pF=0.0337127 -7.0% (1.41 of the limit; clean -2.7%); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 nominal slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0374551 +72.5% (14.50 of the limit; clean +1.8%); F5 (arc by rule driver_rise_fall, figure 56.9): sky130_fd_sc_hd inv_2/A input rise fall x1 nominal slew_ns=0.6 load_pF=0.00384433 +281.9% (56.38 of the limit; clean -0.7%); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 nominal slew_ns=0.6 load_pF=0.004209 +160.0% (31.99 of the limit; clean -0.3%); F7: sky130_fd_sc_hdll nand2_1/A input fall rise x8 max slew_ns=0.02 load_pF=0.0154434 -5.8% (1.17 of the limit; clean +1.1%); F8 (arc by rule pin_rise_fall, figure 2.687): sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0336753 +15.5% (3.10 of the limit; clean +1.8%); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +8.6 ps (+15.4%), 3.07 of the limit; 198 s in all |
 
 ## Error histograms against the references of section 7
 
@@ -1297,35 +1297,43 @@ Each gate's record, its state against the current run record (pass; FAIL; MISSIN
 
 ![shipped tables errors](tt_025C_1v80_shipped_errors.png)
 
-144 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.shipped` at commit 7e09bff, judging run 2a8ebc569f0148d08d39e207c55c3c08; drawn by `python -m kipin report` at commit 7e09bffa701c.
+144 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.shipped` at commit 0f3a267, judging run 9b9a207d69f8415e83cc39b739297d21; drawn by `python -m kipin report` at commit 0f3a2671b902.
 
 ### 7.2 independent AC run
 
 ![independent AC run errors](tt_025C_1v80_ac_errors.png)
 
-72 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.ac` at commit 7e09bff, judging run 2a8ebc569f0148d08d39e207c55c3c08; drawn by `python -m kipin report` at commit 7e09bffa701c.
+72 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.ac` at commit 0f3a267, judging run 9b9a207d69f8415e83cc39b739297d21; drawn by `python -m kipin report` at commit 0f3a2671b902.
+
+![independent AC run errors, listed cells, leave-out step](tt_025C_1v80_ac_leave_out_errors.png)
+
+660 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit 0f3a2671b902; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit 0f3a2671b902.
 
 ### 7.3 direct transistor runs
 
 ![direct transistor runs errors](tt_025C_1v80_direct_errors.png)
 
-1152 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.direct` at commit 7e09bff, judging run 2a8ebc569f0148d08d39e207c55c3c08; drawn by `python -m kipin report` at commit 7e09bffa701c.
+1152 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.direct` at commit 0f3a267, judging run 9b9a207d69f8415e83cc39b739297d21; drawn by `python -m kipin report` at commit 0f3a2671b902.
+
+![direct transistor runs errors, listed cells, leave-out step](tt_025C_1v80_direct_leave_out_errors.png)
+
+4896 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit 0f3a2671b902; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit 0f3a2671b902.
 
 ### 7.4 whole timed paths
 
 ![whole timed paths errors](tt_025C_1v80_paths_errors.png)
 
-12 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.paths_gate` at commit 7e09bff, judging run 2a8ebc569f0148d08d39e207c55c3c08; drawn by `python -m kipin report` at commit 7e09bffa701c.
+12 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.paths_gate` at commit 0f3a267, judging run 9b9a207d69f8415e83cc39b739297d21; drawn by `python -m kipin report` at commit 0f3a2671b902.
 
 ### 7.5 NLDM tables against own simulations
 
 ![NLDM tables against own simulations errors](tt_025C_1v80_nldm_errors.png)
 
-128 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.nldm` at commit 7e09bff, judging run 2a8ebc569f0148d08d39e207c55c3c08; drawn by `python -m kipin report` at commit 7e09bffa701c.
+128 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.nldm` at commit 0f3a267, judging run 9b9a207d69f8415e83cc39b739297d21; drawn by `python -m kipin report` at commit 0f3a2671b902.
 
 ## 7.3 (c): delay-effective capacitance
 
-The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain capacitor that gives the same driver delay, less the point's wire, over the copies), against the edge rate at the loaded pins (their Liberty transition). Driver input slews in the record: 0.02, 0.2, 0.6 ns. Per pin edge: the written nominal and range, the least and greatest delay-effective capacitance over its points, the best single value (ngspice alone) with its worst error over the bound of 7.3 (a), Kipin's nominal's worst error over that bound (OpenSTA against ngspice) and the factor its (a) points are judged at (a factor above 1 is a format-limit waiver, on the unmet list). Capacitances in fF. Record made by `python -m kipin.gates.direct` at commit 7e09bff, judging run 2a8ebc569f0148d08d39e207c55c3c08; drawn and tabled by `python -m kipin report` at commit 7e09bffa701c.
+The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain capacitor that gives the same driver delay, less the point's wire, over the copies), against the edge rate at the loaded pins (their Liberty transition). Driver input slews in the record: 0.02, 0.2, 0.6 ns. Per pin edge: the written nominal and range, the least and greatest delay-effective capacitance over its points, the best single value (ngspice alone) with its worst error over the bound of 7.3 (a), Kipin's nominal's worst error over that bound (OpenSTA against ngspice) and the factor its (a) points are judged at (a factor above 1 is a format-limit waiver, on the unmet list). Capacitances in fF. Record made by `python -m kipin.gates.direct` at commit 0f3a267, judging run 9b9a207d69f8415e83cc39b739297d21; drawn and tabled by `python -m kipin report` at commit 0f3a2671b902.
 
 ![7.3 (c): delay-effective capacitance, sky130_fd_sc_hd](tt_025C_1v80_direct_ceff_sky130_fd_sc_hd.png)
 
@@ -1352,7 +1360,7 @@ The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain
 
 ## Error statistics per library, netlist kind and attribute
 
-Per section 7 gate record, the items at this corner grouped by library, netlist kind and attribute (7.1 the Liberty attribute, 7.2 the part, 7.3 and 7.4 the analysis): items with a figure, items without one (the gate judges those), the median |error| and the worst error (signed, the largest |error|) with where it is. Errors are relative, as in the histograms; a kind marked "(written)" is the library's written kind, which those gates judge. Tabled with pandas by `python -m kipin report` at commit 7e09bffa701c.
+Per section 7 gate record, the items at this corner grouped by library, netlist kind and attribute (7.1 the Liberty attribute, 7.2 the part, 7.3 and 7.4 the analysis): items with a figure, items without one (the gate judges those), the median |error| and the worst error (signed, the largest |error|) with where it is. Errors are relative, as in the histograms; a kind marked "(written)" is the library's written kind, which those gates judge. Tabled with pandas by `python -m kipin report` at commit 0f3a2671b902.
 
 ### 7.1 shipped tables
 
@@ -1368,7 +1376,7 @@ Per section 7 gate record, the items at this corner grouped by library, netlist 
 | sky130_fd_sc_hdll | plain | fall_capacitance | 16 | 0 | 20.41 % | -29.61 % | cell einvp_1 pin TE |
 | sky130_fd_sc_hdll | plain | rise_capacitance | 16 | 0 | 16.70 % | -24.13 % | cell buf_1 pin A |
 
-Record made by `python -m kipin.gates.shipped` at commit 7e09bff, judging run 2a8ebc569f0148d08d39e207c55c3c08; limits on the median |error|: plain 25%, extracted 10%.
+Record made by `python -m kipin.gates.shipped` at commit 0f3a267, judging run 9b9a207d69f8415e83cc39b739297d21; limits on the median |error|: plain 25%, extracted 10%.
 
 ### 7.2 independent AC run
 
@@ -1381,7 +1389,7 @@ Record made by `python -m kipin.gates.shipped` at commit 7e09bff, judging run 2a
 | sky130_fd_sc_hdll | plain | static | 12 | 0 | 0.01 % | -2.72 % | cell nand2_1 pin A state B=0 edge rise |
 | sky130_fd_sc_hdll | plain | total | 12 | 0 | 0.20 % | -2.71 % | cell nand2_1 pin A state B=0 edge rise |
 
-Record made by `python -m kipin.gates.ac` at commit 7e09bff, judging run 2a8ebc569f0148d08d39e207c55c3c08; per-item bound +-5% (or 0.05 fF, whichever is larger).
+Record made by `python -m kipin.gates.ac` at commit 0f3a267, judging run 9b9a207d69f8415e83cc39b739297d21; per-item bound +-5% (or 0.05 fF, whichever is larger).
 
 ### 7.3 direct transistor runs
 
@@ -1394,7 +1402,7 @@ Record made by `python -m kipin.gates.ac` at commit 7e09bff, judging run 2a8ebc5
 | sky130_fd_sc_hdll | plain (written) | min | 192 | 0 | 2.84 % | -8.48 % | cell inv_2 pin A state - edge fall pin_edge rise copies 8 slew_ns 0.02 load_pF 0.03137472 analysis min |
 | sky130_fd_sc_hdll | plain (written) | nominal | 192 | 0 | 1.42 % | -4.81 % | cell nand2_1 pin A state B=1 edge fall pin_edge rise copies 8 slew_ns 0.02 load_pF 0.01566864 analysis nominal |
 
-Record made by `python -m kipin.gates.direct` at commit 7e09bff, judging run 2a8ebc569f0148d08d39e207c55c3c08; per-point bound +-5% (or 2 ps, whichever is larger).
+Record made by `python -m kipin.gates.direct` at commit 0f3a267, judging run 9b9a207d69f8415e83cc39b739297d21; per-point bound +-5% (or 2 ps, whichever is larger).
 
 ### 7.4 whole timed paths
 
@@ -1407,7 +1415,7 @@ Record made by `python -m kipin.gates.direct` at commit 7e09bff, judging run 2a8
 | sky130_fd_sc_hdll | plain (written) | min | 2 | 0 | 9.21 % | -10.12 % | edge rise path support analysis min |
 | sky130_fd_sc_hdll | plain (written) | nominal | 2 | 0 | 5.14 % | -5.34 % | edge rise path support analysis nominal |
 
-Record made by `python -m kipin.gates.paths_gate` at commit 7e09bff, judging run 2a8ebc569f0148d08d39e207c55c3c08; per-path bound: nominal (ranges removed) within +-10%; min analysis judged late only (at most +10%), max analysis early only (at least -10%).
+Record made by `python -m kipin.gates.paths_gate` at commit 0f3a267, judging run 9b9a207d69f8415e83cc39b739297d21; per-path bound: nominal (ranges removed) within +-10%; min analysis judged late only (at most +10%), max analysis early only (at least -10%).
 
 ### 7.5 NLDM tables against own simulations
 
@@ -1422,7 +1430,7 @@ Record made by `python -m kipin.gates.paths_gate` at commit 7e09bff, judging run
 | sky130_fd_sc_hdll | plain (written) | fall_transition | 16 | 0 | 0.64 % | +1.81 % | cell inv_2 pin A output Y timing_type combinational table fall_transition state - edge rise copies None slew_ns 1.22474487 load_pF 0.24 analysis None |
 | sky130_fd_sc_hdll | plain (written) | rise_transition | 16 | 0 | 0.61 % | +0.94 % | cell inv_2 pin A output Y timing_type combinational table rise_transition state - edge fall copies None slew_ns 0.161245155 load_pF 0.024 analysis None |
 
-Record made by `python -m kipin.gates.nldm` at commit 7e09bff, judging run 2a8ebc569f0148d08d39e207c55c3c08; per-point bound +-5% (or 2 ps, whichever is larger).
+Record made by `python -m kipin.gates.nldm` at commit 0f3a267, judging run 9b9a207d69f8415e83cc39b739297d21; per-point bound +-5% (or 2 ps, whichever is larger).
 
 ## Unmet list
 
