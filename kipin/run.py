@@ -55,8 +55,8 @@ def leave_out_misses(corners, cells) -> list[dict]:
     which runs 7.3 on every written cell.
 
     Returns and records (<build>/left_out.json) [{library, corner, cell, gate, error, where, items}]:
-    items are the 7.3 record items (kipin.gates.direct delay_item, range_item) of the cell's points
-    past their limit, so that what left the cell out can be read by value (the faults gate reads them
+    items are the 7.3 record items (kipin.gates.direct delay_item) of the cell's judged points past
+    their limit, so that what left the cell out can be read by value (the faults gate reads them
     in a fault's copy, where the leave-out step may leave out the cell of the fault's arc)."""
     from .gates import direct
 
@@ -77,11 +77,11 @@ def leave_out_misses(corners, cells) -> list[dict]:
         out_edge = getattr(res, "out_edge", {})
         for c in class_figures(res):
             classes.setdefault((c["library"], corner.name, c["cell"]), []).append(c)
-        for c in [*res.verdict.compared, *res.verdict.range_ends]:
+        # the judged points (the range ends against the delay-effective capacitance are given, not judged)
+        for c in res.verdict.compared:
             if c.cell in listed[c.library] and not c.ratio(lim) <= 1:
                 key = (c.library, corner.name, c.cell)
-                missed.setdefault(key, []).append(direct.range_item(c, corner.name, lim) if hasattr(c, "written_pF")
-                                                  else direct.delay_item(c, corner.name, out_edge, lim, True))
+                missed.setdefault(key, []).append(direct.delay_item(c, corner.name, out_edge, lim, True))
                 if key not in worst or c.ratio(lim) > worst[key][0]:
                     worst[key] = (c.ratio(lim), c)
         for f in res.verdict.failures:
@@ -94,9 +94,6 @@ def leave_out_misses(corners, cells) -> list[dict]:
         row = {"library": lib, "corner": corner, "cell": cell, "gate": "7.3", "items": missed.get((lib, corner, cell), [])}
         if isinstance(c, str):
             row.update(error="undecided" if c.startswith("undecided") else "failed", where=c)
-        elif hasattr(c, "written_pF"):
-            row.update(error=f"range end {c.rel:+.1%} from the delay-effective capacitance, {ratio:.2f} of the limit",
-                       where=c.where())
         else:
             row.update(error=f"{c.error_ns * 1e3:+.1f} ps ({c.error_ns / c.spice_ns:+.1%}), {ratio:.2f} of the limit",
                        where=c.where())
@@ -195,13 +192,18 @@ def class_figures(res) -> list[dict]:
 
 
 def format_text(classes: list[dict]) -> str:
-    """The 7.3 (c) figures of a left-out cell's pin edges: the best single value in ngspice alone and
-    Kipin's nominal, each over the bound (section 7 preamble: the format limit)."""
+    """The 7.3 (c) figures of a left-out cell's classes (a pin edge's nominal, its range's min and max
+    ends): the best single value in ngspice alone and Kipin's written value, each over the bound
+    (section 7 preamble: the format limit)."""
     parts = []
-    for c in sorted(classes, key=lambda c: (c["pin"], c["pin_edge"])):
-        kr = c["kipin_ratio"]
-        parts.append(f"{c['pin']} {c['pin_edge']}: best single value {c['best_pF'] * 1e3:.3f} fF at "
-                     f"{c['best_ratio']:.2f} of the bound, Kipin's nominal {c['nominal_pF'] * 1e3:.3f} fF at "
+    order = {"nominal": 0, "min": 1, "max": 2}
+    for c in sorted(classes, key=lambda c: (c["pin"], c["pin_edge"], order.get(c.get("end", "nominal"), 3))):
+        kr, end = c["kipin_ratio"], c.get("end", "nominal")
+        entry = "nominal" if end == "nominal" else f"range {end}"
+        written = c["nominal_pF"]
+        parts.append(f"{c['pin']} {c['pin_edge']} {entry}: best single value {c['best_pF'] * 1e3:.3f} fF at "
+                     f"{c['best_ratio']:.2f} of the bound, Kipin's {entry} "
+                     f"{'not written' if written is None else format(written * 1e3, '.3f') + ' fF'} at "
                      f"{'-' if kr is None else format(kr, '.2f')}")
     return "; ".join(parts)
 

@@ -7,7 +7,9 @@ Rows come from the specification's limits.toml (cells, corners, faults), config/
 (parts no run can detect), the run record (failed figures, cells left out of the written library)
 and the gate records: one row for each gate of kipin.gates.record.GATES whose record is missing,
 stale (it judged another run), failing or garbled, the faults not caught, the 7.3 format-limit
-waivers (one per pin edge judged at the wider bound) and the measurement of `capacitance` alone. An
+waivers (one per class judged at the wider bound: a pin edge's nominal or one end of its range),
+the 7.4 format-limit waivers (one per path figure judged at the wider bound) and the measurement of
+`capacitance` alone. An
 input that is missing makes the list fail to print: a list that cannot be made is never shown as
 empty.
 """
@@ -102,6 +104,12 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
         r = alone_row(items)
         if r is not None:
             add(*r)
+    # the 7.4 format-limit waivers, from a 7.4 record of this run
+    ps = states["paths"]
+    if ps.state in ("ok", "failing"):
+        for r in path_waiver_rows([it for it in ps.record.get("items", []) if isinstance(it, dict)],
+                                  spec["accuracy"]):
+            add(*r)
     # the rule of section 5.3 is stated with the points it was chosen on: the record of its choice
     r = rule_choice_row(paths.rule_choice_record(), inputs.settings())
     if r is not None:
@@ -159,27 +167,61 @@ def worst_point(items: list[dict]) -> dict | None:
 
 
 def waiver_rows(items: list[dict], acc: dict) -> list[tuple[str, str, str]]:
-    """(part, section, reason) of each 7.3 format-limit class of the record: a "c" item whose factor is
-    not 1, its (a) points judged at that factor times the bound (kipin/gates/direct.py record_items);
+    """(part, section, reason) of each 7.3 format-limit class of the record: a "c" item (a nominal) or a
+    "c-range" item (a range end) whose factor is not 1, its (a) or (b) points judged at that factor
+    times the bound (kipin/gates/direct.py record_items);
     acc is the specification's [accuracy] (the bound of 7.3)."""
     out = []
     for c in items:
-        if c.get("part") != "c" or not _num(c.get("factor")) or c["factor"] == 1:
+        if c.get("part") not in ("c", "c-range") or not _num(c.get("factor")) or c["factor"] == 1:
             continue
         key = (c.get("library"), c.get("cell"), c.get("pin"), c.get("pin_edge"))
-        pts = [it for it in items if it.get("part") == "a"
-               and (it.get("library"), it.get("cell"), it.get("pin"), it.get("pin_edge")) == key]
+        end = c.get("end") if c.get("part") == "c-range" else "nominal"
+        if end == "nominal":
+            pts = [it for it in items if it.get("part") == "a"
+                   and (it.get("library"), it.get("cell"), it.get("pin"), it.get("pin_edge")) == key]
+            what, whose, entry = "(a)", "switching points", "nominal"
+        else:
+            pts = [it for it in items if it.get("part") == "b" and it.get("analysis") == end
+                   and (it.get("library"), it.get("cell"), it.get("pin"), it.get("pin_edge")) == key]
+            what = f"(b) in {end} analysis"
+            whose = f"points of the {'fastest' if end == 'min' else 'slowest'} state"
+            entry = f"range {end}"
         w = worst_point(pts)
         at = f", worst {_pct(w.get('error_rel'))} at {point_where(w)}" if w is not None else ""
         bound = f"{acc['delay_rel']:.0%} or {acc['delay_abs_ps']:g} ps"
-        out.append((f"7.3 format-limit waiver: {key[0]} {key[1]}/{key[2]} {key[3]} nominal", "7.3",
-                    f"its {len(pts)} points of (a) judged at {c['factor']:g} times the bound of {bound} "
+        out.append((f"7.3 format-limit waiver: {key[0]} {key[1]}/{key[2]} {key[3]} {entry}", "7.3",
+                    f"its {len(pts)} points of {what} judged at {c['factor']:g} times the bound of {bound} "
                     "(config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): in ngspice "
-                    f"alone no single value meets the bound on its {c.get('points', 'unrecorded')} switching points, "
+                    f"alone no single value meets the bound on its {c.get('points', 'unrecorded')} {whose}, "
                     f"the best {_fF(c.get('best_pF'))} at {_ratio(c.get('best_ratio'))} (7.3 (c)); Kipin's "
-                    f"nominal {_fF(c.get('nominal_pF'))} at {_ratio(c.get('kipin_ratio'))} (OpenSTA against "
+                    f"{entry} {_fF(c.get('nominal_pF'))} at {_ratio(c.get('kipin_ratio'))} (OpenSTA against "
                     f"ngspice{at})"))
     return out
+
+
+def path_waiver_rows(items: list[dict], acc: dict) -> list[tuple[str, str, str]]:
+    """(part, section, reason) of each 7.4 item judged at the wider bound (a "waiver" item of the paths
+    gate's record, kipin/gates/paths_gate.py record_items), with its figure and its nominal's."""
+    out = []
+    for it in items:
+        if not it.get("waiver"):
+            continue
+        f = it.get("bound_factor")
+        judged = f"judged at {f:g} times it" if _num(f) else "judged at an unrecorded factor"
+        out.append((f"7.4 format-limit waiver: {it.get('library')} path {it.get('path')} input {it.get('edge')} "
+                    f"{it.get('analysis')} analysis", "7.4",
+                    f"OpenSTA {_ps(it.get('sta_ns'))} against ngspice {_ps(it.get('spice_ns'))}, "
+                    f"{_pct(it.get('error_rel'))}, past {acc['path_rel']:.0%}; {judged} (config/kipin.toml [direct] "
+                    f"format_limit_factor, the wider bound of section 7): the same path on the library with its "
+                    f"capacitance ranges removed is {_pct(it.get('nominal_rel'))}, within {acc['path_rel']:.0%}; the "
+                    "excess comes from the ranges, which bound every state of each pin"
+                    f"{'' if it.get('ok') else '; past even the wider bound: the gate fails'}"))
+    return out
+
+
+def _ps(x) -> str:
+    return f"{x * 1e3:.2f} ps" if _num(x) else "not recorded"
 
 
 def rule_choice_row(md: Path, settings: dict) -> tuple[str, str, str] | None:

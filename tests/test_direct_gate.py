@@ -96,16 +96,17 @@ def test_base_passes():
 @pytest.mark.parametrize("edge", common.EDGES)
 @pytest.mark.parametrize("analysis", common.ANALYSES)
 @pytest.mark.parametrize("slew", SLEWS)
-def test_relative_limit_one_point(lib, cell, pin, edge, analysis, slew):
+@pytest.mark.parametrize("sign", [1, -1])
+def test_relative_limit_one_point(lib, cell, pin, edge, analysis, slew, sign):
     """Two copies: ngspice 200 ps (least state) or 220 ps (greatest) times the slew's factor: the
-    relative term decides. min analysis later (max analysis earlier) by just inside passes, just past
-    fails, with every other library, pin, edge, slew and analysis passing; the other way, by three
-    times the bound, passes (section 7.3 (b) is one-sided)."""
+    relative term decides. min analysis (against the least) and max analysis (against the greatest)
+    later (sign 1) or earlier (-1) by just inside passes, just past fails, with every other library,
+    pin, edge, slew and analysis passing (section 7.3 (b) judges either way)."""
     cases, spice, sta, caps = base()
     n_states = len(next(s for c, p, s in PINS if (c, p) == (cell, pin)))
     ref = delay_of(0 if analysis == "min" else n_states - 1, 2, slew)
     allowed = 0.05 * ref
-    sign, how = (1, "later") if analysis == "min" else (-1, "earlier")
+    how = "slow by" if sign > 0 else "fast by"
     inside = set_sta(sta, lib, cell, pin, 2, edge, analysis, ref + sign * allowed * 0.999, slew)
     v = verdict(cases, spice, inside, caps)
     assert v.passed, v.failures
@@ -117,29 +118,26 @@ def test_relative_limit_one_point(lib, cell, pin, edge, analysis, slew):
     w = v.worst()
     assert (w.library, w.cell, w.pin, w.copies, w.edge, w.analysis, w.slew_ns) == (lib, cell, pin, 2, edge, analysis,
                                                                                     slew)
-    assert w.ratio(LIM) > 1
-    other_way = set_sta(sta, lib, cell, pin, 2, edge, analysis, ref - sign * allowed * 3, slew)
-    assert verdict(cases, spice, other_way, caps).passed
+    assert w.ratio(LIM) == pytest.approx(1.001) and w.side == "both"
 
 
 @pytest.mark.parametrize("lib", LIBS)
 @pytest.mark.parametrize("edge", common.EDGES)
 @pytest.mark.parametrize("analysis", common.ANALYSES)
-def test_absolute_limit_one_point(lib, edge, analysis):
-    """ngspice 20 ps: 5% is 1 ps, so the 2 ps term decides, in the judged direction (min analysis
-    later, max analysis earlier); the other way 4 ps passes."""
+@pytest.mark.parametrize("sign", [1, -1])
+def test_absolute_limit_one_point(lib, edge, analysis, sign):
+    """ngspice 20 ps: 5% is 1 ps, so the 2 ps term decides, later (sign 1) or earlier (-1), for min
+    and max analysis alike."""
     cases, spice, sta, caps = base()
     slew = SLEWS[0]
     spice = set_spice(spice, lib, "inv", "A", 1, edge, "-", 0.020, slew)
     other = "max" if analysis == "min" else "min"
     sta = set_sta(sta, lib, "inv", "A", 1, edge, other, 0.020, slew)    # one state: both analyses judge it
-    sign = 1 if analysis == "min" else -1
     v = verdict(cases, spice, set_sta(sta, lib, "inv", "A", 1, edge, analysis, 0.020 + sign * 0.00199, slew), caps)
     assert v.passed, v.failures
     v = verdict(cases, spice, set_sta(sta, lib, "inv", "A", 1, edge, analysis, 0.020 + sign * 0.00201, slew), caps)
-    assert not v.passed and len(v.failures) == 1 and ("later" if sign > 0 else "earlier") in v.failures[0]
-    assert verdict(cases, spice, set_sta(sta, lib, "inv", "A", 1, edge, analysis, 0.020 - sign * 0.004, slew),
-                   caps).passed
+    assert not v.passed and len(v.failures) == 1 and ("slow by" if sign > 0 else "fast by") in v.failures[0]
+    assert f"input {edge} {analysis}" in v.failures[0]
 
 
 @pytest.mark.parametrize("order", ["least first", "greatest first"])
@@ -164,8 +162,8 @@ def test_min_and_max_cannot_change_places(order):
     swapped = set_sta(set_sta(sta, lib, cell, pin, n, e, "min", 0.120, slew), lib, cell, pin, n, e, "max", 0.100, slew)
     v = verdict(cases, spice, swapped, caps)
     assert not v.passed
-    assert any("min" in f and "later" in f for f in v.failures)
-    assert any("max" in f and "earlier" in f for f in v.failures)
+    assert any(" min (state " in f and "slow by" in f for f in v.failures)
+    assert any(" max (state " in f and "fast by" in f for f in v.failures)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -420,15 +418,15 @@ def test_written_liberty_garbled_or_cut_fails(tmp_path):
     text = written_lib(lib).read_text()
     cut = tmp_path / "cut.lib"
     cut.write_text(text[: len(text) // 2])
-    lim, conf = common.gate_limits(), common.settings()
+    lim = common.gate_limits()
     cases = dg.plan(lib, (1,), dg.driver_slews())
     net, drive, cases_, loads, queries, where = dg.sta_netlist(lib, cases, lim["driver"], lim)
     with pytest.raises(RunFailed):
-        sta_run.run_sta(tmp_path / "cut", cut, net, "kipin_direct", conf["transition_ns"], drive, cases_, loads, queries)
+        sta_run.run_sta(tmp_path / "cut", cut, net, "kipin_direct", dg.driver_slews()[0], drive, cases_, loads, queries)
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(text.replace('timing_sense : "negative_unate";', 'timing_sense : "negative_unat";', 1))
     with pytest.raises(RunFailed):
-        sta_run.run_sta(tmp_path / "garbled", garbled, net, "kipin_direct", conf["transition_ns"], drive, cases_, loads,
+        sta_run.run_sta(tmp_path / "garbled", garbled, net, "kipin_direct", dg.driver_slews()[0], drive, cases_, loads,
                    queries)
     nocell = tmp_path / "nocell.lib"
     nocell.write_text(text.replace("sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_9"))
@@ -460,21 +458,23 @@ def test_runner_gives_every_planned_figure(gate_run):
 
 
 def test_runner_figures_fail_when_planted(gate_run):
-    """The real figures with one OpenSTA point moved just past the limit in each judged direction
-    (min analysis later, max analysis earlier, nominal either way) must fail."""
+    """The real figures with one OpenSTA point moved just past the limit it is judged at, either way
+    (min analysis, max analysis and the nominal alike), must fail."""
     res = gate_run
     v = res.verdict
     assert v.compared, "the gate compared nothing"
     lim = v.limits
     planned = [(p.library, p.cell, p.pin, p.copies, p.state, p.slew_ns, (p.edge,)) for p in res.spice]
     oe = {e: common.OPPOSITE[e] for e in common.EDGES}
-    for c, sign in [(next(c for c in v.compared if c.analysis == "min"), 1),
-                    (next(c for c in v.compared if c.analysis == "max"), -1)]:
+    for c, sign in [(next(c for c in v.compared if c.analysis == a), sign)
+                    for a in ("min", "max", direct_verdict.NOMINAL) for sign in (1, -1)]:
         target = c.spice_ns + sign * c.allowed_ns(lim) * 1.001
         sta = [dataclasses.replace(p, delay_ns=target) if (p.library, p.cell, p.pin, p.copies, p.edge, p.slew_ns,
                                                            p.analysis)
                == (c.library, c.cell, c.pin, c.copies, c.edge, c.slew_ns, c.analysis) else p for p in res.sta]
-        planted = direct_verdict.judge(planned, res.spice, sta, res.caps, res.index2, oe, lim)
+        # judged as the run judges: its wires, switching states (for (a)) and format classes (c)
+        planted = direct_verdict.judge(planned, res.spice, sta, res.caps, res.index2, oe, lim, [], res.wires,
+                                       res.switching, None, None, v.formats)
         assert not planted.passed
         assert any(c.where() in f for f in planted.failures)
 

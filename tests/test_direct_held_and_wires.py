@@ -62,38 +62,43 @@ def test_inside_the_bound_passes_and_judges_the_least_and_greatest(order, held_i
 @pytest.mark.parametrize("state", [HELD, SWITCHING])
 @pytest.mark.parametrize("held_is", ["least", "greatest"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_each_state_is_judged_at_the_bound(order, state, held_is, edge):
-    """The state's point is judged by min analysis where it is the least (later counts) and by max
-    analysis where it is the greatest (earlier counts): just past 5 % fails, just inside passes, the
-    other way by ten times the bound passes. A held state keeps the bound: 5.01 % fails."""
+@pytest.mark.parametrize("sign", [1, -1])
+def test_each_state_is_judged_at_the_bound(order, state, held_is, edge, sign):
+    """The state's point is judged by min analysis where it is the least and by max analysis where it
+    is the greatest, either way (later: sign 1, earlier: -1): just past 5 % fails, just inside passes.
+    A held state keeps the bound: 5.01 % fails."""
     rank = "least" if (state == HELD) == (held_is == "least") else "greatest"
-    a, sign = ("min", 1) if rank == "least" else ("max", -1)
+    a = "min" if rank == "least" else "max"
     assert verdict({(edge, a): sign * 0.05 * 0.999}, held_is, order=order).passed
     v = verdict({(edge, a): sign * 0.05 * 1.001}, held_is, order=order)
     assert not v.passed and len(v.failures) == 1, v.failures
     assert f"input {edge} {a} (state {state})" in v.failures[0] and "waiver" not in v.failures[0]
-    assert ("later" if sign > 0 else "earlier") in v.failures[0]
-    assert verdict({(edge, a): -sign * 0.5}, held_is, order=order).passed
+    assert ("slow by" if sign > 0 else "fast by") in v.failures[0]
+    assert not verdict({(edge, a): sign * 0.5}, held_is, order=order).passed
 
 
 @ORDERS
 def test_worst_in_both_orders(order):
     """Held (least) min 4.6 % later (0.92 of the bound) against switching (greatest) max 4.4 % earlier
-    (0.88): worst() is the held point; with the two swapped it is the switching one. A min point 9 %
-    earlier (not judged, -1.8) is never the worst."""
-    v = verdict({("rise", "min"): 0.046, ("fall", "max"): -0.044, ("fall", "min"): -0.09}, order=order)
+    (0.88) and a min point 4.0 % earlier (0.8): worst() is the held point; with the first two swapped
+    it is the switching one; with the earlier min point at 4.7 % (0.94) it is that one (judged either
+    way)."""
+    v = verdict({("rise", "min"): 0.046, ("fall", "max"): -0.044, ("fall", "min"): -0.04}, order=order)
     assert v.passed, v.failures
     w = v.worst()
     assert (w.state, w.edge, w.analysis) == (HELD, "rise", "min") and w.ratio(LIM) == pytest.approx(0.92)
-    v = verdict({("rise", "min"): 0.044, ("fall", "max"): -0.046, ("fall", "min"): -0.09}, order=order)
+    v = verdict({("rise", "min"): 0.044, ("fall", "max"): -0.046, ("fall", "min"): -0.04}, order=order)
     w = v.worst()
     assert (w.state, w.edge, w.analysis) == (SWITCHING, "fall", "max") and w.ratio(LIM) == pytest.approx(0.92)
+    v = verdict({("rise", "min"): 0.044, ("fall", "max"): -0.046, ("fall", "min"): -0.047}, order=order)
+    w = v.worst()
+    assert (w.state, w.edge, w.analysis) == (HELD, "fall", "min") and w.ratio(LIM) == pytest.approx(0.94)
 
 
 @ORDERS
 def test_absolute_term_of_a_held_state_is_not_widened(order):
-    """At 30 ps the 2 ps absolute term decides: the held point (least) may be 2 ps later, no more
-    (4 ps, twice the bound, fails); the switching point (greatest) 2 ps earlier."""
+    """At 30 ps the 2 ps absolute term decides: the held point (least) may be 2 ps later or earlier, no
+    more (4 ps, twice the bound, fails); the switching point (greatest) likewise."""
     d = {HELD: 0.030, SWITCHING: 0.0301}
 
     def run(held_err_ps, sw_err_ps):
@@ -101,9 +106,9 @@ def test_absolute_term_of_a_held_state_is_not_widened(order):
                        | {(e, "max"): -sw_err_ps * 1e-3 / d[SWITCHING] for e in ("rise", "fall")},
                        delays=d, order=order).passed
 
-    assert run(1.99, 1.99)
+    assert run(1.99, 1.99) and run(-1.99, -1.99)
     assert not run(2.01, 1.99) and not run(1.99, 2.01) and not run(3.9, 1.9)
-    assert run(-4.1, -4.1)     # min earlier, max later: not judged
+    assert not run(-2.01, 1.99) and not run(1.99, -2.01) and not run(-4.1, -4.1)     # min earlier, max later
 
 
 def test_verdict_limits_have_no_held_factor():

@@ -605,8 +605,9 @@ def test_faults_gate_records_f3_as_not_built(gate_record):
 @pytest.mark.parametrize("side,sign,want", [("late", 1, True), ("late", -1, False), ("early", -1, True),
                                             ("early", 1, False), ("both", 1, True), ("both", -1, True)])
 def test_outside_honours_the_judged_side(side, sign, want):
-    """7.3 (b) judges min analysis for lateness only and max analysis for earliness only: a value
-    past the tolerance on the other side is not outside; just inside on the judged side is not either."""
+    """An item of one judged side ("late" or "early", as 7.3 (b) wrote them before issue 19; every item
+    of 7.3 and 7.4 is now "both") is outside only on that side: a value past the tolerance on the other
+    side is not outside; just inside on the judged side is not either. "both" is outside either way."""
     item = {"spice_ns": 0.100, "allowed_ns": 0.005, "side": side}
     assert fg.outside({**item, "sta_ns": 0.100 + sign * 0.005 * 1.001}) is want
     assert fg.outside({**item, "sta_ns": 0.100 + sign * 0.005 * 0.999}) is False
@@ -614,6 +615,36 @@ def test_outside_honours_the_judged_side(side, sign, want):
 
 @pytest.mark.parametrize("rel,want", [(0.0501, True), (-0.0501, True), (0.0499, False), (-0.0499, False)])
 def test_a_range_end_is_outside_by_its_relative_error(rel, want):
-    """7.3 (b): a written range end against the delay-effective capacitance, limit 5 %, each side."""
+    """A written range end against the delay-effective capacitance ("b-range", the figure 7.3 (b) has the
+    report give), its value past 5 % or not, each side; whether it can be a catch is not decided by
+    its value (test_a_range_end_given_not_judged_is_never_a_catch)."""
     assert fg.outside({"part": "b-range", "rel": rel, "limit_rel": 0.05}) is want
     assert fg.item_ratio({"rel": rel, "limit_rel": 0.05}) == pytest.approx(abs(rel) / 0.05)
+
+
+def range_end_item(rel, judged=False, end="max"):
+    """A "b-range" item as kipin/gates/direct.py range_item writes it: given, not judged."""
+    return {"part": "b-range", "library": "libA", "cell": "inv_2", "pin": "A", "pin_edge": "fall", "end": end,
+            "written_pF": 0.004 * (1 + rel), "ceff_pF": 0.004, "rel": rel, "limit_rel": 0.05, "points": 18,
+            "judged": judged, "ok": abs(rel) <= 0.05}
+
+
+@pytest.mark.parametrize("rel", [0.0501, -0.0501, 0.9, -0.9])
+def test_a_range_end_given_not_judged_is_never_a_catch(rel):
+    """7.3 gives each written range end against the delay-effective capacitance, not judged ("judged":
+    false; (b) judges the range in delay terms): such an item within 5 % in the clean record and past
+    it in the copy, on an arc that names no edge (so that the item is of the arc), with every judged
+    item within its bound, is not a catch; the same item judged would be. A clean record whose only
+    items of the arc are range ends has no judged item of the arc."""
+    arc = {"library": "libA", "cell": "inv_2", "pin": "A"}
+    c = clean()
+    c["items"].append(range_end_item(0.01))
+    f = clean()
+    f["items"].append(range_end_item(rel))
+    f["ok"] = False
+    assert fg.outside(f["items"][-1]) is True and f["items"][-1]["ok"] is False
+    d = fg.decide("F1", arc, c, f, point_keys=DIRECT_POINT)
+    assert not d.caught and "within their tolerance" in d.reason, d.reason
+    f["items"][-1]["judged"] = True
+    assert fg.decide("F1", arc, c, f, point_keys=DIRECT_POINT).caught
+    assert "no judged item" in fg.runs_on(arc, rec([range_end_item(0.01), range_end_item(-0.01, end="min")]), [])

@@ -12,13 +12,13 @@ from kipin.gates import direct_verdict
 LIM = {"delay_rel": 0.05, "delay_abs_ps": 2.0}
 
 
-def point(lib, cell, ratio, analysis="max", slew=0.2):
-    """A point at `ratio` of its bound in its judged direction: min analysis later, max analysis
-    earlier (section 7.3 (b)), nominal either way (here later)."""
+def point(lib, cell, ratio, analysis="max", slew=0.2, factor=1.0):
+    """A point `ratio` times the bound of 7.3 off ngspice (later for ratio > 0, earlier for < 0), judged
+    either way as 7.3 (a) and (b) judge every point, at factor times the bound (a format-limit class)."""
     spice = 0.1
-    side = {"min": "late", "max": "early"}.get(analysis, "both")
-    err = ratio * max(LIM["delay_rel"] * spice, LIM["delay_abs_ps"] * 1e-3) * (-1 if side == "early" else 1)
-    return direct_verdict.Compared(lib, cell, "A", 8, "rise", analysis, "-", spice, spice + err, 0.1, slew, side=side)
+    err = ratio * max(LIM["delay_rel"] * spice, LIM["delay_abs_ps"] * 1e-3)
+    return direct_verdict.Compared(lib, cell, "A", 8, "rise", analysis, "-", spice, spice + err, 0.1, slew,
+                                   factor=factor, side="both")
 
 
 def fake_run(points, failures=(), range_ends=()):
@@ -47,7 +47,7 @@ def test_listed_cell_past_its_limit_is_left_out_support_cell_is_not(build, monke
     assert results.left_out(hd) == rows and results.left_out(hdll) == []
 
 
-@pytest.mark.parametrize("ratio, out", [(1.001, True), (0.999, False)])
+@pytest.mark.parametrize("ratio, out", [(1.001, True), (0.999, False), (-1.001, True), (-0.999, False)])
 @pytest.mark.parametrize("analysis", ["min", "max", "nominal"])
 def test_just_past_and_just_inside(build, monkeypatch, ratio, out, analysis):
     lib = "sky130_fd_sc_hdll"
@@ -63,12 +63,14 @@ NEW = ("mux2i_1", "a22oi_1", "xor2_1", "einvp_1")     # the listed cells of issu
 @pytest.mark.parametrize("cell", NEW)
 @pytest.mark.parametrize("analysis, ratio, out", [("nominal", 1.001, True), ("nominal", -1.001, True),
                                                   ("nominal", 0.999, False), ("nominal", -0.999, False),
-                                                  ("min", 1.001, True), ("min", 0.999, False),
-                                                  ("max", 1.001, True), ("max", 0.999, False)])
+                                                  ("min", 1.001, True), ("min", -1.001, True),
+                                                  ("min", 0.999, False), ("min", -0.999, False),
+                                                  ("max", 1.001, True), ("max", -1.001, True),
+                                                  ("max", 0.999, False), ("max", -0.999, False)])
 def test_one_point_of_a_new_listed_cell_past_its_limit_leaves_it_out_alone(build, monkeypatch, cell, analysis, ratio,
                                                                           out):
     """Among passing points of every new listed cell in both libraries, one point of one cell just past
-    its bound (7.3 (a) either way, (b) in its judged direction) leaves that cell of that library out,
+    its bound (7.3 (a) and (b), either way) leaves that cell of that library out,
     with its figure; just inside, nothing is left out."""
     hd, hdll = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
     pts = [point(lib, c, 0.9, a) for lib in (hd, hdll) for c in NEW for a in ("min", "max", "nominal")]
@@ -81,12 +83,29 @@ def test_one_point_of_a_new_listed_cell_past_its_limit_leaves_it_out_alone(build
 
 
 @pytest.mark.parametrize("analysis", ["min", "max"])
-def test_the_direction_not_judged_never_leaves_a_cell_out(build, monkeypatch, analysis):
-    """min analysis three bounds earlier, max analysis three bounds later: inside 7.3 (b)."""
+@pytest.mark.parametrize("ratio", [3.0, -3.0])
+def test_either_direction_leaves_a_cell_out(build, monkeypatch, analysis, ratio):
+    """min analysis three bounds earlier or later, max likewise: past 7.3 (b) either way, the cell is
+    left out with that figure."""
     lib = "sky130_fd_sc_hdll"
-    pts = [point(lib, "inv_8", -3.0, analysis), point(lib, "inv_8", 0.5, "nominal")]
+    pts = [point(lib, "inv_8", ratio, analysis), point(lib, "inv_8", 0.5, "nominal")]
     monkeypatch.setattr(direct, "run", fake_run(pts))
+    rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
+    assert [(r["cell"], r["library"]) for r in rows] == [("inv_8", lib)]
+    assert "3.00 of the limit" in rows[0]["error"] and f" {analysis} " in rows[0]["where"]
+
+
+@pytest.mark.parametrize("analysis", ["min", "max", "nominal"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_point_of_a_format_limit_class_is_judged_at_its_factor(build, monkeypatch, analysis, sign):
+    """A point of a class of factor 2 (7.3 (c): a nominal or a range end) 1.5 times the bound off
+    stays in (0.75 of its wider bound); 2.1 times leaves the cell out, its figure over the wider bound."""
+    lib = "sky130_fd_sc_hdll"
+    monkeypatch.setattr(direct, "run", fake_run([point(lib, "inv_8", sign * 1.5, analysis, factor=2.0)]))
     assert run.leave_out_misses(inputs.read_corners(), inputs.read_cells()) == []
+    monkeypatch.setattr(direct, "run", fake_run([point(lib, "inv_8", sign * 2.1, analysis, factor=2.0)]))
+    rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
+    assert [r["cell"] for r in rows] == ["inv_8"] and "1.05 of the limit" in rows[0]["error"]
 
 
 def test_the_worst_point_is_recorded_whatever_the_order(build, monkeypatch):
@@ -163,28 +182,75 @@ def test_plan_covers_every_slew_and_copy_count():
     assert [k.index for k in many] == list(range(len(many)))
 
 
-@pytest.mark.parametrize("rel,out", [(-0.0501, True), (-0.0499, False), (0.0501, True), (0.0499, False)])
-def test_a_range_end_past_its_limit_leaves_a_listed_cell_out(build, monkeypatch, rel, out):
-    """7.3 (b), second half: a range end of a listed cell just past 5 % of the delay-effective
-    capacitance (either side) leaves the cell out with that figure; just inside does not."""
-    end = direct_verdict.RangeEnd("sky130_fd_sc_hdll", "inv_8", "A", "rise", "max", 0.02 * (1 + rel), 0.02, 48)
-    monkeypatch.setattr(direct, "run", fake_run([point("sky130_fd_sc_hdll", "inv_8", 0.5)], range_ends=[end]))
+@pytest.mark.parametrize("end", ["min", "max"])
+@pytest.mark.parametrize("rel", [-0.0501, 0.0501, -0.9, 9.0])
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_range_end_past_its_limit_does_not_leave_a_listed_cell_out_a_judged_point_does(build, monkeypatch, end,
+                                                                                          rel, order):
+    """7.3 (b): a range end of a listed cell just or far past 5 % of the delay-effective capacitance,
+    either side, is a figure given, not judged: with the cell's judged points within their bound,
+    nothing is left out. A judged (b) delay point of that cell just past its bound, later or earlier,
+    leaves it out with that point's figure, its items the delay points alone (no range end); just
+    inside, nothing; in both orders of the points."""
+    lib = "sky130_fd_sc_hdll"
+    r = direct_verdict.RangeEnd(lib, "inv_8", "A", "rise", end, 0.02 * (1 + rel), 0.02, 48)
+    assert r.ratio(dict(LIM, range_rel=0.05)) > 1
+    ok = [point(lib, "inv_8", 0.5, "min"), point(lib, "inv_8", -0.5, "max"), point(lib, "inv_8", 0.9, "nominal")]
+    monkeypatch.setattr(direct, "run", fake_run(ok[::order], range_ends=[r]))
+    assert run.leave_out_misses(inputs.read_corners(), inputs.read_cells()) == []
+    assert results.left_out(lib) == []
+    for ratio in (1.001, -1.001):
+        pts = [*ok, point(lib, "inv_8", ratio, end)][::order]
+        monkeypatch.setattr(direct, "run", fake_run(pts, range_ends=[r]))
+        rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
+        assert [(x["library"], x["cell"]) for x in rows] == [(lib, "inv_8")]
+        assert "1.00 of the limit" in rows[0]["error"] and "capacitance_range" not in rows[0]["where"]
+        assert f" {end} " in rows[0]["where"] and "range end" not in rows[0]["error"]
+        items = rows[0]["items"]
+        assert [(it["part"], it["analysis"], it["judged"]) for it in items] == [("b", end, True)]
+        monkeypatch.setattr(direct, "run", fake_run([*ok, point(lib, "inv_8", ratio * 0.998, end)][::order],
+                                                    range_ends=[r]))
+        assert run.leave_out_misses(inputs.read_corners(), inputs.read_cells()) == []
+
+
+@pytest.mark.parametrize("failure, error", [
+    ("undecided sky130_fd_sc_hdll inv_8/A rise_capacitance_range: 1 of 48 points have no delay-effective "
+     "capacitance, first x8 slew 0.2 ns state -: not measured", "undecided"),
+    ("undecided sky130_fd_sc_hdll inv_8/A rise_capacitance_range: no range written", "undecided"),
+    ("sky130_fd_sc_hdll inv_8/A rise_capacitance_range: written (0.0, 0.02) is not two positive numbers",
+     "failed"),
+    ("sky130_fd_sc_hdll inv_8/A rise_capacitance_range: written min 21.0000 fF lies above its max 20.0000 fF "
+     "(min and max change places)", "failed")])
+def test_a_range_that_fails_leaves_a_listed_cell_out(build, monkeypatch, failure, error):
+    """What 7.3 (b) still fails of a range (it cannot be compared, it is not two positive numbers, it
+    is written min above max) leaves the listed cell out, named by that failure, whatever its range
+    ends' figures; the other library's twin stays."""
+    lib = "sky130_fd_sc_hdll"
+    r = direct_verdict.RangeEnd(lib, "inv_8", "A", "rise", "max", 0.02, 0.02, 48)
+    pts = [point(lib, "inv_8", 0.5), point("sky130_fd_sc_hd", "inv_8", 0.5)]
+    monkeypatch.setattr(direct, "run", fake_run(pts, [failure], range_ends=[r]))
     rows = run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
-    assert bool(rows) is out
-    if out:
-        assert rows[0]["cell"] == "inv_8" and "range end" in rows[0]["error"] and "rise_capacitance_range max" in rows[0]["where"]
+    assert [(x["library"], x["cell"], x["error"], x["where"]) for x in rows] == [(lib, "inv_8", error, failure)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_format_text_names_each_pin_edge_in_a_fixed_order(order):
-    """A left-out cell's 7.3 (c) figures, one per pin edge, whatever order they come in."""
-    cs = [{"pin": "A", "pin_edge": "rise", "best_pF": 0.019907, "best_ratio": 2.15, "nominal_pF": 0.01843,
-           "kipin_ratio": 3.42},
+    """A left-out cell's 7.3 (c) figures, one per class (a pin edge's nominal, its range's min and max
+    ends), by pin, pin edge and then nominal, range min, range max, whatever order they come in; an
+    item without an end is a nominal's (records before issue 19), a written value not known is "-"."""
+    cs = [{"pin": "A", "pin_edge": "rise", "end": "nominal", "best_pF": 0.019907, "best_ratio": 2.15,
+           "nominal_pF": 0.01843, "kipin_ratio": 3.42},
+          {"pin": "A", "pin_edge": "rise", "end": "max", "best_pF": 0.0205, "best_ratio": 1.10,
+           "nominal_pF": 0.0211, "kipin_ratio": 1.30},
           {"pin": "A", "pin_edge": "fall", "best_pF": 0.014879, "best_ratio": 0.20, "nominal_pF": 0.014453,
-           "kipin_ratio": None}][::order]
-    assert run.format_text(cs) == ("A fall: best single value 14.879 fF at 0.20 of the bound, Kipin's nominal "
-                                   "14.453 fF at -; A rise: best single value 19.907 fF at 2.15 of the bound, "
-                                   "Kipin's nominal 18.430 fF at 3.42")
+           "kipin_ratio": None},
+          {"pin": "A", "pin_edge": "rise", "end": "min", "best_pF": 0.0171, "best_ratio": 0.90,
+           "nominal_pF": None, "kipin_ratio": 0.95}][::order]
+    assert run.format_text(cs) == (
+        "A fall nominal: best single value 14.879 fF at 0.20 of the bound, Kipin's nominal 14.453 fF at -; "
+        "A rise nominal: best single value 19.907 fF at 2.15 of the bound, Kipin's nominal 18.430 fF at 3.42; "
+        "A rise range min: best single value 17.100 fF at 0.90 of the bound, Kipin's range min not written at 0.95; "
+        "A rise range max: best single value 20.500 fF at 1.10 of the bound, Kipin's range max 21.100 fF at 1.30")
     assert run.format_text([]) == ""
 
 

@@ -1,4 +1,8 @@
-"""Gate of the specification, section 7.4: whole timed paths (kipin/gates/paths_gate.py)."""
+"""Gate of the specification, section 7.4: whole timed paths (kipin/gates/paths_gate.py). Every
+analysis is judged either way within path_rel; a min (max) figure earlier (later) than ngspice past
+it whose nominal lies within it is a measured format limit, judged at the wider bound and listed as a
+waiver; min later and max earlier past it never are. Planted figures (no simulator) just past and
+just inside each limit, on each side; each worst on unequal inputs in both orders."""
 from __future__ import annotations
 
 import dataclasses
@@ -10,6 +14,7 @@ from kipin import paths
 from kipin.errors import KipinError
 from kipin.gates import direct as dg
 from kipin.gates import common, written
+from kipin.gates import paths_def as pd
 from kipin.gates import paths_gate as pg
 from kipin.gates import record
 
@@ -17,7 +22,9 @@ LIBS = ("libA", "libB")
 NAMES = ("p1", "p2")
 EDGES_AT = {"rise": ("fall", "rise", "fall"), "fall": ("rise", "fall", "rise")}
 REL = 0.10
+WIDE = 2.0              # the wider bound's factor the waiver tests judge at
 JUDGED = (pg.NOMINAL, *common.ANALYSES)
+SIGNS = pytest.mark.parametrize("sign", [1, -1])     # 1: OpenSTA later than ngspice, -1: earlier
 
 
 def base(delay_ns: float = 0.400):
@@ -38,17 +45,29 @@ def put(sta, lib, name, e, a, **change):
             for p in sta]
 
 
-def judged_at(lib, name, edge, analysis, factor):
-    """The verdict of base() with one OpenSTA figure at factor x the ngspice delay."""
+def judged_at(lib, name, edge, analysis, factor, nominal=1.0, format_factor=1.0):
+    """The verdict of base() with one OpenSTA figure at factor x the ngspice delay (and the nominal of
+    the same path and edge at nominal x it), judged with the wider bound's factor format_factor."""
     planned, spice, sta, expected = base()
-    return pg.judge_paths(planned, spice, put(sta, lib, name, edge, analysis, delay_ns=0.400 * factor), expected, REL)
+    sta = put(sta, lib, name, edge, analysis, delay_ns=0.400 * factor)
+    if analysis != pg.NOMINAL:
+        sta = put(sta, lib, name, edge, pg.NOMINAL, delay_ns=0.400 * nominal)
+    return pg.judge_paths(planned, spice, sta, expected, REL, format_factor=format_factor)
+
+
+def item(v, lib, name, edge, analysis):
+    (c,) = [c for c in v.compared if (c.library, c.path, c.edge, c.analysis) == (lib, name, edge, analysis)]
+    return c
 
 
 def test_base_passes():
     v = pg.judge_paths(*base(), REL)
     assert v.passed, v.failures
     assert len(v.compared) == len(LIBS) * len(NAMES) * 2 * 3
-    assert {(c.analysis, c.side) for c in v.compared} == {("nominal", "both"), ("min", "late"), ("max", "early")}
+    assert {(c.analysis, c.side) for c in v.compared} == {("nominal", "both"), ("min", "both"), ("max", "both")}
+    assert {c.factor for c in v.compared} == {1.0} and not v.waivers
+    assert {c.nominal_rel for c in v.compared if c.analysis != pg.NOMINAL} == {0.0}
+    assert {c.nominal_rel for c in v.compared if c.analysis == pg.NOMINAL} == {None}
 
 
 @pytest.mark.parametrize("lib", LIBS)
@@ -67,61 +86,155 @@ def test_nominal_within_the_limit_either_way(lib, name, edge, side):
     assert v.worst([x for x in LIBS if x != lib][0]).rel == 0
 
 
+@pytest.mark.parametrize("analysis", common.ANALYSES)
 @pytest.mark.parametrize("lib", LIBS)
 @pytest.mark.parametrize("name", NAMES)
 @pytest.mark.parametrize("edge", common.EDGES)
-def test_min_analysis_is_judged_late_only(lib, name, edge):
-    past = judged_at(lib, name, edge, "min", 1 + REL * 1.001)
-    assert not past.passed and len(past.failures) == 1
-    assert f"{lib} path {name} input {edge} min" in past.failures[0] and "later by" in past.failures[0]
-    assert "not later than ngspice by more than 10%" in past.failures[0]
+@SIGNS
+def test_min_and_max_within_the_limit_either_way(analysis, lib, name, edge, sign):
+    """min and max analysis each later (sign 1) or earlier (-1) than ngspice: just past 10 % fails,
+    just inside passes; without a wider bound (format_factor 1) no side has a waiver."""
+    past = judged_at(lib, name, edge, analysis, 1 + sign * REL * 1.001)
+    assert not past.passed and len(past.failures) == 1, past.failures
+    f = past.failures[0]
+    assert f"{lib} path {name} input {edge} {analysis}" in f and ("slow by" if sign > 0 else "fast by") in f
+    assert "allowed: within 10% of ngspice either way" in f and "waiver" not in f
     w = past.worst()
-    assert (w.library, w.path, w.edge, w.analysis, w.side) == (lib, name, edge, "min", "late")
-    assert judged_at(lib, name, edge, "min", 1 + REL * 0.999).passed
-    for factor in (1 - REL * 1.001, 0.5, 0.1):       # earlier: a min-analysis bound may be early
-        v = judged_at(lib, name, edge, "min", factor)
-        assert v.passed, v.failures
-        assert v.worst(lib, "min").rel == 0          # the earlier item is not the worst in the judged direction
+    assert (w.library, w.path, w.edge, w.analysis, w.side, w.factor) == (lib, name, edge, analysis, "both", 1.0)
+    assert w.ratio(REL) == pytest.approx(1.001)
+    v = judged_at(lib, name, edge, analysis, 1 + sign * REL * 0.999)
+    assert v.passed, v.failures
+    assert v.worst(lib, analysis).ratio(REL) == pytest.approx(0.999)
+    # far past on either side fails too: no side of a bound passes by any amount
+    assert not judged_at(lib, name, edge, analysis, 1 + sign * 0.5).passed
 
 
-@pytest.mark.parametrize("lib", LIBS)
-@pytest.mark.parametrize("name", NAMES)
-@pytest.mark.parametrize("edge", common.EDGES)
-def test_max_analysis_is_judged_early_only(lib, name, edge):
-    past = judged_at(lib, name, edge, "max", 1 - REL * 1.001)
-    assert not past.passed and len(past.failures) == 1
-    assert f"{lib} path {name} input {edge} max" in past.failures[0] and "earlier by" in past.failures[0]
-    assert "not earlier than ngspice by more than 10%" in past.failures[0]
-    w = past.worst()
-    assert (w.library, w.path, w.edge, w.analysis, w.side) == (lib, name, edge, "max", "early")
-    assert judged_at(lib, name, edge, "max", 1 - REL * 0.999).passed
-    for factor in (1 + REL * 1.001, 2.0, 10.0):      # later: a max-analysis bound may be late
-        v = judged_at(lib, name, edge, "max", factor)
-        assert v.passed, v.failures
-        assert v.worst(lib, "max").rel == 0
+# ---------------------------------------------------------------- the format limit of 7.4 (waivers)
+# min early and max late, each past 10 % with the nominal within it: the side the ranges push to
+WAIVED_SIDE = {"min": -1, "max": 1}
 
 
-def test_one_path_failing_alone_among_passing_ones():
-    """Every figure off ngspice inside its judged side, one max-analysis figure just past: that one
-    fails, alone, and is the only record item not ok."""
+@pytest.mark.parametrize("analysis", common.ANALYSES)
+@pytest.mark.parametrize("nominal", [1.0, 1 - REL * 0.999, 1 + REL * 0.999])
+def test_a_format_limit_is_judged_at_the_wider_bound(analysis, nominal):
+    """min analysis earlier (max later) than ngspice past 10 %, the nominal of the same path and edge
+    within 10 % (and so the min figure earlier, the max later, than the nominal's): a waiver at factor
+    2. At 1.5 times the limit it passes, marked and carrying its nominal's error; at 2.1 times it fails
+    and is named as a waiver; just past twice the limit fails, just inside passes."""
+    s = WAIVED_SIDE[analysis]
+    v = judged_at("libB", "p2", "fall", analysis, 1 + s * REL * 1.5, nominal, WIDE)
+    assert v.passed, v.failures
+    c = item(v, "libB", "p2", "fall", analysis)
+    assert (c.waiver, c.factor, c.side) == (True, WIDE, "both") and c.ratio(REL) == pytest.approx(0.75)
+    assert c.nominal_rel == pytest.approx(nominal - 1)
+    assert v.waivers == [c]
+    assert judged_at("libB", "p2", "fall", analysis, 1 + s * REL * 2 * 0.999, nominal, WIDE).passed
+    for k in (2.1, 2 * 1.001):
+        v = judged_at("libB", "p2", "fall", analysis, 1 + s * REL * k, nominal, WIDE)
+        assert not v.passed and len(v.failures) == 1, v.failures
+        assert "libB path p2 input fall " + analysis in v.failures[0] and "format-limit waiver" in v.failures[0]
+        assert "within 20% of ngspice either way" in v.failures[0]
+        assert item(v, "libB", "p2", "fall", analysis).waiver
+    # the same figure with no wider bound configured (factor 1): a plain failure
+    v = judged_at("libB", "p2", "fall", analysis, 1 + s * REL * 1.5, nominal, 1.0)
+    assert not v.passed and not v.waivers
+
+
+@pytest.mark.parametrize("analysis", common.ANALYSES)
+@pytest.mark.parametrize("nominal", [1 - REL * 1.001, 1 + REL * 1.001, 1 - 0.3])
+def test_no_waiver_when_the_nominal_misses_the_limit(analysis, nominal):
+    """The same excess with the nominal past 10 % (either side): the range figure fails at the bound,
+    with no waiver, beside the nominal's own failure."""
+    s = WAIVED_SIDE[analysis]
+    v = judged_at("libA", "p1", "rise", analysis, 1 + s * REL * 1.5, nominal, WIDE)
+    assert not v.passed and len(v.failures) == 2, v.failures
+    c = item(v, "libA", "p1", "rise", analysis)
+    assert (c.waiver, c.factor) == (False, 1.0) and c.ratio(REL) == pytest.approx(1.5)
+    assert any(f"libA path p1 input rise {analysis}:" in f and "waiver" not in f for f in v.failures)
+    assert not v.waivers
+
+
+@pytest.mark.parametrize("analysis", common.ANALYSES)
+@pytest.mark.parametrize("k", [1.001, 1.5, 1.9])
+def test_min_late_and_max_early_never_get_a_waiver(analysis, k):
+    """min analysis later (max earlier) than ngspice past 10 %: the range then bounds no state; it
+    fails at the bound even with the nominal exact and a wider bound configured."""
+    s = -WAIVED_SIDE[analysis]
+    v = judged_at("libA", "p2", "rise", analysis, 1 + s * REL * k, 1.0, WIDE)
+    assert not v.passed and len(v.failures) == 1, v.failures
+    assert ("slow by" if s > 0 else "fast by") in v.failures[0] and "waiver" not in v.failures[0]
+    c = item(v, "libA", "p2", "rise", analysis)
+    assert (c.waiver, c.factor) == (False, 1.0) and not v.waivers
+
+
+@SIGNS
+def test_the_nominal_never_gets_a_waiver(sign):
+    v = judged_at("libA", "p1", "fall", pg.NOMINAL, 1 + sign * REL * 1.5, format_factor=WIDE)
+    assert not v.passed and not v.waivers and item(v, "libA", "p1", "fall", pg.NOMINAL).factor == 1.0
+
+
+def nominal_item(rel: float, sta_ns: float | None = None):
+    return pg.PathCompared("L", "p", "rise", pg.NOMINAL, 0.4, 0.4 * (1 + rel) if sta_ns is None else sta_ns)
+
+
+@pytest.mark.parametrize("analysis, rel, sta, nominal, want", [
+    ("min", -0.15, 0.34, nominal_item(0.0), True),
+    ("min", -0.15, 0.34, nominal_item(-0.0999), True),
+    ("min", -0.15, 0.34, nominal_item(-0.1001), False),        # nominal past the limit
+    ("min", -0.15, 0.34, nominal_item(0.1001), False),
+    ("min", -0.15, 0.34, None, False),                        # no nominal to compare with
+    ("min", -0.15, 0.34, nominal_item(0.0, sta_ns=0.33), False),   # not earlier than the nominal's figure
+    ("min", 0.15, 0.46, nominal_item(0.0), False),            # min late: never
+    ("max", 0.15, 0.46, nominal_item(0.0), True),
+    ("max", 0.15, 0.46, nominal_item(0.0999), True),
+    ("max", 0.15, 0.46, nominal_item(0.1001), False),
+    ("max", 0.15, 0.46, nominal_item(0.0, sta_ns=0.47), False),
+    ("max", -0.15, 0.34, nominal_item(0.0), False),           # max early: never
+    (pg.NOMINAL, -0.15, 0.34, nominal_item(0.0), False),
+])
+def test_format_limit_conditions(analysis, rel, sta, nominal, want):
+    assert pg.format_limit(analysis, rel, sta, nominal, REL) is want
+
+
+@pytest.mark.parametrize("analysis", common.ANALYSES)
+def test_one_path_failing_alone_among_passing_ones(analysis):
+    """Every figure off ngspice within 10 % either way, one min or max figure just past on the side
+    that has no waiver: that one fails, alone, and is the only record item not ok."""
     planned, spice, sta, expected = base()
-    factors = {pg.NOMINAL: (0.92, 1.08), "min": (1.095, 0.6), "max": (0.905, 1.7)}
+    factors = {pg.NOMINAL: (0.92, 1.08), "min": (1.095, 0.91), "max": (0.905, 1.09)}
     for i, (lib, name) in enumerate(planned):
         for j, e in enumerate(common.EDGES):
             for a in JUDGED:
                 sta = put(sta, lib, name, e, a, delay_ns=0.400 * factors[a][(i + j) % 2])
-    sta = put(sta, "libB", "p1", "fall", "max", delay_ns=0.400 * (1 - REL * 1.001))
-    v = pg.judge_paths(planned, spice, sta, expected, REL)
-    assert len(v.failures) == 1 and "libB path p1 input fall max" in v.failures[0], v.failures
-    assert len(v.compared) == len(planned) * 2 * 3
+    sta = put(sta, "libB", "p1", "fall", analysis, delay_ns=0.400 * (1 - WAIVED_SIDE[analysis] * REL * 1.001))
+    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE)
+    assert len(v.failures) == 1 and f"libB path p1 input fall {analysis}" in v.failures[0], v.failures
+    assert len(v.compared) == len(planned) * 2 * 3 and not v.waivers
     w = v.worst()
-    assert (w.library, w.path, w.edge, w.analysis) == ("libB", "p1", "fall", "max")
+    assert (w.library, w.path, w.edge, w.analysis) == ("libB", "p1", "fall", analysis)
     res = pg.Result(v, spice, sta, "c", list(LIBS), {})
     items = pg.record_items(res)
     bad = [it for it in items if not it["ok"]]
-    assert len(bad) == 2 and {"failure"} <= set(bad[1]) and bad[0]["path"] == "p1" and bad[0]["side"] == "early"
-    assert {it["side"] for it in items if "side" in it} == {"both", "late", "early"}
-    assert all(it["side"] == pg.SIDES[it["analysis"]] for it in items if "side" in it)
+    assert len(bad) == 2 and {"failure"} <= set(bad[1]) and bad[0]["path"] == "p1" and bad[0]["side"] == "both"
+    assert {it["side"] for it in items if "side" in it} == {"both"}
+
+
+def test_one_waiver_past_the_wider_bound_fails_alone():
+    """Every min figure a waiver at 1.5 times the limit (early, the nominals exact) and every max
+    figure 9 % later: all pass, every min item a waiver; one min figure 2.1 times the limit early
+    fails alone."""
+    planned, spice, sta, expected = base()
+    for lib, name in planned:
+        for e in common.EDGES:
+            sta = put(sta, lib, name, e, "min", delay_ns=0.400 * (1 - REL * 1.5))
+            sta = put(sta, lib, name, e, "max", delay_ns=0.400 * 1.09)
+    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE)
+    assert v.passed, v.failures
+    assert len(v.waivers) == len(planned) * 2 and {c.analysis for c in v.waivers} == {"min"}
+    sta = put(sta, "libA", "p2", "rise", "min", delay_ns=0.400 * (1 - REL * 2.1))
+    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE)
+    assert len(v.failures) == 1 and "libA path p2 input rise min" in v.failures[0], v.failures
+    assert v.worst().ratio(REL) == pytest.approx(2.1 / 2)
 
 
 def test_missing_nominal_figure_is_undecided():
@@ -133,36 +246,64 @@ def test_missing_nominal_figure_is_undecided():
     assert v.failures == ["undecided libA path p2 input rise nominal: no OpenSTA delay"]
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_is_the_greatest_in_the_judged_direction_in_both_orders(order):
-    """Errors inside their sides, listed in both orders: worst() is the greatest error in its judged
-    direction (here the max analysis 9 % early), not the greatest |error| (min analysis 40 % early,
-    max analysis 30 % late, which pass); per library and analysis too."""
+def test_a_missing_nominal_gives_its_min_and_max_no_waiver():
+    """Without the nominal figure of a path and edge, its min figure early past 10 % is not a format
+    limit (nothing shows the nominal within the limit): it fails at the bound."""
     planned, spice, sta, expected = base()
-    sta = put(sta, "libA", "p1", "rise", "min", delay_ns=0.400 * 0.60)
+    sta = put(sta, "libA", "p2", "rise", "min", delay_ns=0.400 * (1 - REL * 1.5))
+    gone = [p for p in sta if (p.library, p.path, p.edge, p.analysis) != ("libA", "p2", "rise", pg.NOMINAL)]
+    v = pg.judge_paths(planned, spice, gone, expected, REL, format_factor=WIDE)
+    assert not v.waivers and len(v.failures) == 2
+    c = item(v, "libA", "p2", "rise", "min")
+    assert (c.waiver, c.nominal_rel) == (False, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_greatest_ratio_in_both_orders(order):
+    """Errors within their bounds, listed in both orders: worst() is the greatest error over the bound
+    it is judged at: the max analysis 9 % early (0.9), not the min waiver 15 % early (0.75 of its
+    wider bound) nor the 8 % nominal; per library and analysis too."""
+    planned, spice, sta, expected = base()
+    sta = put(sta, "libA", "p1", "rise", "min", delay_ns=0.400 * (1 - REL * 1.5))    # a waiver, ratio 0.75
     sta = put(sta, "libA", "p1", "fall", "min", delay_ns=0.400 * 1.07)
-    sta = put(sta, "libA", "p2", "fall", "max", delay_ns=0.400 * 1.30)
+    sta = put(sta, "libA", "p2", "fall", "max", delay_ns=0.400 * 1.05)
     sta = put(sta, "libA", "p2", "rise", "max", delay_ns=0.400 * 0.91)
     sta = put(sta, "libB", "p2", "rise", pg.NOMINAL, delay_ns=0.400 * 0.92)
     sta = put(sta, "libB", "p1", "fall", pg.NOMINAL, delay_ns=0.400 * 1.03)
     if order == -1:
         planned, spice, sta = planned[::-1], spice[::-1], sta[::-1]
-    v = pg.judge_paths(planned, spice, sta, expected, REL)
+    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE)
     assert v.passed, v.failures
+    assert [(c.path, c.edge, c.analysis) for c in v.waivers] == [("p1", "rise", "min")]
     w = v.worst()
     assert (w.library, w.path, w.edge, w.analysis) == ("libA", "p2", "rise", "max")
-    assert w.rel == pytest.approx(-0.09) and w.excess_rel() == pytest.approx(0.09)
+    assert w.rel == pytest.approx(-0.09) and w.ratio(REL) == pytest.approx(0.9)
     wm = v.worst("libA", "min")
-    assert (wm.path, wm.edge) == ("p1", "fall") and wm.rel == pytest.approx(0.07)
+    assert (wm.path, wm.edge) == ("p1", "rise") and wm.ratio(REL) == pytest.approx(0.75)
     wx = v.worst("libA", "max")
     assert (wx.path, wx.edge) == ("p2", "rise")
     wb = v.worst("libB")
     assert (wb.library, wb.path, wb.edge, wb.analysis) == ("libB", "p2", "rise", pg.NOMINAL)
     assert wb.rel == pytest.approx(-0.08)
-    # equal errors in the judged direction: the same item in either order
-    tie = [pg.PathCompared("libA", "p2", "rise", "min", 0.4, 0.42, "late"),
-           pg.PathCompared("libA", "p1", "fall", "max", 0.4, 0.38, "early")]
-    assert pg.worst_of(tie) == pg.worst_of(tie[::-1]) == tie[1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_takes_the_ratio_over_each_items_own_bound(order):
+    """A waiver 15 % early at factor 2 (ratio 0.75) and a plain item 9 % late (0.9): worst_of names the
+    plain item in both orders (the greater error, 15 %, is the smaller ratio); equal ratios give the
+    first by library, path, input edge and analysis in either order."""
+    waiver = pg.PathCompared("libA", "p1", "rise", "min", 0.4, 0.4 * 0.85, "both", WIDE, 0.0)
+    plain = pg.PathCompared("libB", "p2", "fall", "max", 0.4, 0.4 * 1.09)
+    items = [waiver, plain][::order]
+    assert pg.worst_of(items, REL) == plain
+    assert waiver.ratio(REL) == pytest.approx(0.75) and plain.ratio(REL) == pytest.approx(0.9)
+    assert waiver.excess_rel() > plain.excess_rel()
+    # errors of exactly +-25 % (binary fractions): equal ratios, not merely close ones
+    tie = [pg.PathCompared("libA", "p2", "rise", "min", 1.0, 1.25),
+           pg.PathCompared("libA", "p1", "fall", "max", 1.0, 0.75)]
+    assert tie[0].ratio(REL) == tie[1].ratio(REL)
+    assert pg.worst_of(tie[::order], REL) == tie[1]
+    assert pg.worst_of([], REL) is None
 
 
 def test_min_and_max_are_each_judged():
@@ -195,16 +336,74 @@ def test_missing_or_doubled_figures_fail():
     assert not pg.judge_paths(planned, spice, sta, expected, REL, ["ngspice gave no pd2_0_r"]).passed
 
 
-def test_limit_text_and_histogram_bounds_say_the_sides():
+# ---------------------------------------------------------------- what the gate records and reports
+def tp(lib, name, fanout, slew):
+    return pd.TimedPath(lib, name, (), 0.01, fanout, slew, name.split("/")[0])
+
+
+def test_record_items_carry_the_bound_the_waiver_and_the_paths_variant():
+    """Each item: side both, bound_factor (2 for a waiver), waiver, the nominal's error (min and max),
+    the path's fanout and input slew; ok within the bound it is judged at."""
+    planned, spice, sta, expected = base()
+    sta = put(sta, "libA", "p1", "rise", "min", delay_ns=0.400 * (1 - REL * 1.5))
+    sta = put(sta, "libA", "p1", "rise", pg.NOMINAL, delay_ns=0.400 * 0.96)
+    sta = put(sta, "libB", "p2", "fall", "max", delay_ns=0.400 * (1 + REL * 2.1))
+    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE)
+    tps = {lib: [tp(lib, "p1", 3, 0.02), tp(lib, "p2", 1, 0.6)] for lib in LIBS}
+    items = pg.record_items(pg.Result(v, spice, sta, "c", list(LIBS), tps))
+    judged = [it for it in items if "failure" not in it]
+    assert len(judged) == len(v.compared)
+    (w,) = [it for it in judged if it["waiver"] and it["ok"]]
+    assert (w["library"], w["path"], w["edge"], w["analysis"]) == ("libA", "p1", "rise", "min")
+    assert (w["bound_factor"], w["ok"], w["fanout"], w["slew_ns"]) == (WIDE, True, 3, 0.02)
+    assert w["nominal_rel"] == pytest.approx(-0.04) and w["error_rel"] == pytest.approx(-0.15)
+    (f,) = [it for it in judged if not it["ok"]]
+    assert (f["library"], f["path"], f["analysis"], f["waiver"], f["bound_factor"]) == ("libB", "p2", "max", True, WIDE)
+    assert (f["fanout"], f["slew_ns"]) == (1, 0.6)
+    assert {it["side"] for it in judged} == {"both"}
+    assert all(it["nominal_rel"] is None for it in judged if it["analysis"] == pg.NOMINAL)
+    assert sum(1 for it in items if "failure" in it) == 1
+    text = pg.figure(pg.Result(v, spice, sta, "c", list(LIBS), tps))
+    assert "2 format-limit waivers (listed on the unmet list)" in text
+
+
+def test_limit_text_says_either_way_and_the_wider_bound():
+    text = pg.limit_text(REL)
+    assert "either way" in text and "nominal" in text and "min analysis and max analysis" in text
+    assert "late" not in text and "early" not in text and "waiver" not in text
+    wide = pg.limit_text(REL, WIDE)
+    assert "judged at 2 times it and listed as a waiver" in wide and "earlier (later) than ngspice" in wide
+
+
+def test_worst_text_names_a_waiver():
+    c = pg.PathCompared("libA", "p1", "rise", "min", 0.4, 0.34, "both", WIDE, 0.0)
+    assert pg.worst_text(c, REL) == ("-15.00% at libA path p1 input rise min (0.75 of the limit, waiver at 2 times "
+                                     "the limit)")
+    c = pg.PathCompared("libA", "p1", "rise", "max", 0.4, 0.38)
+    assert pg.worst_text(c, REL) == "-5.00% at libA path p1 input rise max (0.50 of the limit)"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_histogram_bounds_say_either_way_and_the_waivers(order):
+    """The 7.4 histogram's bound text (kipin/report/figures.py) states the gate's sides: every analysis
+    within the limit either way, never min late only or max early only; a record with waivers adds the
+    wider bound's line and their count, a record without none."""
     from kipin.report import figures
 
-    text = pg.limit_text(REL)
-    assert "nominal" in text and "within 10% either way" in text
-    assert "min analysis not later" in text and "max analysis not earlier" in text
     lines, bound = figures.bound_lines("paths")
     assert lines == [pytest.approx(REL)]
-    assert "nominal (ranges removed) within +-10%" in bound and "min analysis judged late only" in bound
-    assert "max analysis early only" in bound
+    assert "late only" not in bound and "early only" not in bound and "waiver" not in bound
+    assert "+-10%" in bound and "min" in bound and "max" in bound and "nominal" in bound
+    planned, spice, sta, expected = base()
+    sta = put(sta, "libA", "p1", "rise", "min", delay_ns=0.400 * (1 - REL * 1.5))
+    sta = put(sta, "libB", "p2", "fall", "max", delay_ns=0.400 * (1 + REL * 1.2))
+    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE)
+    items = pg.record_items(pg.Result(v, spice, sta, "c", list(LIBS), {}))[::order]
+    lines, bound = figures.bound_lines("paths", items)
+    assert lines == [pytest.approx(REL), pytest.approx(WIDE * REL)]
+    assert "2 format-limit waivers" in bound and "+-20%" in bound
+    lines, bound = figures.bound_lines("paths", [dict(it, waiver=False, bound_factor=1.0) for it in items])
+    assert lines == [pytest.approx(REL)] and "waiver" not in bound
 
 
 # stages whose output follows the pin (the rest invert), from the cells' functions at the held levels:
@@ -249,31 +448,53 @@ def gate_run(tmp_path_factory):
 
 
 def test_runner_gives_every_planned_figure(gate_run):
+    """Every config row through written cells at every fanout and input slew of [direct], both edges,
+    one ngspice figure per edge and three OpenSTA figures (nominal, min, max)."""
     res = gate_run
     print(pg.report(res))
+    conf = common.settings()
+    fanouts, slews, _ = pd.path_grid(conf)
+    for lib in res.libraries:
+        ps = res.paths[lib]
+        rows = {p.row for p in ps}
+        assert {(p.row, p.fanout, p.slew_ns) for p in ps} == {(r, f, s) for r in rows for f in fanouts for s in slews}
+        assert all(p.name == pd.variant_name(p.row, p.fanout, p.slew_ns) for p in ps)
     n = sum(len(res.paths[lib]) for lib in res.libraries)
     assert len(res.spice) == 2 * n and len(res.sta) == 6 * n
     assert not [f for f in res.verdict.failures if "ngspice gave no" in f or "halved" in f or "not within" in f]
+    items = [it for it in pg.record_items(res) if "failure" not in it]
+    assert {(it["fanout"], it["slew_ns"]) for it in items} == {(f, s) for f in fanouts for s in slews}
 
 
 def test_runner_figures_fail_when_planted(gate_run):
-    """Each analysis's figure of the run, planted just past its judged side, fails; planted far on the
-    other side of a bound (min earlier, max later), it passes as far as that figure goes."""
+    """Each analysis's figure of the run, planted just past the limit on either side, fails (judged
+    with no wider bound); with the configured wider bound a min figure 1.5 times the limit early (a
+    max one late) of a path whose nominal lies within the limit is a waiver and passes as far as that
+    figure goes, 2.1 times fails; min late and max early 1.5 times fail."""
+    from kipin.gates.direct_verdict import verdict_limits
+
     res = gate_run
+    wide = verdict_limits()["format_factor"]
     planned = [(lib, p.name) for lib in res.libraries for p in res.paths[lib]]
     expected = {(lib, p.name, e): p.edges(e) for lib in res.libraries for p in res.paths[lib] for e in common.EDGES}
     for a in JUDGED:
-        c = next(x for x in res.verdict.compared if x.analysis == a)
-        fail = {"late": (1,), "early": (-1,), "both": (1, -1)}[c.side]
-        for sign in fail:
+        c = next(x for x in res.verdict.compared if x.analysis == a
+                 and (x.nominal_rel is None or abs(x.nominal_rel) <= REL * 0.9))
+        for sign in (1, -1):
             sta = put(res.sta, c.library, c.path, c.edge, a, delay_ns=c.spice_ns * (1 + sign * REL * 1.001))
             v = pg.judge_paths(planned, res.spice, sta, expected, REL)
             assert [f for f in v.failures if c.where() in f], (a, sign)
-        if c.side != "both":
-            far = {"late": 0.5, "early": 2.0}[c.side]
-            sta = put(res.sta, c.library, c.path, c.edge, a, delay_ns=c.spice_ns * far)
-            v = pg.judge_paths(planned, res.spice, sta, expected, REL)
-            assert not [f for f in v.failures if c.where() in f]
+        if a == pg.NOMINAL:
+            continue
+        s = {"min": -1, "max": 1}[a]
+        for k, fails, waived in ((1.5, False, True), (2.1, True, True)):
+            sta = put(res.sta, c.library, c.path, c.edge, a, delay_ns=c.spice_ns * (1 + s * REL * k))
+            v = pg.judge_paths(planned, res.spice, sta, expected, REL, format_factor=wide)
+            assert bool([f for f in v.failures if c.where() in f]) is fails, (a, k)
+            assert [x.where() for x in v.waivers if x.where() == c.where()] == ([c.where()] if waived else [])
+        sta = put(res.sta, c.library, c.path, c.edge, a, delay_ns=c.spice_ns * (1 - s * REL * 1.5))
+        v = pg.judge_paths(planned, res.spice, sta, expected, REL, format_factor=wide)
+        assert [f for f in v.failures if c.where() in f] and c.where() not in [x.where() for x in v.waivers]
 
 
 def test_paths_record_of_the_build_passes_and_matches_a_rerun(gate_run):

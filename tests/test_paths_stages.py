@@ -9,6 +9,7 @@ through its left-out cells."""
 from __future__ import annotations
 
 import dataclasses
+import re
 
 import pytest
 
@@ -83,14 +84,23 @@ HAND_EDGES = {
 @pytest.mark.parametrize("lib", LIBS)
 def test_the_new_paths_parse_and_take_the_new_cells(lib, nothing_left_out):
     """The config's paths with no cell left out (the `nothing_left_out` fixture): the new paths are
-    built, through the new cells, with the output edges written out in HAND_EDGES."""
-    tps = {p.name: p for p in pg.timed_paths(lib)}
-    assert set(HAND_EDGES) <= set(tps)
+    built, through the new cells, with the output edges written out in HAND_EDGES, at every fanout
+    and input slew of [direct] (each variant of a row has the row's stages)."""
+    fanouts, slews, _ = pd.path_grid(common.settings())
+    variants: dict = {}
+    for p in pg.timed_paths(lib):
+        variants.setdefault(p.row, []).append(p)
+    assert set(HAND_EDGES) <= set(variants)
+    for row, ps in variants.items():
+        assert sorted((p.fanout, p.slew_ns) for p in ps) == sorted((f, s) for f in fanouts for s in slews), row
+        assert len({p.stages for p in ps}) == 1 and len({p.load_pF for p in ps}) == 1, row
+    tps = {row: ps[0] for row, ps in variants.items()}
     cells = {s.cell for n in HAND_EDGES for s in tps[n].stages}
     assert set(NEW) <= cells
     for n, want in HAND_EDGES.items():
-        assert tps[n].edges("rise") == want
-        assert tps[n].edges("fall") == tuple(common.OPPOSITE[e] for e in want)
+        for p in variants[n]:
+            assert p.edges("rise") == want
+            assert p.edges("fall") == tuple(common.OPPOSITE[e] for e in want)
     stages = [s for p in tps.values() for s in p.stages]
     # xor2_1 and mux2i_1 S are timed in both of their senses; einvp_1 only enabled
     xor = {(s.pin, s.held) for s in stages if s.cell == "xor2_1"}
@@ -106,7 +116,7 @@ def test_the_builds_paths_skip_exactly_those_through_left_out_cells(lib):
     through none."""
     gone = {r["cell"] for r in results.left_out(lib)}
     rows = common.settings()["paths"]
-    timed = {p.name: p for p in pg.timed_paths(lib)}
+    timed = {p.row: p for p in pg.timed_paths(lib)}
     skipped = dict(pg.skipped_paths(lib))
     assert set(timed) | set(skipped) == {str(r["name"]) for r in rows} and not set(timed) & set(skipped)
     assert set(skipped) == {str(r["name"]) for r in rows if set(pd.stage_cells(r)) & gone}
@@ -235,7 +245,7 @@ def test_an_arc_report_not_read_fails(text):
     with pytest.raises(RunFailed):
         ps.parse_edges(text, "t")
     st = pd.Stage("xor2_1", "A", "X", "(A&!B) | (!A&B)", (("B", 1),), (("B", 1),))
-    tp = pd.TimedPath("L", "p", (st, st), 0.01)
+    tp = pd.TimedPath("L", "p", (st, st), 0.01, 1, 0.08, "p")
     run_ = sta_run.StaRun({"a0_0": text, "a0_1": XOR_B1}, "")
     got = ps.stage_arc_problems([tp], run_, {"a0_0": (0, 0), "a0_1": (0, 1)}, {(0, 0): XOR_WANT, (0, 1): XOR_WANT}, "w")
     assert len(got) == 1 and "L path p stage 1 xor2_1.A B=1 (w)" in got[0]
@@ -259,15 +269,21 @@ def config_base():
 
 @pytest.mark.parametrize("name", sorted(HAND_EDGES))
 def test_one_new_path_failing_alone_fails_the_gate(name, nothing_left_out):
-    """The config's paths with no cell left out (the `nothing_left_out` fixture): one new path past
-    the limit in one library, edge and analysis fails the gate alone."""
+    """The config's paths with no cell left out (the `nothing_left_out` fixture): one new path (at the
+    greatest fanout and the fastest input slew) past the limit in one library, edge and analysis fails
+    the gate alone."""
+    fanouts, slews, _ = pd.path_grid(common.settings())
     planned, spice, sta, expected = config_base()
-    assert {(lib, n) for lib in LIBS for n in HAND_EDGES} <= set(planned)
+    assert {(lib, pd.variant_name(n, f, s)) for lib in LIBS for n in HAND_EDGES for f in fanouts
+            for s in slews} <= set(planned)
     assert pg.judge_paths(planned, spice, sta, expected, REL).passed
-    sta = [dataclasses.replace(s, delay_ns=0.4 * (1 + REL * 1.001))
-           if (s.library, s.path, s.edge, s.analysis) == ("sky130_fd_sc_hdll", name, "fall", pg.NOMINAL) else s for s in sta]
-    v = pg.judge_paths(planned, spice, sta, expected, REL)
-    assert not v.passed and len(v.failures) == 1 and f"sky130_fd_sc_hdll path {name} input fall nominal" in v.failures[0]
+    variant = pd.variant_name(name, max(fanouts), min(slews))
+    for a, sign in ((pg.NOMINAL, 1), (pg.NOMINAL, -1), ("min", 1), ("min", -1), ("max", 1), ("max", -1)):
+        bad = [dataclasses.replace(s, delay_ns=0.4 * (1 + sign * REL * 1.001))
+               if (s.library, s.path, s.edge, s.analysis) == ("sky130_fd_sc_hdll", variant, "fall", a) else s for s in sta]
+        v = pg.judge_paths(planned, spice, bad, expected, REL)
+        assert not v.passed and len(v.failures) == 1, (a, sign, v.failures)
+        assert f"sky130_fd_sc_hdll path {variant} input fall {a}" in v.failures[0]
 
 
 def test_one_stage_on_another_arc_fails_the_gate_alone():
@@ -332,7 +348,8 @@ def test_opensta_picks_the_written_arc_at_each_stage(lib, source, tmp_path, requ
     want = pd.stage_arcs(liberty, tps)
     text, drive, cases, loads, queries, where, arcs, arc_where = ps.sta_netlist(lib, tps)
     assert len(arcs) == sum(len(p.stages) for p in tps) and len(cases) == sum(len(s.held) for p in tps for s in p.stages)
-    tr = common.settings()["transition_ns"]
+    tr = tps[0].slew_ns          # each drive port carries its own path's slew (sta_netlist's pairs)
+    assert all(isinstance(d, tuple) and len(d) == 2 for d in drive)
     run_ = sta_run.run_sta(tmp_path / "cases", liberty, text, ps.TOP, tr, drive, cases, loads, queries[:1], arcs=arcs)
     assert ps.stage_arc_problems(tps, run_, arc_where, want, "t") == []
     run_ = sta_run.run_sta(tmp_path / "none", liberty, text, ps.TOP, tr, drive, [], loads, queries[:1], arcs=arcs)
@@ -341,3 +358,183 @@ def test_opensta_picks_the_written_arc_at_each_stage(lib, source, tmp_path, requ
     assert len(got) == n_when and all("enabled arcs" in g for g in got), got
     if source == "full":
         assert n_when >= 6, want
+
+
+# ---------------------------------------------------------------- fanouts and input slews (paths_def, paths_spice, paths_sta)
+ROWS = [{"name": "r1", "stages": ["inv_2.A", "nand2_1.A B=1", "buf_1.A", "inv_2.A"], "load_pF": 0.01},
+        {"name": "r2", "stages": ["inv_2.A", "nand2_1.B"], "load_pF": 0.02}]
+GRID = {"path_fanouts": [1, 3], "path_slews_ns": [0.02, 0.08, 0.6], "fanout_output_load_pF": 0.005}
+
+
+def with_grid(monkeypatch, **changes) -> dict:
+    """common.settings() with [direct] path_fanouts, path_slews_ns and fanout_output_load_pF set (GRID
+    and changes; a value None removes the key), for the rest of the test."""
+    conf = {**common.settings(), **GRID, **changes}
+    conf = {k: v for k, v in conf.items() if v is not None}
+    monkeypatch.setattr(common, "settings", lambda: conf)
+    return conf
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_timed_paths_give_every_row_at_every_fanout_and_slew(lib, monkeypatch, nothing_left_out):
+    """Rows x fanouts x slews, in that order, named row/f<fanout>/<slew>ns, each with the row's stages
+    and load; a row's own fanouts and slews_ns replace [direct]'s for that row."""
+    with_grid(monkeypatch)
+    tps = pg.timed_paths(lib, ROWS)
+    want = [(r["name"], f, s) for r in ROWS for f in GRID["path_fanouts"] for s in GRID["path_slews_ns"]]
+    assert [(p.row, p.fanout, p.slew_ns) for p in tps] == want
+    assert [p.name for p in tps] == [f"{r}/f{f}/{s:g}ns" for r, f, s in want]
+    assert [p.name for p in tps][:3] == ["r1/f1/0.02ns", "r1/f1/0.08ns", "r1/f1/0.6ns"]
+    assert len({p.name for p in tps}) == len(tps)
+    for p in tps:
+        row = next(r for r in ROWS if r["name"] == p.row)
+        assert [f"{s.cell}.{s.pin}" for s in p.stages] == [t.split()[0] for t in row["stages"]]
+        assert p.load_pF == row["load_pF"] and p.library == lib
+    own = [{**ROWS[1], "fanouts": [2], "slews_ns": [0.3]}]
+    assert [(p.name, p.fanout, p.slew_ns) for p in pg.timed_paths(lib, own)] == [("r2/f2/0.3ns", 2, 0.3)]
+
+
+def test_variant_name():
+    assert pd.variant_name("nand_a", 3, 0.02) == "nand_a/f3/0.02ns"
+    assert pd.variant_name("nand_a", 1, 0.6) == "nand_a/f1/0.6ns"
+    assert pd.variant_name("x", 1, 0.08) != pd.variant_name("x", 3, 0.08) != pd.variant_name("x", 1, 0.6)
+
+
+def test_path_grid_reads_the_config():
+    assert pd.path_grid(GRID) == ((1, 3), (0.02, 0.08, 0.6), 0.005)
+    assert pd.path_grid(GRID, {"fanouts": [2]}) == ((2,), (0.02, 0.08, 0.6), 0.005)
+    assert pd.path_grid(GRID, {"slews_ns": [0.1]}) == ((1, 3), (0.1,), 0.005)
+
+
+@pytest.mark.parametrize("change, what", [
+    ({"path_fanouts": [0, 3]}, "path_fanouts"), ({"path_fanouts": [-1]}, "path_fanouts"),
+    ({"path_fanouts": [1.5]}, "path_fanouts"), ({"path_fanouts": [True]}, "path_fanouts"),
+    ({"path_fanouts": [1, 1]}, "path_fanouts"), ({"path_fanouts": []}, "path_fanouts"),
+    ({"path_fanouts": 3}, "path_fanouts"), ({"path_fanouts": None}, "path_fanouts"),
+    ({"path_slews_ns": [-0.02]}, "path_slews_ns"), ({"path_slews_ns": [0.0]}, "path_slews_ns"),
+    ({"path_slews_ns": [0.02, "x"]}, "path_slews_ns"), ({"path_slews_ns": [0.02, 0.02]}, "path_slews_ns"),
+    ({"path_slews_ns": []}, "path_slews_ns"), ({"path_slews_ns": None}, "path_slews_ns"),
+    ({"fanout_output_load_pF": None}, "fanout_output_load_pF"), ({"fanout_output_load_pF": 0}, "fanout_output_load_pF"),
+    ({"fanout_output_load_pF": -0.005}, "fanout_output_load_pF"),
+    ({"fanout_output_load_pF": "5fF"}, "fanout_output_load_pF"),
+])
+def test_path_grid_rejects_bad_config(change, what):
+    conf = {k: v for k, v in {**GRID, **change}.items() if v is not None}
+    with pytest.raises(KipinError, match=what):
+        pd.path_grid(conf)
+
+
+@pytest.mark.parametrize("row", [{"fanouts": [0]}, {"fanouts": [2, 2]}, {"slews_ns": [-0.1]}, {"slews_ns": []}])
+def test_path_grid_rejects_a_bad_row_grid(row):
+    with pytest.raises(KipinError):
+        pd.path_grid(GRID, row)
+
+
+@pytest.mark.parametrize("change", [{"path_fanouts": [0, 3]}, {"path_slews_ns": [-0.08]},
+                                    {"fanout_output_load_pF": None}])
+def test_timed_paths_reject_bad_config(change, monkeypatch, nothing_left_out):
+    with_grid(monkeypatch, **change)
+    with pytest.raises(KipinError):
+        pg.timed_paths("sky130_fd_sc_hdll", ROWS)
+
+
+def test_settings_need_the_path_grid(monkeypatch):
+    """config/kipin.toml [direct] without fanout_output_load_pF (or either list) is an error naming it;
+    the gone transition_ns is not read."""
+    from kipin import inputs
+    full = inputs.settings()
+    for key in ("path_slews_ns", "path_fanouts", "fanout_output_load_pF"):
+        cut = {**full, "direct": {k: v for k, v in full["direct"].items() if k != key}}
+        monkeypatch.setattr(common.inputs, "settings", lambda cut=cut: cut)
+        with pytest.raises(KipinError, match=key):
+            common.settings()
+    assert "transition_ns" not in full["direct"]
+
+
+def grid_paths(monkeypatch, lib, fanouts, slews):
+    with_grid(monkeypatch, path_fanouts=fanouts, path_slews_ns=slews)
+    return pg.timed_paths(lib, ROWS[:1])
+
+
+def x_lines(deck: str) -> dict[str, list[str]]:
+    """{instance name: its tokens} of the deck's path instances (X lines named Xp<path>_..., not the
+    transistors of the cells' subcircuits)."""
+    out = {}
+    for line in deck.splitlines():
+        if re.match(r"Xp\d+_", line):
+            t = line.split()
+            out[t[0]] = t
+    return out
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_spice_deck_of_fanout_3_loads_each_net_between_stages_with_3_pins(lib, monkeypatch, tmp_path, nothing_left_out):
+    """r1 (4 stages) at fanout 3: each of the 3 nets between stages drives the next stage's pin on the
+    path and 2 copies of it held at the same levels, each copy's output loaded by
+    fanout_output_load_pF; the path's input net drives one pin; fanout 1 has no copy."""
+    from kipin.gates import paths_spice
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path / "build"))
+    (p3,) = grid_paths(monkeypatch, lib, [3], [0.08])
+    conf = common.settings()
+    deck, names = paths_spice.spice_deck(lib, common.corner_of(None), [p3], conf)
+    xs = x_lines(deck)
+    n = len(p3.stages)
+    extra = sorted(k for k in xs if "_x" in k)
+    assert extra == sorted(f"Xp0_{j}_x{k}" for j in range(1, n) for k in (1, 2))
+    assert sum(1 for t in xs.values() if "path_in" in t[1:-1]) == 1
+    for j in range(1, n):
+        net = f"p0_s{j - 1}"
+        loads = [k for k, t in xs.items() if net in t[1:-1] and k != f"Xp0_{j - 1}"]
+        assert sorted(loads) == sorted([f"Xp0_{j}", f"Xp0_{j}_x1", f"Xp0_{j}_x2"]), (net, loads)
+        for k in (1, 2):
+            # the same cell, pin net and side-input levels as the stage on the path; its own output
+            mine, path = xs[f"Xp0_{j}_x{k}"], xs[f"Xp0_{j}"]
+            assert mine[-1] == path[-1]
+            assert [a for a in mine[1:-1] if a != f"p0_s{j}_x{k}"] == [a for a in path[1:-1] if a != f"p0_s{j}"]
+            assert f"Cx0_{j}_{k} p0_s{j}_x{k} 0 {common.num(conf['fanout_output_load_pF'] * 1e-12)}" in deck
+    assert len([line for line in deck.splitlines() if line.startswith("Cx")]) == 2 * (n - 1)
+    (p1,) = grid_paths(monkeypatch, lib, [1], [0.08])
+    deck1, _ = paths_spice.spice_deck(lib, common.corner_of(None), [p1], common.settings())
+    assert not [k for k in x_lines(deck1) if "_x" in k] and "\nCx" not in deck1
+    assert len(x_lines(deck1)) == n
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_spice_deck_refuses_paths_of_two_slews(lib, monkeypatch, tmp_path, nothing_left_out):
+    from kipin.gates import paths_spice
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path / "build"))
+    tps = grid_paths(monkeypatch, lib, [1], [0.02, 0.6])
+    assert {p.slew_ns for p in tps} == {0.02, 0.6}
+    with pytest.raises(KipinError, match="one input slew"):
+        paths_spice.spice_deck(lib, common.corner_of(None), tps, common.settings())
+    deck, _ = paths_spice.spice_deck(lib, common.corner_of(None), tps[:1], common.settings())
+    assert deck
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_sta_netlist_of_fanout_3_holds_the_copies_and_each_paths_slew(lib, monkeypatch, nothing_left_out):
+    """The Verilog of r1 at fanout 3: each net between stages loads the path's stage and 2 copies of
+    it with the same side-input ports (none on the input net); the drive ports come as (port, slew)
+    pairs, each path's own input slew."""
+    with_grid(monkeypatch, path_fanouts=[1, 3], path_slews_ns=[0.02, 0.6])
+    tps = pg.timed_paths(lib, ROWS[:1])
+    assert [(p.fanout, p.slew_ns) for p in tps] == [(1, 0.02), (1, 0.6), (3, 0.02), (3, 0.6)]
+    text, drive, cases, loads, queries, where, arcs, arc_where = ps.sta_netlist(lib, tps)
+    assert drive == [("in_0", 0.02), ("in_1", 0.6), ("in_2", 0.02), ("in_3", 0.6)]
+    assert loads == [(f"out_{i}", 0.01) for i in range(4)]
+    n = len(tps[0].stages)
+    inst = {m.group(1): m.group(2) for m in re.finditer(r"^\S+ (s_\d+_\d+(?:_x\d+)?) \((.*)\);$", text, flags=re.M)}
+    for i, p in enumerate(tps):
+        extra = sorted(k for k in inst if k.startswith(f"s_{i}_") and "_x" in k)
+        assert extra == (sorted(f"s_{i}_{j}_x{k}" for j in range(1, n) for k in (1, 2)) if p.fanout == 3 else [])
+        assert sum(1 for c in inst.values() if f"({'in_' + str(i)})" in c) == 1
+        for j in range(1, n):
+            pin = p.stages[j].pin
+            on_net = [k for k, c in inst.items() if f".{pin}(w_{i}_{j - 1})" in c]
+            assert len(on_net) == p.fanout, (i, j, on_net)
+            side = [c for c in inst[f"s_{i}_{j}"].split(", ") if c.startswith(".") and "(t_" in c]
+            for k in range(1, p.fanout):
+                assert [c for c in inst[f"s_{i}_{j}_x{k}"].split(", ") if "(t_" in c] == side
+    # one arc query per stage on the path, none for the copies
+    assert len(arcs) == sum(len(p.stages) for p in tps)
+    assert not [a for a in arcs if "_x" in a[1]]

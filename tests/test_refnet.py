@@ -246,7 +246,7 @@ def _support_path(lib):
     pg = __import__("kipin.gates.paths_gate", fromlist=["paths_gate"])
     stages = (pg.Stage("inv_2", "A", "Y", "!A", ()), pg.Stage("nand2_1", "A", "Y", "!(A&B)", (("B", 1),)),
               pg.Stage("buf_1", "A", "X", "A", ()))
-    return pg, pg.TimedPath(lib, "t", stages, 0.01)
+    return pg, pg.TimedPath(lib, "t", stages, 0.01, 1, 0.08, "t")
 
 
 def test_paths_reference_of_hdll_reads_the_kits_cdl_itself(monkeypatch, tmp_path):

@@ -169,16 +169,52 @@ def test_error_statistics_of_7_3_judged_items_by_analysis():
     assert len(frame) == len([it for it in items if it.get("part") in ("a", "b")]) + 1
 
 
+def test_range_ends_given_not_judged_never_enter_the_histogram_or_the_statistics():
+    """The record's "b-range" items (each range end against the delay-effective capacitance: given,
+    not judged, kipin/gates/direct.py range_item) carry the keys range_item writes and "judged": false;
+    moved far past 5 % and not ok, they change neither the histogram's errors nor the statistics."""
+    from kipin.gates import direct as gate
+    from kipin.gates.direct_verdict import RangeEnd
+
+    items = direct_case()["items"]
+    ranges = [it for it in items if it.get("part") == "b-range"]
+    assert len(ranges) == 32 and {it["judged"] for it in ranges} == {False}
+    made = gate.range_item(RangeEnd(HD, "inv_2", "A", "rise", "min", 0.004, 0.0041, 9), CORNER, {"range_rel": 0.05})
+    assert {frozenset(it) for it in ranges} == {frozenset(made)} and made["judged"] is False
+    far = [dict(it, rel=9.0, written_pF=it["ceff_pF"] * 10, ok=False) if it.get("part") == "b-range" else it
+           for it in items]
+    assert tables.item_errors("direct", far, CORNER) == tables.item_errors("direct", items, CORNER)
+    assert tables.item_frame("direct", far, CORNER, {}).equals(tables.item_frame("direct", items, CORNER, {}))
+    # were they judged, they would enter the statistics (an item naming no part, as older records)
+    unparted = [{k: v for k, v in it.items() if k != "part"} for it in far if it.get("part") == "b-range"]
+    assert len(tables.item_frame("direct", [dict(it, judged=True) for it in unparted], CORNER, {})) == 32
+    assert len(tables.item_frame("direct", unparted, CORNER, {})) == 0
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_bound_lines_name_the_format_limit_factor_only_with_a_waiver(order):
     acc = inputs.limits()["accuracy"]
     c = [it for it in direct_case()["items"] if it.get("part") == "c"][::order]
     lines, text = figures.bound_lines("direct", c)
     assert lines == [acc["delay_rel"], pytest.approx(2 * acc["delay_rel"])]
-    assert "the (a) points of 1 pin edge judged at 2 times that" in text
+    assert "the (a) or (b) points of 1 class (a pin edge's nominal or a range end) judged at 2 times that" in text
     lines, text = figures.bound_lines("direct", [dict(it, factor=1.0) for it in c])
     assert lines == [acc["delay_rel"]] and "format-limit" not in text and "held" not in text
     assert "held" not in figures.bound_lines("nldm", c)[1] and len(figures.bound_lines("nldm", c)[0]) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bound_lines_count_a_range_end_class_of_factor_2(order):
+    """A "c-range" item of factor 2 (one end of a range judged at the wider bound) counts as a class
+    beside the nominal's; "c-range" items of factor 1 do not."""
+    acc = inputs.limits()["accuracy"]
+    items = [it for it in direct_case()["items"] if it.get("part") in ("c", "c-range")]
+    assert {it["factor"] for it in items if it["part"] == "c-range"} == {1.0}
+    assert "of 1 class " in figures.bound_lines("direct", items[::order])[1]
+    k = next(i for i, it in enumerate(items) if it["part"] == "c-range")
+    items[k] = dict(items[k], factor=2.0)
+    lines, text = figures.bound_lines("direct", items[::order])
+    assert lines == [acc["delay_rel"], pytest.approx(2 * acc["delay_rel"])] and "of 2 classes " in text
 
 
 # ---------------------------------------------------------------- the rule of 5.3 and the record of its choice

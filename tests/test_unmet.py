@@ -246,3 +246,120 @@ def test_capacitance_alone_row_names_the_worst_point_in_both_orders(build, order
 
 def test_judged_items_give_no_capacitance_alone_row(build):
     assert alone_rows([dict(alone_item(0.02), judged=True)]) == []
+
+
+def range_end_item(rel, end="max", pin_edge="fall"):
+    """A made-up "b-range" item (kipin/gates/direct.py range_item): one written range end against the
+    delay-effective capacitance, given and not judged."""
+    return {"part": "b-range", "library": "sky130_fd_sc_hdll", "cell": "nand2_1", "pin": "A", "pin_edge": pin_edge,
+            "end": end, "written_pF": 0.0024 * (1 + rel), "ceff_pF": 0.0024, "rel": rel, "limit_rel": 0.05,
+            "points": 18, "judged": False, "ok": abs(rel) <= 0.05}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_range_ends_given_not_judged_give_no_row(build, order):
+    """Range ends far past 5 % of the delay-effective capacitance ("b-range", judged false, not ok) in a
+    passing 7.3 record: no row of their own, no waiver row, and the row of capacitance alone counts its
+    own 3 points only, the same rows as without them."""
+    alone = [alone_item(0.02), alone_item(-0.081), alone_item(0.07)]
+    ends = [range_end_item(9.0), range_end_item(-0.9, "min"), range_end_item(0.0501, pin_edge="rise")]
+    record.write("direct", "7.3", True, "f", "l", alone)
+    without = unmet.rows()
+    record.write("direct", "7.3", True, "f", "l", (alone + ends)[::order])
+    got = unmet.rows()
+    assert got == without
+    assert [r for r in got if r["section"] == "7.3"] == []
+    (row,) = [r for r in got if r["part"].startswith("capacitance (the mean")]
+    assert "3 switching points" in row["reason"] and "-8.10%" in row["reason"]
+
+
+# ---------------------------------------------------------------- 7.3 range-end waivers (7.3 (c), last sentence)
+def range_class_item(factor, end, **kw):
+    """A made-up "c-range" item: the best single value over one range end's points (fastest state for
+    min, slowest for max) and the factor (b) judges that analysis's points at."""
+    return {**class_item(factor, **kw), "part": "c-range", "end": end, "nominal_pF": 0.0021 if end == "min" else 0.0027}
+
+
+def b_item(err, end, factor=1.0, copies=8, pin_edge="fall"):
+    return dict(delay_item(err, factor, part="b", copies=copies, pin_edge=pin_edge), analysis=end)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("end", ["min", "max"])
+def test_range_end_waiver_row_names_its_end_and_the_worst_point_of_its_analysis(build, order, end):
+    """A "c-range" class of factor 2: one row naming the end, its written value, its points of (b) in
+    that analysis (not the other analysis's, not (a)'s) and the worst of them, in both orders."""
+    other = "max" if end == "min" else "min"
+    mine = [b_item(0.03, end, 2.0, copies=1), b_item(-0.085, end, 2.0, copies=4)]
+    items = mine + [b_item(0.2, other, copies=2), delay_item(0.3, copies=3), range_class_item(2.0, end)]
+    (row,) = waiver_rows(items[::order])
+    assert row["part"] == f"7.3 format-limit waiver: sky130_fd_sc_hdll nand2_1/A fall range {end}"
+    r = row["reason"]
+    assert f"its 2 points of (b) in {end} analysis judged at 2 times the bound" in r
+    assert f"points of the {'fastest' if end == 'min' else 'slowest'} state" in r
+    assert f"Kipin's range {end} {0.0021e3 if end == 'min' else 0.0027e3:.4f} fF at 1.52 of the bound" in r
+    assert "worst -8.50% at sky130_fd_sc_hdll nand2_1/A x4" in r, r
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_waiver_row_per_class_nominal_and_range_ends(build, order):
+    items = [class_item(2.0), range_class_item(2.0, "min"), range_class_item(1.0, "max"),
+             range_class_item(2.0, "max", pin_edge="rise")][::order]
+    assert sorted(r["part"] for r in waiver_rows(items)) == [
+        "7.3 format-limit waiver: sky130_fd_sc_hdll nand2_1/A fall nominal",
+        "7.3 format-limit waiver: sky130_fd_sc_hdll nand2_1/A fall range min",
+        "7.3 format-limit waiver: sky130_fd_sc_hdll nand2_1/A rise range max"]
+
+
+# ---------------------------------------------------------------- 7.4 format-limit waivers
+ACC = {"path_rel": 0.10, "delay_rel": 0.05, "delay_abs_ps": 2.0}
+
+
+def path_item(analysis="min", rel=-0.15, factor=2.0, nominal_rel=-0.03, ok=True, path="nand_a/f3/0.02ns"):
+    spice = 0.4
+    return {"corner": "tt_025C_1v80", "library": "sky130_fd_sc_hdll", "path": path, "edge": "rise",
+            "analysis": analysis, "spice_ns": spice, "sta_ns": spice * (1 + rel), "error_rel": rel, "side": "both",
+            "bound_factor": factor, "waiver": factor != 1, "nominal_rel": nominal_rel, "fanout": 3, "slew_ns": 0.02,
+            "ok": ok}
+
+
+def test_path_waiver_rows_list_a_waiver_with_its_figures():
+    (row,) = unmet.path_waiver_rows([path_item()], ACC)
+    part, section, reason = row
+    assert part == "7.4 format-limit waiver: sky130_fd_sc_hdll path nand_a/f3/0.02ns input rise min analysis"
+    assert section == "7.4"
+    assert "OpenSTA 340.00 ps against ngspice 400.00 ps, -15.00%, past 10%" in reason
+    assert "judged at 2 times it" in reason and "removed is -3.00%, within 10%" in reason
+    assert "the gate fails" not in reason
+
+
+def test_path_waiver_rows_say_a_waiver_past_the_wider_bound_fails():
+    (row,) = unmet.path_waiver_rows([path_item(rel=-0.21, ok=False)], ACC)
+    assert "-21.00%" in row[2] and "past even the wider bound: the gate fails" in row[2]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_path_waiver_rows_nothing_for_items_that_are_not_waivers(order):
+    """Plain items (passing or failing, any analysis), nominal items and failure lines give no row; the
+    one waiver among them gives one, in either order."""
+    plain = [path_item("min", -0.05, 1.0), path_item("max", 0.12, 1.0, ok=False), path_item("nominal", 0.02, 1.0, None),
+             {"corner": "tt_025C_1v80", "failure": "undecided sky130_fd_sc_hdll path x input rise min", "ok": False}]
+    assert unmet.path_waiver_rows(plain, ACC) == []
+    items = (plain + [path_item("max", 0.14, path="nand_b/f1/0.6ns", nominal_rel=0.05)])[::order]
+    (row,) = unmet.path_waiver_rows(items, ACC)
+    assert row[0] == "7.4 format-limit waiver: sky130_fd_sc_hdll path nand_b/f1/0.6ns input rise max analysis"
+    assert "+14.00%" in row[2] and "+5.00%" in row[2]
+
+
+def test_the_unmet_list_holds_the_7_4_waivers_of_a_record_of_this_run(build):
+    record.write("paths", "7.4", True, "f", "l", [path_item(), path_item("max", 0.05, 1.0, 0.01)])
+    rs = [r for r in unmet.rows() if r["part"].startswith("7.4 format-limit waiver")]
+    assert [r["part"] for r in rs] == [
+        "7.4 format-limit waiver: sky130_fd_sc_hdll path nand_a/f3/0.02ns input rise min analysis"]
+    assert rs[0]["section"] == "7.4"
+    # a stale record's waivers are not known: its own row stands, no waiver row
+    p = record.record_path("paths")
+    data = json.loads(p.read_text())
+    data["run_id"] = "an-earlier-run"
+    p.write_text(json.dumps(data))
+    assert not [r for r in unmet.rows() if r["part"].startswith("7.4 format-limit waiver")]

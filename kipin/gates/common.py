@@ -27,8 +27,8 @@ def settings() -> dict:
     where = paths.CONFIG / "kipin.toml"
     if conf is None:
         raise KipinError("no [direct] table (the gates of the specification, sections 7.3 and 7.4)", where)
-    need = ("transition_ns", "lead_ns", "settle_ns", "settle_fraction", "max_step_ps", "workers",
-            "index_clearance_rel", "load_match_rel", "deck_copies_max")
+    need = ("path_slews_ns", "path_fanouts", "fanout_output_load_pF", "lead_ns", "settle_ns", "settle_fraction",
+            "max_step_ps", "workers", "index_clearance_rel", "load_match_rel", "deck_copies_max")
     missing = [k for k in need if k not in conf]
     if missing:
         raise KipinError(f"[direct] lacks {', '.join(missing)}", where)

@@ -36,12 +36,16 @@ delay_abs_ps), the worst point decides:
     points are judged at the wider bound ([direct] format_limit_factor) and stand on the unmet list
     as waivers with the best value's figure and Kipin's.
 (b) range: for each (library, cell, pin, copies, input edge, input slew), OpenSTA's min-analysis
-    delay not later than the least ngspice delay over the pin's states by more than the bound, its
-    max-analysis delay not earlier than the greatest, held states included; and each end of the
-    written range within 5 % of the least (greatest) delay-effective capacitance per copy over the
-    pin edge's points.
-(c) the delay-effective capacitance of every point, and per pin edge the best single value over its
-    switching points with its worst error (ceff.best_single): ngspice alone, no OpenSTA.
+    delay against the least ngspice delay over the pin's states, its max-analysis delay against the
+    greatest, each within the bound either way: min not later and max not earlier (the range bounds
+    every state, held states included), min not earlier and max not later (the range is no wider
+    than the points need). The record and the report also give each end of the written range against
+    the least (greatest) delay-effective capacitance per copy over the pin edge's points, not judged.
+(c) the delay-effective capacitance of every point, and per class the best single value with its
+    worst error (ceff.best_single): a pin edge's switching points (the nominal's class) and, per
+    range end, the points of the fastest (min) or slowest (max) state at each copy count, input edge
+    and slew; ngspice alone, no OpenSTA. A range end whose best single value misses the bound is a
+    format-limit class as well: its (b) points are judged at the wider bound, waivers on the unmet list.
 A point's state is switching when the pin's edge changes the cell's output value, a change between
 driven and disabled (three-state) included: a three-state enable pin's enabling and disabling edges
 are switching, a data pin with its output disabled is held.
@@ -76,7 +80,7 @@ from .direct_decks import (Case, sampled_slews, SpicePoint, copy_counts, deck_gr
                            spice_deck, spice_figures, sweep_caps, sweep_deck, sweep_figures, wire_key)
 from .direct_sta import StaPoint, sta_figures, sta_netlist  # noqa: F401
 from .direct_verdict import (CAPACITANCE, NOMINAL, Compared, DirectVerdict, format_classes, judge,
-                             switching_states, verdict_limits, wire_loads)
+                             range_end_points, switching_states, verdict_limits, wire_loads)
 from .spice_ref import run_ngspice
 from .sta_run import run_sta
 from .written import (capacitance_not_mean, driver_index2, pin_capacitance, read_written,
@@ -172,8 +176,11 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
     spice, sweeps, problems = simulate(cor, libs, plans, slews, conf, lim, wires, workdir)
     problems = entry_problems + problems
     ceffs = point_ceffs(spice, sweeps, wires)
+    pe_points = pin_edge_points(spice, sweeps, ceffs, wires, out_edge)
     fpoints = {key: [pt for pt, p in pts if (p.library, p.cell, p.pin, p.state) in switching]
-               for key, pts in pin_edge_points(spice, sweeps, ceffs, wires, out_edge).items()}
+               for key, pts in pe_points.items()}
+    # the classes of (a) (a pin edge's switching points) and of (b) (each range end's points)
+    fpoints.update(range_end_points(pe_points))
     formats, fproblems = format_classes({k: v for k, v in fpoints.items() if v}, vlim)
     problems += fproblems
     sta, mean_sta = [], []
@@ -352,19 +359,26 @@ def capacitance_library(nominal: Path, out: Path) -> Path:
 
 
 def class_figures(res: Result) -> list[dict]:
-    """Per pin edge of 7.3 (c): the best single value in ngspice alone and its figure, Kipin's nominal
-    and its figure in (a) (worst point over the bound, OpenSTA against ngspice), the factor judged at."""
+    """Per class of 7.3 (c) (a pin edge's nominal, or one end of its range): the best single value in
+    ngspice alone and its figure, Kipin's written value (the nominal, or the range end) and its figure
+    in (a) or (b) (worst point over the bound at factor 1, OpenSTA against ngspice), the factor judged
+    at. "nominal_pF" is the written value of the class's entry."""
     v = res.verdict
     out = []
-    for key, fc in sorted(v.formats.items()):
-        pts = [c for c in v.compared if c.analysis == NOMINAL and (c.library, c.cell, c.pin) == key[:3]
+    for key, fc in sorted(v.formats.items(), key=lambda kv: (kv[0][:4], kv[1].end)):
+        analysis = NOMINAL if fc.end == "nominal" else fc.end
+        pts = [c for c in v.compared if c.analysis == analysis and (c.library, c.cell, c.pin) == key[:3]
                and res.out_edge.get(c.edge) == key[3]]
         kipin_ratio = max((abs(c.error_ns) / (c.allowed_ns(v.limits) / c.factor) for c in pts), default=None)
-        nominal = res.caps.get((key[0], key[1], key[2], next((e for e, o in res.out_edge.items() if o == key[3]), ""),
-                                NOMINAL))
-        out.append({"library": key[0], "cell": key[1], "pin": key[2], "pin_edge": key[3], "best_pF": fc.best_pF,
-                    "best_ratio": fc.best_ratio, "points": fc.points, "factor": fc.factor, "nominal_pF": nominal,
-                    "kipin_ratio": kipin_ratio})
+        in_edge = next((e for e, o in res.out_edge.items() if o == key[3]), "")
+        if fc.end == "nominal":
+            written = res.caps.get((key[0], key[1], key[2], in_edge, NOMINAL))
+        else:
+            rng = res.ranges.get(key[:4])
+            written = (rng[0] if fc.end == "min" else rng[1]) if rng else None
+        out.append({"library": key[0], "cell": key[1], "pin": key[2], "pin_edge": key[3], "end": fc.end,
+                    "best_pF": fc.best_pF, "best_ratio": fc.best_ratio, "points": fc.points, "factor": fc.factor,
+                    "nominal_pF": written, "kipin_ratio": kipin_ratio})
     return out
 
 
@@ -373,8 +387,9 @@ def report(res: Result) -> str:
     lim = v.limits
     lines = [f"Gate 7.3 (direct transistor runs), corner {res.corner}: {'PASS' if v.passed else 'FAIL'}",
              f"driver input slews {', '.join(f'{s:g}' for s in res.slews)} ns; limit: max({lim['delay_rel']:.0%} of "
-             f"ngspice, {lim['delay_abs_ps']:g} ps); range ends within {lim['range_rel']:.0%}; {len(v.compared)} "
-             f"delay points and {len(v.range_ends)} range ends compared, {len(v.failures)} failures"]
+             f"ngspice, {lim['delay_abs_ps']:g} ps), either way; {len(v.compared)} delay points judged, "
+             f"{len(v.range_ends)} range ends given against the delay-effective capacitance (not judged), "
+             f"{len(v.failures)} failures"]
     for lib in res.libraries:
         w = v.worst(lib)
         if w is None:
@@ -393,8 +408,9 @@ def report(res: Result) -> str:
             lines.append(f"    range {r.where()}: written {r.written_pF * 1e3:.4f} fF, delay-effective "
                          f"{r.ceff_pF * 1e3:.4f} fF over {r.points} points, {r.rel:+.2%}")
     for c in class_figures(res):
-        lines.append(f"  (c) {c['library']} {c['cell']}/{c['pin']} {c['pin_edge']}: best single value "
-                     f"{c['best_pF'] * 1e3:.4f} fF at {c['best_ratio']:.2f} of the bound; nominal "
+        entry = "nominal" if c["end"] == "nominal" else f"range {c['end']}"
+        lines.append(f"  (c) {c['library']} {c['cell']}/{c['pin']} {c['pin_edge']} {entry}: best single value "
+                     f"{c['best_pF'] * 1e3:.4f} fF at {c['best_ratio']:.2f} of the bound; written "
                      f"{(c['nominal_pF'] or float('nan')) * 1e3:.4f} fF at "
                      f"{(c['kipin_ratio'] if c['kipin_ratio'] is not None else float('nan')):.2f}"
                      f"{'; format limit: judged at ' + format(c['factor'], 'g') + ' times the bound' if c['factor'] != 1 else ''}")
@@ -412,10 +428,10 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     acc = inputs.limits()["accuracy"]
     limit = (f"max(delay_rel x ngspice, delay_abs_ps) = max({acc['delay_rel']:.0%}, {acc['delay_abs_ps']:g} ps), "
-             "the worst point: (a) nominal capacitances alone at switching points, either way; (b) min analysis not "
-             "later and max analysis not earlier, every state; range ends within "
-             f"{acc['delay_rel']:.0%} of the least and greatest delay-effective capacitance; format-limit classes "
-             f"(7.3 (c)) in (a) at {verdict_limits()['format_factor']:g} times the bound (config/kipin.toml [direct] "
+             "the worst point: (a) nominal capacitances alone at switching points, either way; (b) min analysis "
+             "against the least and max analysis against the greatest ngspice delay over the pin's states, either "
+             "way; format-limit classes (7.3 (c)) in (a) and (b) at "
+             f"{verdict_limits()['format_factor']:g} times the bound (config/kipin.toml [direct] "
              "format_limit_factor, the specification's wider bound, section 7 preamble)")
     try:
         over = dict(x.split("=", 1) for x in args.liberty)
@@ -444,12 +460,15 @@ def figure(res: Result) -> str:
         ends = [r for r in v.range_ends if r.library == lib]
         if ends:
             r = max(ends, key=lambda r: (r.ratio(v.limits), r.where()))
-            parts.append(f"{lib}: range end furthest from the delay-effective capacitance {r.rel:+.2%} at {r.where()}")
+            parts.append(f"{lib}: range end furthest from the delay-effective capacitance (given, not judged) "
+                         f"{r.rel:+.2%} at {r.where()}")
     for c in class_figures(res):
         if c["factor"] != 1:
-            parts.append(f"format limit {c['library']} {c['cell']}/{c['pin']} {c['pin_edge']}: best single value "
-                         f"{c['best_ratio']:.2f} of the bound, Kipin's nominal {c['kipin_ratio']:.2f}")
-    parts.append(f"{len(v.compared)} points and {len(v.range_ends)} range ends compared, {len(v.failures)} failures")
+            entry = "nominal" if c["end"] == "nominal" else f"range {c['end']}"
+            kr = "not measured" if c["kipin_ratio"] is None else f"{c['kipin_ratio']:.2f}"
+            parts.append(f"format limit {c['library']} {c['cell']}/{c['pin']} {c['pin_edge']} {entry}: best single "
+                         f"value {c['best_ratio']:.2f} of the bound, Kipin's {kr}")
+    parts.append(f"{len(v.compared)} points judged, {len(v.range_ends)} range ends given, {len(v.failures)} failures")
     if res.capacitance_alone:
         w = max(res.capacitance_alone, key=lambda c: (c.ratio(v.limits), c.where()))
         parts.append(f"measured, not judged: OpenSTA with capacitance alone, worst {w.error_ns / w.spice_ns:+.2%} "
@@ -470,15 +489,18 @@ def delay_item(c: Compared, corner: str, out_edge: dict, lim: dict, judged: bool
 
 
 def range_item(r, corner: str, lim: dict) -> dict:
-    """The record item of one range end of 7.3 (b) (part "b-range")."""
+    """The record item of one range end of 7.3 (b) (part "b-range"): the report's figure in capacitance
+    terms, given and not judged ("judged": false; "ok" says only whether it lies within range_rel)."""
     return {"part": "b-range", "corner": corner, "library": r.library, "cell": r.cell, "pin": r.pin,
             "pin_edge": r.pin_edge, "end": r.end, "written_pF": r.written_pF, "ceff_pF": r.ceff_pF,
-            "rel": r.rel, "limit_rel": lim["range_rel"], "points": r.points, "ok": r.ratio(lim) <= 1}
+            "rel": r.rel, "limit_rel": lim["range_rel"], "points": r.points, "judged": False,
+            "ok": r.ratio(lim) <= 1}
 
 
 def record_items(res: Result) -> list[dict]:
     """The record's items, each with its part of 7.3: "a" and "b" (delay points), "b-range" (range
-    ends), "c" (per pin edge: the best single value), "c-point" (the delay-effective capacitance and
+    ends), "c" (per pin edge: the best single value of the nominal), "c-range" (per range end: the best
+    single value over the points of the fastest (min) or slowest (max) state), "c-point" (the delay-effective capacitance and
     edge rate of each ngspice point), "alone" (measured, not judged) and failures."""
     lim = res.verdict.limits
     items = [delay_item(c, res.corner, res.out_edge, lim, True) for c in res.verdict.compared]
@@ -490,7 +512,7 @@ def record_items(res: Result) -> list[dict]:
                       "nominal_pF": res.caps.get((lib, cell, pin, in_edge.get(pe), NOMINAL)),
                       "range_pF": list(rng) if rng else None, "ok": True})
     for c in class_figures(res):
-        items.append({"part": "c", "corner": res.corner, **c,
+        items.append({"part": "c" if c["end"] == "nominal" else "c-range", "corner": res.corner, **c,
                       "ok": c["kipin_ratio"] is not None and c["kipin_ratio"] <= c["factor"]})
     for p in res.spice:
         ce = res.ceffs.get(point_key(p))

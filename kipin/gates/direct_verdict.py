@@ -30,7 +30,9 @@ class Compared:
     slew_ns: float = float("nan")   # the driver's input transition
     wrong_edge: str = ""     # set when OpenSTA's driver output edge is not the driver's: the point fails
     factor: float = 1.0      # the wider bound's factor of the point's class (a format-limit waiver), else 1
-    side: str = "both"       # "late": only later than ngspice counts (min analysis); "early": only earlier (max)
+    side: str = "both"       # "late": only later than ngspice counts; "early": only earlier; "both": either
+                             # (every judged point of 7.3 is "both"; the one-sided labels serve the
+                             # measured-only comparisons and the faults gate's reading of older records)
 
     @property
     def error_ns(self) -> float:
@@ -54,8 +56,11 @@ class Compared:
 
 @dataclass(frozen=True)
 class RangeEnd:
-    """7.3 (b), the range no wider than the points need: one end of a written range against the
-    least (min) or greatest (max) delay-effective capacitance per copy over the pin edge's points."""
+    """7.3 (b), last sentence ("The report also gives each range end against the least (greatest)
+    delay-effective capacitance per copy over the points"): one end of a written range against the
+    least (min) or greatest (max) delay-effective capacitance per copy over the pin edge's points, in
+    capacitance terms. A figure the record and the report give, not judged: (b) judges each end in the
+    delay terms OpenSTA's users read, at every copy count, input edge and driver slew (judge())."""
     library: str
     cell: str
     pin: str
@@ -78,9 +83,12 @@ class RangeEnd:
 
 @dataclass(frozen=True)
 class FormatClass:
-    """7.3 (c): the best single per-copy value of a pin edge over its switching points, in ngspice
-    alone, and the bound factor (a) judges the class at: 1 where that value meets the bound, else the
-    wider bound (a format-limit waiver; the unmet list names it)."""
+    """7.3 (c): the best single per-copy value of a class of points, in ngspice alone, and the bound
+    factor its points are judged at: 1 where that value meets the bound, else the wider bound (a
+    format-limit waiver; the unmet list names it). The class of end "nominal" is a pin edge's
+    switching points (judged by (a)); of end "min" ("max"), the points of the fastest (slowest) state
+    at each copy count, input edge and driver slew of the pin edge (judged by (b) in min (max)
+    analysis: the entry is the range's min (max) end)."""
     library: str
     cell: str
     pin: str
@@ -89,6 +97,7 @@ class FormatClass:
     best_ratio: float        # the best value's worst error over the bound
     points: int
     factor: float
+    end: str = "nominal"     # "nominal" (the rise or fall capacitance), "min" or "max" (the range's ends)
 
 
 @dataclass
@@ -119,13 +128,18 @@ def judge(cases: list[tuple], spice: list, sta: list, caps: dict, index2: dict,
              the second half of (b) is judged
     ceffs:   (library, cell, pin, copies, input edge, state, input slew) -> delay-effective capacitance
              per copy (pF) of the point (7.3 (c)), or the reason it has none
-    formats: (library, cell, pin, pin edge) -> FormatClass: (a) judges the class's points at its factor
+    formats: (library, cell, pin, pin edge) -> FormatClass: (a) judges the class's points at its
+             factor; (library, cell, pin, pin edge, "min" or "max") -> FormatClass of a range end:
+             (b) judges that analysis's points at its factor
 
-    (b) range, first half: for each (library, cell, pin, copies, input edge, input slew), OpenSTA's
-    min-analysis figure may not be later than the least ngspice delay over the pin's states by more
-    than the bound, and its max-analysis figure not earlier than the greatest. Second half: the
-    range's min within range_rel of the least delay-effective capacitance per copy over the pin
-    edge's points (every state, slew and copy count), its max within range_rel of the greatest.
+    (b) range: for each (library, cell, pin, copies, input edge, input slew), OpenSTA's min-analysis
+    figure against the least ngspice delay over the pin's states, and its max-analysis figure against
+    the greatest, each within the bound either way: not later (min) and not earlier (max), which
+    bounds every state, held states too; and not earlier (min) and not later (max), the range no
+    wider than the points need. Then (ranges and ceffs given) each range end against the least
+    (greatest) delay-effective capacitance per copy over the pin edge's points (every state, slew and
+    copy count): a figure given, not judged (RangeEnd); a range that cannot be compared (no range
+    written, a point without that capacitance), or whose min lies above its max, fails.
     """
     wires = wires or {}
     formats = formats or {}
@@ -161,10 +175,11 @@ def judge(cases: list[tuple], spice: list, sta: list, caps: dict, index2: dict,
             continue
         least = min(got, key=lambda g: (g.delay_ns, g.state))
         greatest = max(got, key=lambda g: (g.delay_ns, g.state))
-        for a, ref, side in (("min", least, "late"), ("max", greatest, "early")):
+        for a, ref in (("min", least), ("max", greatest)):
+            fc = formats.get((lib, cell, pin, out_edge[e], a))
             _compare(v, lib, cell, pin, n, e, a, ref, st.get((lib, cell, pin, n, e, ref.state, slew, a)),
                      caps.get((lib, cell, pin, e, a)), wires.get((lib, cell, pin, n, ref.state), 0.0),
-                     index2, out_edge, lim, 1.0, side)
+                     index2, out_edge, lim, fc.factor if fc else 1.0, "both")
     # (a) nominal capacitances alone: every point whose loaded pins switch their cell's output
     if switching is not None:
         for c in cases:
@@ -194,8 +209,9 @@ def case_edges(case: tuple) -> tuple:
 
 def judge_range_ends(v: DirectVerdict, cases: list[tuple], ranges: dict, ceffs: dict, out_edge: dict,
                      lim: dict) -> None:
-    """7.3 (b), second half: each end of each written range against the delay-effective capacitances
-    of its pin edge's points; a point without one leaves the range undecided."""
+    """7.3 (b), the report's figure: each end of each written range against the delay-effective
+    capacitances of its pin edge's points (RangeEnd, given and not judged); a point without one leaves
+    the figure undecided, which fails, and so does a range written min above max."""
     by_pin: dict[tuple, list] = {}
     for c in cases:
         lib, cell, pin, n, state, slew = c[:6]
@@ -223,14 +239,7 @@ def judge_range_ends(v: DirectVerdict, cases: list[tuple], ranges: dict, ceffs: 
                               f"its max {written[1] * 1e3:.4f} fF (min and max change places)")
         least, greatest = min(got), max(got)
         for end, w, c in (("min", written[0], least), ("max", written[1], greatest)):
-            r = RangeEnd(lib, cell, pin, pe, end, float(w), float(c), len(got))
-            v.range_ends.append(r)
-            if not r.ratio(lim) <= 1:
-                side = "wider" if (end == "min") == (r.rel < 0) else "narrower"
-                v.failures.append(f"{r.where()}: written {r.written_pF * 1e3:.4f} fF, the "
-                                  f"{'least' if end == 'min' else 'greatest'} delay-effective capacitance per copy "
-                                  f"is {r.ceff_pF * 1e3:.4f} fF ({r.rel:+.2%}, the range is {side} than the points "
-                                  f"need by more than {lim['range_rel']:.0%})")
+            v.range_ends.append(RangeEnd(lib, cell, pin, pe, end, float(w), float(c), len(got)))
 
 
 def _compare(v: Verdict, lib: str, cell: str, pin: str, n: int, e: str, a: str, ref, s, c: float | None,
@@ -271,8 +280,9 @@ def _compare(v: Verdict, lib: str, cell: str, pin: str, n: int, e: str, a: str, 
 
 
 def verdict_limits() -> dict:
-    """The limits the verdict reads: the specification's bound of 7.3 (delay_rel, delay_abs_ps; range_rel
-    is its 5 % of (b), the same figure as delay_rel), the wider bound's factor of a format-limit class
+    """The limits the verdict reads: the specification's bound of 7.3 (delay_rel, delay_abs_ps; range_rel,
+    the same figure as delay_rel, is what the range ends' given figures are read against: their record
+    items' "ok", not a verdict), the wider bound's factor of a format-limit class
     (config [direct] format_limit_factor, at most the specification's wider_bound_max_factor) and
     Kipin's load checks."""
     lim, conf = gate_limits(), settings()
@@ -290,19 +300,40 @@ def verdict_limits() -> dict:
 
 
 def format_classes(points: dict, lim: dict) -> tuple[dict, list[str]]:
-    """7.3 (c): {(library, cell, pin, pin edge): FormatClass} from {(library, cell, pin, pin edge):
-    [ceff.Point of each switching point]}; a class whose best value cannot be found is a reason."""
+    """7.3 (c): {key: FormatClass} from {key: [ceff.Point of each point of the class]}, key (library,
+    cell, pin, pin edge) for the nominal's class or (library, cell, pin, pin edge, "min" or "max") for
+    a range end's (range_end_points); a class whose best value cannot be found is a reason."""
     from . import ceff
 
     out, problems = {}, []
     for key, pts in sorted(points.items()):
+        end = key[4] if len(key) > 4 else "nominal"
         try:
             best, ratio = ceff.best_single(pts, lim["delay_rel"], lim["delay_abs_ps"])
         except KipinError as exc:
-            problems.append(f"undecided 7.3 (c) {key[0]} {key[1]}/{key[2]} {key[3]}: {exc}")
+            problems.append(f"undecided 7.3 (c) {key[0]} {key[1]}/{key[2]} {key[3]} {end}: {exc}")
             continue
-        out[key] = FormatClass(*key, best, ratio, len(pts), 1.0 if ratio <= 1 else lim["format_factor"])
+        out[key] = FormatClass(*key[:4], best, ratio, len(pts), 1.0 if ratio <= 1 else lim["format_factor"], end)
     return out, problems
+
+
+def range_end_points(pin_points: dict) -> dict:
+    """The classes of the range ends (7.3 (c), last sentence): {(library, cell, pin, pin edge, "min"):
+    [ceff.Point of the fastest state at each copy count, input edge and driver slew], likewise "max"
+    with the slowest}, from {(library, cell, pin, pin edge): [(ceff.Point, SpicePoint)]} (every state's
+    points that have a delay-effective capacitance). On equal delays the state is chosen by name as
+    judge() chooses it, so the choice does not depend on the points' order."""
+    out: dict = {}
+    for key, pts in sorted(pin_points.items()):
+        groups: dict = {}
+        for pt, p in pts:
+            groups.setdefault((p.copies, p.edge, p.slew_ns), []).append((pt, p))
+        for g in groups.values():
+            least = min(g, key=lambda x: (x[1].delay_ns, x[1].state))[0]
+            most = max(g, key=lambda x: (x[1].delay_ns, x[1].state))[0]
+            out.setdefault((*key, "min"), []).append(least)
+            out.setdefault((*key, "max"), []).append(most)
+    return out
 
 
 def switching_states(lib: str, cases: list) -> frozenset:

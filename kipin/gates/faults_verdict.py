@@ -27,12 +27,12 @@ def _number(x) -> float | None:
 
 def outside(item: dict) -> bool | None:
     """True when the item's value lies outside its tolerance, False inside, None without a value.
-    An item judged on one side only (7.3 (b): "side" "late" for min analysis, "early" for max) is
-    outside only on that side."""
+    An item judged on one side only ("side" "late" or "early", as older 7.3 (b) records wrote min and
+    max analysis) is outside only on that side; an item of side "both" (every judged item now) either way."""
     rel, limit = _number(item.get("rel")), _number(item.get("limit_rel"))
     if rel is not None and limit is not None and limit > 0:
-        # a value judged relative to its reference (7.3 (b): a written range end against the
-        # delay-effective capacitance)
+        # a value relative to its reference (7.3 (b): a written range end against the delay-effective
+        # capacitance, a figure given and not judged: decide() passes over items of "judged": false)
         return abs(rel) > limit
     sta, spice, allowed = (_number(item.get(k)) for k in ("sta_ns", "spice_ns", "allowed_ns"))
     if sta is None or spice is None or allowed is None or allowed <= 0:

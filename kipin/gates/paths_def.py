@@ -28,10 +28,17 @@ class Stage:
 
 @dataclass(frozen=True)
 class TimedPath:
+    """One timed path of a config row at one fanout and input slew: every net between two stages loads
+    `fanout` copies of the next stage's pin (one on the path, the others with their own output
+    loaded by [direct] fanout_output_load_pF), the last stage drives load_pF, and the path's input
+    is an ideal ramp of Liberty transition slew_ns."""
     library: str
-    name: str
+    name: str            # row/f<fanout>/<slew>ns: unique per library
     stages: tuple
     load_pF: float
+    fanout: int
+    slew_ns: float
+    row: str = ""        # the config row's name
 
     def levels(self, x: int) -> list[int]:
         """Logic level at each stage's output for input level x."""
@@ -150,10 +157,40 @@ def skipped_paths(lib: str) -> list[tuple[str, list[str]]]:
     return out
 
 
-def timed_paths(lib: str) -> list[TimedPath]:
+def variant_name(row: str, fanout: int, slew_ns: float) -> str:
+    """The name of a row's path at one fanout and input slew."""
+    return f"{row}/f{fanout}/{slew_ns:g}ns"
+
+
+def path_grid(conf: dict, row: dict | None = None) -> tuple[tuple[int, ...], tuple[float, ...], float]:
+    """([direct] path_fanouts, path_slews_ns, fanout_output_load_pF), each checked: whole fanouts of at
+    least 1, positive slews and load; a row's own "fanouts" or "slews_ns" replace the first two."""
+    where = paths.CONFIG / "kipin.toml"
+    row = row or {}
+    fan = row.get("fanouts", conf.get("path_fanouts"))
+    slews = row.get("slews_ns", conf.get("path_slews_ns"))
+    load = conf.get("fanout_output_load_pF")
+    fan_name = f"path {row.get('name')}: fanouts" if "fanouts" in row else "[direct] path_fanouts"
+    slew_name = f"path {row.get('name')}: slews_ns" if "slews_ns" in row else "[direct] path_slews_ns"
+    if (not isinstance(fan, list) or not fan
+            or any(isinstance(f, bool) or not isinstance(f, int) or f < 1 for f in fan) or len(set(fan)) != len(fan)):
+        raise KipinError(f"{fan_name} {fan!r} is not a list of distinct whole numbers of at least 1", where)
+    if (not isinstance(slews, list) or not slews
+            or any(isinstance(x, bool) or not isinstance(x, (int, float)) or not x > 0 for x in slews)
+            or len(set(slews)) != len(slews)):
+        raise KipinError(f"{slew_name} {slews!r} is not a list of distinct positive numbers", where)
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or not load > 0:
+        raise KipinError(f"[direct] fanout_output_load_pF {load!r} is not a positive number", where)
+    return tuple(fan), tuple(float(x) for x in slews), float(load)
+
+
+def timed_paths(lib: str, rows: list | None = None) -> list[TimedPath]:
+    """The paths of [[direct.paths]] (or of the rows given, in the same form) through cells written to
+    lib's library, each at every fanout and input slew of [direct] path_fanouts and path_slews_ns (or
+    of the row's own "fanouts" and "slews_ns")."""
     conf = common.settings()
     where = paths.CONFIG / "kipin.toml"
-    rows = conf.get("paths")
+    rows = conf.get("paths") if rows is None else rows
     if not rows:
         raise KipinError("no [[direct.paths]] (the specification, section 7.4)", where)
     out = []
@@ -178,9 +215,12 @@ def timed_paths(lib: str) -> list[TimedPath]:
             (o, fn), = net.outputs.items()
             st = stage_state(net.inputs, net.outputs, net.three_state, pin, named, f"path {name}: {net.full}")
             built.append(Stage(cell, pin, o, fn, st.others, tuple((p, named[p]) for p in net.inputs if p in named)))
-        p = TimedPath(lib, name, tuple(built), load)
-        p.edges("rise")
-        out.append(p)
+        fanouts, slews, _ = path_grid(conf, row)
+        for f in fanouts:
+            for sl in slews:
+                p = TimedPath(lib, variant_name(name, f, sl), tuple(built), load, f, sl, name)
+                p.edges("rise")
+                out.append(p)
     if not out:
         raise KipinError(f"no path of [[direct.paths]] runs only through cells written to {lib}'s library", where)
     return out

@@ -3,28 +3,37 @@
 Each path of config/kipin.toml [[direct.paths]] is several cells in series (stages "cell.pin", or
 "cell.pin P=1 ..." naming side-input levels), the other inputs of each stage held at the first state
 in which the pin switches the output between driven levels and which agrees with the levels named
-(kipin/gates/paths_def.py), the last stage driving the path's load. ngspice simulates the chain as
-transistors (kipin/gates/paths_spice.py, decks kipin/gates/decks/path_*.sp) from an ideal ramp of
-[direct] transition_ns at the path's input, both edges; OpenSTA (kipin/gates/paths_sta.py) gives the
-path delay from the same input to the same output three times: with Kipin's written Liberty in min
-analysis and in max analysis, and with the same Liberty with its capacitance ranges removed
+(kipin/gates/paths_def.py), the last stage driving the path's load. Each row is run at every fanout
+of [direct] path_fanouts (every net between two stages loads that many copies of the next stage's
+pin, the copies off the path held at the same levels, each output loaded by fanout_output_load_pF)
+and every input slew of path_slews_ns. ngspice simulates the chains as transistors
+(kipin/gates/paths_spice.py, decks kipin/gates/decks/path_*.sp, one per input slew) from an ideal
+ramp at the path's input, both edges; OpenSTA (kipin/gates/paths_sta.py) gives the path delay from
+the same input to the same output three times: with Kipin's written Liberty in min analysis and in
+max analysis, and with the same Liberty with its capacitance ranges removed
 (kipin.gates.direct.nominal_library, the analysis labelled "nominal", as 7.3 (a) does), in max
-analysis. Each is judged against the ngspice delay of the same path and input edge, per library, the
-way 7.3 judges (a) and (b):
+analysis. Each is judged against the ngspice delay of the same path and input edge, per library,
+within path_rel (the specification's limit, section 7.4) either way:
 
-* nominal (the estimate): within path_rel (the specification's limit, section 7.4) either way;
-  this is 7.4's "within 10 %";
-* min analysis (a bound): not later than ngspice by more than path_rel; earlier by any amount passes;
-* max analysis (a bound): not earlier than ngspice by more than path_rel; later by any amount passes.
+* nominal (the estimate): within path_rel of ngspice;
+* min analysis: not later than ngspice by more than path_rel (it bounds every state), and not
+  earlier by more than path_rel;
+* max analysis: not earlier than ngspice by more than path_rel, and not later by more than path_rel.
+
+A min (max) figure earlier (later) than ngspice by more than path_rel is a measured limit of the
+format (format_limit) when the nominal of the same path and edge lies within path_rel and the min
+(max) figure lies beyond it: the excess then comes from the capacitance ranges alone, which bound
+every state of each pin (7.3 (b) judges each end at every point against the fastest and slowest
+state). Such a figure is judged at [direct] format_limit_factor times path_rel (the specification's
+wider bound, section 7 preamble) and stands on the unmet list as a waiver with its figure.
 
 The edge OpenSTA reports at every stage's output must be the one the cells' functions give, in
 every analysis. OpenSTA holds each stage's side inputs as case constants; in both of its runs it
 must have exactly one enabled arc at each stage, the written Liberty's arc for the held levels (its
 `when`, or none where the pin has one arc, and its sense); anything else is a failure. The worst
-point reported is the one of greatest error in its judged direction (later for min, earlier for
-max, either way for nominal). The transistors are the written kind's netlists; for
-sky130_fd_sc_hdll, the kit's CDL read by the gates' own reader (kipin/gates/refnet.py through
-kipin/gates/cellnets.py), as in 7.3.
+point reported is the one of greatest error over the bound it is judged at. The transistors are the
+written kind's netlists; for sky130_fd_sc_hdll, the kit's CDL read by the gates' own reader
+(kipin/gates/refnet.py through kipin/gates/cellnets.py), as in 7.3.
 
 Run: python -m kipin.gates.paths_gate [--corner NAME] [--library LIB ...] [--liberty LIB=PATH ...]
 """
@@ -51,17 +60,10 @@ from .paths_sta import TOP, sta_figures, sta_netlist, stage_arc_problems
 
 
 # ================================================================ figures and verdict
-# the side each analysis is judged on (the way 7.3 judges (a) and (b)): "late" counts only a delay
-# later than ngspice, "early" only an earlier one, "both" either
-SIDES = {"min": "late", "max": "early", NOMINAL: "both"}
+# every analysis is judged either way (the specification, section 7.4): the nominal within path_rel
+# of ngspice; min analysis not later (it bounds every state) and not earlier (it times what runs)
+# than ngspice by more than path_rel; max analysis not earlier and not later
 JUDGED = (NOMINAL, *ANALYSES)
-
-
-def allowed_text(side: str, path_rel: float) -> str:
-    """What a side allows, in words."""
-    return {"late": f"not later than ngspice by more than {path_rel:.0%}",
-            "early": f"not earlier than ngspice by more than {path_rel:.0%}"}.get(
-        side, f"within {path_rel:.0%} of ngspice either way")
 
 
 @dataclass(frozen=True)
@@ -72,7 +74,9 @@ class PathCompared:
     analysis: str        # min, max or nominal (the library with its ranges removed)
     spice_ns: float
     sta_ns: float
-    side: str = "both"   # "late" (min analysis), "early" (max analysis) or "both" (nominal)
+    side: str = "both"   # every item of 7.4 is judged either way
+    factor: float = 1.0  # the wider bound's factor of a measured format-limit waiver (format_limit), else 1
+    nominal_rel: float | None = None   # the nominal's error at the same path and edge (min and max items)
 
     @property
     def rel(self) -> float:
@@ -83,17 +87,41 @@ class PathCompared:
         return {"late": self.rel, "early": -self.rel}.get(self.side, abs(self.rel))
 
     def ratio(self, path_rel: float) -> float:
-        return self.excess_rel() / path_rel
+        """The error over the bound this item is judged at (factor x path_rel)."""
+        return self.excess_rel() / (path_rel * self.factor)
+
+    @property
+    def waiver(self) -> bool:
+        return self.factor != 1
 
     def where(self) -> str:
         return f"{self.library} path {self.path} input {self.edge} {self.analysis}"
 
 
-def worst_of(items: list) -> PathCompared | None:
-    """The item of greatest error in its judged direction; on equal errors the first by library, path,
-    input edge and analysis, so the choice does not depend on the items' order."""
+def format_limit(analysis: str, rel: float, sta_ns: float, nominal, path_rel: float) -> bool:
+    """Whether a min (max) analysis figure past path_rel is a measured limit of the format (the
+    specification, section 7.4 and the section 7 preamble): it lies earlier (later) than ngspice,
+    the same path and edge on the library with its capacitance ranges removed (nominal, OpenSTA's
+    figure measured in the same gate run) lies within path_rel of ngspice, and earlier (later) than
+    that nominal figure: the excess comes from the ranges alone. A pin's range bounds every state of
+    the pin (Liberty gives one range per pin edge, not one per state; 7.3 (b) judges each end against
+    the fastest and slowest state at every point), so on a path whose pins switch, min analysis takes
+    the capacitance of states the path does not run in. An excess on the other side (min later, max
+    earlier) is never one: the range then fails to bound the states."""
+    if nominal is None or abs(nominal.rel) > path_rel:
+        return False
+    if analysis == "min":
+        return rel < 0 and sta_ns < nominal.sta_ns
+    if analysis == "max":
+        return rel > 0 and sta_ns > nominal.sta_ns
+    return False
+
+
+def worst_of(items: list, path_rel: float = 1.0) -> PathCompared | None:
+    """The item of greatest error over the bound it is judged at (ratio); on equal ratios the first by
+    library, path, input edge and analysis, so the choice does not depend on the items' order."""
     ordered = sorted(items, key=lambda c: (c.library, c.path, c.edge, c.analysis))
-    return max(ordered, key=lambda c: c.excess_rel(), default=None)
+    return max(ordered, key=lambda c: c.ratio(path_rel), default=None)
 
 
 @dataclass
@@ -101,30 +129,38 @@ class PathVerdict:
     path_rel: float
     compared: list = field(default_factory=list)
     failures: list = field(default_factory=list)
+    format_factor: float = 1.0
 
     @property
     def passed(self) -> bool:
         return not self.failures and bool(self.compared)
 
     def worst(self, library: str | None = None, analysis: str | None = None) -> PathCompared | None:
-        """The worst compared item in its judged direction (worst_of), of one library and analysis if given."""
+        """The worst compared item over its bound (worst_of), of one library and analysis if given."""
         return worst_of([c for c in self.compared if (library is None or c.library == library)
-                         and (analysis is None or c.analysis == analysis)])
+                         and (analysis is None or c.analysis == analysis)], self.path_rel)
+
+    @property
+    def waivers(self) -> list:
+        return [c for c in self.compared if c.waiver]
 
 
 def judge_paths(planned: list[tuple], spice: list[SpicePath], sta: list[StaPath], expected_edges: dict,
-                path_rel: float, problems: list[str] = ()) -> PathVerdict:
+                path_rel: float, problems: list[str] = (), format_factor: float = 1.0) -> PathVerdict:
     """The verdict of section 7.4.
 
     planned: (library, path) of every path (both input edges, and the analyses of JUDGED, are planned)
     sta: OpenSTA's figures, analysis min or max on the written library, NOMINAL on it with its ranges removed
     expected_edges: (library, path, input edge) -> the edge at each stage's output
+    format_factor: the wider bound's factor (config/kipin.toml [direct] format_limit_factor, at most the
+    specification's wider_bound_max_factor)
 
-    Each analysis is judged on its side of SIDES: nominal within path_rel either way, min not later and
-    max not earlier than ngspice by more than path_rel. A missing figure leaves its point undecided (a
-    failure); OpenSTA's stage output edges must be the cells' in every analysis.
+    Every analysis is judged either way within path_rel of ngspice. A min or max figure past it that
+    is a measured limit of the format (format_limit) is judged at format_factor times path_rel and
+    stands as a waiver with its figure. A missing figure leaves its point undecided (a failure);
+    OpenSTA's stage output edges must be the cells' in every analysis.
     """
-    v = PathVerdict(path_rel)
+    v = PathVerdict(path_rel, format_factor=format_factor)
     v.failures.extend(problems)
     if not planned:
         v.failures.append("nothing to judge: no planned path")
@@ -146,28 +182,39 @@ def judge_paths(planned: list[tuple], spice: list[SpicePath], sta: list[StaPath]
             if ref is None:
                 v.failures.append(f"undecided {lib} path {name} input {e}: no ngspice delay")
                 continue
-            for a in JUDGED:
-                _judge_one(v, lib, name, e, a, ref, st.get((lib, name, e, a)), expected_edges.get((lib, name, e)))
+            want = expected_edges.get((lib, name, e))
+            nominal = _judge_one(v, lib, name, e, NOMINAL, ref, st.get((lib, name, e, NOMINAL)), want, None)
+            for a in ANALYSES:
+                _judge_one(v, lib, name, e, a, ref, st.get((lib, name, e, a)), want, nominal)
     return v
 
 
 def _judge_one(v: PathVerdict, lib: str, name: str, e: str, a: str, ref: SpicePath, s: StaPath | None,
-               want: tuple | None) -> None:
-    """Judge one OpenSTA figure s against ngspice's ref on its analysis's side; appends to v."""
+               want: tuple | None, nominal: PathCompared | None) -> PathCompared | None:
+    """Judge one OpenSTA figure s against ngspice's ref either way; appends to v and returns the item
+    (None when it could not be compared). nominal: the nominal item of the same path and edge, for a
+    min or max figure's format limit."""
     label = f"{lib} path {name} input {e} {a}"
     if s is None:
         v.failures.append(f"undecided {label}: no OpenSTA delay")
-        return
+        return None
     if want is None or tuple(s.edges) != tuple(want):
         v.failures.append(f"{label}: OpenSTA's stage output edges {', '.join(s.edges)}, "
                           f"the cells give {', '.join(want or ())}")
-        return
-    c = PathCompared(lib, name, e, a, ref.delay_ns, s.delay_ns, SIDES[a])
+        return None
+    c = PathCompared(lib, name, e, a, ref.delay_ns, s.delay_ns, "both", 1.0,
+                     nominal.rel if nominal is not None else None)
+    if c.ratio(v.path_rel) > 1 and a in ANALYSES and format_limit(a, c.rel, c.sta_ns, nominal, v.path_rel):
+        c = dataclasses.replace(c, factor=v.format_factor)
     v.compared.append(c)
     if c.ratio(v.path_rel) > 1:
-        how = {"late": "later", "early": "earlier"}.get(c.side, "slow" if c.rel > 0 else "fast")
+        how = "slow" if c.rel > 0 else "fast"
+        bound = v.path_rel * c.factor
+        why = (f" (a format-limit waiver: the nominal is {c.nominal_rel:+.2%}, judged at {c.factor:g} times "
+               f"{v.path_rel:.0%})" if c.waiver else "")
         v.failures.append(f"{label}: OpenSTA {c.sta_ns * 1e3:.2f} ps vs ngspice {c.spice_ns * 1e3:.2f} ps, "
-                          f"{how} by {abs(c.rel):.2%}; allowed: {allowed_text(c.side, v.path_rel)}")
+                          f"{how} by {abs(c.rel):.2%}; allowed: within {bound:.0%} of ngspice either way{why}")
+    return c
 
 
 # ================================================================ the run
@@ -183,29 +230,40 @@ class Result:
 
 
 def run(corner: str | None = None, libraries: list[str] | None = None, liberty: dict | None = None,
-        workdir: Path | None = None) -> Result:
+        workdir: Path | None = None, rows: list | None = None) -> Result:
+    """Run both sides of the gate and judge. liberty overrides the written library per kit library;
+    rows replaces config/kipin.toml [[direct.paths]] by rows of the same form (a case's paths)."""
     conf, lim = common.settings(), common.gate_limits()
+    from .direct_verdict import verdict_limits
+
+    factor = verdict_limits()["format_factor"]
     cor, libs, workdir, libpaths = common.gate_run_setup("paths", corner, libraries, liberty, workdir)
-    tps = {lib: timed_paths(lib) for lib in libs}
+    tps = {lib: timed_paths(lib, rows) for lib in libs}
     want = {lib: stage_arcs(libpaths[lib], tps[lib]) for lib in libs}
-    decks = {lib: spice_deck(lib, cor, tps[lib], conf) for lib in libs}
+    # one deck per library and input slew, run [direct] workers at once
+    groups = {(lib, sl): [p for p in tps[lib] if p.slew_ns == sl] for lib in libs
+              for sl in sorted({p.slew_ns for p in tps[lib]})}
+    decks = {k: spice_deck(k[0], cor, g, conf) for k, g in groups.items()}
     with ThreadPoolExecutor(max_workers=max(1, int(conf["workers"]))) as pool:
-        values = dict(zip(libs, pool.map(lambda lib: spice_ref.run_ngspice(decks[lib][0], workdir / lib / "ngspice"), libs)))
+        values = dict(zip(decks, pool.map(
+            lambda k: spice_ref.run_ngspice(decks[k][0], workdir / k[0] / "ngspice" / f"slew_{k[1]:g}"), decks)))
     spice, sta, problems, expected, planned = [], [], [], {}, []
-    for lib in libs:
-        pts, probs = spice_figures(tps[lib], decks[lib][1], values[lib], lim["convergence_rel"],
+    for (lib, _), g in groups.items():
+        pts, probs = spice_figures(g, decks[(lib, _)][1], values[(lib, _)], lim["convergence_rel"],
                                    float(conf["settle_fraction"]), cor.voltage)
         spice += pts
         problems += probs
+    for lib in libs:
         text, drive, cases, loads, queries, where, arcs, arc_where = sta_netlist(lib, tps[lib])
-        run_ = sta_run.run_sta(workdir / lib / "sta", libpaths[lib], text, TOP, conf["transition_ns"],
+        default_tr = tps[lib][0].slew_ns      # every drive port names its own transition
+        run_ = sta_run.run_sta(workdir / lib / "sta", libpaths[lib], text, TOP, default_tr,
                                drive, cases, loads, queries, arcs=arcs)
         sta += sta_figures(tps[lib], run_, where)
         problems += stage_arc_problems(tps[lib], run_, arc_where, want[lib], "min and max analysis")
         # nominal: the same library with its capacitance ranges removed, in max analysis (as 7.3 (a))
         nominal = nominal_library(libpaths[lib], workdir / lib / "nominal.lib")
         nom_where = {tag: w for tag, w in where.items() if w[2] == "max"}
-        run_ = sta_run.run_sta(workdir / lib / "sta_nominal", nominal, text, TOP, conf["transition_ns"],
+        run_ = sta_run.run_sta(workdir / lib / "sta_nominal", nominal, text, TOP, default_tr,
                                drive, cases, loads, [q for q in queries if q[0] in nom_where], arcs=arcs)
         sta += [dataclasses.replace(p, analysis=NOMINAL) for p in sta_figures(tps[lib], run_, nom_where)]
         problems += stage_arc_problems(tps[lib], run_, arc_where, want[lib], "nominal")
@@ -213,22 +271,24 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
             planned.append((lib, p.name))
             for e in EDGES:
                 expected[(lib, p.name, e)] = p.edges(e)
-    v = judge_paths(planned, spice, sta, expected, lim["path_rel"], problems)
+    v = judge_paths(planned, spice, sta, expected, lim["path_rel"], problems, factor)
     return Result(v, spice, sta, cor.name, libs, tps, want)
 
 
-def limit_text(path_rel: float) -> str:
+def limit_text(path_rel: float, factor: float | None = None) -> str:
     """The limit of section 7.4 as this gate judges it."""
-    return (f"path_rel = {path_rel:.0%} of the ngspice path delay: nominal (OpenSTA on the library with its "
-            f"capacitance ranges removed) within {path_rel:.0%} either way; min analysis not later and max analysis "
-            f"not earlier than ngspice by more than {path_rel:.0%}")
+    wider = (f"; a min (max) analysis past it that is a measured limit of the format (earlier (later) than "
+             f"ngspice and than the nominal, the nominal within {path_rel:.0%}: the ranges bound every state of "
+             f"each pin) judged at {factor:g} times it and listed as a waiver" if factor and factor != 1 else "")
+    return (f"path_rel = {path_rel:.0%} of the ngspice path delay, either way, for the nominal (OpenSTA on the "
+            f"library with its capacitance ranges removed), min analysis and max analysis{wider}")
 
 
 def worst_text(c: PathCompared, path_rel: float) -> str:
-    """A compared item as the report and the record's figure name it: its error, signed, and in the
-    judged direction over the limit."""
-    judged = {"late": "later", "early": "earlier"}.get(c.side, "either way")
-    return f"{c.rel:+.2%} at {c.where()} ({c.ratio(path_rel):+.2f} of the limit, judged {judged})"
+    """A compared item as the report and the record's figure name it: its error, signed, and over the
+    bound it is judged at (either way)."""
+    w = f", waiver at {c.factor:g} times the limit" if c.waiver else ""
+    return f"{c.rel:+.2%} at {c.where()} ({c.ratio(path_rel):.2f} of the limit{w})"
 
 
 def arc_lines(arcs: dict, i: int, p) -> list[str]:
@@ -245,12 +305,14 @@ def report(res: Result) -> str:
              f"limit: {limit_text(v.path_rel)}; {len(v.compared)} compared, {len(v.failures)} failures"]
     for lib in res.libraries:
         for p in res.paths.get(lib, []):
-            lines.append(f"  {lib} {p.name}: {' -> '.join(held_text(s) for s in p.stages)}, load {p.load_pF:g} pF")
+            lines.append(f"  {lib} {p.name}: {' -> '.join(held_text(s) for s in p.stages)}, fanout {p.fanout}, "
+                         f"input slew {p.slew_ns:g} ns, load {p.load_pF:g} pF")
             lines += arc_lines(res.arcs.get(lib, {}), res.paths[lib].index(p), p)
             for c in v.compared:
                 if c.library == lib and c.path == p.name:
                     lines.append(f"    input {c.edge} {c.analysis}: OpenSTA {c.sta_ns * 1e3:.2f} ps, ngspice "
-                                 f"{c.spice_ns * 1e3:.2f} ps, {c.rel:+.2%} (judged {c.side})")
+                                 f"{c.spice_ns * 1e3:.2f} ps, {c.rel:+.2%}"
+                                 f"{f' (format-limit waiver, judged at {c.factor:g} times the limit)' if c.waiver else ''}")
         for a in JUDGED:
             w = v.worst(lib, a)
             if w:
@@ -266,7 +328,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--library", action="append")
     ap.add_argument("--liberty", action="append", default=[], help="LIB=PATH: judge this Liberty instead of the written one")
     args = ap.parse_args(argv)
-    limit = limit_text(float(inputs.limits()["accuracy"]["path_rel"]))
+    try:
+        from .direct_verdict import verdict_limits
+
+        limit = limit_text(float(inputs.limits()["accuracy"]["path_rel"]), verdict_limits()["format_factor"])
+    except KipinError as exc:
+        limit = f"not read: {exc}"
     try:
         res = run(args.corner, args.library, dict(x.split("=", 1) for x in args.liberty) or None)
     except KipinError as exc:
@@ -282,21 +349,29 @@ COMMAND = "python -m kipin.gates.paths_gate"
 
 
 def figure(res: Result) -> str:
-    """Per library and analysis, the worst item in its judged direction; then the counts."""
+    """Per library and analysis, the worst item over its bound (either way); the waivers; then the counts."""
     v = res.verdict
     parts = [f"{lib} {a}: worst {worst_text(w, v.path_rel)}" for lib in res.libraries for a in JUDGED
              if (w := v.worst(lib, a))]
+    if v.waivers:
+        parts.append(f"{len(v.waivers)} format-limit waivers (listed on the unmet list)")
     parts.append(f"{len(v.compared)} compared, {len(v.failures)} failures")
     return "; ".join(parts)
 
 
 def record_items(res: Result) -> list[dict]:
-    """One item per compared figure (its side: late for min, early for max, both for nominal; ok when
-    its error in that direction is within path_rel), then one per failure."""
+    """One item per compared figure (judged either way; ok when its error is within the bound it is
+    judged at: path_rel, or bound_factor times it for a format-limit waiver), then one per failure."""
     v = res.verdict
-    items = [{"corner": res.corner, "library": c.library, "path": c.path, "edge": c.edge, "analysis": c.analysis,
-              "spice_ns": c.spice_ns, "sta_ns": c.sta_ns, "error_rel": c.rel, "side": c.side,
-              "ok": c.ratio(v.path_rel) <= 1} for c in v.compared]
+    fan = {(lib, p.name): p for lib in res.libraries for p in res.paths.get(lib, [])}
+    items = []
+    for c in v.compared:
+        p = fan.get((c.library, c.path))
+        items.append({"corner": res.corner, "library": c.library, "path": c.path, "edge": c.edge,
+                      "analysis": c.analysis, "spice_ns": c.spice_ns, "sta_ns": c.sta_ns, "error_rel": c.rel,
+                      "side": c.side, "bound_factor": c.factor, "waiver": c.waiver, "nominal_rel": c.nominal_rel,
+                      "fanout": p.fanout if p else None, "slew_ns": p.slew_ns if p else None,
+                      "ok": c.ratio(v.path_rel) <= 1})
     items += [{"corner": res.corner, "failure": f, "ok": False} for f in v.failures]
     return items
 

@@ -2,15 +2,19 @@
 (kipin/gates/decks/path_*.sp) and the path delays read from it.
 
 Each path is its cells in series from an ideal ramp at path_in, each stage's side inputs tied to the
-supply or ground at the stage's levels, the last stage loaded by the path's load. Both input edges;
-the whole run twice, the second at half the largest time step. For sky130_fd_sc_hdll the kit's CDL
+supply or ground at the stage's levels, every net between two stages loaded by the path's fanout of
+copies of the next stage's pin (the copies off the path held at the same levels, each output loaded
+by [direct] fanout_output_load_pF), the last stage loaded by the path's load. One deck per input
+slew (the paths of one deck share their input); both input edges; the whole run twice, the second
+at half the largest time step. For sky130_fd_sc_hdll the kit's CDL
 is read by the gates' own reader (kipin/gates/refnet.py through kipin/gates/cellnets.py), as in 7.3."""
 from __future__ import annotations
 
 from .. import inputs
+from ..errors import KipinError
 from . import cellnets, common, spice_ref
 from .common import EDGES
-from .paths_def import SpicePath, TimedPath
+from .paths_def import SpicePath, TimedPath, path_grid
 
 
 def held_text(s) -> str:
@@ -19,21 +23,32 @@ def held_text(s) -> str:
 
 
 def spice_deck(lib: str, corner: inputs.Corner, tps: list[TimedPath], conf: dict) -> tuple[str, dict]:
+    """The deck of paths of one input slew (KipinError if they have several) and its measure names."""
     th = common.thresholds(lib, corner.name)
     vdd = corner.voltage
-    tl = common.input_ramp(th, vdd, conf["transition_ns"], conf["lead_ns"], conf["settle_ns"])
+    slews = sorted({p.slew_ns for p in tps})
+    if len(slews) != 1:
+        raise KipinError(f"{lib}: one 7.4 deck holds paths of one input slew, not {slews}")
+    slew = slews[0]
+    fan_load = path_grid(conf)[2]
+    tl = common.input_ramp(th, vdd, slew, conf["lead_ns"], conf["settle_ns"])
     # hdll: the kit's CDL read by the gates' own reader, not Kipin's conversion (as in 7.3)
     nets, netlist_text = cellnets.reference_nets(lib, sorted({s.cell for p in tps for s in p.stages}),
                                                  corner.process)
     lines, names, runs = [], {}, []
     for i, p in enumerate(tps):
-        lines.append(f"* path {p.name}: {' -> '.join(held_text(s) for s in p.stages)}, load {p.load_pF} pF")
+        lines.append(f"* path {p.name}: {' -> '.join(held_text(s) for s in p.stages)}, fanout {p.fanout}, "
+                     f"load {p.load_pF} pF")
         node = "path_in"
         for j, s in enumerate(p.stages):
             out = f"p{i}_s{j}"
-            conn = {s.pin: node, s.output: out}
-            conn.update({q: ("vpwr" if v else "0") for q, v in s.held})
-            lines.append(cellnets.instance(f"p{i}_{j}", nets[s.cell], conn))
+            held = {q: ("vpwr" if v else "0") for q, v in s.held}
+            lines.append(cellnets.instance(f"p{i}_{j}", nets[s.cell], {s.pin: node, s.output: out, **held}))
+            # the copies off the path on the net between stages (none on the path's input)
+            for k in range(1, p.fanout if j > 0 else 1):
+                xo = f"p{i}_s{j}_x{k}"
+                lines.append(cellnets.instance(f"p{i}_{j}_x{k}", nets[s.cell], {s.pin: node, s.output: xo, **held}))
+                lines.append(f"Cx{i}_{j}_{k} {xo} 0 {common.num(fan_load * 1e-12)}")
             node = out
         lines.append(f"Cload{i} {node} 0 {common.num(p.load_pF * 1e-12)}")
     max_step = conf["max_step_ps"] * 1e-12
@@ -57,7 +72,7 @@ def spice_deck(lib: str, corner: inputs.Corner, tps: list[TimedPath], conf: dict
         runs.append(common.fill(common.DECKS / "path_run.sp", step=step, tstep=common.num(tmax), tstop=common.num(tl.stop * 1e-9),
                             tmax=common.num(tmax), measures="\n".join(meas), echoes="\n".join(echoes)))
     deck = common.fill(common.DECKS / "path_delay.sp", title=f"{lib} {corner.name}, {len(tps)} paths",
-                   transition_ns=common.num(conf["transition_ns"]), models=common.model_lines(corner.process),
+                   transition_ns=common.num(slew), models=common.model_lines(corner.process),
                    includes=netlist_text, temperature=common.num(corner.temperature),
                    vdd=common.num(vdd), pwl=tl.pwl, instances="\n".join(lines), runs="\n".join(runs))
     return deck, names

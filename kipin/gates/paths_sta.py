@@ -21,29 +21,37 @@ TOP = "kipin_paths"
 
 
 def sta_netlist(lib: str, tps: list[TimedPath]) -> tuple:
-    """(Verilog text, drive ports, case constants, loads, path queries, {query tag: (path, edge,
-    analysis)}, arc queries, {arc tag: (path, stage)}) of the paths."""
+    """(Verilog text, drive ports with each path's input transition, case constants, loads, path
+    queries, {query tag: (path, edge, analysis)}, arc queries, {arc tag: (path, stage)}) of the paths;
+    every net between stages loads the path's fanout of copies of the next stage's pin."""
     nets = {c: cellnets.combinational_info(lib, c) for c in sorted({s.cell for p in tps for s in p.stages})}
     ports, decls, body, drive, cases, loads, queries, where = [], [], [], [], [], [], [], {}
     arcs, arc_where = [], {}
     for i, p in enumerate(tps):
         ports += [f"in_{i}", f"out_{i}"]
         decls += [f"input in_{i};", f"output out_{i};"]
-        drive.append(f"in_{i}")
+        drive.append((f"in_{i}", p.slew_ns))
         loads.append((f"out_{i}", p.load_pF))
         node = f"in_{i}"
         for j, s in enumerate(p.stages):
             out = f"out_{i}" if j == len(p.stages) - 1 else f"w_{i}_{j}"
             if out != f"out_{i}":
                 decls.append(f"wire {out};")
-            conn = [f".{s.pin}({node})", f".{s.output}({out})"]
+            side = []
             for q, v in s.held:
                 port = f"t_{i}_{j}_{q}"
                 ports.append(port)
                 decls.append(f"input {port};")
                 cases.append((port, v))
-                conn.append(f".{q}({port})")
+                side.append(f".{q}({port})")
+            conn = [f".{s.pin}({node})", f".{s.output}({out})", *side]
             body.append(f"{nets[s.cell].full} s_{i}_{j} ({', '.join(conn)});")
+            # the copies off the path on the net between stages, held at the same levels (their own
+            # outputs unloaded: a Liberty pin's capacitance does not depend on its cell's load)
+            for k in range(1, p.fanout if j > 0 else 1):
+                decls.append(f"wire x_{i}_{j}_{k};")
+                xconn = [f".{s.pin}({node})", f".{s.output}(x_{i}_{j}_{k})", *side]
+                body.append(f"{nets[s.cell].full} s_{i}_{j}_x{k} ({', '.join(xconn)});")
             arcs.append((f"a{i}_{j}", f"s_{i}_{j}/{s.pin}", f"s_{i}_{j}/{s.output}"))
             arc_where[f"a{i}_{j}"] = (i, j)
             node = out

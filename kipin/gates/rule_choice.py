@@ -16,10 +16,13 @@ is the 5.1 figure, the mean over switching states at that slew), the figures tha
 (<build>/results, the written kind of each library). On each pin edge it is scored, in ngspice terms:
 * nominal: the worst error of the nominal over the switching points, over the bound
   (ceff.worst_ratio), over the wider bound's factor where no single value meets the bound there;
-* range, first half: the min (max) loading every copy, against the least (greatest) ngspice delay
-  over the states at each copy count, input edge and slew: later (earlier) over the bound;
-* range, second half: each end against the least (greatest) delay-effective capacitance per copy,
-  over the 5 % of 7.3 (b).
+* range (7.3 (b)): the min (max) loading every copy, against the least (greatest) ngspice delay over
+  the states at each copy count, input edge and slew, either way over the bound (later bounds no
+  state; earlier makes the range wider than the points need), over the wider bound's factor where no
+  single value meets the bound on those points of the fastest (slowest) state (7.3 (c));
+* width (reported, not scored): each end against the least (greatest) delay-effective capacitance
+  per copy over the pin edge's points, over 5 %: the figure that 7.3 (b) has the report give, in
+  capacitance terms; (b) judges the range in the delay terms above.
 Candidates are ranked by, over the support cells' pin edges, the count they miss (score above 1);
 then the slowest reference slew (of the rules that meet as many, the one whose nominal is measured on
 the ramp nearest the edges the library's own cells make: its index_1 starts at 0.01 ns); then the
@@ -27,8 +30,8 @@ worst range score; then the count and worst score over the listed cells' pin edg
 the support cells, the specification's section 3.2; a listed cell's pin the rule misses leaves the
 cell out of the library with its figure); the chosen rule is the candidate of least figure (ties: fewer figures in the range,
 then fewer range slews, then the order of the list).
-Pin edges whose best single value misses even the wider bound are listed and not scored (no rule
-can meet them). The report (<out>/rule_choice.md) names the points, the candidates and the choice;
+Pin edges whose best single value misses even the wider bound, on the points of the nominal or of
+either range end, are listed and not scored (no rule can meet them). The report (<out>/rule_choice.md) names the points, the candidates and the choice;
 config/kipin.toml [pincap] holds the rule chosen, copied from it.
 
 What was read before this ranking was set: an earlier ranking (the least worst nominal score first)
@@ -139,22 +142,33 @@ class PinPoints:
     groups: dict        # (copies, input edge, slew) -> [(ceff.Point, state)] over the states
     ceffs: list         # per-copy delay-effective capacitance of every point
     best: tuple         # (best single value, its ratio) over the switching points
+    best_min: tuple = (float("nan"), 1.0)   # the same over the fastest state's points of each group
+    best_max: tuple = (float("nan"), 1.0)   # ... and over the slowest state's
+
+    def end_factor(self, end: str, lim: dict) -> float:
+        """The bound factor of a range end's class (7.3 (c)): the wider bound where no single value
+        meets the bound on the points of the fastest (min) or slowest (max) state."""
+        ratio = (self.best_min if end == "min" else self.best_max)[1]
+        return 1.0 if ratio <= 1 else lim["format_factor"]
 
 
 def score(nom: float, lo: float, hi: float, pp: PinPoints, lim: dict, factor: float) -> dict:
     rel, abs_ps = lim["delay_rel"], lim["delay_abs_ps"]
     a = ceff.worst_ratio(nom, pp.switching, rel, abs_ps) / factor
-    late, early = -np.inf, -np.inf
+    # each end's worst error either way over its bound, and its signed worst (+ later, - earlier)
+    ends = {"min": (0.0, 0.0), "max": (0.0, 0.0)}
     for pts in pp.groups.values():
-        least = min(pts, key=lambda x: x[0].delay_ns)[0]
-        most = max(pts, key=lambda x: x[0].delay_ns)[0]
-        d_lo = least.sweep.delay(least.copies * lo + least.wire_pF)
-        d_hi = most.sweep.delay(most.copies * hi + most.wire_pF)
-        late = max(late, (d_lo - least.delay_ns) / ceff.bound_ns(least.delay_ns, rel, abs_ps))
-        early = max(early, (most.delay_ns - d_hi) / ceff.bound_ns(most.delay_ns, rel, abs_ps))
+        least = min(pts, key=lambda x: (x[0].delay_ns, x[1]))[0]
+        most = max(pts, key=lambda x: (x[0].delay_ns, x[1]))[0]
+        for end, ref, c in (("min", least, lo), ("max", most, hi)):
+            err = (ref.sweep.delay(ref.copies * c + ref.wire_pF) - ref.delay_ns) / ceff.bound_ns(ref.delay_ns, rel, abs_ps)
+            if (abs(err), err) > (abs(ends[end][1]), ends[end][1]):     # a tie in size keeps the later sign
+                ends[end] = (abs(err), err)
+    f_min, f_max = pp.end_factor("min", lim), pp.end_factor("max", lim)
     width = max(abs(lo / min(pp.ceffs) - 1), abs(hi / max(pp.ceffs) - 1)) / lim["range_rel"]
-    return {"nominal": a, "late": late, "early": early, "width": width,
-            "score": max(a, late, early, width)}
+    m, x = ends["min"][0] / f_min, ends["max"][0] / f_max
+    return {"nominal": a, "min_end": m, "max_end": x, "min_signed": ends["min"][1] / f_min,
+            "max_signed": ends["max"][1] / f_max, "width": width, "score": max(a, m, x)}
 
 
 def choice_points(corner: str | None = None, workdir: Path | None = None) -> tuple[dict, dict, tuple, list]:
@@ -185,7 +199,11 @@ def choice_points(corner: str | None = None, workdir: Path | None = None) -> tup
             r["ceffs"].append(ce[direct.point_key(p)])
     for key, r in sorted(raw.items()):
         best = ceff.best_single(r["sw"], vlim["delay_rel"], vlim["delay_abs_ps"])
-        out[key] = PinPoints(r["sw"], r["groups"], r["ceffs"], best)
+        ends = {}
+        for end, pick in (("min", min), ("max", max)):
+            pts = [pick(g, key=lambda x: (x[0].delay_ns, x[1]))[0] for g in r["groups"].values()]
+            ends[end] = ceff.best_single(pts, vlim["delay_rel"], vlim["delay_abs_ps"])
+        out[key] = PinPoints(r["sw"], r["groups"], r["ceffs"], best, ends["min"], ends["max"])
     return out, {"planned": sum(len(p) for p in plans.values())}, slews, problems
 
 
@@ -194,7 +212,8 @@ def choose(points: dict, records: dict, char_slews: list[float], lim: dict) -> d
     out = {}
     for edge in EDGES:
         keys = [k for k in points if k[3] == edge]
-        unmeetable = [k for k in keys if points[k].best[1] > lim["format_factor"]]
+        unmeetable = [k for k in keys if max(points[k].best[1], points[k].best_min[1], points[k].best_max[1])
+                      > lim["format_factor"]]
         scored = [k for k in keys if k not in unmeetable]
         every = []
         for rule in candidates(char_slews):
@@ -215,7 +234,7 @@ def choose(points: dict, records: dict, char_slews: list[float], lim: dict) -> d
             sup = [s for k, s in per.items() if (k[0], k[1]) in support]
             lst = [s["score"] for k, s in per.items() if (k[0], k[1]) not in support]
             ranked.append((sum(1 for x in sup if not x["score"] <= 1), -rule.reference_slew,
-                           max((max(x["late"], x["early"], x["width"]) for x in sup), default=0.0),
+                           max((max(x["min_end"], x["max_end"]) for x in sup), default=0.0),
                            sum(1 for x in lst if not x <= 1), max(lst, default=0.0),
                            len(rule.figures), len(rule.range_slews), rule, per))
         ranked.sort(key=lambda x: x[:7])
@@ -265,8 +284,10 @@ def markdown(result: dict, points: dict, slews: tuple, meta: dict, problems: lis
         r = result[edge]
         L += [f"## {edge.capitalize()} pins", ""]
         if r["unmeetable"]:
-            L.append("Not scored (no single value meets even the wider bound): " + ", ".join(
-                f"{k[0]} {k[1]}/{k[2]} (best {points[k].best[1]:.2f} of the bound)" for k in r["unmeetable"]) + ".")
+            L.append("Not scored (no single value meets even the wider bound on the points of its nominal, its "
+                     "range min or its range max): " + ", ".join(
+                         f"{k[0]} {k[1]}/{k[2]} (best {points[k].best[1]:.2f}; {points[k].best_min[1]:.2f}; "
+                         f"{points[k].best_max[1]:.2f} of the bound)" for k in r["unmeetable"]) + ".")
             L.append("")
         L += ["| rank | rule | support pin edges missed | their worst nominal score | their worst range score | "
               "listed pin edges missed | their worst score |", "|---|---|---|---|---|---|---|"]
@@ -280,13 +301,16 @@ def markdown(result: dict, points: dict, slews: tuple, meta: dict, problems: lis
         sn = worst_nominal(per, support)
         L += ["", f"Chosen: {rule.text()} (support cells: {sm} pin edges missed, worst nominal score {sn:.3f}, worst "
               f"range score {sr:.3f}; listed cells: {lm} missed, worst score {lw:.3f}).", "",
-              "| pin | nominal fF | range fF | best single fF (ratio) | nominal | later | earlier | width |",
+              "| pin | nominal fF | range fF | best single fF (ratio): nominal; min end; max end | nominal | "
+              "min end (+ later, - earlier) | max end (+ later, - earlier) | width (reported, not scored) |",
               "|---|---|---|---|---|---|---|---|"]
         for k, s in sorted(per.items()):
             nom, lo, hi = s["values"]
+            pp = points[k]
             L.append(f"| {k[0]} {k[1]}/{k[2]} | {nom * 1e3:.3f} | {lo * 1e3:.3f}..{hi * 1e3:.3f} | "
-                     f"{points[k].best[0] * 1e3:.3f} ({points[k].best[1]:.2f}) | {s['nominal']:.2f} | {s['late']:.2f} | "
-                     f"{s['early']:.2f} | {s['width']:.2f} |")
+                     f"{pp.best[0] * 1e3:.3f} ({pp.best[1]:.2f}); {pp.best_min[0] * 1e3:.3f} ({pp.best_min[1]:.2f}); "
+                     f"{pp.best_max[0] * 1e3:.3f} ({pp.best_max[1]:.2f}) | {s['nominal']:.2f} | "
+                     f"{s['min_signed']:+.2f} | {s['max_signed']:+.2f} | {s['width']:.2f} |")
         L.append("")
     return "\n".join(L) + "\n"
 

@@ -23,18 +23,19 @@ FIG_DPI = 80
 
 
 def waiver_factors(items: list) -> dict[float, int]:
-    """{factor: pin edges} of the 7.3 record's format-limit classes ("c" items whose factor is not 1:
-    their (a) points are judged at factor x the bound, the wider bound of the specification, section 7)."""
+    """{factor: classes} of the 7.3 record's format-limit classes ("c" and "c-range" items whose factor
+    is not 1: their (a) or (b) points are judged at factor x the bound, the wider bound of the
+    specification, section 7)."""
     out: dict[float, int] = {}
     for it in items:
-        if isinstance(it, dict) and it.get("part") == "c" and num(it.get("factor")) and it["factor"] != 1:
+        if isinstance(it, dict) and it.get("part") in ("c", "c-range") and num(it.get("factor")) and it["factor"] != 1:
             out[float(it["factor"])] = out.get(float(it["factor"]), 0) + 1
     return out
 
 
 def bound_lines(gate: str, items: list = ()) -> tuple[list[float], str]:
     """The per-item bounds (fractions) a gate's histogram draws, and their text, from the specification's
-    limits; for 7.3, the wider bound of each format-limit factor its record's items hold (waiver_factors)."""
+    limits; for 7.3 and 7.4, the wider bound of each format-limit factor its record's items hold (waivers)."""
     acc = inputs.limits()["accuracy"]
     if gate == "ac":
         return [acc["ac_rel"]], f"per-item bound +-{acc['ac_rel']:.0%} (or {acc['ac_abs_fF']:g} fF, whichever is larger)"
@@ -42,16 +43,25 @@ def bound_lines(gate: str, items: list = ()) -> tuple[list[float], str]:
         text = f"per-point bound +-{acc['delay_rel']:.0%} (or {acc['delay_abs_ps']:g} ps, whichever is larger)"
         lines = [acc["delay_rel"]]
         for f, n in sorted((waiver_factors(items) if gate == "direct" else {}).items()):
-            text += (f"; format-limit waivers (7.3 (c)): the (a) points of {n} pin edge{'s' if n != 1 else ''} "
-                     f"judged at {f:g} times that, +-{f * acc['delay_rel']:.0%} (the wider bound, on the unmet list)")
+            text += (f"; format-limit waivers (7.3 (c)): the (a) or (b) points of {n} class{'es' if n != 1 else ''} "
+                     f"(a pin edge's nominal or a range end) judged at {f:g} times that, +-{f * acc['delay_rel']:.0%} "
+                     "(the wider bound, on the unmet list)")
             lines.append(f * acc["delay_rel"])
         return lines, text
     if gate == "paths":
         # every item of the 7.4 record is a judged figure (kipin/gates/paths_gate.py record_items): its
         # signed error is drawn; the bound each analysis is judged on is stated
         b = acc["path_rel"]
-        return [b], (f"per-path bound: nominal (ranges removed) within +-{b:.0%}; min analysis judged late only "
-                     f"(at most +{b:.0%}), max analysis early only (at least -{b:.0%})")
+        lines, text = [b], (f"per-path bound: nominal (ranges removed), min and max analysis each within +-{b:.0%} "
+                            "of ngspice")
+        fs = sorted({float(it["bound_factor"]) for it in items if isinstance(it, dict) and it.get("waiver")
+                     and isinstance(it.get("bound_factor"), (int, float))})
+        for f in fs:
+            n = sum(1 for it in items if isinstance(it, dict) and it.get("waiver") and it.get("bound_factor") == f)
+            text += (f"; {n} format-limit waiver{'s' if n != 1 else ''} (min early or max late, the nominal within "
+                     f"{b:.0%}) judged at {f:g} times that, +-{f * b:.0%} (on the unmet list)")
+            lines.append(f * b)
+        return lines, text
     return [], (f"limits on the median |error|: plain {acc['shipped_median_plain']:.0%}, "
                 f"extracted {acc['shipped_median_extracted']:.0%}")
 

@@ -63,14 +63,15 @@ def record() -> dict:
                 rng = [r6(min(min(cs) * 0.99, nominal)), r6(max(max(cs) * 1.02, nominal))]
                 items.append({"part": "pin", "corner": CORNER, "library": lib, "cell": cell, "pin": pin,
                               "pin_edge": pe, "nominal_pF": nominal, "range_pF": rng, "ok": True})
+                # each range end against the delay-effective capacitance: given, not judged (7.3 (b))
                 for end, w, c in (("min", rng[0], min(cs)), ("max", rng[1], max(cs))):
                     items.append({"part": "b-range", "corner": CORNER, "library": lib, "cell": cell, "pin": pin,
                                   "pin_edge": pe, "end": end, "written_pF": w, "ceff_pF": c, "rel": r6(w / c - 1),
-                                  "points": len(cs), "ok": True})
+                                  "limit_rel": 0.05, "points": len(cs), "judged": False, "ok": abs(w / c - 1) <= 0.05})
                 sw = [p for p in mine if p["switching"] and p["ceff_pF"] is not None]
                 waived = (lib, cell, pin, pe) == WAIVED
                 items.append({"part": "c", "corner": CORNER, "library": lib, "cell": cell, "pin": pin,
-                              "pin_edge": pe, "best_pF": r6(sum(p["ceff_pF"] for p in sw) / len(sw)),
+                              "pin_edge": pe, "end": "nominal", "best_pF": r6(sum(p["ceff_pF"] for p in sw) / len(sw)),
                               "best_ratio": 1.37 if waived else 0.58, "points": len(sw),
                               "factor": 2.0 if waived else 1.0, "nominal_pF": nominal,
                               "kipin_ratio": 1.52 if waived else 0.71, "ok": True})
@@ -84,8 +85,16 @@ def record() -> dict:
                                   "spice_ns": spice, "sta_ns": r6(spice * (1 + err)), "error_rel": r6(err),
                                   "allowed_ns": r6(factor * max(0.05 * spice, 0.002)), "side": "both", "ok": True,
                                   "bound_factor": factor, "judged": True})
+                # the classes of the range ends (7.3 (c), last sentence): none made up as a waiver
+                for end, rng_end in (("min", rng[0]), ("max", rng[1])):
+                    items.append({"part": "c-range", "corner": CORNER, "library": lib, "cell": cell, "pin": pin,
+                                  "pin_edge": pe, "end": end, "best_pF": r6(rng_end * (1.004 if end == "min" else 0.996)),
+                                  "best_ratio": 0.41, "points": len(COPIES) * len(SLEWS) * 2, "factor": 1.0,
+                                  "nominal_pF": rng_end, "kipin_ratio": 0.66, "ok": True})
         for p in pts[:40:4]:
-            for a, side, err in (("min", "late", -0.02), ("max", "early", 0.03)):
+            # every point of (b) is judged either way (min analysis against the least delay, max
+            # against the greatest): one a little early, one a little late
+            for a, side, err in (("min", "both", -0.02), ("max", "both", 0.03)):
                 spice = p["spice_delay_ns"]
                 items.append({"part": "b", "corner": CORNER, "library": lib, "cell": p["cell"], "pin": p["pin"],
                               "copies": p["copies"], "slew_ns": p["slew_ns"], "edge": p["edge"],
