@@ -6,7 +6,8 @@ specification not built yet. Empty only when all are.
 Rows come from the specification's limits.toml (cells, corners, faults), config/unmet_static.toml
 (parts no run can detect), the run record (failed figures, cells left out of the written library)
 and the gate records: one row for each gate of kipin.gates.record.GATES whose record is missing,
-stale (it judged another run), failing or garbled, the faults not caught, the 7.3 format-limit
+stale (it judged another run), failing or garbled, one for each check a record names as not run
+(kipin.gates.record.not_run_item, with its reason), the faults not caught, the 7.3 format-limit
 waivers (one per pin edge judged at the wider bound) and the measurement of `capacitance` alone. An
 input that is missing makes the list fail to print: a list that cannot be made is never shown as
 empty.
@@ -73,6 +74,11 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
     for s in states.values():
         if s.state != "ok":
             add(f"gate {s.section} record ({s.title})", s.section, f"{s.state}: {s.reason}")
+    # every check a record of this run names as not run (record.not_run_item): judged nothing, never passed
+    for s in states.values():
+        if s.state in ("ok", "failing"):
+            for it in record.not_run_items(s.record):
+                add(f"gate {s.section} {s.title}: {it['what']}", s.section, f"not run: {it['reason']}")
     # faults (section 10): the faults gate records which it catches; only a record of this run counts
     fs = states["faults"]
     by = {}

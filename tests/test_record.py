@@ -25,7 +25,8 @@ def build(tmp_path, monkeypatch):
 
 def write_all(ok=True):
     for name, section, _ in record.GATES:
-        record.write(name, section, ok, f"figure of {name}", "l", [])
+        # a passing record holds what it judged (a pass with no item is garbled)
+        record.write(name, section, ok, f"figure of {name}", "l", [{"judged": name}])
 
 
 # ---------------------------------------------------------------- the list of gates
@@ -60,7 +61,7 @@ def test_record_without_a_run_names_none(build, how):
         (build / "run.json").write_text("{cut")
     else:
         (build / "run.json").write_text(json.dumps({"commit": "abc1234"}))
-    r = json.loads(record.write("ac", "7.2", True, "f", "l", []).read_text())
+    r = json.loads(record.write("ac", "7.2", True, "f", "l", [{"judged": "ac"}]).read_text())
     assert r["run_id"] is None
     assert record.status("ac").state == "stale"
 
@@ -130,7 +131,7 @@ def test_record_of_another_sample_is_stale(build, monkeypatch, gate_sample, run_
     write_all()
     if gate_sample:
         monkeypatch.setenv("KIPIN_SAMPLE", str(sample_file))
-        record.write("nldm", "7.5", True, "figure of nldm", "l", [])
+        record.write("nldm", "7.5", True, "figure of nldm", "l", [{"judged": "nldm"}])
     # the run on every point and nldm on the sample: nldm alone is stale; the run on the sample and
     # every gate on every point: all are stale
     want = {g[0]: ("stale" if run_sample or g[0] == "nldm" else "ok") for g in record.GATES}
@@ -286,7 +287,7 @@ def _fake_gate(tmp_path, monkeypatch, body: str) -> runner.Step:
 
 
 WRITES = ("import sys\nfrom kipin.gates import record\n"
-          "record.write('tools', '8.1, 8.2', {ok}, 'fig', 'l', [])\nsys.exit({rc})\n")
+          "record.write('tools', '8.1, 8.2', {ok}, 'fig', 'l', [{{'judged': 'tools'}}])\nsys.exit({rc})\n")
 
 
 @pytest.mark.parametrize("ok, rc, passes", [(True, 0, True), (False, 1, False), (True, 1, False)])

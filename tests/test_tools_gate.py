@@ -345,7 +345,14 @@ def test_tools_record_judges_every_written_library(monkeypatch):
     assert st.state == "ok", f"the 8.1/8.2 record is {st.state}: {st.reason} (run `make gates` after the main job)"
     got = sorted((it["gate"], it["library"]) for it in st.record["items"])
     assert got == sorted((g, str(p.resolve())) for p in libs for g in ("opensta", "opensta-listed", "yosys"))
-    assert all(it["ok"] and not it["reasons"] for it in st.record["items"])
+    # every check passed, but the listed design on a library the main job left every listed cell out
+    # of: not run, not ok, with its reason (issue 20)
+    for it in st.record["items"]:
+        if it.get("state") == record.NOT_RUN:
+            assert it["gate"] == "opensta-listed" and it["ok"] is False and it["command"] == "", it
+            assert "left out of the library by the main job" in it["reason"], it
+        else:
+            assert it["ok"] and it["state"] == "pass" and not it["reasons"], it
 
 
 @pytest.mark.parametrize("how, sta_evidence", [("truncated", "read_liberty did not succeed"),

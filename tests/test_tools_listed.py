@@ -188,18 +188,19 @@ def test_the_chain_finds_paths_through_every_listed_cell(full_libraries, tmp_pat
 
 def test_the_listed_design_times_on_each_written_library(monkeypatch, tmp_path):
     """On each written library: the listed design with each left-out cell bridged times every cell
-    the library holds; when every listed cell is left out, it is not timed and the gate passes with
-    figures saying so (each cell stands on the unmet list)."""
+    the library holds; when every listed cell is left out, nothing is timed and the check is NOT RUN
+    with its reason, never ok (each cell stands on the unmet list; issue 20)."""
     for lib in written(monkeypatch):
         prefix = lib.name.split("__")[0] + "__"
         gone = tools_sta.left_out_of(lib, prefix)
         held = short_cells(lib) & set(LISTED)
         assert gone == set(LISTED) - held, (lib, gone, held)
         r = tools.listed_gate(lib, workdir=tmp_path / lib.stem)
-        assert r.ok, r.summary()
         if gone == set(tools_sta.listed_cells()):
-            assert r.figures == {"left_out": sorted(gone), "not_timed": True}, r.figures
+            assert not r.ok and r.state == "NOT RUN" and "left out of the library by the main job" in r.not_run, r.summary()
+            assert r.figures == {"left_out": sorted(gone), "timed": []}, r.figures
             continue
+        assert r.ok, r.summary()
         assert r.figures["left_out"] == sorted(gone)
         assert {c.removeprefix(prefix) for c, _ in r.figures["instances"]} == held
         timed = {k.split("/")[0] for k, a in r.figures["paths"].items() if a and a > 0}
@@ -212,7 +213,7 @@ def test_the_listed_design_times_on_the_library_of_every_listed_cell(full_librar
     for lib in full_libraries.values():
         r = tools.listed_gate(lib, workdir=tmp_path / lib.stem)
         assert r.ok, r.summary()
-        assert not r.figures["left_out"] and not r.figures.get("not_timed")
+        assert not r.figures["left_out"] and not r.not_run
         timed = {k.split("/")[0] for k, a in r.figures["paths"].items() if a and a > 0}
         assert timed == {i for _, i in r.figures["instances"]} and len(timed) == 4
 

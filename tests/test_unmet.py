@@ -123,7 +123,8 @@ def gate_rows(rs):
 
 def write_all(ok=True):
     for name, section, _ in record.GATES:
-        record.write(name, section, ok, f"figure of {name}", "l", [])
+        # a passing record holds what it judged (a pass with no item is garbled)
+        record.write(name, section, ok, f"figure of {name}", "l", [{"judged": name}])
 
 
 def test_fresh_passing_records_give_no_row(build):

@@ -4,8 +4,9 @@
     python -m kipin.gates.check
 
 Prints one line per gate: the state of its record (ok, failing, missing, stale, garbled; see
-kipin.gates.record.status), its section and title, and the figure or the reason. Exit 0 only when
-every record is "ok", 1 otherwise.
+kipin.gates.record.status), its section and title, the figure or the reason, and the record's items
+not run with their reasons (never passed; each on the unmet list). Exit 0 only when every record is
+"ok", 1 otherwise.
 """
 from __future__ import annotations
 
@@ -16,7 +17,16 @@ from . import record
 
 def lines(sts: list[record.RecordStatus]) -> list[str]:
     width = max(len(s) for s in record.STATES)
-    return [f"{s.state:<{width}} gate {s.section} {s.title} ({s.gate}): {s.reason}" for s in sts]
+    return [f"{s.state:<{width}} gate {s.section} {s.title} ({s.gate}): {s.reason}{not_run_text(s)}" for s in sts]
+
+
+def not_run_text(s: record.RecordStatus) -> str:
+    """What of a record did not run (its items not run, record.not_run_item), or ""."""
+    items = record.not_run_items(s.record) if s.record else []
+    if not items:
+        return ""
+    return (f" [{len(items)} item{'s' if len(items) > 1 else ''} not run, not passed, on the unmet list: "
+            + "; ".join(f"{it['what']}: {it['reason']}" for it in items) + "]")
 
 
 def passed(sts: list[record.RecordStatus]) -> bool:

@@ -4,6 +4,10 @@ list and the check of `make test` (kipin.gates.check).
 {"gate": "shipped", "section": "7.1", "ok": true, "figure": "...", "limit": "...",
  "command": "...", "commit": "...", "run_id": "...", "run_commit": "...", "items": [{...}, ...]}
 
+An item of a check that ran no tool and judged nothing (not_run_item) is
+{"what": "...", "reason": "...", "state": "not run", "ok": false, ...}: never ok, and on the unmet
+list with its reason; a record that passes with no item, or with every item not run, is garbled.
+
 `commit` is the code commit that ran the gate; `run_id` and `run_commit` are those of the run
 record (<build>/run.json, written by the main job) the gate judged, read when the record is written
 (null when there is no run record). GATES lists every gate the build must have a record of;
@@ -32,6 +36,8 @@ GATES = (
     ("faults", "10", "planted faults"),
 )
 STATES = ("ok", "failing", "missing", "stale", "garbled")
+# the state of a record item of a check that ran nothing and judged nothing (not_run_item)
+NOT_RUN = "not run"
 # keys every record holds, with the type each must have (run_id and run_commit may be null)
 REQUIRED = {"gate": str, "section": str, "ok": bool, "figure": str, "limit": str, "command": str,
             "commit": str, "items": list}
@@ -94,6 +100,19 @@ def write(gate: str, section: str, ok: bool, figure: str, limit: str, items: lis
     return results.write_json(record_path(gate), data)
 
 
+def not_run_item(what: str, reason: str, **more) -> dict:
+    """A record item of a check that ran no tool and judged nothing: never ok, with what it is and why
+    it did not run; the unmet list shows it (kipin.unmet)."""
+    if not what.strip() or not reason.strip():
+        raise KipinError("a check not run names what it is and why it did not run")
+    return {**more, "what": what, "reason": reason, "state": NOT_RUN, "ok": False}
+
+
+def not_run_items(data: dict) -> list[dict]:
+    """The items of a record that are checks not run (not_run_item)."""
+    return [it for it in data.get("items", []) if isinstance(it, dict) and it.get("state") == NOT_RUN]
+
+
 def read(gate: str) -> dict:
     p = record_path(gate)
     if not p.is_file():
@@ -139,13 +158,22 @@ def garbled_reason(gate: str, data) -> str | None:
     for key in ("run_id", "run_commit"):
         if data.get(key) is not None and not isinstance(data[key], str):
             return f"the record's {key!r} is a {type(data[key]).__name__}, not a string or null"
+    for it in not_run_items(data):
+        if it.get("ok") is not False:
+            return f"an item not run reads ok ({it.get('what')!r}): a check that judged nothing is never ok"
+        if not all(isinstance(it.get(k), str) and it[k].strip() for k in ("what", "reason")):
+            return "an item not run does not say what it is and why it did not run"
+    if data["ok"] and len(not_run_items(data)) == len(data["items"]):
+        return ("the record passes with no item judged (" + ("no item" if not data["items"] else "every item not run")
+                + "): a gate that judged nothing never passes")
     return None
 
 
 def status(gate: str, run: dict | None | str = "read") -> RecordStatus:
     """The state of one gate's record against the run record `run` (default: <build>/run.json).
 
-    missing: no record file; garbled: not valid JSON or a key missing or of the wrong type;
+    missing: no record file; garbled: not valid JSON, a key missing or of the wrong type, a pass with
+    no item judged or an item not run that reads ok;
     stale: its run_id is not the run record's (or there is no run record, or it has no run_id), or it
     ran under another sample of points than the run record names (kipin/sample.py; null: every
     point; a run record without the key, written before samples were recorded, names none);

@@ -21,20 +21,40 @@ class Tmpl(string.Template):
     delimiter = "@"
 
 
+PASS, FAIL, NOT_RUN = "PASS", "FAIL", "NOT RUN"
+
+
 @dataclass
 class GateResult:
     gate: str                  # "opensta" (8.1, a chain of every cell), "opensta-listed" (8.1, the
                                # listed cells' design) or "yosys" (8.2)
     target: str                # the Liberty file judged
     ok: bool
-    reasons: list = field(default_factory=list)   # why it failed; empty when ok
+    reasons: list = field(default_factory=list)   # why it failed or did not run; empty when ok
     messages: str = ""         # what the tool printed (stdout and stderr)
     command: str = ""          # the command that ran
     figures: dict = field(default_factory=dict)
+    not_run: str = ""          # why no tool ran and nothing was judged (then ok is False)
+
+    def __post_init__(self):
+        if self.not_run and self.ok:
+            raise ValueError(f"{self.gate}: a check that did not run is never ok ({self.not_run})")
+
+    @property
+    def state(self) -> str:
+        """PASS (ran and judged, nothing failed), FAIL, or NOT RUN (no tool ran, nothing judged:
+        never a pass)."""
+        return NOT_RUN if self.not_run else (PASS if self.ok else FAIL)
 
     def summary(self) -> str:
-        head = f"{self.gate} {'PASS' if self.ok else 'FAIL'} {self.target}\n  command: {self.command}"
+        command = self.command or "none (no tool ran)"
+        head = f"{self.gate} {self.state} {self.target}\n  command: {command}"
         return head + "".join(f"\n  - {r}" for r in self.reasons)
+
+
+def not_run(gate: str, target: str, reason: str, figures: dict | None = None) -> GateResult:
+    """The result of a check that ran no tool and judged nothing: not ok, with its reason."""
+    return GateResult(gate, target, False, [f"not run: {reason}"], "", "", dict(figures or {}), reason)
 
 
 def run_tool(cmd: list[str], cwd: Path, env: dict | None = None) -> tuple[int | None, str, str, str | None]:
@@ -66,6 +86,11 @@ def library_cells(liberty: Path) -> dict[str, dict]:
     """{cell: {"inputs": [...], "outputs": [...], "arcs": [(related pin, output, timing_type,
     timing_sense), ...]}} of a Liberty file, read with Kipin's reader (timing_type combinational
     where the group gives none)."""
+    return read_library(liberty)[1]
+
+
+def read_library(liberty: Path) -> tuple[str, dict[str, dict]]:
+    """(the library group's name, library_cells) of a Liberty file."""
     g = lp.parse(lp.read_text(Path(liberty)), str(liberty))
     if g.kind != "library":
         raise KipinError(f"top group is {g.kind}, not library", liberty)
@@ -83,4 +108,4 @@ def library_cells(liberty: Path) -> dict[str, dict]:
             "outputs": [p.args[0] for p in pins if p.attrs.get("direction") == "output"],
             "arcs": arcs,
         }
-    return out
+    return (g.args[0] if g.args else ""), out

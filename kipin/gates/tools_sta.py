@@ -7,8 +7,11 @@ Two netlists per library, each read, linked and timed by OpenSTA (kipin/gates/tc
   each cell driven by the previous cell, its other inputs by ports; a cell that cannot be put on it
   (no input or no output) fails the gate;
 * the listed cells' design (kipin/gates/designs/kipin_listed.v): mux2i_1, a22oi_1, xor2_1 and
-  einvp_1 instantiated structurally under the library's cell names; a cell of the design the
-  library lacks fails the gate.
+  einvp_1 instantiated structurally under the library's cell names. A cell of the design the library
+  lacks fails the gate, unless the main job left it out of that library (kipin.results.left_out at
+  the library's corner, corner_of): then its instance is bridged by an assign (bridged_template) and
+  only the other cells are timed. When every cell of the design is left out, the design is not run:
+  no tool runs, nothing is timed, and the result is NOT RUN with its reason (never ok, never PASS).
 
 In both, every input pin of every instance needs a path in max and in min analysis for each input
 edge its arcs in the library start from: both edges for a combinational arc; for a three-state
@@ -29,7 +32,8 @@ from pathlib import Path
 from .. import results
 from ..errors import KipinError
 from ..netlists import kit
-from .tools_common import HERE, GateResult, Tmpl, crashed, library_cells, run_tool, workdir_of
+from .tools_common import (HERE, GateResult, Tmpl, crashed, library_cells, not_run, read_library, run_tool,
+                           workdir_of)
 
 STA_TCL = HERE / "tcl" / "sta_read.tcl"
 CHAIN_TEMPLATE = HERE / "designs" / "sta_chain.v"
@@ -171,12 +175,36 @@ def listed_netlist(prefix: str, absent: set[str] | None = None) -> tuple[str, li
     return text, design_instances(text)
 
 
-def left_out_of(liberty: Path, prefix: str) -> set[str]:
+def corner_of(prefix: str, library_name: str, file_stem: str) -> str | None:
+    """The corner a written library is of: from its library group's name (kipin_<library>__<corner>,
+    kipin.liberty.writer), else from its file's name (<library>__<corner>.lib); None when neither
+    names the library of prefix."""
+    for name in (library_name.removeprefix("kipin_"), file_stem):
+        if name.startswith(prefix) and len(name) > len(prefix):
+            return name[len(prefix):]
+    return None
+
+
+def left_out_of(liberty: Path, prefix: str, library_name: str = "") -> set[str]:
     """Cells of the listed design that the main job left out of this library (results.left_out of the
-    library the prefix names, at the corner in the Liberty file's name)."""
+    library the prefix names, at the corner of corner_of); none when the corner is not known."""
     lib = prefix.removesuffix("__")
-    corner = Path(liberty).stem.split("__")[-1]
+    corner = corner_of(prefix, library_name, Path(liberty).stem)
+    if corner is None:
+        return set()
     return {r["cell"] for r in results.left_out(lib, corner)} & set(listed_cells())
+
+
+def listed_not_run_reason(absent: set[str], gone: set[str], design: list[str]) -> str | None:
+    """Why the listed cells' design is not run on a library: every cell of it is absent from the
+    library and left out by the main job (each stands on the unmet list with its figure). None when
+    some cell of the design is in the library, or is absent without being left out (the design is
+    then run and that cell fails it)."""
+    if not design or set(design) - absent or absent - gone:
+        return None
+    return ("every cell of the listed design (" + ", ".join(design) + ") is left out of the library by the "
+            "main job: no cell to instantiate, no path timed (each cell stands on the unmet list, left out "
+            "with its figure)")
 
 
 # ---------------------------------------------------------------- figures and verdict
@@ -293,17 +321,19 @@ def sta_gate(liberty: Path, sta: str = "sta", workdir: Path | None = None) -> Ga
 def listed_gate(liberty: Path, sta: str = "sta", workdir: Path | None = None) -> GateResult:
     """Gate 8.1 on one Liberty file: the listed cells' design under the library's cell names."""
     liberty = Path(liberty).resolve()
-    wd = workdir_of("sta-listed", workdir)
     netlist_error, text, through, extra = None, None, [], {}
     try:
-        cells = library_cells(liberty)
+        name, cells = read_library(liberty)
         prefix = library_prefix(cells)
-        gone = left_out_of(liberty, prefix)
-        if gone and gone == set(listed_cells()):
-            # nothing of the design is in the library: each cell stands on the unmet list, left out
-            # with its figure, and the design is not timed (kipin.unmet lists it)
-            return GateResult("opensta-listed", str(liberty), True, [], "", "",
-                              {"left_out": sorted(gone), "not_timed": True})
+        design = listed_cells()
+        # a listed cell is bridged where the main job left it out and the library lacks it
+        absent = {c for c in design if prefix + c not in cells}
+        gone = left_out_of(liberty, prefix, name) & absent
+        why = listed_not_run_reason(absent, gone, design)
+        if why is not None:
+            # nothing of the design is in the library: no tool runs and nothing is judged, which is
+            # never a pass (the record's item is "not run" with this reason; kipin.unmet lists it)
+            return not_run("opensta-listed", str(liberty), why, {"left_out": sorted(gone), "timed": []})
         text, instances = listed_netlist(prefix, gone)
         extra = {"left_out": sorted(gone)}
         if not instances:
@@ -313,6 +343,7 @@ def listed_gate(liberty: Path, sta: str = "sta", workdir: Path | None = None) ->
         extra.update(instances=instances, missing_cells=sorted({c for c, _ in instances if c not in cells}))
     except KipinError as exc:
         netlist_error = str(exc)
+    wd = workdir_of("sta-listed", workdir)
     res = run_netlist("opensta-listed", liberty, sta, wd, text, LISTED_TOP, through, extra, netlist_error)
     if res.ok and workdir is None:
         shutil.rmtree(wd, ignore_errors=True)
