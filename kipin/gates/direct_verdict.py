@@ -167,6 +167,9 @@ def judge(cases: list[tuple], spice: list, sta: list, caps: dict, index2: dict,
                      index2, out_edge, lim, 1.0, side)
     # (a) nominal capacitances alone: every point whose loaded pins switch their cell's output
     if switching is not None:
+        if not any((c[0], c[1], c[2], c[4]) in switching for c in cases):
+            v.failures.append("nothing to judge in 7.3 (a): no planned point is of a switching state, so no "
+                              "nominal capacitance is judged")
         for c in cases:
             lib, cell, pin, n, state, slew = c[:6]
             if (lib, cell, pin, state) not in switching:

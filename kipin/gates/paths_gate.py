@@ -180,13 +180,25 @@ class Result:
     libraries: list
     paths: dict
     arcs: dict = field(default_factory=dict)   # library -> {(path, stage): the written arc OpenSTA must time with}
+    not_run: dict = field(default_factory=dict)   # library -> why none of its paths was timed (not_run_reason)
+
+
+def not_run_reason(skipped: list[tuple[str, list[str]]]) -> str:
+    """Why no path is timed in a library: every path of [[direct.paths]] runs through a cell the main
+    job left out of its written library (skipped_paths; each path is a row of the unmet list)."""
+    return ("no path timed: every path of [[direct.paths]] runs through a cell left out of the written library ("
+            + "; ".join(f"{name}: {', '.join(cells)}" for name, cells in skipped) + ")")
 
 
 def run(corner: str | None = None, libraries: list[str] | None = None, liberty: dict | None = None,
         workdir: Path | None = None) -> Result:
+    """Both sides of the gate on each library with a timed path; a library whose every path runs
+    through a left-out cell is not run (Result.not_run): nothing of it is judged, which is not a pass."""
     conf, lim = common.settings(), common.gate_limits()
     cor, libs, workdir, libpaths = common.gate_run_setup("paths", corner, libraries, liberty, workdir)
     tps = {lib: timed_paths(lib) for lib in libs}
+    not_run = {lib: not_run_reason(skipped_paths(lib)) for lib in libs if not tps[lib]}
+    libs = [lib for lib in libs if tps[lib]]
     want = {lib: stage_arcs(libpaths[lib], tps[lib]) for lib in libs}
     decks = {lib: spice_deck(lib, cor, tps[lib], conf) for lib in libs}
     with ThreadPoolExecutor(max_workers=max(1, int(conf["workers"]))) as pool:
@@ -214,7 +226,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
             for e in EDGES:
                 expected[(lib, p.name, e)] = p.edges(e)
     v = judge_paths(planned, spice, sta, expected, lim["path_rel"], problems)
-    return Result(v, spice, sta, cor.name, libs, tps, want)
+    return Result(v, spice, sta, cor.name, libs, tps, want, not_run)
 
 
 def limit_text(path_rel: float) -> str:
@@ -255,6 +267,8 @@ def report(res: Result) -> str:
             w = v.worst(lib, a)
             if w:
                 lines.append(f"  {lib} {a}: worst {worst_text(w, v.path_rel)}")
+    for lib, why in sorted(res.not_run.items()):
+        lines.append(f"  NOT RUN {lib}: {why}")
     for f in v.failures:
         lines.append(f"  FAIL {f}")
     return "\n".join(lines)
@@ -287,6 +301,7 @@ def figure(res: Result) -> str:
     parts = [f"{lib} {a}: worst {worst_text(w, v.path_rel)}" for lib in res.libraries for a in JUDGED
              if (w := v.worst(lib, a))]
     parts.append(f"{len(v.compared)} compared, {len(v.failures)} failures")
+    parts += [f"{lib} not run: {why}" for lib, why in sorted(res.not_run.items())]
     return "; ".join(parts)
 
 
@@ -298,6 +313,8 @@ def record_items(res: Result) -> list[dict]:
               "spice_ns": c.spice_ns, "sta_ns": c.sta_ns, "error_rel": c.rel, "side": c.side,
               "ok": c.ratio(v.path_rel) <= 1} for c in v.compared]
     items += [{"corner": res.corner, "failure": f, "ok": False} for f in v.failures]
+    items += [record.not_run_item(f"paths of {lib} at {res.corner}", why, corner=res.corner, library=lib)
+              for lib, why in sorted(res.not_run.items())]
     return items
 
 

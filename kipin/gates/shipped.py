@@ -56,8 +56,11 @@ def limit_for(kind: str, lim: dict) -> float:
 
 
 def verdict(items: list[Item], lim: dict, expected_groups: list[tuple[str, str]]) -> Verdict:
-    """Median |error| per (library, kind) against its limit; any undecided item fails."""
+    """Median |error| per (library, kind) against its limit; any undecided item fails, and so does a
+    verdict with no (library, kind) group to judge (nothing compared is not a pass)."""
     v = Verdict(True)
+    if not expected_groups:
+        return Verdict(False, {}, ["no library and netlist kind to judge: nothing compared"])
     for lib, kind in expected_groups:
         mine = [it for it in items if it.library == lib and it.kind == kind]
         limit = limit_for(kind, lim)
@@ -114,7 +117,7 @@ def run_gate(root=None) -> Verdict:
     rows = [{"library": it.library, "kind": it.kind, "corner": it.corner, "cell": it.cell, "pin": it.pin,
              "attr": it.attr, "kipin_pF": it.kipin, "shipped_pF": it.shipped, "error": it.error} for it in items]
     fig = "; ".join(f"{lib} {kind}: median |error| {g['median']:.2%} over {g['n']}" if g["median"] is not None
-                    else f"{lib} {kind}: no median" for (lib, kind), g in v.groups.items())
+                    else f"{lib} {kind}: no median" for (lib, kind), g in v.groups.items()) or "; ".join(v.reasons)
     limits = "; ".join(f"{lib} {kind} <= {g['limit']:.0%}" for (lib, kind), g in v.groups.items())
     record.write("shipped", "7.1", v.ok, fig, limits, rows, "python -m kipin.gates.shipped")
     return v
