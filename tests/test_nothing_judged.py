@@ -117,6 +117,20 @@ def test_paths_library_not_run_beside_one_judged_is_a_not_run_item(build):
     assert len(rows) == 1 and rows[0]["reason"] == f"not run: {nr['reason']}"
 
 
+def test_report_tables_leave_a_not_run_item_out(build):
+    """The report's error tables and histograms (kipin/report/tables.py) count a not-run item neither as
+    a figure nor as an item without one: it judged nothing."""
+    from kipin.report import tables
+
+    nr = record.not_run_item("paths of libB at c", "no path timed", corner="c", library="libB")
+    judged = {"corner": "c", "library": "libA", "path": "p", "edge": "rise", "analysis": "max",
+              "spice_ns": 0.4, "sta_ns": 0.41, "error_rel": 0.025, "ok": True}
+    assert not tables.judged("paths", nr) and tables.judged("paths", judged)
+    frame = tables.item_frame("paths", [judged, nr], "c", {"libA": "plain", "libB": "plain"})
+    assert list(frame["library"]) == ["libA"]
+    assert tables.item_errors("paths", [nr, judged], "c") == {"libA max": [0.025]}
+
+
 def tdn_paths_base():
     """The passing figures of test_paths_gate.base() of libA alone."""
     import test_paths_gate as tpg

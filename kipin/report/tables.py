@@ -184,7 +184,12 @@ DIRECT_JUDGED_PARTS = ("a", "b")
 def judged(gate: str, it: dict) -> bool:
     """Whether an item is one the gate judged by its error (or a failure the gate lists): every item
     of the other gates; of 7.3, the parts "a" and "b" and the failures, and in a record whose items
-    name no part, every item not marked "judged": false."""
+    name no part, every item not marked "judged": false. An item of a check not run
+    (kipin.gates.record.not_run_item) judged nothing: it is never one."""
+    from ..gates.record import NOT_RUN
+
+    if it.get("state") == NOT_RUN:
+        return False
     if gate != "direct" or "failure" in it:
         return True
     if "part" in it:
