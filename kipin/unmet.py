@@ -78,7 +78,8 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
     for s in states.values():
         if s.state in ("ok", "failing"):
             for it in record.not_run_items(s.record):
-                add(f"gate {s.section} {s.title}: {it['what']}", s.section, f"not run: {it['reason']}")
+                add(f"gate {s.section} {s.title}: {it['what']}", str(it.get("section") or s.section),
+                    f"not run: {it['reason']}")
     # faults (section 10): the faults gate records which it catches; only a record of this run counts
     fs = states["faults"]
     by = {}

@@ -145,7 +145,7 @@ def test_status_states(build, state):
     elif state == "missing":
         p.unlink()
     elif state == "stale":
-        write_record(build, "tools", "8.1, 8.2", True, [], run_id="run-0000")
+        write_record(build, "tools", "8.1, 8.2", True, [{"judged": "tools"}], run_id="run-0000")
     elif state == "garbled":
         p.write_text("{")
     st = report.status("tools")

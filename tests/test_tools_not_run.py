@@ -121,7 +121,7 @@ def test_c81_tools_gate_record_check_and_unmet_list(build, c81, capsys):
     (line,) = [ln for ln in check.lines([st])]
     assert "1 item not run, not passed, on the unmet list" in line and listed["reason"] in line
     rows = [r for r in unmet.rows() if r["part"] == f"gate 8.1, 8.2 OpenSTA and Yosys acceptance: {listed['what']}"]
-    assert len(rows) == 1 and rows[0]["reason"] == f"not run: {listed['reason']}" and rows[0]["section"] == "8.1, 8.2"
+    assert len(rows) == 1 and rows[0]["reason"] == f"not run: {listed['reason']}" and rows[0]["section"] == "8.1"
 
 
 # ---------------------------------------------------------------- the gate's verdict over its checks

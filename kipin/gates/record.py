@@ -6,7 +6,7 @@ list and the check of `make test` (kipin.gates.check).
 
 An item of a check that ran no tool and judged nothing (not_run_item) is
 {"what": "...", "reason": "...", "state": "not run", "ok": false, ...}: never ok, and on the unmet
-list with its reason; a record that passes with no item, or with every item not run, is garbled.
+list with its reason (under its own "section" where it gives one, else the gate's); a record that passes with no item, or with every item not run, is garbled.
 
 `commit` is the code commit that ran the gate; `run_id` and `run_commit` are those of the run
 record (<build>/run.json, written by the main job) the gate judged, read when the record is written

@@ -132,7 +132,8 @@ def record_item(r: GateResult) -> dict:
     base = {"gate": r.gate, "library": r.target, "reasons": r.reasons, "command": r.command,
             "found": figure_text(r)}
     if r.not_run:
-        return record.not_run_item(f"{r.gate} on {Path(r.target).name}", r.not_run, **base)
+        section = "8.2" if r.gate == "yosys" else "8.1"
+        return record.not_run_item(f"{r.gate} on {Path(r.target).name}", r.not_run, section=section, **base)
     return {**base, "ok": r.ok, "state": "pass" if r.ok else "fail"}
 
 
