@@ -171,3 +171,24 @@ def test_corner_of_the_library_group_or_the_file_name():
     assert tools_sta.corner_of(p, f"kipin_{LIB}__ss_n40C_1v44", f"{LIB}__{CORNER}") == "ss_n40C_1v44"
     assert tools_sta.corner_of(p, "nokit", "written_hdll_tt_025C_1v80") is None
     assert tools_sta.corner_of(p, f"kipin_{LIB}__", f"{LIB}__") is None
+
+
+# ---------------------------------------------------------------- a left-out cell the library holds
+def test_a_listed_cell_left_out_but_in_the_library_is_timed_not_bridged(full_libraries, monkeypatch, tmp_path):
+    """The library of every cell of config/cells.txt (tests/full_library.py) holds xor2_1, which the
+    left-out list names: the design instantiates and times it (only a cell absent from the library is
+    bridged), and the other three as ever."""
+    from kipin import results
+
+    for (lib, corner), liberty in full_libraries.items():
+        p = tmp_path / f"left_out_{lib}_{corner}.json"
+        p.write_text(json.dumps(left_out_rows(("xor2_1",), lib=lib, corner=corner)))
+        monkeypatch.setattr(results, "left_out_path", lambda p=p: p)
+        assert tools_sta.left_out_of(liberty, f"{lib}__") == {"xor2_1"}
+        r = tools.listed_gate(liberty, workdir=tmp_path / f"sta_{lib}_{corner}")
+        assert r.ok and r.state == "PASS", r.summary()
+        assert r.figures["left_out"] == []
+        inst = {c.removeprefix(f"{lib}__"): i for c, i in r.figures["instances"]}
+        assert set(inst) == set(LISTED)
+        xor = [a for k, a in r.figures["paths"].items() if k.startswith(inst["xor2_1"] + "/")]
+        assert xor and all(a > 0 for a in xor)
