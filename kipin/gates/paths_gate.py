@@ -227,18 +227,30 @@ class Result:
     libraries: list
     paths: dict
     arcs: dict = field(default_factory=dict)   # library -> {(path, stage): the written arc OpenSTA must time with}
+    not_run: dict = field(default_factory=dict)   # library -> why none of its paths was timed (not_run_reason)
+
+
+def not_run_reason(skipped: list[tuple[str, list[str]]]) -> str:
+    """Why no path is timed in a library: every path of [[direct.paths]] runs through a cell the main
+    job left out of its written library (skipped_paths; each path is a row of the unmet list)."""
+    return ("no path timed: every path of [[direct.paths]] runs through a cell left out of the written library ("
+            + "; ".join(f"{name}: {', '.join(cells)}" for name, cells in skipped) + ")")
 
 
 def run(corner: str | None = None, libraries: list[str] | None = None, liberty: dict | None = None,
         workdir: Path | None = None, rows: list | None = None) -> Result:
-    """Run both sides of the gate and judge. liberty overrides the written library per kit library;
-    rows replaces config/kipin.toml [[direct.paths]] by rows of the same form (a case's paths)."""
+    """Both sides of the gate on each library with a timed path; a library whose every path runs
+    through a left-out cell is not run (Result.not_run): nothing of it is judged, which is not a pass.
+    liberty overrides the written library per kit library; rows replaces config/kipin.toml
+    [[direct.paths]] by rows of the same form (a case's paths)."""
     conf, lim = common.settings(), common.gate_limits()
     from .direct_verdict import verdict_limits
 
     factor = verdict_limits()["format_factor"]
     cor, libs, workdir, libpaths = common.gate_run_setup("paths", corner, libraries, liberty, workdir)
     tps = {lib: timed_paths(lib, rows) for lib in libs}
+    not_run = {lib: not_run_reason(skipped_paths(lib)) for lib in libs if not tps[lib]}
+    libs = [lib for lib in libs if tps[lib]]
     want = {lib: stage_arcs(libpaths[lib], tps[lib]) for lib in libs}
     # one deck per library and input slew, run [direct] workers at once
     groups = {(lib, sl): [p for p in tps[lib] if p.slew_ns == sl] for lib in libs
@@ -272,7 +284,7 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
             for e in EDGES:
                 expected[(lib, p.name, e)] = p.edges(e)
     v = judge_paths(planned, spice, sta, expected, lim["path_rel"], problems, factor)
-    return Result(v, spice, sta, cor.name, libs, tps, want)
+    return Result(v, spice, sta, cor.name, libs, tps, want, not_run)
 
 
 def limit_text(path_rel: float, factor: float | None = None) -> str:
@@ -317,6 +329,8 @@ def report(res: Result) -> str:
             w = v.worst(lib, a)
             if w:
                 lines.append(f"  {lib} {a}: worst {worst_text(w, v.path_rel)}")
+    for lib, why in sorted(res.not_run.items()):
+        lines.append(f"  NOT RUN {lib}: {why}")
     for f in v.failures:
         lines.append(f"  FAIL {f}")
     return "\n".join(lines)
@@ -356,6 +370,7 @@ def figure(res: Result) -> str:
     if v.waivers:
         parts.append(f"{len(v.waivers)} format-limit waivers (listed on the unmet list)")
     parts.append(f"{len(v.compared)} compared, {len(v.failures)} failures")
+    parts += [f"{lib} not run: {why}" for lib, why in sorted(res.not_run.items())]
     return "; ".join(parts)
 
 
@@ -373,6 +388,8 @@ def record_items(res: Result) -> list[dict]:
                       "fanout": p.fanout if p else None, "slew_ns": p.slew_ns if p else None,
                       "ok": c.ratio(v.path_rel) <= 1})
     items += [{"corner": res.corner, "failure": f, "ok": False} for f in v.failures]
+    items += [record.not_run_item(f"paths of {lib} at {res.corner}", why, corner=res.corner, library=lib)
+              for lib, why in sorted(res.not_run.items())]
     return items
 
 
