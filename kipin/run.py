@@ -4,11 +4,12 @@
 
 For every corner, library, netlist kind and cell: extract (hd, with Netgen LVS), measure
 pin capacitance (every kind) and NLDM timing (the written kind), write the Liberty fragments of
-the written kind, merge them with `make libs`, and record what ran in <build>/run.json.
+the written kind, merge them with `make libs`, run the leave-out step (7.3, then 7.2, on every listed
+cell: a listed cell that misses is left out, <build>/left_out.json, and the libraries are merged
+again), and record what ran in <build>/run.json.
 """
 from __future__ import annotations
 
-import json
 import re
 import shlex
 import subprocess
@@ -170,23 +171,6 @@ def names_cell(failure: str, lib: str, cell: str) -> bool:
     return re.search(rf"(?<![\w]){re.escape(lib)}\s+{re.escape(cell)}/", failure) is not None
 
 
-def taken_left_out(path: Path, corners) -> list[dict]:
-    """The rows of another build's left-out list at these corners, recorded as this build's."""
-    if not path.is_file():
-        raise KipinError("no left-out list to take", path)
-    try:
-        rows = json.loads(path.read_text())
-    except json.JSONDecodeError as exc:
-        raise KipinError(f"the left-out list is not valid JSON: {exc}", path) from None
-    names = {c.name for c in corners}
-    if not isinstance(rows, list) or not all(isinstance(r, dict) and {"library", "corner", "cell", "gate"} <= set(r)
-                                             for r in rows):
-        raise KipinError("the left-out list is not a list of rows with library, corner, cell and gate", path)
-    rows = [r for r in rows if r["corner"] in names]
-    results.save_left_out(rows)
-    return rows
-
-
 def class_figures(res) -> list[dict]:
     """7.3 (c) figures of a gate run (kipin.gates.direct.class_figures), none for a run without them."""
     from .gates import direct
@@ -217,12 +201,12 @@ def tasks(corners, cells) -> list[tuple]:
     return out
 
 
-def main_job(command: str, left_out_from: Path | None = None) -> dict:
-    """The main job. left_out_from: a left-out list (<build>/left_out.json of another build) whose
-    cells are left out instead of judging the listed cells here; the planted faults' copies take the
-    main build's (kipin.gates.faults copy-job), so that a fault is judged by its own gate on its own
-    arc and the copies do not judge every listed cell again; a cell that list leaves out of a library
-    at a corner is not characterised there either (its figures would reach no library or gate)."""
+def main_job(command: str) -> dict:
+    """The main job: characterise every cell at every corner, write the fragments of the written kind,
+    merge them, run the leave-out step (7.3 and then 7.2 on every listed cell: leave_out_misses,
+    ac_misses), leave out the listed cells that miss and merge again, and record the run. It takes no
+    option that changes what it runs: the planted faults' copies (kipin.gates.faults) run it as
+    `python -m kipin run`, as the product runs."""
     corners = inputs.read_corners()
     cells = inputs.read_cells()
     paths.build_dir().mkdir(parents=True, exist_ok=True)
@@ -234,9 +218,6 @@ def main_job(command: str, left_out_from: Path | None = None) -> dict:
     if any("extracted" in inputs.library(lib)["kinds"] for lib in inputs.libraries()):
         lvs = lvs_all(cells)
     todo = tasks(corners, cells)
-    if left_out_from is not None:
-        taken = {(r["library"], r["corner"], r["cell"]) for r in taken_left_out(Path(left_out_from), corners)}
-        todo = [t for t in todo if (t[0], t[2].name, t[3]) not in taken]
 
     def one(t):
         lib, kind, corner, cell, written = t
@@ -271,11 +252,8 @@ def main_job(command: str, left_out_from: Path | None = None) -> dict:
             raise KipinError(f"make libs failed: {make.stderr.strip() or make.stdout.strip()}")
 
     make_libs()
-    if left_out_from is None:
-        gone = leave_out_misses(corners, cells)
-        gone = gone + ac_misses(corners, cells, gone)
-    else:
-        gone = taken_left_out(Path(left_out_from), corners)
+    gone = leave_out_misses(corners, cells)
+    gone = gone + ac_misses(corners, cells, gone)
     if gone:
         for g in gone:
             frag = writer.fragment_path(g["library"], g["corner"], g["cell"])

@@ -92,6 +92,22 @@ def test_cache_key_follows_the_deck_and_the_netlists(tmp_path):
     assert k0 != ac_run.cache_key(plan_with("deck", [str(net)]), "init")
 
 
+def test_cache_key_names_a_netlist_by_its_contents_not_its_path(tmp_path):
+    """A planted fault's copy makes its netlists under its own build folder: the same netlist at
+    another path gives the same key, a changed one another key (kipin.ngspice.cache_key does the same)."""
+    main, copy = tmp_path / "build" / "n.spice", tmp_path / "build" / "faults" / "F1" / "repo" / "build" / "n.spice"
+    for f in (main, copy):
+        f.parent.mkdir(parents=True, exist_ok=True)
+        f.write_text(".subckt x a\n.ends\n")
+    deck = '* ac\n.include "{}"\nXa a x\n.end\n'
+    k0 = ac_run.cache_key(plan_with(deck.format(main), [str(main)]), "init")
+    assert ac_run.cache_key(plan_with(deck.format(copy), [str(copy)]), "init") == k0
+    copy.write_text(".subckt x a b\n.ends\n")
+    assert ac_run.cache_key(plan_with(deck.format(copy), [str(copy)]), "init") != k0
+    # the rest of the deck's text still counts
+    assert ac_run.cache_key(plan_with(deck.format(main).replace("Xa", "Xb"), [str(main)]), "init") != k0
+
+
 def test_a_finished_run_is_read_from_the_cache(build, monkeypatch):
     p = plan_with("* deck\n", [])
     ran = []

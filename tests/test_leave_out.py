@@ -1,8 +1,6 @@
 """The main job leaves out a listed cell that misses 7.3 and never a support cell (kipin/run.py)."""
 from types import SimpleNamespace
 
-import json
-
 import pytest
 
 from kipin import inputs, results, run
@@ -217,57 +215,46 @@ def test_only_cells_restricts_the_loads_of_7_3():
         direct.only_cells({lib: [k for k in plans[lib] if k.cell != "inv_8"]}, {"inv_8"})
 
 
-# ---------------------------------------------------------------- a left-out list taken from another build
-def test_taken_left_out_keeps_the_corners_rows(tmp_path, monkeypatch):
-    from kipin import inputs, results, run
+# ---------------------------------------------------------------- the main job always runs its leave-out step
+def test_the_main_job_characterises_every_cell_and_runs_its_leave_out_step(tmp_path, monkeypatch):
+    """main_job takes the command alone (no option that only the planted faults' copies would set):
+    it characterises every cell of every library and kind at every corner, runs 7.3's and then 7.2's
+    leave-out step on the corners and cells, and records the cells they leave out. The steps are
+    made up here (no ngspice run); the copies of kipin.gates.faults run this job as `python -m kipin run`."""
+    import inspect
+    import subprocess
 
-    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path / "copy"))
-    src = tmp_path / "left_out.json"
-    rows = [{"library": "sky130_fd_sc_hd", "corner": "tt_025C_1v80", "cell": "einvp_1", "gate": "7.2"},
-            {"library": "sky130_fd_sc_hd", "corner": "ss_100C_1v60", "cell": "xor2_1", "gate": "7.3"}]
-    src.write_text(json.dumps(rows))
-    got = run.taken_left_out(src, [c for c in inputs.read_corners() if c.name == "tt_025C_1v80"])
-    assert got == rows[:1] and results.left_out() == rows[:1]
-
-
-@pytest.mark.parametrize("text", [None, "{", "[1, 2]", '[{"library": "x"}]'])
-def test_taken_left_out_refuses_a_missing_or_garbled_list(tmp_path, monkeypatch, text):
-    from kipin import inputs, run
-    from kipin.errors import KipinError
-
-    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path / "copy"))
-    src = tmp_path / "left_out.json"
-    if text is not None:
-        src.write_text(text)
-    with pytest.raises(KipinError):
-        run.taken_left_out(src, inputs.read_corners())
-
-
-def test_a_copy_does_not_characterise_the_cells_it_takes_as_left_out(tmp_path, monkeypatch):
-    """main_job(left_out_from=...) characterises only the cells the taken list leaves in a library."""
-    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path / "copy"))
-    src = tmp_path / "left_out.json"
-    src.write_text(json.dumps([{"library": "sky130_fd_sc_hdll", "corner": "tt_025C_1v80", "cell": "xor2_1",
-                                "gate": "7.3", "error": "e", "where": "w"}]))
-    seen = []
-
-    class Stop(Exception):
-        pass
-
+    assert list(inspect.signature(run.main_job).parameters) == ["command"]
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path / "build"))
+    seen, steps = [], []
     monkeypatch.setattr(run, "lvs_all", lambda cells: {})
     monkeypatch.setattr(run.ngspice, "ngspice_exe", lambda: "ngspice")
 
     def fake(lib, kind, corner, cell, timing=True):
-        seen.append((lib, kind, cell))
+        seen.append((lib, kind, corner.name, cell))
         raise run.RunFailed("made up: no run in this test")
 
-    def stop(*a, **k):
-        raise Stop
-
     monkeypatch.setattr(run.characterise, "characterise", fake)
-    monkeypatch.setattr(run.subprocess, "run", stop)       # make libs: every task has been tried by then
-    with pytest.raises(Stop):
-        run.main_job("pytest", left_out_from=src)
-    assert ("sky130_fd_sc_hdll", "plain", "xor2_1") not in seen
-    assert ("sky130_fd_sc_hd", "extracted", "xor2_1") in seen and ("sky130_fd_sc_hd", "plain", "xor2_1") in seen
-    assert ("sky130_fd_sc_hdll", "plain", "a22oi_1") in seen
+    monkeypatch.setattr(run.subprocess, "run", lambda *a, **k: subprocess.CompletedProcess(a, 0, "", ""))
+    row = {"library": "sky130_fd_sc_hdll", "corner": "tt_025C_1v80", "cell": "xor2_1", "gate": "7.3",
+           "error": "+9.0 ps (+9.0%), 1.80 of the limit", "where": "x8"}
+
+    def leave(corners, cells):
+        steps.append(("7.3", [c.name for c in corners], len(cells)))
+        return [row]
+
+    def ac(corners, cells, gone):
+        steps.append(("7.2", [c.name for c in corners], len(cells), list(gone)))
+        return []
+
+    monkeypatch.setattr(run, "leave_out_misses", leave)
+    monkeypatch.setattr(run, "ac_misses", ac)
+    m = run.main_job("pytest")
+    corners, cells = inputs.read_corners(), inputs.read_cells()
+    want = {(lib, kind, c.name, e.names[lib]) for c in corners for lib in inputs.libraries()
+            for kind in inputs.library(lib)["kinds"] for e in cells}
+    assert set(seen) == want and len(seen) == len(want)
+    names = [c.name for c in corners]
+    assert steps == [("7.3", names, len(cells)), ("7.2", names, len(cells), [row])]
+    assert any(lo.get("section") == "7.3" and lo["cell"] == "xor2_1" and "missed 7.3" in lo["reason"]
+               for lo in m["left_out"])

@@ -90,9 +90,17 @@ def read_wrdata(path: Path, names: list, rows_per_block: int, blocks: int) -> np
 
 def cache_key(p: Plan, spiceinit: str) -> str:
     """Key of a finished run: the deck's text, the .spiceinit and the contents of every netlist file
-    the deck's subcircuits come from (a changed netlist or deck never reuses an old run)."""
+    the deck's subcircuits come from (a changed netlist or deck never reuses an old run). Each netlist
+    file is named in the deck's text by its contents, not its path, as kipin.ngspice.cache_key does:
+    a netlist Kipin made lies under the build folder, which a planted fault's copy has elsewhere, so
+    the copy finds the main build's runs in the shared cache where its netlists are the same."""
+    texts = {f: Path(f).read_text(errors="replace") for f in p.includes}
+    deck = p.deck
+    # longest first (a path that holds another is replaced before it), ties by name
+    for f in sorted(texts, key=lambda f: (-len(f), f)):
+        deck = deck.replace(f, "<contents " + hashlib.sha256(texts[f].encode()).hexdigest() + ">")
     h = hashlib.sha256()
-    for part in (p.deck, spiceinit, *(Path(f).read_text(errors="replace") for f in p.includes)):
+    for part in (deck, spiceinit, *(texts[f] for f in p.includes)):
         h.update(part.encode())
         h.update(b"\0")
     return h.hexdigest()

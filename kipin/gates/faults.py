@@ -10,39 +10,42 @@ and is recorded as not caught, so it stands on the unmet list.
 
 Before a fault runs, its arc must be one the gate runs on in the main build: the arc's cell is not
 left out (<build>/left_out.json) and the clean record has a judged item of the arc with a value that
-passes; else the fault is not caught (it is not run).
+passes; else the fault is not caught (it is not run). A fault whose rule picks no arc is not run
+either and is not caught, with the rule's reason.
 
 For each fault with a patch:
 1. the repository's files (`git ls-files`: tracked, and untracked files that are not ignored, as they
    lie in the working tree) are copied into a fresh folder <build>/faults/<F>/repo;
 2. the patch is applied there with `patch -p1 --forward`; a patch that does not apply fails this
    gate (it is never skipped);
-3. the main job runs in the copy (`python -m kipin.gates.faults copy-job`, which is
-   `python -m kipin run` with the cache note below) with KIPIN_BUILD=<copy>/build and
-   KIPIN_CACHE=<the main build's cache>, then the fault's gate (`python -m <module>`) in the copy,
-   restricted to the arc's library (and for 7.3 to the arc's cell as the load; the driver drives it
-   as ever) by the options that [gates.<gate>] restrict names;
-   the copy's main job leaves out the cells the main build left out (its <build>/left_out.json:
-   kipin.run.main_job left_out_from) instead of running the leave-out step (7.3 and 7.2 on every
-   listed cell) again: the fault is judged by its own gate on its own arc. A fault whose arc's cell
-   the main build left out is not run and stands on the unmet list with that reason. (Should a copy's
-   left-out list name the arc's cell, the items of its misses are the copy's 7.3 record of the arc.)
-4. decide(): the fault is caught when the copy's gate record has an item of the fault's arc that fails
-   by a value outside its tolerance (|sta_ns - spice_ns| > allowed_ns) and the main build's clean
-   record of that gate (which must exist and be newer than the main build's run record) has the same
-   point (arc, copies, analysis) passing. A run that dies (a non-zero exit of the main job, a gate that
-   crashes or could not run, no record) is not a catch, nor is a failure without a value.
+3. the product's main job runs in the copy as `make run` runs it, `python -m kipin run`, with
+   KIPIN_BUILD=<copy>/build, KIPIN_CACHE=<the main build's cache> and the caller's environment
+   otherwise (its KIPIN_SAMPLE: the copy runs the points the caller's sample names, every point
+   without one). It runs every step of the product's main job, its leave-out step included (7.3 and
+   7.2 on every listed cell, leaving out those that miss): no option of the product is set for the
+   copy. Then the fault's gate (`python -m <module>`) runs in the copy, restricted to the arc's library
+   (and for 7.3 to the arc's cell as the load; the driver drives it as ever) by the options that
+   [gates.<gate>] restrict names. Where the copy's leave-out step left out the arc's cell (a fault that
+   changes every pin, F1 or F8, may make a listed cell miss 7.3), the 7.3 items of its misses in the
+   copy's <build>/left_out.json are the copy's 7.3 record of the arc (the gate is not run again);
+4. decide() (kipin/gates/faults_verdict.py): the fault is caught by its own effect only: the copy's
+   gate record has an item of the fault's arc that fails by a value outside its tolerance, the main
+   build's clean record of that gate (which must exist and be newer than the main build's run record)
+   has the same point passing, and the fault alone moves the judged value there past the tolerance
+   (for a delay |faulty error - clean error| > the clean item's allowed_ns, for a range end of 7.3 (b)
+   |faulty rel - clean rel| > limit_rel). A failure that needs the clean point's own error is not a
+   catch, nor is a run that dies (a non-zero exit of the main job, a gate that crashes or could not
+   run, no record), nor a failure without a value.
 
 The gate passes when every fault with a patch is caught. Its record: <build>/gates/faults.json,
 items [{fault, patch, gate, arc, rule, caught, value, reason}], rule being the rule's choice (its
 name, figure and why) for a fault whose arc a rule picks.
 
-The shared ngspice cache (kipin.ngspice) keys a deck by its text, and a measurement deck names its
-netlist by its path under the build folder, which differs in the copy. copy-job therefore reads each
-deck's key with the copy's build folder written as the main build's, the included files' contents
-still read from the copy (kipin.ngspice._fingerprint): a deck whose netlists and text are those of the
-main build reuses the main build's run, a changed netlist (fault F4) gives a new key. The 7.3
-reference runs are kept by kipin.gates.direct under <cache>/direct/ by the contents of their netlists.
+The copy shares the main build's cache, whose keys name the netlists Kipin wrote by their contents,
+not their paths (which differ in the copy): kipin.ngspice.cache_key (measurement decks), the 7.3
+reference runs under <cache>/direct/ (kipin.gates.spice_ref) and the 7.2 AC runs under <cache>/ac/
+(kipin.gates.ac_run.cache_key). A deck of the copy whose text and netlists are the main build's reuses
+the main build's run; a changed netlist (fault F4) gives a new key and is run.
 """
 from __future__ import annotations
 
@@ -50,7 +53,6 @@ import argparse
 import dataclasses
 import json
 import os
-import shlex
 import shutil
 import subprocess
 import sys
@@ -269,6 +271,8 @@ def apply_patch(copy: Path, patch: Path, log: Path) -> None:
 
 
 def copy_env(copy: Path) -> dict:
+    """The environment of the runs in a fault's copy: the caller's (its KIPIN_SAMPLE and KIPIN_JOBS
+    among it), with the copy's build folder and the main build's cache and specification."""
     env = dict(os.environ)
     env.update({"KIPIN_BUILD": str(copy / "build"), "KIPIN_CACHE": str(paths.cache_dir().resolve()),
                 "KIPIN_SPEC": str(paths.spec_dir().resolve()), "PY": sys.executable})
@@ -310,8 +314,12 @@ class Outcome:
     folder: Path
 
 
+MAIN_JOB = ("-m", "kipin", "run")     # the product's main job, as `make run` runs it
+
+
 def run_fault(fault: Fault, main_build: Path, clean: dict) -> Outcome:
-    """Copy, patch, run the main job and the gate in the copy, and decide. PatchFailed propagates."""
+    """Copy, patch, run the product's main job (`python -m kipin run`, its leave-out step included) and
+    the gate in the copy, and decide. PatchFailed propagates."""
     t0 = time.monotonic()
     base = main_build / "faults" / fault.name
     if base.exists():
@@ -323,8 +331,7 @@ def run_fault(fault: Fault, main_build: Path, clean: dict) -> Outcome:
     env = copy_env(copy)
     died = None
     faulty = None
-    job = _run([sys.executable, "-m", "kipin.gates.faults", "copy-job", "--main-build", str(main_build)],
-               copy, env, base / "main_job.log")
+    job = _run([sys.executable, *MAIN_JOB], copy, env, base / "main_job.log")
     if job.returncode != 0:
         died = f"the main job exited with {job.returncode}: {_tail(job.stderr or job.stdout)}"
     else:
@@ -423,7 +430,8 @@ def run(only: list[str] | None = None) -> tuple[bool, list[dict]]:
 def verdict(items: list[dict]) -> bool:
     """Passed when at least one fault has a patch and every fault with a patch is caught, but a fault
     whose arc's cell the main job left out of the library (item left_out: it stands on the unmet list
-    with that reason); a patch that did not apply fails."""
+    with that reason); a patch that did not apply fails, and so does a fault whose rule picked no arc
+    (not run, not caught: on the unmet list with the rule's reason)."""
     patched = [it for it in items if it.get("patch") and not it.get("left_out")]
     return bool(patched) and all(it.get("caught") is True and not it.get("patch_failed") for it in patched)
 
@@ -444,20 +452,20 @@ def figure(items: list[dict]) -> str:
         if it.get("caught"):
             parts.append(f"{it['fault']}{rule}: {v.get('library')} {v.get('cell')}/{v.get('pin')} {where(v)} "
                          f"{_rel(v.get('error_rel'), v.get('rel'))} "
-                         f"({v.get('ratio', 0):.2f} of the limit; clean {_rel(v.get('clean_error_rel'))})")
+                         f"({v.get('ratio', 0):.2f} of the limit; clean {_rel(v.get('clean_error_rel'))}; "
+                         f"the fault alone {v.get('own_shift_ratio', 0):.2f} of the tolerance)")
         else:
             parts.append(f"{it['fault']}: not caught: {it.get('reason')}")
     return "; ".join(parts)
 
 
 LIMIT = ("each fault with a patch fails its gate on its own arc by a value outside the tolerance, "
-         "where the clean record passes; no catch by a run that dies")
+         "where the clean record passes and the fault alone moves the value past the tolerance; "
+         "no catch by a run that dies")
 
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["copy-job"]:
-        return copy_job(argv[1:])
     ap = argparse.ArgumentParser(description="Gate of the specification, section 10: the planted faults")
     ap.add_argument("--fault", action="append", help="run only this fault (the others are recorded as not run)")
     args = ap.parse_args(argv)
@@ -476,29 +484,6 @@ def main(argv: list[str] | None = None) -> int:
             print(f"  FAIL {it['fault']}: {it['reason']}", file=sys.stderr)
     record.write("faults", "10", ok, fig, LIMIT, items, COMMAND)
     return 0 if ok else 1
-
-
-# ================================================================ in the copy
-def copy_job(argv: list[str]) -> int:
-    """`python -m kipin run` in a fault's copy, with the shared cache keyed as the main build keys it."""
-    ap = argparse.ArgumentParser(prog="python -m kipin.gates.faults copy-job")
-    ap.add_argument("--main-build", required=True)
-    args = ap.parse_args(argv)
-    from .. import run as kipin_run
-
-    # kipin.ngspice keys decks by the contents of the netlists Kipin wrote, not their paths, so the
-    # copy finds the main build's runs in the shared cache where its netlists are the same. The copy
-    # leaves out the cells the main build left out (kipin.run.main_job left_out_from): the fault is
-    # judged by its own gate on its own arc, not by the main job's leave-out step
-    command = shlex.join(["python", "-m", "kipin.gates.faults", "copy-job", *argv])
-    try:
-        m = kipin_run.main_job(command, left_out_from=Path(args.main_build) / "left_out.json")
-    except KipinError as exc:
-        print(f"kipin: {exc}", file=sys.stderr)
-        return 2
-    for f in m["failed"]:
-        print(f"failed: {f['what']}: {f['reason']}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -3,11 +3,18 @@
 Each fault is a deliberate test bug: a unified diff in this folder that `kipin/gates/faults.py`
 applies with `patch -p1 --forward` to a copy of the repository under `<build>/faults/<F>/repo`,
 never to the repository itself. The first lines of each patch say so and what it breaks.
-In the copy the gate runs the main job (`python -m kipin run`, KIPIN_BUILD=`<copy>/build`,
-KIPIN_CACHE=the main build's cache) and then the fault's gate, and counts the fault as caught only
-when that gate fails on the fault's own arc by a value outside its tolerance while the same point
-passes in the main build's clean record of the gate. A run that dies (ngspice error, crash, a gate
-that could not run) is not a catch; a patch that does not apply fails the gate.
+In the copy the gate runs the product's main job as `make run` runs it, `python -m kipin run`
+(KIPIN_BUILD=`<copy>/build`, KIPIN_CACHE=the main build's cache, the caller's environment otherwise:
+the points of the caller's KIPIN_SAMPLE, every point without one), every step of it, its leave-out
+step included; no option of the product is set for the copy. Then it runs the fault's gate in the
+copy, and counts the fault as caught only by its own effect: the gate fails on the fault's own arc
+by a value outside its tolerance at a point that passes in the main build's clean record of the
+gate, and the fault alone moves the judged value there past the tolerance (a delay point: the move
+of the error, faulty against clean, over the clean point's allowed delay; a 7.3 (b) range end: the
+move of its relative error over its limit). A failure that needs the clean point's own error to lie
+outside the tolerance is not a catch; the record gives each catch's own move (`value`,
+`own_shift`, `own_shift_ratio`). A run that dies (ngspice error, crash, a gate that could not run)
+is not a catch; a patch that does not apply fails the gate.
 
     python -m kipin.gates.faults            # every fault; record <build>/gates/faults.json
     python -m kipin.gates.faults --fault F4 # one fault (the others are recorded as not run)
@@ -24,11 +31,12 @@ by a rule (`rule` in faults.toml; `kipin/gates/fault_rules.py`, from Kipin's res
 kind and the cells of the written library); the gate's record gives each of them its arc and the
 rule's figure (`rule`: name, figure, why). Before a fault runs, its arc must be one its gate runs on in
 the main build (its cell not left out, a judged item of the arc passing in the clean record); else it
-is recorded as not caught, not run.
+is recorded as not caught, not run. A fault whose rule picks no arc is recorded as not caught, not
+run, with the rule's reason: it fails the gate and stands on the unmet list.
 
 | Fault | File | What the patch breaks | Gate | Arc that must fail (library, cell/pin, input edge: 7.3 the driver's, 7.5 the cell's) |
 |---|---|---|---|---|
-| F1 | `F1.patch` | `kipin/characterise.py` summarise(): nominal capacitance and range from the static part, the Miller part dropped | 7.3 (`direct`) | rule `miller_part`: the written pin edge whose Miller part is largest in size relative to its total (means over its switching states at the reference slew of config/kipin.toml [pincap]); the driver's input edge of that pin edge. It must move 7.3's driver delay (the driver's written table, nominal load against the load without it) past the bound at some point, else the rule picks nothing |
+| F1 | `F1.patch` | `kipin/characterise.py` summarise(): nominal capacitance and range from the static part, the Miller part dropped | 7.3 (`direct`) | rule `miller_part`: among the written pin edges whose Miller part exceeds 7.3's relative bound (5 %) of its total (means over its switching states at the reference slew of config/kipin.toml [pincap]), the one where dropping it moves 7.3's driver delay (the driver's written table, nominal load against the load without it, at 7.3's slews and copies) furthest; the driver's input edge of that pin edge. That move must exceed the bound, else the rule picks nothing and F1 is not run |
 | F2 | `F2.patch` | `kipin/liberty/writer.py`: pin capacitances and ranges written in fF under the pF unit (x1000) | 7.3 (`direct`) | sky130_fd_sc_hdll inv_2/A, fall |
 | F3 | none | two corner files swapped: needs two corners, one corner is built (on the unmet list) | - | - |
 | F4 | `F4.patch` | `kipin/netlists/kit.py` cdl_to_ngspice(): l of the first transistor of sky130_fd_sc_hdll__inv_2 (MMIN1) doubled; 7.3's hdll reference reads the kit's CDL with its own reader (`kipin/gates/refnet.py`) | 7.3 (`direct`) | sky130_fd_sc_hdll inv_2/A, rise |
@@ -50,11 +58,16 @@ rise_transition.
 In a fault's copy the gate runs restricted to the arc (`[gates.<gate>] restrict` in faults.toml):
 7.3 on the arc's library with the arc's cell as the only load (`python -m kipin.gates.direct
 --library L --cell C`; the driver drives it as ever), 7.5 on the arc's library (`--library L`).
-The copy's main job (`python -m kipin run`) runs its leave-out step as ever: 7.3 on every listed
-cell, leaving out those that miss it, each with the 7.3 items of its misses (`left_out.json`,
-`items`). F1 and F8 change every pin, so that step may leave out the cell of their arc (a listed cell
-such as inv_8); the gate in the copy then cannot load it, and those items, from the same 7.3 code
-on the same points, are the copy's record of the arc (the gate is not run again).
+The copy's main job (`python -m kipin run`) runs its leave-out step as the product does: 7.3 and
+then 7.2 on every listed cell, leaving out those that miss, each 7.3 miss with the 7.3 items of its
+misses (`left_out.json`, `items`). A fault that reaches the leave-out step's code or its gates'
+code is run through it like any other. F1 and F8 change every pin, so that step may leave out the
+cell of their arc (a listed cell such as inv_8); the gate in the copy then cannot load it, and those
+items, from the same 7.3 code on the same points, are the copy's record of the arc (the gate is not
+run again). The copy shares the main build's cache, whose keys name Kipin's netlists by their
+contents (kipin/ngspice.py, kipin/gates/spice_ref.py, kipin/gates/ac_run.py): its runs whose decks
+and netlists are the main build's are read from the cache; what the caller's sample leaves out is
+not run in the copy either.
 
 F6T and gate 7.5: the fault is caught only by an item of the enable arc's own points that fails by a
 value (OpenSTA on the faulty Liberty against the gate's own enable deck) where the clean record
