@@ -69,16 +69,80 @@ def test_miller_fraction_is_over_switching_states_else_all():
     assert fr.miller_fraction(held, "rise", 0.035) is None
 
 
-def test_miller_part_picks_the_largest_in_size_and_its_driver_edge():
-    pins = {("libA", "nand2_1", "A"): pin(0.002, 0.002, [rec("rise", "B=1", 0.002, 0.0019)]),
-            ("libB", "inv_8", "A"): pin(0.018, 0.014, [rec("fall", "-", 0.014, 0.0155, slew=0.003),
-                                                         rec("rise", "-", 0.018, 0.017)])}
-    c = fr.miller_part(view(pins), G)
-    # inv_8 fall: -1.5/14 = -10.7 % beats +5.6 % (inv_8 rise) and +5 % (nand2_1)
-    assert c.arc == {"library": "libB", "cell": "inv_8", "pin": "A", "edge": "rise"}
-    assert c.figure == pytest.approx(-0.0015 / 0.014)
-    assert c.detail["pin_edge"] == "fall" and c.detail["delay_ratio"] > 1
-    assert "largest of 3 written pin edges" in c.why     # nand2_1 A fall has no records
+def flat(a=0.0, c=4.0):
+    """A driver whose delay is a + c x load at every slew (c ns/pF): with a = 0 the move of its delay
+    over the delay is the move of the load over the load."""
+    return driver(rise=(a, 0.0, c), fall=(a, 0.0, c))
+
+
+def miller_pin(total, frac, edge="rise"):
+    """A pin whose nominal `edge` capacitance is total, a Miller part of frac of it at the reference slew."""
+    return pin(total, total, [rec(edge, "B=1", total, total * (1 - frac), slew=REF[edge])])
+
+
+@pytest.mark.parametrize("libs", [("libA", "libB"), ("libB", "libA")])
+def test_miller_part_picks_the_greatest_delay_move_among_the_pins_above_the_bound(libs):
+    """nand2_1 A: Miller part 20 % of 2 fF behind a driver with 0.5 ns of its own delay: dropping it
+    moves the delay by 0.45 of the bound. inv_8 A: 8 % of 18 fF behind a driver with 0.03 ns: 1.52 of
+    the bound. The greater move is picked, though its Miller part is the smaller, whichever library
+    (and so whichever place in the order) each stands in."""
+    slow, fast = libs
+    pins = {(slow, "nand2_1", "A"): miller_pin(0.002, 0.20), (fast, "inv_8", "A"): miller_pin(0.018, 0.08)}
+    drivers = {slow: driver(rise=(0.5, 0.5, 4.0)), fast: driver(rise=(0.02, 0.5, 4.0))}
+    c = fr.miller_part(view(pins, drivers), G)
+    assert c.arc == {"library": fast, "cell": "inv_8", "pin": "A", "edge": "fall"}
+    assert c.figure == pytest.approx(0.08) and c.detail["pin_edge"] == "rise"
+    own = 0.02 + 0.5 * 0.02 + 4.0 * 8 * 0.018
+    assert c.detail["delay_ratio"] == pytest.approx(4.0 * 8 * 0.018 * 0.08 / (0.05 * own))
+    assert c.detail["at"] == {"slew_ns": 0.02, "copies": 8, "delay_ns": pytest.approx(own),
+                              "faulty_delay_ns": pytest.approx(own - 4.0 * 8 * 0.018 * 0.08)}
+    other = fr.delay_shift(drivers[slow], "cell_rise", G, 0.002, 0.002 * 0.8)[0]
+    assert other == pytest.approx(0.0128 / (0.05 * (0.5 + 0.01 + 0.064))) and other < 1
+    assert "next " + slow + " nand2_1/A rise" in c.why and "2 of 2 written pin edges" in c.why
+
+
+@pytest.mark.parametrize("target, picked", [(0.99, False), (1.01, True)])
+def test_miller_part_whose_delay_move_is_within_the_bound_is_refused(target, picked):
+    """One pin edge above the bound (20 %); the driver's own delay set so that dropping the Miller
+    part moves 7.3's delay by `target` of the bound at its greatest point (slew 0.02 ns, x8)."""
+    total, frac = 0.002, 0.20
+    cnm = 4.0 * 8 * total * frac
+    a = cnm / (0.05 * target) - 4.0 * 8 * total - 0.5 * 0.02
+    d = driver(rise=(a, 0.5, 4.0))
+    assert fr.delay_shift(d, "cell_rise", G, total, total * (1 - frac))[0] == pytest.approx(target)
+    v = view({("libA", "nand2_1", "A"): miller_pin(total, frac)}, {"libA": d})
+    if picked:
+        c = fr.miller_part(v, G)
+        assert c.arc["cell"] == "nand2_1" and c.detail["delay_ratio"] == pytest.approx(target)
+    else:
+        with pytest.raises(KipinError, match="no written pin where dropping the Miller part alone moves 7.3's "
+                                             "delay past the bound.*0.99 of the bound"):
+            fr.miller_part(v, G)
+
+
+def steep():
+    """A driver table whose first load interval is steep: below 0.01 pF its delay falls faster than in
+    proportion to the load, so a load move of less than 5 % moves the delay by more than 5 %."""
+    rows = [[0.001, 0.1, 0.2] for _ in I1]
+    return {"related_pin": "A", "index_1": I1, "index_2": I2, "cell_rise": rows, "cell_fall": rows}
+
+
+@pytest.mark.parametrize("libs", [("libA", "libB"), ("libB", "libA")])
+def test_miller_part_within_the_bound_is_never_picked_whatever_its_delay_move(libs):
+    """inv_2 A: Miller part 4.9 % behind the steep driver moves 7.3's delay by 1.11 of the bound;
+    nand2_1 A: 5.3 % behind a driver whose delay is its load's alone moves it by 1.06. Only the pin
+    above the bound is a candidate; alone, the pin within it is refused."""
+    within, above = libs
+    d_within = steep()
+    r_within = fr.delay_shift(d_within, "cell_rise", G, 0.001, 0.001 * (1 - 0.049))[0]
+    pins = {(within, "inv_2", "A"): miller_pin(0.001, 0.049), (above, "nand2_1", "A"): miller_pin(0.002, 0.053)}
+    drivers = {within: d_within, above: flat()}
+    r_above = fr.delay_shift(drivers[above], "cell_rise", G, 0.002, 0.002 * (1 - 0.053))[0]
+    assert r_within > r_above > 1
+    c = fr.miller_part(view(pins, drivers), G)
+    assert c.arc["library"] == above and c.arc["cell"] == "nand2_1" and c.detail["candidates"] == 1
+    with pytest.raises(KipinError, match="no pin where it exceeds the bound"):
+        fr.miller_part(view({(within, "inv_2", "A"): miller_pin(0.001, 0.049)}, {within: d_within}), G)
 
 
 def test_miller_part_that_does_not_exceed_the_bound_is_an_error():
@@ -91,14 +155,27 @@ def test_miller_part_that_does_not_exceed_the_bound_is_an_error():
 
 @pytest.mark.parametrize("static, picked", [(0.0019 - 0.000004, True), (0.0019 + 0.000004, False)])
 def test_miller_part_just_past_and_just_inside_the_bound(static, picked):
-    """The Miller part as a fraction of the total against 7.3's relative bound (5 %): 5.2 % is a pin
-    where it exceeds the bound, 4.8 % is not, whatever the driver's delay shift alone."""
+    """The Miller part as a fraction of the total against 7.3's relative bound (5 %), behind a driver
+    whose delay is its load's alone (the delay moves by the fraction): 5.2 % is a pin where it exceeds
+    the bound and moves 7.3's delay by 1.04 of it; 4.8 % is not a pin where it exceeds the bound."""
     pins = {("libA", "nand2_1", "A"): pin(0.002, 0.002, [rec("rise", "B=1", 0.002, static)])}
+    v = view(pins, {"libA": flat()})
     if picked:
-        assert fr.miller_part(view(pins), G).arc["cell"] == "nand2_1"
+        c = fr.miller_part(v, G)
+        assert c.arc["cell"] == "nand2_1" and c.detail["delay_ratio"] == pytest.approx(0.052 / 0.05)
     else:
         with pytest.raises(KipinError, match="no pin where it exceeds the bound"):
-            fr.miller_part(view(pins), G)
+            fr.miller_part(v, G)
+
+
+def test_miller_part_of_a_falling_pin_reads_cell_fall_and_the_driver_input_rise():
+    """A negative Miller part (falling pin) past the bound in size: the pin edge fall, the driver's
+    cell_fall, the driver's input edge rise."""
+    pins = {("libA", "inv_8", "A"): pin(0.018, 0.014, [rec("fall", "-", 0.014, 0.0155, slew=0.003)])}
+    c = fr.miller_part(view(pins, {"libA": flat()}), G)
+    assert c.arc == {"library": "libA", "cell": "inv_8", "pin": "A", "edge": "rise"}
+    assert c.figure == pytest.approx(-0.0015 / 0.014) and c.detail["pin_edge"] == "fall"
+    assert c.detail["delay_ratio"] == pytest.approx(0.0015 / 0.014 / 0.05)
 
 
 # ---------------------------------------------------------------- F5
@@ -142,11 +219,12 @@ def test_choose_names_the_rules():
 
 # ---------------------------------------------------------------- the build
 def test_the_rules_pick_written_pins_of_7_3s_plan_on_the_build():
-    """On the build of KIPIN_BUILD (results and written libraries; fails without them): each rule picks
-    an arc on a cell and pin that 7.3 loads, with a figure past the bound: for F1 (miller_part) the
-    Miller part as a fraction of the pin's capacitance above 7.3's relative bound, the same fraction
-    read again from the pin's records (the driver's delay shift, detail delay_ratio, is reported, not
-    required); for the others their ratio to 7.3's bound above 1."""
+    """On the build of KIPIN_BUILD (results and written libraries; fails without them, and fails where a
+    rule picks no arc, as the faults gate then does): each rule picks an arc on a cell and pin that 7.3
+    loads, with a figure past the bound: for F1 (miller_part) the Miller part as a fraction of the
+    pin's capacitance above 7.3's relative bound, the same fraction read again from the pin's records,
+    and the driver's delay move without it (detail delay_ratio) above 1; for the others their ratio
+    to 7.3's bound above 1."""
     from kipin.gates import direct
 
     v, g = fr.build_view(), fr.gate73()
@@ -160,6 +238,6 @@ def test_the_rules_pick_written_pins_of_7_3s_plan_on_the_build():
             pe = c.detail["pin_edge"]
             frac = fr.miller_fraction(v.pins[(lib, c.arc["cell"], c.arc["pin"])], pe, v.ref_slews[pe])[0]
             assert c.figure == frac and abs(c.figure) > g.delay_rel, (rule, c.why)
-            assert isinstance(c.detail["delay_ratio"], float), c.detail
+            assert isinstance(c.detail["delay_ratio"], float) and c.detail["delay_ratio"] > 1, c.detail
         else:
             assert c.figure > 1, (rule, c.why)

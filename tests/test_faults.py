@@ -65,13 +65,127 @@ def test_caught_on_value_outside_tolerance():
     assert d.value["copies"] == 4 and d.value["analysis"] == "max" and d.value["ratio"] > 1
 
 
+def exact_clean():
+    """The clean record with the arc's points exact (sta = spice): a fault's move is its error."""
+    return rec([dict(it, sta_ns=it["spice_ns"], error_rel=0.0) if it["pin"] == "A" else it for it in clean()["items"]])
+
+
 @pytest.mark.parametrize("side", (1, -1))
 def test_just_past_the_tolerance_is_caught_just_inside_is_not(side):
     allowed = 0.005
-    past = fg.decide("F9", ARC, clean(), faulty(sta=0.100 + side * allowed * 1.001))
+    past = fg.decide("F9", ARC, exact_clean(), faulty(sta=0.100 + side * allowed * 1.001))
     assert past.caught, past.reason
-    inside = fg.decide("F9", ARC, clean(), faulty(sta=0.100 + side * allowed * 0.999, ok=False))
+    assert past.value["own_shift_ratio"] == pytest.approx(1.001)
+    inside = fg.decide("F9", ARC, exact_clean(), faulty(sta=0.100 + side * allowed * 0.999, ok=False))
     assert not inside.caught and "within their tolerance" in inside.reason
+
+
+# ---------------------------------------------------------------- the fault's own move
+def clean_at(err_ratio, allowed=0.005):
+    """The clean record with the arc's point x4 max at err_ratio of its tolerance (passing)."""
+    return rec([item(4, "max", sta=0.100 + err_ratio * allowed) if (it["pin"], it["copies"], it["analysis"])
+                == ("A", 4, "max") else it for it in clean()["items"]])
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+@pytest.mark.parametrize("move, caught", [(0.9, False), (1.1, True)])
+def test_a_catch_is_the_faults_own_move_past_the_tolerance(sign, move, caught):
+    """The clean point errs 0.6 of the tolerance one way; the fault moves it by `move` of the tolerance
+    the same way: the copy's point lies outside (1.5 or 1.7 of the tolerance) and the clean point
+    passes either way, but only a move past the tolerance is the fault's own catch."""
+    allowed = 0.005
+    c = clean_at(sign * 0.6)
+    f = faulty(sta=0.100 + sign * (0.6 + move) * allowed)
+    assert fg.outside(f["items"][[i for i, it in enumerate(f["items"]) if it["pin"] == "A" and it["copies"] == 4
+                                  and it["analysis"] == "max"][0]]) is True
+    d = fg.decide("F1", ARC, c, f)
+    assert d.caught is caught, d.reason
+    if caught:
+        assert d.value["own_shift_ratio"] == pytest.approx(move)
+        assert d.value["own_shift"] == pytest.approx(sign * move * allowed)
+        assert d.value["clean_error_rel"] == pytest.approx(sign * 0.6 * allowed / 0.100)
+    else:
+        assert "the fault alone moves the value by 0.90 of the tolerance" in d.reason
+        assert "the clean point's own error" in d.reason and d.value is None
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+def test_a_move_across_the_tolerance_from_the_other_side_is_the_faults_own(sign):
+    """The clean point errs 0.8 one way; the fault moves it 1.9 the other way (to 1.1 outside): caught,
+    its own move 1.9 of the tolerance. A move of 1.1 the other way ends inside (0.3): not a failure."""
+    allowed = 0.005
+    d = fg.decide("F1", ARC, clean_at(-sign * 0.8), faulty(sta=0.100 + sign * 1.1 * allowed))
+    assert d.caught and d.value["own_shift_ratio"] == pytest.approx(1.9), d.reason
+    d = fg.decide("F1", ARC, clean_at(-sign * 0.8), faulty(sta=0.100 + sign * 0.3 * allowed, ok=False))
+    assert not d.caught and "within their tolerance" in d.reason
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+def test_the_move_is_of_the_error_where_the_fault_moves_ngspice_too(sign):
+    """A fault that moves ngspice's delay as well (spice_ns differs in the copy): its own move is the
+    move of the error, not of OpenSTA's delay alone."""
+    allowed = 0.005
+    c = clean_at(0.6 * sign)
+    # OpenSTA moves 1.5 of the tolerance, ngspice 0.7 the same way: the error moves 0.8
+    f = faulty(sta=0.100 + sign * (0.6 + 1.5) * allowed, spice=0.100 + sign * 0.7 * allowed)
+    d = fg.decide("F1", ARC, c, f)
+    assert not d.caught and "0.80 of the tolerance" in d.reason
+    f = faulty(sta=0.100 + sign * (0.6 + 1.5) * allowed, spice=0.100 - sign * 0.7 * allowed)
+    d = fg.decide("F1", ARC, c, f)
+    assert d.caught and d.value["own_shift_ratio"] == pytest.approx(2.2), d.reason
+
+
+def test_one_point_moved_by_the_fault_among_points_that_fail_by_the_clean_error_alone():
+    """Several points of the arc fail in the copy, each passing clean; one alone is moved past the
+    tolerance by the fault: it is the catch, the others are not counted."""
+    allowed = 0.005
+    c = rec([item(n, a, sta=0.100 + 0.9 * allowed) for n in (1, 2, 3, 4) for a in ("min", "max")]
+            + [item(4, "max", pin="B")])
+    f = rec([item(n, a, sta=0.100 + (2.2 if (n, a) == (3, "min") else 1.5) * allowed)
+             for n in (1, 2, 3, 4) for a in ("min", "max")] + [item(4, "max", pin="B")])
+    d = fg.decide("F1", ARC, c, f)
+    assert d.caught and d.value["copies"] == 3 and d.value["analysis"] == "min", d.reason
+    assert d.value["points_caught"] == 1 and d.value["own_shift_ratio"] == pytest.approx(1.3)
+
+
+def test_the_worst_own_move_is_reported_in_both_orders():
+    """Two points moved past the tolerance by the fault: x2 min 3.3 of it (to 2.8 outside from -0.5),
+    x4 max 2.1 (to 3.0 from 0.9): the value names the greater own move, whatever the order."""
+    allowed = 0.005
+    c = rec([item(2, "min", sta=0.100 - 0.5 * allowed), item(4, "max", sta=0.100 + 0.9 * allowed)])
+    f = [item(2, "min", sta=0.100 + 2.8 * allowed), item(4, "max", sta=0.100 + 3.0 * allowed)]
+    for order in (f, f[::-1]):
+        d = fg.decide("F1", ARC, c, rec(order, ok=False))
+        assert d.caught and (d.value["copies"], d.value["analysis"]) == (2, "min"), d.reason
+        assert d.value["own_shift_ratio"] == pytest.approx(3.3) and d.value["points_caught"] == 2
+
+
+RANGE_ARC = {"library": "libA", "cell": "inv_2", "pin": "A", "pin_edge": "rise"}
+
+
+def range_item(end, written, ceff=0.004, limit=0.05, **more):
+    rel = written / ceff - 1
+    return {"part": "b-range", "library": "libA", "cell": "inv_2", "pin": "A", "pin_edge": "rise", "end": end,
+            "written_pF": written, "ceff_pF": ceff, "rel": rel, "limit_rel": limit, "points": 12,
+            "ok": abs(rel) <= limit, **more}
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+@pytest.mark.parametrize("move, caught", [(0.9, False), (1.1, True)])
+def test_a_range_end_is_caught_by_the_faults_own_move(sign, move, caught):
+    """7.3 (b) range ends: the clean max end 0.6 of its limit from the delay-effective capacitance; the
+    fault moves the written end by `move` of the limit (|faulty - clean written| / ceff) the same way."""
+    ceff, lim = 0.004, 0.05
+    c = rec([range_item("max", ceff * (1 + sign * 0.6 * lim)), range_item("min", ceff)])
+    f = rec([range_item("max", ceff * (1 + sign * (0.6 + move) * lim)), range_item("min", ceff)], ok=False)
+    d = fg.decide("F1", RANGE_ARC, c, f, point_keys=DIRECT_POINT)
+    assert d.caught is caught, d.reason
+    if caught:
+        assert d.value["end"] == "max" and d.value["own_shift_ratio"] == pytest.approx(move)
+        assert d.value["clean_written_pF"] == pytest.approx(ceff * (1 + sign * 0.6 * lim))
+        assert abs(d.value["written_pF"] - d.value["clean_written_pF"]) / ceff == pytest.approx(move * lim)
+    else:
+        assert "0.90 of the tolerance" in d.reason and "own error" in d.reason
 
 
 DIRECT_POINT = ("library", "cell", "pin", "edge", "pin_edge", "end", "copies", "slew_ns", "analysis")
@@ -328,6 +442,67 @@ def test_the_items_of_a_left_out_cell_are_the_copys_record_of_its_arc():
     assert not fg.decide("F1", ARC, clean(), other).caught
 
 
+# ---------------------------------------------------------------- what a fault's copy runs
+def fake_copy(monkeypatch, tmp_path, main_job_left_out=None, gate_record=None):
+    """run_fault with the copy, the patch and the runs made up: returns the commands run, in order."""
+    import subprocess
+    import sys
+
+    runs = []
+    monkeypatch.setattr(fg, "copy_repo", lambda repo, dest: dest.mkdir(parents=True) or 1)
+    monkeypatch.setattr(fg, "apply_patch", lambda copy, patch, log: None)
+
+    def fake_run(cmd, cwd, env, log):
+        runs.append((cmd, cwd, env))
+        build = cwd / "build"
+        if cmd[1:] == list(fg.MAIN_JOB):
+            build.mkdir(parents=True, exist_ok=True)
+            if main_job_left_out is not None:
+                (build / "left_out.json").write_text(json.dumps(main_job_left_out))
+        else:
+            (build / "gates").mkdir(parents=True, exist_ok=True)
+            (build / "gates" / "direct.json").write_text(json.dumps(gate_record))
+        return subprocess.CompletedProcess(cmd, 0, "", "")
+
+    monkeypatch.setattr(fg, "_run", fake_run)
+    return runs, sys.executable
+
+
+def test_a_copy_runs_the_products_main_job_then_the_gate(tmp_path, monkeypatch):
+    """The copy runs `python -m kipin run`, the command of `make run`, with no option: its leave-out
+    step included. Its environment is the caller's (KIPIN_SAMPLE passed through) with the copy's build
+    folder and the main build's cache; then the fault's gate, restricted to the arc, in the copy."""
+    monkeypatch.setenv("KIPIN_SAMPLE", "config/ci_sample.toml")
+    monkeypatch.setenv("KIPIN_CACHE", str(tmp_path / "main" / "cache"))
+    runs, exe = fake_copy(monkeypatch, tmp_path, gate_record=faulty())
+    f = fg.Fault("F2", fg.TABLE, "direct", "kipin.gates.direct", "direct", arc=dict(ARC), restrict=("library", "cell"))
+    o = fg.run_fault(f, tmp_path / "main", clean())
+    copy = tmp_path / "main" / "faults" / "F2" / "repo"
+    assert [r[0] for r in runs] == [[exe, "-m", "kipin", "run"],
+                                    [exe, "-m", "kipin.gates.direct", "--library", "libA", "--cell", "inv_2"]]
+    assert all(cwd == copy for _, cwd, _ in runs)
+    env = runs[0][2]
+    assert env["KIPIN_BUILD"] == str(copy / "build") and env["KIPIN_SAMPLE"] == "config/ci_sample.toml"
+    assert env["KIPIN_CACHE"] == str((tmp_path / "main" / "cache").resolve())
+    assert o.decision.caught, o.decision.reason
+    # the product's command, as `make run` runs it ($(PY) -m kipin run)
+    lines = (paths.REPO / "Makefile").read_text().splitlines()
+    assert lines[lines.index("run: venv") + 1].split() == ["$(PY)", *fg.MAIN_JOB]
+
+
+def test_a_copy_whose_leave_out_step_left_out_the_arcs_cell_is_judged_by_its_items(tmp_path, monkeypatch):
+    """The copy's own leave-out step left out the arc's cell: the 7.3 items of its misses are the
+    copy's record of the arc, decided as any record (the gate is not run again)."""
+    miss = item(4, "max", sta=0.120, part="b", judged=True)
+    rows = [{"library": "libA", "corner": "c", "cell": "inv_2", "gate": "7.3", "error": "x", "where": "y",
+             "items": [miss]}]
+    runs, exe = fake_copy(monkeypatch, tmp_path, main_job_left_out=rows)
+    f = fg.Fault("F1", fg.TABLE, "direct", "kipin.gates.direct", "direct", arc=dict(ARC), restrict=("library", "cell"))
+    o = fg.run_fault(f, tmp_path / "main", clean())
+    assert [r[0] for r in runs] == [[exe, "-m", "kipin", "run"]]
+    assert o.decision.caught and o.decision.value["own_shift_ratio"] == pytest.approx(0.019 / 0.005)
+
+
 # ---------------------------------------------------------------- F6T on a made-up 7.5 record
 F6T_ARC = {"library": "libA", "cell": "einvp_1", "pin": "TE"}
 NLDM_POINT = ("library", "cell", "pin", "edge", "table", "slew_ns", "load_pF")
@@ -572,6 +747,8 @@ def test_faults_gate_catches_every_patched_fault(gate_record):
         assert arc["cell"] in short_cells(written.written_liberty(arc["library"], corner)), (n, arc)
         assert all(v[k] == x for k, x in arc.items() if k in v), (n, v)
         assert fg.outside(v) is True and v["ratio"] > 1, (n, v)
+        # caught by its own effect: the fault alone moves the judged value past the tolerance
+        assert v.get("own_shift_ratio", 0) > 1, (n, v)
     rows = unmet.rows()
     for n, f in table.items():
         it = by[n]

@@ -16,10 +16,12 @@ written kind at the gate's corner, for the cells of the written library (build()
 - miller_part (F1): per written pin edge, the Miller part relative to the total as F1 removes it from
   the nominal (the mean Miller part over the pin edge's switching states at the rule's reference slew
   of config/kipin.toml [pincap], over the mean total; all states where none switches, as
-  kipin.characterise summarise() takes the nominal). The pin edge where it is largest in size is
-  chosen. Its figure in 7.3's terms: the driver's delay from its written table at the nominal load
-  against the delay at the load without the Miller part, over the bound of 7.3 (a), at the gate's
-  greatest point (copies and slews); a chosen pin edge whose figure is not above 1 is an error.
+  kipin.characterise summarise() takes the nominal); the pin edges where it exceeds 7.3's relative
+  bound in size are the candidates. Each one's move in 7.3's terms: the driver's delay from its
+  written table at the nominal load against the delay at the load without the Miller part, over the
+  bound of 7.3 (a), at the gate's greatest point (copies and slews). The candidate of the greatest
+  move is chosen; a move not above 1 (the fault alone would not move 7.3's delay past the bound) is
+  an error, and so is no candidate.
 - driver_rise_fall (F5): F5 swaps cell_rise and cell_fall of every arc; 7.3 times only the driver's,
   so the arc is the driver's own, looked for on the points that load it with copies of the driver's
   pin. Per library and driver input edge: the swapped table against the driver's own at each of
@@ -150,33 +152,51 @@ def miller_fraction(pin: dict, edge: str, ref_slew: float) -> tuple[float, float
 
 
 def miller_part(view: BuildView, g: Gate73) -> Choice:
-    cands = []
+    """F1's arc: among the written pin edges whose Miller part, as a fraction of the total
+    (miller_fraction), exceeds 7.3's relative bound ("a pin where it exceeds the bound", the
+    specification, section 10), the one where dropping the Miller part from the nominal moves 7.3's
+    driver delay the most over the bound (delay_shift: the driver's written table at the nominal load
+    against the load without the Miller part, at 7.3's slews and copies); ties by library, cell, pin
+    and edge. That move must exceed the bound, so that the fault alone moves the judged delay past
+    the tolerance (kipin/gates/faults_verdict.py decide() requires it of a catch); else no arc is
+    picked (KipinError: the fault is not run and stands on the unmet list with the reason)."""
+    fracs = []
     for (lib, cell, pin), p in sorted(view.pins.items()):
         for pe in EDGES:
             got = miller_fraction(p, pe, view.ref_slews[pe])
             if got is not None:
-                cands.append((abs(got[0]), lib, cell, pin, pe, got))
-    if not cands:
+                fracs.append((lib, cell, pin, pe, got))
+    if not fracs:
         raise KipinError("no written pin has records at the reference slews: the Miller part of no pin is known")
-    cands.sort(key=lambda c: (-c[0], c[1:5]))
-    _, lib, cell, pin, pe, (frac, total, miller) = cands[0]
-    nominal = view.pins[(lib, cell, pin)][f"{pe}_capacitance"]
-    ratio, at = delay_shift(view.drivers[lib], _table_of(pe), g, nominal, nominal - miller)
-    # "a pin where it exceeds the bound" (the specification, section 10): the Miller part, as a
-    # fraction of the pin's capacitance, above 7.3's relative bound. The shift of OpenSTA's delay
-    # alone (ratio) is reported, not required: the catch adds the point's clean error to it, and 7.3
-    # judges it (at commit e2316d7 F1 on hd inv_2/A, Miller part about 5.4 %, was caught at 1.41).
-    if not abs(frac) > g.delay_rel:
+    above = [c for c in fracs if abs(c[4][0]) > g.delay_rel]
+    if not above:
+        lib, cell, pin, pe, (frac, _, _) = min(fracs, key=lambda c: (-abs(c[4][0]), c[:4]))
         raise KipinError(f"the largest Miller part, {lib} {cell}/{pin} {pe} ({frac:+.2%} of its total), is within "
                          f"7.3's bound of {g.delay_rel:.0%}: no pin where it exceeds the bound")
+    cands = []
+    for lib, cell, pin, pe, got in above:
+        nominal = view.pins[(lib, cell, pin)][f"{pe}_capacitance"]
+        ratio, at = delay_shift(view.drivers[lib], _table_of(pe), g, nominal, nominal - got[2])
+        cands.append((ratio, lib, cell, pin, pe, got, at))
+    cands.sort(key=lambda c: (-c[0], c[1:5]))
+    ratio, lib, cell, pin, pe, (frac, total, miller), at = cands[0]
+
+    def named(c):
+        return (f"{c[1]} {c[2]}/{c[3]} {c[4]} (Miller part {c[5][0]:+.2%}, {c[0]:.2f} of the bound at "
+                f"x{c[6]['copies']}, slew {c[6]['slew_ns']:g} ns)")
+
+    if not ratio > 1:
+        raise KipinError(f"no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of "
+                         f"the {len(cands)} of {len(fracs)} written pin edges whose Miller part exceeds "
+                         f"{g.delay_rel:.0%} of the total, the greatest move is {named(cands[0])}")
     nxt = cands[1] if len(cands) > 1 else None
     why = (f"Miller part {frac:+.2%} of the total ({miller * 1e3:+.4f} of {total * 1e3:.4f} fF, mean over the switching "
-           f"states at the reference slew {view.ref_slews[pe]:g} ns), the largest of {len(cands)} written pin edges"
-           + (f" (next {nxt[1]} {nxt[2]}/{nxt[3]} {nxt[4]} {nxt[5][0]:+.2%})" if nxt else "")
-           + f"; without it the driver's table moves 7.3's delay by {ratio:.2f} of the bound at x{at['copies']}, "
-             f"slew {at['slew_ns']:g} ns")
+           f"states at the reference slew {view.ref_slews[pe]:g} ns); without it the driver's table moves 7.3's delay "
+           f"from {at['delay_ns'] * 1e3:.2f} to {at['faulty_delay_ns'] * 1e3:.2f} ps, {ratio:.2f} of the bound, at "
+           f"x{at['copies']}, slew {at['slew_ns']:g} ns; the greatest move of the {len(cands)} of {len(fracs)} written "
+           f"pin edges whose Miller part exceeds {g.delay_rel:.0%}" + (f" (next {named(nxt)})" if nxt else ""))
     return Choice("miller_part", {"library": lib, "cell": cell, "pin": pin, "edge": in_edge(g, pe)}, frac, why,
-                  {"pin_edge": pe, "delay_ratio": ratio, "at": at, "candidates": len(cands)})
+                  {"pin_edge": pe, "delay_ratio": ratio, "at": at, "candidates": len(cands), "pin_edges": len(fracs)})
 
 
 # ================================================================ F5

@@ -1,5 +1,11 @@
 """The verdict of the planted-faults gate (kipin/gates/faults.py, the specification, section 10): is
-a fault caught? A pure function of the clean and the faulty records of the fault's gate."""
+a fault caught? A pure function of the clean and the faulty records of the fault's gate.
+
+A fault is caught by its own effect on its arc: an item of the arc fails in the copy by a value
+outside its tolerance, the same point passes in the clean record, and the fault alone moves the
+judged value there by more than the tolerance (own_shift: the move of the delay error against the
+clean item's allowed_ns, or of a range end's relative error against its limit_rel). A failure that
+needs the clean point's own error to lie outside the tolerance is not a catch."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -61,12 +67,35 @@ def where(value: dict) -> str:
     return " ".join(parts)
 
 
+def own_shift(faulty: dict, clean: dict) -> tuple[float, float] | None:
+    """The fault's own move of the judged value at one point: (shift, |shift| over the clean item's
+    tolerance), or None when either item carries no value.
+
+    A range end of 7.3 (b) (rel, limit_rel: the written end against the delay-effective capacitance):
+    the shift is faulty rel - clean rel, which is (faulty written_pF - clean written_pF) / ceff_pF where
+    the fault leaves the reference's ceff_pF as it is. A delay point: the shift is the move of the
+    error, (faulty sta_ns - faulty spice_ns) - (clean sta_ns - clean spice_ns), which is faulty sta_ns -
+    clean sta_ns where the fault leaves ngspice's spice_ns as it is; over the clean item's allowed_ns."""
+    frel, crel, lim = _number(faulty.get("rel")), _number(clean.get("rel")), _number(clean.get("limit_rel"))
+    if frel is not None and crel is not None and lim is not None and lim > 0:
+        return frel - crel, abs(frel - crel) / lim
+    f_sta, f_spice, c_sta, c_spice, allowed = (_number(x) for x in (
+        faulty.get("sta_ns"), faulty.get("spice_ns"), clean.get("sta_ns"), clean.get("spice_ns"), clean.get("allowed_ns")))
+    if None in (f_sta, f_spice, c_sta, c_spice, allowed) or allowed <= 0:
+        return None
+    shift = (f_sta - f_spice) - (c_sta - c_spice)
+    return shift, abs(shift) / allowed
+
+
 def decide(fault: str, arc: dict, clean: dict | None, faulty: dict | None, died: str | None = None,
            point_keys: tuple = POINT_KEYS) -> Decision:
     """Is the fault caught? A pure function of the two gate records; point_keys name one point.
 
     clean: the main build's record of the gate; faulty: the copy's; died: why the run in the copy
-    did not finish (then nothing is caught)."""
+    did not finish (then nothing is caught). The fault is caught by its own effect only: an item of
+    the arc that fails by a value outside its tolerance in the copy, whose point passes in the clean
+    record, and whose move from the clean value (own_shift) is itself outside the tolerance. A point
+    that fails only because the fault's move adds to the clean point's own error is not a catch."""
     if clean is None:
         return Decision(fault, False, "no clean record of the gate (the main build's): nothing to compare with")
     if died:
@@ -93,18 +122,43 @@ def decide(fault: str, arc: dict, clean: dict | None, faulty: dict | None, died:
     if not both:
         return Decision(fault, False, f"the {len(failing)} failing items of the arc {arc} do not pass in the "
                                       "clean record either: the fault is not what fails them")
-    worst = max(both, key=item_ratio)
+    shifts = {id(it): own_shift(it, passing[_point(it, point_keys)]) for it in both}
+    own = [it for it in both if shifts[id(it)] is not None and shifts[id(it)][1] > 1]
+    if not own:
+        moved = [it for it in both if shifts[id(it)] is not None]
+        if not moved:
+            return Decision(fault, False, f"the {len(both)} failing items of the arc {arc} that pass in the clean "
+                                          "record carry no value to compare with it: the fault's own move is not known")
+        top = max(sorted(moved, key=lambda it: _key(it, point_keys)), key=lambda it: shifts[id(it)][1])
+        return Decision(fault, False, f"{len(both)} of {len(items)} points of the arc fail by a value outside the "
+                                      f"tolerance and pass in the clean record, but the fault alone moves the value "
+                                      f"by {shifts[id(top)][1]:.2f} of the tolerance at most ({where(top)}); the rest "
+                                      "is the clean point's own error")
+    # the worst catch: the greatest own move, then the furthest outside; ties by the point's keys
+    worst = max(sorted(own, key=lambda it: _key(it, point_keys)),
+                key=lambda it: (shifts[id(it)][1], item_ratio(it)))
     ref = passing[_point(worst, point_keys)]
     ratio = item_ratio(worst)
+    shift, own_ratio = shifts[id(worst)]
     value = {k: worst.get(k) for k in ARC_KEYS + ("state", "sta_ns", "spice_ns", "allowed_ns", "error_rel",
                                                     "written_pF", "ceff_pF", "rel", "limit_rel")}
-    value.update({"ratio": ratio, "clean_sta_ns": ref.get("sta_ns"), "clean_error_rel": ref.get("error_rel", ref.get("rel")),
-                  "points_caught": len(both), "points_of_arc": len(items)})
+    value.update({"ratio": ratio, "clean_sta_ns": ref.get("sta_ns"), "clean_spice_ns": ref.get("spice_ns"),
+                  "clean_written_pF": ref.get("written_pF"), "clean_error_rel": ref.get("error_rel", ref.get("rel")),
+                  "own_shift": shift, "own_shift_ratio": own_ratio,
+                  "points_caught": len(own), "points_of_arc": len(items)})
     if worst.get("wrong_edge"):
         value["wrong_edge"] = worst["wrong_edge"]
-    return Decision(fault, True, f"{len(both)} of {len(items)} points of the arc fail by a value outside the "
-                                 f"tolerance and pass in the clean record; worst {where(worst)}: "
-                                 f"{worst.get('error_rel', worst.get('rel', 0)):+.1%}, {ratio:.2f} of the limit", value)
+    unit = "" if _number(worst.get("rel")) is not None and _number(worst.get("limit_rel")) else " ns"
+    return Decision(fault, True, f"{len(own)} of {len(items)} points of the arc fail by a value outside the "
+                                 f"tolerance, pass in the clean record and are moved by the fault alone past the "
+                                 f"tolerance; worst {where(worst)}: {worst.get('error_rel', worst.get('rel', 0)):+.1%}, "
+                                 f"{ratio:.2f} of the limit, the fault's own move {shift:+.4g}{unit}, "
+                                 f"{own_ratio:.2f} of the tolerance", value)
+
+
+def _key(item: dict, keys: tuple) -> tuple:
+    """A point's keys as text, for an order that does not depend on the order of the items."""
+    return tuple(str(item.get(k)) for k in keys)
 
 
 def item_ratio(item: dict) -> float:
