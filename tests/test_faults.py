@@ -1,14 +1,17 @@
 """Gate of the specification, section 10: the planted faults (kipin/gates/faults.py).
 
 The decision is tested on planted gate records: a catch just past the tolerance on each side, a value
-just inside it, a failure by a simulator error, a failure without a value, an arc that fails in the
-clean record too, a missing clean record, the items of a cell the copy's main job left out, and
-Kipin's own fault F6T on a made-up record of gate 7.5 with three-state items. The list: the
-specification's faults then Kipin's own, arcs named or picked by a rule (kipin/gates/fault_rules.py,
-tested in tests/test_fault_rules.py), the options that restrict a gate in a copy. The runner's parts
-are tested on scratch copies: every patch applies and leaves code that compiles, a patch that does not
-apply fails the gate, the cache keys of a copy equal the main build's for the same netlists. None of
-these needs a gate record. The real-build tests at the end read the record the gate step of `make
+just inside it, the fault's own move of the value just past and just inside the tolerance (0.9 and
+1.1 of it, each side, for delays and for 7.3 (b) range ends) where the clean point's own error makes
+the copy's point fail either way, a failure by a simulator error, a failure without a value, an arc
+that fails in the clean record too, a missing clean record, the items of a cell the copy's main job
+left out, and Kipin's own fault F6T on a made-up record of gate 7.5 with three-state items. The list:
+the specification's faults then Kipin's own, arcs named or picked by a rule (kipin/gates/fault_rules.py,
+tested in tests/test_fault_rules.py), a rule that picks no arc (the fault not run, the gate failing),
+the options that restrict a gate in a copy. What a copy runs (the product's `python -m kipin run`,
+then the gate) is tested with the runs made up. The runner's parts are tested on scratch copies: every
+patch applies and leaves code that compiles, a patch that does not apply fails the gate, the cache
+keys of a copy equal the main build's for the same netlists. None of these needs a gate record. The real-build tests at the end read the record the gate step of `make
 test` wrote (the whole gate, once, on the build folder) and check that every fault with a patch is
 caught on its arc, and that each rule picks on the build the arc the record names.
 """
@@ -316,6 +319,35 @@ def test_verdict():
     # a fault whose arc's cell the main job left out stands on the unmet list, not in the verdict
     assert fg.verdict(ok + [{"fault": "F6T", "patch": "p", "caught": False, "left_out": True}])
     assert not fg.verdict([{"fault": "F6T", "patch": "p", "caught": False, "left_out": True}])
+
+
+def test_a_fault_whose_rule_picks_no_arc_is_not_run_and_fails_the_gate(tmp_path, monkeypatch):
+    """F1's rule refuses on the build (no pin where dropping the Miller part alone moves 7.3's delay
+    past the bound): F1 is not run, not caught, not counted as left out, and the gate fails, though
+    every other fault is caught; its reason is the rule's."""
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path))
+    fs = [fg.Fault("F1", fg.TABLE, "direct", "m", "direct", rule="miller_part"),
+          fg.Fault("F2", fg.TABLE, "direct", "m", "direct", arc=dict(ARC))]
+    monkeypatch.setattr(fg, "read_faults", lambda: fs)
+    monkeypatch.setattr(fg, "clean_record", lambda f, b: clean())
+
+    def choose(rule):
+        raise KipinError("no written pin where dropping the Miller part alone moves 7.3's delay past the bound")
+
+    monkeypatch.setattr(fg, "choose_on_build", choose)
+    ran = []
+
+    def run_fault(f, main_build, c):
+        ran.append(f.name)
+        return fg.Outcome(f, fg.decide(f.name, f.arc, c, faulty()), 1.0, tmp_path)
+
+    monkeypatch.setattr(fg, "run_fault", run_fault)
+    ok, items = fg.run()
+    by = {it["fault"]: it for it in items}
+    assert ran == ["F2"] and by["F2"]["caught"] is True
+    assert by["F1"]["caught"] is False and not by["F1"].get("left_out")
+    assert by["F1"]["reason"].startswith("not run: rule miller_part picked no arc: no written pin where dropping")
+    assert ok is False and fg.verdict(items) is False
 
 
 def test_cell_left_out():
