@@ -426,11 +426,48 @@ def test_rules_pick_arcs_once_and_a_rule_that_picks_none_is_recorded():
             raise KipinError("no pin where they differ by more than the tolerance")
         return Choice(rule, dict(ARC), 0.12, "the largest")
 
-    out, failed = fg.pick_arcs(fs, choose)
+    out, failed, no_arc = fg.pick_arcs(fs, choose)
     assert asked == ["miller_part", "pin_rise_fall"]
     assert out[0].arc == ARC and out[0].choice == {"rule": "miller_part", "figure": 0.12, "why": "the largest"}
     assert out[1] is fs[1]
     assert set(failed) == {"F8", "F8b"} and "no pin where they differ" in failed["F8"]
+    # a rule that could not decide (a plain error) is not a "no arc" finding
+    assert no_arc == set()
+
+
+def test_a_rule_that_finds_no_arc_on_the_written_library_is_told_apart():
+    """fault_rules.NoArc (no written arc with the fault's property where the fault alone would be caught)
+    is recorded by name; any other error of a rule is not."""
+    from kipin.gates.fault_rules import Choice, NoArc
+
+    fs = [fg.Fault("F1", fg.TABLE, "direct", "m", "direct", rule="miller_part"),
+          fg.Fault("F8", fg.TABLE, "direct", "m", "direct", rule="pin_rise_fall")]
+
+    def choose(rule):
+        if rule == "miller_part":
+            raise NoArc("no written pin where dropping the Miller part alone moves 7.3's delay past the bound")
+        raise KipinError("the driver inv_2 is not in the written library")
+
+    out, failed, no_arc = fg.pick_arcs(fs, choose)
+    assert no_arc == {"F1"} and set(failed) == {"F1", "F8"}
+    assert isinstance(NoArc("x"), KipinError) and Choice
+
+
+def _item(name, **more):
+    return {"fault": name, "patch": f"tests/faults/{name}.patch", "caught": False, **more}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_verdict_leaves_out_no_arc_faults_but_fails_on_an_undecided_rule(order):
+    caught = _item("F2", caught=True)
+    no_arc = _item("F1", no_arc=True, reason="not run: rule miller_part picked no arc: ...")
+    left = _item("F6T", left_out=True)
+    undecided = _item("F8", reason="not run: rule pin_rise_fall picked no arc: the driver is missing")
+    assert fg.verdict([caught, no_arc, left][::order]) is True
+    assert fg.verdict([caught, no_arc, left, undecided][::order]) is False
+    # no fault caught at all is never a pass, however many stand on the unmet list
+    assert fg.verdict([no_arc, left][::order]) is False
+    assert fg.verdict([_item("F2", caught=False), no_arc][::order]) is False
 
 
 def test_gate_args_restrict_the_gate_to_the_arc():

@@ -83,6 +83,13 @@ class Choice:
         return {"rule": self.rule, "figure": self.figure, "why": self.why, **self.detail}
 
 
+
+class NoArc(KipinError):
+    """The written library holds no arc with the property the specification names for the fault, on
+    which the fault alone would move 7.3's judged delay past the bound: a measured fact about the
+    written cells, not an error of the run. The faults gate records the fault as not run, and it
+    stands on the unmet list with this reason (kipin/gates/faults.py verdict)."""
+
 # ================================================================ tables
 def _bracket(index: list, x: float) -> int:
     """The interval of index that x lies in (the first or last for x outside: linear extrapolation)."""
@@ -171,7 +178,7 @@ def miller_part(view: BuildView, g: Gate73) -> Choice:
     above = [c for c in fracs if abs(c[4][0]) > g.delay_rel]
     if not above:
         lib, cell, pin, pe, (frac, _, _) = min(fracs, key=lambda c: (-abs(c[4][0]), c[:4]))
-        raise KipinError(f"the largest Miller part, {lib} {cell}/{pin} {pe} ({frac:+.2%} of its total), is within "
+        raise NoArc(f"the largest Miller part, {lib} {cell}/{pin} {pe} ({frac:+.2%} of its total), is within "
                          f"7.3's bound of {g.delay_rel:.0%}: no pin where it exceeds the bound")
     cands = []
     for lib, cell, pin, pe, got in above:
@@ -186,7 +193,7 @@ def miller_part(view: BuildView, g: Gate73) -> Choice:
                 f"x{c[6]['copies']}, slew {c[6]['slew_ns']:g} ns)")
 
     if not ratio > 1:
-        raise KipinError(f"no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of "
+        raise NoArc(f"no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of "
                          f"the {len(cands)} of {len(fracs)} written pin edges whose Miller part exceeds "
                          f"{g.delay_rel:.0%} of the total, the greatest move is {named(cands[0])}")
     nxt = cands[1] if len(cands) > 1 else None
@@ -214,7 +221,7 @@ def driver_rise_fall(view: BuildView, g: Gate73) -> Choice:
     cands.sort(key=lambda c: (-c[0], c[1:3]))
     ratio, lib, e, pe, at = cands[0]
     if not ratio > 1:
-        raise KipinError(f"the driver's cell_rise and cell_fall differ by {ratio:.2f} of 7.3's bound at most: "
+        raise NoArc(f"the driver's cell_rise and cell_fall differ by {ratio:.2f} of 7.3's bound at most: "
                          "no arc where they differ by more than the tolerance")
     why = (f"{_table_of(OTHER[pe])} read for {_table_of(pe)} moves the driver's delay from {at['delay_ns'] * 1e3:.2f} to "
            f"{at['faulty_delay_ns'] * 1e3:.2f} ps, {ratio:.2f} of 7.3's bound, at x{at['copies']} {lib} "
@@ -238,7 +245,7 @@ def pin_rise_fall(view: BuildView, g: Gate73) -> Choice:
     cands.sort(key=lambda c: (-c[0], c[1:5]))
     ratio, lib, cell, pin, pe, own, other, at = cands[0]
     if not ratio > 1:
-        raise KipinError(f"swapping rise and fall capacitance moves 7.3's delay by {ratio:.2f} of the bound at most: "
+        raise NoArc(f"swapping rise and fall capacitance moves 7.3's delay by {ratio:.2f} of the bound at most: "
                          "no pin where they differ by more than the tolerance")
     why = (f"{pe}_capacitance {own * 1e3:.4f} fF, {OTHER[pe]}_capacitance {other * 1e3:.4f} fF "
            f"({other / own - 1:+.2%}): the swap moves the driver's delay from {at['delay_ns'] * 1e3:.2f} to "

@@ -63,6 +63,7 @@ from pathlib import Path
 from .. import inputs, paths, results
 from ..errors import KipinError
 from . import record
+from .fault_rules import NoArc
 
 COMMAND = "python -m kipin.gates.faults"
 FAULTS_DIR = paths.REPO / "tests" / "faults"
@@ -164,10 +165,11 @@ def read_faults(table: Path = TABLE, names: list[str] | None = None) -> list[Fau
     return out
 
 
-def pick_arcs(faults: list[Fault], choose) -> tuple[list[Fault], dict]:
+def pick_arcs(faults: list[Fault], choose) -> tuple[list[Fault], dict, set]:
     """Each fault whose arc a rule picks, with its arc and choice: choose(rule) -> fault_rules.Choice.
-    Returns (faults, {name: the reason a rule could not pick}), a rule asked once."""
-    done, out, failed = {}, [], {}
+    Returns (faults, {name: the reason a rule could not pick}, {names of the faults whose rule found
+    no arc with the fault's property on the written library: fault_rules.NoArc}), a rule asked once."""
+    done, out, failed, no_arc = {}, [], {}, set()
     for f in faults:
         if not f.rule:
             out.append(f)
@@ -180,10 +182,12 @@ def pick_arcs(faults: list[Fault], choose) -> tuple[list[Fault], dict]:
         c = done[f.rule]
         if isinstance(c, KipinError):
             failed[f.name] = f"rule {f.rule} picked no arc: {c}"
+            if isinstance(c, NoArc):
+                no_arc.add(f.name)
             out.append(f)
             continue
         out.append(dataclasses.replace(f, arc=dict(c.arc), choice=c.record()))
-    return out, failed
+    return out, failed, no_arc
 
 
 def gate_args(fault: Fault) -> list[str]:
@@ -397,7 +401,7 @@ def run(only: list[str] | None = None) -> tuple[bool, list[dict]]:
         if not shutil.which(t):
             raise KipinError(f"{t} is not on PATH: the faults gate cannot run")
     cleans = {f.record: clean_record(f, main_build) for f in faults if f.patch}
-    faults, unpicked = pick_arcs(faults, choose_on_build)
+    faults, unpicked, no_arc = pick_arcs(faults, choose_on_build)
     gone = results.left_out()
     items = []
     for f in faults:
@@ -412,6 +416,11 @@ def run(only: list[str] | None = None) -> tuple[bool, list[dict]]:
             # the arc's cell is not in the main build's library (it missed a gate there, with its
             # figure on the unmet list): the fault has nothing to land on and stands on the unmet list
             items.append(base_item(f, reason=f"not run: {why}", left_out=True))
+        elif f.name in no_arc:
+            # the written library has no arc with the fault's property on which the fault alone moves
+            # the judged value past its tolerance (fault_rules.NoArc, with its figures): not run, on
+            # the unmet list with that reason
+            items.append(base_item(f, reason=f"not run: {why}", no_arc=True))
         elif why:
             items.append(base_item(f, reason=f"not run: {why}"))
         else:
@@ -429,10 +438,11 @@ def run(only: list[str] | None = None) -> tuple[bool, list[dict]]:
 
 def verdict(items: list[dict]) -> bool:
     """Passed when at least one fault has a patch and every fault with a patch is caught, but a fault
-    whose arc's cell the main job left out of the library (item left_out: it stands on the unmet list
-    with that reason); a patch that did not apply fails, and so does a fault whose rule picked no arc
-    (not run, not caught: on the unmet list with the rule's reason)."""
-    patched = [it for it in items if it.get("patch") and not it.get("left_out")]
+    whose arc's cell the main job left out of the library (item left_out) and a fault whose rule found
+    no arc with its property on the written library where the fault alone can be caught (item no_arc):
+    each is not run and stands on the unmet list with its reason. A patch that did not apply fails, and
+    so does a fault whose rule could not decide (any other error of the rule: not run, not caught)."""
+    patched = [it for it in items if it.get("patch") and not it.get("left_out") and not it.get("no_arc")]
     return bool(patched) and all(it.get("caught") is True and not it.get("patch_failed") for it in patched)
 
 
