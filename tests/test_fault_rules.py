@@ -1,4 +1,4 @@
-"""The rules by which faults F1, F5 and F8 pick their arc (kipin/gates/fault_rules.py), on made-up
+"""The rules by which faults F1, F5, F7 and F8 pick their arc (kipin/gates/fault_rules.py), on made-up
 results; the test at the end runs them on the build (KIPIN_BUILD) and checks what they pick is a
 written pin of 7.3's plan."""
 from __future__ import annotations
@@ -211,10 +211,45 @@ def test_pin_rise_fall_picks_the_pin_edge_furthest_over_the_bound():
         fr.pin_rise_fall(view({("libB", "nand2_1", "B"): pin(0.0020, 0.0020)}), G)
 
 
+# ---------------------------------------------------------------- F7
+def ranged(lo_r, hi_r, lo_f, hi_f):
+    p = pin((lo_r + hi_r) / 2, (lo_f + hi_f) / 2)
+    p["rise_capacitance_range"], p["fall_capacitance_range"] = [lo_r, hi_r], [lo_f, hi_f]
+    return p
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_range_min_for_max_picks_the_range_whose_min_moves_max_analysis_furthest(order):
+    items = [(("libA", "inv_2", "A"), ranged(0.0041, 0.0043, 0.0035, 0.0037)),
+             (("libA", "nand2_1", "A"), ranged(0.0019, 0.0021, 0.0012, 0.0019)),
+             (("libB", "mux2i_1", "A1"), ranged(0.0011, 0.0021, 0.0016, 0.0017))][::order]
+    c = fr.range_min_for_max(view(dict(items)), G)
+    # mux2i_1 A1 rising (cell_rise, 4.0 /pF): 8 x (2.1 - 1.1) fF = 8 fF -> 32 ps; nand2_1 A falling (cell_fall,
+    # 2.5 /pF): 8 x 0.7 fF -> 14 ps: the rising range of mux2i_1 moves the driver furthest
+    assert c.arc == {"library": "libB", "cell": "mux2i_1", "pin": "A1", "edge": "fall", "analysis": "max"}
+    assert c.detail["pin_edge"] == "rise" and c.detail["range_pF"] == [0.0011, 0.0021]
+    own = 0.02 + 0.5 * 0.02 + 4.0 * 8 * 0.0021
+    assert c.figure == pytest.approx(4.0 * 8 * 0.0010 / max(0.05 * own, 0.002))
+    # min and max of the range read in their places: a range written max first is no move of max analysis
+    assert c.figure > 1
+
+
+def test_range_min_for_max_within_the_bound_is_no_arc():
+    narrow = {("libA", "inv_2", "A"): ranged(0.0042, 0.00425, 0.0036, 0.00362)}
+    with pytest.raises(fr.NoArc, match="no range whose ends differ by more than the tolerance"):
+        fr.range_min_for_max(view(narrow), G)
+    with pytest.raises(KipinError, match="no written pin carries a capacitance range"):
+        fr.range_min_for_max(view({("libA", "inv_2", "A"): pin(0.0042, 0.0036)}), G)
+    # a plain error of the build is not a "no arc" finding
+    with pytest.raises(KipinError) as exc:
+        fr.range_min_for_max(view({("libA", "inv_2", "A"): pin(0.0042, 0.0036)}), G)
+    assert not isinstance(exc.value, fr.NoArc)
+
+
 def test_choose_names_the_rules():
     with pytest.raises(KipinError, match="no fault rule"):
         fr.choose("nosuch", view({}), G)
-    assert set(fr.RULES) == {"miller_part", "driver_rise_fall", "pin_rise_fall"}
+    assert set(fr.RULES) == {"miller_part", "driver_rise_fall", "pin_rise_fall", "range_min_for_max"}
 
 
 # ---------------------------------------------------------------- the build
@@ -229,7 +264,13 @@ def test_the_rules_pick_written_pins_of_7_3s_plan_on_the_build():
 
     v, g = fr.build_view(), fr.gate73()
     for rule in fr.RULES:
-        c = fr.choose(rule, v, g)
+        try:
+            c = fr.choose(rule, v, g)
+        except fr.NoArc as exc:
+            # no arc with the fault's property where the fault alone is caught: its fault is not run and
+            # stands on the unmet list (kipin/gates/faults.py verdict); the finding names its figure
+            assert "of the bound" in str(exc), (rule, str(exc))
+            continue
         lib = c.arc["library"]
         planned = {(k.cell, k.pin) for k in direct.plan(lib, (1, 1), (0.2,))}
         assert (c.arc["cell"], c.arc["pin"]) in planned, (rule, c.arc)

@@ -256,7 +256,41 @@ def pin_rise_fall(view: BuildView, g: Gate73) -> Choice:
                   {"pin_edge": pe, "own_pF": own, "other_pF": other, "at": at})
 
 
-RULES = {"miller_part": miller_part, "driver_rise_fall": driver_rise_fall, "pin_rise_fall": pin_rise_fall}
+# ================================================================ F7
+def range_min_for_max(view: BuildView, g: Gate73) -> Choice:
+    """F7's arc: F7 writes each capacitance range as (min, min), so max analysis takes the range's min.
+    Per written pin edge, the driver's delay from its written table at copies x range max against
+    copies x range min, over 7.3's bound, at 7.3's slews and copies (delay_shift); the pin edge of the
+    greatest move is chosen, in max analysis. A move not above 1 is no arc where the fault alone moves
+    the judged delay past the bound (NoArc)."""
+    cands = []
+    for (lib, cell, pin), p in sorted(view.pins.items()):
+        for pe in EDGES:
+            rng = p.get(f"{pe}_capacitance_range")
+            if not isinstance(rng, (list, tuple)) or len(rng) != 2:
+                continue
+            lo, hi = float(rng[0]), float(rng[1])
+            ratio, at = delay_shift(view.drivers[lib], _table_of(pe), g, hi, lo)
+            cands.append((ratio, lib, cell, pin, pe, lo, hi, at))
+    if not cands:
+        raise KipinError("no written pin carries a capacitance range")
+    cands.sort(key=lambda c: (-c[0], c[1:5]))
+    ratio, lib, cell, pin, pe, lo, hi, at = cands[0]
+    if not ratio > 1:
+        raise NoArc(f"writing each range's min for its max moves 7.3's max analysis by {ratio:.2f} of the bound at "
+                    f"most ({lib} {cell}/{pin} {pe}, range {lo * 1e3:.4f}..{hi * 1e3:.4f} fF): no range whose ends "
+                    "differ by more than the tolerance")
+    why = (f"{pe}_capacitance_range ({lo * 1e3:.4f}, {hi * 1e3:.4f}) fF: the min written for the max moves the "
+           f"driver's max-analysis delay from {at['delay_ns'] * 1e3:.2f} to {at['faulty_delay_ns'] * 1e3:.2f} ps, "
+           f"{ratio:.2f} of 7.3's bound, at x{at['copies']}, slew {at['slew_ns']:g} ns; the largest of {len(cands)} "
+           "written pin edges")
+    return Choice("range_min_for_max", {"library": lib, "cell": cell, "pin": pin, "edge": in_edge(g, pe),
+                                        "analysis": "max"}, ratio, why,
+                  {"pin_edge": pe, "range_pF": [lo, hi], "at": at})
+
+
+RULES = {"miller_part": miller_part, "driver_rise_fall": driver_rise_fall, "pin_rise_fall": pin_rise_fall,
+         "range_min_for_max": range_min_for_max}
 
 
 def choose(rule: str, view: BuildView, g: Gate73) -> Choice:

@@ -26,7 +26,7 @@ older.
 
 The list (machine-readable in `faults.toml`): the specification's faults (its limits.toml `[faults]
 list`), then Kipin's own beyond it (`kipin_faults` in faults.toml), run and judged like the others.
-The arcs of F1, F5 and F8, which the specification names by a property, are picked on the main build
+The arcs of F1, F5, F7 and F8, which the specification names by a property, are picked on the main build
 by a rule (`rule` in faults.toml; `kipin/gates/fault_rules.py`, from Kipin's results of the written
 kind and the cells of the written library); the gate's record gives each of them its arc and the
 rule's figure (`rule`: name, figure, why). Before a fault runs, its arc must be one its gate runs on in
@@ -42,7 +42,7 @@ run, with the rule's reason: it fails the gate and stands on the unmet list.
 | F4 | `F4.patch` | `kipin/netlists/kit.py` cdl_to_ngspice(): l of the first transistor of sky130_fd_sc_hdll__inv_2 (MMIN1) doubled; 7.3's hdll reference reads the kit's CDL with its own reader (`kipin/gates/refnet.py`) | 7.3 (`direct`) | sky130_fd_sc_hdll inv_2/A, rise |
 | F5 | `F5.patch` | `kipin/liberty/writer.py`: cell_rise and cell_fall tables written under each other's names | 7.3 (`direct`) | rule `driver_rise_fall`: the driver's own arc (inv_2 A -> Y), looked for on the points loaded by inv_2/A: the library and driver input edge where the other table read for the edge's own moves the driver's delay furthest over the bound (written tables at 7.3's slews and copies x the pin's nominal capacitance) |
 | F6 | `F6.patch` | `kipin/liberty/writer.py`: timing_sense positive_unate where the function makes it negative_unate | 7.3 (`direct`) | sky130_fd_sc_hdll inv_2/A, rise |
-| F7 | `F7.patch` | `kipin/liberty/writer.py`: each capacitance range written as (min, min) | 7.3 (`direct`) | sky130_fd_sc_hdll nand2_1/A, fall, max analysis |
+| F7 | `F7.patch` | `kipin/liberty/writer.py`: each capacitance range written as (min, min) | 7.3 (`direct`) | rule `range_min_for_max`: the written pin edge whose range min, read for its max, moves the driver's max-analysis delay (its written table at copies x capacitance) furthest over the bound; analysis max. (The fixed arc hdll nand2_1/A fall of earlier commits stopped moving past the bound when the rule of 5.3 was chosen again in issue 19.) |
 | F8 | `F8.patch` | `kipin/liberty/writer.py`: each input pin's rise_capacitance written with the fall figure and its fall_capacitance with the rise figure | 7.3 (`direct`), part (a): OpenSTA on the library with its ranges removed | rule `pin_rise_fall`: the written pin edge whose other edge's figure moves the driver's delay (its written table at copies x capacitance) furthest over the bound; analysis nominal |
 | F9 | `F9.patch` | `kipin/liberty/writer.py`: every rise_transition table written with its values doubled | 7.5 (`nldm`) | sky130_fd_sc_hdll inv_2/A, fall, table rise_transition |
 | F6T | `F6T.patch` | Kipin's own (F6 does not fit a three-state arc): `kipin/liberty/writer.py` writes einvp_1's three_state_enable arc (TE -> Z) with timing_type three_state_disable, its tables and sense unchanged | 7.5 (`nldm`) | sky130_fd_sc_hdll einvp_1/TE, rise, timing_type three_state_enable: an item of the enable arc (TE rising) at a point (table, input transition, load) that passes in the clean record |
