@@ -180,9 +180,9 @@ def _results_json(lib, kind, cell, recs):
     for (pin, state, edge), (st, tot) in recs.items():
         p = pins.setdefault(pin, {"direction": "input", "records": [], "skipped": []})
         for slew in (0.1, QS):
+            s, t = (st, tot) if slew == QS else (2 * st, 3 * tot)
             p["records"].append({"state": state, "switching": True, "edge": edge, "slew_ns": slew,
-                                 "static_pF": st if slew == QS else 2 * st, "total_pF": tot if slew == QS else 3 * tot,
-                                 "miller_pF": tot - st, "halvings": 1})
+                                 "static_pF": s, "total_pF": t, "miller_pF": t - s, "halvings": 1})
     pins["Y"] = {"direction": "output", "function": "(!A)"}
     return {"library": lib, "corner": TT, "kind": kind, "cell": cell, "cell_name": cell, "area": 1.0,
             "pins": pins, "failed": []}
@@ -214,7 +214,8 @@ def test_missing_results_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("garble", ["not-json", "truncated", "empty", "list", "wrong-cell", "no-records",
-                                    "no-quasi-static", "duplicate", "string-figure"])
+                                    "no-quasi-static", "duplicate", "string-figure", "miller-flipped",
+                                    "miller-abs"])
 def test_garbled_results_file_fails(tmp_path, garble):
     ref = planted_reference()
     _write_planted(tmp_path, ref)
@@ -241,10 +242,18 @@ def test_garbled_results_file_fails(tmp_path, garble):
         elif garble == "string-figure":
             for r in recs:
                 r["total_pF"] = str(r["total_pF"])
+        elif garble == "miller-flipped":     # one record's Miller part with the sign not measured
+            recs[0]["miller_pF"] = -recs[0]["miller_pF"]
+        elif garble == "miller-abs":         # a Miller part under zero forced positive (not the QS record)
+            assert recs[0]["slew_ns"] != QS
+            recs[0]["static_pF"] = recs[0]["total_pF"] * 1.25
+            recs[0]["miller_pF"] = abs(recs[0]["total_pF"] - recs[0]["static_pF"])
         p.write_text(json.dumps(data))
     v = judge(ref, ac.load_kipin(sorted(ref), tmp_path, QS))
     assert not v.ok, v.text()
     assert {i.key.library for i in v.items if not i.ok} == {HDLL}
+    if garble.startswith("miller-"):     # refused by the results' reader, not by the comparison
+        assert "miller_pF" in v.text() and "is not total_pF - static_pF" in v.text(), v.text()
 
 
 def test_skipped_state_fails_with_its_reason(tmp_path):

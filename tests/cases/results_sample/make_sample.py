@@ -28,6 +28,12 @@ def r4(x: float) -> float:
     return float(f"{x:.6g}")
 
 
+def record(edge: str, total: float, static: float) -> dict:
+    """One pin record; its Miller part is total - static, as kipin.characterise.pin_record stores it."""
+    return {"state": "-", "switching": True, "edge": edge, "slew_ns": 0.1, "total_pF": total,
+            "static_pF": static, "miller_pF": total - static, "halvings": 1}
+
+
 def tables(drive: int, intrinsic: float, lib_scale: float) -> dict:
     nl = inputs.settings()["nldm"]
     i1 = list(nl["slews_ns"])
@@ -52,12 +58,7 @@ def cell_results(lib: str, cell: str, kind: str, lib_scale: float) -> dict:
             "capacitance": r4((rise + fall) / 2), "rise_capacitance": r4(rise), "fall_capacitance": r4(fall),
             "rise_capacitance_range": [r4(rise * 0.93), r4(rise * 1.08)],
             "fall_capacitance_range": [r4(fall * 0.94), r4(fall * 1.06)],
-            "records": [
-                {"state": "-", "switching": True, "edge": "rise", "slew_ns": 0.1, "total_pF": r4(rise),
-                 "static_pF": r4(rise * 0.8), "miller_pF": r4(rise * 0.2), "halvings": 1},
-                {"state": "-", "switching": True, "edge": "fall", "slew_ns": 0.1, "total_pF": r4(fall),
-                 "static_pF": r4(fall * 0.8), "miller_pF": r4(fall * 0.2), "halvings": 1},
-            ],
+            "records": [record(edge, r4(c), r4(c * 0.8)) for edge, c in (("rise", rise), ("fall", fall))],
             "skipped": [],
         }
     for o, fn in info.outputs.items():
