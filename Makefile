@@ -49,10 +49,10 @@ check: venv
 
 # The tests (CI): the main job first (the gates judge what it writes), then the gate step, every test
 # (they read the gate records), the check of the gate records, the report made from this build into
-# $(BUILD)/report (never reports/; it reads every results file through kipin.results.load, which
-# refuses a garbled one, e.g. a Miller part that is not total - static), and the unmet list, which is
-# printed in any case, all on CI's fixed sample of points (CI_SAMPLE). The exit status is non-zero
-# when any step failed.
+# $(BUILD)/report (never reports/) with --require-all (it fails on a garbled results file, e.g. a
+# Miller part that is not total - static, which kipin.results.load refuses, and on a missing input or
+# a gate record not passed), and the unmet list, which is printed in any case, all on CI's fixed
+# sample of points (CI_SAMPLE). The exit status is non-zero when any step failed.
 test: export KIPIN_SAMPLE = $(CI_SAMPLE)
 test: run
 	status=0; \
@@ -61,7 +61,7 @@ test: run
 	if [ $$rc = 5 ]; then echo "kipin: pytest collected no tests" >&2; fi; \
 	if [ $$rc != 0 ]; then status=1; fi; \
 	$(PY) -m kipin.gates.check || status=1; \
-	$(PY) -m kipin report --out $(BUILD)/report || status=1; \
+	$(PY) -m kipin report --require-all --out $(BUILD)/report || status=1; \
 	$(PY) -m kipin unmet || status=1; \
 	exit $$status
 
