@@ -15,7 +15,8 @@ Layout: <build>/results/<library>/<corner>/<kind>/<cell>.json, units pF and ns.
                        "delay_effective_pF": ..,   # absent where that figure failed
                        "halvings": 1}, ...],
           "skipped": [{"state": "B=0", "reason": "..."}]},
-    "Y": {"direction": "output", "function": "(!A)", "max_capacitance": 0.25,
+    "Y": {"direction": "output", "function": "(!A)",   # no max_capacitance: the writer computes it
+                                                       # from the tables (kipin.liberty.maxcap)
           "timing": [{"related_pin": "A", "timing_sense": "negative_unate",
                       "timing_type": "combinational", "when": "B",   # "when" only where the arc is state-dependent
                       "index_1": [ns ...], "index_2": [pF ...],
@@ -27,7 +28,9 @@ Layout: <build>/results/<library>/<corner>/<kind>/<cell>.json, units pF and ns.
                                   # converged figures by the time-step halvings they needed (5.5)
 }
 
-A figure whose run failed is absent (never defaulted) and named in "failed" (section 5.6).
+A figure whose run failed is absent (never defaulted) and named in "failed" (section 5.6); so is an
+output's max_capacitance where even the least load of its tables gives a transition over the
+header's default_max_transition.
 """
 from __future__ import annotations
 

@@ -13,6 +13,8 @@ from . import decks, inputs, measure, paths, states
 from .copies import EDGES, Copy, _conns, _converge, _deck, _run_spec, _terms, thresholds
 from .errors import KipinError
 from .inputs import Corner
+from .liberty import header as hdr
+from .liberty import maxcap
 from .netlists import kit
 
 def drive_strength(cell: str) -> int:
@@ -246,8 +248,9 @@ def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list, ha
     jobs = {label_of(g): [(s, g) for s in slews] for g in range(n_groups)}
     done = _converge(jobs, make_deck, figures_of, f"{nl.subckt} {kind} {corner.name} timing", failed, halvings)
     done = {(k[0][0], k[1], k[2]): v for k, v in done.items()}
-    outputs = {o: {"direction": "output", "function": fn, "max_capacitance": max(loads), "timing": []}
-               for o, fn in info.outputs.items()}
+    # no max_capacitance here: the writer computes it from the tables and the header it writes
+    # (kipin.liberty.maxcap); a pin on which it has no figure is named in `failed` below
+    outputs = {o: {"direction": "output", "function": fn, "timing": []} for o, fn in info.outputs.items()}
     for o in info.three_state:
         outputs[o]["three_state"] = info.three_state[o]
     for n, arc in enumerate(arcs):
@@ -285,4 +288,23 @@ def nldm_tables(lib: str, kind: str, corner: Corner, cell: str, failed: list, ha
             failed.append({"what": f"{nl.subckt} {arc.pin}->{arc.output} {arc.timing_type}"
                                    + (f" when {arc.when}" if arc.when else "") + " timing",
                            "reason": "a run it rests on failed or did not converge"})
+    failed.extend(max_capacitance_failed(outputs, hdr.max_transition(lib, corner), nl.subckt))
     return outputs
+
+
+def max_capacitance_failed(outputs: dict, limit: float, subckt: str) -> list[dict]:
+    """Failed-list entries (section 5.6) of the outputs whose max_capacitance has no figure: even the
+    least load of one of their transition tables gives a transition over limit, the header's
+    default_max_transition (kipin.liberty.maxcap; the writer computes the figure itself). An output
+    without a load-indexed arc is left to the checks of its arcs."""
+    out = []
+    for o, d in outputs.items():
+        if not any(a.get("index_2") is not None for a in d["timing"]):
+            continue
+        try:
+            maxcap.max_capacitance(d["timing"], limit)
+        except maxcap.LimitBelowTable as exc:
+            out.append({"what": f"{subckt} {o} max_capacitance",
+                        "reason": f"{exc.bare}, the header's default_max_transition: no load of the "
+                                  "tables keeps the output's transition within the library's limit"})
+    return out

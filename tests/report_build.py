@@ -80,8 +80,7 @@ def outputs(lib: str, cell: str) -> dict:
     slews = list(grid["slews_ns"])
     loads = [x * characterise.drive_strength(cell) for x in grid["loads_pF"]]
     one_d_transitions = "rise_transition" in writer.REQUIRED_TABLES["three_state_disable"]
-    out = {o: {"direction": "output", "function": fn, "max_capacitance": max(loads), "timing": []}
-           for o, fn in info.outputs.items()}
+    out = {o: {"direction": "output", "function": fn, "timing": []} for o, fn in info.outputs.items()}
     for o, ts in info.three_state.items():
         out[o]["three_state"] = ts
     for arc in arcs:

@@ -17,6 +17,7 @@ from kipin import inputs, paths, results
 from kipin.errors import KipinError, RunFailed
 from kipin.inputs import Corner
 from kipin.liberty import header as hdr
+from kipin.liberty import maxcap
 from kipin.liberty import parse as lp
 from kipin.liberty import writer
 from kipin.netlists import kit
@@ -86,7 +87,9 @@ def test_fragment_carries_results(built, lib, cell):
                 assert close(lo, min(d[k])) and close(hi, max(d[k])), (name, k)
         else:
             assert p.attrs["function"] == d["function"]
-            assert close(p.attrs["max_capacitance"], d["max_capacitance"])
+            # the figure of kipin.liberty.maxcap at the header's limit (tests/test_max_capacitance.py
+            # checks it against the tables and header as written)
+            assert close(p.attrs["max_capacitance"], maxcap.max_capacitance(d["timing"], hdr.max_transition(lib, TT)))
             arcs = p.find("timing")
             assert len(arcs) == len(d["timing"])
             for t, want in zip(arcs, d["timing"]):
@@ -278,7 +281,9 @@ MISSING = {
     "table": ("inv_2", _drop(["pins", "Y", "timing", 0, "cell_fall"]), "cell_fall"),
     "table_value": ("inv_2", lambda r: r["pins"]["Y"]["timing"][0]["rise_transition"][3].__setitem__(2, None), "rise_transition"),
     "index": ("inv_2", _drop(["pins", "Y", "timing", 0, "index_2"]), "index_2"),
-    "max_capacitance": ("buf_1", _drop(["pins", "X", "max_capacitance"]), "max_capacitance"),
+    # over the header's default_max_transition (1.5 ns) at the least load: max_capacitance has no figure
+    "max_capacitance": ("buf_1", lambda r: r["pins"]["X"]["timing"][0]["fall_transition"][0].__setitem__(0, 1.6),
+                        "max_capacitance has no figure"),
     "area": ("buf_1", _drop(["area"]), "area"),
     "failed_run": ("buf_1", _set(["failed"], [{"what": "A rise slew 0.01", "reason": "no convergence"}]), "no convergence"),
 }

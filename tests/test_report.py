@@ -25,8 +25,10 @@ def test_every_section_present_and_require_all_passes(build, tmp_path):
                  "## Timing arcs and senses", "## Three-state outputs",
                  "## Error histograms against the references of section 7", "## Unmet list"):
         assert head in md, head
-    # what max_capacitance rests on: the greatest load of the NLDM tables, from the configuration
+    # what max_capacitance rests on: the transition tables against the header's limit, the greatest
+    # load of the tables (from the configuration) where no table reaches it
     line = md.split("- max_capacitance of each output pin:")[1].split("\n")[0]
+    assert "default_max_transition" in line and "transition tables" in line
     assert f"largest {max(inputs.settings()['nldm']['loads_pF']):g} pF" in line and "greatest load" in line
     # the rule comes from the configuration
     conf = inputs.settings()["pincap"]

@@ -207,7 +207,7 @@ def einvp_results():
             "cell_name": "sky130_fd_sc_hd__einvp_1", "area": 8.0, "failed": [],
             "pins": {"A": pin_caps(0.0024), "TE": pin_caps(0.0025),
                      "Z": {"direction": "output", "function": "(!A)", "three_state": "(TE')",
-                           "max_capacitance": 0.16, "timing": arcs}}}
+                           "timing": arcs}}}
 
 
 @pytest.fixture(scope="module")

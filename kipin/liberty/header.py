@@ -189,6 +189,20 @@ def thresholds(lib: str, corner: Corner | str) -> dict:
     return out
 
 
+def max_transition(lib: str, corner: Corner | str) -> float:
+    """default_max_transition of the header Kipin writes for lib at corner (carried as shipped by
+    header_text, from the same source header), in the header's time unit; the transition limit that
+    max_capacitance rests on (kipin.liberty.maxcap). Kipin's tables are in ns: a time_unit other
+    than "1ns" is an error."""
+    src = source_file(lib, corner)
+    v = header_values(shipped_header(lib, corner), src)
+    if v["time_unit"] != "1ns":
+        raise KipinError(f"time_unit is {v['time_unit']!r}, not \"1ns\": Kipin's tables are in ns", src)
+    if not v["default_max_transition"] > 0:
+        raise KipinError(f"default_max_transition {v['default_max_transition']} is not positive", src)
+    return v["default_max_transition"]
+
+
 def full_ramp_ns(slew_ns: float, th: dict, edge: str) -> float:
     """0-100 % time of a linear ramp whose Liberty transition value is slew_ns.
 

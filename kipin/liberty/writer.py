@@ -12,8 +12,12 @@ written to a temporary file and renamed, so nothing is half-written.
 Every number comes from the results JSON (kipin.results, units pF and ns). A figure absent from the
 results (its run failed, section 5.6) is never given a default: write_fragment raises RunFailed naming
 it, writes nothing and removes an older fragment of that cell, so the cell is left out of the library
-and the caller puts it on the unmet list. Facts that are not figures (pin directions, pg_pin groups,
-related power and ground pins) are read from the kit's shipped cell of the same library.
+and the caller puts it on the unmet list. The one figure made here is each output's max_capacitance:
+the load at which the pin's own transition tables, as written, reach the default_max_transition of
+the header written with them (kipin.liberty.maxcap); where even the least load is past that limit it
+has no figure and the cell is left out likewise. A max_capacitance in the results is not read.
+Facts that are not figures (pin directions, pg_pin groups, related power and ground pins) are read
+from the kit's shipped cell of the same library.
 """
 from __future__ import annotations
 
@@ -24,12 +28,14 @@ import shlex
 import subprocess
 import sys
 import tempfile
+from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from .. import inputs, paths, states
 from ..errors import KipinError, RunFailed
 from ..inputs import Corner
 from . import header as hdr
+from . import maxcap
 from . import parse as lp
 
 INPUT_FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance")
@@ -147,6 +153,41 @@ def _table(res: dict, arc: dict, key: str, n1: int, n2: int, label: str) -> list
             for i, row in enumerate(v)]
 
 
+def fmt_down(x: float) -> str:
+    """x as Kipin writes numbers (hdr.fmt, 6 significant digits), rounded down, never up: a written
+    limit is never past the figure it was computed as."""
+    d = Decimal(float(x))
+    if not d.is_finite() or d <= 0:
+        raise KipinError(f"{x!r} is not a positive number")
+    if float(hdr.fmt(x)) <= x:
+        return hdr.fmt(x)
+    return hdr.fmt(float(d.quantize(Decimal(1).scaleb(d.adjusted() - 5), rounding=ROUND_FLOOR)))
+
+
+def _max_capacitance(res: dict, arcs: list[dict], corner: Corner, label: str) -> float:
+    """max_capacitance of an output pin (kipin.liberty.maxcap's rule) from its transition tables as
+    they are written (6 significant digits) and the default_max_transition of the header written
+    with them (kipin.liberty.header.max_transition). Where even the least load of a table gives a
+    transition over that limit the figure is absent: RunFailed, the cell is left out (section 5.6)."""
+    limit = hdr.max_transition(res["library"], corner)
+    written = lambda v: float(hdr.fmt(v))
+    as_written = []
+    for arc in arcs:
+        a = {k: arc.get(k) for k in ("related_pin", "timing_type", "when", "index_1", "index_2")}
+        if arc.get("index_2") is not None:
+            a["index_1"] = [written(x) for x in arc["index_1"]]
+            a["index_2"] = [written(x) for x in arc["index_2"]]
+            for t in maxcap.TRANSITION_TABLES:
+                if arc.get(t) is not None:
+                    a[t] = [[written(x) for x in row] for row in arc[t]]
+        as_written.append(a)
+    try:
+        return maxcap.max_capacitance(as_written, limit, f"{label}: ")
+    except maxcap.LimitBelowTable as exc:
+        raise _missing(res, f"{label} max_capacitance has no figure: {exc.bare}, the header's "
+                            "default_max_transition") from None
+
+
 def _quoted(s: str) -> str:
     if '"' in s or "\n" in s:
         raise KipinError(f"text {s!r} cannot be written as a Liberty string")
@@ -248,13 +289,12 @@ def fragment_text(results: dict, corner: Corner, command: str | None = None) -> 
         fn = d.get("function")
         if not fn:
             raise KipinError(f"results give output {p} of {full} no function string")
-        mc = _positive(results, d, "max_capacitance", label)
         lines.append(f"    pin ({_quoted(p)}) {{")
         lines.append('        direction : "output";')
         lines.append(f"        function : {_quoted(fn)};")
         if d.get("three_state"):
             lines.append(f"        three_state : {_quoted(d['three_state'])};")
-        lines.append(f"        max_capacitance : {hdr.fmt(mc)};")
+        at_mc = len(lines)  # max_capacitance goes here once the arcs are read
         lines += related(p)
         arcs = d.get("timing") or []
         states.evaluate(fn, {q: 0 for q in info.inputs})  # a function naming an unknown pin stops here
@@ -285,6 +325,7 @@ def fragment_text(results: dict, corner: Corner, command: str | None = None) -> 
         if not arcs:
             raise _missing(results, f"output {p} has no timing arcs")
         lines += _timing_lines(results, d, p, info.inputs, full)
+        lines.insert(at_mc, f"        max_capacitance : {fmt_down(_max_capacitance(results, arcs, corner, label))};")
         lines.append("    }")
     lines.append("}")
     return "\n".join(lines) + "\n"

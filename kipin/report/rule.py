@@ -142,9 +142,16 @@ def rule_text(settings: dict | None = None, limits: dict | None = None, choice_m
         "- Static part: the same run with the output held by an ideal source at its starting level; "
         "Miller = total - static; its sign is the sign of the measured difference where that exceeds its "
         "resolution (the specification, sections 5.4 and 5.5).",
-        "- max_capacitance of each output pin: the greatest load of its NLDM tables (config/kipin.toml [nldm] "
-        f"loads_pF, largest {max(settings['nldm']['loads_pF']):g} pF, times the cell's drive strength), "
-        "the largest load at which Kipin measured the pin's timing; it rests on no limit of slew or current "
-        "(tests/test_max_capacitance.py checks each written pin against its own tables).",
+        "- max_capacitance of each output pin: the load at which the pin's own transition tables reach the "
+        "library's transition limit, the default_max_transition of the written header: the least, over every "
+        "timing arc (when and three_state_enable arcs too), rise_transition and fall_transition, and every "
+        "input transition of index_1 up to that limit, of the load where the table, read linearly between "
+        "its loads as OpenSTA reads it, first passes the limit; where no table passes it, the greatest load "
+        "of the tables (config/kipin.toml [nldm] loads_pF, largest "
+        f"{max(settings['nldm']['loads_pF']):g} pF, times the cell's drive strength), past which Kipin "
+        "measured nothing; where even the least load is past the limit, no figure: the cell is left out and "
+        "the figure stands on the unmet list. Tables indexed by input transition alone (three_state_disable) "
+        "do not enter. Written by kipin/liberty/writer.py with kipin/liberty/maxcap.py; "
+        "tests/test_max_capacitance.py checks each written pin against its own tables and header.",
     ]
     return L + embed

@@ -70,8 +70,7 @@ def cell_results(lib: str, cell: str, kind: str, lib_scale: float) -> dict:
                 arc["when"] = "&".join(others)  # state-dependent arcs, as the nand2 of hdll ships them
             arc.update(tables(drive, intrinsic, lib_scale))
             arcs.append(arc)
-        pins[o] = {"direction": "output", "function": fn,
-                   "max_capacitance": r4(inputs.settings()["nldm"]["loads_pF"][-1] * drive), "timing": arcs}
+        pins[o] = {"direction": "output", "function": fn, "timing": arcs}
     return {"library": lib, "corner": CORNER, "kind": kind, "cell": cell,
             "cell_name": kit.full_name(lib, cell), "area": kit.lef_area(lib, cell),
             "note": "TEST INPUT ONLY: made-up numbers for tests/test_liberty_writer.py and tests/test_tools_gate.py",
