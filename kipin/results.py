@@ -34,18 +34,14 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from . import paths
+from . import outfile, paths
 from .errors import KipinError
 
 
 def write_json(path: Path, data) -> Path:
-    """Write JSON through a temporary file and a rename: a reader never sees half a file.
+    """Write JSON through a temporary file and a rename (kipin.outfile): a reader never sees half a file.
     numpy scalars are written as Python numbers; anything else unknown is an error."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(path.suffix + ".tmp")
-    tmp.write_text(json.dumps(data, indent=1, sort_keys=True, default=_plain))
-    tmp.replace(path)
-    return path
+    return outfile.write_text(Path(path), json.dumps(data, indent=1, sort_keys=True, default=_plain))
 
 
 def _plain(o):

@@ -5,11 +5,10 @@ from __future__ import annotations
 
 import string
 import subprocess
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import paths
+from .. import outfile, paths
 from ..errors import KipinError
 from ..liberty import parse as lp
 
@@ -57,9 +56,7 @@ def workdir_of(gate: str, workdir: Path | None) -> Path:
     if workdir is not None:
         Path(workdir).mkdir(parents=True, exist_ok=True)
         return Path(workdir)
-    base = paths.build_dir() / "gates"
-    base.mkdir(parents=True, exist_ok=True)
-    return Path(tempfile.mkdtemp(prefix=f"{gate}-", dir=base))
+    return outfile.new_folder(paths.build_dir() / "gates", f"{gate}-")
 
 
 def library_cells(liberty: Path) -> dict[str, dict]:

@@ -7,7 +7,8 @@ at most limits()["measure"]["fragment_max_bytes"] bytes.
 
 Merged libraries: <build>/liberty/<library>__<corner>.lib (library group kipin_<library>__<corner>),
 the header of kipin.liberty.header, the fragments sorted by cell name and the closing brace,
-written to a temporary file and renamed, so nothing is half-written.
+written to a temporary file and renamed (kipin.outfile), so nothing is half-written and the file
+gets the mode the user's umask gives a new file.
 
 Every number comes from the results JSON (kipin.results, units pF and ns). A figure absent from the
 results (its run failed, section 5.6) is never given a default: write_fragment raises RunFailed naming
@@ -18,15 +19,13 @@ related power and ground pins) are read from the kit's shipped cell of the same 
 from __future__ import annotations
 
 import math
-import os
 import re
 import shlex
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
-from .. import inputs, paths, states
+from .. import inputs, outfile, paths, states
 from ..errors import KipinError, RunFailed
 from ..inputs import Corner
 from . import header as hdr
@@ -356,18 +355,6 @@ def check_size(text: str, what: str, max_bytes: int | None = None) -> int:
     return size
 
 
-def _atomic_write(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w") as fh:
-            fh.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-
-
 def write_fragment(results: dict, corner: Corner, out_dir: Path | None = None,
                    command: str | None = None, max_bytes: int | None = None) -> Path:
     """Write the fragment of one cell at one corner under out_dir (default <build>/liberty/fragments),
@@ -386,7 +373,7 @@ def write_fragment(results: dict, corner: Corner, out_dir: Path | None = None,
         if lib and cell:
             path.unlink(missing_ok=True)
         raise
-    _atomic_write(path, text)
+    outfile.write_text(path, text)
     return path
 
 
@@ -442,5 +429,5 @@ def merge(library: str, corner: Corner | str, fragments: Path | None = None, out
     text = hdr.header_text(library, corner, hdr.templates_used(all_text), comment) + "\n" + all_text + "}\n"
     out = Path(out or merged_path(library, corner.name))
     lp.parse(text, str(out))  # the merged library must read back before it replaces the old one
-    _atomic_write(out, text)
+    outfile.write_text(out, text)
     return out

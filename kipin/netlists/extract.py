@@ -25,6 +25,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
+from .. import outfile
 from ..errors import KipinError, RunFailed
 from ..paths import kit_file, pdk_root
 
@@ -209,8 +210,7 @@ def _copy_layout(name: str, workdir: Path) -> list[Path]:
         seen.add(n)
         src = kit_file(f"{KIT_MAG_DIR}/{n}.mag")
         dst = workdir / f"{n}.mag"
-        shutil.copyfile(src, dst)
-        os.chmod(dst, 0o644)
+        outfile.write_bytes(dst, src.read_bytes())
         copied.append(dst)
         for line in src.read_text().splitlines():
             parts = line.split()

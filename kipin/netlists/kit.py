@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from .. import inputs, paths
+from .. import inputs, outfile, paths
 from ..errors import KipinError
 from ..liberty import parse as lp
 
@@ -260,6 +260,4 @@ def _extracted(cell: str, workdir: str) -> Path:
 
 def _write_if_changed(path: Path, text: str) -> None:
     if not path.exists() or path.read_text() != text:
-        tmp = path.with_suffix(path.suffix + ".tmp")
-        tmp.write_text(text)
-        tmp.replace(path)
+        outfile.write_text(path, text)

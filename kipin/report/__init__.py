@@ -39,7 +39,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .. import inputs, paths
+from .. import inputs, outfile, paths
 from ..errors import KipinError
 from . import ceff_figure
 from .figures import HISTOGRAM_GATES, REPORT_COMMAND, histogram
@@ -63,10 +63,8 @@ def write(rep: Report, out_dir: Path) -> list[Path]:
     for fname, (g, lib, edges) in rep.ceff_pngs.items():
         written.append(ceff_figure.draw(g, lib, edges, rep.corner, out_dir / fname, made_at))
     md = out_dir / f"{rep.corner}.md"
-    tmp = md.with_suffix(".md.tmp")
     # paths inside the repository are shown relative to it (the report is committed)
-    tmp.write_text(rep.text.rstrip("\n").replace(str(paths.REPO) + "/", "") + "\n")
-    tmp.replace(md)
+    outfile.write_text(md, rep.text.rstrip("\n").replace(str(paths.REPO) + "/", "") + "\n")
     written.append(md)
     return written
 

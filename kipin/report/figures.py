@@ -1,10 +1,11 @@
 """The report's error histograms (PNG, matplotlib): one per section 7 gate record with per-item errors."""
 from __future__ import annotations
 
+import io
 import math
 from pathlib import Path
 
-from .. import inputs
+from .. import inputs, outfile
 from .read import Status, num, recorded
 
 # The references of section 7 that get an error histogram, and what each compares.
@@ -96,9 +97,7 @@ def save_png(fig, out: Path) -> Path:
     """Write a figure to out (written aside and renamed, so a half-written PNG never stands) and close it."""
     import matplotlib.pyplot as plt
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.stem + ".tmp.png")
-    fig.savefig(tmp, dpi=FIG_DPI)
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=FIG_DPI)
     plt.close(fig)
-    tmp.replace(out)
-    return out
+    return outfile.write_bytes(out, buf.getvalue())
