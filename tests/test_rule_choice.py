@@ -186,10 +186,10 @@ def test_score_of_the_nominal_just_past_and_inside_the_bound():
         assert (s["nominal"] > 1) is miss
 
 
-def test_ranking_puts_support_misses_first_then_the_slowest_reference(monkeypatch):
-    """Two support pins and one listed pin; a rule that meets every support pin but misses the
-    listed one ranks before a rule that misses one support pin; among rules that meet every support
-    pin, the slower reference slew first."""
+def test_ranking_weighs_every_cell_alike_on_the_choice_points(monkeypatch):
+    """Issue 21: candidates rank by the pin edges they miss over every cell alike (support and listed),
+    then the worst score, then the mean score; never by the reference slew as such, nor by the
+    support cells first."""
     monkeypatch.setattr(rc, "support_pins", lambda: {("L", "inv"), ("L", "nand")})
     points = {("L", "inv", "A", "rise"): pins([0.0040, 0.0042]), ("L", "nand", "A", "rise"): pins([0.0020, 0.0022]),
               ("L", "big", "A", "rise"): pins([0.0150, 0.0200])}
@@ -201,15 +201,31 @@ def test_ranking_puts_support_misses_first_then_the_slowest_reference(monkeypatc
                ("L", "nand", "A"): flat(lambda s: 0.0021 if s > 0.015 else 0.0030),
                ("L", "big", "A"): flat(lambda s: 0.0170)}
     out = rc.choose(points, records, [0.01, 0.02, 0.04], LIM)["rise"]["ranked"]
+    keys = [r[:3] for r in out]
+    assert keys == sorted(keys)                       # missed, then worst, then mean
+    for r in out:
+        per = r[8]
+        scores = [s["score"] for s in per.values()]
+        assert r[0] == sum(1 for x in scores if x > 1) and r[1] == max(scores)
+        assert r[2] == pytest.approx(sum(scores) / len(scores))
+        assert r[3] + r[4] == r[0] and r[3] == sum(1 for k, s in per.items() if k[1] != "big" and s["score"] > 1)
+    # every rule at 0.01 ns misses nand (nominal 3.0 fF): it ranks after every rule that misses fewer
     best = out[0]
-    assert best[0] == 0 and best[7].reference_slew == 0.04
-    # every rule at 0.01 ns misses nand (nominal 3.0 fF) and ranks after every rule that meets both
-    # support pins; the listed pin (big), missed by all, does not decide
-    first_miss = next(i for i, r in enumerate(out) if r[0] > 0)
-    assert all(r[0] == 0 for r in out[:first_miss]) and all(r[0] > 0 for r in out[first_miss:])
-    assert all(r[0] > 0 for r in out if r[7].reference_slew == 0.01)
-    assert [r[7].reference_slew for r in out[:first_miss]] == sorted((r[7].reference_slew for r in out[:first_miss]),
-                                                                      reverse=True)
+    assert best[7].reference_slew != 0.01 and best[0] == min(r[0] for r in out)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rank_entry_counts_every_pin_edge_alike_in_both_orders(monkeypatch, order):
+    monkeypatch.setattr(rc, "support_pins", lambda: {("L", "inv")})
+    rule = rc.Rule(0.04, ("delay_effective",), (0.01, 0.04))
+    per = dict([(("L", "inv", "A", "rise"), {"score": 1.2}), (("L", "big", "A", "rise"), {"score": 0.4}),
+                (("L", "big", "B", "rise"), {"score": 2.0})][::order])
+    e = rc.rank_entry(rule, per)
+    assert e[:5] == (2, 2.0, pytest.approx((1.2 + 0.4 + 2.0) / 3), 1, 1) and e[5:8] == (1, 2, rule)
+    # a support miss and a listed miss weigh alike: swapping which cell misses keeps the place
+    per2 = dict([(("L", "inv", "A", "rise"), {"score": 0.4}), (("L", "big", "A", "rise"), {"score": 1.2}),
+                 (("L", "big", "B", "rise"), {"score": 2.0})][::order])
+    assert rc.rank_entry(rule, per2)[:3] == e[:3]
 
 
 def test_markdown_gives_each_end_signed_and_names_the_unmeetable_ends(monkeypatch):
@@ -222,7 +238,7 @@ def test_markdown_gives_each_end_signed_and_names_the_unmeetable_ends(monkeypatc
     pu = dataclasses.replace(pins([0.0040, 0.0042]), best_max=(0.0050, 2.5))
     per = {k: {"values": (0.0041, 0.0040, 0.0042), "nominal": 0.3, "min_end": 0.5, "max_end": 0.25,
                "min_signed": 0.5, "max_signed": -0.25, "width": 0.1, "score": 0.5}}
-    result = {"rise": {"ranked": [(0, -0.04, 0.5, 0, 0.0, 1, 2, rule, per)], "unmeetable": [u]},
+    result = {"rise": {"ranked": [(0, 0.5, 0.5, 0, 0, 1, 2, rule, per)], "unmeetable": [u]},
               "fall": {"ranked": [], "unmeetable": []}}
     md = rc.markdown(result, {k: pp, u: pu}, (0.01, 0.04), {"planned": 4}, [], LIM)
     (row,) = [x for x in md.splitlines() if x.startswith("| L inv/A |")]

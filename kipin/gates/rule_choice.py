@@ -23,24 +23,28 @@ is the 5.1 figure, the mean over switching states at that slew), the figures tha
 * width (reported, not scored): each end against the least (greatest) delay-effective capacitance
   per copy over the pin edge's points, over 5 %: the figure that 7.3 (b) has the report give, in
   capacitance terms; (b) judges the range in the delay terms above.
-Candidates are ranked by, over the support cells' pin edges, the count they miss (score above 1);
-then the slowest reference slew (of the rules that meet as many, the one whose nominal is measured on
-the ramp nearest the edges the library's own cells make: its index_1 starts at 0.01 ns); then the
-worst range score; then the count and worst score over the listed cells' pin edges (the libraries and their gates need
-the support cells, the specification's section 3.2; a listed cell's pin the rule misses leaves the
-cell out of the library with its figure); the chosen rule is the candidate of least figure (ties: fewer figures in the range,
-then fewer range slews, then the order of the list).
+Candidates are ranked on these points alone, every pin edge of every cell of the cell list alike
+(the specification, section 5.3): by the count of pin edges they miss (score above 1), then the
+worst score, then the mean score, then fewer figures in the range and fewer range slews, then the
+order of the list (rank_entry). A listed cell's pin the rule misses leaves the cell out of the
+library with its figure (the main job's leave-out step); a support cell's fails the gate step.
 Pin edges whose best single value misses even the wider bound, on the points of the nominal or of
 either range end, are listed and not scored (no rule can meet them). The report (<out>/rule_choice.md) names the points, the candidates and the choice;
 config/kipin.toml [pincap] holds the rule chosen, copied from it.
 
-What was read before this ranking was set: an earlier ranking (the least worst nominal score first)
-chose a falling reference slew of 0.001 ns, and the shipped-table gate (7.1) then read median
-|error| 26.65 % (hd plain, limit 25 %) and 10.55 % (hd extracted, limit 10 %). The medians of 7.1 for
-the reference slews of the grid were then read (rising 0.03-0.04 ns by falling 0.001-0.01 ns:
-hd extracted 7.96-11.27 %), and the ranking by the slowest reference slew and the grid point 0.003
-ns were set after that. The rule's own gate, 7.3, judges it on points it was not chosen on; the 7.1
-figure is not independent of this choice.
+What was read before this ranking was set (issue 21): the ranking of earlier commits put the support
+cells first and, among the rules that met every support pin edge, the slowest reference slew, a
+preference set after the shipped-table medians (7.1) of candidate rules had been read (at commit
+e83ad02: an earlier ranking by the least worst nominal score chose a falling reference slew of
+0.001 ns and 7.1 read 26.65 % hd plain, 10.55 % hd extracted; the medians of the grid's reference
+slews were then read, and the characterisation slew 0.003 ns was added to the grid of config
+[pincap] slews_ns after that). The ranking above replaced it in issue 21; before it was written, the
+7.1 figures of the rule that issue 19 chose with the earlier ranking (rise reference 0.035 ns, fall
+reference 0.004 ns) had been read (hd plain 24.40 %, hd extracted 7.54 %, hdll plain 18.32 %:
+python -m kipin.gates.shipped on a build of commit 7ca30eb's code), and the ranking above picks the same
+reference slews. The 7.1 figure therefore still stands on a grid and reference slews that 7.1 was
+read on; 7.1 on kit cells that no choice read (config/cells_unseen.txt, the report's section on it)
+is its figure on cells not read.
 """
 from __future__ import annotations
 
@@ -105,10 +109,6 @@ def pin_records(lib: str, corner: str) -> dict:
             if pd.get("direction") == "input":
                 out[(cell, pin)] = pd["records"]
     return out
-
-
-def worst_nominal(per: dict, support: set) -> float:
-    return max((s["nominal"] for k, s in per.items() if (k[0], k[1]) in support), default=0.0)
 
 
 def support_pins() -> set:
@@ -207,8 +207,22 @@ def choice_points(corner: str | None = None, workdir: Path | None = None) -> tup
     return out, {"planned": sum(len(p) for p in plans.values())}, slews, problems
 
 
+def rank_entry(rule: Rule, per: dict) -> tuple:
+    """A candidate's place in the ranking, from its scores on the choice points alone, every pin edge of
+    every cell alike: (pin edges missed, worst score, mean score, support pin edges missed, listed pin
+    edges missed, figures, range slews, rule, per-pin scores). The ranking sorts on the first three,
+    then fewer figures and fewer range slews, then the order of candidates(); the support and listed
+    counts are shown, not ranked on."""
+    scores = [s["score"] for s in per.values()]
+    support = support_pins()
+    missed = [k for k, s in per.items() if not s["score"] <= 1]
+    sup = sum(1 for k in missed if (k[0], k[1]) in support)
+    return (len(missed), max(scores, default=0.0), sum(scores) / len(scores) if scores else 0.0,
+            sup, len(missed) - sup, len(rule.figures), len(rule.range_slews), rule, per)
+
+
 def choose(points: dict, records: dict, char_slews: list[float], lim: dict) -> dict:
-    """Score every candidate on every pin edge; {edge: {"ranked": [(figure, rule, per-pin scores)], ...}}."""
+    """Score every candidate on every pin edge; {edge: {"ranked": [rank_entry(), ...], "unmeetable": [...]}}."""
     out = {}
     for edge in EDGES:
         keys = [k for k in points if k[3] == edge]
@@ -226,18 +240,9 @@ def choose(points: dict, records: dict, char_slews: list[float], lim: dict) -> d
                 per[k] = {"values": v, **score(*v, points[k], lim, factor)}
             else:
                 every.append((rule, per))
-        # the support cells first: the libraries and their gates need them (the specification, 3.2);
-        # a listed cell that the rule misses is left out of the library with its figure
-        support = support_pins()
-        ranked = []
-        for rule, per in every:
-            sup = [s for k, s in per.items() if (k[0], k[1]) in support]
-            lst = [s["score"] for k, s in per.items() if (k[0], k[1]) not in support]
-            ranked.append((sum(1 for x in sup if not x["score"] <= 1), -rule.reference_slew,
-                           max((max(x["min_end"], x["max_end"]) for x in sup), default=0.0),
-                           sum(1 for x in lst if not x <= 1), max(lst, default=0.0),
-                           len(rule.figures), len(rule.range_slews), rule, per))
-        ranked.sort(key=lambda x: x[:7])
+        # every cell of the cell list alike (the specification, section 5.3), on the choice points alone
+        ranked = [rank_entry(rule, per) for rule, per in every]
+        ranked.sort(key=lambda x: x[:3] + x[5:7])
         out[edge] = {"ranked": ranked, "unmeetable": unmeetable}
     return out
 
@@ -269,7 +274,6 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def markdown(result: dict, points: dict, slews: tuple, meta: dict, problems: list, lim: dict) -> str:
-    support = support_pins()
     conf = inputs.limits()["driver"]
     L = ["# The rule of section 5.3, chosen on points that are not 7.3's", "",
          f"Made by `{COMMAND}` at commit {record.commit()}.", "",
@@ -289,18 +293,16 @@ def markdown(result: dict, points: dict, slews: tuple, meta: dict, problems: lis
                          f"{k[0]} {k[1]}/{k[2]} (best {points[k].best[1]:.2f}; {points[k].best_min[1]:.2f}; "
                          f"{points[k].best_max[1]:.2f} of the bound)" for k in r["unmeetable"]) + ".")
             L.append("")
-        L += ["| rank | rule | support pin edges missed | their worst nominal score | their worst range score | "
-              "listed pin edges missed | their worst score |", "|---|---|---|---|---|---|---|"]
-        for i, (sm, _, sr, lm, lw, _, _, rule, per) in enumerate(r["ranked"][:10]):
-            sn = worst_nominal(per, support)
-            L.append(f"| {i + 1} | {rule.text()} | {sm} | {sn:.3f} | {sr:.3f} | {lm} | {lw:.3f} |")
+        L += ["| rank | rule | pin edges missed (every cell) | worst score | mean score | of them support | "
+              "of them listed |", "|---|---|---|---|---|---|---|"]
+        for i, (miss, worst, mean, sm, lm, _, _, rule, per) in enumerate(r["ranked"][:10]):
+            L.append(f"| {i + 1} | {rule.text()} | {miss} | {worst:.3f} | {mean:.3f} | {sm} | {lm} |")
         if not r["ranked"]:
             L.append("| - | no candidate could be scored | - |")
             continue
-        sm, _, sr, lm, lw, _, _, rule, per = r["ranked"][0]
-        sn = worst_nominal(per, support)
-        L += ["", f"Chosen: {rule.text()} (support cells: {sm} pin edges missed, worst nominal score {sn:.3f}, worst "
-              f"range score {sr:.3f}; listed cells: {lm} missed, worst score {lw:.3f}).", "",
+        miss, worst, mean, sm, lm, _, _, rule, per = r["ranked"][0]
+        L += ["", f"Chosen: {rule.text()} ({miss} pin edges missed, {sm} of them of support cells and {lm} of "
+              f"listed cells; worst score {worst:.3f}, mean score {mean:.3f}).", "",
               "| pin | nominal fF | range fF | best single fF (ratio): nominal; min end; max end | nominal | "
               "min end (+ later, - earlier) | max end (+ later, - earlier) | width (reported, not scored) |",
               "|---|---|---|---|---|---|---|---|"]

@@ -1,67 +1,110 @@
 # The rule of section 5.3, chosen on points that are not 7.3's
 
-Made by `python -m kipin.gates.rule_choice` at commit e83ad02.
+Made by `python -m kipin.gates.rule_choice` at commit 32efedb.
 
-Points: the driver inv_2, its input at Liberty transitions 0.01, 0.08, 0.4 ns (config/kipin.toml [rule_choice]; 7.3 judges at 0.02, 0.2, 0.6 ns), loaded by 1 to 8 copies of every input pin of every cell of the cell list, in each state: 336 circuits, both input edges, ngspice alone. Each candidate is scored per pin edge as the module's docstring states; a score above 1 misses.
+Points: the driver inv_2, its input at Liberty transitions 0.01, 0.08, 0.4 ns (config/kipin.toml [rule_choice]; 7.3 judges at 0.02, 0.2, 0.6 ns), loaded by 1 to 8 copies of every input pin of every cell of the cell list, in each state: 3168 circuits, both input edges, ngspice alone. Each candidate is scored per pin edge as the module's docstring states; a score above 1 misses.
 
 ## Rise pins
 
-Not scored (no single value meets even the wider bound): sky130_fd_sc_hd inv_8/A (best 2.20 of the bound).
+Not scored (no single value meets even the wider bound on the points of its nominal, its range min or its range max): sky130_fd_sc_hd inv_8/A (best 2.20; 2.20; 2.20 of the bound), sky130_fd_sc_hdll xor2_1/B (best 2.30; 0.17; 0.65 of the bound).
 
 | rank | rule | support pin edges missed | their worst nominal score | their worst range score | listed pin edges missed | their worst score |
 |---|---|---|---|---|---|---|
-| 1 | reference 0.035 ns; range of delay_effective at 0.004, 0.01, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06, 0.1 ns | 0 | 0.989 | 0.308 | 1 | 4.214 |
-| 2 | reference 0.035 ns; range of delay_effective at 0.003, 0.004, 0.01, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06, 0.1 ns | 0 | 0.989 | 0.308 | 1 | 4.346 |
-| 3 | reference 0.035 ns; range of delay_effective at 0.01, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06, 0.1 ns | 0 | 0.989 | 0.468 | 1 | 3.342 |
-| 4 | reference 0.035 ns; range of delay_effective at 0.002, 0.003, 0.004, 0.01, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06, 0.1 ns | 0 | 0.989 | 0.473 | 1 | 4.517 |
-| 5 | reference 0.035 ns; range of delay_effective at 0.01, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06 ns | 0 | 0.989 | 0.663 | 1 | 3.342 |
-| 6 | reference 0.035 ns; range of delay_effective at 0.004, 0.01, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06 ns | 0 | 0.989 | 0.663 | 1 | 4.214 |
-| 7 | reference 0.035 ns; range of delay_effective at 0.003, 0.004, 0.01, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06 ns | 0 | 0.989 | 0.663 | 1 | 4.346 |
-| 8 | reference 0.035 ns; range of delay_effective at 0.002, 0.003, 0.004, 0.01, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06 ns | 0 | 0.989 | 0.663 | 1 | 4.517 |
-| 9 | reference 0.035 ns; range of delay_effective at 0.01, 0.02 ns | 0 | 0.989 | 0.717 | 1 | 3.342 |
-| 10 | reference 0.035 ns; range of delay_effective at 0.01, 0.02, 0.025 ns | 0 | 0.989 | 0.717 | 1 | 3.342 |
+| 1 | reference 0.035 ns; range of delay_effective at 0.05 ns | 0 | 0.989 | 0.904 | 6 | 3.267 |
+| 2 | reference 0.035 ns; range of delay_effective at 0.06 ns | 0 | 0.989 | 0.904 | 6 | 3.267 |
+| 3 | reference 0.035 ns; range of delay_effective at 0.05, 0.06 ns | 0 | 0.989 | 0.904 | 6 | 3.267 |
+| 4 | reference 0.035 ns; range of delay_effective at 0.1 ns | 0 | 0.989 | 0.943 | 6 | 3.267 |
+| 5 | reference 0.035 ns; range of delay_effective at 0.06, 0.1 ns | 0 | 0.989 | 0.943 | 6 | 3.267 |
+| 6 | reference 0.035 ns; range of delay_effective at 0.05, 0.06, 0.1 ns | 0 | 0.989 | 0.943 | 6 | 3.267 |
+| 7 | reference 0.035 ns; range of delay_effective at 0.04 ns | 0 | 0.989 | 0.955 | 6 | 3.267 |
+| 8 | reference 0.035 ns; range of delay_effective at 0.04, 0.05 ns | 0 | 0.989 | 0.955 | 6 | 3.267 |
+| 9 | reference 0.035 ns; range of delay_effective at 0.04, 0.05, 0.06 ns | 0 | 0.989 | 0.955 | 6 | 3.267 |
+| 10 | reference 0.035 ns; range of delay_effective at 0.04, 0.05, 0.06, 0.1 ns | 0 | 0.989 | 0.955 | 6 | 3.267 |
 
-Chosen: reference 0.035 ns; range of delay_effective at 0.004, 0.01, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06, 0.1 ns (support cells: 0 pin edges missed, worst nominal score 0.989, worst range score 0.308; listed cells: 1 missed, worst score 4.214).
+Chosen: reference 0.035 ns; range of delay_effective at 0.05 ns (support cells: 0 pin edges missed, worst nominal score 0.989, worst range score 0.904; listed cells: 6 missed, worst score 3.267).
 
-| pin | nominal fF | range fF | best single fF (ratio) | nominal | later | earlier | width |
+| pin | nominal fF | range fF | best single fF (ratio): nominal; min end; max end | nominal | min end (+ later, - earlier) | max end (+ later, - earlier) | width (reported, not scored) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd buf_1/A | 1.969 | 1.767..1.969 | 1.870 (0.33) | 0.90 | 0.01 | -0.04 | 0.12 |
-| sky130_fd_sc_hd inv_2/A | 4.323 | 4.079..4.444 | 4.347 (0.46) | 0.55 | -0.07 | 0.08 | 0.18 |
-| sky130_fd_sc_hd nand2_1/A | 2.083 | 2.080..2.254 | 2.205 (0.14) | 0.94 | 0.04 | -0.02 | 0.20 |
-| sky130_fd_sc_hd nand2_1/B | 2.310 | 2.218..2.333 | 2.253 (0.18) | 0.47 | 0.05 | -0.08 | 0.22 |
-| sky130_fd_sc_hdll buf_1/A | 1.691 | 1.493..1.707 | 1.616 (0.38) | 0.83 | 0.03 | -0.03 | 0.19 |
-| sky130_fd_sc_hdll inv_2/A | 4.209 | 3.922..4.297 | 4.222 (0.51) | 0.56 | -0.05 | 0.21 | 0.26 |
-| sky130_fd_sc_hdll inv_8/A | 17.731 | 13.425..17.731 | 18.456 (1.36) | 1.03 | -1.89 | 2.07 | 4.21 |
-| sky130_fd_sc_hdll nand2_1/A | 1.959 | 1.930..2.118 | 2.070 (0.17) | 0.99 | 0.03 | -0.00 | 0.13 |
-| sky130_fd_sc_hdll nand2_1/B | 2.168 | 2.043..2.168 | 2.081 (0.19) | 0.72 | 0.06 | -0.12 | 0.31 |
+| sky130_fd_sc_hd a22oi_1/A1 | 2.128 | 2.128..2.329 | 2.265 (0.10); 2.150 (0.05); 2.288 (0.14) | 1.04 | -0.21 | +0.34 | 0.02 |
+| sky130_fd_sc_hd a22oi_1/A2 | 2.309 | 2.270..2.309 | 2.248 (0.20); 2.228 (0.12); 2.262 (0.15) | 0.50 | +0.29 | +0.42 | 0.90 |
+| sky130_fd_sc_hd a22oi_1/B1 | 2.142 | 1.463..2.266 | 2.221 (0.20); 1.423 (0.05); 2.233 (0.16) | 0.74 | +0.42 | +0.31 | 0.66 |
+| sky130_fd_sc_hd a22oi_1/B2 | 2.332 | 1.461..2.332 | 2.225 (0.25); 1.410 (0.04); 2.239 (0.21) | 0.80 | +0.52 | +0.70 | 0.80 |
+| sky130_fd_sc_hd buf_1/A | 1.969 | 1.894..1.969 | 1.870 (0.33); 1.870 (0.33); 1.870 (0.33) | 0.90 | +0.47 | +0.90 | 1.50 |
+| sky130_fd_sc_hd einvp_1/A | 2.195 | 1.461..2.263 | 2.226 (0.24); 1.423 (0.02); 2.226 (0.24) | 0.37 | +0.37 | +0.42 | 0.63 |
+| sky130_fd_sc_hd einvp_1/TE | 2.552 | 2.227..2.552 | 2.196 (0.42); 2.176 (0.32); 2.219 (0.34) | 2.50 | +0.58 | +2.25 | 1.95 |
+| sky130_fd_sc_hd inv_2/A | 4.323 | 4.308..4.323 | 4.347 (0.46); 4.347 (0.46); 4.347 (0.46) | 0.55 | -0.61 | -0.55 | 0.95 |
+| sky130_fd_sc_hd mux2i_1/A0 | 2.105 | 1.433..2.224 | 2.173 (0.21); 1.438 (0.04); 2.183 (0.17) | 0.68 | -0.06 | +0.36 | 0.08 |
+| sky130_fd_sc_hd mux2i_1/A1 | 2.238 | 1.558..2.341 | 2.287 (0.22); 1.552 (0.02); 2.297 (0.18) | 0.55 | +0.07 | +0.37 | 0.11 |
+| sky130_fd_sc_hd mux2i_1/S | 4.580 | 4.473..4.580 | 4.539 (0.48); 4.507 (0.42); 4.556 (0.41) | 0.57 | -0.54 | +0.46 | 0.84 |
+| sky130_fd_sc_hd nand2_1/A | 2.083 | 2.083..2.219 | 2.205 (0.14); 2.090 (0.08); 2.205 (0.14) | 0.94 | -0.13 | +0.21 | 0.26 |
+| sky130_fd_sc_hd nand2_1/B | 2.310 | 2.274..2.310 | 2.253 (0.18); 2.237 (0.12); 2.265 (0.14) | 0.47 | +0.28 | +0.39 | 0.73 |
+| sky130_fd_sc_hd xor2_1/A | 4.311 | 4.311..4.378 | 4.342 (0.30); 4.312 (0.24); 4.353 (0.25) | 0.42 | -0.24 | +0.32 | 0.57 |
+| sky130_fd_sc_hd xor2_1/B | 4.267 | 3.878..4.573 | 4.263 (1.83); 3.820 (0.13); 4.613 (0.54) | 0.92 | +0.29 | -0.69 | 0.86 |
+| sky130_fd_sc_hdll a22oi_1/A1 | 1.958 | 1.958..2.114 | 2.079 (0.17); 1.970 (0.13); 2.093 (0.13) | 1.09 | -0.22 | +0.22 | 0.55 |
+| sky130_fd_sc_hdll a22oi_1/A2 | 2.183 | 2.107..2.183 | 2.083 (0.24); 2.057 (0.29); 2.106 (0.13) | 0.79 | +0.48 | +0.63 | 2.04 |
+| sky130_fd_sc_hdll a22oi_1/B1 | 1.987 | 1.118..2.069 | 2.015 (0.32); 1.080 (0.04); 2.031 (0.23) | 0.53 | +0.52 | +0.41 | 0.79 |
+| sky130_fd_sc_hdll a22oi_1/B2 | 2.200 | 1.141..2.200 | 2.030 (0.34); 1.093 (0.03); 2.052 (0.24) | 1.42 | +0.62 | +1.19 | 0.93 |
+| sky130_fd_sc_hdll buf_1/A | 1.691 | 1.638..1.691 | 1.616 (0.38); 1.616 (0.38); 1.616 (0.38) | 0.83 | +0.49 | +0.83 | 2.15 |
+| sky130_fd_sc_hdll einvp_1/A | 1.998 | 1.087..2.034 | 1.991 (0.30); 1.055 (0.03); 1.991 (0.30) | 0.33 | +0.43 | +0.50 | 0.73 |
+| sky130_fd_sc_hdll einvp_1/TE | 1.944 | 1.628..1.944 | 1.610 (0.50); 1.583 (0.35); 1.646 (0.34) | 3.27 | +0.62 | +2.65 | 2.58 |
+| sky130_fd_sc_hdll inv_2/A | 4.209 | 4.156..4.209 | 4.222 (0.51); 4.222 (0.51); 4.222 (0.51) | 0.56 | -0.78 | -0.56 | 1.05 |
+| sky130_fd_sc_hdll inv_8/A | 17.731 | 16.478..17.731 | 18.456 (1.36); 18.456 (1.36); 18.456 (1.36) | 1.03 | -1.65 | -1.03 | 2.13 |
+| sky130_fd_sc_hdll mux2i_1/A0 | 1.995 | 1.112..2.067 | 2.006 (0.32); 1.103 (0.03); 2.016 (0.24) | 0.40 | +0.14 | +0.47 | 0.23 |
+| sky130_fd_sc_hdll mux2i_1/A1 | 1.995 | 1.112..2.068 | 2.006 (0.32); 1.103 (0.03); 2.017 (0.24) | 0.40 | +0.14 | +0.47 | 0.23 |
+| sky130_fd_sc_hdll mux2i_1/S | 4.233 | 4.080..4.233 | 4.186 (0.69); 4.122 (0.55); 4.233 (0.50) | 0.85 | -0.72 | +0.50 | 1.33 |
+| sky130_fd_sc_hdll nand2_1/A | 1.959 | 1.959..2.082 | 2.070 (0.17); 1.967 (0.12); 2.070 (0.17) | 0.99 | -0.18 | +0.23 | 0.43 |
+| sky130_fd_sc_hdll nand2_1/B | 2.168 | 2.092..2.168 | 2.081 (0.19); 2.076 (0.17); 2.097 (0.14) | 0.72 | +0.25 | +0.57 | 0.80 |
+| sky130_fd_sc_hdll xor2_1/A | 4.206 | 4.205..4.219 | 4.199 (0.43); 4.169 (0.38); 4.224 (0.33) | 0.44 | +0.44 | -0.35 | 1.21 |
 
 ## Fall pins
 
 | rank | rule | support pin edges missed | their worst nominal score | their worst range score | listed pin edges missed | their worst score |
 |---|---|---|---|---|---|---|
-| 1 | reference 0.003 ns; range of delay_effective at 0.002 ns | 0 | 0.719 | 0.773 | 2 | 2.055 |
-| 2 | reference 0.003 ns; range of delay_effective at 0.002, 0.003 ns | 0 | 0.719 | 0.773 | 2 | 2.055 |
-| 3 | reference 0.003 ns; range of delay_effective at 0.002, 0.003, 0.004 ns | 0 | 0.719 | 0.773 | 2 | 2.055 |
-| 4 | reference 0.003 ns; range of delay_effective at 0.002, 0.003, 0.004, 0.01 ns | 0 | 0.719 | 0.773 | 2 | 2.055 |
-| 5 | reference 0.003 ns; range of delay_effective at 0.002, 0.003, 0.004, 0.01, 0.02 ns | 0 | 0.719 | 0.773 | 2 | 2.055 |
-| 6 | reference 0.003 ns; range of delay_effective at 0.002, 0.003, 0.004, 0.01, 0.02, 0.025 ns | 0 | 0.719 | 0.773 | 2 | 2.055 |
-| 7 | reference 0.003 ns; range of delay_effective at 0.002, 0.003, 0.004, 0.01, 0.02, 0.025, 0.03 ns | 0 | 0.719 | 0.773 | 2 | 2.055 |
-| 8 | reference 0.003 ns; range of delay_effective at 0.002, 0.003, 0.004, 0.01, 0.02, 0.025, 0.03, 0.035 ns | 0 | 0.719 | 0.773 | 2 | 2.055 |
-| 9 | reference 0.003 ns; range of delay_effective at 0.002, 0.003, 0.004, 0.01, 0.02, 0.025, 0.03, 0.035, 0.04 ns | 0 | 0.719 | 0.773 | 2 | 2.055 |
-| 10 | reference 0.003 ns; range of total and delay_effective at 0.002 ns | 0 | 0.719 | 0.773 | 2 | 2.055 |
+| 1 | reference 0.004 ns; range of delay_effective at 0.01 ns | 0 | 0.878 | 0.878 | 2 | 1.307 |
+| 2 | reference 0.004 ns; range of delay_effective at 0.02 ns | 0 | 0.878 | 0.878 | 2 | 1.307 |
+| 3 | reference 0.004 ns; range of delay_effective at 0.025 ns | 0 | 0.878 | 0.878 | 2 | 1.307 |
+| 4 | reference 0.004 ns; range of delay_effective at 0.03 ns | 0 | 0.878 | 0.878 | 2 | 1.307 |
+| 5 | reference 0.004 ns; range of delay_effective at 0.035 ns | 0 | 0.878 | 0.878 | 2 | 1.307 |
+| 6 | reference 0.004 ns; range of delay_effective at 0.04 ns | 0 | 0.878 | 0.878 | 2 | 1.307 |
+| 7 | reference 0.004 ns; range of delay_effective at 0.05 ns | 0 | 0.878 | 0.878 | 2 | 1.307 |
+| 8 | reference 0.004 ns; range of delay_effective at 0.06 ns | 0 | 0.878 | 0.878 | 2 | 1.307 |
+| 9 | reference 0.004 ns; range of delay_effective at 0.01, 0.02 ns | 0 | 0.878 | 0.878 | 2 | 1.307 |
+| 10 | reference 0.004 ns; range of delay_effective at 0.02, 0.025 ns | 0 | 0.878 | 0.878 | 2 | 1.307 |
 
-Chosen: reference 0.003 ns; range of delay_effective at 0.002 ns (support cells: 0 pin edges missed, worst nominal score 0.719, worst range score 0.773; listed cells: 2 missed, worst score 2.055).
+Chosen: reference 0.004 ns; range of delay_effective at 0.01 ns (support cells: 0 pin edges missed, worst nominal score 0.878, worst range score 0.878; listed cells: 2 missed, worst score 1.307).
 
-| pin | nominal fF | range fF | best single fF (ratio) | nominal | later | earlier | width |
+| pin | nominal fF | range fF | best single fF (ratio): nominal; min end; max end | nominal | min end (+ later, - earlier) | max end (+ later, - earlier) | width (reported, not scored) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd buf_1/A | 1.704 | 1.617..1.704 | 1.692 (0.14) | 0.19 | 0.01 | 0.05 | 0.09 |
-| sky130_fd_sc_hd inv_2/A | 3.844 | 3.628..3.844 | 3.744 (0.10) | 0.44 | -0.01 | -0.17 | 0.34 |
-| sky130_fd_sc_hd inv_8/A | 14.453 | 13.481..14.453 | 14.882 (0.20) | 0.74 | -0.74 | 0.74 | 1.57 |
-| sky130_fd_sc_hd nand2_1/A | 2.035 | 1.473..2.035 | 1.947 (0.13) | 0.68 | 0.05 | -0.15 | 0.67 |
-| sky130_fd_sc_hd nand2_1/B | 2.069 | 1.895..2.069 | 1.987 (0.06) | 0.58 | -0.03 | -0.11 | 0.45 |
-| sky130_fd_sc_hdll buf_1/A | 1.417 | 1.310..1.417 | 1.385 (0.12) | 0.30 | 0.00 | -0.11 | 0.22 |
-| sky130_fd_sc_hdll inv_2/A | 3.603 | 3.349..3.603 | 3.504 (0.12) | 0.45 | -0.03 | -0.17 | 0.33 |
-| sky130_fd_sc_hdll inv_8/A | 13.519 | 12.434..13.519 | 14.110 (0.22) | 1.01 | -0.93 | 1.01 | 2.06 |
-| sky130_fd_sc_hdll nand2_1/A | 1.828 | 1.264..1.828 | 1.737 (0.14) | 0.72 | 0.03 | -0.18 | 0.77 |
-| sky130_fd_sc_hdll nand2_1/B | 1.843 | 1.632..1.843 | 1.760 (0.07) | 0.61 | -0.07 | -0.06 | 0.77 |
+| sky130_fd_sc_hd a22oi_1/A1 | 2.112 | 1.579..2.112 | 2.004 (0.10); 1.537 (0.06); 2.024 (0.10) | 0.78 | +0.34 | +0.64 | 0.94 |
+| sky130_fd_sc_hd a22oi_1/A2 | 2.071 | 2.001..2.071 | 1.976 (0.05); 1.975 (0.06); 2.002 (0.09) | 0.65 | +0.21 | +0.49 | 0.89 |
+| sky130_fd_sc_hd a22oi_1/B1 | 2.015 | 1.536..2.015 | 1.979 (0.16); 1.504 (0.08); 1.983 (0.13) | 0.38 | +0.28 | +0.32 | 0.80 |
+| sky130_fd_sc_hd a22oi_1/B2 | 1.999 | 1.764..2.001 | 1.972 (0.10); 1.821 (0.06); 1.998 (0.10) | 0.26 | -0.42 | +0.10 | 0.15 |
+| sky130_fd_sc_hd buf_1/A | 1.714 | 1.681..1.714 | 1.692 (0.14); 1.692 (0.14); 1.692 (0.14) | 0.25 | -0.21 | +0.25 | 0.86 |
+| sky130_fd_sc_hd einvp_1/A | 1.978 | 1.505..1.978 | 1.993 (0.18); 1.480 (0.02); 1.993 (0.18) | 0.27 | +0.18 | -0.27 | 0.48 |
+| sky130_fd_sc_hd einvp_1/TE | 2.331 | 2.331..2.450 | 2.476 (0.13); 2.475 (0.13); 2.482 (0.10) | 0.87 | -0.83 | -0.25 | 0.45 |
+| sky130_fd_sc_hd inv_2/A | 3.864 | 3.749..3.864 | 3.744 (0.10); 3.744 (0.10); 3.744 (0.10) | 0.52 | +0.11 | +0.52 | 0.58 |
+| sky130_fd_sc_hd inv_8/A | 14.633 | 14.526..14.633 | 14.882 (0.20); 14.882 (0.20); 14.882 (0.20) | 0.51 | -0.65 | -0.51 | 0.55 |
+| sky130_fd_sc_hd mux2i_1/A0 | 1.955 | 1.477..1.955 | 1.934 (0.16); 1.448 (0.06); 1.938 (0.14) | 0.27 | +0.24 | +0.23 | 0.67 |
+| sky130_fd_sc_hd mux2i_1/A1 | 2.037 | 1.577..2.037 | 2.049 (0.17); 1.559 (0.07); 2.054 (0.15) | 0.24 | +0.18 | -0.24 | 0.50 |
+| sky130_fd_sc_hd mux2i_1/S | 4.070 | 3.942..4.070 | 3.948 (0.11); 3.947 (0.10); 3.971 (0.12) | 0.49 | -0.12 | +0.41 | 0.56 |
+| sky130_fd_sc_hd nand2_1/A | 2.048 | 1.518..2.048 | 1.947 (0.13); 1.480 (0.08); 1.947 (0.13) | 0.77 | +0.33 | +0.77 | 0.99 |
+| sky130_fd_sc_hd nand2_1/B | 2.080 | 2.015..2.080 | 1.987 (0.06); 1.987 (0.06); 2.007 (0.09) | 0.65 | +0.23 | +0.52 | 0.86 |
+| sky130_fd_sc_hd xor2_1/A | 3.940 | 3.795..3.940 | 3.784 (0.09); 3.764 (0.07); 3.788 (0.08) | 0.71 | +0.11 | +0.64 | 0.64 |
+| sky130_fd_sc_hd xor2_1/B | 3.841 | 3.518..3.955 | 3.749 (0.91); 3.547 (0.14); 3.961 (0.08) | 1.31 | -0.22 | -0.09 | 0.56 |
+| sky130_fd_sc_hdll a22oi_1/A1 | 1.851 | 1.353..1.851 | 1.738 (0.11); 1.295 (0.10); 1.778 (0.16) | 0.85 | +0.48 | +0.65 | 1.87 |
+| sky130_fd_sc_hdll a22oi_1/A2 | 1.853 | 1.795..1.853 | 1.755 (0.06); 1.752 (0.08); 1.809 (0.14) | 0.71 | +0.30 | +0.33 | 1.44 |
+| sky130_fd_sc_hdll a22oi_1/B1 | 1.729 | 1.305..1.729 | 1.711 (0.20); 1.261 (0.11); 1.717 (0.17) | 0.30 | +0.40 | +0.21 | 1.57 |
+| sky130_fd_sc_hdll a22oi_1/B2 | 1.737 | 1.468..1.794 | 1.733 (0.14); 1.538 (0.08); 1.792 (0.14) | 0.15 | -0.56 | +0.15 | 0.24 |
+| sky130_fd_sc_hdll buf_1/A | 1.430 | 1.387..1.430 | 1.385 (0.12); 1.385 (0.12); 1.385 (0.12) | 0.39 | +0.13 | +0.39 | 1.22 |
+| sky130_fd_sc_hdll einvp_1/A | 1.660 | 1.215..1.660 | 1.698 (0.20); 1.175 (0.04); 1.698 (0.20) | 0.43 | +0.33 | -0.43 | 0.94 |
+| sky130_fd_sc_hdll einvp_1/TE | 1.749 | 1.749..1.878 | 1.885 (0.15); 1.881 (0.14); 1.894 (0.10) | 0.98 | -0.89 | -0.18 | 0.36 |
+| sky130_fd_sc_hdll inv_2/A | 3.634 | 3.517..3.634 | 3.504 (0.12); 3.504 (0.12); 3.504 (0.12) | 0.58 | +0.14 | +0.58 | 0.79 |
+| sky130_fd_sc_hdll inv_8/A | 13.747 | 13.675..13.747 | 14.110 (0.22); 14.110 (0.22); 14.110 (0.22) | 0.70 | -0.80 | -0.70 | 0.74 |
+| sky130_fd_sc_hdll mux2i_1/A0 | 1.681 | 1.232..1.681 | 1.701 (0.20); 1.198 (0.07); 1.704 (0.18) | 0.32 | +0.31 | -0.32 | 1.11 |
+| sky130_fd_sc_hdll mux2i_1/A1 | 1.670 | 1.233..1.670 | 1.701 (0.20); 1.198 (0.07); 1.704 (0.18) | 0.38 | +0.31 | -0.38 | 1.10 |
+| sky130_fd_sc_hdll mux2i_1/S | 3.596 | 3.493..3.596 | 3.490 (0.12); 3.487 (0.12); 3.545 (0.14) | 0.47 | +0.12 | +0.25 | 0.78 |
+| sky130_fd_sc_hdll nand2_1/A | 1.851 | 1.353..1.851 | 1.737 (0.14); 1.292 (0.10); 1.737 (0.14) | 0.88 | +0.51 | +0.88 | 1.90 |
+| sky130_fd_sc_hdll nand2_1/B | 1.862 | 1.800..1.862 | 1.760 (0.07); 1.760 (0.07); 1.808 (0.13) | 0.74 | +0.32 | +0.40 | 1.21 |
+| sky130_fd_sc_hdll xor2_1/A | 3.664 | 3.545..3.664 | 3.539 (0.14); 3.499 (0.09); 3.545 (0.12) | 0.70 | +0.17 | +0.53 | 0.83 |
+| sky130_fd_sc_hdll xor2_1/B | 3.249 | 2.978..3.353 | 3.177 (0.92); 3.003 (0.17); 3.353 (0.08) | 1.28 | -0.25 | -0.09 | 0.90 |
 
