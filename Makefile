@@ -51,11 +51,14 @@ check: venv
 # (they read the gate records), the check of the gate records, the report made from this build into
 # $(BUILD)/report (never reports/) with --require-all (it fails on a garbled results file, e.g. a
 # Miller part that is not total - static, which kipin.results.load refuses, and on a missing input or
-# a gate record not passed), and the unmet list, which is printed in any case, all on CI's fixed
-# sample of points (CI_SAMPLE). The exit status is non-zero when any step failed.
+# a gate record not passed), and the unmet list, all on CI's fixed sample of points (CI_SAMPLE). Each
+# step runs whatever the steps before it gave (a main job that fails leaves no run record, so every
+# gate record then reads as stale and the check fails); the unmet list is the last step, and it fails
+# itself where it cannot be made (no run record). The exit status is non-zero when any step failed.
 test: export KIPIN_SAMPLE = $(CI_SAMPLE)
-test: run
+test: venv
 	status=0; \
+	$(PY) -m kipin run || status=1; \
 	$(PY) -m kipin.gates.runner || status=1; \
 	$(PY) -m pytest -q -p no:cacheprovider tests; rc=$$?; \
 	if [ $$rc = 5 ]; then echo "kipin: pytest collected no tests" >&2; fi; \
@@ -71,7 +74,9 @@ report: venv
 unmet: venv
 	$(PY) -m kipin unmet
 
-# Copy the merged libraries into samples/ (small Liberty samples kept in the repository).
-samples: run
+# Copy the merged libraries into samples/ (small Liberty samples kept in the repository) and make
+# samples/README.md and the README's measured block from them and from reports/ (kipin/report/readme.py).
+samples: venv
 	mkdir -p samples
 	cp $(BUILD)/liberty/*.lib samples/
+	$(PY) -m kipin.report.readme

@@ -97,7 +97,7 @@ def leave_out_misses(corners, cells) -> list[dict]:
             row.update(error="undecided" if c.startswith("undecided") else "failed", where=c)
         else:
             row.update(error=f"{c.error_ns * 1e3:+.1f} ps ({c.error_ns / c.spice_ns:+.1%}), {ratio:.2f} of the limit",
-                       where=c.where())
+                       where=c.where_pin() if hasattr(c, "where_pin") else c.where())
         fig = format_text(classes.get((lib, corner, cell), []))
         if fig:
             row["format"] = fig

@@ -892,5 +892,7 @@ def test_a_range_end_given_not_judged_is_never_a_catch(rel):
     d = fg.decide("F1", arc, c, f, point_keys=DIRECT_POINT)
     assert not d.caught and "within their tolerance" in d.reason, d.reason
     f["items"][-1]["judged"] = True
-    assert fg.decide("F1", arc, c, f, point_keys=DIRECT_POINT).caught
+    judged = fg.decide("F1", arc, c, f, point_keys=DIRECT_POINT)
+    # judged, it is a catch where the fault alone moves it past the tolerance (from +1 % in the clean record)
+    assert judged.caught is (abs(rel - 0.01) > 0.05), judged.reason
     assert "no judged item" in fg.runs_on(arc, rec([range_end_item(0.01), range_end_item(-0.01, end="min")]), [])

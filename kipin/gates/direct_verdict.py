@@ -33,6 +33,7 @@ class Compared:
     side: str = "both"       # "late": only later than ngspice counts; "early": only earlier; "both": either
                              # (every judged point of 7.3 is "both"; the one-sided labels serve the
                              # measured-only comparisons and the faults gate's reading of older records)
+    pin_edge: str = ""       # the edge at the loaded pins (the driver's output edge): where() names it
 
     @property
     def error_ns(self) -> float:
@@ -49,9 +50,17 @@ class Compared:
         return self.excess_ns() / self.allowed_ns(lim)
 
     def where(self) -> str:
+        """The point; "input" names the driver's input edge (pin_edge, the loaded pin's own edge, is the
+        driver's output edge: where_pin() names both)."""
         return (f"{self.library} {self.cell}/{self.pin} x{self.copies} slew {self.slew_ns:g} ns input {self.edge} "
                 f"{self.analysis} (state {self.state}"
                 f"{', format-limit waiver: bound x' + format(self.factor, 'g') if self.factor != 1 else ''})")
+
+    def where_pin(self) -> str:
+        """where() with the loaded pin's own edge named, for texts a reader takes the edge from (the
+        left-out list and the unmet list)."""
+        pe = f"; the driver's input {self.edge}s, the pin {self.pin} {self.pin_edge}s" if self.pin_edge else ""
+        return self.where() + pe
 
 
 @dataclass(frozen=True)
@@ -258,7 +267,7 @@ def _compare(v: Verdict, lib: str, cell: str, pin: str, n: int, e: str, a: str, 
         v.failures.append(f"{label}: {wrong}")
         # the point is failed; its delays are kept as figures too (the record shows by how much)
         v.compared.append(Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, s.load_pF,
-                                   ref.slew_ns, wrong, factor, side))
+                                   ref.slew_ns, wrong, factor, side, out_edge.get(e, "")))
         return
     if c is None or lib not in index2 or not index2[lib]:
         v.failures.append(f"undecided {label}: no pin capacitance or driver index to check the load against")
@@ -274,7 +283,7 @@ def _compare(v: Verdict, lib: str, cell: str, pin: str, n: int, e: str, a: str, 
                           f"of the driver's index_2 value {near:g} pF")
         return
     cmp_ = Compared(lib, cell, pin, n, e, a, ref.state, ref.delay_ns, s.delay_ns, expect, ref.slew_ns,
-                    factor=factor, side=side)
+                    factor=factor, side=side, pin_edge=out_edge.get(e, ""))
     v.compared.append(cmp_)
     if cmp_.ratio(lim) > 1:
         how = {"late": "later", "early": "earlier"}.get(side, "slow" if cmp_.error_ns > 0 else "fast")

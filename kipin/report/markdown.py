@@ -57,8 +57,11 @@ def sources(c: Ctx, gates: list[Status]) -> list[str]:
         L.append(f"- Run record: **not found** at {build_dir / 'run.json'}: the main job (`python -m kipin run`) "
                  "has not recorded a run; its command, commit and run id are unknown.")
     else:
+        smp = c.run.get("sample")
+        smp_text = (f"under the sample {smp.get('file')} (sha256 {smp.get('sha256')})" if isinstance(smp, dict)
+                    else "every point (no sample)")
         L.append(f"- Run record {build_dir / 'run.json'}: command `{c.run_cmd}`, commit {c.run_commit}, "
-                 f"run {c.run.get('run_id') or 'not recorded'}.")
+                 f"run {c.run.get('run_id') or 'not recorded'}, {smp_text}.")
         if c.corner not in c.run.get("corners", [c.corner]):
             L.append(f"- The run record does not list the corner {c.corner}.")
     absent = [results.path_for(lib, c.corner, kind, cell) for (lib, kind, cell), d in c.data.items() if d is None]

@@ -28,7 +28,7 @@ def rule_words(rule: tuple) -> str:
     return f"reference {ref:g} ns; range of {' and '.join(sorted(figs, reverse=True))} at {slews_text(rng)} ns"
 
 
-_CHOSEN = re.compile(r"^Chosen: reference (\S+) ns; range of (.+?) at (.+?) ns \(support cells", re.M)
+_CHOSEN = re.compile(r"^Chosen: reference (\S+) ns; range of (.+?) at (.+?) ns \(\d+ pin edges missed", re.M)
 _MADE = re.compile(r"Made by `([^`]+)` at commit ([^\s.]+)")
 
 
