@@ -805,7 +805,19 @@ def test_faults_gate_catches_every_patched_fault(gate_record):
     gone = results.left_out()
     for n, it in by.items():
         assert bool(it.get("left_out")) == bool(it.get("arc") and fg.cell_left_out(it["arc"], gone)), (n, it)
-    on_written = {n: f for n, f in table.items() if f.patch and not by[n].get("left_out")}
+    # a fault whose rule found no written arc with its property on which it alone would be caught
+    # (fault_rules.NoArc) is not run, recorded no_arc with the rule's figure, and stands on the unmet list
+    no_arc = {n for n, it in by.items() if it.get("no_arc")}
+    for n in no_arc:
+        assert table[n].rule and by[n]["caught"] is False and by[n]["arc"] is None, (n, by[n])
+        assert "picked no arc" in by[n]["reason"] and "of the bound" in by[n]["reason"], (n, by[n])
+        try:
+            fg.choose_on_build(table[n].rule)
+        except KipinError as exc:
+            assert type(exc).__name__ == "NoArc" and str(exc) in by[n]["reason"], (n, str(exc))
+        else:
+            raise AssertionError(f"{n}: the rule picks an arc on the build, the record says it found none")
+    on_written = {n: f for n, f in table.items() if f.patch and not by[n].get("left_out") and n not in no_arc}
     assert on_written, "no fault with a patch has its arc on a written cell"
     missed = [f"{n}: {by[n]['reason']}" for n in on_written if not by[n]["caught"]]
     assert not missed, "\n".join(missed)
@@ -819,6 +831,9 @@ def test_faults_gate_catches_every_patched_fault(gate_record):
         # caught by its own effect: the fault alone moves the judged value past the tolerance
         assert v.get("own_shift_ratio", 0) > 1, (n, v)
     rows = unmet.rows()
+    for n in no_arc:
+        assert any(row["part"] in (f"fault {n}", f"fault {n} (Kipin's own)") and row["reason"] == by[n]["reason"]
+                   for row in rows), (n, [row for row in rows if n in row["part"]])
     for n, f in table.items():
         it = by[n]
         if not (f.patch and it.get("left_out")):
@@ -837,6 +852,12 @@ def test_the_record_names_the_arcs_the_rules_pick_on_the_build(gate_record):
         if not f.rule:
             continue
         it = by[f.name]
+        if it.get("no_arc"):
+            # the rule found no arc on the build: it says so again, with the same finding
+            with pytest.raises(KipinError) as exc:
+                fg.choose_on_build(f.rule)
+            assert type(exc.value).__name__ == "NoArc" and str(exc.value) in it["reason"], (f.name, it["reason"])
+            continue
         assert it["rule"] and it["rule"]["rule"] == f.rule and isinstance(it["rule"]["figure"], float), it
         assert it["rule"]["why"], it
         assert fg.choose_on_build(f.rule).arc == it["arc"], (f.name, it["arc"])
