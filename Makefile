@@ -32,11 +32,13 @@ run: venv
 gates: venv
 	$(PY) -m kipin.gates.runner
 
-# The full gates: the main job and every gate on every point (no sample), then the check and the
-# unmet list; the report of `make report` shows their figures.
+# The full gates: the main job and every gate on every point (no sample), then 7.1 on the kit cells
+# that no rule choice read (config/cells_unseen.txt; a figure given, not a gate: kipin/gates/shipped_unseen.py),
+# the check and the unmet list; the report of `make report` shows their figures.
 gates-full: venv
 	env -u KIPIN_SAMPLE $(PY) -m kipin run
 	env -u KIPIN_SAMPLE $(PY) -m kipin.gates.runner
+	env -u KIPIN_SAMPLE $(PY) -m kipin.gates.shipped_unseen
 	$(PY) -m kipin.gates.check
 	$(PY) -m kipin unmet
 
@@ -48,7 +50,11 @@ check: venv
 	$(PY) -m kipin.gates.check
 
 # The tests (CI): the main job first (the gates judge what it writes), then the gate step, every test
-# (they read the gate records), the check of the gate records, the report made from this build into
+# (they read the gate records), the check of the gate records, 7.1 on the kit cells that no rule choice
+# read (config/cells_unseen.txt, in <build>/unseen with the build's ngspice cache; a figure given, not a
+# gate, which fails the target only when a run of it fails or a figure is missing; 1 min 35 s wall with
+# KIPIN_JOBS=2 on a fresh <build>/unseen, 12 ngspice runs none of them cached), the report made from this
+# build into
 # $(BUILD)/report (never reports/) with --require-all (it fails on a garbled results file, e.g. a
 # Miller part that is not total - static, which kipin.results.load refuses, and on a missing input or
 # a gate record not passed), and the unmet list, which is printed in any case, all on CI's fixed
@@ -61,6 +67,7 @@ test: run
 	if [ $$rc = 5 ]; then echo "kipin: pytest collected no tests" >&2; fi; \
 	if [ $$rc != 0 ]; then status=1; fi; \
 	$(PY) -m kipin.gates.check || status=1; \
+	$(PY) -m kipin.gates.shipped_unseen || status=1; \
 	$(PY) -m kipin report --require-all --out $(BUILD)/report || status=1; \
 	$(PY) -m kipin unmet || status=1; \
 	exit $$status

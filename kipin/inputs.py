@@ -14,6 +14,8 @@ from . import paths
 from .errors import KipinError
 
 ROLES_CELL = ("listed", "support")
+# the one role of config/cells_unseen.txt (kit cells that no rule choice read); the cell list refuses it
+ROLES_UNSEEN = ("unseen",)
 ROLES_CORNER = ("validation", "slow", "fast")
 RC_CORNERS = ("min", "nom", "max")
 
@@ -76,7 +78,28 @@ def library(lib: str) -> dict:
 
 
 def read_cells(path: Path | None = None, check_kit: bool = True) -> list[CellEntry]:
-    path = path or paths.CONFIG / "cells.txt"
+    """The cell list, config/cells.txt (the specification, section 2.2): roles listed and support."""
+    return _read_cell_file(path or paths.CONFIG / "cells.txt", ROLES_CELL, check_kit)
+
+
+def read_unseen_cells(path: Path | None = None, check_kit: bool = True,
+                      cell_list: list[CellEntry] | None = None) -> list[CellEntry]:
+    """Kit cells that no rule choice read, config/cells_unseen.txt, in the format of config/cells.txt
+    with the one role "unseen" (which the cell list refuses). A cell of the cell list (config/cells.txt,
+    or `cell_list`) is refused in either library: unseen means not in the cell list, which the rule
+    choice of section 5.3 (kipin.gates.rule_choice) reads."""
+    path = path or paths.CONFIG / "cells_unseen.txt"
+    out = _read_cell_file(path, ROLES_UNSEEN, check_kit)
+    listed = read_cells(check_kit=False) if cell_list is None else cell_list
+    for e in out:
+        for lib, name in e.names.items():
+            if any(c.names.get(lib) == name for c in listed):
+                raise KipinError(f"{lib} cell {name!r} is in the cell list (config/cells.txt): a cell of this file "
+                                 "is one that no rule choice read", path, e.line)
+    return out
+
+
+def _read_cell_file(path: Path, roles: tuple, check_kit: bool) -> list[CellEntry]:
     libs = libraries()
     out = []
     seen = set()
@@ -84,8 +107,8 @@ def read_cells(path: Path | None = None, check_kit: bool = True) -> list[CellEnt
         if len(f) != 1 + len(libs):
             raise KipinError(f"malformed line: expected role and {len(libs)} cell names, got {len(f)} fields", path, no)
         role = f[0]
-        if role not in ROLES_CELL:
-            raise KipinError(f"unknown role {role!r} (expected one of {', '.join(ROLES_CELL)})", path, no)
+        if role not in roles:
+            raise KipinError(f"unknown role {role!r} (expected one of {', '.join(roles)})", path, no)
         names = {}
         # column order: hdll first, then hd (the file's header says so)
         for lib, name in zip(("sky130_fd_sc_hdll", "sky130_fd_sc_hd"), f[1:]):

@@ -203,6 +203,25 @@ def tasks(corners, cells) -> list[tuple]:
     return out
 
 
+def characterise_task(t: tuple, timing: bool | None = None) -> dict:
+    """One task of tasks(): the cell's results (kipin.characterise.characterise), or, when a run failed,
+    a record with no pins that names the failure (no figure is defaulted). timing: measure the NLDM
+    tables too (None: on the written kind alone, as the main job does)."""
+    lib, kind, corner, cell, written = t
+    try:
+        return characterise.characterise(lib, kind, corner, cell, timing=written if timing is None else timing)
+    except RunFailed as exc:
+        return {"library": lib, "kind": kind, "corner": corner.name, "cell": cell, "pins": {},
+                "failed": [{"what": f"{lib} {kind} {cell}", "reason": str(exc)}]}
+
+
+def characterise_all(todo: list[tuple], timing: bool | None = None) -> list[dict]:
+    """characterise_task of every task, in the tasks' order; the ngspice runs share the worker slots of
+    kipin.ngspice (KIPIN_JOBS)."""
+    with ThreadPoolExecutor(max_workers=max(1, len(todo))) as pool:
+        return list(pool.map(lambda t: characterise_task(t, timing), todo))
+
+
 def main_job(command: str) -> dict:
     """The main job: characterise every cell at every corner, write the fragments of the written kind,
     merge them, run the leave-out step (7.3 and then 7.2 on every listed cell: leave_out_misses,
@@ -220,17 +239,7 @@ def main_job(command: str) -> dict:
     if any("extracted" in inputs.library(lib)["kinds"] for lib in inputs.libraries()):
         lvs = lvs_all(cells)
     todo = tasks(corners, cells)
-
-    def one(t):
-        lib, kind, corner, cell, written = t
-        try:
-            return characterise.characterise(lib, kind, corner, cell, timing=written)
-        except RunFailed as exc:
-            return {"library": lib, "kind": kind, "corner": corner.name, "cell": cell, "pins": {},
-                    "failed": [{"what": f"{lib} {kind} {cell}", "reason": str(exc)}]}
-
-    with ThreadPoolExecutor(max_workers=max(1, len(todo))) as pool:
-        done = list(pool.map(one, todo))
+    done = characterise_all(todo)
     fragments, left_out = [], []
     for t, data in zip(todo, done):
         lib, kind, corner, cell, written = t

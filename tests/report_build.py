@@ -23,6 +23,7 @@ from pathlib import Path
 import pytest
 
 from kipin import characterise, inputs, report, results, states
+from kipin.gates import shipped
 from kipin.liberty import writer
 from kipin.netlists import kit
 
@@ -182,6 +183,39 @@ def _make_build(build: Path) -> None:
     write_record(build, "tools", "8.1, 8.2", True, [{"library": HD, "tool": "sta", "ok": True}])
     write_record(build, "faults", "10", True, [{"fault": f, "caught": True} for f in
                                                 ("F1", "F2", "F3", "F4", "F5", "F6", "F7")])
+    write_unseen_record(build)
+
+
+# made-up medians of the record of 7.1 on kit cells no rule choice read: {(set, library, kind): (median, n)}
+UNSEEN_MEDIANS = {("unseen", HD, "plain"): (0.2301, 33), ("unseen", HD, "extracted"): (0.0712, 33),
+                  ("unseen", HDLL, "plain"): (0.1803, 33), ("together", HD, "plain"): (0.2204, 81),
+                  ("together", HD, "extracted"): (0.0655, 81), ("together", HDLL, "plain"): (0.1702, 81)}
+
+
+def write_unseen_record(build: Path, medians: dict | None = None, failures: list | None = None,
+                        run_id: str = RUN_ID) -> Path:
+    """A made-up record of `python -m kipin.gates.shipped_unseen` (TEST INPUT ONLY), in the format its
+    write_record writes: groups from `medians` (default UNSEEN_MEDIANS), one item not run per failure."""
+    from kipin.gates import record, shipped_unseen
+
+    lim = inputs.limits()["accuracy"]
+    medians = UNSEEN_MEDIANS if medians is None else medians
+    by_set: dict = {}
+    for (which, lib, kind), (m, n) in medians.items():
+        by_set.setdefault(which, {})[(lib, kind)] = {"median": m, "n": n, "limit": shipped.limit_for(kind, lim)}
+    failures = failures or []
+    cells = [e.names[HD] for e in inputs.read_unseen_cells(check_kit=False)]
+    items = [{"cells": "unseen", "library": HD, "kind": "plain", "corner": CORNER, "cell": cells[0], "pin": "A",
+              "attr": "capacitance", "kipin_pF": 1.2, "shipped_pF": 1.0, "error": 0.2}]
+    items += [record.not_run_item(what, reason) for what, reason in failures]
+    p = build / "gates" / f"{shipped_unseen.NAME}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps({
+        "gate": shipped_unseen.NAME, "section": "7.1", "ok": not failures,
+        "figure": shipped_unseen.figure_text(cells, by_set, failures), "limit": "made-up limit text",
+        "command": shipped_unseen.COMMAND, "commit": "0123abcd", "run_id": run_id, "run_commit": "feedbeef",
+        "items": items, "given": True, "cells": cells, "groups": shipped_unseen.group_rows(by_set)}))
+    return p
 
 
 @pytest.fixture

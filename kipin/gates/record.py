@@ -11,7 +11,9 @@ list with its reason (under its own "section" where it gives one, else the gate'
 `commit` is the code commit that ran the gate; `run_id` and `run_commit` are those of the run
 record (<build>/run.json, written by the main job) the gate judged, read when the record is written
 (null when there is no run record). GATES lists every gate the build must have a record of;
-status() tells whether a gate's record is there, readable, of the current run and passing.
+status() tells whether a gate's record is there, readable, of the current run and passing. A record
+in this format of a figure given, not a gate (shipped_unseen.json, kipin.gates.shipped_unseen), is
+written by write() too; it is not in GATES, and the check and the gate step do not read it.
 """
 from __future__ import annotations
 
@@ -90,13 +92,22 @@ def run_identity() -> tuple[str | None, str | None]:
     return run.get("run_id"), run.get("commit")
 
 
-def write(gate: str, section: str, ok: bool, figure: str, limit: str, items: list, command_: str | None = None) -> Path:
+def write(gate: str, section: str, ok: bool, figure: str, limit: str, items: list, command_: str | None = None,
+          more: dict | None = None) -> Path:
+    """Write <build>/gates/<gate>.json. `gate` need not be one of GATES: a record of a figure given, not
+    judged (kipin.gates.shipped_unseen), is written the same way, and the check and the gate step,
+    which read GATES alone, do not require it. `more`: keys of the record's own beyond the format's,
+    none of them a key of the format."""
     run_id, run_commit = run_identity()
     from .. import sample
 
     data = {"gate": gate, "section": section, "ok": bool(ok), "figure": figure, "limit": limit,
             "command": command_ or command(), "commit": commit(), "run_id": run_id, "run_commit": run_commit,
             "sample": sample.describe(), "items": items}
+    clash = sorted(set(more or {}) & set(data))
+    if clash:
+        raise KipinError(f"record keys {', '.join(clash)} are the record format's own: not written over")
+    data.update(more or {})
     return results.write_json(record_path(gate), data)
 
 

@@ -87,8 +87,12 @@ def verdict(items: list[Item], lim: dict, expected_groups: list[tuple[str, str]]
 
 
 def collect(corners=None, cells=None, root=None) -> tuple[list[Item], list[tuple[str, str]]]:
-    corners = corners or inputs.read_corners()
-    cells = cells or inputs.read_cells()
+    """The items of every input pin and attribute of `cells` (default: the cell list) in every netlist
+    kind of each library, at the corners of `corners` (default: the corner list) that the kit ships,
+    from the results under `root` (default: <build>/results), and the (library, kind) groups to judge.
+    A missing results file, or a cell the shipped Liberty lacks, raises KipinError."""
+    corners = inputs.read_corners() if corners is None else corners
+    cells = inputs.read_cells() if cells is None else cells
     items, groups = [], []
     for lib in inputs.libraries():
         shipped_at = set(kit.shipped_corners(lib))

@@ -22,6 +22,8 @@ It reads, and never recomputes, what the other stages wrote under the build fold
   arcs.py with timing_arcs.md (timing arcs and senses, grids, fragment sizes), three_state.py with
   three_state.md (Kipin's definitions for three-state outputs and the figures of its three-state cells);
   context.py: what every section reads (Ctx);
+* unseen.py: the section "7.1 on kit cells no rule choice read" (the record of
+  `python -m kipin.gates.shipped_unseen`, a figure given, not a gate);
 * markdown.py: the text of one corner, and the unmet list (kipin.unmet.rows);
 * this file: writing the files, and the command.
 

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 from .. import inputs, paths, results, unmet
 from ..errors import KipinError
-from . import arcs, direct, names, pairs, read, states_section, tables, three_state, written_lib
+from . import arcs, direct, names, pairs, read, states_section, tables, three_state, unseen, written_lib
 from .context import Ctx
 from .figures import HISTOGRAM_GATES, REPORT_COMMAND, bound_lines
 from .read import EDGES, Status, recorded
@@ -398,6 +398,7 @@ def build(corner: str) -> Report:
     L += three_state.section(c, written, ref_slews, ref_text)
     L += lvs(c)
     L += gate_table(gates)
+    L += unseen.section(c.run, c.missing)
     hist, pngs = histograms(c, gates)
     L += hist
     ceff_lines, ceff_pngs, ceff_missing = direct.section(next((g for g in gates if g.gate == "direct"), None),

@@ -12,6 +12,7 @@ The gates and the state of each record are kipin.gates.record's (GATES, status()
 """
 from __future__ import annotations
 
+import json
 import subprocess
 
 from .. import paths, results
@@ -80,3 +81,54 @@ def recorded(st: Status, key: str) -> str:
     """A text field of a gate's record ("command", "commit", "run_id", ...), or "not recorded"."""
     v = (st.record or {}).get(key)
     return str(v) if v else "not recorded"
+
+
+# ================================================================ 7.1 on kit cells no rule choice read
+def read_unseen() -> tuple[str, dict | None, str]:
+    """The record of `python -m kipin.gates.shipped_unseen` (<build>/gates/shipped_unseen.json), a
+    figure given, not a gate: ("absent" | "garbled" | "read", the record or None, why it is not read)."""
+    from ..gates import record, shipped_unseen
+
+    p = record.record_path(shipped_unseen.NAME)
+    if not p.is_file():
+        return "absent", None, f"no record {p}"
+    try:
+        data = json.loads(p.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        return "garbled", None, f"{p} is not valid JSON: {exc}"
+    why = record.garbled_reason(shipped_unseen.NAME, data) or unseen_garbled(data)
+    if why is not None:
+        return "garbled", None, f"{p}: {why}"
+    return "read", data, ""
+
+
+def unseen_garbled(data: dict) -> str | None:
+    """Why the record's own keys (kipin.gates.shipped_unseen.write_record) cannot be read (None: they can)."""
+    from ..gates import shipped_unseen
+
+    if data.get("given") is not True:
+        return "the record does not say that its figure is given, not judged (no \"given\": true)"
+    cells = data.get("cells")
+    if not isinstance(cells, list) or not all(isinstance(c, str) and c for c in cells):
+        return "the record's 'cells' is not a list of cell names"
+    groups = data.get("groups")
+    if not isinstance(groups, list):
+        return "the record's 'groups' is not a list"
+    for g in groups:
+        if not isinstance(g, dict):
+            return "an entry of the record's 'groups' is not an object"
+        if g.get("cells") not in shipped_unseen.SET_WORDS:
+            return f"an entry of the record's 'groups' names no set of cells it is over: {g.get('cells')!r}"
+        for key in ("library", "kind"):
+            if not isinstance(g.get(key), str) or not g[key]:
+                return f"an entry of the record's 'groups' names no {key}"
+        n = g.get("n")
+        if not isinstance(n, int) or isinstance(n, bool) or n < 0:
+            return f"an entry of the record's 'groups' has no count of figures: {n!r}"
+        if not num(g.get("limit")):
+            return f"an entry of the record's 'groups' has no limit: {g.get('limit')!r}"
+        if "median" not in g or (g["median"] is not None and not num(g["median"])):
+            return f"an entry of the record's 'groups' has no median (a number, or null for none): {g.get('median')!r}"
+    if data["ok"] and not groups:
+        return "the record reads complete with no figure"
+    return None
