@@ -216,8 +216,15 @@ def test_plan_of_a_written_library(tmp_path):
     assert arcs and len(tables) == 4 * len(arcs) and not problems
     fails, bad = nv._index_failures(planned, tables, 0.01, set())
     assert not fails and not bad and not nv.shape_failures(tables)[0]
+    from kipin import states
+
     for a in arcs:
-        want = "fall" if a.cell.startswith(("inv", "nand")) else "rise"
+        # the output edge of a rising pin, from the written function at the part's side-input levels
+        fn = wl.cells[a.full].one("pin", a.output).attrs["function"].strip('"')
+        levels = a.parts[0].state.levels()
+        lo, hi = (states.evaluate(fn, {**levels, a.pin: x}) for x in (0, 1))
+        assert lo != hi, (a.cell, a.pin, levels)
+        want = "rise" if hi > lo else "fall"
         assert dict(a.parts[0].edges)["rise"] == want
         mine = [q for q in planned if (q.cell, q.pin) == (a.cell, a.pin)]
         assert {q.table for q in mine if q.edge == "rise"} == ({"cell_fall", "fall_transition"} if want == "fall"
@@ -225,7 +232,8 @@ def test_plan_of_a_written_library(tmp_path):
     nand = [a for a in arcs if a.cell == "nand2_1"]
     assert {(a.pin, a.parts[0].state.label()) for a in nand} == {("A", "B=1"), ("B", "A=1")}
     insts = nldm.instances(arcs, planned)
-    assert len(insts) == len({(q.cell, q.pin, q.edge, q.slew_ns, q.load_pF) for q in planned})
+    # one instance per arc (its `when` group), state, input edge and point
+    assert len(insts) == len({(q.cell, q.pin, q.group, q.state, q.edge, q.slew_ns, q.load_pF) for q in planned})
     # the tables these points are read on have corners that all differ
     from kipin.liberty import parse as lp
     for full, cell in wl.cells.items():

@@ -1,8 +1,8 @@
 # Samples of Kipin's written libraries
 
-The merged libraries of one run of the main job (`python -m kipin run`, run by
-`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone at commit 2046bac), copied from
-that run's build/liberty/ (`make samples` copies a run's libraries the same way); each file's header
-comment names the command, the commit, the kit header it was built on and the netlist kind it was
-measured on. Corner tt_025C_1v80; cells inv_2, buf_1 and nand2_1 (inv_8 is left out: it missed the
-specification's section 7.3; see the unmet list in reports/).
+Made by `python -m kipin.report.readme` from the header comment of each file below (do not edit by hand): each file is a merged library that a main job wrote, copied by `make samples`.
+
+- `sky130_fd_sc_hd__tt_025C_1v80.lib`: written by `python -m kipin.liberty.merge build` at commit 467ea180d104, measured on the extracted netlists of sky130_fd_sc_hd; cells a22oi_1, buf_1, inv_2, nand2_1.
+- `sky130_fd_sc_hdll__tt_025C_1v80.lib`: written by `python -m kipin.liberty.merge build` at commit 467ea180d104, measured on the plain netlists of sky130_fd_sc_hdll; cells buf_1, inv_2, mux2i_1, nand2_1.
+
+The cells the run left out of these libraries, each with its measured figure, are on the unmet list of `reports/tt_025C_1v80.md` (section "Unmet list").
