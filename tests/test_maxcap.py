@@ -2,7 +2,7 @@
 how the writer writes it and how the timing stage names a pin without a figure as failed.
 
 Every table here is made up for the test (TEST INPUT ONLY): no two corners of a table are equal, and
-each case says where the crossing lies and what it is by hand.
+each case says where the crossing lies and works out its value in a comment.
 """
 from __future__ import annotations
 
@@ -110,7 +110,7 @@ def arc(pin, rise_rows, fall_rows, **extra):
 
 
 NEVER = [[0.10, 0.40, 1.20, 1.45], [0.11, 0.42, 1.25, 1.47], [0.13, 0.45, 1.30, 1.49]]
-# crossings by hand, each from the table's slowest row (1.5 ns), its least: A rise 0.1 + 0.2/1.0*0.1 =
+# crossings worked out in this comment, each from the table's slowest row (1.5 ns), its least: A rise 0.1 + 0.2/1.0*0.1 =
 # 0.12; B (a `when` arc) fall 0.01 + 0.7/0.9*0.09 = 0.08; enable rise 0.1 + 0.08/1.0*0.1 = 0.108;
 # NEVER stays below the limit
 A_RISE = [[0.10, 0.40, 1.20, 2.20], [0.11, 0.42, 1.25, 2.25], [0.13, 0.45, 1.30, 2.30]]

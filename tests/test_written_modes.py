@@ -30,7 +30,7 @@ TT = "tt_025C_1v80"
 LIB, KIND = "sky130_fd_sc_hd", "extracted"
 CELLS = ("inv_2", "nand2_1")
 
-# umask: (mode of a new file, mode of a new folder), written out by hand
+# umask: (mode of a new file, mode of a new folder), written out in this table
 MODES = {
     0o022: (0o644, 0o755),
     0o077: (0o600, 0o700),

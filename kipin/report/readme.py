@@ -19,7 +19,7 @@ from pathlib import Path
 from .. import paths
 from ..errors import KipinError
 
-BEGIN = "<!-- measured: made by `python -m kipin.report.readme` from {src}; do not edit by hand -->"
+BEGIN = "<!-- measured: made by `python -m kipin.report.readme` from {src}; the command writes it anew -->"
 END = "<!-- measured: end -->"
 BLOCK = re.compile(r"<!-- measured: made by .*?-->\n.*?<!-- measured: end -->", re.S)
 
@@ -78,8 +78,8 @@ def samples_readme(folder: Path, left_out: str) -> str:
     if not libs:
         raise KipinError("no sample library", folder)
     L = ["# Samples of Kipin's written libraries", "",
-         "Made by `python -m kipin.report.readme` from the header comment of each file below (do not edit by "
-         "hand): each file is a merged library that a main job wrote, copied by `make samples`.", ""]
+         "Made by `python -m kipin.report.readme` from the header comment of each file below (the command "
+         "writes this file anew): each file is a merged library that a main job wrote, copied by `make samples`.", ""]
     for lib in libs:
         h = lib_header(lib)
         L.append(f"- `{lib.name}`: written by `{h['made']}` at commit {h['commit']}, measured on the {h['kind']} "

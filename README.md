@@ -157,7 +157,7 @@ main job and every gate on every point (no sample), then the check and the unmet
 
 ## Measured
 
-<!-- measured: made by `python -m kipin.report.readme` from reports/tt_025C_1v80.md; do not edit by hand -->
+<!-- measured: made by `python -m kipin.report.readme` from reports/tt_025C_1v80.md; the command writes it anew -->
 From `reports/tt_025C_1v80.md`:
 
 Made by `python -m kipin report` at commit 397d927fc25f, from the build folder build.
