@@ -28,9 +28,10 @@ On a fresh machine of this project's kind (the EDA tools and the kit come with i
 main job wrote, each with the module named in `config/gates.toml`, each writing its record
 `build/gates/<gate>.json`; the tests, which read those records and plant misses in copies of the
 build's results and libraries; the check (`python -m kipin.gates.check`), one line per gate with the
-state of its record; the report of this build (`python -m kipin report --require-all --out
-build/report`, never `reports/`), which fails on a garbled results file or a missing input; and the
-unmet list (`python -m kipin unmet`), which fails itself where the run record is missing. A gate
+state of its record; 7.1's medians on kit cells no rule choice read (`python -m
+kipin.gates.shipped_unseen`, a figure given, not judged); the report of this build (`python -m kipin
+report --require-all --out build/report`, never `reports/`), which fails on a garbled results file
+or a missing input; and the unmet list (`python -m kipin unmet`), which fails itself where the run record is missing. A gate
 record names the code commit that ran the gate and the `run_id` and commit of the run record it
 judged. Its state is `ok` (of the current run, passing), `failing`, `missing` (the gate has not run,
 crashed, or has no module yet), `stale` (it judged another run, or there is no run record) or
