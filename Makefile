@@ -81,9 +81,11 @@ report: venv
 unmet: venv
 	$(PY) -m kipin unmet
 
-# Copy the merged libraries into samples/ (small Liberty samples kept in the repository) and make
-# samples/README.md and the README's measured block from them and from reports/ (kipin/report/readme.py).
+# Copy the run's Liberty fragments into samples/<library>/<corner>/ (small Liberty samples kept in the
+# repository: one cell each, under the specification's 50 KB) and make samples/README.md and the
+# README's measured block from them and from reports/ (kipin/report/readme.py).
 samples: venv
+	rm -rf samples/*/
 	mkdir -p samples
-	cp $(BUILD)/liberty/*.lib samples/
+	cp -r $(BUILD)/liberty/fragments/* samples/
 	$(PY) -m kipin.report.readme

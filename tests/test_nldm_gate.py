@@ -208,9 +208,13 @@ def test_point_rule_errors():
 
 
 def test_plan_of_a_written_library(tmp_path):
-    """Every arc of the recorded sample library: four tables, each at its points, the edges from the function."""
+    """Every arc of the library merged from the recorded sample fragments: four tables, each at its
+    points, the edges from the function."""
+    from kipin.liberty import writer
+
     lib = "sky130_fd_sc_hd"
-    p = paths.REPO / "samples" / f"{lib}__tt_025C_1v80.lib"
+    p = writer.merge(lib, "tt_025C_1v80", fragments=paths.REPO / "samples", out=tmp_path / f"{lib}.lib",
+                     command="pytest")
     wl = written.read_written(p, written.cell_names(p))
     arcs, planned, tables, problems = nldm.plan(lib, wl, RULE, 0.005)
     assert arcs and len(tables) == 4 * len(arcs) and not problems

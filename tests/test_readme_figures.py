@@ -23,20 +23,13 @@ Made by `python -m kipin report` at commit abc123, from the build folder build. 
 ## Netlist kinds
 """
 
-LIB = """/*
- * Kipin Liberty library kipin_sky130_fd_sc_hd__tt_025C_1v80
- * Measured on the extracted netlists of sky130_fd_sc_hd (section 2.4) by Kipin's ngspice runs; 2 cells.
- * Made by: python -m kipin.liberty.merge build
- * Commit: abc123
- */
-library ("x") {
-    cell ("sky130_fd_sc_hd__inv_2") {
-    }
-    cell ("sky130_fd_sc_hd__buf_1") {
-    }
+LIB = """/* kipin fragment: library=sky130_fd_sc_hd corner=tt_025C_1v80 cell=inv_2 kind=extracted
+ * Figures from Kipin's ngspice runs on the extracted netlist (section 2.4) at tt_025C_1v80; units pF and ns.
+ * Made by: python -m kipin run
+ * Commit: abc123 */
+cell ("sky130_fd_sc_hd__inv_2") {
 }
 """
-
 
 def test_the_committed_docs_are_what_the_committed_report_and_samples_give():
     assert rd.main(["--check"]) == 0
@@ -75,16 +68,31 @@ def test_a_report_without_its_lines_is_refused(tmp_path, cut):
         rd.measured_block(rep)
 
 
-def test_samples_readme_names_each_librarys_command_commit_and_cells(tmp_path):
-    (tmp_path / "a.lib").write_text(LIB)
+def test_samples_readme_names_each_fragments_cell_kind_command_and_commit(tmp_path):
+    d = tmp_path / "sky130_fd_sc_hd" / "tt_025C_1v80"
+    d.mkdir(parents=True)
+    (d / "inv_2.lib").write_text(LIB)
     text = rd.samples_readme(tmp_path, "Left out: none.")
-    assert "`a.lib`: written by `python -m kipin.liberty.merge build` at commit abc123" in text
-    assert "cells inv_2, buf_1." in text and text.endswith("Left out: none.\n")
-    (tmp_path / "b.lib").write_text("library (x) {}\n")
+    assert ("`sky130_fd_sc_hd/tt_025C_1v80/inv_2.lib`: sky130_fd_sc_hd inv_2 at tt_025C_1v80, measured on the "
+            "extracted netlist; written by `python -m kipin run` at commit abc123.") in text
+    assert text.endswith("Left out: none.\n")
+    (d / "buf_1.lib").write_text('cell ("x") {}\n')
     with pytest.raises(KipinError, match="no header comment"):
         rd.samples_readme(tmp_path, "")
-    with pytest.raises(KipinError, match="no sample library"):
+    (d / "buf_1.lib").write_text("/* no meta line\n * Made by: x\n * Commit: y */\ncell (x) {}\n")
+    with pytest.raises(KipinError, match="kipin fragment"):
+        rd.samples_readme(tmp_path, "")
+    with pytest.raises(KipinError, match="no sample fragment"):
         rd.samples_readme(tmp_path / "none", "")
+
+
+def test_every_sample_is_a_fragment_under_the_specifications_size():
+    from kipin import inputs
+
+    most = int(inputs.limits()["measure"]["fragment_max_bytes"])
+    libs = sorted((paths.REPO / "samples").glob("**/*.lib"))
+    assert libs and all(p.stat().st_size < most for p in libs), [(p.name, p.stat().st_size) for p in libs]
+    assert all(len(p.relative_to(paths.REPO / "samples").parts) == 3 for p in libs)
 
 
 def test_the_readme_names_no_figure_outside_its_block():

@@ -230,19 +230,32 @@ def driver_rise_fall(view: BuildView, g: Gate73) -> Choice:
                   ratio, why, {"pin_edge": pe, "at": at})
 
 
-# ================================================================ F8
-def pin_rise_fall(view: BuildView, g: Gate73) -> Choice:
+# ================================================================ F7 and F8: a load read for another
+def pin_edge_moves(view: BuildView, g: Gate73, loads) -> list[tuple]:
+    """Per written pin edge, loads(pin dict, pin edge) -> (written pF, faulty pF) or None; the delay_shift
+    of the driver's table from the one to the other (7.3's slews and copies): [(ratio, library, cell,
+    pin, pin edge, written, faulty, point)], the greatest move first, ties by library, cell, pin, edge."""
     cands = []
     for (lib, cell, pin), p in sorted(view.pins.items()):
         for pe in EDGES:
-            own, other = p.get(f"{pe}_capacitance"), p.get(f"{OTHER[pe]}_capacitance")
-            if own is None or other is None:
+            got = loads(p, pe)
+            if got is None:
                 continue
-            ratio, at = delay_shift(view.drivers[lib], _table_of(pe), g, own, other)
-            cands.append((ratio, lib, cell, pin, pe, own, other, at))
+            ratio, at = delay_shift(view.drivers[lib], _table_of(pe), g, got[0], got[1])
+            cands.append((ratio, lib, cell, pin, pe, got[0], got[1], at))
+    cands.sort(key=lambda c: (-c[0], c[1:5]))
+    return cands
+
+
+# ================================================================ F8
+def pin_rise_fall(view: BuildView, g: Gate73) -> Choice:
+    def loads(p, pe):
+        own, other = p.get(f"{pe}_capacitance"), p.get(f"{OTHER[pe]}_capacitance")
+        return None if own is None or other is None else (own, other)
+
+    cands = pin_edge_moves(view, g, loads)
     if not cands:
         raise KipinError("no written pin carries both rise_capacitance and fall_capacitance")
-    cands.sort(key=lambda c: (-c[0], c[1:5]))
     ratio, lib, cell, pin, pe, own, other, at = cands[0]
     if not ratio > 1:
         raise NoArc(f"swapping rise and fall capacitance moves 7.3's delay by {ratio:.2f} of the bound at most: "
@@ -263,19 +276,16 @@ def range_min_for_max(view: BuildView, g: Gate73) -> Choice:
     copies x range min, over 7.3's bound, at 7.3's slews and copies (delay_shift); the pin edge of the
     greatest move is chosen, in max analysis. A move not above 1 is no arc where the fault alone moves
     the judged delay past the bound (NoArc)."""
-    cands = []
-    for (lib, cell, pin), p in sorted(view.pins.items()):
-        for pe in EDGES:
-            rng = p.get(f"{pe}_capacitance_range")
-            if not isinstance(rng, (list, tuple)) or len(rng) != 2:
-                continue
-            lo, hi = float(rng[0]), float(rng[1])
-            ratio, at = delay_shift(view.drivers[lib], _table_of(pe), g, hi, lo)
-            cands.append((ratio, lib, cell, pin, pe, lo, hi, at))
+    def loads(p, pe):
+        rng = p.get(f"{pe}_capacitance_range")
+        if not isinstance(rng, (list, tuple)) or len(rng) != 2:
+            return None
+        return float(rng[1]), float(rng[0])     # max analysis: the written max, then the min read for it
+
+    cands = pin_edge_moves(view, g, loads)
     if not cands:
         raise KipinError("no written pin carries a capacitance range")
-    cands.sort(key=lambda c: (-c[0], c[1:5]))
-    ratio, lib, cell, pin, pe, lo, hi, at = cands[0]
+    ratio, lib, cell, pin, pe, hi, lo, at = cands[0]
     if not ratio > 1:
         raise NoArc(f"writing each range's min for its max moves 7.3's max analysis by {ratio:.2f} of the bound at "
                     f"most ({lib} {cell}/{pin} {pe}, range {lo * 1e3:.4f}..{hi * 1e3:.4f} fF): no range whose ends "

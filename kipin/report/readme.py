@@ -1,7 +1,8 @@
 """The figures the docs quote, made from the files that hold them (issue 24: docs that drift from the
 runs): the README's block of measured figures from the committed report (reports/<corner>.md, which
 names the command, commit and run record it was made from), and samples/README.md from the headers
-of the sample libraries (each names the command and commit that wrote it, and the cells it holds).
+of the sample fragments (each names its library, corner, cell, netlist kind, and the command and
+commit that wrote it).
 
     python -m kipin.report.readme            # rewrite both from the committed files
     python -m kipin.report.readme --check    # exit 1 when either differs from what the files give
@@ -55,35 +56,37 @@ def readme_text(readme: str, block: str) -> str:
 
 
 def lib_header(lib: Path) -> dict:
-    """The header comment of a written library: made-by command, commit, netlist kind, and its cells."""
+    """The header comment of a written fragment: library, corner, cell, netlist kind (its 'kipin
+    fragment:' line, kipin.liberty.writer.fragment_meta), the made-by command and the commit."""
+    from ..liberty.writer import fragment_meta
+
     text = Path(lib).read_text()
     head = re.match(r"/\*(.*?)\*/", text, flags=re.S)
     if not head:
         raise KipinError("no header comment", lib)
-    h = head.group(1)
-    made = re.search(r"Made by: (.+)", h)
-    commit = re.search(r"Commit: (\S+)", h)
-    kind = re.search(r"Measured on the (\w+) netlists of (\S+)", h)
-    if not (made and commit and kind):
-        raise KipinError("the header comment names no command, commit or netlist kind", lib)
-    cells = re.findall(r'^\s*cell \("?([A-Za-z0-9_]+)"?\)', text, flags=re.M)
-    return {"made": made.group(1).strip(), "commit": commit.group(1), "kind": kind.group(1),
-            "library": kind.group(2), "cells": cells}
+    made = re.search(r"Made by: (.+)", head.group(1))
+    commit = re.search(r"Commit: (\S+)", head.group(1))
+    if not (made and commit):
+        raise KipinError("the header comment names no command or commit", lib)
+    return {**fragment_meta(head.group(0), str(lib)), "made": made.group(1).strip(), "commit": commit.group(1)}
 
 
 def samples_readme(folder: Path, left_out: str) -> str:
-    """samples/README.md from the sample libraries' headers; left_out is the sentence that says which
-    cells the run left out and where the figures are (from the report)."""
-    libs = sorted(Path(folder).glob("*.lib"))
+    """samples/README.md from the headers of the sample fragments (samples/<library>/<corner>/<cell>.lib,
+    as the main job writes them under <build>/liberty/fragments); left_out is the sentence that says
+    where the cells the run left out are named (from the report)."""
+    libs = sorted(Path(folder).glob("*/*/*.lib"))
     if not libs:
-        raise KipinError("no sample library", folder)
-    L = ["# Samples of Kipin's written libraries", "",
+        raise KipinError("no sample fragment", folder)
+    L = ["# Samples of Kipin's written Liberty", "",
          "Made by `python -m kipin.report.readme` from the header comment of each file below (the command "
-         "writes this file anew): each file is a merged library that a main job wrote, copied by `make samples`.", ""]
+         "writes this file anew): each file is a Liberty fragment, one cell at one corner, that a main job "
+         "wrote (each under the specification's 50 KB), copied by `make samples`; `make libs` merges such "
+         "fragments into one library per kit library and corner (kipin.liberty.writer.merge).", ""]
     for lib in libs:
         h = lib_header(lib)
-        L.append(f"- `{lib.name}`: written by `{h['made']}` at commit {h['commit']}, measured on the {h['kind']} "
-                 f"netlists of {h['library']}; cells {', '.join(c.split('__')[-1] for c in h['cells'])}.")
+        L.append(f"- `{lib.relative_to(folder)}`: {h['library']} {h['cell']} at {h['corner']}, measured on the "
+                 f"{h['kind']} netlist; written by `{h['made']}` at commit {h['commit']}.")
     L += ["", left_out]
     return "\n".join(L) + "\n"
 
@@ -92,7 +95,7 @@ def left_out_sentence(report: Path) -> str:
     """The report's line on the cells the run left out, or a sentence that it names none."""
     text = Path(report).read_text()
     rel = report.relative_to(paths.REPO) if report.is_relative_to(paths.REPO) else report
-    return (f"The cells the run left out of these libraries, each with its measured figure, are on the unmet "
+    return (f"The cells the run left out of the written libraries, each with its measured figure, are on the unmet "
             f"list of `{rel}` (section \"Unmet list\").") if "Unmet list" in text else \
         f"`{rel}` has no unmet list: which cells the run left out is not stated here."
 

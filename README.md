@@ -10,7 +10,7 @@ This README states what the code does and which command shows it. Its measured f
 here: the block under "Measured" is made by `python -m kipin.report.readme` from the committed report
 (`reports/<corner>.md`, which names the command, commit and run record it was made from), and
 `tests/test_readme_figures.py` fails when the README or `samples/README.md` differ from what the
-committed report and sample libraries give.
+committed report and sample fragments give.
 
 ## The two commands
 
@@ -153,8 +153,8 @@ main job and every gate on every point (no sample), then the check and the unmet
   format-limit waiver with its figure.
 - Report: `python -m kipin report --out reports` writes `reports/<corner>.md`, error histograms and
   the 7.3 (c) figures; `python -m kipin.report.readme` then makes the README's measured block and
-  `samples/README.md` from it and from `samples/` (`make samples` copies a build's libraries there
-  and runs it).
+  `samples/README.md` from it and from `samples/` (`make samples` copies a build's Liberty
+  fragments there, one cell each, and runs it).
 
 ## Measured
 
