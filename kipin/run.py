@@ -5,8 +5,9 @@
 For every corner, library, netlist kind and cell: extract (hd, with Netgen LVS), measure
 pin capacitance (every kind) and NLDM timing (the written kind), write the Liberty fragments of
 the written kind, merge them with `make libs`, run the leave-out step (7.3, then 7.2, on every listed
-cell: a listed cell that misses is left out, <build>/left_out.json, and the libraries are merged
-again), and record what ran in <build>/run.json.
+cell, then 7.4 on the paths through the listed cells still written: a listed cell that misses is left
+out, <build>/left_out.json, and the libraries are merged again), and record what ran in
+<build>/run.json.
 """
 from __future__ import annotations
 
@@ -50,10 +51,12 @@ def lvs_all(cells: list[inputs.CellEntry]) -> dict:
 
 
 def leave_out_misses(corners, cells) -> list[dict]:
-    """Run the direct transistor-run gate (7.3) on the merged libraries, loading the listed cells only,
+    """Run the direct transistor-run gate (7.3) on the merged libraries, loading every written cell,
     and leave out every listed cell with a point past its limit; support cells (the driver, and the
     cells Yosys needs) are never left out, so a miss of theirs fails the gate step of `make test`,
-    which runs 7.3 on every written cell.
+    which runs 7.3 on every written cell. The support cells are loaded for the range room of their
+    pins (kipin.gates.ceff.room), which 7.4's leave-out run (paths_misses) reads from the record; their
+    circuits are the gate step's own, which then come from the cache.
 
     Returns and records (<build>/left_out.json) [{library, corner, cell, gate, error, where, items}]:
     items are the 7.3 record items (kipin.gates.direct delay_item) of the cell's judged points past
@@ -71,9 +74,12 @@ def leave_out_misses(corners, cells) -> list[dict]:
     if not any(listed.values()):
         return []
     for corner in corners:
-        res = direct.run(corner.name, roles={"listed"})
+        res = direct.run(corner.name)
         if hasattr(res, "out_edge"):      # a full run's Result (not a verdict alone)
-            step_items += direct.record_items(res)
+            # the listed cells' items (the report's histograms of this step), every pin's range room
+            step_items += [it for it in direct.record_items(res)
+                           if it.get("part") == "b-room" or "cell" not in it
+                           or it["cell"] in listed.get(it.get("library"), ())]
         lim = res.verdict.limits
         out_edge = getattr(res, "out_edge", {})
         for c in class_figures(res):
@@ -108,8 +114,9 @@ def leave_out_misses(corners, cells) -> list[dict]:
 
 
 def leave_out_record_path(gate: str) -> Path:
-    """<build>/gates/leave_out_<gate>.json: the items of the leave-out step's run of a gate (7.3, 7.2) on
-    the listed cells, the report's histograms of the cells it judged, written or left out."""
+    """<build>/gates/leave_out_<gate>.json: the items of the leave-out step's run of a gate (7.3, 7.2,
+    7.4) on the listed cells, the report's histograms of the cells it judged, written or left out (7.3's
+    also holds the range room of every written pin, "b-room" items, which 7.4's run reads)."""
     return paths.build_dir() / "gates" / f"leave_out_{gate}.json"
 
 
@@ -158,6 +165,60 @@ def ac_misses(corners, cells, gone: list[dict]) -> list[dict]:
                             f"{it.reference_pF * 1e3:.4f} fF, {it.ratio:.2f} of the bound"
                             + (f" [{it.note}]" if it.note else ""), "where": spot}
         rows.append({"library": lib, "corner": corner, "cell": cell, "gate": "7.2", **row})
+    results.save_left_out([*gone, *rows])
+    return rows
+
+
+def paths_misses(corners, cells, gone: list[dict]) -> list[dict]:
+    """Run the whole-timed-path gate (7.4) on the merged libraries, on every path of [[direct.paths]]
+    through written cells (each row holds at most one listed cell: kipin/gates/paths_def.py), the
+    format limit measured on the range room of 7.3's leave-out run, and leave out the listed cell of
+    every row with a point past the bound it is judged at (path_rel, or the wider bound of a measured
+    format limit). A row of support cells alone leaves nothing out: its miss fails the gate step, as
+    does a point left undecided. Appends to and records (<build>/left_out.json) the rows of `gone`;
+    returns the new rows."""
+    import json
+
+    from .gates import paths_def, paths_gate, paths_room
+
+    listed = {lib: {e.names[lib] for e in cells if e.role == "listed"} for lib in inputs.libraries()}
+    leave_out_record_path("paths").unlink(missing_ok=True)
+    if not any(listed.values()):
+        return []
+    try:
+        step = json.loads(leave_out_record_path("direct").read_text())
+    except (OSError, json.JSONDecodeError) as exc:
+        raise KipinError(f"7.4's leave-out run reads the range room of 7.3's: {exc}",
+                         leave_out_record_path("direct")) from None
+    step_items, rows = [], []
+    for corner in corners:
+        room = paths_room.room_from_items(step.get("items", []), corner.name, inputs.libraries())
+        libs = [lib for lib in inputs.libraries() if paths_def.timed_paths(lib, required=False)]
+        if not libs:
+            continue
+        res = paths_gate.run(corner.name, libs, room=room)
+        step_items += paths_gate.record_items(res)
+        v = res.verdict
+        row_of = {(lib, p.name): p for lib in res.libraries for p in res.paths.get(lib, [])}
+        worst: dict = {}
+        for c in v.compared:
+            p = row_of.get((c.library, c.path))
+            if p is None or c.ratio(v.path_rel) <= 1:
+                continue
+            for cell in sorted({s.cell for s in p.stages} & listed[c.library]):
+                key = (c.library, corner.name, cell)
+                if key not in worst or c.ratio(v.path_rel) > worst[key][0]:
+                    worst[key] = (c.ratio(v.path_rel), c)
+        items = paths_gate.record_items(res)
+        for (lib, cor, cell), (ratio, c) in sorted(worst.items()):
+            bound = "the wider bound of its class's measured format limit" if c.waiver else "the limit"
+            rows.append({"library": lib, "corner": cor, "cell": cell, "gate": "7.4",
+                         "error": f"{c.analysis} {c.rel:+.2%} (OpenSTA {c.sta_ns * 1e3:.2f} ps, ngspice "
+                                  f"{c.spice_ns * 1e3:.2f} ps), {ratio:.2f} of {bound}",
+                         "where": f"path {c.path} input {c.edge} ({lib})",
+                         "items": [it for it in items if it.get("library") == lib and "spice_ns" in it
+                                   and it["path"].split("/")[0] == c.path.split("/")[0] and not it["ok"]]})
+    save_leave_out_record("paths", step_items)
     results.save_left_out([*gone, *rows])
     return rows
 
@@ -225,7 +286,8 @@ def characterise_all(todo: list[tuple], timing: bool | None = None) -> list[dict
 def main_job(command: str) -> dict:
     """The main job: characterise every cell at every corner, write the fragments of the written kind,
     merge them, run the leave-out step (7.3 and then 7.2 on every listed cell: leave_out_misses,
-    ac_misses), leave out the listed cells that miss and merge again, and record the run. It takes no
+    ac_misses; leave out the listed cells that miss and merge again; then 7.4 on the paths through the
+    listed cells still written: paths_misses, and again), and record the run. It takes no
     option that changes what it runs: the planted faults' copies (kipin.gates.faults) run it as
     `python -m kipin run`, as the product runs."""
     corners = inputs.read_corners()
@@ -263,9 +325,9 @@ def main_job(command: str) -> dict:
             raise KipinError(f"make libs failed: {make.stderr.strip() or make.stdout.strip()}")
 
     make_libs()
-    gone = leave_out_misses(corners, cells)
-    gone = gone + ac_misses(corners, cells, gone)
-    if gone:
+
+    def leave_out(gone: list[dict]) -> None:
+        nonlocal fragments
         for g in gone:
             frag = writer.fragment_path(g["library"], g["corner"], g["cell"])
             frag.unlink(missing_ok=True)
@@ -273,7 +335,14 @@ def main_job(command: str) -> dict:
             left_out.append({"library": g["library"], "corner": g["corner"], "cell": g["cell"],
                              "section": g["gate"], "reason": f"missed {g['gate']}: {g['where']}, error {g['error']}"
                                                             + (f"; 7.3 (c): {g['format']}" if g.get("format") else "")})
-        make_libs()
+        if gone:
+            make_libs()
+
+    gone = leave_out_misses(corners, cells)
+    gone = gone + ac_misses(corners, cells, gone)
+    leave_out(gone)
+    # 7.4 on the paths through the cells still written (the library merged without those just left out)
+    leave_out(paths_misses(corners, cells, gone))
     libs = sorted(str(writer.merged_path(lib, c.name)) for lib in inputs.libraries() for c in corners
                   if writer.merged_path(lib, c.name).is_file())
     manifest = {"command": command, "commit": writer.commit(), "run_id": new_run_id(), "sample": sample.describe(),

@@ -209,20 +209,25 @@ def waiver_rows(items: list[dict], acc: dict) -> list[tuple[str, str, str]]:
 
 def path_waiver_rows(items: list[dict], acc: dict) -> list[tuple[str, str, str]]:
     """(part, section, reason) of each 7.4 item judged at the wider bound (a "waiver" item of the paths
-    gate's record, kipin/gates/paths_gate.py record_items), with its figure and its nominal's."""
+    gate's record, kipin/gates/paths_gate.py record_items), with its figure, the same point's figure on
+    the room library (kipin/gates/paths_room.py: the measure of the format limit) and its nominal's."""
     out = []
     for it in items:
         if not it.get("waiver"):
             continue
         f = it.get("bound_factor")
         judged = f"judged at {f:g} times it" if _num(f) else "judged at an unrecorded factor"
+        room, spice = it.get("room_sta_ns"), it.get("spice_ns")
+        room_rel = (room - spice) / spice if _num(room) and _num(spice) and spice else None
         out.append((f"7.4 format-limit waiver: {it.get('library')} path {it.get('path')} input {it.get('edge')} "
                     f"{it.get('analysis')} analysis", "7.4",
-                    f"OpenSTA {_ps(it.get('sta_ns'))} against ngspice {_ps(it.get('spice_ns'))}, "
+                    f"OpenSTA {_ps(it.get('sta_ns'))} against ngspice {_ps(spice)}, "
                     f"{_pct(it.get('error_rel'))}, past {acc['path_rel']:.0%}; {judged} (config/kipin.toml [direct] "
-                    f"format_limit_factor, the wider bound of section 7): the same path on the library with its "
-                    f"capacitance ranges removed is {_pct(it.get('nominal_rel'))}, within {acc['path_rel']:.0%}; the "
-                    "excess comes from the ranges, which bound every state of each pin"
+                    f"format_limit_factor, the wider bound of section 7): its class ({it.get('library')} path "
+                    f"{str(it.get('path')).split('/')[0]}, {it.get('analysis')} analysis) is a measured limit of the "
+                    f"format: on the room library, every range moved to the ends that still bound every state by "
+                    f"7.3, some point of it is still past {acc['path_rel']:.0%} (this point {_ps(room)}, "
+                    f"{_pct(room_rel)}); the nominal (ranges removed) is {_pct(it.get('nominal_rel'))}"
                     f"{'' if it.get('ok') else '; past even the wider bound: the gate fails'}"))
     return out
 

@@ -303,7 +303,7 @@ def test_the_leave_out_run_plans_the_samples_copy_counts(monkeypatch, tmp_path):
     monkeypatch.setenv(sample.ENV, "config/ci_sample.toml")
     with pytest.raises(Planned):
         run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
-    assert seen == [(tuple(inputs.load_toml(paths.CONFIG / "ci_sample.toml")["direct"]["copies"]), {"listed"})]
+    assert seen == [(tuple(inputs.load_toml(paths.CONFIG / "ci_sample.toml")["direct"]["copies"]), None)]
 
 
 def test_a_sample_outside_the_range_stops_the_gate_before_any_run(monkeypatch, tmp_path):

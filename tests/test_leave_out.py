@@ -149,7 +149,10 @@ def test_the_list_starts_afresh(build, monkeypatch):
     assert seen["left"] == [] and results.left_out() == []
 
 
-def test_the_leave_out_step_loads_the_listed_cells_only(build, monkeypatch):
+def test_the_leave_out_step_loads_every_written_cell(build, monkeypatch):
+    """7.3's leave-out run loads every written cell (roles None): the support cells' range room is
+    what 7.4's leave-out run measures its format limit on; only listed cells are ever left out
+    (test_listed_cell_past_its_limit_is_left_out_support_cell_is_not)."""
     calls = []
 
     def f(corner=None, *a, **k):
@@ -157,7 +160,7 @@ def test_the_leave_out_step_loads_the_listed_cells_only(build, monkeypatch):
         return SimpleNamespace(verdict=direct_verdict.DirectVerdict(dict(LIM)))
     monkeypatch.setattr(direct, "run", f)
     run.leave_out_misses(inputs.read_corners(), inputs.read_cells())
-    assert calls and all(r == {"listed"} for r in calls)
+    assert calls and all(r is None for r in calls)
 
 
 def test_plan_by_role():
@@ -284,8 +287,8 @@ def test_only_cells_restricts_the_loads_of_7_3():
 # ---------------------------------------------------------------- the main job always runs its leave-out step
 def test_the_main_job_characterises_every_cell_and_runs_its_leave_out_step(tmp_path, monkeypatch):
     """main_job takes the command alone (no option that only the planted faults' copies would set):
-    it characterises every cell of every library and kind at every corner, runs 7.3's and then 7.2's
-    leave-out step on the corners and cells, and records the cells they leave out. The steps are
+    it characterises every cell of every library and kind at every corner, runs 7.3's, then 7.2's, then
+    7.4's leave-out step on the corners and cells, and records the cells they leave out. The steps are
     made up here (no ngspice run); the copies of kipin.gates.faults run this job as `python -m kipin run`."""
     import inspect
     import subprocess
@@ -313,14 +316,19 @@ def test_the_main_job_characterises_every_cell_and_runs_its_leave_out_step(tmp_p
         steps.append(("7.2", [c.name for c in corners], len(cells), list(gone)))
         return []
 
+    def timed(corners, cells, gone):
+        steps.append(("7.4", [c.name for c in corners], len(cells), list(gone)))
+        return []
+
     monkeypatch.setattr(run, "leave_out_misses", leave)
     monkeypatch.setattr(run, "ac_misses", ac)
+    monkeypatch.setattr(run, "paths_misses", timed)
     m = run.main_job("pytest")
     corners, cells = inputs.read_corners(), inputs.read_cells()
     want = {(lib, kind, c.name, e.names[lib]) for c in corners for lib in inputs.libraries()
             for kind in inputs.library(lib)["kinds"] for e in cells}
     assert set(seen) == want and len(seen) == len(want)
     names = [c.name for c in corners]
-    assert steps == [("7.3", names, len(cells)), ("7.2", names, len(cells), [row])]
+    assert steps == [("7.3", names, len(cells)), ("7.2", names, len(cells), [row]), ("7.4", names, len(cells), [row])]
     assert any(lo.get("section") == "7.3" and lo["cell"] == "xor2_1" and "missed 7.3" in lo["reason"]
                for lo in m["left_out"])

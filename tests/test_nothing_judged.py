@@ -83,7 +83,7 @@ def no_path_timed(monkeypatch, tmp_path):
         return cor, libs, tmp_path / "paths", {lib: tmp_path / f"{lib}.lib" for lib in libs}
 
     monkeypatch.setattr(pg.common, "gate_run_setup", setup)
-    monkeypatch.setattr(pg, "timed_paths", lambda lib, rows=None: [])
+    monkeypatch.setattr(pg, "timed_paths", lambda lib, *a, **k: [])
     monkeypatch.setattr(pg, "skipped_paths", lambda lib: [("nand_a", ["inv_8"]), ("listed_data", ["mux2i_1", "xor2_1"])])
     return libs
 

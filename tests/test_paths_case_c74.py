@@ -9,8 +9,11 @@ apart from Kipin's code) are the independent reference: ngspice 412.74 ps (input
 (fall); OpenSTA on that library: min 359.14 and 349.91 ps, nominal (ranges removed) 384.02 and
 367.27 ps, max 384.46 and 372.16 ps. Min analysis there lies 12.99 % and 12.49 % early of ngspice,
 past the 10 % of section 7.4: the gate before issue 19 judged min analysis only for being late and
-passed it. The gate must now judge that side: fail, or list each as a measured format-limit waiver
-at the wider bound with its figure (the nominal within 10 %)."""
+passed it, and the gate of issues 19 to 29 called it a format-limit waiver because the nominal lay
+within 10 %, with nothing measured (issue 30). The format limit is now measured on the room library
+(kipin/gates/paths_room.py), from the range room of this build's gate 7.3 record: these tests run
+after the gate step of `make test`."""
+import re
 from pathlib import Path
 
 import pytest
@@ -50,28 +53,66 @@ def test_both_tools_agree_with_the_independent_reference(result, edge):
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_min_analysis_early_past_the_limit_is_judged_never_passed_silently(result, edge):
+def test_min_analysis_early_past_the_limit_fails_where_the_room_meets_it(result, edge):
+    """Min analysis 12-13 % early of ngspice. The room library (the same pins' ranges moved to the ends
+    that still bound every state by 7.3, measured by this build's gate 7.3) meets 10 % at the same
+    points, as the library written at 773dc14 did (shared case c-74-written-listed: -9.41 %, -8.79 %):
+    a value the entries can carry meets the bound, so the excess is a miss of that library's ranges,
+    not a limit of the format. The gate fails on it, with no waiver (issue 30)."""
     v = result.verdict
     path_rel = float(inputs.limits()["accuracy"]["path_rel"])
     (c,) = [c for c in v.compared if c.edge == edge and c.analysis == "min"]
     assert c.rel < -path_rel                       # early of ngspice past the 10 % of 7.4
-    failed = any(f"input {edge} min" in f for f in v.failures)
-    # either the gate fails on it, or it is a waiver judged at the wider bound, listed with its figure
-    assert failed or (c.waiver and c.factor > 1 and c.side == "both")
-    if c.waiver:
-        rows = path_waiver_rows(pg.record_items(result), inputs.limits()["accuracy"])
-        mine = [r for r in rows if f"input {edge} min" in r[0]]
-        assert len(mine) == 1 and f"{c.rel:+.2%}" in mine[0][2]
-        # the nominal of the same path is within the limit: the excess comes from the ranges
-        assert abs(c.nominal_rel) <= path_rel
+    assert not c.waiver and c.factor == 1.0
+    (f,) = [f for f in v.failures if f"input {edge} min" in f]
+    assert "not a limit of the format" in f
+    (pc,) = [pc for pc in v.classes if pc.analysis == "min"]
+    assert pc.limit is False and not pc.why and -path_rel <= pc.measured_rel < 0
+    (room,) = [r for r in result.room_sta if r.edge == edge and r.analysis == "min"]
+    assert room.delay_ns > c.sta_ns                # the room's range mins lie above the 9a114b2 library's
+    assert not v.passed and not v.waivers
+    assert path_waiver_rows(pg.record_items(result), inputs.limits()["accuracy"]) == []
 
 
 def test_the_gate_does_not_report_a_plain_pass(result):
-    """The record's figure names the waivers; no min item past the limit is an unmarked pass."""
+    """No min item past the limit is an unmarked pass: each is a failure or a waiver."""
     v = result.verdict
     path_rel = float(inputs.limits()["accuracy"]["path_rel"])
     for c in v.compared:
         if abs(c.rel) > path_rel:
             assert c.waiver or any(c.where() in f for f in v.failures)
-    if v.waivers:
-        assert "format-limit waivers" in pg.figure(result)
+
+
+# ---------------------------------------------------------------- issue 30, step 4: ranges too wide
+def widened(text: str, k: float) -> tuple[str, int]:
+    """Liberty text with each capacitance range's min divided by k and its max multiplied by k."""
+    def one(m):
+        lo, hi = float(m.group(3)), float(m.group(4))
+        return f"{m.group(1)}{m.group(2)}_capacitance_range ({lo / k:.6g}, {hi * k:.6g});"
+    return re.subn(r"^(\s*)(rise|fall)_capacitance_range\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;", one, text,
+                   flags=re.M)
+
+
+@pytest.fixture(scope="module")
+def wide_result(tmp_path_factory):
+    """The build's written hdll library with every range end moved out by 10 % of its value (a range
+    wider than any measurement gives: a miss of the model, not of the format), on the same path."""
+    from kipin.gates.written import written_liberty
+
+    folder = tmp_path_factory.mktemp("c74wide")
+    text, n = widened(written_liberty(HDLL, inputs.read_corners()[0].name).read_text(), 1.1)
+    assert n > 0
+    lib = folder / "wide.lib"
+    lib.write_text(text)
+    return pg.run(None, [HDLL], {HDLL: str(lib)}, folder, rows=[ROW])
+
+
+def test_ranges_too_wide_fail_7_4_on_their_own(wide_result):
+    """Whatever 7.3 finds: min analysis on the widened ranges early past 10 % is no format limit (the
+    room library meets 10 %) and fails; nothing of it is a waiver."""
+    v = wide_result.verdict
+    path_rel = float(inputs.limits()["accuracy"]["path_rel"])
+    early = [c for c in v.compared if c.analysis == "min" and c.rel < -path_rel]
+    assert early, [(c.edge, c.rel) for c in v.compared]
+    assert not v.passed and not v.waivers
+    assert all(any(c.where() in f and "not a limit of the format" in f for f in v.failures) for c in early)

@@ -1,8 +1,7 @@
 """Gate of the specification, section 7.4: whole timed paths (kipin/gates/paths_gate.py). Every
-analysis is judged either way within path_rel; a min (max) figure earlier (later) than ngspice past
-it whose nominal lies within it is a measured format limit, judged at the wider bound and listed as a
-waiver; min later and max earlier past it never are. Planted figures (no simulator) just past and
-just inside each limit, on each side; each worst on unequal inputs in both orders."""
+analysis is judged either way within path_rel (the measured format limit and its waivers:
+tests/test_paths_format_limit.py). Planted figures (no simulator) just past and just inside each
+limit, on each side; each worst on unequal inputs in both orders."""
 from __future__ import annotations
 
 import dataclasses
@@ -38,6 +37,12 @@ def base(delay_ns: float = 0.400):
                 for a in JUDGED:
                     sta.append(pg.StaPath(lib, name, e, a, delay_ns, EDGES_AT[e]))
     return planned, spice, sta, expected
+
+
+def same(sta):
+    """The room library's figures (tests/test_paths_format_limit.py) equal to the written library's:
+    every min (max) excess past the limit is then a measured format limit of its class."""
+    return [p for p in sta if p.analysis in common.ANALYSES]
 
 
 def put(sta, lib, name, e, a, **change):
@@ -109,91 +114,8 @@ def test_min_and_max_within_the_limit_either_way(analysis, lib, name, edge, sign
     assert not judged_at(lib, name, edge, analysis, 1 + sign * 0.5).passed
 
 
-# ---------------------------------------------------------------- the format limit of 7.4 (waivers)
-# min early and max late, each past 10 % with the nominal within it: the side the ranges push to
+# the side the ranges push to: min early, max late (the format limit's side; tests/test_paths_format_limit.py)
 WAIVED_SIDE = {"min": -1, "max": 1}
-
-
-@pytest.mark.parametrize("analysis", common.ANALYSES)
-@pytest.mark.parametrize("nominal", [1.0, 1 - REL * 0.999, 1 + REL * 0.999])
-def test_a_format_limit_is_judged_at_the_wider_bound(analysis, nominal):
-    """min analysis earlier (max later) than ngspice past 10 %, the nominal of the same path and edge
-    within 10 % (and so the min figure earlier, the max later, than the nominal's): a waiver at factor
-    2. At 1.5 times the limit it passes, marked and carrying its nominal's error; at 2.1 times it fails
-    and is named as a waiver; just past twice the limit fails, just inside passes."""
-    s = WAIVED_SIDE[analysis]
-    v = judged_at("libB", "p2", "fall", analysis, 1 + s * REL * 1.5, nominal, WIDE)
-    assert v.passed, v.failures
-    c = item(v, "libB", "p2", "fall", analysis)
-    assert (c.waiver, c.factor, c.side) == (True, WIDE, "both") and c.ratio(REL) == pytest.approx(0.75)
-    assert c.nominal_rel == pytest.approx(nominal - 1)
-    assert v.waivers == [c]
-    assert judged_at("libB", "p2", "fall", analysis, 1 + s * REL * 2 * 0.999, nominal, WIDE).passed
-    for k in (2.1, 2 * 1.001):
-        v = judged_at("libB", "p2", "fall", analysis, 1 + s * REL * k, nominal, WIDE)
-        assert not v.passed and len(v.failures) == 1, v.failures
-        assert "libB path p2 input fall " + analysis in v.failures[0] and "format-limit waiver" in v.failures[0]
-        assert "within 20% of ngspice either way" in v.failures[0]
-        assert item(v, "libB", "p2", "fall", analysis).waiver
-    # the same figure with no wider bound configured (factor 1): a plain failure
-    v = judged_at("libB", "p2", "fall", analysis, 1 + s * REL * 1.5, nominal, 1.0)
-    assert not v.passed and not v.waivers
-
-
-@pytest.mark.parametrize("analysis", common.ANALYSES)
-@pytest.mark.parametrize("nominal", [1 - REL * 1.001, 1 + REL * 1.001, 1 - 0.3])
-def test_no_waiver_when_the_nominal_misses_the_limit(analysis, nominal):
-    """The same excess with the nominal past 10 % (either side): the range figure fails at the bound,
-    with no waiver, beside the nominal's own failure."""
-    s = WAIVED_SIDE[analysis]
-    v = judged_at("libA", "p1", "rise", analysis, 1 + s * REL * 1.5, nominal, WIDE)
-    assert not v.passed and len(v.failures) == 2, v.failures
-    c = item(v, "libA", "p1", "rise", analysis)
-    assert (c.waiver, c.factor) == (False, 1.0) and c.ratio(REL) == pytest.approx(1.5)
-    assert any(f"libA path p1 input rise {analysis}:" in f and "waiver" not in f for f in v.failures)
-    assert not v.waivers
-
-
-@pytest.mark.parametrize("analysis", common.ANALYSES)
-@pytest.mark.parametrize("k", [1.001, 1.5, 1.9])
-def test_min_late_and_max_early_never_get_a_waiver(analysis, k):
-    """min analysis later (max earlier) than ngspice past 10 %: the range then bounds no state; it
-    fails at the bound even with the nominal exact and a wider bound configured."""
-    s = -WAIVED_SIDE[analysis]
-    v = judged_at("libA", "p2", "rise", analysis, 1 + s * REL * k, 1.0, WIDE)
-    assert not v.passed and len(v.failures) == 1, v.failures
-    assert ("slow by" if s > 0 else "fast by") in v.failures[0] and "waiver" not in v.failures[0]
-    c = item(v, "libA", "p2", "rise", analysis)
-    assert (c.waiver, c.factor) == (False, 1.0) and not v.waivers
-
-
-@SIGNS
-def test_the_nominal_never_gets_a_waiver(sign):
-    v = judged_at("libA", "p1", "fall", pg.NOMINAL, 1 + sign * REL * 1.5, format_factor=WIDE)
-    assert not v.passed and not v.waivers and item(v, "libA", "p1", "fall", pg.NOMINAL).factor == 1.0
-
-
-def nominal_item(rel: float, sta_ns: float | None = None):
-    return pg.PathCompared("L", "p", "rise", pg.NOMINAL, 0.4, 0.4 * (1 + rel) if sta_ns is None else sta_ns)
-
-
-@pytest.mark.parametrize("analysis, rel, sta, nominal, want", [
-    ("min", -0.15, 0.34, nominal_item(0.0), True),
-    ("min", -0.15, 0.34, nominal_item(-0.0999), True),
-    ("min", -0.15, 0.34, nominal_item(-0.1001), False),        # nominal past the limit
-    ("min", -0.15, 0.34, nominal_item(0.1001), False),
-    ("min", -0.15, 0.34, None, False),                        # no nominal to compare with
-    ("min", -0.15, 0.34, nominal_item(0.0, sta_ns=0.33), False),   # not earlier than the nominal's figure
-    ("min", 0.15, 0.46, nominal_item(0.0), False),            # min late: never
-    ("max", 0.15, 0.46, nominal_item(0.0), True),
-    ("max", 0.15, 0.46, nominal_item(0.0999), True),
-    ("max", 0.15, 0.46, nominal_item(0.1001), False),
-    ("max", 0.15, 0.46, nominal_item(0.0, sta_ns=0.47), False),
-    ("max", -0.15, 0.34, nominal_item(0.0), False),           # max early: never
-    (pg.NOMINAL, -0.15, 0.34, nominal_item(0.0), False),
-])
-def test_format_limit_conditions(analysis, rel, sta, nominal, want):
-    assert pg.format_limit(analysis, rel, sta, nominal, REL) is want
 
 
 @pytest.mark.parametrize("analysis", common.ANALYSES)
@@ -219,24 +141,6 @@ def test_one_path_failing_alone_among_passing_ones(analysis):
     assert {it["side"] for it in items if "side" in it} == {"both"}
 
 
-def test_one_waiver_past_the_wider_bound_fails_alone():
-    """Every min figure a waiver at 1.5 times the limit (early, the nominals exact) and every max
-    figure 9 % later: all pass, every min item a waiver; one min figure 2.1 times the limit early
-    fails alone."""
-    planned, spice, sta, expected = base()
-    for lib, name in planned:
-        for e in common.EDGES:
-            sta = put(sta, lib, name, e, "min", delay_ns=0.400 * (1 - REL * 1.5))
-            sta = put(sta, lib, name, e, "max", delay_ns=0.400 * 1.09)
-    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE)
-    assert v.passed, v.failures
-    assert len(v.waivers) == len(planned) * 2 and {c.analysis for c in v.waivers} == {"min"}
-    sta = put(sta, "libA", "p2", "rise", "min", delay_ns=0.400 * (1 - REL * 2.1))
-    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE)
-    assert len(v.failures) == 1 and "libA path p2 input rise min" in v.failures[0], v.failures
-    assert v.worst().ratio(REL) == pytest.approx(2.1 / 2)
-
-
 def test_missing_nominal_figure_is_undecided():
     planned, spice, sta, expected = base()
     gone = [p for p in sta if (p.library, p.path, p.edge, p.analysis) != ("libA", "p2", "rise", pg.NOMINAL)]
@@ -247,8 +151,8 @@ def test_missing_nominal_figure_is_undecided():
 
 
 def test_a_missing_nominal_gives_its_min_and_max_no_waiver():
-    """Without the nominal figure of a path and edge, its min figure early past 10 % is not a format
-    limit (nothing shows the nominal within the limit): it fails at the bound."""
+    """Without the nominal figure of a path and edge (and with no room library measured), its min
+    figure early past 10 % gets no waiver: it fails at the bound, beside the undecided nominal."""
     planned, spice, sta, expected = base()
     sta = put(sta, "libA", "p2", "rise", "min", delay_ns=0.400 * (1 - REL * 1.5))
     gone = [p for p in sta if (p.library, p.path, p.edge, p.analysis) != ("libA", "p2", "rise", pg.NOMINAL)]
@@ -272,7 +176,7 @@ def test_worst_is_the_greatest_ratio_in_both_orders(order):
     sta = put(sta, "libB", "p1", "fall", pg.NOMINAL, delay_ns=0.400 * 1.03)
     if order == -1:
         planned, spice, sta = planned[::-1], spice[::-1], sta[::-1]
-    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE)
+    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE, room_sta=same(sta))
     assert v.passed, v.failures
     assert [(c.path, c.edge, c.analysis) for c in v.waivers] == [("p1", "rise", "min")]
     w = v.worst()
@@ -348,11 +252,14 @@ def test_record_items_carry_the_bound_the_waiver_and_the_paths_variant():
     sta = put(sta, "libA", "p1", "rise", "min", delay_ns=0.400 * (1 - REL * 1.5))
     sta = put(sta, "libA", "p1", "rise", pg.NOMINAL, delay_ns=0.400 * 0.96)
     sta = put(sta, "libB", "p2", "fall", "max", delay_ns=0.400 * (1 + REL * 2.1))
-    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE)
+    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE, room_sta=same(sta))
     tps = {lib: [tp(lib, "p1", 3, 0.02), tp(lib, "p2", 1, 0.6)] for lib in LIBS}
     items = pg.record_items(pg.Result(v, spice, sta, "c", list(LIBS), tps))
-    judged = [it for it in items if "failure" not in it]
+    judged = [it for it in items if "failure" not in it and it.get("part") != "format-class"]
     assert len(judged) == len(v.compared)
+    classes = [it for it in items if it.get("part") == "format-class"]
+    assert {(it["library"], it["path"], it["analysis"], it["format_limit"]) for it in classes} == {
+        ("libA", "p1", "min", True), ("libB", "p2", "max", True)}
     (w,) = [it for it in judged if it["waiver"] and it["ok"]]
     assert (w["library"], w["path"], w["edge"], w["analysis"]) == ("libA", "p1", "rise", "min")
     assert (w["bound_factor"], w["ok"], w["fanout"], w["slew_ns"]) == (WIDE, True, 3, 0.02)
@@ -372,7 +279,7 @@ def test_limit_text_says_either_way_and_the_wider_bound():
     assert "either way" in text and "nominal" in text and "min analysis and max analysis" in text
     assert "late" not in text and "early" not in text and "waiver" not in text
     wide = pg.limit_text(REL, WIDE)
-    assert "judged at 2 times it and listed as a waiver" in wide and "earlier (later) than ngspice" in wide
+    assert "judged at 2 times it and listed as a waiver" in wide and "room library" in wide
 
 
 def test_worst_text_names_a_waiver():
@@ -397,7 +304,7 @@ def test_histogram_bounds_say_either_way_and_the_waivers(order):
     planned, spice, sta, expected = base()
     sta = put(sta, "libA", "p1", "rise", "min", delay_ns=0.400 * (1 - REL * 1.5))
     sta = put(sta, "libB", "p2", "fall", "max", delay_ns=0.400 * (1 + REL * 1.2))
-    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE)
+    v = pg.judge_paths(planned, spice, sta, expected, REL, format_factor=WIDE, room_sta=same(sta))
     items = pg.record_items(pg.Result(v, spice, sta, "c", list(LIBS), {}))[::order]
     lines, bound = figures.bound_lines("paths", items)
     assert lines == [pytest.approx(REL), pytest.approx(WIDE * REL)]
@@ -462,24 +369,36 @@ def test_runner_gives_every_planned_figure(gate_run):
     n = sum(len(res.paths[lib]) for lib in res.libraries)
     assert len(res.spice) == 2 * n and len(res.sta) == 6 * n
     assert not [f for f in res.verdict.failures if "ngspice gave no" in f or "halved" in f or "not within" in f]
-    items = [it for it in pg.record_items(res) if "failure" not in it]
+    items = [it for it in pg.record_items(res) if "spice_ns" in it]
     assert {(it["fanout"], it["slew_ns"]) for it in items} == {(f, s) for f in fanouts for s in slews}
+    # the room library timed every min and max point (the measure of the format limit)
+    assert len(res.room_sta) == 4 * n
 
 
 def test_runner_figures_fail_when_planted(gate_run):
     """Each analysis's figure of the run, planted just past the limit on either side, fails (judged
-    with no wider bound); with the configured wider bound a min figure 1.5 times the limit early (a
-    max one late) of a path whose nominal lies within the limit is a waiver and passes as far as that
-    figure goes, 2.1 times fails; min late and max early 1.5 times fail."""
+    with no wider bound). With the configured wider bound, a min figure 1.5 times the limit early (a
+    max one late) on a row whose room-library figures of the run all lie within the limit is no format
+    limit and fails; with the room library's figure at that point planted just past the limit it is a
+    waiver and passes, 2.1 times fails; min late and max early 1.5 times fail either way."""
     from kipin.gates.direct_verdict import verdict_limits
 
     res = gate_run
     wide = verdict_limits()["format_factor"]
     planned = [(lib, p.name) for lib in res.libraries for p in res.paths[lib]]
+    rows = {(lib, p.name): p.row for lib in res.libraries for p in res.paths[lib]}
     expected = {(lib, p.name, e): p.edges(e) for lib in res.libraries for p in res.paths[lib] for e in common.EDGES}
+    spice = {(p.library, p.path, p.edge): p.delay_ns for p in res.spice}
+    room = {(p.library, p.path, p.edge, p.analysis): p.delay_ns for p in res.room_sta}
+
+    def row_within(lib, row, a):
+        return all(abs(d / spice[(k[0], k[1], k[2])] - 1) <= REL * 0.9 for k, d in room.items()
+                   if k[0] == lib and rows[(lib, k[1])] == row and k[3] == a)
+
     for a in JUDGED:
         c = next(x for x in res.verdict.compared if x.analysis == a
-                 and (x.nominal_rel is None or abs(x.nominal_rel) <= REL * 0.9))
+                 and (x.nominal_rel is None or abs(x.nominal_rel) <= REL * 0.9)
+                 and (a == pg.NOMINAL or row_within(x.library, rows[(x.library, x.path)], a)))
         for sign in (1, -1):
             sta = put(res.sta, c.library, c.path, c.edge, a, delay_ns=c.spice_ns * (1 + sign * REL * 1.001))
             v = pg.judge_paths(planned, res.spice, sta, expected, REL)
@@ -487,13 +406,15 @@ def test_runner_figures_fail_when_planted(gate_run):
         if a == pg.NOMINAL:
             continue
         s = {"min": -1, "max": 1}[a]
-        for k, fails, waived in ((1.5, False, True), (2.1, True, True)):
+        past_room = put(res.room_sta, c.library, c.path, c.edge, a, delay_ns=c.spice_ns * (1 + s * REL * 1.001))
+        for k, rsta, fails, waived in ((1.5, res.room_sta, True, False), (1.5, past_room, False, True),
+                                       (2.1, past_room, True, True)):
             sta = put(res.sta, c.library, c.path, c.edge, a, delay_ns=c.spice_ns * (1 + s * REL * k))
-            v = pg.judge_paths(planned, res.spice, sta, expected, REL, format_factor=wide)
+            v = pg.judge_paths(planned, res.spice, sta, expected, REL, format_factor=wide, room_sta=rsta, rows=rows)
             assert bool([f for f in v.failures if c.where() in f]) is fails, (a, k)
             assert [x.where() for x in v.waivers if x.where() == c.where()] == ([c.where()] if waived else [])
         sta = put(res.sta, c.library, c.path, c.edge, a, delay_ns=c.spice_ns * (1 - s * REL * 1.5))
-        v = pg.judge_paths(planned, res.spice, sta, expected, REL, format_factor=wide)
+        v = pg.judge_paths(planned, res.spice, sta, expected, REL, format_factor=wide, room_sta=past_room, rows=rows)
         assert [f for f in v.failures if c.where() in f] and c.where() not in [x.where() for x in v.waivers]
 
 

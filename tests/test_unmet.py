@@ -316,12 +316,13 @@ def test_one_waiver_row_per_class_nominal_and_range_ends(build, order):
 ACC = {"path_rel": 0.10, "delay_rel": 0.05, "delay_abs_ps": 2.0}
 
 
-def path_item(analysis="min", rel=-0.15, factor=2.0, nominal_rel=-0.03, ok=True, path="nand_a/f3/0.02ns"):
+def path_item(analysis="min", rel=-0.15, factor=2.0, nominal_rel=-0.03, ok=True, path="nand_a/f3/0.02ns",
+              room_rel=-0.12):
     spice = 0.4
     return {"corner": "tt_025C_1v80", "library": "sky130_fd_sc_hdll", "path": path, "edge": "rise",
             "analysis": analysis, "spice_ns": spice, "sta_ns": spice * (1 + rel), "error_rel": rel, "side": "both",
             "bound_factor": factor, "waiver": factor != 1, "nominal_rel": nominal_rel, "fanout": 3, "slew_ns": 0.02,
-            "ok": ok}
+            "room_sta_ns": spice * (1 + room_rel), "ok": ok}
 
 
 def test_path_waiver_rows_list_a_waiver_with_its_figures():
@@ -330,7 +331,9 @@ def test_path_waiver_rows_list_a_waiver_with_its_figures():
     assert part == "7.4 format-limit waiver: sky130_fd_sc_hdll path nand_a/f3/0.02ns input rise min analysis"
     assert section == "7.4"
     assert "OpenSTA 340.00 ps against ngspice 400.00 ps, -15.00%, past 10%" in reason
-    assert "judged at 2 times it" in reason and "removed is -3.00%, within 10%" in reason
+    assert "judged at 2 times it" in reason and "ranges removed) is -3.00%" in reason
+    assert "class (sky130_fd_sc_hdll path nand_a, min analysis) is a measured limit of the format" in reason
+    assert "this point 352.00 ps, -12.00%" in reason
     assert "the gate fails" not in reason
 
 

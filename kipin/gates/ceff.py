@@ -133,3 +133,29 @@ def range_end(written: tuple[float, float], ceffs: list[float]) -> dict:
     least, greatest = min(ceffs), max(ceffs)
     lo, hi = written
     return {"min": (lo, least, lo / least - 1.0), "max": (hi, greatest, hi / greatest - 1.0)}
+
+
+def room(points: list[Point], rel: float, abs_ps: float) -> tuple[float, float]:
+    """The room that 7.3 (b)'s first sentence leaves a pin edge's range, per copy (pF), in ngspice
+    alone: (the greatest range min, the least range max) with which, at every point of the pin edge
+    (every state, copy count, input edge and driver slew), a plain capacitor of N c + w gives a delay
+    not later (min) and not earlier (max) than the point's ngspice delay by more than its bound,
+    max(rel x delay, abs_ps). A greater range min puts min analysis later than some state by more
+    than the bound, a smaller range max puts max analysis earlier: these are the values of the range
+    ends that bound every state and lie nearest the switching states, the measure of the format
+    limit of section 7.4 (kipin/gates/paths_gate.py).
+
+    A point whose delay plus (minus) its bound lies past the end of its sweep sets no limit on that
+    side inside the sweep; where no point sets one, that end is inf (min) or 0.0 (max): the room is
+    then not limited by 7.3, which makes no class a format limit that a written value could meet."""
+    if not points:
+        raise KipinError("no point to measure a range's room on")
+    greatest_min, least_max = float("inf"), 0.0
+    for p in points:
+        b = bound_ns(p.delay_ns, rel, abs_ps)
+        lo_d, hi_d = p.sweep.delays_ns[0], p.sweep.delays_ns[-1]
+        if p.delay_ns + b <= hi_d:
+            greatest_min = min(greatest_min, (p.sweep.capacitance(max(p.delay_ns + b, lo_d)) - p.wire_pF) / p.copies)
+        if p.delay_ns - b >= lo_d:
+            least_max = max(least_max, (p.sweep.capacitance(min(p.delay_ns - b, hi_d)) - p.wire_pF) / p.copies)
+    return greatest_min, least_max

@@ -106,6 +106,9 @@ class Result:
     switching: frozenset = frozenset()
     out_edge: dict = field(default_factory=dict)
     ranges: dict = field(default_factory=dict)     # (library, cell, pin, pin edge) -> written range
+    # (library, cell, pin, pin edge) -> (greatest range min, least range max, points) that 7.3 (b)'s first
+    # sentence allows, per copy in pF (ceff.room), or the reason it could not be measured: read by 7.4
+    room: dict = field(default_factory=dict)
 
 
 def driver_slews(slews=None) -> tuple:
@@ -204,7 +207,21 @@ def run(corner: str | None = None, libraries: list[str] | None = None, liberty: 
               ranges, ceffs, formats)
     alone = measure_alone(planned, spice, mean_sta, mean_caps, index2, out_edge, vlim, frozenset(switching), wires)
     return Result(v, spice, sta, cor.name, libs, index2, caps, wires, alone, slews, ceffs, frozenset(switching),
-                  out_edge, ranges)
+                  out_edge, ranges, range_room(pe_points, vlim))
+
+
+def range_room(pe_points: dict, lim: dict) -> dict:
+    """{(library, cell, pin, pin edge): (greatest range min, least range max, points)} per copy (pF), from
+    every state's points of each pin edge (pin_edge_points; ceff.room), or the reason it could not be
+    measured."""
+    out = {}
+    for key, pts in sorted(pe_points.items()):
+        try:
+            lo, hi = ceff.room([pt for pt, _ in pts], lim["delay_rel"], lim["delay_abs_ps"])
+            out[key] = (lo, hi, len(pts))
+        except KipinError as exc:
+            out[key] = str(exc)
+    return out
 
 
 def only_cells(plans: dict, cells: set) -> dict:
@@ -511,6 +528,14 @@ def record_items(res: Result) -> list[dict]:
         items.append({"part": "pin", "corner": res.corner, "library": lib, "cell": cell, "pin": pin, "pin_edge": pe,
                       "nominal_pF": res.caps.get((lib, cell, pin, in_edge.get(pe), NOMINAL)),
                       "range_pF": list(rng) if rng else None, "ok": True})
+    for (lib, cell, pin, pe), room in sorted(res.room.items()):
+        base = {"part": "b-room", "corner": res.corner, "library": lib, "cell": cell, "pin": pin, "pin_edge": pe,
+                "judged": False}
+        if isinstance(room, str):
+            items.append({**base, "why": room, "ok": False})
+        else:
+            items.append({**base, "min_greatest_pF": room[0] if math.isfinite(room[0]) else None,
+                          "max_least_pF": room[1], "points": room[2], "ok": True})
     for c in class_figures(res):
         items.append({"part": "c" if c["end"] == "nominal" else "c-range", "corner": res.corner, **c,
                       "ok": c["kipin_ratio"] is not None and c["kipin_ratio"] <= c["factor"]})

@@ -157,6 +157,13 @@ def skipped_paths(lib: str) -> list[tuple[str, list[str]]]:
     return out
 
 
+def listed_cells(lib: str) -> set[str]:
+    """The listed cells of the cell list (config/cells.txt, role "listed") by their name in lib."""
+    from .. import inputs
+
+    return {e.names[lib] for e in inputs.read_cells() if e.role == "listed" and lib in e.names}
+
+
 def variant_name(row: str, fanout: int, slew_ns: float) -> str:
     """The name of a row's path at one fanout and input slew."""
     return f"{row}/f{fanout}/{slew_ns:g}ns"
@@ -184,10 +191,14 @@ def path_grid(conf: dict, row: dict | None = None) -> tuple[tuple[int, ...], tup
     return tuple(fan), tuple(float(x) for x in slews), float(load)
 
 
-def timed_paths(lib: str, rows: list | None = None) -> list[TimedPath]:
-    """The paths of [[direct.paths]] (or of the rows given, in the same form) through cells written to
-    lib's library, each at every fanout and input slew of [direct] path_fanouts and path_slews_ns (or
-    of the row's own "fanouts" and "slews_ns")."""
+def timed_paths(lib: str, rows: list | None = None, only_rows: set | None = None,
+                required: bool = True) -> list[TimedPath]:
+    """The paths of [[direct.paths]] (or of the rows given, in the same form; of those named in
+    only_rows where given) through cells written to lib's library, each at every fanout and input slew
+    of [direct] path_fanouts and path_slews_ns (or of the row's own "fanouts" and "slews_ns"). With
+    required, no such path is an error. A row with more than one listed cell is an error: the main
+    job's leave-out run of 7.4 (kipin.run.paths_misses) leaves out the listed cell of a row that misses,
+    and a row of two could not say which."""
     conf = common.settings()
     where = paths.CONFIG / "kipin.toml"
     rows = conf.get("paths") if rows is None else rows
@@ -200,8 +211,14 @@ def timed_paths(lib: str, rows: list | None = None) -> list[TimedPath]:
             name, stages, load = str(row["name"]), list(row["stages"]), float(row["load_pF"])
         except (KeyError, TypeError, ValueError):
             raise KipinError(f"[[direct.paths]] entry {row!r} needs name, stages and load_pF", where) from None
+        many = sorted({c for c in stage_cells(row) if c in listed_cells(lib)})
+        if len(many) > 1:
+            raise KipinError(f"path {row.get('name')}: holds the listed cells {', '.join(many)}; a row holds at most "
+                             "one, so that a miss names the cell it leaves out", where)
         if any(c in gone for c in stage_cells(row)):
             continue    # through a cell left out of the written library: see skipped_paths()
+        if only_rows is not None and name not in only_rows:
+            continue
         if len(stages) < 2 or load <= 0:
             raise KipinError(f"path {name}: at least two stages and a positive load", where)
         built = []
@@ -221,7 +238,7 @@ def timed_paths(lib: str, rows: list | None = None) -> list[TimedPath]:
                 p = TimedPath(lib, variant_name(name, f, sl), tuple(built), load, f, sl, name)
                 p.edges("rise")
                 out.append(p)
-    if not out:
+    if not out and required:
         raise KipinError(f"no path of [[direct.paths]] runs only through cells written to {lib}'s library", where)
     return out
 

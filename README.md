@@ -123,11 +123,19 @@ main job and every gate on every point (no sample), then the check and the unmet
   - 7.4 whole timed paths (`kipin/gates/paths_gate.py`): each path of `config/kipin.toml
     [[direct.paths]]` at every fanout of `[direct] path_fanouts` (each net between stages loads that
     many copies of the next pin) and input slew of `path_slews_ns`; the nominal, min and max analysis
-    each within 10 % of ngspice either way. A min (max) figure earlier (later) past 10 % whose nominal
-    lies within 10 % is a measured limit of the format (the ranges bound every state of each pin),
-    judged at twice the limit and listed as a waiver with its figure; `tests/test_paths_case_c74.py`
-    runs the one-path subset of the shared case c-74-min-early on the library written at 9a114b2
-    and checks Kipin's ngspice and OpenSTA figures against the case's independent ones;
+    each within 10 % of ngspice either way. Each listed cell has rows of its own, among support cells
+    only (a row of two listed cells is refused), so that a listed cell left out leaves only its own
+    rows untimed. A min (max) figure earlier (later) past 10 % is judged at twice the limit, and
+    listed as a waiver with its figure, only where its class (the row's points in that library and
+    analysis) is a measured limit of the format: OpenSTA on the room library, the written library
+    with every range of the paths' pins moved to the ends that still bound every state by 7.3 (b)
+    (the greatest range min and least range max that gate 7.3 measures per pin edge in ngspice,
+    never past the nominal; `kipin/gates/paths_room.py`), still misses 10 % on the same side at some
+    point of the class. Where the room library meets 10 %, or gate 7.3's room of this run is missing,
+    the points are judged at 10 %. `tests/test_paths_case_c74.py` runs the one-path subset of the
+    shared case c-74-min-early on the library written at 9a114b2 (it fails there: the room library
+    meets 10 %), checks Kipin's ngspice and OpenSTA figures against the case's independent ones, and
+    fails a copy of the build's library whose range ends are moved out by 10 %;
   - 7.5 NLDM tables at points off their grid in both axes and in the last interval, with the gate's
     own decks;
   - 8.1 and 8.2 OpenSTA and Yosys acceptance on every written library; the structural design of the
@@ -143,9 +151,11 @@ main job and every gate on every point (no sample), then the check and the unmet
     corners.
   The 7.2, 7.3, 7.4 and 7.5 references read the kit's hdll CDL with the gates' own reader
   (`kipin/gates/refnet.py`), never Kipin's CDL conversion.
-- A listed cell whose model misses 7.3 or 7.2 is left out of the written library by the main job
-  (`kipin/run.py`) and stands on the unmet list with its measured error; each such row names the
-  driver's input edge and the loaded pin's own edge. Support cells are never left out: a miss of
+- A listed cell whose model misses 7.3 or 7.2, or whose rows of 7.4 miss (run on the paths through
+  the listed cells still written, the format limit measured on the room of 7.3's leave-out run), is
+  left out of the written library by the main job (`kipin/run.py`) and stands on the unmet list with
+  its measured error; each 7.3 row names the driver's input edge and the loaded pin's own edge, each
+  7.4 row its path, input edge and analysis. Support cells are never left out: a miss of
   theirs fails the gate. A timed path, a cell of the listed design or a planted fault whose cell is
   left out stands on the unmet list as not timed or not run.
 - The unmet list (`make unmet`) names what the specification asks for that is not built or not met,
