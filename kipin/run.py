@@ -175,7 +175,7 @@ def paths_misses(corners, cells, gone: list[dict]) -> list[dict]:
     format limit measured on the range room of 7.3's leave-out run, and leave out the listed cell of
     every row with a point past the bound it is judged at (path_rel, or the wider bound of a measured
     format limit). A row of support cells alone leaves nothing out: its miss fails the gate step, as
-    does a point left undecided. Appends to and records (<build>/left_out.json) the rows of `gone`;
+    does a point left undecided or a run that cannot finish (an OpenSTA query that finds no path). Appends to and records (<build>/left_out.json) the rows of `gone`;
     returns the new rows."""
     import json
 
@@ -196,7 +196,14 @@ def paths_misses(corners, cells, gone: list[dict]) -> list[dict]:
         libs = [lib for lib in inputs.libraries() if paths_def.timed_paths(lib, required=False)]
         if not libs:
             continue
-        res = paths_gate.run(corner.name, libs, room=room)
+        try:
+            res = paths_gate.run(corner.name, libs, room=room)
+        except KipinError as exc:
+            # undecided, not a measured miss: no cell is left out by it; the gate step's 7.4 fails on it
+            why = f"7.4's leave-out run at {corner.name} could not run, so it leaves no cell out: {exc}"
+            step_items.append({"corner": corner.name, "failure": why, "ok": False})
+            print(f"kipin: {why}", file=sys.stderr)
+            continue
         step_items += paths_gate.record_items(res)
         v = res.verdict
         row_of = {(lib, p.name): p for lib in res.libraries for p in res.paths.get(lib, [])}

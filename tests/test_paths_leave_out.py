@@ -116,3 +116,15 @@ def test_every_config_row_holds_at_most_one_listed_cell_and_each_listed_cell_has
         per_row = [set(pd.stage_cells(r)) & listed for r in rows]
         assert all(len(x) <= 1 for x in per_row)
         assert listed - {"dfrtp_1"} <= set().union(*per_row)
+
+
+def test_a_run_that_cannot_finish_leaves_nothing_out_and_is_recorded(build, monkeypatch, capsys):
+    """7.4's run raising (an OpenSTA query that finds no path, as in planted fault F6's copy): no cell
+    is left out by it, the main job goes on, the step's record holds the failure."""
+    def boom(*a, **k):
+        raise KipinError("OpenSTA query p0_rise_min: No paths found.")
+    monkeypatch.setattr(pg, "run", boom)
+    assert run.paths_misses(inputs.read_corners(), inputs.read_cells(), []) == []
+    data = json.loads((build / "gates" / "leave_out_paths.json").read_text())
+    assert any("No paths found" in it.get("failure", "") and it["ok"] is False for it in data["items"])
+    assert "leaves no cell out" in capsys.readouterr().err
