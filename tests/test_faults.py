@@ -191,7 +191,28 @@ def test_a_range_end_is_caught_by_the_faults_own_move(sign, move, caught):
         assert "0.90 of the tolerance" in d.reason and "own error" in d.reason
 
 
-DIRECT_POINT = ("library", "cell", "pin", "edge", "pin_edge", "end", "copies", "slew_ns", "analysis")
+DIRECT_POINT = ("library", "cell", "pin", "edge", "pin_edge", "end", "copies", "slew_ns", "analysis", "state")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_direct_point_is_one_state_of_the_loaded_pins(order):
+    """7.3 judges each state of a point on its own (one ngspice delay each, OpenSTA's the same): state
+    S=1 errs +0.9 of the tolerance clean and +1.5 in the copy (the fault's own move 0.6: not a catch);
+    state S=0 errs -0.9 clean. Compared with the other state's clean item the move would read 2.4, a
+    false catch; with the state a key of the point it is not, in either order of the clean items."""
+    allowed = 0.005
+    c = [item(4, "max", sta=0.100, spice=0.100 - 0.9 * allowed, state="S=1"),
+         item(4, "max", sta=0.100, spice=0.100 + 0.9 * allowed, state="S=0")][::order]
+    f = [item(4, "max", sta=0.100 + 0.6 * allowed, spice=0.100 - 0.9 * allowed, state="S=1"),
+         item(4, "max", sta=0.100 + 0.6 * allowed, spice=0.100 + 0.9 * allowed, state="S=0")]
+    d = fg.decide("F1", ARC, rec(c), rec(f, ok=False), point_keys=DIRECT_POINT)
+    assert not d.caught and "0.60 of the tolerance" in d.reason, d.reason
+    assert fg.read_faults()[0].point_keys == DIRECT_POINT
+    # moved 1.1 of the tolerance in S=1 alone: caught there, with S=1's clean figures
+    f[0] = item(4, "max", sta=0.100 + 1.1 * allowed, spice=0.100 - 0.9 * allowed, state="S=1")
+    d = fg.decide("F1", ARC, rec(c), rec(f, ok=False), point_keys=DIRECT_POINT)
+    assert d.caught and d.value["state"] == "S=1" and d.value["own_shift_ratio"] == pytest.approx(1.1), d.reason
+    assert d.value["clean_spice_ns"] == pytest.approx(0.100 - 0.9 * allowed)
 
 
 def test_a_direct_point_is_the_same_when_the_fault_moves_its_load():
@@ -305,8 +326,8 @@ def test_points_of_one_arc_stay_distinct_by_table_slew_and_load():
     d = fg.decide("F9", arc, c, f)
     assert d.caught and d.value["slew_ns"] == 0.3 and d.value["table"] == "rise_transition"
     assert d.value["copies"] is None and "slew_ns=0.3" in d.reason
-    # POINT_KEYS: library, cell, pin, edge, pin_edge, end, copies, analysis, table, slew_ns, load_pF
-    assert fg._point(item()) == ("libA", "inv_2", "A", "rise", None, None, 4, "max", None, None, None)
+    # POINT_KEYS: library, cell, pin, edge, pin_edge, end, copies, analysis, table, slew_ns, load_pF, state
+    assert fg._point(item()) == ("libA", "inv_2", "A", "rise", None, None, 4, "max", None, None, None, "-")
 
 
 # ---------------------------------------------------------------- the verdict over faults

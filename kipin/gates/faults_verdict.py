@@ -12,9 +12,11 @@ from dataclasses import dataclass
 
 # the keys an arc may name, and by default the keys that name one compared point of a gate's record;
 # a key absent from an item reads as None. Each gate of faults.toml names its own point keys
-# ([gates.<gate>] point): 7.3 by copies and analysis (its load_pF is a figure, which a fault moves),
-# 7.5 by table, input transition and load
-POINT_KEYS = ("library", "cell", "pin", "edge", "pin_edge", "end", "copies", "analysis", "table", "slew_ns", "load_pF")
+# ([gates.<gate>] point): 7.3 by copies, analysis and the loaded pin's state (its load_pF is a figure,
+# which a fault moves; each state of a point has its own ngspice delay), 7.5 by table, input
+# transition and load
+POINT_KEYS = ("library", "cell", "pin", "edge", "pin_edge", "end", "copies", "analysis", "table", "slew_ns", "load_pF",
+              "state")
 # the keys of an item that the record of a catch carries
 ARC_KEYS = POINT_KEYS + ("output", "timing_type")
 
@@ -56,14 +58,16 @@ def _point(item: dict, keys: tuple = POINT_KEYS) -> tuple:
 
 
 def where(value: dict) -> str:
-    """The point's keys that it has (None left out), e.g. "x4 max" or "cell_rise slew_ns=0.3 load_pF=0.01"."""
+    """The point's keys that it has (None left out), e.g. "x4 max state B=1" or "cell_rise slew_ns=0.3
+    load_pF=0.01"."""
     parts = []
     for k in POINT_KEYS[3:]:
         v = value.get(k)
         if v is None:
             continue
         parts.append(f"x{v}" if k == "copies" else (f"input {v}" if k == "edge" else
-                                                     (f"{k}={v:g}" if isinstance(v, float) else str(v))))
+                                                     (f"state {v}" if k == "state" else
+                                                      (f"{k}={v:g}" if isinstance(v, float) else str(v)))))
     return " ".join(parts)
 
 
