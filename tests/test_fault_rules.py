@@ -31,10 +31,11 @@ def pin(rise, fall, records=()):
 
 
 REF = {"rise": 0.035, "fall": 0.003}
+RANGE = {"rise": (0.06,), "fall": (0.02,)}
 
 
 def view(pins, drivers=None):
-    return fr.BuildView(pins, drivers or {"libA": driver(), "libB": driver()}, "inv_2", "A", REF)
+    return fr.BuildView(pins, drivers or {"libA": driver(), "libB": driver()}, "inv_2", "A", REF, RANGE)
 
 
 # ---------------------------------------------------------------- tables
@@ -58,124 +59,110 @@ def test_delay_shift_is_the_greatest_over_the_points():
 
 
 # ---------------------------------------------------------------- F1
-def test_miller_fraction_is_over_switching_states_else_all():
-    p = pin(0.002, 0.002, [rec("rise", "B=1", 0.0020, 0.0016), rec("rise", "B=0", 0.0030, 0.0030, switching=False),
-                           rec("rise", "B=1", 0.0099, 0.0001, slew=0.2)])
-    frac, total, miller = fr.miller_fraction(p, "rise", 0.035)
-    assert frac == pytest.approx(0.2) and total == pytest.approx(0.002) and miller == pytest.approx(0.0004)
-    held = pin(0.002, 0.002, [rec("fall", "B=0", 0.002, 0.0021, switching=False, slew=0.003),
-                              rec("fall", "B=1", 0.004, 0.0041, switching=False, slew=0.003)])
-    assert fr.miller_fraction(held, "fall", 0.003)[0] == pytest.approx(-0.0001 / 0.003)
-    assert fr.miller_fraction(held, "rise", 0.035) is None
+def test_miller_states_are_every_state_at_the_reference_and_range_slews():
+    """Switching and held states alike, at the reference slew and the range slews (the records the
+    patch's figures come from), not at another slew; the largest in size first."""
+    p = pin(0.002, 0.002, [rec("rise", "B=1", 0.0020, 0.0019), rec("rise", "B=0", 0.0030, 0.0032, switching=False),
+                           rec("rise", "B=1", 0.0021, 0.0018, slew=0.06), rec("rise", "B=1", 0.0099, 0.0001, slew=0.2),
+                           rec("fall", "B=1", 0.0020, 0.0010, slew=0.035)])
+    got = fr.miller_states(p, "rise", fr.rule_slews(view({}), "rise"))
+    assert [(x[1], x[2]) for x in got] == [("B=1", 0.06), ("B=0", 0.035), ("B=1", 0.035)]
+    assert got[0][0] == pytest.approx(0.0003 / 0.0021) and got[1][0] == pytest.approx(-0.0002 / 0.0030)
+    assert fr.rule_slews(view({}), "fall") == [0.003, 0.02]
+    assert fr.miller_states(p, "fall", [0.003, 0.02]) == []
 
 
-def flat(a=0.0, c=4.0):
-    """A driver whose delay is a + c x load at every slew (c ns/pF): with a = 0 the move of its delay
-    over the delay is the move of the load over the load."""
-    return driver(rise=(a, 0.0, c), fall=(a, 0.0, c))
-
-
-def miller_pin(total, frac, edge="rise"):
-    """A pin whose nominal `edge` capacitance is total, a Miller part of frac of it at the reference slew."""
-    return pin(total, total, [rec(edge, "B=1", total, total * (1 - frac), slew=REF[edge])])
+def held_only(frac, total=0.0013, slew=0.035, edge="rise"):
+    """A pin like hdll mux2i_1 A0 at 773dc14: its switching states' Miller parts within the bound (+1 %, +2 %),
+    one held state's `frac` of its total at `slew`; the mean over the switching states (the nominal's) is
+    within the bound whatever frac is."""
+    return pin(total, total, [rec(edge, "A1=0,S=0", total, total * 0.99, slew=REF[edge]),
+                              rec(edge, "A1=1,S=0", total, total * 0.98, slew=REF[edge]),
+                              rec(edge, "A1=1,S=1", total, total * (1 - frac), switching=False, slew=slew)])
 
 
 @pytest.mark.parametrize("libs", [("libA", "libB"), ("libB", "libA")])
-def test_miller_part_picks_the_greatest_delay_move_among_the_pins_above_the_bound(libs):
-    """nand2_1 A: Miller part 20 % of 2 fF behind a driver with 0.5 ns of its own delay: dropping it
-    moves the delay by 0.45 of the bound. inv_8 A: 8 % of 18 fF behind a driver with 0.03 ns: 1.52 of
-    the bound. The greater move is picked, though its Miller part is the smaller, whichever library
-    (and so whichever place in the order) each stands in."""
-    slow, fast = libs
-    pins = {(slow, "nand2_1", "A"): miller_pin(0.002, 0.20), (fast, "inv_8", "A"): miller_pin(0.018, 0.08)}
-    drivers = {slow: driver(rise=(0.5, 0.5, 4.0)), fast: driver(rise=(0.02, 0.5, 4.0))}
-    c = fr.miller_part(view(pins, drivers), G)
-    assert c.arc == {"library": fast, "cell": "inv_8", "pin": "A", "edge": "fall"}
-    assert c.figure == pytest.approx(0.08) and c.detail["pin_edge"] == "rise"
-    own = 0.02 + 0.5 * 0.02 + 4.0 * 8 * 0.018
-    assert c.detail["delay_ratio"] == pytest.approx(4.0 * 8 * 0.018 * 0.08 / (0.05 * own))
-    assert c.detail["at"] == {"slew_ns": 0.02, "copies": 8, "delay_ns": pytest.approx(own),
-                              "faulty_delay_ns": pytest.approx(own - 4.0 * 8 * 0.018 * 0.08)}
-    other = fr.delay_shift(drivers[slow], "cell_rise", G, 0.002, 0.002 * 0.8)[0]
-    assert other == pytest.approx(0.0128 / (0.05 * (0.5 + 0.01 + 0.064))) and other < 1
-    assert "next " + slow + " nand2_1/A rise" in c.why and "2 of 2 written pin edges" in c.why
+@pytest.mark.parametrize("frac", [-0.053, 0.053])
+def test_miller_part_takes_a_pin_whose_held_state_alone_exceeds_the_bound(libs, frac):
+    """The case c-f1-not-run: only a held state's Miller part (-5.3 % of its total at the reference
+    slew) exceeds the bound; the nominal's mean over the switching states does not. The pin is an arc of
+    F1 (the patch rewrites its range from that state's static part); a pin whose states all lie within
+    the bound is not, whichever library (and so place in the order) each stands in."""
+    mine, other = libs
+    pins = {(mine, "mux2i_1", "A0"): held_only(frac), (other, "mux2i_1", "A0"): held_only(0.049)}
+    c = fr.miller_part(view(pins), G)
+    assert c.arc == {"library": mine, "cell": "mux2i_1", "pin": "A0", "edge": "fall"}
+    assert c.judged() == [c.arc] and c.figure == pytest.approx(frac)
+    assert c.detail["candidates"][0]["state"] == "A1=1,S=1" and c.detail["pin_edges"] == 2
+    assert "1 of 2 written pin edges" in c.why and "held" in c.why
 
 
-@pytest.mark.parametrize("target, picked", [(0.99, False), (1.01, True)])
-def test_miller_part_whose_delay_move_is_within_the_bound_is_refused(target, picked):
-    """One pin edge above the bound (20 %); the driver's own delay set so that dropping the Miller
-    part moves 7.3's delay by `target` of the bound at its greatest point (slew 0.02 ns, x8)."""
-    total, frac = 0.002, 0.20
-    cnm = 4.0 * 8 * total * frac
-    a = cnm / (0.05 * target) - 4.0 * 8 * total - 0.5 * 0.02
-    d = driver(rise=(a, 0.5, 4.0))
-    assert fr.delay_shift(d, "cell_rise", G, total, total * (1 - frac))[0] == pytest.approx(target)
-    v = view({("libA", "nand2_1", "A"): miller_pin(total, frac)}, {"libA": d})
+@pytest.mark.parametrize("slew, picked", [(0.06, True), (0.2, False)])
+def test_miller_part_reads_the_range_slews_not_the_reference_slew_alone(slew, picked):
+    """A held state whose Miller part exceeds the bound only at a range slew (0.06 ns rising) is F1's:
+    the patch writes the range from that state's static part. At a slew that makes no written entry
+    (0.2 ns) it is not. A rule that read the reference slew alone would refuse the first."""
+    pins = {("libA", "mux2i_1", "A0"): held_only(-0.08, slew=slew)}
+    pins[("libA", "mux2i_1", "A0")]["records"].append(rec("rise", "A1=1,S=1", 0.0013, 0.0013, switching=False))
     if picked:
-        c = fr.miller_part(v, G)
-        assert c.arc["cell"] == "nand2_1" and c.detail["delay_ratio"] == pytest.approx(target)
+        c = fr.miller_part(view(pins), G)
+        assert c.arc["pin"] == "A0" and c.detail["candidates"][0]["slew_ns"] == 0.06
     else:
-        with pytest.raises(KipinError, match="no written pin where dropping the Miller part alone moves 7.3's "
-                                             "delay past the bound.*0.99 of the bound"):
-            fr.miller_part(v, G)
+        with pytest.raises(fr.NoArc, match="no written pin edge has a state whose Miller part exceeds 5%"):
+            fr.miller_part(view(pins), G)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("frac, picked", [(0.0501, True), (0.0499, False)])
+def test_miller_part_just_past_and_just_inside_the_bound(sign, frac, picked):
+    """One state's Miller part against 7.3's relative bound (5 %), either sign: 5.01 % is a pin where it
+    exceeds the bound, 4.99 % is not (NoArc, with the largest named). No delay move is asked of it: the
+    fault is run and the gate judges it."""
+    pins = {("libA", "nand2_1", "A"): pin(0.002, 0.002, [rec("rise", "B=1", 0.002, 0.002 * (1 - sign * frac))])}
+    if picked:
+        c = fr.miller_part(view(pins, {"libA": steep()}), G)
+        assert c.arc["cell"] == "nand2_1" and c.figure == pytest.approx(sign * frac)
+    else:
+        with pytest.raises(fr.NoArc, match=r"the largest of 1 is libA nand2_1/A rise state B=1 at 0.035 ns"):
+            fr.miller_part(view(pins, {"libA": steep()}), G)
 
 
 def steep():
     """A driver table whose first load interval is steep: below 0.01 pF its delay falls faster than in
-    proportion to the load, so a load move of less than 5 % moves the delay by more than 5 %."""
+    proportion to the load."""
     rows = [[0.001, 0.1, 0.2] for _ in I1]
     return {"related_pin": "A", "index_1": I1, "index_2": I2, "cell_rise": rows, "cell_fall": rows}
 
 
-@pytest.mark.parametrize("libs", [("libA", "libB"), ("libB", "libA")])
-def test_miller_part_within_the_bound_is_never_picked_whatever_its_delay_move(libs):
-    """inv_2 A: Miller part 4.9 % behind the steep driver moves 7.3's delay by 1.11 of the bound;
-    nand2_1 A: 5.3 % behind a driver whose delay is its load's alone moves it by 1.06. Only the pin
-    above the bound is a candidate; alone, the pin within it is refused."""
-    within, above = libs
-    d_within = steep()
-    r_within = fr.delay_shift(d_within, "cell_rise", G, 0.001, 0.001 * (1 - 0.049))[0]
-    pins = {(within, "inv_2", "A"): miller_pin(0.001, 0.049), (above, "nand2_1", "A"): miller_pin(0.002, 0.053)}
-    drivers = {within: d_within, above: flat()}
-    r_above = fr.delay_shift(drivers[above], "cell_rise", G, 0.002, 0.002 * (1 - 0.053))[0]
-    assert r_within > r_above > 1
-    c = fr.miller_part(view(pins, drivers), G)
-    assert c.arc["library"] == above and c.arc["cell"] == "nand2_1" and c.detail["candidates"] == 1
-    with pytest.raises(KipinError, match="no pin where it exceeds the bound"):
-        fr.miller_part(view({(within, "inv_2", "A"): miller_pin(0.001, 0.049)}, {within: d_within}), G)
+@pytest.mark.parametrize("order", [1, -1])
+def test_miller_part_judges_every_pin_past_the_bound_the_largest_first(order):
+    """Three pin edges: 9 % (inv_8 A rise), 6 % (nand2_1 A fall, a falling pin: the driver's input
+    rise) and 4 % (buf_1 A rise). The two past the bound are F1's arcs, the largest first, in either order
+    of the libraries; the one within is not."""
+    libs = ("libA", "libB")[::order]
+    pins = {(libs[0], "inv_8", "A"): pin(0.018, 0.014, [rec("rise", "-", 0.018, 0.018 * 0.91)]),
+            (libs[1], "nand2_1", "A"): pin(0.002, 0.002, [rec("fall", "B=1", 0.002, 0.002 * 1.06, slew=0.003)]),
+            (libs[1], "buf_1", "A"): pin(0.002, 0.002, [rec("rise", "-", 0.002, 0.002 * 0.96)])}
+    c = fr.miller_part(view(pins), G)
+    assert c.judged() == [{"library": libs[0], "cell": "inv_8", "pin": "A", "edge": "fall"},
+                          {"library": libs[1], "cell": "nand2_1", "pin": "A", "edge": "rise"}]
+    assert c.arc == c.judged()[0] and c.figure == pytest.approx(0.09)
+    assert [x["miller_rel"] for x in c.detail["candidates"]] == [pytest.approx(0.09), pytest.approx(-0.06)]
+    # the same with the Miller parts the other way round: the larger is first again
+    pins[(libs[0], "inv_8", "A")]["records"] = [rec("rise", "-", 0.018, 0.018 * 0.94)]
+    pins[(libs[1], "nand2_1", "A")]["records"] = [rec("fall", "B=1", 0.002, 0.002 * 1.09, slew=0.003)]
+    c = fr.miller_part(view(pins), G)
+    assert [a["cell"] for a in c.judged()] == ["nand2_1", "inv_8"]
+    assert c.record()["candidates"][0]["pin_edge"] == "fall"
 
 
-def test_miller_part_that_does_not_exceed_the_bound_is_an_error():
-    pins = {("libA", "nand2_1", "A"): pin(0.002, 0.002, [rec("rise", "B=1", 0.002, 0.00191)])}
-    with pytest.raises(KipinError, match="no pin where it exceeds the bound"):
-        fr.miller_part(view(pins), G)
-    with pytest.raises(KipinError, match="Miller part of no pin"):
+def test_miller_part_without_records_cannot_decide():
+    """No records at the rule's slews: the rule cannot decide (a plain error, not NoArc)."""
+    with pytest.raises(KipinError, match="Miller part of no pin") as exc:
         fr.miller_part(view({("libA", "nand2_1", "A"): pin(0.002, 0.002)}), G)
-
-
-@pytest.mark.parametrize("static, picked", [(0.0019 - 0.000004, True), (0.0019 + 0.000004, False)])
-def test_miller_part_just_past_and_just_inside_the_bound(static, picked):
-    """The Miller part as a fraction of the total against 7.3's relative bound (5 %), behind a driver
-    whose delay is its load's alone (the delay moves by the fraction): 5.2 % is a pin where it exceeds
-    the bound and moves 7.3's delay by 1.04 of it; 4.8 % is not a pin where it exceeds the bound."""
-    pins = {("libA", "nand2_1", "A"): pin(0.002, 0.002, [rec("rise", "B=1", 0.002, static)])}
-    v = view(pins, {"libA": flat()})
-    if picked:
-        c = fr.miller_part(v, G)
-        assert c.arc["cell"] == "nand2_1" and c.detail["delay_ratio"] == pytest.approx(0.052 / 0.05)
-    else:
-        with pytest.raises(KipinError, match="no pin where it exceeds the bound"):
-            fr.miller_part(v, G)
-
-
-def test_miller_part_of_a_falling_pin_reads_cell_fall_and_the_driver_input_rise():
-    """A negative Miller part (falling pin) past the bound in size: the pin edge fall, the driver's
-    cell_fall, the driver's input edge rise."""
-    pins = {("libA", "inv_8", "A"): pin(0.018, 0.014, [rec("fall", "-", 0.014, 0.0155, slew=0.003)])}
-    c = fr.miller_part(view(pins, {"libA": flat()}), G)
-    assert c.arc == {"library": "libA", "cell": "inv_8", "pin": "A", "edge": "rise"}
-    assert c.figure == pytest.approx(-0.0015 / 0.014) and c.detail["pin_edge"] == "fall"
-    assert c.detail["delay_ratio"] == pytest.approx(0.0015 / 0.014 / 0.05)
+    assert not isinstance(exc.value, fr.NoArc)
+    with pytest.raises(KipinError, match="Miller part of no pin"):
+        fr.miller_part(view({("libA", "nand2_1", "A"): pin(0.002, 0.002, [rec("rise", "B=1", 0.002, 0.001, slew=0.2)])}), G)
 
 
 # ---------------------------------------------------------------- F5
@@ -256,10 +243,9 @@ def test_choose_names_the_rules():
 def test_the_rules_pick_written_pins_of_7_3s_plan_on_the_build():
     """On the build of KIPIN_BUILD (results and written libraries; fails without them, and fails where a
     rule picks no arc, as the faults gate then does): each rule picks an arc on a cell and pin that 7.3
-    loads, with a figure past the bound: for F1 (miller_part) the Miller part as a fraction of the
-    pin's capacitance above 7.3's relative bound, the same fraction read again from the pin's records,
-    and the driver's delay move without it (detail delay_ratio) above 1; for the others their ratio
-    to 7.3's bound above 1."""
+    loads, with a figure past the bound: for F1 (miller_part) each arc it gives, a state's Miller part
+    as a fraction of its total above 7.3's relative bound, read again from the pin's records; for the
+    others their ratio to 7.3's bound above 1."""
     from kipin.gates import direct
 
     v, g = fr.build_view(), fr.gate73()
@@ -267,18 +253,21 @@ def test_the_rules_pick_written_pins_of_7_3s_plan_on_the_build():
         try:
             c = fr.choose(rule, v, g)
         except fr.NoArc as exc:
-            # no arc with the fault's property where the fault alone is caught: its fault is not run and
-            # stands on the unmet list (kipin/gates/faults.py verdict); the finding names its figure
-            assert "of the bound" in str(exc), (rule, str(exc))
+            # no arc with the fault's property: its fault is not run, fails the gate and stands on the
+            # unmet list (kipin/gates/faults.py verdict); the finding names its figure
+            assert "of the bound" in str(exc) or "the largest of" in str(exc), (rule, str(exc))
             continue
         lib = c.arc["library"]
         planned = {(k.cell, k.pin) for k in direct.plan(lib, (1, 1), (0.2,))}
         assert (c.arc["cell"], c.arc["pin"]) in planned, (rule, c.arc)
         assert c.arc["edge"] in ("rise", "fall")
         if rule == "miller_part":
-            pe = c.detail["pin_edge"]
-            frac = fr.miller_fraction(v.pins[(lib, c.arc["cell"], c.arc["pin"])], pe, v.ref_slews[pe])[0]
-            assert c.figure == frac and abs(c.figure) > g.delay_rel, (rule, c.why)
-            assert isinstance(c.detail["delay_ratio"], float) and c.detail["delay_ratio"] > 1, c.detail
+            # every arc judged is a written pin of the plan with a state past the bound at the rule's slews
+            for a, cand in zip(c.judged(), c.detail["candidates"]):
+                pe = cand["pin_edge"]
+                assert (a["cell"], a["pin"]) in {(k.cell, k.pin) for k in direct.plan(a["library"], (1, 1), (0.2,))}
+                got = fr.miller_states(v.pins[(a["library"], a["cell"], a["pin"])], pe, fr.rule_slews(v, pe))
+                assert got[0][0] == cand["miller_rel"] and abs(got[0][0]) > g.delay_rel, (rule, a, got[0])
+            assert c.figure == c.detail["candidates"][0]["miller_rel"], (rule, c.why)
         else:
             assert c.figure > 1, (rule, c.why)

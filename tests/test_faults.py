@@ -8,7 +8,8 @@ that fails in the clean record too, a missing clean record, the items of a cell 
 left out, and Kipin's own fault F6T on a made-up record of gate 7.5 with three-state items. The list:
 the specification's faults then Kipin's own, arcs named or picked by a rule (kipin/gates/fault_rules.py,
 tested in tests/test_fault_rules.py), a rule that picks no arc (the fault not run, the gate failing),
-the options that restrict a gate in a copy. What a copy runs (the product's `python -m kipin run`,
+a fault judged on several arcs (F1: caught where one arc is, the greatest own move recorded in either
+order), the state as a key of a 7.3 point, the options that restrict a gate in a copy. What a copy runs (the product's `python -m kipin run`,
 then the gate) is tested with the runs made up. The runner's parts are tested on scratch copies: every
 patch applies and leaves code that compiles, a patch that does not apply fails the gate, the cache
 keys of a copy equal the main build's for the same netlists. None of these needs a gate record. The real-build tests at the end read the record the gate step of `make
@@ -337,9 +338,11 @@ def test_verdict():
     assert not fg.verdict(ok + [{"fault": "F2", "patch": "p", "caught": False}])
     assert not fg.verdict([{"fault": "F3", "patch": None, "caught": False}])
     assert not fg.verdict(ok + [{"fault": "F2", "patch": "p", "caught": True, "patch_failed": True}])
-    # a fault whose arc's cell the main job left out stands on the unmet list, not in the verdict
-    assert fg.verdict(ok + [{"fault": "F6T", "patch": "p", "caught": False, "left_out": True}])
-    assert not fg.verdict([{"fault": "F6T", "patch": "p", "caught": False, "left_out": True}])
+    # Kipin's own fault whose arc's cell the main job left out stands on the unmet list, not in the verdict
+    assert fg.verdict(ok + [{"fault": "F6T", "patch": "p", "caught": False, "left_out": True, "extra": True}])
+    assert not fg.verdict([{"fault": "F6T", "patch": "p", "caught": False, "left_out": True, "extra": True}])
+    # a fault of the specification's list not run because its cell is left out fails the gate
+    assert not fg.verdict(ok + [{"fault": "F2", "patch": "p", "caught": False, "left_out": True, "extra": False}])
 
 
 def test_a_fault_whose_rule_picks_no_arc_is_not_run_and_fails_the_gate(tmp_path, monkeypatch):
@@ -479,16 +482,21 @@ def _item(name, **more):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_verdict_leaves_out_no_arc_faults_but_fails_on_an_undecided_rule(order):
+def test_verdict_fails_on_a_fault_not_run_whatever_the_reason(order):
+    """A fault of the specification's list that is not run is not a pass: its rule found no arc (no_arc),
+    could not decide, or its cell is left out; each alone among caught faults fails the gate. Kipin's
+    own fault whose cell is left out (F6T) stands on the unmet list and is not counted."""
     caught = _item("F2", caught=True)
     no_arc = _item("F1", no_arc=True, reason="not run: rule miller_part picked no arc: ...")
-    left = _item("F6T", left_out=True)
+    left = _item("F6T", left_out=True, extra=True)
     undecided = _item("F8", reason="not run: rule pin_rise_fall picked no arc: the driver is missing")
-    assert fg.verdict([caught, no_arc, left][::order]) is True
-    assert fg.verdict([caught, no_arc, left, undecided][::order]) is False
+    spec_left = _item("F4", left_out=True, extra=False, reason="not run: ... is left out of the main build's library")
+    assert fg.verdict([caught, left][::order]) is True
+    for bad in (no_arc, undecided, spec_left):
+        assert fg.verdict([caught, bad, left][::order]) is False, bad
     # no fault caught at all is never a pass, however many stand on the unmet list
-    assert fg.verdict([no_arc, left][::order]) is False
-    assert fg.verdict([_item("F2", caught=False), no_arc][::order]) is False
+    assert fg.verdict([left][::order]) is False
+    assert fg.verdict([_item("F2", caught=False), left][::order]) is False
 
 
 def test_gate_args_restrict_the_gate_to_the_arc():
@@ -591,6 +599,131 @@ def test_a_copy_whose_leave_out_step_left_out_the_arcs_cell_is_judged_by_its_ite
     o = fg.run_fault(f, tmp_path / "main", clean())
     assert [r[0] for r in runs] == [[exe, "-m", "kipin", "run"]]
     assert o.decision.caught and o.decision.value["own_shift_ratio"] == pytest.approx(0.019 / 0.005)
+
+
+# ---------------------------------------------------------------- a fault judged on several arcs (F1)
+ARC_B = {"library": "libA", "cell": "nand2_1", "pin": "A", "edge": "fall"}
+
+
+def two_arc_clean():
+    """The clean record of two arcs, each point passing (x4 max of nand2_1 erring +0.5 of its tolerance)."""
+    its = [item(n, a) for n in (2, 4) for a in ("min", "max")]
+    its += [item(n, a, cell="nand2_1", edge="fall", sta=0.100 + (0.0025 if (n, a) == (4, "max") else 0.0))
+            for n in (2, 4) for a in ("min", "max")]
+    return rec(its)
+
+
+def two_arc_faulty(move_a, move_b):
+    """The clean record with x4 max of inv_2 moved by move_a and of nand2_1 by move_b (of the tolerance)."""
+    its = []
+    for it in two_arc_clean()["items"]:
+        if (it["copies"], it["analysis"]) == (4, "max"):
+            m = move_a if it["cell"] == "inv_2" else move_b
+            it = dict(it, sta_ns=it["sta_ns"] + m * 0.005)
+            it["ok"] = abs(it["sta_ns"] - it["spice_ns"]) <= it["allowed_ns"]
+        its.append(it)
+    return rec(its)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_fault_on_several_arcs_is_caught_where_one_arc_is(order):
+    """Two arcs with the fault's property: the first (inv_2) not moved past its tolerance, the second
+    (nand2_1) moved 1.1 of it: caught on nand2_1, in either order of the arcs; the record keeps each
+    arc's decision."""
+    f = two_arc_faulty(0.5, 1.1)
+    judged = [(ARC, f, None), (ARC_B, f, None)][::order]
+    d, arc, per = fg.decide_arcs("F1", judged, two_arc_clean(), DIRECT_POINT)
+    assert d.caught and arc == ARC_B and d.value["cell"] == "nand2_1", d.reason
+    assert d.value["own_shift_ratio"] == pytest.approx(1.1) and "1 of 2 arcs judged caught" in d.reason
+    assert {p["arc"]["cell"]: p["caught"] for p in per} == {"inv_2": False, "nand2_1": True}
+    # neither moved past the tolerance: not caught, each arc's reason named
+    f = two_arc_faulty(0.9, 0.9)
+    d, arc, per = fg.decide_arcs("F1", [(ARC, f, None), (ARC_B, f, None)][::order], two_arc_clean(), DIRECT_POINT)
+    assert not d.caught and "none of the 2 arcs judged is caught" in d.reason and not any(p["caught"] for p in per)
+    assert "libA inv_2/A input rise" in d.reason and "libA nand2_1/A input fall" in d.reason
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_catch_of_the_greatest_own_move_is_recorded_in_both_orders(order):
+    """Both arcs caught, inv_2 by 1.3 of its tolerance and nand2_1 by 2.0 (and back): the greater own
+    move is the catch recorded, whatever the order of the arcs."""
+    for (ma, mb), want in (((1.3, 2.0), ARC_B), ((2.0, 1.3), ARC)):
+        f = two_arc_faulty(ma, mb)
+        d, arc, _ = fg.decide_arcs("F1", [(ARC, f, None), (ARC_B, f, None)][::order], two_arc_clean(), DIRECT_POINT)
+        assert d.caught and arc == want and d.value["own_shift_ratio"] == pytest.approx(2.0), d.reason
+        assert "2 of 2 arcs judged caught" in d.reason
+
+
+def test_an_arc_judged_by_a_run_that_died_is_not_a_catch_but_another_arcs_value_is():
+    """The copy's leave-out step left out inv_2 (its items are its record, the main job exited 0) and the
+    gate run for nand2_1 crashed: inv_2's value is a catch; nand2_1 is not, with the crash as its reason."""
+    lo = rec([item(4, "max", sta=0.101 + 1.2 * 0.005, ok=False)], ok=False)
+    d, arc, per = fg.decide_arcs("F1", [(ARC, lo, None), (ARC_B, None, "the gate crashed")], two_arc_clean(),
+                                 DIRECT_POINT)
+    assert d.caught and arc == ARC
+    assert [p["caught"] for p in per] == [True, False] and "died" in per[1]["reason"]
+    d, arc, _ = fg.decide_arcs("F1", [(ARC_B, None, "the gate crashed")], two_arc_clean(), DIRECT_POINT)
+    assert not d.caught and arc == ARC_B and "died" in d.reason
+
+
+def test_a_copy_of_a_fault_on_several_arcs_runs_the_gate_once_on_the_arcs_not_left_out(tmp_path, monkeypatch):
+    """F1 on two arcs: the copy's leave-out step left out inv_2 (judged by the items of its misses); the
+    gate runs once, restricted to nand2_1, the other arc. The catch is inv_2's (its own move 1.2)."""
+    rows = [{"library": "libA", "corner": "c", "cell": "inv_2", "gate": "7.3", "error": "x", "where": "y",
+             "items": [item(4, "max", sta=0.101 + 1.2 * 0.005, ok=False, part="b", judged=True)]}]
+    runs, exe = fake_copy(monkeypatch, tmp_path, main_job_left_out=rows, gate_record=two_arc_faulty(0.0, 0.5))
+    f = fg.Fault("F1", fg.TABLE, "direct", "kipin.gates.direct", "direct", arc=dict(ARC), restrict=("library", "cell"),
+                 arcs=(dict(ARC), dict(ARC_B)), point_keys=DIRECT_POINT)
+    o = fg.run_fault(f, tmp_path / "main", two_arc_clean())
+    assert [r[0] for r in runs] == [[exe, "-m", "kipin", "run"],
+                                    [exe, "-m", "kipin.gates.direct", "--library", "libA", "--cell", "nand2_1"]]
+    assert o.decision.caught and o.arc == ARC and o.decision.value["own_shift_ratio"] == pytest.approx(1.2)
+    it = fg.item_of(o)
+    assert it["arc"] == ARC and [a["arc"] for a in it["arcs"]] == [ARC, ARC_B]
+    assert fg.gate_args(f) == ["--library", "libA", "--cell", "inv_2", "--cell", "nand2_1"]
+
+
+def test_f1_runs_on_every_arc_its_rule_gives_and_is_caught_on_one_that_is_not_the_first(tmp_path, monkeypatch):
+    """The rule gives three arcs; the clean record has no passing item of the third (the gate does not run
+    on it: recorded, not judged). The fault runs once on the other two and is caught on the second;
+    the gate passes with F2 caught too. Where the rule finds no arc (NoArc), F1 is not run and the gate
+    fails."""
+    from kipin.gates.fault_rules import Choice, NoArc
+
+    monkeypatch.setenv("KIPIN_BUILD", str(tmp_path))
+    arc_c = {"library": "libA", "cell": "xor2_1", "pin": "A", "edge": "rise"}
+    fs = [fg.Fault("F1", fg.TABLE, "direct", "m", "direct", rule="miller_part", point_keys=DIRECT_POINT),
+          fg.Fault("F2", fg.TABLE, "direct", "m", "direct", arc=dict(ARC), point_keys=DIRECT_POINT)]
+    monkeypatch.setattr(fg, "read_faults", lambda: fs)
+    monkeypatch.setattr(fg, "clean_record", lambda f, b: two_arc_clean())
+    monkeypatch.setattr(fg, "choose_on_build", lambda rule: Choice(rule, dict(ARC), 0.06, "why", {},
+                                                                   (dict(ARC), dict(ARC_B), arc_c)))
+    ran = []
+
+    def run_fault(f, main_build, c):
+        ran.append((f.name, f.judged()))
+        judged = [(a, two_arc_faulty(1.5 if f.name == "F2" else 0.2, 1.4), None) for a in f.judged()]
+        d, arc, per = fg.decide_arcs(f.name, judged, c, f.point_keys)
+        return fg.Outcome(f, d, 1.0, tmp_path, arc, per if len(judged) > 1 else [])
+
+    monkeypatch.setattr(fg, "run_fault", run_fault)
+    ok, items = fg.run()
+    by = {it["fault"]: it for it in items}
+    assert ran == [("F1", [ARC, ARC_B]), ("F2", [ARC])]
+    assert by["F1"]["caught"] is True and by["F1"]["arc"] == ARC_B and by["F1"]["value"]["cell"] == "nand2_1"
+    assert [a["arc"] for a in by["F1"]["arcs_not_judged"]] == [arc_c]
+    assert ok is True
+
+    def no_arc(rule):
+        raise NoArc("no written pin edge has a state whose Miller part exceeds 5% of its total")
+
+    monkeypatch.setattr(fg, "choose_on_build", no_arc)
+    ran.clear()
+    ok, items = fg.run()
+    by = {it["fault"]: it for it in items}
+    assert ran == [("F2", [ARC])] and by["F1"]["no_arc"] is True and by["F1"]["caught"] is False
+    assert by["F1"]["reason"].startswith("not run: rule miller_part picked no arc: no written pin edge")
+    assert ok is False
 
 
 # ---------------------------------------------------------------- F6T on a made-up 7.5 record
@@ -814,6 +947,7 @@ def test_faults_gate_catches_every_patched_fault(gate_record):
     its arc by a value outside the tolerance. A fault whose arc's cell the main job left out
     (kipin.results.left_out; kipin.gates.faults.cell_left_out) is recorded left_out, not caught, with
     that reason, and stands on the unmet list with it; an item is left_out only where its cell is.
+    A fault whose rule found no arc stands on the unmet list and fails this test, as it fails the gate.
     The record's verdict is kipin.gates.faults.verdict of its items, and passes."""
     from full_library import short_cells
     from kipin import results, unmet
@@ -826,12 +960,12 @@ def test_faults_gate_catches_every_patched_fault(gate_record):
     gone = results.left_out()
     for n, it in by.items():
         assert bool(it.get("left_out")) == bool(it.get("arc") and fg.cell_left_out(it["arc"], gone)), (n, it)
-    # a fault whose rule found no written arc with its property on which it alone would be caught
-    # (fault_rules.NoArc) is not run, recorded no_arc with the rule's figure, and stands on the unmet list
+    # a fault whose rule found no written arc with its property (fault_rules.NoArc) is not run, recorded
+    # no_arc with the rule's figure, stands on the unmet list and fails the gate (checked at the end)
     no_arc = {n for n, it in by.items() if it.get("no_arc")}
     for n in no_arc:
         assert table[n].rule and by[n]["caught"] is False and by[n]["arc"] is None, (n, by[n])
-        assert "picked no arc" in by[n]["reason"] and "of the bound" in by[n]["reason"], (n, by[n])
+        assert "picked no arc" in by[n]["reason"], (n, by[n])
         try:
             fg.choose_on_build(table[n].rule)
         except KipinError as exc:
@@ -846,6 +980,9 @@ def test_faults_gate_catches_every_patched_fault(gate_record):
     for n, f in on_written.items():
         v, arc = by[n]["value"], by[n]["arc"]
         assert arc and (f.rule or arc == f.arc), (n, arc)
+        # a fault judged on several arcs is caught on one of them, and the record keeps each one's decision
+        if by[n].get("arcs"):
+            assert arc in [a["arc"] for a in by[n]["arcs"] if a["caught"]], (n, arc)
         assert arc["cell"] in short_cells(written.written_liberty(arc["library"], corner)), (n, arc)
         assert all(v[k] == x for k, x in arc.items() if k in v), (n, v)
         assert fg.outside(v) is True and v["ratio"] > 1, (n, v)
@@ -862,6 +999,7 @@ def test_faults_gate_catches_every_patched_fault(gate_record):
         assert it["caught"] is False and "left out of the main build's library" in it["reason"], (n, it)
         assert any(row["part"] in (f"fault {n}", f"fault {n} (Kipin's own)") and row["reason"] == it["reason"]
                    for row in rows), (n, [row for row in rows if n in row["part"]])
+    assert not no_arc, [by[n]["reason"] for n in no_arc]
     assert r["ok"] is fg.verdict(r["items"]) is True, r["figure"]
 
 
@@ -881,7 +1019,8 @@ def test_the_record_names_the_arcs_the_rules_pick_on_the_build(gate_record):
             continue
         assert it["rule"] and it["rule"]["rule"] == f.rule and isinstance(it["rule"]["figure"], float), it
         assert it["rule"]["why"], it
-        assert fg.choose_on_build(f.rule).arc == it["arc"], (f.name, it["arc"])
+        # the arc recorded is one the rule gives (F1: the one of the catch among all it gives)
+        assert it["arc"] in fg.choose_on_build(f.rule).judged(), (f.name, it["arc"])
 
 
 def test_faults_gate_records_f3_as_not_built(gate_record):

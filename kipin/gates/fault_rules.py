@@ -1,27 +1,32 @@
 """The rules by which planted faults of the specification, section 10, pick their arc from the build.
 
-Section 10 names three faults by a property of their arc:
+Section 10 names three faults by a property of their arc (F7's arc is picked by a rule too,
+range_min_for_max below):
 F1 "the Miller part dropped on a pin where it exceeds the bound", F5 "rise and fall swapped on an arc
 where they differ by more than the tolerance", F8 "rise_capacitance and fall_capacitance written under
 each other's names on a pin where they differ by more than the tolerance". tests/faults/faults.toml
 names each such fault's rule (`rule`) instead of an arc; the faults gate (kipin/gates/faults.py) asks
-choose() for the arc on the main build and records the arc with its figure.
+choose() for the arc on the main build and records the arc with its figure (F1: every arc with the
+property, Choice.arcs, each judged).
 
-All three faults are caught by gate 7.3 (kipin/gates/direct.py), whose arcs are (library, load cell,
+All four faults are caught by gate 7.3 (kipin/gates/direct.py), whose arcs are (library, load cell,
 load pin, the driver's input edge): the driver (limits.toml [driver] cell, inv_2) at each input slew
 of [driver] input_slews_ns drives copies_min..copies_max copies of the pin; OpenSTA times the driver
 from its own written tables at the load the copies give. The rules read Kipin's results of the
 written kind at the gate's corner, for the cells of the written library (build()):
 
-- miller_part (F1): per written pin edge, the Miller part relative to the total as F1 removes it from
-  the nominal (the mean Miller part over the pin edge's switching states at the rule's reference slew
-  of config/kipin.toml [pincap], over the mean total; all states where none switches, as
-  kipin.characterise summarise() takes the nominal); the pin edges where it exceeds 7.3's relative
-  bound in size are the candidates. Each one's move in 7.3's terms: the driver's delay from its
-  written table at the nominal load against the delay at the load without the Miller part, over the
-  bound of 7.3 (a), at the gate's greatest point (copies and slews). The candidate of the greatest
-  move is chosen; a move not above 1 (the fault alone would not move 7.3's delay past the bound) is
-  an error, and so is no candidate.
+- miller_part (F1): F1 takes each pin's nominal from the static part at the reference slew of
+  config/kipin.toml [pincap] and every figure of its range from the static part at the range slews,
+  over every state: it drops the Miller part (5.4: total - static) wherever a written entry is made.
+  The property the specification names, "a pin where it exceeds the bound", is read on every record
+  the patch's figures come from: a written pin edge is a candidate where a state of it, switching or
+  held, at its reference slew or one of its range slews, has a Miller part above 7.3's relative bound
+  of its total in size. No prediction of the delay move is made: the nominal and each range end move
+  by different parts of the states (a held state's Miller part moves a range end and not the
+  nominal), so the fault is run on every candidate and the gate's own catch rule
+  (kipin/gates/faults_verdict.py decide()) judges each of its arcs. Where no written pin edge has
+  such a state, the rule picks nothing (NoArc: the fault is not run, fails the gate and stands on
+  the unmet list with that figure).
 - driver_rise_fall (F5): F5 swaps cell_rise and cell_fall of every arc; 7.3 times only the driver's,
   so the arc is the driver's own, looked for on the points that load it with copies of the driver's
   pin. Per library and driver input edge: the swapped table against the driver's own at each of
@@ -34,8 +39,8 @@ written kind at the gate's corner, for the cells of the written library (build()
   over the bound, greatest over the points; the pin edge of the greatest figure is chosen (not above
   1 is an error).
 
-The bound is the specification's, max(delay_rel x delay, delay_abs_ps), with the written table's delay
-standing for ngspice's (the clean 7.3 record has them within that bound). The wire 7.3 adds to a load
+The bound of F5, F7 and F8 is the specification's, max(delay_rel x delay, delay_abs_ps), with the written
+table's delay standing for ngspice's (the clean 7.3 record has them within that bound). The wire 7.3 adds to a load
 that falls on the driver's index (config [direct] index_nudge_rel) is not counted here.
 """
 from __future__ import annotations
@@ -63,12 +68,14 @@ class Gate73:
 class BuildView:
     """The main build as the rules read it: pins {(library, cell, pin): results pin dict} of the written
     cells' input pins, drivers {library: the driver's timing dict (results)}, the driver's name and pin,
-    the reference slews {edge: ns} of the rule of section 5.3."""
+    the reference slews {edge: ns} and the range slews {edge: [ns]} of the rule of section 5.3 (config
+    [pincap], as kipin.characterise.edge_rule reads it)."""
     pins: dict
     drivers: dict
     driver: str
     driver_pin: str
     ref_slews: dict
+    range_slews: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -78,17 +85,23 @@ class Choice:
     figure: float                # the rule's figure of the chosen arc
     why: str                     # the figure in words
     detail: dict = field(default_factory=dict)
+    arcs: tuple = ()             # every arc the fault is judged on, arc first (empty: arc alone)
 
     def record(self) -> dict:
         return {"rule": self.rule, "figure": self.figure, "why": self.why, **self.detail}
 
+    def judged(self) -> list[dict]:
+        """The arcs the fault is run and judged on: arcs, or arc alone."""
+        return [dict(a) for a in self.arcs] or [dict(self.arc)]
+
 
 
 class NoArc(KipinError):
-    """The written library holds no arc with the property the specification names for the fault, on
-    which the fault alone would move 7.3's judged delay past the bound: a measured fact about the
-    written cells, not an error of the run. The faults gate records the fault as not run, and it
-    stands on the unmet list with this reason (kipin/gates/faults.py verdict)."""
+    """The written library holds no arc with the property the specification names for the fault (for
+    F5, F7 and F8 a property in 7.3's delay terms: the fault alone would move the judged delay past the
+    bound): a measured fact about the written cells, not an error of the run. The faults gate records
+    the fault as not run and not caught: it fails the gate and stands on the unmet list with this
+    reason (kipin/gates/faults.py verdict)."""
 
 # ================================================================ tables
 def _bracket(index: list, x: float) -> int:
@@ -145,65 +158,58 @@ def _table_of(pin_edge: str) -> str:
 
 
 # ================================================================ F1
-def miller_fraction(pin: dict, edge: str, ref_slew: float) -> tuple[float, float, float] | None:
-    """(mean Miller / mean total, mean total, mean Miller) over the pin edge's switching states at the
-    reference slew (all its states there where none switches), or None without records there."""
-    at = [r for r in pin.get("records", []) if r.get("edge") == edge and r.get("slew_ns") == ref_slew
-          and "total_pF" in r and "miller_pF" in r]
-    sw = [r for r in at if r.get("switching")] or at
-    if not sw:
-        return None
-    total = sum(r["total_pF"] for r in sw) / len(sw)
-    miller = sum(r["miller_pF"] for r in sw) / len(sw)
-    return miller / total, total, miller
+def rule_slews(view: BuildView, edge: str) -> list[float]:
+    """The slews whose records make a pin edge's written entries: the reference slew (nominal) and the
+    range slews (range), each once."""
+    return sorted({view.ref_slews[edge], *view.range_slews.get(edge, ())})
+
+
+def miller_states(pin: dict, edge: str, slews: list[float]) -> list[tuple[float, str, float, float, float]]:
+    """[(Miller / total, state, slew, total, Miller)] of every record of the pin edge at the slews,
+    switching and held states alike, the largest in size first (ties by state and slew)."""
+    got = [(r["miller_pF"] / r["total_pF"], str(r.get("state")), r["slew_ns"], r["total_pF"], r["miller_pF"])
+           for r in pin.get("records", []) if r.get("edge") == edge and r.get("slew_ns") in slews
+           and isinstance(r.get("total_pF"), (int, float)) and isinstance(r.get("miller_pF"), (int, float))
+           and r["total_pF"] != 0]
+    return sorted(got, key=lambda x: (-abs(x[0]), x[1], x[2]))
 
 
 def miller_part(view: BuildView, g: Gate73) -> Choice:
-    """F1's arc: among the written pin edges whose Miller part, as a fraction of the total
-    (miller_fraction), exceeds 7.3's relative bound ("a pin where it exceeds the bound", the
-    specification, section 10), the one where dropping the Miller part from the nominal moves 7.3's
-    driver delay the most over the bound (delay_shift: the driver's written table at the nominal load
-    against the load without the Miller part, at 7.3's slews and copies); ties by library, cell, pin
-    and edge. That move must exceed the bound, so that the fault alone moves the judged delay past
-    the tolerance (kipin/gates/faults_verdict.py decide() requires it of a catch); else no arc is
-    picked (KipinError: the fault is not run and stands on the unmet list with the reason)."""
-    fracs = []
+    """F1's arcs: every written pin edge with a state (switching or held) whose Miller part, at a slew
+    whose figures make its written entries (rule_slews: the reference slew and the range slews), exceeds
+    7.3's relative bound of its total in size ("a pin where it exceeds the bound", the specification,
+    section 10); each as 7.3's arc (the driver's input edge of the pin edge). The fault is run and
+    judged on all of them (Choice.arcs); arc is the one of the largest Miller part (ties by library,
+    cell, pin and edge). No written pin edge with such a state: NoArc; no records at those slews at all:
+    KipinError (the rule cannot decide)."""
+    edges = []
     for (lib, cell, pin), p in sorted(view.pins.items()):
         for pe in EDGES:
-            got = miller_fraction(p, pe, view.ref_slews[pe])
-            if got is not None:
-                fracs.append((lib, cell, pin, pe, got))
-    if not fracs:
-        raise KipinError("no written pin has records at the reference slews: the Miller part of no pin is known")
-    above = [c for c in fracs if abs(c[4][0]) > g.delay_rel]
-    if not above:
-        lib, cell, pin, pe, (frac, _, _) = min(fracs, key=lambda c: (-abs(c[4][0]), c[:4]))
-        raise NoArc(f"the largest Miller part, {lib} {cell}/{pin} {pe} ({frac:+.2%} of its total), is within "
-                         f"7.3's bound of {g.delay_rel:.0%}: no pin where it exceeds the bound")
-    cands = []
-    for lib, cell, pin, pe, got in above:
-        nominal = view.pins[(lib, cell, pin)][f"{pe}_capacitance"]
-        ratio, at = delay_shift(view.drivers[lib], _table_of(pe), g, nominal, nominal - got[2])
-        cands.append((ratio, lib, cell, pin, pe, got, at))
-    cands.sort(key=lambda c: (-c[0], c[1:5]))
-    ratio, lib, cell, pin, pe, (frac, total, miller), at = cands[0]
+            got = miller_states(p, pe, rule_slews(view, pe))
+            if got:
+                edges.append((lib, cell, pin, pe, got[0]))
+    if not edges:
+        raise KipinError("no written pin has records at the reference or range slews: the Miller part of no pin is known")
+    above = sorted((c for c in edges if abs(c[4][0]) > g.delay_rel), key=lambda c: (-abs(c[4][0]), c[:4]))
 
     def named(c):
-        return (f"{c[1]} {c[2]}/{c[3]} {c[4]} (Miller part {c[5][0]:+.2%}, {c[0]:.2f} of the bound at "
-                f"x{c[6]['copies']}, slew {c[6]['slew_ns']:g} ns)")
+        frac, state, slew, total, miller = c[4]
+        return (f"{c[0]} {c[1]}/{c[2]} {c[3]} state {state} at {slew:g} ns ({miller * 1e3:+.4f} of "
+                f"{total * 1e3:.4f} fF, {frac:+.2%})")
 
-    if not ratio > 1:
-        raise NoArc(f"no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of "
-                         f"the {len(cands)} of {len(fracs)} written pin edges whose Miller part exceeds "
-                         f"{g.delay_rel:.0%} of the total, the greatest move is {named(cands[0])}")
-    nxt = cands[1] if len(cands) > 1 else None
-    why = (f"Miller part {frac:+.2%} of the total ({miller * 1e3:+.4f} of {total * 1e3:.4f} fF, mean over the switching "
-           f"states at the reference slew {view.ref_slews[pe]:g} ns); without it the driver's table moves 7.3's delay "
-           f"from {at['delay_ns'] * 1e3:.2f} to {at['faulty_delay_ns'] * 1e3:.2f} ps, {ratio:.2f} of the bound, at "
-           f"x{at['copies']}, slew {at['slew_ns']:g} ns; the greatest move of the {len(cands)} of {len(fracs)} written "
-           f"pin edges whose Miller part exceeds {g.delay_rel:.0%}" + (f" (next {named(nxt)})" if nxt else ""))
-    return Choice("miller_part", {"library": lib, "cell": cell, "pin": pin, "edge": in_edge(g, pe)}, frac, why,
-                  {"pin_edge": pe, "delay_ratio": ratio, "at": at, "candidates": len(cands), "pin_edges": len(fracs)})
+    if not above:
+        top = min(edges, key=lambda c: (-abs(c[4][0]), c[:4]))
+        raise NoArc(f"no written pin edge has a state whose Miller part exceeds {g.delay_rel:.0%} of its total at the "
+                    f"reference or range slews: the largest of {len(edges)} is {named(top)}")
+    arcs = tuple({"library": c[0], "cell": c[1], "pin": c[2], "edge": in_edge(g, c[3])} for c in above)
+    lib, cell, pin, pe, (frac, state, slew, total, miller) = above[0]
+    why = (f"{len(above)} of {len(edges)} written pin edges have a state whose Miller part exceeds {g.delay_rel:.0%} "
+           f"of its total at the reference or range slews of config [pincap] (switching and held states); the "
+           f"largest {named(above[0])}; the fault is run and judged on the arcs of all {len(above)}")
+    cands = [{"library": c[0], "cell": c[1], "pin": c[2], "pin_edge": c[3], "edge": a["edge"], "state": c[4][1],
+              "slew_ns": c[4][2], "miller_rel": c[4][0]} for c, a in zip(above, arcs)]
+    return Choice("miller_part", dict(arcs[0]), frac, why,
+                  {"pin_edge": pe, "candidates": cands, "pin_edges": len(edges)}, arcs)
 
 
 # ================================================================ F5
@@ -331,10 +337,13 @@ def build_view(corner: str | None = None) -> BuildView:
     from .common import corner_of, gate_limits
     from .written import cell_names, written_liberty
 
+    from ..characterise import edge_rule
+
     cor = corner_of(corner)
     driver = gate_limits()["driver"]
     conf = inputs.settings()["pincap"]
-    ref = {e: float(conf["reference_slew_ns"][e]) for e in EDGES}
+    rule = {e: edge_rule(conf, e) for e in EDGES}
+    ref = {e: rule[e][0] for e in EDGES}
     pins, drivers, dpin = {}, {}, None
     for lib in inputs.libraries():
         prefix, kind = inputs.library(lib)["prefix"], inputs.library(lib)["written_kind"]
@@ -352,4 +361,4 @@ def build_view(corner: str | None = None) -> BuildView:
                     drivers[lib], dpin = arcs[0], arcs[0]["related_pin"]
         if lib not in drivers:
             raise KipinError(f"the driver {driver} is not in the written library of {lib}", written_liberty(lib, cor.name))
-    return BuildView(pins, drivers, driver, dpin, ref)
+    return BuildView(pins, drivers, driver, dpin, ref, {e: tuple(rule[e][1]) for e in EDGES})

@@ -5,13 +5,17 @@
 The list is the specification's (section 10), followed by Kipin's own faults beyond it (faults.toml
 `kipin_faults`, e.g. F6T). tests/faults/faults.toml gives each fault its patch (tests/faults/<F>.patch),
 the gate that must catch it and its arc, or the rule that picks its arc from the main build
-(`rule`, kipin/gates/fault_rules.py: F1, F5, F8); a fault without a patch gives the reason (`unbuilt`)
+(`rule`, kipin/gates/fault_rules.py: F1, F5, F7, F8; F1's rule gives every arc with the fault's
+property, and the fault is judged on each); a fault without a patch gives the reason (`unbuilt`)
 and is recorded as not caught, so it stands on the unmet list.
 
 Before a fault runs, its arc must be one the gate runs on in the main build: the arc's cell is not
 left out (<build>/left_out.json) and the clean record has a judged item of the arc with a value that
-passes; else the fault is not caught (it is not run). A fault whose rule picks no arc is not run
-either and is not caught, with the rule's reason.
+passes; a fault with several arcs runs on those that are (the others are recorded, arcs_not_judged),
+and is not run where none is. A fault not run is not caught: a fault whose rule picks no arc (with
+the rule's reason), whose rule could not decide, or whose arcs the gate does not run on. Each fails
+the gate and stands on the unmet list with its reason; only Kipin's own fault whose cell the main
+job left out is not counted in the verdict (it stands on the unmet list).
 
 For each fault with a patch:
 1. the repository's files (`git ls-files`: tracked, and untracked files that are not ignored, as they
@@ -23,13 +27,14 @@ For each fault with a patch:
    otherwise (its KIPIN_SAMPLE: the copy runs the points the caller's sample names, every point
    without one). It runs every step of the product's main job, its leave-out step included (7.3 and
    7.2 on every listed cell, leaving out those that miss): no option of the product is set for the
-   copy. Then the fault's gate (`python -m <module>`) runs in the copy, restricted to the arc's library
-   (and for 7.3 to the arc's cell as the load; the driver drives it as ever) by the options that
-   [gates.<gate>] restrict names. Where the copy's leave-out step left out the arc's cell (a fault that
+   copy. Then the fault's gate (`python -m <module>`) runs in the copy, restricted to the arcs'
+   libraries (and for 7.3 to the arcs' cells as the loads; the driver drives them as ever) by the
+   options that [gates.<gate>] restrict names. Where the copy's leave-out step left out the arc's cell (a fault that
    changes every pin, F1 or F8, may make a listed cell miss 7.3), the 7.3 items of its misses in the
    copy's <build>/left_out.json are the copy's 7.3 record of the arc (the gate is not run again);
-4. decide() (kipin/gates/faults_verdict.py): the fault is caught by its own effect only: the copy's
-   gate record has an item of the fault's arc that fails by a value outside its tolerance, the main
+4. decide() (kipin/gates/faults_verdict.py), on each of the fault's arcs (decide_arcs: caught where
+   one arc is): the fault is caught by its own effect only: the copy's gate record has an item of the
+   fault's arc that fails by a value outside its tolerance, the main
    build's clean record of that gate (which must exist and be newer than the main build's run record)
    has the same point passing, and the fault alone moves the judged value there past the tolerance
    (for a delay |faulty error - clean error| > the clean item's allowed_ns, for a range end of 7.3 (b)
@@ -37,9 +42,10 @@ For each fault with a patch:
    catch, nor is a run that dies (a non-zero exit of the main job, a gate that crashes or could not
    run, no record), nor a failure without a value.
 
-The gate passes when every fault with a patch is caught. Its record: <build>/gates/faults.json,
-items [{fault, patch, gate, arc, rule, caught, value, reason}], rule being the rule's choice (its
-name, figure and why) for a fault whose arc a rule picks.
+The gate passes when every fault with a patch is caught (verdict). Its record:
+<build>/gates/faults.json, items [{fault, patch, gate, arc, rule, caught, value, reason}], rule being
+the rule's choice (its name, figure and why) for a fault whose arc a rule picks; a fault judged on
+several arcs gives arc (the caught one, else the first) and arcs ([{arc, caught, reason}]).
 
 The copy shares the main build's cache, whose keys name the netlists Kipin wrote by their contents,
 not their paths (which differ in the copy): kipin.ngspice.cache_key (measurement decks), the 7.3
@@ -69,8 +75,8 @@ COMMAND = "python -m kipin.gates.faults"
 FAULTS_DIR = paths.REPO / "tests" / "faults"
 TABLE = FAULTS_DIR / "faults.toml"
 # the verdict (is a fault caught?) is its own stage; its names are read through this module too
-from .faults_verdict import (ARC_KEYS, POINT_KEYS, Decision, _number, _point, decide, item_ratio,  # noqa: F401
-                             outside, where)
+from .faults_verdict import (ARC_KEYS, POINT_KEYS, Decision, _number, _point, arc_text, decide,  # noqa: F401
+                             decide_arcs, item_ratio, outside, where)
 # the options of a gate that restrict its run in a fault's copy, by the arc's key they take
 RESTRICT = {"library": "--library", "cell": "--cell"}
 
@@ -90,6 +96,11 @@ class Fault:
     extra: bool = False          # Kipin's own fault, beyond the specification's list
     restrict: tuple = ()         # the arc's keys whose options restrict the gate's run in the copy
     choice: dict | None = None   # the rule's choice (Choice.record()) once picked
+    arcs: tuple = ()             # every arc the fault is judged on, once a rule picked several (F1)
+
+    def judged(self) -> list[dict]:
+        """The arcs the fault is run and judged on: arcs, or arc alone."""
+        return [dict(a) for a in self.arcs] or [dict(self.arc)]
 
 
 def spec_faults() -> list[str]:
@@ -186,17 +197,23 @@ def pick_arcs(faults: list[Fault], choose) -> tuple[list[Fault], dict, set]:
                 no_arc.add(f.name)
             out.append(f)
             continue
-        out.append(dataclasses.replace(f, arc=dict(c.arc), choice=c.record()))
+        out.append(dataclasses.replace(f, arc=dict(c.arc), choice=c.record(),
+                                       arcs=tuple(c.judged()) if len(c.judged()) > 1 else ()))
     return out, failed, no_arc
 
 
-def gate_args(fault: Fault) -> list[str]:
-    """The options that restrict the fault's gate in the copy to its arc ([gates.<gate>] restrict)."""
+def gate_args(fault: Fault, arcs: list[dict] | None = None) -> list[str]:
+    """The options that restrict the fault's gate in the copy to its arcs ([gates.<gate>] restrict; arcs
+    default to fault.judged()): each option once per value the arcs name, in sorted order. With arcs of
+    several libraries and cells the gate runs on each named cell of each named library, a superset of
+    the arcs; decide() reads only the items of each arc."""
+    arcs = fault.judged() if arcs is None else arcs
     out = []
     for k in fault.restrict:
-        if fault.arc.get(k) is None:
+        if any(a.get(k) is None for a in arcs):
             raise KipinError(f"fault {fault.name}: its arc names no {k} to restrict gate {fault.gate} by")
-        out += [RESTRICT[k], str(fault.arc[k])]
+        for v in sorted({str(a[k]) for a in arcs}):
+            out += [RESTRICT[k], v]
     return out
 
 
@@ -316,6 +333,8 @@ class Outcome:
     decision: Decision
     seconds: float
     folder: Path
+    arc: dict | None = None      # the arc of the catch (else the first judged); None: fault.arc
+    arcs: list = field(default_factory=list)   # per arc judged {arc, caught, reason}, where several were
 
 
 MAIN_JOB = ("-m", "kipin", "run")     # the product's main job, as `make run` runs it
@@ -323,7 +342,9 @@ MAIN_JOB = ("-m", "kipin", "run")     # the product's main job, as `make run` ru
 
 def run_fault(fault: Fault, main_build: Path, clean: dict) -> Outcome:
     """Copy, patch, run the product's main job (`python -m kipin run`, its leave-out step included) and
-    the gate in the copy, and decide. PatchFailed propagates."""
+    the gate in the copy, and decide on each of the fault's arcs (fault.judged()): an arc whose cell the
+    copy's leave-out step left out is judged by the items of its misses, the others by one run of the
+    gate restricted to them (gate_args). PatchFailed propagates."""
     t0 = time.monotonic()
     base = main_build / "faults" / fault.name
     if base.exists():
@@ -333,18 +354,20 @@ def run_fault(fault: Fault, main_build: Path, clean: dict) -> Outcome:
     copy_repo(paths.REPO, copy)
     apply_patch(copy, fault.patch, base / "patch.log")
     env = copy_env(copy)
-    died = None
-    faulty = None
+    arcs = fault.judged()
     job = _run([sys.executable, *MAIN_JOB], copy, env, base / "main_job.log")
     if job.returncode != 0:
         died = f"the main job exited with {job.returncode}: {_tail(job.stderr or job.stdout)}"
+        judged = [(a, None, died) for a in arcs]
     else:
-        # a 7.3 fault whose cell the copy's leave-out step left out: its items are the record
-        faulty = left_out_record(copy_left_out(copy), fault.arc) if fault.record == "direct" else None
-        if faulty is None:
-            faulty, died = run_gate(fault, copy, env, base)
-    d = decide(fault.name, fault.arc, clean, faulty, died, fault.point_keys)
-    return Outcome(fault, d, time.monotonic() - t0, base)
+        # a 7.3 arc whose cell the copy's leave-out step left out: the items of its misses are its record
+        rows = copy_left_out(copy) if fault.record == "direct" else []
+        gone = {i: left_out_record(rows, a) for i, a in enumerate(arcs)}
+        rest = [a for i, a in enumerate(arcs) if gone[i] is None]
+        faulty, died = run_gate(fault, copy, env, base, rest) if rest else (None, None)
+        judged = [(a, gone[i], None) if gone[i] is not None else (a, faulty, died) for i, a in enumerate(arcs)]
+    d, arc, per_arc = decide_arcs(fault.name, judged, clean, fault.point_keys)
+    return Outcome(fault, d, time.monotonic() - t0, base, arc, per_arc if len(arcs) > 1 else [])
 
 
 def copy_left_out(copy: Path) -> list[dict]:
@@ -358,9 +381,11 @@ def copy_left_out(copy: Path) -> list[dict]:
     return rows if isinstance(rows, list) else []
 
 
-def run_gate(fault: Fault, copy: Path, env: dict, base: Path) -> tuple[dict | None, str | None]:
-    """The fault's gate in the copy, restricted to the arc (gate_args): (its record, why it died)."""
-    gate = _run([sys.executable, "-m", fault.module, *gate_args(fault)], copy, env, base / "gate.log")
+def run_gate(fault: Fault, copy: Path, env: dict, base: Path,
+             arcs: list[dict] | None = None) -> tuple[dict | None, str | None]:
+    """The fault's gate in the copy, restricted to the arcs (gate_args; default the fault's): (its
+    record, why it died)."""
+    gate = _run([sys.executable, "-m", fault.module, *gate_args(fault, arcs)], copy, env, base / "gate.log")
     rec = copy / "build" / "gates" / f"{fault.record}.json"
     if gate.returncode not in (0, 1) or "Traceback (most recent call last)" in gate.stderr:
         return None, f"the gate {fault.module} crashed (exit {gate.returncode}): {_tail(gate.stderr or gate.stdout)}"
@@ -378,8 +403,11 @@ def base_item(f: Fault, **more) -> dict:
 
 
 def item_of(o: Outcome) -> dict:
+    more = {"arc": o.arc} if o.arc else {}
+    if o.arcs:
+        more["arcs"] = o.arcs
     return base_item(o.fault, caught=o.decision.caught, value=o.decision.value, reason=o.decision.reason,
-                     seconds=round(o.seconds, 1), folder=str(o.folder))
+                     seconds=round(o.seconds, 1), folder=str(o.folder), **more)
 
 
 def choose_on_build(rule: str):
@@ -411,38 +439,54 @@ def run(only: list[str] | None = None) -> tuple[bool, list[dict]]:
         if only and f.name not in only:
             items.append(base_item(f, reason="not run (a subset was asked)"))
             continue
-        why = unpicked.get(f.name) or runs_on(f.arc, cleans[f.record], gone)
-        if why and not unpicked.get(f.name) and cell_left_out(f.arc, gone):
+        why, live, off = unpicked.get(f.name), [], []
+        if not why:
+            # the arcs the gate runs on in the main build; the fault runs on those, judged on each
+            for a in f.judged():
+                w = runs_on(a, cleans[f.record], gone)
+                (off if w else live).append({"arc": a, "why": w} if w else a)
+            if not live:
+                why = off[0]["why"] if len(off) == 1 else (
+                    f"the gate runs on none of its {len(off)} arcs in the main build: "
+                    + "; ".join(f"{arc_text(o['arc'])}: {o['why']}" for o in off))
+        if why and not unpicked.get(f.name) and all(cell_left_out(o["arc"], gone) for o in off):
             # the arc's cell is not in the main build's library (it missed a gate there, with its
             # figure on the unmet list): the fault has nothing to land on and stands on the unmet list
+            # (a fault of the specification's list fails the gate too: verdict)
             items.append(base_item(f, reason=f"not run: {why}", left_out=True))
         elif f.name in no_arc:
-            # the written library has no arc with the fault's property on which the fault alone moves
-            # the judged value past its tolerance (fault_rules.NoArc, with its figures): not run, on
-            # the unmet list with that reason
+            # the written library has no arc with the fault's property (fault_rules.NoArc, with its
+            # figures): not run, not caught, on the unmet list with that reason; the gate fails
             items.append(base_item(f, reason=f"not run: {why}", no_arc=True))
         elif why:
             items.append(base_item(f, reason=f"not run: {why}"))
         else:
             t0 = time.monotonic()
+            run_f = dataclasses.replace(f, arcs=tuple(live) if len(live) > 1 else (), arc=dict(live[0]))
             try:
-                items.append(item_of(run_fault(f, main_build, cleans[f.record])))
+                items.append(item_of(run_fault(run_f, main_build, cleans[f.record])))
+                if off:
+                    # arcs with the property that the gate does not run on in the main build: not judged
+                    items[-1]["arcs_not_judged"] = off
             except PatchFailed as exc:
                 items.append(base_item(f, reason=str(exc), patch_failed=True,
                                        seconds=round(time.monotonic() - t0, 1)))
         rule = f" [{f.rule}: {f.choice['why']}]" if f.choice else ""
+        n = len(items[-1].get("arcs") or [])
         print(f"  {items[-1]['fault']}: {'CAUGHT' if items[-1]['caught'] else 'NOT CAUGHT'} "
-              f"({items[-1].get('seconds', 0):.0f} s) on {f.arc or '-'}{rule}: {items[-1]['reason']}", flush=True)
+              f"({items[-1].get('seconds', 0):.0f} s) on {items[-1].get('arc') or '-'}"
+              f"{f' (one of {n} arcs judged)' if n else ''}{rule}: {items[-1]['reason']}", flush=True)
     return verdict(items), items
 
 
 def verdict(items: list[dict]) -> bool:
-    """Passed when at least one fault has a patch and every fault with a patch is caught, but a fault
-    whose arc's cell the main job left out of the library (item left_out) and a fault whose rule found
-    no arc with its property on the written library where the fault alone can be caught (item no_arc):
-    each is not run and stands on the unmet list with its reason. A patch that did not apply fails, and
-    so does a fault whose rule could not decide (any other error of the rule: not run, not caught)."""
-    patched = [it for it in items if it.get("patch") and not it.get("left_out") and not it.get("no_arc")]
+    """Passed when at least one fault has a patch and every fault with a patch is caught. A fault of
+    the specification's list that is not run fails the gate whatever the reason: its rule found no arc
+    with its property on the written library (item no_arc), its rule could not decide, its arc's cell
+    is left out of the main build's library (item left_out); it stands on the unmet list with its
+    reason. Only Kipin's own fault (item extra) whose arc's cell the main job left out is not counted:
+    it stands on the unmet list with its reason. A patch that did not apply fails."""
+    patched = [it for it in items if it.get("patch") and not (it.get("left_out") and it.get("extra"))]
     return bool(patched) and all(it.get("caught") is True and not it.get("patch_failed") for it in patched)
 
 

@@ -170,3 +170,36 @@ def item_ratio(item: dict) -> float:
     if _number(item.get("rel")) is not None and _number(item.get("limit_rel")):
         return abs(item["rel"]) / item["limit_rel"]
     return abs(item["sta_ns"] - item["spice_ns"]) / item["allowed_ns"]
+
+
+def arc_text(arc: dict) -> str:
+    """An arc in words: "library cell/pin input edge" and its other keys."""
+    rest = " ".join(f"{k}={v}" for k, v in arc.items() if k not in ("library", "cell", "pin", "edge"))
+    return " ".join(x for x in (f"{arc.get('library')} {arc.get('cell')}/{arc.get('pin')}",
+                                f"input {arc['edge']}" if arc.get("edge") else "", rest) if x)
+
+
+def decide_arcs(fault: str, judged: list[tuple[dict, dict | None, str | None]], clean: dict | None,
+                point_keys: tuple = POINT_KEYS) -> tuple[Decision, dict, list[dict]]:
+    """A fault judged on several arcs: judged = [(arc, the copy's record of it, why its run died)].
+    Each arc is decided on its own (decide()); the fault is caught where one arc is, and the catch
+    recorded is the one of the greatest own move over its tolerance, then the furthest outside, ties
+    by the arc's and the point's keys (not by the order of the arcs). Returns (the decision, its arc:
+    the caught one, else the first, and per arc {arc, caught, reason})."""
+    if not judged:
+        raise ValueError("decide_arcs needs at least one arc")
+    each = [(arc, decide(fault, arc, clean, faulty, died, point_keys)) for arc, faulty, died in judged]
+    per_arc = [{"arc": arc, "caught": d.caught, "reason": d.reason} for arc, d in each]
+    if len(each) == 1:
+        return each[0][1], each[0][0], per_arc
+    caught = [(arc, d) for arc, d in each if d.caught]
+    if caught:
+        arc, d = max(sorted(caught, key=lambda c: (arc_text(c[0]), _key(c[1].value, point_keys))),
+                     key=lambda c: (c[1].value["own_shift_ratio"], c[1].value["ratio"]))
+        return (Decision(fault, True, f"caught on {arc_text(arc)}, {len(caught)} of {len(each)} arcs judged caught: "
+                                      f"{d.reason}", d.value), arc, per_arc)
+    first = sorted(each, key=lambda c: arc_text(c[0]))
+    shown = "; ".join(f"{arc_text(arc)}: {d.reason}" for arc, d in first[:3])
+    more = f"; and {len(each) - 3} more (the record's arcs)" if len(each) > 3 else ""
+    return (Decision(fault, False, f"none of the {len(each)} arcs judged is caught: {shown}{more}"),
+            judged[0][0], per_arc)
