@@ -138,9 +138,12 @@ main job and every gate on every point (no sample), then the check and the unmet
     job (`python -m kipin run`, its leave-out step included, at the caller's sample) and gate then run
     in the copy; a fault is caught only where it alone moves a judged value on its own arc past the
     tolerance (`tests/faults/README.md`). The arcs of F1, F5, F7 and F8 are picked by rules on the
-    main build; where a rule finds no written arc with the fault's property on which the fault alone
-    would be caught, the fault is not run and stands on the unmet list with that figure. F3 needs two
-    corners.
+    main build; F1 is judged on every written pin edge with a state (switching or held) whose Miller
+    part exceeds 5 % of its total at the reference or range slews, and caught where one is. A fault
+    of the specification's list that is not run (its rule finds no written arc with the fault's
+    property, or none of its arcs is one its gate runs on) is not caught: it fails the gate and
+    stands on the unmet list with its reason. Kipin's own fault F6T whose cell the main job left out
+    stands on the unmet list only. F3 needs two corners.
   The 7.2, 7.3, 7.4 and 7.5 references read the kit's hdll CDL with the gates' own reader
   (`kipin/gates/refnet.py`), never Kipin's CDL conversion.
 - A listed cell whose model misses 7.3 or 7.2 is left out of the written library by the main job

@@ -13,7 +13,10 @@ gate, and the fault alone moves the judged value there past the tolerance (a del
 of the error, faulty against clean, over the clean point's allowed delay; a 7.3 (b) range end: the
 move of its relative error over its limit). A failure that needs the clean point's own error to lie
 outside the tolerance is not a catch; the record gives each catch's own move (`value`,
-`own_shift`, `own_shift_ratio`). A run that dies (ngspice error, crash, a gate that could not run)
+`own_shift`, `own_shift_ratio`). A 7.3 point is one state of the loaded pins (each state has its own
+ngspice delay): a faulty item is compared with the clean item of the same state. A fault judged on
+several arcs (F1) is caught where one of them is; the record names the arc of the catch (`arc`) and
+each arc's decision (`arcs`). A run that dies (ngspice error, crash, a gate that could not run)
 is not a catch; a patch that does not apply fails the gate.
 
     python -m kipin.gates.faults            # every fault; record <build>/gates/faults.json
@@ -29,14 +32,33 @@ list`), then Kipin's own beyond it (`kipin_faults` in faults.toml), run and judg
 The arcs of F1, F5, F7 and F8, which the specification names by a property, are picked on the main build
 by a rule (`rule` in faults.toml; `kipin/gates/fault_rules.py`, from Kipin's results of the written
 kind and the cells of the written library); the gate's record gives each of them its arc and the
-rule's figure (`rule`: name, figure, why). Before a fault runs, its arc must be one its gate runs on in
-the main build (its cell not left out, a judged item of the arc passing in the clean record); else it
-is recorded as not caught, not run. A fault whose rule picks no arc is recorded as not caught, not
-run, with the rule's reason: it fails the gate and stands on the unmet list.
+rule's figure (`rule`: name, figure, why). F1's rule predicts nothing: it gives every arc with the
+property (see the table), the fault runs once and the gate's own rule of a catch judges it on each.
+Before a fault runs, its arc must be one its gate runs on in the main build (its cell not left out, a
+judged item of the arc passing in the clean record); a fault with several arcs runs on those that are
+(the others are listed in its item, `arcs_not_judged`).
+
+A fault that is not run is recorded as not caught, with its reason: its rule picks no arc (`no_arc`,
+the rule's figure), its rule cannot decide, or none of its arcs is one its gate runs on in the main
+build. A fault of the specification's list that is not run fails the gate and stands on the unmet
+list with that reason; so does a patch that does not apply. Only Kipin's own fault (F6T) whose cell
+the main job left out of the written library is not counted in the gate's verdict: it stands on the
+unmet list as not run, with the cell's measured miss. A fault without a patch (F3) stands on the
+unmet list with its reason.
+
+F1 on CI's sample (shared case c-f1-not-run; the faults gate of commit 6475e6f on a build of the
+product code of 773dc14: `python -m kipin run`, `python -m kipin.gates.direct`, `python -m
+kipin.gates.nldm`, then `python -m kipin.gates.faults --fault F1`, KIPIN_SAMPLE=config/ci_sample.toml,
+KIPIN_JOBS=2, the ngspice cache of a main build of 773dc14): 6 of 30 written pin edges have such a
+state; F1 is caught on 4 of their 6 arcs, the catch recorded on sky130_fd_sc_hdll mux2i_1/A0, driver
+input fall, x8, min analysis, slew 0.02 ns, state A1=1,S=1 (a held state): +16.6 %, 3.32 of the
+limit, the fault's own move +7.574 ps, 3.04 of the tolerance (the copy's leave-out step left mux2i_1
+out, so these are its items). The copy's run took 108 s. The inv_2/A arcs of both libraries are not
+caught: the fault alone moves them by 0.98 and 0.64 of the tolerance at most.
 
 | Fault | File | What the patch breaks | Gate | Arc that must fail (library, cell/pin, input edge: 7.3 the driver's, 7.5 the cell's) |
 |---|---|---|---|---|
-| F1 | `F1.patch` | `kipin/characterise.py` summarise(): nominal capacitance and range from the static part, the Miller part dropped | 7.3 (`direct`) | rule `miller_part`: among the written pin edges whose Miller part exceeds 7.3's relative bound (5 %) of its total (means over its switching states at the reference slew of config/kipin.toml [pincap]), the one where dropping it moves 7.3's driver delay (the driver's written table, nominal load against the load without it, at 7.3's slews and copies) furthest; the driver's input edge of that pin edge. That move must exceed the bound, else the rule picks nothing and F1 is not run |
+| F1 | `F1.patch` | `kipin/characterise.py` summarise(): nominal capacitance and every range figure from the static part, the Miller part dropped | 7.3 (`direct`) | rule `miller_part`: every written pin edge with a state, switching or held, whose Miller part exceeds 7.3's relative bound (5 %) of its total at a slew whose figures make its written entries (config/kipin.toml [pincap]: the reference slew, the range slews); the driver's input edge of each. The fault is judged on all of them and caught where one is. No such pin edge: F1 is not run, fails the gate and stands on the unmet list |
 | F2 | `F2.patch` | `kipin/liberty/writer.py`: pin capacitances and ranges written in fF under the pF unit (x1000) | 7.3 (`direct`) | sky130_fd_sc_hdll inv_2/A, fall |
 | F3 | none | two corner files swapped: needs two corners, one corner is built (on the unmet list) | - | - |
 | F4 | `F4.patch` | `kipin/netlists/kit.py` cdl_to_ngspice(): l of the first transistor of sky130_fd_sc_hdll__inv_2 (MMIN1) doubled; 7.3's hdll reference reads the kit's CDL with its own reader (`kipin/gates/refnet.py`) | 7.3 (`direct`) | sky130_fd_sc_hdll inv_2/A, rise |
@@ -57,14 +79,15 @@ rise_transition.
 
 In a fault's copy the gate runs restricted to the arc (`[gates.<gate>] restrict` in faults.toml):
 7.3 on the arc's library with the arc's cell as the only load (`python -m kipin.gates.direct
---library L --cell C`; the driver drives it as ever), 7.5 on the arc's library (`--library L`).
+--library L --cell C`; the driver drives it as ever), 7.5 on the arc's library (`--library L`); a
+fault with several arcs runs the gate once, with each library and cell of its arcs named.
 The copy's main job (`python -m kipin run`) runs its leave-out step as the product does: 7.3 and
 then 7.2 on every listed cell, leaving out those that miss, each 7.3 miss with the 7.3 items of its
 misses (`left_out.json`, `items`). A fault that reaches the leave-out step's code or its gates'
 code is run through it like any other. F1 and F8 change every pin, so that step may leave out the
-cell of their arc (a listed cell such as inv_8); the gate in the copy then cannot load it, and those
+cell of their arc (a listed cell such as mux2i_1); the gate in the copy then cannot load it, and those
 items, from the same 7.3 code on the same points, are the copy's record of the arc (the gate is not
-run again). The copy shares the main build's cache, whose keys name Kipin's netlists by their
+run again for that cell). The copy shares the main build's cache, whose keys name Kipin's netlists by their
 contents (kipin/ngspice.py, kipin/gates/spice_ref.py, kipin/gates/ac_run.py): its runs whose decks
 and netlists are the main build's are read from the cache; what the caller's sample leaves out is
 not run in the copy either.
