@@ -540,6 +540,26 @@ def test_the_items_of_a_left_out_cell_are_the_copys_record_of_its_arc():
     assert not fg.decide("F1", ARC, clean(), other).caught
 
 
+def test_a_cell_left_out_by_7_4_or_7_2_is_judged_on_the_copys_7_3_leave_out_items():
+    """The copy's main job left the arc's cell out by 7.4 (a path row, with path items of its own): the
+    arc's record is the cell's items in the copy's 7.3 leave-out record; a path item is never one;
+    without that record, a 7.4 or 7.2 row gives no 7.3 item, which is no catch."""
+    miss = item(4, "max", sta=0.120, part="b", judged=True)
+    ok = item(2, "max", part="b", judged=True)
+    path_item = {"library": "libA", "path": "mux_m2/f3/0.02ns", "edge": "fall", "analysis": "min", "ok": False}
+    rows = [{"library": "libA", "corner": "c", "cell": "inv_2", "gate": "7.4", "error": "min -23%", "where": "path",
+             "items": [path_item]}]
+    step = [miss, ok, {**miss, "cell": "nand2_1"}]
+    for order in (1, -1):
+        lo = fg.left_out_record(rows, ARC, step[::order])
+        assert sorted(map(str, lo["items"])) == sorted(map(str, [miss, ok]))
+        assert fg.decide("F1", ARC, clean(), lo).caught
+    lo = fg.left_out_record(rows, ARC, [])
+    assert lo["items"] == [] and not fg.decide("F1", ARC, clean(), lo).caught
+    ac_row = [{**rows[0], "gate": "7.2", "items": []}]
+    assert fg.left_out_record(ac_row, ARC, step)["items"] == [miss, ok]
+
+
 # ---------------------------------------------------------------- what a fault's copy runs
 def fake_copy(monkeypatch, tmp_path, main_job_left_out=None, gate_record=None):
     """run_fault with the copy, the patch and the runs made up: returns the commands run, in order."""

@@ -235,13 +235,18 @@ def runs_on(arc: dict, clean: dict, left_out: list[dict]) -> str | None:
     return None
 
 
-def left_out_record(rows: list[dict], arc: dict) -> dict | None:
-    """The copy's 7.3 record of the arc's cell where the copy's main job left the cell out: the items
-    of its misses (kipin.run.leave_out_misses), or None when the cell was not left out."""
+def left_out_record(rows: list[dict], arc: dict, step_items: list[dict] | None = None) -> dict | None:
+    """The copy's 7.3 record of the arc's cell where the copy's main job left the cell out (by any gate
+    of its leave-out step: 7.3, 7.2 or 7.4), or None when the cell was not left out: the items of the
+    cell in the copy's 7.3 leave-out record (step_items, <build>/gates/leave_out_direct.json: every
+    judged point of the listed cells), else the 7.3 items of the rows' misses
+    (kipin.run.leave_out_misses). A row of another gate (7.2, 7.4) carries no 7.3 item of its own."""
     rows = [r for r in rows if r.get("library") == arc.get("library") and r.get("cell") == arc.get("cell")]
     if not rows:
         return None
-    items = [it for r in rows for it in r.get("items", [])]
+    mine = [it for it in step_items or [] if isinstance(it, dict) and it.get("library") == arc.get("library")
+            and it.get("cell") == arc.get("cell")]
+    items = mine or [it for r in rows if r.get("gate", "7.3") == "7.3" for it in r.get("items", [])]
     return {"ok": False, "figure": "; ".join(f"left out by the main job: {r.get('error')} at {r.get('where')}" for r in rows),
             "items": items, "left_out": True}
 
@@ -362,12 +367,26 @@ def run_fault(fault: Fault, main_build: Path, clean: dict) -> Outcome:
     else:
         # a 7.3 arc whose cell the copy's leave-out step left out: the items of its misses are its record
         rows = copy_left_out(copy) if fault.record == "direct" else []
-        gone = {i: left_out_record(rows, a) for i, a in enumerate(arcs)}
+        step = copy_leave_out_items(copy) if rows else []
+        gone = {i: left_out_record(rows, a, step) for i, a in enumerate(arcs)}
         rest = [a for i, a in enumerate(arcs) if gone[i] is None]
         faulty, died = run_gate(fault, copy, env, base, rest) if rest else (None, None)
         judged = [(a, gone[i], None) if gone[i] is not None else (a, faulty, died) for i, a in enumerate(arcs)]
     d, arc, per_arc = decide_arcs(fault.name, judged, clean, fault.point_keys)
     return Outcome(fault, d, time.monotonic() - t0, base, arc, per_arc if len(arcs) > 1 else [])
+
+
+def copy_leave_out_items(copy: Path) -> list[dict]:
+    """The items of the copy's 7.3 leave-out record (<build>/gates/leave_out_direct.json), [] without one."""
+    p = copy / "build" / "gates" / "leave_out_direct.json"
+    if not p.is_file():
+        return []
+    try:
+        data = json.loads(p.read_text())
+    except json.JSONDecodeError as exc:
+        raise KipinError(f"the copy's 7.3 leave-out record is not valid JSON: {exc}", p) from None
+    items = data.get("items") if isinstance(data, dict) else None
+    return items if isinstance(items, list) else []
 
 
 def copy_left_out(copy: Path) -> list[dict]:
