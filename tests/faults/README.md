@@ -82,8 +82,10 @@ In a fault's copy the gate runs restricted to the arc (`[gates.<gate>] restrict`
 --library L --cell C`; the driver drives it as ever), 7.5 on the arc's library (`--library L`); a
 fault with several arcs runs the gate once, with each library and cell of its arcs named.
 The copy's main job (`python -m kipin run`) runs its leave-out step as the product does: 7.3 and
-then 7.2 on every listed cell, leaving out those that miss, each 7.3 miss with the 7.3 items of its
-misses (`left_out.json`, `items`). A fault that reaches the leave-out step's code or its gates'
+then 7.2 on every listed cell, then 7.4 on the paths through the listed cells still written, leaving
+out those that miss, each 7.3 miss with the 7.3 items of its misses (`left_out.json`, `items`); the
+7.3 items of every listed cell are in the copy's `gates/leave_out_direct.json`, which is the record
+of the arc of a cell left out by any of the three. A fault that reaches the leave-out step's code or its gates'
 code is run through it like any other. F1 and F8 change every pin, so that step may leave out the
 cell of their arc (a listed cell such as mux2i_1); the gate in the copy then cannot load it, and those
 items, from the same 7.3 code on the same points, are the copy's record of the arc (the gate is not
