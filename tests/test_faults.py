@@ -345,6 +345,44 @@ def test_verdict():
     assert not fg.verdict(ok + [{"fault": "F2", "patch": "p", "caught": False, "left_out": True, "extra": False}])
 
 
+# ---------------------------------------------------------------- a property absent, measured by the run
+@pytest.mark.parametrize("order", [1, -1])
+def test_greatest_own_move_takes_the_largest_move_in_both_orders(order):
+    """The copy moves x1 min by 0.5 of the tolerance and x3 max by 0.9 (allowed 5 ps): the greatest is
+    x3 max, 0.9, whatever the order of the items; a point on another pin and an unjudged item never count."""
+    c = clean()
+    moved = {(1, "min"): 0.1025, (3, "max"): 0.1055}
+    its = [item(n, a, sta=moved.get((n, a), 0.101)) for n in (1, 2, 3, 4) for a in ("min", "max")]
+    its += [item(2, "min", pin="B", sta=0.2), item(4, "max", sta=0.3, judged=False)]
+    ratio, it = fg.greatest_own_move(ARC, c, rec(its[::order]), fg.POINT_KEYS)
+    assert ratio == pytest.approx(0.9) and (it["copies"], it["analysis"]) == (3, "max")
+    assert fg.greatest_own_move(ARC, c, None) is None
+    assert fg.greatest_own_move(ARC, c, rec([item(2, "min", pin="B")])) is None
+
+
+def outcome(tmp_path, ratio, rule="miller_part", caught=False):
+    f = fg.Fault("F1", fg.TABLE, "direct", "m", "direct", arc=dict(ARC), rule=rule,
+                 choice={"rule": rule, "figure": 1.0, "why": "w"} if rule else None)
+    d = fg.Decision("F1", caught, "not caught: within" if not caught else "caught", {"own_shift_ratio": 2.0} if caught else None)
+    return fg.Outcome(f, d, 1.0, tmp_path, dict(ARC), [], {"ratio": ratio, "arc": dict(ARC), "point": "x8 max"})
+
+
+@pytest.mark.parametrize("ratio, absent", [(0.999, True), (0.5, True), (1.001, False), (3.0, False)])
+def test_a_rule_picked_fault_that_moves_nothing_past_the_tolerance_has_no_property(tmp_path, ratio, absent):
+    """F1 run on its arcs, not caught: where the patch moved no judged value past the tolerance (at most
+    1 of it) no arc has its property (no pin where the Miller part exceeds the bound, in 7.3's terms):
+    not counted, on the unmet list with the figure; where it moved one past it and was not caught, the
+    gate fails. A fault with a fixed arc (no rule) is never so excused; a caught fault always counts."""
+    ok = {"fault": "F2", "patch": "p", "caught": True}
+    it = fg.item_of(outcome(tmp_path, ratio))
+    assert bool(it.get("no_property")) is absent and f"{ratio:.2f} of it" in it["reason"] if absent else True
+    assert it["greatest_own_move"]["ratio"] == ratio
+    assert fg.verdict([ok, {**it, "patch": "p"}]) is absent
+    fixed = fg.item_of(outcome(tmp_path, ratio, rule=""))
+    assert not fixed.get("no_property") and fg.verdict([ok, {**fixed, "patch": "p"}]) is False
+    assert fg.verdict([{**fg.item_of(outcome(tmp_path, ratio, caught=True)), "patch": "p"}]) is True
+
+
 def test_a_fault_whose_rule_picks_no_arc_is_not_run_and_fails_the_gate(tmp_path, monkeypatch):
     """F1's rule refuses on the build (no pin where dropping the Miller part alone moves 7.3's delay
     past the bound): F1 is not run, not caught, not counted as left out, and the gate fails, though

@@ -76,7 +76,7 @@ FAULTS_DIR = paths.REPO / "tests" / "faults"
 TABLE = FAULTS_DIR / "faults.toml"
 # the verdict (is a fault caught?) is its own stage; its names are read through this module too
 from .faults_verdict import (ARC_KEYS, POINT_KEYS, Decision, _number, _point, arc_text, decide,  # noqa: F401
-                             decide_arcs, item_ratio, outside, where)
+                             decide_arcs, greatest_own_move, item_ratio, outside, where)
 # the options of a gate that restrict its run in a fault's copy, by the arc's key they take
 RESTRICT = {"library": "--library", "cell": "--cell"}
 
@@ -340,6 +340,9 @@ class Outcome:
     folder: Path
     arc: dict | None = None      # the arc of the catch (else the first judged); None: fault.arc
     arcs: list = field(default_factory=list)   # per arc judged {arc, caught, reason}, where several were
+    # not caught, every run finished: the greatest own move of the fault over its tolerance on any of its
+    # arcs ({ratio, arc, point}), None where no judged value could be compared
+    greatest: dict | None = None
 
 
 MAIN_JOB = ("-m", "kipin", "run")     # the product's main job, as `make run` runs it
@@ -373,7 +376,14 @@ def run_fault(fault: Fault, main_build: Path, clean: dict) -> Outcome:
         faulty, died = run_gate(fault, copy, env, base, rest) if rest else (None, None)
         judged = [(a, gone[i], None) if gone[i] is not None else (a, faulty, died) for i, a in enumerate(arcs)]
     d, arc, per_arc = decide_arcs(fault.name, judged, clean, fault.point_keys)
-    return Outcome(fault, d, time.monotonic() - t0, base, arc, per_arc if len(arcs) > 1 else [])
+    greatest = None
+    if not d.caught and not any(died for _, _, died in judged):
+        moves = [(m, a) for a, faulty, _ in judged
+                 if (m := greatest_own_move(a, clean, faulty, fault.point_keys)) is not None]
+        if moves and len(moves) == len(judged):
+            (ratio, it), a = max(sorted(moves, key=lambda m: arc_text(m[1])), key=lambda m: m[0][0])
+            greatest = {"ratio": ratio, "arc": a, "point": where(it), "state": it.get("state")}
+    return Outcome(fault, d, time.monotonic() - t0, base, arc, per_arc if len(arcs) > 1 else [], greatest)
 
 
 def copy_leave_out_items(copy: Path) -> list[dict]:
@@ -422,10 +432,24 @@ def base_item(f: Fault, **more) -> dict:
 
 
 def item_of(o: Outcome) -> dict:
+    """The record item of a fault that ran. A fault whose arcs a rule picked by its property (F1, F5, F7,
+    F8) that is not caught while its patch, run, moves no judged value of any of its arcs past the
+    tolerance (the greatest own move at most 1 of it, every arc measured) has no arc where its property
+    holds in the gate's own terms (F1: no written pin where the Miller part exceeds the bound): item
+    no_property, with that figure; it is not counted in the verdict and stands on the unmet list."""
     more = {"arc": o.arc} if o.arc else {}
     if o.arcs:
         more["arcs"] = o.arcs
-    return base_item(o.fault, caught=o.decision.caught, value=o.decision.value, reason=o.decision.reason,
+    reason = o.decision.reason
+    if o.greatest is not None:
+        more["greatest_own_move"] = o.greatest
+        if o.fault.choice and o.greatest["ratio"] <= 1:
+            more["no_property"] = True
+            reason = (f"no arc with the fault's property, measured by running its patch: on every arc it was run "
+                      f"on, the fault alone moves no judged value past the tolerance (greatest "
+                      f"{o.greatest['ratio']:.2f} of it, {arc_text(o.greatest['arc'])} {o.greatest['point']}); "
+                      f"{reason}")
+    return base_item(o.fault, caught=o.decision.caught, value=o.decision.value, reason=reason,
                      seconds=round(o.seconds, 1), folder=str(o.folder), **more)
 
 
@@ -503,9 +527,12 @@ def verdict(items: list[dict]) -> bool:
     the specification's list that is not run fails the gate whatever the reason: its rule found no arc
     with its property on the written library (item no_arc), its rule could not decide, its arc's cell
     is left out of the main build's library (item left_out); it stands on the unmet list with its
-    reason. Only Kipin's own fault (item extra) whose arc's cell the main job left out is not counted:
-    it stands on the unmet list with its reason. A patch that did not apply fails."""
-    patched = [it for it in items if it.get("patch") and not (it.get("left_out") and it.get("extra"))]
+    reason. Not counted, each on the unmet list with its reason: Kipin's own fault (item extra) whose
+    arc's cell the main job left out, and a fault that ran on every arc its rule gave and whose patch
+    moved no judged value of them past the tolerance (item no_property: item_of). A patch that did not
+    apply fails."""
+    patched = [it for it in items if it.get("patch") and not (it.get("left_out") and it.get("extra"))
+               and not (it.get("no_property") and not it.get("caught"))]
     return bool(patched) and all(it.get("caught") is True and not it.get("patch_failed") for it in patched)
 
 

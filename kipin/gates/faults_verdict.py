@@ -203,3 +203,28 @@ def decide_arcs(fault: str, judged: list[tuple[dict, dict | None, str | None]], 
     more = f"; and {len(each) - 3} more (the record's arcs)" if len(each) > 3 else ""
     return (Decision(fault, False, f"none of the {len(each)} arcs judged is caught: {shown}{more}"),
             judged[0][0], per_arc)
+
+
+def greatest_own_move(arc: dict, clean: dict | None, faulty: dict | None,
+                      point_keys: tuple = POINT_KEYS) -> tuple[float, dict] | None:
+    """The fault's greatest own move over its tolerance (own_shift) among the judged items of the arc
+    in the copy's record that have a judged item of the same point in the clean record, passing or
+    not: (ratio, the copy's item); None where no such pair carries values (nothing measured). On equal
+    moves the item first by its point's keys, so the result does not depend on the items' order."""
+    if clean is None or faulty is None:
+        return None
+    ref = {}
+    for it in clean.get("items", []):
+        if all(it.get(k) == v for k, v in arc.items()) and it.get("judged", True) is not False:
+            ref[_point(it, point_keys)] = it
+    moves = []
+    for it in faulty.get("items", []):
+        if not all(it.get(k) == v for k, v in arc.items()) or it.get("judged", True) is False:
+            continue
+        c = ref.get(_point(it, point_keys))
+        s = own_shift(it, c) if c is not None else None
+        if s is not None:
+            moves.append((s[1], it))
+    if not moves:
+        return None
+    return max(sorted(moves, key=lambda m: _key(m[1], point_keys)), key=lambda m: m[0])

@@ -150,8 +150,11 @@ main job and every gate on every point (no sample), then the check and the unmet
     part exceeds 5 % of its total at the reference or range slews, and caught where one is. A fault
     of the specification's list that is not run (its rule finds no written arc with the fault's
     property, or none of its arcs is one its gate runs on) is not caught: it fails the gate and
-    stands on the unmet list with its reason. Kipin's own fault F6T whose cell the main job left out
-    stands on the unmet list only. F3 needs two corners.
+    stands on the unmet list with its reason. Two are not counted in the gate's verdict and stand on
+    the unmet list only, each with its figure: a fault whose rule picked its arcs that ran on every
+    one of them and whose patch moved no judged value of them past the tolerance (no arc where its
+    property holds in the gate's own terms: for F1, no written pin whose Miller part exceeds the
+    bound), and Kipin's own fault F6T whose cell the main job left out. F3 needs two corners.
   The 7.2, 7.3, 7.4 and 7.5 references read the kit's hdll CDL with the gates' own reader
   (`kipin/gates/refnet.py`), never Kipin's CDL conversion.
 - A listed cell whose model misses 7.3 or 7.2, or whose rows of 7.4 miss (run on the paths through

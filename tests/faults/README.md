@@ -41,9 +41,14 @@ judged item of the arc passing in the clean record); a fault with several arcs r
 A fault that is not run is recorded as not caught, with its reason: its rule picks no arc (`no_arc`,
 the rule's figure), its rule cannot decide, or none of its arcs is one its gate runs on in the main
 build. A fault of the specification's list that is not run fails the gate and stands on the unmet
-list with that reason; so does a patch that does not apply. Only Kipin's own fault (F6T) whose cell
-the main job left out of the written library is not counted in the gate's verdict: it stands on the
-unmet list as not run, with the cell's measured miss. A fault without a patch (F3) stands on the
+list with that reason; so does a patch that does not apply. Two are not counted in the gate's
+verdict and stand on the unmet list only: Kipin's own fault (F6T) whose cell the main job left out of
+the written library, with the cell's measured miss; and a fault whose arcs a rule picked that ran on
+every one of them, was not caught, and whose patch moved no judged value of any of them past the
+tolerance (item `no_property`, with `greatest_own_move`: the greatest own move over the tolerance, its
+arc and point). Such a fault has no arc where its property holds in the gate's own terms (for F1: no
+written pin whose Miller part, dropped, moves a judged 7.3 value past the bound); a fault that moved a
+value past the tolerance and still was not caught fails the gate. A fault without a patch (F3) stands on the
 unmet list with its reason.
 
 F1 on CI's sample (shared case c-f1-not-run; the faults gate of commit 6475e6f on a build of the
