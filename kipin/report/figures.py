@@ -59,8 +59,9 @@ def bound_lines(gate: str, items: list = ()) -> tuple[list[float], str]:
                      and isinstance(it.get("bound_factor"), (int, float))})
         for f in fs:
             n = sum(1 for it in items if isinstance(it, dict) and it.get("waiver") and it.get("bound_factor") == f)
-            text += (f"; {n} format-limit waiver{'s' if n != 1 else ''} (min early or max late, the nominal within "
-                     f"{b:.0%}) judged at {f:g} times that, +-{f * b:.0%} (on the unmet list)")
+            text += (f"; {n} format-limit waiver{'s' if n != 1 else ''} (min early or max late, in a class whose "
+                     f"format limit is measured: on the room library some point of it still past {b:.0%}) judged at "
+                     f"{f:g} times that, +-{f * b:.0%} (on the unmet list)")
             lines.append(f * b)
         return lines, text
     return [], (f"limits on the median |error|: plain {acc['shipped_median_plain']:.0%}, "

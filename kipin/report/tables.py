@@ -183,14 +183,20 @@ DIRECT_JUDGED_PARTS = ("a", "b")
 
 def judged(gate: str, it: dict) -> bool:
     """Whether an item is one the gate judged by its error (or a failure the gate lists): every item
-    of the other gates; of 7.3, the parts "a" and "b" and the failures, and in a record whose items
-    name no part, every item not marked "judged": false. An item of a check not run
+    of the other gates; of 7.4, every item not marked "judged": false (not its format-limit classes);
+    of 7.3, the parts "a" and "b" and the failures, and in a record whose items name no part, every
+    item not marked "judged": false. An item of a check not run
     (kipin.gates.record.not_run_item) judged nothing: it is never one."""
     from ..gates.record import NOT_RUN
 
     if it.get("state") == NOT_RUN:
         return False
-    if gate != "direct" or "failure" in it:
+    if "failure" in it:
+        return True
+    if gate == "paths":
+        # 7.4's classes of the format limit ("part": "format-class") are measured, not judged by an error
+        return it.get("judged") is not False
+    if gate != "direct":
         return True
     if "part" in it:
         return it["part"] in DIRECT_JUDGED_PARTS
