@@ -447,7 +447,8 @@ def item_of(o: Outcome) -> dict:
             more["no_property"] = True
             reason = (f"no arc with the fault's property, measured by running its patch: on every arc it was run "
                       f"on, the fault alone moves no judged value past the tolerance (greatest "
-                      f"{o.greatest['ratio']:.2f} of it, {arc_text(o.greatest['arc'])} {o.greatest['point']}); "
+                      f"{o.greatest['ratio']:.2f} of it, {o.greatest['arc'].get('library')} "
+                      f"{o.greatest['arc'].get('cell')}/{o.greatest['arc'].get('pin')} {o.greatest['point']}); "
                       f"{reason}")
     return base_item(o.fault, caught=o.decision.caught, value=o.decision.value, reason=reason,
                      seconds=round(o.seconds, 1), folder=str(o.folder), **more)
