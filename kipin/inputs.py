@@ -16,6 +16,8 @@ from .errors import KipinError
 ROLES_CELL = ("listed", "support")
 # the one role of config/cells_unseen.txt (kit cells that no rule choice read); the cell list refuses it
 ROLES_UNSEEN = ("unseen",)
+# the word that starts a group line of config/cells_unseen.txt (read_unseen_groups)
+GROUP_WORD = "group"
 ROLES_CORNER = ("validation", "slow", "fast")
 RC_CORNERS = ("min", "nom", "max")
 
@@ -24,6 +26,16 @@ RC_CORNERS = ("min", "nom", "max")
 class CellEntry:
     role: str
     names: dict  # library -> short cell name
+    line: int
+
+
+@dataclass(frozen=True)
+class UnseenGroup:
+    """A group of config/cells_unseen.txt: its name, what was read of its cells and when (the words of
+    its group line), its cells and the line of its group line."""
+    name: str
+    history: str
+    cells: tuple
     line: int
 
 
@@ -84,26 +96,68 @@ def read_cells(path: Path | None = None, check_kit: bool = True) -> list[CellEnt
 
 def read_unseen_cells(path: Path | None = None, check_kit: bool = True,
                       cell_list: list[CellEntry] | None = None) -> list[CellEntry]:
-    """Kit cells that no rule choice read, config/cells_unseen.txt, in the format of config/cells.txt
-    with the one role "unseen" (which the cell list refuses). A cell of the cell list (config/cells.txt,
-    or `cell_list`) is refused in either library: unseen means not in the cell list, which the rule
-    choice of section 5.3 (kipin.gates.rule_choice) reads."""
+    """Kit cells that no rule choice read, config/cells_unseen.txt: the cells of every group of
+    read_unseen_groups, in the file's order."""
+    return [e for g in read_unseen_groups(path, check_kit, cell_list) for e in g.cells]
+
+
+def read_unseen_groups(path: Path | None = None, check_kit: bool = True,
+                       cell_list: list[CellEntry] | None = None) -> list[UnseenGroup]:
+    """The groups of config/cells_unseen.txt, kit cells that no rule choice read. A group line
+    `group <name> <what was read of these cells, and when>` starts a group; the cell lines below it, in
+    the format of config/cells.txt with the one role "unseen" (which the cell list refuses), are its
+    cells. A cell line before the first group line, a group without cells or without words of its
+    history, a group name given twice or not of lower-case letters, digits and "_", are refused with the
+    file and line. A cell of the cell list (config/cells.txt, or `cell_list`) is refused in either
+    library: unseen means not in the cell list, which the rule choice of section 5.3
+    (kipin.gates.rule_choice) reads."""
     path = path or paths.CONFIG / "cells_unseen.txt"
-    out = _read_cell_file(path, ROLES_UNSEEN, check_kit)
+    heads, cell_rows, current = [], [], None
+    for no, f in _rows(path):
+        if f[0] == GROUP_WORD:
+            if len(f) < 3:
+                raise KipinError("malformed group line: expected 'group <name> <what was read of its cells, and "
+                                 "when>'", path, no)
+            if not re.fullmatch(r"[a-z0-9_]+", f[1]):
+                raise KipinError(f"malformed group name {f[1]!r} (lower-case letters, digits and '_')", path, no)
+            if any(h[0] == f[1] for h in heads):
+                raise KipinError(f"group {f[1]!r} named twice", path, no)
+            current = f[1]
+            heads.append((current, " ".join(f[2:]), no))
+            continue
+        if current is None:
+            raise KipinError("a cell line before the first group line: each cell belongs to the group line above it "
+                             "('group <name> <what was read of its cells, and when>')", path, no)
+        cell_rows.append((no, f, current))
+    if not heads:
+        raise KipinError("no group line ('group <name> <what was read of its cells, and when>')", path)
+    entries = _cell_entries(path, [(no, f) for no, f, _ in cell_rows], ROLES_UNSEEN, check_kit)
     listed = read_cells(check_kit=False) if cell_list is None else cell_list
-    for e in out:
+    for e in entries:
         for lib, name in e.names.items():
             if any(c.names.get(lib) == name for c in listed):
                 raise KipinError(f"{lib} cell {name!r} is in the cell list (config/cells.txt): a cell of this file "
                                  "is one that no rule choice read", path, e.line)
+    group_of = {no: g for no, _, g in cell_rows}
+    out = []
+    for name, history, no in heads:
+        cells = tuple(e for e in entries if group_of[e.line] == name)
+        if not cells:
+            raise KipinError(f"group {name!r} has no cell line", path, no)
+        out.append(UnseenGroup(name, history, cells, no))
     return out
 
 
 def _read_cell_file(path: Path, roles: tuple, check_kit: bool) -> list[CellEntry]:
+    return _cell_entries(path, list(_rows(path)), roles, check_kit)
+
+
+def _cell_entries(path: Path, rows: list, roles: tuple, check_kit: bool) -> list[CellEntry]:
+    """The cell lines `rows` ((line number, fields) of `path`) in the format of config/cells.txt."""
     libs = libraries()
     out = []
     seen = set()
-    for no, f in _rows(path):
+    for no, f in rows:
         if len(f) != 1 + len(libs):
             raise KipinError(f"malformed line: expected role and {len(libs)} cell names, got {len(f)} fields", path, no)
         role = f[0]

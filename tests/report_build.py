@@ -187,15 +187,23 @@ def _make_build(build: Path) -> None:
 
 
 # made-up medians of the record of 7.1 on kit cells no rule choice read: {(set, library, kind): (median, n)}
-UNSEEN_MEDIANS = {("unseen", HD, "plain"): (0.2301, 33), ("unseen", HD, "extracted"): (0.0712, 33),
-                  ("unseen", HDLL, "plain"): (0.1803, 33), ("together", HD, "plain"): (0.2204, 81),
-                  ("together", HD, "extracted"): (0.0655, 81), ("together", HDLL, "plain"): (0.1702, 81)}
+UNSEEN_GROUPS = inputs.read_unseen_groups(check_kit=False)
+# made-up medians (TEST INPUT ONLY): the first group within every limit, the last past the plain limit of hd
+UNSEEN_MEDIANS = {(UNSEEN_GROUPS[0].name, HD, "plain"): (0.2301, 33),
+                  (UNSEEN_GROUPS[0].name, HD, "extracted"): (0.0712, 33),
+                  (UNSEEN_GROUPS[0].name, HDLL, "plain"): (0.1803, 33),
+                  (UNSEEN_GROUPS[-1].name, HD, "plain"): (0.2650, 63),
+                  (UNSEEN_GROUPS[-1].name, HD, "extracted"): (0.0811, 63),
+                  (UNSEEN_GROUPS[-1].name, HDLL, "plain"): (0.2005, 63),
+                  ("together", HD, "plain"): (0.2204, 144), ("together", HD, "extracted"): (0.0655, 144),
+                  ("together", HDLL, "plain"): (0.1702, 144)}
 
 
 def write_unseen_record(build: Path, medians: dict | None = None, failures: list | None = None,
                         run_id: str = RUN_ID) -> Path:
     """A made-up record of `python -m kipin.gates.shipped_unseen` (TEST INPUT ONLY), in the format its
-    write_record writes: groups from `medians` (default UNSEEN_MEDIANS), one item not run per failure."""
+    write_record writes, for the groups of config/cells_unseen.txt: groups from `medians` (default
+    UNSEEN_MEDIANS), one item not run per failure."""
     from kipin.gates import record, shipped_unseen
 
     lim = inputs.limits()["accuracy"]
@@ -204,17 +212,20 @@ def write_unseen_record(build: Path, medians: dict | None = None, failures: list
     for (which, lib, kind), (m, n) in medians.items():
         by_set.setdefault(which, {})[(lib, kind)] = {"median": m, "n": n, "limit": shipped.limit_for(kind, lim)}
     failures = failures or []
-    cells = [e.names[HD] for e in inputs.read_unseen_cells(check_kit=False)]
-    items = [{"cells": "unseen", "library": HD, "kind": "plain", "corner": CORNER, "cell": cells[0], "pin": "A",
-              "attr": "capacitance", "kipin_pF": 1.2, "shipped_pF": 1.0, "error": 0.2}]
+    unseen = [shipped_unseen.group_entry(g) for g in UNSEEN_GROUPS]
+    cells = [c for u in unseen for c in u["cells"]]
+    items = [{"cells": u["name"], "library": HD, "kind": "plain", "corner": CORNER, "cell": u["cells"][0], "pin": "A",
+              "attr": "capacitance", "kipin_pF": 1.2, "shipped_pF": 1.0, "error": 0.2} for u in unseen]
     items += [record.not_run_item(what, reason) for what, reason in failures]
     p = build / "gates" / f"{shipped_unseen.NAME}.json"
     p.parent.mkdir(parents=True, exist_ok=True)
+    names = [u["name"] for u in unseen]
     p.write_text(json.dumps({
         "gate": shipped_unseen.NAME, "section": "7.1", "ok": not failures,
-        "figure": shipped_unseen.figure_text(cells, by_set, failures), "limit": "made-up limit text",
+        "figure": shipped_unseen.figure_text(cells, by_set, failures, names), "limit": "made-up limit text",
         "command": shipped_unseen.COMMAND, "commit": "0123abcd", "run_id": run_id, "run_commit": "feedbeef",
-        "items": items, "given": True, "cells": cells, "groups": shipped_unseen.group_rows(by_set)}))
+        "items": items, "given": True, "cells": cells, "unseen_groups": unseen,
+        "groups": shipped_unseen.group_rows(by_set)}))
     return p
 
 

@@ -77,6 +77,7 @@ def sources(c: Ctx, gates: list[Status]) -> list[str]:
         if g.state != "ok":
             c.missing.append(f"gate {g.gate} ({g.section}): {g.state}: {g.reason}")
         L.append(f"- Gate {g.gate} (section {g.section}): {STATE_WORDS[g.state]}: {g.reason}.")
+    L.append(unseen.read_line())
     L.append("")
     return L
 

@@ -106,29 +106,4 @@ def unseen_garbled(data: dict) -> str | None:
     """Why the record's own keys (kipin.gates.shipped_unseen.write_record) cannot be read (None: they can)."""
     from ..gates import shipped_unseen
 
-    if data.get("given") is not True:
-        return "the record does not say that its figure is given, not judged (no \"given\": true)"
-    cells = data.get("cells")
-    if not isinstance(cells, list) or not all(isinstance(c, str) and c for c in cells):
-        return "the record's 'cells' is not a list of cell names"
-    groups = data.get("groups")
-    if not isinstance(groups, list):
-        return "the record's 'groups' is not a list"
-    for g in groups:
-        if not isinstance(g, dict):
-            return "an entry of the record's 'groups' is not an object"
-        if g.get("cells") not in shipped_unseen.SET_WORDS:
-            return f"an entry of the record's 'groups' names no set of cells it is over: {g.get('cells')!r}"
-        for key in ("library", "kind"):
-            if not isinstance(g.get(key), str) or not g[key]:
-                return f"an entry of the record's 'groups' names no {key}"
-        n = g.get("n")
-        if not isinstance(n, int) or isinstance(n, bool) or n < 0:
-            return f"an entry of the record's 'groups' has no count of figures: {n!r}"
-        if not num(g.get("limit")):
-            return f"an entry of the record's 'groups' has no limit: {g.get('limit')!r}"
-        if "median" not in g or (g["median"] is not None and not num(g["median"])):
-            return f"an entry of the record's 'groups' has no median (a number, or null for none): {g.get('median')!r}"
-    if data["ok"] and not groups:
-        return "the record reads complete with no figure"
-    return None
+    return shipped_unseen.record_problem(data)

@@ -25,9 +25,15 @@ END = "<!-- measured: end -->"
 BLOCK = re.compile(r"<!-- measured: made by .*?-->\n.*?<!-- measured: end -->", re.S)
 
 
+# the lines of the report's 'What was read' that the README's measured block takes: the run record, each
+# gate's record, and 7.1 on kit cells outside the cell list (kipin.report.unseen.read_line)
+KEEP = ("- Run record", "- Gate ", "- 7.1 on kit cells outside the cell list")
+
+
 def report_lines(report: Path) -> list[str]:
     """From a report: its 'Made by' line and the lines of its 'What was read' section that name the run
-    record and each gate's record. A report without them is an error."""
+    record, each gate's record and 7.1 on kit cells outside the cell list (KEEP). A report without the
+    first two is an error."""
     text = Path(report).read_text()
     made = next((ln for ln in text.splitlines() if ln.startswith("Made by `python -m kipin report`")), None)
     if made is None:
@@ -35,7 +41,7 @@ def report_lines(report: Path) -> list[str]:
     m = re.search(r"^## What was read\n\n(.*?)(?=^## )", text, flags=re.S | re.M)
     if not m:
         raise KipinError("the report has no section 'What was read'", report)
-    keep = [ln for ln in m.group(1).splitlines() if ln.startswith("- Run record") or ln.startswith("- Gate ")]
+    keep = [ln for ln in m.group(1).splitlines() if ln.startswith(KEEP)]
     if not any(ln.startswith("- Run record") for ln in keep) or not any(ln.startswith("- Gate ") for ln in keep):
         raise KipinError("the report's section 'What was read' names no run record or no gate", report)
     made = made.split(". This report")[0].rstrip(".") + "."
