@@ -10,7 +10,9 @@ stale (it judged another run), failing or garbled, one for each check a record n
 (kipin.gates.record.not_run_item, with its reason), the faults not caught, the 7.3 format-limit
 waivers (one per class judged at the wider bound: a pin edge's nominal or one end of its range),
 the 7.4 format-limit waivers (one per path figure judged at the wider bound) and the measurement of
-`capacitance` alone. An
+`capacitance` alone; 7.1 on kit cells outside the cell list (the record of `python -m
+kipin.gates.shipped_unseen`): each median past its limit, or why none is known for this run
+(unseen_rows). An
 input that is missing makes the list fail to print: a list that cannot be made is never shown as
 empty.
 """
@@ -117,6 +119,11 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
         for r in path_waiver_rows([it for it in ps.record.get("items", []) if isinstance(it, dict)],
                                   spec["accuracy"]):
             add(*r)
+    # 7.1 on kit cells outside the cell list: a median past its limit is a figure not met (not a gate)
+    from .report import read as report_read
+
+    for r in unseen_rows(*report_read.read_unseen(), m.get("run_id")):
+        add(*r)
     # the rule of section 5.3 is stated with the points it was chosen on: the record of its choice
     r = rule_choice_row(paths.rule_choice_record(), inputs.settings())
     if r is not None:
@@ -136,6 +143,45 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
         if row.get("cell") in design:
             add(f"8.1 listed design: {row['cell']} in {row['library']} ({row['corner']})", "8.1",
                 "not timed: left out of the written library (its row above gives the figure)")
+    return out
+
+
+UNSEEN_PART = "7.1 on kit cells outside the cell list"
+
+
+def unseen_rows(state: str, data: dict | None, why: str, run_id: str | None) -> list[tuple[str, str, str]]:
+    """(part, section, reason) of 7.1 on kit cells outside the cell list (kipin.gates.shipped_unseen's
+    record, read by kipin.report.read.read_unseen as (state, data, why)): one row per median past its
+    limit (each group of config/cells_unseen.txt and every group with the cell list), with the words of
+    its group line; one row where the record is absent, garbled, of another run than `run_id` or not
+    complete, since its figures are then not known for this run."""
+    from .gates import shipped_unseen as su
+
+    cmd = f"`{su.COMMAND}`"
+    if state == "absent":
+        return [(UNSEEN_PART, "7.1", f"not known: {why} ({cmd} has not run on this build): whether 7.1's limits "
+                 "hold on kit cells outside the cell list is not shown")]
+    if state != "read" or data is None:
+        return [(UNSEEN_PART, "7.1", f"not known: the record of {cmd} is garbled: {why}")]
+    if not run_id or data.get("run_id") != run_id:
+        return [(UNSEEN_PART, "7.1", f"not known for this run: the record of {cmd} read the cell list's results of "
+                 f"run {data.get('run_id') or 'none'}, not this run's {run_id or '(no run id)'}: run it again")]
+    out = []
+    failed = record.not_run_items(data)
+    if failed or not data.get("ok"):
+        shown = "; ".join(f"{it.get('what')}: {it.get('reason')}" for it in failed[:3])
+        out.append((UNSEEN_PART, "7.1", f"not complete: {len(failed)} failure{'s' if len(failed) != 1 else ''} of "
+                    f"{cmd} ({shown or 'none named'}); a cell with a failed run is in no median"))
+    groups = {u["name"]: u for u in data.get("unseen_groups", [])}
+    for g in su.past_limit(data.get("groups", [])):
+        u = groups.get(g["cells"])
+        whose = (f"group {u['name']} ({', '.join(u['cells'])}; {u['history']})" if u else
+                 "every group of config/cells_unseen.txt with the cell list's cells")
+        out.append((f"{UNSEEN_PART}: {g['library']} {g['kind']} over {su.set_words(g['cells'])}", "7.1",
+                    f"median |error| {g['median']:.2%} over {g['n']} figures against the kit's shipped tables, past "
+                    f"section 7.1's limit of {g['limit']:.0%}, on {whose}; made by {cmd} at commit "
+                    f"{data.get('commit')}. Gate 7.1 judges the cell list alone (config/cells.txt, the cells the rule "
+                    "of section 5.3 was chosen on); this figure is given, not judged, and not met"))
     return out
 
 
