@@ -33,14 +33,20 @@ gates: venv
 	$(PY) -m kipin.gates.runner
 
 # The full gates: the main job and every gate on every point (no sample), then 7.1 on the kit cells
-# that no rule choice read (config/cells_unseen.txt; a figure given, not a gate: kipin/gates/shipped_unseen.py),
-# the check and the unmet list; the report of `make report` shows their figures.
+# that no rule choice read (config/cells_unseen.txt; a figure given, not a gate: kipin/gates/shipped_unseen.py)
+# and the check, each whatever the steps before it gave; then the record of this run of every point,
+# reports/full_run.json (kipin/full_run.py: command, commit, date, each step's exit status, each gate
+# record's state, the result; commit it: the unmet list of every sampled run names it), and the unmet
+# list. The exit status is non-zero when any step failed.
 gates-full: venv
-	env -u KIPIN_SAMPLE $(PY) -m kipin run
-	env -u KIPIN_SAMPLE $(PY) -m kipin.gates.runner
-	env -u KIPIN_SAMPLE $(PY) -m kipin.gates.shipped_unseen
-	$(PY) -m kipin.gates.check
-	$(PY) -m kipin unmet
+	status=0; \
+	env -u KIPIN_SAMPLE $(PY) -m kipin run; r_run=$$?; \
+	env -u KIPIN_SAMPLE $(PY) -m kipin.gates.runner; r_gates=$$?; \
+	env -u KIPIN_SAMPLE $(PY) -m kipin.gates.shipped_unseen; r_unseen=$$?; \
+	env -u KIPIN_SAMPLE $(PY) -m kipin.gates.check; r_check=$$?; \
+	env -u KIPIN_SAMPLE $(PY) -m kipin.full_run run=$$r_run gates=$$r_gates unseen=$$r_unseen check=$$r_check || status=1; \
+	env -u KIPIN_SAMPLE $(PY) -m kipin unmet || status=1; \
+	exit $$status
 
 # CI's fixed sample of points (the specification, section 11; kipin/sample.py)
 CI_SAMPLE ?= config/ci_sample.toml

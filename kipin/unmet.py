@@ -12,9 +12,13 @@ waivers (one per class judged at the wider bound: a pin edge's nominal or one en
 the 7.4 format-limit waivers (one per path figure judged at the wider bound) and the measurement of
 `capacitance` alone; 7.1 on kit cells outside the cell list (the record of `python -m
 kipin.gates.shipped_unseen`): each median past its limit, or why none is known for this run
-(unseen_rows). An
+(unseen_rows); and what the run's sample leaves out (the specification, section 11): one row per step
+that reads each table of the sample file the run record names (kipin.sample.left_out), each with the
+last run of every point (reports/full_run.json, written by `make gates-full`, kipin.full_run) and
+whether it is of this run's code, or that no run of every point is recorded (sample_rows). An
 input that is missing makes the list fail to print: a list that cannot be made is never shown as
-empty.
+empty. So do a garbled record of the last run of every point and a sample file that changed since the
+run or that names a table no step reads.
 """
 from __future__ import annotations
 
@@ -23,7 +27,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import inputs, paths, results
+from . import full_run, inputs, paths, results, sample
 from .errors import KipinError
 from .gates import record
 
@@ -124,6 +128,9 @@ def rows(run_manifest: dict | None = None) -> list[dict]:
 
     for r in unseen_rows(*report_read.read_unseen(), m.get("run_id")):
         add(*r)
+    # what the run's sample leaves out, and the last run of every point (section 11)
+    for r in sample_rows(m, full_run.read()):
+        add(*r)
     # the rule of section 5.3 is stated with the points it was chosen on: the record of its choice
     r = rule_choice_row(paths.rule_choice_record(), inputs.settings())
     if r is not None:
@@ -183,6 +190,26 @@ def unseen_rows(state: str, data: dict | None, why: str, run_id: str | None) -> 
                     f"{data.get('commit')}. Gate 7.1 judges the cell list alone (config/cells.txt, the cells the rule "
                     "of section 5.3 was chosen on); this figure is given, not judged, and not met"))
     return out
+
+
+def sample_rows(run: dict, full: dict | None) -> list[tuple[str, str, str]]:
+    """(part, section, reason) of what the sample of the run record `run` leaves out, one per step that
+    reads each of its tables (kipin.sample.left_out), each with the last run of every point `full`
+    (kipin.full_run.read: None when none is recorded) and whether it is of this run's code. A run of
+    every point (sample null) has none; a run record without the key has one row that says so. A sample
+    file the run record names that is not there or changed since, or that no step can read, is a
+    KipinError."""
+    if "sample" not in run:     # a run record of a main job older than kipin/sample.py
+        return [("points the sample leaves out", "11", "not known: the run record does not say whether it ran under "
+                 f"a sample (no 'sample' key; run `python -m kipin run` again). {full_run.summary(full)}")]
+    p = sample.run_sample_file(run)
+    if p is None:
+        return []
+    rel = p.relative_to(paths.REPO) if p.is_relative_to(paths.REPO) else p
+    last = f"{full_run.summary(full)}; {full_run.since_text(full, run)}"
+    return [(f"{lo.section} points the sample leaves out of {lo.step}", lo.section,
+             f"{lo.text} ({rel} [{lo.table}]); not run in this run. {last}")
+            for lo in sample.left_out(p) if lo.count]
 
 
 def _pct(x) -> str:

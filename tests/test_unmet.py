@@ -15,7 +15,7 @@ RUN_ID = "run-of-this-test"
 def build(tmp_path, monkeypatch):
     monkeypatch.setenv("KIPIN_BUILD", str(tmp_path))
     (tmp_path / "run.json").write_text(json.dumps({"failed": [], "left_out": [], "lvs": {}, "run_id": RUN_ID,
-                                                   "commit": "abc1234"}))
+                                                   "commit": "abc1234", "sample": None}))
     return tmp_path
 
 
