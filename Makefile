@@ -58,15 +58,16 @@ check: venv
 # The tests (CI): the main job first (the gates judge what it writes), then the gate step, every test
 # (they read the gate records), the check of the gate records, 7.1 on the kit cells that no rule choice
 # read (config/cells_unseen.txt, in <build>/unseen with the build's ngspice cache; a figure given, not a
-# gate, which fails the target only when a run of it fails or a figure is missing; 1 min 35 s wall with
-# KIPIN_JOBS=2 on a fresh <build>/unseen, 12 ngspice runs none of them cached), the report made from this
-# build into
-# $(BUILD)/report (never reports/) with --require-all (it fails on a garbled results file, e.g. a
+# gate, which fails the target only when a run of it fails or a figure is missing; for its twelve cells
+# 7 min 49 s wall with KIPIN_JOBS=2 under `taskset -c 6,7` on a fresh <build>/unseen and a fresh ngspice
+# cache at 5499a71, 36 ngspice runs none of them cached, where its four cells took 1 min 35 s), the report
+# made from this build into $(BUILD)/report (never reports/) with --require-all (it fails on a garbled results file, e.g. a
 # Miller part that is not total - static, which kipin.results.load refuses, and on a missing input or
 # a gate record not passed), and the unmet list, all on CI's fixed sample of points (CI_SAMPLE). Each
 # step runs whatever the steps before it gave (a main job that fails leaves no run record, so every
 # gate record then reads as stale and the check fails); the unmet list is the last step, and it fails
-# itself where it cannot be made (no run record). The exit status is non-zero when any step failed.
+# itself where it cannot be made (no run record, a garbled reports/full_run.json, a sample file changed
+# since the run). The exit status is non-zero when any step failed.
 test: export KIPIN_SAMPLE = $(CI_SAMPLE)
 test: venv
 	status=0; \

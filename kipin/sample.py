@@ -115,6 +115,8 @@ def direct_left_out(tbl: dict, where) -> tuple[str, int, int]:
 
 
 CUTS = {"direct": direct_left_out}
+# what the points of each table are, in the unmet list's words
+WHAT = {"direct": "7.3's copy counts and driver slews"}
 
 
 def left_out(p: Path) -> list[LeftOut]:

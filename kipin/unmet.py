@@ -207,8 +207,8 @@ def sample_rows(run: dict, full: dict | None) -> list[tuple[str, str, str]]:
         return []
     rel = p.relative_to(paths.REPO) if p.is_relative_to(paths.REPO) else p
     last = f"{full_run.summary(full)}; {full_run.since_text(full, run)}"
-    return [(f"{lo.section} points the sample leaves out of {lo.step}", lo.section,
-             f"{lo.text} ({rel} [{lo.table}]); not run in this run. {last}")
+    return [(f"{sample.WHAT[lo.table]} the sample leaves out, in {lo.step}", lo.section,
+             f"{lo.text} ({rel} [{lo.table}]), not run in this run; {last}")
             for lo in sample.left_out(p) if lo.count]
 
 

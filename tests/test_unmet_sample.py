@@ -129,11 +129,11 @@ def rows_for(tmp_path, text, full):
 
 def test_rows_say_plainly_that_no_run_of_every_point_is_recorded(tmp_path):
     rs = rows_for(tmp_path, "[direct]\ncopies = [1, 8]\n", None)
-    assert [r[0] for r in rs] == [f"{lo.section} points the sample leaves out of {lo.step}"
+    assert [r[0] for r in rs] == [f"7.3's copy counts and driver slews the sample leaves out, in {lo.step}"
                                   for lo in sample.left_out(tmp_path / "sample.toml")]
     for r in rs:
         assert "copy counts 2, 3, 4, 5, 6, 7 at every driver slew" in r[2] and "[direct]" in r[2]
-        assert "not run in this run" in r[2]
+        assert "[direct]), not run in this run; no run of every point" in r[2]
         assert "no run of every point is recorded (reports/full_run.json does not exist; `make gates-full` writes it)" in r[2]
         assert "no run of every point exists for the libraries this run wrote" in r[2]
 
@@ -310,7 +310,7 @@ def sampled_build(tmp_path, monkeypatch):
 
 
 def sample_part(r):
-    return "points the sample leaves out of" in r["part"]
+    return "the sample leaves out, in" in r["part"]
 
 
 def test_the_unmet_list_names_what_the_sample_leaves_out(sampled_build):
