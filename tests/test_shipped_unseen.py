@@ -429,8 +429,9 @@ def test_report_section_with_the_record(build, tmp_path):
     assert len(body) == 9 and "Not complete" not in part
     # the line of "What was read" that the README's measured block takes (kipin.report.readme.KEEP)
     (line,) = [ln for ln in md.splitlines() if ln.startswith("- 7.1 on kit cells outside the cell list")]
-    assert f"group {G8} ({', '.join(EIGHT)}): {HD} plain 26.50 % over 63 (PAST 25 %)" in line
-    assert f"group {G4} ({', '.join(FOUR)}): {HD} plain 23.01 % over 33;" in line and line.count("PAST") == 1
+    assert f". Group {G8} ({', '.join(EIGHT)}): {HD} plain 26.50 % over 63 (PAST 25 %)" in line
+    assert f": Group {G4} ({', '.join(FOUR)}): {HD} plain 23.01 % over 33;" in line and line.count("PAST") == 1
+    assert ". Every group with the cell list's cells: " in line
     assert line.startswith(readme.KEEP[-1])
 
 

@@ -27,9 +27,10 @@ IN_MAKE_TEST = True
 def section(run: dict | None, missing: list) -> list[str]:
     p = gate_record.record_path(shipped_unseen.NAME)
     L = [HEAD, "",
-         "Section 7.1's median |error| of pin capacitance against the kit's shipped tables, on kit cells that no "
-         "choice of the rule of section 5.3 read (config/cells_unseen.txt), and on those with the cell list's "
-         f"cells: {shipped_unseen.GIVEN}. Read from {p}.", ""]
+         "Section 7.1's median |error| of pin capacitance against the kit's shipped tables, on kit cells outside the "
+         "cell list that no choice of the rule of section 5.3 reads (config/cells_unseen.txt), group by group with "
+         "what was read of each group's cells and when, and over every group with the cell list's cells: "
+         f"{shipped_unseen.GIVEN}. Read from {p}.", ""]
     state, data, why = read.read_unseen()
     if state == "absent":
         if IN_MAKE_TEST:
@@ -54,7 +55,8 @@ def section(run: dict | None, missing: list) -> list[str]:
     L += [f"- Group {u['name']} ({', '.join(u['cells'])}): {u['history']}." for u in data["unseen_groups"]]
     L += ["", "Gate 7.1's limits are judged on the cell list alone (config/cells.txt, the cells the rule was "
           "chosen on). A median below that is past its limit is a figure not met on cells outside the cell "
-          "list: it stands on the unmet list, and gate 7.1 does not fail on it.", ""]
+          "list: it stands on the unmet list, and gate 7.1 does not fail on it. The limits hold on kit cells "
+          "outside the cell list only where every median below is within them.", ""]
     rows = [[shipped_unseen.set_words(g["cells"]), g["library"], g["kind"],
              "no figure" if g["median"] is None else pct(g["median"]), g["n"], f"{g['limit'] * 100:.0f} %",
              "past the limit" if shipped_unseen.past(g) else ("no figure" if g["median"] is None else "within")]
@@ -91,6 +93,7 @@ def read_line() -> str:
                                                                 if shipped_unseen.past(g) else ""))
                          for g in gs)
         cells = next((f" ({', '.join(u['cells'])})" for u in data["unseen_groups"] if u["name"] == key), "")
-        parts.append(f"{shipped_unseen.set_words(key)}{cells}: {figs}")
+        words = shipped_unseen.set_words(key)
+        parts.append(f"{words[:1].upper()}{words[1:]}{cells}: {figs}")
     done = "" if data["ok"] else f" NOT COMPLETE ({len(gate_record.not_run_items(data))} failures)."
     return f"{head}, {made}: " + ". ".join(parts) + "." + done

@@ -28,10 +28,12 @@ On a fresh machine of this project's kind (the EDA tools and the kit come with i
 main job wrote, each with the module named in `config/gates.toml`, each writing its record
 `build/gates/<gate>.json`; the tests, which read those records and plant misses in copies of the
 build's results and libraries; the check (`python -m kipin.gates.check`), one line per gate with the
-state of its record; 7.1's medians on kit cells no rule choice read (`python -m
+state of its record; 7.1's medians on kit cells outside the cell list (`python -m
 kipin.gates.shipped_unseen`, a figure given, not judged); the report of this build (`python -m kipin
 report --require-all --out build/report`, never `reports/`), which fails on a garbled results file
-or a missing input; and the unmet list (`python -m kipin unmet`), which fails itself where the run record is missing. A gate
+or a missing input; and the unmet list (`python -m kipin unmet`), which fails itself where the run
+record is missing, where the record of the last run of every point is garbled, or where the sample
+file the run record names changed since the run or holds a table no step reads. A gate
 record names the code commit that ran the gate and the `run_id` and commit of the run record it
 judged. Its state is `ok` (of the current run, passing), `failing`, `missing` (the gate has not run,
 crashed, or has no module yet), `stale` (it judged another run, or there is no run record) or
@@ -43,8 +45,26 @@ run, with its reason.
 7.3, in the gate step and in the main job's leave-out step, runs at the copy counts and driver slews
 that file names in `[direct]` instead of every copy count of `limits.toml [driver]` at every driver
 slew; everything else runs every point. The run record and every gate record name the sample they
-ran under, and a gate record of another sample than the run's is stale. `make gates-full` runs the
-main job and every gate on every point (no sample), then the check and the unmet list.
+ran under, and a gate record of another sample than the run's is stale.
+
+The unmet list of a run under a sample names what the sample leaves out, one row per step that reads
+each table of the sample file the run record names (`kipin.sample.left_out`, from the file and
+`limits.toml [driver]`: for `config/ci_sample.toml`, copy counts 2 to 7 at every driver slew and the
+driver slew 0.2 ns at every copy count, 20 of the 24 (copy count, slew) pairs, in gate 7.3, in the main
+job's leave-out step and in the faults gate). Each row gives the last run of every point as
+`reports/full_run.json` records it (command, commit, date, run, result) and whether that run is of this
+run's code (`git diff` outside `reports/`, `samples/` and `README.md`) and left out the same cells, or
+says plainly that no run of every point is recorded. A sample file with a table that no step reads is
+refused, so a different sample file gives its own rows.
+
+`make gates-full` runs the main job and every gate on every point (no sample), 7.1 on kit cells
+outside the cell list and the check, each whatever the steps before it gave, then writes
+`reports/full_run.json` (`python -m kipin.full_run`: the command, commit, date, each step's exit status,
+each gate record's state and the result, pass only when every step and gate passed; it refuses a run
+under a sample) and prints the unmet list. The record is meant to be committed. No run of every point
+is recorded in this repository (there is no `reports/full_run.json`): the committed report and the
+figures below are of CI's sample, and the unmet list says that no run of every point exists for the
+libraries a run writes.
 
 `.ci/run` checks that ngspice, sta, yosys, magic and netgen are on PATH, makes a fresh venv
 (requirements.txt, from PyPI; nothing else is installed) and calls `make test`.
@@ -103,9 +123,20 @@ main job and every gate on every point (no sample), then the check and the unmet
 - Models: every deck loads only its corner's process section of the kit's `combined/sky130.lib.spice`.
 - Gates, each run once on the build by the gate step of `make test` and failing it when missed or
   when its record is missing, stale or garbled; a check that judged nothing never passes:
-  - 7.1 shipped tables, on the results of every library and netlist kind of the cell list;
-    `python -m kipin.gates.shipped_unseen` gives the same medians on kit cells no rule choice read
-    (`config/cells_unseen.txt`), a figure given, not judged;
+  - 7.1 shipped tables, on the results of every library and netlist kind of the cell list: its limits
+    (25 % plain, 10 % extracted) are judged on the cell list alone, the cells the rule of 5.3 was
+    chosen on. `python -m kipin.gates.shipped_unseen` gives the same medians, given and not judged, on
+    kit cells outside the cell list that the rule choice does not read (`config/cells_unseen.txt`), in
+    two groups with what was read of them: `read_before_rule`, the four cells nor2_1, a21oi_1, o21ai_1,
+    nand3_1 of shared case c-71-other-cells, whose 7.1 figure was read at 9a114b2 before the rule was
+    chosen again (7ca30eb, 467ea18); `first_read_after_rule`, the eight cells nor3_1, and2_1, a21o_1,
+    xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4 of shared case c-71-eight-more, named in no Kipin file
+    before and first read at 773dc14, after the present rule was set; and over both groups with the
+    cell list. The measured block below gives each group's medians (its line "7.1 on kit cells outside
+    the cell list", from the committed report): on the eight, the hd plain median is past 25 %, and so
+    is the one over all 24 cells. So the 25 % of section 7.1 holds on the cell list, not on kit cells
+    that the rule was not chosen on. A median past its limit there stands on the unmet
+    list with its figure; gate 7.1 does not fail on it;
   - 7.2 independent AC runs (`kipin/gates/ac.py`): every pin, state and edge of every library and
     netlist kind, against Kipin's quasi-static figures (the 20 ns ramp of section 7.2), which are not
     the written entries;
@@ -149,8 +180,10 @@ main job and every gate on every point (no sample), then the check and the unmet
   theirs fails the gate. A timed path, a cell of the listed design or a planted fault whose cell is
   left out stands on the unmet list as not timed or not run.
 - The unmet list (`make unmet`) names what the specification asks for that is not built or not met,
-  with reasons and measured errors, every gate record that is not `ok`, every check not run and every
-  format-limit waiver with its figure.
+  with reasons and measured errors, every gate record that is not `ok`, every check not run, every
+  format-limit waiver with its figure, each median of 7.1 on kit cells outside the cell list that is
+  past its limit (or that the figure is not known for the run), and what the run's sample leaves out
+  with the last run of every point (`kipin/unmet.py`).
 - Report: `python -m kipin report --out reports` writes `reports/<corner>.md`, error histograms and
   the 7.3 (c) figures; `python -m kipin.report.readme` then makes the README's measured block and
   `samples/README.md` from it and from `samples/` (`make samples` copies a build's Liberty
@@ -175,7 +208,8 @@ Made by `python -m kipin report` at commit 397d927fc25f, from the build folder b
 
 Which cells the run left out of the written libraries, each with its figure, and every waiver, are
 on the report's unmet list. The figures of the CI sample (`make test`) are not those of every point
-(`make gates-full`); the report's run-record line says which it is.
+(`make gates-full`); the report's run-record line says which it is, and no run of every point is
+recorded (no `reports/full_run.json`).
 
 ## Layout
 
@@ -187,7 +221,9 @@ One folder per stage, data flowing one way:
 `kipin/characterise.py` (pin capacitance, nominal and range), `kipin/timing.py` (arcs and NLDM
 tables) -> `kipin/liberty` (writer, merge, max_capacitance) -> `kipin/gates` (OpenSTA, Yosys,
 reference decks; `record.py` the records, `runner.py` the gate step, `check.py` the check) ->
-`kipin/report/` (read, tables, figures, markdown, the docs' measured figures), `kipin/unmet.py`.
+`kipin/report/` (read, tables, figures, markdown, the docs' measured figures), `kipin/unmet.py`
+(with `kipin/sample.py`, what a sample leaves out, and `kipin/full_run.py`, the record of the last run of
+every point).
 
 Environment: `KIPIN_BUILD` (build folder, default `build/`), `KIPIN_CACHE` (ngspice cache),
 `KIPIN_JOBS` (parallel ngspice runs, default the cores this process may use), `KIPIN_SPEC`
