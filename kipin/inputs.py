@@ -16,8 +16,10 @@ from .errors import KipinError
 ROLES_CELL = ("listed", "support")
 # the one role of config/cells_unseen.txt (kit cells that no rule choice read); the cell list refuses it
 ROLES_UNSEEN = ("unseen",)
-# the word that starts a group line of config/cells_unseen.txt (read_unseen_groups)
+# the word that starts a group line of config/cells_unseen.txt (read_unseen_groups), and the group of
+# cell lines above the first group line, with the words it is given
 GROUP_WORD = "group"
+UNSTATED = ("unstated", "no group line above these cells: what was read of them, and when, is not stated")
 ROLES_CORNER = ("validation", "slow", "fast")
 RC_CORNERS = ("min", "nom", "max")
 
@@ -106,9 +108,10 @@ def read_unseen_groups(path: Path | None = None, check_kit: bool = True,
     """The groups of config/cells_unseen.txt, kit cells that no rule choice read. A group line
     `group <name> <what was read of these cells, and when>` starts a group; the cell lines below it, in
     the format of config/cells.txt with the one role "unseen" (which the cell list refuses), are its
-    cells. A cell line before the first group line, a group without cells or without words of its
-    history, a group name given twice or not of lower-case letters, digits and "_", are refused with the
-    file and line. A cell of the cell list (config/cells.txt, or `cell_list`) is refused in either
+    cells. Cell lines above the first group line (a file in the format before groups) are the group
+    UNSTATED, whose words say that what was read of them is not stated. A group without cells or
+    without words of its history, a group name given twice or not of lower-case letters, digits and
+    "_", are refused with the file and line. A cell of the cell list (config/cells.txt, or `cell_list`) is refused in either
     library: unseen means not in the cell list, which the rule choice of section 5.3
     (kipin.gates.rule_choice) reads."""
     path = path or paths.CONFIG / "cells_unseen.txt"
@@ -126,11 +129,9 @@ def read_unseen_groups(path: Path | None = None, check_kit: bool = True,
             heads.append((current, " ".join(f[2:]), no))
             continue
         if current is None:
-            raise KipinError("a cell line before the first group line: each cell belongs to the group line above it "
-                             "('group <name> <what was read of its cells, and when>')", path, no)
+            current = UNSTATED[0]
+            heads.append((current, UNSTATED[1], no))
         cell_rows.append((no, f, current))
-    if not heads:
-        raise KipinError("no group line ('group <name> <what was read of its cells, and when>')", path)
     entries = _cell_entries(path, [(no, f) for no, f, _ in cell_rows], ROLES_UNSEEN, check_kit)
     listed = read_cells(check_kit=False) if cell_list is None else cell_list
     for e in entries:

@@ -78,7 +78,8 @@ def test_a_good_file_reads(tmp_path):
     (HEAD + "listed nor2_1 nor2_1\n", 2, "unknown role 'listed'"),
     (HEAD + "support nor2_1 nor2_1\n", 2, "unknown role 'support'"),
     (HEAD + "unseen nor2_1\n", 2, "malformed line"),
-    ("unseen nor2_1 nor2_1\n" + HEAD, 1, "a cell line before the first group line"),
+    ("unseen nor2_1 nor2_1\n" + HEAD, 2, "group 'g1' has no cell line"),
+    ("unseen nor2_1 nor2_1\ngroup unstated again\nunseen nand3_1 nand3_1\n", 2, "group 'unstated' named twice"),
     ("group g1\nunseen nor2_1 nor2_1\n", 1, "malformed group line"),
     ("group G-1 read somewhere\nunseen nor2_1 nor2_1\n", 1, "malformed group name 'G-1'"),
     (HEAD + "unseen nor2_1 nor2_1\ngroup g1 again\nunseen nand3_1 nand3_1\n", 3, "group 'g1' named twice"),
@@ -98,8 +99,20 @@ def test_every_cell_of_the_cell_list_is_refused(tmp_path):
             inputs.read_unseen_cells(p)
 
 
+def test_cell_lines_above_every_group_line_are_a_group_whose_history_is_not_stated(tmp_path):
+    """A file in the format before groups (shared case c-71-eight-more's cells_unseen.txt) reads: its
+    cells are one group, and its words say that what was read of them is not stated."""
+    p = write(tmp_path, "# role hdll hd\nunseen nor3_1 nor3_1\nunseen inv_4 inv_4\n" + HEAD + "unseen nor2_1 nor2_1\n")
+    groups = inputs.read_unseen_groups(p)
+    assert [(g.name, g.line, [e.names[HD] for e in g.cells]) for g in groups] == [
+        ("unstated", 2, ["nor3_1", "inv_4"]), ("g1", 4, ["nor2_1"])]
+    assert groups[0].history == "no group line above these cells: what was read of them, and when, is not stated"
+    p = write(tmp_path, "unseen nor3_1 nor3_1\n")
+    assert [g.name for g in inputs.read_unseen_groups(p)] == ["unstated"]
+
+
 def test_empty_and_missing_unseen_file(tmp_path):
-    with pytest.raises(KipinError, match="no group line"):
+    with pytest.raises(KipinError, match="no cells listed"):
         inputs.read_unseen_cells(write(tmp_path, "# nothing\n"))
     with pytest.raises(KipinError, match="no cells listed"):
         inputs.read_unseen_cells(write(tmp_path, HEAD))

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from kipin import paths, unmet
+from kipin import paths, sample, unmet
 from kipin.errors import KipinError
 from kipin.gates import record
 
@@ -15,7 +15,7 @@ RUN_ID = "run-of-this-test"
 def build(tmp_path, monkeypatch):
     monkeypatch.setenv("KIPIN_BUILD", str(tmp_path))
     (tmp_path / "run.json").write_text(json.dumps({"failed": [], "left_out": [], "lvs": {}, "run_id": RUN_ID,
-                                                   "commit": "abc1234", "sample": None}))
+                                                   "commit": "abc1234", "sample": sample.describe()}))
     return tmp_path
 
 
@@ -269,7 +269,8 @@ def test_range_ends_given_not_judged_give_no_row(build, order):
     record.write("direct", "7.3", True, "f", "l", (alone + ends)[::order])
     got = unmet.rows()
     assert got == without
-    assert [r for r in got if r["section"] == "7.3"] == []
+    # (under KIPIN_SAMPLE, as in make test, the rows of what the sample leaves out of 7.3 are there too)
+    assert [r for r in got if r["section"] == "7.3" and "the sample leaves out" not in r["part"]] == []
     (row,) = [r for r in got if r["part"].startswith("capacitance (the mean")]
     assert "3 switching points" in row["reason"] and "-8.10%" in row["reason"]
 
