@@ -1,18 +1,19 @@
 # Kipin report: tt_025C_1v80
 
-Made by `python -m kipin report` at commit 397d927fc25f, from the build folder build. This report runs no simulation and computes no measurement: every figure is read from the files named below; the hdll/hd ratios, the Miller signs' resolution, the means, least and greatest over the states of a kind, the error statistics, the least and greatest delay-effective capacitance of each pin edge of 7.3 and the histograms' binning are its only arithmetic.
+Made by `python -m kipin report` at commit 1ab81873681d, from the build folder build/ci2. This report runs no simulation and computes no measurement: every figure is read from the files named below; the hdll/hd ratios, the Miller signs' resolution, the means, least and greatest over the states of a kind, the error statistics, the least and greatest delay-effective capacitance of each pin edge of 7.3 and the histograms' binning are its only arithmetic.
 
 ## What was read
 
-- Run record build/run.json: command `python -m kipin run`, commit 467ea180d104, run 6e826f9a6c8949f7af42c399bd94102e, under the sample config/ci_sample.toml (sha256 56015119fe638707).
-- Results files: 24 of 24 expected (every library, netlist kind and listed cell) read from build/results/<library>/tt_025C_1v80/<kind>. A results file carries no command or commit of its own: the tables below name the run record's, the last main job recorded in this build folder.
+- Run record build/ci2/run.json: command `python -m kipin run`, commit 1ab81873681d, run bc1b86bf9b5a496e839a0a889e783d5d, under the sample config/ci_sample.toml (sha256 56015119fe638707).
+- Results files: 24 of 24 expected (every library, netlist kind and listed cell) read from build/ci2/results/<library>/tt_025C_1v80/<kind>. A results file carries no command or commit of its own: the tables below name the run record's, the last main job recorded in this build folder.
 - Gate shipped (section 7.1): pass: sky130_fd_sc_hd plain: median |error| 24.40% over 48; sky130_fd_sc_hd extracted: median |error| 7.54% over 48; sky130_fd_sc_hdll plain: median |error| 18.32% over 48.
 - Gate ac (section 7.2): pass: 376 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it).
 - Gate direct (section 7.3): pass: sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 448 points judged, 60 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.20% at sky130_fd_sc_hdll mux2i_1/S x8 slew 0.02 ns input rise capacitance (state A0=0,A1=1), 1.84 of the bound.
 - Gate paths (section 7.4): pass: sky130_fd_sc_hd nominal: worst -7.72% at sky130_fd_sc_hd path support/f3/0.02ns input fall nominal (0.77 of the limit); sky130_fd_sc_hd min: worst -9.13% at sky130_fd_sc_hd path support/f3/0.6ns input rise min (0.91 of the limit); sky130_fd_sc_hd max: worst -7.09% at sky130_fd_sc_hd path support/f3/0.02ns input fall max (0.71 of the limit); sky130_fd_sc_hdll nominal: worst -7.94% at sky130_fd_sc_hdll path support/f3/0.02ns input fall nominal (0.79 of the limit); sky130_fd_sc_hdll min: worst -9.57% at sky130_fd_sc_hdll path support/f3/0.6ns input rise min (0.96 of the limit); sky130_fd_sc_hdll max: worst -7.37% at sky130_fd_sc_hdll path support/f3/0.02ns input fall max (0.74 of the limit); 72 compared, 0 failures.
 - Gate nldm (section 7.5): pass: sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (64 points); sky130_fd_sc_hd combinational cell_fall: worst a22oi_1 B1->Y (state A1=0,A2=1,B2=1) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 221.310 ps, ngspice 230.299 ps, -3.90%, 0.78 of the limit (64 points); sky130_fd_sc_hd combinational rise_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 288.294 ps, ngspice 280.259 ps, +2.87%, 0.57 of the limit (64 points); sky130_fd_sc_hd combinational fall_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 837.412 ps, ngspice 815.478 ps, +2.69%, 0.54 of the limit (64 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (40 points); sky130_fd_sc_hdll combinational cell_fall: worst mux2i_1 A0->Y (state A1=1,S=0) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 196.458 ps, ngspice 204.336 ps, -3.86%, 0.77 of the limit (40 points); sky130_fd_sc_hdll combinational rise_transition: worst mux2i_1 A0->Y (state A1=0,S=0) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 456.417 ps, ngspice 446.472 ps, +2.23%, 0.45 of the limit (40 points); sky130_fd_sc_hdll combinational fall_transition: worst mux2i_1 A1->Y (state A0=1,S=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 1085.885 ps, ngspice 1056.067 ps, +2.82%, 0.56 of the limit (40 points); 104 tables, 416 figures compared, 0 failures.
 - Gate tools (section 8.1, 8.2): pass: opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib.
-- Gate faults (section 10): pass: 7 of 9 faults with a patch caught; F1: not caught: not run: rule miller_part picked no arc: no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of the 1 of 30 written pin edges whose Miller part exceeds 5% of the total, the greatest move is sky130_fd_sc_hd inv_2/A rise (Miller part +5.42%, 0.91 of the bound at x8, slew 0.02 ns); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 7.137): sky130_fd_sc_hdll mux2i_1/A1 input fall rise x8 max slew_ns=0.02 load_pF=0.00940273 -34.2% (6.84 of the limit; clean +1.0%; the fault alone 7.04 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.829): sky130_fd_sc_hdll mux2i_1/S input rise fall x8 nominal slew_ns=0.02 load_pF=0.0338665 +16.4% (3.28 of the limit; clean +1.9%; the fault alone 2.90 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 514 s in all.
+- Gate faults (section 10): pass: 7 of 9 faults with a patch caught; F1: not caught: not run: rule miller_part picked no arc: no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of the 1 of 30 written pin edges whose Miller part exceeds 5% of the total, the greatest move is sky130_fd_sc_hd inv_2/A rise (Miller part +5.42%, 0.91 of the bound at x8, slew 0.02 ns); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 7.137): sky130_fd_sc_hdll mux2i_1/A1 input fall rise x8 max slew_ns=0.02 load_pF=0.00940273 -34.2% (6.84 of the limit; clean +1.0%; the fault alone 7.04 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.829): sky130_fd_sc_hdll mux2i_1/S input rise fall x8 nominal slew_ns=0.02 load_pF=0.0338665 +16.4% (3.28 of the limit; clean +1.9%; the fault alone 2.90 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 451 s in all.
+- 7.1 on kit cells outside the cell list (`python -m kipin.gates.shipped_unseen`, given, not judged: gate 7.1 judges the cell list alone), made at commit 1ab8187 on the cell list's results of run bc1b86bf9b5a496e839a0a889e783d5d: Group read_before_rule (nor2_1, a21oi_1, o21ai_1, nand3_1): sky130_fd_sc_hd plain 24.94 % over 33; sky130_fd_sc_hd extracted 7.87 % over 33; sky130_fd_sc_hdll plain 19.17 % over 33. Group first_read_after_rule (nor3_1, and2_1, a21o_1, xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4): sky130_fd_sc_hd plain 26.18 % over 63 (PAST 25 %); sky130_fd_sc_hd extracted 8.18 % over 63; sky130_fd_sc_hdll plain 20.16 % over 63. Every group with the cell list's cells: sky130_fd_sc_hd plain 25.02 % over 144 (PAST 25 %); sky130_fd_sc_hd extracted 7.87 % over 144; sky130_fd_sc_hdll plain 19.19 % over 144.
 
 ## Netlist kinds and the rule for nominal and range
 
@@ -143,7 +144,7 @@ Chosen: reference 0.004 ns; range of delay_effective at 0.02 ns (2 pin edges mis
 
 ## Cell names in each library (section 2.2)
 
-Section 2.2: where a name is missing from one library, Kipin takes the nearest cell with the same function and says so here. Per cell of the cell list (config/cells.txt), whether each library's kit netlist has the cell by name (kipin.netlists.kit.has_cell, read from the kit), and the substitution made, read from the results files' cell_name. Kipin builds no nearest-cell substitution: a "-" in the cell list stops it (kipin/inputs.py read_cells). Looked up in the kit by `python -m kipin report` at commit 397d927fc25f; source: the results files, made by `python -m kipin run` at commit 467ea180d104.
+Section 2.2: where a name is missing from one library, Kipin takes the nearest cell with the same function and says so here. Per cell of the cell list (config/cells.txt), whether each library's kit netlist has the cell by name (kipin.netlists.kit.has_cell, read from the kit), and the substitution made, read from the results files' cell_name. Kipin builds no nearest-cell substitution: a "-" in the cell list stops it (kipin/inputs.py read_cells). Looked up in the kit by `python -m kipin report` at commit 1ab81873681d; source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
 
 | role | cell list line | sky130_fd_sc_hd name | sky130_fd_sc_hd: in the kit | sky130_fd_sc_hd: substitution | sky130_fd_sc_hdll name | sky130_fd_sc_hdll: in the kit | sky130_fd_sc_hdll: substitution |
 |---|---|---|---|---|---|---|---|
@@ -158,7 +159,7 @@ Section 2.2: where a name is missing from one library, Kipin takes the nearest c
 
 ## Pin capacitance (fF)
 
-Nominal figures at the reference slews (rise 0.035 ns, fall 0.004 ns); ranges as the rule above. Source: the results files, made by `python -m kipin run` at commit 467ea180d104.
+Nominal figures at the reference slews (rise 0.035 ns, fall 0.004 ns); ranges as the rule above. Source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
 
 ### sky130_fd_sc_hd, plain
 
@@ -225,7 +226,7 @@ Nominal figures at the reference slews (rise 0.035 ns, fall 0.004 ns); ranges as
 
 ## Static and Miller parts (fF) with the Miller sign
 
-Each row: one pin, edge and state. Total, static and Miller parts at the reference slew of the edge (rise 0.035 ns, fall 0.004 ns) and at the quasi-static slew 20 ns, as measured; the sign of each Miller part is that of the measured total - static (never assumed). A sign is stated only where |Miller| exceeds its resolution: total and static are each repeated with the time step halved until they change by less than 0.5% (the specification, section 5.5), so each carries that bound and the Miller part's resolution is 0.5% x (|total| + |static|); below it the part reads "zero within resolution" with its bound. The last column gives the Miller sign at every measured slew. Source: the results files, made by `python -m kipin run` at commit 467ea180d104.
+Each row: one pin, edge and state. Total, static and Miller parts at the reference slew of the edge (rise 0.035 ns, fall 0.004 ns) and at the quasi-static slew 20 ns, as measured; the sign of each Miller part is that of the measured total - static (never assumed). A sign is stated only where |Miller| exceeds its resolution: total and static are each repeated with the time step halved until they change by less than 0.5% (the specification, section 5.5), so each carries that bound and the Miller part's resolution is 0.5% x (|total| + |static|); below it the part reads "zero within resolution" with its bound. The last column gives the Miller sign at every measured slew. Source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
 
 ### sky130_fd_sc_hd, plain
 
@@ -610,7 +611,7 @@ Each row: one pin, edge and state. Total, static and Miller parts at the referen
 
 ## Sensitising states, pin by pin (section 5.2)
 
-For every input pin, every state of kipin.states.combinational_states (the other inputs' levels from the kit's function strings, and for a three-state output disabled when the edge starts the level it sits at, Z=0 or Z=1), the edges it applies to (a state of an enable pin may apply to one edge only), switching or held, and per edge what the results file holds: records (simulated, at how many slews) or a skipped entry with its reason. The states are enumerated by `python -m kipin report` at commit 397d927fc25f; the records and skipped entries are the results files'. Source: the results files, made by `python -m kipin run` at commit 467ea180d104.
+For every input pin, every state of kipin.states.combinational_states (the other inputs' levels from the kit's function strings, and for a three-state output disabled when the edge starts the level it sits at, Z=0 or Z=1), the edges it applies to (a state of an enable pin may apply to one edge only), switching or held, and per edge what the results file holds: records (simulated, at how many slews) or a skipped entry with its reason. The states are enumerated by `python -m kipin report` at commit 1ab81873681d; the records and skipped entries are the results files'. Source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
 
 ### sky130_fd_sc_hd, plain
 
@@ -884,7 +885,7 @@ Cells left out of the written library by the run: sky130_fd_sc_hd einvp_1: misse
 
 ## hdll versus hd, pin by pin (fF)
 
-Every input pin of every cell of the cell list (the kit's pins, kipin.netlists.kit.cell_info), three-state cells and cells of several inputs alike. Ratio = hdll / hd, from the nominal figures at the reference slew; the two sides are joined on cell and pin (a pandas merge; a pin on one side only reads absent on the other). Source: the results files, made by `python -m kipin run` at commit 467ea180d104.
+Every input pin of every cell of the cell list (the kit's pins, kipin.netlists.kit.cell_info), three-state cells and cells of several inputs alike. Ratio = hdll / hd, from the nominal figures at the reference slew; the two sides are joined on cell and pin (a pandas merge; a pin on one side only reads absent on the other). Source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
 
 ### hdll plain against hd plain
 
@@ -1134,7 +1135,7 @@ from the function strings of the kit's Liberty. The report includes this text fr
 
 ### sky130_fd_sc_hd
 
-Read from the written Liberty build/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit 467ea180d104. Fragments: each one's own comment names its command and commit.
+Read from the written Liberty build/ci2/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build/ci2` at commit 1ab81873681d. Fragments: each one's own comment names its command and commit.
 
 | cell | output | related pin | timing_type | timing_sense | when | tables |
 |---|---|---|---|---|---|---|
@@ -1161,22 +1162,22 @@ Read from the written Liberty build/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, m
 
 Per-state arcs of opposite senses in this library: none. Arcs written non_unate: 0.
 
-Grid of each cell: the grid of its written 2-D tables against the rule (config/kipin.toml [nldm], [nldm.compact]), and the size of its fragment build/liberty/fragments/sky130_fd_sc_hd/tt_025C_1v80/<cell>.lib.
+Grid of each cell: the grid of its written 2-D tables against the rule (config/kipin.toml [nldm], [nldm.compact]), and the size of its fragment build/ci2/liberty/fragments/sky130_fd_sc_hd/tt_025C_1v80/<cell>.lib.
 
 | cell | timing arcs | grid by the rule (slews x loads) | grid written | 1-D tables written | fragment bytes | fragment made by |
 |---|---|---|---|---|---|---|
 | inv_8 | - | - | - | - | - | left out by the run (7.3: -150.7 ps (-22.0%), 2.20 of the limit); on the unmet list |
 | mux2i_1 | - | - | - | - | - | left out by the run (7.2: -0.1019 fF (-5.5%) against the AC reference 1.8537 fF, 1.13 of the bound); on the unmet list |
-| a22oi_1 | 12 | 7 x 7 (compact: more than 4 arcs) | 7 x 7 | none | 45890 (under 50000) | `python -m kipin run` at commit 467ea180d104 |
+| a22oi_1 | 12 | 7 x 7 (compact: more than 4 arcs) | 7 x 7 | none | 45890 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
 | xor2_1 | - | - | - | - | - | left out by the run (7.3: +3.6 ps (+5.7%), 1.13 of the limit); on the unmet list |
 | einvp_1 | - | - | - | - | - | left out by the run (7.3: +10.2 ps (+11.2%), 2.24 of the limit); on the unmet list |
-| inv_2 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9145 (under 50000) | `python -m kipin run` at commit 467ea180d104 |
-| buf_1 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9102 (under 50000) | `python -m kipin run` at commit 467ea180d104 |
-| nand2_1 | 2 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 17172 (under 50000) | `python -m kipin run` at commit 467ea180d104 |
+| inv_2 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9145 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
+| buf_1 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9102 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
+| nand2_1 | 2 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 17172 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
 
 ### sky130_fd_sc_hdll
 
-Read from the written Liberty build/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit 467ea180d104. Fragments: each one's own comment names its command and commit.
+Read from the written Liberty build/ci2/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build/ci2` at commit 1ab81873681d. Fragments: each one's own comment names its command and commit.
 
 | cell | output | related pin | timing_type | timing_sense | when | tables |
 |---|---|---|---|---|---|---|
@@ -1197,18 +1198,18 @@ Read from the written Liberty build/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib,
 
 Per-state arcs of opposite senses in this library: mux2i_1 S->Y: when !A0&A1 negative_unate; when A0&!A1 positive_unate. Arcs written non_unate: 0.
 
-Grid of each cell: the grid of its written 2-D tables against the rule (config/kipin.toml [nldm], [nldm.compact]), and the size of its fragment build/liberty/fragments/sky130_fd_sc_hdll/tt_025C_1v80/<cell>.lib.
+Grid of each cell: the grid of its written 2-D tables against the rule (config/kipin.toml [nldm], [nldm.compact]), and the size of its fragment build/ci2/liberty/fragments/sky130_fd_sc_hdll/tt_025C_1v80/<cell>.lib.
 
 | cell | timing arcs | grid by the rule (slews x loads) | grid written | 1-D tables written | fragment bytes | fragment made by |
 |---|---|---|---|---|---|---|
 | inv_8 | - | - | - | - | - | left out by the run (7.3: -85.4 ps (-15.2%), 1.52 of the limit); on the unmet list |
-| mux2i_1 | 6 | 7 x 7 (compact: more than 4 arcs) | 7 x 7 | none | 23807 (under 50000) | `python -m kipin run` at commit 467ea180d104 |
+| mux2i_1 | 6 | 7 x 7 (compact: more than 4 arcs) | 7 x 7 | none | 23807 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
 | a22oi_1 | - | - | - | - | - | left out by the run (7.3: +4.1 ps (+5.5%), 1.11 of the limit); on the unmet list |
 | xor2_1 | - | - | - | - | - | left out by the run (7.3: +13.7 ps (+12.5%), 1.25 of the limit); on the unmet list |
 | einvp_1 | - | - | - | - | - | left out by the run (7.3: +9.5 ps (+15.3%), 3.06 of the limit); on the unmet list |
-| inv_2 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9110 (under 50000) | `python -m kipin run` at commit 467ea180d104 |
-| buf_1 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9113 (under 50000) | `python -m kipin run` at commit 467ea180d104 |
-| nand2_1 | 2 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 17170 (under 50000) | `python -m kipin run` at commit 467ea180d104 |
+| inv_2 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9110 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
+| buf_1 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9113 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
+| nand2_1 | 2 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 17170 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
 
 ## Three-state outputs
 
@@ -1261,7 +1262,7 @@ build them; the one setting is config/kipin.toml [three_state] disable_current_f
 
 ### sky130_fd_sc_hd
 
-Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the reference slew of the edge (rise 0.035 ns, fall 0.004 ns): the states of that kind, the mean, least and greatest total (the 5.1 figure) over them and their Miller signs within resolution. Source: the results files, made by `python -m kipin run` at commit 467ea180d104.
+Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the reference slew of the edge (rise 0.035 ns, fall 0.004 ns): the states of that kind, the mean, least and greatest total (the 5.1 figure) over them and their Miller signs within resolution. Source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
 
 #### sky130_fd_sc_hd, plain
 
@@ -1287,7 +1288,7 @@ Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the r
 
 Enable and disable delays at the first and last input transitions of each table (and, for the enable tables, its first and last loads), as written.
 
-Read from the written Liberty build/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit 467ea180d104.
+Read from the written Liberty build/ci2/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build/ci2` at commit 1ab81873681d.
 
 | cell | arc | timing_type | timing_sense | table | input transition (ns) | load (pF) | delay (ps) |
 |---|---|---|---|---|---|---|---|
@@ -1297,7 +1298,7 @@ Disable delays below zero in the written tables: none.
 
 ### sky130_fd_sc_hdll
 
-Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the reference slew of the edge (rise 0.035 ns, fall 0.004 ns): the states of that kind, the mean, least and greatest total (the 5.1 figure) over them and their Miller signs within resolution. Source: the results files, made by `python -m kipin run` at commit 467ea180d104.
+Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the reference slew of the edge (rise 0.035 ns, fall 0.004 ns): the states of that kind, the mean, least and greatest total (the 5.1 figure) over them and their Miller signs within resolution. Source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
 
 #### sky130_fd_sc_hdll, plain (the written kind)
 
@@ -1312,7 +1313,7 @@ Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the r
 
 Enable and disable delays at the first and last input transitions of each table (and, for the enable tables, its first and last loads), as written.
 
-Read from the written Liberty build/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit 467ea180d104.
+Read from the written Liberty build/ci2/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build/ci2` at commit 1ab81873681d.
 
 | cell | arc | timing_type | timing_sense | table | input transition (ns) | load (pF) | delay (ps) |
 |---|---|---|---|---|---|---|---|
@@ -1333,7 +1334,7 @@ Disable delays below zero in the written tables: none.
 | sky130_fd_sc_hd | buf_1 | match | sky130_fd_sc_hd__buf_1: Circuits match uniquely. |
 | sky130_fd_sc_hd | nand2_1 | match | sky130_fd_sc_hd__nand2_1: Circuits match uniquely. |
 
-LVS was run by `python -m kipin run` at commit 467ea180d104.
+LVS was run by `python -m kipin run` at commit 1ab81873681d.
 sky130_fd_sc_hdll: no extracted kind is built, so no LVS (on the unmet list).
 
 ## Gates
@@ -1342,29 +1343,37 @@ Each gate's record, its state against the current run record (pass; FAIL; MISSIN
 
 | gate | state | figure | limit | command | commit (ran the gate) | run judged | reason |
 |---|---|---|---|---|---|---|---|
-| 7.1 shipped tables | pass | sky130_fd_sc_hd plain: median \|error\| 24.40% over 48; sky130_fd_sc_hd extracted: median \|error\| 7.54% over 48; sky130_fd_sc_hdll plain: median \|error\| 18.32% over 48 | sky130_fd_sc_hd plain <= 25%; sky130_fd_sc_hd extracted <= 10%; sky130_fd_sc_hdll plain <= 25% | `python -m kipin.gates.shipped` | 467ea18 | 6e826f9a6c8949f7af42c399bd94102e (commit 467ea180d104) | sky130_fd_sc_hd plain: median \|error\| 24.40% over 48; sky130_fd_sc_hd extracted: median \|error\| 7.54% over 48; sky130_fd_sc_hdll plain: median \|error\| 18.32% over 48 |
-| 7.2 independent AC run | pass | 376 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it) | max(ac_rel x reference, ac_abs_fF) = max(5%, 0.05 fF) | `python -m kipin.gates.ac` | 467ea18 | 6e826f9a6c8949f7af42c399bd94102e (commit 467ea180d104) | 376 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it) |
-| 7.3 direct transistor runs | pass | sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 448 points judged, 60 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.20% at sky130_fd_sc_hdll mux2i_1/S x8 slew 0.02 ns input rise capacitance (state A0=0,A1=1), 1.84 of the bound | max(delay_rel x ngspice, delay_abs_ps) = max(5%, 2 ps), the worst point: (a) nominal capacitances alone at switching points, either way; (b) min analysis against the least and max analysis against the greatest ngspice delay over the pin's states, either way; format-limit classes (7.3 (c)) in (a) and (b) at 2 times the bound (config/kipin.toml [direct] format_limit_factor, the specification's wider bound, section 7 preamble) | `python -m kipin.gates.direct` | 467ea18 | 6e826f9a6c8949f7af42c399bd94102e (commit 467ea180d104) | sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 448 points judged, 60 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.20% at sky130_fd_sc_hdll mux2i_1/S x8 slew 0.02 ns input rise capacitance (state A0=0,A1=1), 1.84 of the bound |
-| 7.4 whole timed paths | pass | sky130_fd_sc_hd nominal: worst -7.72% at sky130_fd_sc_hd path support/f3/0.02ns input fall nominal (0.77 of the limit); sky130_fd_sc_hd min: worst -9.13% at sky130_fd_sc_hd path support/f3/0.6ns input rise min (0.91 of the limit); sky130_fd_sc_hd max: worst -7.09% at sky130_fd_sc_hd path support/f3/0.02ns input fall max (0.71 of the limit); sky130_fd_sc_hdll nominal: worst -7.94% at sky130_fd_sc_hdll path support/f3/0.02ns input fall nominal (0.79 of the limit); sky130_fd_sc_hdll min: worst -9.57% at sky130_fd_sc_hdll path support/f3/0.6ns input rise min (0.96 of the limit); sky130_fd_sc_hdll max: worst -7.37% at sky130_fd_sc_hdll path support/f3/0.02ns input fall max (0.74 of the limit); 72 compared, 0 failures | path_rel = 10% of the ngspice path delay, either way, for the nominal (OpenSTA on the library with its capacitance ranges removed), min analysis and max analysis; a min (max) analysis past it that is a measured limit of the format (earlier (later) than ngspice and than the nominal, the nominal within 10%: the ranges bound every state of each pin) judged at 2 times it and listed as a waiver | `python -m kipin.gates.paths_gate` | 467ea18 | 6e826f9a6c8949f7af42c399bd94102e (commit 467ea180d104) | sky130_fd_sc_hd nominal: worst -7.72% at sky130_fd_sc_hd path support/f3/0.02ns input fall nominal (0.77 of the limit); sky130_fd_sc_hd min: worst -9.13% at sky130_fd_sc_hd path support/f3/0.6ns input rise min (0.91 of the limit); sky130_fd_sc_hd max: worst -7.09% at sky130_fd_sc_hd path support/f3/0.02ns input fall max (0.71 of the limit); sky130_fd_sc_hdll nominal: worst -7.94% at sky130_fd_sc_hdll path support/f3/0.02ns input fall nominal (0.79 of the limit); sky130_fd_sc_hdll min: worst -9.57% at sky130_fd_sc_hdll path support/f3/0.6ns input rise min (0.96 of the limit); sky130_fd_sc_hdll max: worst -7.37% at sky130_fd_sc_hdll path support/f3/0.02ns input fall max (0.74 of the limit); 72 compared, 0 failures |
-| 7.5 NLDM tables against own simulations | pass | sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (64 points); sky130_fd_sc_hd combinational cell_fall: worst a22oi_1 B1->Y (state A1=0,A2=1,B2=1) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 221.310 ps, ngspice 230.299 ps, -3.90%, 0.78 of the limit (64 points); sky130_fd_sc_hd combinational rise_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 288.294 ps, ngspice 280.259 ps, +2.87%, 0.57 of the limit (64 points); sky130_fd_sc_hd combinational fall_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 837.412 ps, ngspice 815.478 ps, +2.69%, 0.54 of the limit (64 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (40 points); sky130_fd_sc_hdll combinational cell_fall: worst mux2i_1 A0->Y (state A1=1,S=0) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 196.458 ps, ngspice 204.336 ps, -3.86%, 0.77 of the limit (40 points); sky130_fd_sc_hdll combinational rise_transition: worst mux2i_1 A0->Y (state A1=0,S=0) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 456.417 ps, ngspice 446.472 ps, +2.23%, 0.45 of the limit (40 points); sky130_fd_sc_hdll combinational fall_transition: worst mux2i_1 A1->Y (state A0=1,S=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 1085.885 ps, ngspice 1056.067 ps, +2.82%, 0.56 of the limit (40 points); 104 tables, 416 figures compared, 0 failures | max(delay_rel x ngspice, delay_abs_ps) = max(5%, 2 ps) for every delay and transition at every point; OpenSTA's output edge the function's | `python -m kipin.gates.nldm` | 467ea18 | 6e826f9a6c8949f7af42c399bd94102e (commit 467ea180d104) | sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (64 points); sky130_fd_sc_hd combinational cell_fall: worst a22oi_1 B1->Y (state A1=0,A2=1,B2=1) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 221.310 ps, ngspice 230.299 ps, -3.90%, 0.78 of the limit (64 points); sky130_fd_sc_hd combinational rise_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 288.294 ps, ngspice 280.259 ps, +2.87%, 0.57 of the limit (64 points); sky130_fd_sc_hd combinational fall_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 837.412 ps, ngspice 815.478 ps, +2.69%, 0.54 of the limit (64 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (40 points); sky130_fd_sc_hdll combinational cell_fall: worst mux2i_1 A0->Y (state A1=1,S=0) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 196.458 ps, ngspice 204.336 ps, -3.86%, 0.77 of the limit (40 points); sky130_fd_sc_hdll combinational rise_transition: worst mux2i_1 A0->Y (state A1=0,S=0) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 456.417 ps, ngspice 446.472 ps, +2.23%, 0.45 of the limit (40 points); sky130_fd_sc_hdll combinational fall_transition: worst mux2i_1 A1->Y (state A0=1,S=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 1085.885 ps, ngspice 1056.067 ps, +2.82%, 0.56 of the limit (40 points); 104 tables, 416 figures compared, 0 failures |
-| 8.1, 8.2 OpenSTA and Yosys acceptance | pass | opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib | no warning or error, no crash, timing paths found through every input pin edge of every cell (OpenSTA: a chain of every cell, and the listed cells' design); every cell mapped to the library (Yosys) | `python -m kipin.gates.tools` | 467ea18 | 6e826f9a6c8949f7af42c399bd94102e (commit 467ea180d104) | opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib |
-| 10 planted faults | pass | 7 of 9 faults with a patch caught; F1: not caught: not run: rule miller_part picked no arc: no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of the 1 of 30 written pin edges whose Miller part exceeds 5% of the total, the greatest move is sky130_fd_sc_hd inv_2/A rise (Miller part +5.42%, 0.91 of the bound at x8, slew 0.02 ns); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 7.137): sky130_fd_sc_hdll mux2i_1/A1 input fall rise x8 max slew_ns=0.02 load_pF=0.00940273 -34.2% (6.84 of the limit; clean +1.0%; the fault alone 7.04 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.829): sky130_fd_sc_hdll mux2i_1/S input rise fall x8 nominal slew_ns=0.02 load_pF=0.0338665 +16.4% (3.28 of the limit; clean +1.9%; the fault alone 2.90 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 514 s in all | each fault with a patch fails its gate on its own arc by a value outside the tolerance, where the clean record passes and the fault alone moves the value past the tolerance; no catch by a run that dies | `python -m kipin.gates.faults` | 397d927 | 6e826f9a6c8949f7af42c399bd94102e (commit 467ea180d104) | 7 of 9 faults with a patch caught; F1: not caught: not run: rule miller_part picked no arc: no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of the 1 of 30 written pin edges whose Miller part exceeds 5% of the total, the greatest move is sky130_fd_sc_hd inv_2/A rise (Miller part +5.42%, 0.91 of the bound at x8, slew 0.02 ns); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 7.137): sky130_fd_sc_hdll mux2i_1/A1 input fall rise x8 max slew_ns=0.02 load_pF=0.00940273 -34.2% (6.84 of the limit; clean +1.0%; the fault alone 7.04 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.829): sky130_fd_sc_hdll mux2i_1/S input rise fall x8 nominal slew_ns=0.02 load_pF=0.0338665 +16.4% (3.28 of the limit; clean +1.9%; the fault alone 2.90 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 514 s in all |
+| 7.1 shipped tables | pass | sky130_fd_sc_hd plain: median \|error\| 24.40% over 48; sky130_fd_sc_hd extracted: median \|error\| 7.54% over 48; sky130_fd_sc_hdll plain: median \|error\| 18.32% over 48 | sky130_fd_sc_hd plain <= 25%; sky130_fd_sc_hd extracted <= 10%; sky130_fd_sc_hdll plain <= 25% | `python -m kipin.gates.shipped` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | sky130_fd_sc_hd plain: median \|error\| 24.40% over 48; sky130_fd_sc_hd extracted: median \|error\| 7.54% over 48; sky130_fd_sc_hdll plain: median \|error\| 18.32% over 48 |
+| 7.2 independent AC run | pass | 376 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it) | max(ac_rel x reference, ac_abs_fF) = max(5%, 0.05 fF) | `python -m kipin.gates.ac` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | 376 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it) |
+| 7.3 direct transistor runs | pass | sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 448 points judged, 60 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.20% at sky130_fd_sc_hdll mux2i_1/S x8 slew 0.02 ns input rise capacitance (state A0=0,A1=1), 1.84 of the bound | max(delay_rel x ngspice, delay_abs_ps) = max(5%, 2 ps), the worst point: (a) nominal capacitances alone at switching points, either way; (b) min analysis against the least and max analysis against the greatest ngspice delay over the pin's states, either way; format-limit classes (7.3 (c)) in (a) and (b) at 2 times the bound (config/kipin.toml [direct] format_limit_factor, the specification's wider bound, section 7 preamble) | `python -m kipin.gates.direct` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 448 points judged, 60 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.20% at sky130_fd_sc_hdll mux2i_1/S x8 slew 0.02 ns input rise capacitance (state A0=0,A1=1), 1.84 of the bound |
+| 7.4 whole timed paths | pass | sky130_fd_sc_hd nominal: worst -7.72% at sky130_fd_sc_hd path support/f3/0.02ns input fall nominal (0.77 of the limit); sky130_fd_sc_hd min: worst -9.13% at sky130_fd_sc_hd path support/f3/0.6ns input rise min (0.91 of the limit); sky130_fd_sc_hd max: worst -7.09% at sky130_fd_sc_hd path support/f3/0.02ns input fall max (0.71 of the limit); sky130_fd_sc_hdll nominal: worst -7.94% at sky130_fd_sc_hdll path support/f3/0.02ns input fall nominal (0.79 of the limit); sky130_fd_sc_hdll min: worst -9.57% at sky130_fd_sc_hdll path support/f3/0.6ns input rise min (0.96 of the limit); sky130_fd_sc_hdll max: worst -7.37% at sky130_fd_sc_hdll path support/f3/0.02ns input fall max (0.74 of the limit); 72 compared, 0 failures | path_rel = 10% of the ngspice path delay, either way, for the nominal (OpenSTA on the library with its capacitance ranges removed), min analysis and max analysis; a min (max) analysis past it that is a measured limit of the format (earlier (later) than ngspice and than the nominal, the nominal within 10%: the ranges bound every state of each pin) judged at 2 times it and listed as a waiver | `python -m kipin.gates.paths_gate` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | sky130_fd_sc_hd nominal: worst -7.72% at sky130_fd_sc_hd path support/f3/0.02ns input fall nominal (0.77 of the limit); sky130_fd_sc_hd min: worst -9.13% at sky130_fd_sc_hd path support/f3/0.6ns input rise min (0.91 of the limit); sky130_fd_sc_hd max: worst -7.09% at sky130_fd_sc_hd path support/f3/0.02ns input fall max (0.71 of the limit); sky130_fd_sc_hdll nominal: worst -7.94% at sky130_fd_sc_hdll path support/f3/0.02ns input fall nominal (0.79 of the limit); sky130_fd_sc_hdll min: worst -9.57% at sky130_fd_sc_hdll path support/f3/0.6ns input rise min (0.96 of the limit); sky130_fd_sc_hdll max: worst -7.37% at sky130_fd_sc_hdll path support/f3/0.02ns input fall max (0.74 of the limit); 72 compared, 0 failures |
+| 7.5 NLDM tables against own simulations | pass | sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (64 points); sky130_fd_sc_hd combinational cell_fall: worst a22oi_1 B1->Y (state A1=0,A2=1,B2=1) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 221.310 ps, ngspice 230.299 ps, -3.90%, 0.78 of the limit (64 points); sky130_fd_sc_hd combinational rise_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 288.294 ps, ngspice 280.259 ps, +2.87%, 0.57 of the limit (64 points); sky130_fd_sc_hd combinational fall_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 837.412 ps, ngspice 815.478 ps, +2.69%, 0.54 of the limit (64 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (40 points); sky130_fd_sc_hdll combinational cell_fall: worst mux2i_1 A0->Y (state A1=1,S=0) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 196.458 ps, ngspice 204.336 ps, -3.86%, 0.77 of the limit (40 points); sky130_fd_sc_hdll combinational rise_transition: worst mux2i_1 A0->Y (state A1=0,S=0) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 456.417 ps, ngspice 446.472 ps, +2.23%, 0.45 of the limit (40 points); sky130_fd_sc_hdll combinational fall_transition: worst mux2i_1 A1->Y (state A0=1,S=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 1085.885 ps, ngspice 1056.067 ps, +2.82%, 0.56 of the limit (40 points); 104 tables, 416 figures compared, 0 failures | max(delay_rel x ngspice, delay_abs_ps) = max(5%, 2 ps) for every delay and transition at every point; OpenSTA's output edge the function's | `python -m kipin.gates.nldm` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (64 points); sky130_fd_sc_hd combinational cell_fall: worst a22oi_1 B1->Y (state A1=0,A2=1,B2=1) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 221.310 ps, ngspice 230.299 ps, -3.90%, 0.78 of the limit (64 points); sky130_fd_sc_hd combinational rise_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 288.294 ps, ngspice 280.259 ps, +2.87%, 0.57 of the limit (64 points); sky130_fd_sc_hd combinational fall_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 837.412 ps, ngspice 815.478 ps, +2.69%, 0.54 of the limit (64 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (40 points); sky130_fd_sc_hdll combinational cell_fall: worst mux2i_1 A0->Y (state A1=1,S=0) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 196.458 ps, ngspice 204.336 ps, -3.86%, 0.77 of the limit (40 points); sky130_fd_sc_hdll combinational rise_transition: worst mux2i_1 A0->Y (state A1=0,S=0) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 456.417 ps, ngspice 446.472 ps, +2.23%, 0.45 of the limit (40 points); sky130_fd_sc_hdll combinational fall_transition: worst mux2i_1 A1->Y (state A0=1,S=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 1085.885 ps, ngspice 1056.067 ps, +2.82%, 0.56 of the limit (40 points); 104 tables, 416 figures compared, 0 failures |
+| 8.1, 8.2 OpenSTA and Yosys acceptance | pass | opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib | no warning or error, no crash, timing paths found through every input pin edge of every cell (OpenSTA: a chain of every cell, and the listed cells' design); every cell mapped to the library (Yosys) | `python -m kipin.gates.tools` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib |
+| 10 planted faults | pass | 7 of 9 faults with a patch caught; F1: not caught: not run: rule miller_part picked no arc: no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of the 1 of 30 written pin edges whose Miller part exceeds 5% of the total, the greatest move is sky130_fd_sc_hd inv_2/A rise (Miller part +5.42%, 0.91 of the bound at x8, slew 0.02 ns); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 7.137): sky130_fd_sc_hdll mux2i_1/A1 input fall rise x8 max slew_ns=0.02 load_pF=0.00940273 -34.2% (6.84 of the limit; clean +1.0%; the fault alone 7.04 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.829): sky130_fd_sc_hdll mux2i_1/S input rise fall x8 nominal slew_ns=0.02 load_pF=0.0338665 +16.4% (3.28 of the limit; clean +1.9%; the fault alone 2.90 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 451 s in all | each fault with a patch fails its gate on its own arc by a value outside the tolerance, where the clean record passes and the fault alone moves the value past the tolerance; no catch by a run that dies | `python -m kipin.gates.faults` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | 7 of 9 faults with a patch caught; F1: not caught: not run: rule miller_part picked no arc: no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of the 1 of 30 written pin edges whose Miller part exceeds 5% of the total, the greatest move is sky130_fd_sc_hd inv_2/A rise (Miller part +5.42%, 0.91 of the bound at x8, slew 0.02 ns); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 7.137): sky130_fd_sc_hdll mux2i_1/A1 input fall rise x8 max slew_ns=0.02 load_pF=0.00940273 -34.2% (6.84 of the limit; clean +1.0%; the fault alone 7.04 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.829): sky130_fd_sc_hdll mux2i_1/S input rise fall x8 nominal slew_ns=0.02 load_pF=0.0338665 +16.4% (3.28 of the limit; clean +1.9%; the fault alone 2.90 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 451 s in all |
 
 ## 7.1 on kit cells no rule choice read
 
-Section 7.1's median |error| of pin capacitance against the kit's shipped tables, on kit cells that no choice of the rule of section 5.3 read (config/cells_unseen.txt), and on those with the cell list's cells: given, not judged: gate 7.1 judges the cell list. Read from build/gates/shipped_unseen.json.
+Section 7.1's median |error| of pin capacitance against the kit's shipped tables, on kit cells outside the cell list that no choice of the rule of section 5.3 reads (config/cells_unseen.txt), group by group with what was read of each group's cells and when, and over every group with the cell list's cells: given, not judged: gate 7.1 judges the cell list alone. Read from build/ci2/gates/shipped_unseen.json.
 
-- Cells: nor2_1, a21oi_1, o21ai_1, nand3_1.
-- Made by `python -m kipin.gates.shipped_unseen` at commit 397d927; the cell list's figures are the main job's results of run 6e826f9a6c8949f7af42c399bd94102e (commit 467ea180d104).
+- Cells: nor2_1, a21oi_1, o21ai_1, nand3_1, nor3_1, and2_1, a21o_1, xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4.
+- Made by `python -m kipin.gates.shipped_unseen` at commit 1ab8187; the cell list's figures are the main job's results of run bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d).
 
-| cells | library | kind | median \|error\| | figures | limit (given, not judged) |
-|---|---|---|---|---|---|
-| the cells no rule choice read | sky130_fd_sc_hd | plain | 24.94 % | 33 | 25 % |
-| the cells no rule choice read | sky130_fd_sc_hd | extracted | 7.87 % | 33 | 10 % |
-| the cells no rule choice read | sky130_fd_sc_hdll | plain | 19.17 % | 33 | 25 % |
-| those and the cell list's cells together | sky130_fd_sc_hd | plain | 24.89 % | 81 | 25 % |
-| those and the cell list's cells together | sky130_fd_sc_hd | extracted | 7.57 % | 81 | 10 % |
-| those and the cell list's cells together | sky130_fd_sc_hdll | plain | 18.88 % | 81 | 25 % |
+- Group read_before_rule (nor2_1, a21oi_1, o21ai_1, nand3_1): named by shared case c-71-other-cells, whose 7.1 figure on them was read at commit 9a114b2 (hd plain 25.48 %) before the rule of section 5.3 was chosen again (issue 19 at 7ca30eb, issue 21 at 467ea18); in this file since 55c435b.
+- Group first_read_after_rule (nor3_1, and2_1, a21o_1, xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4): named by shared case c-71-eight-more (issue 32) and by no Kipin file or its history before; their 7.1 figure was first read at commit 773dc14, after the present rule of section 5.3 was set (467ea18).
+
+Gate 7.1's limits are judged on the cell list alone (config/cells.txt, the cells the rule was chosen on). A median below that is past its limit is a figure not met on cells outside the cell list: it stands on the unmet list, and gate 7.1 does not fail on it. The limits hold on kit cells outside the cell list only where every median below is within them.
+
+| cells | library | kind | median \|error\| | figures | limit (given, not judged) | against the limit |
+|---|---|---|---|---|---|---|
+| group read_before_rule | sky130_fd_sc_hd | plain | 24.94 % | 33 | 25 % | within |
+| group read_before_rule | sky130_fd_sc_hd | extracted | 7.87 % | 33 | 10 % | within |
+| group read_before_rule | sky130_fd_sc_hdll | plain | 19.17 % | 33 | 25 % | within |
+| group first_read_after_rule | sky130_fd_sc_hd | plain | 26.18 % | 63 | 25 % | past the limit |
+| group first_read_after_rule | sky130_fd_sc_hd | extracted | 8.18 % | 63 | 10 % | within |
+| group first_read_after_rule | sky130_fd_sc_hdll | plain | 20.16 % | 63 | 25 % | within |
+| every group with the cell list's cells | sky130_fd_sc_hd | plain | 25.02 % | 144 | 25 % | past the limit |
+| every group with the cell list's cells | sky130_fd_sc_hd | extracted | 7.87 % | 144 | 10 % | within |
+| every group with the cell list's cells | sky130_fd_sc_hdll | plain | 19.19 % | 144 | 25 % | within |
 
 ## Error histograms against the references of section 7
 
@@ -1372,43 +1381,43 @@ Section 7.1's median |error| of pin capacitance against the kit's shipped tables
 
 ![shipped tables errors](tt_025C_1v80_shipped_errors.png)
 
-144 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.shipped` at commit 467ea18, judging run 6e826f9a6c8949f7af42c399bd94102e; drawn by `python -m kipin report` at commit 397d927fc25f.
+144 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.shipped` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; drawn by `python -m kipin report` at commit 1ab81873681d.
 
 ### 7.2 independent AC run
 
 ![independent AC run errors](tt_025C_1v80_ac_errors.png)
 
-376 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.ac` at commit 467ea18, judging run 6e826f9a6c8949f7af42c399bd94102e; drawn by `python -m kipin report` at commit 397d927fc25f.
+376 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.ac` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; drawn by `python -m kipin report` at commit 1ab81873681d.
 
 ![independent AC run errors, listed cells, leave-out step](tt_025C_1v80_ac_leave_out_errors.png)
 
-660 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit 467ea180d104; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit 397d927fc25f.
+660 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit 1ab81873681d; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit 1ab81873681d.
 
 ### 7.3 direct transistor runs
 
 ![direct transistor runs errors](tt_025C_1v80_direct_errors.png)
 
-448 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.direct` at commit 467ea18, judging run 6e826f9a6c8949f7af42c399bd94102e; drawn by `python -m kipin report` at commit 397d927fc25f.
+448 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.direct` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; drawn by `python -m kipin report` at commit 1ab81873681d.
 
 ![direct transistor runs errors, listed cells, leave-out step](tt_025C_1v80_direct_leave_out_errors.png)
 
-816 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit 467ea180d104; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit 397d927fc25f.
+816 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit 1ab81873681d; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit 1ab81873681d.
 
 ### 7.4 whole timed paths
 
 ![whole timed paths errors](tt_025C_1v80_paths_errors.png)
 
-72 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.paths_gate` at commit 467ea18, judging run 6e826f9a6c8949f7af42c399bd94102e; drawn by `python -m kipin report` at commit 397d927fc25f.
+72 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.paths_gate` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; drawn by `python -m kipin report` at commit 1ab81873681d.
 
 ### 7.5 NLDM tables against own simulations
 
 ![NLDM tables against own simulations errors](tt_025C_1v80_nldm_errors.png)
 
-416 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.nldm` at commit 467ea18, judging run 6e826f9a6c8949f7af42c399bd94102e; drawn by `python -m kipin report` at commit 397d927fc25f.
+416 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.nldm` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; drawn by `python -m kipin report` at commit 1ab81873681d.
 
 ## 7.3 (c): delay-effective capacitance
 
-The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain capacitor that gives the same driver delay, less the point's wire, over the copies), against the edge rate at the loaded pins (their Liberty transition). Driver input slews in the record: 0.02, 0.6 ns. Per pin edge: the written nominal and range, the least and greatest delay-effective capacitance over its points, the best single value (ngspice alone) with its worst error over the bound of 7.3 (a), Kipin's nominal's worst error over that bound (OpenSTA against ngspice) and the factor its (a) points are judged at (a factor above 1 is a format-limit waiver, on the unmet list). Capacitances in fF. Record made by `python -m kipin.gates.direct` at commit 467ea18, judging run 6e826f9a6c8949f7af42c399bd94102e; drawn and tabled by `python -m kipin report` at commit 397d927fc25f.
+The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain capacitor that gives the same driver delay, less the point's wire, over the copies), against the edge rate at the loaded pins (their Liberty transition). Driver input slews in the record: 0.02, 0.6 ns. Per pin edge: the written nominal and range, the least and greatest delay-effective capacitance over its points, the best single value (ngspice alone) with its worst error over the bound of 7.3 (a), Kipin's nominal's worst error over that bound (OpenSTA against ngspice) and the factor its (a) points are judged at (a factor above 1 is a format-limit waiver, on the unmet list). Capacitances in fF. Record made by `python -m kipin.gates.direct` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; drawn and tabled by `python -m kipin report` at commit 1ab81873681d.
 
 ![7.3 (c): delay-effective capacitance, sky130_fd_sc_hd](tt_025C_1v80_direct_ceff_sky130_fd_sc_hd.png)
 
@@ -1449,7 +1458,7 @@ The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain
 
 ## Error statistics per library, netlist kind and attribute
 
-Per section 7 gate record, the items at this corner grouped by library, netlist kind and attribute (7.1 the Liberty attribute, 7.2 the part, 7.3 and 7.4 the analysis): items with a figure, items without one (the gate judges those), the median |error| and the worst error (signed, the largest |error|) with where it is. Errors are relative, as in the histograms; a kind marked "(written)" is the library's written kind, which those gates judge. Tabled with pandas by `python -m kipin report` at commit 397d927fc25f.
+Per section 7 gate record, the items at this corner grouped by library, netlist kind and attribute (7.1 the Liberty attribute, 7.2 the part, 7.3 and 7.4 the analysis): items with a figure, items without one (the gate judges those), the median |error| and the worst error (signed, the largest |error|) with where it is. Errors are relative, as in the histograms; a kind marked "(written)" is the library's written kind, which those gates judge. Tabled with pandas by `python -m kipin report` at commit 1ab81873681d.
 
 ### 7.1 shipped tables
 
@@ -1465,7 +1474,7 @@ Per section 7 gate record, the items at this corner grouped by library, netlist 
 | sky130_fd_sc_hdll | plain | fall_capacitance | 16 | 0 | 19.54 % | -28.95 % | cell einvp_1 pin TE |
 | sky130_fd_sc_hdll | plain | rise_capacitance | 16 | 0 | 16.70 % | -24.13 % | cell buf_1 pin A |
 
-Record made by `python -m kipin.gates.shipped` at commit 467ea18, judging run 6e826f9a6c8949f7af42c399bd94102e; limits on the median |error|: plain 25%, extracted 10%.
+Record made by `python -m kipin.gates.shipped` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; limits on the median |error|: plain 25%, extracted 10%.
 
 ### 7.2 independent AC run
 
@@ -1478,7 +1487,7 @@ Record made by `python -m kipin.gates.shipped` at commit 467ea18, judging run 6e
 | sky130_fd_sc_hdll | plain | static | 36 | 0 | 0.12 % | -3.32 % | cell mux2i_1 pin A0 state A1=0,S=1 edge rise |
 | sky130_fd_sc_hdll | plain | total | 36 | 0 | 0.12 % | -3.23 % | cell mux2i_1 pin A0 state A1=0,S=1 edge rise |
 
-Record made by `python -m kipin.gates.ac` at commit 467ea18, judging run 6e826f9a6c8949f7af42c399bd94102e; per-item bound +-5% (or 0.05 fF, whichever is larger).
+Record made by `python -m kipin.gates.ac` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; per-item bound +-5% (or 0.05 fF, whichever is larger).
 
 ### 7.3 direct transistor runs
 
@@ -1491,7 +1500,7 @@ Record made by `python -m kipin.gates.ac` at commit 467ea18, judging run 6e826f9
 | sky130_fd_sc_hdll | plain (written) | min | 56 | 0 | 0.89 % | +4.42 % | cell nand2_1 pin A state B=0 edge rise pin_edge fall copies 8 slew_ns 0.02 load_pF 0.01099544 analysis min |
 | sky130_fd_sc_hdll | plain (written) | nominal | 80 | 0 | 1.95 % | -4.81 % | cell nand2_1 pin A state B=1 edge fall pin_edge rise copies 8 slew_ns 0.02 load_pF 0.01566864 analysis nominal |
 
-Record made by `python -m kipin.gates.direct` at commit 467ea18, judging run 6e826f9a6c8949f7af42c399bd94102e; per-point bound +-5% (or 2 ps, whichever is larger).
+Record made by `python -m kipin.gates.direct` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; per-point bound +-5% (or 2 ps, whichever is larger).
 
 ### 7.4 whole timed paths
 
@@ -1504,7 +1513,7 @@ Record made by `python -m kipin.gates.direct` at commit 467ea18, judging run 6e8
 | sky130_fd_sc_hdll | plain (written) | min | 12 | 0 | 8.14 % | -9.57 % | edge rise path support/f3/0.6ns slew_ns 0.6 analysis min |
 | sky130_fd_sc_hdll | plain (written) | nominal | 12 | 0 | 5.51 % | -7.94 % | edge fall path support/f3/0.02ns slew_ns 0.02 analysis nominal |
 
-Record made by `python -m kipin.gates.paths_gate` at commit 467ea18, judging run 6e826f9a6c8949f7af42c399bd94102e; per-path bound: nominal (ranges removed), min and max analysis each within +-10% of ngspice.
+Record made by `python -m kipin.gates.paths_gate` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; per-path bound: nominal (ranges removed), min and max analysis each within +-10% of ngspice.
 
 ### 7.5 NLDM tables against own simulations
 
@@ -1519,14 +1528,14 @@ Record made by `python -m kipin.gates.paths_gate` at commit 467ea18, judging run
 | sky130_fd_sc_hdll | plain (written) | fall_transition | 40 | 0 | 0.64 % | +2.82 % | cell mux2i_1 pin A1 output Y timing_type combinational table fall_transition state A0=1,S=1 edge rise copies None slew_ns 1.22474487 load_pF 0.0979795897 analysis None |
 | sky130_fd_sc_hdll | plain (written) | rise_transition | 40 | 0 | 0.36 % | +2.23 % | cell mux2i_1 pin A0 output Y timing_type combinational table rise_transition state A1=0,S=0 edge fall copies None slew_ns 0.424264069 load_pF 0.0136747943 analysis None |
 
-Record made by `python -m kipin.gates.nldm` at commit 467ea18, judging run 6e826f9a6c8949f7af42c399bd94102e; per-point bound +-5% (or 2 ps, whichever is larger).
+Record made by `python -m kipin.gates.nldm` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; per-point bound +-5% (or 2 ps, whichever is larger).
 
 ## Unmet list
 
 Made by kipin.unmet.rows from the specification's limits, config/unmet_static.toml, the run record and the gate records.
 
 ```
-Unmet list: 45 rows
+Unmet list: 50 rows
 - [3.1] cell dfrtp_1 (both libraries): not in the cell list yet
 - [4.1] corner ss_n40C_1v44 (validation): not in the corner list yet
 - [4.1] corner ff_100C_1v95 (validation): not in the corner list yet
@@ -1556,6 +1565,11 @@ Unmet list: 45 rows
 - [10] fault F3: needs two corners: one corner is built
 - [10] fault F6T (Kipin's own): not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit
 - [7.5] capacitance (the mean of rise and fall) judged by its own simulation: measured, not judged: OpenSTA with capacitance alone (ranges, rise and fall removed) at 208 switching points, worst +9.20% (1.84 of the bound of 7.3) at sky130_fd_sc_hdll mux2i_1/S x8 slew 0.02 ns input rise (state A0=0,A1=1); 7.3 checks that each capacitance is the mean of rise and fall, which (a) judges, and 7.3 (c) measures the best single value of each pin edge (rise_capacitance, fall_capacitance); whether one capacitance value for both edges meets the bound is not measured
+- [7.1] 7.1 on kit cells outside the cell list: sky130_fd_sc_hd plain over group first_read_after_rule: median |error| 26.18% over 63 figures against the kit's shipped tables, past section 7.1's limit of 25%, on group first_read_after_rule (nor3_1, and2_1, a21o_1, xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4; named by shared case c-71-eight-more (issue 32) and by no Kipin file or its history before; their 7.1 figure was first read at commit 773dc14, after the present rule of section 5.3 was set (467ea18)); made by `python -m kipin.gates.shipped_unseen` at commit 1ab8187. Gate 7.1 judges the cell list alone (config/cells.txt, the cells the rule of section 5.3 was chosen on); this figure is given, not judged, and not met
+- [7.1] 7.1 on kit cells outside the cell list: sky130_fd_sc_hd plain over every group with the cell list's cells: median |error| 25.02% over 144 figures against the kit's shipped tables, past section 7.1's limit of 25%, on every group of config/cells_unseen.txt with the cell list's cells; made by `python -m kipin.gates.shipped_unseen` at commit 1ab8187. Gate 7.1 judges the cell list alone (config/cells.txt, the cells the rule of section 5.3 was chosen on); this figure is given, not judged, and not met
+- [7.3] 7.3's copy counts and driver slews the sample leaves out, in gate 7.3 (`python -m kipin.gates.direct`, the gate step): copy counts 2, 3, 4, 5, 6, 7 at every driver slew and driver slew 0.2 ns at every copy count: 20 of the 24 (copy count, driver slew) pairs of limits.toml [driver] (copies 1, 2, 3, 4, 5, 6, 7, 8, slews 0.02, 0.2, 0.6 ns) are not run; the sample runs copies 1, 8 at slews 0.02, 0.6 ns (config/ci_sample.toml [direct]), not run in this run; no run of every point is recorded (reports/full_run.json does not exist; `make gates-full` writes it): the points the sample leaves out have not been run at any recorded commit; no run of every point exists for the libraries this run wrote
+- [7.3] 7.3's copy counts and driver slews the sample leaves out, in the main job's leave-out step (`python -m kipin run`: 7.3 on the listed cells): copy counts 2, 3, 4, 5, 6, 7 at every driver slew and driver slew 0.2 ns at every copy count: 20 of the 24 (copy count, driver slew) pairs of limits.toml [driver] (copies 1, 2, 3, 4, 5, 6, 7, 8, slews 0.02, 0.2, 0.6 ns) are not run; the sample runs copies 1, 8 at slews 0.02, 0.6 ns (config/ci_sample.toml [direct]), not run in this run; no run of every point is recorded (reports/full_run.json does not exist; `make gates-full` writes it): the points the sample leaves out have not been run at any recorded commit; no run of every point exists for the libraries this run wrote
+- [10] 7.3's copy counts and driver slews the sample leaves out, in the faults gate (`python -m kipin.gates.faults`: each fault's copy runs the main job and 7.3 at the sample, and its rules pick arcs among the sample's points): copy counts 2, 3, 4, 5, 6, 7 at every driver slew and driver slew 0.2 ns at every copy count: 20 of the 24 (copy count, driver slew) pairs of limits.toml [driver] (copies 1, 2, 3, 4, 5, 6, 7, 8, slews 0.02, 0.2, 0.6 ns) are not run; the sample runs copies 1, 8 at slews 0.02, 0.6 ns (config/ci_sample.toml [direct]), not run in this run; no run of every point is recorded (reports/full_run.json does not exist; `make gates-full` writes it): the points the sample leaves out have not been run at any recorded commit; no run of every point exists for the libraries this run wrote
 - [7.4] timed path nand_a in sky130_fd_sc_hd: not timed: it runs through inv_8, left out of the written library
 - [7.4] timed path nand_b in sky130_fd_sc_hd: not timed: it runs through inv_8, left out of the written library
 - [7.4] timed path xor_a22oi in sky130_fd_sc_hd: not timed: it runs through xor2_1, xor2_1, left out of the written library
