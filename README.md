@@ -28,10 +28,12 @@ On a fresh machine of this project's kind (the EDA tools and the kit come with i
 main job wrote, each with the module named in `config/gates.toml`, each writing its record
 `build/gates/<gate>.json`; the tests, which read those records and plant misses in copies of the
 build's results and libraries; the check (`python -m kipin.gates.check`), one line per gate with the
-state of its record; 7.1's medians on kit cells no rule choice read (`python -m
+state of its record; 7.1's medians on kit cells outside the cell list (`python -m
 kipin.gates.shipped_unseen`, a figure given, not judged); the report of this build (`python -m kipin
 report --require-all --out build/report`, never `reports/`), which fails on a garbled results file
-or a missing input; and the unmet list (`python -m kipin unmet`), which fails itself where the run record is missing. A gate
+or a missing input; and the unmet list (`python -m kipin unmet`), which fails itself where the run
+record is missing, where the record of the last run of every point is garbled, or where the sample
+file the run record names changed since the run or holds a table no step reads. A gate
 record names the code commit that ran the gate and the `run_id` and commit of the run record it
 judged. Its state is `ok` (of the current run, passing), `failing`, `missing` (the gate has not run,
 crashed, or has no module yet), `stale` (it judged another run, or there is no run record) or
@@ -43,8 +45,26 @@ run, with its reason.
 7.3, in the gate step and in the main job's leave-out step, runs at the copy counts and driver slews
 that file names in `[direct]` instead of every copy count of `limits.toml [driver]` at every driver
 slew; everything else runs every point. The run record and every gate record name the sample they
-ran under, and a gate record of another sample than the run's is stale. `make gates-full` runs the
-main job and every gate on every point (no sample), then the check and the unmet list.
+ran under, and a gate record of another sample than the run's is stale.
+
+The unmet list of a run under a sample names what the sample leaves out, one row per step that reads
+each table of the sample file the run record names (`kipin.sample.left_out`, from the file and
+`limits.toml [driver]`: for `config/ci_sample.toml`, copy counts 2 to 7 at every driver slew and the
+driver slew 0.2 ns at every copy count, 20 of the 24 (copy count, slew) pairs, in gate 7.3, in the main
+job's leave-out step and in the faults gate). Each row gives the last run of every point as
+`reports/full_run.json` records it (command, commit, date, run, result) and whether that run is of this
+run's code (`git diff` outside `reports/`, `samples/` and `README.md`) and left out the same cells, or
+says plainly that no run of every point is recorded. A sample file with a table that no step reads is
+refused, so a different sample file gives its own rows.
+
+`make gates-full` runs the main job and every gate on every point (no sample), 7.1 on kit cells
+outside the cell list and the check, each whatever the steps before it gave, then writes
+`reports/full_run.json` (`python -m kipin.full_run`: the command, commit, date, each step's exit status,
+each gate record's state and the result, pass only when every step and gate passed; it refuses a run
+under a sample) and prints the unmet list. The record is meant to be committed. No run of every point
+is recorded in this repository (there is no `reports/full_run.json`): the committed report and the
+figures below are of CI's sample, and the unmet list says that no run of every point exists for the
+libraries a run writes.
 
 `.ci/run` checks that ngspice, sta, yosys, magic and netgen are on PATH, makes a fresh venv
 (requirements.txt, from PyPI; nothing else is installed) and calls `make test`.
@@ -103,9 +123,20 @@ main job and every gate on every point (no sample), then the check and the unmet
 - Models: every deck loads only its corner's process section of the kit's `combined/sky130.lib.spice`.
 - Gates, each run once on the build by the gate step of `make test` and failing it when missed or
   when its record is missing, stale or garbled; a check that judged nothing never passes:
-  - 7.1 shipped tables, on the results of every library and netlist kind of the cell list;
-    `python -m kipin.gates.shipped_unseen` gives the same medians on kit cells no rule choice read
-    (`config/cells_unseen.txt`), a figure given, not judged;
+  - 7.1 shipped tables, on the results of every library and netlist kind of the cell list: its limits
+    (25 % plain, 10 % extracted) are judged on the cell list alone, the cells the rule of 5.3 was
+    chosen on. `python -m kipin.gates.shipped_unseen` gives the same medians, given and not judged, on
+    kit cells outside the cell list that the rule choice does not read (`config/cells_unseen.txt`), in
+    two groups with what was read of them: `read_before_rule`, the four cells nor2_1, a21oi_1, o21ai_1,
+    nand3_1 of shared case c-71-other-cells, whose 7.1 figure was read at 9a114b2 before the rule was
+    chosen again (7ca30eb, 467ea18); `first_read_after_rule`, the eight cells nor3_1, and2_1, a21o_1,
+    xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4 of shared case c-71-eight-more, named in no Kipin file
+    before and first read at 773dc14, after the present rule was set; and over both groups with the
+    cell list. The measured block below gives each group's medians (its line "7.1 on kit cells outside
+    the cell list", from the committed report): on the eight, the hd plain median is past 25 %, and so
+    is the one over all 24 cells. So the 25 % of section 7.1 holds on the cell list, not on kit cells
+    that the rule was not chosen on. A median past its limit there stands on the unmet
+    list with its figure; gate 7.1 does not fail on it;
   - 7.2 independent AC runs (`kipin/gates/ac.py`): every pin, state and edge of every library and
     netlist kind, against Kipin's quasi-static figures (the 20 ns ramp of section 7.2), which are not
     the written entries;
@@ -165,8 +196,10 @@ main job and every gate on every point (no sample), then the check and the unmet
   theirs fails the gate. A timed path, a cell of the listed design or a planted fault whose cell is
   left out stands on the unmet list as not timed or not run.
 - The unmet list (`make unmet`) names what the specification asks for that is not built or not met,
-  with reasons and measured errors, every gate record that is not `ok`, every check not run and every
-  format-limit waiver with its figure.
+  with reasons and measured errors, every gate record that is not `ok`, every check not run, every
+  format-limit waiver with its figure, each median of 7.1 on kit cells outside the cell list that is
+  past its limit (or that the figure is not known for the run), and what the run's sample leaves out
+  with the last run of every point (`kipin/unmet.py`).
 - Report: `python -m kipin report --out reports` writes `reports/<corner>.md`, error histograms and
   the 7.3 (c) figures; `python -m kipin.report.readme` then makes the README's measured block and
   `samples/README.md` from it and from `samples/` (`make samples` copies a build's Liberty
@@ -177,21 +210,23 @@ main job and every gate on every point (no sample), then the check and the unmet
 <!-- measured: made by `python -m kipin.report.readme` from reports/tt_025C_1v80.md; the command writes it anew -->
 From `reports/tt_025C_1v80.md`:
 
-Made by `python -m kipin report` at commit 397d927fc25f, from the build folder build.
+Made by `python -m kipin report` at commit 1ab81873681d, from the build folder build/ci2.
 
-- Run record build/run.json: command `python -m kipin run`, commit 467ea180d104, run 6e826f9a6c8949f7af42c399bd94102e, under the sample config/ci_sample.toml (sha256 56015119fe638707).
+- Run record build/ci2/run.json: command `python -m kipin run`, commit 1ab81873681d, run bc1b86bf9b5a496e839a0a889e783d5d, under the sample config/ci_sample.toml (sha256 56015119fe638707).
 - Gate shipped (section 7.1): pass: sky130_fd_sc_hd plain: median |error| 24.40% over 48; sky130_fd_sc_hd extracted: median |error| 7.54% over 48; sky130_fd_sc_hdll plain: median |error| 18.32% over 48.
 - Gate ac (section 7.2): pass: 376 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it).
 - Gate direct (section 7.3): pass: sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 448 points judged, 60 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.20% at sky130_fd_sc_hdll mux2i_1/S x8 slew 0.02 ns input rise capacitance (state A0=0,A1=1), 1.84 of the bound.
 - Gate paths (section 7.4): pass: sky130_fd_sc_hd nominal: worst -7.72% at sky130_fd_sc_hd path support/f3/0.02ns input fall nominal (0.77 of the limit); sky130_fd_sc_hd min: worst -9.13% at sky130_fd_sc_hd path support/f3/0.6ns input rise min (0.91 of the limit); sky130_fd_sc_hd max: worst -7.09% at sky130_fd_sc_hd path support/f3/0.02ns input fall max (0.71 of the limit); sky130_fd_sc_hdll nominal: worst -7.94% at sky130_fd_sc_hdll path support/f3/0.02ns input fall nominal (0.79 of the limit); sky130_fd_sc_hdll min: worst -9.57% at sky130_fd_sc_hdll path support/f3/0.6ns input rise min (0.96 of the limit); sky130_fd_sc_hdll max: worst -7.37% at sky130_fd_sc_hdll path support/f3/0.02ns input fall max (0.74 of the limit); 72 compared, 0 failures.
 - Gate nldm (section 7.5): pass: sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (64 points); sky130_fd_sc_hd combinational cell_fall: worst a22oi_1 B1->Y (state A1=0,A2=1,B2=1) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 221.310 ps, ngspice 230.299 ps, -3.90%, 0.78 of the limit (64 points); sky130_fd_sc_hd combinational rise_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 288.294 ps, ngspice 280.259 ps, +2.87%, 0.57 of the limit (64 points); sky130_fd_sc_hd combinational fall_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 837.412 ps, ngspice 815.478 ps, +2.69%, 0.54 of the limit (64 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (40 points); sky130_fd_sc_hdll combinational cell_fall: worst mux2i_1 A0->Y (state A1=1,S=0) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 196.458 ps, ngspice 204.336 ps, -3.86%, 0.77 of the limit (40 points); sky130_fd_sc_hdll combinational rise_transition: worst mux2i_1 A0->Y (state A1=0,S=0) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 456.417 ps, ngspice 446.472 ps, +2.23%, 0.45 of the limit (40 points); sky130_fd_sc_hdll combinational fall_transition: worst mux2i_1 A1->Y (state A0=1,S=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 1085.885 ps, ngspice 1056.067 ps, +2.82%, 0.56 of the limit (40 points); 104 tables, 416 figures compared, 0 failures.
 - Gate tools (section 8.1, 8.2): pass: opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib.
-- Gate faults (section 10): pass: 7 of 9 faults with a patch caught; F1: not caught: not run: rule miller_part picked no arc: no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of the 1 of 30 written pin edges whose Miller part exceeds 5% of the total, the greatest move is sky130_fd_sc_hd inv_2/A rise (Miller part +5.42%, 0.91 of the bound at x8, slew 0.02 ns); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 7.137): sky130_fd_sc_hdll mux2i_1/A1 input fall rise x8 max slew_ns=0.02 load_pF=0.00940273 -34.2% (6.84 of the limit; clean +1.0%; the fault alone 7.04 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.829): sky130_fd_sc_hdll mux2i_1/S input rise fall x8 nominal slew_ns=0.02 load_pF=0.0338665 +16.4% (3.28 of the limit; clean +1.9%; the fault alone 2.90 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 514 s in all.
+- Gate faults (section 10): pass: 7 of 9 faults with a patch caught; F1: not caught: not run: rule miller_part picked no arc: no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of the 1 of 30 written pin edges whose Miller part exceeds 5% of the total, the greatest move is sky130_fd_sc_hd inv_2/A rise (Miller part +5.42%, 0.91 of the bound at x8, slew 0.02 ns); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 7.137): sky130_fd_sc_hdll mux2i_1/A1 input fall rise x8 max slew_ns=0.02 load_pF=0.00940273 -34.2% (6.84 of the limit; clean +1.0%; the fault alone 7.04 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.829): sky130_fd_sc_hdll mux2i_1/S input rise fall x8 nominal slew_ns=0.02 load_pF=0.0338665 +16.4% (3.28 of the limit; clean +1.9%; the fault alone 2.90 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 451 s in all.
+- 7.1 on kit cells outside the cell list (`python -m kipin.gates.shipped_unseen`, given, not judged: gate 7.1 judges the cell list alone), made at commit 1ab8187 on the cell list's results of run bc1b86bf9b5a496e839a0a889e783d5d: Group read_before_rule (nor2_1, a21oi_1, o21ai_1, nand3_1): sky130_fd_sc_hd plain 24.94 % over 33; sky130_fd_sc_hd extracted 7.87 % over 33; sky130_fd_sc_hdll plain 19.17 % over 33. Group first_read_after_rule (nor3_1, and2_1, a21o_1, xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4): sky130_fd_sc_hd plain 26.18 % over 63 (PAST 25 %); sky130_fd_sc_hd extracted 8.18 % over 63; sky130_fd_sc_hdll plain 20.16 % over 63. Every group with the cell list's cells: sky130_fd_sc_hd plain 25.02 % over 144 (PAST 25 %); sky130_fd_sc_hd extracted 7.87 % over 144; sky130_fd_sc_hdll plain 19.19 % over 144.
 <!-- measured: end -->
 
 Which cells the run left out of the written libraries, each with its figure, and every waiver, are
 on the report's unmet list. The figures of the CI sample (`make test`) are not those of every point
-(`make gates-full`); the report's run-record line says which it is.
+(`make gates-full`); the report's run-record line says which it is, and no run of every point is
+recorded (no `reports/full_run.json`).
 
 ## Layout
 
@@ -203,7 +238,9 @@ One folder per stage, data flowing one way:
 `kipin/characterise.py` (pin capacitance, nominal and range), `kipin/timing.py` (arcs and NLDM
 tables) -> `kipin/liberty` (writer, merge, max_capacitance) -> `kipin/gates` (OpenSTA, Yosys,
 reference decks; `record.py` the records, `runner.py` the gate step, `check.py` the check) ->
-`kipin/report/` (read, tables, figures, markdown, the docs' measured figures), `kipin/unmet.py`.
+`kipin/report/` (read, tables, figures, markdown, the docs' measured figures), `kipin/unmet.py`
+(with `kipin/sample.py`, what a sample leaves out, and `kipin/full_run.py`, the record of the last run of
+every point).
 
 Environment: `KIPIN_BUILD` (build folder, default `build/`), `KIPIN_CACHE` (ngspice cache),
 `KIPIN_JOBS` (parallel ngspice runs, default the cores this process may use), `KIPIN_SPEC`
