@@ -24,8 +24,9 @@ is not a catch; a patch that does not apply fails the gate.
 
 The clean record of each fault's gate (`<build>/gates/direct.json`, `<build>/gates/nldm.json`) must
 exist and be newer than `<build>/run.json`: run `python -m kipin.gates.direct` and
-`python -m kipin.gates.nldm` after the main job. tests/test_faults.py does so when one is missing or
-older.
+`python -m kipin.gates.nldm` after the main job. The gate step of `make test` (`make gates`,
+kipin/gates/runner.py) runs them before the faults gate, which it runs last; the real-build tests in
+tests/test_faults_patches.py read the record that step wrote and run no gate themselves.
 
 The list (machine-readable in `faults.toml`): the specification's faults (its limits.toml `[faults]
 list`), then Kipin's own beyond it (`kipin_faults` in faults.toml), run and judged like the others.
@@ -103,4 +104,4 @@ F6T and gate 7.5: the fault is caught only by an item of the enable arc's own po
 value (OpenSTA on the faulty Liberty against the gate's own enable deck) where the clean record
 passes. A 7.5 gate that judges each written arc by the timing type written on it has no enable item
 in the copy, and one that stops on the mislabelled arc fails without a value: neither counts as a
-catch (`tests/test_faults.py` decides both on a made-up 7.5 record).
+catch (`tests/test_faults_runs.py` decides both on a made-up 7.5 record).
