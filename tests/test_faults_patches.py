@@ -141,7 +141,9 @@ def test_faults_gate_catches_every_patched_fault(gate_record):
     (kipin.results.left_out; kipin.gates.faults.cell_left_out) is recorded left_out, not caught, with
     that reason, and stands on the unmet list with it; an item is left_out only where its cell is.
     A fault whose rule found no arc stands on the unmet list and fails this test, as it fails the gate.
-    The record's verdict is kipin.gates.faults.verdict of its items, and passes."""
+    A fault run on every arc its rule gave whose patch moved no judged value past the tolerance
+    (no_property) stands on the unmet list with that figure. The record's verdict is
+    kipin.gates.faults.verdict of its items, and passes."""
     from full_library import short_cells
     from kipin import results, unmet
     from kipin.gates import common, written
@@ -165,7 +167,16 @@ def test_faults_gate_catches_every_patched_fault(gate_record):
             assert type(exc).__name__ == "NoArc" and str(exc) in by[n]["reason"], (n, str(exc))
         else:
             raise AssertionError(f"{n}: the rule picks an arc on the build, the record says it found none")
-    on_written = {n: f for n, f in table.items() if f.patch and not by[n].get("left_out") and n not in no_arc}
+    # a fault run on every arc its rule gave, not caught, whose patch moved no judged value past the
+    # tolerance (item no_property, kipin.gates.faults.item_of): no arc has its property; on the unmet list
+    no_prop = {n for n, it in by.items() if it.get("no_property")}
+    for n in no_prop:
+        g = by[n].get("greatest_own_move") or {}
+        assert table[n].rule and by[n]["caught"] is False and 0 <= g.get("ratio", 2) <= 1, (n, by[n])
+        assert all(not a["caught"] for a in by[n].get("arcs") or []), (n, by[n])
+        assert by[n]["reason"].startswith("no arc with the fault's property, measured by running its patch"), by[n]
+    on_written = {n: f for n, f in table.items() if f.patch and not by[n].get("left_out") and n not in no_arc
+                  and n not in no_prop}
     assert on_written, "no fault with a patch has its arc on a written cell"
     missed = [f"{n}: {by[n]['reason']}" for n in on_written if not by[n]["caught"]]
     assert not missed, "\n".join(missed)
@@ -182,7 +193,7 @@ def test_faults_gate_catches_every_patched_fault(gate_record):
         # caught by its own effect: the fault alone moves the judged value past the tolerance
         assert v.get("own_shift_ratio", 0) > 1, (n, v)
     rows = unmet.rows()
-    for n in no_arc:
+    for n in no_arc | no_prop:
         assert any(row["part"] in (f"fault {n}", f"fault {n} (Kipin's own)") and row["reason"] == by[n]["reason"]
                    for row in rows), (n, [row for row in rows if n in row["part"]])
     for n, f in table.items():
