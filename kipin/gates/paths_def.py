@@ -151,7 +151,7 @@ def skipped_paths(lib: str) -> list[tuple[str, list[str]]]:
     gone = {r["cell"] for r in results.left_out(lib)}
     out = []
     for row in common.settings().get("paths", []):
-        hit = [c for c in stage_cells(row) if c in gone]
+        hit = list(dict.fromkeys(c for c in stage_cells(row) if c in gone))
         if hit:
             out.append((str(row.get("name")), hit))
     return out
