@@ -1,7 +1,7 @@
 /* kipin fragment: library=sky130_fd_sc_hd corner=tt_025C_1v80 cell=a22oi_1 kind=extracted
  * Figures from Kipin's ngspice runs on the extracted netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: 467ea180d104 */
+ * Commit: cd1860391561 */
 cell ("sky130_fd_sc_hd__a22oi_1") {
     area : 7.5072;
     pg_pin ("VGND") {

@@ -1,7 +1,7 @@
 /* kipin fragment: library=sky130_fd_sc_hdll corner=tt_025C_1v80 cell=inv_2 kind=plain
  * Figures from Kipin's ngspice runs on the plain netlist (section 2.4) at tt_025C_1v80; units pF and ns.
  * Made by: python -m kipin run
- * Commit: 467ea180d104 */
+ * Commit: cd1860391561 */
 cell ("sky130_fd_sc_hdll__inv_2") {
     area : 5.0048;
     pg_pin ("VGND") {

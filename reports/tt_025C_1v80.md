@@ -1,19 +1,19 @@
 # Kipin report: tt_025C_1v80
 
-Made by `python -m kipin report` at commit 1ab81873681d, from the build folder build/ci2. This report runs no simulation and computes no measurement: every figure is read from the files named below; the hdll/hd ratios, the Miller signs' resolution, the means, least and greatest over the states of a kind, the error statistics, the least and greatest delay-effective capacitance of each pin edge of 7.3 and the histograms' binning are its only arithmetic.
+Made by `python -m kipin report` at commit ee91fea2729c, from the build folder /work/run/c2/build. This report runs no simulation and computes no measurement: every figure is read from the files named below; the hdll/hd ratios, the Miller signs' resolution, the means, least and greatest over the states of a kind, the error statistics, the least and greatest delay-effective capacitance of each pin edge of 7.3 and the histograms' binning are its only arithmetic.
 
 ## What was read
 
-- Run record build/ci2/run.json: command `python -m kipin run`, commit 1ab81873681d, run bc1b86bf9b5a496e839a0a889e783d5d, under the sample config/ci_sample.toml (sha256 56015119fe638707).
-- Results files: 24 of 24 expected (every library, netlist kind and listed cell) read from build/ci2/results/<library>/tt_025C_1v80/<kind>. A results file carries no command or commit of its own: the tables below name the run record's, the last main job recorded in this build folder.
+- Run record /work/run/c2/build/run.json: command `python -m kipin run`, commit cd1860391561, run 45e7641adb4942d6bbb73134545e8bfb, under the sample config/ci_sample.toml (sha256 56015119fe638707).
+- Results files: 24 of 24 expected (every library, netlist kind and listed cell) read from /work/run/c2/build/results/<library>/tt_025C_1v80/<kind>. A results file carries no command or commit of its own: the tables below name the run record's, the last main job recorded in this build folder.
 - Gate shipped (section 7.1): pass: sky130_fd_sc_hd plain: median |error| 24.40% over 48; sky130_fd_sc_hd extracted: median |error| 7.54% over 48; sky130_fd_sc_hdll plain: median |error| 18.32% over 48.
-- Gate ac (section 7.2): pass: 376 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it).
-- Gate direct (section 7.3): pass: sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 448 points judged, 60 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.20% at sky130_fd_sc_hdll mux2i_1/S x8 slew 0.02 ns input rise capacitance (state A0=0,A1=1), 1.84 of the bound.
-- Gate paths (section 7.4): pass: sky130_fd_sc_hd nominal: worst -7.72% at sky130_fd_sc_hd path support/f3/0.02ns input fall nominal (0.77 of the limit); sky130_fd_sc_hd min: worst -9.13% at sky130_fd_sc_hd path support/f3/0.6ns input rise min (0.91 of the limit); sky130_fd_sc_hd max: worst -7.09% at sky130_fd_sc_hd path support/f3/0.02ns input fall max (0.71 of the limit); sky130_fd_sc_hdll nominal: worst -7.94% at sky130_fd_sc_hdll path support/f3/0.02ns input fall nominal (0.79 of the limit); sky130_fd_sc_hdll min: worst -9.57% at sky130_fd_sc_hdll path support/f3/0.6ns input rise min (0.96 of the limit); sky130_fd_sc_hdll max: worst -7.37% at sky130_fd_sc_hdll path support/f3/0.02ns input fall max (0.74 of the limit); 72 compared, 0 failures.
-- Gate nldm (section 7.5): pass: sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (64 points); sky130_fd_sc_hd combinational cell_fall: worst a22oi_1 B1->Y (state A1=0,A2=1,B2=1) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 221.310 ps, ngspice 230.299 ps, -3.90%, 0.78 of the limit (64 points); sky130_fd_sc_hd combinational rise_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 288.294 ps, ngspice 280.259 ps, +2.87%, 0.57 of the limit (64 points); sky130_fd_sc_hd combinational fall_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 837.412 ps, ngspice 815.478 ps, +2.69%, 0.54 of the limit (64 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (40 points); sky130_fd_sc_hdll combinational cell_fall: worst mux2i_1 A0->Y (state A1=1,S=0) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 196.458 ps, ngspice 204.336 ps, -3.86%, 0.77 of the limit (40 points); sky130_fd_sc_hdll combinational rise_transition: worst mux2i_1 A0->Y (state A1=0,S=0) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 456.417 ps, ngspice 446.472 ps, +2.23%, 0.45 of the limit (40 points); sky130_fd_sc_hdll combinational fall_transition: worst mux2i_1 A1->Y (state A0=1,S=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 1085.885 ps, ngspice 1056.067 ps, +2.82%, 0.56 of the limit (40 points); 104 tables, 416 figures compared, 0 failures.
-- Gate tools (section 8.1, 8.2): pass: opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib.
-- Gate faults (section 10): pass: 7 of 9 faults with a patch caught; F1: not caught: not run: rule miller_part picked no arc: no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of the 1 of 30 written pin edges whose Miller part exceeds 5% of the total, the greatest move is sky130_fd_sc_hd inv_2/A rise (Miller part +5.42%, 0.91 of the bound at x8, slew 0.02 ns); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 7.137): sky130_fd_sc_hdll mux2i_1/A1 input fall rise x8 max slew_ns=0.02 load_pF=0.00940273 -34.2% (6.84 of the limit; clean +1.0%; the fault alone 7.04 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.829): sky130_fd_sc_hdll mux2i_1/S input rise fall x8 nominal slew_ns=0.02 load_pF=0.0338665 +16.4% (3.28 of the limit; clean +1.9%; the fault alone 2.90 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 451 s in all.
-- 7.1 on kit cells outside the cell list (`python -m kipin.gates.shipped_unseen`, given, not judged: gate 7.1 judges the cell list alone), made at commit 1ab8187 on the cell list's results of run bc1b86bf9b5a496e839a0a889e783d5d: Group read_before_rule (nor2_1, a21oi_1, o21ai_1, nand3_1): sky130_fd_sc_hd plain 24.94 % over 33; sky130_fd_sc_hd extracted 7.87 % over 33; sky130_fd_sc_hdll plain 19.17 % over 33. Group first_read_after_rule (nor3_1, and2_1, a21o_1, xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4): sky130_fd_sc_hd plain 26.18 % over 63 (PAST 25 %); sky130_fd_sc_hd extracted 8.18 % over 63; sky130_fd_sc_hdll plain 20.16 % over 63. Every group with the cell list's cells: sky130_fd_sc_hd plain 25.02 % over 144 (PAST 25 %); sky130_fd_sc_hd extracted 7.87 % over 144; sky130_fd_sc_hdll plain 19.19 % over 144.
+- Gate ac (section 7.2): pass: 328 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it).
+- Gate direct (section 7.3): pass: sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 352 points judged, 48 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.00% at sky130_fd_sc_hdll inv_2/A x8 slew 0.02 ns input rise capacitance (state -), 1.80 of the bound.
+- Gate paths (section 7.4): pass: sky130_fd_sc_hd nominal: worst -7.72% at sky130_fd_sc_hd path support/f3/0.02ns input fall nominal (0.77 of the limit); sky130_fd_sc_hd min: worst -9.65% at sky130_fd_sc_hd path a22oi_q/f1/0.08ns input fall min (0.97 of the limit); sky130_fd_sc_hd max: worst -7.09% at sky130_fd_sc_hd path support/f3/0.02ns input fall max (0.71 of the limit); sky130_fd_sc_hdll nominal: worst -7.94% at sky130_fd_sc_hdll path support/f3/0.02ns input fall nominal (0.79 of the limit); sky130_fd_sc_hdll min: worst -9.57% at sky130_fd_sc_hdll path support/f3/0.6ns input rise min (0.96 of the limit); sky130_fd_sc_hdll max: worst -7.37% at sky130_fd_sc_hdll path support/f3/0.02ns input fall max (0.74 of the limit); format limit sky130_fd_sc_hd path a22oi_q min analysis: room library worst -14.05% over 12 points: a measured format limit, judged at the wider bound; format limit sky130_fd_sc_hd path a22oi_q2 min analysis: room library worst -14.22% over 12 points: a measured format limit, judged at the wider bound; 15 format-limit waivers (listed on the unmet list); 144 compared, 0 failures.
+- Gate nldm (section 7.5): pass: sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (64 points); sky130_fd_sc_hd combinational cell_fall: worst a22oi_1 B1->Y (state A1=0,A2=1,B2=1) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 221.310 ps, ngspice 230.299 ps, -3.90%, 0.78 of the limit (64 points); sky130_fd_sc_hd combinational rise_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 288.294 ps, ngspice 280.259 ps, +2.87%, 0.57 of the limit (64 points); sky130_fd_sc_hd combinational fall_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 837.412 ps, ngspice 815.478 ps, +2.69%, 0.54 of the limit (64 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (16 points); sky130_fd_sc_hdll combinational cell_fall: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.00134164 pF: OpenSTA 22.197 ps, ngspice 23.053 ps, -3.71%, 0.43 of the limit (16 points); sky130_fd_sc_hdll combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 165.436 ps, ngspice 163.899 ps, +0.94%, 0.19 of the limit (16 points); sky130_fd_sc_hdll combinational fall_transition: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.24 pF: OpenSTA 811.907 ps, ngspice 797.448 ps, +1.81%, 0.36 of the limit (16 points); 80 tables, 320 figures compared, 0 failures.
+- Gate tools (section 8.1, 8.2): pass: opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed NOT RUN sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib.
+- Gate faults (section 10): pass: 7 of 9 faults with a patch caught; F1: not caught: no arc with the fault's property, measured by running its patch: on every arc it was run on, the fault alone moves no judged value past the tolerance (greatest 0.98 of it, sky130_fd_sc_hd inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=0.0336954 state -); none of the 2 arcs judged is caught: sky130_fd_sc_hd inv_2/A input fall: 3 of 16 points of the arc fail by a value outside the tolerance and pass in the clean record, but the fault alone moves the value by 0.98 of the tolerance at most (input fall rise x8 max slew_ns=0.02 load_pF=0.0336954 state -); the rest is the clean point's own error; sky130_fd_sc_hdll inv_2/A input fall: 3 of 16 points of the arc fail by a value outside the tolerance and pass in the clean record, but the fault alone moves the value by 0.64 of the tolerance at most (input fall rise x8 max slew_ns=0.02 load_pF=0.0323918 state -); the rest is the clean point's own error; F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 state - +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 state - +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 state - +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 state - +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 5.592): sky130_fd_sc_hd a22oi_1/B2 input fall rise x8 max slew_ns=0.02 load_pF=0.0117217 state A1=0,A2=0,B1=1 -26.2% (5.25 of the limit; clean +2.4%; the fault alone 5.73 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.534): sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0336753 state - +15.5% (3.10 of the limit; clean +2.5%; the fault alone 2.60 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 state - +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 527 s in all.
+- 7.1 on kit cells outside the cell list (`python -m kipin.gates.shipped_unseen`, given, not judged: gate 7.1 judges the cell list alone), made at commit cd18603 on the cell list's results of run 45e7641adb4942d6bbb73134545e8bfb: Group read_before_rule (nor2_1, a21oi_1, o21ai_1, nand3_1): sky130_fd_sc_hd plain 24.94 % over 33; sky130_fd_sc_hd extracted 7.87 % over 33; sky130_fd_sc_hdll plain 19.17 % over 33. Group first_read_after_rule (nor3_1, and2_1, a21o_1, xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4): sky130_fd_sc_hd plain 26.18 % over 63 (PAST 25 %); sky130_fd_sc_hd extracted 8.18 % over 63; sky130_fd_sc_hdll plain 20.16 % over 63. Every group with the cell list's cells: sky130_fd_sc_hd plain 25.02 % over 144 (PAST 25 %); sky130_fd_sc_hd extracted 7.87 % over 144; sky130_fd_sc_hdll plain 19.19 % over 144.
 
 ## Netlist kinds and the rule for nominal and range
 
@@ -144,7 +144,7 @@ Chosen: reference 0.004 ns; range of delay_effective at 0.02 ns (2 pin edges mis
 
 ## Cell names in each library (section 2.2)
 
-Section 2.2: where a name is missing from one library, Kipin takes the nearest cell with the same function and says so here. Per cell of the cell list (config/cells.txt), whether each library's kit netlist has the cell by name (kipin.netlists.kit.has_cell, read from the kit), and the substitution made, read from the results files' cell_name. Kipin builds no nearest-cell substitution: a "-" in the cell list stops it (kipin/inputs.py read_cells). Looked up in the kit by `python -m kipin report` at commit 1ab81873681d; source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
+Section 2.2: where a name is missing from one library, Kipin takes the nearest cell with the same function and says so here. Per cell of the cell list (config/cells.txt), whether each library's kit netlist has the cell by name (kipin.netlists.kit.has_cell, read from the kit), and the substitution made, read from the results files' cell_name. Kipin builds no nearest-cell substitution: a "-" in the cell list stops it (kipin/inputs.py read_cells). Looked up in the kit by `python -m kipin report` at commit ee91fea2729c; source: the results files, made by `python -m kipin run` at commit cd1860391561.
 
 | role | cell list line | sky130_fd_sc_hd name | sky130_fd_sc_hd: in the kit | sky130_fd_sc_hd: substitution | sky130_fd_sc_hdll name | sky130_fd_sc_hdll: in the kit | sky130_fd_sc_hdll: substitution |
 |---|---|---|---|---|---|---|---|
@@ -159,7 +159,7 @@ Section 2.2: where a name is missing from one library, Kipin takes the nearest c
 
 ## Pin capacitance (fF)
 
-Nominal figures at the reference slews (rise 0.035 ns, fall 0.004 ns); ranges as the rule above. Source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
+Nominal figures at the reference slews (rise 0.035 ns, fall 0.004 ns); ranges as the rule above. Source: the results files, made by `python -m kipin run` at commit cd1860391561.
 
 ### sky130_fd_sc_hd, plain
 
@@ -226,7 +226,7 @@ Nominal figures at the reference slews (rise 0.035 ns, fall 0.004 ns); ranges as
 
 ## Static and Miller parts (fF) with the Miller sign
 
-Each row: one pin, edge and state. Total, static and Miller parts at the reference slew of the edge (rise 0.035 ns, fall 0.004 ns) and at the quasi-static slew 20 ns, as measured; the sign of each Miller part is that of the measured total - static (never assumed). A sign is stated only where |Miller| exceeds its resolution: total and static are each repeated with the time step halved until they change by less than 0.5% (the specification, section 5.5), so each carries that bound and the Miller part's resolution is 0.5% x (|total| + |static|); below it the part reads "zero within resolution" with its bound. The last column gives the Miller sign at every measured slew. Source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
+Each row: one pin, edge and state. Total, static and Miller parts at the reference slew of the edge (rise 0.035 ns, fall 0.004 ns) and at the quasi-static slew 20 ns, as measured; the sign of each Miller part is that of the measured total - static (never assumed). A sign is stated only where |Miller| exceeds its resolution: total and static are each repeated with the time step halved until they change by less than 0.5% (the specification, section 5.5), so each carries that bound and the Miller part's resolution is 0.5% x (|total| + |static|); below it the part reads "zero within resolution" with its bound. The last column gives the Miller sign at every measured slew. Source: the results files, made by `python -m kipin run` at commit cd1860391561.
 
 ### sky130_fd_sc_hd, plain
 
@@ -611,7 +611,7 @@ Each row: one pin, edge and state. Total, static and Miller parts at the referen
 
 ## Sensitising states, pin by pin (section 5.2)
 
-For every input pin, every state of kipin.states.combinational_states (the other inputs' levels from the kit's function strings, and for a three-state output disabled when the edge starts the level it sits at, Z=0 or Z=1), the edges it applies to (a state of an enable pin may apply to one edge only), switching or held, and per edge what the results file holds: records (simulated, at how many slews) or a skipped entry with its reason. The states are enumerated by `python -m kipin report` at commit 1ab81873681d; the records and skipped entries are the results files'. Source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
+For every input pin, every state of kipin.states.combinational_states (the other inputs' levels from the kit's function strings, and for a three-state output disabled when the edge starts the level it sits at, Z=0 or Z=1), the edges it applies to (a state of an enable pin may apply to one edge only), switching or held, and per edge what the results file holds: records (simulated, at how many slews) or a skipped entry with its reason. The states are enumerated by `python -m kipin report` at commit ee91fea2729c; the records and skipped entries are the results files'. Source: the results files, made by `python -m kipin run` at commit cd1860391561.
 
 ### sky130_fd_sc_hd, plain
 
@@ -881,11 +881,11 @@ Figures whose runs failed (absent, never defaulted; section 5.6), per results fi
 
 None in the results files read.
 
-Cells left out of the written library by the run: sky130_fd_sc_hd einvp_1: missed 7.3: sky130_fd_sc_hd einvp_1/TE x8 slew 0.02 ns input fall nominal (state A=0,Z=1); the driver's input falls, the pin TE rises, error +10.2 ps (+11.2%), 2.24 of the limit; 7.3 (c): A fall nominal: best single value 2.002 fF at 0.20 of the bound, Kipin's nominal 1.978 fF at 0.64; A fall range min: best single value 1.482 fF at 0.03 of the bound, Kipin's range min 1.508 fF at 0.19; A fall range max: best single value 2.002 fF at 0.20 of the bound, Kipin's range max 1.992 fF at 0.55; A rise nominal: best single value 2.253 fF at 0.23 of the bound, Kipin's nominal 2.195 fF at 0.51; A rise range min: best single value 1.424 fF at 0.02 of the bound, Kipin's range min 1.462 fF at 0.35; A rise range max: best single value 2.253 fF at 0.23 of the bound, Kipin's range max 2.276 fF at 0.29; TE fall nominal: best single value 2.490 fF at 0.10 of the bound, Kipin's nominal 2.331 fF at 1.34; TE fall range min: best single value 2.489 fF at 0.09 of the bound, Kipin's range min 2.331 fF at 1.32; TE fall range max: best single value 2.493 fF at 0.08 of the bound, Kipin's range max 2.478 fF at 0.50; TE rise nominal: best single value 2.261 fF at 0.38 of the bound, Kipin's nominal 2.552 fF at 2.24; TE rise range min: best single value 2.219 fF at 0.30 of the bound, Kipin's range min 2.244 fF at 0.36; TE rise range max: best single value 2.277 fF at 0.33 of the bound, Kipin's range max 2.552 fF at 2.03; sky130_fd_sc_hd inv_8: missed 7.3: sky130_fd_sc_hd inv_8/A x8 slew 0.02 ns input fall min (state -, format-limit waiver: bound x2); the driver's input falls, the pin A rises, error -150.7 ps (-22.0%), 2.20 of the limit; 7.3 (c): A fall nominal: best single value 14.878 fF at 0.20 of the bound, Kipin's nominal 14.633 fF at 0.66; A fall range min: best single value 14.878 fF at 0.20 of the bound, Kipin's range min 14.633 fF at 0.66; A fall range max: best single value 14.878 fF at 0.20 of the bound, Kipin's range max 14.882 fF at 0.44; A rise nominal: best single value 19.907 fF at 2.15 of the bound, Kipin's nominal 18.430 fF at 3.42; A rise range min: best single value 19.907 fF at 2.15 of the bound, Kipin's range min 17.286 fF at 4.40; A rise range max: best single value 19.907 fF at 2.15 of the bound, Kipin's range max 18.430 fF at 3.42; sky130_fd_sc_hd xor2_1: missed 7.3: sky130_fd_sc_hd xor2_1/B x8 slew 0.02 ns input rise nominal (state A=0); the driver's input rises, the pin B falls, error +3.6 ps (+5.7%), 1.13 of the limit; 7.3 (c): A fall nominal: best single value 3.796 fF at 0.09 of the bound, Kipin's nominal 3.940 fF at 0.66; A fall range min: best single value 3.776 fF at 0.07 of the bound, Kipin's range min 3.846 fF at 0.28; A fall range max: best single value 3.802 fF at 0.07 of the bound, Kipin's range max 3.940 fF at 0.58; A rise nominal: best single value 4.343 fF at 0.28 of the bound, Kipin's nominal 4.311 fF at 0.41; A rise range min: best single value 4.313 fF at 0.23 of the bound, Kipin's range min 4.311 fF at 0.32; A rise range max: best single value 4.353 fF at 0.24 of the bound, Kipin's range max 4.399 fF at 0.33; B fall nominal: best single value 3.763 fF at 0.84 of the bound, Kipin's nominal 3.841 fF at 1.13; B fall range min: best single value 3.565 fF at 0.11 of the bound, Kipin's range min 3.580 fF at 0.37; B fall range max: best single value 3.967 fF at 0.07 of the bound, Kipin's range max 3.998 fF at 0.35; B rise nominal: best single value 4.273 fF at 1.70 of the bound, Kipin's nominal 4.267 fF at 1.73; B rise range min: best single value 3.820 fF at 0.13 of the bound, Kipin's range min 3.885 fF at 0.26; B rise range max: best single value 4.616 fF at 0.54 of the bound, Kipin's range max 4.606 fF at 0.59; sky130_fd_sc_hdll a22oi_1: missed 7.3: sky130_fd_sc_hdll a22oi_1/B2 x8 slew 0.02 ns input fall nominal (state A1=1,A2=0,B1=1); the driver's input falls, the pin B2 rises, error +4.1 ps (+5.5%), 1.11 of the limit; 7.3 (c): A1 fall nominal: best single value 1.744 fF at 0.12 of the bound, Kipin's nominal 1.851 fF at 0.83; A1 fall range min: best single value 1.302 fF at 0.14 of the bound, Kipin's range min 1.377 fF at 0.64; A1 fall range max: best single value 1.786 fF at 0.20 of the bound, Kipin's range max 1.851 fF at 0.63; A1 rise nominal: best single value 2.081 fF at 0.16 of the bound, Kipin's nominal 1.958 fF at 1.06; A1 rise range min: best single value 1.972 fF at 0.11 of the bound, Kipin's range min 1.958 fF at 0.36; A1 rise range max: best single value 2.103 fF at 0.13 of the bound, Kipin's range max 2.118 fF at 0.23; A2 fall nominal: best single value 1.760 fF at 0.07 of the bound, Kipin's nominal 1.853 fF at 0.69; A2 fall range min: best single value 1.759 fF at 0.08 of the bound, Kipin's range min 1.812 fF at 0.40; A2 fall range max: best single value 1.821 fF at 0.11 of the bound, Kipin's range max 1.869 fF at 0.42; A2 rise nominal: best single value 2.100 fF at 0.23 of the bound, Kipin's nominal 2.183 fF at 0.54; A2 rise range min: best single value 2.059 fF at 0.26 of the bound, Kipin's range min 2.118 fF at 0.38; A2 rise range max: best single value 2.128 fF at 0.13 of the bound, Kipin's range max 2.183 fF at 0.50; B1 fall nominal: best single value 1.718 fF at 0.22 of the bound, Kipin's nominal 1.729 fF at 0.49; B1 fall range min: best single value 1.266 fF at 0.15 of the bound, Kipin's range min 1.324 fF at 0.54; B1 fall range max: best single value 1.726 fF at 0.18 of the bound, Kipin's range max 1.739 fF at 0.43; B1 rise nominal: best single value 2.037 fF at 0.28 of the bound, Kipin's nominal 1.987 fF at 0.66; B1 rise range min: best single value 1.081 fF at 0.05 of the bound, Kipin's range min 1.122 fF at 0.53; B1 rise range max: best single value 2.051 fF at 0.23 of the bound, Kipin's range max 2.080 fF at 0.29; B2 fall nominal: best single value 1.738 fF at 0.15 of the bound, Kipin's nominal 1.737 fF at 0.50; B2 fall range min: best single value 1.544 fF at 0.07 of the bound, Kipin's range min 1.491 fF at 0.74; B2 fall range max: best single value 1.803 fF at 0.13 of the bound, Kipin's range max 1.839 fF at 0.36; B2 rise nominal: best single value 2.060 fF at 0.31 of the bound, Kipin's nominal 2.200 fF at 1.11; B2 rise range min: best single value 1.094 fF at 0.04 of the bound, Kipin's range min 1.144 fF at 0.62; B2 rise range max: best single value 2.084 fF at 0.22 of the bound, Kipin's range max 2.200 fF at 0.92; sky130_fd_sc_hdll einvp_1: missed 7.3: sky130_fd_sc_hdll einvp_1/TE x8 slew 0.02 ns input fall nominal (state A=0,Z=0); the driver's input falls, the pin TE rises, error +9.5 ps (+15.3%), 3.06 of the limit; 7.3 (c): A fall nominal: best single value 1.709 fF at 0.21 of the bound, Kipin's nominal 1.660 fF at 0.85; A fall range min: best single value 1.178 fF at 0.05 of the bound, Kipin's range min 1.222 fF at 0.36; A fall range max: best single value 1.709 fF at 0.21 of the bound, Kipin's range max 1.696 fF at 0.63; A rise nominal: best single value 2.019 fF at 0.29 of the bound, Kipin's nominal 1.998 fF at 0.56; A rise range min: best single value 1.055 fF at 0.02 of the bound, Kipin's range min 1.088 fF at 0.41; A rise range max: best single value 2.019 fF at 0.29 of the bound, Kipin's range max 2.048 fF at 0.35; TE fall nominal: best single value 1.895 fF at 0.12 of the bound, Kipin's nominal 1.749 fF at 1.29; TE fall range min: best single value 1.891 fF at 0.12 of the bound, Kipin's range min 1.749 fF at 1.26; TE fall range max: best single value 1.902 fF at 0.08 of the bound, Kipin's range max 1.903 fF at 0.37; TE rise nominal: best single value 1.658 fF at 0.51 of the bound, Kipin's nominal 1.944 fF at 3.06; TE rise range min: best single value 1.623 fF at 0.30 of the bound, Kipin's range min 1.644 fF at 0.46; TE rise range max: best single value 1.698 fF at 0.34 of the bound, Kipin's range max 1.944 fF at 2.48; sky130_fd_sc_hdll inv_8: missed 7.3: sky130_fd_sc_hdll inv_8/A x8 slew 0.02 ns input fall min (state -, format-limit waiver: bound x2); the driver's input falls, the pin A rises, error -85.4 ps (-15.2%), 1.52 of the limit; 7.3 (c): A fall nominal: best single value 14.105 fF at 0.22 of the bound, Kipin's nominal 13.747 fF at 0.69; A fall range min: best single value 14.105 fF at 0.22 of the bound, Kipin's range min 13.747 fF at 0.69; A fall range max: best single value 14.105 fF at 0.22 of the bound, Kipin's range max 14.105 fF at 0.40; A rise nominal: best single value 18.474 fF at 1.33 of the bound, Kipin's nominal 17.731 fF at 2.05; A rise range min: best single value 18.474 fF at 1.33 of the bound, Kipin's range min 16.719 fF at 3.04; A rise range max: best single value 18.474 fF at 1.33 of the bound, Kipin's range max 17.731 fF at 2.05; sky130_fd_sc_hdll xor2_1: missed 7.3: sky130_fd_sc_hdll xor2_1/B x8 slew 0.02 ns input fall nominal (state A=1, format-limit waiver: bound x2); the driver's input falls, the pin B rises, error +13.7 ps (+12.5%), 1.25 of the limit; 7.3 (c): A fall nominal: best single value 3.549 fF at 0.15 of the bound, Kipin's nominal 3.664 fF at 0.65; A fall range min: best single value 3.509 fF at 0.10 of the bound, Kipin's range min 3.620 fF at 0.46; A fall range max: best single value 3.560 fF at 0.11 of the bound, Kipin's range max 3.664 fF at 0.44; A rise nominal: best single value 4.199 fF at 0.41 of the bound, Kipin's nominal 4.206 fF at 0.42; A rise range min: best single value 4.170 fF at 0.36 of the bound, Kipin's range min 4.206 fF at 0.42; A rise range max: best single value 4.225 fF at 0.31 of the bound, Kipin's range max 4.232 fF at 0.32; B fall nominal: best single value 3.182 fF at 0.85 of the bound, Kipin's nominal 3.249 fF at 1.17; B fall range min: best single value 3.022 fF at 0.16 of the bound, Kipin's range min 3.054 fF at 0.37; B fall range max: best single value 3.360 fF at 0.09 of the bound, Kipin's range max 3.398 fF at 0.25; B rise nominal: best single value 3.749 fF at 2.24 of the bound, Kipin's nominal 3.804 fF at 2.51; B rise range min: best single value 3.272 fF at 0.17 of the bound, Kipin's range min 3.328 fF at 0.28; B rise range max: best single value 4.152 fF at 0.62 of the bound, Kipin's range max 4.147 fF at 0.64; sky130_fd_sc_hd mux2i_1: missed 7.2: extracted mux2i_1 A0 A1=0,S=1 rise static, error -0.1019 fF (-5.5%) against the AC reference 1.8537 fF, 1.13 of the bound
+Cells left out of the written library by the run: sky130_fd_sc_hd einvp_1: missed 7.3: sky130_fd_sc_hd einvp_1/TE x8 slew 0.02 ns input fall nominal (state A=0,Z=1); the driver's input falls, the pin TE rises, error +10.2 ps (+11.2%), 2.24 of the limit; 7.3 (c): A fall nominal: best single value 2.002 fF at 0.20 of the bound, Kipin's nominal 1.978 fF at 0.64; A fall range min: best single value 1.482 fF at 0.03 of the bound, Kipin's range min 1.508 fF at 0.19; A fall range max: best single value 2.002 fF at 0.20 of the bound, Kipin's range max 1.992 fF at 0.55; A rise nominal: best single value 2.253 fF at 0.23 of the bound, Kipin's nominal 2.195 fF at 0.51; A rise range min: best single value 1.424 fF at 0.02 of the bound, Kipin's range min 1.462 fF at 0.35; A rise range max: best single value 2.253 fF at 0.23 of the bound, Kipin's range max 2.276 fF at 0.29; TE fall nominal: best single value 2.490 fF at 0.10 of the bound, Kipin's nominal 2.331 fF at 1.34; TE fall range min: best single value 2.489 fF at 0.09 of the bound, Kipin's range min 2.331 fF at 1.32; TE fall range max: best single value 2.493 fF at 0.08 of the bound, Kipin's range max 2.478 fF at 0.50; TE rise nominal: best single value 2.261 fF at 0.38 of the bound, Kipin's nominal 2.552 fF at 2.24; TE rise range min: best single value 2.219 fF at 0.30 of the bound, Kipin's range min 2.244 fF at 0.36; TE rise range max: best single value 2.277 fF at 0.33 of the bound, Kipin's range max 2.552 fF at 2.03; sky130_fd_sc_hd inv_8: missed 7.3: sky130_fd_sc_hd inv_8/A x8 slew 0.02 ns input fall min (state -, format-limit waiver: bound x2); the driver's input falls, the pin A rises, error -150.7 ps (-22.0%), 2.20 of the limit; 7.3 (c): A fall nominal: best single value 14.878 fF at 0.20 of the bound, Kipin's nominal 14.633 fF at 0.66; A fall range min: best single value 14.878 fF at 0.20 of the bound, Kipin's range min 14.633 fF at 0.66; A fall range max: best single value 14.878 fF at 0.20 of the bound, Kipin's range max 14.882 fF at 0.44; A rise nominal: best single value 19.907 fF at 2.15 of the bound, Kipin's nominal 18.430 fF at 3.42; A rise range min: best single value 19.907 fF at 2.15 of the bound, Kipin's range min 17.286 fF at 4.40; A rise range max: best single value 19.907 fF at 2.15 of the bound, Kipin's range max 18.430 fF at 3.42; sky130_fd_sc_hd xor2_1: missed 7.3: sky130_fd_sc_hd xor2_1/B x8 slew 0.02 ns input rise nominal (state A=0); the driver's input rises, the pin B falls, error +3.6 ps (+5.7%), 1.13 of the limit; 7.3 (c): A fall nominal: best single value 3.796 fF at 0.09 of the bound, Kipin's nominal 3.940 fF at 0.66; A fall range min: best single value 3.776 fF at 0.07 of the bound, Kipin's range min 3.846 fF at 0.28; A fall range max: best single value 3.802 fF at 0.07 of the bound, Kipin's range max 3.940 fF at 0.58; A rise nominal: best single value 4.343 fF at 0.28 of the bound, Kipin's nominal 4.311 fF at 0.41; A rise range min: best single value 4.313 fF at 0.23 of the bound, Kipin's range min 4.311 fF at 0.32; A rise range max: best single value 4.353 fF at 0.24 of the bound, Kipin's range max 4.399 fF at 0.33; B fall nominal: best single value 3.763 fF at 0.84 of the bound, Kipin's nominal 3.841 fF at 1.13; B fall range min: best single value 3.565 fF at 0.11 of the bound, Kipin's range min 3.580 fF at 0.37; B fall range max: best single value 3.967 fF at 0.07 of the bound, Kipin's range max 3.998 fF at 0.35; B rise nominal: best single value 4.273 fF at 1.70 of the bound, Kipin's nominal 4.267 fF at 1.73; B rise range min: best single value 3.820 fF at 0.13 of the bound, Kipin's range min 3.885 fF at 0.26; B rise range max: best single value 4.616 fF at 0.54 of the bound, Kipin's range max 4.606 fF at 0.59; sky130_fd_sc_hdll a22oi_1: missed 7.3: sky130_fd_sc_hdll a22oi_1/B2 x8 slew 0.02 ns input fall nominal (state A1=1,A2=0,B1=1); the driver's input falls, the pin B2 rises, error +4.1 ps (+5.5%), 1.11 of the limit; 7.3 (c): A1 fall nominal: best single value 1.744 fF at 0.12 of the bound, Kipin's nominal 1.851 fF at 0.83; A1 fall range min: best single value 1.302 fF at 0.14 of the bound, Kipin's range min 1.377 fF at 0.64; A1 fall range max: best single value 1.786 fF at 0.20 of the bound, Kipin's range max 1.851 fF at 0.63; A1 rise nominal: best single value 2.081 fF at 0.16 of the bound, Kipin's nominal 1.958 fF at 1.06; A1 rise range min: best single value 1.972 fF at 0.11 of the bound, Kipin's range min 1.958 fF at 0.36; A1 rise range max: best single value 2.103 fF at 0.13 of the bound, Kipin's range max 2.118 fF at 0.23; A2 fall nominal: best single value 1.760 fF at 0.07 of the bound, Kipin's nominal 1.853 fF at 0.69; A2 fall range min: best single value 1.759 fF at 0.08 of the bound, Kipin's range min 1.812 fF at 0.40; A2 fall range max: best single value 1.821 fF at 0.11 of the bound, Kipin's range max 1.869 fF at 0.42; A2 rise nominal: best single value 2.100 fF at 0.23 of the bound, Kipin's nominal 2.183 fF at 0.54; A2 rise range min: best single value 2.059 fF at 0.26 of the bound, Kipin's range min 2.118 fF at 0.38; A2 rise range max: best single value 2.128 fF at 0.13 of the bound, Kipin's range max 2.183 fF at 0.50; B1 fall nominal: best single value 1.718 fF at 0.22 of the bound, Kipin's nominal 1.729 fF at 0.49; B1 fall range min: best single value 1.266 fF at 0.15 of the bound, Kipin's range min 1.324 fF at 0.54; B1 fall range max: best single value 1.726 fF at 0.18 of the bound, Kipin's range max 1.739 fF at 0.43; B1 rise nominal: best single value 2.037 fF at 0.28 of the bound, Kipin's nominal 1.987 fF at 0.66; B1 rise range min: best single value 1.081 fF at 0.05 of the bound, Kipin's range min 1.122 fF at 0.53; B1 rise range max: best single value 2.051 fF at 0.23 of the bound, Kipin's range max 2.080 fF at 0.29; B2 fall nominal: best single value 1.738 fF at 0.15 of the bound, Kipin's nominal 1.737 fF at 0.50; B2 fall range min: best single value 1.544 fF at 0.07 of the bound, Kipin's range min 1.491 fF at 0.74; B2 fall range max: best single value 1.803 fF at 0.13 of the bound, Kipin's range max 1.839 fF at 0.36; B2 rise nominal: best single value 2.060 fF at 0.31 of the bound, Kipin's nominal 2.200 fF at 1.11; B2 rise range min: best single value 1.094 fF at 0.04 of the bound, Kipin's range min 1.144 fF at 0.62; B2 rise range max: best single value 2.084 fF at 0.22 of the bound, Kipin's range max 2.200 fF at 0.92; sky130_fd_sc_hdll einvp_1: missed 7.3: sky130_fd_sc_hdll einvp_1/TE x8 slew 0.02 ns input fall nominal (state A=0,Z=0); the driver's input falls, the pin TE rises, error +9.5 ps (+15.3%), 3.06 of the limit; 7.3 (c): A fall nominal: best single value 1.709 fF at 0.21 of the bound, Kipin's nominal 1.660 fF at 0.85; A fall range min: best single value 1.178 fF at 0.05 of the bound, Kipin's range min 1.222 fF at 0.36; A fall range max: best single value 1.709 fF at 0.21 of the bound, Kipin's range max 1.696 fF at 0.63; A rise nominal: best single value 2.019 fF at 0.29 of the bound, Kipin's nominal 1.998 fF at 0.56; A rise range min: best single value 1.055 fF at 0.02 of the bound, Kipin's range min 1.088 fF at 0.41; A rise range max: best single value 2.019 fF at 0.29 of the bound, Kipin's range max 2.048 fF at 0.35; TE fall nominal: best single value 1.895 fF at 0.12 of the bound, Kipin's nominal 1.749 fF at 1.29; TE fall range min: best single value 1.891 fF at 0.12 of the bound, Kipin's range min 1.749 fF at 1.26; TE fall range max: best single value 1.902 fF at 0.08 of the bound, Kipin's range max 1.903 fF at 0.37; TE rise nominal: best single value 1.658 fF at 0.51 of the bound, Kipin's nominal 1.944 fF at 3.06; TE rise range min: best single value 1.623 fF at 0.30 of the bound, Kipin's range min 1.644 fF at 0.46; TE rise range max: best single value 1.698 fF at 0.34 of the bound, Kipin's range max 1.944 fF at 2.48; sky130_fd_sc_hdll inv_8: missed 7.3: sky130_fd_sc_hdll inv_8/A x8 slew 0.02 ns input fall min (state -, format-limit waiver: bound x2); the driver's input falls, the pin A rises, error -85.4 ps (-15.2%), 1.52 of the limit; 7.3 (c): A fall nominal: best single value 14.105 fF at 0.22 of the bound, Kipin's nominal 13.747 fF at 0.69; A fall range min: best single value 14.105 fF at 0.22 of the bound, Kipin's range min 13.747 fF at 0.69; A fall range max: best single value 14.105 fF at 0.22 of the bound, Kipin's range max 14.105 fF at 0.40; A rise nominal: best single value 18.474 fF at 1.33 of the bound, Kipin's nominal 17.731 fF at 2.05; A rise range min: best single value 18.474 fF at 1.33 of the bound, Kipin's range min 16.719 fF at 3.04; A rise range max: best single value 18.474 fF at 1.33 of the bound, Kipin's range max 17.731 fF at 2.05; sky130_fd_sc_hdll xor2_1: missed 7.3: sky130_fd_sc_hdll xor2_1/B x8 slew 0.02 ns input fall nominal (state A=1, format-limit waiver: bound x2); the driver's input falls, the pin B rises, error +13.7 ps (+12.5%), 1.25 of the limit; 7.3 (c): A fall nominal: best single value 3.549 fF at 0.15 of the bound, Kipin's nominal 3.664 fF at 0.65; A fall range min: best single value 3.509 fF at 0.10 of the bound, Kipin's range min 3.620 fF at 0.46; A fall range max: best single value 3.560 fF at 0.11 of the bound, Kipin's range max 3.664 fF at 0.44; A rise nominal: best single value 4.199 fF at 0.41 of the bound, Kipin's nominal 4.206 fF at 0.42; A rise range min: best single value 4.170 fF at 0.36 of the bound, Kipin's range min 4.206 fF at 0.42; A rise range max: best single value 4.225 fF at 0.31 of the bound, Kipin's range max 4.232 fF at 0.32; B fall nominal: best single value 3.182 fF at 0.85 of the bound, Kipin's nominal 3.249 fF at 1.17; B fall range min: best single value 3.022 fF at 0.16 of the bound, Kipin's range min 3.054 fF at 0.37; B fall range max: best single value 3.360 fF at 0.09 of the bound, Kipin's range max 3.398 fF at 0.25; B rise nominal: best single value 3.749 fF at 2.24 of the bound, Kipin's nominal 3.804 fF at 2.51; B rise range min: best single value 3.272 fF at 0.17 of the bound, Kipin's range min 3.328 fF at 0.28; B rise range max: best single value 4.152 fF at 0.62 of the bound, Kipin's range max 4.147 fF at 0.64; sky130_fd_sc_hd mux2i_1: missed 7.2: extracted mux2i_1 A0 A1=0,S=1 rise static, error -0.1019 fF (-5.5%) against the AC reference 1.8537 fF, 1.13 of the bound; sky130_fd_sc_hdll mux2i_1: missed 7.4: path mux_m2/f3/0.02ns input fall (sky130_fd_sc_hdll), error min -23.23% (OpenSTA 562.45 ps, ngspice 732.66 ps), 1.16 of the wider bound of its class's measured format limit
 
 ## hdll versus hd, pin by pin (fF)
 
-Every input pin of every cell of the cell list (the kit's pins, kipin.netlists.kit.cell_info), three-state cells and cells of several inputs alike. Ratio = hdll / hd, from the nominal figures at the reference slew; the two sides are joined on cell and pin (a pandas merge; a pin on one side only reads absent on the other). Source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
+Every input pin of every cell of the cell list (the kit's pins, kipin.netlists.kit.cell_info), three-state cells and cells of several inputs alike. Ratio = hdll / hd, from the nominal figures at the reference slew; the two sides are joined on cell and pin (a pandas merge; a pin on one side only reads absent on the other). Source: the results files, made by `python -m kipin run` at commit cd1860391561.
 
 ### hdll plain against hd plain
 
@@ -1135,7 +1135,7 @@ from the function strings of the kit's Liberty. The report includes this text fr
 
 ### sky130_fd_sc_hd
 
-Read from the written Liberty build/ci2/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build/ci2` at commit 1ab81873681d. Fragments: each one's own comment names its command and commit.
+Read from the written Liberty /work/run/c2/build/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit cd1860391561. Fragments: each one's own comment names its command and commit.
 
 | cell | output | related pin | timing_type | timing_sense | when | tables |
 |---|---|---|---|---|---|---|
@@ -1162,32 +1162,27 @@ Read from the written Liberty build/ci2/liberty/sky130_fd_sc_hd__tt_025C_1v80.li
 
 Per-state arcs of opposite senses in this library: none. Arcs written non_unate: 0.
 
-Grid of each cell: the grid of its written 2-D tables against the rule (config/kipin.toml [nldm], [nldm.compact]), and the size of its fragment build/ci2/liberty/fragments/sky130_fd_sc_hd/tt_025C_1v80/<cell>.lib.
+Grid of each cell: the grid of its written 2-D tables against the rule (config/kipin.toml [nldm], [nldm.compact]), and the size of its fragment /work/run/c2/build/liberty/fragments/sky130_fd_sc_hd/tt_025C_1v80/<cell>.lib.
 
 | cell | timing arcs | grid by the rule (slews x loads) | grid written | 1-D tables written | fragment bytes | fragment made by |
 |---|---|---|---|---|---|---|
 | inv_8 | - | - | - | - | - | left out by the run (7.3: -150.7 ps (-22.0%), 2.20 of the limit); on the unmet list |
 | mux2i_1 | - | - | - | - | - | left out by the run (7.2: -0.1019 fF (-5.5%) against the AC reference 1.8537 fF, 1.13 of the bound); on the unmet list |
-| a22oi_1 | 12 | 7 x 7 (compact: more than 4 arcs) | 7 x 7 | none | 45890 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
+| a22oi_1 | 12 | 7 x 7 (compact: more than 4 arcs) | 7 x 7 | none | 45890 (under 50000) | `python -m kipin run` at commit cd1860391561 |
 | xor2_1 | - | - | - | - | - | left out by the run (7.3: +3.6 ps (+5.7%), 1.13 of the limit); on the unmet list |
 | einvp_1 | - | - | - | - | - | left out by the run (7.3: +10.2 ps (+11.2%), 2.24 of the limit); on the unmet list |
-| inv_2 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9145 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
-| buf_1 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9102 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
-| nand2_1 | 2 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 17172 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
+| inv_2 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9145 (under 50000) | `python -m kipin run` at commit cd1860391561 |
+| buf_1 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9102 (under 50000) | `python -m kipin run` at commit cd1860391561 |
+| nand2_1 | 2 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 17172 (under 50000) | `python -m kipin run` at commit cd1860391561 |
 
 ### sky130_fd_sc_hdll
 
-Read from the written Liberty build/ci2/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build/ci2` at commit 1ab81873681d. Fragments: each one's own comment names its command and commit.
+Read from the written Liberty /work/run/c2/build/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit cd1860391561. Fragments: each one's own comment names its command and commit.
 
 | cell | output | related pin | timing_type | timing_sense | when | tables |
 |---|---|---|---|---|---|---|
 | inv_8 | - | - | - | - | - | left out by the run (7.3: -85.4 ps (-15.2%), 1.52 of the limit); on the unmet list |
-| mux2i_1 | Y | A0 | combinational | negative_unate | !A1&!S | cell_rise, cell_fall, rise_transition, fall_transition 7 x 7 |
-| mux2i_1 | Y | A0 | combinational | negative_unate | A1&!S | cell_rise, cell_fall, rise_transition, fall_transition 7 x 7 |
-| mux2i_1 | Y | A1 | combinational | negative_unate | !A0&S | cell_rise, cell_fall, rise_transition, fall_transition 7 x 7 |
-| mux2i_1 | Y | A1 | combinational | negative_unate | A0&S | cell_rise, cell_fall, rise_transition, fall_transition 7 x 7 |
-| mux2i_1 | Y | S | combinational | negative_unate | !A0&A1 | cell_rise, cell_fall, rise_transition, fall_transition 7 x 7 |
-| mux2i_1 | Y | S | combinational | positive_unate | A0&!A1 | cell_rise, cell_fall, rise_transition, fall_transition 7 x 7 |
+| mux2i_1 | - | - | - | - | - | left out by the run (7.4: min -23.23% (OpenSTA 562.45 ps, ngspice 732.66 ps), 1.16 of the wider bound of its class's measured format limit); on the unmet list |
 | a22oi_1 | - | - | - | - | - | left out by the run (7.3: +4.1 ps (+5.5%), 1.11 of the limit); on the unmet list |
 | xor2_1 | - | - | - | - | - | left out by the run (7.3: +13.7 ps (+12.5%), 1.25 of the limit); on the unmet list |
 | einvp_1 | - | - | - | - | - | left out by the run (7.3: +9.5 ps (+15.3%), 3.06 of the limit); on the unmet list |
@@ -1196,20 +1191,20 @@ Read from the written Liberty build/ci2/liberty/sky130_fd_sc_hdll__tt_025C_1v80.
 | nand2_1 | Y | A | combinational | negative_unate | - | cell_rise, cell_fall, rise_transition, fall_transition 12 x 11 |
 | nand2_1 | Y | B | combinational | negative_unate | - | cell_rise, cell_fall, rise_transition, fall_transition 12 x 11 |
 
-Per-state arcs of opposite senses in this library: mux2i_1 S->Y: when !A0&A1 negative_unate; when A0&!A1 positive_unate. Arcs written non_unate: 0.
+Per-state arcs of opposite senses in this library: none. Arcs written non_unate: 0.
 
-Grid of each cell: the grid of its written 2-D tables against the rule (config/kipin.toml [nldm], [nldm.compact]), and the size of its fragment build/ci2/liberty/fragments/sky130_fd_sc_hdll/tt_025C_1v80/<cell>.lib.
+Grid of each cell: the grid of its written 2-D tables against the rule (config/kipin.toml [nldm], [nldm.compact]), and the size of its fragment /work/run/c2/build/liberty/fragments/sky130_fd_sc_hdll/tt_025C_1v80/<cell>.lib.
 
 | cell | timing arcs | grid by the rule (slews x loads) | grid written | 1-D tables written | fragment bytes | fragment made by |
 |---|---|---|---|---|---|---|
 | inv_8 | - | - | - | - | - | left out by the run (7.3: -85.4 ps (-15.2%), 1.52 of the limit); on the unmet list |
-| mux2i_1 | 6 | 7 x 7 (compact: more than 4 arcs) | 7 x 7 | none | 23807 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
+| mux2i_1 | - | - | - | - | - | left out by the run (7.4: min -23.23% (OpenSTA 562.45 ps, ngspice 732.66 ps), 1.16 of the wider bound of its class's measured format limit); on the unmet list |
 | a22oi_1 | - | - | - | - | - | left out by the run (7.3: +4.1 ps (+5.5%), 1.11 of the limit); on the unmet list |
 | xor2_1 | - | - | - | - | - | left out by the run (7.3: +13.7 ps (+12.5%), 1.25 of the limit); on the unmet list |
 | einvp_1 | - | - | - | - | - | left out by the run (7.3: +9.5 ps (+15.3%), 3.06 of the limit); on the unmet list |
-| inv_2 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9110 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
-| buf_1 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9113 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
-| nand2_1 | 2 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 17170 (under 50000) | `python -m kipin run` at commit 1ab81873681d |
+| inv_2 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9110 (under 50000) | `python -m kipin run` at commit cd1860391561 |
+| buf_1 | 1 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 9113 (under 50000) | `python -m kipin run` at commit cd1860391561 |
+| nand2_1 | 2 | 12 x 11 (at most 4 arcs) | 12 x 11 | none | 17170 (under 50000) | `python -m kipin run` at commit cd1860391561 |
 
 ## Three-state outputs
 
@@ -1262,7 +1257,7 @@ build them; the one setting is config/kipin.toml [three_state] disable_current_f
 
 ### sky130_fd_sc_hd
 
-Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the reference slew of the edge (rise 0.035 ns, fall 0.004 ns): the states of that kind, the mean, least and greatest total (the 5.1 figure) over them and their Miller signs within resolution. Source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
+Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the reference slew of the edge (rise 0.035 ns, fall 0.004 ns): the states of that kind, the mean, least and greatest total (the 5.1 figure) over them and their Miller signs within resolution. Source: the results files, made by `python -m kipin run` at commit cd1860391561.
 
 #### sky130_fd_sc_hd, plain
 
@@ -1288,7 +1283,7 @@ Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the r
 
 Enable and disable delays at the first and last input transitions of each table (and, for the enable tables, its first and last loads), as written.
 
-Read from the written Liberty build/ci2/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build/ci2` at commit 1ab81873681d.
+Read from the written Liberty /work/run/c2/build/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit cd1860391561.
 
 | cell | arc | timing_type | timing_sense | table | input transition (ns) | load (pF) | delay (ps) |
 |---|---|---|---|---|---|---|---|
@@ -1298,7 +1293,7 @@ Disable delays below zero in the written tables: none.
 
 ### sky130_fd_sc_hdll
 
-Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the reference slew of the edge (rise 0.035 ns, fall 0.004 ns): the states of that kind, the mean, least and greatest total (the 5.1 figure) over them and their Miller signs within resolution. Source: the results files, made by `python -m kipin run` at commit 1ab81873681d.
+Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the reference slew of the edge (rise 0.035 ns, fall 0.004 ns): the states of that kind, the mean, least and greatest total (the 5.1 figure) over them and their Miller signs within resolution. Source: the results files, made by `python -m kipin run` at commit cd1860391561.
 
 #### sky130_fd_sc_hdll, plain (the written kind)
 
@@ -1313,7 +1308,7 @@ Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the r
 
 Enable and disable delays at the first and last input transitions of each table (and, for the enable tables, its first and last loads), as written.
 
-Read from the written Liberty build/ci2/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build/ci2` at commit 1ab81873681d.
+Read from the written Liberty /work/run/c2/build/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit cd1860391561.
 
 | cell | arc | timing_type | timing_sense | table | input transition (ns) | load (pF) | delay (ps) |
 |---|---|---|---|---|---|---|---|
@@ -1334,7 +1329,7 @@ Disable delays below zero in the written tables: none.
 | sky130_fd_sc_hd | buf_1 | match | sky130_fd_sc_hd__buf_1: Circuits match uniquely. |
 | sky130_fd_sc_hd | nand2_1 | match | sky130_fd_sc_hd__nand2_1: Circuits match uniquely. |
 
-LVS was run by `python -m kipin run` at commit 1ab81873681d.
+LVS was run by `python -m kipin run` at commit cd1860391561.
 sky130_fd_sc_hdll: no extracted kind is built, so no LVS (on the unmet list).
 
 ## Gates
@@ -1343,20 +1338,20 @@ Each gate's record, its state against the current run record (pass; FAIL; MISSIN
 
 | gate | state | figure | limit | command | commit (ran the gate) | run judged | reason |
 |---|---|---|---|---|---|---|---|
-| 7.1 shipped tables | pass | sky130_fd_sc_hd plain: median \|error\| 24.40% over 48; sky130_fd_sc_hd extracted: median \|error\| 7.54% over 48; sky130_fd_sc_hdll plain: median \|error\| 18.32% over 48 | sky130_fd_sc_hd plain <= 25%; sky130_fd_sc_hd extracted <= 10%; sky130_fd_sc_hdll plain <= 25% | `python -m kipin.gates.shipped` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | sky130_fd_sc_hd plain: median \|error\| 24.40% over 48; sky130_fd_sc_hd extracted: median \|error\| 7.54% over 48; sky130_fd_sc_hdll plain: median \|error\| 18.32% over 48 |
-| 7.2 independent AC run | pass | 376 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it) | max(ac_rel x reference, ac_abs_fF) = max(5%, 0.05 fF) | `python -m kipin.gates.ac` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | 376 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it) |
-| 7.3 direct transistor runs | pass | sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 448 points judged, 60 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.20% at sky130_fd_sc_hdll mux2i_1/S x8 slew 0.02 ns input rise capacitance (state A0=0,A1=1), 1.84 of the bound | max(delay_rel x ngspice, delay_abs_ps) = max(5%, 2 ps), the worst point: (a) nominal capacitances alone at switching points, either way; (b) min analysis against the least and max analysis against the greatest ngspice delay over the pin's states, either way; format-limit classes (7.3 (c)) in (a) and (b) at 2 times the bound (config/kipin.toml [direct] format_limit_factor, the specification's wider bound, section 7 preamble) | `python -m kipin.gates.direct` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 448 points judged, 60 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.20% at sky130_fd_sc_hdll mux2i_1/S x8 slew 0.02 ns input rise capacitance (state A0=0,A1=1), 1.84 of the bound |
-| 7.4 whole timed paths | pass | sky130_fd_sc_hd nominal: worst -7.72% at sky130_fd_sc_hd path support/f3/0.02ns input fall nominal (0.77 of the limit); sky130_fd_sc_hd min: worst -9.13% at sky130_fd_sc_hd path support/f3/0.6ns input rise min (0.91 of the limit); sky130_fd_sc_hd max: worst -7.09% at sky130_fd_sc_hd path support/f3/0.02ns input fall max (0.71 of the limit); sky130_fd_sc_hdll nominal: worst -7.94% at sky130_fd_sc_hdll path support/f3/0.02ns input fall nominal (0.79 of the limit); sky130_fd_sc_hdll min: worst -9.57% at sky130_fd_sc_hdll path support/f3/0.6ns input rise min (0.96 of the limit); sky130_fd_sc_hdll max: worst -7.37% at sky130_fd_sc_hdll path support/f3/0.02ns input fall max (0.74 of the limit); 72 compared, 0 failures | path_rel = 10% of the ngspice path delay, either way, for the nominal (OpenSTA on the library with its capacitance ranges removed), min analysis and max analysis; a min (max) analysis past it that is a measured limit of the format (earlier (later) than ngspice and than the nominal, the nominal within 10%: the ranges bound every state of each pin) judged at 2 times it and listed as a waiver | `python -m kipin.gates.paths_gate` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | sky130_fd_sc_hd nominal: worst -7.72% at sky130_fd_sc_hd path support/f3/0.02ns input fall nominal (0.77 of the limit); sky130_fd_sc_hd min: worst -9.13% at sky130_fd_sc_hd path support/f3/0.6ns input rise min (0.91 of the limit); sky130_fd_sc_hd max: worst -7.09% at sky130_fd_sc_hd path support/f3/0.02ns input fall max (0.71 of the limit); sky130_fd_sc_hdll nominal: worst -7.94% at sky130_fd_sc_hdll path support/f3/0.02ns input fall nominal (0.79 of the limit); sky130_fd_sc_hdll min: worst -9.57% at sky130_fd_sc_hdll path support/f3/0.6ns input rise min (0.96 of the limit); sky130_fd_sc_hdll max: worst -7.37% at sky130_fd_sc_hdll path support/f3/0.02ns input fall max (0.74 of the limit); 72 compared, 0 failures |
-| 7.5 NLDM tables against own simulations | pass | sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (64 points); sky130_fd_sc_hd combinational cell_fall: worst a22oi_1 B1->Y (state A1=0,A2=1,B2=1) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 221.310 ps, ngspice 230.299 ps, -3.90%, 0.78 of the limit (64 points); sky130_fd_sc_hd combinational rise_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 288.294 ps, ngspice 280.259 ps, +2.87%, 0.57 of the limit (64 points); sky130_fd_sc_hd combinational fall_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 837.412 ps, ngspice 815.478 ps, +2.69%, 0.54 of the limit (64 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (40 points); sky130_fd_sc_hdll combinational cell_fall: worst mux2i_1 A0->Y (state A1=1,S=0) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 196.458 ps, ngspice 204.336 ps, -3.86%, 0.77 of the limit (40 points); sky130_fd_sc_hdll combinational rise_transition: worst mux2i_1 A0->Y (state A1=0,S=0) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 456.417 ps, ngspice 446.472 ps, +2.23%, 0.45 of the limit (40 points); sky130_fd_sc_hdll combinational fall_transition: worst mux2i_1 A1->Y (state A0=1,S=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 1085.885 ps, ngspice 1056.067 ps, +2.82%, 0.56 of the limit (40 points); 104 tables, 416 figures compared, 0 failures | max(delay_rel x ngspice, delay_abs_ps) = max(5%, 2 ps) for every delay and transition at every point; OpenSTA's output edge the function's | `python -m kipin.gates.nldm` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (64 points); sky130_fd_sc_hd combinational cell_fall: worst a22oi_1 B1->Y (state A1=0,A2=1,B2=1) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 221.310 ps, ngspice 230.299 ps, -3.90%, 0.78 of the limit (64 points); sky130_fd_sc_hd combinational rise_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 288.294 ps, ngspice 280.259 ps, +2.87%, 0.57 of the limit (64 points); sky130_fd_sc_hd combinational fall_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 837.412 ps, ngspice 815.478 ps, +2.69%, 0.54 of the limit (64 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (40 points); sky130_fd_sc_hdll combinational cell_fall: worst mux2i_1 A0->Y (state A1=1,S=0) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 196.458 ps, ngspice 204.336 ps, -3.86%, 0.77 of the limit (40 points); sky130_fd_sc_hdll combinational rise_transition: worst mux2i_1 A0->Y (state A1=0,S=0) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 456.417 ps, ngspice 446.472 ps, +2.23%, 0.45 of the limit (40 points); sky130_fd_sc_hdll combinational fall_transition: worst mux2i_1 A1->Y (state A0=1,S=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 1085.885 ps, ngspice 1056.067 ps, +2.82%, 0.56 of the limit (40 points); 104 tables, 416 figures compared, 0 failures |
-| 8.1, 8.2 OpenSTA and Yosys acceptance | pass | opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib | no warning or error, no crash, timing paths found through every input pin edge of every cell (OpenSTA: a chain of every cell, and the listed cells' design); every cell mapped to the library (Yosys) | `python -m kipin.gates.tools` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib |
-| 10 planted faults | pass | 7 of 9 faults with a patch caught; F1: not caught: not run: rule miller_part picked no arc: no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of the 1 of 30 written pin edges whose Miller part exceeds 5% of the total, the greatest move is sky130_fd_sc_hd inv_2/A rise (Miller part +5.42%, 0.91 of the bound at x8, slew 0.02 ns); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 7.137): sky130_fd_sc_hdll mux2i_1/A1 input fall rise x8 max slew_ns=0.02 load_pF=0.00940273 -34.2% (6.84 of the limit; clean +1.0%; the fault alone 7.04 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.829): sky130_fd_sc_hdll mux2i_1/S input rise fall x8 nominal slew_ns=0.02 load_pF=0.0338665 +16.4% (3.28 of the limit; clean +1.9%; the fault alone 2.90 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 451 s in all | each fault with a patch fails its gate on its own arc by a value outside the tolerance, where the clean record passes and the fault alone moves the value past the tolerance; no catch by a run that dies | `python -m kipin.gates.faults` | 1ab8187 | bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d) | 7 of 9 faults with a patch caught; F1: not caught: not run: rule miller_part picked no arc: no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of the 1 of 30 written pin edges whose Miller part exceeds 5% of the total, the greatest move is sky130_fd_sc_hd inv_2/A rise (Miller part +5.42%, 0.91 of the bound at x8, slew 0.02 ns); F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 7.137): sky130_fd_sc_hdll mux2i_1/A1 input fall rise x8 max slew_ns=0.02 load_pF=0.00940273 -34.2% (6.84 of the limit; clean +1.0%; the fault alone 7.04 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.829): sky130_fd_sc_hdll mux2i_1/S input rise fall x8 nominal slew_ns=0.02 load_pF=0.0338665 +16.4% (3.28 of the limit; clean +1.9%; the fault alone 2.90 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 451 s in all |
+| 7.1 shipped tables | pass | sky130_fd_sc_hd plain: median \|error\| 24.40% over 48; sky130_fd_sc_hd extracted: median \|error\| 7.54% over 48; sky130_fd_sc_hdll plain: median \|error\| 18.32% over 48 | sky130_fd_sc_hd plain <= 25%; sky130_fd_sc_hd extracted <= 10%; sky130_fd_sc_hdll plain <= 25% | `python -m kipin.gates.shipped` | cd18603 | 45e7641adb4942d6bbb73134545e8bfb (commit cd1860391561) | sky130_fd_sc_hd plain: median \|error\| 24.40% over 48; sky130_fd_sc_hd extracted: median \|error\| 7.54% over 48; sky130_fd_sc_hdll plain: median \|error\| 18.32% over 48 |
+| 7.2 independent AC run | pass | 328 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it) | max(ac_rel x reference, ac_abs_fF) = max(5%, 0.05 fF) | `python -m kipin.gates.ac` | cd18603 | 45e7641adb4942d6bbb73134545e8bfb (commit cd1860391561) | 328 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it) |
+| 7.3 direct transistor runs | pass | sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 352 points judged, 48 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.00% at sky130_fd_sc_hdll inv_2/A x8 slew 0.02 ns input rise capacitance (state -), 1.80 of the bound | max(delay_rel x ngspice, delay_abs_ps) = max(5%, 2 ps), the worst point: (a) nominal capacitances alone at switching points, either way; (b) min analysis against the least and max analysis against the greatest ngspice delay over the pin's states, either way; format-limit classes (7.3 (c)) in (a) and (b) at 2 times the bound (config/kipin.toml [direct] format_limit_factor, the specification's wider bound, section 7 preamble) | `python -m kipin.gates.direct` | cd18603 | 45e7641adb4942d6bbb73134545e8bfb (commit cd1860391561) | sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 352 points judged, 48 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.00% at sky130_fd_sc_hdll inv_2/A x8 slew 0.02 ns input rise capacitance (state -), 1.80 of the bound |
+| 7.4 whole timed paths | pass | sky130_fd_sc_hd nominal: worst -7.72% at sky130_fd_sc_hd path support/f3/0.02ns input fall nominal (0.77 of the limit); sky130_fd_sc_hd min: worst -9.65% at sky130_fd_sc_hd path a22oi_q/f1/0.08ns input fall min (0.97 of the limit); sky130_fd_sc_hd max: worst -7.09% at sky130_fd_sc_hd path support/f3/0.02ns input fall max (0.71 of the limit); sky130_fd_sc_hdll nominal: worst -7.94% at sky130_fd_sc_hdll path support/f3/0.02ns input fall nominal (0.79 of the limit); sky130_fd_sc_hdll min: worst -9.57% at sky130_fd_sc_hdll path support/f3/0.6ns input rise min (0.96 of the limit); sky130_fd_sc_hdll max: worst -7.37% at sky130_fd_sc_hdll path support/f3/0.02ns input fall max (0.74 of the limit); format limit sky130_fd_sc_hd path a22oi_q min analysis: room library worst -14.05% over 12 points: a measured format limit, judged at the wider bound; format limit sky130_fd_sc_hd path a22oi_q2 min analysis: room library worst -14.22% over 12 points: a measured format limit, judged at the wider bound; 15 format-limit waivers (listed on the unmet list); 144 compared, 0 failures | path_rel = 10% of the ngspice path delay, either way, for the nominal (OpenSTA on the library with its capacitance ranges removed), min analysis and max analysis; a min (max) analysis past it whose class (a config row's points in one library and analysis) is a measured limit of the format (on the room library, the ranges moved to the ends that still bound every state by 7.3, some point of the class still misses 10% on the same side) judged at 2 times it and listed as a waiver | `python -m kipin.gates.paths_gate` | cd18603 | 45e7641adb4942d6bbb73134545e8bfb (commit cd1860391561) | sky130_fd_sc_hd nominal: worst -7.72% at sky130_fd_sc_hd path support/f3/0.02ns input fall nominal (0.77 of the limit); sky130_fd_sc_hd min: worst -9.65% at sky130_fd_sc_hd path a22oi_q/f1/0.08ns input fall min (0.97 of the limit); sky130_fd_sc_hd max: worst -7.09% at sky130_fd_sc_hd path support/f3/0.02ns input fall max (0.71 of the limit); sky130_fd_sc_hdll nominal: worst -7.94% at sky130_fd_sc_hdll path support/f3/0.02ns input fall nominal (0.79 of the limit); sky130_fd_sc_hdll min: worst -9.57% at sky130_fd_sc_hdll path support/f3/0.6ns input rise min (0.96 of the limit); sky130_fd_sc_hdll max: worst -7.37% at sky130_fd_sc_hdll path support/f3/0.02ns input fall max (0.74 of the limit); format limit sky130_fd_sc_hd path a22oi_q min analysis: room library worst -14.05% over 12 points: a measured format limit, judged at the wider bound; format limit sky130_fd_sc_hd path a22oi_q2 min analysis: room library worst -14.22% over 12 points: a measured format limit, judged at the wider bound; 15 format-limit waivers (listed on the unmet list); 144 compared, 0 failures |
+| 7.5 NLDM tables against own simulations | pass | sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (64 points); sky130_fd_sc_hd combinational cell_fall: worst a22oi_1 B1->Y (state A1=0,A2=1,B2=1) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 221.310 ps, ngspice 230.299 ps, -3.90%, 0.78 of the limit (64 points); sky130_fd_sc_hd combinational rise_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 288.294 ps, ngspice 280.259 ps, +2.87%, 0.57 of the limit (64 points); sky130_fd_sc_hd combinational fall_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 837.412 ps, ngspice 815.478 ps, +2.69%, 0.54 of the limit (64 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (16 points); sky130_fd_sc_hdll combinational cell_fall: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.00134164 pF: OpenSTA 22.197 ps, ngspice 23.053 ps, -3.71%, 0.43 of the limit (16 points); sky130_fd_sc_hdll combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 165.436 ps, ngspice 163.899 ps, +0.94%, 0.19 of the limit (16 points); sky130_fd_sc_hdll combinational fall_transition: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.24 pF: OpenSTA 811.907 ps, ngspice 797.448 ps, +1.81%, 0.36 of the limit (16 points); 80 tables, 320 figures compared, 0 failures | max(delay_rel x ngspice, delay_abs_ps) = max(5%, 2 ps) for every delay and transition at every point; OpenSTA's output edge the function's | `python -m kipin.gates.nldm` | cd18603 | 45e7641adb4942d6bbb73134545e8bfb (commit cd1860391561) | sky130_fd_sc_hd combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 139.050 ps, ngspice 140.518 ps, -1.04%, 0.21 of the limit (64 points); sky130_fd_sc_hd combinational cell_fall: worst a22oi_1 B1->Y (state A1=0,A2=1,B2=1) input rise at 0.424264 ns, 0.0136748 pF: OpenSTA 221.310 ps, ngspice 230.299 ps, -3.90%, 0.78 of the limit (64 points); sky130_fd_sc_hd combinational rise_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input fall at 0.424264 ns, 0.0136748 pF: OpenSTA 288.294 ps, ngspice 280.259 ps, +2.87%, 0.57 of the limit (64 points); sky130_fd_sc_hd combinational fall_transition: worst a22oi_1 B1->Y (state A1=0,A2=0,B2=1) input rise at 1.22474 ns, 0.0979796 pF: OpenSTA 837.412 ps, ngspice 815.478 ps, +2.69%, 0.54 of the limit (64 points); sky130_fd_sc_hdll combinational cell_rise: worst buf_1 A->X (state -) input rise at 1.22474 ns, 0.00067082 pF: OpenSTA 115.550 ps, ngspice 116.744 ps, -1.02%, 0.20 of the limit (16 points); sky130_fd_sc_hdll combinational cell_fall: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.00134164 pF: OpenSTA 22.197 ps, ngspice 23.053 ps, -3.71%, 0.43 of the limit (16 points); sky130_fd_sc_hdll combinational rise_transition: worst inv_2 A->Y (state -) input fall at 0.161245 ns, 0.024 pF: OpenSTA 165.436 ps, ngspice 163.899 ps, +0.94%, 0.19 of the limit (16 points); sky130_fd_sc_hdll combinational fall_transition: worst inv_2 A->Y (state -) input rise at 1.22474 ns, 0.24 pF: OpenSTA 811.907 ps, ngspice 797.448 ps, +1.81%, 0.36 of the limit (16 points); 80 tables, 320 figures compared, 0 failures |
+| 8.1, 8.2 OpenSTA and Yosys acceptance | pass | opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed NOT RUN sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib | no warning or error, no crash, timing paths found through every input pin edge of every cell (OpenSTA: a chain of every cell, and the listed cells' design); every cell mapped to the library (Yosys) | `python -m kipin.gates.tools` | cd18603 | 45e7641adb4942d6bbb73134545e8bfb (commit cd1860391561) | opensta PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta-listed PASS sky130_fd_sc_hd__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hd__tt_025C_1v80.lib; opensta PASS sky130_fd_sc_hdll__tt_025C_1v80.lib; opensta-listed NOT RUN sky130_fd_sc_hdll__tt_025C_1v80.lib; yosys PASS sky130_fd_sc_hdll__tt_025C_1v80.lib |
+| 10 planted faults | pass | 7 of 9 faults with a patch caught; F1: not caught: no arc with the fault's property, measured by running its patch: on every arc it was run on, the fault alone moves no judged value past the tolerance (greatest 0.98 of it, sky130_fd_sc_hd inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=0.0336954 state -); none of the 2 arcs judged is caught: sky130_fd_sc_hd inv_2/A input fall: 3 of 16 points of the arc fail by a value outside the tolerance and pass in the clean record, but the fault alone moves the value by 0.98 of the tolerance at most (input fall rise x8 max slew_ns=0.02 load_pF=0.0336954 state -); the rest is the clean point's own error; sky130_fd_sc_hdll inv_2/A input fall: 3 of 16 points of the arc fail by a value outside the tolerance and pass in the clean record, but the fault alone moves the value by 0.64 of the tolerance at most (input fall rise x8 max slew_ns=0.02 load_pF=0.0323918 state -); the rest is the clean point's own error; F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 state - +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 state - +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 state - +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 state - +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 5.592): sky130_fd_sc_hd a22oi_1/B2 input fall rise x8 max slew_ns=0.02 load_pF=0.0117217 state A1=0,A2=0,B1=1 -26.2% (5.25 of the limit; clean +2.4%; the fault alone 5.73 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.534): sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0336753 state - +15.5% (3.10 of the limit; clean +2.5%; the fault alone 2.60 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 state - +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 527 s in all | each fault with a patch fails its gate on its own arc by a value outside the tolerance, where the clean record passes and the fault alone moves the value past the tolerance; no catch by a run that dies | `python -m kipin.gates.faults` | cd18603 | 45e7641adb4942d6bbb73134545e8bfb (commit cd1860391561) | 7 of 9 faults with a patch caught; F1: not caught: no arc with the fault's property, measured by running its patch: on every arc it was run on, the fault alone moves no judged value past the tolerance (greatest 0.98 of it, sky130_fd_sc_hd inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=0.0336954 state -); none of the 2 arcs judged is caught: sky130_fd_sc_hd inv_2/A input fall: 3 of 16 points of the arc fail by a value outside the tolerance and pass in the clean record, but the fault alone moves the value by 0.98 of the tolerance at most (input fall rise x8 max slew_ns=0.02 load_pF=0.0336954 state -); the rest is the clean point's own error; sky130_fd_sc_hdll inv_2/A input fall: 3 of 16 points of the arc fail by a value outside the tolerance and pass in the clean record, but the fault alone moves the value by 0.64 of the tolerance at most (input fall rise x8 max slew_ns=0.02 load_pF=0.0323918 state -); the rest is the clean point's own error; F2: sky130_fd_sc_hdll inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=33.6753 state - +83491.5% (16698.31 of the limit; clean -2.7%; the fault alone 16698.86 of the tolerance); F3: not caught: needs two corners: one corner is built; F4: sky130_fd_sc_hdll inv_2/A input rise fall x8 max slew_ns=0.02 load_pF=0.0385954 state - +76.9% (15.38 of the limit; clean +2.5%; the fault alone 14.88 of the tolerance); F5 (arc by rule driver_rise_fall, figure 56.71): sky130_fd_sc_hd inv_2/A input rise fall x1 max slew_ns=0.6 load_pF=0.00386438 state - +282.4% (56.48 of the limit; clean -0.3%; the fault alone 56.54 of the tolerance); F6: sky130_fd_sc_hdll inv_2/A input rise fall x1 min slew_ns=0.6 load_pF=0.004192 state - +159.6% (31.92 of the limit; clean -0.7%; the fault alone 32.06 of the tolerance); F7 (arc by rule range_min_for_max, figure 5.592): sky130_fd_sc_hd a22oi_1/B2 input fall rise x8 max slew_ns=0.02 load_pF=0.0117217 state A1=0,A2=0,B1=1 -26.2% (5.25 of the limit; clean +2.4%; the fault alone 5.73 of the tolerance); F8 (arc by rule pin_rise_fall, figure 2.534): sky130_fd_sc_hdll inv_2/A input rise fall x8 nominal slew_ns=0.02 load_pF=0.0336753 state - +15.5% (3.10 of the limit; clean +2.5%; the fault alone 2.60 of the tolerance); F9: sky130_fd_sc_hdll inv_2/A input fall rise_transition slew_ns=0.161245 load_pF=0.024 state - +101.9% (20.38 of the limit; clean +0.9%; the fault alone 20.19 of the tolerance); F6T: not caught: not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit; 527 s in all |
 
 ## 7.1 on kit cells no rule choice read
 
-Section 7.1's median |error| of pin capacitance against the kit's shipped tables, on kit cells outside the cell list that no choice of the rule of section 5.3 reads (config/cells_unseen.txt), group by group with what was read of each group's cells and when, and over every group with the cell list's cells: given, not judged: gate 7.1 judges the cell list alone. Read from build/ci2/gates/shipped_unseen.json.
+Section 7.1's median |error| of pin capacitance against the kit's shipped tables, on kit cells outside the cell list that no choice of the rule of section 5.3 reads (config/cells_unseen.txt), group by group with what was read of each group's cells and when, and over every group with the cell list's cells: given, not judged: gate 7.1 judges the cell list alone. Read from /work/run/c2/build/gates/shipped_unseen.json.
 
 - Cells: nor2_1, a21oi_1, o21ai_1, nand3_1, nor3_1, and2_1, a21o_1, xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4.
-- Made by `python -m kipin.gates.shipped_unseen` at commit 1ab8187; the cell list's figures are the main job's results of run bc1b86bf9b5a496e839a0a889e783d5d (commit 1ab81873681d).
+- Made by `python -m kipin.gates.shipped_unseen` at commit cd18603; the cell list's figures are the main job's results of run 45e7641adb4942d6bbb73134545e8bfb (commit cd1860391561).
 
 - Group read_before_rule (nor2_1, a21oi_1, o21ai_1, nand3_1): named by shared case c-71-other-cells, whose 7.1 figure on them was read at commit 9a114b2 (hd plain 25.48 %) before the rule of section 5.3 was chosen again (issue 19 at 7ca30eb, issue 21 at 467ea18); in this file since 55c435b.
 - Group first_read_after_rule (nor3_1, and2_1, a21o_1, xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4): named by shared case c-71-eight-more (issue 32) and by no Kipin file or its history before; their 7.1 figure was first read at commit 773dc14, after the present rule of section 5.3 was set (467ea18).
@@ -1381,43 +1376,47 @@ Gate 7.1's limits are judged on the cell list alone (config/cells.txt, the cells
 
 ![shipped tables errors](tt_025C_1v80_shipped_errors.png)
 
-144 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.shipped` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; drawn by `python -m kipin report` at commit 1ab81873681d.
+144 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.shipped` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit ee91fea2729c.
 
 ### 7.2 independent AC run
 
 ![independent AC run errors](tt_025C_1v80_ac_errors.png)
 
-376 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.ac` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; drawn by `python -m kipin report` at commit 1ab81873681d.
+328 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.ac` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit ee91fea2729c.
 
 ![independent AC run errors, listed cells, leave-out step](tt_025C_1v80_ac_leave_out_errors.png)
 
-660 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit 1ab81873681d; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit 1ab81873681d.
+660 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit cd1860391561; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit ee91fea2729c.
 
 ### 7.3 direct transistor runs
 
 ![direct transistor runs errors](tt_025C_1v80_direct_errors.png)
 
-448 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.direct` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; drawn by `python -m kipin report` at commit 1ab81873681d.
+352 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.direct` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit ee91fea2729c.
 
 ![direct transistor runs errors, listed cells, leave-out step](tt_025C_1v80_direct_leave_out_errors.png)
 
-816 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit 1ab81873681d; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit 1ab81873681d.
+816 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit cd1860391561; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit ee91fea2729c.
 
 ### 7.4 whole timed paths
 
 ![whole timed paths errors](tt_025C_1v80_paths_errors.png)
 
-72 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.paths_gate` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; drawn by `python -m kipin report` at commit 1ab81873681d.
+144 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.paths_gate` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit ee91fea2729c.
+
+![whole timed paths errors, listed cells, leave-out step](tt_025C_1v80_paths_leave_out_errors.png)
+
+216 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit cd1860391561; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit ee91fea2729c.
 
 ### 7.5 NLDM tables against own simulations
 
 ![NLDM tables against own simulations errors](tt_025C_1v80_nldm_errors.png)
 
-416 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.nldm` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; drawn by `python -m kipin report` at commit 1ab81873681d.
+320 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.nldm` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit ee91fea2729c.
 
 ## 7.3 (c): delay-effective capacitance
 
-The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain capacitor that gives the same driver delay, less the point's wire, over the copies), against the edge rate at the loaded pins (their Liberty transition). Driver input slews in the record: 0.02, 0.6 ns. Per pin edge: the written nominal and range, the least and greatest delay-effective capacitance over its points, the best single value (ngspice alone) with its worst error over the bound of 7.3 (a), Kipin's nominal's worst error over that bound (OpenSTA against ngspice) and the factor its (a) points are judged at (a factor above 1 is a format-limit waiver, on the unmet list). Capacitances in fF. Record made by `python -m kipin.gates.direct` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; drawn and tabled by `python -m kipin report` at commit 1ab81873681d.
+The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain capacitor that gives the same driver delay, less the point's wire, over the copies), against the edge rate at the loaded pins (their Liberty transition). Driver input slews in the record: 0.02, 0.6 ns. Per pin edge: the written nominal and range, the least and greatest delay-effective capacitance over its points, the best single value (ngspice alone) with its worst error over the bound of 7.3 (a), Kipin's nominal's worst error over that bound (OpenSTA against ngspice) and the factor its (a) points are judged at (a factor above 1 is a format-limit waiver, on the unmet list). Capacitances in fF. Record made by `python -m kipin.gates.direct` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn and tabled by `python -m kipin report` at commit ee91fea2729c.
 
 ![7.3 (c): delay-effective capacitance, sky130_fd_sc_hd](tt_025C_1v80_direct_ceff_sky130_fd_sc_hd.png)
 
@@ -1445,12 +1444,6 @@ The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain
 | sky130_fd_sc_hdll | buf_1 | A | fall | 1.4304 | 1.4155 .. 1.4304 | 1.3160 | 1.4069 | 4 of 4 | 1.3911 | 0.12 | 0.38 | 1 (no waiver) |
 | sky130_fd_sc_hdll | inv_2 | A | rise | 4.2094 | 4.1920 .. 4.2094 | 3.9562 | 4.3960 | 4 of 4 | 4.2230 | 0.49 | 0.55 | 1 (no waiver) |
 | sky130_fd_sc_hdll | inv_2 | A | fall | 3.6339 | 3.5795 .. 3.6339 | 3.3898 | 3.5543 | 4 of 4 | 3.5148 | 0.12 | 0.50 | 1 (no waiver) |
-| sky130_fd_sc_hdll | mux2i_1 | A0 | rise | 1.9950 | 1.1155 .. 2.0774 | 1.1003 | 2.0987 | 16 of 16 | 2.0229 | 0.27 | 0.55 | 1 (no waiver) |
-| sky130_fd_sc_hdll | mux2i_1 | A0 | fall | 1.6810 | 1.2445 .. 1.7095 | 1.1646 | 1.7437 | 16 of 16 | 1.7115 | 0.20 | 0.71 | 1 (no waiver) |
-| sky130_fd_sc_hdll | mux2i_1 | A1 | rise | 1.9954 | 1.1155 .. 2.0777 | 1.1003 | 2.0988 | 16 of 16 | 2.0231 | 0.27 | 0.55 | 1 (no waiver) |
-| sky130_fd_sc_hdll | mux2i_1 | A1 | fall | 1.6703 | 1.2449 .. 1.7074 | 1.1656 | 1.7437 | 16 of 16 | 1.7114 | 0.20 | 0.78 | 1 (no waiver) |
-| sky130_fd_sc_hdll | mux2i_1 | S | rise | 4.2333 | 4.1175 .. 4.2333 | 3.8391 | 4.3996 | 16 of 16 | 4.1917 | 0.65 | 0.72 | 1 (no waiver) |
-| sky130_fd_sc_hdll | mux2i_1 | S | fall | 3.5962 | 3.5651 .. 3.6168 | 3.3671 | 3.6076 | 16 of 16 | 3.4990 | 0.12 | 0.40 | 1 (no waiver) |
 | sky130_fd_sc_hdll | nand2_1 | A | rise | 1.9586 | 1.9586 .. 2.0908 | 1.9189 | 2.1303 | 8 of 8 | 2.0874 | 0.16 | 0.96 | 1 (no waiver) |
 | sky130_fd_sc_hdll | nand2_1 | A | fall | 1.8512 | 1.3744 .. 1.8512 | 1.2327 | 1.7677 | 8 of 8 | 1.7442 | 0.15 | 0.86 | 1 (no waiver) |
 | sky130_fd_sc_hdll | nand2_1 | B | rise | 2.1677 | 2.1033 .. 2.1677 | 2.0169 | 2.1573 | 8 of 8 | 2.1086 | 0.18 | 0.49 | 1 (no waiver) |
@@ -1458,7 +1451,7 @@ The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain
 
 ## Error statistics per library, netlist kind and attribute
 
-Per section 7 gate record, the items at this corner grouped by library, netlist kind and attribute (7.1 the Liberty attribute, 7.2 the part, 7.3 and 7.4 the analysis): items with a figure, items without one (the gate judges those), the median |error| and the worst error (signed, the largest |error|) with where it is. Errors are relative, as in the histograms; a kind marked "(written)" is the library's written kind, which those gates judge. Tabled with pandas by `python -m kipin report` at commit 1ab81873681d.
+Per section 7 gate record, the items at this corner grouped by library, netlist kind and attribute (7.1 the Liberty attribute, 7.2 the part, 7.3 and 7.4 the analysis): items with a figure, items without one (the gate judges those), the median |error| and the worst error (signed, the largest |error|) with where it is. Errors are relative, as in the histograms; a kind marked "(written)" is the library's written kind, which those gates judge. Tabled with pandas by `python -m kipin report` at commit ee91fea2729c.
 
 ### 7.1 shipped tables
 
@@ -1474,7 +1467,7 @@ Per section 7 gate record, the items at this corner grouped by library, netlist 
 | sky130_fd_sc_hdll | plain | fall_capacitance | 16 | 0 | 19.54 % | -28.95 % | cell einvp_1 pin TE |
 | sky130_fd_sc_hdll | plain | rise_capacitance | 16 | 0 | 16.70 % | -24.13 % | cell buf_1 pin A |
 
-Record made by `python -m kipin.gates.shipped` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; limits on the median |error|: plain 25%, extracted 10%.
+Record made by `python -m kipin.gates.shipped` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; limits on the median |error|: plain 25%, extracted 10%.
 
 ### 7.2 independent AC run
 
@@ -1484,10 +1477,10 @@ Record made by `python -m kipin.gates.shipped` at commit 1ab8187, judging run bc
 | sky130_fd_sc_hd | extracted | total | 76 | 0 | 0.39 % | -3.65 % | cell nand2_1 pin A state B=0 edge rise |
 | sky130_fd_sc_hd | plain | static | 76 | 0 | 0.50 % | -3.52 % | cell nand2_1 pin A state B=0 edge rise |
 | sky130_fd_sc_hd | plain | total | 76 | 0 | 0.51 % | -3.51 % | cell nand2_1 pin A state B=0 edge rise |
-| sky130_fd_sc_hdll | plain | static | 36 | 0 | 0.12 % | -3.32 % | cell mux2i_1 pin A0 state A1=0,S=1 edge rise |
-| sky130_fd_sc_hdll | plain | total | 36 | 0 | 0.12 % | -3.23 % | cell mux2i_1 pin A0 state A1=0,S=1 edge rise |
+| sky130_fd_sc_hdll | plain | static | 12 | 0 | 0.01 % | -2.72 % | cell nand2_1 pin A state B=0 edge rise |
+| sky130_fd_sc_hdll | plain | total | 12 | 0 | 0.20 % | -2.71 % | cell nand2_1 pin A state B=0 edge rise |
 
-Record made by `python -m kipin.gates.ac` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; per-item bound +-5% (or 0.05 fF, whichever is larger).
+Record made by `python -m kipin.gates.ac` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; per-item bound +-5% (or 0.05 fF, whichever is larger).
 
 ### 7.3 direct transistor runs
 
@@ -1496,24 +1489,24 @@ Record made by `python -m kipin.gates.ac` at commit 1ab8187, judging run bc1b86b
 | sky130_fd_sc_hd | extracted (written) | max | 64 | 0 | 0.98 % | +3.76 % | cell nand2_1 pin A state B=1 edge rise pin_edge fall copies 8 slew_ns 0.02 load_pF 0.01638784 analysis max |
 | sky130_fd_sc_hd | extracted (written) | min | 64 | 0 | 0.88 % | -3.60 % | cell a22oi_1 pin B2 state A1=1,A2=1,B1=0 edge rise pin_edge fall copies 8 slew_ns 0.6 load_pF 0.01425088 analysis min |
 | sky130_fd_sc_hd | extracted (written) | nominal | 128 | 0 | 1.30 % | -4.99 % | cell a22oi_1 pin A1 state A2=1,B1=0,B2=0 edge fall pin_edge rise copies 8 slew_ns 0.02 load_pF 0.01702056 analysis nominal |
-| sky130_fd_sc_hdll | plain (written) | max | 56 | 0 | 1.37 % | +4.80 % | cell nand2_1 pin A state B=1 edge rise pin_edge fall copies 8 slew_ns 0.02 load_pF 0.01480984 analysis max |
-| sky130_fd_sc_hdll | plain (written) | min | 56 | 0 | 0.89 % | +4.42 % | cell nand2_1 pin A state B=0 edge rise pin_edge fall copies 8 slew_ns 0.02 load_pF 0.01099544 analysis min |
-| sky130_fd_sc_hdll | plain (written) | nominal | 80 | 0 | 1.95 % | -4.81 % | cell nand2_1 pin A state B=1 edge fall pin_edge rise copies 8 slew_ns 0.02 load_pF 0.01566864 analysis nominal |
+| sky130_fd_sc_hdll | plain (written) | max | 32 | 0 | 1.67 % | +4.80 % | cell nand2_1 pin A state B=1 edge rise pin_edge fall copies 8 slew_ns 0.02 load_pF 0.01480984 analysis max |
+| sky130_fd_sc_hdll | plain (written) | min | 32 | 0 | 1.14 % | +4.42 % | cell nand2_1 pin A state B=0 edge rise pin_edge fall copies 8 slew_ns 0.02 load_pF 0.01099544 analysis min |
+| sky130_fd_sc_hdll | plain (written) | nominal | 32 | 0 | 1.99 % | -4.81 % | cell nand2_1 pin A state B=1 edge fall pin_edge rise copies 8 slew_ns 0.02 load_pF 0.01566864 analysis nominal |
 
-Record made by `python -m kipin.gates.direct` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; per-point bound +-5% (or 2 ps, whichever is larger).
+Record made by `python -m kipin.gates.direct` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; per-point bound +-5% (or 2 ps, whichever is larger).
 
 ### 7.4 whole timed paths
 
 | library | kind | attribute | items | without a figure | median \|error\| | worst error | worst at |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | extracted (written) | max | 12 | 0 | 4.85 % | -7.09 % | edge fall path support/f3/0.02ns slew_ns 0.02 analysis max |
-| sky130_fd_sc_hd | extracted (written) | min | 12 | 0 | 7.20 % | -9.13 % | edge rise path support/f3/0.6ns slew_ns 0.6 analysis min |
-| sky130_fd_sc_hd | extracted (written) | nominal | 12 | 0 | 4.99 % | -7.72 % | edge fall path support/f3/0.02ns slew_ns 0.02 analysis nominal |
+| sky130_fd_sc_hd | extracted (written) | max | 36 | 0 | 2.91 % | -7.09 % | edge fall path support/f3/0.02ns slew_ns 0.02 analysis max |
+| sky130_fd_sc_hd | extracted (written) | min | 36 | 0 | 9.06 % | -15.14 % | edge rise path a22oi_q/f3/0.02ns slew_ns 0.02 analysis min |
+| sky130_fd_sc_hd | extracted (written) | nominal | 36 | 0 | 3.53 % | -7.72 % | edge fall path support/f3/0.02ns slew_ns 0.02 analysis nominal |
 | sky130_fd_sc_hdll | plain (written) | max | 12 | 0 | 5.39 % | -7.37 % | edge fall path support/f3/0.02ns slew_ns 0.02 analysis max |
 | sky130_fd_sc_hdll | plain (written) | min | 12 | 0 | 8.14 % | -9.57 % | edge rise path support/f3/0.6ns slew_ns 0.6 analysis min |
 | sky130_fd_sc_hdll | plain (written) | nominal | 12 | 0 | 5.51 % | -7.94 % | edge fall path support/f3/0.02ns slew_ns 0.02 analysis nominal |
 
-Record made by `python -m kipin.gates.paths_gate` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; per-path bound: nominal (ranges removed), min and max analysis each within +-10% of ngspice.
+Record made by `python -m kipin.gates.paths_gate` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; per-path bound: nominal (ranges removed), min and max analysis each within +-10% of ngspice; 15 format-limit waivers (min early or max late, in a class whose format limit is measured: on the room library some point of it still past 10%) judged at 2 times that, +-20% (on the unmet list).
 
 ### 7.5 NLDM tables against own simulations
 
@@ -1523,19 +1516,19 @@ Record made by `python -m kipin.gates.paths_gate` at commit 1ab8187, judging run
 | sky130_fd_sc_hd | extracted (written) | cell_rise | 64 | 0 | 0.02 % | -1.04 % | cell buf_1 pin A output X timing_type combinational table cell_rise state - edge rise copies None slew_ns 1.22474487 load_pF 0.000670820393 analysis None |
 | sky130_fd_sc_hd | extracted (written) | fall_transition | 64 | 0 | 0.45 % | +2.69 % | cell a22oi_1 pin B1 output Y timing_type combinational table fall_transition state A1=0,A2=0,B2=1 edge rise copies None slew_ns 1.22474487 load_pF 0.0979795897 analysis None |
 | sky130_fd_sc_hd | extracted (written) | rise_transition | 64 | 0 | 0.41 % | +2.87 % | cell a22oi_1 pin B1 output Y timing_type combinational table rise_transition state A1=0,A2=0,B2=1 edge fall copies None slew_ns 0.424264069 load_pF 0.0136747943 analysis None |
-| sky130_fd_sc_hdll | plain (written) | cell_fall | 40 | 0 | 0.40 % | -3.86 % | cell mux2i_1 pin A0 output Y timing_type combinational table cell_fall state A1=1,S=0 edge rise copies None slew_ns 0.424264069 load_pF 0.0136747943 analysis None |
-| sky130_fd_sc_hdll | plain (written) | cell_rise | 40 | 0 | 0.02 % | -1.02 % | cell buf_1 pin A output X timing_type combinational table cell_rise state - edge rise copies None slew_ns 1.22474487 load_pF 0.000670820393 analysis None |
-| sky130_fd_sc_hdll | plain (written) | fall_transition | 40 | 0 | 0.64 % | +2.82 % | cell mux2i_1 pin A1 output Y timing_type combinational table fall_transition state A0=1,S=1 edge rise copies None slew_ns 1.22474487 load_pF 0.0979795897 analysis None |
-| sky130_fd_sc_hdll | plain (written) | rise_transition | 40 | 0 | 0.36 % | +2.23 % | cell mux2i_1 pin A0 output Y timing_type combinational table rise_transition state A1=0,S=0 edge fall copies None slew_ns 0.424264069 load_pF 0.0136747943 analysis None |
+| sky130_fd_sc_hdll | plain (written) | cell_fall | 16 | 0 | 0.15 % | -3.71 % | cell inv_2 pin A output Y timing_type combinational table cell_fall state - edge rise copies None slew_ns 1.22474487 load_pF 0.00134164079 analysis None |
+| sky130_fd_sc_hdll | plain (written) | cell_rise | 16 | 0 | 0.02 % | -1.02 % | cell buf_1 pin A output X timing_type combinational table cell_rise state - edge rise copies None slew_ns 1.22474487 load_pF 0.000670820393 analysis None |
+| sky130_fd_sc_hdll | plain (written) | fall_transition | 16 | 0 | 0.64 % | +1.81 % | cell inv_2 pin A output Y timing_type combinational table fall_transition state - edge rise copies None slew_ns 1.22474487 load_pF 0.24 analysis None |
+| sky130_fd_sc_hdll | plain (written) | rise_transition | 16 | 0 | 0.61 % | +0.94 % | cell inv_2 pin A output Y timing_type combinational table rise_transition state - edge fall copies None slew_ns 0.161245155 load_pF 0.024 analysis None |
 
-Record made by `python -m kipin.gates.nldm` at commit 1ab8187, judging run bc1b86bf9b5a496e839a0a889e783d5d; per-point bound +-5% (or 2 ps, whichever is larger).
+Record made by `python -m kipin.gates.nldm` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; per-point bound +-5% (or 2 ps, whichever is larger).
 
 ## Unmet list
 
 Made by kipin.unmet.rows from the specification's limits, config/unmet_static.toml, the run record and the gate records.
 
 ```
-Unmet list: 50 rows
+Unmet list: 72 rows
 - [3.1] cell dfrtp_1 (both libraries): not in the cell list yet
 - [4.1] corner ss_n40C_1v44 (validation): not in the corner list yet
 - [4.1] corner ff_100C_1v95 (validation): not in the corner list yet
@@ -1561,31 +1554,53 @@ Unmet list: 50 rows
 - [7.3] cell inv_8 in sky130_fd_sc_hdll tt_025C_1v80: left out of the written library: missed 7.3: sky130_fd_sc_hdll inv_8/A x8 slew 0.02 ns input fall min (state -, format-limit waiver: bound x2); the driver's input falls, the pin A rises, error -85.4 ps (-15.2%), 1.52 of the limit; 7.3 (c): A fall nominal: best single value 14.105 fF at 0.22 of the bound, Kipin's nominal 13.747 fF at 0.69; A fall range min: best single value 14.105 fF at 0.22 of the bound, Kipin's range min 13.747 fF at 0.69; A fall range max: best single value 14.105 fF at 0.22 of the bound, Kipin's range max 14.105 fF at 0.40; A rise nominal: best single value 18.474 fF at 1.33 of the bound, Kipin's nominal 17.731 fF at 2.05; A rise range min: best single value 18.474 fF at 1.33 of the bound, Kipin's range min 16.719 fF at 3.04; A rise range max: best single value 18.474 fF at 1.33 of the bound, Kipin's range max 17.731 fF at 2.05
 - [7.3] cell xor2_1 in sky130_fd_sc_hdll tt_025C_1v80: left out of the written library: missed 7.3: sky130_fd_sc_hdll xor2_1/B x8 slew 0.02 ns input fall nominal (state A=1, format-limit waiver: bound x2); the driver's input falls, the pin B rises, error +13.7 ps (+12.5%), 1.25 of the limit; 7.3 (c): A fall nominal: best single value 3.549 fF at 0.15 of the bound, Kipin's nominal 3.664 fF at 0.65; A fall range min: best single value 3.509 fF at 0.10 of the bound, Kipin's range min 3.620 fF at 0.46; A fall range max: best single value 3.560 fF at 0.11 of the bound, Kipin's range max 3.664 fF at 0.44; A rise nominal: best single value 4.199 fF at 0.41 of the bound, Kipin's nominal 4.206 fF at 0.42; A rise range min: best single value 4.170 fF at 0.36 of the bound, Kipin's range min 4.206 fF at 0.42; A rise range max: best single value 4.225 fF at 0.31 of the bound, Kipin's range max 4.232 fF at 0.32; B fall nominal: best single value 3.182 fF at 0.85 of the bound, Kipin's nominal 3.249 fF at 1.17; B fall range min: best single value 3.022 fF at 0.16 of the bound, Kipin's range min 3.054 fF at 0.37; B fall range max: best single value 3.360 fF at 0.09 of the bound, Kipin's range max 3.398 fF at 0.25; B rise nominal: best single value 3.749 fF at 2.24 of the bound, Kipin's nominal 3.804 fF at 2.51; B rise range min: best single value 3.272 fF at 0.17 of the bound, Kipin's range min 3.328 fF at 0.28; B rise range max: best single value 4.152 fF at 0.62 of the bound, Kipin's range max 4.147 fF at 0.64
 - [7.2] cell mux2i_1 in sky130_fd_sc_hd tt_025C_1v80: left out of the written library: missed 7.2: extracted mux2i_1 A0 A1=0,S=1 rise static, error -0.1019 fF (-5.5%) against the AC reference 1.8537 fF, 1.13 of the bound
-- [10] fault F1: not run: rule miller_part picked no arc: no written pin where dropping the Miller part alone moves 7.3's delay past the bound: of the 1 of 30 written pin edges whose Miller part exceeds 5% of the total, the greatest move is sky130_fd_sc_hd inv_2/A rise (Miller part +5.42%, 0.91 of the bound at x8, slew 0.02 ns)
+- [7.4] cell mux2i_1 in sky130_fd_sc_hdll tt_025C_1v80: left out of the written library: missed 7.4: path mux_m2/f3/0.02ns input fall (sky130_fd_sc_hdll), error min -23.23% (OpenSTA 562.45 ps, ngspice 732.66 ps), 1.16 of the wider bound of its class's measured format limit
+- [8.1] gate 8.1, 8.2 OpenSTA and Yosys acceptance: opensta-listed on sky130_fd_sc_hdll__tt_025C_1v80.lib: not run: every cell of the listed design (xor2_1, a22oi_1, mux2i_1, einvp_1) is left out of the library by the main job: no cell to instantiate, no path timed (each cell stands on the unmet list, left out with its figure)
+- [10] fault F1: no arc with the fault's property, measured by running its patch: on every arc it was run on, the fault alone moves no judged value past the tolerance (greatest 0.98 of it, sky130_fd_sc_hd inv_2/A input fall rise x8 max slew_ns=0.02 load_pF=0.0336954 state -); none of the 2 arcs judged is caught: sky130_fd_sc_hd inv_2/A input fall: 3 of 16 points of the arc fail by a value outside the tolerance and pass in the clean record, but the fault alone moves the value by 0.98 of the tolerance at most (input fall rise x8 max slew_ns=0.02 load_pF=0.0336954 state -); the rest is the clean point's own error; sky130_fd_sc_hdll inv_2/A input fall: 3 of 16 points of the arc fail by a value outside the tolerance and pass in the clean record, but the fault alone moves the value by 0.64 of the tolerance at most (input fall rise x8 max slew_ns=0.02 load_pF=0.0323918 state -); the rest is the clean point's own error
 - [10] fault F3: needs two corners: one corner is built
 - [10] fault F6T (Kipin's own): not run: sky130_fd_sc_hdll einvp_1 is left out of the main build's library: +9.5 ps (+15.3%), 3.06 of the limit
-- [7.5] capacitance (the mean of rise and fall) judged by its own simulation: measured, not judged: OpenSTA with capacitance alone (ranges, rise and fall removed) at 208 switching points, worst +9.20% (1.84 of the bound of 7.3) at sky130_fd_sc_hdll mux2i_1/S x8 slew 0.02 ns input rise (state A0=0,A1=1); 7.3 checks that each capacitance is the mean of rise and fall, which (a) judges, and 7.3 (c) measures the best single value of each pin edge (rise_capacitance, fall_capacitance); whether one capacitance value for both edges meets the bound is not measured
-- [7.1] 7.1 on kit cells outside the cell list: sky130_fd_sc_hd plain over group first_read_after_rule: median |error| 26.18% over 63 figures against the kit's shipped tables, past section 7.1's limit of 25%, on group first_read_after_rule (nor3_1, and2_1, a21o_1, xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4; named by shared case c-71-eight-more (issue 32) and by no Kipin file or its history before; their 7.1 figure was first read at commit 773dc14, after the present rule of section 5.3 was set (467ea18)); made by `python -m kipin.gates.shipped_unseen` at commit 1ab8187. Gate 7.1 judges the cell list alone (config/cells.txt, the cells the rule of section 5.3 was chosen on); this figure is given, not judged, and not met
-- [7.1] 7.1 on kit cells outside the cell list: sky130_fd_sc_hd plain over every group with the cell list's cells: median |error| 25.02% over 144 figures against the kit's shipped tables, past section 7.1's limit of 25%, on every group of config/cells_unseen.txt with the cell list's cells; made by `python -m kipin.gates.shipped_unseen` at commit 1ab8187. Gate 7.1 judges the cell list alone (config/cells.txt, the cells the rule of section 5.3 was chosen on); this figure is given, not judged, and not met
+- [7.5] capacitance (the mean of rise and fall) judged by its own simulation: measured, not judged: OpenSTA with capacitance alone (ranges, rise and fall removed) at 160 switching points, worst +9.00% (1.80 of the bound of 7.3) at sky130_fd_sc_hdll inv_2/A x8 slew 0.02 ns input rise (state -); 7.3 checks that each capacitance is the mean of rise and fall, which (a) judges, and 7.3 (c) measures the best single value of each pin edge (rise_capacitance, fall_capacitance); whether one capacitance value for both edges meets the bound is not measured
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q/f1/0.02ns input rise min analysis: OpenSTA 384.70 ps against ngspice 430.24 ps, -10.59%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 387.44 ps, -9.95%); the nominal (ranges removed) is -0.73%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q/f1/0.02ns input fall min analysis: OpenSTA 421.54 ps against ngspice 471.46 ps, -10.59%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 423.58 ps, -10.16%); the nominal (ranges removed) is -3.41%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q/f1/0.08ns input rise min analysis: OpenSTA 399.24 ps against ngspice 444.00 ps, -10.08%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 402.20 ps, -9.41%); the nominal (ranges removed) is -0.26%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q/f1/0.6ns input rise min analysis: OpenSTA 418.51 ps against ngspice 466.40 ps, -10.27%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 422.40 ps, -9.44%); the nominal (ranges removed) is +0.23%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q/f3/0.02ns input rise min analysis: OpenSTA 615.99 ps against ngspice 725.85 ps, -15.14%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 623.88 ps, -14.05%); the nominal (ranges removed) is -4.54%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q/f3/0.02ns input fall min analysis: OpenSTA 654.16 ps against ngspice 759.32 ps, -13.85%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 659.72 ps, -13.12%); the nominal (ranges removed) is -7.14%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q/f3/0.08ns input rise min analysis: OpenSTA 636.45 ps against ngspice 745.34 ps, -14.61%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 644.69 ps, -13.50%); the nominal (ranges removed) is -4.08%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q/f3/0.08ns input fall min analysis: OpenSTA 682.33 ps against ngspice 786.12 ps, -13.20%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 687.89 ps, -12.50%); the nominal (ranges removed) is -6.71%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q/f3/0.6ns input rise min analysis: OpenSTA 684.00 ps against ngspice 801.27 ps, -14.63%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 694.16 ps, -13.37%); the nominal (ranges removed) is -3.47%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q/f3/0.6ns input fall min analysis: OpenSTA 861.96 ps against ngspice 964.92 ps, -10.67%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 867.53 ps, -10.09%); the nominal (ranges removed) is -4.98%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q2/f1/0.02ns input fall min analysis: OpenSTA 487.52 ps against ngspice 545.54 ps, -10.63%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q2, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 489.63 ps, -10.25%); the nominal (ranges removed) is -1.70%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q2/f1/0.08ns input fall min analysis: OpenSTA 513.93 ps against ngspice 571.96 ps, -10.15%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q2, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 516.03 ps, -9.78%); the nominal (ranges removed) is -1.62%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q2/f3/0.02ns input fall min analysis: OpenSTA 690.24 ps against ngspice 811.73 ps, -14.97%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q2, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 696.32 ps, -14.22%); the nominal (ranges removed) is -4.32%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q2/f3/0.08ns input fall min analysis: OpenSTA 716.68 ps against ngspice 838.19 ps, -14.50%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q2, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 722.76 ps, -13.77%); the nominal (ranges removed) is -4.18%
+- [7.4] 7.4 format-limit waiver: sky130_fd_sc_hd path a22oi_q2/f3/0.6ns input fall min analysis: OpenSTA 888.85 ps against ngspice 1009.48 ps, -11.95%, past 10%; judged at 2 times it (config/kipin.toml [direct] format_limit_factor, the wider bound of section 7): its class (sky130_fd_sc_hd path a22oi_q2, min analysis) is a measured limit of the format: on the room library, every range moved to the ends that still bound every state by 7.3, some point of it is still past 10% (this point 895.00 ps, -11.34%); the nominal (ranges removed) is -3.38%
+- [7.1] 7.1 on kit cells outside the cell list: sky130_fd_sc_hd plain over group first_read_after_rule: median |error| 26.18% over 63 figures against the kit's shipped tables, past section 7.1's limit of 25%, on group first_read_after_rule (nor3_1, and2_1, a21o_1, xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4; named by shared case c-71-eight-more (issue 32) and by no Kipin file or its history before; their 7.1 figure was first read at commit 773dc14, after the present rule of section 5.3 was set (467ea18)); made by `python -m kipin.gates.shipped_unseen` at commit cd18603. Gate 7.1 judges the cell list alone (config/cells.txt, the cells the rule of section 5.3 was chosen on); this figure is given, not judged, and not met
+- [7.1] 7.1 on kit cells outside the cell list: sky130_fd_sc_hd plain over every group with the cell list's cells: median |error| 25.02% over 144 figures against the kit's shipped tables, past section 7.1's limit of 25%, on every group of config/cells_unseen.txt with the cell list's cells; made by `python -m kipin.gates.shipped_unseen` at commit cd18603. Gate 7.1 judges the cell list alone (config/cells.txt, the cells the rule of section 5.3 was chosen on); this figure is given, not judged, and not met
 - [7.3] 7.3's copy counts and driver slews the sample leaves out, in gate 7.3 (`python -m kipin.gates.direct`, the gate step): copy counts 2, 3, 4, 5, 6, 7 at every driver slew and driver slew 0.2 ns at every copy count: 20 of the 24 (copy count, driver slew) pairs of limits.toml [driver] (copies 1, 2, 3, 4, 5, 6, 7, 8, slews 0.02, 0.2, 0.6 ns) are not run; the sample runs copies 1, 8 at slews 0.02, 0.6 ns (config/ci_sample.toml [direct]), not run in this run; no run of every point is recorded (reports/full_run.json does not exist; `make gates-full` writes it): the points the sample leaves out have not been run at any recorded commit; no run of every point exists for the libraries this run wrote
 - [7.3] 7.3's copy counts and driver slews the sample leaves out, in the main job's leave-out step (`python -m kipin run`: 7.3 on the listed cells): copy counts 2, 3, 4, 5, 6, 7 at every driver slew and driver slew 0.2 ns at every copy count: 20 of the 24 (copy count, driver slew) pairs of limits.toml [driver] (copies 1, 2, 3, 4, 5, 6, 7, 8, slews 0.02, 0.2, 0.6 ns) are not run; the sample runs copies 1, 8 at slews 0.02, 0.6 ns (config/ci_sample.toml [direct]), not run in this run; no run of every point is recorded (reports/full_run.json does not exist; `make gates-full` writes it): the points the sample leaves out have not been run at any recorded commit; no run of every point exists for the libraries this run wrote
 - [10] 7.3's copy counts and driver slews the sample leaves out, in the faults gate (`python -m kipin.gates.faults`: each fault's copy runs the main job and 7.3 at the sample, and its rules pick arcs among the sample's points): copy counts 2, 3, 4, 5, 6, 7 at every driver slew and driver slew 0.2 ns at every copy count: 20 of the 24 (copy count, driver slew) pairs of limits.toml [driver] (copies 1, 2, 3, 4, 5, 6, 7, 8, slews 0.02, 0.2, 0.6 ns) are not run; the sample runs copies 1, 8 at slews 0.02, 0.6 ns (config/ci_sample.toml [direct]), not run in this run; no run of every point is recorded (reports/full_run.json does not exist; `make gates-full` writes it): the points the sample leaves out have not been run at any recorded commit; no run of every point exists for the libraries this run wrote
 - [7.4] timed path nand_a in sky130_fd_sc_hd: not timed: it runs through inv_8, left out of the written library
 - [7.4] timed path nand_b in sky130_fd_sc_hd: not timed: it runs through inv_8, left out of the written library
-- [7.4] timed path xor_a22oi in sky130_fd_sc_hd: not timed: it runs through xor2_1, xor2_1, left out of the written library
-- [7.4] timed path mux_s_einvp in sky130_fd_sc_hd: not timed: it runs through mux2i_1, einvp_1, mux2i_1, left out of the written library
-- [7.4] timed path listed_data in sky130_fd_sc_hd: not timed: it runs through mux2i_1, xor2_1, einvp_1, left out of the written library
+- [7.4] timed path mux_m in sky130_fd_sc_hd: not timed: it runs through mux2i_1, left out of the written library
+- [7.4] timed path mux_m2 in sky130_fd_sc_hd: not timed: it runs through mux2i_1, left out of the written library
+- [7.4] timed path xor in sky130_fd_sc_hd: not timed: it runs through xor2_1, left out of the written library
+- [7.4] timed path einvp in sky130_fd_sc_hd: not timed: it runs through einvp_1, left out of the written library
 - [7.4] timed path nand_a in sky130_fd_sc_hdll: not timed: it runs through inv_8, left out of the written library
 - [7.4] timed path nand_b in sky130_fd_sc_hdll: not timed: it runs through inv_8, left out of the written library
-- [7.4] timed path xor_a22oi in sky130_fd_sc_hdll: not timed: it runs through xor2_1, a22oi_1, xor2_1, left out of the written library
-- [7.4] timed path mux_s_einvp in sky130_fd_sc_hdll: not timed: it runs through einvp_1, left out of the written library
-- [7.4] timed path listed_data in sky130_fd_sc_hdll: not timed: it runs through a22oi_1, xor2_1, einvp_1, left out of the written library
+- [7.4] timed path mux_m in sky130_fd_sc_hdll: not timed: it runs through mux2i_1, left out of the written library
+- [7.4] timed path mux_m2 in sky130_fd_sc_hdll: not timed: it runs through mux2i_1, left out of the written library
+- [7.4] timed path a22oi_q in sky130_fd_sc_hdll: not timed: it runs through a22oi_1, left out of the written library
+- [7.4] timed path a22oi_q2 in sky130_fd_sc_hdll: not timed: it runs through a22oi_1, left out of the written library
+- [7.4] timed path xor in sky130_fd_sc_hdll: not timed: it runs through xor2_1, left out of the written library
+- [7.4] timed path einvp in sky130_fd_sc_hdll: not timed: it runs through einvp_1, left out of the written library
 - [8.1] 8.1 listed design: einvp_1 in sky130_fd_sc_hd (tt_025C_1v80): not timed: left out of the written library (its row above gives the figure)
 - [8.1] 8.1 listed design: xor2_1 in sky130_fd_sc_hd (tt_025C_1v80): not timed: left out of the written library (its row above gives the figure)
 - [8.1] 8.1 listed design: a22oi_1 in sky130_fd_sc_hdll (tt_025C_1v80): not timed: left out of the written library (its row above gives the figure)
 - [8.1] 8.1 listed design: einvp_1 in sky130_fd_sc_hdll (tt_025C_1v80): not timed: left out of the written library (its row above gives the figure)
 - [8.1] 8.1 listed design: xor2_1 in sky130_fd_sc_hdll (tt_025C_1v80): not timed: left out of the written library (its row above gives the figure)
 - [8.1] 8.1 listed design: mux2i_1 in sky130_fd_sc_hd (tt_025C_1v80): not timed: left out of the written library (its row above gives the figure)
+- [8.1] 8.1 listed design: mux2i_1 in sky130_fd_sc_hdll (tt_025C_1v80): not timed: left out of the written library (its row above gives the figure)
 ```
 
 ## Missing from this report
