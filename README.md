@@ -210,9 +210,9 @@ libraries a run writes.
 <!-- measured: made by `python -m kipin.report.readme` from reports/tt_025C_1v80.md; the command writes it anew -->
 From `reports/tt_025C_1v80.md`:
 
-Made by `python -m kipin report` at commit ee91fea2729c, from the build folder /work/run/c2/build.
+Made by `python -m kipin report` at commit eeae6999bde1, from the build folder build/ci.
 
-- Run record /work/run/c2/build/run.json: command `python -m kipin run`, commit cd1860391561, run 45e7641adb4942d6bbb73134545e8bfb, under the sample config/ci_sample.toml (sha256 56015119fe638707).
+- Run record build/ci/run.json: command `python -m kipin run`, commit cd1860391561, run 45e7641adb4942d6bbb73134545e8bfb, under the sample config/ci_sample.toml (sha256 56015119fe638707).
 - Gate shipped (section 7.1): pass: sky130_fd_sc_hd plain: median |error| 24.40% over 48; sky130_fd_sc_hd extracted: median |error| 7.54% over 48; sky130_fd_sc_hdll plain: median |error| 18.32% over 48.
 - Gate ac (section 7.2): pass: 328 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it).
 - Gate direct (section 7.3): pass: sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 352 points judged, 48 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.00% at sky130_fd_sc_hdll inv_2/A x8 slew 0.02 ns input rise capacitance (state -), 1.80 of the bound.

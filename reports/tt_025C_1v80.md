@@ -1,11 +1,11 @@
 # Kipin report: tt_025C_1v80
 
-Made by `python -m kipin report` at commit ee91fea2729c, from the build folder /work/run/c2/build. This report runs no simulation and computes no measurement: every figure is read from the files named below; the hdll/hd ratios, the Miller signs' resolution, the means, least and greatest over the states of a kind, the error statistics, the least and greatest delay-effective capacitance of each pin edge of 7.3 and the histograms' binning are its only arithmetic.
+Made by `python -m kipin report` at commit eeae6999bde1, from the build folder build/ci. This report runs no simulation and computes no measurement: every figure is read from the files named below; the hdll/hd ratios, the Miller signs' resolution, the means, least and greatest over the states of a kind, the error statistics, the least and greatest delay-effective capacitance of each pin edge of 7.3 and the histograms' binning are its only arithmetic.
 
 ## What was read
 
-- Run record /work/run/c2/build/run.json: command `python -m kipin run`, commit cd1860391561, run 45e7641adb4942d6bbb73134545e8bfb, under the sample config/ci_sample.toml (sha256 56015119fe638707).
-- Results files: 24 of 24 expected (every library, netlist kind and listed cell) read from /work/run/c2/build/results/<library>/tt_025C_1v80/<kind>. A results file carries no command or commit of its own: the tables below name the run record's, the last main job recorded in this build folder.
+- Run record build/ci/run.json: command `python -m kipin run`, commit cd1860391561, run 45e7641adb4942d6bbb73134545e8bfb, under the sample config/ci_sample.toml (sha256 56015119fe638707).
+- Results files: 24 of 24 expected (every library, netlist kind and listed cell) read from build/ci/results/<library>/tt_025C_1v80/<kind>. A results file carries no command or commit of its own: the tables below name the run record's, the last main job recorded in this build folder.
 - Gate shipped (section 7.1): pass: sky130_fd_sc_hd plain: median |error| 24.40% over 48; sky130_fd_sc_hd extracted: median |error| 7.54% over 48; sky130_fd_sc_hdll plain: median |error| 18.32% over 48.
 - Gate ac (section 7.2): pass: 328 items within bound; worst: sky130_fd_sc_hd tt_025C_1v80 extracted nand2_1 A B=0 rise static error -0.0674 fF, bound 0.0921 fF (74.5% of it).
 - Gate direct (section 7.3): pass: sky130_fd_sc_hd: worst -4.567 ps (-4.99%) at sky130_fd_sc_hd a22oi_1/A1 x8 slew 0.02 ns input fall nominal (state A2=1,B1=0,B2=0), 1.00 of the limit; sky130_fd_sc_hd: range end furthest from the delay-effective capacitance (given, not judged) +8.07% at sky130_fd_sc_hd buf_1/A rise_capacitance_range min; sky130_fd_sc_hdll: worst -3.639 ps (-4.81%) at sky130_fd_sc_hdll nand2_1/A x8 slew 0.02 ns input fall nominal (state B=1), 0.96 of the limit; sky130_fd_sc_hdll: range end furthest from the delay-effective capacitance (given, not judged) +11.49% at sky130_fd_sc_hdll nand2_1/A fall_capacitance_range min; 352 points judged, 48 range ends given, 0 failures; measured, not judged: OpenSTA with capacitance alone, worst +9.00% at sky130_fd_sc_hdll inv_2/A x8 slew 0.02 ns input rise capacitance (state -), 1.80 of the bound.
@@ -144,7 +144,7 @@ Chosen: reference 0.004 ns; range of delay_effective at 0.02 ns (2 pin edges mis
 
 ## Cell names in each library (section 2.2)
 
-Section 2.2: where a name is missing from one library, Kipin takes the nearest cell with the same function and says so here. Per cell of the cell list (config/cells.txt), whether each library's kit netlist has the cell by name (kipin.netlists.kit.has_cell, read from the kit), and the substitution made, read from the results files' cell_name. Kipin builds no nearest-cell substitution: a "-" in the cell list stops it (kipin/inputs.py read_cells). Looked up in the kit by `python -m kipin report` at commit ee91fea2729c; source: the results files, made by `python -m kipin run` at commit cd1860391561.
+Section 2.2: where a name is missing from one library, Kipin takes the nearest cell with the same function and says so here. Per cell of the cell list (config/cells.txt), whether each library's kit netlist has the cell by name (kipin.netlists.kit.has_cell, read from the kit), and the substitution made, read from the results files' cell_name. Kipin builds no nearest-cell substitution: a "-" in the cell list stops it (kipin/inputs.py read_cells). Looked up in the kit by `python -m kipin report` at commit eeae6999bde1; source: the results files, made by `python -m kipin run` at commit cd1860391561.
 
 | role | cell list line | sky130_fd_sc_hd name | sky130_fd_sc_hd: in the kit | sky130_fd_sc_hd: substitution | sky130_fd_sc_hdll name | sky130_fd_sc_hdll: in the kit | sky130_fd_sc_hdll: substitution |
 |---|---|---|---|---|---|---|---|
@@ -611,7 +611,7 @@ Each row: one pin, edge and state. Total, static and Miller parts at the referen
 
 ## Sensitising states, pin by pin (section 5.2)
 
-For every input pin, every state of kipin.states.combinational_states (the other inputs' levels from the kit's function strings, and for a three-state output disabled when the edge starts the level it sits at, Z=0 or Z=1), the edges it applies to (a state of an enable pin may apply to one edge only), switching or held, and per edge what the results file holds: records (simulated, at how many slews) or a skipped entry with its reason. The states are enumerated by `python -m kipin report` at commit ee91fea2729c; the records and skipped entries are the results files'. Source: the results files, made by `python -m kipin run` at commit cd1860391561.
+For every input pin, every state of kipin.states.combinational_states (the other inputs' levels from the kit's function strings, and for a three-state output disabled when the edge starts the level it sits at, Z=0 or Z=1), the edges it applies to (a state of an enable pin may apply to one edge only), switching or held, and per edge what the results file holds: records (simulated, at how many slews) or a skipped entry with its reason. The states are enumerated by `python -m kipin report` at commit eeae6999bde1; the records and skipped entries are the results files'. Source: the results files, made by `python -m kipin run` at commit cd1860391561.
 
 ### sky130_fd_sc_hd, plain
 
@@ -1135,7 +1135,7 @@ from the function strings of the kit's Liberty. The report includes this text fr
 
 ### sky130_fd_sc_hd
 
-Read from the written Liberty /work/run/c2/build/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit cd1860391561. Fragments: each one's own comment names its command and commit.
+Read from the written Liberty build/ci/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit cd1860391561. Fragments: each one's own comment names its command and commit.
 
 | cell | output | related pin | timing_type | timing_sense | when | tables |
 |---|---|---|---|---|---|---|
@@ -1162,7 +1162,7 @@ Read from the written Liberty /work/run/c2/build/liberty/sky130_fd_sc_hd__tt_025
 
 Per-state arcs of opposite senses in this library: none. Arcs written non_unate: 0.
 
-Grid of each cell: the grid of its written 2-D tables against the rule (config/kipin.toml [nldm], [nldm.compact]), and the size of its fragment /work/run/c2/build/liberty/fragments/sky130_fd_sc_hd/tt_025C_1v80/<cell>.lib.
+Grid of each cell: the grid of its written 2-D tables against the rule (config/kipin.toml [nldm], [nldm.compact]), and the size of its fragment build/ci/liberty/fragments/sky130_fd_sc_hd/tt_025C_1v80/<cell>.lib.
 
 | cell | timing arcs | grid by the rule (slews x loads) | grid written | 1-D tables written | fragment bytes | fragment made by |
 |---|---|---|---|---|---|---|
@@ -1177,7 +1177,7 @@ Grid of each cell: the grid of its written 2-D tables against the rule (config/k
 
 ### sky130_fd_sc_hdll
 
-Read from the written Liberty /work/run/c2/build/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit cd1860391561. Fragments: each one's own comment names its command and commit.
+Read from the written Liberty build/ci/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit cd1860391561. Fragments: each one's own comment names its command and commit.
 
 | cell | output | related pin | timing_type | timing_sense | when | tables |
 |---|---|---|---|---|---|---|
@@ -1193,7 +1193,7 @@ Read from the written Liberty /work/run/c2/build/liberty/sky130_fd_sc_hdll__tt_0
 
 Per-state arcs of opposite senses in this library: none. Arcs written non_unate: 0.
 
-Grid of each cell: the grid of its written 2-D tables against the rule (config/kipin.toml [nldm], [nldm.compact]), and the size of its fragment /work/run/c2/build/liberty/fragments/sky130_fd_sc_hdll/tt_025C_1v80/<cell>.lib.
+Grid of each cell: the grid of its written 2-D tables against the rule (config/kipin.toml [nldm], [nldm.compact]), and the size of its fragment build/ci/liberty/fragments/sky130_fd_sc_hdll/tt_025C_1v80/<cell>.lib.
 
 | cell | timing arcs | grid by the rule (slews x loads) | grid written | 1-D tables written | fragment bytes | fragment made by |
 |---|---|---|---|---|---|---|
@@ -1283,7 +1283,7 @@ Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the r
 
 Enable and disable delays at the first and last input transitions of each table (and, for the enable tables, its first and last loads), as written.
 
-Read from the written Liberty /work/run/c2/build/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit cd1860391561.
+Read from the written Liberty build/ci/liberty/sky130_fd_sc_hd__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit cd1860391561.
 
 | cell | arc | timing_type | timing_sense | table | input transition (ns) | load (pF) | delay (ps) |
 |---|---|---|---|---|---|---|---|
@@ -1308,7 +1308,7 @@ Capacitance (fF) of every input pin of einvp_1 per edge and state kind, at the r
 
 Enable and disable delays at the first and last input transitions of each table (and, for the enable tables, its first and last loads), as written.
 
-Read from the written Liberty /work/run/c2/build/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit cd1860391561.
+Read from the written Liberty build/ci/liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib, made by `python -m kipin.liberty.merge build` at commit cd1860391561.
 
 | cell | arc | timing_type | timing_sense | table | input transition (ns) | load (pF) | delay (ps) |
 |---|---|---|---|---|---|---|---|
@@ -1348,7 +1348,7 @@ Each gate's record, its state against the current run record (pass; FAIL; MISSIN
 
 ## 7.1 on kit cells no rule choice read
 
-Section 7.1's median |error| of pin capacitance against the kit's shipped tables, on kit cells outside the cell list that no choice of the rule of section 5.3 reads (config/cells_unseen.txt), group by group with what was read of each group's cells and when, and over every group with the cell list's cells: given, not judged: gate 7.1 judges the cell list alone. Read from /work/run/c2/build/gates/shipped_unseen.json.
+Section 7.1's median |error| of pin capacitance against the kit's shipped tables, on kit cells outside the cell list that no choice of the rule of section 5.3 reads (config/cells_unseen.txt), group by group with what was read of each group's cells and when, and over every group with the cell list's cells: given, not judged: gate 7.1 judges the cell list alone. Read from build/ci/gates/shipped_unseen.json.
 
 - Cells: nor2_1, a21oi_1, o21ai_1, nand3_1, nor3_1, and2_1, a21o_1, xnor2_1, nand2b_1, o22ai_1, a31oi_1, inv_4.
 - Made by `python -m kipin.gates.shipped_unseen` at commit cd18603; the cell list's figures are the main job's results of run 45e7641adb4942d6bbb73134545e8bfb (commit cd1860391561).
@@ -1376,47 +1376,47 @@ Gate 7.1's limits are judged on the cell list alone (config/cells.txt, the cells
 
 ![shipped tables errors](tt_025C_1v80_shipped_errors.png)
 
-144 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.shipped` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit ee91fea2729c.
+144 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.shipped` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit eeae6999bde1.
 
 ### 7.2 independent AC run
 
 ![independent AC run errors](tt_025C_1v80_ac_errors.png)
 
-328 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.ac` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit ee91fea2729c.
+328 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.ac` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit eeae6999bde1.
 
 ![independent AC run errors, listed cells, leave-out step](tt_025C_1v80_ac_leave_out_errors.png)
 
-660 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit cd1860391561; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit ee91fea2729c.
+660 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit cd1860391561; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit eeae6999bde1.
 
 ### 7.3 direct transistor runs
 
 ![direct transistor runs errors](tt_025C_1v80_direct_errors.png)
 
-352 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.direct` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit ee91fea2729c.
+352 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.direct` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit eeae6999bde1.
 
 ![direct transistor runs errors, listed cells, leave-out step](tt_025C_1v80_direct_leave_out_errors.png)
 
-816 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit cd1860391561; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit ee91fea2729c.
+816 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit cd1860391561; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit eeae6999bde1.
 
 ### 7.4 whole timed paths
 
 ![whole timed paths errors](tt_025C_1v80_paths_errors.png)
 
-144 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.paths_gate` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit ee91fea2729c.
+144 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.paths_gate` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit eeae6999bde1.
 
 ![whole timed paths errors, listed cells, leave-out step](tt_025C_1v80_paths_leave_out_errors.png)
 
-216 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit cd1860391561; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit ee91fea2729c.
+216 items of the listed cells, written or left out, as the main job's leave-out step judged them (`python -m kipin run (the leave-out step, on the listed cells)` at commit cd1860391561; the gate step above judges the written cells alone); drawn by `python -m kipin report` at commit eeae6999bde1.
 
 ### 7.5 NLDM tables against own simulations
 
 ![NLDM tables against own simulations errors](tt_025C_1v80_nldm_errors.png)
 
-320 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.nldm` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit ee91fea2729c.
+320 items, relative error of Kipin against the reference. Record made by `python -m kipin.gates.nldm` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn by `python -m kipin report` at commit eeae6999bde1.
 
 ## 7.3 (c): delay-effective capacitance
 
-The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain capacitor that gives the same driver delay, less the point's wire, over the copies), against the edge rate at the loaded pins (their Liberty transition). Driver input slews in the record: 0.02, 0.6 ns. Per pin edge: the written nominal and range, the least and greatest delay-effective capacitance over its points, the best single value (ngspice alone) with its worst error over the bound of 7.3 (a), Kipin's nominal's worst error over that bound (OpenSTA against ngspice) and the factor its (a) points are judged at (a factor above 1 is a format-limit waiver, on the unmet list). Capacitances in fF. Record made by `python -m kipin.gates.direct` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn and tabled by `python -m kipin report` at commit ee91fea2729c.
+The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain capacitor that gives the same driver delay, less the point's wire, over the copies), against the edge rate at the loaded pins (their Liberty transition). Driver input slews in the record: 0.02, 0.6 ns. Per pin edge: the written nominal and range, the least and greatest delay-effective capacitance over its points, the best single value (ngspice alone) with its worst error over the bound of 7.3 (a), Kipin's nominal's worst error over that bound (OpenSTA against ngspice) and the factor its (a) points are judged at (a factor above 1 is a format-limit waiver, on the unmet list). Capacitances in fF. Record made by `python -m kipin.gates.direct` at commit cd18603, judging run 45e7641adb4942d6bbb73134545e8bfb; drawn and tabled by `python -m kipin report` at commit eeae6999bde1.
 
 ![7.3 (c): delay-effective capacitance, sky130_fd_sc_hd](tt_025C_1v80_direct_ceff_sky130_fd_sc_hd.png)
 
@@ -1451,7 +1451,7 @@ The delay-effective capacitance per copy of each ngspice point of 7.3 (the plain
 
 ## Error statistics per library, netlist kind and attribute
 
-Per section 7 gate record, the items at this corner grouped by library, netlist kind and attribute (7.1 the Liberty attribute, 7.2 the part, 7.3 and 7.4 the analysis): items with a figure, items without one (the gate judges those), the median |error| and the worst error (signed, the largest |error|) with where it is. Errors are relative, as in the histograms; a kind marked "(written)" is the library's written kind, which those gates judge. Tabled with pandas by `python -m kipin report` at commit ee91fea2729c.
+Per section 7 gate record, the items at this corner grouped by library, netlist kind and attribute (7.1 the Liberty attribute, 7.2 the part, 7.3 and 7.4 the analysis): items with a figure, items without one (the gate judges those), the median |error| and the worst error (signed, the largest |error|) with where it is. Errors are relative, as in the histograms; a kind marked "(written)" is the library's written kind, which those gates judge. Tabled with pandas by `python -m kipin report` at commit eeae6999bde1.
 
 ### 7.1 shipped tables
 
