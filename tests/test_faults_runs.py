@@ -492,3 +492,20 @@ def test_list_entries_checked(tmp_path):
         with pytest.raises(KipinError, match="point must name"):
             fg.read_faults(t, ["F1"])
     assert good == fg.TABLE.read_text()
+
+
+def test_the_copys_left_out_list_and_leave_out_record_are_read_and_garbled_ones_fail(tmp_path):
+    """A copy without the files gives nothing; with them, their rows and items; not valid JSON is an
+    error, never an empty list."""
+    assert fg.copy_left_out(tmp_path) == [] and fg.copy_leave_out_items(tmp_path) == []
+    (tmp_path / "build" / "gates").mkdir(parents=True)
+    (tmp_path / "build" / "left_out.json").write_text('[{"cell": "inv_8"}]')
+    (tmp_path / "build" / "gates" / "leave_out_direct.json").write_text('{"items": [{"cell": "a22oi_1"}]}')
+    assert fg.copy_left_out(tmp_path) == [{"cell": "inv_8"}]
+    assert fg.copy_leave_out_items(tmp_path) == [{"cell": "a22oi_1"}]
+    for name in ("left_out.json", "gates/leave_out_direct.json"):
+        (tmp_path / "build" / name).write_text("{not json")
+    with pytest.raises(KipinError, match="left-out list"):
+        fg.copy_left_out(tmp_path)
+    with pytest.raises(KipinError, match="7.3 leave-out record"):
+        fg.copy_leave_out_items(tmp_path)

@@ -386,27 +386,25 @@ def run_fault(fault: Fault, main_build: Path, clean: dict) -> Outcome:
     return Outcome(fault, d, time.monotonic() - t0, base, arc, per_arc if len(arcs) > 1 else [], greatest)
 
 
+def _copy_json(p: Path, what: str):
+    """The JSON a copy's run wrote at p, None where there is none; not valid JSON is an error."""
+    if not p.is_file():
+        return None
+    try:
+        return json.loads(p.read_text())
+    except json.JSONDecodeError as exc:
+        raise KipinError(f"the copy's {what} is not valid JSON: {exc}", p) from None
+
+
 def copy_leave_out_items(copy: Path) -> list[dict]:
     """The items of the copy's 7.3 leave-out record (<build>/gates/leave_out_direct.json), [] without one."""
-    p = copy / "build" / "gates" / "leave_out_direct.json"
-    if not p.is_file():
-        return []
-    try:
-        data = json.loads(p.read_text())
-    except json.JSONDecodeError as exc:
-        raise KipinError(f"the copy's 7.3 leave-out record is not valid JSON: {exc}", p) from None
+    data = _copy_json(copy / "build" / "gates" / "leave_out_direct.json", "7.3 leave-out record")
     items = data.get("items") if isinstance(data, dict) else None
     return items if isinstance(items, list) else []
 
 
 def copy_left_out(copy: Path) -> list[dict]:
-    p = copy / "build" / "left_out.json"
-    if not p.is_file():
-        return []
-    try:
-        rows = json.loads(p.read_text())
-    except json.JSONDecodeError as exc:
-        raise KipinError(f"the copy's left-out list is not valid JSON: {exc}", p) from None
+    rows = _copy_json(copy / "build" / "left_out.json", "left-out list")
     return rows if isinstance(rows, list) else []
 
 
