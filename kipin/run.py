@@ -11,6 +11,7 @@ out, <build>/left_out.json, and the libraries are merged again), and record what
 """
 from __future__ import annotations
 
+import json
 import re
 import shlex
 import subprocess
@@ -175,10 +176,8 @@ def paths_misses(corners, cells, gone: list[dict]) -> list[dict]:
     format limit measured on the range room of 7.3's leave-out run, and leave out the listed cell of
     every row with a point past the bound it is judged at (path_rel, or the wider bound of a measured
     format limit). A row of support cells alone leaves nothing out: its miss fails the gate step, as
-    does a point left undecided or a run that cannot finish (an OpenSTA query that finds no path). Appends to and records (<build>/left_out.json) the rows of `gone`;
-    returns the new rows."""
-    import json
-
+    does a point left undecided or a run that cannot finish (an OpenSTA query that finds no path).
+    Appends to and records (<build>/left_out.json) the rows of `gone`; returns the new rows."""
     from .gates import paths_def, paths_gate, paths_room
 
     listed = {lib: {e.names[lib] for e in cells if e.role == "listed"} for lib in inputs.libraries()}
@@ -204,7 +203,8 @@ def paths_misses(corners, cells, gone: list[dict]) -> list[dict]:
             step_items.append({"corner": corner.name, "failure": why, "ok": False})
             print(f"kipin: {why}", file=sys.stderr)
             continue
-        step_items += paths_gate.record_items(res)
+        items = paths_gate.record_items(res)
+        step_items += items
         v = res.verdict
         row_of = {(lib, p.name): p for lib in res.libraries for p in res.paths.get(lib, [])}
         worst: dict = {}
@@ -216,7 +216,6 @@ def paths_misses(corners, cells, gone: list[dict]) -> list[dict]:
                 key = (c.library, corner.name, cell)
                 if key not in worst or c.ratio(v.path_rel) > worst[key][0]:
                     worst[key] = (c.ratio(v.path_rel), c)
-        items = paths_gate.record_items(res)
         for (lib, cor, cell), (ratio, c) in sorted(worst.items()):
             bound = "the wider bound of its class's measured format limit" if c.waiver else "the limit"
             rows.append({"library": lib, "corner": cor, "cell": cell, "gate": "7.4",
