@@ -22,6 +22,8 @@ from kipin.gates import check, record, runner, shipped, shipped_unseen
 from kipin.gates.shipped import Item
 from kipin.report import readme
 from kipin.report import unseen as report_unseen
+
+from makefile_recipe import recipe
 from report_build import (CORNER, HD, HDLL, RUN_ID, build, cell_results, rows_of, run_report,  # noqa: F401
                           write_unseen_record)
 
@@ -533,13 +535,6 @@ def test_report_section_of_another_run(build, tmp_path):
 
 
 # ---------------------------------------------------------------- the make targets
-def recipe(target: str) -> str:
-    text = (paths.REPO / "Makefile").read_text()
-    m = re.search(rf"^{re.escape(target)}:[^\n]*\n((?:\t[^\n]*\n)+)", text, flags=re.M)
-    assert m, target
-    return m.group(1)
-
-
 def test_make_targets_run_the_step_where_the_report_expects_it():
     step_cmd = "$(PY) -m kipin.gates.shipped_unseen"
     full = recipe("gates-full")

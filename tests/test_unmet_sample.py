@@ -17,6 +17,8 @@ from kipin import full_run, paths, sample, unmet
 from kipin.errors import KipinError
 from kipin.gates import record
 
+from makefile_recipe import recipe
+
 RUN_ID = "run-of-this-test"
 NOW = "0123456789ab"          # the made-up commit of the made-up run record
 
@@ -390,13 +392,6 @@ def test_the_command_refuses_a_run_under_a_sample(full_build, monkeypatch, tmp_p
     assert full_run.main([*exits(), "--out", str(out)]) == 1 and not out.exists()
     assert full_run.main(["run=0", "--out", str(out)]) == 1 and not out.exists()
     assert full_run.main([*exits()[:-1], "check=x", "--out", str(out)]) == 1 and not out.exists()
-
-
-def recipe(target: str) -> str:
-    text = (paths.REPO / "Makefile").read_text()
-    m = re.search(rf"^{re.escape(target)}:[^\n]*\n((?:\t[^\n]*\n)+)", text, flags=re.M)
-    assert m, target
-    return m.group(1)
 
 
 def test_make_gates_full_runs_every_step_then_writes_the_record_then_the_unmet_list():
